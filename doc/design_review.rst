@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was broken down by working concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each fault below came with a failing case. The fix is in the design, and the last column names the run or bench that covers it, or the part that it still waits for. No limit of the specification was eased to close a case.
+
+Faults of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Tracking gear sized without the loop delay. With three cycles of delay, β·LSB time of 0.049 ps and α = β/64, the loop at σ = 0.35 ps gives 2.96 MHz and 0.94 dB, and 5.2 MHz at σ = 0.25 ps.
+     - serious
+     - early is sampled on the falling edge of ref (two cycles of delay), β·LSB time is 0.05 ps and α = β/256 with 18 fraction bits, which gives 1.1 to 2.2 MHz and at most 0.5 dB over σ = 0.36 to 0.65 ps.
+     - The falling-edge sampling and the 18 fraction bits are in the loop filter and its logic tests. The bandwidth and peaking rows wait for the model.
+   * - DR-2
+     - A fine LSB of 250 kHz is below the smallest cap_var_lvt step, and units of unequal devices step 1.7 and 0.3 LSB.
+     - serious
+     - One LSB is one minimum varactor per side, and every unit is built of that device.
+     - dco bench, fine codes 0, 64, 128, 192 and 255 in three bands, printed as fine_lsb_mhz.
+   * - DR-3
+     - Adjacent bands overlap by only 12.5 % at the slow corner, where the MIM rises 14 % and the varactor swing falls up to 18 %.
+     - serious
+     - The fine range is about 2.6 coarse steps at tt.
+     - band_overlap row at every corner (dco bench). The crossing run waits for the crossings target.
+   * - DR-4
+     - The gain trim can end at the anti-lock point and the tracking gear then needs over 100 µs to lock.
+     - serious
+     - The trim ends on the flip where fb's rising edge crosses ref and restores the held code, then acquisition and a gear ladder follow.
+     - Waits for the sequencer and the model (lock_time row, logic bench trim case).
+   * - DR-5
+     - The lock detector passes slow cycle slips.
+     - serious
+     - Two successive windows, integrator movement of at most 1/8 LSB, no run of 24 equal decisions.
+     - Waits for the lock detector (logic bench case with a 5 LSB frequency error).
+   * - DR-6
+     - The DCO that presets the loop is not the loop's DCO, and a preset more than a few LSB off fails the 40-cycle loop.
+     - serious
+     - Every DCO measurement carries the loop's loads, options and maximum step, and the loop bench presets from its own short DCO run and checks the preset from the phase drift of a held-code run.
+     - loop bench, preset_error_lsb and locked.
+   * - DR-7
+     - A clkbuf_8 serializer entry cannot carry 3.28 GHz at the slow corner.
+     - serious
+     - The entry is clkinv_16 driving 60 fF behind 20 fF of wire, and duty_pct is the worse of obuf's output and the entry's output.
+     - duty and duty_mismatch rows at every corner (obuf bench).
+   * - DR-8
+     - en stops ref, the logic's only clock, so the logic freezes with lock high.
+     - serious
+     - en resets the logic asynchronously and is released after two ref edges.
+     - Logic tests of the reset with ref stopped. The reset row waits for the Icarus reset bench in signoff.
+   * - DR-9
+     - DCO sweeps of 32 start-ups in several benches exceed CI's time.
+     - serious
+     - One transient a corner steps the codes on the running oscillator, and the loop bench makes only a short DCO run of its own.
+     - Run times in the README.
+   * - DR-10
+     - The trim offset clips at a rail for a locked code of 220.
+     - minor
+     - The offset points toward mid-scale.
+     - Waits for the gain trim (logic bench trim case at code 220).
+   * - DR-11
+     - cal_fail could never be raised.
+     - minor
+     - cal_fail on a walk off an end band, a reversed walk, or a 4096-cycle timeout.
+     - Waits for the sequencer (logic bench case with a target above the top band).
+   * - DR-12
+     - The lock budget was mis-added.
+     - minor
+     - The budget is kept in cycles and sums to 15.4 µs at 97.5 MHz.
+     - Waits for the model (lock_time row).
+   * - DR-13
+     - The fine LSB moves with frequency and corner, 1.1 to 1.5 ps.
+     - minor
+     - The limit-cycle budget allows 1.8 ps pp and the trim normalises β at the operating point.
+     - Waits for the model (limit_cycle row).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - Lock stays high with the output at the wrong frequency. After a reference step from 97.5 to 102.5 MHz in tracking, early flips about every ten cycles, no run of 32 equal decisions occurs and the integrator never reaches a rail, so lock stays high at 3.12 GHz.
+     - serious
+     - The lock detector counts fb edges in each 128-cycle window with the existing counters and needs 256 ± 2 for lock. A count outside that drops lock and restarts the band search.
+     - Not built yet. The rule stands in the description of the lock detector and the case is on the pending list (logic bench reference step).
+   * - SR-2
+     - Start-up accepts a band with too little fine range left for the temperature range. Locked at code 17 at -40 °C, the 6.8 MHz of margin is used up as the die warms to 125 °C.
+     - serious
+     - During start-up, the band walk acts whenever the integrator settles more than 80 LSB from mid-scale, not only within 16 LSB of a rail.
+     - Not built yet. The rule stands in the description of the band walk and the case is on the pending list (model case that locks at one temperature extreme and drifts to the other).
