@@ -1,0 +1,47 @@
+.subckt obuf inp inn out vdd vss
+
+* INPUT COUPLING
+xcoup_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1    $ 100 fF, 90 % of the tank swing reaches the gate
+xcoup_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
+
+* SELF-BIASED PAIR
+xfirst_pp amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ trip point near vdd/2
+xfirst_pn amp_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ a few fF on the tank
+xfirst_np amp_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfirst_nn amp_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfeed_p gate_p amp_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1    $ 40 kohm, input pole well below 3 GHz with the MIM
+xfeed_n gate_n amp_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1
+
+* KEEPERS
+xkeep_pp amp_p amp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ a quarter of the pair, too weak to latch
+xkeep_pn amp_p amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkeep_np amp_n amp_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkeep_nn amp_n amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SECOND STAGE
+xsecond_pp mid_p amp_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ squares the swing of the pair
+xsecond_pn mid_p amp_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond_np mid_n amp_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsecond_nn mid_n amp_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SECOND KEEPERS
+xlock_pp mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ pulls the two crossings together
+xlock_pn mid_p mid_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlock_np mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlock_nn mid_n mid_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* THIRD STAGE
+xthird_pp drive_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ fanout of four toward the output stage
+xthird_pn drive_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthird_np drive_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ dummy side, keeps both keepers equally loaded
+xthird_nn drive_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OUTPUT STAGE
+xlast_p out drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ 60 fF of entry and wire within 20 ps
+xlast_n out drive_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* WIRE ESTIMATES
+cwire_drive_p drive_p vss 3f    $ wire estimate
+cwire_drive_n drive_n vss 3f    $ wire estimate
+
+.ends obuf
