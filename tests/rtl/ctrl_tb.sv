@@ -1,0 +1,176 @@
+// Tests of rioma_ctrl through its pins: preset start, decision timing, restart and registers.
+`timescale 1ns/1ps
+
+module ctrl_tb;
+  import rioma_pkg::*;
+
+  `include "check.svh"
+
+  logic clk = 1'b0;
+  logic fb = 1'b0;
+  logic early = 1'b0;
+  logic en = 1'b0;
+  logic reg_reset_n;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic [3:0] band;
+  logic [62:0] fine_t;
+  logic [1:0] fine_l;
+  logic lock;
+  logic cal_fail;
+
+  rioma_ctrl controller (
+    .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .band(band), .fine_t(fine_t), .fine_l(fine_l), .lock(lock), .cal_fail(cal_fail)
+  );
+
+  // Fine code read back from the bank pins, -1 when they are not a valid thermometer.
+  function automatic int pin_code();
+    int units = 0;
+    for (int unit = 0; unit < 63; unit++) begin
+      if (fine_t[unit] !== 1'b0 && fine_t[unit] !== 1'b1) return -1;
+      if (fine_t[unit] && unit != units) return -1;
+      units += fine_t[unit];
+    end
+    if ($isunknown(fine_l)) return -1;
+    return 4 * units + fine_l;
+  endfunction
+
+  // One reference period. The detector output changes 1 ns after the rising edge and the
+  // logic samples it at the falling edge.
+  task automatic cycle(input logic decision);
+    clk = 1'b1;
+    #1 early = decision;
+    #4 clk = 1'b0;
+    #5;
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    cycle(early);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    reg_addr = address;
+    cycle(early);
+    data = reg_rdata;
+  endtask
+
+  task automatic check_code(input string name, input int expected);
+    check(name, pin_code() == expected, $sformatf("code %0d, expected %0d", pin_code(), expected));
+  endtask
+
+  task automatic check_codes(input string name, input logic [3:0] expected_band,
+                             input int expected_code);
+    check(name, band === expected_band && pin_code() == expected_code,
+          $sformatf("band %0d code %0d, expected band %0d code %0d", band, pin_code(),
+                    expected_band, expected_code));
+  endtask
+
+  logic [15:0] value;
+  int previous;
+
+  initial begin
+    reg_reset_n = 1'b0;
+    #3 reg_reset_n = 1'b1;
+
+    // PRESET
+    // Band 5, level 100.5, beta 2 LSB and alpha 1/256 LSB.
+    write_register(REG_CONTROL, 16'h0001);
+    write_register(REG_BAND, 16'd5);
+    write_register(REG_INTEGRAL, 16'd100);
+    write_register(REG_FRACTION, 16'h8000);
+    write_register(REG_BETA_LOW, 16'h0000);
+    write_register(REG_BETA_HIGH, 16'h0008);
+    write_register(REG_ALPHA_LOW, 16'h0400);
+    write_register(REG_ALPHA_HIGH, 16'h0000);
+    read_register(REG_BETA_HIGH, value);
+    check("register read back", value === 16'h0008, $sformatf("%h", value));
+    read_register(REG_FRACTION, value);
+    check("register read back, wide field", value === 16'h8000, $sformatf("%h", value));
+    read_register(4'd9, value);
+    check("unused address reads zero", value === 16'h0000, $sformatf("%h", value));
+    check_codes("banks show the preset while en is low", 4'd5, 100);
+
+    // RELEASE
+    #2 en = 1'b1;
+    cycle(1'b1);
+    check_codes("first edge after en leaves the codes", 4'd5, 100);
+    cycle(1'b1);
+    check_codes("second edge after en leaves the codes", 4'd5, 100);
+
+    // DECISIONS
+    // Expected codes follow the level and the sigma-delta residue by hand: 102.504 with no
+    // carry, 98.5 with a carry, 98.496 with none, and 102.5 with a carry.
+    cycle(1'b0);
+    check_codes("loop closes at the third edge with an early step", 4'd5, 102);
+    cycle(1'b0);
+    check_code("late decision steps down", 99);
+    cycle(1'b1);
+    check_code("second late decision", 98);
+    cycle(1'b1);
+    check_code("early decision steps up", 103);
+
+    // The detector goes low after the falling edge, so the next code follows early high
+    // (103 at level 102.508) and not the late value at the rising edge (99).
+    clk = 1'b1;
+    #1 early = 1'b1;
+    #4 clk = 1'b0;
+    #2 early = 1'b0;
+    #3;
+    cycle(1'b0);
+    check_code("decision is taken at the falling edge", 103);
+    read_register(REG_CODE, value);
+    check("code register shows integral and code", value[15:8] === 8'd100,
+          $sformatf("%h", value));
+    read_register(REG_STATUS, value);
+    check("status shows the band and preset state", value[7:4] === 4'd5 && value[3:2] === 2'd3
+          && value[1:0] === 2'b00, $sformatf("%h", value));
+
+    // RESTART
+    // en falls with the reference stopped, as when the bias is down.
+    #3 en = 1'b0;
+    #1 check_codes("en low returns the banks to the preset at once", 4'd5, 100);
+    check("lock and cal_fail stay low", lock === 1'b0 && cal_fail === 1'b0, "");
+    #200;
+    check_codes("codes hold while the reference is stopped", 4'd5, 100);
+    en = 1'b1;
+    cycle(1'b1);
+    cycle(1'b1);
+    check_codes("restart waits for two edges", 4'd5, 100);
+    cycle(1'b0);
+    check_codes("restart reloads the preset and closes the loop", 4'd5, 102);
+
+    // WITHOUT PRESET
+    en = 1'b0;
+    write_register(REG_CONTROL, 16'h0000);
+    check_codes("start point shows without preset", 4'd8, 128);
+    en = 1'b1;
+    cycle(1'b1);
+    cycle(1'b1);
+    cycle(1'b1);
+    repeat (64) cycle(1'b1);
+    check_codes("loop stays open for 64 settle cycles", 4'd8, 128);
+    cycle(1'b1);
+    check_codes("acquisition gear closes the loop", 4'd8, 162);
+    previous = pin_code();
+    repeat (3) cycle(1'b0);
+    check("acquisition gear steps down when late", pin_code() < previous,
+          $sformatf("%0d then %0d", previous, pin_code()));
+
+    finish_bench();
+  end
+
+  initial begin
+    #100000;
+    check("bench finished in time", 1'b0, "watchdog");
+    finish_bench();
+  end
+
+endmodule
