@@ -7,8 +7,11 @@ divide-by-32 chain from the tank to fb and fbb
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
 vground vss 0 0
-ibias vdd ib_div 20u
+xbias vdd_bias ib_rx ib_dco ib_div vdd_bias vss bias
+xrx_diode ib_rx ib_rx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdco_diode ib_dco ib_dco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TANK SOURCE
 vtank_p src_p 0 sin(0.9 {swing/4} {freq} 0 0 0)
