@@ -19,6 +19,7 @@ module rioma_ctrl
 );
 
   logic reset_n;
+  logic preload;
   logic early_sample;
 
   logic preset;
@@ -29,20 +30,23 @@ module rioma_ctrl
 
   state_t state;
   logic running;
-  logic load;
-  logic [LEVEL_BITS-1:0] load_level;
-  logic closed;
+  logic [LEVEL_BITS-1:0] start_level;
   logic [3:0] loop_band;
-  logic [GAIN_BITS-1:0] beta;
   logic [GAIN_BITS-1:0] alpha;
+  logic [GAIN_BITS-1:0] beta;
+  logic [LEVEL_BITS-1:0] gamma;
+  logic [LEVEL_BITS-1:0] delta;
 
   logic [LEVEL_BITS-1:0] integral;
   logic [LEVEL_BITS-1:0] level_up;
   logic [LEVEL_BITS-1:0] level_down;
-  logic [7:0] code_next;
+  logic [7:0] code_up;
+  logic [7:0] code_down;
   logic [7:0] code;
-  logic [62:0] thermometer_next;
-  logic [1:0] binary_next;
+  logic [62:0] thermometer_up;
+  logic [62:0] thermometer_down;
+  logic [1:0] binary_up;
+  logic [1:0] binary_down;
   logic [62:0] fine_t_held;
   logic [1:0] fine_l_held;
 
@@ -55,7 +59,8 @@ module rioma_ctrl
   rioma_reset reset_release (
     .clk(clk),
     .en(en),
-    .reset_n(reset_n)
+    .reset_n(reset_n),
+    .preload(preload)
   );
 
   // REGISTERS
@@ -77,15 +82,15 @@ module rioma_ctrl
 
   // DETECTOR SAMPLE
   // early is taken on the falling edge, half a period after the detector decides, so that
-  // the decision reaches the code at the next rising edge.
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) early_sample <= 1'b0;
-    else early_sample <= early;
+  // the decision reaches the code at the next rising edge. The sample has no reset, because
+  // every register that it steers is loaded while the reset is held.
+  always_ff @(negedge clk) early_sample <= early;
 
   // SEQUENCER
   rioma_sequencer sequencer (
     .clk(clk),
     .reset_n(reset_n),
+    .preload(preload),
     .preset(preset),
     .preset_band(preset_band),
     .preset_level(preset_level),
@@ -93,24 +98,24 @@ module rioma_ctrl
     .preset_alpha(preset_alpha),
     .state(state),
     .running(running),
-    .load(load),
-    .load_level(load_level),
-    .closed(closed),
+    .start_level(start_level),
     .band(loop_band),
+    .alpha(alpha),
     .beta(beta),
-    .alpha(alpha)
+    .gamma(gamma),
+    .delta(delta)
   );
 
   // LOOP FILTER
   rioma_loop_filter loop_filter (
     .clk(clk),
-    .reset_n(reset_n),
+    .preload(preload),
     .early(early_sample),
-    .load(load),
-    .load_level(load_level),
-    .closed(closed),
-    .beta(beta),
+    .start_level(start_level),
     .alpha(alpha),
+    .beta(beta),
+    .gamma(gamma),
+    .delta(delta),
     .integral(integral),
     .level_up(level_up),
     .level_down(level_down)
@@ -119,18 +124,26 @@ module rioma_ctrl
   // SIGMA-DELTA
   rioma_sigma_delta sigma_delta (
     .clk(clk),
-    .reset_n(reset_n),
+    .preload(preload),
     .early(early_sample),
     .level_up(level_up),
     .level_down(level_down),
-    .code_next(code_next)
+    .code_up(code_up),
+    .code_down(code_down)
   );
 
   // OUTPUT REGISTERS
-  rioma_decode decode_next (
-    .code(code_next),
-    .thermometer(thermometer_next),
-    .binary(binary_next)
+  // Both codes are decoded within the cycle, so that the sample of early only selects.
+  rioma_decode decode_up (
+    .code(code_up),
+    .thermometer(thermometer_up),
+    .binary(binary_up)
+  );
+
+  rioma_decode decode_down (
+    .code(code_down),
+    .thermometer(thermometer_down),
+    .binary(binary_down)
   );
 
   always_ff @(posedge clk or negedge reset_n)
@@ -139,9 +152,9 @@ module rioma_ctrl
       fine_t_held <= '0;
       fine_l_held <= 2'd0;
     end else begin
-      code <= code_next;
-      fine_t_held <= thermometer_next;
-      fine_l_held <= binary_next;
+      code <= early_sample ? code_up : code_down;
+      fine_t_held <= early_sample ? thermometer_up : thermometer_down;
+      fine_l_held <= early_sample ? binary_up : binary_down;
     end
 
   // OUTPUTS

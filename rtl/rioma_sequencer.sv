@@ -4,6 +4,7 @@ module rioma_sequencer
 (
   input  logic clk,
   input  logic reset_n,
+  input  logic preload,
   input  logic preset,
   input  logic [3:0] preset_band,
   input  logic [LEVEL_BITS-1:0] preset_level,
@@ -12,56 +13,60 @@ module rioma_sequencer
 
   output state_t state,
   output logic running,                      // output registers carry the loop's codes
-  output logic load,                         // integrator takes load_level at this edge
-  output logic [LEVEL_BITS-1:0] load_level,
-  output logic closed,                       // decisions move the integrator and the code
+  output logic [LEVEL_BITS-1:0] start_level,
   output logic [3:0] band,
+  output logic [GAIN_BITS-1:0] alpha,        // gains in force, zero while the loop is open
   output logic [GAIN_BITS-1:0] beta,
-  output logic [GAIN_BITS-1:0] alpha
+  output logic [LEVEL_BITS-1:0] gamma,       // alpha + beta
+  output logic [LEVEL_BITS-1:0] delta        // 2 alpha + beta
 );
 
   logic [5:0] settle_count;
-  logic [GAIN_BITS-1:0] beta_held;
-  logic [GAIN_BITS-1:0] alpha_held;
+  logic settle_done;
 
   // STATE
+  assign settle_done = state == STATE_SETTLE && settle_count == 6'(SETTLE_CYCLES - 1);
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state <= STATE_IDLE;
       settle_count <= 6'd0;
       band <= SETTLE_BAND;
-      beta_held <= '0;
-      alpha_held <= '0;
     end else
       case (state)
         STATE_IDLE:
           if (preset) begin
             state <= STATE_PRESET;
             band <= preset_band;
-            beta_held <= preset_beta;
-            alpha_held <= preset_alpha;
           end else begin
             state <= STATE_SETTLE;
             band <= SETTLE_BAND;
           end
         STATE_SETTLE: begin
           settle_count <= settle_count + 6'd1;
-          if (settle_count == 6'(SETTLE_CYCLES - 1)) begin
-            state <= STATE_ACQUIRE;
-            beta_held <= ACQUIRE_BETA;
-            alpha_held <= ACQUIRE_ALPHA;
-          end
+          if (settle_done) state <= STATE_ACQUIRE;
         end
         default: ;
       endcase
 
-  // LOOP CONTROL
-  // The preset gains act on the load edge itself, so the loop closes at reset release.
+  // GAINS
+  // The gains load while the reset is held, so that the loop filter can form its first
+  // levels before the release. A new gain reaches the proportional path one cycle after
+  // the integrator.
+  always_ff @(posedge clk)
+    if (preload) begin
+      alpha <= preset ? preset_alpha : '0;
+      beta <= preset ? preset_beta : '0;
+      gamma <= preset ? LEVEL_BITS'(preset_alpha) + LEVEL_BITS'(preset_beta) : '0;
+      delta <= preset ? (LEVEL_BITS'(preset_alpha) << 1) + LEVEL_BITS'(preset_beta) : '0;
+    end else if (settle_done) begin
+      alpha <= ACQUIRE_ALPHA;
+      beta <= ACQUIRE_BETA;
+      gamma <= LEVEL_BITS'(ACQUIRE_ALPHA) + LEVEL_BITS'(ACQUIRE_BETA);
+      delta <= (LEVEL_BITS'(ACQUIRE_ALPHA) << 1) + LEVEL_BITS'(ACQUIRE_BETA);
+    end
+
   assign running = state != STATE_IDLE;
-  assign load = state == STATE_IDLE;
-  assign load_level = preset ? preset_level : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
-  assign closed = load ? preset : (state == STATE_PRESET || state == STATE_ACQUIRE);
-  assign beta = load ? preset_beta : beta_held;
-  assign alpha = load ? preset_alpha : alpha_held;
+  assign start_level = preset ? preset_level : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
 
 endmodule

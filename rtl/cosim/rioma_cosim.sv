@@ -23,7 +23,7 @@ module rioma_cosim
   string preset_file;
   logic setup_clock = 1'b0;
   logic setup_done = 1'b0;
-  logic reg_reset_n = 1'b0;
+  logic reg_reset_n;
   logic reg_we = 1'b0;
   logic [3:0] reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
@@ -33,10 +33,11 @@ module rioma_cosim
   logic cal_fail;
 
   // PRESET LOAD
-  // The registers are written with a clock of the shell's own in the first 200 ps, before
+  // The registers are written with a clock of the shell's own in the first 40 ps, before
   // any reference edge, and en stays low inside until then. A missing or short file ends
   // the logic with preset_loaded low, because d_cosim cannot stop ngspice.
   initial begin
+    reg_reset_n = 1'b0;
     preset_loaded = 1'b0;
     if (!$value$plusargs("preset:%s", preset_file)) preset_file = "preset.hex";
     for (int word = 0; word < WORDS; word++) preset_words[word] = 'x;
@@ -49,11 +50,11 @@ module rioma_cosim
       reg_addr = 4'(word);
       reg_wdata = preset_words[word];
       reg_we = 1'b1;
-      #5 setup_clock = 1'b1;
-      #5 setup_clock = 1'b0;
+      #1 setup_clock = 1'b1;
+      #1 setup_clock = 1'b0;
     end
     reg_we = 1'b0;
-    #30 setup_done = 1'b1;
+    #6 setup_done = 1'b1;
     preset_loaded = 1'b1;
   end
 

@@ -158,7 +158,11 @@ module ctrl_tb;
     repeat (64) cycle(1'b1);
     check_codes("loop stays open for 64 settle cycles", 4'd8, 128);
     cycle(1'b1);
-    check_codes("acquisition gear closes the loop", 4'd8, 162);
+    check_codes("acquisition gains reach the integrator first", 4'd8, 128);
+    check("integrator takes the acquisition step", controller.integral === 26'd130 << 18,
+          $sformatf("%0d", controller.integral >> 18));
+    cycle(1'b1);
+    check_codes("acquisition gains reach the code a cycle later", 4'd8, 164);
     previous = pin_code();
     repeat (3) cycle(1'b0);
     check("acquisition gear steps down when late", pin_code() < previous,

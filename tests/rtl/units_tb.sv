@@ -9,14 +9,14 @@ module units_tb;
   localparam logic [LEVEL_BITS-1:0] ONE_LSB = 1 << FRACTION_BITS;
 
   logic clk = 1'b0;
-  logic reset_n;
 
+  logic preload = 1'b0;
   logic filter_early = 1'b0;
-  logic load = 1'b0;
-  logic [LEVEL_BITS-1:0] load_level = '0;
-  logic closed = 1'b0;
-  logic [GAIN_BITS-1:0] beta = '0;
+  logic [LEVEL_BITS-1:0] start_level = '0;
   logic [GAIN_BITS-1:0] alpha = '0;
+  logic [GAIN_BITS-1:0] beta = '0;
+  logic [LEVEL_BITS-1:0] gamma = '0;
+  logic [LEVEL_BITS-1:0] delta = '0;
   logic [LEVEL_BITS-1:0] integral;
   logic [LEVEL_BITS-1:0] level_up;
   logic [LEVEL_BITS-1:0] level_down;
@@ -24,21 +24,23 @@ module units_tb;
   logic delta_early = 1'b0;
   logic [LEVEL_BITS-1:0] delta_up = '0;
   logic [LEVEL_BITS-1:0] delta_down = '0;
-  logic [7:0] code_next;
+  logic [7:0] code_up;
+  logic [7:0] code_down;
 
   logic [7:0] decode_code = 8'd0;
   logic [62:0] thermometer;
   logic [1:0] binary;
 
   rioma_loop_filter loop_filter (
-    .clk(clk), .reset_n(reset_n), .early(filter_early), .load(load),
-    .load_level(load_level), .closed(closed), .beta(beta), .alpha(alpha),
+    .clk(clk), .preload(preload), .early(filter_early), .start_level(start_level),
+    .alpha(alpha), .beta(beta), .gamma(gamma), .delta(delta),
     .integral(integral), .level_up(level_up), .level_down(level_down)
   );
 
   rioma_sigma_delta sigma_delta (
-    .clk(clk), .reset_n(reset_n), .early(delta_early),
-    .level_up(delta_up), .level_down(delta_down), .code_next(code_next)
+    .clk(clk), .preload(preload), .early(delta_early),
+    .level_up(delta_up), .level_down(delta_down), .code_up(code_up),
+    .code_down(code_down)
   );
 
   rioma_decode decode (.code(decode_code), .thermometer(thermometer), .binary(binary));
@@ -48,13 +50,35 @@ module units_tb;
     #5 clk = 1'b0;
   endtask
 
-  task automatic load_filter(input logic [LEVEL_BITS-1:0] value);
-    load = 1'b1;
-    load_level = value;
-    closed = 1'b0;
-    tick();
-    load = 1'b0;
+  task automatic set_gains(input real alpha_lsb, input real beta_lsb);
+    alpha = GAIN_BITS'(longint'(alpha_lsb * ONE_LSB));
+    beta = GAIN_BITS'(longint'(beta_lsb * ONE_LSB));
+    gamma = LEVEL_BITS'(alpha) + LEVEL_BITS'(beta);
+    delta = 2 * LEVEL_BITS'(alpha) + LEVEL_BITS'(beta);
   endtask
+
+  task automatic preload_filter(input logic [LEVEL_BITS-1:0] value);
+    preload = 1'b1;
+    start_level = value;
+    tick();
+    preload = 1'b0;
+  endtask
+
+  task automatic check_levels(input string name);
+    check({name, ", levels"}, level_up === add(integral, gamma)
+                              && level_down === subtract(integral, gamma),
+          {show(integral), " ", show(level_up), " ", show(level_down)});
+  endtask
+
+  function automatic logic [LEVEL_BITS-1:0] add(input logic [LEVEL_BITS-1:0] value,
+                                                 input logic [LEVEL_BITS-1:0] step);
+    return (longint'(value) + step > LEVEL_MAX) ? LEVEL_MAX : value + step;
+  endfunction
+
+  function automatic logic [LEVEL_BITS-1:0] subtract(input logic [LEVEL_BITS-1:0] value,
+                                                      input logic [LEVEL_BITS-1:0] step);
+    return (step > value) ? '0 : value - step;
+  endfunction
 
   function automatic string show(input logic [LEVEL_BITS-1:0] value);
     return $sformatf("%0.6f LSB", real'(value) / real'(ONE_LSB));
@@ -68,11 +92,14 @@ module units_tb;
     bit in_range = 1'b1;
     delta_up = level;
     delta_down = level;
+    preload = 1'b1;
+    tick();
+    preload = 1'b0;
     for (int cycle = 0; cycle < count; cycle++) begin
       #1;
-      total += code_next;
-      if (code_next !== level[LEVEL_BITS-1:FRACTION_BITS]
-          && code_next !== level[LEVEL_BITS-1:FRACTION_BITS] + 8'd1)
+      total += code_up;
+      if (code_up !== level[LEVEL_BITS-1:FRACTION_BITS]
+          && code_up !== level[LEVEL_BITS-1:FRACTION_BITS] + 8'd1 || code_down !== code_up)
         in_range = 1'b0;
       tick();
     end
@@ -93,22 +120,28 @@ module units_tb;
   endtask
 
   initial begin
-    reset_n = 1'b0;
-    #2 reset_n = 1'b1;
 
     // LOOP FILTER
-    load_filter(26'd100 * ONE_LSB);
-    check("load takes the preset level", integral === 26'd100 * ONE_LSB, show(integral));
-    check("open loop holds the level", level_up === integral && level_down === integral,
+    set_gains(3.0 / 16.0, 2.5);
+    preload_filter(26'd100 * ONE_LSB);
+    check("preload takes the start level", integral === 26'd100 * ONE_LSB, show(integral));
+    check_levels("preload");
+
+    filter_early = 1'b1;
+    tick();
+    check("early decision raises the integrator", integral === 26'd100 * ONE_LSB + alpha,
+          show(integral));
+    check("early decision raises both levels", level_up === 26'd100 * ONE_LSB + alpha + gamma
+          && level_down === 26'd100 * ONE_LSB + alpha - gamma,
           {show(level_up), " ", show(level_down)});
+    filter_early = 1'b0;
+    tick();
+    tick();
+    check("late decisions lower the integrator", integral === 26'd100 * ONE_LSB - alpha,
+          show(integral));
+    check_levels("late decisions");
 
-    closed = 1'b1;
-    alpha = 24'd3 << (FRACTION_BITS - 4);
-    beta = 24'd5 << (FRACTION_BITS - 1);
-    #1;
-    check("early high raises the level", level_up === integral + alpha + beta, show(level_up));
-    check("early low lowers the level", level_down === integral - alpha - beta, show(level_down));
-
+    preload_filter(26'd100 * ONE_LSB);
     filter_early = 1'b1;
     repeat (100) tick();
     check("integrator adds alpha each early decision",
@@ -117,25 +150,32 @@ module units_tb;
     repeat (40) tick();
     check("integrator subtracts alpha each late decision",
           integral === 26'd100 * ONE_LSB + 26'd60 * alpha, show(integral));
+    check_levels("after a run");
 
-    load_filter(LEVEL_MAX - ONE_LSB / 4);
-    closed = 1'b1;
-    alpha = 24'd2 << FRACTION_BITS;
-    beta = 24'd8 << FRACTION_BITS;
+    set_gains(2.0, 8.0);
+    preload_filter(LEVEL_MAX - ONE_LSB / 4);
+    check_levels("preload near the top");
     filter_early = 1'b1;
     repeat (3) tick();
     check("integrator saturates at the top", integral === LEVEL_MAX, show(integral));
-    check("level saturates at the top", level_up === LEVEL_MAX, show(level_up));
-    check("top saturation steps down when late", level_down === LEVEL_MAX - alpha - beta,
+    check("top saturation keeps the lower level", level_down === LEVEL_MAX - gamma,
           show(level_down));
+    check_levels("top saturation");
+    filter_early = 1'b0;
+    tick();
+    check("top saturation steps down", integral === LEVEL_MAX - alpha, show(integral));
+    check_levels("after top saturation");
 
-    load_filter(ONE_LSB / 2);
-    closed = 1'b1;
+    preload_filter(ONE_LSB / 2);
     filter_early = 1'b0;
     repeat (3) tick();
     check("integrator saturates at zero", integral === '0, show(integral));
-    check("level saturates at zero", level_down === '0, show(level_down));
-    check("bottom saturation steps up when early", level_up === alpha + beta, show(level_up));
+    check("bottom saturation keeps the upper level", level_up === gamma, show(level_up));
+    check_levels("bottom saturation");
+    filter_early = 1'b1;
+    tick();
+    check("bottom saturation steps up", integral === alpha, show(integral));
+    check_levels("after bottom saturation");
 
     // SIGMA-DELTA
     check_mean("fraction 0.25", 26'd100 * ONE_LSB + ONE_LSB / 4, 100.25);
@@ -146,17 +186,32 @@ module units_tb;
 
     delta_up = 26'd200 * ONE_LSB;
     delta_down = 26'd50 * ONE_LSB;
-    delta_early = 1'b1;
-    #1 check("early high takes the upper level", code_next === 8'd200, $sformatf("%0d", code_next));
-    delta_early = 1'b0;
-    #1 check("early low takes the lower level", code_next === 8'd50, $sformatf("%0d", code_next));
+    #1 check("codes follow their levels", code_up === 8'd200 && code_down === 8'd50,
+             $sformatf("%0d and %0d", code_up, code_down));
     delta_up = 26'd60 * ONE_LSB;
     delta_down = 26'd210 * ONE_LSB;
-    #1 check("early low takes the lower level, swapped", code_next === 8'd210,
-             $sformatf("%0d", code_next));
+    #1 check("codes follow their levels, swapped", code_up === 8'd60 && code_down === 8'd210,
+             $sformatf("%0d and %0d", code_up, code_down));
+
+    // The residue follows the level that early selects: 0.5 after an early decision and
+    // 0.25 after a late one, so that a level of 100.5 then gives 101 or 100.
+    preload = 1'b1;
+    tick();
+    preload = 1'b0;
+    delta_up = 26'd100 * ONE_LSB + ONE_LSB / 2;
+    delta_down = 26'd100 * ONE_LSB + ONE_LSB / 4;
     delta_early = 1'b1;
-    #1 check("early high takes the upper level, swapped", code_next === 8'd60,
-             $sformatf("%0d", code_next));
+    tick();
+    delta_down = delta_up;
+    #1 check("early decision keeps the upper residue", code_up === 8'd101, $sformatf("%0d", code_up));
+    preload = 1'b1;
+    tick();
+    preload = 1'b0;
+    delta_down = 26'd100 * ONE_LSB + ONE_LSB / 4;
+    delta_early = 1'b0;
+    tick();
+    delta_down = delta_up;
+    #1 check("late decision keeps the lower residue", code_up === 8'd100, $sformatf("%0d", code_up));
 
     // DECODE
     check_decode(8'd0, 63'd0, 2'd0);
