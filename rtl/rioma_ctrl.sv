@@ -3,7 +3,7 @@ module rioma_ctrl
   import rioma_pkg::*;
 (
   input  logic clk,               // ref
-  input  logic fb,                // divided oscillator, for the band search counters
+  input  logic fb,                // divided oscillator
   input  logic early,             // detector decision, high when fb rose before ref
   input  logic en,                // asynchronous reset of the loop, low while the bias is down
   input  logic reg_reset_n,       // asynchronous reset of the register block

@@ -140,7 +140,7 @@ module rioma_standin;
 
   task automatic run_loop(input string name, input real beta_lsb, input real alpha_lsb,
                           input real preset_level, input real start_error, input int cycles,
-                          input bit print_cycles, output real settle_cycle,
+                          input bit print_cycles, output int settle_cycle,
                           output real window_peak, output int window_highs);
     logic [GAIN_BITS-1:0] beta_word = gain(beta_lsb);
     logic [GAIN_BITS-1:0] alpha_word = gain(alpha_lsb);
@@ -206,7 +206,7 @@ module rioma_standin;
   endtask
 
   // CASES
-  real settle_cycle;
+  int settle_cycle;
   real window_peak;
   int window_highs;
   real limit;
@@ -223,6 +223,7 @@ module rioma_standin;
              OUTPUT_FREQUENCY / 1e9, TARGET_BAND, TARGET_LEVEL, LSB_TIME);
 
     // ACQUISITION FROM A PHASE ERROR
+    $display("cycle: phase error and early at the ref edge, code and integral after it");
     for (int run = 0; run < 2; run++) begin
       string name;
       real start;
@@ -230,10 +231,10 @@ module rioma_standin;
       start = (run == 0) ? 60.0 : -60.0;
       limit = 4.0 * 4.0 * LSB_TIME + 10.0;
       run_loop(name, 4.0, 0.25, 128.0, start, 40, 1'b1, settle_cycle, window_peak, window_highs);
-      $display("%s: beta 4 LSB, alpha 0.25 LSB, preset 128.0, start %+0.1f ps, band %0.1f ps",
+      $display("%s: beta 4 LSB, alpha 0.25 LSB, preset 128.0, start %+0.1f ps, window +-%0.1f ps",
                name, start, limit);
-      $display("%s: inside the band for good from cycle %0d, last %0d cycles peak %0.2f ps, early high in %0d",
-               name, int'(settle_cycle), WINDOW, window_peak, window_highs);
+      $display("%s: inside the window for good from cycle %0d, last %0d cycles peak %0.2f ps, early high in %0d",
+               name, settle_cycle, WINDOW, window_peak, window_highs);
       if (window_peak <= limit && window_highs > 0 && window_highs < WINDOW)
         $display("%s: locked", name);
       else begin
