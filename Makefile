@@ -5,20 +5,45 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all build test loop plots signoff clean
+.PHONY: all setup build test loop plots signoff clean
 
 all: build
 
 # BUILD
-build:
-	@mkdir -p build
+RTL := rtl/rioma_pkg.sv $(filter-out rtl/rioma_pkg.sv,$(wildcard rtl/*.sv))
+COSIM := build/rtl/rioma_cosim.vvp
+
+build: $(COSIM)
+
+$(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_cosim $(RTL) rtl/cosim/rioma_cosim.sv
+
+# LOGIC CHECKS
+.PHONY: rtl-test cosim-smoke standin synth-count
+rtl-test:
+	$(PYTHON) tests/rtl/run.py
+
+cosim-smoke: $(COSIM)
+	ngspice -b tests/cases/cosim_smoke.sp
+
+standin:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o build/rtl/rioma_standin.vvp -s rioma_standin $(RTL) model/standin/rioma_standin.sv
+	vvp -n build/rtl/rioma_standin.vvp
+
+synth-count:
+	yosys -p "read_slang $(RTL); synth -top rioma_ctrl; stat"
 
 # TESTS
-test: build
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: setup build
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-loop: build
+loop: setup build
 	signoff sim signoff/rioma.toml loop --corner tt
 
 # SIGN-OFF
