@@ -45,6 +45,7 @@ test: setup build
 # MAIN JOB
 loop: setup build
 	signoff sim signoff/rioma.toml loop --corner tt
+	$(PYTHON) benches/plot_loop.py build/signoff/rioma.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 # SIGN-OFF
 signoff: build
