@@ -25,10 +25,10 @@ cload entry_out vss 60f
 
 .control
 set num_threads=1
-tran 0.5p 6.6n 0 1.5p
+tran 0.5p 10.6n 0 1.5p
 
 let vmid = mean(v(vdd)) / 2
-let settle = 3n
+let settle = 7n
 let failed = 0
 let worst = 50
 
@@ -66,7 +66,7 @@ end
 
 * SUPPLY POWER
 let current = 1
-meas tran current avg i(vsupply) from=$&settle to=6.6n > /dev/null
+meas tran current avg i(vsupply) from=$&settle to=10.6n > /dev/null
 let power = -1000 * current * vmid * 2
 if power <= 0
   let failed = failed + 1

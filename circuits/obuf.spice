@@ -18,11 +18,17 @@ xkeep_pn amp_p amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xkeep_np amp_n amp_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkeep_nn amp_n amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* SECOND COUPLING
+xcoup2_p amp_p gate2_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcoup2_n amp_n gate2_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xfeed2_p gate2_p mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1
+xfeed2_n gate2_n mid_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1
+
 * SECOND STAGE
-xsecond_pp mid_p amp_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ squares the swing of the pair
-xsecond_pn mid_p amp_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsecond_np mid_n amp_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsecond_nn mid_n amp_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond_pp mid_p gate2_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ squares the swing of the pair
+xsecond_pn mid_p gate2_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond_np mid_n gate2_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsecond_nn mid_n gate2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND KEEPERS
 xlock_pp mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ pulls the two crossings together
@@ -37,8 +43,9 @@ xthird_np drive_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.
 xthird_nn drive_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
-xlast_p out drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ 60 fF of entry and wire within 20 ps
-xlast_n out drive_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlast_ph out drive_p vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ entry's own flavour, so the pull-up follows the entry over temperature
+xlast_pr out drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ regular share stops it over-tracking at the cold corner
+xlast_n out drive_p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58    $ slow fall offsets the entry's slow pull-down
 
 * WIRE ESTIMATES
 cwire_drive_p drive_p vss 3f    $ wire estimate
