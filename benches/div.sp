@@ -37,6 +37,10 @@ xcounter fb vss vss vdd vdd counter_clock sky130_fd_sc_hd__clkbuf_2
 .control
 set num_threads=1
 let failed = 0
+let worst_ratio = 32
+let worst_duty = 50
+let worst_skew = 0
+let worst_power = 0
 
 foreach frequency 3.12g 3.28g
   alterparam freq=$frequency
@@ -62,24 +66,37 @@ foreach frequency 3.12g 3.28g
   end
 
   * INPUT CYCLES PER FB CYCLE
-  let start = rise1
-  let cycles = 0
-  let edge = 0
-  while edge >= 0 & edge < rise3
-    let edge = -1
-    meas tran edge when v(tank_p)=v(tank_n) rise=1 td=$&start > /dev/null
-    if edge > start & edge < rise3
-      let cycles = cycles + 1
-      let start = edge
+  * Each search after the first starts 50 ps past the last input edge, because a
+  * time printed to six digits can land just before that edge and find it again.
+  let ratio = 32
+  foreach window 1 2
+    if $window = 1
+      let opening = rise1
+      let closing = rise2
+    else
+      let opening = rise2
+      let closing = rise3
     end
-    if cycles > 200
+    let after = opening
+    let cycles = 0
+    let searches = 0
+    let edge = 0
+    while edge >= 0 & edge < closing & searches < 100
+      let searches = searches + 1
       let edge = -1
+      meas tran edge when v(tank_p)=v(tank_n) rise=1 td=$&after > /dev/null
+      if edge > opening & edge < closing
+        let cycles = cycles + 1
+        let after = edge + 50e-12
+      end
+    end
+    if edge < closing
+      let failed = failed + 1
+    end
+    if abs(cycles - 32) > abs(ratio - 32)
+      let ratio = cycles
     end
   end
-  if edge < rise3
-    let failed = failed + 1
-  end
-  let ratio = cycles / 2
 
   * DUTY AND SKEW
   let duty = 100 * (fall1 - rise1 + fall2 - rise2) / (rise3 - rise1)
@@ -107,14 +124,28 @@ foreach frequency 3.12g 3.28g
     let failed = failed + 1
   end
 
-  if failed = 0
-    echo "ratio = $&ratio"
-    echo "fb_duty_pct = $&duty"
-    echo "skew_ps = $&skew"
-    echo "power_mw = $&power"
-  else
-    echo "div bench at $frequency: $&failed measurements failed"
+  * WORST OVER BOTH FREQUENCIES
+  if abs(ratio - 32) > abs(worst_ratio - 32)
+    let worst_ratio = ratio
   end
+  if abs(duty - 50) > abs(worst_duty - 50)
+    let worst_duty = duty
+  end
+  if abs(skew) > abs(worst_skew)
+    let worst_skew = skew
+  end
+  if power > worst_power
+    let worst_power = power
+  end
+end
+
+if failed = 0
+  echo "ratio = $&worst_ratio"
+  echo "fb_duty_pct = $&worst_duty"
+  echo "skew_ps = $&worst_skew"
+  echo "power_mw = $&worst_power"
+else
+  echo "div bench: $&failed measurements failed"
 end
 .endc
 
