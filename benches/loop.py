@@ -18,7 +18,7 @@ DIVIDE = 32
 BETA_LSB = 4
 ALPHA_LSB = BETA_LSB / 64
 PHASE_ERROR = 60e-12      # fb late at the first decision
-HELD_CYCLES = 8
+HELD_CYCLES = 4
 LOOP_CYCLES = 40
 JUDGED_CYCLES = 16
 FRACTION_BITS = 18
@@ -26,10 +26,13 @@ COSIM = "build/rtl/rioma_cosim.vvp"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FINE_UNITS = 63
 BOARD_AMPLITUDE = 0.4     # 800 mVpp differential at the pins behind 50 ohm a side and 100 ohm on chip
+# The board sine rests at its negative peak until the delay, so ref starts with a clean edge.
 FIRST_DECISION = 2        # ref edge at which the logic makes its first decision
-START_MARGIN = 5e-9
-PRESET_BANDS = (5, 6, 7, 8, 9)
+SCAN_BANDS = (0, 5, 10, 15)
+SCAN_SETTLE = 2e-9
+SCAN_WINDOW = 3e-9
 PRESET_CODES = (64, 128, 192)
+BOARD_OFFSET = 0.9
 
 
 # PRESET FILE
@@ -141,7 +144,7 @@ def continued(opening, names, closing, width=8):
     return [f"{opening} {rows[0]}"] + [f"+ {row}" for row in rows[1:]] + [f"+ {closing}"]
 
 
-def write_deck(path, header, netlist, preset_path, supply, reference_phase, stop, data_path):
+def write_deck(path, header, netlist, preset_path, supply, reference_delay, stop, data_path):
     """The whole transistor loop: board source, rioma_top, serializer clock entry and the logic."""
     outputs = logic_outputs()
     half = supply / 2
@@ -159,8 +162,8 @@ def write_deck(path, header, netlist, preset_path, supply, reference_phase, stop
         "ven en 0 {vdd}",
         "",
         "* BOARD REFERENCE",
-        f"vboard_p board_p 0 sin(0 {BOARD_AMPLITUDE} {F_REF:g} 0 0 {reference_phase:.6f})",
-        f"vboard_n board_n 0 sin(0 {BOARD_AMPLITUDE} {F_REF:g} 0 0 {reference_phase + 180:.6f})",
+        f"vboard_p board_p 0 sin({BOARD_OFFSET} {BOARD_AMPLITUDE} {F_REF:g} {reference_delay:.6g} 0 -90)",
+        f"vboard_n board_n 0 sin({BOARD_OFFSET} {-BOARD_AMPLITUDE} {F_REF:g} {reference_delay:.6g} 0 -90)",
         "rboard_p board_p refp 50",
         "rboard_n board_n refn 50",
         "",
@@ -208,18 +211,34 @@ WAVES = ["ref", "fb", "early", "tank", "supply", "loaded", "code"]
 # RUNS
 
 def preset_search(workdir, header, netlist, target):
-    """Short DCO run: three fine codes in the bands around the target, then the code by interpolation."""
-    settings = [(band, fine) for band in PRESET_BANDS for fine in PRESET_CODES]
-    rows = dco.sweep(settings, os.path.join(workdir, "preset_dco"), header, netlist)
-    table = {(band, fine): frequency for band, fine, frequency in rows}
-    return choose_preset(table, target)
+    """Short DCO runs: the band from mid-code points across the bank, then three fine codes in it."""
+    rows = dco.sweep([(band, 128) for band in SCAN_BANDS], os.path.join(workdir, "preset_scan"),
+                     header, netlist, settle=SCAN_SETTLE, window=SCAN_WINDOW)
+    band = nearest_band({band: frequency for band, _, frequency in rows}, target)
+    rows = dco.sweep([(band, fine) for fine in PRESET_CODES], os.path.join(workdir, "preset_fine"),
+                     header, netlist)
+    return choose_preset({(band, fine): frequency for band, fine, frequency in rows}, target, extend=True)
 
 
-def choose_preset(table, target):
+def nearest_band(scan, target):
+    """Band whose mid-code frequency is nearest target, with 1/f^2 taken as linear in the band."""
+    bands = sorted(scan)
+    if len(bands) < 2:
+        raise MeasureError("the band scan needs two bands or more")
+    inverse = np.array([scan[band] ** -2 for band in bands])
+    if not np.all(np.diff(inverse) > 0):
+        raise MeasureError("frequency does not fall with band")
+    slope, offset = np.polyfit(bands, inverse, 1)
+    band = int(round((target ** -2 - offset) / slope))
+    return min(max(band, 0), 15)
+
+
+def choose_preset(table, target, extend=False):
     """Band and fractional fine code whose quadratic fit through the measured codes gives target.
 
     Returns band, level, the fine step in Hz a LSB at that level, and the distance of the
-    level from mid-scale; the band with the level nearest mid-scale wins.
+    level from mid-scale; the band with the level nearest mid-scale wins. With extend, the
+    fit may reach from the measured codes out to the ends of the fine range.
     """
     best = None
     bands = sorted({band for band, _ in table})
@@ -230,10 +249,11 @@ def choose_preset(table, target):
         values = np.array([table[(band, code)] for code in codes])
         if not np.all(np.diff(values) < 0):
             raise MeasureError(f"frequency does not fall with fine code in band {band}")
-        if not values[-1] <= target <= values[0]:
-            continue
         fit = np.polyfit(codes, values - target, 2)
-        roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and codes[0] <= root.real <= codes[-1]]
+        low, high = (0, 255) if extend else (codes[0], codes[-1])
+        roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and low <= root.real <= high]
+        if not roots:
+            continue
         if len(roots) != 1:
             raise MeasureError(f"no single fine code reaches the target in band {band}")
         level = roots[0]
@@ -246,7 +266,7 @@ def choose_preset(table, target):
     return best
 
 
-def simulate(workdir, name, header, netlist, words, supply, phase, stop):
+def simulate(workdir, name, header, netlist, words, supply, delay, stop):
     preset_path = os.path.join(workdir, f"{name}.hex")
     with open(preset_path, "w") as handle:
         handle.write("\n".join(f"{word:04x}" for word in words) + "\n")
@@ -254,7 +274,7 @@ def simulate(workdir, name, header, netlist, words, supply, phase, stop):
     data_path = os.path.join(workdir, f"{name}.txt")
     if os.path.exists(data_path):
         os.remove(data_path)
-    write_deck(deck_path, header, netlist, preset_path, supply, phase, stop, data_path)
+    write_deck(deck_path, header, netlist, preset_path, supply, delay, stop, data_path)
     dco.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"))
     time, waves = measure.read_wrdata(data_path, WAVES)
     if np.max(waves["loaded"]) < supply / 2:
@@ -296,23 +316,20 @@ def main():
               file=sys.stderr)
 
         # HELD RUN: PRESET CHECK AND STARTING PHASE
-        held_stop = (FIRST_DECISION + HELD_CYCLES + 1) * period + START_MARGIN
+        held_stop = (FIRST_DECISION + HELD_CYCLES + 1) * period
         time, waves = simulate(workdir, "held", header, netlist, preset_words(band, level, 0, 0),
                                supply, 0.0, held_stop)
         reference, _, feedback = edges(time, waves, supply)
         errors = pair_edges(reference, feedback, period)
-        drift = drift_per_cycle(errors[FIRST_DECISION:])
-        preset_error = drift / lsb_time
-        first_error = errors[FIRST_DECISION - 1] if not np.isnan(errors[FIRST_DECISION - 1]) else None
-        if first_error is None:
+        preset_error = drift_per_cycle(errors[FIRST_DECISION - 1:]) / lsb_time
+        delay = (errors[FIRST_DECISION - 1] - PHASE_ERROR) % period
+        if np.isnan(delay):
             raise MeasureError("the held run has no fb edge near the first decision")
-        shift = first_error - PHASE_ERROR
-        phase = -360.0 * F_REF * shift
 
         # CLOSED LOOP
-        loop_stop = (FIRST_DECISION + LOOP_CYCLES) * period + START_MARGIN
+        loop_stop = delay + (FIRST_DECISION + LOOP_CYCLES) * period
         time, waves = simulate(workdir, "loop", header, netlist, preset_words(band, level, BETA_LSB, ALPHA_LSB),
-                               supply, phase, loop_stop)
+                               supply, delay, loop_stop)
         reference, falls, feedback = edges(time, waves, supply)
         errors = pair_edges(reference, feedback, period)
         samples = decisions(time, waves["early"], falls, supply / 2)

@@ -144,3 +144,28 @@ def test_choose_preset_fails_out_of_range_or_rising():
     rising = band_table(3.5e9, -0.4e6, (6,))
     with pytest.raises(MeasureError):
         loop.choose_preset(rising, 3.26e9)
+
+
+def test_choose_preset_extends_past_the_measured_codes():
+    table = band_table(3.5e9, 0.4e6, (7,))
+    target = table[(7, 64)] + 20 * 0.4e6
+    with pytest.raises(MeasureError):
+        loop.choose_preset(table, target)
+    band, level, _, _ = loop.choose_preset(table, target, extend=True)
+    assert (band, level) == (7, pytest.approx(44.0))
+
+
+# BAND SCAN
+
+def test_nearest_band_from_a_capacitive_scan():
+    inductance, fixed, step = 1e-9, 2.0e-12, 60e-15
+    frequency = {band: 1 / (2 * np.pi * np.sqrt(inductance * (fixed + band * step))) for band in (0, 5, 10, 15)}
+    target = 1 / (2 * np.pi * np.sqrt(inductance * (fixed + 7 * step)))
+    assert loop.nearest_band(frequency, target) == 7
+    assert loop.nearest_band(dict(reversed(list(frequency.items()))), target) == 7
+    assert loop.nearest_band(frequency, 10e9) == 0
+    assert loop.nearest_band(frequency, 1e9) == 15
+    with pytest.raises(MeasureError):
+        loop.nearest_band({3: 3.2e9}, 3.2e9)
+    with pytest.raises(MeasureError):
+        loop.nearest_band({0: 3.0e9, 5: 3.2e9}, 3.1e9)
