@@ -1,0 +1,305 @@
+import csv
+import os
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# SIMULATION SETTINGS
+TRAN_OPTIONS = ".options method=trap klu"
+MAX_STEP = 6.25e-12
+START = 5e-9
+SETTLE = 3.5e-9
+WINDOW = 2e-9
+EDGE = 50e-12
+CODE_SOURCE_OHMS = 1000
+MINIMUM_SWING = 0.3
+TIME_LIMIT = 1500
+
+BANDS = range(16)
+FINE_FULL = 255
+PROFILE_BANDS = (0, 7, 15)
+PROFILE_CODES = (0, 64, 128, 192, 255)
+MIDDLE_BAND = 7
+
+TAIL_DEVICES = ["xmtail", "xmpdiode"] + [f"xmtailseg{bit}" for bit in range(4)]
+CODE_PINS = ([f"band{bit}" for bit in range(4)] + [f"fine_t{unit}" for unit in range(63)]
+             + ["fine_l0", "fine_l1"])
+
+
+# CODES
+
+def code_levels(band, fine):
+    """Logic level of every code pin for a band and a fine code."""
+    if not 0 <= band <= 15 or not 0 <= fine <= FINE_FULL:
+        raise MeasureError(f"code out of range: band {band}, fine {fine}")
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    units = fine // 4
+    levels.update({f"fine_t{unit}": int(unit < units) for unit in range(63)})
+    levels["fine_l1"] = (fine >> 1) & 1
+    levels["fine_l0"] = fine & 1
+    return levels
+
+
+def bench_settings():
+    """Every band at fine 0 and full scale, with the fine profile in three bands.
+
+    Odd bands run their fine codes downward, so a band change keeps the fine
+    code and the amplitude moves little.
+    """
+    settings = []
+    for band in BANDS:
+        codes = PROFILE_CODES if band in PROFILE_BANDS else (0, FINE_FULL)
+        if band % 2:
+            codes = codes[::-1]
+        settings.extend((band, fine) for fine in codes)
+    return settings
+
+
+# DECK
+
+def pwl(values, start, slot):
+    points = [f"0 {values[0]}"]
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        change = start + index * slot
+        points.append(f"{change - EDGE:.6g} {values[index - 1]}")
+        points.append(f"{change:.6g} {values[index]}")
+    return " ".join(points)
+
+
+def write_deck(path, settings, header, netlist, settle, window, data_path):
+    slot = settle + window
+    stop = START + slot * len(settings)
+    lines = [
+        "dco sweep on the running oscillator",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'rioma_top.spice')}",
+        f".include {STANDARD_CELLS}",
+        "",
+        "* SUPPLY AND BIAS",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd ib_rx ib_dco ib_div vdd 0 bias",
+        "",
+        "* SYNTHESIZER",
+        "xsynth outp outn fb fbb ser_clk " + " ".join(CODE_PINS) + " ib_dco ib_div vdd 0 rioma_synth",
+        "cwire_fb fb 0 20f",
+        "cwire_fbb fbb 0 20f",
+        "cdetector_fb fb 0 5f",
+        "cdetector_fbb fbb 0 5f",
+        "",
+        "* SERIALIZER CLOCK ENTRY",
+        "cwire_ser ser_clk 0 20f",
+        "xentry ser_clk 0 0 vdd vdd entry_out sky130_fd_sc_hd__clkinv_16",
+        "cload entry_out 0 60f",
+        "",
+        "* CODE SOURCES",
+    ]
+    for pin in CODE_PINS:
+        levels = [code_levels(band, fine)[pin] for band, fine in settings]
+        values = ["{vdd}" if level else "0" for level in levels]
+        lines.append(f"vcode_{pin} drive_{pin} 0 pwl({pwl(values, START, slot)})")
+        lines.append(f"rcode_{pin} drive_{pin} {pin} {CODE_SOURCE_OHMS}")
+    currents = [f"@m.xsynth.xdco.{device}.msky130_fd_pr__pfet_01v8_lvt[id]" for device in TAIL_DEVICES]
+    lines += [
+        "",
+        ".save v(outp) v(outn) v(vdd) v(xsynth.xdco.tail) i(vsupply) " + " ".join(currents),
+        ".ic v(outp)=1.0 v(outn)=0.6",
+        TRAN_OPTIONS,
+        f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let tank = v(outp) - v(outn)",
+        "let supply = -i(vsupply)",
+        "let core = " + " + ".join(currents),
+        "let headroom = v(vdd) - v(xsynth.xdco.tail)",
+        f"wrdata {data_path} tank supply core headroom",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+    return stop
+
+
+def run_ngspice(deck_path, log_path):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
+                                timeout=TIME_LIMIT, cwd=os.path.dirname(deck_path))
+    except FileNotFoundError as error:
+        raise MeasureError(f"ngspice is missing: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"ngspice ran past {TIME_LIMIT} s") from error
+    with open(log_path, "w") as log:
+        log.write(result.stdout)
+        log.write(result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
+    for pattern in (r"^Error", r"error:", r"doAnalyses: TRAN", r"Timestep too small", r"singular matrix"):
+        if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
+            raise MeasureError(f"ngspice reported a failure ({pattern}), see {log_path}")
+
+
+# MEASUREMENTS
+
+def window_frequency(time, signal, start, stop, minimum_cycles=4):
+    """Frequency from a straight-line fit of the rising and of the falling zero crossings."""
+    slopes = []
+    for edge in ("rise", "fall"):
+        edges = measure.window(measure.crossings(time, signal, 0.0, edge), start, stop)
+        if edges.size < minimum_cycles + 1:
+            raise MeasureError(f"only {edges.size} {edge} crossings between {start:.4g} and {stop:.4g} s")
+        periods = np.diff(edges)
+        if np.max(periods) > 1.5 * np.min(periods):
+            raise MeasureError(f"uneven periods between {start:.4g} and {stop:.4g} s")
+        index = np.arange(edges.size)
+        slopes.append(np.polyfit(index, edges, 1)[0])
+    return 2.0 / (slopes[0] + slopes[1])
+
+
+def band_overlaps(table):
+    """Overlap of each band's fine range with the next band's, in percent of the first.
+
+    table maps (band, fine) to frequency and must hold fine 0 and full scale of
+    every band. The range of band b is [f(b, 255), f(b, 0)]; a negative overlap
+    is a gap.
+    """
+    overlaps = []
+    for band in BANDS:
+        for fine in (0, FINE_FULL):
+            if (band, fine) not in table:
+                raise MeasureError(f"no frequency for band {band} fine {fine}")
+            value = table[(band, fine)]
+            if not np.isfinite(value) or value <= 0:
+                raise MeasureError(f"bad frequency {value} for band {band} fine {fine}")
+    for band in BANDS[:-1]:
+        high, low = table[(band, 0)], table[(band, FINE_FULL)]
+        next_high, next_low = table[(band + 1, 0)], table[(band + 1, FINE_FULL)]
+        if high <= low or next_high <= next_low:
+            raise MeasureError(f"fine code does not lower the frequency in band {band} or {band + 1}")
+        shared = min(high, next_high) - max(low, next_low)
+        overlaps.append(100.0 * shared / (high - low))
+    return overlaps
+
+
+def fine_step(table, band):
+    """Mean frequency step per fine LSB in a band, from a straight-line fit over its codes."""
+    codes = sorted(fine for other, fine in table if other == band)
+    if len(codes) < 2:
+        raise MeasureError(f"band {band} has fewer than two fine codes")
+    values = [table[(band, code)] for code in codes]
+    return -np.polyfit(codes, values, 1)[0]
+
+
+def analyse(data_path, settings, settle, window):
+    time, columns = measure.read_wrdata(data_path, ["tank", "supply", "core", "headroom"])
+    slot = settle + window
+    results = []
+    for index, (band, fine) in enumerate(settings):
+        start = START + index * slot + settle
+        stop = start + window
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError(f"no samples in the window of band {band} fine {fine}")
+        swing = np.ptp(columns["tank"][inside])
+        if swing < MINIMUM_SWING:
+            raise MeasureError(f"oscillator is not running at band {band} fine {fine} ({swing:.3g} Vpp)")
+        frequency = window_frequency(time, columns["tank"], start, stop)
+        samples = time[inside]
+        span = samples[-1] - samples[0]
+        supply = np.trapezoid(columns["supply"][inside], samples) / span
+        core = np.trapezoid(columns["core"][inside], samples) / span
+        if not 0 < core < supply:
+            raise MeasureError(f"DCO current {core:.3g} A against {supply:.3g} A from the supply")
+        results.append(dict(band=band, fine=fine, f_hz=frequency, swing_vpp=swing, supply_a=supply,
+                            core_a=core, headroom_v=float(np.min(columns["headroom"][inside]))))
+    return results
+
+
+# SWEEP
+
+def sweep(settings, workdir, header, netlist, settle=SETTLE, window=WINDOW, details=None):
+    """Step the codes on one running oscillator and return (band, fine, f_hz) for each setting."""
+    os.makedirs(workdir, exist_ok=True)
+    deck_path = os.path.join(workdir, "dco_sweep.sp")
+    data_path = os.path.join(workdir, "dco_sweep.txt")
+    if os.path.exists(data_path):
+        os.remove(data_path)
+    write_deck(deck_path, settings, header, netlist, settle, window, data_path)
+    run_ngspice(deck_path, os.path.join(workdir, "dco_sweep.log"))
+    results = analyse(data_path, settings, settle, window)
+    if details is not None:
+        details.extend(results)
+    return [(row["band"], row["fine"], row["f_hz"]) for row in results]
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"dco bench: signoff environment incomplete: {error}", file=sys.stderr)
+        return 1
+
+    began = clock.time()
+    settings = bench_settings()
+    details = []
+    try:
+        rows = sweep(settings, workdir, header, netlist, details=details)
+        table = {(band, fine): frequency for band, fine, frequency in rows}
+        overlaps = band_overlaps(table)
+        lsb = {band: fine_step(table, band) for band in PROFILE_BANDS}
+        steps = [table[(band, 0)] - table[(band + 1, 0)] for band in BANDS[:-1]]
+    except MeasureError as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(workdir, "dco_table.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine", "f_hz"])
+        for band, fine, frequency in rows:
+            writer.writerow([band, fine, f"{frequency:.1f}"])
+
+    for row in details:
+        print(f"band {row['band']:2d} fine {row['fine']:3d}  {row['f_hz'] / 1e9:.6f} GHz"
+              f"  {row['swing_vpp']:.3f} Vpp  dco {1e3 * row['core_a'] * vdd:.2f} mW"
+              f"  all {1e3 * row['supply_a'] * vdd:.2f} mW"
+              f"  tail {1e3 * row['headroom_v']:.0f} mV", file=sys.stderr)
+    for band in PROFILE_BANDS:
+        codes = [table[(band, code)] for code in PROFILE_CODES]
+        local = [(codes[i] - codes[i + 1]) / (PROFILE_CODES[i + 1] - PROFILE_CODES[i]) / 1e6
+                 for i in range(len(codes) - 1)]
+        print(f"band {band} fine step {lsb[band] / 1e6:.4f} MHz, by quarter "
+              + " ".join(f"{step:.4f}" for step in local), file=sys.stderr)
+    print(f"run time {clock.time() - began:.0f} s", file=sys.stderr)
+
+    print(f"fmin_ghz = {table[(15, FINE_FULL)] / 1e9:.5f}")
+    print(f"fmax_ghz = {table[(0, 0)] / 1e9:.5f}")
+    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"fine_lsb_mhz = {lsb[MIDDLE_BAND] / 1e6:.4f}")
+    print(f"band_step_mhz = {np.mean(steps) / 1e6:.2f}")
+    print(f"swing_min_vpp = {min(row['swing_vpp'] for row in details):.3f}")
+    print(f"swing_max_vpp = {max(row['swing_vpp'] for row in details):.3f}")
+    print(f"dco_power_max_mw = {1e3 * vdd * max(row['core_a'] for row in details):.2f}")
+    print(f"tail_min_mv = {1e3 * min(row['headroom_v'] for row in details):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
