@@ -2,8 +2,8 @@
 
 * BIAS
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 20 uA reference, long for matching
-xtail_master tail_master ib vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58    $ 300 uA, 15 times the reference
-xtail_slave tail_slave ib vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xtail_master tail_master ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ 200 uA, low enough for the clock swing to steer it when hot
+xtail_slave tail_slave ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CLOCK BIAS
 xmirror_n mirror ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ copies the 20 uA reference
@@ -25,8 +25,8 @@ xmaster_track_p master_n outn master_track vss sky130_fd_pr__nfet_01v8 w=4 l=0.1
 xmaster_track_n master_p outp master_track vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmaster_hold_p master_n master_p master_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ loop gain near 4 holds the state
 xmaster_hold_n master_p master_n master_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaster_load_p vdd master_p vss sky130_fd_pr__res_high_po w=0.69 l=3 mult=1    $ 1.5 kohm, 0.45 V swing at 300 uA
-xmaster_load_n vdd master_n vss sky130_fd_pr__res_high_po w=0.69 l=3 mult=1
+xmaster_load_p vdd master_p vss sky130_fd_pr__res_high_po w=0.69 l=4.6 mult=1    $ 2.7 kohm, 0.55 V swing at 200 uA
+xmaster_load_n vdd master_n vss sky130_fd_pr__res_high_po w=0.69 l=4.6 mult=1
 
 * SLAVE LATCH
 xslave_clock_track slave_track gate_n tail_slave vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,7 +35,7 @@ xslave_track_p outn master_p slave_track vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 
 xslave_track_n outp master_n slave_track vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_hold_p outn outp slave_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_hold_n outp outn slave_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslave_load_p vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=3 mult=1
-xslave_load_n vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=3 mult=1
+xslave_load_p vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=4.6 mult=1
+xslave_load_n vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=4.6 mult=1
 
 .ends cml_div2

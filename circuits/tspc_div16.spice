@@ -5,10 +5,10 @@ xcoup_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1    $ 50 fF against 
 xcoup_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
 
 * SELF-BIASED PAIR
-xfirst_pp amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ gain of 5 at 1.6 GHz
-xfirst_pn amp_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xfirst_np amp_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfirst_nn amp_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xfirst_pp amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ a few fF on each divider output
+xfirst_pn amp_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ low threshold keeps the gain at the slow cold corner
+xfirst_np amp_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfirst_nn amp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeed_p gate_p amp_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1    $ 40 kohm, input corner near 0.4 GHz
 xfeed_n gate_n amp_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1
 
