@@ -18,7 +18,7 @@ DIVIDE = 32
 BETA_LSB = 4
 ALPHA_LSB = BETA_LSB / 64
 PHASE_ERROR = 60e-12      # fb late at the first decision
-HELD_CYCLES = 4
+HELD_CYCLES = 3
 LOOP_CYCLES = 40
 JUDGED_CYCLES = 16
 FRACTION_BITS = 18
@@ -188,13 +188,13 @@ def write_deck(path, header, netlist, preset_path, supply, reference_delay, stop
         f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
         "",
         dco.TRAN_OPTIONS,
-        ".ic v(xtop.xsynth.outp)=1.0 v(xtop.xsynth.outn)=0.6",
+        ".ic v(xtop.outp)=1.0 v(xtop.outn)=0.6",
         f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
         "",
         ".control",
         "set num_threads=1",
         "run",
-        "let tank = v(xtop.xsynth.outp) - v(xtop.xsynth.outn)",
+        "let tank = v(xtop.outp) - v(xtop.outn)",
         "let supply = i(vsupply)",
         "let code = " + " + ".join(f"{2 ** bit}*(v(code{bit}) gt {half:g})" for bit in range(8)),
         f"wrdata {data_path} v(ref) v(fb) v(early) tank supply v(preset_loaded) code",
