@@ -169,3 +169,19 @@ def test_nearest_band_from_a_capacitive_scan():
         loop.nearest_band({3: 3.2e9}, 3.2e9)
     with pytest.raises(MeasureError):
         loop.nearest_band({0: 3.0e9, 5: 3.2e9}, 3.1e9)
+
+
+# LOGS
+
+def test_check_log_allows_reversals_only_while_the_preset_loads():
+    early = "Error: time reversal (3.9e-11->3.650860095e-11) in Icarus Shim VPI!\n"
+    late = "Error: time reversal (2.5e-08->2.49e-08) in Icarus Shim VPI!\n"
+    loop.check_log("Circuit: rioma\n" + early)
+    with pytest.raises(MeasureError):
+        loop.check_log(early + late)
+    with pytest.raises(MeasureError):
+        loop.check_log("Error: -8283.23 out of range for cosh\n")
+    with pytest.raises(MeasureError):
+        loop.check_log("doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(MeasureError):
+        loop.check_log("rioma_cosim: preset.hex has no valid word 3, so the logic stops\nFATAL: $fatal(1)\n")
