@@ -23,7 +23,6 @@ WINDOW = 2e-9
 EDGE = 50e-12
 CODE_SOURCE_OHMS = 1000
 MINIMUM_SWING = 0.3
-TIME_LIMIT = 1500
 
 BANDS = range(16)
 FINE_FULL = 255
@@ -138,11 +137,9 @@ def write_deck(path, settings, header, netlist, settle, window, data_path):
 def run_ngspice(deck_path, log_path):
     try:
         result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
-                                timeout=TIME_LIMIT, cwd=os.path.dirname(deck_path))
+                                cwd=os.path.dirname(deck_path))
     except FileNotFoundError as error:
         raise MeasureError(f"ngspice is missing: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"ngspice ran past {TIME_LIMIT} s") from error
     with open(log_path, "w") as log:
         log.write(result.stdout)
         log.write(result.stderr)

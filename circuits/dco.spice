@@ -4,7 +4,7 @@
 xmbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA diode, low overdrive
 xmmirror pgate ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 ; x10 into the pmos diode
 xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 ; 50 uA a finger
-xmtail tail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48 ; band 0 current, low vt and wide for headroom
+xmtail tail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=50 ; band 0 current, low vt and wide for headroom
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 ; shorts the tail at twice the tank frequency
 
 * CORE
@@ -334,4 +334,69 @@ xvarnl1 outn welll1 vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=2
 cwire_outp outp vss 40f ; wire estimate
 cwire_outn outn vss 40f ; wire estimate
 cwire_pgate pgate vss 10f ; wire estimate
+cwire_wellt0 wellt0 vss 2f ; wire estimate
+cwire_wellt1 wellt1 vss 2f ; wire estimate
+cwire_wellt2 wellt2 vss 2f ; wire estimate
+cwire_wellt3 wellt3 vss 2f ; wire estimate
+cwire_wellt4 wellt4 vss 2f ; wire estimate
+cwire_wellt5 wellt5 vss 2f ; wire estimate
+cwire_wellt6 wellt6 vss 2f ; wire estimate
+cwire_wellt7 wellt7 vss 2f ; wire estimate
+cwire_wellt8 wellt8 vss 2f ; wire estimate
+cwire_wellt9 wellt9 vss 2f ; wire estimate
+cwire_wellt10 wellt10 vss 2f ; wire estimate
+cwire_wellt11 wellt11 vss 2f ; wire estimate
+cwire_wellt12 wellt12 vss 2f ; wire estimate
+cwire_wellt13 wellt13 vss 2f ; wire estimate
+cwire_wellt14 wellt14 vss 2f ; wire estimate
+cwire_wellt15 wellt15 vss 2f ; wire estimate
+cwire_wellt16 wellt16 vss 2f ; wire estimate
+cwire_wellt17 wellt17 vss 2f ; wire estimate
+cwire_wellt18 wellt18 vss 2f ; wire estimate
+cwire_wellt19 wellt19 vss 2f ; wire estimate
+cwire_wellt20 wellt20 vss 2f ; wire estimate
+cwire_wellt21 wellt21 vss 2f ; wire estimate
+cwire_wellt22 wellt22 vss 2f ; wire estimate
+cwire_wellt23 wellt23 vss 2f ; wire estimate
+cwire_wellt24 wellt24 vss 2f ; wire estimate
+cwire_wellt25 wellt25 vss 2f ; wire estimate
+cwire_wellt26 wellt26 vss 2f ; wire estimate
+cwire_wellt27 wellt27 vss 2f ; wire estimate
+cwire_wellt28 wellt28 vss 2f ; wire estimate
+cwire_wellt29 wellt29 vss 2f ; wire estimate
+cwire_wellt30 wellt30 vss 2f ; wire estimate
+cwire_wellt31 wellt31 vss 2f ; wire estimate
+cwire_wellt32 wellt32 vss 2f ; wire estimate
+cwire_wellt33 wellt33 vss 2f ; wire estimate
+cwire_wellt34 wellt34 vss 2f ; wire estimate
+cwire_wellt35 wellt35 vss 2f ; wire estimate
+cwire_wellt36 wellt36 vss 2f ; wire estimate
+cwire_wellt37 wellt37 vss 2f ; wire estimate
+cwire_wellt38 wellt38 vss 2f ; wire estimate
+cwire_wellt39 wellt39 vss 2f ; wire estimate
+cwire_wellt40 wellt40 vss 2f ; wire estimate
+cwire_wellt41 wellt41 vss 2f ; wire estimate
+cwire_wellt42 wellt42 vss 2f ; wire estimate
+cwire_wellt43 wellt43 vss 2f ; wire estimate
+cwire_wellt44 wellt44 vss 2f ; wire estimate
+cwire_wellt45 wellt45 vss 2f ; wire estimate
+cwire_wellt46 wellt46 vss 2f ; wire estimate
+cwire_wellt47 wellt47 vss 2f ; wire estimate
+cwire_wellt48 wellt48 vss 2f ; wire estimate
+cwire_wellt49 wellt49 vss 2f ; wire estimate
+cwire_wellt50 wellt50 vss 2f ; wire estimate
+cwire_wellt51 wellt51 vss 2f ; wire estimate
+cwire_wellt52 wellt52 vss 2f ; wire estimate
+cwire_wellt53 wellt53 vss 2f ; wire estimate
+cwire_wellt54 wellt54 vss 2f ; wire estimate
+cwire_wellt55 wellt55 vss 2f ; wire estimate
+cwire_wellt56 wellt56 vss 2f ; wire estimate
+cwire_wellt57 wellt57 vss 2f ; wire estimate
+cwire_wellt58 wellt58 vss 2f ; wire estimate
+cwire_wellt59 wellt59 vss 2f ; wire estimate
+cwire_wellt60 wellt60 vss 2f ; wire estimate
+cwire_wellt61 wellt61 vss 2f ; wire estimate
+cwire_wellt62 wellt62 vss 2f ; wire estimate
+cwire_welll0 welll0 vss 2f ; wire estimate
+cwire_welll1 welll1 vss 2f ; wire estimate
 .ends dco

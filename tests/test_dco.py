@@ -207,3 +207,20 @@ def test_analyse_of_a_missing_or_garbled_file_fails(tmp_path):
     path.write_text("0 1 2\n3 4\n")
     with pytest.raises(MeasureError):
         dco.analyse(str(path), [(0, 0)], 2e-9, 3e-9)
+
+
+# NGSPICE
+
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\nx1 a 0 no_such_cell\nr1 a 0 1k\n.tran 1n 2n\n.end\n")
+    with pytest.raises(MeasureError):
+        dco.run_ngspice(str(deck), str(tmp_path / "bad.log"))
+
+
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck\nr1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        dco.run_ngspice(str(deck), str(tmp_path / "deck.log"))
