@@ -1,0 +1,190 @@
+Rioma reference receiver additive jitter
+.include circuits/frontend.spice
+
+.param fref=100meg
+.param vcm={vdd/2}
+
+.options method=trap
+* KLU has no noise analysis
+.options sparse
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vdd_rx vdd_rx 0 {vdd}
+xbias vdd ib_rx ib_copy ib_spare vdd 0 bias
+
+* BOARD SOURCE
+* The board couples the sine through capacitors that are a short at 100 MHz, so the source
+* is centred on the pins' own bias level and no DC flows in the termination.
+vref_p src_p 0 dc {vcm} ac 1 sin({vcm} 0.2 {fref})
+vref_n src_n 0 dc {vcm} sin({vcm} -0.2 {fref})
+rboard_p src_p refp 50
+rboard_n src_n refn 50
+
+* DIVIDER OUTPUTS
+* fb rises with ref, as in lock
+vfb fb_src 0 pulse(0 {vdd} 0.6n 30p 30p {0.5/fref-30p} {1/fref})
+vfbb fbb_src 0 pulse({vdd} 0 0.6n 30p 30p {0.5/fref-30p} {1/fref})
+rfb fb_src fb 300
+rfbb fbb_src fbb 300
+cwire_fb fb 0 20f    $ wire estimate
+cwire_fbb fbb 0 20f    $ wire estimate
+
+* FRONT END
+xfront refp refn fb fbb early ref ib_rx vdd 0 frontend
+cwire_ref ref 0 10f    $ wire estimate
+clogic_ref ref 0 5f
+clogic_early early 0 5f
+
+* RECEIVER POWER COPY
+* A second receiver on its own supply, with the same source and loads, gives the receiver's power.
+vcopy_p copy_src_p 0 dc {vcm} sin({vcm} 0.2 {fref})
+vcopy_n copy_src_n 0 dc {vcm} sin({vcm} -0.2 {fref})
+rcopy_p copy_src_p copy_p 50
+rcopy_n copy_src_n copy_n 50
+xrx_copy copy_p copy_n copy_ref ib_copy vdd_rx 0 rx
+xpd_copy copy_ref fb fbb copy_early vdd 0 bbpd
+cwire_copy copy_ref 0 15f    $ wire estimate
+clogic_copy copy_ref 0 5f
+clogic_copy_early copy_early 0 5f
+
+.control
+set num_threads=1
+set failed = 0
+
+* PIN AMPLITUDE
+op
+let half = v(vdd)/2
+set vcm = $&half
+set vth = $&half
+let vp = $vcm + 0.05
+let vn = $vcm - 0.05
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+let amplitude = 0.02/(v(refp) - v(refn))
+let amplitude_n = -amplitude
+alter @vref_p[sin] = [ $vcm $&amplitude 100e6 ]
+alter @vref_n[sin] = [ $vcm $&amplitude_n 100e6 ]
+alter @vcopy_p[sin] = [ $vcm $&amplitude 100e6 ]
+alter @vcopy_n[sin] = [ $vcm $&amplitude_n 100e6 ]
+alter vref_p dc = $vcm
+alter vref_n dc = $vcm
+
+* EDGES AND POWER
+tran 1.5625p 30n 0 1.5625p
+let pins = v(refp) - v(refn)
+let ref_slope = deriv(v(ref))
+let pins_pp = -1
+let t_rise = -1
+let t_fall = -1
+let slope_rise = 0
+let slope_fall = 0
+let copy_current = 1
+meas tran pins_pp pp pins from=10n to=30n > /dev/null
+meas tran t_rise when v(ref)=$vth rise=1 td=15n > /dev/null
+meas tran t_fall when v(ref)=$vth fall=1 td=15n > /dev/null
+if t_rise > 0
+  meas tran slope_rise find ref_slope at=$&t_rise > /dev/null
+end
+if t_fall > 0
+  meas tran slope_fall find ref_slope at=$&t_fall > /dev/null
+end
+meas tran copy_current avg i(vdd_rx) from=10n to=30n > /dev/null
+if abs(pins_pp - 0.8) > 0.01
+  echo "error: the pins see $&pins_pp V peak to peak"
+  set failed = 1
+end
+if t_rise < 0 | t_fall < 0 | slope_rise <= 0 | slope_fall >= 0 | copy_current >= 0
+  echo "error: an edge or the supply current of the receiver was not measured"
+  set failed = 1
+end
+let power = -1e3*copy_current*2*$vcm
+let delay = t_rise - 20n
+set slope_rise = $&slope_rise
+set slope_fall = $&slope_fall
+set power = $&power
+set delay = $&delay
+set pins_pp = $&pins_pp
+
+* CROSSING BIAS POINT
+* ref rises with the pin difference, so the input that holds ref at its threshold is found by bisection.
+let vp = $vcm - 0.05
+let vn = $vcm + 0.05
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+if v(ref) > $vth
+  echo "error: ref is high with the pins 100 mV below their crossing"
+  set failed = 1
+end
+let vp = $vcm + 0.05
+let vn = $vcm - 0.05
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+if v(ref) < $vth
+  echo "error: ref is low with the pins 100 mV above their crossing"
+  set failed = 1
+end
+set low = -0.1
+set high = 0.1
+repeat 40
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  let vp = $vcm + middle/2
+  let vn = $vcm - middle/2
+  alter vref_p dc = $&vp
+  alter vref_n dc = $&vn
+  op
+  if v(ref) > $vth
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy
+end
+let vp = $vcm + $middle/2
+let vn = $vcm - $middle/2
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+let ref_error = v(ref) - $vth
+let crossing = 1e3*(v(refp) - v(refn))
+set crossing = $&crossing
+if abs(ref_error) > 0.01
+  echo "error: no input holds ref at its threshold"
+  set failed = 1
+end
+
+* OUTPUT NOISE
+set vn_rms = 0
+noise v(ref) vref_p dec 40 10k 10g
+let vn_rms = onoise_total
+set vn_rms = $&vn_rms
+if $vn_rms <= 0
+  echo "error: the noise analysis gave no output noise"
+  set failed = 1
+end
+
+* FIGURES
+if $failed = 0
+  let jitter_fs = 1e15*$vn_rms/$slope_rise
+  let jitter_fall_fs = -1e15*$vn_rms/$slope_fall
+  let vn_uv = 1e6*$vn_rms
+  let slope_v_per_ns = 1e-9*$slope_rise
+  let delay_ps = 1e12*$delay
+  let pins_mvpp = 1e3*$pins_pp
+  echo "jitter_fs = $&jitter_fs"
+  echo "jitter_fall_fs = $&jitter_fall_fs"
+  echo "power_mw = $power"
+  echo "slope_v_per_ns = $&slope_v_per_ns"
+  echo "noise_uv = $&vn_uv"
+  echo "crossing_mv = $crossing"
+  echo "delay_ps = $&delay_ps"
+  echo "pins_mvpp = $&pins_mvpp"
+else
+  quit 1
+end
+.endc
+.end
