@@ -16,7 +16,32 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-RESULTS
+Every figure here is from the schematic (no block is drawn yet) and names the bench that made it. Benches are run as `signoff sim signoff/rioma.toml BENCH --corner CORNER`, and the rows of the specification are judged by `signoff run`. No random jitter or phase noise is given yet, because the loop model and the noise budget are not built. Rows not yet met, and parts not yet built, stand in signoff/pending.
+
+### Closed loop on transistors (loop bench)
+
+LOOPTABLE
+
+### Blocks
+
+| block | bench | figure | tt | slow | fast |
+|---|---|---|---|---|---|
+| bias | bias | bias current a pin (µA) | 20.3 | 22.7 | 20.0 |
+| bias | bias | power (µW) | 183 | 195 | 189 |
+| rx | rx | additive jitter, 800 mVpp sine (fs), limit 400 | 191.6 | 247.0 | 181.4 |
+| rx | rx | power (mW) | 4.82 | 4.35 | 5.76 |
+| bbpd | bbpd | decisions of the wrong sign at ±5 ps | 0 | 0 | 0 |
+| bbpd | bbpd | clock to early (ps) | 456 | 1077 | 272 |
+| bbpd | bbpd | power (µW) | 46.1 | 44.4 | 43.6 |
+DCOTABLE| cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
+| cml_div2 + tspc_div16 | div | fb duty (%) | 49.51 | 49.38 | 49.59 |
+| cml_div2 + tspc_div16 | div | fb to fbb skew (ps) | -7.66 | -3.70 | -8.06 |
+| cml_div2 + tspc_div16 | div | power (mW) | 1.19 | 1.18 | 1.31 |
+| obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 49.43 | 52.05 | 49.01 |
+| obuf | obuf, 20 mismatch samples | duty range (%) | 48.82 to 50.31 | 51.82 to 53.02 | 48.70 to 49.26 |
+| obuf | obuf | power with the clock entry (mW) | 3.23 | 2.89 | 3.66 |
+
+The receiver exceeds its 5 mW budget at the fast corner (5.76 mW), and its 250 fs design target is met at slow by 3 fs. The figures of the rx bench were also reached through the front-end configuration (signoff/rioma_frontend.toml), whose row waits for the drawn block.
 
 ## Running it
 
