@@ -4,14 +4,14 @@
 
 **Cause.** The coil's loss is a series resistance, so its parallel resistance falls with the square of frequency, 1.5 times from 3.55 to 2.87 GHz. The switched MIM units and the varactors at full code add loss in the same direction.
 
-**Fix.** The tail is split into a base part and four segments weighted like the band bits, so the tail current grows with the band code. Each segment's gate is switched between the mirror gate and vdd by a pass gate driven from its band driver.
+**Fix.** The tail is split into a base part and four segments weighted like the band bits, so the tail current grows with the band code. Each segment is switched on and off by its band driver (first at its gate, now at its source, see DCO band steps settled 10 LSB short).
 
 A segment weight of 150 µA a band step flattened tt but pushed the fast corner to 2.07 Vpp, because the fast corner reaches the output range in the upper bands. At 50 µA a band step the dco bench under signoff gives:
 
-| corner | swing over all 41 settings | swing in the bands that cover 3.12 to 3.28 GHz |
+| corner | swing over all 41 settings | swing at the settings inside 3.12 to 3.28 GHz |
 |---|---|---|
-| tt | 1.37 to 1.60 Vpp | 1.38 to 1.56 Vpp |
-| slow | 1.07 to 1.53 Vpp | 1.21 to 1.50 Vpp |
-| fast | 1.50 to 1.75 Vpp | 1.57 to 1.75 Vpp |
+| tt | 1.32 to 1.60 Vpp | 1.36 to 1.51 Vpp |
+| slow | 1.02 to 1.53 Vpp | 1.23 to 1.44 Vpp |
+| fast | 1.50 to 1.70 Vpp | 1.54 to 1.70 Vpp |
 
-The slow corner still drops below 1.2 Vpp toward full fine code in bands 7 to 15, which it does not use.
+The slow corner still drops below 1.2 Vpp toward full fine code in bands 6 to 15, below the output range.
