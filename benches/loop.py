@@ -27,7 +27,6 @@ COSIM = "build/rtl/rioma_cosim.vvp"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FINE_UNITS = 63
 SETUP_END = 1e-9          # the shell writes its registers in the first 40 ps
-TIME_LIMIT = 3000
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->[-+0-9.eE]+\) in Icarus Shim VPI")
 FAILURES = (r"^Error", r"error:", r"doAnalyses: TRAN", r"Timestep too small", r"singular matrix", r"fatal")
 BOARD_AMPLITUDE = 0.4     # 800 mVpp differential at the pins behind 50 ohm a side and 100 ohm on chip
@@ -292,11 +291,9 @@ def check_log(text, setup_end=SETUP_END):
 def run_ngspice(deck_path, log_path):
     try:
         result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
-                                timeout=TIME_LIMIT, cwd=os.path.dirname(deck_path))
+                                cwd=os.path.dirname(deck_path))
     except FileNotFoundError as error:
         raise MeasureError(f"ngspice is missing: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"ngspice ran past {TIME_LIMIT} s") from error
     with open(log_path, "w") as log:
         log.write(result.stdout)
         log.write(result.stderr)

@@ -33,7 +33,15 @@ LOOPTABLE
 | bbpd | bbpd | decisions of the wrong sign at ±5 ps | 0 | 0 | 0 |
 | bbpd | bbpd | clock to early (ps) | 456 | 1077 | 272 |
 | bbpd | bbpd | power (µW) | 46.1 | 44.4 | 43.6 |
-DCOTABLE| cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
+| dco | dco | lowest frequency, band 15 fine 255 (GHz), limit 3.12 | 2.9248 | 2.7885 | 3.0484 |
+| dco | dco | highest frequency, band 0 fine 0 (GHz), limit 3.28 | 3.5593 | 3.3857 | 3.7108 |
+| dco | dco | least overlap of adjacent bands (%), limit 20 | 57.9 | 37.0 | 69.3 |
+| dco | dco | fine LSB in band 7 (MHz) | 0.365 | 0.257 | 0.485 |
+| dco | dco | band step (MHz) | 37.2 | 36.1 | 37.5 |
+| dco | dco | tank swing over all settings (Vpp) | 1.32 to 1.60 | 1.02 to 1.53 | 1.50 to 1.70 |
+| dco | dco | DCO power, most (mW) | 5.87 | 5.83 | 6.38 |
+| dco | dco | bench run time (s) | 743 | 746 | 841 |
+| cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
 | cml_div2 + tspc_div16 | div | fb duty (%) | 49.51 | 49.38 | 49.59 |
 | cml_div2 + tspc_div16 | div | fb to fbb skew (ps) | -7.66 | -3.70 | -8.06 |
 | cml_div2 + tspc_div16 | div | power (mW) | 1.19 | 1.18 | 1.31 |
