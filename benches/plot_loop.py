@@ -29,7 +29,8 @@ def main():
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("fb - ref (ps)")
     top.set_title(arguments.title, fontsize=10)
-    bottom.plot(code["time_s"] * 1e9, code["code"], drawstyle="steps-post")
+    loaded = code["time_s"] > 1e-9  # the banks show the preset once the logic has loaded it
+    bottom.plot(code["time_s"][loaded] * 1e9, code["code"][loaded], drawstyle="steps-post")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
