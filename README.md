@@ -20,7 +20,21 @@ Every figure here is from the schematic (no block is drawn yet) and names the be
 
 ### Closed loop on transistors (loop bench)
 
-LOOPTABLE
+The whole loop runs as transistors, with rioma_ctrl in ngspice's d_cosim and bridges only at the logic's pins. It starts in preset mode at the band and code that its own short DCO runs found, with β = 4 LSB, α = β/256 and fb 60 ps behind ref, and runs 40 reference cycles at 50 steps a DCO cycle. A held-code run before it checks the preset from the phase drift of its first cycles and sets the starting phase. locked needs both signs of early, a phase error within ±(4·β·LSB time + 10 ps) over the last 16 cycles, no count error and a preset within 1 LSB.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| locked | 1 | 0 | 0 |
+| reference cycles without 32 DCO cycles | 0 | 0 | 0 |
+| power of every analog block (mW), limit 50 at tt | 14.07 | 13.15 | 16.20 |
+| preset error from the held run (LSB) | 0.24 | 2.23 | -1.42 |
+| phase error at the first decision (ps) | 59.97 | 60.00 | 60.13 |
+| settling into the lock band (ns) | 80 | 380 | 50 |
+| LSB time (ps) | 1.108 | 0.839 | 1.323 |
+| bench run time (minutes) | 39 | 35 | 53 |
+
+These come from `signoff sim signoff/rioma.toml loop --corner CORNER` on the committed design. The run times were taken with up to ten simulations sharing eight cores, and every corner is over the 30 minutes past which the specification's split run serves. At slow and fast the preset check fails, so those corners are not locked, although the fast loop settled within 50 ns. doc/plots/lock_tt.png shows the phase error and the fine code at tt. The limit cycle at tt spans about -16 to +4 ps, which is a noiseless run's deterministic figure and not random jitter.
+
 
 ### Blocks
 
