@@ -20,7 +20,7 @@ Every figure here is from the schematic (no block is drawn yet) and names the be
 
 ### Closed loop on transistors (loop bench)
 
-The whole loop runs as transistors, with rioma_ctrl in ngspice's d_cosim and bridges only at the logic's pins. It starts in preset mode at the band and code that its own short DCO runs found, with β = 4 LSB, α = β/256 and fb 60 ps behind ref, and runs 40 reference cycles at 50 steps a DCO cycle. A held-code run before it checks the preset from the phase drift of its first cycles and sets the starting phase. locked needs both signs of early, a phase error within ±(4·β·LSB time + 10 ps) over the last 16 cycles, no count error and a preset within 1 LSB.
+The whole loop runs as transistors, with rioma_ctrl in ngspice's d_cosim and bridges only at the logic's pins. It starts in preset mode at the band and code that its own short DCO runs found, with β = 4 LSB, α = β/64 and fb 60 ps behind ref, and runs 40 reference cycles at 50 steps a DCO cycle. A held-code run before it checks the preset from the phase drift of its first cycles and sets the starting phase. locked needs both signs of early, a phase error within ±(4·β·LSB time + 10 ps) over the last 16 cycles, no count error and a preset within 1 LSB.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
