@@ -24,12 +24,12 @@ Faults of the plan
      - A fine LSB of 250 kHz is below the smallest cap_var_lvt step, and units of unequal devices step 1.7 and 0.3 LSB.
      - serious
      - One LSB is one minimum varactor per side, and every unit is built of that device.
-     - dco bench, fine codes 0, 64, 128, 192 and 255 in three bands, printed as fine_lsb_mhz.
+     - dco bench, fine codes 0, 64, 128, 192 and 255 in three bands, printed as fine_lsb_mhz. At tt one pair steps 0.365 MHz in band 7, 9 % under the plan's 0.4 MHz, and 0.300 to 0.447 MHz from band 15 to band 0.
    * - DR-3
      - Adjacent bands overlap by only 12.5 % at the slow corner, where the MIM rises 14 % and the varactor swing falls up to 18 %.
      - serious
      - The fine range is about 2.6 coarse steps at tt.
-     - band_overlap row at every corner (dco bench). The crossing run waits for the crossings target.
+     - band_overlap row at every corner (dco bench): 57.9 % at tt, 37.0 % at slow, 69.3 % at fast. The crossing run waits for the crossings target.
    * - DR-4
      - The gain trim can end at the anti-lock point and the tracking gear then needs over 100 µs to lock.
      - serious
@@ -44,7 +44,7 @@ Faults of the plan
      - The DCO that presets the loop is not the loop's DCO, and a preset more than a few LSB off fails the 40-cycle loop.
      - serious
      - Every DCO measurement carries the loop's loads, options and maximum step, and the loop bench presets from its own short DCO run and checks the preset from the phase drift of a held-code run.
-     - loop bench, preset_error_lsb and locked.
+     - loop bench, preset_error_lsb and locked. The preset is 0.24 LSB off at tt, but 2.23 LSB at slow and 1.42 LSB at fast, so those corners stay pending.
    * - DR-7
      - A clkbuf_8 serializer entry cannot carry 3.28 GHz at the slow corner.
      - serious
@@ -59,7 +59,7 @@ Faults of the plan
      - DCO sweeps of 32 start-ups in several benches exceed CI's time.
      - serious
      - One transient a corner steps the codes on the running oscillator, and the loop bench makes only a short DCO run of its own.
-     - Run times in the README.
+     - Run times in the README. The whole loop bench takes 35 to 53 minutes a corner, so the split run of the specification is on the pending list.
    * - DR-10
      - The trim offset clips at a rail for a locked code of 220.
      - minor
@@ -103,3 +103,8 @@ Cases from the second review
      - serious
      - During start-up, the band walk acts whenever the integrator settles more than 80 LSB from mid-scale, not only within 16 LSB of a rail.
      - Not built yet. The rule stands in the description of the band walk and the case is on the pending list (model case that locks at one temperature extreme and drifts to the other).
+
+Changes to the plan
+-------------------
+
+The output buffer is self-biased, so the bias block drives three currents (ib_rx, ib_dco and ib_div) and the plan's ib_obuf is not built. The register block has a reset of its own, so a preset survives en low. Neither change moves a row or a budget.
