@@ -89,3 +89,9 @@ The project needs these tools on PATH: ngspice 45 with its XSPICE code models an
 | signoff | configurations, the locked limits and the pending list |
 | tests | pytest tests of every measurement, the logic benches and their cases |
 | doc | design notes, the design review, failure notes and plots |
+
+## Notes for design runs
+
+- signoff runs ngspice with `ngbehavior=hsa`. A deck run outside signoff without it sees the bias resistor about 10 % off and DCO frequencies about 0.4 % off, so design runs use the same setting.
+- Two `signoff sim` runs of one bench at once need separate `--out` folders.
+- The kit varactors take about three quarters of a DCO deck's matrix load time, which is what sets the length of the dco and loop benches.
