@@ -134,7 +134,8 @@ def write_deck(path, settings, header, netlist, settle, window, data_path):
     return stop
 
 
-def run_ngspice(deck_path, log_path):
+def run_ngspice(deck_path, log_path, check=None):
+    """Run a deck in batch; check, if given, reads the log in place of the usual error scan."""
     try:
         result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
                                 cwd=os.path.dirname(deck_path))
@@ -146,6 +147,9 @@ def run_ngspice(deck_path, log_path):
     text = result.stdout + result.stderr
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
+    if check is not None:
+        check(text)
+        return
     for pattern in (r"^Error", r"error:", r"doAnalyses: TRAN", r"Timestep too small", r"singular matrix"):
         if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
             raise MeasureError(f"ngspice reported a failure ({pattern}), see {log_path}")

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import time as clock
 
@@ -288,20 +287,6 @@ def check_log(text, setup_end=SETUP_END):
                 raise MeasureError(f"ngspice reported a failure: {line.strip()}")
 
 
-def run_ngspice(deck_path, log_path):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
-                                cwd=os.path.dirname(deck_path))
-    except FileNotFoundError as error:
-        raise MeasureError(f"ngspice is missing: {error}") from error
-    with open(log_path, "w") as log:
-        log.write(result.stdout)
-        log.write(result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
-    check_log(result.stdout + result.stderr)
-
-
 def simulate(workdir, name, header, netlist, words, supply, delay, stop):
     preset_path = os.path.join(workdir, f"{name}.hex")
     with open(preset_path, "w") as handle:
@@ -311,7 +296,7 @@ def simulate(workdir, name, header, netlist, words, supply, delay, stop):
     if os.path.exists(data_path):
         os.remove(data_path)
     write_deck(deck_path, header, netlist, preset_path, supply, delay, stop, data_path)
-    run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"))
+    dco.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check_log)
     time, waves = measure.read_wrdata(data_path, WAVES)
     if np.max(waves["loaded"]) < supply / 2:
         raise MeasureError(f"{name}: the logic did not load its preset")
