@@ -250,12 +250,9 @@ def sweep(settings, workdir, header, netlist, settle=SETTLE, window=WINDOW, deta
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"dco bench: signoff environment incomplete: {error}", file=sys.stderr)
+        header, netlist, workdir, vdd = measure.signoff_environment()
+    except MeasureError as error:
+        print(f"dco bench: {error}", file=sys.stderr)
         return 1
 
     began = clock.time()

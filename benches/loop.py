@@ -315,12 +315,9 @@ def edges(time, waves, supply):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"loop bench: signoff environment incomplete: {error}", file=sys.stderr)
+        header, netlist, workdir, supply = measure.signoff_environment()
+    except MeasureError as error:
+        print(f"loop bench: {error}", file=sys.stderr)
         return 1
     if not os.path.exists(os.path.join(ROOT, COSIM)):
         print(f"loop bench: {COSIM} is not built (make build)", file=sys.stderr)

@@ -1,10 +1,24 @@
 """Waveform measurements shared by the Rioma benches."""
 
+import os
+
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+# SIGNOFF COMMAND BENCHES
+
+def signoff_environment(environment=None):
+    """Header, netlist, run folder and supply that signoff hands a command bench."""
+    environment = os.environ if environment is None else environment
+    try:
+        return (environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                environment["SIGNOFF_DIR"], float(environment["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"signoff environment incomplete: {error}") from error
 
 
 # WAVEFORM FILES

@@ -125,3 +125,15 @@ def test_read_wrdata_fails_on_missing_or_garbled(tmp_path):
     short.write_text("0 0 0 1\n1e-12 0.5 1e-12 0.8\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(short, ["a", "b", "c"])
+
+
+# SIGNOFF ENVIRONMENT
+
+def test_signoff_environment_reads_and_fails():
+    environment = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                   "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_VDD": "1.71"}
+    assert measure.signoff_environment(environment) == ("h.spice", "n.spice", "/tmp/run", 1.71)
+    with pytest.raises(measure.MeasureError):
+        measure.signoff_environment({key: value for key, value in environment.items() if key != "SIGNOFF_DIR"})
+    with pytest.raises(measure.MeasureError):
+        measure.signoff_environment(dict(environment, SIGNOFF_VDD="high"))
