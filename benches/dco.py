@@ -31,8 +31,11 @@ PROFILE_CODES = (0, 64, 128, 192, 255)
 MIDDLE_BAND = 7
 
 TAIL_DEVICES = ["xmtail", "xmpdiode"] + [f"xmtailseg{bit}" for bit in range(4)]
-CODE_PINS = ([f"band{bit}" for bit in range(4)] + [f"fine_t{unit}" for unit in range(63)]
-             + ["fine_l0", "fine_l1"])
+FINE_UNITS = 15
+FINE_UNIT_LSB = 16
+FINE_BITS = 4
+CODE_PINS = ([f"band{bit}" for bit in range(4)] + [f"fine_t{unit}" for unit in range(FINE_UNITS)]
+             + [f"fine_b{bit}" for bit in range(FINE_BITS)])
 
 
 # CODES
@@ -42,10 +45,9 @@ def code_levels(band, fine):
     if not 0 <= band <= 15 or not 0 <= fine <= FINE_FULL:
         raise MeasureError(f"code out of range: band {band}, fine {fine}")
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    units = fine // 4
-    levels.update({f"fine_t{unit}": int(unit < units) for unit in range(63)})
-    levels["fine_l1"] = (fine >> 1) & 1
-    levels["fine_l0"] = fine & 1
+    units = fine // FINE_UNIT_LSB
+    levels.update({f"fine_t{unit}": int(unit < units) for unit in range(FINE_UNITS)})
+    levels.update({f"fine_b{bit}": (fine >> bit) & 1 for bit in range(FINE_BITS)})
     return levels
 
 

@@ -24,7 +24,6 @@ JUDGED_CYCLES = 16
 FRACTION_BITS = 18
 COSIM = "build/rtl/rioma_cosim.vvp"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-FINE_UNITS = 63
 SETUP_END = 1e-9          # the shell writes its registers in the first 40 ps
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->[-+0-9.eE]+\) in Icarus Shim VPI")
 FAILURES = (r"^Error", r"error:", r"doAnalyses: TRAN", r"Timestep too small", r"singular matrix", r"fatal")
@@ -136,8 +135,8 @@ def mean_power(time, supply_current, supply, start, stop):
 # DECK
 
 def logic_outputs():
-    return ([f"band{bit}" for bit in (3, 2, 1, 0)] + [f"fine_t{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
-            + ["fine_l1", "fine_l0"] + [f"code{bit}" for bit in range(7, -1, -1)]
+    return ([f"band{bit}" for bit in (3, 2, 1, 0)] + [f"fine_t{unit}" for unit in range(dco.FINE_UNITS - 1, -1, -1)]
+            + [f"fine_b{bit}" for bit in range(dco.FINE_BITS - 1, -1, -1)] + [f"code{bit}" for bit in range(7, -1, -1)]
             + [f"integral{bit}" for bit in range(7, -1, -1)] + ["preset_loaded"])
 
 

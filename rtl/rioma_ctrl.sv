@@ -12,8 +12,8 @@ module rioma_ctrl
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
   output logic [3:0] band,
-  output logic [62:0] fine_t,
-  output logic [1:0] fine_l,
+  output logic [14:0] fine_t,
+  output logic [3:0] fine_b,
   output logic lock,
   output logic cal_fail
 );
@@ -43,17 +43,17 @@ module rioma_ctrl
   logic [7:0] code_up;
   logic [7:0] code_down;
   logic [7:0] code;
-  logic [62:0] thermometer_up;
-  logic [62:0] thermometer_down;
-  logic [1:0] binary_up;
-  logic [1:0] binary_down;
-  logic [62:0] fine_t_held;
-  logic [1:0] fine_l_held;
+  logic [14:0] thermometer_up;
+  logic [14:0] thermometer_down;
+  logic [3:0] binary_up;
+  logic [3:0] binary_down;
+  logic [14:0] fine_t_held;
+  logic [3:0] fine_b_held;
 
   logic [3:0] idle_band;
   logic [7:0] idle_code;
-  logic [62:0] idle_thermometer;
-  logic [1:0] idle_binary;
+  logic [14:0] idle_thermometer;
+  logic [3:0] idle_binary;
 
   // RESET RELEASE
   rioma_reset reset_release (
@@ -150,11 +150,11 @@ module rioma_ctrl
     if (!reset_n) begin
       code <= 8'd0;
       fine_t_held <= '0;
-      fine_l_held <= 2'd0;
+      fine_b_held <= 4'd0;
     end else begin
       code <= early_sample ? code_up : code_down;
       fine_t_held <= early_sample ? thermometer_up : thermometer_down;
-      fine_l_held <= early_sample ? binary_up : binary_down;
+      fine_b_held <= early_sample ? binary_up : binary_down;
     end
 
   // OUTPUTS
@@ -171,7 +171,7 @@ module rioma_ctrl
 
   assign band = running ? loop_band : idle_band;
   assign fine_t = running ? fine_t_held : idle_thermometer;
-  assign fine_l = running ? fine_l_held : idle_binary;
+  assign fine_b = running ? fine_b_held : idle_binary;
 
   // LOCK DETECT
   assign lock = 1'b0;

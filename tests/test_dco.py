@@ -27,17 +27,17 @@ def sampled_sine(frequency, stop, step=dco.MAX_STEP, amplitude=0.7, phase=0.3):
 # CODES
 
 def test_fine_code_splits_into_units_and_binary_bits():
-    levels = dco.code_levels(5, 6)
+    levels = dco.code_levels(5, 22)
     assert [levels[f"band{bit}"] for bit in range(4)] == [1, 0, 1, 0]
     assert levels["fine_t0"] == 1 and levels["fine_t1"] == 0
-    assert levels["fine_l1"] == 1 and levels["fine_l0"] == 0
+    assert [levels[f"fine_b{bit}"] for bit in range(4)] == [0, 1, 1, 0]
     full = dco.code_levels(0, 255)
-    assert sum(full[f"fine_t{unit}"] for unit in range(63)) == 63
-    assert full["fine_l1"] == 1 and full["fine_l0"] == 1
+    assert sum(full[f"fine_t{unit}"] for unit in range(15)) == 15
+    assert all(full[f"fine_b{bit}"] == 1 for bit in range(4))
     for band, fine in ((3, 0), (9, 129), (15, 254)):
         levels = dco.code_levels(band, fine)
-        units = sum(levels[f"fine_t{unit}"] for unit in range(63))
-        assert 4 * units + 2 * levels["fine_l1"] + levels["fine_l0"] == fine
+        units = sum(levels[f"fine_t{unit}"] for unit in range(15))
+        assert 16 * units + sum(levels[f"fine_b{bit}"] << bit for bit in range(4)) == fine
 
 
 def test_code_out_of_range_fails():
@@ -63,7 +63,7 @@ def test_code_sources_hold_each_setting_through_its_window(tmp_path):
     dco.write_deck(str(deck), settings, "header.spice", "cells.spice", 2e-9, 3e-9, "data.txt")
     text = deck.read_text()
     slot = 5e-9
-    for pin in ("band0", "band3", "fine_t0", "fine_t31", "fine_t40", "fine_l1"):
+    for pin in ("band0", "band3", "fine_t0", "fine_t7", "fine_t8", "fine_b1"):
         points = re.search(rf"^vcode_{pin} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
         times = [float(value) for value in points[0::2]]
         values = points[1::2]

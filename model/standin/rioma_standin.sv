@@ -30,15 +30,15 @@ module rioma_standin;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic [3:0] band;
-  logic [62:0] fine_t;
-  logic [1:0] fine_l;
+  logic [14:0] fine_t;
+  logic [3:0] fine_b;
   logic lock;
   logic cal_fail;
 
   rioma_ctrl controller (
     .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .band(band), .fine_t(fine_t), .fine_l(fine_l), .lock(lock), .cal_fail(cal_fail)
+    .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
 
   // REFERENCE AND DETECTOR
@@ -60,10 +60,10 @@ module rioma_standin;
 
   function automatic int bank_code();
     int units = 0;
-    for (int unit = 0; unit < 63; unit++) units += fine_t[unit];
-    for (int unit = 0; unit < 63; unit++)
+    for (int unit = 0; unit < 15; unit++) units += fine_t[unit];
+    for (int unit = 0; unit < 15; unit++)
       if (fine_t[unit] !== (unit < units)) return -1;
-    return 4 * units + fine_l;
+    return 16 * units + fine_b;
   endfunction
 
   function automatic real oscillator_frequency();

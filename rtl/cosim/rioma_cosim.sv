@@ -9,9 +9,8 @@ module rioma_cosim
   input  logic early,
   input  logic en,
   output logic [3:0] band,
-  output logic [62:32] fine_t_upper,      // d_cosim carries at most 32 bits a port
-  output logic [31:0] fine_t_lower,
-  output logic [1:0] fine_l,
+  output logic [14:0] fine_t,
+  output logic [3:0] fine_b,
   output logic [7:0] code,                // fine code on the banks
   output logic [7:0] integral,            // integer part of the integrator
   output logic preset_loaded
@@ -28,7 +27,6 @@ module rioma_cosim
   logic [3:0] reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
-  logic [62:0] fine_t;
   logic lock;
   logic cal_fail;
 
@@ -71,14 +69,12 @@ module rioma_cosim
     .reg_rdata(reg_rdata),
     .band(band),
     .fine_t(fine_t),
-    .fine_l(fine_l),
+    .fine_b(fine_b),
     .lock(lock),
     .cal_fail(cal_fail)
   );
 
   // PINS
-  assign fine_t_upper = fine_t[62:32];
-  assign fine_t_lower = fine_t[31:0];
   assign code = controller.running ? controller.code : controller.idle_code;
   assign integral = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
 

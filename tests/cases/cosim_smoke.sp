@@ -23,41 +23,25 @@ cen en 0 10f
 * BRIDGES AND LOGIC
 ainputs [ref fb early en] [d_ref d_fb d_early d_en] input_bridge
 .model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
-alogic [d_ref d_fb d_early d_en] [ d_band3 d_band2 d_band1 d_band0 d_fine_t62 d_fine_t61
-+ d_fine_t60 d_fine_t59 d_fine_t58 d_fine_t57 d_fine_t56 d_fine_t55 d_fine_t54
-+ d_fine_t53 d_fine_t52 d_fine_t51 d_fine_t50 d_fine_t49 d_fine_t48 d_fine_t47
-+ d_fine_t46 d_fine_t45 d_fine_t44 d_fine_t43 d_fine_t42 d_fine_t41 d_fine_t40
-+ d_fine_t39 d_fine_t38 d_fine_t37 d_fine_t36 d_fine_t35 d_fine_t34 d_fine_t33
-+ d_fine_t32 d_fine_t31 d_fine_t30 d_fine_t29 d_fine_t28 d_fine_t27 d_fine_t26
-+ d_fine_t25 d_fine_t24 d_fine_t23 d_fine_t22 d_fine_t21 d_fine_t20 d_fine_t19
-+ d_fine_t18 d_fine_t17 d_fine_t16 d_fine_t15 d_fine_t14 d_fine_t13 d_fine_t12
-+ d_fine_t11 d_fine_t10 d_fine_t9 d_fine_t8 d_fine_t7 d_fine_t6 d_fine_t5 d_fine_t4
-+ d_fine_t3 d_fine_t2 d_fine_t1 d_fine_t0 d_fine_l1 d_fine_l0 d_code7 d_code6 d_code5
-+ d_code4 d_code3 d_code2 d_code1 d_code0 d_integral7 d_integral6 d_integral5
-+ d_integral4 d_integral3 d_integral2 d_integral1 d_integral0 d_preset_loaded ] logic
+alogic [d_ref d_fb d_early d_en] [ d_band3 d_band2 d_band1 d_band0 d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11
++ d_fine_t10 d_fine_t9 d_fine_t8 d_fine_t7 d_fine_t6 d_fine_t5 d_fine_t4 d_fine_t3
++ d_fine_t2 d_fine_t1 d_fine_t0 d_fine_b3 d_fine_b2 d_fine_b1 d_fine_b0 d_code7
++ d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_integral7
++ d_integral6 d_integral5 d_integral4 d_integral3 d_integral2 d_integral1 d_integral0 d_preset_loaded
++ ] logic
 .model logic d_cosim simulation="ivlng" sim_args=["build/rtl/rioma_cosim.vvp" "+preset:tests/cases/cosim_preset.hex"] delay=1e-12
-aoutputs [ d_band3 d_band2 d_band1 d_band0 d_fine_t62 d_fine_t61 d_fine_t60 d_fine_t59
-+ d_fine_t58 d_fine_t57 d_fine_t56 d_fine_t55 d_fine_t54 d_fine_t53 d_fine_t52
-+ d_fine_t51 d_fine_t50 d_fine_t49 d_fine_t48 d_fine_t47 d_fine_t46 d_fine_t45
-+ d_fine_t44 d_fine_t43 d_fine_t42 d_fine_t41 d_fine_t40 d_fine_t39 d_fine_t38
-+ d_fine_t37 d_fine_t36 d_fine_t35 d_fine_t34 d_fine_t33 d_fine_t32 d_fine_t31
-+ d_fine_t30 d_fine_t29 d_fine_t28 d_fine_t27 d_fine_t26 d_fine_t25 d_fine_t24
-+ d_fine_t23 d_fine_t22 d_fine_t21 d_fine_t20 d_fine_t19 d_fine_t18 d_fine_t17
-+ d_fine_t16 d_fine_t15 d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11 d_fine_t10 d_fine_t9
-+ d_fine_t8 d_fine_t7 d_fine_t6 d_fine_t5 d_fine_t4 d_fine_t3 d_fine_t2 d_fine_t1
-+ d_fine_t0 d_fine_l1 d_fine_l0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
-+ d_code0 d_integral7 d_integral6 d_integral5 d_integral4 d_integral3 d_integral2
-+ d_integral1 d_integral0 d_preset_loaded ]
-+ [ band3 band2 band1 band0 fine_t62 fine_t61 fine_t60 fine_t59 fine_t58 fine_t57
-+ fine_t56 fine_t55 fine_t54 fine_t53 fine_t52 fine_t51 fine_t50 fine_t49 fine_t48
-+ fine_t47 fine_t46 fine_t45 fine_t44 fine_t43 fine_t42 fine_t41 fine_t40 fine_t39
-+ fine_t38 fine_t37 fine_t36 fine_t35 fine_t34 fine_t33 fine_t32 fine_t31 fine_t30
-+ fine_t29 fine_t28 fine_t27 fine_t26 fine_t25 fine_t24 fine_t23 fine_t22 fine_t21
-+ fine_t20 fine_t19 fine_t18 fine_t17 fine_t16 fine_t15 fine_t14 fine_t13 fine_t12
-+ fine_t11 fine_t10 fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2
-+ fine_t1 fine_t0 fine_l1 fine_l0 code7 code6 code5 code4 code3 code2 code1 code0
-+ integral7 integral6 integral5 integral4 integral3 integral2 integral1 integral0
-+ preset_loaded ] output_bridge
+aoutputs [ d_band3 d_band2 d_band1 d_band0 d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11
++ d_fine_t10 d_fine_t9 d_fine_t8 d_fine_t7 d_fine_t6 d_fine_t5 d_fine_t4 d_fine_t3
++ d_fine_t2 d_fine_t1 d_fine_t0 d_fine_b3 d_fine_b2 d_fine_b1 d_fine_b0 d_code7
++ d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_integral7
++ d_integral6 d_integral5 d_integral4 d_integral3 d_integral2 d_integral1 d_integral0 d_preset_loaded
++ ]
++ [ band3 band2 band1 band0 fine_t14 fine_t13 fine_t12 fine_t11
++ fine_t10 fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3
++ fine_t2 fine_t1 fine_t0 fine_b3 fine_b2 fine_b1 fine_b0 code7
++ code6 code5 code4 code3 code2 code1 code0 integral7
++ integral6 integral5 integral4 integral3 integral2 integral1 integral0 preset_loaded
++ ] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={supply} out_undef=0.9 t_rise=50p t_fall=50p
 
 .control
@@ -68,14 +52,10 @@ tran 1p 100n 0 6.25p
 let code = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9) + 64*(v(code6) gt 0.9) + 128*(v(code7) gt 0.9)
 let integral = (v(integral0) gt 0.9) + 2*(v(integral1) gt 0.9) + 4*(v(integral2) gt 0.9) + 8*(v(integral3) gt 0.9) + 16*(v(integral4) gt 0.9) + 32*(v(integral5) gt 0.9) + 64*(v(integral6) gt 0.9) + 128*(v(integral7) gt 0.9)
 let band = (v(band0) gt 0.9) + 2*(v(band1) gt 0.9) + 4*(v(band2) gt 0.9) + 8*(v(band3) gt 0.9)
-let binary = (v(fine_l0) gt 0.9) + 2*(v(fine_l1) gt 0.9)
-let units = (v(fine_t0) gt 0.9) + (v(fine_t1) gt 0.9) + (v(fine_t2) gt 0.9) + (v(fine_t3) gt 0.9) + (v(fine_t4) gt 0.9) + (v(fine_t5) gt 0.9) + (v(fine_t6) gt 0.9) + (v(fine_t7) gt 0.9) + (v(fine_t8) gt 0.9)
-let units = units + (v(fine_t9) gt 0.9) + (v(fine_t10) gt 0.9) + (v(fine_t11) gt 0.9) + (v(fine_t12) gt 0.9) + (v(fine_t13) gt 0.9) + (v(fine_t14) gt 0.9) + (v(fine_t15) gt 0.9) + (v(fine_t16) gt 0.9) + (v(fine_t17) gt 0.9)
-let units = units + (v(fine_t18) gt 0.9) + (v(fine_t19) gt 0.9) + (v(fine_t20) gt 0.9) + (v(fine_t21) gt 0.9) + (v(fine_t22) gt 0.9) + (v(fine_t23) gt 0.9) + (v(fine_t24) gt 0.9) + (v(fine_t25) gt 0.9) + (v(fine_t26) gt 0.9)
-let units = units + (v(fine_t27) gt 0.9) + (v(fine_t28) gt 0.9) + (v(fine_t29) gt 0.9) + (v(fine_t30) gt 0.9) + (v(fine_t31) gt 0.9) + (v(fine_t32) gt 0.9) + (v(fine_t33) gt 0.9) + (v(fine_t34) gt 0.9) + (v(fine_t35) gt 0.9)
-let units = units + (v(fine_t36) gt 0.9) + (v(fine_t37) gt 0.9) + (v(fine_t38) gt 0.9) + (v(fine_t39) gt 0.9) + (v(fine_t40) gt 0.9) + (v(fine_t41) gt 0.9) + (v(fine_t42) gt 0.9) + (v(fine_t43) gt 0.9) + (v(fine_t44) gt 0.9)
-let units = units + (v(fine_t45) gt 0.9) + (v(fine_t46) gt 0.9) + (v(fine_t47) gt 0.9) + (v(fine_t48) gt 0.9) + (v(fine_t49) gt 0.9) + (v(fine_t50) gt 0.9) + (v(fine_t51) gt 0.9) + (v(fine_t52) gt 0.9) + (v(fine_t53) gt 0.9)
-let units = units + (v(fine_t54) gt 0.9) + (v(fine_t55) gt 0.9) + (v(fine_t56) gt 0.9) + (v(fine_t57) gt 0.9) + (v(fine_t58) gt 0.9) + (v(fine_t59) gt 0.9) + (v(fine_t60) gt 0.9) + (v(fine_t61) gt 0.9) + (v(fine_t62) gt 0.9)
+let binary = (v(fine_b0) gt 0.9) + 2*(v(fine_b1) gt 0.9) + 4*(v(fine_b2) gt 0.9) + 8*(v(fine_b3) gt 0.9)
+let units = (v(fine_t0) gt 0.9) + (v(fine_t1) gt 0.9) + (v(fine_t2) gt 0.9) + (v(fine_t3) gt 0.9) + (v(fine_t4) gt 0.9)
+let units = units + (v(fine_t5) gt 0.9) + (v(fine_t6) gt 0.9) + (v(fine_t7) gt 0.9) + (v(fine_t8) gt 0.9) + (v(fine_t9) gt 0.9)
+let units = units + (v(fine_t10) gt 0.9) + (v(fine_t11) gt 0.9) + (v(fine_t12) gt 0.9) + (v(fine_t13) gt 0.9) + (v(fine_t14) gt 0.9)
 let loaded = v(preset_loaded) gt 0.9
 
 * CHECKS
@@ -83,7 +63,7 @@ let loaded = v(preset_loaded) gt 0.9
 * first decision reaches the code at 32 ns. The decision that early went low reaches it at 72 ns.
 set names = ( loaded band code units binary code band code units binary integral code units binary integral )
 set times = ( 4n 4n 4n 4n 4n 31n 35n 35n 35n 35n 35n 75n 75n 75n 75n )
-set wanted = ( 1 7 131 32 3 131 7 136 34 0 131 126 31 2 131 )
+set wanted = ( 1 7 131 8 3 131 7 136 8 8 131 126 7 14 131 )
 let failures = 0
 let index = 0
 repeat 15

@@ -16,27 +16,27 @@ module ctrl_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic [3:0] band;
-  logic [62:0] fine_t;
-  logic [1:0] fine_l;
+  logic [14:0] fine_t;
+  logic [3:0] fine_b;
   logic lock;
   logic cal_fail;
 
   rioma_ctrl controller (
     .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .band(band), .fine_t(fine_t), .fine_l(fine_l), .lock(lock), .cal_fail(cal_fail)
+    .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
 
   // Fine code read back from the bank pins, -1 when they are not a valid thermometer.
   function automatic int pin_code();
     int units = 0;
-    for (int unit = 0; unit < 63; unit++) begin
+    for (int unit = 0; unit < 15; unit++) begin
       if (fine_t[unit] !== 1'b0 && fine_t[unit] !== 1'b1) return -1;
       if (fine_t[unit] && unit != units) return -1;
       units += fine_t[unit];
     end
-    if ($isunknown(fine_l)) return -1;
-    return 4 * units + fine_l;
+    if ($isunknown(fine_b)) return -1;
+    return 16 * units + fine_b;
   endfunction
 
   // One reference period. The detector output changes 1 ns after the rising edge and the

@@ -15,8 +15,8 @@ module reset_tb;
   logic [15:0] reg_wdata;
   logic [15:0] reg_rdata;
   logic [3:0] band;
-  logic [62:0] fine_t;
-  logic [1:0] fine_l;
+  logic [14:0] fine_t;
+  logic [3:0] fine_b;
   logic lock;
   logic cal_fail;
 
@@ -25,7 +25,7 @@ module reset_tb;
   rioma_ctrl controller (
     .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .band(band), .fine_t(fine_t), .fine_l(fine_l), .lock(lock), .cal_fail(cal_fail)
+    .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
 
   function automatic int count_unknown(input logic [84:0] bits);
@@ -35,7 +35,7 @@ module reset_tb;
   endfunction
 
   task automatic check_known(input string name);
-    int count = count_unknown({reg_rdata, band, fine_t, fine_l, lock, cal_fail});
+    int count = count_unknown({reg_rdata, band, fine_t, fine_b, lock, cal_fail});
     unknown_total += count;
     check(name, count == 0, $sformatf("%0d unknown output bits", count));
   endtask
@@ -50,7 +50,7 @@ module reset_tb;
   initial begin
     // POWER-UP
     // Every input is unknown until the resets are applied, and the reference has not started.
-    #5 check("outputs are unknown before reset", count_unknown({band, fine_t, fine_l}) > 0,
+    #5 check("outputs are unknown before reset", count_unknown({band, fine_t, fine_b}) > 0,
              "the bench cannot see an unknown output");
     en = 1'b0;
     reg_reset_n = 1'b0;

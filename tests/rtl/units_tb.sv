@@ -28,8 +28,8 @@ module units_tb;
   logic [7:0] code_down;
 
   logic [7:0] decode_code = 8'd0;
-  logic [62:0] thermometer;
-  logic [1:0] binary;
+  logic [14:0] thermometer;
+  logic [3:0] binary;
 
   rioma_loop_filter loop_filter (
     .clk(clk), .preload(preload), .early(filter_early), .start_level(start_level),
@@ -111,8 +111,8 @@ module units_tb;
   endtask
 
   // DECODE
-  task automatic check_decode(input logic [7:0] code, input logic [62:0] expected_units,
-                              input logic [1:0] expected_binary);
+  task automatic check_decode(input logic [7:0] code, input logic [14:0] expected_units,
+                              input logic [3:0] expected_binary);
     decode_code = code;
     #1;
     check($sformatf("decode %0d", code), thermometer === expected_units && binary === expected_binary,
@@ -214,13 +214,13 @@ module units_tb;
     #1 check("late decision keeps the lower residue", code_up === 8'd100, $sformatf("%0d", code_up));
 
     // DECODE
-    check_decode(8'd0, 63'd0, 2'd0);
-    check_decode(8'd1, 63'd0, 2'd1);
-    check_decode(8'd2, 63'd0, 2'd2);
-    check_decode(8'd3, 63'd0, 2'd3);
-    check_decode(8'd4, 63'd1, 2'd0);
-    check_decode(8'd128, {31'd0, {32{1'b1}}}, 2'd0);
-    check_decode(8'd255, {63{1'b1}}, 2'd3);
+    check_decode(8'd0, 15'd0, 4'd0);
+    check_decode(8'd1, 15'd0, 4'd1);
+    check_decode(8'd6, 15'd0, 4'd6);
+    check_decode(8'd15, 15'd0, 4'd15);
+    check_decode(8'd16, 15'd1, 4'd0);
+    check_decode(8'd128, {7'd0, {8{1'b1}}}, 4'd0);
+    check_decode(8'd255, {15{1'b1}}, 4'd15);
 
     finish_bench();
   end

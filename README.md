@@ -6,7 +6,7 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
  refp/refn --[rx]--ref--+--------------------------> clk  [rioma_ctrl]  regs
  100 MHz sine           +--> clk [bbpd] early ------>     en (async reset)
                                d ^   ^ db                 band[3:0]
-            fb/fbb +-----------+   |        fb -->  fine_t[62:0], fine_l[1:0]
+            fb/fbb +-----------+   |        fb -->  fine_t[14:0], fine_b[3:0]
   [tspc_div16] <-- [cml_div2] <--+ |                            |
                                  outp/outn <----------------- [dco] <- ib_dco
                  [coil] pi model |                              |

@@ -6,7 +6,7 @@ rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fin
 
 The fine level is the integrator plus the proportional step, in unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the loop has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator saturates at both rails.
 
-A first-order ΣΔ dithers the fraction onto the fine LSB. The integer code c drives c >> 2 thermometer units of four varactors and the binary pair fine_l = c & 3.
+A first-order ΣΔ dithers the fraction onto the fine LSB. The integer code c drives c >> 4 thermometer units of sixteen varactors and the binary bits fine_b = c & 15.
 
 | gear | β | α |
 |---|---|---|
