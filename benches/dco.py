@@ -1,7 +1,5 @@
 import csv
 import os
-import re
-import subprocess
 import sys
 import time as clock
 
@@ -9,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -136,27 +135,6 @@ def write_deck(path, settings, header, netlist, settle, window, data_path):
     return stop
 
 
-def run_ngspice(deck_path, log_path, check=None):
-    """Run a deck in batch; check, if given, reads the log in place of the usual error scan."""
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
-                                cwd=os.path.dirname(deck_path))
-    except FileNotFoundError as error:
-        raise MeasureError(f"ngspice is missing: {error}") from error
-    with open(log_path, "w") as log:
-        log.write(result.stdout)
-        log.write(result.stderr)
-    text = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
-    if check is not None:
-        check(text)
-        return
-    for pattern in (r"^Error", r"error:", r"doAnalyses: TRAN", r"Timestep too small", r"singular matrix"):
-        if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
-            raise MeasureError(f"ngspice reported a failure ({pattern}), see {log_path}")
-
-
 # MEASUREMENTS
 
 def window_frequency(time, signal, start, stop, minimum_cycles=4):
@@ -243,7 +221,7 @@ def sweep(settings, workdir, header, netlist, settle=SETTLE, window=WINDOW, deta
     if os.path.exists(data_path):
         os.remove(data_path)
     write_deck(deck_path, settings, header, netlist, settle, window, data_path)
-    run_ngspice(deck_path, os.path.join(workdir, "dco_sweep.log"))
+    spice.run_ngspice(deck_path, os.path.join(workdir, "dco_sweep.log"))
     results = analyse(data_path, settings, settle, window)
     if details is not None:
         details.extend(results)

@@ -1,7 +1,6 @@
 """Closed Rioma loop on transistors with the logic in d_cosim, one corner a run."""
 
 import os
-import re
 import sys
 import time as clock
 
@@ -10,6 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,8 +25,6 @@ FRACTION_BITS = 18
 COSIM = "build/rtl/rioma_cosim.vvp"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SETUP_END = 1e-9          # the shell writes its registers in the first 40 ps
-REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->[-+0-9.eE]+\) in Icarus Shim VPI")
-FAILURES = (r"^Error", r"error:", r"doAnalyses: TRAN", r"Timestep too small", r"singular matrix", r"fatal")
 BOARD_AMPLITUDE = 0.4     # 800 mVpp differential at the pins behind 50 ohm a side and 100 ohm on chip
 # The board sine rests at its negative peak until the delay, so ref starts with a clean edge.
 FIRST_DECISION = 2        # ref edge at which the logic makes its first decision
@@ -269,21 +267,7 @@ def choose_preset(table, target, extend=False):
 
 
 def check_log(text, setup_end=SETUP_END):
-    """Fail on any ngspice error but the shim's time reversals while the logic loads its preset.
-
-    The Icarus shim cannot step back when ngspice rejects a time step. Before setup_end only
-    the shell's own register writes run, and no pin of the logic has moved, so a reversal
-    there changes nothing; anywhere later it could move a decision, so it fails the run.
-    """
-    for line in text.splitlines():
-        reversal = REVERSAL.search(line)
-        if reversal:
-            if float(reversal.group(1)) > setup_end:
-                raise MeasureError(f"the logic's time went backwards late in the run: {line.strip()}")
-            continue
-        for pattern in FAILURES:
-            if re.search(pattern, line, re.IGNORECASE):
-                raise MeasureError(f"ngspice reported a failure: {line.strip()}")
+    spice.check_cosim(text, setup_end)
 
 
 def simulate(workdir, name, header, netlist, words, supply, delay, stop):
@@ -295,7 +279,7 @@ def simulate(workdir, name, header, netlist, words, supply, delay, stop):
     if os.path.exists(data_path):
         os.remove(data_path)
     write_deck(deck_path, header, netlist, preset_path, supply, delay, stop, data_path)
-    dco.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check_log)
+    spice.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check_log)
     time, waves = measure.read_wrdata(data_path, WAVES)
     if np.max(waves["loaded"]) < supply / 2:
         raise MeasureError(f"{name}: the logic did not load its preset")

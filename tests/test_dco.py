@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import dco  # noqa: E402
+import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -215,7 +216,7 @@ def test_a_deck_that_ngspice_rejects_fails(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad deck\nx1 a 0 no_such_cell\nr1 a 0 1k\n.tran 1n 2n\n.end\n")
     with pytest.raises(MeasureError):
-        dco.run_ngspice(str(deck), str(tmp_path / "bad.log"))
+        spice.run_ngspice(str(deck), str(tmp_path / "bad.log"))
 
 
 def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -223,4 +224,4 @@ def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("deck\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasureError):
-        dco.run_ngspice(str(deck), str(tmp_path / "deck.log"))
+        spice.run_ngspice(str(deck), str(tmp_path / "deck.log"))
