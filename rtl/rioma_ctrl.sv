@@ -27,15 +27,38 @@ module rioma_ctrl
   logic [LEVEL_BITS-1:0] preset_level;
   logic [GAIN_BITS-1:0] preset_beta;
   logic [GAIN_BITS-1:0] preset_alpha;
+  logic [15:0] trim_scale;
+  logic [5:0] lock_run;
+  logic [5:0] loss_run;
+  logic [3:0] count_tolerance;
+  logic band_fixed;
+  logic code_fixed;
+  logic [3:0] fixed_band;
+  logic [7:0] fixed_code;
+  logic gear_fixed;
 
   state_t state;
   logic running;
+  logic load;
   logic [LEVEL_BITS-1:0] start_level;
   logic [3:0] loop_band;
   logic [GAIN_BITS-1:0] alpha;
   logic [GAIN_BITS-1:0] beta;
   logic [LEVEL_BITS-1:0] gamma;
   logic [LEVEL_BITS-1:0] delta;
+  logic sequence_forcing;
+  logic [7:0] sequence_code;
+  logic search_clear;
+  logic sequence_fail;
+  logic [TRIM_COUNT_BITS-1:0] trim_count;
+  logic [GAIN_BITS-1:0] track_beta;
+
+  logic tracking;
+  logic [9:0] edge_count;
+  logic window_clear;
+  logic window_lock;
+  logic loss;
+  logic rail;
 
   logic [LEVEL_BITS-1:0] integral;
   logic [LEVEL_BITS-1:0] level_up;
@@ -47,6 +70,10 @@ module rioma_ctrl
   logic [14:0] thermometer_down;
   logic [3:0] binary_up;
   logic [3:0] binary_down;
+  logic forcing;
+  logic [7:0] forced_code;
+  logic [14:0] forced_thermometer;
+  logic [3:0] forced_binary;
   logic [14:0] fine_t_held;
   logic [3:0] fine_b_held;
 
@@ -71,13 +98,24 @@ module rioma_ctrl
     .address(reg_addr),
     .write_data(reg_wdata),
     .read_data(reg_rdata),
+    .trim_count_word(16'(trim_count)),
+    .track_beta_word(|track_beta[GAIN_BITS-1:16] ? 16'hffff : track_beta[15:0]),
     .code_word({integral[LEVEL_BITS-1:FRACTION_BITS], code}),
-    .status_word({8'd0, loop_band, state, cal_fail, lock}),
+    .status_word({4'd0, state, band, 2'd0, cal_fail, lock}),
     .preset(preset),
     .preset_band(preset_band),
     .preset_level(preset_level),
     .preset_beta(preset_beta),
-    .preset_alpha(preset_alpha)
+    .preset_alpha(preset_alpha),
+    .trim_scale(trim_scale),
+    .lock_run(lock_run),
+    .loss_run(loss_run),
+    .count_tolerance(count_tolerance),
+    .band_fixed(band_fixed),
+    .code_fixed(code_fixed),
+    .fixed_band(fixed_band),
+    .fixed_code(fixed_code),
+    .gear_fixed(gear_fixed)
   );
 
   // DETECTOR SAMPLE
@@ -85,6 +123,15 @@ module rioma_ctrl
   // the decision reaches the code at the next rising edge. The sample has no reset, because
   // every register that it steers is loaded while the reset is held.
   always_ff @(negedge clk) early_sample <= early;
+
+  // FB EDGES
+  rioma_edge_counter edge_counter (
+    .clk(clk),
+    .reset_n(reset_n),
+    .fb(fb),
+    .clear(search_clear | window_clear),
+    .count(edge_count)
+  );
 
   // SEQUENCER
   rioma_sequencer sequencer (
@@ -96,20 +143,59 @@ module rioma_ctrl
     .preset_level(preset_level),
     .preset_beta(preset_beta),
     .preset_alpha(preset_alpha),
+    .band_fixed(band_fixed),
+    .gear_fixed(gear_fixed),
+    .trim_scale(trim_scale),
+    .early(early_sample),
+    .integral(integral),
+    .bank_code(code),
+    .edge_count(edge_count),
+    .lock(window_lock),
+    .loss(loss),
+    .rail(rail),
     .state(state),
     .running(running),
+    .load(load),
     .start_level(start_level),
     .band(loop_band),
     .alpha(alpha),
     .beta(beta),
     .gamma(gamma),
-    .delta(delta)
+    .delta(delta),
+    .forcing(sequence_forcing),
+    .forced_code(sequence_code),
+    .edge_clear(search_clear),
+    .cal_fail(sequence_fail),
+    .trim_count(trim_count),
+    .track_beta(track_beta)
   );
+
+  // LOCK DETECT
+  assign tracking = state == STATE_TRACK;
+
+  rioma_lock_detect lock_detect (
+    .clk(clk),
+    .reset_n(reset_n),
+    .active(tracking),
+    .early(early_sample),
+    .integral(integral),
+    .edge_count(edge_count),
+    .lock_run(lock_run),
+    .loss_run(loss_run),
+    .count_tolerance(count_tolerance),
+    .edge_clear(window_clear),
+    .lock(window_lock),
+    .loss(loss),
+    .rail(rail)
+  );
+
+  assign lock = window_lock && !sequence_fail;
+  assign cal_fail = sequence_fail;
 
   // LOOP FILTER
   rioma_loop_filter loop_filter (
     .clk(clk),
-    .preload(preload),
+    .preload(preload | load),
     .early(early_sample),
     .start_level(start_level),
     .alpha(alpha),
@@ -146,11 +232,24 @@ module rioma_ctrl
     .binary(binary_down)
   );
 
+  assign forcing = code_fixed || sequence_forcing;
+  assign forced_code = code_fixed ? fixed_code : sequence_code;
+
+  rioma_decode decode_forced (
+    .code(forced_code),
+    .thermometer(forced_thermometer),
+    .binary(forced_binary)
+  );
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       code <= 8'd0;
       fine_t_held <= '0;
       fine_b_held <= 4'd0;
+    end else if (forcing) begin
+      code <= forced_code;
+      fine_t_held <= forced_thermometer;
+      fine_b_held <= forced_binary;
     end else begin
       code <= early_sample ? code_up : code_down;
       fine_t_held <= early_sample ? thermometer_up : thermometer_down;
@@ -169,12 +268,8 @@ module rioma_ctrl
     .binary(idle_binary)
   );
 
-  assign band = running ? loop_band : idle_band;
+  assign band = band_fixed ? fixed_band : running ? loop_band : idle_band;
   assign fine_t = running ? fine_t_held : idle_thermometer;
   assign fine_b = running ? fine_b_held : idle_binary;
-
-  // LOCK DETECT
-  assign lock = 1'b0;
-  assign cal_fail = 1'b0;
 
 endmodule

@@ -1,4 +1,4 @@
-// Register map, number formats and fixed gears of the Rioma loop logic.
+// Register map, number formats, sequence lengths and gears of the Rioma loop logic.
 package rioma_pkg;
 
   // NUMBER FORMATS
@@ -16,6 +16,12 @@ package rioma_pkg;
   localparam logic [3:0] REG_BETA_HIGH = 4'd5;
   localparam logic [3:0] REG_ALPHA_LOW = 4'd6;
   localparam logic [3:0] REG_ALPHA_HIGH = 4'd7;
+  localparam logic [3:0] REG_TRIM = 4'd8;
+  localparam logic [3:0] REG_LOCK = 4'd9;
+  localparam logic [3:0] REG_OVERRIDE = 4'd10;
+  localparam logic [3:0] REG_GEAR = 4'd11;
+  localparam logic [3:0] REG_TRIM_COUNT = 4'd12;
+  localparam logic [3:0] REG_TRACK_BETA = 4'd13;
   localparam logic [3:0] REG_CODE = 4'd14;
   localparam logic [3:0] REG_STATUS = 4'd15;
 
@@ -24,16 +30,53 @@ package rioma_pkg;
   localparam logic [7:0] SETTLE_CODE = 8'd128;
   localparam int SETTLE_CYCLES = 64;
 
-  // ACQUISITION GEAR
+  // BAND SEARCH AND WALK
+  localparam int SEARCH_WAIT = 3;          // cycles after a band change before counting
+  localparam int SEARCH_CYCLES = 64;
+  localparam int SEARCH_TARGET = 128;      // fb edges, both kinds, in SEARCH_CYCLES at lock
+  localparam int ACQUIRE_CYCLES = 250;
+  localparam int WALK_MARGIN = 80;         // LSB from mid-scale that starts a walk
+
+  // GAIN TRIM
+  localparam int TRIM_OFFSET = 64;         // k, LSB
+  localparam int TRIM_IGNORE = 6;          // cycles before flips count, decisions still in flight
+  localparam int TRIM_COUNT_BITS = 10;
+  localparam logic [15:0] TRIM_SCALE = 16'd168;  // beta per cycle of n, 0.05 ps at 100 MHz
+
+  // GEARS
+  localparam logic [GAIN_BITS-1:0] PULL_IN_BETA = 24'd60 << FRACTION_BITS;
+  localparam logic [GAIN_BITS-1:0] PULL_IN_ALPHA = 24'd4 << FRACTION_BITS;
+  localparam int PULL_IN_CYCLES = 64;
   localparam logic [GAIN_BITS-1:0] ACQUIRE_BETA = 24'd32 << FRACTION_BITS;
   localparam logic [GAIN_BITS-1:0] ACQUIRE_ALPHA = 24'd2 << FRACTION_BITS;
+  localparam int REACQUIRE_CYCLES = 32;
+  localparam int LADDER_CYCLES = 24;
+
+  // LOCK DETECT
+  localparam int WINDOW_CYCLES = 128;
+  localparam int WINDOW_EDGES = 256;
+  localparam int EARLY_LOW = 32;           // 25 % of a window
+  localparam int EARLY_HIGH = 96;          // 75 % of a window
+  localparam logic [LEVEL_BITS-1:0] MOVE_LIMIT = 1 << (FRACTION_BITS - 3);  // 1/8 LSB
+  localparam logic [5:0] LOCK_RUN = 6'd24;
+  localparam logic [5:0] LOSS_RUN = 6'd32;
+  localparam logic [3:0] COUNT_TOLERANCE = 4'd2;
+  localparam int TIMEOUT_CYCLES = 4096;
 
   // SEQUENCER STATES
-  typedef enum logic [1:0] {
-    STATE_IDLE = 2'd0,
-    STATE_SETTLE = 2'd1,
-    STATE_ACQUIRE = 2'd2,
-    STATE_PRESET = 2'd3
+  typedef enum logic [3:0] {
+    STATE_IDLE = 4'd0,
+    STATE_SETTLE = 4'd1,
+    STATE_ACQUIRE = 4'd2,
+    STATE_PRESET = 4'd3,
+    STATE_SEARCH = 4'd4,
+    STATE_TRIM_WAIT = 4'd5,
+    STATE_TRIM_COUNT = 4'd6,
+    STATE_TRIM_END = 4'd7,
+    STATE_REACQUIRE = 4'd8,
+    STATE_LADDER = 4'd9,
+    STATE_TRACK = 4'd10,
+    STATE_FAIL = 4'd11
   } state_t;
 
 endpackage

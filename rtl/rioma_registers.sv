@@ -9,6 +9,8 @@ module rioma_registers
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
 
+  input  logic [15:0] trim_count_word,
+  input  logic [15:0] track_beta_word,
   input  logic [15:0] code_word,
   input  logic [15:0] status_word,
 
@@ -16,7 +18,16 @@ module rioma_registers
   output logic [3:0] preset_band,
   output logic [LEVEL_BITS-1:0] preset_level,
   output logic [GAIN_BITS-1:0] preset_beta,
-  output logic [GAIN_BITS-1:0] preset_alpha
+  output logic [GAIN_BITS-1:0] preset_alpha,
+  output logic [15:0] trim_scale,
+  output logic [5:0] lock_run,
+  output logic [5:0] loss_run,
+  output logic [3:0] count_tolerance,
+  output logic band_fixed,
+  output logic code_fixed,
+  output logic [3:0] fixed_band,
+  output logic [7:0] fixed_code,
+  output logic gear_fixed
 );
 
   logic [7:0] integral;
@@ -25,6 +36,8 @@ module rioma_registers
   logic [7:0] beta_high;
   logic [15:0] alpha_low;
   logic [7:0] alpha_high;
+  logic [15:0] lock_word;
+  logic [15:0] override_word;
 
   // WRITE
   always_ff @(posedge clk or negedge reset_n)
@@ -35,6 +48,10 @@ module rioma_registers
       fraction <= 16'd0;
       {beta_high, beta_low} <= ACQUIRE_BETA;
       {alpha_high, alpha_low} <= ACQUIRE_ALPHA;
+      trim_scale <= TRIM_SCALE;
+      lock_word <= {COUNT_TOLERANCE, LOSS_RUN, LOCK_RUN};
+      override_word <= 16'd0;
+      gear_fixed <= 1'b0;
     end else if (write_enable) begin
       case (address)
         REG_CONTROL: preset <= write_data[0];
@@ -45,6 +62,10 @@ module rioma_registers
         REG_BETA_HIGH: beta_high <= write_data[7:0];
         REG_ALPHA_LOW: alpha_low <= write_data;
         REG_ALPHA_HIGH: alpha_high <= write_data[7:0];
+        REG_TRIM: trim_scale <= write_data;
+        REG_LOCK: lock_word <= write_data;
+        REG_OVERRIDE: override_word <= {write_data[15:4], 2'b00, write_data[1:0]};
+        REG_GEAR: gear_fixed <= write_data[0];
         default: ;
       endcase
     end
@@ -62,14 +83,26 @@ module rioma_registers
         REG_BETA_HIGH: read_data <= {8'd0, beta_high};
         REG_ALPHA_LOW: read_data <= alpha_low;
         REG_ALPHA_HIGH: read_data <= {8'd0, alpha_high};
+        REG_TRIM: read_data <= trim_scale;
+        REG_LOCK: read_data <= lock_word;
+        REG_OVERRIDE: read_data <= override_word;
+        REG_GEAR: read_data <= {15'd0, gear_fixed};
+        REG_TRIM_COUNT: read_data <= trim_count_word;
+        REG_TRACK_BETA: read_data <= track_beta_word;
         REG_CODE: read_data <= code_word;
         REG_STATUS: read_data <= status_word;
-        default: read_data <= 16'd0;
       endcase
 
   // FIELDS
   assign preset_level = {integral, fraction, 2'b00};
   assign preset_beta = {beta_high, beta_low};
   assign preset_alpha = {alpha_high, alpha_low};
+  assign lock_run = lock_word[5:0];
+  assign loss_run = lock_word[11:6];
+  assign count_tolerance = lock_word[15:12];
+  assign band_fixed = override_word[0];
+  assign code_fixed = override_word[1];
+  assign fixed_band = override_word[7:4];
+  assign fixed_code = override_word[15:8];
 
 endmodule

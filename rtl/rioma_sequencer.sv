@@ -1,4 +1,4 @@
-// Start-up sequence of the loop, from reset release to the closed loop.
+// Start-up sequence of the loop, from reset release through band search, trim and gears.
 module rioma_sequencer
   import rioma_pkg::*;
 (
@@ -10,29 +10,148 @@ module rioma_sequencer
   input  logic [LEVEL_BITS-1:0] preset_level,
   input  logic [GAIN_BITS-1:0] preset_beta,
   input  logic [GAIN_BITS-1:0] preset_alpha,
+  input  logic band_fixed,                   // band override, no search and no walk
+  input  logic gear_fixed,                   // ladder ends at the preset gains, not the trimmed
+  input  logic [15:0] trim_scale,            // beta per cycle of the trim count
+  input  logic early,                        // falling-edge sample of the detector
+  input  logic [LEVEL_BITS-1:0] integral,
+  input  logic [7:0] bank_code,              // fine code on the banks
+  input  logic [9:0] edge_count,
+  input  logic lock,
+  input  logic loss,
+  input  logic rail,
 
   output state_t state,
   output logic running,                      // output registers carry the loop's codes
+  output logic load,                         // integrator takes start_level
   output logic [LEVEL_BITS-1:0] start_level,
   output logic [3:0] band,
   output logic [GAIN_BITS-1:0] alpha,        // gains in force, zero while the loop is open
   output logic [GAIN_BITS-1:0] beta,
   output logic [LEVEL_BITS-1:0] gamma,       // alpha + beta
-  output logic [LEVEL_BITS-1:0] delta        // 2 alpha + beta
+  output logic [LEVEL_BITS-1:0] delta,       // 2 alpha + beta
+  output logic forcing,                      // banks take forced_code, not the loop's code
+  output logic [7:0] forced_code,
+  output logic edge_clear,
+  output logic cal_fail,
+  output logic [TRIM_COUNT_BITS-1:0] trim_count,
+  output logic [GAIN_BITS-1:0] track_beta
 );
 
-  logic [5:0] settle_count;
-  logic settle_done;
+  localparam logic [1:0] WALK_NONE = 2'd0;
+  localparam logic [1:0] WALK_UP = 2'd1;
+  localparam logic [1:0] WALK_DOWN = 2'd2;
+  localparam int GAIN_WORD = 2 * GAIN_BITS + 2 * LEVEL_BITS;
+
+  logic [8:0] cycle;
+  logic [11:0] timeout;
+  logic [3:0] search_bit;
+  logic [1:0] last_walk;
+  logic [7:0] held_code;
+  logic offset_down;                         // trim offset lowers the code, the DCO runs fast
+  logic early_previous;
+  logic [GAIN_BITS-1:0] trim_sum;
+  logic [14:0] code_sum;
+  logic [15:0] code_mean;
+
+  logic [7:0] code_now;
+  logic flip;
+  logic lock_flip;
+  logic walk_up;
+  logic walk_down;
+  logic walk_blocked;
+  logic [3:0] search_band;
+  logic ladder_halves;
+  logic [GAIN_BITS-1:0] ladder_beta;
+  logic [GAIN_BITS-1:0] ladder_alpha;
+  logic [GAIN_BITS-1:0] final_beta;
+  logic [GAIN_BITS-1:0] final_alpha;
+  logic [GAIN_BITS:0] trim_next;
+  logic [4:0] trim_step;
+
+  function automatic logic [GAIN_WORD-1:0] gains(input logic [GAIN_BITS-1:0] new_alpha,
+                                                 input logic [GAIN_BITS-1:0] new_beta);
+    return {new_alpha, new_beta, LEVEL_BITS'(new_alpha) + LEVEL_BITS'(new_beta),
+            (LEVEL_BITS'(new_alpha) << 1) + LEVEL_BITS'(new_beta)};
+  endfunction
+
+  function automatic logic [7:0] offset_code(input logic [7:0] code, input logic signed [8:0] offset);
+    logic signed [9:0] sum;
+    sum = $signed({2'b00, code}) + offset;
+    if (sum < 0) return 8'd0;
+    if (sum > 255) return 8'd255;
+    return sum[7:0];
+  endfunction
+
+  // CODE AND DECISIONS
+  assign code_now = (integral[LEVEL_BITS-1:FRACTION_BITS] != 8'hff && integral[FRACTION_BITS-1])
+                    ? integral[LEVEL_BITS-1:FRACTION_BITS] + 8'd1
+                    : integral[LEVEL_BITS-1:FRACTION_BITS];
+  assign flip = early != early_previous;
+  assign lock_flip = flip && early == offset_down;
+
+  // BAND SEARCH AND WALK
+  // A count above the target means the DCO runs fast at this band, so the tested bit stays.
+  assign search_band = (edge_count > 10'(SEARCH_TARGET) ? band : band & ~search_bit)
+                       | (search_bit >> 1);
+  assign walk_up = code_now > 8'(128 + WALK_MARGIN);
+  assign walk_down = code_now < 8'(128 - WALK_MARGIN);
+  assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
+                        || walk_down && (band == 4'd0 || last_walk == WALK_UP);
+
+  // GEAR LADDER
+  assign final_beta = gear_fixed ? preset_beta : track_beta;
+  assign final_alpha = gear_fixed ? preset_alpha : track_beta >> 8;
+  assign ladder_halves = (beta >> 1) > final_beta;
+  assign ladder_beta = beta >> 1;
+  assign ladder_alpha = (beta >> 1) > (final_beta << 2) ? beta >> 5 : beta >> 7;
+
+  // TRIM
+  // The held code is the mean bank code over the last 64 acquisition cycles. Over that
+  // span the phase moves by no more than the limit cycle, so the mean lies within about
+  // an LSB of the code that matches the reference, closer than the integrator alone.
+  assign code_mean = ({1'b0, code_sum} + 16'd32) >> 6;
+  assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
+
+  // Phase steps after the trim's end: 32 LSB back for five cycles, then binary steps from
+  // 16 LSB down to 1 LSB, each on the decision that the step before it produced.
+  always_comb
+    case (cycle)
+      9'd6: trim_step = 5'd16;
+      9'd9: trim_step = 5'd8;
+      9'd12: trim_step = 5'd4;
+      9'd15: trim_step = 5'd2;
+      9'd18: trim_step = 5'd1;
+      default: trim_step = 5'd0;
+    endcase
 
   // STATE
-  assign settle_done = state == STATE_SETTLE && settle_count == 6'(SETTLE_CYCLES - 1);
-
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state <= STATE_IDLE;
-      settle_count <= 6'd0;
+      cycle <= 9'd0;
+      timeout <= 12'd0;
       band <= SETTLE_BAND;
-    end else
+      search_bit <= 4'b1000;
+      last_walk <= WALK_NONE;
+      held_code <= SETTLE_CODE;
+      code_sum <= '0;
+      offset_down <= 1'b0;
+      early_previous <= 1'b0;
+      trim_sum <= '0;
+      trim_count <= '0;
+      track_beta <= '0;
+      forcing <= 1'b0;
+      forced_code <= SETTLE_CODE;
+      load <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      early_previous <= early;
+      load <= 1'b0;
+      cycle <= cycle == 9'h1ff ? cycle : cycle + 9'd1;
+      if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL && !lock)
+        timeout <= timeout + 12'd1;
+
       case (state)
         STATE_IDLE:
           if (preset) begin
@@ -41,32 +160,168 @@ module rioma_sequencer
           end else begin
             state <= STATE_SETTLE;
             band <= SETTLE_BAND;
+            cycle <= 9'd0;
           end
-        STATE_SETTLE: begin
-          settle_count <= settle_count + 6'd1;
-          if (settle_done) state <= STATE_ACQUIRE;
+
+        // With the band given, acquisition starts from the preset level, so that a known
+        // code needs no pull-in from mid-scale.
+        STATE_SETTLE:
+          if (cycle == 9'(SETTLE_CYCLES - 1)) begin
+            if (band_fixed) begin
+              state <= STATE_ACQUIRE;
+              load <= 1'b1;
+            end else begin
+              state <= STATE_SEARCH;
+            end
+            cycle <= 9'd0;
+            search_bit <= 4'b1000;
+          end
+
+        STATE_SEARCH:
+          if (cycle == 9'(SEARCH_WAIT + SEARCH_CYCLES)) begin
+            band <= search_band;
+            search_bit <= search_bit >> 1;
+            cycle <= 9'd0;
+            if (search_bit == 4'b0001) state <= STATE_ACQUIRE;
+          end
+
+        STATE_ACQUIRE: begin
+          if (cycle < 9'(ACQUIRE_CYCLES - 64)) code_sum <= '0;
+          else code_sum <= code_sum + 15'(bank_code);
+          if (cycle == 9'(ACQUIRE_CYCLES - 1)) begin
+            cycle <= 9'd0;
+            if (band_fixed || !walk_up && !walk_down) begin
+              state <= STATE_TRIM_WAIT;
+            end else if (walk_blocked) begin
+              state <= STATE_FAIL;
+            end else begin
+              band <= walk_up ? band + 4'd1 : band - 4'd1;
+              last_walk <= walk_up ? WALK_UP : WALK_DOWN;
+              load <= 1'b1;
+            end
+          end
         end
+
+        // The loop is held from the first trim cycle. The offset code goes out a cycle later,
+        // when the integrator no longer moves.
+        STATE_TRIM_WAIT:
+          if (cycle == 9'd0) begin
+            held_code <= code_mean[8] ? 8'hff : code_mean[7:0];
+            offset_down <= code_mean >= 16'd128;
+            forced_code <= offset_code(code_mean[8] ? 8'hff : code_mean[7:0],
+                                       code_mean >= 16'd128 ? -9'sd64 : 9'sd64);
+            forcing <= 1'b1;
+          end else if (cycle >= 9'(TRIM_IGNORE) && flip && !lock_flip) begin
+            state <= STATE_TRIM_COUNT;
+            trim_count <= TRIM_COUNT_BITS'(1);
+            trim_sum <= GAIN_BITS'(trim_scale);
+          end
+
+        STATE_TRIM_COUNT:
+          if (lock_flip) begin
+            state <= STATE_TRIM_END;
+            cycle <= 9'd0;
+            track_beta <= trim_sum;
+            forced_code <= offset_code(held_code, offset_down ? 9'sd32 : -9'sd32);
+          end else if (flip) begin
+            trim_count <= TRIM_COUNT_BITS'(1);
+            trim_sum <= GAIN_BITS'(trim_scale);
+          end else begin
+            if (trim_count != '1) trim_count <= trim_count + 1'b1;
+            trim_sum <= trim_next[GAIN_BITS] ? '1 : trim_next[GAIN_BITS-1:0];
+          end
+
+        STATE_TRIM_END:
+          if (cycle == 9'd20) begin
+            state <= STATE_REACQUIRE;
+            cycle <= 9'd0;
+            forcing <= 1'b0;
+            load <= 1'b1;
+          end else if (cycle >= 9'd4) begin
+            forced_code <= offset_code(held_code, early ? 9'(trim_step) : -9'(trim_step));
+          end
+
+        STATE_REACQUIRE:
+          if (cycle == 9'(REACQUIRE_CYCLES - 1)) begin
+            state <= STATE_LADDER;
+            cycle <= 9'd0;
+          end
+
+        STATE_LADDER:
+          if (cycle == 9'(LADDER_CYCLES - 1)) begin
+            cycle <= 9'd0;
+            if (!ladder_halves) state <= STATE_TRACK;
+          end
+
+        STATE_TRACK:
+          if (loss) begin
+            state <= STATE_SEARCH;
+            cycle <= 9'd0;
+            timeout <= 12'd0;
+            band <= SETTLE_BAND;
+            search_bit <= 4'b1000;
+            last_walk <= WALK_NONE;
+            load <= 1'b1;
+          end else if (rail && !lock && !band_fixed) begin
+            if (walk_blocked) begin
+              state <= STATE_FAIL;
+            end else begin
+              state <= STATE_ACQUIRE;
+              cycle <= 9'd0;
+              band <= walk_up ? band + 4'd1 : band - 4'd1;
+              last_walk <= walk_up ? WALK_UP : WALK_DOWN;
+              load <= 1'b1;
+            end
+          end
+
         default: ;
       endcase
+
+      if (timeout == 12'(TIMEOUT_CYCLES - 1) && !lock) state <= STATE_FAIL;
+      if (state == STATE_FAIL) begin
+        cal_fail <= 1'b1;
+        forcing <= 1'b0;
+      end
+    end
 
   // GAINS
   // The gains load while the reset is held, so that the loop filter can form its first
   // levels before the release. A new gain reaches the proportional path one cycle after
   // the integrator.
   always_ff @(posedge clk)
-    if (preload) begin
-      alpha <= preset ? preset_alpha : '0;
-      beta <= preset ? preset_beta : '0;
-      gamma <= preset ? LEVEL_BITS'(preset_alpha) + LEVEL_BITS'(preset_beta) : '0;
-      delta <= preset ? (LEVEL_BITS'(preset_alpha) << 1) + LEVEL_BITS'(preset_beta) : '0;
-    end else if (settle_done) begin
-      alpha <= ACQUIRE_ALPHA;
-      beta <= ACQUIRE_BETA;
-      gamma <= LEVEL_BITS'(ACQUIRE_ALPHA) + LEVEL_BITS'(ACQUIRE_BETA);
-      delta <= (LEVEL_BITS'(ACQUIRE_ALPHA) << 1) + LEVEL_BITS'(ACQUIRE_BETA);
-    end
+    if (preload)
+      {alpha, beta, gamma, delta} <= preset ? gains(preset_alpha, preset_beta) : '0;
+    else
+      case (state)
+        STATE_ACQUIRE:
+          if (cycle == 9'd0)
+            {alpha, beta, gamma, delta} <= gains(PULL_IN_ALPHA, PULL_IN_BETA);
+          else if (cycle == 9'(PULL_IN_CYCLES))
+            {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
+          else if (cycle == 9'(ACQUIRE_CYCLES - 1) && (band_fixed || !walk_up && !walk_down))
+            {alpha, beta, gamma, delta} <= '0;
+        STATE_TRIM_END:
+          if (cycle == 9'd20) {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
+        STATE_REACQUIRE:
+          if (cycle == 9'(REACQUIRE_CYCLES - 1))
+            {alpha, beta, gamma, delta} <= ladder_halves ? gains(ladder_alpha, ladder_beta)
+                                                         : gains(final_alpha, final_beta);
+        STATE_LADDER:
+          if (cycle == 9'(LADDER_CYCLES - 1))
+            {alpha, beta, gamma, delta} <= ladder_halves ? gains(ladder_alpha, ladder_beta)
+                                                         : gains(final_alpha, final_beta);
+        STATE_TRACK:
+          if (loss) {alpha, beta, gamma, delta} <= '0;
+        STATE_FAIL:
+          {alpha, beta, gamma, delta} <= '0;
+        default: ;
+      endcase
 
   assign running = state != STATE_IDLE;
-  assign start_level = preset ? preset_level : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  assign start_level = preset && preload ? preset_level
+                     : state == STATE_REACQUIRE ? {held_code, {FRACTION_BITS{1'b0}}}
+                     : state == STATE_ACQUIRE && band_fixed ? preset_level
+                     : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT);
 
 endmodule

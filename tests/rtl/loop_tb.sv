@@ -1,0 +1,348 @@
+// Closed-loop testbench of rioma_ctrl around the plant, one named check a case.
+`timescale 1fs/1fs
+
+module loop_tb;
+  import rioma_pkg::*;
+
+  `include "check.svh"
+
+  localparam real FEMTO = 1.0e15;
+  localparam real LOCK_LIMIT_S = 20.0e-6;
+  localparam real PHASE_LIMIT_S = 20.0e-12;
+  localparam real NOISE_S = 0.4e-12;
+  localparam int SEED = 11;
+
+  logic bias_en = 1'b0;
+  logic en;                       // unknown until the first power-down gives a falling edge
+  logic reg_reset_n;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic ref_clk;
+  logic fb;
+  logic early;
+  logic [3:0] band;
+  logic [14:0] fine_t;
+  logic [3:0] fine_b;
+  logic lock;
+  logic cal_fail;
+
+  string cases;
+  string only;
+  bit trace;
+
+  rioma_plant plant (
+    .bias_en(bias_en), .band(band), .fine_t(fine_t), .fine_b(fine_b),
+    .ref_clk(ref_clk), .fb(fb), .early(early)
+  );
+
+  rioma_ctrl controller (
+    .clk(ref_clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
+  );
+
+  // MONITORS
+  // Cycles spent in each state since the last enable, and lock seen together with cal_fail.
+  int state_cycles [16];
+  int lock_with_fail = 0;
+  realtime enable_time;
+  real trim_end_error_s;
+  bit trim_ended;
+  state_t state_before;
+  state_t state_traced;
+
+  always @(posedge ref_clk) begin
+    if (en) state_cycles[controller.state]++;
+    if (trace && controller.state != state_traced)
+      $display("TRACE %0.3f us: state %0d, band %0d, code %0d, error %0.1f ps, beta %0d",
+               $realtime / 1.0e9, controller.state, band, controller.code,
+               plant.phase_error_s * 1.0e12, controller.beta);
+    state_traced = controller.state;
+    if (lock === 1'b1 && cal_fail !== 1'b0) lock_with_fail++;
+  end
+
+  // The phase error is read half a period after the edge on which the trim hands back to the
+  // loop, so that the plant has taken that edge's decision.
+  always @(negedge ref_clk) begin
+    if (state_before == STATE_TRIM_END && controller.state == STATE_REACQUIRE) begin
+      trim_end_error_s = plant.phase_error_s;
+      trim_ended = 1'b1;
+    end
+    state_before = controller.state;
+  end
+
+  // HELPERS
+  string corners [3] = '{"tt", "slow", "fast"};
+  real frequencies [3] = '{97.5e6, 100.0e6, 102.5e6};
+
+  // A run with +only=NAME takes the cases whose key begins with NAME.
+  function automatic bit wanted(input string key);
+    return only.len() == 0 || key.substr(0, only.len() - 1) == only;
+  endfunction
+
+  function automatic real seconds();
+    return $realtime / FEMTO;
+  endfunction
+
+  function automatic real absolute(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic string table_path(input string corner);
+    return {cases, "/dco_table_", corner, ".csv"};
+  endfunction
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic power_down();
+    en = 1'b0;
+    bias_en = 1'b0;
+    #(100.0e-9 * FEMTO);
+  endtask
+
+  // The override word is written with the reference running and en still low, because the
+  // register block is clocked by the reference.
+  task automatic start(input string corner, input real f_ref_hz, input logic [15:0] override = 16'd0,
+                       input logic [7:0] level = SETTLE_CODE);
+    power_down();
+    plant.load_table(table_path(corner), 0);
+    plant.table_blend = 0.0;
+    plant.f_ref_hz = f_ref_hz;
+    plant.detector_noise_s = NOISE_S;
+    bias_en = 1'b1;
+    write_register(REG_OVERRIDE, override);
+    write_register(REG_INTEGRAL, 16'(level));
+    foreach (state_cycles[index]) state_cycles[index] = 0;
+    trim_ended = 1'b0;
+    en = 1'b1;
+    enable_time = $realtime;
+  endtask
+
+  // Waits for lock up to a limit in seconds and returns the time from enable, or -1.
+  task automatic wait_lock(input real limit_s, output real lock_s);
+    lock_s = -1.0;
+    while (seconds() - enable_time / FEMTO < limit_s) begin
+      @(posedge ref_clk);
+      if (lock === 1'b1) begin
+        lock_s = seconds() - enable_time / FEMTO;
+        break;
+      end
+    end
+  endtask
+
+  // Largest phase error over a number of cycles, and whether lock held throughout.
+  task automatic hold(input int count, output real worst_s, output bit held);
+    worst_s = 0.0;
+    held = 1'b1;
+    repeat (count) begin
+      @(negedge ref_clk);
+      if (absolute(plant.phase_error_s) > worst_s) worst_s = absolute(plant.phase_error_s);
+      if (lock !== 1'b1) held = 1'b0;
+    end
+  endtask
+
+  function automatic string phases();
+    return $sformatf("settle %0d, search %0d, acquire %0d, trim %0d, reacquire %0d, ladder %0d, track %0d",
+                     state_cycles[STATE_SETTLE], state_cycles[STATE_SEARCH],
+                     state_cycles[STATE_ACQUIRE],
+                     state_cycles[STATE_TRIM_WAIT] + state_cycles[STATE_TRIM_COUNT]
+                     + state_cycles[STATE_TRIM_END],
+                     state_cycles[STATE_REACQUIRE], state_cycles[STATE_LADDER],
+                     state_cycles[STATE_TRACK]);
+  endfunction
+
+  // CASES
+  task automatic cold_start(input string corner, input real f_ref_hz);
+    string name = $sformatf("cold start %s %0.1f MHz", corner, f_ref_hz / 1.0e6);
+    real lock_s;
+    real worst_s;
+    bit held;
+    start(corner, f_ref_hz);
+    wait_lock(LOCK_LIMIT_S + 2.0e-6, lock_s);
+    $display("INFO %s: lock %0.2f us, band %0d, trim count %0d, %s", name, lock_s * 1.0e6,
+             band, controller.trim_count, phases());
+    hold(512, worst_s, held);
+    check({name, ", lock within 20 us"}, lock_s > 0.0 && lock_s <= LOCK_LIMIT_S,
+          $sformatf("lock at %0.2f us, state %0d, cal_fail %b", lock_s * 1.0e6,
+                    controller.state, cal_fail));
+    check({name, ", phase error within 20 ps after lock"}, lock_s > 0.0 && held
+          && worst_s <= PHASE_LIMIT_S,
+          $sformatf("worst %0.2f ps, lock held %b", worst_s * 1.0e12, held));
+  endtask
+
+  task automatic calibration_failure();
+    string name = "target above band 0 at fine 0";
+    real f_ref_hz;
+    bit locked = 1'b0;
+    plant.load_table(table_path("tt"), 0);
+    f_ref_hz = 1.03 * plant.frequency[0][0][0] / 32.0;
+    start("tt", f_ref_hz);
+    repeat (TIMEOUT_CYCLES + 500) begin
+      @(posedge ref_clk);
+      if (lock !== 1'b0) locked = 1'b1;
+    end
+    $display("INFO %s: reference %0.2f MHz, band %0d, %s", name, f_ref_hz / 1.0e6, band, phases());
+    check({name, ", cal_fail raised and held"}, cal_fail === 1'b1,
+          $sformatf("cal_fail %b, state %0d", cal_fail, controller.state));
+    check({name, ", lock never rises"}, !locked, "lock rose");
+  endtask
+
+  task automatic reference_step();
+    string name = "reference step 97.5 to 102.5 MHz";
+    real lock_s;
+    real worst_s;
+    real step_time;
+    bit held;
+    bit dropped = 1'b0;
+    start("tt", 97.5e6);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(300);
+    plant.f_ref_hz = 102.5e6;
+    step_time = seconds();
+    repeat (200) begin
+      @(posedge ref_clk);
+      if (lock !== 1'b1) dropped = 1'b1;
+    end
+    enable_time = step_time * FEMTO;
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    hold(512, worst_s, held);
+    $display("INFO %s: relock %0.2f us after the step, DCO %0.4f GHz", name, lock_s * 1.0e6,
+             plant.dco_frequency_hz / 1.0e9);
+    check({name, ", lock drops"}, dropped, "lock stayed high");
+    check({name, ", lock returns at 32 times the new reference"}, lock_s > 0.0 && held
+          && worst_s <= PHASE_LIMIT_S
+          && absolute(plant.dco_frequency_hz / (32.0 * 102.5e6) - 1.0) < 1.0e-3,
+          $sformatf("relock %0.2f us, worst %0.2f ps, DCO %0.4f GHz", lock_s * 1.0e6,
+                    worst_s * 1.0e12, plant.dco_frequency_hz / 1.0e9));
+  endtask
+
+  task automatic frequency_error();
+    string name = "5 LSB frequency error held in tracking";
+    real lsb_hz;
+    int code;
+    bit locked = 1'b0;
+    start("tt", 100.0e6);
+    wait (controller.state == STATE_TRACK);
+    code = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
+    lsb_hz = plant.frequency[0][band][code] - plant.frequency[0][band][code + 1];
+    plant.f_ref_hz = 100.0e6 + 5.0 * lsb_hz / 32.0;
+    repeat (2000) begin
+      @(posedge ref_clk);
+      if (lock !== 1'b0) locked = 1'b1;
+    end
+    $display("INFO %s: LSB %0.3f MHz at band %0d code %0d", name, lsb_hz / 1.0e6, band, code);
+    check({name, ", lock never rises"}, !locked, "lock rose");
+  endtask
+
+  task automatic trim_at_220();
+    string name = "trim from a locked code of 220";
+    real lock_s;
+    real expected;
+    plant.load_table(table_path("tt"), 0);
+    start("tt", plant.frequency[0][7][220] / 32.0, 16'h0071, 8'd212);
+    wait (controller.state == STATE_TRIM_WAIT);
+    // The trim slips a whole fb period in 2n cycles at 64 LSB from the held code toward
+    // mid-scale, which is known from the table.
+    expected = 1.0 / (2.0 * (plant.frequency[0][7][156] - plant.frequency[0][7][220])
+                      / plant.frequency[0][7][220]);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    $display("INFO %s: held code %0d, trim count %0d, expected %0.1f, end %0.2f ps, lock %0.2f us", name,
+             controller.sequencer.held_code, controller.trim_count, expected, trim_end_error_s * 1.0e12, lock_s * 1.0e6);
+    check({name, ", count matches the full 64 LSB offset"},
+          absolute(controller.trim_count / expected - 1.0) < 0.05,
+          $sformatf("count %0d, expected %0.1f", controller.trim_count, expected));
+    check({name, ", trim ends within 20 ps of lock"}, trim_ended
+          && absolute(trim_end_error_s) <= PHASE_LIMIT_S,
+          $sformatf("ended %b at %0.2f ps", trim_ended, trim_end_error_s * 1.0e12));
+    check({name, ", lock follows"}, lock_s > 0.0, "no lock");
+  endtask
+
+  task automatic restart();
+    string name = "en low with the reference stopped";
+    real lock_s;
+    real worst_s;
+    bit held;
+    bit searched;
+    start("tt", 100.0e6);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(100);
+    en = 1'b0;
+    bias_en = 1'b0;
+    #(1.0e-9 * FEMTO);
+    check({name, ", lock falls at once"}, lock === 1'b0, "lock still high");
+    #(2.0e-6 * FEMTO);
+    foreach (state_cycles[index]) state_cycles[index] = 0;
+    bias_en = 1'b1;
+    en = 1'b1;
+    enable_time = $realtime;
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    searched = state_cycles[STATE_SETTLE] == SETTLE_CYCLES && state_cycles[STATE_SEARCH] > 0;
+    hold(256, worst_s, held);
+    $display("INFO %s: relock %0.2f us, %s", name, lock_s * 1.0e6, phases());
+    check({name, ", whole sequence restarts and locks"}, searched && lock_s > 0.0
+          && lock_s <= LOCK_LIMIT_S && held,
+          $sformatf("settle %0d, search %0d, lock %0.2f us", state_cycles[STATE_SETTLE],
+                    state_cycles[STATE_SEARCH], lock_s * 1.0e6));
+  endtask
+
+  task automatic temperature_drift();
+    string name = "drift from -40 to 125 C and back";
+    real lock_s;
+    real ramp_s = 20.0e-6;
+    real begin_s;
+    real along;
+    bit held = 1'b1;
+    start("cold", 100.0e6);
+    plant.load_table(table_path("hot"), 1);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(300);
+    begin_s = seconds();
+    while (seconds() - begin_s < 2.0 * ramp_s) begin
+      @(posedge ref_clk);
+      along = (seconds() - begin_s) / ramp_s;
+      plant.table_blend = along < 1.0 ? along : 2.0 - along;
+      if (lock !== 1'b1) held = 1'b0;
+    end
+    plant.table_blend = 0.0;
+    $display("INFO %s: lock %0.2f us, held %b, state %0d, code %0d", name, lock_s * 1.0e6, held,
+             controller.state, controller.code);
+    check({name, ", lock holds"}, lock_s > 0.0 && held, "lock lost during the drift");
+  endtask
+
+  // RUN
+  initial begin
+    if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases";
+    if (!$value$plusargs("only=%s", only)) only = "";
+    trace = $test$plusargs("trace");
+    reg_reset_n = 1'b0;
+    #(10.0e-9 * FEMTO) reg_reset_n = 1'b1;
+
+    foreach (corners[corner])
+      foreach (frequencies[frequency])
+        if (wanted({"cold ", corners[corner]}))
+          cold_start(corners[corner], frequencies[frequency]);
+    if (wanted("fail")) calibration_failure();
+    if (wanted("step")) reference_step();
+    if (wanted("error")) frequency_error();
+    if (wanted("trim")) trim_at_220();
+    if (wanted("restart")) restart();
+    if (wanted("drift")) temperature_drift();
+    check("lock never high with cal_fail", lock_with_fail == 0,
+          $sformatf("%0d cycles", lock_with_fail));
+    finish_bench();
+  end
+
+endmodule
