@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken down by working concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each fault below came with a failing case. The fix is in the design, and the last column names the run or bench that covers it, or the part that it still waits for. No limit of the specification was eased to close a case.
+The plan was broken down by reading it and working concrete cases through it with arithmetic, with no circuit simulation: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each fault below came with a failing case. The fix is in the design, and the last column names the run or bench that covers it, or the part that it still waits for. No limit of the specification was eased to close a case.
 
 Faults of the plan
 ------------------
@@ -103,6 +103,46 @@ Cases from the second review
      - serious
      - During start-up, the band walk acts whenever the integrator settles more than 80 LSB from mid-scale, not only within 16 LSB of a rail.
      - Not built yet. The rule stands in the description of the band walk and the case is on the pending list (model case that locks at one temperature extreme and drifts to the other).
+
+Cases from the review of the split loop run
+-------------------------------------------
+
+The first whole-transistor loop took 38 to 57 minutes a corner, so the plan moved to the specification's split run, with a model bench and a run-time budget. The change was reviewed the same way, by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The run-time table could not hold. Ten transistor cycles cost a quarter of a 38 to 57 minute run, the loop bench repeated the model bench's ISF and noise runs, and the fault that must move a model row reruns the model bench at every corner, which adds up to at least 267 CPU-minutes, over two hours on a 2-core machine.
+     - serious
+     - The loop bench runs no ISF or noise analysis, the model bench uses a short DCO table, and the whole CI run with its fault reruns stays within 150 CPU-minutes and 30 minutes of wall time on 8 cores. The fine bank is built of 19 varactor instances a side (15 thermometer units of 16 devices and binary units of 8, 4, 2 and 1) in place of 65, each device still the minimum one.
+     - The CPU and wall time that .ci/run prints, and the run times a bench and corner in the README.
+   * - CR-2
+     - The agreement rows compared the model with its own oscillator table. A transistor DCO that moves 0.6 times the fitted phase per LSB passes both rows, and settling counted in whole cycles jumps between 3 and 5 cycles on a 2 ps change.
+     - serious
+     - The 20 ps reference step falls inside the ten transistor cycles, the model predicts those same cycles from the same state, both rows are taken there with times interpolated between edges, and the correction's slope must lie within 20 % of the local fine gain.
+     - agree_settling and agree_bandwidth rows (loop bench).
+   * - CR-3
+     - Ten transistor cycles could report lock for a loop out of lock. A start one DCO period (312.5 ps) late still counts 32 and moves by the fitted slope, and so does fb swapped with fbb. An .ic start without a consistent coil current puts 0.26 A in a coil whose steady peak is 37 mA.
+     - serious
+     - fb − ref is measured at every reference edge, the first error must equal the settling run's last, early must match the error's sign beyond the aperture, each correction must reduce the error two cycles later, and the error must be back in the lock band by the last cycle. The tank, coil and divider start consistent with the settling run's phase.
+     - Tests of the lock measurement with a start one DCO period late and with early inverted, both of which must give locked = 0.
+   * - CR-4
+     - Charge kicks at the loop deck's step measure the integrator. At 52 steps a cycle the trapezoidal rule moves the oscillator 0.59 ps a cycle against a kick response of at most 0.25 ps, and the lag lands on the ISF's mean, which sets the flicker estimate.
+     - minor
+     - The kick run uses 200 steps a cycle and kicks of +q and −q, and takes half their difference.
+     - Known-answer test of the ISF script on a tank whose ISF is a sine with zero mean.
+   * - CR-5
+     - The 40-cycle whole-transistor run is shorter than the lock rule. At 4.4 ps a cycle the loop reaches ±10 ps at cycle 13 and holds 32 cycles only at cycle 44.
+     - minor
+     - ``make loop-full`` runs until the rule is met and then through the 20 ps step, about 80 cycles.
+     - The recorded loop-full results at three corners in the README.
 
 Changes to the plan
 -------------------
