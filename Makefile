@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop plots signoff clean
+.PHONY: all setup build test loop plots signoff clean dco-tables
 
 all: build
 
@@ -53,3 +53,19 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# DCO TABLES
+# Tables of the logic and model benches, from dco bench runs at the corners and at both ends of
+# the temperature range at tt.
+TABLE_RUNS := build/dco_tables
+dco-tables:
+	signoff sim signoff/rioma.toml dco --corner tt --out $(TABLE_RUNS)/tt
+	signoff sim signoff/rioma.toml dco --corner slow --out $(TABLE_RUNS)/slow
+	signoff sim signoff/rioma.toml dco --corner fast --out $(TABLE_RUNS)/fast
+	signoff sim signoff/rioma.toml dco --corner tt --at temp=-40 --out $(TABLE_RUNS)/cold
+	signoff sim signoff/rioma.toml dco --corner tt --at temp=125 --out $(TABLE_RUNS)/hot
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/tt/spec/dco/tt tt --source "tt, 1.8 V, 25 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/slow/spec/dco/slow slow --source "slow, ss, 1.71 V, 125 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/fast/spec/dco/fast fast --source "fast, ff, 1.89 V, -40 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/cold/spec/dco/tt cold --source "tt, 1.8 V, -40 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/hot/spec/dco/tt hot --source "tt, 1.8 V, 125 C"
