@@ -67,5 +67,5 @@ dco-tables:
 	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/tt/spec/dco/tt tt --source "tt, 1.8 V, 25 C"
 	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/slow/spec/dco/slow slow --source "slow, ss, 1.71 V, 125 C"
 	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/fast/spec/dco/fast fast --source "fast, ff, 1.89 V, -40 C"
-	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/cold/spec/dco/tt cold --source "tt, 1.8 V, -40 C"
-	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/hot/spec/dco/tt hot --source "tt, 1.8 V, 125 C"
+	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/cold/spec/dco/tt_temp_-40.0" cold --source "tt, 1.8 V, -40 C"
+	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/hot/spec/dco/tt_temp_125.0" hot --source "tt, 1.8 V, 125 C"
