@@ -1,0 +1,870 @@
+import math
+import os
+import re
+import sys
+import time as clock
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dco  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BOLTZMANN = 1.380649e-23
+
+# KICK RUN
+STEPS_PER_CYCLE = 200
+PHASES = 16
+KICK_FRACTION = 0.005
+KICK_RISE_CYCLES = 1 / 160
+KICK_FLAT_CYCLES = 1 / 80
+SETTLE_CYCLES = 12
+SLOT_CYCLES = 2  # whole cycles, so that +q and -q land on the same phase
+PRE_RUN = 6e-9
+PRE_WINDOW = 2e-9
+GUESS_FREQUENCY = 3.2e9
+GUESS_AMPLITUDE = 0.7
+GUESS_COMMON = 0.9
+HARMONICS = 4
+
+# NOISE RUN
+LOW_FREQUENCY = 1e6
+GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
+REPORT_OFFSET = 1e6
+REFERENCE_PERIOD = 10e-9
+
+# DIVIDER
+DIVIDER_CHAIN = [
+    ("tank", ("outp", "outn")),
+    ("cml_div2", ("xsynth.div2p", "xsynth.div2n")),
+    ("input_pair", ("xsynth.xdiv16.amp_p", None)),
+    ("stage1", ("xsynth.xdiv16.clock1", None)),
+    ("stage2", ("xsynth.xdiv16.clock2", None)),
+    ("stage3", ("xsynth.xdiv16.clock3", None)),
+    ("stage4", ("xsynth.xdiv16.clock4", None)),
+    ("divided", ("xsynth.xdiv16.divided", None)),
+    ("split", ("xsynth.xdiv16.first_true", None)),
+    ("driver", ("xsynth.xdiv16.second_true", None)),
+    ("fb", ("fb", None)),
+]
+NODE_CAPACITANCE_FLOOR = 5e-15  # below every switching node of the divider with its wire estimates
+
+# DETECTOR RAMP
+DETECTOR_PERIOD = 5e-9
+DETECTOR_FIRST = 2e-9
+CLOCK_EDGE = 200e-12
+DATA_EDGE = 30e-12
+COARSE_LEADS = np.arange(-8e-12, 8.01e-12, 2e-12)
+COARSE_STEP = 1e-12
+FINE_CYCLES = 13
+FINE_SPACING = 0.25e-12
+FINE_STEP = 0.5e-12
+
+
+# RUN FILES
+
+def run_deck(workdir, name, lines):
+    deck_path = os.path.join(workdir, f"{name}.sp")
+    with open(deck_path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+    log_path = os.path.join(workdir, f"{name}.log")
+    spice.run_ngspice(deck_path, log_path)
+    with open(log_path) as log:
+        return log.read()
+
+
+def circuit_lines(workdir, header, netlist, band, code):
+    """The dco bench's own deck at one band and code, up to its saves and analysis."""
+    path = os.path.join(workdir, "dco_circuit.sp")
+    dco.write_deck(path, [(band, code)], header, netlist, dco.SETTLE, dco.WINDOW, "unused.txt")
+    with open(path) as deck:
+        lines = deck.read().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(".save"):
+            return lines[1:index]
+    raise MeasureError("the dco bench's deck has no .save line")
+
+
+def coil_values(netlist):
+    """Inductance and series loss of the coil subcircuit in a netlist file."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist: {error}") from error
+    block = re.search(r"^\.subckt\s+coil\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise MeasureError("the netlist holds no coil subcircuit")
+    inductance = resistance = None
+    for line in block.group(1).splitlines():
+        fields = line.split()
+        if len(fields) < 4:
+            continue
+        if fields[0][0].lower() == "l":
+            inductance = spice_number(fields[3])
+        elif fields[0][0].lower() == "r":
+            resistance = spice_number(fields[3])
+    if inductance is None or resistance is None:
+        raise MeasureError("the coil subcircuit has no series inductor and resistor")
+    return inductance, resistance
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"cannot read the value {text!r}")
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise MeasureError(f"cannot read the value {text!r}") from error
+    return value * SUFFIXES.get(match.group(2), 1.0)
+
+
+def printed_values(text, prefix=""):
+    """name = value lines of an ngspice log, as a dict."""
+    values = {}
+    for match in re.finditer(r"^(\S+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        if match.group(1).startswith(prefix):
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# KICK SCHEDULE
+
+def kick_schedule(first, period, phases=PHASES, slot_cycles=SLOT_CYCLES):
+    """Kick times and signs: +q then -q at each of the phases, one kick a slot."""
+    kicks = []
+    for phase in range(phases):
+        for sign in (1, -1):
+            index = len(kicks)
+            kicks.append((first + index * slot_cycles * period + phase * period / phases, sign))
+    return kicks
+
+
+def kick_pulses(kicks, current, rise, flat):
+    """PWL points of trapezoid current pulses, each centred on its kick time."""
+    points = ["0 0"]
+    for centre, sign in kicks:
+        start = centre - rise - flat / 2
+        level = sign * current
+        points += [f"{start:.9g} 0", f"{start + rise:.9g} {level:.6g}",
+                   f"{start + rise + flat:.9g} {level:.6g}", f"{start + 2 * rise + flat:.9g} 0"]
+    return " ".join(points)
+
+
+# ISF FROM CROSSINGS
+
+def kick_shifts(crossing_times, crossing_rising, kicks, guard):
+    """Time shift of the crossings across each kick, by one least-squares fit.
+
+    Each crossing is a line in its index (with its own offset for falling
+    crossings and a slow quadratic drift) plus a step at every kick that has
+    passed. Crossings within guard after a kick are left out.
+    """
+    times = np.asarray(crossing_times, dtype=float)
+    rising = np.asarray(crossing_rising, dtype=bool)
+    kick_times = np.array([time for time, _ in kicks])
+    keep = np.ones(times.size, dtype=bool)
+    for time in kick_times:
+        keep &= ~((times > time - guard) & (times < time + guard))
+    index = np.arange(times.size, dtype=float)
+    scale = max(index[-1], 1.0)
+    columns = [np.ones_like(index), index / scale, (index / scale) ** 2, (~rising).astype(float)]
+    columns += [(times > time).astype(float) for time in kick_times]
+    matrix = np.column_stack(columns)[keep]
+    if matrix.shape[0] < matrix.shape[1] + 8:
+        raise MeasureError(f"{matrix.shape[0]} crossings for {matrix.shape[1]} unknowns in the kick fit")
+    for column in range(4, matrix.shape[1]):
+        before = matrix[:, column] == 0
+        if before.sum() < 3 or (~before).sum() < 3:
+            raise MeasureError("a kick has fewer than three crossings on one side")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, times[keep], rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError("the kick fit is singular")
+    residual = times[keep] - matrix @ solution
+    return solution[4:], float(np.std(residual))
+
+
+def phase_at(times, rising_times, period):
+    """Phase in radians after the last rising crossing, 0 where the tank rises through zero."""
+    result = []
+    for time in np.atleast_1d(times):
+        before = rising_times[rising_times <= time]
+        if before.size == 0:
+            raise MeasureError(f"no rising crossing before {time:.6g} s")
+        result.append(2 * np.pi * ((time - before[-1]) / period % 1.0))
+    return np.array(result)
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Coefficients [c0/2, a1, b1, a2, b2, ...] of a Fourier series through the samples."""
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    matrix = np.column_stack(columns)
+    if matrix.shape[0] <= matrix.shape[1]:
+        raise MeasureError("too few ISF samples for the Fourier fit")
+    return np.linalg.lstsq(matrix, values, rcond=None)[0]
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    value = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * order - 1] * np.cos(order * phases)
+        value += coefficients[2 * order] * np.sin(order * phases)
+    return value
+
+
+def isf_from_run(time, tank, kicks, charge, q_max, kick_width):
+    """ISF samples, their phases and the Fourier fit from a kicked transient of the tank voltage."""
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    falls = measure.crossings(time, tank, 0.0, "fall")
+    first = kicks[0][0]
+    rises_before = rises[rises < first - kick_width]
+    if rises_before.size < 4:
+        raise MeasureError("fewer than four cycles before the first kick")
+    period = float(np.median(np.diff(rises_before[-4:])))
+    times = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(times)
+    times, rising = times[order], rising[order]
+    window = times > first - 6 * period
+    shifts, residual = kick_shifts(times[window], rising[window], kicks, kick_width)
+
+    # pairs of +q and -q
+    kick_phases = phase_at([kick_time for kick_time, _ in kicks], rises, period)
+    samples, phases = [], []
+    for pair in range(len(kicks) // 2):
+        plus, minus = 2 * pair, 2 * pair + 1
+        if kicks[plus][1] != 1 or kicks[minus][1] != -1:
+            raise MeasureError("kicks must come in +q, -q pairs")
+        half = 0.5 * (shifts[plus] - shifts[minus])
+        samples.append(-2 * np.pi * half / period * q_max / charge)
+        phases.append(float(np.angle(np.exp(1j * kick_phases[plus]) + np.exp(1j * kick_phases[minus])) % (2 * np.pi)))
+    samples = np.array(samples)
+    phases = np.array(phases)
+    coefficients = fourier_fit(phases, samples)
+    dense = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    shape = fourier_value(coefficients, dense)
+    return dict(period_s=period, phases=phases, isf=samples, coefficients=coefficients,
+                isf_mean=float(coefficients[0]), isf_rms=float(np.sqrt(np.mean(shape ** 2))),
+                fit_residual_s=residual, lag_s=float(np.mean(0.5 * (shifts[0::2] + shifts[1::2]))))
+
+
+# DCO RUNS
+
+def start_lines(amplitude, common, frequency, inductance, resistance):
+    """Initial tank voltages that carry the coil's peak current, so the start needs no ramp.
+
+    The operating point at t = 0 runs the coil's current through its series
+    resistance, so the tank starts at that drop, next to a zero crossing.
+    """
+    drop = resistance * amplitude / (2 * np.pi * frequency * inductance)
+    return [f".ic v(outp)={common + drop / 2:.6g} v(outn)={common - drop / 2:.6g}"]
+
+
+def pre_run(workdir, circuit, start):
+    """Frequency, amplitude and common mode of the running tank at the dco bench's step."""
+    data_path = os.path.join(workdir, "pre_run.txt")
+    lines = ["dco operating point for the kick run"] + circuit + start + [
+        dco.TRAN_OPTIONS,
+        f".tran {dco.MAX_STEP:g} {PRE_RUN:g} 0 {dco.MAX_STEP:g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data_path} v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]
+    run_deck(workdir, "pre_run", lines)
+    time, waves = measure.read_wrdata(data_path, ["outp", "outn"])
+    inside = time >= PRE_RUN - PRE_WINDOW
+    tank = waves["outp"] - waves["outn"]
+    amplitude = 0.5 * np.ptp(tank[inside])
+    if amplitude < dco.MINIMUM_SWING / 2:
+        raise MeasureError(f"the oscillator is not running ({2 * amplitude:.3g} Vpp)")
+    frequency = dco.window_frequency(time, tank, PRE_RUN - PRE_WINDOW, PRE_RUN)
+    common = float(np.mean(0.5 * (waves["outp"] + waves["outn"])[inside]))
+    return frequency, float(amplitude), common
+
+
+def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
+    period = 1.0 / frequency
+    step = period / STEPS_PER_CYCLE
+    first = SETTLE_CYCLES * period
+    kicks = kick_schedule(first, period)
+    stop = kicks[-1][0] + (SLOT_CYCLES + 1) * period
+    rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
+    current = charge / (rise + flat)
+    data_path = os.path.join(workdir, "kick_run.txt")
+    names = ["v(outp)", "v(outn)"] + [f"v({node})" for node in extra_saves]
+    lines = ["dco impulse sensitivity by charge kicks"] + circuit + start + [
+        "",
+        "* CHARGE KICKS",
+        f"ikick outn outp pwl({kick_pulses(kicks, current, rise, flat)})",
+        "",
+        ".save " + " ".join(names),
+        dco.TRAN_OPTIONS,
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data_path} " + " ".join(names),
+        ".endc",
+        ".end",
+    ]
+    run_deck(workdir, "kick_run", lines)
+    keys = ["outp", "outn"] + list(extra_saves)
+    time, waves = measure.read_wrdata(data_path, keys)
+    return time, waves, kicks, 2 * rise + flat
+
+
+# NOISE AT THE BIAS POINTS
+
+def device_group(name):
+    """Source group of an ngspice noise generator name."""
+    name = name.lower()
+    if "xsynth.xcoil." in name:
+        return "coil"
+    if "xsynth.xdco." in name:
+        device = name.split("xsynth.xdco.")[1].split(".")[0]
+        if device in ("xmn1", "xmn2", "xmp1", "xmp2"):
+            return "core"
+        if device.startswith(("xmtail", "xmpdiode", "xmbias", "xmmirror", "xmsegswitch")):
+            return "tail"
+        if device.startswith(("xvar", "xmfine")):
+            return "varactors"
+        return "switches"
+    if ".xbias." in name or name.startswith("onoise_r.xbias."):
+        return "tail"
+    if name.startswith("onoise_rcode"):
+        return "switches"
+    return "loads"
+
+
+def generator_kind(name):
+    """'device' for a device's whole noise, else the generator's own name (id, 1overf, thermal, ...)."""
+    if name.startswith("onoise."):
+        parts = name.split(".")
+        if parts[-1].startswith("msky130"):
+            return "device"
+        if len(parts) > 2 and parts[-2].startswith("msky130"):
+            return parts[-1]
+        raise MeasureError(f"unknown noise generator {name}")
+    for kind in ("thermal", "1overf"):
+        if name.endswith("_" + kind):
+            return kind
+    return "device"
+
+
+def noise_lines(circuit, bias_points, frequencies, raw_paths):
+    """A deck that holds the tank at each bias point and runs .noise on the held current."""
+    lines = ["dco noise currents at the bias points of one cycle"] + circuit + [
+        "",
+        "* TANK HOLD",
+        "vhold_p outp hold_p dc 0",
+        f"vfix_p hold_p 0 dc {bias_points[0][0]:.6g} ac 1",
+        "vhold_n outn hold_n dc 0",
+        f"vfix_n hold_n 0 dc {bias_points[0][1]:.6g}",
+        "* differential current into the tank, one volt an ampere",
+        "hsense_p sense middle vhold_p 0.5",
+        "hsense_n middle 0 vhold_n -0.5",
+        "",
+        "* KLU has no noise analysis",
+        ".options sparse",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+    ]
+    low, high = frequencies
+    for (positive, negative), raw_path in zip(bias_points, raw_paths):
+        lines += [f"alter vfix_p dc = {positive:.6g}", f"alter vfix_n dc = {negative:.6g}",
+                  f"noise v(sense) vfix_p lin 2 {low:.6g} {high:.6g} 1",
+                  "* the spectra are the plot before the integrated one",
+                  "setplot previous",
+                  f"write {raw_path}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def read_raw(path):
+    """Vectors of an ASCII rawfile with real values, by name."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if "Values:\n" not in text:
+        raise MeasureError(f"{path} holds no values")
+    head, body = text.split("Values:\n", 1)
+    names = re.findall(r"^\t\d+\t(\S+)\t", head, re.MULTILINE)
+    counts = re.search(r"^No\. Variables:\s*(\d+)\s*^No\. Points:\s*(\d+)", head, re.MULTILINE)
+    if not counts or int(counts.group(1)) != len(names) or not names:
+        raise MeasureError(f"{path} has a garbled header")
+    points = int(counts.group(2))
+    tokens = body.split()
+    if len(tokens) != points * (len(names) + 1):
+        raise MeasureError(f"{path} holds {len(tokens)} numbers for {points} points of {len(names)} vectors")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, len(names) + 1)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a non-finite value")
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def parse_noise(raw_paths, frequencies):
+    """Noise current densities (A^2/Hz) by group at each bias point and frequency.
+
+    Returns total[group][point, frequency] and its flicker part in the same shape.
+    """
+    total = {group: np.zeros((len(raw_paths), len(frequencies))) for group in GROUPS}
+    flicker = {group: np.zeros((len(raw_paths), len(frequencies))) for group in GROUPS}
+    for point, path in enumerate(raw_paths):
+        vectors = read_raw(path)
+        if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+            raise MeasureError(f"{path} holds no noise spectrum")
+        if not np.allclose(vectors["frequency"], frequencies, rtol=1e-4):
+            raise MeasureError(f"{path} holds frequencies {vectors['frequency']}, not {frequencies}")
+        accounted = np.zeros(len(frequencies))
+        for name, value in vectors.items():
+            if not name.startswith("onoise") or name == "onoise_spectrum":
+                continue
+            kind = generator_kind(name)
+            if kind == "device":
+                total[device_group(name)][point] += value ** 2
+                accounted += value ** 2
+            elif kind == "1overf":
+                flicker[device_group(name)][point] += value ** 2
+        spectrum = vectors["onoise_spectrum"] ** 2
+        if np.any(accounted <= 0) or np.any(np.abs(accounted - spectrum) > 0.02 * spectrum):
+            raise MeasureError(f"device noise {accounted} does not add up to the output {spectrum} in {path}")
+    return total, flicker
+
+
+# PHASE NOISE BY SOURCE
+
+def phase_noise_terms(isf_coefficients, bias_phases, total, flicker, q_max, low_frequency=LOW_FREQUENCY):
+    """Coefficients of S_phi(f) = white / f^2 + flicker / f^3 (rad^2/Hz, one-sided) for each group.
+
+    total and flicker hold each group's noise current density (A^2/Hz) at the
+    bias points, column 0 at low_frequency and column 1 near the carrier.
+    White noise near the harmonics is weighted by the ISF without its mean,
+    and noise near DC, white and flicker, by the ISF's mean alone.
+    """
+    gamma = fourier_value(isf_coefficients, bias_phases)
+    mean = isf_coefficients[0]
+    scale = 1.0 / (q_max ** 2 * (2 * np.pi) ** 2)
+    terms = {}
+    for group in total:
+        carrier = total[group][:, 1]
+        low_white = np.clip(total[group][:, 0] - flicker[group][:, 0], 0.0, None)
+        white = np.mean((gamma - mean) ** 2 * carrier) + mean ** 2 * np.mean(low_white)
+        pink = mean ** 2 * np.mean(flicker[group][:, 0]) * low_frequency
+        terms[group] = dict(white=float(white * scale), flicker=float(pink * scale))
+    return terms
+
+
+def ssb_dbc(term, frequency):
+    """L(f) in dBc/Hz of one group's S_phi terms."""
+    value = 0.5 * (term["white"] / frequency ** 2 + term["flicker"] / frequency ** 3)
+    if value <= 0:
+        return float("-inf")
+    return 10 * math.log10(value)
+
+
+def white_jitter(terms, f0, interval=REFERENCE_PERIOD):
+    """rms jitter that the white FM part accumulates over interval.
+
+    With S_phi = w / f^2 the phase is a random walk of variance 2 pi^2 w per second.
+    """
+    white = sum(term["white"] for term in terms.values())
+    return math.sqrt(white * interval / 2) / f0
+
+
+# DIVIDER
+
+def divider_saves():
+    saves = []
+    for _, (positive, negative) in DIVIDER_CHAIN[1:]:
+        saves.append(positive)
+        if negative:
+            saves.append(negative)
+    return saves
+
+
+def divider_timing(time, waves, start, temperature):
+    """Delay from the tank crossing that clocks the divider to fb's rising edge, and a jitter estimate.
+
+    Each node's causing edge is its latest crossing before the next node's
+    edge, so every stage must switch within half a period of its input. The
+    jitter estimate charges every switching node with kT/C noise at a floor
+    capacitance over its slope at the crossing.
+    """
+    signals = []
+    for name, (positive, negative) in DIVIDER_CHAIN:
+        signal = waves[positive] - (waves[negative] if negative else 0.0)
+        inside = time >= start
+        level = 0.0 if negative else 0.5 * (np.max(signal[inside]) + np.min(signal[inside]))
+        signals.append((name, signal, level))
+    fb_name, fb_signal, fb_level = signals[-1]
+    edges = measure.window(measure.crossings(time, fb_signal, fb_level, "rise"), start, time[-1])
+    if edges.size == 0:
+        raise MeasureError("no rising edge of fb after the start")
+    delays, stage_delays, variances = [], [], []
+    for edge in edges:
+        moment = edge
+        stages = {}
+        variance = 0.0
+        for name, signal, level in reversed(signals[:-1]):
+            before = measure.crossings(time, signal, level, "both")
+            before = before[before < moment]
+            if before.size == 0:
+                raise MeasureError(f"no edge of {name} before {moment:.6g} s")
+            stages[name] = moment - before[-1]
+            index = np.searchsorted(time, before[-1])
+            slope = abs((signal[index] - signal[index - 1]) / (time[index] - time[index - 1]))
+            if name != "tank":
+                variance += BOLTZMANN * temperature / NODE_CAPACITANCE_FLOOR / slope ** 2
+            moment = before[-1]
+        fb_index = np.searchsorted(time, edge)
+        fb_slope = (fb_signal[fb_index] - fb_signal[fb_index - 1]) / (time[fb_index] - time[fb_index - 1])
+        variance += BOLTZMANN * temperature / NODE_CAPACITANCE_FLOOR / fb_slope ** 2
+        delays.append(edge - moment)
+        stage_delays.append(stages)
+        variances.append(variance)
+    stages = {name: float(np.mean([row[name] for row in stage_delays])) for name in stage_delays[0]}
+    return float(np.mean(delays)), float(math.sqrt(np.mean(variances))), stages
+
+
+# RECEIVER
+
+def receiver_jitter(workdir, header, netlist):
+    """Additive jitter of the receiver from the rx bench's own deck at this corner."""
+    with open(os.path.join(ROOT, "benches", "rx.sp")) as handle:
+        bench = handle.read().splitlines()
+    lines = ["receiver noise for the noise budget", f".include {header}", f".include {netlist}",
+             f".include {os.path.join(ROOT, 'circuits', 'frontend.spice')}"]
+    lines += [line for line in bench[1:] if not line.lower().startswith(".include circuits/")]
+    return receiver_figures(run_deck(workdir, "rx_noise", lines))
+
+
+def receiver_figures(text):
+    values = printed_values(text)
+    for name in ("jitter_fs", "jitter_fall_fs", "slope_v_per_ns", "delay_ps"):
+        if name not in values or not math.isfinite(values[name]) or values[name] <= 0:
+            raise MeasureError(f"the receiver deck gave no {name}")
+    return values
+
+
+# DETECTOR
+
+def detector_ramp_lines(header, netlist, leads, data_path, step):
+    """The detector with fb stepping from lagging to leading ref, one lead a reference cycle."""
+    period = DETECTOR_PERIOD
+    points_d, points_db = ["0 0"], ["0 {vdd}"]
+    for cycle, lead in enumerate(leads):
+        crossing = DETECTOR_FIRST + cycle * period + CLOCK_EDGE / 2
+        rise = crossing - lead - DATA_EDGE / 2
+        fall = rise + period / 2
+        points_d += [f"{rise:.12g} 0", f"{rise + DATA_EDGE:.12g} {{vdd}}", f"{fall:.12g} {{vdd}}",
+                     f"{fall + DATA_EDGE:.12g} 0"]
+        points_db += [f"{rise:.12g} {{vdd}}", f"{rise + DATA_EDGE:.12g} 0", f"{fall:.12g} 0",
+                      f"{fall + DATA_EDGE:.12g} {{vdd}}"]
+    stop = DETECTOR_FIRST + len(leads) * period
+    return [
+        "phase detector lead ramp",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        f"vck cks 0 pulse(0 {{vdd}} {DETECTOR_FIRST:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g}"
+        f" {period / 2 - CLOCK_EDGE:g} {period:g})",
+        "rck cks clk 150",
+        "cwire_clk clk 0 15f",
+        f"vd ds 0 pwl({' '.join(points_d)})",
+        f"vdb dbs 0 pwl({' '.join(points_db)})",
+        "rd ds d 300",
+        "rdb dbs db 300",
+        "cwire_d d 0 20f",
+        "cwire_db db 0 20f",
+        "xpd clk d db early vdd 0 bbpd",
+        "clogic_early early 0 5f",
+        ".options method=trap",
+        f".tran {step:g} {stop:.6g} 0 {step:g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data_path} v(clk) v(d) v(early) v(xpd.dp) v(xpd.ck)",
+        ".endc",
+        ".end",
+    ]
+
+
+def detector_decisions(time, waves, vdd, cycles):
+    """Lead of fb over ref at the detector's pins, and early, for each ramp cycle."""
+    level = vdd / 2
+    clocks = measure.crossings(time, waves["clk"], level, "rise")
+    datas = measure.crossings(time, waves["d"], level, "rise")
+    if clocks.size != cycles or datas.size != cycles:
+        raise MeasureError(f"the ramp shows {clocks.size} clock and {datas.size} data edges for {cycles} cycles")
+    rows = []
+    for clock_edge, data_edge in zip(clocks, datas):
+        sample = np.interp(clock_edge + 0.45 * DETECTOR_PERIOD, time, waves["early"])
+        if level / 2 < sample < 1.5 * level:
+            raise MeasureError(f"early is undecided ({sample:.3g} V) at {clock_edge:.6g} s")
+        rows.append((clock_edge - data_edge, bool(sample > level)))
+    return rows
+
+
+def detector_flip(rows):
+    """The two pin leads between which early turns from 0 to 1; decisions must be monotonic."""
+    rows = sorted(rows)
+    early = np.array([decision for _, decision in rows])
+    if early.all() or not early.any():
+        raise MeasureError("the ramp never changes the detector's decision")
+    flips = np.nonzero(early[1:] != early[:-1])[0]
+    if flips.size != 1 or early[0]:
+        raise MeasureError("the detector's decisions are not monotonic in the lead")
+    return rows[flips[0]][0], rows[flips[0] + 1][0]
+
+
+def detector_noise_lines(header, netlist):
+    """Input buffers of the detector held at their switching points, with .noise at dp and ck."""
+    return [
+        "phase detector input buffer noise",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        "vck cks 0 dc 0 ac 1",
+        "rck cks clk 150",
+        "cwire_clk clk 0 15f",
+        "vd ds 0 dc 0 ac 1",
+        "vdb dbs 0 dc {vdd}",
+        "rd ds d 300",
+        "rdb dbs db 300",
+        "cwire_d d 0 20f",
+        "cwire_db db 0 20f",
+        "xpd clk d db early vdd 0 bbpd",
+        "clogic_early early 0 5f",
+        "* KLU has no noise analysis",
+        ".options sparse",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let half = v(vdd)/2",
+        "set half = $&half",
+        "let top = v(vdd)",
+        "set dlow = 0",
+        "set dhigh = $&top",
+        "set clow = 0",
+        "set chigh = $&top",
+        "repeat 36",
+        "  let dmiddle = ($dlow + $dhigh)/2",
+        "  let cmiddle = ($clow + $chigh)/2",
+        "  set dmiddle = $&dmiddle",
+        "  set cmiddle = $&cmiddle",
+        "  alter vd dc = $dmiddle",
+        "  alter vck dc = $cmiddle",
+        "  op",
+        "  if v(xpd.dp) > $half",
+        "    set dhigh = $dmiddle",
+        "  else",
+        "    set dlow = $dmiddle",
+        "  end",
+        "  if v(xpd.ck) > $half",
+        "    set chigh = $cmiddle",
+        "  else",
+        "    set clow = $cmiddle",
+        "  end",
+        "  destroy all",
+        "end",
+        "op",
+        "let data_error = v(xpd.dp) - $half",
+        "let clock_error = v(xpd.ck) - $half",
+        "print data_error clock_error",
+        "noise v(xpd.dp) vd dec 20 1e4 1e11",
+        "let data_noise = onoise_total",
+        "print data_noise",
+        "noise v(xpd.ck) vck dec 20 1e4 1e11",
+        "let clock_noise = onoise_total",
+        "print clock_noise",
+        ".endc",
+        ".end",
+    ]
+
+
+def detector_ramp(workdir, name, header, netlist, vdd, leads, step):
+    data_path = os.path.join(workdir, f"{name}.txt")
+    run_deck(workdir, name, detector_ramp_lines(header, netlist, leads, data_path, step))
+    time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dp", "ck"])
+    return time, waves, detector_decisions(time, waves, vdd, len(leads))
+
+
+def detector(workdir, header, netlist, vdd):
+    """Offset of the detector from a coarse and a fine lead ramp, and its input buffers' jitter.
+
+    The aperture is bounded by the fine ramp's step, because a noiseless run
+    resolves every lead outside the one step where early turns.
+    """
+    _, _, rows = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, COARSE_LEADS, COARSE_STEP)
+    low, high = detector_flip(rows)
+    source = {lead: source for (lead, _), source in zip(rows, COARSE_LEADS)}
+    centre = 0.5 * (source[low] + source[high])
+    fine_leads = centre + FINE_SPACING * np.arange(-FINE_CYCLES // 2 + 1, FINE_CYCLES // 2 + 1)
+    time, waves, rows = detector_ramp(workdir, "detector_fine", header, netlist, vdd, fine_leads, FINE_STEP)
+    low, high = detector_flip(rows)
+    offset, aperture = 0.5 * (low + high), high - low
+
+    # buffer slopes at the last clock edge
+    level = vdd / 2
+    slopes = {}
+    for node in ("dp", "ck"):
+        edges = measure.crossings(time, waves[node], level, "rise")
+        if edges.size == 0:
+            raise MeasureError(f"no rising edge at the detector's {node}")
+        slopes[node] = measure.slope_at(time, waves[node], level, "rise", edges.size - 1)
+
+    text = run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist))
+    values = printed_values(text)
+    for name in ("data_error", "clock_error", "data_noise", "clock_noise"):
+        if name not in values or not math.isfinite(values[name]):
+            raise MeasureError(f"the detector noise deck gave no {name}")
+    if abs(values["data_error"]) > 0.01 or abs(values["clock_error"]) > 0.01:
+        raise MeasureError("the detector's buffers were not held at their switching points")
+    if values["data_noise"] <= 0 or values["clock_noise"] <= 0:
+        raise MeasureError("the detector noise deck gave no output noise")
+    noise = math.hypot(values["data_noise"] / slopes["dp"], values["clock_noise"] / slopes["ck"])
+    return dict(detector_offset_s=offset, detector_noise_s=noise, detector_aperture_s=aperture)
+
+
+# CHARACTERISATION
+
+def header_temperature(header):
+    try:
+        with open(header) as handle:
+            match = re.search(r"^\.temp\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
+    except OSError as error:
+        raise MeasureError(f"cannot read the header: {error}") from error
+    if not match:
+        raise MeasureError("the header sets no temperature")
+    return spice_number(match.group(1)) + 273.15
+
+
+def child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def characterise(workdir, header, netlist, vdd, band, code):
+    """Noise figures of every block at one corner and one DCO setting, in SI units."""
+    began = child_cpu()
+    os.makedirs(workdir, exist_ok=True)
+    temperature = header_temperature(header)
+    inductance, resistance = coil_values(netlist)
+    circuit = circuit_lines(workdir, header, netlist, band, code)
+
+    # operating point and kicks
+    guess = start_lines(GUESS_AMPLITUDE, GUESS_COMMON, GUESS_FREQUENCY, inductance, resistance)
+    frequency, amplitude, common = pre_run(workdir, circuit, guess)
+    start = start_lines(amplitude, common, frequency, inductance, resistance)
+    charge = KICK_FRACTION * amplitude / ((2 * np.pi * frequency) ** 2 * inductance)
+    time, waves, kicks, width = kick_run(workdir, circuit, start, frequency, charge, divider_saves())
+    tank = waves["outp"] - waves["outn"]
+    first = kicks[0][0]
+    settled = (time > first - 4 / frequency) & (time < first - width)
+    amplitude = 0.5 * np.ptp(tank[settled])
+    f0 = 1.0 / (np.median(np.diff(measure.window(measure.crossings(time, tank, 0.0, "rise"),
+                                                   first - 5 / frequency, first))))
+    q_max = amplitude / ((2 * np.pi * f0) ** 2 * inductance)
+    isf = isf_from_run(time, tank, kicks, charge, q_max, width)
+
+    # bias points of the last whole cycle before the kicks
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    rise = rises[rises < first - width - isf["period_s"]][-1]
+    bias_phases = 2 * np.pi * np.arange(PHASES) / PHASES
+    bias_times = rise + isf["period_s"] * np.arange(PHASES) / PHASES
+    bias_points = list(zip(np.interp(bias_times, time, waves["outp"]), np.interp(bias_times, time, waves["outn"])))
+    frequencies = (LOW_FREQUENCY, f0)
+    raw_paths = [os.path.join(workdir, f"tank_noise_{index}.raw") for index in range(PHASES)]
+    for path in raw_paths:
+        if os.path.exists(path):
+            os.remove(path)
+    run_deck(workdir, "tank_noise", noise_lines(circuit, bias_points, frequencies, raw_paths))
+    total, flicker = parse_noise(raw_paths, frequencies)
+    terms = phase_noise_terms(isf["coefficients"], bias_phases, total, flicker, q_max)
+    white = sum(term["white"] for term in terms.values())
+    pink = sum(term["flicker"] for term in terms.values())
+    if white <= 0:
+        raise MeasureError("the tank sees no white noise")
+
+    delay, divider_jitter, stages = divider_timing(time, waves, first, temperature)
+    receiver = receiver_jitter(workdir, header, netlist)
+    result = dict(
+        f0_hz=float(f0),
+        amplitude_v=float(amplitude),
+        q_max_c=float(q_max),
+        isf_phases=isf["phases"].tolist(),
+        isf=isf["isf"].tolist(),
+        isf_mean=isf["isf_mean"],
+        isf_rms=isf["isf_rms"],
+        kick_fit_residual_s=isf["fit_residual_s"],
+        dco_phase_noise=terms,
+        dco_sources={group: ssb_dbc(term, REPORT_OFFSET) for group, term in terms.items()},
+        dco_flicker_corner_hz=float(pink / white),
+        dco_flicker_corners_hz={group: (term["flicker"] / term["white"] if term["white"] > 0 else 0.0)
+                                for group, term in terms.items()},
+        dco_cycle_jitter_s=white_jitter(terms, f0),
+        noise_current_a2_hz={group: {"low": total[group][:, 0].tolist(), "carrier": total[group][:, 1].tolist(),
+                                     "low_flicker": flicker[group][:, 0].tolist()} for group in GROUPS},
+        rx_jitter_s=receiver["jitter_fs"] * 1e-15,
+        rx_delay_s=receiver["delay_ps"] * 1e-12,
+        divider_delay_s=delay,
+        divider_jitter_s=divider_jitter,
+        divider_stage_delays_s=stages,
+    )
+    result.update(detector(workdir, header, netlist, vdd))
+    for name, value in result.items():
+        if isinstance(value, float) and not math.isfinite(value) and name != "dco_sources":
+            raise MeasureError(f"{name} is not finite")
+    result["cpu_s"] = child_cpu() - began
+    print(f"noise characterisation took {result['cpu_s']:.0f} s of CPU", file=sys.stderr)
+    return result
+
+
+def main():
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("band", type=int)
+    parser.add_argument("code", type=int)
+    parser.add_argument("--json")
+    arguments = parser.parse_args()
+    try:
+        header, netlist, workdir, vdd = measure.signoff_environment()
+        result = characterise(os.path.join(workdir, "noise"), header, netlist, vdd, arguments.band, arguments.code)
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    if arguments.json:
+        with open(arguments.json, "w") as handle:
+            json.dump(result, handle, indent=1)
+    for name, value in result.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+    for group, level in result["dco_sources"].items():
+        print(f"dco_{group}_dbc_hz = {level:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,387 @@
+import math
+import os
+import random
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import noise  # noqa: E402
+import noise_budget  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# ISF OF A KNOWN TANK
+
+INDUCTANCE = 1e-9
+LOSS = 0.5
+CAPACITANCE = 2.5e-12
+AMPLITUDE = 0.7
+
+
+def van_der_pol_tank():
+    """Lossy LC tank with a cubic negative conductance: nearly sinusoidal, ISF cos(x) with zero mean."""
+    loss_conductance = LOSS / (2 * math.pi * 3.18e9 * INDUCTANCE) ** 2
+    linear = 2 * loss_conductance
+    cubic = 4 * (linear - loss_conductance) / (3 * AMPLITUDE ** 2)
+    swing = "v(outp,outn)"
+    return [
+        f"lcoil outp middle {INDUCTANCE:g}",
+        f"rloss middle outn {LOSS:g}",
+        f"ctank outp outn {CAPACITANCE:g}",
+        f"bnegative outp outn i=-{linear:.6g}*{swing}+{cubic:.6g}*{swing}*{swing}*{swing}",
+        "rcommon_p outp 0 1meg",
+        "rcommon_n outn 0 1meg",
+    ]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for the kick run")
+def test_kicks_on_a_linear_tank_give_a_cosine_isf_with_zero_mean(tmp_path):
+    frequency = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE))
+    start = noise.start_lines(AMPLITUDE, 0.0, frequency, INDUCTANCE, LOSS)
+    charge = noise.KICK_FRACTION * AMPLITUDE * CAPACITANCE
+    time, waves, kicks, width = noise.kick_run(str(tmp_path), van_der_pol_tank(), start, frequency, charge)
+    tank = waves["outp"] - waves["outn"]
+    settled = (time > kicks[0][0] - 4 / frequency) & (time < kicks[0][0] - width)
+    amplitude = 0.5 * np.ptp(tank[settled])
+    assert amplitude == pytest.approx(AMPLITUDE, rel=0.02)
+    isf = noise.isf_from_run(time, tank, kicks, charge, amplitude * CAPACITANCE, width)
+
+    # phase 0 is the rising zero crossing, where added charge advances the phase most
+    coefficients = isf["coefficients"]
+    assert abs(isf["isf_mean"]) < 0.01
+    assert coefficients[1] == pytest.approx(1.0, abs=0.03)
+    assert abs(coefficients[2]) < 0.05
+    assert np.all(np.abs(coefficients[3:]) < 0.03)
+    assert isf["isf_rms"] == pytest.approx(1 / math.sqrt(2), rel=0.03)
+    assert np.allclose(isf["isf"], np.cos(isf["phases"]), atol=0.06)
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError):
+        noise.run_deck(str(tmp_path), "empty", ["empty deck", ".end"])
+
+
+# KICK FIT
+
+def synthetic_crossings(period, kicks, shifts, cycles):
+    times, rising = [], []
+    for index in range(2 * cycles):
+        moment = 0.3e-9 + index * period / 2 + (2e-13 if index % 2 else 0.0)
+        moment += sum(shift for (kick, _), shift in zip(kicks, shifts) if moment > kick)
+        times.append(moment)
+        rising.append(index % 2 == 0)
+    return np.array(times), np.array(rising)
+
+
+def test_kick_fit_recovers_unequal_steps_of_both_signs():
+    period = 312.5e-12
+    kicks = noise.kick_schedule(10 * period, period, phases=4)
+    shifts = [0.25e-12, -0.11e-12, 0.05e-12, 0.2e-12, -0.3e-12, 0.01e-12, 0.0, -0.07e-12]
+    times, rising = synthetic_crossings(period, kicks, shifts, 40)
+    fitted, residual = noise.kick_shifts(times, rising, kicks, 5e-12)
+    assert np.allclose(fitted, shifts, atol=1e-16)
+    assert residual < 1e-16
+
+
+def test_kick_fit_fails_without_crossings_after_the_last_kick():
+    period = 312.5e-12
+    kicks = noise.kick_schedule(10 * period, period, phases=4)
+    times, rising = synthetic_crossings(period, kicks, [0.1e-12] * 8, 25)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(times, rising, kicks, 5e-12)
+
+
+def test_kicks_pair_on_one_phase():
+    period = 312.5e-12
+    kicks = noise.kick_schedule(1e-9, period)
+    assert len(kicks) == 2 * noise.PHASES
+    for plus, minus in zip(kicks[0::2], kicks[1::2]):
+        assert plus[1] == 1 and minus[1] == -1
+        cycles = (minus[0] - plus[0]) / period
+        assert cycles == pytest.approx(round(cycles), abs=1e-9)
+
+
+# NOISE SPECTRA
+
+RAW_CASES = [os.path.join(CASES, f"noise_tank_point{index}.raw") for index in range(2)]
+FREQUENCIES = (1e6, 3.2e9)
+
+
+def garbled_copy(tmp_path, index, old, new):
+    paths = []
+    for number, path in enumerate(RAW_CASES):
+        text = case_text(os.path.basename(path))
+        if number == index:
+            assert old in text
+            text = text.replace(old, new, 1)
+        copy = tmp_path / os.path.basename(path)
+        copy.write_text(text)
+        paths.append(str(copy))
+    return paths
+
+
+def test_noise_spectra_add_devices_by_group():
+    total, flicker = noise.parse_noise(RAW_CASES, FREQUENCIES)
+    assert total["core"][0, 0] == pytest.approx(9e-24)
+    assert total["core"][1, 0] == pytest.approx(36e-24)
+    assert total["core"][0, 1] == pytest.approx(2.25e-24)
+    assert total["coil"][1, 1] == pytest.approx(16e-24)
+    assert total["tail"][0, 0] == pytest.approx(4e-24)
+    assert total["loads"][1, 0] == pytest.approx(4e-24)
+    assert flicker["core"][0, 0] == pytest.approx(4e-24)
+    assert flicker["tail"][1, 0] == pytest.approx(4e-24)
+    assert flicker["coil"][0, 0] == 0
+    assert np.all(total["varactors"] == 0) and np.all(total["switches"] == 0)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.parse_noise([RAW_CASES[0], str(tmp_path / "missing.raw")], FREQUENCIES)
+
+
+def test_noise_that_does_not_add_up_fails(tmp_path):
+    paths = garbled_copy(tmp_path, 1, "\t8.000000000000000e-12\n\t0.0", "\t8.000000000000000e-13\n\t0.0")
+    with pytest.raises(MeasureError):
+        noise.parse_noise(paths, FREQUENCIES)
+
+
+def test_noise_with_a_garbled_value_fails(tmp_path):
+    paths = garbled_copy(tmp_path, 0, "\t2.000000000000000e-12\n", "\tnan\n")
+    with pytest.raises(MeasureError):
+        noise.parse_noise(paths, FREQUENCIES)
+
+
+def test_truncated_noise_file_fails(tmp_path):
+    text = case_text("noise_tank_point1.raw")
+    paths = garbled_copy(tmp_path, 1, text[text.index(" 1\t3.2"):], "")
+    with pytest.raises(MeasureError):
+        noise.parse_noise(paths, FREQUENCIES)
+
+
+def test_noise_at_other_frequencies_fails():
+    with pytest.raises(MeasureError):
+        noise.parse_noise(RAW_CASES, (1e6, 3.0e9))
+
+
+def test_groups_of_device_names():
+    assert noise.device_group("onoise.m.xsynth.xdco.xmp2.msky130_fd_pr__pfet_01v8_lvt") == "core"
+    assert noise.device_group("onoise.m.xsynth.xdco.xmtailseg3.msky130_fd_pr__pfet_01v8_lvt") == "tail"
+    assert noise.device_group("onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8") == "tail"
+    assert noise.device_group("onoise_r.xsynth.xcoil.rloss") == "coil"
+    assert noise.device_group("onoise.m.xsynth.xdco.xmfinent3.msky130_fd_pr__nfet_01v8") == "varactors"
+    assert noise.device_group("onoise.m.xsynth.xdco.xmswitch2.msky130_fd_pr__nfet_01v8") == "switches"
+    assert noise.device_group("onoise.m.xsynth.xobuf.xinv1.msky130_fd_pr__nfet_01v8") == "loads"
+
+
+# RECEIVER FIGURES
+
+def test_receiver_figures_are_read():
+    text = "jitter_fs = 191.6\njitter_fall_fs = 181.4\nslope_v_per_ns = 9.5\ndelay_ps = 613.6\n"
+    assert noise.receiver_figures(text)["jitter_fs"] == pytest.approx(191.6)
+
+
+def test_receiver_failed_measure_fails():
+    with pytest.raises(MeasureError):
+        noise.receiver_figures("error: an edge of the receiver was not measured\njitter_fs = -1\n")
+    with pytest.raises(MeasureError):
+        noise.receiver_figures("slope_v_per_ns = 9.5\ndelay_ps = 613.6\n")
+
+
+# DETECTOR FLIP
+
+@pytest.mark.parametrize("offset", [-2.3e-12, 1.7e-12])
+def test_detector_flip_brackets_the_offset_in_any_order(offset):
+    leads = np.arange(-8e-12, 8.01e-12, 1e-12) + 0.25e-12
+    rows = [(lead, bool(lead > offset)) for lead in leads]
+    shuffled = list(rows)
+    random.Random(3).shuffle(shuffled)
+    for order in (rows, rows[::-1], shuffled):
+        low, high = noise.detector_flip(order)
+        assert low < offset < high
+        assert high - low == pytest.approx(1e-12)
+
+
+def test_detector_with_a_stray_decision_fails():
+    leads = np.arange(-8e-12, 8.01e-12, 1e-12)
+    rows = [(lead, bool(lead > 0.4e-12)) for lead in leads]
+    rows[3] = (rows[3][0], True)
+    with pytest.raises(MeasureError):
+        noise.detector_flip(rows)
+
+
+def test_detector_with_its_sign_swapped_fails():
+    leads = np.arange(-8e-12, 8.01e-12, 1e-12)
+    with pytest.raises(MeasureError):
+        noise.detector_flip([(lead, bool(lead < 0.4e-12)) for lead in leads])
+
+
+def test_detector_that_never_flips_fails():
+    leads = np.arange(-8e-12, 8.01e-12, 1e-12)
+    with pytest.raises(MeasureError):
+        noise.detector_flip([(lead, True) for lead in leads])
+
+
+def test_detector_decisions_read_leads_at_the_pins():
+    time = np.arange(0, 10.5e-9, 1e-12)
+    period = noise.DETECTOR_PERIOD
+    clock = np.where((time % period) > 1e-9, 1.8, 0.0)
+    data = np.where(((time + 3e-12) % period) > 1e-9, 1.8, 0.0)
+    early = np.where(time > 1.5e-9, 1.8, 0.0)
+    rows = noise.detector_decisions(time, {"clk": clock, "d": data, "early": early}, 1.8, 2)
+    assert rows[0][0] == pytest.approx(3e-12, abs=1e-13)
+    assert rows[0][1] and rows[1][1]
+    with pytest.raises(MeasureError):
+        noise.detector_decisions(time, {"clk": clock, "d": data, "early": early}, 1.8, 3)
+
+
+# COIL AND NUMBERS
+
+def test_coil_values_from_a_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt dco a b\n.ends dco\n.subckt coil p n vss\nlcoil p mid 1n\nrloss mid n 2.01\n"
+                    "cpar_p p vss 12f\n.ends coil\n")
+    assert noise.coil_values(str(path)) == (pytest.approx(1e-9), pytest.approx(2.01))
+    path.write_text(".subckt coil p n vss\ncpar_p p vss 12f\n.ends coil\n")
+    with pytest.raises(MeasureError):
+        noise.coil_values(str(path))
+
+
+def test_spice_numbers():
+    assert noise.spice_number("12f") == pytest.approx(12e-15)
+    assert noise.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert noise.spice_number("1n") == pytest.approx(1e-9)
+    with pytest.raises(MeasureError):
+        noise.spice_number("abc")
+
+
+# PHASE NOISE FROM THE TERMS
+
+def test_white_jitter_of_a_known_level():
+    level = 10 ** (-115 / 10)
+    terms = {"core": dict(white=2 * level * 1e12, flicker=0.0)}
+    expected = math.sqrt(level * 1e12 * 10e-9) / 3.2e9
+    assert noise.white_jitter(terms, 3.2e9) == pytest.approx(expected, rel=1e-9)
+    assert noise.ssb_dbc(terms["core"], 1e6) == pytest.approx(-115)
+
+
+def test_cyclostationary_noise_through_a_cosine_isf():
+    phases = 2 * np.pi * np.arange(16) / 16
+    coefficients = np.array([0.1, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    flat = np.full((16, 2), 4e-24)
+    modulated = np.column_stack([np.full(16, 4e-24), 8e-24 * np.cos(phases) ** 2])
+    pink = np.column_stack([np.full(16, 1e-24), np.zeros(16)])
+    terms = noise.phase_noise_terms(coefficients, phases, {"a": flat, "b": modulated}, {"a": pink, "b": pink}, 1e-12)
+    scale = 1 / (1e-24 * (2 * np.pi) ** 2)
+    assert terms["a"]["white"] == pytest.approx((0.5 * 4e-24 + 0.01 * 3e-24) * scale)
+    assert terms["b"]["white"] == pytest.approx((0.375 * 8e-24 + 0.01 * 3e-24) * scale)
+    assert terms["a"]["flicker"] == pytest.approx(0.01 * 1e-24 * 1e6 * scale)
+
+
+# BUDGET
+
+LOOP = dict(f_ref_hz=100e6, beta_lsb=1 / 25, alpha_lsb=1 / 25 / 256, lsb_time_s=1.25e-12, sigma_s=0.5e-12,
+            delay_cycles=2)
+
+
+def blocks(**changes):
+    values = dict(f0_hz=3.2e9, dco_sources={"core": -120.0, "tail": -125.0}, dco_flicker_corner_hz=1e5,
+                  rx_jitter_s=250e-15, detector_noise_s=100e-15, divider_jitter_s=50e-15)
+    values.update(changes)
+    return values
+
+
+def test_flat_phase_noise_integrates_exactly():
+    frequency = np.geomspace(1e4, 5e7, 50)
+    level = np.full(frequency.size, -130.0)
+    expected = math.sqrt(2 * 1e-13 * (5e7 - 1e4)) / (2 * math.pi * 3.2e9)
+    assert noise_budget.jitter_from_phase_noise(frequency, level, 3.2e9) == pytest.approx(expected, rel=1e-12)
+
+
+def test_spectrum_with_a_bad_value_fails():
+    with pytest.raises(MeasureError):
+        noise_budget.integrate([1e4, 1e5], [1e-30, float("nan")])
+    with pytest.raises(MeasureError):
+        noise_budget.integrate([1e5, 1e4], [1e-30, 1e-30])
+
+
+def test_loop_transfer_matches_the_closed_form():
+    frequency = np.array([1e4, 3e5, 2e6, 2e7])
+    gain = math.sqrt(2 / math.pi) / LOOP["sigma_s"] * LOOP["lsb_time_s"]
+    z = np.exp(2j * np.pi * frequency / LOOP["f_ref_hz"])
+    expected = gain * (LOOP["beta_lsb"] + LOOP["alpha_lsb"] * z / (z - 1)) * z ** -2 * z / (z - 1)
+    assert np.allclose(noise_budget.open_loop(frequency, LOOP), expected, rtol=1e-12)
+    high, low = noise_budget.transfers(frequency, LOOP)
+    assert np.allclose(high + low, 1.0)
+    assert abs(low[0]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_first_order_loop_bandwidth():
+    loop = dict(LOOP, alpha_lsb=0.0, beta_lsb=0.02 / (math.sqrt(2 / math.pi) / LOOP["sigma_s"] * LOOP["lsb_time_s"]))
+    assert noise_budget.bandwidth(loop) == pytest.approx(0.02 * 100e6 / (2 * math.pi), rel=0.05)
+    low_frequency = 1e4
+    high, _ = noise_budget.transfers(np.array([low_frequency]), loop)
+    assert abs(high[0]) == pytest.approx(2 * math.pi * low_frequency / 100e6 / 0.02, rel=0.01)
+
+
+def test_reference_white_jitter_is_low_passed():
+    quiet = blocks(dco_sources={"core": -200.0}, detector_noise_s=1e-18, divider_jitter_s=1e-18)
+    result = noise_budget.integrated_jitter(quiet, LOOP)
+    receiver = result["by_source"]["receiver"]
+    wide = noise_budget.integrated_jitter(quiet, dict(LOOP, beta_lsb=4 * LOOP["beta_lsb"]))["by_source"]["receiver"]
+    assert receiver < 250e-15 and wide > 1.5 * receiver
+    high, low = noise_budget.transfers(np.geomspace(1e4, 5e7, 4000), LOOP)
+    frequency = np.geomspace(1e4, 5e7, 4000)
+    expected = math.sqrt(noise_budget.integrate(frequency, np.abs(low) ** 2 * 2 * (250e-15) ** 2 / 100e6))
+    assert receiver == pytest.approx(expected, rel=1e-9)
+
+
+def test_dco_levels_round_trip_and_largest_source_in_both_orders():
+    values = blocks(dco_sources={"core": -118.0, "tail": -126.0}, dco_flicker_corners_hz={"core": 2e5, "tail": 0.0})
+    levels = noise_budget.dco_phase_noise(values, np.array([1e6]))
+    assert levels["core"][0] == pytest.approx(-118.0)
+    assert levels["tail"][0] == pytest.approx(-126.0)
+    first = noise_budget.integrated_jitter(values, LOOP)
+    assert first["largest"] == "core"
+    swapped = blocks(dco_sources={"core": -126.0, "tail": -118.0}, dco_flicker_corners_hz={"core": 0.0, "tail": 2e5})
+    second = noise_budget.integrated_jitter(swapped, LOOP)
+    assert second["largest"] == "tail"
+    assert second["by_source"]["tail"] == pytest.approx(first["by_source"]["core"], rel=1e-9)
+    assert noise_budget.largest_source({"a": 1.0, "b": 2.0}) == "b"
+    assert noise_budget.largest_source({"b": 2.0, "a": 1.0}) == "b"
+
+
+def test_total_is_the_root_sum_of_squares():
+    result = noise_budget.integrated_jitter(blocks(), LOOP)
+    assert result["total_s"] == pytest.approx(math.sqrt(sum(v ** 2 for v in result["by_source"].values())))
+    assert set(result["by_source"]) == {"core", "tail", "receiver", "detector", "divider"}
+
+
+@pytest.mark.parametrize("key", ["f0_hz", "rx_jitter_s", "detector_noise_s", "divider_jitter_s"])
+def test_missing_block_figure_fails(key):
+    values = blocks()
+    del values[key]
+    with pytest.raises(MeasureError):
+        noise_budget.integrated_jitter(values, LOOP)
+
+
+@pytest.mark.parametrize("key", ["f_ref_hz", "beta_lsb", "lsb_time_s", "sigma_s"])
+def test_missing_or_bad_loop_setting_fails(key):
+    loop = dict(LOOP)
+    del loop[key]
+    with pytest.raises(MeasureError):
+        noise_budget.integrated_jitter(blocks(), loop)
+    with pytest.raises(MeasureError):
+        noise_budget.integrated_jitter(blocks(), dict(LOOP, **{key: float("nan")}))
