@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop plots signoff clean dco-tables
+.PHONY: all setup build test loop plots signoff clean dco-tables model-build model
 
 all: build
 
@@ -34,6 +34,18 @@ standin:
 
 synth-count:
 	yosys -p "read_slang $(RTL); synth -top rioma_ctrl; stat"
+
+# MODEL
+MODEL := build/model/rioma_model.vvp
+
+model-build: $(MODEL)
+
+$(MODEL): $(RTL) model/rioma_plant.sv model/rioma_model.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_model $(RTL) model/rioma_plant.sv model/rioma_model.sv
+
+model: setup model-build
+	signoff sim signoff/rioma.toml model --corner tt
 
 # TESTS
 setup:

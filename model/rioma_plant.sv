@@ -51,44 +51,51 @@ module rioma_plant (
 
   // RANDOM STREAMS
   // Every source has its own stream drawn from the one seed, so that switching one source
-  // off leaves the others' sequences unchanged.
+  // off leaves the others' sequences unchanged. The simulator's own generators are used,
+  // because a generator written here in 64-bit arithmetic cost four times as much.
   localparam int RECEIVER_STREAM = 0;
   localparam int DETECTOR_STREAM = 1;
   localparam int APERTURE_STREAM = 2;
   localparam int DIVIDER_STREAM = 3;
   localparam int OSCILLATOR_STREAM = 4;
-  longint unsigned streams [5];
+  integer receiver_state;
+  integer detector_state;
+  integer aperture_state;
+  integer divider_state;
+  integer oscillator_state;
 
-  function automatic longint unsigned mix(input longint unsigned value);
-    longint unsigned z;
-    z = value;
-    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
-    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
-    return z ^ (z >> 31);
-  endfunction
-
-  task automatic reseed();
-    for (int stream = 0; stream < 5; stream++)
-      streams[stream] = mix({32'(seed), 32'(stream)});
+  task reseed();
+    receiver_state = 1000003 * seed + 11;
+    detector_state = 1000003 * seed + 23;
+    aperture_state = 1000003 * seed + 37;
+    divider_state = 1000003 * seed + 41;
+    oscillator_state = 1000003 * seed + 59;
   endtask
 
-  function automatic real uniform(input int stream);
-    longint unsigned bits;
-    streams[stream] = streams[stream] + 64'h9e3779b97f4a7c15;
-    bits = mix(streams[stream]) >> 11;
-    return (real'(bits) + 0.5) / 9007199254740992.0;
+  // A source at zero draws nothing, which saves most of a noiseless run's time. Runs that
+  // are compared draw for draw must therefore have the same sources on.
+  function real gaussian(input int stream, input real sigma);
+    integer value;
+    if (sigma == 0.0) return 0.0;
+    case (stream)
+      RECEIVER_STREAM: value = $dist_normal(receiver_state, 0, 1000000);
+      DETECTOR_STREAM: value = $dist_normal(detector_state, 0, 1000000);
+      DIVIDER_STREAM: value = $dist_normal(divider_state, 0, 1000000);
+      default: value = $dist_normal(oscillator_state, 0, 1000000);
+    endcase
+    return sigma * value * 1.0e-6;
   endfunction
 
-  function automatic real gaussian(input int stream);
-    real radius;
-    radius = $sqrt(-2.0 * $ln(uniform(stream)));
-    return radius * $cos(2.0 * 3.14159265358979323846 * uniform(stream));
+  function bit coin_toss();
+    integer value;
+    value = $random(aperture_state);
+    return value[16];
   endfunction
 
   initial reseed();
   always @(seed) reseed();
 
-  function automatic real now_s();
+  function real now_s();
     return $realtime * FEMTO;
   endfunction
 
@@ -104,11 +111,11 @@ module rioma_plant (
   real point_values [BANDS][CODES];  // 1/f^2
   real point_offsets [CODES];
 
-  function automatic real magnitude(input real value);
+  function real magnitude(input real value);
     return (value < 0.0) ? -value : value;
   endfunction
 
-  function automatic real band_curve(input int b, input real code);
+  function real band_curve(input int b, input real code);
     int segment;
     if (point_counts[b] == 1) return point_values[b][0];
     segment = 0;
@@ -117,7 +124,7 @@ module rioma_plant (
            * (code - point_codes[b][segment]) / (point_codes[b][segment + 1] - point_codes[b][segment]);
   endfunction
 
-  function automatic real offset_curve(input int b, input real code);
+  function real offset_curve(input int b, input real code);
     int segment;
     if (point_counts[b] == 1) return point_offsets[0];
     segment = 0;
@@ -126,7 +133,7 @@ module rioma_plant (
            * (code - point_codes[b][segment]) / (point_codes[b][segment + 1] - point_codes[b][segment]);
   endfunction
 
-  task automatic load_table(input string path, input int slot);
+  task load_table(input string path, input int slot);
     int file;
     int line_number;
     int fields;
@@ -154,8 +161,9 @@ module rioma_plant (
     line_number = 0;
     line = "";
     while ($fgets(line, file) > 0) begin
-      while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == "\r"
-                                || line[line.len() - 1] == " "))
+      // Carriage return is compared by its code, because Icarus does not read the \r escape.
+      while (line.len() > 0 && (line[line.len() - 1] == 8'd10 || line[line.len() - 1] == 8'd13
+                                || line[line.len() - 1] == 8'd32))
         line = line.substr(0, line.len() - 2);
       if (line.len() > 0 && line[0] == "#") begin
         line = "";
@@ -220,22 +228,23 @@ module rioma_plant (
   endtask
 
   // OSCILLATOR
-  // The phase counts DCO cycles since the last rising edge of the divider's input. fb falls
-  // at 16 and rises at 32. Every crossing is placed at its exact real time; the scheduler's
-  // wake-up is only rounded to the femtosecond.
+  // The phase counts DCO cycles since the last rising edge at the divider's input. fb falls
+  // at 16 and rises at 32, each a divider delay later. Every crossing and edge is kept at its
+  // exact real time, and only the scheduler's wake-up is rounded to the femtosecond.
   real phase = HALF;
   real phase_time = 0.0;
   real frequency = 0.0;
   bit running = 1'b0;
-  int generation = 0;                // invalidates a scheduled crossing when the DCO changes
-  int epoch = 0;                     // invalidates pending fb edges when the bias drops
   real next_divider_jitter = 0.0;
-  real last_rise = -1.0;             // fb rises, kept ahead of fb itself
+  real pending_fall = -1.0;          // fb edges waiting out the divider delay
+  real pending_rise = -1.0;
+  real last_rise = -1.0;             // fb rises, known ahead of fb itself
   real last_edge = -1.0;             // the DCO edges behind them
   real previous_rise = -1.0;
   real previous_edge = -1.0;
+  event wake_up;
 
-  function automatic real bank_frequency();
+  function real bank_frequency();
     int units;
     if ($isunknown(band) || $isunknown(fine_t) || $isunknown(fine_b)) return -1.0;
     units = 0;
@@ -248,78 +257,87 @@ module rioma_plant (
            + table_blend * frequency_table[1][band][fine_code];
   endfunction
 
-  function automatic real next_boundary();
+  function real next_boundary();
     return (phase < HALF) ? HALF : DIVIDE;
   endfunction
 
-  function automatic real crossing_time();
+  function real crossing_time();
     return phase_time + (next_boundary() - phase) / frequency;
   endfunction
 
-  task automatic fb_edge(input int token, input real time_s, input logic level);
-    if (time_s > now_s()) #((time_s - now_s()) / FEMTO);
-    if (token == epoch) fb = level;
-  endtask
-
-  task automatic pass_boundary(input real time_s);
+  task pass_boundary(input real time_s);
     real span;
-    real boundary;
-    boundary = next_boundary();
     phase_time = time_s;
-    if (boundary == HALF) begin
+    if (next_boundary() == HALF) begin
       phase = HALF;
-      fork
-        fb_edge(epoch, time_s + divider_delay_s, 1'b0);
-      join_none
+      pending_fall = time_s + divider_delay_s;
     end else begin
       previous_rise = last_rise;
       previous_edge = last_edge;
       last_edge = time_s;
       last_rise = time_s + divider_delay_s + next_divider_jitter;
-      fork
-        fb_edge(epoch, last_rise, 1'b1);
-      join_none
-      next_divider_jitter = divider_jitter_s * gaussian(DIVIDER_STREAM);
+      pending_rise = last_rise;
+      next_divider_jitter = gaussian(DIVIDER_STREAM, divider_jitter_s);
 
       // White FM: the jitter that the next fb cycle accumulates is placed at its start.
-      phase = 0.0;
-      if (dco_cycle_jitter_s > 0.0) begin
-        span = DIVIDE / frequency;
-        phase = -frequency * dco_cycle_jitter_s * $sqrt(span * f_ref_hz) * gaussian(OSCILLATOR_STREAM);
-      end
+      span = DIVIDE / frequency;
+      phase = -frequency * $sqrt(span * f_ref_hz) * gaussian(OSCILLATOR_STREAM, dco_cycle_jitter_s);
     end
   endtask
 
-  task automatic advance_to(input real time_s);
+  task advance_to(input real time_s);
     if (!running || frequency <= 0.0) return;
     while (crossing_time() <= time_s) pass_boundary(crossing_time());
     phase = phase + frequency * (time_s - phase_time);
     phase_time = time_s;
   endtask
 
-  task automatic wait_crossing(input int token, input real time_s);
-    if (time_s > now_s()) #((time_s - now_s()) / FEMTO);
-    if (token != generation) return;
-    advance_to(time_s);
-    schedule();
+  function real next_event();
+    real soonest;
+    soonest = -1.0;
+    if (running && frequency > 0.0) soonest = crossing_time();
+    if (pending_fall >= 0.0 && (soonest < 0.0 || pending_fall < soonest)) soonest = pending_fall;
+    if (pending_rise >= 0.0 && (soonest < 0.0 || pending_rise < soonest)) soonest = pending_rise;
+    return soonest;
+  endfunction
+
+  // One process runs the DCO and the divider's output. A change of code, bias or phase
+  // interrupts its sleep, so that it plans again from the new state.
+  initial begin : oscillator
+    real wake;
+    forever begin
+      wake = next_event();
+      begin : sleeping
+        if (wake < 0.0) @(wake_up);
+        else begin
+          if (wake > now_s()) #((wake - now_s()) / FEMTO);
+          advance_to(wake);
+          if (pending_fall >= 0.0 && pending_fall <= wake) begin
+            fb = 1'b0;
+            pending_fall = -1.0;
+          end
+          if (pending_rise >= 0.0 && pending_rise <= wake) begin
+            fb = 1'b1;
+            pending_rise = -1.0;
+          end
+        end
+      end
+    end
+  end
+
+  task replan();
+    disable oscillator.sleeping;
+    -> wake_up;
   endtask
 
-  task automatic schedule();
-    generation++;
-    if (!running || frequency <= 0.0) return;
-    fork
-      wait_crossing(generation, crossing_time());
-    join_none
-  endtask
-
-  task automatic retune();
+  task retune();
     real value;
     advance_to(now_s());
     value = bank_frequency();
     if (value < 0.0) code_unknowns++;
     else frequency = value;
     dco_frequency_hz = frequency;
-    schedule();
+    replan();
   endtask
 
   always @(band, fine_t, fine_b, table_blend) retune();
@@ -332,18 +350,19 @@ module rioma_plant (
       phase_time = now_s();
       last_rise = -1.0;
       previous_rise = -1.0;
-      next_divider_jitter = divider_jitter_s * gaussian(DIVIDER_STREAM);
+      next_divider_jitter = gaussian(DIVIDER_STREAM, divider_jitter_s);
       retune();
     end else begin
       running = 1'b0;
-      epoch++;
+      pending_fall = -1.0;
+      pending_rise = -1.0;
       fb = 1'b0;
-      schedule();
+      replan();
     end
 
   // Moves the DCO so that the next fb rise falls at the given time, one divided period
   // after a virtual previous rise.
-  task automatic place_feedback(input real rise_s);
+  task place_feedback(input real rise_s);
     real period;
     advance_to(now_s());
     if (!running || frequency <= 0.0) $fatal(1, "rioma_plant: place_feedback with the DCO stopped");
@@ -355,19 +374,20 @@ module rioma_plant (
     last_edge = last_rise - divider_delay_s;
     previous_rise = last_rise - period;
     previous_edge = last_edge - period;
-    epoch++;
+    pending_fall = -1.0;
+    pending_rise = -1.0;
     fb = phase < HALF;
-    schedule();
+    replan();
   endtask
 
   // REFERENCE AND RECEIVER
   real reference_step_s = 0.0;
 
-  task automatic step_reference(input real seconds);
+  task step_reference(input real seconds);
     reference_step_s += seconds;
   endtask
 
-  function automatic real modulation(input real time_s);
+  function real modulation(input real time_s);
     if (ref_pm_amplitude_s == 0.0) return 0.0;
     return ref_pm_amplitude_s * $sin(2.0 * 3.14159265358979323846 * ref_pm_frequency_hz * time_s);
   endfunction
@@ -386,7 +406,7 @@ module rioma_plant (
       while (bias_en === 1'b1) begin
         board_time = board_time + 1.0 / f_ref_hz;
         edge_time = board_time + modulation(board_time) + reference_step_s + receiver_delay_s
-                    + receiver_jitter_s * gaussian(RECEIVER_STREAM);
+                    + gaussian(RECEIVER_STREAM, receiver_jitter_s);
         next_ref_s = edge_time;
         if (edge_time > now_s()) #((edge_time - now_s()) / FEMTO);
         if (bias_en !== 1'b1) break;
@@ -395,10 +415,9 @@ module rioma_plant (
         ref_rise_s = edge_time;
         ref_ideal_s = board_time;
         ref_cycles++;
-        fork
-          decide(edge_time);
-        join_none
-        #(0.5 / f_ref_hz / FEMTO);
+        #(detector_delay_s / FEMTO);
+        decide(edge_time);
+        #((0.5 / f_ref_hz - detector_delay_s) / FEMTO);
         ref_clk = 1'b0;
       end
       ref_clk = 1'b0;
@@ -409,37 +428,33 @@ module rioma_plant (
   // The fb rise nearest the ref edge is paired with it. One that has not happened yet is
   // predicted from the DCO's state, which is exact because the codes change only at ref
   // edges and the DCO jitter of a cycle is drawn at its start.
-  task automatic decide(input real ref_edge_s);
-    real candidates [3];
-    real edges [3];
+  task decide(input real ref_edge_s);
     real best;
     real best_edge;
     real decision;
+    bit coin;
 
-    if (ref_edge_s + detector_delay_s > now_s())
-      #((ref_edge_s + detector_delay_s - now_s()) / FEMTO);
     if (!running || frequency <= 0.0) return;
-
     advance_to(now_s());
-    candidates[0] = previous_rise;
-    edges[0] = previous_edge;
-    candidates[1] = last_rise;
-    edges[1] = last_edge;
-    edges[2] = phase_time + (DIVIDE - phase) / frequency;
-    candidates[2] = edges[2] + divider_delay_s + next_divider_jitter;
-    best = candidates[2];
-    best_edge = edges[2];
-    for (int index = 0; index < 2; index++)
-      if (candidates[index] >= 0.0 && magnitude(candidates[index] - ref_edge_s) < magnitude(best - ref_edge_s)) begin
-        best = candidates[index];
-        best_edge = edges[index];
-      end
+    best_edge = phase_time + (DIVIDE - phase) / frequency;
+    best = best_edge + divider_delay_s + next_divider_jitter;
+    if (last_rise >= 0.0 && magnitude(last_rise - ref_edge_s) < magnitude(best - ref_edge_s)) begin
+      best = last_rise;
+      best_edge = last_edge;
+    end
+    if (previous_rise >= 0.0 && magnitude(previous_rise - ref_edge_s) < magnitude(best - ref_edge_s)) begin
+      best = previous_rise;
+      best_edge = previous_edge;
+    end
 
     phase_error_s = best - ref_edge_s;
     paired_fb_rise_s = best;
     paired_dco_edge_s = best_edge;
-    decision = phase_error_s + detector_offset_s + detector_noise_s * gaussian(DETECTOR_STREAM);
-    if (magnitude(decision) < 0.5 * detector_aperture_s) early = uniform(APERTURE_STREAM) < 0.5;
+    // The coin is tossed on every decision, so that runs with and without a stimulus stay
+    // aligned draw for draw.
+    decision = phase_error_s + detector_offset_s + gaussian(DETECTOR_STREAM, detector_noise_s);
+    coin = (detector_aperture_s > 0.0) ? coin_toss() : 1'b0;
+    if (magnitude(decision) < 0.5 * detector_aperture_s) early = coin;
     else early = decision < 0.0;
   endtask
 

@@ -1,0 +1,512 @@
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import dco  # noqa: E402
+from measure import MeasureError  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# LOOP AND SCENARIOS
+DIVIDE = 32
+F_REFS = (97.5e6, 100e6, 102.5e6)
+TARGET_HZ = 3.2e9
+BANDS = 16
+CODES = 256
+MID_CODE = 128
+PROFILE_BANDS = (0, 7, 15)
+PROFILE_CODES = (0, 255)
+TRACKING_STEP = 0.05e-12          # beta times the LSB time in the tracking gear
+ALPHA_RATIO = 256
+BANDWIDTH_LIMITS = (1.0, 3.0)     # MHz, the specification's
+JITTER_BAND = (1e4, 5e7)
+TONES_HZ = (0.25e6, 0.5e6, 0.8e6, 1.2e6, 1.6e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.4e6)
+TONE_PS = 0.25
+TONE_CYCLES = 6000
+LOOP_DELAY = 2                    # cycles from a decision to the phase it moves
+SETTLE_CYCLES = 2000
+LIMIT_CYCLES = 4000
+NOISE_CYCLES = 32768
+LOCK_LIMIT_CYCLES = 8192
+SEED = 1
+SV_TIME_LIMIT = 900               # seconds a model run
+FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_sv_ps",
+           "rj_agree_pct", "dj_pp_ps", "sigma_ps")
+
+# The logic has only preset mode until its start-up sequence lands, so the tracking runs start
+# from the band and level that the table gives, with the gear that the trim would set.
+COLD_START = False
+
+SOURCES = ["rtl/rioma_pkg.sv", "rtl/rioma_decode.sv", "rtl/rioma_loop_filter.sv",
+           "rtl/rioma_registers.sv", "rtl/rioma_reset.sv", "rtl/rioma_sequencer.sv",
+           "rtl/rioma_sigma_delta.sv", "rtl/rioma_ctrl.sv"]
+
+
+# SHORT DCO TABLE
+
+def short_table_settings():
+    """Every band at mid-code, and both ends of the fine range in three bands."""
+    settings = []
+    for band in range(BANDS):
+        codes = (PROFILE_CODES[0], MID_CODE, PROFILE_CODES[1]) if band in PROFILE_BANDS else (MID_CODE,)
+        if band % 2:
+            codes = codes[::-1]
+        settings.extend((band, code) for code in codes)
+    return settings
+
+
+def write_table(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine", "f_hz"])
+        for band, fine, frequency in rows:
+            writer.writerow([band, fine, f"{frequency:.1f}"])
+
+
+def fit_table(rows):
+    """f(band, code) on every code, the fit that the SV plant makes of the same rows.
+
+    A band's curve is 1/f^2 of the nearest band with three or more codes (two if none has
+    three), bent through the band's own points by a piecewise-linear offset.
+    """
+    points = {}
+    for band, fine, frequency in rows:
+        if not (0 <= band < BANDS and 0 <= fine < CODES) or not 1e9 < frequency < 1e10:
+            raise MeasureError(f"table row out of range: {band}, {fine}, {frequency}")
+        points.setdefault(band, {}).setdefault(fine, []).append(frequency)
+    missing = [band for band in range(BANDS) if band not in points]
+    if missing:
+        raise MeasureError(f"table has no code in bands {missing}")
+    codes = {band: sorted(points[band]) for band in range(BANDS)}
+    values = {band: np.array([1.0 / np.mean(points[band][code]) ** 2 for code in codes[band]])
+              for band in range(BANDS)}
+    best = max(len(codes[band]) for band in range(BANDS))
+    if best < 2:
+        raise MeasureError("table has no band with two fine codes")
+    wanted = 3 if best >= 3 else 2
+
+    def curve(band, x):
+        xs, ys = np.array(codes[band], dtype=float), values[band]
+        return piecewise(xs, ys, x)
+
+    every = np.arange(CODES, dtype=float)
+    table = np.zeros((BANDS, CODES))
+    for band in range(BANDS):
+        profile = None
+        for distance in range(BANDS):
+            for other in (band - distance, band + distance):
+                if profile is None and 0 <= other < BANDS and len(codes[other]) >= wanted:
+                    profile = other
+        offsets = values[band] - curve(profile, np.array(codes[band], dtype=float))
+        inverse_square = curve(profile, every) + piecewise(np.array(codes[band], dtype=float),
+                                                           offsets, every)
+        if np.any(inverse_square <= 0):
+            raise MeasureError(f"table fits no frequency in band {band}")
+        table[band] = 1.0 / np.sqrt(inverse_square)
+    return table
+
+
+def piecewise(xs, ys, x):
+    """Piecewise-linear through (xs, ys), extended by the end segments; one point is constant."""
+    x = np.asarray(x, dtype=float)
+    if len(xs) == 1:
+        return np.full_like(x, ys[0])
+    segment = np.clip(np.searchsorted(xs, x, side="left") - 1, 0, len(xs) - 2)
+    return ys[segment] + (ys[segment + 1] - ys[segment]) * (x - xs[segment]) / (xs[segment + 1] - xs[segment])
+
+
+def operating_point(table, target):
+    """Band and fractional level that give target, the level nearest mid-code, and the fine gain.
+
+    Returns (band, level, gain_hz) with gain_hz the frequency fall a LSB at that level.
+    """
+    best = None
+    for band in range(BANDS):
+        curve = table[band]
+        if not curve[-1] <= target <= curve[0]:
+            continue
+        above = int(np.nonzero(curve >= target)[0][-1])
+        above = min(above, CODES - 2)
+        level = above + (curve[above] - target) / (curve[above] - curve[above + 1])
+        gain = curve[above] - curve[above + 1]
+        if best is None or abs(level - MID_CODE) < abs(best[1] - MID_CODE):
+            best = (band, level, gain)
+    if best is None:
+        raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz")
+    if best[2] <= 0:
+        raise MeasureError(f"fine gain {best[2]:.3g} Hz a LSB at band {best[0]} is not positive")
+    return best
+
+
+# MEASUREMENTS
+
+def bandwidth_and_peaking(frequencies, gains):
+    """-3 dB frequency and peak of |H| in dB from tones in rising frequency.
+
+    The -3 dB point is the first fall through -3 dB, interpolated in dB against log frequency.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.size < 3 or frequencies.size != gains.size:
+        raise MeasureError("too few tones for a transfer")
+    if np.any(np.diff(frequencies) <= 0) or np.any(gains <= 0) or not np.all(np.isfinite(gains)):
+        raise MeasureError("tones must rise in frequency with finite positive gains")
+    decibels = 20 * np.log10(gains)
+    if decibels[0] < -3:
+        raise MeasureError(f"the lowest tone is already {decibels[0]:.2f} dB down")
+    below = np.nonzero(decibels < -3)[0]
+    if below.size == 0:
+        raise MeasureError(f"the transfer never falls 3 dB up to {frequencies[-1] / 1e6:.2f} MHz")
+    k = below[0]
+    low, high = math.log(frequencies[k - 1]), math.log(frequencies[k])
+    fraction = (decibels[k - 1] + 3) / (decibels[k - 1] - decibels[k])
+    bandwidth = math.exp(low + fraction * (high - low))
+    return bandwidth, float(np.max(decibels))
+
+
+def loop_transfer(frequencies, f_ref, detector_gain, beta_lsb, alpha_lsb, lsb_time, delay=LOOP_DELAY):
+    """Jitter transfer of the linearised loop, detector_gain in decisions a second of error."""
+    inverse = np.exp(-2j * np.pi * np.asarray(frequencies, dtype=float) / f_ref)
+    filter_gain = beta_lsb + alpha_lsb / (1 - inverse)
+    open_loop = detector_gain * lsb_time * filter_gain * inverse ** delay / (1 - inverse)
+    return open_loop / (1 + open_loop)
+
+
+def fit_detector_gain(frequencies, gains, f_ref, beta_lsb, alpha_lsb, lsb_time):
+    """Detector gain whose linearised loop best matches the measured |H| in dB."""
+    measured = 20 * np.log10(np.asarray(gains, dtype=float))
+
+    def misfit(log_gain):
+        model = np.abs(loop_transfer(frequencies, f_ref, 10 ** log_gain, beta_lsb, alpha_lsb, lsb_time))
+        return np.sum((20 * np.log10(model) - measured) ** 2)
+
+    grid = np.linspace(9, 14, 501)
+    costs = [misfit(value) for value in grid]
+    k = int(np.argmin(costs))
+    if k in (0, grid.size - 1):
+        raise MeasureError("no detector gain between 1e9 and 1e14 a second fits the tones")
+    low, high = grid[k - 1], grid[k + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(left) < misfit(right):
+            high = right
+        else:
+            low = left
+    return 10 ** ((low + high) / 2)
+
+
+def integrated_jitter(samples, f_sample, f_low=JITTER_BAND[0], f_high=JITTER_BAND[1]):
+    """rms of a uniformly sampled phase (s) between f_low and f_high, from a Hann periodogram.
+
+    The mean and a straight line are removed first, so that a constant offset or a slow drift
+    cannot leak into the lowest bins.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 1024 or not np.all(np.isfinite(samples)):
+        raise MeasureError(f"{samples.size} phase samples, at least 1024 finite ones needed")
+    count = samples.size
+    if f_low < 3 * f_sample / count:
+        raise MeasureError(f"a record of {count} samples does not resolve {f_low:g} Hz")
+    index = np.arange(count)
+    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
+    density = 2 * spectrum / (f_sample * np.sum(window ** 2))
+    density[0] /= 2
+    if count % 2 == 0:
+        density[-1] /= 2
+    frequencies = np.fft.rfftfreq(count, 1 / f_sample)
+    inside = (frequencies >= f_low) & (frequencies <= min(f_high, f_sample / 2))
+    return math.sqrt(np.sum(density[inside]) * f_sample / count)
+
+
+def lock_in(times, outputs, reference_outputs, frequency, amplitude):
+    """Complex transfer at one tone from the output phase of a run with the tone and one without.
+
+    Both runs draw the same noise, so their difference holds the tone's response and little of
+    the noise. The input is amplitude * sin(2 pi f t) at the same board edges.
+    """
+    times = np.asarray(times, dtype=float)
+    difference = np.asarray(outputs, dtype=float) - np.asarray(reference_outputs, dtype=float)
+    if times.size < 16 or times.size != difference.size or not np.all(np.isfinite(difference)):
+        raise MeasureError(f"tone at {frequency:g} Hz has {times.size} usable cycles")
+    difference = difference - np.mean(difference)
+    rotation = np.exp(-2j * np.pi * frequency * times)
+    stimulus = amplitude * np.sin(2 * np.pi * frequency * times)
+    return np.sum(difference * rotation) / np.sum(stimulus * rotation)
+
+
+def worst(values):
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    return max(values)
+
+
+def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
+    """The bandwidth farthest outside, or nearest an edge of, the limits."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no bandwidths to pick a worst from")
+    return min(values, key=lambda value: min(value - limits[0], limits[1] - value))
+
+
+# SV MODEL
+
+def build_model(workdir):
+    output = os.path.join(workdir, "rioma_model.vvp")
+    sources = [os.path.join(ROOT, path) for path in SOURCES]
+    sources += [os.path.join(ROOT, "model", "rioma_plant.sv"), os.path.join(ROOT, "model", "rioma_model.sv")]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", "rioma_model"] + sources
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=SV_TIME_LIMIT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"iverilog failed: {error}") from error
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip()[:2000]}")
+    return output
+
+
+def run_model(program, arguments, log_path, time_limit=SV_TIME_LIMIT):
+    """Run one scenario and return its output; a crash, a fatal or a missing DONE fails."""
+    command = ["vvp", "-n", program] + [f"+{name}={value}" for name, value in arguments.items()]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=time_limit)
+    except FileNotFoundError as error:
+        raise MeasureError(f"vvp is missing: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"model run passed {time_limit} s: {' '.join(command)}") from error
+    with open(log_path, "w") as log:
+        log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    text = result.stdout
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if result.returncode != 0 or "FATAL" in text or not lines or lines[-1] != "DONE":
+        raise MeasureError(f"model run failed, see {log_path}: "
+                           + (result.stdout + result.stderr).strip()[-500:])
+    return text
+
+
+def figures(text, names):
+    """Values printed as `name = value` by a model run; every name must be there once."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if len(matches) != 1:
+            raise MeasureError(f"model output has {len(matches)} lines of {name}")
+        try:
+            found[name] = float(matches[0])
+        except ValueError as error:
+            raise MeasureError(f"model output {name} = {matches[0]} is not a number") from error
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"model output {name} is {matches[0]}")
+    return found
+
+
+def read_dump(path, columns=3):
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, usecols=range(columns), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] == 0:
+        raise MeasureError(f"{path} holds no cycles")
+    return [data[:, column] for column in range(columns)]
+
+
+def transfer(program, workdir, name, arguments):
+    """|H| at every tone, from a run with the tones and a run with the same seed and none."""
+    runs = {}
+    for label, amplitude in (("tone", TONE_PS), ("quiet", 0)):
+        dump = os.path.join(workdir, f"model_transfer_{label}_{name}.csv")
+        run_model(program, {**arguments, "mode": "transfer", "settle_cycles": SETTLE_CYCLES,
+                            "tone_cycles": TONE_CYCLES, "tone_ps": amplitude, "dump": dump,
+                            "tones_hz": ",".join(f"{tone:g}" for tone in TONES_HZ)},
+                  os.path.join(workdir, f"model_transfer_{label}_{name}.log"))
+        runs[label] = read_dump(dump, 3)
+    tone, times, outputs = runs["tone"]
+    quiet_tone, quiet_times, quiet_outputs = runs["quiet"]
+    if tone.size != quiet_tone.size or np.any(times != quiet_times):
+        raise MeasureError("the runs with and without tones did not step together")
+    gains = []
+    for frequency in TONES_HZ:
+        inside = np.isclose(tone, frequency)
+        transfer_value = lock_in(times[inside], outputs[inside], quiet_outputs[inside], frequency,
+                                 TONE_PS * 1e-12)
+        gains.append(abs(transfer_value))
+    return list(TONES_HZ), gains
+
+
+def noise_settings(blocks):
+    """Plant settings in ps from the blocks' figures in seconds."""
+    names = {"receiver_jitter_ps": "rx_jitter_s", "detector_offset_ps": "detector_offset_s",
+             "detector_noise_ps": "detector_noise_s", "detector_aperture_ps": "detector_aperture_s",
+             "divider_delay_ps": "divider_delay_s", "divider_jitter_ps": "divider_jitter_s",
+             "dco_jitter_ps": "dco_cycle_jitter_s"}
+    settings = {}
+    for setting, key in names.items():
+        value = blocks.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"blocks have no figure {key}")
+        settings[setting] = f"{value * 1e12:.6g}"
+    return settings
+
+
+def noiseless(settings):
+    quiet = dict(settings)
+    for name in ("receiver_jitter_ps", "detector_noise_ps", "detector_aperture_ps",
+                 "divider_jitter_ps", "dco_jitter_ps"):
+        quiet[name] = "0"
+    return quiet
+
+
+def scenario_start(table, f_ref):
+    """Start arguments of the tracking runs, and the loop they set."""
+    target = DIVIDE * f_ref
+    band, level, gain = operating_point(table, target)
+    lsb_time = gain / (target * f_ref)
+    beta = TRACKING_STEP / lsb_time
+    start = {}
+    if not COLD_START:
+        start = {"band": band, "level": f"{level:.6f}", "beta": f"{beta:.6f}",
+                 "alpha": f"{beta / ALPHA_RATIO:.8f}"}
+    return start, dict(band=band, level=level, gain_hz=gain, lsb_time_s=lsb_time, beta_lsb=beta,
+                       alpha_lsb=beta / ALPHA_RATIO)
+
+
+def model_corner(program, workdir, table_path, table, settings, f_ref, log):
+    """Every SV scenario at one reference frequency."""
+    name = f"{f_ref / 1e6:g}"
+    start, loop = scenario_start(table, f_ref)
+    common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED}
+    result = dict(loop)
+
+    if COLD_START:
+        text = run_model(program, {**common, **settings, "mode": "lock",
+                                   "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 512},
+                         os.path.join(workdir, f"model_lock_{name}.log"))
+        result["lock_us"] = figures(text, ["lock_us"])["lock_us"]
+
+    text = run_model(program, {**common, **noiseless(settings), **start, "mode": "track",
+                               "settle_cycles": SETTLE_CYCLES, "cycles": LIMIT_CYCLES},
+                     os.path.join(workdir, f"model_limit_{name}.log"))
+    result["dj_pp_ps"] = figures(text, ["error_pp_ps"])["error_pp_ps"]
+
+    dump = os.path.join(workdir, f"model_noise_{name}.csv")
+    text = run_model(program, {**common, **settings, **start, "mode": "track", "dump": dump,
+                               "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
+                     os.path.join(workdir, f"model_noise_{name}.log"))
+    values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb"])
+    result["sigma_ps"] = values["error_rms_ps"]
+    result["beta_lsb"] = values["beta_lsb"]
+    result["alpha_lsb"] = values["alpha_lsb"]
+    ideal, output, _ = read_dump(dump, 3)
+    if ideal.size != NOISE_CYCLES:
+        raise MeasureError(f"{dump} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
+    result["rj_sv_ps"] = integrated_jitter(output, f_ref) * 1e12
+
+    frequencies, gains = transfer(program, workdir, name, {**common, **settings, **start})
+    detector_gain = fit_detector_gain(frequencies, gains, f_ref, result["beta_lsb"], result["alpha_lsb"],
+                                      loop["lsb_time_s"])
+    dense = np.geomspace(JITTER_BAND[0], f_ref / 2, 2000)
+    fitted = np.abs(loop_transfer(dense, f_ref, detector_gain, result["beta_lsb"], result["alpha_lsb"],
+                                  loop["lsb_time_s"]))
+    bandwidth, peaking = bandwidth_and_peaking(dense, fitted)
+    result["bw_mhz"] = bandwidth / 1e6
+    result["peaking_db"] = peaking
+    result["detector_gain_per_ps"] = detector_gain * 1e-12
+    result["tones"] = list(zip(frequencies, gains))
+    try:
+        raw = bandwidth_and_peaking(frequencies, gains)
+        log(f"model at {name} MHz: tones alone give {raw[0] / 1e6:.3f} MHz and {raw[1]:.3f} dB")
+    except MeasureError as error:
+        log(f"model at {name} MHz: tones alone give no bandwidth ({error})")
+    log(f"model at {name} MHz: band {loop['band']} level {loop['level']:.2f}, "
+        f"{loop['gain_hz'] / 1e6:.4f} MHz a LSB, LSB time {loop['lsb_time_s'] * 1e12:.3f} ps, "
+        f"beta {result['beta_lsb']:.4f} LSB, sigma {result['sigma_ps']:.3f} ps, "
+        f"dj {result['dj_pp_ps']:.3f} ps pp, bw {result['bw_mhz']:.3f} MHz, "
+        f"peaking {peaking:.3f} dB, rj {result['rj_sv_ps']:.3f} ps, detector gain "
+        f"{detector_gain * 1e-12:.3f} a ps against {math.sqrt(2 / math.pi) / result['sigma_ps']:.3f} "
+        f"from sigma")
+    return result
+
+
+# MAIN
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+def main():
+    began = clock.time()
+    try:
+        header, netlist, workdir, vdd = measure.signoff_environment()
+        import noise
+        import noise_budget
+
+        rows = dco.sweep(short_table_settings(), os.path.join(workdir, "dco"), header, netlist)
+        table_path = os.path.join(workdir, "model_table.csv")
+        write_table(table_path, rows)
+        table = fit_table(rows)
+        band, level, gain = operating_point(table, TARGET_HZ)
+        code = int(round(level))
+        log(f"DCO table: {len(rows)} points, {gain / 1e6:.4f} MHz a LSB at band {band} level {level:.2f}")
+
+        blocks = noise.characterise(os.path.join(workdir, "noise"), header, netlist, vdd, band, code)
+        settings = noise_settings(blocks)
+        with open(os.path.join(workdir, "blocks.json"), "w") as handle:
+            json.dump(blocks, handle, indent=2, sort_keys=True)
+
+        program = build_model(workdir)
+        results = {}
+        for f_ref in F_REFS:
+            result = model_corner(program, workdir, table_path, table, settings, f_ref, log)
+            loop = {"f_ref_hz": f_ref, "beta_lsb": result["beta_lsb"], "alpha_lsb": result["alpha_lsb"],
+                    "lsb_time_s": result["lsb_time_s"], "sigma_s": result["sigma_ps"] * 1e-12,
+                    "delay_cycles": 2}
+            budget = noise_budget.integrated_jitter(blocks, loop, f_low=JITTER_BAND[0], f_high=JITTER_BAND[1])
+            result["rj_ps"] = budget["total_s"] * 1e12
+            result["rj_by_source_ps"] = {name: value * 1e12 for name, value in budget["by_source"].items()}
+            result["rj_agree_pct"] = 100 * abs(result["rj_sv_ps"] - result["rj_ps"]) / result["rj_ps"]
+            results[f_ref] = result
+    except (MeasureError, ImportError, OSError, KeyError, ValueError) as error:
+        log(f"model bench: {error}")
+        log(f"run time {clock.time() - began:.0f} s")
+        return 1
+
+    bandwidths = [result["bw_mhz"] for result in results.values()]
+    summary = {
+        "bw_mhz": worst_bandwidth(bandwidths),
+        "bw_min_mhz": min(bandwidths),
+        "bw_max_mhz": max(bandwidths),
+        "peaking_db": worst(result["peaking_db"] for result in results.values()),
+        "rj_ps": worst(result["rj_ps"] for result in results.values()),
+        "rj_sv_ps": worst(result["rj_sv_ps"] for result in results.values()),
+        "rj_agree_pct": worst(result["rj_agree_pct"] for result in results.values()),
+        "dj_pp_ps": worst(result["dj_pp_ps"] for result in results.values()),
+        "sigma_ps": worst(result["sigma_ps"] for result in results.values()),
+    }
+    if COLD_START:
+        summary["lock_us"] = worst(result["lock_us"] for result in results.values())
+    with open(os.path.join(workdir, "model_figures.json"), "w") as handle:
+        json.dump({"summary": summary, "by_reference": {f"{key:g}": value for key, value in results.items()}},
+                  handle, indent=2, sort_keys=True)
+
+    log(f"run time {clock.time() - began:.0f} s")
+    for name in FIGURES:
+        if name in summary:
+            print(f"{name} = {summary[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
