@@ -1,7 +1,10 @@
+import importlib.util
+import math
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,3 +52,259 @@ def test_plant_refuses_a_bad_table(plant_bench, table, message):
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert "loaded" not in result.stdout
+
+
+def test_plant_reads_the_dco_bench_table(plant_bench):
+    result = subprocess.run(["vvp", "-n", str(plant_bench), f"+table={CASES / 'dco_table_tt.csv'}"],
+                            capture_output=True, text=True, timeout=TIME_LIMIT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "loaded" in result.stdout
+
+
+# BENCH FUNCTIONS
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+INDUCTANCE = 1e-9
+
+
+def tank(band, code, bow=0.0):
+    capacitance = 2.2e-12 + band * 62e-15 + code * 0.62e-15 + bow * code * (255 - code) / 127.5 ** 2
+    return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance))
+
+
+def known_rows(bow=0.0):
+    rows = []
+    for band in range(16):
+        codes = (0, 128, 255) if band in (0, 7, 15) else (0, 255) if band in (3, 10) else (128,)
+        rows.extend((band, code, tank(band, code, bow)) for code in codes)
+    return rows
+
+
+def second_order(frequencies, natural, damping):
+    s = 2j * np.pi * np.asarray(frequencies)
+    omega = 2 * np.pi * natural
+    return (2 * damping * omega * s + omega ** 2) / (s ** 2 + 2 * damping * omega * s + omega ** 2)
+
+
+def test_bandwidth_and_peaking_of_a_known_second_order_transfer():
+    natural, damping = 1e6, 0.7
+    frequencies = np.geomspace(1e4, 5e7, 3000)
+    bandwidth, peaking = bench.bandwidth_and_peaking(frequencies, np.abs(second_order(frequencies, natural, damping)))
+    term = 1 + 2 * damping ** 2
+    expected = natural * math.sqrt(term + math.sqrt(term ** 2 + 1))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    ratio = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    expected_peak = 10 * math.log10((1 + 4 * damping ** 2 * ratio)
+                                    / ((1 - ratio) ** 2 + 4 * damping ** 2 * ratio))
+    assert peaking == pytest.approx(expected_peak, abs=0.01)
+    assert 1.5 < peaking < 2.5
+
+
+def test_bandwidth_refuses_tones_that_never_fall_or_start_low():
+    frequencies = [1e5, 1e6, 2e6]
+    with pytest.raises(bench.MeasureError):
+        bench.bandwidth_and_peaking(frequencies, [1.0, 0.9, 0.8])
+    with pytest.raises(bench.MeasureError):
+        bench.bandwidth_and_peaking(frequencies, [0.5, 0.4, 0.3])
+    with pytest.raises(bench.MeasureError):
+        bench.bandwidth_and_peaking([2e6, 1e6, 3e6], [1.0, 0.5, 0.2])
+
+
+def test_detector_gain_fit_recovers_a_known_loop():
+    f_ref, beta, alpha, lsb_time, gain = 100e6, 0.045, 0.045 / 256, 1.12e-12, 1.4e12
+    tones = np.array(bench.TONES_HZ)
+    exact = np.abs(bench.loop_transfer(tones, f_ref, gain, beta, alpha, lsb_time))
+    wobble = 1 + 0.05 * np.where(np.arange(tones.size) % 2, 1, -1)
+    fitted = bench.fit_detector_gain(tones, exact * wobble, f_ref, beta, alpha, lsb_time)
+    assert fitted == pytest.approx(gain, rel=0.03)
+    doubled = bench.fit_detector_gain(tones, np.abs(bench.loop_transfer(tones, f_ref, 2 * gain, beta, alpha,
+                                                                        lsb_time)), f_ref, beta, alpha, lsb_time)
+    assert doubled == pytest.approx(2 * gain, rel=1e-3)
+
+
+def test_loop_transfer_has_unit_gain_at_low_frequency_and_falls_above_the_bandwidth():
+    values = np.abs(bench.loop_transfer([1e3, 3e7], 100e6, 1.4e12, 0.045, 0.045 / 256, 1.12e-12))
+    assert values[0] == pytest.approx(1, abs=1e-3)
+    assert values[1] < 0.1
+
+
+def test_lock_in_reads_a_known_tone():
+    f_ref, frequency, amplitude = 100e6, 1e6, 0.25e-12
+    times = np.arange(6000) / f_ref + 3.7e-6
+    response = 0.7 * amplitude * np.sin(2 * np.pi * frequency * times - 0.6) + 40e-12
+    quiet = 1e-12 * np.cos(2 * np.pi * 37e3 * times)
+    value = bench.lock_in(times, response + quiet, quiet, frequency, amplitude)
+    assert abs(value) == pytest.approx(0.7, rel=1e-6)
+    assert np.angle(value) == pytest.approx(-0.6, abs=1e-6)
+    with pytest.raises(bench.MeasureError):
+        bench.lock_in(times, response + np.nan, quiet, frequency, amplitude)
+
+
+def test_integrated_jitter_of_a_known_spectrum():
+    f_sample, count = 100e6, 32768
+    generator = np.random.default_rng(5)
+    white = generator.normal(0, 1e-12, count)
+    times = np.arange(count) / f_sample
+    inside = 2e-12 * np.sin(2 * np.pi * 1.00e6 * times)
+    outside = 5e-12 * np.sin(2 * np.pi * 3.2e3 * times)
+    drift = 1e-9 + 1e-15 * np.arange(count)
+    assert bench.integrated_jitter(white, f_sample) == pytest.approx(1e-12, rel=0.03)
+    total = bench.integrated_jitter(white + inside + outside + drift, f_sample)
+    assert total == pytest.approx(math.sqrt(1e-24 + 2e-24), rel=0.03)
+    half = bench.integrated_jitter(white, f_sample, f_low=1e4, f_high=25e6)
+    assert half == pytest.approx(math.sqrt(0.5) * 1e-12, rel=0.03)
+
+
+def test_integrated_jitter_refuses_a_short_or_broken_record():
+    with pytest.raises(bench.MeasureError):
+        bench.integrated_jitter(np.zeros(512), 100e6)
+    with pytest.raises(bench.MeasureError):
+        bench.integrated_jitter(np.zeros(4096), 100e6)
+    broken = np.zeros(32768)
+    broken[7] = np.nan
+    with pytest.raises(bench.MeasureError):
+        bench.integrated_jitter(broken, 100e6)
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert bench.worst([0.4, 1.3]) == 1.3
+    assert bench.worst([1.3, 0.4]) == 1.3
+    with pytest.raises(bench.MeasureError):
+        bench.worst([])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.5, 2.9], 2.9), ([1.1, 2.5], 1.1), ([0.8, 2.0], 0.8), ([2.0, 3.4], 3.4), ([0.9, 3.05], 0.9),
+])
+def test_worst_bandwidth_is_the_one_nearest_or_beyond_a_limit(values, expected):
+    assert bench.worst_bandwidth(values) == expected
+    assert bench.worst_bandwidth(values[::-1]) == expected
+
+
+def test_table_fit_follows_a_known_tank():
+    table = bench.fit_table(known_rows(bow=1.2e-15))
+    exact = np.array([[tank(band, code, 1.2e-15) for code in range(256)] for band in range(16)])
+    assert np.max(np.abs(table / exact - 1)) < 8e-5
+    straight = bench.fit_table(known_rows())
+    exact = np.array([[tank(band, code) for code in range(256)] for band in range(16)])
+    assert np.max(np.abs(straight / exact - 1)) < 1e-9
+
+
+def test_operating_point_gives_the_band_level_and_fine_gain():
+    table = bench.fit_table(known_rows())
+    band, level, gain = bench.operating_point(table, 3.2e9)
+    assert tank(band, level) == pytest.approx(3.2e9, rel=1e-6)
+    assert abs(level - 128) < 62 / 0.62
+    slope = tank(band, level - 0.5) - tank(band, level + 0.5)
+    assert gain == pytest.approx(slope, rel=0.01)
+    with pytest.raises(bench.MeasureError):
+        bench.operating_point(table, 5e9)
+
+
+@pytest.mark.parametrize("rows", [
+    [row for row in known_rows() if row[0] != 4],
+    [(band, 128, tank(band, 128)) for band in range(16)],
+    known_rows() + [(16, 0, 3.2e9)],
+    known_rows() + [(3, 300, 3.2e9)],
+    known_rows() + [(3, 100, float("nan"))],
+])
+def test_table_fit_refuses_a_short_or_garbled_table(rows):
+    with pytest.raises(bench.MeasureError):
+        bench.fit_table(rows)
+
+
+def test_figures_reads_every_name_once():
+    text = "lock_us = 12.5\nerror_rms_ps = 0.4561\nDONE\n"
+    assert bench.figures(text, ["lock_us", "error_rms_ps"]) == {"lock_us": 12.5, "error_rms_ps": 0.4561}
+
+
+@pytest.mark.parametrize("text", [
+    "lock_us = 12.5\nDONE\n",
+    "lock_us = 12.5\nlock_us = 13\nerror_rms_ps = 0.4\n",
+    "lock_us = none\nerror_rms_ps = 0.4\n",
+    "lock_us = nan\nerror_rms_ps = 0.4\n",
+])
+def test_figures_fails_on_a_missing_or_garbled_figure(text):
+    with pytest.raises(bench.MeasureError):
+        bench.figures(text, ["lock_us", "error_rms_ps"])
+
+
+def test_noise_settings_need_every_block_figure():
+    blocks = {"rx_jitter_s": 0.19e-12, "detector_offset_s": 1e-12, "detector_noise_s": 0.2e-12,
+              "detector_aperture_s": 0.5e-12, "divider_delay_s": 100e-12, "divider_jitter_s": 0.05e-12,
+              "dco_cycle_jitter_s": 80e-15}
+    settings = bench.noise_settings(blocks)
+    assert float(settings["divider_delay_ps"]) == pytest.approx(100)
+    assert float(settings["dco_jitter_ps"]) == pytest.approx(0.08)
+    del blocks["rx_jitter_s"]
+    with pytest.raises(bench.MeasureError):
+        bench.noise_settings(blocks)
+
+
+# SV MODEL
+
+@pytest.fixture(scope="module")
+def model_program(tmp_path_factory):
+    return bench.build_model(str(tmp_path_factory.mktemp("model")))
+
+
+def step_arguments(**changes):
+    arguments = {"mode": "step", "table": CASES / "dco_table_tt.csv", "band": 8, "level": 80.58,
+                 "beta": 4, "alpha": 0.0625, "phase_ps": 60, "step_ps": 20, "cycles": 10,
+                 "f_ref_hz": 100e6, "detector_offset_ps": 0, "divider_delay_ps": 100}
+    arguments.update(changes)
+    return arguments
+
+
+STEP_LINE = re.compile(r"^cycle (\d+) error_ps (\S+) early ([01]) code (\d+)$")
+
+
+def test_step_mode_prints_ten_cycles_of_the_step_response(model_program, tmp_path):
+    text = bench.run_model(model_program, step_arguments(), str(tmp_path / "step.log"))
+    lines = [line for line in text.splitlines() if line.strip()]
+    cycles = [STEP_LINE.match(line) for line in lines if line.startswith("cycle ")]
+    assert len(cycles) == 10 and all(cycles)
+    assert lines[-1] == "DONE"
+    errors = [float(match.group(2)) for match in cycles]
+    decisions = [int(match.group(3)) for match in cycles]
+    codes = [int(match.group(4)) for match in cycles]
+    assert [int(match.group(1)) for match in cycles] == list(range(10))
+    assert errors[0] == pytest.approx(60, abs=1e-3)
+    assert all(decision == (error < 0) for error, decision in zip(errors, decisions))
+    assert codes[0] == 80
+    # fb lags, so the code falls and the DCO speeds up, and the step of ref takes 20 ps off at once
+    assert codes[1] < codes[0]
+    assert errors[0] - errors[1] == pytest.approx(20, abs=1.0)
+    assert errors[2] < errors[1] - 2
+
+
+def test_step_mode_with_a_negative_error_raises_the_code(model_program, tmp_path):
+    text = bench.run_model(model_program, step_arguments(phase_ps=-60, step_ps=0), str(tmp_path / "step.log"))
+    cycles = [STEP_LINE.match(line) for line in text.splitlines() if line.startswith("cycle ")]
+    assert int(cycles[0].group(3)) == 1
+    assert int(cycles[1].group(4)) > int(cycles[0].group(4))
+    assert float(cycles[3].group(2)) > float(cycles[1].group(2))
+
+
+@pytest.mark.parametrize("changes", [
+    {"mode": "nonsense"},
+    {"table": CASES / "model_table_garbled.csv"},
+    {"table": CASES / "model_table_missing.csv"},
+    {"band": 16},
+])
+def test_a_model_run_that_dies_fails(model_program, tmp_path, changes):
+    with pytest.raises(bench.MeasureError):
+        bench.run_model(model_program, step_arguments(**changes), str(tmp_path / "dead.log"))
+
+
+def test_a_missing_model_program_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.run_model(str(tmp_path / "none.vvp"), step_arguments(), str(tmp_path / "none.log"))
+
+
+def test_a_run_cut_short_fails(model_program, tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.run_model(model_program, step_arguments(cycles=100000), str(tmp_path / "slow.log"), time_limit=1)
