@@ -20,6 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # LOOP AND SCENARIOS
 DIVIDE = 32
 F_REFS = (97.5e6, 100e6, 102.5e6)
+NOMINAL_F_REF = 100e6
 TARGET_HZ = 3.2e9
 BANDS = 16
 CODES = 256
@@ -30,9 +31,9 @@ TRACKING_STEP = 0.05e-12          # beta times the LSB time in the tracking gear
 ALPHA_RATIO = 256
 BANDWIDTH_LIMITS = (1.0, 3.0)     # MHz, the specification's
 JITTER_BAND = (1e4, 5e7)
-TONES_HZ = (0.25e6, 0.5e6, 0.8e6, 1.2e6, 1.6e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.4e6)
+TONES_HZ = (0.2e6, 0.5e6, 0.8e6, 1.1e6, 1.5e6, 2.0e6, 2.8e6)
 TONE_PS = 0.25
-TONE_CYCLES = 6000
+TONE_CYCLES = 10000
 LOOP_DELAY = 2                    # cycles from a decision to the phase it moves
 SETTLE_CYCLES = 2000
 LIMIT_CYCLES = 4000
@@ -387,6 +388,10 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
     """Every SV scenario at one reference frequency."""
     name = f"{f_ref / 1e6:g}"
     start, loop = scenario_start(table, f_ref)
+
+    # The blocks give the DCO's jitter over 10 ns and the plant takes it over a reference period.
+    settings = dict(settings)
+    settings["dco_jitter_ps"] = f"{float(settings['dco_jitter_ps']) * math.sqrt(NOMINAL_F_REF / f_ref):.6g}"
     common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED}
     result = dict(loop)
 
@@ -470,9 +475,10 @@ def main():
         results = {}
         for f_ref in F_REFS:
             result = model_corner(program, workdir, table_path, table, settings, f_ref, log)
+            # The detector decides on the timing error plus its own noise, so both set its gain.
+            sigma = math.hypot(result["sigma_ps"] * 1e-12, blocks["detector_noise_s"])
             loop = {"f_ref_hz": f_ref, "beta_lsb": result["beta_lsb"], "alpha_lsb": result["alpha_lsb"],
-                    "lsb_time_s": result["lsb_time_s"], "sigma_s": result["sigma_ps"] * 1e-12,
-                    "delay_cycles": 2}
+                    "lsb_time_s": result["lsb_time_s"], "sigma_s": sigma, "delay_cycles": LOOP_DELAY}
             budget = noise_budget.integrated_jitter(blocks, loop, f_low=JITTER_BAND[0], f_high=JITTER_BAND[1])
             result["rj_ps"] = budget["total_s"] * 1e12
             result["rj_by_source_ps"] = {name: value * 1e12 for name, value in budget["by_source"].items()}
