@@ -224,11 +224,13 @@ module rioma_model;
   // A restart clears the gear order: en low, or loss of lock, after which the band search runs.
   always @(negedge en or negedge lock) gear_armed = 1'b0;
 
+  // A step run prints nothing but its cycles, because the loop bench reads its output whole.
   task automatic report_assertions();
-    $display("lock_violations = %0d", lock_violations);
-    $display("code_violations = %0d", code_violations);
-    $display("gear_violations = %0d", gear_violations);
-    $display("code_unknowns = %0d", plant.code_unknowns);
+    if (mode != "step") begin
+      $display("lock_violations = %0d", lock_violations);
+      $display("code_violations = %0d", code_violations);
+      $display("gear_violations = %0d", gear_violations);
+    end
     if (lock_violations + code_violations + gear_violations > 0)
       $fatal(1, "rioma_model: %0d assertions failed",
              lock_violations + code_violations + gear_violations);

@@ -267,7 +267,7 @@ def test_step_mode_prints_ten_cycles_of_the_step_response(model_program, tmp_pat
     lines = [line for line in text.splitlines() if line.strip()]
     cycles = [STEP_LINE.match(line) for line in lines if line.startswith("cycle ")]
     assert len(cycles) == 10 and all(cycles)
-    assert lines[-1] == "DONE"
+    assert lines[-1] == "DONE" and len(lines) == 11
     errors = [float(match.group(2)) for match in cycles]
     decisions = [int(match.group(3)) for match in cycles]
     codes = [int(match.group(4)) for match in cycles]

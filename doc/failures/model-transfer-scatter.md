@@ -14,4 +14,4 @@ The tone must stay small against the jitter that the detector sees, because a ba
 - The detector gain of the linearised loop (two cycles of delay, proportional and integral paths, the fine LSB time) is fitted to the measured |H| of all tones, and bw_mhz and peaking_db come from that fitted loop. The tones alone are still read and logged.
 - Tones above 3 MHz were dropped. They sat on a noise floor near -9 dB, which pulled the fit toward a wider loop (1.34 to 1.65 MHz over seeds 1 to 4).
 
-With seven tones from 0.2 to 2.8 MHz the same four seeds gave 1.00, 1.06, 1.12 and 1.03 MHz, and the fitted loop matched the tones within their scatter, including the fall to -0.5 dB at 0.5 MHz.
+With six tones from 0.5 to 2.8 MHz, 12 000 cycles each, the same four seeds gave 1.00, 1.06, 1.12 and 1.03 MHz, and the fitted loop matched the tones within their scatter, including the fall to -0.5 dB at 0.5 MHz.

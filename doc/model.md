@@ -1,0 +1,114 @@
+# Loop model
+
+The loop model is rioma_ctrl, unchanged, closed through a real-number plant in SystemVerilog. model/rioma_plant.sv holds the board reference and receiver, the detector, the DCO on a fitted frequency table and the divider. model/rioma_model.sv instantiates rioma_ctrl and the plant and runs one scenario a run, chosen by plusargs. benches/model.py measures the blocks at a corner, runs the model at three reference frequencies and prints the specification's model figures. Every figure in this note comes from the model.
+
+## Plant
+
+The plant is event driven with a 1 fs time step, and it keeps every edge at its exact real time. One process runs the reference and the detector, and another runs the DCO and the divider's output.
+
+- The board edges come every 1/f_ref. Each edge at the detector is the board edge plus the phase modulation, the accumulated reference steps, the receiver delay and a white receiver jitter. ref runs only while bias_en is high, and it starts one period after bias_en rises.
+- The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. White FM noise is placed as one random timing step at the start of each divided cycle, scaled so that its rms over a reference period is dco_cycle_jitter_s.
+- fb falls 16 DCO cycles after it rises and rises again at 32, each edge a divider delay later. The rise also takes a white divider jitter. fb therefore counts exactly 32 DCO cycles, and a wrong band shows up in rioma_ctrl's counters.
+- The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Inside the aperture the decision is a coin toss.
+
+Every random source has its own stream seeded from `seed`, and a source at zero draws nothing. Two runs with the same sources on and the same seed therefore draw the same numbers, which the transfer measurement relies on.
+
+### Settings and observations
+
+They are reached hierarchically from a testbench (plant.NAME).
+
+| name | kind | default | meaning |
+|---|---|---|---|
+| load_table(path, slot) | task | | reads a band,fine,f_hz CSV into slot 0 or 1, $fatal on a missing, short or garbled file |
+| table_blend | real | 0 | frequency is (1 - blend) slot 0 + blend slot 1 at the same code |
+| f_ref_hz | real | 100e6 | reference frequency, from the next ref edge |
+| ref_pm_amplitude_s, ref_pm_frequency_hz | real | 0 | sinusoidal phase modulation of the board reference |
+| step_reference(seconds) | task | | reference phase step, positive delays ref |
+| receiver_delay_s, receiver_jitter_s | real | 0 | receiver delay and rms jitter a ref edge |
+| detector_offset_s, detector_noise_s | real | 0 | decision offset and rms noise |
+| detector_aperture_s | real | 0 | full width of the window of random decisions |
+| detector_delay_s | real | 300e-12 | ref edge to early, must stay below half a reference period |
+| divider_delay_s, divider_jitter_s | real | 0 | DCO edge to fb, and rms jitter of an fb rise |
+| dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period |
+| seed | int | 1 | seed of every stream |
+| place_feedback(rise_s) | task | | moves the DCO so that the next fb rise is at rise_s |
+| phase_error_s | real, read | | t_fb - t_ref of the latest decision, negative when fb leads |
+| paired_fb_rise_s, paired_dco_edge_s | real, read | | the fb rise of that decision and the DCO edge behind it |
+| ref_rise_s, ref_ideal_s, next_ref_s | real, read | | latest ref edge, its board edge without modulation, the next ref edge |
+| dco_frequency_hz, fine_code | read | | present frequency and fine code |
+| ref_cycles, code_unknowns | int, read | | ref edges since time 0, code changes with an X or Z pin |
+
+The code is 16 times the number of fine_t units that are on plus fine_b, so a bank word that is not a thermometer still gives the frequency that the hardware would.
+
+### Table fit
+
+Capacitance adds, so 1/f² moves by the same amount for a given fine step in every band. A band with one code takes its curve from the nearest band with three or more codes (two if no band has three), shifted in 1/f² onto its own point. A band with two or more codes bends that curve through its own points with a piecewise-linear offset, extended by the end segments. The dco bench's table (two codes a band, five in bands 0, 7 and 15) and the model bench's short table (mid-code in every band, three codes in bands 0, 7 and 15) both fit this way. benches/model.py makes the same fit in Python for the operating point and the fine gain.
+
+## Scenarios
+
+`make model-build` writes build/model/rioma_model.vvp. A run needs +mode and +table, and every value below is a plusarg.
+
+| plusarg | default | meaning |
+|---|---|---|
+| mode | | step, track, transfer or lock |
+| table | | table file for slot 0 |
+| band, level, beta, alpha | none, 128, 0.04, beta/256 | preset start (band in 0 to 15, the others in LSB) |
+| phase_ps | 0 | fb - ref at the first decision of a preset start |
+| step_ps | 0 | reference step after the first cycle of a step run |
+| cycles | 10 | cycles printed or recorded |
+| settle_cycles | 2000 | cycles before a tracking or transfer record |
+| tones_hz, tone_ps, tone_cycles, tone_settle_cycles | none, 0.25, 4000, 300 | transfer tones, amplitude and cycles a tone |
+| lock_limit_cycles | 8192 | cycles a cold start may take to lock |
+| f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
+| receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
+| dump | none | CSV of the recorded cycles |
+
+A preset start writes the preset registers on a clock of the model's own, raises en and places fb so that the error at the first decision has the requested value. The first decision is the second ref edge after en, and the codes start to move at the third. Without +band the run is a cold start from en.
+
+- **step** prints `cycle N error_ps E early D code C` for N from 0, then `DONE`. The error and early belong to the decision at ref edge N, and the code is the one that rioma_ctrl put on the banks at that edge. The step is applied right after the decision of cycle 0, so it first shows at cycle 1. The loop bench runs it as `vvp -n build/model/rioma_model.vvp +mode=step +table=FILE +band=B +level=L +beta=Bt +alpha=A +phase_ps=E +step_ps=20 +cycles=10 +f_ref_hz=F +detector_offset_ps=X +divider_delay_ps=D`.
+- **track** settles, records the phase error and the output phase (DCO edge minus board edge) and prints their mean, rms and peak to peak, with the gains in force.
+- **transfer** settles, then applies each tone in turn and records the output phase.
+- **lock** raises en with no preset and prints the time to rioma_ctrl's lock flag as lock_us.
+
+### Assertions
+
+A run ends with `$fatal` when any of these fails, after it prints the counts.
+
+- Lock implies a phase error within ±20 ps at every decision.
+- After reset release the band, fine_t and fine_b carry no X or Z, and fine_t is a thermometer word.
+- β never rises once it has fallen below the acquisition gear, until en falls or lock is lost.
+
+## Model bench
+
+At its corner the bench runs:
+
+1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
+2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise and aperture, divider delay and jitter), saved as blocks.json.
+3. The model at f_ref of 97.5, 100 and 102.5 MHz, each with every noise source at its level:
+   - a noiseless tracking run of 4000 cycles, whose peak-to-peak phase error is dj_pp_ps;
+   - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
+   - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
+   - lock_us from a cold start, once the logic's start-up sequence is in rioma_ctrl.
+4. rj_ps from the noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise), and rj_agree_pct = 100 |rj_sv - rj| / rj.
+
+Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
+
+The DCO's white FM is the only oscillator noise in the time-domain model. Its flicker is in the budget but not in rj_sv_ps, which is one reason the two can differ.
+
+The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
+
+Until the start-up sequence is in rioma_ctrl, the tracking runs start in preset mode from the band and level that the table gives for 32 f_ref (the band whose level is nearest mid-code), with β set so that β times the LSB time is 0.05 ps and α = β/256, which is what the trim will set.
+
+## Results
+
+These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
+
+| f_ref (MHz) | band | level | β (LSB) | phase error rms (ps) | peak to peak (ps) |
+|---|---|---|---|---|---|
+| 97.5 | 10 | 114.90 | 0.0451 | 0.319 | 1.153 |
+| 100 | 8 | 80.58 | 0.0448 | 0.318 | 1.156 |
+| 102.5 | 5 | 162.30 | 0.0436 | 0.327 | 1.221 |
+
+Each is a noiseless track run of 4000 cycles after 2000, so the peak to peak is a deterministic limit cycle and not random jitter. It depends on the fraction of the level, because the sigma-delta's pattern does.
+
+A step run at 100 MHz (band 8, level 80.58, β = 4 LSB, α = 1/16 LSB, fb 60 ps late, ref 20 ps later from cycle 1) gives errors of 60.00, 39.35, 34.27 and 29.16 ps over cycles 0 to 3, and the code falls from 80 to 76 at the first correction.
