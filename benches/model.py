@@ -36,13 +36,12 @@ TONE_PS = 0.25
 TONE_CYCLES = 10000
 LOOP_DELAY = 2                    # cycles from a decision to the phase it moves
 SETTLE_CYCLES = 2000
-LIMIT_CYCLES = 4000
 NOISE_CYCLES = 32768
 LOCK_LIMIT_CYCLES = 8192
 SEED = 1
 SV_TIME_LIMIT = 900               # seconds a model run
 FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_sv_ps",
-           "rj_agree_pct", "dj_pp_ps", "sigma_ps")
+           "rj_sv_noiseless_ps", "rj_agree_pct", "dj_pp_ps", "sigma_ps")
 
 # The logic has only preset mode until its start-up sequence lands, so the tracking runs start
 # from the band and level that the table gives, with the gear that the trim would set.
@@ -401,10 +400,15 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
                          os.path.join(workdir, f"model_lock_{name}.log"))
         result["lock_us"] = figures(text, ["lock_us"])["lock_us"]
 
-    text = run_model(program, {**common, **noiseless(settings), **start, "mode": "track",
-                               "settle_cycles": SETTLE_CYCLES, "cycles": LIMIT_CYCLES},
+    dump = os.path.join(workdir, f"model_limit_{name}.csv")
+    text = run_model(program, {**common, **noiseless(settings), **start, "mode": "track", "dump": dump,
+                               "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
                      os.path.join(workdir, f"model_limit_{name}.log"))
     result["dj_pp_ps"] = figures(text, ["error_pp_ps"])["error_pp_ps"]
+    ideal, output, _ = read_dump(dump, 3)
+    if ideal.size != NOISE_CYCLES:
+        raise MeasureError(f"{dump} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
+    result["limit_cycle_ps"] = integrated_jitter(output, f_ref) * 1e12
 
     dump = os.path.join(workdir, f"model_noise_{name}.csv")
     text = run_model(program, {**common, **settings, **start, "mode": "track", "dump": dump,
@@ -439,7 +443,8 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
         f"{loop['gain_hz'] / 1e6:.4f} MHz a LSB, LSB time {loop['lsb_time_s'] * 1e12:.3f} ps, "
         f"beta {result['beta_lsb']:.4f} LSB, sigma {result['sigma_ps']:.3f} ps, "
         f"dj {result['dj_pp_ps']:.3f} ps pp, bw {result['bw_mhz']:.3f} MHz, "
-        f"peaking {peaking:.3f} dB, rj {result['rj_sv_ps']:.3f} ps, detector gain "
+        f"peaking {peaking:.3f} dB, rj {result['rj_sv_ps']:.3f} ps (noiseless {result['limit_cycle_ps']:.3f}), "
+        f"detector gain "
         f"{detector_gain * 1e-12:.3f} a ps against {math.sqrt(2 / math.pi) / result['sigma_ps']:.3f} "
         f"from sigma")
     return result
@@ -497,6 +502,7 @@ def main():
         "peaking_db": worst(result["peaking_db"] for result in results.values()),
         "rj_ps": worst(result["rj_ps"] for result in results.values()),
         "rj_sv_ps": worst(result["rj_sv_ps"] for result in results.values()),
+        "rj_sv_noiseless_ps": worst(result["limit_cycle_ps"] for result in results.values()),
         "rj_agree_pct": worst(result["rj_agree_pct"] for result in results.values()),
         "dj_pp_ps": worst(result["dj_pp_ps"] for result in results.values()),
         "sigma_ps": worst(result["sigma_ps"] for result in results.values()),
