@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop plots signoff clean
+.PHONY: all setup build test loop plots signoff clean dco-tables model-build model
 
 all: build
 
@@ -35,6 +35,18 @@ standin:
 synth-count:
 	yosys -p "read_slang $(RTL); synth -top rioma_ctrl; stat"
 
+# MODEL
+MODEL := build/model/rioma_model.vvp
+
+model-build: $(MODEL)
+
+$(MODEL): $(RTL) model/rioma_plant.sv model/rioma_model.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_model $(RTL) model/rioma_plant.sv model/rioma_model.sv
+
+model: setup model-build
+	signoff sim signoff/rioma.toml model --corner tt
+
 # TESTS
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -53,3 +65,19 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# DCO TABLES
+# Tables of the logic and model benches, from dco bench runs at the corners and at both ends of
+# the temperature range at tt.
+TABLE_RUNS := build/dco_tables
+dco-tables:
+	signoff sim signoff/rioma.toml dco --corner tt --out $(TABLE_RUNS)/tt
+	signoff sim signoff/rioma.toml dco --corner slow --out $(TABLE_RUNS)/slow
+	signoff sim signoff/rioma.toml dco --corner fast --out $(TABLE_RUNS)/fast
+	signoff sim signoff/rioma.toml dco --corner tt --at temp=-40 --out $(TABLE_RUNS)/cold
+	signoff sim signoff/rioma.toml dco --corner tt --at temp=125 --out $(TABLE_RUNS)/hot
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/tt/spec/dco/tt tt --source "tt, 1.8 V, 25 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/slow/spec/dco/slow slow --source "slow, ss, 1.71 V, 125 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/fast/spec/dco/fast fast --source "fast, ff, 1.89 V, -40 C"
+	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/cold/spec/dco/tt_temp_-40.0" cold --source "tt, 1.8 V, -40 C"
+	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/hot/spec/dco/tt_temp_125.0" hot --source "tt, 1.8 V, 125 C"
