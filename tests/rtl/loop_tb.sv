@@ -131,6 +131,17 @@ module loop_tb;
     enable_time = $realtime;
   endtask
 
+  // DCO frequency at a band and code, read from the plant with both overrides set.
+  task automatic frequency_at(input string corner, input logic [3:0] band_code,
+                              input logic [7:0] fine_code, output real f_hz);
+    start(corner, 100.0e6, {fine_code, band_code, 4'b0011});
+    cycles(4);
+    f_hz = plant.dco_frequency_hz;
+    en = 1'b0;
+    write_register(REG_OVERRIDE, 16'd0);
+    power_down();
+  endtask
+
   // Waits for lock up to a limit in seconds and returns the time from enable, or -1.
   task automatic wait_lock(input real limit_s, output real lock_s);
     lock_s = -1.0;
@@ -187,8 +198,8 @@ module loop_tb;
     string name = "target above band 0 at fine 0";
     real f_ref_hz;
     bit locked = 1'b0;
-    plant.load_table(table_path("tt"), 0);
-    f_ref_hz = 1.03 * plant.frequency[0][0][0] / 32.0;
+    frequency_at("tt", 4'd0, 8'd0, f_ref_hz);
+    f_ref_hz = 1.03 * f_ref_hz / 32.0;
     start("tt", f_ref_hz);
     repeat (TIMEOUT_CYCLES + 500) begin
       @(posedge ref_clk);
@@ -232,18 +243,29 @@ module loop_tb;
   task automatic frequency_error();
     string name = "5 LSB frequency error held in tracking";
     real lsb_hz;
-    int code;
+    real lower_hz;
+    real upper_hz;
+    logic [3:0] found_band;
+    logic [7:0] code;
     bit locked = 1'b0;
+
+    // A first start finds the band and code of tracking, where the LSB is then measured.
     start("tt", 100.0e6);
     wait (controller.state == STATE_TRACK);
+    found_band = band;
     code = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
-    lsb_hz = plant.frequency[0][band][code] - plant.frequency[0][band][code + 1];
+    frequency_at("tt", found_band, code, upper_hz);
+    frequency_at("tt", found_band, code + 8'd1, lower_hz);
+    lsb_hz = upper_hz - lower_hz;
+
+    start("tt", 100.0e6);
+    wait (controller.state == STATE_TRACK);
     plant.f_ref_hz = 100.0e6 + 5.0 * lsb_hz / 32.0;
     repeat (2000) begin
       @(posedge ref_clk);
       if (lock !== 1'b0) locked = 1'b1;
     end
-    $display("INFO %s: LSB %0.3f MHz at band %0d code %0d", name, lsb_hz / 1.0e6, band, code);
+    $display("INFO %s: LSB %0.3f MHz at band %0d code %0d", name, lsb_hz / 1.0e6, found_band, code);
     check({name, ", lock never rises"}, !locked, "lock rose");
   endtask
 
@@ -251,13 +273,15 @@ module loop_tb;
     string name = "trim from a locked code of 220";
     real lock_s;
     real expected;
-    plant.load_table(table_path("tt"), 0);
-    start("tt", plant.frequency[0][7][220] / 32.0, 16'h0071, 8'd212);
-    wait (controller.state == STATE_TRIM_WAIT);
+    real locked_hz;
+    real offset_hz;
+
     // The trim slips a whole fb period in 2n cycles at 64 LSB from the held code toward
-    // mid-scale, which is known from the table.
-    expected = 1.0 / (2.0 * (plant.frequency[0][7][156] - plant.frequency[0][7][220])
-                      / plant.frequency[0][7][220]);
+    // mid-scale.
+    frequency_at("tt", 4'd7, 8'd220, locked_hz);
+    frequency_at("tt", 4'd7, 8'd156, offset_hz);
+    expected = locked_hz / (2.0 * (offset_hz - locked_hz));
+    start("tt", locked_hz / 32.0, 16'h0071, 8'd212);
     wait_lock(LOCK_LIMIT_S, lock_s);
     $display("INFO %s: held code %0d, trim count %0d, expected %0.1f, end %0.2f ps, lock %0.2f us", name,
              controller.sequencer.held_code, controller.trim_count, expected, trim_end_error_s * 1.0e12, lock_s * 1.0e6);
