@@ -20,9 +20,12 @@ $(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_cosim $(RTL) rtl/cosim/rioma_cosim.sv
 
 # LOGIC CHECKS
-.PHONY: rtl-test cosim-smoke standin synth-count
+.PHONY: rtl-test loop-bench cosim-smoke standin synth-count synth-check
 rtl-test:
 	$(PYTHON) tests/rtl/run.py
+
+loop-bench:
+	$(PYTHON) tests/rtl/run.py loop_tb
 
 cosim-smoke: $(COSIM)
 	ngspice -b tests/cases/cosim_smoke.sp
@@ -34,6 +37,9 @@ standin:
 
 synth-count:
 	yosys -p "read_slang $(RTL); synth -top rioma_ctrl; stat"
+
+synth-check:
+	$(PYTHON) tests/rtl/synth_check.py
 
 # MODEL
 MODEL := build/model/rioma_model.vvp

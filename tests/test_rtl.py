@@ -3,12 +3,22 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
 
-spec = importlib.util.spec_from_file_location("rtl_runner", ROOT / "tests" / "rtl" / "run.py")
-rtl_runner = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(rtl_runner)
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+rtl_runner = load("rtl_runner", ROOT / "tests" / "rtl" / "run.py")
+synth_check = load("synth_check", ROOT / "tests" / "rtl" / "synth_check.py")
+rtl_bench = load("rtl_bench", ROOT / "benches" / "rtl.py")
 
 
 def build(top, sources):
@@ -58,13 +68,105 @@ def test_runner_fails_a_missing_bench(tmp_path, capsys):
 
 # LOGIC BENCHES
 
-def test_logic_benches_pass(tmp_path):
-    result = subprocess.run(["python3", str(ROOT / "tests" / "rtl" / "run.py"), "--build", str(tmp_path)],
+def test_unit_control_and_reset_benches_pass(tmp_path):
+    result = subprocess.run(["python3", str(ROOT / "tests" / "rtl" / "run.py"), "--build", str(tmp_path),
+                             "units_tb", "ctrl_tb", "reset_tb"],
                             capture_output=True, text=True, timeout=1800)
     last = result.stdout.splitlines()[-1]
     assert re.fullmatch(r"\d+ passed, 0 failed", last), result.stdout
     assert result.returncode == 0
     assert "reset_tb: 0 unknown output bits" in result.stdout
+
+
+# CLOSED-LOOP BENCH
+# Every check of loop_tb by name. A listed miss is a case that fails today and stays in.
+COLD_STARTS = [f"cold start {corner} {frequency} MHz, {part}"
+               for corner in ("tt", "slow", "fast") for frequency in ("97.5", "100.0", "102.5")
+               for part in ("lock within 20 us", "phase error within 20 ps after lock")]
+LOOP_CHECKS = COLD_STARTS + [
+    "target above band 0 at fine 0, cal_fail raised and held",
+    "target above band 0 at fine 0, lock never rises",
+    "reference step 97.5 to 102.5 MHz, lock drops",
+    "reference step 97.5 to 102.5 MHz, lock returns at 32 times the new reference",
+    "5 LSB frequency error held in tracking, lock never rises",
+    "trim from a locked code of 220, count matches the full 64 LSB offset",
+    "trim from a locked code of 220, trim ends within 20 ps of lock",
+    "trim from a locked code of 220, lock follows",
+    "en low with the reference stopped, lock falls at once",
+    "en low with the reference stopped, whole sequence restarts and locks",
+    "drift from -40 to 125 C and back, lock holds",
+    "lock never high with cal_fail",
+]
+LISTED_MISSES = {
+    "drift from -40 to 125 C and back, lock holds":
+        "the cold and hot tables differ by about 140 MHz in band 7, more than the whole fine range",
+}
+
+
+@pytest.fixture(scope="module")
+def loop_results(tmp_path_factory):
+    build = tmp_path_factory.mktemp("loop_tb")
+    passed, failed, problems, _, log = rtl_runner.run_bench("loop_tb", build)
+    results = {}
+    for line in log.splitlines():
+        match = rtl_runner.RESULT.match(line)
+        if match:
+            name = match.group(2).split(": ")[0]
+            results[name] = match.group(1)
+    return results, problems, log
+
+
+def test_loop_bench_ran_every_check_once(loop_results):
+    results, problems, log = loop_results
+    assert not [problem for problem in problems if problem.split(":")[0] not in results], log[-3000:]
+    assert sorted(results) == sorted(LOOP_CHECKS), log[-3000:]
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(reason=LISTED_MISSES[name], strict=True))
+    if name in LISTED_MISSES else name for name in LOOP_CHECKS])
+def test_loop_bench_case(loop_results, name):
+    results, _, log = loop_results
+    assert results.get(name) == "PASS", log[-3000:]
+
+
+def test_rtl_bench_fails_without_the_plant(tmp_path, monkeypatch):
+    monkeypatch.setitem(rtl_bench.run.EXTRA_SOURCES, "loop_tb", [tmp_path / "missing_plant.sv"])
+    assert rtl_bench.loop_failures(tmp_path) is None
+
+
+def test_loop_bench_fails_on_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setitem(rtl_runner.PLUSARGS, "loop_tb", ["+cases=" + str(tmp_path)])
+    passed, failed, problems, _, _ = rtl_runner.run_bench("loop_tb", tmp_path)
+    assert failed >= 1
+    assert any("did not finish" in problem or "vvp exited" in problem for problem in problems)
+
+
+# SYNTHESIS CHECK
+
+def test_synth_check_passes_on_the_logic():
+    assert synth_check.main([]) == 0
+
+
+def test_synth_check_fails_on_a_latch():
+    assert synth_check.main(["--top", "latch_top", str(ROOT / "tests" / "cases" / "rtl_latch.sv")]) == 1
+
+
+def test_synth_check_fails_on_a_multiple_driver():
+    assert synth_check.main(["--top", "multi_top",
+                             str(ROOT / "tests" / "cases" / "rtl_multiple_driver.sv")]) == 1
+
+
+def test_synth_check_fails_without_yosys(monkeypatch):
+    monkeypatch.setattr(synth_check.shutil, "which", lambda tool: None)
+    assert synth_check.main([]) == 1
+
+
+def test_synth_check_fails_on_a_missing_statistics_section():
+    log = "Found and reported 0 problems.\n"
+    assert synth_check.judge(0, log, "rioma_ctrl") == (None, "no statistics section for rioma_ctrl")
+    assert synth_check.judge(0, log + "=== rioma_ctrl ===\n    12 cells\n", "rioma_ctrl") == (12, None)
+    assert synth_check.judge(0, "=== rioma_ctrl ===\n    12 cells\n", "rioma_ctrl")[0] is None
 
 
 # D_COSIM

@@ -94,8 +94,9 @@ module ctrl_tb;
     check("register read back", value === 16'h0008, $sformatf("%h", value));
     read_register(REG_FRACTION, value);
     check("register read back, wide field", value === 16'h8000, $sformatf("%h", value));
-    read_register(4'd9, value);
-    check("unused address reads zero", value === 16'h0000, $sformatf("%h", value));
+    read_register(REG_LOCK, value);
+    check("lock settings reset to runs of 24 and 32 and 2 edges", value === 16'h2818,
+          $sformatf("%h", value));
     check_codes("banks show the preset while en is low", 4'd5, 100);
 
     // RELEASE
@@ -130,7 +131,7 @@ module ctrl_tb;
     check("code register shows integral and code", value[15:8] === 8'd100,
           $sformatf("%h", value));
     read_register(REG_STATUS, value);
-    check("status shows the band and preset state", value[7:4] === 4'd5 && value[3:2] === 2'd3
+    check("status shows the band and preset state", value[11:8] === 4'd3 && value[7:4] === 4'd5
           && value[1:0] === 2'b00, $sformatf("%h", value));
 
     // RESTART
@@ -157,15 +158,21 @@ module ctrl_tb;
     cycle(1'b1);
     repeat (64) cycle(1'b1);
     check_codes("loop stays open for 64 settle cycles", 4'd8, 128);
+    // With fb stopped every search step counts no edges, so every band bit is cleared.
+    repeat (272) cycle(1'b1);
+    check_codes("band search with fb stopped ends at band 0", 4'd0, 128);
+    check("acquisition follows the search", controller.state === STATE_ACQUIRE,
+          $sformatf("state %0d", controller.state));
     cycle(1'b1);
-    check_codes("acquisition gains reach the integrator first", 4'd8, 128);
-    check("integrator takes the acquisition step", controller.integral === 26'd130 << 18,
+    cycle(1'b1);
+    check_codes("pull-in gains reach the integrator first", 4'd0, 128);
+    check("integrator takes the pull-in step", controller.integral === 26'd132 << 18,
           $sformatf("%0d", controller.integral >> 18));
     cycle(1'b1);
-    check_codes("acquisition gains reach the code a cycle later", 4'd8, 164);
+    check_codes("pull-in gains reach the code a cycle later", 4'd0, 196);
     previous = pin_code();
     repeat (3) cycle(1'b0);
-    check("acquisition gear steps down when late", pin_code() < previous,
+    check("pull-in gear steps down when late", pin_code() < previous,
           $sformatf("%0d then %0d", previous, pin_code()));
 
     finish_bench();

@@ -7,7 +7,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ["units_tb", "ctrl_tb", "reset_tb"]
+BENCHES = ["units_tb", "ctrl_tb", "reset_tb", "loop_tb"]
+
+# Closed-loop benches run around the model's plant and read the DCO tables in tests/cases.
+PLANT = ROOT / "model" / "rioma_plant.sv"
+EXTRA_SOURCES = {"loop_tb": [PLANT]}
+PLUSARGS = {"loop_tb": ["+cases=" + str(ROOT / "tests" / "cases")]}
 TIME_LIMIT = 600  # seconds a bench, a hang counts as a failure
 
 RESULT = re.compile(r"^(PASS|FAIL) (.+)$")
@@ -60,7 +65,11 @@ def parse(text):
 def run_bench(name, build):
     """Compile and run one bench and return its counts."""
     binary = build / f"{name}.vvp"
-    command = compile_command(name, [ROOT / "tests" / "rtl" / f"{name}.sv"], binary)
+    sources = EXTRA_SOURCES.get(name, []) + [ROOT / "tests" / "rtl" / f"{name}.sv"]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        return 0, 1, ["missing source: " + ", ".join(missing)], None, ""
+    command = compile_command(name, sources, binary)
     try:
         compiled = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
@@ -68,7 +77,8 @@ def run_bench(name, build):
     if compiled.returncode != 0:
         return 0, 1, ["compilation failed: " + compiled.stderr.strip()], None, compiled.stderr
     try:
-        ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=TIME_LIMIT)
+        ran = subprocess.run(["vvp", "-n", str(binary)] + PLUSARGS.get(name, []), capture_output=True,
+                             text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
         return 0, 1, ["simulation timed out"], None, ""
     log = ran.stdout + ran.stderr
