@@ -36,6 +36,7 @@ package rioma_pkg;
   localparam int SEARCH_TARGET = 128;      // fb edges, both kinds, in SEARCH_CYCLES at lock
   localparam int ACQUIRE_CYCLES = 250;
   localparam int WALK_MARGIN = 80;         // LSB from mid-scale that starts a walk
+  localparam int COUNT_MARGIN = 2;         // fb edges off the target that start a walk
 
   // GAIN TRIM
   localparam int TRIM_OFFSET = 64;         // k, LSB

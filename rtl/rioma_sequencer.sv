@@ -59,6 +59,8 @@ module rioma_sequencer
   logic lock_flip;
   logic walk_up;
   logic walk_down;
+  logic count_fast;
+  logic count_slow;
   logic walk_blocked;
   logic [3:0] search_band;
   logic ladder_halves;
@@ -94,8 +96,15 @@ module rioma_sequencer
   // A count above the target means the DCO runs fast at this band, so the tested bit stays.
   assign search_band = (edge_count > 10'(SEARCH_TARGET) ? band : band & ~search_bit)
                        | (search_bit >> 1);
-  assign walk_up = code_now > 8'(128 + WALK_MARGIN);
-  assign walk_down = code_now < 8'(128 - WALK_MARGIN);
+  // At the end of acquisition the fb edges of its last 64 cycles are counted as well. A
+  // target outside the fine range leaves the loop slipping cycles with the integrator
+  // anywhere, and only the count then shows which way to walk.
+  assign count_fast = state == STATE_ACQUIRE
+                      && edge_count > 10'(SEARCH_TARGET) + 10'(COUNT_MARGIN);
+  assign count_slow = state == STATE_ACQUIRE
+                      && edge_count < 10'(SEARCH_TARGET) - 10'(COUNT_MARGIN);
+  assign walk_up = count_fast || !count_slow && code_now > 8'(128 + WALK_MARGIN);
+  assign walk_down = count_slow || !count_fast && code_now < 8'(128 - WALK_MARGIN);
   assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
                         || walk_down && (band == 4'd0 || last_walk == WALK_UP);
 
@@ -322,6 +331,7 @@ module rioma_sequencer
                      : state == STATE_REACQUIRE ? {held_code, {FRACTION_BITS{1'b0}}}
                      : state == STATE_ACQUIRE && band_fixed ? preset_level
                      : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
-  assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT);
+  assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT)
+                      || state == STATE_ACQUIRE && cycle == 9'(ACQUIRE_CYCLES - SEARCH_CYCLES - 1);
 
 endmodule
