@@ -2,9 +2,9 @@
 
 ## What failed
 
-With the slow table at 100 MHz, the band search ended 1.9 % above the target at mid-scale, about 250 LSB away. In the acquisition gear the phase wrapped every 60 to 80 cycles, the integrator swung between codes 134 and 206, and after 250 cycles it was neither settled nor near a rail, so no band walk followed.
+On the bench's early minimal plant, with a table fitted to the dco bench's end figures at slow, the cold start at 100 MHz failed. The band search ended 1.9 % above the target at mid-scale, about 250 LSB away. In the acquisition gear the phase wrapped every 60 to 80 cycles, the integrator swung between codes 134 and 206, and after 250 cycles it was neither settled nor near a rail, so no band walk followed.
 
-In the case whose target lies above band 0 at fine 0, the same slipping kept the integrator away from the rail, and cal_fail came only from the 4096-cycle timeout.
+Around the model's plant, in the case whose target lies above band 0 at fine 0, the same slipping kept the integrator away from the rail, and cal_fail came only from the 4096-cycle timeout.
 
 ## Cause
 

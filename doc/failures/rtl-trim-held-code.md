@@ -2,7 +2,7 @@
 
 ## What failed
 
-The trim case at a locked code of 220 (band 7, band override) counted n = 100 against 71.8 expected from the plant's fine gain, and the trim ended 288 ps from the lock point.
+On the bench's early minimal plant, with a table fitted to the dco bench's end figures at tt, the trim case at a locked code of 220 (band 7, band override) counted n = 100 against 71.8 expected from the plant's fine gain, and the trim ended 288 ps from the lock point.
 
 ## Cause
 
@@ -10,4 +10,4 @@ Acquisition started at mid-scale, 92 LSB below the target. The integrator oversh
 
 ## Fix
 
-Under a band override, acquisition starts from the INTEGRAL register instead of mid-scale, so that a known code needs no pull-in. The case starts at 212 and now holds 219, counts 67 against 67.7 and ends the trim 7.9 ps from the lock point.
+Under a band override, acquisition starts from the INTEGRAL register instead of mid-scale, so that a known code needs no pull-in. Around the model's plant with the tt table of the dco bench run, the case starts at 212 and holds 219, counts 67 against 67.7 and ends the trim 7.9 ps from the lock point.
