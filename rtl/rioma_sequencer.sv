@@ -51,8 +51,8 @@ module rioma_sequencer
   logic offset_down;                         // trim offset lowers the code, the DCO runs fast
   logic early_previous;
   logic [GAIN_BITS-1:0] trim_sum;
-  logic [14:0] code_sum;
-  logic [15:0] code_mean;
+  logic [13:0] code_sum;
+  logic [7:0] code_mean;
 
   logic [7:0] code_now;
   logic flip;
@@ -119,7 +119,7 @@ module rioma_sequencer
   // The held code is the mean bank code over the last 64 acquisition cycles. Over that
   // span the phase moves by no more than the limit cycle, so the mean lies within about
   // an LSB of the code that matches the reference, closer than the integrator alone.
-  assign code_mean = ({1'b0, code_sum} + 16'd32) >> 6;
+  assign code_mean = 8'(({1'b0, code_sum} + 15'd32) >> 6);
   assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
 
   // Phase steps after the trim's end: 32 LSB back for five cycles, then binary steps from
@@ -196,7 +196,7 @@ module rioma_sequencer
 
         STATE_ACQUIRE: begin
           if (cycle < 9'(ACQUIRE_CYCLES - 64)) code_sum <= '0;
-          else code_sum <= code_sum + 15'(bank_code);
+          else code_sum <= code_sum + 14'(bank_code);
           if (cycle == 9'(ACQUIRE_CYCLES - 1)) begin
             cycle <= 9'd0;
             if (band_fixed || !walk_up && !walk_down) begin
@@ -215,10 +215,9 @@ module rioma_sequencer
         // when the integrator no longer moves.
         STATE_TRIM_WAIT:
           if (cycle == 9'd0) begin
-            held_code <= code_mean[8] ? 8'hff : code_mean[7:0];
-            offset_down <= code_mean >= 16'd128;
-            forced_code <= offset_code(code_mean[8] ? 8'hff : code_mean[7:0],
-                                       code_mean >= 16'd128 ? -9'sd64 : 9'sd64);
+            held_code <= code_mean;
+            offset_down <= code_mean[7];
+            forced_code <= offset_code(code_mean, code_mean[7] ? -9'sd64 : 9'sd64);
             forcing <= 1'b1;
           end else if (cycle >= 9'(TRIM_IGNORE) && flip && !lock_flip) begin
             state <= STATE_TRIM_COUNT;

@@ -139,4 +139,4 @@ Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 wi
 
 The drift case is a listed miss. The cold and hot tables differ by about 140 MHz at band 7, more than the whole fine range of 255 LSB (about 93 MHz), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 5994 generic cells. No liberty mapping or timing is part of it.
+`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6005 generic cells. No liberty mapping or timing is part of it.
