@@ -77,7 +77,8 @@ module rioma_sequencer
             (LEVEL_BITS'(new_alpha) << 1) + LEVEL_BITS'(new_beta)};
   endfunction
 
-  function automatic logic [7:0] offset_code(input logic [7:0] code, input logic signed [8:0] offset);
+  function automatic logic [7:0] offset_code(input logic [7:0] code,
+                                             input logic signed [8:0] offset);
     logic signed [9:0] sum;
     sum = $signed({2'b00, code}) + offset;
     if (sum < 0) return 8'd0;

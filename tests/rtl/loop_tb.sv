@@ -115,8 +115,8 @@ module loop_tb;
 
   // The override word is written with the reference running and en still low, because the
   // register block is clocked by the reference.
-  task automatic start(input string corner, input real f_ref_hz, input logic [15:0] override = 16'd0,
-                       input logic [7:0] level = SETTLE_CODE);
+  task automatic start(input string corner, input real f_ref_hz,
+                       input logic [15:0] override = 16'd0, input logic [7:0] level = SETTLE_CODE);
     power_down();
     plant.load_table(table_path(corner), 0);
     plant.table_blend = 0.0;
@@ -166,7 +166,8 @@ module loop_tb;
   endtask
 
   function automatic string phases();
-    return $sformatf("settle %0d, search %0d, acquire %0d, trim %0d, reacquire %0d, ladder %0d, track %0d",
+    return $sformatf({"settle %0d, search %0d, acquire %0d, trim %0d, reacquire %0d, ",
+                      "ladder %0d, track %0d"},
                      state_cycles[STATE_SETTLE], state_cycles[STATE_SEARCH],
                      state_cycles[STATE_ACQUIRE],
                      state_cycles[STATE_TRIM_WAIT] + state_cycles[STATE_TRIM_COUNT]
@@ -283,8 +284,9 @@ module loop_tb;
     expected = locked_hz / (2.0 * (offset_hz - locked_hz));
     start("tt", locked_hz / 32.0, 16'h0071, 8'd212);
     wait_lock(LOCK_LIMIT_S, lock_s);
-    $display("INFO %s: held code %0d, trim count %0d, expected %0.1f, end %0.2f ps, lock %0.2f us", name,
-             controller.sequencer.held_code, controller.trim_count, expected, trim_end_error_s * 1.0e12, lock_s * 1.0e6);
+    $display("INFO %s: held code %0d, trim count %0d, expected %0.1f, end %0.2f ps, lock %0.2f us",
+             name, controller.sequencer.held_code, controller.trim_count, expected,
+             trim_end_error_s * 1.0e12, lock_s * 1.0e6);
     check({name, ", count matches the full 64 LSB offset"},
           absolute(controller.trim_count / expected - 1.0) < 0.05,
           $sformatf("count %0d, expected %0.1f", controller.trim_count, expected));
