@@ -1,4 +1,4 @@
-// Start-up sequence of the loop, from reset release through band search, trim and gears.
+// Start-up sequence of the loop, with the fb edge counter and the lock detector it steers.
 module rioma_sequencer
   import rioma_pkg::*;
 (
@@ -333,5 +333,200 @@ module rioma_sequencer
                      : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
   assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT)
                       || state == STATE_ACQUIRE && cycle == 9'(ACQUIRE_CYCLES - SEARCH_CYCLES - 1);
+
+endmodule
+
+// Count of both fb edges, carried into the reference domain through Gray code.
+module rioma_edge_counter (
+  input  logic clk,
+  input  logic reset_n,
+  input  logic fb,
+  input  logic clear,               // count restarts with this cycle's edges
+  output logic [9:0] count          // saturates
+);
+
+  logic [7:0] rise_binary;
+  logic [7:0] rise_gray;
+  logic [7:0] fall_binary;
+  logic [7:0] fall_gray;
+  logic [7:0] rise_meta;
+  logic [7:0] rise_sync;
+  logic [7:0] fall_meta;
+  logic [7:0] fall_sync;
+  logic [7:0] rise_seen;
+  logic [7:0] fall_seen;
+  logic [7:0] rise_now;
+  logic [7:0] fall_now;
+  logic [8:0] step;
+  logic [10:0] total;
+
+  function automatic logic [7:0] to_gray(input logic [7:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [7:0] from_gray(input logic [7:0] value);
+    logic [7:0] result;
+    result[7] = value[7];
+    for (int bit_index = 6; bit_index >= 0; bit_index--)
+      result[bit_index] = result[bit_index + 1] ^ value[bit_index];
+    return result;
+  endfunction
+
+  // FB DOMAIN
+  // The counters leave reset asynchronously to fb, which can cost one edge in the first
+  // counted cycle. No count is used before the settle state has ended.
+  always_ff @(posedge fb or negedge reset_n)
+    if (!reset_n) begin
+      rise_binary <= 8'd0;
+      rise_gray <= 8'd0;
+    end else begin
+      rise_binary <= rise_binary + 8'd1;
+      rise_gray <= to_gray(rise_binary + 8'd1);
+    end
+
+  always_ff @(negedge fb or negedge reset_n)
+    if (!reset_n) begin
+      fall_binary <= 8'd0;
+      fall_gray <= 8'd0;
+    end else begin
+      fall_binary <= fall_binary + 8'd1;
+      fall_gray <= to_gray(fall_binary + 8'd1);
+    end
+
+  // SYNCHRONISERS
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rise_meta <= 8'd0;
+      rise_sync <= 8'd0;
+      fall_meta <= 8'd0;
+      fall_sync <= 8'd0;
+    end else begin
+      rise_meta <= rise_gray;
+      rise_sync <= rise_meta;
+      fall_meta <= fall_gray;
+      fall_sync <= fall_meta;
+    end
+
+  // REFERENCE DOMAIN
+  assign rise_now = from_gray(rise_sync);
+  assign fall_now = from_gray(fall_sync);
+  assign step = {1'b0, rise_now - rise_seen} + {1'b0, fall_now - fall_seen};
+  assign total = {1'b0, count} + {2'b00, step};
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rise_seen <= 8'd0;
+      fall_seen <= 8'd0;
+      count <= 10'd0;
+    end else begin
+      rise_seen <= rise_now;
+      fall_seen <= fall_now;
+      if (clear) count <= {1'b0, step};
+      else count <= total[10] ? 10'h3ff : total[9:0];
+    end
+
+endmodule
+
+// Lock and loss-of-lock detection over 128-cycle windows in the tracking gear.
+module rioma_lock_detect
+  import rioma_pkg::*;
+(
+  input  logic clk,
+  input  logic reset_n,
+  input  logic active,                        // tracking gear in force
+  input  logic early,                         // falling-edge sample of the detector
+  input  logic [LEVEL_BITS-1:0] integral,
+  input  logic [9:0] edge_count,
+  input  logic [5:0] lock_run,                // equal decisions that spoil a window
+  input  logic [5:0] loss_run,                // equal decisions that lose lock
+  input  logic [3:0] count_tolerance,         // fb edges either side of 256
+
+  output logic edge_clear,                    // window starts with this cycle's edges
+  output logic lock,
+  output logic loss,                          // one-cycle pulse, only after lock
+  output logic rail                           // integrator within an LSB of either end
+);
+
+  logic started;
+  logic [6:0] window_cycle;
+  logic [7:0] early_count;
+  logic [5:0] run;
+  logic long_run;
+  logic good_window;
+  logic early_previous;
+  logic [LEVEL_BITS-1:0] window_start;
+  logic [LEVEL_BITS-1:0] movement;
+  logic window_end;
+  logic count_ok;
+  logic early_ok;
+  logic move_ok;
+  logic [5:0] next_run;
+
+  // WINDOW TESTS
+  assign window_end = started && window_cycle == 7'd0;
+  assign movement = integral > window_start ? integral - window_start : window_start - integral;
+  assign move_ok = movement <= MOVE_LIMIT;
+  assign early_ok = early_count >= 8'(EARLY_LOW) && early_count <= 8'(EARLY_HIGH);
+  assign count_ok = edge_count >= 10'(WINDOW_EDGES) - 10'(count_tolerance)
+                    && edge_count <= 10'(WINDOW_EDGES) + 10'(count_tolerance);
+  assign next_run = (started && early == early_previous) ? (run == 6'h3f ? run : run + 6'd1)
+                                                         : 6'd1;
+  assign edge_clear = active && (!started || window_end);
+  assign rail = integral[LEVEL_BITS-1:FRACTION_BITS] == 8'd0
+                || integral[LEVEL_BITS-1:FRACTION_BITS] == 8'hff;
+
+  // WINDOWS
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      started <= 1'b0;
+      window_cycle <= 7'd0;
+      early_count <= 8'd0;
+      early_previous <= 1'b0;
+      run <= 6'd0;
+      long_run <= 1'b0;
+      good_window <= 1'b0;
+      window_start <= '0;
+      lock <= 1'b0;
+      loss <= 1'b0;
+    end else if (!active) begin
+      started <= 1'b0;
+      window_cycle <= 7'd0;
+      early_count <= 8'd0;
+      run <= 6'd0;
+      long_run <= 1'b0;
+      good_window <= 1'b0;
+      lock <= 1'b0;
+      loss <= 1'b0;
+    end else begin
+      started <= 1'b1;
+      window_cycle <= window_cycle + 7'd1;
+      early_previous <= early;
+      run <= next_run;
+      loss <= 1'b0;
+
+      if (!started || window_end) begin
+        window_start <= integral;
+        early_count <= 8'(early);
+        long_run <= next_run >= lock_run;
+      end else begin
+        early_count <= early_count + 8'(early);
+        if (next_run >= lock_run) long_run <= 1'b1;
+      end
+
+      // Two good windows in a row give lock. After that only a long run, a rail or a wrong
+      // count of fb edges clears it.
+      if (window_end) begin
+        good_window <= count_ok && early_ok && move_ok && !long_run;
+        if (!lock && good_window && count_ok && early_ok && move_ok && !long_run) lock <= 1'b1;
+        if (lock && !count_ok) begin
+          lock <= 1'b0;
+          loss <= 1'b1;
+        end
+      end
+      if (lock && (next_run >= loss_run || rail)) begin
+        lock <= 1'b0;
+        loss <= 1'b1;
+      end
+    end
 
 endmodule
