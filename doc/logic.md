@@ -114,6 +114,7 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | ctrl_tb | preset start, decision timing, restart, registers, the open-loop search and the pull-in step |
 | reset_tb | every output known after reset, with en toggled while ref is stopped |
 | loop_tb | the closed loop around the model's plant, one named check a case |
+| model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
 loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 16 s of CPU.
 
