@@ -99,7 +99,7 @@ LOOP_CHECKS = COLD_STARTS + [
 ]
 LISTED_MISSES = {
     "drift from -40 to 125 C and back, lock holds":
-        "the cold and hot tables differ by about 140 MHz in band 7, more than the whole fine range",
+        "the hot table lies 125 MHz below the cold one at the locked code, more than the fine range",
 }
 
 

@@ -330,21 +330,32 @@ module loop_tb;
     real ramp_s = 20.0e-6;
     real begin_s;
     real along;
+    real lost_at = -1.0;
+    real drift_hz;
     bit held = 1'b1;
     start("cold", 100.0e6);
     plant.load_table(table_path("hot"), 1);
     wait_lock(LOCK_LIMIT_S, lock_s);
     cycles(300);
+    plant.table_blend = 1.0;
+    #1;
+    drift_hz = plant.dco_frequency_hz;
+    plant.table_blend = 0.0;
+    #1;
+    drift_hz = plant.dco_frequency_hz - drift_hz;
     begin_s = seconds();
     while (seconds() - begin_s < 2.0 * ramp_s) begin
       @(posedge ref_clk);
       along = (seconds() - begin_s) / ramp_s;
       plant.table_blend = along < 1.0 ? along : 2.0 - along;
-      if (lock !== 1'b1) held = 1'b0;
+      if (lock !== 1'b1 && held) begin
+        held = 1'b0;
+        lost_at = plant.table_blend;
+      end
     end
+    $display("INFO %s: lock %0.2f us, held %b, lost at blend %0.3f, DCO moves %0.1f MHz a blend",
+             name, lock_s * 1.0e6, held, lost_at, drift_hz / 1.0e6);
     plant.table_blend = 0.0;
-    $display("INFO %s: lock %0.2f us, held %b, state %0d, code %0d", name, lock_s * 1.0e6, held,
-             controller.state, controller.code);
     check({name, ", lock holds"}, lock_s > 0.0 && held, "lock lost during the drift");
   endtask
 

@@ -138,6 +138,6 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 
 Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 136 to 214 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 15.93 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, and the phase error over the 512 cycles after lock must stay within 20 ps.
 
-The drift case is a listed miss. The cold and hot tables differ by about 140 MHz at band 7, more than the whole fine range of 255 LSB (about 93 MHz), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs.
+The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 125.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
 
 `make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6005 generic cells. No liberty mapping or timing is part of it.
