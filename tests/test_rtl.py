@@ -99,7 +99,7 @@ LOOP_CHECKS = COLD_STARTS + [
 ]
 LISTED_MISSES = {
     "drift from -40 to 125 C and back, lock holds":
-        "the hot table lies 125 MHz below the cold one at the locked code, more than the fine range",
+        "the hot table lies 129 MHz below the cold one at the locked code, more than the fine range",
 }
 
 

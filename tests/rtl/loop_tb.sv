@@ -10,7 +10,6 @@ module loop_tb;
   localparam real LOCK_LIMIT_S = 20.0e-6;
   localparam real PHASE_LIMIT_S = 20.0e-12;
   localparam real NOISE_S = 0.4e-12;
-  localparam int SEED = 11;
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -30,6 +29,7 @@ module loop_tb;
 
   string cases;
   string only;
+  int seed;
   bit trace;
 
   rioma_plant plant (
@@ -122,6 +122,7 @@ module loop_tb;
     plant.table_blend = 0.0;
     plant.f_ref_hz = f_ref_hz;
     plant.detector_noise_s = NOISE_S;
+    plant.seed = seed;
     bias_en = 1'b1;
     write_register(REG_OVERRIDE, override);
     write_register(REG_INTEGRAL, 16'(level));
@@ -363,6 +364,7 @@ module loop_tb;
   initial begin
     if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases";
     if (!$value$plusargs("only=%s", only)) only = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 11;
     trace = $test$plusargs("trace");
     reg_reset_n = 1'b0;
     #(10.0e-9 * FEMTO) reg_reset_n = 1'b1;

@@ -116,28 +116,28 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 16 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 11 s of CPU.
 
 | case | corner | lock (µs) | band | n | result |
 |---|---|---|---|---|---|
 | cold start, 97.5 MHz | tt | 15.50 | 10 | 71 | pass |
 | cold start, 100 MHz | tt | 12.54 | 7 | 68 | pass |
 | cold start, 102.5 MHz | tt | 12.21 | 5 | 67 | pass |
-| cold start, 97.5 MHz | slow | 15.93 | 6 | 93 | pass |
-| cold start, 100 MHz | slow | 12.97 | 3 | 88 | pass |
+| cold start, 97.5 MHz | slow | 15.97 | 6 | 94 | pass |
+| cold start, 100 MHz | slow | 12.93 | 3 | 87 | pass |
 | cold start, 102.5 MHz | slow | 15.20 | 2 | 95 | pass |
 | cold start, 97.5 MHz | fast | 15.30 | 14 | 61 | pass |
 | cold start, 100 MHz | fast | 12.35 | 11 | 58 | pass |
 | cold start, 102.5 MHz | fast | 12.00 | 8 | 56 | pass |
 | target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | pass, cal_fail from the walk off band 0 |
-| reference step 97.5 to 102.5 MHz | tt | 12.38 after the step | | | pass |
+| reference step 97.5 to 102.5 MHz | tt | 12.40 after the step | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | pass |
 | trim from a locked code of 220 | tt | 9.85 | 7 | 67 (67.7 expected) | pass, trim ends at -7.9 ps |
 | en low with ref stopped, then released | tt | 12.58 after release | | | pass |
-| drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.39 | | | fail |
+| drift from -40 to 125 °C and back over 40 µs | cold, hot | 14.94 | | | fail |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 136 to 214 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 15.93 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, and the phase error over the 512 cycles after lock must stay within 20 ps.
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 136 to 214 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 15.97 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, and the phase error over the 512 cycles after lock must stay within 20 ps.
 
-The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 125.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
+The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 129.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.6 % of the way into the first ramp, after about 2.1 MHz of drift.
 
 `make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6005 generic cells. No liberty mapping or timing is part of it.
