@@ -51,7 +51,7 @@ module rioma_sequencer
   logic offset_down;                         // trim offset lowers the code, the DCO runs fast
   logic early_previous;
   logic [GAIN_BITS-1:0] trim_sum;
-  logic [13:0] code_sum;
+  logic [14:0] code_sum;
   logic [7:0] code_mean;
 
   logic [7:0] code_now;
@@ -117,21 +117,24 @@ module rioma_sequencer
   assign ladder_alpha = (beta >> 1) > (final_beta << 2) ? beta >> 5 : beta >> 7;
 
   // TRIM
-  // The held code is the mean bank code over the last 64 acquisition cycles. Over that
+  // The held code is the mean bank code over the last 128 acquisition cycles. Over that
   // span the phase moves by no more than the limit cycle, so the mean lies within about
   // an LSB of the code that matches the reference, closer than the integrator alone.
-  assign code_mean = 8'(({1'b0, code_sum} + 15'd32) >> 6);
+  assign code_mean = 8'(({1'b0, code_sum} + 16'd64) >> 7);
   assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
 
-  // Phase steps after the trim's end: 32 LSB back for five cycles, then binary steps from
-  // 16 LSB down to 1 LSB, each on the decision that the step before it produced.
+  // Phase steps after the trim's end: 32 LSB back for five cycles, then single-cycle steps
+  // from 16 LSB down to 1 LSB, each on the decision that the step before it produced. Each
+  // step is smaller than the sum of those after it, so that a decision lost in the detector's
+  // noise near zero is made good by the later ones.
   always_comb
     case (cycle)
       9'd6: trim_step = 5'd16;
-      9'd9: trim_step = 5'd8;
-      9'd12: trim_step = 5'd4;
-      9'd15: trim_step = 5'd2;
-      9'd18: trim_step = 5'd1;
+      9'd9: trim_step = 5'd10;
+      9'd12: trim_step = 5'd6;
+      9'd15: trim_step = 5'd4;
+      9'd18: trim_step = 5'd2;
+      9'd21: trim_step = 5'd1;
       default: trim_step = 5'd0;
     endcase
 
@@ -196,8 +199,8 @@ module rioma_sequencer
           end
 
         STATE_ACQUIRE: begin
-          if (cycle < 9'(ACQUIRE_CYCLES - 64)) code_sum <= '0;
-          else code_sum <= code_sum + 14'(bank_code);
+          if (cycle < 9'(ACQUIRE_CYCLES - 128)) code_sum <= '0;
+          else code_sum <= code_sum + 15'(bank_code);
           if (cycle == 9'(ACQUIRE_CYCLES - 1)) begin
             cycle <= 9'd0;
             if (band_fixed || !walk_up && !walk_down) begin
@@ -241,7 +244,7 @@ module rioma_sequencer
           end
 
         STATE_TRIM_END:
-          if (cycle == 9'd20) begin
+          if (cycle == 9'(TRIM_END_CYCLES - 1)) begin
             state <= STATE_REACQUIRE;
             cycle <= 9'd0;
             forcing <= 1'b0;
@@ -310,7 +313,8 @@ module rioma_sequencer
           else if (cycle == 9'(ACQUIRE_CYCLES - 1) && (band_fixed || !walk_up && !walk_down))
             {alpha, beta, gamma, delta} <= '0;
         STATE_TRIM_END:
-          if (cycle == 9'd20) {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
+          if (cycle == 9'(TRIM_END_CYCLES - 1))
+            {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
         STATE_REACQUIRE:
           if (cycle == 9'(REACQUIRE_CYCLES - 1))
             {alpha, beta, gamma, delta} <= ladder_halves ? gains(ladder_alpha, ladder_beta)

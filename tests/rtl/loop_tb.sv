@@ -185,8 +185,8 @@ module loop_tb;
     bit held;
     start(corner, f_ref_hz);
     wait_lock(LOCK_LIMIT_S + 2.0e-6, lock_s);
-    $display("INFO %s: lock %0.2f us, band %0d, trim count %0d, %s", name, lock_s * 1.0e6,
-             band, controller.trim_count, phases());
+    $display("INFO %s: lock %0.2f us, band %0d, trim count %0d, trim end %0.2f ps, %s", name,
+             lock_s * 1.0e6, band, controller.trim_count, trim_end_error_s * 1.0e12, phases());
     hold(512, worst_s, held);
     check({name, ", lock within 20 us"}, lock_s > 0.0 && lock_s <= LOCK_LIMIT_S,
           $sformatf("lock at %0.2f us, state %0d, cal_fail %b", lock_s * 1.0e6,
@@ -194,6 +194,9 @@ module loop_tb;
     check({name, ", phase error within 20 ps after lock"}, lock_s > 0.0 && held
           && worst_s <= PHASE_LIMIT_S,
           $sformatf("worst %0.2f ps, lock held %b", worst_s * 1.0e12, held));
+    check({name, ", trim ends within 20 ps of lock"}, trim_ended
+          && absolute(trim_end_error_s) <= PHASE_LIMIT_S,
+          $sformatf("ended %b at %0.2f ps", trim_ended, trim_end_error_s * 1.0e12));
   endtask
 
   task automatic calibration_failure();

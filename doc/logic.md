@@ -43,7 +43,7 @@ The ladder keeps α at β/16 for most of its steps because the integrator must s
 | ACQUIRE | 2 | 250 a band | closed | pull-in and acquisition gears, band walk |
 | TRIM_WAIT | 5 | up to n | held | offset code, waits for the flip at the anti-lock point |
 | TRIM_COUNT | 6 | n | held | counts reference cycles to the flip at the lock point |
-| TRIM_END | 7 | 21 | held | phase steps back onto the lock point |
+| TRIM_END | 7 | 24 | held | phase steps back onto the lock point |
 | REACQUIRE | 8 | 32 | closed | acquisition gear from the held code |
 | LADDER | 9 | 24 a step | closed | β halves every step |
 | TRACK | 10 | until loss | closed | tracking gear, lock detection |
@@ -58,11 +58,11 @@ At the end of acquisition the band walks by one if the integrator has settled mo
 
 ### Gain trim
 
-The loop is held and the fine code is set to the held code offset by k = 64 LSB toward mid-scale, so a locked code of 220 trims at 156 and never clips. The held code is the mean bank code over the last 64 acquisition cycles, which lies within about an LSB of the code that matches the reference. The phase then slips by a whole fb period in 2n cycles. The trim waits for the flip of early at the anti-lock point, counts the n reference cycles up to the flip where fb's rising edge crosses ref, and ends there.
+The loop is held and the fine code is set to the held code offset by k = 64 LSB toward mid-scale, so a locked code of 220 trims at 156 and never clips. The held code is the mean bank code over the last 128 acquisition cycles, which lies within about an LSB of the code that matches the reference. The phase then slips by a whole fb period in 2n cycles. The trim waits for the flip of early at the anti-lock point, counts the n reference cycles up to the flip where fb's rising edge crosses ref, and ends there.
 
 The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 168 gives 0.050 ps at 100 MHz, 0.051 ps at 97.5 MHz and 0.049 ps at 102.5 MHz.
 
-The flip at the lock point is seen a cycle late and the code takes another cycle, so the phase has passed the lock point by one to two slip steps (up to about 170 ps). TRIM_END takes it back with the code 32 LSB off the held code for five cycles, which leaves it within half a slip step, and then with single-cycle steps of 16, 8, 4, 2 and 1 LSB, each in the direction of the decision that the step before produced. The trim ends within a few ps of the lock point, and the integrator is loaded with the held code.
+The flip at the lock point is seen a cycle late and the code takes another cycle, so the phase has passed the lock point by one to two slip steps (up to about 170 ps). TRIM_END takes it back with the code 32 LSB off the held code for five cycles, which leaves it within half a slip step. Single-cycle steps of 16, 10, 6, 4, 2 and 1 LSB follow, three cycles apart, each in the direction of the decision that the step before produced. Each step is smaller than the sum of those after it, so a decision that the detector's noise flips near zero is made good later. The integrator is then loaded with the held code.
 
 ### Lock detection
 
@@ -116,28 +116,28 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 11 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 14 s of CPU.
 
-| case | corner | lock (µs) | band | n | result |
-|---|---|---|---|---|---|
-| cold start, 97.5 MHz | tt | 15.50 | 10 | 71 | pass |
-| cold start, 100 MHz | tt | 12.54 | 7 | 68 | pass |
-| cold start, 102.5 MHz | tt | 12.21 | 5 | 67 | pass |
-| cold start, 97.5 MHz | slow | 15.97 | 6 | 94 | pass |
-| cold start, 100 MHz | slow | 12.93 | 3 | 87 | pass |
-| cold start, 102.5 MHz | slow | 15.20 | 2 | 95 | pass |
-| cold start, 97.5 MHz | fast | 15.30 | 14 | 61 | pass |
-| cold start, 100 MHz | fast | 12.35 | 11 | 58 | pass |
-| cold start, 102.5 MHz | fast | 12.00 | 8 | 56 | pass |
-| target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | pass, cal_fail from the walk off band 0 |
-| reference step 97.5 to 102.5 MHz | tt | 12.40 after the step | | | pass |
-| 5 LSB frequency error held in tracking | tt | never | 7 | | pass |
-| trim from a locked code of 220 | tt | 9.85 | 7 | 67 (67.7 expected) | pass, trim ends at -7.9 ps |
-| en low with ref stopped, then released | tt | 12.58 after release | | | pass |
-| drift from -40 to 125 °C and back over 40 µs | cold, hot | 14.94 | | | fail |
+| case | corner | lock (µs) | band | n | trim end (ps) | result |
+|---|---|---|---|---|---|---|
+| cold start, 97.5 MHz | tt | 15.55 | 10 | 72 | -4.4 | pass |
+| cold start, 100 MHz | tt | 12.58 | 7 | 68 | -0.5 | pass |
+| cold start, 102.5 MHz | tt | 12.26 | 5 | 68 | 6.6 | pass |
+| cold start, 97.5 MHz | slow | 16.04 | 6 | 95 | -8.3 | pass |
+| cold start, 100 MHz | slow | 12.98 | 3 | 88 | -5.0 | pass |
+| cold start, 102.5 MHz | slow | 15.20 | 2 | 93 | 2.5 | pass |
+| cold start, 97.5 MHz | fast | 15.33 | 14 | 61 | 3.1 | pass |
+| cold start, 100 MHz | fast | 12.38 | 11 | 58 | 3.2 | pass |
+| cold start, 102.5 MHz | fast | 12.01 | 8 | 55 | 3.9 | pass |
+| target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 |
+| reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
+| 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
+| trim from a locked code of 220 | tt | 9.88 | 7 | 67 (67.7 expected) | -6.7 | pass |
+| en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
+| drift from -40 to 125 °C and back over 40 µs | cold, hot | 14.97 | | | | fail |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 136 to 214 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 15.97 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, and the phase error over the 512 cycles after lock must stay within 20 ps.
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 16.04 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
 
-The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 129.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.6 % of the way into the first ramp, after about 2.1 MHz of drift.
+The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 129.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6005 generic cells. No liberty mapping or timing is part of it.
+`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 5993 generic cells. No liberty mapping or timing is part of it.

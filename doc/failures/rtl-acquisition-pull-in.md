@@ -15,4 +15,4 @@ A bang-bang loop pulls in quickly only while its proportional step exceeds the f
 - The first 64 cycles of every acquisition run a pull-in gear of β = 60 LSB and α = 4 LSB, the largest β that the 6.18 gain format holds.
 - The fb edges of the last 64 acquisition cycles are counted. More than 2 edges off 128 starts a walk in the direction of the count, whatever the integrator shows.
 
-The slow cold starts now lock in 12.93 to 15.97 µs, and the target above band 0 raises cal_fail on the walk off band 0, 586 cycles after release.
+The slow cold starts now lock in 12.98 to 16.04 µs, and the target above band 0 raises cal_fail on the walk off band 0, 586 cycles after release.

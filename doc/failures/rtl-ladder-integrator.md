@@ -13,6 +13,6 @@ The held code of the trim was the integrator's integer part, which wandered by s
 ## Fix
 
 - α stays at β/16 through the ladder, so the integrator settles in 16 cycles, and drops to β/64 only for the last two steps. Tracking then takes β/256.
-- The held code is the mean bank code over the last 64 acquisition cycles, and the integrator is loaded with it when the trim ends.
+- The held code is the mean bank code over the last 128 acquisition cycles, and the integrator is loaded with it when the trim ends.
 
 Every cold start of loop_tb around the model's plant, with the tables of the dco bench runs at tt, slow and fast, now locks, with the integrator moving by less than 0.01 LSB in the last ladder steps.
