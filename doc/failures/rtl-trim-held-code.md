@@ -10,4 +10,4 @@ Acquisition started at mid-scale, 92 LSB below the target. The integrator oversh
 
 ## Fix
 
-Under a band override, acquisition starts from the INTEGRAL register instead of mid-scale, so that a known code needs no pull-in. Around the model's plant with the tt table of the dco bench run, the case starts at 212 and holds 219, counts 67 against 67.7 and ends the trim 7.9 ps from the lock point.
+Under a band override, acquisition starts from the INTEGRAL register instead of mid-scale, so that a known code needs no pull-in. Around the model's plant with the tt table of the dco bench run, the case starts at 212 and holds 219, counts 67 against 67.7 and ends the trim 6.7 ps from the lock point.
