@@ -175,6 +175,28 @@ module ctrl_tb;
     check("pull-in gear steps down when late", pin_code() < previous,
           $sformatf("%0d then %0d", previous, pin_code()));
 
+    // OVERRIDES AND STATUS
+    read_register(REG_TRIM, value);
+    check("trim scale resets to 168", value === 16'd168, $sformatf("%0d", value));
+    write_register(REG_OVERRIDE, 16'h9c33);
+    check_codes("band override reaches the pins at once", 4'd3, pin_code());
+    cycle(1'b1);
+    check_codes("code override reaches the banks at the next edge", 4'd3, 156);
+    read_register(REG_OVERRIDE, value);
+    check("override reads back", value === 16'h9c33, $sformatf("%h", value));
+    read_register(REG_STATUS, value);
+    check("status shows the overridden band and acquisition", value[7:4] === 4'd3
+          && value[11:8] === 4'(STATE_ACQUIRE) && value[1:0] === 2'b00, $sformatf("%h", value));
+    write_register(REG_OVERRIDE, 16'h0000);
+    cycle(1'b1);
+    check("codes return to the loop", band === 4'd0 && pin_code() != 156,
+          $sformatf("band %0d code %0d", band, pin_code()));
+    write_register(REG_GEAR, 16'h0001);
+    read_register(REG_GEAR, value);
+    check("gear override reads back", value === 16'h0001, $sformatf("%h", value));
+    read_register(REG_TRIM_COUNT, value);
+    check("trim count reads zero before a trim", value === 16'h0000, $sformatf("%h", value));
+
     finish_bench();
   end
 
