@@ -125,6 +125,17 @@ def piecewise(xs, ys, x):
     return ys[segment] + (ys[segment + 1] - ys[segment]) * (x - xs[segment]) / (xs[segment + 1] - xs[segment])
 
 
+def lsb_time(table, band, level, f_ref):
+    """Phase a fine LSB moves fb in one reference period, at a band and level of the loop."""
+    if not 0 <= band < BANDS or not 0 <= level <= CODES - 1:
+        raise MeasureError(f"band {band} level {level} is outside the table")
+    below = min(int(level), CODES - 2)
+    gain = table[band][below] - table[band][below + 1]
+    if gain <= 0:
+        raise MeasureError(f"fine gain {gain:.3g} Hz a LSB at band {band} level {level} is not positive")
+    return gain / (DIVIDE * f_ref * f_ref)
+
+
 def operating_point(table, target):
     """Band and fractional level that give target, the level nearest mid-code, and the fine gain.
 
@@ -370,17 +381,14 @@ def noiseless(settings):
 
 
 def scenario_start(table, f_ref):
-    """Start arguments of the tracking runs, and the loop they set."""
-    target = DIVIDE * f_ref
-    band, level, gain = operating_point(table, target)
-    lsb_time = gain / (target * f_ref)
-    beta = TRACKING_STEP / lsb_time
+    """Start arguments of the tracking runs, and the operating point that the table gives."""
+    band, level, gain = operating_point(table, DIVIDE * f_ref)
+    beta = TRACKING_STEP / lsb_time(table, band, level, f_ref)
     start = {}
     if not COLD_START:
         start = {"band": band, "level": f"{level:.6f}", "beta": f"{beta:.6f}",
                  "alpha": f"{beta / ALPHA_RATIO:.8f}"}
-    return start, dict(band=band, level=level, gain_hz=gain, lsb_time_s=lsb_time, beta_lsb=beta,
-                       alpha_lsb=beta / ALPHA_RATIO)
+    return start, dict(band=band, level=level, gain_hz=gain)
 
 
 def model_corner(program, workdir, table_path, table, settings, f_ref, log):
@@ -414,10 +422,13 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
     text = run_model(program, {**common, **settings, **start, "mode": "track", "dump": dump,
                                "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
                      os.path.join(workdir, f"model_noise_{name}.log"))
-    values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb"])
+    values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb", "band", "level"])
     result["sigma_ps"] = values["error_rms_ps"]
     result["beta_lsb"] = values["beta_lsb"]
     result["alpha_lsb"] = values["alpha_lsb"]
+    result["band"] = int(values["band"])
+    result["level"] = values["level"]
+    result["lsb_time_s"] = lsb_time(table, result["band"], result["level"], f_ref)
     ideal, output, _ = read_dump(dump, 3)
     if ideal.size != NOISE_CYCLES:
         raise MeasureError(f"{dump} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
@@ -425,10 +436,10 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
 
     frequencies, gains = transfer(program, workdir, name, {**common, **settings, **start})
     detector_gain = fit_detector_gain(frequencies, gains, f_ref, result["beta_lsb"], result["alpha_lsb"],
-                                      loop["lsb_time_s"])
+                                      result["lsb_time_s"])
     dense = np.geomspace(JITTER_BAND[0], f_ref / 2, 2000)
     fitted = np.abs(loop_transfer(dense, f_ref, detector_gain, result["beta_lsb"], result["alpha_lsb"],
-                                  loop["lsb_time_s"]))
+                                  result["lsb_time_s"]))
     bandwidth, peaking = bandwidth_and_peaking(dense, fitted)
     result["bw_mhz"] = bandwidth / 1e6
     result["peaking_db"] = peaking
@@ -439,8 +450,8 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
         log(f"model at {name} MHz: tones alone give {raw[0] / 1e6:.3f} MHz and {raw[1]:.3f} dB")
     except MeasureError as error:
         log(f"model at {name} MHz: tones alone give no bandwidth ({error})")
-    log(f"model at {name} MHz: band {loop['band']} level {loop['level']:.2f}, "
-        f"{loop['gain_hz'] / 1e6:.4f} MHz a LSB, LSB time {loop['lsb_time_s'] * 1e12:.3f} ps, "
+    log(f"model at {name} MHz: band {result['band']} level {result['level']:.2f}, "
+        f"LSB time {result['lsb_time_s'] * 1e12:.3f} ps, "
         f"beta {result['beta_lsb']:.4f} LSB, sigma {result['sigma_ps']:.3f} ps, "
         f"dj {result['dj_pp_ps']:.3f} ps pp, bw {result['bw_mhz']:.3f} MHz, "
         f"peaking {peaking:.3f} dB, rj {result['rj_sv_ps']:.3f} ps (noiseless {result['limit_cycle_ps']:.3f}), "

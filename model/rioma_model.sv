@@ -285,6 +285,8 @@ module rioma_model;
   task automatic report_gears();
     $display("beta_lsb = %.6f", real'(controller.beta) / (2.0 ** FRACTION_BITS));
     $display("alpha_lsb = %.8f", real'(controller.alpha) / (2.0 ** FRACTION_BITS));
+    $display("band = %0d", band);
+    $display("level = %.4f", real'(controller.integral) / (2.0 ** FRACTION_BITS));
   endtask
 
   // TRACKING STATISTICS

@@ -204,6 +204,18 @@ def test_operating_point_gives_the_band_level_and_fine_gain():
         bench.operating_point(table, 5e9)
 
 
+def test_lsb_time_is_the_fine_step_over_one_reference_period():
+    table = bench.fit_table(known_rows())
+    band, level, _ = bench.operating_point(table, 3.2e9)
+    step = tank(band, int(level)) - tank(band, int(level) + 1)
+    assert bench.lsb_time(table, band, level, 100e6) == pytest.approx(step / 3.2e9 * 10e-9, rel=1e-6)
+    assert 0.5e-12 < bench.lsb_time(table, band, level, 100e6) < 2e-12
+    with pytest.raises(bench.MeasureError):
+        bench.lsb_time(table, 16, 10, 100e6)
+    with pytest.raises(bench.MeasureError):
+        bench.lsb_time(table, 3, 256, 100e6)
+
+
 @pytest.mark.parametrize("rows", [
     [row for row in known_rows() if row[0] != 4],
     [(band, 128, tank(band, 128)) for band in range(16)],
