@@ -12,10 +12,10 @@ module rioma_model;
   localparam int MAX_TONES = 32;
 
   // LOOP
-  logic en = 1'b0;
+  logic en;
   logic setup_clock = 1'b0;
   logic setup_done = 1'b0;
-  logic reg_reset_n = 1'b0;
+  logic reg_reset_n;
   logic reg_we = 1'b0;
   logic [3:0] reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
@@ -252,12 +252,18 @@ module rioma_model;
 
   task automatic cold_start(output real lock_time_s);
     real enable_time;
+    bit trace;
+    trace = $test$plusargs("trace");
     setup_done = 1'b1;
     #1000 en = 1'b1;
     enable_time = $realtime * FEMTO;
     lock_time_s = -1.0;
     for (int cycle = 0; cycle < lock_limit_cycles && lock_time_s < 0.0; cycle++) begin
       next_decision();
+      if (trace)
+        $display("trace %0d state %0d band %0d code %0d error_ps %.2f early %0d beta %.4f", cycle,
+                 controller.state, band, plant.fine_code, plant.phase_error_s / PICO, early,
+                 real'(controller.beta) / (2.0 ** FRACTION_BITS));
       if (lock === 1'b1) lock_time_s = $realtime * FEMTO - enable_time;
     end
   endtask
@@ -441,7 +447,11 @@ module rioma_model;
   endtask
 
   // MAIN
+  // Both resets are driven from X to low at time 0, because an initial value in a declaration
+  // makes no edge and the logic's registers would never see their reset.
   initial begin
+    en = 1'b0;
+    reg_reset_n = 1'b0;
     read_settings();
     plant.load_table(table_path, 0);
     #1000 reg_reset_n = 1'b1;
