@@ -62,6 +62,7 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 | f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
 | receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
 | dump | none | CSV of the recorded cycles |
+| trace | off | prints state, band, code, error and β at every cycle of a cold start |
 
 A preset start writes the preset registers on a clock of the model's own, raises en and places fb so that the error at the first decision has the requested value. The first decision is the second ref edge after en, and the codes start to move at the third. Without +band the run is a cold start from en.
 
