@@ -7,7 +7,7 @@ module rioma_reset (
 );
 
   logic [1:0] stages;
-  logic released;
+  (* keep *) logic released;
 
   // The reference stops while the bias is down, so en clears the stages without a clock.
   // The last stage is duplicated to keep the synchronous load off the reset net.

@@ -42,12 +42,14 @@ module rioma_sequencer
   localparam logic [1:0] WALK_UP = 2'd1;
   localparam logic [1:0] WALK_DOWN = 2'd2;
   localparam int GAIN_WORD = 2 * GAIN_BITS + 2 * LEVEL_BITS;
+  localparam logic [LEVEL_BITS-1:0] MID_LEVEL = {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
 
   logic [8:0] cycle;
   logic [11:0] timeout;
   logic [3:0] search_bit;
   logic [1:0] last_walk;
   logic [7:0] held_code;
+  logic [LEVEL_BITS-1:0] load_level;         // integrator start, taken the cycle after load
   logic offset_down;                         // trim offset lowers the code, the DCO runs fast
   logic early_previous;
   logic [GAIN_BITS-1:0] trim_sum;
@@ -63,7 +65,8 @@ module rioma_sequencer
   logic count_slow;
   logic walk_blocked;
   logic [3:0] search_band;
-  logic ladder_halves;
+  logic ladder_halves;                       // registered, beta holds for a whole step
+  logic ladder_late;                         // last two steps of the ladder
   logic [GAIN_BITS-1:0] ladder_beta;
   logic [GAIN_BITS-1:0] ladder_alpha;
   logic [GAIN_BITS-1:0] final_beta;
@@ -112,9 +115,8 @@ module rioma_sequencer
   // GEAR LADDER
   assign final_beta = gear_fixed ? preset_beta : track_beta;
   assign final_alpha = gear_fixed ? preset_alpha : track_beta >> 8;
-  assign ladder_halves = (beta >> 1) > final_beta;
   assign ladder_beta = beta >> 1;
-  assign ladder_alpha = (beta >> 1) > (final_beta << 2) ? beta >> 5 : beta >> 7;
+  assign ladder_alpha = ladder_late ? beta >> 7 : beta >> 5;
 
   // TRIM
   // The held code is the mean bank code over the last 128 acquisition cycles. Over that
@@ -148,7 +150,10 @@ module rioma_sequencer
       search_bit <= 4'b1000;
       last_walk <= WALK_NONE;
       held_code <= SETTLE_CODE;
+      load_level <= MID_LEVEL;
       code_sum <= '0;
+      ladder_halves <= 1'b0;
+      ladder_late <= 1'b0;
       offset_down <= 1'b0;
       early_previous <= 1'b0;
       trim_sum <= '0;
@@ -161,6 +166,8 @@ module rioma_sequencer
     end else begin
       early_previous <= early;
       load <= 1'b0;
+      ladder_halves <= (beta >> 1) > final_beta;
+      ladder_late <= (beta >> 1) <= (final_beta << 2);
       cycle <= cycle == 9'h1ff ? cycle : cycle + 9'd1;
       if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL && !lock)
         timeout <= timeout + 12'd1;
@@ -183,6 +190,7 @@ module rioma_sequencer
             if (band_fixed) begin
               state <= STATE_ACQUIRE;
               load <= 1'b1;
+              load_level <= preset_level;
             end else begin
               state <= STATE_SEARCH;
             end
@@ -211,6 +219,7 @@ module rioma_sequencer
               band <= walk_up ? band + 4'd1 : band - 4'd1;
               last_walk <= walk_up ? WALK_UP : WALK_DOWN;
               load <= 1'b1;
+              load_level <= MID_LEVEL;
             end
           end
         end
@@ -249,6 +258,7 @@ module rioma_sequencer
             cycle <= 9'd0;
             forcing <= 1'b0;
             load <= 1'b1;
+            load_level <= {held_code, {FRACTION_BITS{1'b0}}};
           end else if (cycle >= 9'd4) begin
             forced_code <= offset_code(held_code, early ? 9'(trim_step) : -9'(trim_step));
           end
@@ -274,6 +284,7 @@ module rioma_sequencer
             search_bit <= 4'b1000;
             last_walk <= WALK_NONE;
             load <= 1'b1;
+            load_level <= MID_LEVEL;
           end else if (rail && !lock && !band_fixed) begin
             if (walk_blocked) begin
               state <= STATE_FAIL;
@@ -283,6 +294,7 @@ module rioma_sequencer
               band <= walk_up ? band + 4'd1 : band - 4'd1;
               last_walk <= walk_up ? WALK_UP : WALK_DOWN;
               load <= 1'b1;
+              load_level <= MID_LEVEL;
             end
           end
 
@@ -331,10 +343,7 @@ module rioma_sequencer
       endcase
 
   assign running = state != STATE_IDLE;
-  assign start_level = preset && preload ? preset_level
-                     : state == STATE_REACQUIRE ? {held_code, {FRACTION_BITS{1'b0}}}
-                     : state == STATE_ACQUIRE && band_fixed ? preset_level
-                     : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  assign start_level = !preload ? load_level : preset ? preset_level : MID_LEVEL;
   assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT)
                       || state == STATE_ACQUIRE && cycle == 9'(ACQUIRE_CYCLES - SEARCH_CYCLES - 1);
 
