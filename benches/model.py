@@ -1,8 +1,10 @@
 import csv
+import glob
 import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -43,13 +45,10 @@ SV_TIME_LIMIT = 900               # seconds a model run
 FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_sv_ps",
            "rj_sv_noiseless_ps", "rj_agree_pct", "dj_pp_ps", "sigma_ps")
 
-# The logic has only preset mode until its start-up sequence lands, so the tracking runs start
-# from the band and level that the table gives, with the gear that the trim would set.
-COLD_START = False
+# Every scenario starts cold from en and runs the logic's own sequence. A preset start from the
+# table's band and level, with the gear that the trim aims at, is kept for runs of the model alone.
+COLD_START = True
 
-SOURCES = ["rtl/rioma_pkg.sv", "rtl/rioma_decode.sv", "rtl/rioma_loop_filter.sv",
-           "rtl/rioma_registers.sv", "rtl/rioma_reset.sv", "rtl/rioma_sequencer.sv",
-           "rtl/rioma_sigma_delta.sv", "rtl/rioma_ctrl.sv"]
 
 
 # SHORT DCO TABLE
@@ -277,7 +276,8 @@ def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
 
 def build_model(workdir):
     output = os.path.join(workdir, "rioma_model.vvp")
-    sources = [os.path.join(ROOT, path) for path in SOURCES]
+    package = os.path.join(ROOT, "rtl", "rioma_pkg.sv")
+    sources = [package] + sorted(path for path in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if path != package)
     sources += [os.path.join(ROOT, "model", "rioma_plant.sv"), os.path.join(ROOT, "model", "rioma_model.sv")]
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", "rioma_model"] + sources
     try:
@@ -467,6 +467,12 @@ def log(message):
     print(message, file=sys.stderr)
 
 
+def log_run_time(began):
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    log(f"run time {clock.time() - began:.0f} s, CPU time {cpu / 60:.1f} minutes")
+
+
 def main():
     began = clock.time()
     try:
@@ -502,7 +508,7 @@ def main():
             results[f_ref] = result
     except (MeasureError, ImportError, OSError, KeyError, ValueError) as error:
         log(f"model bench: {error}")
-        log(f"run time {clock.time() - began:.0f} s")
+        log_run_time(began)
         return 1
 
     bandwidths = [result["bw_mhz"] for result in results.values()]
@@ -524,7 +530,7 @@ def main():
         json.dump({"summary": summary, "by_reference": {f"{key:g}": value for key, value in results.items()}},
                   handle, indent=2, sort_keys=True)
 
-    log(f"run time {clock.time() - began:.0f} s")
+    log_run_time(began)
     for name in FIGURES:
         if name in summary:
             print(f"{name} = {summary[name]:.4f}")

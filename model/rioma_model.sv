@@ -216,13 +216,17 @@ module rioma_model;
                                           controller.beta, $realtime);
         gear_violations++;
       end
-      if (controller.beta != '0 && controller.beta < ACQUIRE_BETA) gear_armed = 1'b1;
+      if (controller.state == STATE_SETTLE || controller.state == STATE_SEARCH
+          || controller.state == STATE_ACQUIRE || controller.state == STATE_FAIL)
+        gear_armed = 1'b0;
+      else if (controller.beta != '0 && controller.beta < ACQUIRE_BETA)
+        gear_armed = 1'b1;
       last_beta = controller.beta;
     end
   end
 
-  // A restart clears the gear order: en low, or loss of lock, after which the band search runs.
-  always @(negedge en or negedge lock) gear_armed = 1'b0;
+  // A restart clears the gear order: en low, or a return to the search or acquisition.
+  always @(negedge en) gear_armed = 1'b0;
 
   // A step run prints nothing but its cycles, because the loop bench reads its output whole.
   task automatic report_assertions();

@@ -312,6 +312,23 @@ def test_a_model_run_that_dies_fails(model_program, tmp_path, changes):
         bench.run_model(model_program, step_arguments(**changes), str(tmp_path / "dead.log"))
 
 
+def test_cold_start_locks_within_the_limit(model_program, tmp_path):
+    arguments = {"mode": "lock", "table": CASES / "dco_table_tt.csv", "f_ref_hz": 100e6, "cycles": 256,
+                 "divider_delay_ps": 100}
+    text = bench.run_model(model_program, arguments, str(tmp_path / "lock.log"))
+    values = bench.figures(text, ["lock_us", "lock_band", "lock_violations", "gear_violations"])
+    assert 5 < values["lock_us"] < 20
+    assert values["lock_band"] in (7, 8)
+    assert values["lock_violations"] == 0 and values["gear_violations"] == 0
+
+
+def test_a_reference_out_of_reach_never_locks_and_fails(model_program, tmp_path):
+    arguments = {"mode": "lock", "table": CASES / "dco_table_tt.csv", "f_ref_hz": 115e6, "cycles": 16,
+                 "lock_limit_cycles": 3000}
+    with pytest.raises(bench.MeasureError):
+        bench.run_model(model_program, arguments, str(tmp_path / "lock.log"))
+
+
 def test_a_missing_model_program_fails(tmp_path):
     with pytest.raises(bench.MeasureError):
         bench.run_model(str(tmp_path / "none.vvp"), step_arguments(), str(tmp_path / "none.log"))
