@@ -85,11 +85,11 @@ At its corner the bench runs:
 
 1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
 2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise and aperture, divider delay and jitter), saved as blocks.json.
-3. The model at f_ref of 97.5, 100 and 102.5 MHz, each with every noise source at its level:
+3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
    - a noiseless tracking run of 32 768 cycles, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
    - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
-   - lock_us from a cold start, once the logic's start-up sequence is in rioma_ctrl.
+   - lock_us from a cold start, the time from en to rioma_ctrl's lock flag.
 4. rj_ps from the noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise), and rj_agree_pct = 100 |rj_sv - rj| / rj.
 
 Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
@@ -101,7 +101,7 @@ rj_sv_ps and rj_ps can differ for two reasons:
 
 The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
 
-Until the start-up sequence is in rioma_ctrl, the tracking runs start in preset mode from the band and level that the table gives for 32 f_ref (the band whose level is nearest mid-code), with β set so that β times the LSB time is 0.05 ps and α = β/256, which is what the trim will set.
+Every scenario of the bench starts cold from en, so the band, the level and the trimmed gear are the logic's own. The LSB time for the budget and the fit is taken from the table at the band and level where the tracking run ends. A preset start (the band whose level for 32 f_ref is nearest mid-code, β · LSB time = 0.05 ps, α = β/256) remains for runs of the model alone.
 
 ## Results
 
