@@ -40,6 +40,7 @@ LOOP_DELAY = 2                    # cycles from a decision to the phase it moves
 SETTLE_CYCLES = 2000
 NOISE_CYCLES = 32768
 LOCK_LIMIT_CYCLES = 8192
+TRIM_OFFSET_LSB = 3               # integrator moved after the trim in the second cold start
 SEED = 1
 SV_TIME_LIMIT = 900               # seconds a model run
 FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_sv_ps",
@@ -403,10 +404,14 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
     result = dict(loop)
 
     if COLD_START:
-        text = run_model(program, {**common, **settings, "mode": "lock",
-                                   "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 512},
-                         os.path.join(workdir, f"model_lock_{name}.log"))
-        result["lock_us"] = figures(text, ["lock_us"])["lock_us"]
+        times = []
+        for offset in (0, TRIM_OFFSET_LSB):
+            text = run_model(program, {**common, **settings, "mode": "lock", "trim_offset_lsb": offset,
+                                       "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 512},
+                             os.path.join(workdir, f"model_lock_{name}_offset{offset}.log"))
+            times.append(figures(text, ["lock_us"])["lock_us"])
+        result["lock_us"] = worst(times)
+        result["lock_us_trim_offset"] = times[1]
 
     dump = os.path.join(workdir, f"model_limit_{name}.csv")
     text = run_model(program, {**common, **noiseless(settings), **start, "mode": "track", "dump": dump,
@@ -450,6 +455,9 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
         log(f"model at {name} MHz: tones alone give {raw[0] / 1e6:.3f} MHz and {raw[1]:.3f} dB")
     except MeasureError as error:
         log(f"model at {name} MHz: tones alone give no bandwidth ({error})")
+    if COLD_START:
+        log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
+            f"{TRIM_OFFSET_LSB} LSB after the trim")
     log(f"model at {name} MHz: band {result['band']} level {result['level']:.2f}, "
         f"LSB time {result['lsb_time_s'] * 1e12:.3f} ps, "
         f"beta {result['beta_lsb']:.4f} LSB, sigma {result['sigma_ps']:.3f} ps, "

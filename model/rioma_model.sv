@@ -73,6 +73,7 @@ module rioma_model;
   int tone_cycles = 4000;
   int lock_limit_cycles = 8192;
   real tone_amplitude_ps = 0.25;
+  real trim_offset_lsb = 0.0;
 
   function automatic real plusarg_real(input string name, input real fallback);
     real value;
@@ -103,6 +104,8 @@ module rioma_model;
     tone_cycles = plusarg_int("tone_cycles", tone_cycles);
     lock_limit_cycles = plusarg_int("lock_limit_cycles", lock_limit_cycles);
     tone_amplitude_ps = plusarg_real("tone_ps", tone_amplitude_ps);
+    trim_offset_lsb = plusarg_real("trim_offset_lsb", 0.0);
+    if (trim_offset_lsb < 0.0 || trim_offset_lsb > 16.0) $fatal(1, "rioma_model: trim offset out of range");
 
     plant.f_ref_hz = plusarg_real("f_ref_hz", 100.0e6);
     plant.receiver_delay_s = plusarg_real("receiver_delay_ps", 0.0) * PICO;
@@ -254,9 +257,23 @@ module rioma_model;
     next_decision();
   endtask
 
+  // The integrator is moved once, a cycle after the loop filter takes the held code at the
+  // start of the re-acquisition, to check lock from a trim that restores the code off target.
+  logic [LEVEL_BITS-1:0] moved_integral;
+
+  task automatic offset_after_trim(inout bit done);
+    if (done || trim_offset_lsb == 0.0 || controller.state != STATE_REACQUIRE || controller.load) return;
+    moved_integral = controller.integral + LEVEL_BITS'(longint'(trim_offset_lsb * (2.0 ** FRACTION_BITS)));
+    force controller.loop_filter.integral = moved_integral;
+    #1 release controller.loop_filter.integral;
+    done = 1'b1;
+  endtask
+
   task automatic cold_start(output real lock_time_s);
     real enable_time;
     bit trace;
+    bit offset_done;
+    offset_done = 1'b0;
     trace = $test$plusargs("trace");
     setup_done = 1'b1;
     #1000 en = 1'b1;
@@ -268,8 +285,10 @@ module rioma_model;
         $display("trace %0d state %0d band %0d code %0d error_ps %.2f early %0d beta %.4f", cycle,
                  controller.state, band, plant.fine_code, plant.phase_error_s / PICO, early,
                  real'(controller.beta) / (2.0 ** FRACTION_BITS));
+      offset_after_trim(offset_done);
       if (lock === 1'b1) lock_time_s = $realtime * FEMTO - enable_time;
     end
+    if (trim_offset_lsb != 0.0 && !offset_done) $fatal(1, "rioma_model: the trim offset was never applied");
   endtask
 
   task automatic start(output real lock_time_s);

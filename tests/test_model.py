@@ -320,6 +320,8 @@ def test_cold_start_locks_within_the_limit(model_program, tmp_path):
     assert 5 < values["lock_us"] < 20
     assert values["lock_band"] in (7, 8)
     assert values["lock_violations"] == 0 and values["gear_violations"] == 0
+    moved = bench.run_model(model_program, {**arguments, "trim_offset_lsb": 3}, str(tmp_path / "moved.log"))
+    assert 5 < bench.figures(moved, ["lock_us"])["lock_us"] < 20
 
 
 def test_a_reference_out_of_reach_never_locks_and_fails(model_program, tmp_path):

@@ -59,6 +59,7 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 | settle_cycles | 2000 | cycles before a tracking or transfer record |
 | tones_hz, tone_ps, tone_cycles, tone_settle_cycles | none, 0.25, 4000, 300 | transfer tones, amplitude and cycles a tone |
 | lock_limit_cycles | 8192 | cycles a cold start may take to lock |
+| trim_offset_lsb | 0 | moves the integrator by this much a cycle after the re-acquisition takes the held code |
 | f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
 | receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
 | dump | none | CSV of the recorded cycles |
@@ -89,7 +90,7 @@ At its corner the bench runs:
    - a noiseless tracking run of 32 768 cycles, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
    - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
-   - lock_us from a cold start, the time from en to rioma_ctrl's lock flag.
+   - lock_us, the time from en to rioma_ctrl's lock flag, the longer of two cold starts: a plain one, and one whose integrator is moved 3 LSB after the trim, as if the trim had restored a code that far off.
 4. rj_ps from the noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise), and rj_agree_pct = 100 |rj_sv - rj| / rj.
 
 Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
