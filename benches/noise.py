@@ -21,10 +21,10 @@ PHASES = 16
 KICK_FRACTION = 0.005
 KICK_RISE_CYCLES = 1 / 160
 KICK_FLAT_CYCLES = 1 / 80
-SETTLE_CYCLES = 12
+SETTLE_CYCLES = 10
 SLOT_CYCLES = 2  # whole cycles, so that +q and -q land on the same phase
-PRE_RUN = 6e-9
-PRE_WINDOW = 2e-9
+PRE_RUN = 5e-9
+PRE_WINDOW = 1.5e-9
 GUESS_FREQUENCY = 3.2e9
 GUESS_AMPLITUDE = 0.7
 GUESS_COMMON = 0.9
@@ -53,15 +53,15 @@ DIVIDER_CHAIN = [
 NODE_CAPACITANCE_FLOOR = 5e-15  # below every switching node of the divider with its wire estimates
 
 # DETECTOR RAMP
-DETECTOR_PERIOD = 5e-9
+DETECTOR_PERIOD = 3e-9  # early is read 1.35 ns after the clock, past its 1.08 ns delay at slow
 DETECTOR_FIRST = 2e-9
 CLOCK_EDGE = 200e-12
 DATA_EDGE = 30e-12
-COARSE_LEADS = np.arange(-8e-12, 8.01e-12, 2e-12)
-COARSE_STEP = 1e-12
-FINE_CYCLES = 13
-FINE_SPACING = 0.25e-12
-FINE_STEP = 0.5e-12
+RAMP_STEP = 1e-12
+COARSE_LEADS = np.arange(-6e-12, 10.01e-12, 2e-12)
+FINE_CYCLES = 4
+FINE_SPACING = 0.5e-12
+RESET_LEAD = 8e-12
 
 
 # RUN FILES
@@ -290,7 +290,7 @@ def pre_run(workdir, circuit, start):
     amplitude = 0.5 * np.ptp(tank[inside])
     if amplitude < dco.MINIMUM_SWING / 2:
         raise MeasureError(f"the oscillator is not running ({2 * amplitude:.3g} Vpp)")
-    frequency = dco.window_frequency(time, tank, PRE_RUN - PRE_WINDOW, PRE_RUN)
+    frequency = dco.window_frequency(time, tank, PRE_RUN - PRE_WINDOW, PRE_RUN, minimum_cycles=3)
     common = float(np.mean(0.5 * (waves["outp"] + waves["outn"])[inside]))
     return frequency, float(amplitude), common
 
@@ -523,6 +523,7 @@ def divider_timing(time, waves, start, temperature):
     delays, stage_delays, variances = [], [], []
     for edge in edges:
         moment = edge
+        later = fb_name
         stages = {}
         variance = 0.0
         for name, signal, level in reversed(signals[:-1]):
@@ -530,7 +531,8 @@ def divider_timing(time, waves, start, temperature):
             before = before[before < moment]
             if before.size == 0:
                 raise MeasureError(f"no edge of {name} before {moment:.6g} s")
-            stages[name] = moment - before[-1]
+            stages[later] = moment - before[-1]
+            later = name
             index = np.searchsorted(time, before[-1])
             slope = abs((signal[index] - signal[index - 1]) / (time[index] - time[index - 1]))
             if name != "tank":
@@ -603,7 +605,7 @@ def detector_ramp_lines(header, netlist, leads, data_path, step):
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata {data_path} v(clk) v(d) v(early) v(xpd.dp) v(xpd.ck)",
+        f"wrdata {data_path} v(clk) v(d) v(early) v(xpd.dpb) v(xpd.dp) v(xpd.ckb) v(xpd.ck)",
         ".endc",
         ".end",
     ]
@@ -637,9 +639,17 @@ def detector_flip(rows):
     return rows[flips[0]][0], rows[flips[0] + 1][0]
 
 
+DETECTOR_STAGES = [  # output node, driving source, output rises with the source, own devices
+    ("dpb", "vd", False, ("xdp1n", "xdp1p")),
+    ("dp", "vd", True, ("xdp2n", "xdp2p")),
+    ("ckb", "vck", False, ("xck1n", "xck1p")),
+    ("ck", "vck", True, ("xck2n", "xck2p")),
+]
+
+
 def detector_noise_lines(header, netlist):
-    """Input buffers of the detector held at their switching points, with .noise at dp and ck."""
-    return [
+    """Each input buffer stage held at its switching point in turn, with .noise at its output."""
+    lines = [
         "phase detector input buffer noise",
         f".include {header}",
         f".include {netlist}",
@@ -661,89 +671,116 @@ def detector_noise_lines(header, netlist):
         "set num_threads=1",
         "op",
         "let half = v(vdd)/2",
-        "set half = $&half",
         "let top = v(vdd)",
-        "set dlow = 0",
-        "set dhigh = $&top",
-        "set clow = 0",
-        "set chigh = $&top",
-        "repeat 36",
-        "  let dmiddle = ($dlow + $dhigh)/2",
-        "  let cmiddle = ($clow + $chigh)/2",
-        "  set dmiddle = $&dmiddle",
-        "  set cmiddle = $&cmiddle",
-        "  alter vd dc = $dmiddle",
-        "  alter vck dc = $cmiddle",
-        "  op",
-        "  if v(xpd.dp) > $half",
-        "    set dhigh = $dmiddle",
-        "  else",
-        "    set dlow = $dmiddle",
-        "  end",
-        "  if v(xpd.ck) > $half",
-        "    set chigh = $cmiddle",
-        "  else",
-        "    set clow = $cmiddle",
-        "  end",
-        "  destroy all",
-        "end",
-        "op",
-        "let data_error = v(xpd.dp) - $half",
-        "let clock_error = v(xpd.ck) - $half",
-        "print data_error clock_error",
-        "noise v(xpd.dp) vd dec 20 1e4 1e11",
-        "let data_noise = onoise_total",
-        "print data_noise",
-        "noise v(xpd.ck) vck dec 20 1e4 1e11",
-        "let clock_noise = onoise_total",
-        "print clock_noise",
-        ".endc",
-        ".end",
+        "set half = $&half",
+        "set top = $&top",
     ]
+    for node, source, rising, _ in DETECTOR_STAGES:
+        high_side, low_side = ("high", "low") if rising else ("low", "high")
+        lines += [
+            "set low = 0",
+            "set high = $top",
+            "repeat 36",
+            "  let middle = ($low + $high)/2",
+            "  set middle = $&middle",
+            f"  alter {source} dc = $middle",
+            "  op",
+            f"  if v(xpd.{node}) > $half",
+            f"    set {high_side} = $middle",
+            "  else",
+            f"    set {low_side} = $middle",
+            "  end",
+            "  destroy all",
+            "end",
+            "op",
+            f"let held = v(xpd.{node}) - $half",
+            f"echo stage {node}",
+            "print held",
+            f"noise v(xpd.{node}) {source} dec 20 1e4 1e11 1",
+            "print all",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def stage_noise(text):
+    """Integrated output noise (V rms) of each buffer stage's own devices, from the noise deck's log."""
+    blocks = re.split(r"^stage (\S+)\s*$", text, flags=re.MULTILINE)
+    found = {}
+    for position in range(1, len(blocks) - 1, 2):
+        found[blocks[position]] = printed_values(blocks[position + 1])
+    result = {}
+    for node, _, _, devices in DETECTOR_STAGES:
+        values = found.get(node)
+        if values is None or "held" not in values or "onoise_total" not in values:
+            raise MeasureError(f"the noise deck gave no result for the detector's {node}")
+        if abs(values["held"]) > 0.01:
+            raise MeasureError(f"the detector's {node} was not held at its switching point")
+        power = 0.0
+        for name, value in values.items():
+            parts = name.split(".")
+            if (name.startswith("onoise_total.m.xpd.") and len(parts) == 5 and parts[3] in devices
+                    and parts[4].startswith("msky130")):
+                power += value ** 2
+        if not power > 0 or not math.isfinite(power):
+            raise MeasureError(f"no device noise at the detector's {node}")
+        result[node] = math.sqrt(power)
+    return result
 
 
 def detector_ramp(workdir, name, header, netlist, vdd, leads, step):
     data_path = os.path.join(workdir, f"{name}.txt")
     run_deck(workdir, name, detector_ramp_lines(header, netlist, leads, data_path, step))
-    time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dp", "ck"])
+    time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dpb", "dp", "ckb", "ck"])
     return time, waves, detector_decisions(time, waves, vdd, len(leads))
 
 
+def up_and_down(leads):
+    """A ramp that climbs through leads and comes back down, each way after a cycle far outside."""
+    return np.concatenate([[-RESET_LEAD], leads, [RESET_LEAD], leads[::-1]])
+
+
 def detector(workdir, header, netlist, vdd):
-    """Offset of the detector from a coarse and a fine lead ramp, and its input buffers' jitter.
+    """Offset, hysteresis and input buffer jitter of the detector from lead ramps.
 
-    The aperture is bounded by the fine ramp's step, because a noiseless run
-    resolves every lead outside the one step where early turns.
+    Every ramp opens with a cycle far from the decision point, because the
+    first decision after the operating point follows the latch's initial state.
+    early turns at a higher lead while the lead climbs than while it falls, so
+    each ramp climbs and falls, and the aperture is the gap between the two
+    turning points plus the fine step.
     """
-    _, _, rows = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, COARSE_LEADS, COARSE_STEP)
-    low, high = detector_flip(rows)
-    source = {lead: source for (lead, _), source in zip(rows, COARSE_LEADS)}
-    centre = 0.5 * (source[low] + source[high])
-    fine_leads = centre + FINE_SPACING * np.arange(-FINE_CYCLES // 2 + 1, FINE_CYCLES // 2 + 1)
-    time, waves, rows = detector_ramp(workdir, "detector_fine", header, netlist, vdd, fine_leads, FINE_STEP)
-    low, high = detector_flip(rows)
-    offset, aperture = 0.5 * (low + high), high - low
+    count = len(COARSE_LEADS)
+    leads = up_and_down(COARSE_LEADS)
+    _, _, rows = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, leads, RAMP_STEP)
+    coarse = (rows[1:count + 1], rows[count + 2:])
+    centres = []
+    for part, sources in zip(coarse, (leads[1:count + 1], leads[count + 2:])):
+        low, high = detector_flip(part)
+        source = {lead: source for (lead, _), source in zip(part, sources)}
+        centres.append(0.5 * (source[low] + source[high]))
+    offsets = FINE_SPACING * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
+    leads = np.concatenate([[-RESET_LEAD], centres[0] + offsets, [RESET_LEAD], centres[1] + offsets[::-1]])
+    time, waves, rows = detector_ramp(workdir, "detector_fine", header, netlist, vdd, leads, RAMP_STEP)
+    climbing = 0.5 * sum(detector_flip(coarse[0] + rows[1:FINE_CYCLES + 1]))
+    falling = 0.5 * sum(detector_flip(coarse[1] + rows[FINE_CYCLES + 2:]))
+    offset = 0.5 * (climbing + falling)
+    aperture = abs(climbing - falling) + FINE_SPACING
 
-    # buffer slopes at the last clock edge
+    # own noise of each buffer stage over its own slope
     level = vdd / 2
-    slopes = {}
-    for node in ("dp", "ck"):
-        edges = measure.crossings(time, waves[node], level, "rise")
+    voltages = stage_noise(run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist)))
+    variance = 0.0
+    for node, _, rising, _ in DETECTOR_STAGES:
+        edge = "rise" if rising else "fall"
+        edges = measure.crossings(time, waves[node], level, edge)
         if edges.size == 0:
-            raise MeasureError(f"no rising edge at the detector's {node}")
-        slopes[node] = measure.slope_at(time, waves[node], level, "rise", edges.size - 1)
-
-    text = run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist))
-    values = printed_values(text)
-    for name in ("data_error", "clock_error", "data_noise", "clock_noise"):
-        if name not in values or not math.isfinite(values[name]):
-            raise MeasureError(f"the detector noise deck gave no {name}")
-    if abs(values["data_error"]) > 0.01 or abs(values["clock_error"]) > 0.01:
-        raise MeasureError("the detector's buffers were not held at their switching points")
-    if values["data_noise"] <= 0 or values["clock_noise"] <= 0:
-        raise MeasureError("the detector noise deck gave no output noise")
-    noise = math.hypot(values["data_noise"] / slopes["dp"], values["clock_noise"] / slopes["ck"])
-    return dict(detector_offset_s=offset, detector_noise_s=noise, detector_aperture_s=aperture)
+            raise MeasureError(f"no edge at the detector's {node}")
+        slope = abs(measure.slope_at(time, waves[node], level, edge, edges.size - 1))
+        variance += (voltages[node] / slope) ** 2
+    noise = math.sqrt(variance)
+    return dict(detector_offset_s=offset, detector_noise_s=noise, detector_aperture_s=aperture,
+                detector_hysteresis_s=climbing - falling)
 
 
 # CHARACTERISATION
@@ -765,7 +802,17 @@ def child_cpu():
 
 
 def characterise(workdir, header, netlist, vdd, band, code):
-    """Noise figures of every block at one corner and one DCO setting, in SI units."""
+    """Noise figures of every block at one corner and one DCO setting, in SI units.
+
+    Every figure is an estimate from simulated sensitivities and device noise.
+    """
+    try:
+        return characterise_blocks(workdir, header, netlist, vdd, band, code)
+    except (IndexError, KeyError, ValueError, ZeroDivisionError, FloatingPointError) as error:
+        raise MeasureError(f"noise characterisation failed: {type(error).__name__}: {error}") from error
+
+
+def characterise_blocks(workdir, header, netlist, vdd, band, code):
     began = child_cpu()
     os.makedirs(workdir, exist_ok=True)
     temperature = header_temperature(header)
@@ -832,8 +879,9 @@ def characterise(workdir, header, netlist, vdd, band, code):
         divider_stage_delays_s=stages,
     )
     result.update(detector(workdir, header, netlist, vdd))
-    for name, value in result.items():
-        if isinstance(value, float) and not math.isfinite(value) and name != "dco_sources":
+    for name, value in list(result.items()) + [(f"dco_sources {group}", level)
+                                               for group, level in result["dco_sources"].items()]:
+        if isinstance(value, float) and not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
     result["cpu_s"] = child_cpu() - began
     print(f"noise characterisation took {result['cpu_s']:.0f} s of CPU", file=sys.stderr)

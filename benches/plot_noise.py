@@ -70,6 +70,7 @@ def main():
     print(f"bandwidth_mhz = {noise_budget.bandwidth(loop) / 1e6:.3f}")
     for source, value in result["by_source"].items():
         print(f"{source}_fs = {1e15 * value:.1f}")
+    print(f"tail_share_1_to_50_mhz_pct = {100 * noise_budget.dco_share(blocks, 'tail'):.2f}")
     print(f"rj_ps = {1e12 * result['total_s']:.4f}")
     return 0
 

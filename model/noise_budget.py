@@ -172,3 +172,17 @@ def bandwidth(loop, f_low=1e4):
     if below.size == 0:
         raise MeasureError("the jitter transfer never falls 3 dB below half the reference frequency")
     return float(frequency[below[0]])
+
+
+def dco_share(blocks, group, f_low=1e6, f_high=5e7):
+    """Fraction of the free-running DCO's phase noise power from f_low to f_high that one group gives."""
+    frequency = np.geomspace(f_low, f_high, GRID_POINTS)
+    powers = {}
+    for name, term in dco_terms(blocks).items():
+        powers[name] = integrate(frequency, term["white"] / frequency ** 2 + term["flicker"] / frequency ** 3)
+    if group not in powers:
+        raise MeasureError(f"no DCO group {group}")
+    whole = sum(powers.values())
+    if not whole > 0:
+        raise MeasureError("the DCO has no phase noise in the band")
+    return powers[group] / whole

@@ -235,8 +235,8 @@ def test_detector_that_never_flips_fails():
 
 
 def test_detector_decisions_read_leads_at_the_pins():
-    time = np.arange(0, 10.5e-9, 1e-12)
     period = noise.DETECTOR_PERIOD
+    time = np.arange(0, 2 * period + 0.5e-9, 1e-12)
     clock = np.where((time % period) > 1e-9, 1.8, 0.0)
     data = np.where(((time + 3e-12) % period) > 1e-9, 1.8, 0.0)
     early = np.where(time > 1.5e-9, 1.8, 0.0)
@@ -385,3 +385,72 @@ def test_missing_or_bad_loop_setting_fails(key):
         noise_budget.integrated_jitter(blocks(), loop)
     with pytest.raises(MeasureError):
         noise_budget.integrated_jitter(blocks(), dict(LOOP, **{key: float("nan")}))
+
+
+# DETECTOR BUFFER NOISE
+
+STAGE_LOG = """stage {node}
+held = {held}
+onoise_total = 3.0e-03
+onoise_total.m.xpd.{first}.msky130_fd_pr__nfet_01v8 = 2.0e-03
+onoise_total.m.xpd.{first}.msky130_fd_pr__nfet_01v8.id = 1.9e-03
+onoise_total.m.xpd.{second}.msky130_fd_pr__pfet_01v8 = 1.0e-03
+onoise_total.m.xpd.{other}.msky130_fd_pr__nfet_01v8 = 5.0e-03
+"""
+
+
+def stage_log(held=1e-6, skip=None):
+    text = ""
+    for node, _, _, devices in noise.DETECTOR_STAGES:
+        if node != skip:
+            text += STAGE_LOG.format(node=node, held=held, first=devices[0], second=devices[1], other="xother")
+    return text
+
+
+def test_buffer_stage_noise_counts_its_own_devices():
+    voltages = noise.stage_noise(stage_log())
+    for node, *_ in noise.DETECTOR_STAGES:
+        assert voltages[node] == pytest.approx(math.sqrt(5e-6))
+
+
+def test_buffer_stage_missing_or_off_its_threshold_fails():
+    with pytest.raises(MeasureError):
+        noise.stage_noise(stage_log(skip="ckb"))
+    with pytest.raises(MeasureError):
+        noise.stage_noise(stage_log(held=0.2))
+
+
+# DIVIDER DELAY
+
+def test_divider_delay_through_the_chain():
+    step = 1e-12
+    time = np.arange(0, 40e-9, step)
+    frequency = 3.2e9
+    waves = {"outp": 0.9 + 0.35 * np.sin(2 * np.pi * frequency * time)}
+    waves["outn"] = 1.8 - waves["outp"]
+    halving = {"cml_div2", "stage2", "stage3", "stage4", "divided"}
+    delays = {name: 20e-12 + 5e-12 * index for index, (name, _) in enumerate(noise.DIVIDER_CHAIN[1:])}
+    transitions = np.arange(0, 300) / (2 * frequency)
+    for name, (positive, negative) in noise.DIVIDER_CHAIN[1:]:
+        transitions = (transitions[::2] if name in halving else transitions) + delays[name]
+        level = np.zeros_like(time)
+        for index, moment in enumerate(transitions):
+            level[time >= moment] = (index + 1) % 2
+        if negative:
+            waves[positive], waves[negative] = 0.9 + 0.2 * level, 1.1 - 0.2 * level
+        else:
+            waves[positive] = 1.8 * level
+    delay, jitter, stages = noise.divider_timing(time, waves, 5e-9, 300.0)
+    assert stages["cml_div2"] == pytest.approx(delays["cml_div2"], abs=2 * step)
+    assert stages["fb"] == pytest.approx(delays["fb"], abs=2 * step)
+    assert delay == pytest.approx(sum(delays.values()), abs=10 * step)
+    assert jitter > 0
+
+
+def test_dco_share_of_unequal_groups_in_both_orders():
+    first = blocks(dco_sources={"core": -120.0, "tail": -130.0}, dco_flicker_corners_hz={"core": 0.0, "tail": 0.0})
+    second = blocks(dco_sources={"core": -130.0, "tail": -120.0}, dco_flicker_corners_hz={"core": 0.0, "tail": 0.0})
+    assert noise_budget.dco_share(first, "tail") == pytest.approx(1 / 11)
+    assert noise_budget.dco_share(second, "tail") == pytest.approx(10 / 11)
+    with pytest.raises(MeasureError):
+        noise_budget.dco_share(first, "coil")
