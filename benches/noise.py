@@ -22,7 +22,7 @@ KICK_FRACTION = 0.005
 KICK_RISE_CYCLES = 1 / 160
 KICK_FLAT_CYCLES = 1 / 80
 SETTLE_CYCLES = 10
-SLOT_CYCLES = 2  # whole cycles, so that +q and -q land on the same phase
+SLOT_CYCLES = 1  # whole cycles, so that +q and -q land on the same phase
 PRE_RUN = 5e-9
 PRE_WINDOW = 1.5e-9
 GUESS_FREQUENCY = 3.2e9
@@ -35,6 +35,9 @@ LOW_FREQUENCY = 1e6
 GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
 REPORT_OFFSET = 1e6
 REFERENCE_PERIOD = 10e-9
+# The held tank shorts the coil at low frequency, where its loss noise is a voltage across the
+# tank and no current into it, so the coil counts only near the carrier.
+CARRIER_ONLY = ("coil",)
 
 # DIVIDER
 DIVIDER_CHAIN = [
@@ -468,6 +471,8 @@ def phase_noise_terms(isf_coefficients, bias_phases, total, flicker, q_max, low_
     for group in total:
         carrier = total[group][:, 1]
         low_white = np.clip(total[group][:, 0] - flicker[group][:, 0], 0.0, None)
+        if group in CARRIER_ONLY:
+            low_white = np.zeros_like(low_white)
         white = np.mean((gamma - mean) ** 2 * carrier) + mean ** 2 * np.mean(low_white)
         pink = mean ** 2 * np.mean(flicker[group][:, 0]) * low_frequency
         terms[group] = dict(white=float(white * scale), flicker=float(pink * scale))

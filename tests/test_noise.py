@@ -283,8 +283,10 @@ def test_cyclostationary_noise_through_a_cosine_isf():
     flat = np.full((16, 2), 4e-24)
     modulated = np.column_stack([np.full(16, 4e-24), 8e-24 * np.cos(phases) ** 2])
     pink = np.column_stack([np.full(16, 1e-24), np.zeros(16)])
-    terms = noise.phase_noise_terms(coefficients, phases, {"a": flat, "b": modulated}, {"a": pink, "b": pink}, 1e-12)
+    terms = noise.phase_noise_terms(coefficients, phases, {"a": flat, "b": modulated, "coil": flat},
+                                    {"a": pink, "b": pink, "coil": np.zeros((16, 2))}, 1e-12)
     scale = 1 / (1e-24 * (2 * np.pi) ** 2)
+    assert terms["coil"]["white"] == pytest.approx(0.5 * 4e-24 * scale)
     assert terms["a"]["white"] == pytest.approx((0.5 * 4e-24 + 0.01 * 3e-24) * scale)
     assert terms["b"]["white"] == pytest.approx((0.375 * 8e-24 + 0.01 * 3e-24) * scale)
     assert terms["a"]["flicker"] == pytest.approx(0.01 * 1e-24 * 1e6 * scale)
