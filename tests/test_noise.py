@@ -99,7 +99,7 @@ def test_kick_fit_recovers_unequal_steps_of_both_signs():
 def test_kick_fit_fails_without_crossings_after_the_last_kick():
     period = 312.5e-12
     kicks = noise.kick_schedule(10 * period, period, phases=4)
-    times, rising = synthetic_crossings(period, kicks, [0.1e-12] * 8, 25)
+    times, rising = synthetic_crossings(period, kicks, [0.1e-12] * 8, int(kicks[-1][0] / period) + 1)
     with pytest.raises(MeasureError):
         noise.kick_shifts(times, rising, kicks, 5e-12)
 
