@@ -12,12 +12,17 @@ all: build
 # BUILD
 RTL := rtl/rioma_pkg.sv $(filter-out rtl/rioma_pkg.sv,$(wildcard rtl/*.sv))
 COSIM := build/rtl/rioma_cosim.vvp
+OSCILLATOR := build/rtl/rioma_oscillator_cosim.vvp
 
-build: $(COSIM)
+build: $(COSIM) $(OSCILLATOR)
 
 $(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_cosim $(RTL) rtl/cosim/rioma_cosim.sv
+
+$(OSCILLATOR): rtl/cosim/rioma_oscillator_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s rioma_oscillator_cosim $<
 
 # LOGIC CHECKS
 .PHONY: rtl-test cosim-smoke standin synth-count

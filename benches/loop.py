@@ -1,6 +1,8 @@
-"""Closed Rioma loop on transistors with the logic in d_cosim, one corner a run."""
+"""Rioma loop on transistors: short DCO runs, the settling run, ten transistor cycles and the model."""
 
+import csv
 import os
+import subprocess
 import sys
 import time as clock
 
@@ -14,25 +16,39 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_REF = 100e6
+PERIOD = 1 / F_REF
 DIVIDE = 32
+DCO_PERIOD = PERIOD / DIVIDE
 BETA_LSB = 4
 ALPHA_LSB = BETA_LSB / 64
-PHASE_ERROR = 60e-12      # fb late at the first decision
-HELD_CYCLES = 3
-LOOP_CYCLES = 40
-JUDGED_CYCLES = 16
 FRACTION_BITS = 18
+PHASE_ERROR = 60e-12      # fb late at the first decision of the settling run
+PHASE_STEP = 20e-12       # ref later from the second judged cycle on
+FIRST_DECISION = 1        # index of the ref edge whose decision the logic takes first
+HOLD_CYCLES = 32
+SETTLING_CYCLES = 300
+JUDGED_CYCLES = 10
+FULL_LOCK_CYCLES = 64     # whole transistor loop: cycles before the step
+FULL_STEP_CYCLES = 20
+HELD_CYCLES = 6
+HELD_FIRST_FIT = 2        # held-run edges before this one fall in the tank loads' settling
+SLOPE_TOLERANCE = 0.2
 COSIM = "build/rtl/rioma_cosim.vvp"
+OSCILLATOR = "build/rtl/rioma_oscillator_cosim.vvp"
+MODEL = "build/model/rioma_model.vvp"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SETUP_END = 1e-9          # the shell writes its registers in the first 40 ps
+COSIM_DELAY = 1e-12
+BOARD_OFFSET = 0.9
 BOARD_AMPLITUDE = 0.4     # 800 mVpp differential at the pins behind 50 ohm a side and 100 ohm on chip
-# The board sine rests at its negative peak until the delay, so ref starts with a clean edge.
-FIRST_DECISION = 2        # ref edge at which the logic makes its first decision
 SCAN_BANDS = (0, 5, 10, 15)
 SCAN_SETTLE = 2e-9
 SCAN_WINDOW = 3e-9
 PRESET_CODES = (64, 128, 192)
-BOARD_OFFSET = 0.9
+# The AC-coupled tank loads settle with a time constant of about 5 ns at slow after every
+# code step, so each fine code gets 10 ns before its window.
+PRESET_SETTLE = 10e-9
+PRESET_WINDOW = 3e-9
 
 
 # PRESET FILE
@@ -50,7 +66,18 @@ def preset_words(band, level, beta, alpha):
     return words + [0] * (16 - len(words))
 
 
-# LOOP FIGURES
+def integrator_after(level, alpha, samples):
+    """Integrator level after the logic has taken the given early samples, as the preset keeps it."""
+    fixed = int(round(level * 2 ** FRACTION_BITS)) & ~3
+    step = int(round(alpha * 2 ** FRACTION_BITS))
+    for sample in samples:
+        if sample not in (0, 1):
+            raise MeasureError(f"early sample {sample} is not 0 or 1")
+        fixed = min(max(fixed + (step if sample else -step), 0), 256 * 2 ** FRACTION_BITS - 1)
+    return fixed / 2 ** FRACTION_BITS
+
+
+# EDGES AND PHASE
 
 def pair_edges(reference, feedback, period):
     """Phase error t_fb - t_ref for every reference edge that has an fb edge within half a period."""
@@ -86,20 +113,97 @@ def count_errors(feedback_edges, oscillator_edges, divide=DIVIDE):
     return int(np.sum(counts != divide)), counts
 
 
+def transition_time(time, signal, low, high, edge, after):
+    """10 to 90 % time of the first edge of a signal after a given time."""
+    time = np.asarray(time)
+    signal = np.asarray(signal)
+    first_level, last_level = (0.1, 0.9) if edge == "rise" else (0.9, 0.1)
+    span = high - low
+    start = measure.crossings(time, signal, low + first_level * span, edge)
+    start = start[start > after]
+    if start.size == 0:
+        raise MeasureError(f"no {edge} edge after {after:.4g} s")
+    stop = measure.crossings(time, signal, low + last_level * span, edge)
+    stop = stop[stop > start[0]]
+    if stop.size == 0:
+        raise MeasureError(f"the {edge} edge after {after:.4g} s does not finish")
+    return stop[0] - start[0]
+
+
+def wrapped_delay(later, earlier, period):
+    """Delay from each earlier edge to the next later edge, taken modulo one period."""
+    later = np.asarray(later)
+    earlier = np.asarray(earlier)
+    if later.size == 0 or earlier.size == 0:
+        raise MeasureError("no edges for a delay")
+    delays = []
+    for edge in later:
+        before = earlier[earlier <= edge]
+        if before.size:
+            delays.append((edge - before[-1]) % period)
+    if not delays:
+        raise MeasureError("no earlier edge before any later edge")
+    return float(np.median(delays))
+
+
+# DETECTOR DECISION POINT
+
+def decision_point(errors, early):
+    """Phase error at which the detector's decision turns, and its aperture.
+
+    early = 1 should hold below the point and 0 above it. The point is the middle of the
+    interval of thresholds that explain the decisions with the fewest exceptions. The
+    aperture is the furthest that an exception lies from the point, or half the interval
+    where there is none.
+    """
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early)
+    if errors.size != early.size or errors.size == 0:
+        raise MeasureError("errors and decisions must be equal and not empty")
+    if np.any(~np.isfinite(errors)):
+        raise MeasureError("a phase error is missing")
+    if early.min() == early.max():
+        raise MeasureError("early never changes, so the decision point is not seen")
+    values = np.unique(errors)
+    candidates = np.concatenate([[values[0] - 1e-12], (values[:-1] + values[1:]) / 2, [values[-1] + 1e-12]])
+    misses = np.array([np.sum((early == 1) & (errors >= x)) + np.sum((early == 0) & (errors < x))
+                       for x in candidates])
+    best = np.nonzero(misses == misses.min())[0]
+    low = values[best[0] - 1] if best[0] > 0 else values[0]
+    high = values[best[-1]] if best[-1] < values.size else values[-1]
+    point = (low + high) / 2
+    wrong = ((early == 1) & (errors >= point)) | ((early == 0) & (errors < point))
+    aperture = max((high - low) / 2, float(np.max(np.abs(errors[wrong] - point))) if np.any(wrong) else 0.0)
+    return point, aperture
+
+
+def sign_errors(errors, early, point, aperture):
+    """Decisions that disagree with the error's side of the decision point, beyond the aperture."""
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early)
+    if errors.size != early.size:
+        raise MeasureError("errors and decisions differ in length")
+    clear = np.abs(errors - point) > aperture
+    return int(np.sum(clear & (early != (errors < point).astype(int))))
+
+
+# LOCK
+
 def lock_band(beta_lsb, lsb_time):
-    """Allowed phase error when locked: 4 beta LSB times plus 10 ps."""
+    """Allowed phase error from the decision point when locked: 4 beta LSB times plus 10 ps."""
     return 4 * beta_lsb * lsb_time + 10e-12
 
 
-def is_locked(errors, early_samples, band, count_error_total):
-    """Both signs of early, every phase error inside the band, and no count error."""
-    errors = np.asarray(errors)
-    early_samples = np.asarray(early_samples)
-    if errors.size == 0 or early_samples.size == 0:
-        raise MeasureError("nothing to judge lock on")
-    both_signs = early_samples.min() == 0 and early_samples.max() == 1
-    inside = bool(np.all(np.abs(errors) <= band)) and not np.any(np.isnan(errors))
-    return int(both_signs and inside and count_error_total == 0)
+def lock_cycle(errors, point, band, hold=HOLD_CYCLES):
+    """Index of the first edge of the first run of hold errors inside the band, or None."""
+    errors = np.asarray(errors, dtype=float)
+    inside = np.abs(errors - point) <= band
+    run = 0
+    for index, flag in enumerate(inside):
+        run = run + 1 if flag else 0
+        if run == hold:
+            return index - hold + 1
+    return None
 
 
 def settling_time(edge_times, errors, band):
@@ -130,95 +234,140 @@ def mean_power(time, supply_current, supply, start, stop):
     return -supply * np.trapezoid(supply_current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-# DECK
+# CORRECTIONS
 
-def logic_outputs():
-    return ([f"band{bit}" for bit in (3, 2, 1, 0)] + [f"fine_t{unit}" for unit in range(dco.FINE_UNITS - 1, -1, -1)]
-            + [f"fine_b{bit}" for bit in range(dco.FINE_BITS - 1, -1, -1)] + [f"code{bit}" for bit in range(7, -1, -1)]
-            + [f"integral{bit}" for bit in range(7, -1, -1)] + ["preset_loaded"])
+def corrections(feedback_edges, codes, samples, lsb_time, beta_lsb):
+    """Slope of every proportional correction against the local fine gain.
 
-
-def continued(opening, names, closing, width=8):
-    """A long pin list on continuation lines."""
-    rows = [" ".join(names[index:index + width]) for index in range(0, len(names), width)]
-    return [f"{opening} {rows[0]}"] + [f"+ {row}" for row in rows[1:]] + [f"+ {closing}"]
-
-
-def write_deck(path, header, netlist, preset_path, supply, reference_delay, stop, data_path):
-    """The whole transistor loop: board source, rioma_top, serializer clock entry and the logic."""
-    outputs = logic_outputs()
-    half = supply / 2
-    lines = [
-        "rioma transistor loop",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(ROOT, 'circuits', 'frontend.spice')}",
-        f".include {os.path.join(ROOT, 'circuits', 'rioma_top.spice')}",
-        f".include {STANDARD_CELLS}",
-        "",
-        "* SUPPLIES",
-        "vsupply vdd 0 {vdd}",
-        "vserializer vdd_serializer 0 {vdd}",
-        "ven en 0 {vdd}",
-        "",
-        "* BOARD REFERENCE",
-        f"vboard_p board_p 0 sin({BOARD_OFFSET} {BOARD_AMPLITUDE} {F_REF:g} {reference_delay:.6g} 0 -90)",
-        f"vboard_n board_n 0 sin({BOARD_OFFSET} {-BOARD_AMPLITUDE} {F_REF:g} {reference_delay:.6g} 0 -90)",
-        "rboard_p board_p refp 50",
-        "rboard_n board_n refn 50",
-        "",
-        "* RIOMA",
-        "xtop refp refn ser_clk early ref fb " + " ".join(dco.CODE_PINS) + " en vdd 0 rioma_top",
-        "",
-        "* SERIALIZER CLOCK ENTRY",
-        "cwire_ser ser_clk 0 20f",
-        "xentry ser_clk 0 0 vdd_serializer vdd_serializer entry_out sky130_fd_sc_hd__clkinv_16",
-        "cload entry_out 0 60f",
-        "",
-        "* LOGIC",
-        "ainputs [ref fb early en] [d_ref d_fb d_early d_en] input_bridge",
-        f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12",
-    ]
-    lines += continued("alogic [d_ref d_fb d_early d_en] [", [f"d_{name}" for name in outputs], "] logic")
-    lines.append(f'.model logic d_cosim simulation="ivlng" '
-                 f'sim_args=["{os.path.join(ROOT, COSIM)}" "+preset:{preset_path}"] delay=1e-12')
-    lines += continued("aoutputs [", [f"d_{name}" for name in outputs], "]")
-    lines += continued("+ [", outputs, "] output_bridge")
-    lines += [
-        f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
-        "",
-        dco.TRAN_OPTIONS,
-        ".ic v(xtop.outp)=1.0 v(xtop.outn)=0.6",
-        f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "let tank = v(xtop.outp) - v(xtop.outn)",
-        "let supply = i(vsupply)",
-        "let code = " + " + ".join(f"{2 ** bit}*(v(code{bit}) gt {half:g})" for bit in range(8)),
-        f"wrdata {data_path} v(ref) v(fb) v(early) tank supply v(preset_loaded) code",
-        ".endc",
-        ".end",
-    ]
-    with open(path, "w") as deck:
-        deck.write("\n".join(lines) + "\n")
+    codes[n] is the fine code during fb period n (edge n to n+1), and samples[n] the early
+    decision at edge n, which sets the code of period n + 1. A code step of beta or more
+    must follow the decision's sign and change the fb period by lsb_time a LSB. Returns the
+    ratios of measured to expected period change and the count of steps of the wrong sign.
+    """
+    edges = np.asarray(feedback_edges, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    samples = np.asarray(samples)
+    periods = np.diff(edges)
+    if periods.size < 2 or codes.size < periods.size or samples.size < periods.size - 1:
+        raise MeasureError("too few fb periods, codes or decisions for the corrections")
+    if lsb_time <= 0:
+        raise MeasureError("the LSB time must be positive")
+    ratios, wrong = [], 0
+    for n in range(periods.size - 1):
+        step = codes[n + 1] - codes[n]
+        if abs(step) < beta_lsb:
+            continue
+        if np.sign(step) != (1 if samples[n] else -1):
+            wrong += 1
+        ratios.append((periods[n + 1] - periods[n]) / (step * lsb_time))
+    if not ratios:
+        raise MeasureError("no proportional correction in the judged cycles")
+    return np.array(ratios), wrong
 
 
-WAVES = ["ref", "fb", "early", "tank", "supply", "loaded", "code"]
+# STEP RESPONSE
+
+def step_figures(edge_times, errors, step):
+    """Settling time and 10 to 90 % time of the recovery from a phase step.
+
+    errors[0] is the error before the step and step the change that the step makes to it
+    (fb - ref falls by the step when ref moves later). The recovery is 0 just after the step
+    and 1 when the error is back at errors[0]. Times count from the first edge after the step
+    and are interpolated linearly between edges; settling is the first return to 1.
+    """
+    times = np.asarray(edge_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 3:
+        raise MeasureError("the step response needs three edges or more")
+    if np.any(~np.isfinite(errors)) or step == 0:
+        raise MeasureError("the step response has a missing error or no step")
+    recovery = 1 - (errors[1:] - errors[0]) / step
+    after = times[1:] - times[1]
+
+    def first_crossing(level):
+        for n in range(recovery.size):
+            if recovery[n] >= level:
+                if n == 0:
+                    return after[0]
+                fraction = (level - recovery[n - 1]) / (recovery[n] - recovery[n - 1])
+                return after[n - 1] + fraction * (after[n] - after[n - 1])
+        raise MeasureError(f"the error does not recover to {level:.0%} of the step")
+
+    rise = first_crossing(0.9) - first_crossing(0.1)
+    if rise <= 0:
+        raise MeasureError("the 10 to 90 % time is not positive")
+    return first_crossing(1.0), rise
 
 
-# RUNS
+def agreement(model, transistor):
+    """Percent by which the model's figure misses the transistors'."""
+    if transistor <= 0 or not np.isfinite(model):
+        raise MeasureError("no transistor figure to compare with")
+    return 100.0 * abs(model - transistor) / transistor
 
-def preset_search(workdir, header, netlist, target):
-    """Short DCO runs: the band from mid-code points across the bank, then three fine codes in it."""
-    rows = dco.sweep([(band, 128) for band in SCAN_BANDS], os.path.join(workdir, "preset_scan"),
-                     header, netlist, settle=SCAN_SETTLE, window=SCAN_WINDOW)
-    band = nearest_band({band: frequency for band, _, frequency in rows}, target)
-    rows = dco.sweep([(band, fine) for fine in PRESET_CODES], os.path.join(workdir, "preset_fine"),
-                     header, netlist)
-    return choose_preset({(band, fine): frequency for band, fine, frequency in rows}, target, extend=True)
 
+# TEN CYCLES
+
+def judge_cycles(errors, early, codes, feedback_edges, counts, settled_error, limit_cycle, point, aperture,
+                 band, lsb_time, beta_lsb=BETA_LSB):
+    """Checks of the ten transistor cycles; every one must hold for lock."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or np.any(~np.isfinite(errors)):
+        raise MeasureError("the judged cycles have a missing phase error")
+    ratios, wrong = corrections(feedback_edges, codes, early, lsb_time, beta_lsb)
+    checks = {
+        "count": bool(np.all(np.asarray(counts) == DIVIDE)),
+        "first_error": abs(errors[0] - settled_error) <= limit_cycle,
+        "early_sign": sign_errors(errors, early, point, aperture) == 0,
+        "correction_sign": wrong == 0,
+        "correction_slope": bool(np.all(np.abs(ratios - 1) <= SLOPE_TOLERANCE)),
+        "back_in_band": abs(errors[-1] - point) <= band,
+    }
+    return checks, ratios
+
+
+# MODEL
+
+def run_model(table_path, band, level, beta, alpha, phase, step, cycles, offset, divider_delay):
+    """The model's step mode from the same state; returns its phase errors and early decisions."""
+    command = ["vvp", "-n", os.path.join(ROOT, MODEL), "+mode=step", f"+table={table_path}", f"+band={band}",
+               f"+level={level:.6f}", f"+beta={beta:.6f}", f"+alpha={alpha:.6f}", f"+phase_ps={phase * 1e12:.4f}",
+               f"+step_ps={step * 1e12:.4f}", f"+cycles={cycles}", f"+f_ref_hz={F_REF:.6g}",
+               f"+detector_offset_ps={offset * 1e12:.4f}", f"+divider_delay_ps={divider_delay * 1e12:.4f}"]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"the model did not run: {error}") from error
+    if result.returncode != 0:
+        raise MeasureError(f"the model exited with {result.returncode}: {result.stderr.strip()[:200]}")
+    return parse_model(result.stdout, cycles)
+
+
+def parse_model(text, cycles):
+    """Lines `cycle N error_ps E early D code C` ending in DONE."""
+    errors, early = [], []
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[-1] != "DONE":
+        raise MeasureError("the model's output does not end in DONE")
+    for line in lines[:-1]:
+        if not line.startswith("cycle "):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 8 or fields[2] != "error_ps" or fields[4] != "early" or fields[6] != "code":
+                raise ValueError(line)
+            if int(fields[1]) != len(errors):
+                raise ValueError(f"cycle {fields[1]} out of order")
+            errors.append(float(fields[3]) * 1e-12)
+            early.append(int(fields[5]))
+        except ValueError as error:
+            raise MeasureError(f"unreadable model line: {error}") from error
+    if len(errors) != cycles:
+        raise MeasureError(f"the model gave {len(errors)} cycles, not {cycles}")
+    return np.array(errors), np.array(early)
+
+
+# TUNING FIT
 
 def nearest_band(scan, target):
     """Band whose mid-code frequency is nearest target, with 1/f^2 taken as linear in the band."""
@@ -236,9 +385,9 @@ def nearest_band(scan, target):
 def choose_preset(table, target, extend=False):
     """Band and fractional fine code whose quadratic fit through the measured codes gives target.
 
-    Returns band, level, the fine step in Hz a LSB at that level, and the distance of the
-    level from mid-scale; the band with the level nearest mid-scale wins. With extend, the
-    fit may reach from the measured codes out to the ends of the fine range.
+    Returns band, level, the fine step in Hz a LSB at that level, and the fit's coefficients
+    (highest power first, in Hz against the code). The band with the level nearest mid-scale
+    wins. With extend, the fit may reach from the measured codes out to the ends of the fine range.
     """
     best = None
     bands = sorted({band for band, _ in table})
@@ -249,41 +398,242 @@ def choose_preset(table, target, extend=False):
         values = np.array([table[(band, code)] for code in codes])
         if not np.all(np.diff(values) < 0):
             raise MeasureError(f"frequency does not fall with fine code in band {band}")
-        fit = np.polyfit(codes, values - target, 2)
+        fit = np.polyfit(codes, values, 2)
+        shifted = fit - np.array([0, 0, target])
         low, high = (0, 255) if extend else (codes[0], codes[-1])
-        roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and low <= root.real <= high]
+        roots = [root.real for root in np.roots(shifted) if abs(root.imag) < 1e-9 and low <= root.real <= high]
         if not roots:
             continue
         if len(roots) != 1:
             raise MeasureError(f"no single fine code reaches the target in band {band}")
         level = roots[0]
         step = -np.polyval(np.polyder(fit), level)
-        distance = abs(level - 127.5)
-        if best is None or distance < best[3]:
-            best = (band, level, step, distance)
+        if best is None or abs(level - 127.5) < abs(best[1] - 127.5):
+            best = (band, level, step, fit)
     if best is None:
         raise MeasureError(f"no band among {bands} reaches {target / 1e9:.4f} GHz")
     return best
+
+
+def anchored_table(fit, code, frequency):
+    """Fine codes 0 to 255 of the fitted curve, moved so that it passes through frequency at code."""
+    codes = np.arange(256)
+    values = np.polyval(fit, codes) + frequency - np.polyval(fit, code)
+    if not np.all(np.diff(values) < 0):
+        raise MeasureError("the anchored tuning curve does not fall with code")
+    return codes, values
+
+
+# DECKS
+
+def logic_outputs():
+    return ([f"band{bit}" for bit in (3, 2, 1, 0)] + [f"fine_t{unit}" for unit in range(dco.FINE_UNITS - 1, -1, -1)]
+            + [f"fine_b{bit}" for bit in range(dco.FINE_BITS - 1, -1, -1)] + [f"code{bit}" for bit in range(7, -1, -1)]
+            + [f"integral{bit}" for bit in range(7, -1, -1)] + ["preset_loaded"])
+
+
+def continued(opening, names, closing, width=8):
+    """A long pin list on continuation lines."""
+    rows = [" ".join(names[index:index + width]) for index in range(0, len(names), width)]
+    return [f"{opening} {rows[0]}"] + [f"+ {row}" for row in rows[1:]] + [f"+ {closing}"]
+
+
+def board_source(name, node, sign, delay, step, step_time):
+    """Board sine resting at its negative peak until delay; ref moves later by step at step_time.
+
+    The step falls on a negative peak, where the sine is flat, so the source stays continuous.
+    """
+    amplitude = sign * BOARD_AMPLITUDE
+    argument = f"2*pi*{F_REF:g}*(time - {delay:.6g} - {step:.6g}*u(time - {step_time:.6g})) - pi/2"
+    return (f"b{name} {node} 0 v = time < {delay:.6g} ? {BOARD_OFFSET - amplitude:g} : "
+            f"{BOARD_OFFSET:g} + {amplitude:g}*sin({argument})")
+
+
+def board_lines(delay, step=0.0, step_time=None):
+    step_time = delay + 1e-6 if step_time is None else step_time
+    return ["* BOARD REFERENCE",
+            board_source("board_p", "board_p", 1, delay, step, step_time),
+            board_source("board_n", "board_n", -1, delay, step, step_time),
+            "rboard_p board_p refp 50",
+            "rboard_n board_n refn 50"]
+
+
+def logic_lines(preset_path, supply):
+    half = supply / 2
+    outputs = logic_outputs()
+    lines = ["* LOGIC",
+             "ainputs [ref fb early en] [d_ref d_fb d_early d_en] input_bridge",
+             f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12"]
+    lines += continued("alogic [d_ref d_fb d_early d_en] [", [f"d_{name}" for name in outputs], "] logic")
+    lines.append(f'.model logic d_cosim simulation="ivlng" '
+                 f'sim_args=["{os.path.join(ROOT, COSIM)}" "+preset:{preset_path}"] delay={COSIM_DELAY:g}')
+    recorded = [name for name in outputs if name.startswith(("code", "integral", "preset"))]
+    lines += continued("aoutputs [", [f"d_{name}" for name in recorded], "]")
+    lines += continued("+ [", recorded, "] output_bridge")
+    lines.append(f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
+                 "t_rise=50p t_fall=50p")
+    return lines
+
+
+def code_pin_lines(supply):
+    """The logic's band and fine pins onto the DCO's code pins."""
+    half = supply / 2
+    pins = [name for name in logic_outputs() if name.startswith(("band", "fine"))]
+    lines = continued("acodes [", [f"d_{name}" for name in pins], "]")
+    lines += continued("+ [", pins, "] code_bridge")
+    lines.append(f".model code_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
+                 "t_rise=50p t_fall=50p")
+    return lines
+
+
+def decoded(name, bits, half):
+    return " + ".join(f"{2 ** bit}*(v({name}{bit}) gt {half:g})" for bit in range(bits))
+
+
+def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, data_path, step=0.0, step_time=None):
+    """The whole transistor loop: board source, rioma_top, serializer clock entry and the logic."""
+    half = supply / 2
+    lines = [
+        "rioma transistor loop",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'frontend.spice')}",
+        f".include {os.path.join(ROOT, 'circuits', 'rioma_top.spice')}",
+        f".include {STANDARD_CELLS}",
+        "",
+        "* SUPPLIES",
+        "vsupply vdd 0 {vdd}",
+        "vserializer vdd_serializer 0 {vdd}",
+        "ven en 0 {vdd}",
+        "",
+        *board_lines(delay, step, step_time),
+        "",
+        "* RIOMA",
+        "xtop refp refn ser_clk early ref fb " + " ".join(dco.CODE_PINS) + " en vdd 0 rioma_top",
+        "",
+        "* SERIALIZER CLOCK ENTRY",
+        "cwire_ser ser_clk 0 20f",
+        "xentry ser_clk 0 0 vdd_serializer vdd_serializer entry_out sky130_fd_sc_hd__clkinv_16",
+        "cload entry_out 0 60f",
+        "",
+        *logic_lines(preset_path, supply),
+        *code_pin_lines(supply),
+        "",
+        dco.TRAN_OPTIONS,
+        ".ic v(xtop.outp)=1.0 v(xtop.outn)=0.6",
+        f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let tank = v(xtop.outp) - v(xtop.outn)",
+        "let supply = i(vsupply)",
+        f"let code = {decoded('code', 8, half)}",
+        f"let integral = {decoded('integral', 8, half)}",
+        f"wrdata {data_path} v(ref) v(fb) v(xtop.fbb) v(early) tank supply v(preset_loaded) code integral",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_path, oscillator):
+    """Bias, receiver and detector as transistors; the logic and a fitted oscillator in d_cosim."""
+    half = supply / 2
+    fit = oscillator
+    arguments = " ".join(f'"+{key}={value:.12g}"' for key, value in fit["plusargs"].items())
+    code_pins = [f"d_{name}" for name in logic_outputs() if name.startswith(("band", "fine"))]
+    lines = [
+        "rioma settling run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'frontend.spice')}",
+        "",
+        "* SUPPLIES",
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "",
+        *board_lines(0.0),
+        "",
+        "* BIAS AND FRONT END",
+        "xbias en ib_rx ib_dco ib_div vdd 0 bias",
+        "xfront refp refn fb fbb early ref ib_rx vdd 0 frontend",
+        "cwire_fb fb 0 20f",
+        "cwire_fbb fbb 0 20f",
+        "cwire_ref ref 0 10f",
+        "* The DCO and divider reference diodes stay as the bias block's loads.",
+        "xdco_diode ib_dco ib_dco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xdiv_diode ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "",
+        *logic_lines(preset_path, supply),
+        "",
+        "* OSCILLATOR AND DIVIDER",
+        *continued("aoscillator [", code_pins, "] [d_fb_model d_fbb_model d_fitted] oscillator"),
+        f'.model oscillator d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, OSCILLATOR)}" {arguments}] '
+        f"delay={COSIM_DELAY:g}",
+        "afb [d_fb_model d_fitted] [fb fitted] fb_bridge",
+        f".model fb_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
+        f"t_rise={fit['fb_ramp']:.6g} t_fall={fit['fb_ramp']:.6g}",
+        "afbb [d_fbb_model] [fbb] fbb_bridge",
+        f".model fbb_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
+        f"t_rise={fit['fbb_ramp']:.6g} t_fall={fit['fbb_ramp']:.6g}",
+        "",
+        dco.TRAN_OPTIONS,
+        f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let supply = i(vsupply)",
+        f"let code = {decoded('code', 8, half)}",
+        f"let integral = {decoded('integral', 8, half)}",
+        f"wrdata {data_path} v(ref) v(fb) v(fbb) v(early) v(fitted) supply v(preset_loaded) code integral",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+LOOP_WAVES = ["ref", "fb", "fbb", "early", "tank", "supply", "loaded", "code", "integral"]
+SETTLING_WAVES = ["ref", "fb", "fbb", "early", "fitted", "supply", "loaded", "code", "integral"]
+
+
+# RUNS
+
+def preset_search(workdir, header, netlist, target):
+    """Short DCO runs: the band from mid-code points across the bank, then three fine codes in it."""
+    rows = dco.sweep([(band, 128) for band in SCAN_BANDS], os.path.join(workdir, "preset_scan"),
+                     header, netlist, settle=SCAN_SETTLE, window=SCAN_WINDOW)
+    band = nearest_band({band: frequency for band, _, frequency in rows}, target)
+    rows = dco.sweep([(band, fine) for fine in PRESET_CODES], os.path.join(workdir, "preset_fine"),
+                     header, netlist, settle=PRESET_SETTLE, window=PRESET_WINDOW)
+    return choose_preset({(band, fine): frequency for band, fine, frequency in rows}, target, extend=True)
 
 
 def check_log(text, setup_end=SETUP_END):
     spice.check_cosim(text, setup_end)
 
 
-def simulate(workdir, name, header, netlist, words, supply, delay, stop):
-    preset_path = os.path.join(workdir, f"{name}.hex")
-    with open(preset_path, "w") as handle:
+def write_preset(path, words):
+    with open(path, "w") as handle:
         handle.write("\n".join(f"{word:04x}" for word in words) + "\n")
+
+
+def simulate(workdir, name, supply, writer, waves):
+    """Write a deck with writer(deck, preset, data), run it and read its waves."""
     deck_path = os.path.join(workdir, f"{name}.sp")
     data_path = os.path.join(workdir, f"{name}.txt")
     if os.path.exists(data_path):
         os.remove(data_path)
-    write_deck(deck_path, header, netlist, preset_path, supply, delay, stop, data_path)
+    writer(deck_path, data_path)
+    began = clock.process_time()
     spice.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check_log)
-    time, waves = measure.read_wrdata(data_path, WAVES)
-    if np.max(waves["loaded"]) < supply / 2:
+    time, columns = measure.read_wrdata(data_path, waves)
+    if np.max(columns["loaded"]) < supply / 2:
         raise MeasureError(f"{name}: the logic did not load its preset")
-    return time, waves
+    return time, columns, began
 
 
 def edges(time, waves, supply):
@@ -296,77 +646,338 @@ def edges(time, waves, supply):
     return reference, falls, feedback
 
 
+def falls_after(reference, falls):
+    """The falling edge that follows each rising edge, where the logic samples early."""
+    following = []
+    for edge in reference:
+        later = falls[falls > edge]
+        if later.size == 0 or later[0] - edge > PERIOD:
+            raise MeasureError(f"no falling ref edge after {edge:.4g} s")
+        following.append(later[0])
+    return np.array(following)
+
+
+def codes_in_periods(time, code, feedback):
+    """Fine code in the middle of every fb period."""
+    middles = (feedback[:-1] + feedback[1:]) / 2
+    return np.round(np.interp(middles, time, code))
+
+
+class Report:
+    """Figures on stdout for signoff, with the run that made each on stderr."""
+
+    def __init__(self):
+        self.rows = []
+
+    def add(self, name, value, run, digits=3):
+        self.rows.append((name, value, run, digits))
+
+    def emit(self):
+        for name, value, run, digits in self.rows:
+            if value is None:
+                print(f"loop bench: {name} not measured ({run})", file=sys.stderr)
+                continue
+            text = f"{value}" if isinstance(value, int) else f"{value:.{digits}f}"
+            print(f"{name} = {text}")
+            print(f"loop bench: {name} = {text} ({run})", file=sys.stderr)
+
+
+def log(message):
+    print(f"loop bench: {message}", file=sys.stderr)
+
+
+def held_run(workdir, header, netlist, supply, band, level):
+    """Code held at the preset's integer on the whole transistor deck, from the loop's own start."""
+    preset_path = os.path.join(workdir, "held.hex")
+    write_preset(preset_path, preset_words(band, int(level), 0, 0))
+    stop = (HELD_CYCLES + 0.5) * PERIOD
+    time, waves, _ = simulate(workdir, "held", supply, lambda deck, data: write_loop_deck(
+        deck, header, netlist, preset_path, supply, 0.0, stop, data), LOOP_WAVES)
+    reference, _, feedback = edges(time, waves, supply)
+    errors = pair_edges(reference, feedback, PERIOD)
+    drift = drift_per_cycle(errors[HELD_FIRST_FIT:])
+    tank_rises = measure.crossings(time, waves["tank"], 0.0, "rise")
+    late = feedback[feedback > reference[HELD_FIRST_FIT] - PERIOD / 2]
+    fbb_falls = measure.crossings(time, waves["fbb"], supply / 2, "fall")
+    skews = [fbb_falls[np.argmin(np.abs(fbb_falls - edge))] - edge for edge in late]
+    after = reference[HELD_FIRST_FIT] - PERIOD / 2
+    return dict(
+        time=time, waves=waves, reference=reference, feedback=feedback, errors=errors, drift=drift,
+        frequency=DIVIDE / (PERIOD + drift),
+        divider_delay=wrapped_delay(late, tank_rises, np.median(np.diff(tank_rises[-64:]))),
+        skew=float(np.median(skews)),
+        ref_rise=transition_time(time, waves["ref"], 0, supply, "rise", after),
+        fb_rise=transition_time(time, waves["fb"], 0, supply, "rise", after),
+        fbb_fall=transition_time(time, waves["fbb"], 0, supply, "fall", after),
+    )
+
+
+def settling_run(workdir, header, netlist, supply, band, level, fit, held, cycles):
+    """The settling run: transistor front end, the logic, and the oscillator fitted at this corner."""
+    fb_ramp = held["fb_rise"] / 0.8
+    fbb_ramp = held["fbb_fall"] / 0.8
+    # The bridge's crossing at half supply comes half a ramp after its event.
+    target = held["reference"][FIRST_DECISION] + PHASE_ERROR
+    plusargs = {
+        "band": band, "center": int(level), "f_hz": held["frequency"],
+        "slope_hz": np.polyval(np.polyder(fit), int(level)), "curve_hz": fit[0],
+        "divider_delay_s": held["divider_delay"] - fb_ramp / 2 - COSIM_DELAY,
+        "skew_s": held["skew"] + fb_ramp / 2 - fbb_ramp / 2,
+        "first_edge_s": target - fb_ramp / 2 - COSIM_DELAY,
+        "hold_s": SETUP_END, "start_code": int(level),
+    }
+    if plusargs["divider_delay_s"] <= 0 or plusargs["divider_delay_s"] + plusargs["skew_s"] <= 0:
+        raise MeasureError("the divider delay is shorter than the fb ramp")
+    oscillator = dict(plusargs=plusargs, fb_ramp=fb_ramp, fbb_ramp=fbb_ramp)
+    preset_path = os.path.join(workdir, "settling.hex")
+    write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
+    stop = (FIRST_DECISION + cycles + 0.7) * PERIOD
+    time, waves, began = simulate(workdir, "settling", supply, lambda deck, data: write_settling_deck(
+        deck, header, netlist, preset_path, supply, stop, data, oscillator), SETTLING_WAVES)
+    if np.min(waves["fitted"][time > SETUP_END]) < supply / 2:
+        raise MeasureError("the settling run left the fitted band")
+    reference, falls, feedback = edges(time, waves, supply)
+    errors = pair_edges(reference, feedback, PERIOD)
+    samples = decisions(time, waves["early"], falls_after(reference[:-1], falls), supply / 2)
+    return dict(time=time, waves=waves, reference=reference, feedback=feedback, errors=errors,
+                samples=samples)
+
+
+def transistor_run(workdir, header, netlist, supply, name, band, level, delay, stop, step_time):
+    preset_path = os.path.join(workdir, f"{name}.hex")
+    write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
+    time, waves, _ = simulate(workdir, name, supply, lambda deck, data: write_loop_deck(
+        deck, header, netlist, preset_path, supply, delay, stop, data, PHASE_STEP, step_time), LOOP_WAVES)
+    reference, falls, feedback = edges(time, waves, supply)
+    return dict(time=time, waves=waves, reference=reference, falls=falls, feedback=feedback)
+
+
+def start_delay(held, level_from, level_to, slope, wanted):
+    """Board delay that puts fb - ref at the first decision at wanted, with the code held at level_to.
+
+    The held run's fb edges are scaled to the other held code. The delay is kept between one
+    and two periods so that the tank loads have settled by the first decision.
+    """
+    ratio = held["frequency"] / (held["frequency"] + slope * (int(level_to) - int(level_from)))
+    feedback = np.asarray(held["feedback"]) * ratio
+    delays = feedback - held["reference"][FIRST_DECISION] - wanted
+    chosen = delays[(delays >= PERIOD) & (delays < 2 * PERIOD)]
+    if chosen.size != 1:
+        raise MeasureError("the held run has no fb edge for a start delay of one to two periods")
+    return float(chosen[0])
+
+
+def write_table(path, band, codes, values):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine", "f_hz"])
+        for code, value in zip(codes, values):
+            writer.writerow([band, int(code), f"{value:.1f}"])
+
+
 def main():
     try:
         header, netlist, workdir, supply = measure.signoff_environment()
     except MeasureError as error:
-        print(f"loop bench: {error}", file=sys.stderr)
+        log(str(error))
         return 1
-    if not os.path.exists(os.path.join(ROOT, COSIM)):
-        print(f"loop bench: {COSIM} is not built (make build)", file=sys.stderr)
+    for path in (COSIM, OSCILLATOR):
+        if not os.path.exists(os.path.join(ROOT, path)):
+            log(f"{path} is not built (make build)")
+            return 1
+    full = os.environ.get("RIOMA_LOOP_RUN", "split")
+    if full not in ("split", "full"):
+        log(f"unknown RIOMA_LOOP_RUN {full}")
         return 1
 
     began = clock.time()
-    period = 1 / F_REF
-    target = DIVIDE * F_REF
+    report = Report()
     try:
-        # PRESET FROM A SHORT DCO RUN
-        band, level, step, _ = preset_search(workdir, header, netlist, target)
-        lsb_time = step / target * period
-        print(f"loop bench: preset band {band} level {level:.3f}, {step / 1e6:.3f} MHz a LSB",
-              file=sys.stderr)
-
-        # HELD RUN: PRESET CHECK AND STARTING PHASE
-        held_stop = (FIRST_DECISION + HELD_CYCLES + 1) * period
-        time, waves = simulate(workdir, "held", header, netlist, preset_words(band, level, 0, 0),
-                               supply, 0.0, held_stop)
-        reference, _, feedback = edges(time, waves, supply)
-        errors = pair_edges(reference, feedback, period)
-        preset_error = drift_per_cycle(errors[FIRST_DECISION - 1:]) / lsb_time
-        delay = (errors[FIRST_DECISION - 1] - PHASE_ERROR) % period
-        if np.isnan(delay):
-            raise MeasureError("the held run has no fb edge near the first decision")
-
-        # CLOSED LOOP
-        loop_stop = delay + (FIRST_DECISION + LOOP_CYCLES) * period
-        time, waves = simulate(workdir, "loop", header, netlist, preset_words(band, level, BETA_LSB, ALPHA_LSB),
-                               supply, delay, loop_stop)
-        reference, falls, feedback = edges(time, waves, supply)
-        errors = pair_edges(reference, feedback, period)
-        samples = decisions(time, waves["early"], falls, supply / 2)
-        initial_error = errors[FIRST_DECISION - 1]
-        judged = slice(len(reference) - JUDGED_CYCLES, len(reference))
-        band_width = lock_band(BETA_LSB, lsb_time)
-        held_falls = falls[(falls > reference[judged][0]) & (falls < reference[-1])]
-        early_judged = decisions(time, waves["early"], held_falls, supply / 2)
-        window_feedback = feedback[(feedback >= reference[judged][0] - period / 2)]
-        oscillator = measure.crossings(time, waves["tank"], 0.0, "rise")
-        errors_count, counts = count_errors(window_feedback, oscillator)
-        locked = is_locked(errors[judged], early_judged, band_width, errors_count)
-        if abs(preset_error) > 1:
-            locked = 0
-        settle = settling_time(reference[FIRST_DECISION - 1:], errors[FIRST_DECISION - 1:], band_width)
-        power = mean_power(time, waves["supply"], supply, reference[judged][0], reference[-1])
+        return full_loop(workdir, header, netlist, supply, began, report) if full == "full" \
+            else split_loop(workdir, header, netlist, supply, began, report)
     except MeasureError as error:
-        print(f"loop bench: {error}", file=sys.stderr)
+        log(str(error))
         return 1
 
-    with open(os.path.join(workdir, "loop_trace.csv"), "w") as handle:
-        handle.write("ref_edge_s,phase_error_s,early\n")
-        for edge, error in zip(reference, errors):
-            sample = np.interp(edge + period / 2, time, waves["early"]) > supply / 2
-            handle.write(f"{edge:.6e},{error:.6e},{int(sample)}\n")
-    np.savetxt(os.path.join(workdir, "loop_code.csv"),
-               np.column_stack([time[::20], waves["code"][::20]]), delimiter=",", header="time_s,code")
 
-    print(f"locked = {locked}")
-    print(f"count_errors = {errors_count}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"preset_error_lsb = {preset_error:.3f}")
-    print(f"initial_error_ps = {initial_error * 1e12:.2f}")
-    print(f"settle_ns = {(settle - reference[FIRST_DECISION - 1]) * 1e9:.2f}")
-    print(f"lsb_time_ps = {lsb_time * 1e12:.3f}")
-    print(f"run_minutes = {(clock.time() - began) / 60:.1f}")
+def write_trace(path, columns):
+    names = list(columns)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(names)
+        for row in zip(*[columns[name] for name in names]):
+            writer.writerow([f"{value:.6e}" if isinstance(value, float) else value for value in row])
+
+
+def preset_and_held(workdir, header, netlist, supply, report):
+    """Step 1: band, level and tuning fit from short DCO runs, then the held run on the loop deck."""
+    target = DIVIDE * F_REF
+    band, level, step, fit = preset_search(workdir, header, netlist, target)
+    lsb_time = step / target * PERIOD
+    log(f"preset band {band} level {level:.3f}, {step / 1e6:.4f} MHz a LSB (short DCO runs)")
+    held = held_run(workdir, header, netlist, supply, band, level)
+    preset_error = (np.polyval(fit, int(level)) - held["frequency"]) / step
+    log(f"held run: {held['frequency'] / 1e9:.6f} GHz at code {int(level)}, divider delay "
+        f"{held['divider_delay'] * 1e12:.1f} ps modulo one DCO period, fbb skew {held['skew'] * 1e12:.2f} ps, "
+        f"10-90 % ref {held['ref_rise'] * 1e12:.1f} ps, fb {held['fb_rise'] * 1e12:.1f} ps, "
+        f"fbb {held['fbb_fall'] * 1e12:.1f} ps (transistor held run)")
+    report.add("preset_error_lsb", preset_error, "short DCO runs against the transistor held run")
+    report.add("lsb_time_ps", lsb_time * 1e12, "short DCO runs")
+    report.add("divider_delay_ps", held["divider_delay"] * 1e12, "transistor held run, modulo one DCO period", 1)
+    report.add("ref_rise_ps", held["ref_rise"] * 1e12, "transistor held run, 10 to 90 %", 1)
+    return band, level, step, fit, lsb_time, held, preset_error
+
+
+def split_loop(workdir, header, netlist, supply, began, report):
+    band, level, step, fit, lsb_time, held, preset_error = preset_and_held(workdir, header, netlist, supply, report)
+    slope = np.polyval(np.polyder(fit), int(level))
+    codes, values = anchored_table(fit, int(level), held["frequency"])
+    table_path = os.path.join(workdir, "loop_table.csv")
+    write_table(table_path, band, codes, values)
+    band_width = lock_band(BETA_LSB, lsb_time)
+
+    # SETTLING RUN
+    for cycles in (100, SETTLING_CYCLES):
+        settling = settling_run(workdir, header, netlist, supply, band, level, fit, held, cycles)
+        errors = settling["errors"]
+        samples = settling["samples"]
+        closed = slice(FIRST_DECISION, samples.size)
+        point, aperture = decision_point(errors[closed], samples[closed])
+        start = lock_cycle(errors[closed], point, band_width)
+        if start is not None:
+            break
+    settled = start is not None
+    if settled:
+        last = FIRST_DECISION + start + HOLD_CYCLES
+        window = slice(FIRST_DECISION + start, last)
+        settling_locked = int(samples[window].min() == 0 and samples[window].max() == 1)
+    else:
+        last = samples.size - 1
+        window = slice(last - HOLD_CYCLES, last)
+        settling_locked = 0
+    level_final = integrator_after(level, ALPHA_LSB, samples[FIRST_DECISION:last])
+    pins = np.interp(settling["reference"][last] + PERIOD / 4, settling["time"], settling["waves"]["integral"])
+    if int(round(pins)) != int(level_final):
+        raise MeasureError(f"integrator rebuilt as {level_final:.4f} but the logic shows {pins:.0f}")
+    settled_error = errors[last]
+    limit_cycle = float(np.ptp(errors[window]))
+    log(f"settling run: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock band "
+        f"+-{band_width * 1e12:.2f} ps, lock rule met at cycle {start}, ends at {settled_error * 1e12:.2f} ps "
+        f"with level {level_final:.4f} (settling run)")
+    write_trace(os.path.join(workdir, "settling_trace.csv"),
+                {"ref_edge_s": list(settling["reference"][:samples.size]), "phase_error_s": list(errors[:samples.size]),
+                 "early": [int(value) for value in samples]})
+
+    # TEN TRANSISTOR CYCLES
+    delay = start_delay(held, level, level_final, slope, settled_error)
+    step_time = delay + (FIRST_DECISION + 1) * PERIOD
+    stop = held["reference"][FIRST_DECISION + JUDGED_CYCLES - 1] + delay + 0.6 * PERIOD
+    run = transistor_run(workdir, header, netlist, supply, "cycles", band, level_final, delay, stop, step_time)
+    judged = slice(FIRST_DECISION, FIRST_DECISION + JUDGED_CYCLES)
+    reference = run["reference"][judged]
+    if reference.size != JUDGED_CYCLES:
+        raise MeasureError(f"the transistor run has {reference.size} judged ref edges, not {JUDGED_CYCLES}")
+    cycle_errors = pair_edges(reference, run["feedback"], PERIOD)
+    early = decisions(run["time"], run["waves"]["early"], falls_after(reference, run["falls"]), supply / 2)
+    feedback = np.array([run["feedback"][np.argmin(np.abs(run["feedback"] - edge))] for edge in reference])
+    oscillator = measure.crossings(run["time"], run["waves"]["tank"], 0.0, "rise")
+    count_total, counts = count_errors(feedback, oscillator)
+    cycle_codes = codes_in_periods(run["time"], run["waves"]["code"], feedback)
+    checks, ratios = judge_cycles(cycle_errors, early, cycle_codes, feedback, counts, settled_error, limit_cycle,
+                                  point, aperture, band_width, lsb_time)
+    power = mean_power(run["time"], run["waves"]["supply"], supply, reference[0], reference[-1])
+    transistor_settle, transistor_rise = step_figures(reference, cycle_errors, -PHASE_STEP)
+    log("ten transistor cycles: " + ", ".join(f"{name} {'pass' if value else 'FAIL'}" for name, value in checks.items())
+        + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} of the local fine gain"
+        + f"; start delay {delay * 1e9:.4f} ns (transistor run)")
+    locked = int(settling_locked and all(checks.values()) and abs(preset_error) <= 1)
+
+    # MODEL
+    model_errors = None
+    try:
+        model_errors, model_early = run_model(table_path, band, level_final, BETA_LSB, ALPHA_LSB, cycle_errors[0],
+                                              PHASE_STEP, JUDGED_CYCLES, point, held["divider_delay"])
+        model_settle, model_rise = step_figures(reference, model_errors, -PHASE_STEP)
+        settle_error, bandwidth_error = (agreement(model_settle, transistor_settle),
+                                         agreement(0.35 / model_rise, 0.35 / transistor_rise))
+    except MeasureError as error:
+        log(f"model comparison not made: {error}")
+        settle_error = bandwidth_error = model_settle = model_rise = None
+    write_trace(os.path.join(workdir, "cycles_trace.csv"),
+                {"ref_edge_s": list(reference), "transistor_error_s": list(cycle_errors), "early": list(early),
+                 "model_error_s": list(model_errors) if model_errors is not None else [np.nan] * reference.size})
+
+    report.add("locked", locked, "settling run and ten transistor cycles")
+    report.add("count_errors", count_total, "ten transistor cycles")
+    report.add("power_mw", power * 1e3, "ten transistor cycles, every analog block")
+    report.add("settle_error_pct", settle_error, "model against the ten transistor cycles", 1)
+    report.add("bw_error_pct", bandwidth_error, "model against the ten transistor cycles", 1)
+    report.add("transistor_settle_ns", transistor_settle * 1e9, "ten transistor cycles")
+    report.add("transistor_bw_mhz", 0.35 / transistor_rise / 1e6, "ten transistor cycles", 2)
+    report.add("model_settle_ns", None if model_settle is None else model_settle * 1e9, "model, step mode")
+    report.add("model_bw_mhz", None if model_rise is None else 0.35 / model_rise / 1e6, "model, step mode", 2)
+    report.add("settling_locked", settling_locked, "settling run")
+    report.add("settling_cycles", -1 if start is None else int(start), "settling run, cycles before the lock window")
+    report.add("detector_point_ps", point * 1e12, "settling run", 2)
+    report.add("detector_aperture_ps", aperture * 1e12, "settling run", 2)
+    report.add("first_error_ps", cycle_errors[0] * 1e12, "ten transistor cycles", 2)
+    report.add("settled_error_ps", settled_error * 1e12, "settling run", 2)
+    report.add("run_minutes", (clock.time() - began) / 60, "whole bench, wall time", 1)
+    report.emit()
+    return 0
+
+
+def full_loop(workdir, header, netlist, supply, began, report):
+    """The whole transistor loop from the settling run's start, through the lock rule and the step."""
+    band, level, step, fit, lsb_time, held, preset_error = preset_and_held(workdir, header, netlist, supply, report)
+    slope = np.polyval(np.polyder(fit), int(level))
+    delay = start_delay(held, level, level, slope, PHASE_ERROR)
+    step_edge = FIRST_DECISION + FULL_LOCK_CYCLES
+    step_time = delay + (step_edge + 1) * PERIOD
+    last_edge = step_edge + FULL_STEP_CYCLES
+    stop = held["reference"][FIRST_DECISION] + delay + (last_edge - FIRST_DECISION + 0.6) * PERIOD
+    run = transistor_run(workdir, header, netlist, supply, "full", band, level, delay, stop, step_time)
+    reference = run["reference"][:last_edge + 1]
+    if reference.size != last_edge + 1:
+        raise MeasureError(f"the whole loop has {reference.size} ref edges, not {last_edge + 1}")
+    errors = pair_edges(reference, run["feedback"], PERIOD)
+    samples = decisions(run["time"], run["waves"]["early"], falls_after(reference, run["falls"]), supply / 2)
+    band_width = lock_band(BETA_LSB, lsb_time)
+    closed = slice(FIRST_DECISION, step_edge + 1)
+    point, aperture = decision_point(errors[closed], samples[closed])
+    start = lock_cycle(errors[closed], point, band_width)
+    feedback = np.array([run["feedback"][np.argmin(np.abs(run["feedback"] - edge))] for edge in reference[1:]])
+    oscillator = measure.crossings(run["time"], run["waves"]["tank"], 0.0, "rise")
+    count_total, counts = count_errors(feedback, oscillator)
+    power = mean_power(run["time"], run["waves"]["supply"], supply, reference[FIRST_DECISION], reference[-1])
+    after = slice(step_edge, step_edge + JUDGED_CYCLES)
+    after_feedback = feedback[step_edge - 1:step_edge - 1 + JUDGED_CYCLES]
+    checks, ratios = judge_cycles(errors[after], samples[after],
+                                  codes_in_periods(run["time"], run["waves"]["code"], after_feedback),
+                                  after_feedback, counts[step_edge - 1:step_edge + JUDGED_CYCLES - 2],
+                                  errors[step_edge], 0.0, point, aperture, band_width, lsb_time)
+    settle, rise = step_figures(reference[after], errors[after], -PHASE_STEP)
+    held_lock = start is not None and start + HOLD_CYCLES <= step_edge - FIRST_DECISION + 1
+    if held_lock:
+        window = slice(FIRST_DECISION + start, FIRST_DECISION + start + HOLD_CYCLES)
+        held_lock = samples[window].min() == 0 and samples[window].max() == 1
+    locked = int(held_lock and count_total == 0 and all(checks.values()) and abs(preset_error) <= 1)
+    log(f"whole loop: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock rule met at "
+        f"cycle {start}; after the step " + ", ".join(f"{name} {'pass' if value else 'FAIL'}"
+                                                       for name, value in checks.items())
+        + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} (whole transistor loop)")
+    write_trace(os.path.join(workdir, "full_trace.csv"),
+                {"ref_edge_s": list(reference), "phase_error_s": list(errors), "early": list(samples)})
+    report.add("full_locked", locked, "whole transistor loop")
+    report.add("full_lock_cycle", -1 if start is None else int(start), "whole transistor loop")
+    report.add("full_count_errors", count_total, "whole transistor loop")
+    report.add("full_power_mw", power * 1e3, "whole transistor loop, every analog block")
+    report.add("full_settle_ns", settle * 1e9, "whole transistor loop, after the step")
+    report.add("full_bw_mhz", 0.35 / rise / 1e6, "whole transistor loop, after the step", 2)
+    report.add("full_detector_point_ps", point * 1e12, "whole transistor loop", 2)
+    report.add("full_first_error_ps", errors[FIRST_DECISION] * 1e12, "whole transistor loop", 2)
+    report.add("run_minutes", (clock.time() - began) / 60, "whole bench, wall time", 1)
+    report.emit()
     return 0
 
 

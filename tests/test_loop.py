@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -69,23 +70,9 @@ def test_count_errors_of_a_right_and_a_wrong_divider():
 
 # LOCK
 
-def test_lock_band():
+def test_lock_band_of_beta_and_lsb_time():
     assert loop.lock_band(4, 1.25e-12) == pytest.approx(30e-12)
     assert loop.lock_band(8, 1.25e-12) == pytest.approx(50e-12)
-
-
-def test_is_locked_needs_both_signs_band_and_counts():
-    band = 30e-12
-    errors = np.array([5e-12, -8e-12, 12e-12, -3e-12])
-    assert loop.is_locked(errors, [0, 1, 0, 1], band, 0) == 1
-    assert loop.is_locked(errors, [1, 1, 1, 1], band, 0) == 0
-    assert loop.is_locked(errors, [0, 0, 0, 0], band, 0) == 0
-    assert loop.is_locked(errors, [0, 1, 0, 1], band, 1) == 0
-    assert loop.is_locked(np.append(errors, 31e-12), [0, 1, 0, 1], band, 0) == 0
-    assert loop.is_locked(np.append(errors, -31e-12), [0, 1, 0, 1], band, 0) == 0
-    assert loop.is_locked(np.append(errors, np.nan), [0, 1, 0, 1], band, 0) == 0
-    with pytest.raises(MeasureError):
-        loop.is_locked([], [0, 1], band, 0)
 
 
 def test_settling_time_finds_the_last_exit():
@@ -122,9 +109,10 @@ def band_table(top, step, bands, codes=(64, 128, 192), band_step=40e6):
 
 def test_choose_preset_finds_the_code():
     table = band_table(3.5e9, 0.4e6, range(5, 10))
-    band, level, step, _ = loop.choose_preset(table, 3.2e9)
+    band, level, step, fit = loop.choose_preset(table, 3.2e9)
     assert table[(band, 64)] - (level - 64) * 0.4e6 == pytest.approx(3.2e9, rel=1e-9)
     assert step == pytest.approx(0.4e6)
+    assert np.polyval(fit, level) == pytest.approx(3.2e9, rel=1e-9)
     assert abs(level - 127.5) < 50
 
 
@@ -185,3 +173,262 @@ def test_check_log_allows_reversals_only_while_the_preset_loads():
         loop.check_log("doAnalyses: TRAN:  Timestep too small\n")
     with pytest.raises(MeasureError):
         loop.check_log("rioma_cosim: preset.hex has no valid word 3, so the logic stops\nFATAL: $fatal(1)\n")
+
+
+# INTEGRATOR
+
+def test_integrator_after_counts_decisions():
+    assert loop.integrator_after(100.0, 0.0625, [1, 1, 0, 1]) == pytest.approx(100.125)
+    assert loop.integrator_after(100.0, 0.0625, [0, 0, 0, 1]) == pytest.approx(99.875)
+    assert loop.integrator_after(0.03, 0.0625, [0]) == 0.0
+    with pytest.raises(MeasureError):
+        loop.integrator_after(100.0, 0.0625, [1, 2])
+
+
+# EDGES
+
+def test_transition_time_of_a_known_ramp():
+    time = np.linspace(0, 1e-9, 10001)
+    rising = np.clip((time - 0.2e-9) / 100e-12, 0, 1) * 1.8
+    assert loop.transition_time(time, rising, 0, 1.8, "rise", 0) == pytest.approx(80e-12, abs=0.2e-12)
+    falling = 1.8 - np.clip((time - 0.2e-9) / 200e-12, 0, 1) * 1.8
+    assert loop.transition_time(time, falling, 0, 1.8, "fall", 0) == pytest.approx(160e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        loop.transition_time(time, rising, 0, 1.8, "rise", 0.5e-9)
+
+
+def test_wrapped_delay_takes_the_preceding_edge_modulo_a_period():
+    tank = np.arange(0, 40) * 312.5e-12
+    feedback = tank[[8, 16, 24]] + 400e-12
+    assert loop.wrapped_delay(feedback, tank, 312.5e-12) == pytest.approx(87.5e-12)
+    with pytest.raises(MeasureError):
+        loop.wrapped_delay(feedback, [], 312.5e-12)
+
+
+# DECISION POINT
+
+def test_decision_point_of_a_clean_detector():
+    errors = np.array([-30, -12, -4, 2, 9, 25]) * 1e-12
+    early = np.array([1, 1, 1, 0, 0, 0])
+    point, aperture = loop.decision_point(errors, early)
+    assert point == pytest.approx(-1e-12)
+    assert aperture == pytest.approx(3e-12)
+    point, aperture = loop.decision_point(errors[::-1], early[::-1])
+    assert point == pytest.approx(-1e-12)
+
+
+def test_decision_point_with_an_offset_and_an_exception():
+    errors = np.array([-40, -31, -29, -27.5, -26, -20, -5, 10]) * 1e-12
+    early = np.array([1, 1, 1, 0, 1, 0, 0, 0])
+    point, aperture = loop.decision_point(errors, early)
+    assert -29e-12 < point < -20e-12
+    assert aperture >= abs(-26e-12 - point) - 1e-15
+    assert loop.decision_point(errors[::-1], early[::-1])[0] == pytest.approx(point)
+
+
+def test_decision_point_needs_both_decisions_and_whole_errors():
+    with pytest.raises(MeasureError):
+        loop.decision_point([1e-12, 2e-12], [1, 1])
+    with pytest.raises(MeasureError):
+        loop.decision_point([1e-12, np.nan], [1, 0])
+    with pytest.raises(MeasureError):
+        loop.decision_point([1e-12], [1, 0])
+
+
+def test_sign_errors_beyond_the_aperture():
+    errors = np.array([-10, -1, 1, 10]) * 1e-12
+    assert loop.sign_errors(errors, [1, 0, 1, 0], 0.0, 2e-12) == 0
+    assert loop.sign_errors(errors, [0, 1, 0, 1], 0.0, 2e-12) == 2
+    assert loop.sign_errors(errors, [1, 1, 0, 0], -20e-12, 2e-12) == 2
+
+
+# LOCK RULE
+
+def test_lock_cycle_finds_the_first_held_run():
+    errors = np.concatenate([[60, 40, 31], np.full(32, 5), [40]]) * 1e-12
+    assert loop.lock_cycle(errors, 0.0, 30e-12) == 3
+    assert loop.lock_cycle(errors[:-3], 0.0, 30e-12) is None
+    assert loop.lock_cycle(errors - 20e-12, -20e-12, 30e-12) == 3
+    assert loop.lock_cycle(errors, 20e-12, 30e-12) == 1
+
+
+# TEN CYCLES
+
+LSB_TIME = 1.1e-12
+
+
+def bang_bang(start_error, cycles=10, step=-20e-12, point=0.0, gain=LSB_TIME, invert=False):
+    """A bang-bang loop with two cycles of delay, as the ten cycles see it."""
+    errors, early, codes, feedback = [start_error], [], [], [0.0]
+    previous = 1
+    for n in range(cycles):
+        decision = int(errors[n] < point)
+        early.append(1 - decision if invert else decision)
+        code = 128 + loop.BETA_LSB * (1 if previous else -1)
+        codes.append(code)
+        previous = decision
+        period = loop.PERIOD + gain * (code - 128)
+        feedback.append(feedback[-1] + period)
+        errors.append(errors[-1] + period - loop.PERIOD + (step if n == 0 else 0.0))
+    return np.array(errors[:cycles]), np.array(early), np.array(codes[:cycles - 1]), np.array(feedback[:cycles])
+
+
+def judge(errors, early, codes, feedback, settled=3e-12, limit=6e-12):
+    counts = np.full(feedback.size - 1, 32)
+    return loop.judge_cycles(errors, early, codes, feedback, counts, settled, limit, 0.0, 1e-12, 27e-12, LSB_TIME)
+
+
+def test_judge_cycles_passes_a_locked_loop():
+    checks, ratios = judge(*bang_bang(3e-12))
+    assert all(checks.values()), checks
+    assert np.allclose(ratios, 1.0)
+
+
+def test_judge_cycles_fails_a_start_one_dco_period_off():
+    errors, early, codes, feedback = bang_bang(3e-12)
+    checks, _ = judge(errors + loop.DCO_PERIOD, early, codes, feedback)
+    assert not checks["first_error"] and not checks["early_sign"] and not checks["back_in_band"]
+    checks, _ = judge(*bang_bang(3e-12 + loop.DCO_PERIOD))
+    assert not checks["first_error"]
+
+
+def test_judge_cycles_fails_early_inverted():
+    errors, early, codes, feedback = bang_bang(3e-12)
+    checks, _ = judge(errors, 1 - early, codes, feedback)
+    assert not checks["early_sign"] and not checks["correction_sign"]
+
+
+def test_judge_cycles_fails_a_gain_off_by_a_factor_of_two():
+    for gain in (2 * LSB_TIME, LSB_TIME / 2):
+        checks, _ = judge(*bang_bang(3e-12, gain=gain))
+        assert not checks["correction_slope"]
+    checks, _ = judge(*bang_bang(3e-12, gain=1.15 * LSB_TIME))
+    assert checks["correction_slope"]
+
+
+def test_judge_cycles_fails_a_wrong_count():
+    errors, early, codes, feedback = bang_bang(3e-12)
+    counts = np.full(feedback.size - 1, 32)
+    counts[4] = 31
+    checks, _ = loop.judge_cycles(errors, early, codes, feedback, counts, 3e-12, 6e-12, 0.0, 1e-12, 27e-12,
+                                  LSB_TIME)
+    assert not checks["count"]
+
+
+def test_corrections_known_ratios_and_garbled_inputs():
+    feedback = np.cumsum([0, 10e-9, 10e-9 + 8 * LSB_TIME, 10e-9, 10e-9 + 8 * LSB_TIME])
+    codes = np.array([124, 132, 124, 132])
+    ratios, wrong = loop.corrections(feedback, codes, [1, 0, 1, 0], LSB_TIME, 4)
+    assert np.allclose(ratios, 1.0) and wrong == 0
+    ratios, wrong = loop.corrections(feedback, codes, [0, 1, 0, 1], LSB_TIME, 4)
+    assert wrong == 3
+    with pytest.raises(MeasureError):
+        loop.corrections(feedback, np.full(4, 128), [1, 0, 1, 0], LSB_TIME, 4)
+    with pytest.raises(MeasureError):
+        loop.corrections(feedback[:2], codes, [1], LSB_TIME, 4)
+
+
+# STEP RESPONSE
+
+def test_step_figures_of_a_linear_recovery():
+    edges = np.arange(8) * 10e-9
+    errors = np.array([0, -20, -20, -15, -10, -5, 0, 5]) * 1e-12
+    settle, rise = loop.step_figures(edges, errors, -20e-12)
+    assert settle == pytest.approx(50e-9)
+    assert rise == pytest.approx(32e-9)
+    settle, rise = loop.step_figures(edges, -errors, 20e-12)
+    assert (settle, rise) == (pytest.approx(50e-9), pytest.approx(32e-9))
+
+
+def test_step_figures_fail_a_wrong_sign_or_no_recovery():
+    edges = np.arange(8) * 10e-9
+    errors = np.array([0, -20, -20, -15, -10, -5, 0, 5]) * 1e-12
+    with pytest.raises(MeasureError):
+        loop.step_figures(edges, errors, 20e-12)
+    with pytest.raises(MeasureError):
+        loop.step_figures(edges, np.array([0, -20, -20, -20, -19, -18, -17, -16]) * 1e-12, -20e-12)
+    with pytest.raises(MeasureError):
+        loop.step_figures(edges, np.append(errors[:-1], np.nan), -20e-12)
+
+
+def test_agreement_both_ways():
+    assert loop.agreement(12.0, 10.0) == pytest.approx(20.0)
+    assert loop.agreement(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    with pytest.raises(MeasureError):
+        loop.agreement(10.0, 0.0)
+
+
+# MODEL OUTPUT
+
+MODEL_TEXT = "".join(f"cycle {n} error_ps {3.0 - 2 * n:.2f} early {int(n > 1)} code {128 + n}\n" for n in range(3))
+
+
+def test_parse_model_reads_the_cycles():
+    errors, early = loop.parse_model(MODEL_TEXT + "DONE\n", 3)
+    assert np.allclose(errors, [3e-12, 1e-12, -1e-12])
+    assert list(early) == [0, 0, 1]
+
+
+def test_parse_model_fails_garbled_output():
+    with pytest.raises(MeasureError):
+        loop.parse_model(MODEL_TEXT, 3)
+    with pytest.raises(MeasureError):
+        loop.parse_model(MODEL_TEXT + "DONE\n", 4)
+    with pytest.raises(MeasureError):
+        loop.parse_model(MODEL_TEXT.replace("error_ps 1.00", "error_ps one") + "DONE\n", 3)
+    with pytest.raises(MeasureError):
+        loop.parse_model(MODEL_TEXT.replace("cycle 1", "cycle 2") + "DONE\n", 3)
+
+
+# TUNING TABLE
+
+def test_anchored_table_passes_through_the_held_frequency():
+    fit = np.array([-1e2, -0.4e6, 3.3e9])
+    codes, values = loop.anchored_table(fit, 120, 3.2e9)
+    assert values[120] == pytest.approx(3.2e9)
+    assert values[121] - values[120] == pytest.approx(np.polyval(fit, 121) - np.polyval(fit, 120))
+    with pytest.raises(MeasureError):
+        loop.anchored_table(-fit, 120, 3.2e9)
+
+
+# BEHAVIOURAL OSCILLATOR
+
+OSCILLATOR_ARGUMENTS = ["+band=7", "+center=128", "+f_hz=3.2e9", "+slope_hz=-0.4e6", "+curve_hz=0",
+                        "+divider_delay_s=300e-12", "+skew_s=-5e-12", "+first_edge_s=20.06e-9", "+hold_s=1e-9",
+                        "+start_code=128"]
+
+
+def run_oscillator(tmp_path, arguments):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    output = tmp_path / "oscillator.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(output),
+                               os.path.join(root, "tests", "cases", "loop_oscillator_tb.sv"),
+                               os.path.join(root, "rtl", "cosim", "rioma_oscillator_cosim.sv")],
+                              capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(output), *arguments], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if "$finish" not in line]
+    assert lines[-1] == "DONE"
+    rises = np.array([float(line.split()[1]) for line in lines if line.startswith("rise")]) * 1e-15
+    falls = np.array([float(line.split()[1]) for line in lines if line.startswith("fbb_fall")]) * 1e-15
+    fitted = [line for line in lines if line.startswith("fitted")][0].split()[1]
+    return rises, falls, fitted, result.stdout
+
+
+def test_oscillator_period_phase_and_code_step(tmp_path):
+    rises, falls, fitted, _ = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS)
+    assert rises[1] == pytest.approx(20.06e-9, abs=1e-15)
+    assert rises[2] - rises[1] == pytest.approx(32 / 3.2e9, abs=1e-15)
+    # The code rises 16 LSB at 35 ns, 5.24 ns after the tank crossing of the rise at 30.06 ns.
+    lower = 3.2e9 - 16 * 0.4e6
+    before = 35e-9 - 29.76e-9
+    assert rises[3] - rises[2] == pytest.approx(before + (32 - before * 3.2e9) / lower, abs=1e-15)
+    assert rises[4] - rises[3] == pytest.approx(32 / lower, abs=1e-15)
+    assert falls[1] - rises[1] == pytest.approx(-5e-12, abs=1e-15)
+    assert fitted == "0"
+
+
+def test_oscillator_stops_without_its_fit(tmp_path):
+    rises, _, fitted, text = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS[:-1])
+    assert "Error:" in text and fitted == "0"
