@@ -5,24 +5,24 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop plots signoff clean
+.PHONY: all setup build test loop loop-full plots signoff clean
 
 all: build
 
 # BUILD
 RTL := rtl/rioma_pkg.sv $(filter-out rtl/rioma_pkg.sv,$(wildcard rtl/*.sv))
 COSIM := build/rtl/rioma_cosim.vvp
-OSCILLATOR := build/rtl/rioma_oscillator_cosim.vvp
+SETTLING := build/rtl/rioma_settling_cosim.vvp
 
-build: $(COSIM) $(OSCILLATOR)
+build: $(COSIM) $(SETTLING)
 
 $(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_cosim $(RTL) rtl/cosim/rioma_cosim.sv
 
-$(OSCILLATOR): rtl/cosim/rioma_oscillator_cosim.sv
+$(SETTLING): $(RTL) rtl/cosim/rioma_cosim.sv rtl/cosim/rioma_oscillator_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ -s rioma_oscillator_cosim $<
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_settling_cosim $(RTL) rtl/cosim/rioma_cosim.sv rtl/cosim/rioma_oscillator_cosim.sv
 
 # LOGIC CHECKS
 .PHONY: rtl-test cosim-smoke standin synth-count
@@ -49,8 +49,14 @@ test: setup build
 
 # MAIN JOB
 loop: setup build
-	signoff sim signoff/rioma.toml loop --corner tt
-	$(PYTHON) benches/plot_loop.py build/signoff/rioma.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	signoff sim signoff/rioma.toml loop --corner tt --out build/loop/tt
+	$(PYTHON) benches/plot_loop.py build/loop/tt/spec/loop/tt doc/plots/lock_tt.png
+
+# The whole transistor loop through lock and the phase step takes well over half an hour a corner.
+CORNER ?= tt
+loop-full: setup build
+	RIOMA_LOOP_RUN=full signoff sim signoff/rioma.toml loop --corner $(CORNER) --out build/loop-full/$(CORNER); \
+	status=$$?; grep -h "loop bench:" build/loop-full/$(CORNER)/spec/loop/$(CORNER)/command.log; exit $$status
 
 # SIGN-OFF
 signoff: build

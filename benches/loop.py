@@ -2,6 +2,7 @@
 
 import csv
 import os
+import re
 import subprocess
 import sys
 import time as clock
@@ -34,7 +35,7 @@ HELD_CYCLES = 6
 HELD_FIRST_FIT = 2        # held-run edges before this one fall in the tank loads' settling
 SLOPE_TOLERANCE = 0.2
 COSIM = "build/rtl/rioma_cosim.vvp"
-OSCILLATOR = "build/rtl/rioma_oscillator_cosim.vvp"
+SETTLING = "build/rtl/rioma_settling_cosim.vvp"
 MODEL = "build/model/rioma_model.vvp"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SETUP_END = 1e-9          # the shell writes its registers in the first 40 ps
@@ -424,6 +425,23 @@ def anchored_table(fit, code, frequency):
     return codes, values
 
 
+def recentred_level(fit, code, frequency, target):
+    """Fine level at which the fitted curve, moved through frequency at code, gives target."""
+    moved = np.array(fit, dtype=float)
+    moved[-1] += frequency - np.polyval(fit, code) - target
+    roots = [root.real for root in np.roots(moved) if abs(root.imag) < 1e-9 and 0 <= root.real < 255]
+    if len(roots) != 1:
+        raise MeasureError(f"no single fine level reaches the target after recentring at code {code}")
+    return roots[0]
+
+
+def level_error(first_period, held_code, level, lsb_time):
+    """Level less the transistors' own lock level, from an fb period run at a held code."""
+    if lsb_time <= 0 or not np.isfinite(first_period):
+        raise MeasureError("no period or LSB time for the level check")
+    return level - held_code + (first_period - PERIOD) / lsb_time
+
+
 # DECKS
 
 def logic_outputs():
@@ -541,9 +559,9 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
 def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_path, oscillator):
     """Bias, receiver and detector as transistors; the logic and a fitted oscillator in d_cosim."""
     half = supply / 2
-    fit = oscillator
-    arguments = " ".join(f'"+{key}={value:.12g}"' for key, value in fit["plusargs"].items())
-    code_pins = [f"d_{name}" for name in logic_outputs() if name.startswith(("band", "fine"))]
+    arguments = " ".join(f'"+{key}={value:.12g}"' for key, value in oscillator["plusargs"].items())
+    recorded = ["fitted"] + [f"code{bit}" for bit in range(7, -1, -1)] + [f"integral{bit}" for bit in range(7, -1, -1)] \
+        + ["preset_loaded"]
     lines = [
         "rioma settling run",
         f".include {header}",
@@ -566,18 +584,22 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         "xdco_diode ib_dco ib_dco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xdiv_diode ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
-        *logic_lines(preset_path, supply),
-        "",
-        "* OSCILLATOR AND DIVIDER",
-        *continued("aoscillator [", code_pins, "] [d_fb_model d_fbb_model d_fitted] oscillator"),
-        f'.model oscillator d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, OSCILLATOR)}" {arguments}] '
-        f"delay={COSIM_DELAY:g}",
-        "afb [d_fb_model d_fitted] [fb fitted] fb_bridge",
+        "* LOGIC, OSCILLATOR AND DIVIDER",
+        "ainputs [ref early en] [d_ref d_early d_en] input_bridge",
+        f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12",
+        *continued("alogic [d_ref d_early d_en] [d_fb_model d_fbb_model",
+                   [f"d_{name}" for name in recorded], "] settling"),
+        f'.model settling d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, SETTLING)}" '
+        f'"+preset:{preset_path}" {arguments}] delay={COSIM_DELAY:g}',
+        "afb [d_fb_model] [fb] fb_bridge",
         f".model fb_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
-        f"t_rise={fit['fb_ramp']:.6g} t_fall={fit['fb_ramp']:.6g}",
+        f"t_rise={oscillator['fb_ramp']:.6g} t_fall={oscillator['fb_ramp']:.6g}",
         "afbb [d_fbb_model] [fbb] fbb_bridge",
         f".model fbb_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
-        f"t_rise={fit['fbb_ramp']:.6g} t_fall={fit['fbb_ramp']:.6g}",
+        f"t_rise={oscillator['fbb_ramp']:.6g} t_fall={oscillator['fbb_ramp']:.6g}",
+        *continued("aoutputs [", [f"d_{name}" for name in recorded], "]"),
+        *continued("+ [", recorded, "] output_bridge"),
+        f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
         "",
         dco.TRAN_OPTIONS,
         f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
@@ -616,20 +638,40 @@ def check_log(text, setup_end=SETUP_END):
     spice.check_cosim(text, setup_end)
 
 
+def check_settling_log(text, longest=dco.MAX_STEP):
+    """As check_log, but the shim may run ahead of ngspice by at most one time step.
+
+    The oscillator schedules its own fb edges, so Icarus runs to the next edge while ngspice
+    may still reject the step that reaches it. Only the logic's inputs (ref, early, en) then
+    arrive up to one step late, which moves no decision: early is sampled half a period after
+    it settles. A larger reversal fails the run.
+    """
+    kept = []
+    for line in text.splitlines():
+        reversal = spice.REVERSAL.search(line)
+        if reversal:
+            ahead, behind = (float(value) for value in re.findall(r"\(([-+0-9.eE]+)->([-+0-9.eE]+)\)", line)[0])
+            if ahead - behind > longest:
+                raise MeasureError(f"the logic ran {ahead - behind:.3g} s ahead of ngspice: {line.strip()}")
+            continue
+        kept.append(line)
+    spice.check_cosim("\n".join(kept), SETUP_END)
+
+
 def write_preset(path, words):
     with open(path, "w") as handle:
         handle.write("\n".join(f"{word:04x}" for word in words) + "\n")
 
 
-def simulate(workdir, name, supply, writer, waves):
-    """Write a deck with writer(deck, preset, data), run it and read its waves."""
+def simulate(workdir, name, supply, writer, waves, check=check_log):
+    """Write a deck with writer(deck, data), run it and read its waves."""
     deck_path = os.path.join(workdir, f"{name}.sp")
     data_path = os.path.join(workdir, f"{name}.txt")
     if os.path.exists(data_path):
         os.remove(data_path)
     writer(deck_path, data_path)
     began = clock.process_time()
-    spice.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check_log)
+    spice.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check)
     time, columns = measure.read_wrdata(data_path, waves)
     if np.max(columns["loaded"]) < supply / 2:
         raise MeasureError(f"{name}: the logic did not load its preset")
@@ -712,15 +754,15 @@ def held_run(workdir, header, netlist, supply, band, level):
     )
 
 
-def settling_run(workdir, header, netlist, supply, band, level, fit, held, cycles):
+def settling_run(workdir, header, netlist, supply, band, measured, level, fit, held, cycles):
     """The settling run: transistor front end, the logic, and the oscillator fitted at this corner."""
     fb_ramp = held["fb_rise"] / 0.8
     fbb_ramp = held["fbb_fall"] / 0.8
     # The bridge's crossing at half supply comes half a ramp after its event.
     target = held["reference"][FIRST_DECISION] + PHASE_ERROR
     plusargs = {
-        "band": band, "center": int(level), "f_hz": held["frequency"],
-        "slope_hz": np.polyval(np.polyder(fit), int(level)), "curve_hz": fit[0],
+        "band": band, "center": int(measured), "f_hz": held["frequency"],
+        "slope_hz": np.polyval(np.polyder(fit), int(measured)), "curve_hz": fit[0],
         "divider_delay_s": held["divider_delay"] - fb_ramp / 2 - COSIM_DELAY,
         "skew_s": held["skew"] + fb_ramp / 2 - fbb_ramp / 2,
         "first_edge_s": target - fb_ramp / 2 - COSIM_DELAY,
@@ -733,7 +775,7 @@ def settling_run(workdir, header, netlist, supply, band, level, fit, held, cycle
     write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
     stop = (FIRST_DECISION + cycles + 0.7) * PERIOD
     time, waves, began = simulate(workdir, "settling", supply, lambda deck, data: write_settling_deck(
-        deck, header, netlist, preset_path, supply, stop, data, oscillator), SETTLING_WAVES)
+        deck, header, netlist, preset_path, supply, stop, data, oscillator), SETTLING_WAVES, check_settling_log)
     if np.min(waves["fitted"][time > SETUP_END]) < supply / 2:
         raise MeasureError("the settling run left the fitted band")
     reference, falls, feedback = edges(time, waves, supply)
@@ -781,7 +823,7 @@ def main():
     except MeasureError as error:
         log(str(error))
         return 1
-    for path in (COSIM, OSCILLATOR):
+    for path in (COSIM, SETTLING):
         if not os.path.exists(os.path.join(ROOT, path)):
             log(f"{path} is not built (make build)")
             return 1
@@ -810,35 +852,41 @@ def write_trace(path, columns):
 
 
 def preset_and_held(workdir, header, netlist, supply, report):
-    """Step 1: band, level and tuning fit from short DCO runs, then the held run on the loop deck."""
+    """Step 1: band and tuning fit from short DCO runs, then the held run on the loop's own deck.
+
+    The level is recentred on the held run, because the short DCO runs step at exactly the
+    maximum step while the loop deck takes shorter steps, and the trapezoidal rule's lag of
+    the tank follows the step (0.46 MHz at fast between 6.25 and 5.9 ps).
+    """
     target = DIVIDE * F_REF
     band, level, step, fit = preset_search(workdir, header, netlist, target)
     lsb_time = step / target * PERIOD
     log(f"preset band {band} level {level:.3f}, {step / 1e6:.4f} MHz a LSB (short DCO runs)")
     held = held_run(workdir, header, netlist, supply, band, level)
-    preset_error = (np.polyval(fit, int(level)) - held["frequency"]) / step
-    log(f"held run: {held['frequency'] / 1e9:.6f} GHz at code {int(level)}, divider delay "
-        f"{held['divider_delay'] * 1e12:.1f} ps modulo one DCO period, fbb skew {held['skew'] * 1e12:.2f} ps, "
-        f"10-90 % ref {held['ref_rise'] * 1e12:.1f} ps, fb {held['fb_rise'] * 1e12:.1f} ps, "
-        f"fbb {held['fbb_fall'] * 1e12:.1f} ps (transistor held run)")
-    report.add("preset_error_lsb", preset_error, "short DCO runs against the transistor held run")
+    offset = (np.polyval(fit, int(level)) - held["frequency"]) / step
+    preset = recentred_level(fit, int(level), held["frequency"], target)
+    log(f"held run: {held['frequency'] / 1e9:.6f} GHz at code {int(level)}, {offset:.3f} LSB from the short "
+        f"DCO runs, preset recentred to {preset:.3f}; divider delay {held['divider_delay'] * 1e12:.1f} ps modulo "
+        f"one DCO period, fbb skew {held['skew'] * 1e12:.2f} ps, 10-90 % ref {held['ref_rise'] * 1e12:.1f} ps, "
+        f"fb {held['fb_rise'] * 1e12:.1f} ps, fbb {held['fbb_fall'] * 1e12:.1f} ps (transistor held run)")
+    report.add("dco_deck_offset_lsb", offset, "short DCO runs against the transistor held run")
     report.add("lsb_time_ps", lsb_time * 1e12, "short DCO runs")
     report.add("divider_delay_ps", held["divider_delay"] * 1e12, "transistor held run, modulo one DCO period", 1)
     report.add("ref_rise_ps", held["ref_rise"] * 1e12, "transistor held run, 10 to 90 %", 1)
-    return band, level, step, fit, lsb_time, held, preset_error
+    return band, level, preset, fit, lsb_time, held
 
 
 def split_loop(workdir, header, netlist, supply, began, report):
-    band, level, step, fit, lsb_time, held, preset_error = preset_and_held(workdir, header, netlist, supply, report)
-    slope = np.polyval(np.polyder(fit), int(level))
-    codes, values = anchored_table(fit, int(level), held["frequency"])
+    band, measured, level, fit, lsb_time, held = preset_and_held(workdir, header, netlist, supply, report)
+    slope = np.polyval(np.polyder(fit), int(measured))
+    codes, values = anchored_table(fit, int(measured), held["frequency"])
     table_path = os.path.join(workdir, "loop_table.csv")
     write_table(table_path, band, codes, values)
     band_width = lock_band(BETA_LSB, lsb_time)
 
     # SETTLING RUN
     for cycles in (100, SETTLING_CYCLES):
-        settling = settling_run(workdir, header, netlist, supply, band, level, fit, held, cycles)
+        settling = settling_run(workdir, header, netlist, supply, band, measured, level, fit, held, cycles)
         errors = settling["errors"]
         samples = settling["samples"]
         closed = slice(FIRST_DECISION, samples.size)
@@ -848,8 +896,13 @@ def split_loop(workdir, header, netlist, supply, began, report):
             break
     settled = start is not None
     if settled:
+        # The ten cycles start from the first edge after the lock rule whose decision is early
+        # and clear of the aperture, so that transistors and model take the same first decision.
         last = FIRST_DECISION + start + HOLD_CYCLES
-        window = slice(FIRST_DECISION + start, last)
+        clear = [index for index in range(last, samples.size)
+                 if samples[index] == 1 and errors[index] < point - aperture]
+        last = clear[0] if clear else last
+        window = slice(FIRST_DECISION + start, FIRST_DECISION + start + HOLD_CYCLES)
         settling_locked = int(samples[window].min() == 0 and samples[window].max() == 1)
     else:
         last = samples.size - 1
@@ -861,6 +914,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
         raise MeasureError(f"integrator rebuilt as {level_final:.4f} but the logic shows {pins:.0f}")
     settled_error = errors[last]
     limit_cycle = float(np.ptp(errors[window]))
+    log(f"settling run: ten transistor cycles start from edge {last}")
     log(f"settling run: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock band "
         f"+-{band_width * 1e12:.2f} ps, lock rule met at cycle {start}, ends at {settled_error * 1e12:.2f} ps "
         f"with level {level_final:.4f} (settling run)")
@@ -869,9 +923,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
                  "early": [int(value) for value in samples]})
 
     # TEN TRANSISTOR CYCLES
-    delay = start_delay(held, level, level_final, slope, settled_error)
+    delay = start_delay(held, measured, level_final, slope, settled_error)
     step_time = delay + (FIRST_DECISION + 1) * PERIOD
-    stop = held["reference"][FIRST_DECISION + JUDGED_CYCLES - 1] + delay + 0.6 * PERIOD
+    stop = held["reference"][FIRST_DECISION] + delay + (JUDGED_CYCLES - 1 + 0.6) * PERIOD
     run = transistor_run(workdir, header, netlist, supply, "cycles", band, level_final, delay, stop, step_time)
     judged = slice(FIRST_DECISION, FIRST_DECISION + JUDGED_CYCLES)
     reference = run["reference"][judged]
@@ -890,7 +944,11 @@ def split_loop(workdir, header, netlist, supply, began, report):
     log("ten transistor cycles: " + ", ".join(f"{name} {'pass' if value else 'FAIL'}" for name, value in checks.items())
         + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} of the local fine gain"
         + f"; start delay {delay * 1e9:.4f} ns (transistor run)")
-    locked = int(settling_locked and all(checks.values()) and abs(preset_error) <= 1)
+    first_period = feedback[1] - feedback[0]
+    preset_error = level_error(first_period, int(level_final), level, lsb_time)
+    settled_level_error = level_error(first_period, int(level_final), level_final, lsb_time)
+    locked = int(settling_locked and all(checks.values()) and abs(preset_error) <= 1
+                 and abs(settled_level_error) <= 1)
 
     # MODEL
     model_errors = None
@@ -916,6 +974,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
     report.add("transistor_bw_mhz", 0.35 / transistor_rise / 1e6, "ten transistor cycles", 2)
     report.add("model_settle_ns", None if model_settle is None else model_settle * 1e9, "model, step mode")
     report.add("model_bw_mhz", None if model_rise is None else 0.35 / model_rise / 1e6, "model, step mode", 2)
+    report.add("preset_error_lsb", preset_error, "preset against the lock level of the ten transistor cycles")
+    report.add("settled_level_error_lsb", settled_level_error,
+               "settled integrator against the lock level of the ten transistor cycles")
     report.add("settling_locked", settling_locked, "settling run")
     report.add("settling_cycles", -1 if start is None else int(start), "settling run, cycles before the lock window")
     report.add("detector_point_ps", point * 1e12, "settling run", 2)
@@ -929,9 +990,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
 
 def full_loop(workdir, header, netlist, supply, began, report):
     """The whole transistor loop from the settling run's start, through the lock rule and the step."""
-    band, level, step, fit, lsb_time, held, preset_error = preset_and_held(workdir, header, netlist, supply, report)
-    slope = np.polyval(np.polyder(fit), int(level))
-    delay = start_delay(held, level, level, slope, PHASE_ERROR)
+    band, measured, level, fit, lsb_time, held = preset_and_held(workdir, header, netlist, supply, report)
+    slope = np.polyval(np.polyder(fit), int(measured))
+    delay = start_delay(held, measured, level, slope, PHASE_ERROR)
     step_edge = FIRST_DECISION + FULL_LOCK_CYCLES
     step_time = delay + (step_edge + 1) * PERIOD
     last_edge = step_edge + FULL_STEP_CYCLES
@@ -961,6 +1022,7 @@ def full_loop(workdir, header, netlist, supply, began, report):
     if held_lock:
         window = slice(FIRST_DECISION + start, FIRST_DECISION + start + HOLD_CYCLES)
         held_lock = samples[window].min() == 0 and samples[window].max() == 1
+    preset_error = level_error(feedback[1] - feedback[0], int(level), level, lsb_time)
     locked = int(held_lock and count_total == 0 and all(checks.values()) and abs(preset_error) <= 1)
     log(f"whole loop: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock rule met at "
         f"cycle {start}; after the step " + ", ".join(f"{name} {'pass' if value else 'FAIL'}"
@@ -968,6 +1030,7 @@ def full_loop(workdir, header, netlist, supply, began, report):
         + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} (whole transistor loop)")
     write_trace(os.path.join(workdir, "full_trace.csv"),
                 {"ref_edge_s": list(reference), "phase_error_s": list(errors), "early": list(samples)})
+    report.add("full_preset_error_lsb", preset_error, "preset against the whole loop's first held cycle")
     report.add("full_locked", locked, "whole transistor loop")
     report.add("full_lock_cycle", -1 if start is None else int(start), "whole transistor loop")
     report.add("full_count_errors", count_total, "whole transistor loop")

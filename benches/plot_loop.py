@@ -1,4 +1,4 @@
-"""Lock transient plot from a loop bench run folder."""
+"""Phase error of the settling run and of the ten transistor cycles, from a loop bench run folder."""
 
 import argparse
 import sys
@@ -12,27 +12,32 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="loop bench run folder holding loop_trace.csv and loop_code.csv")
+    parser.add_argument("run", help="loop bench run folder holding settling_trace.csv and cycles_trace.csv")
     parser.add_argument("output")
-    parser.add_argument("--title", default="Transistor loop at tt (schematic, loop bench)")
+    parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
 
     try:
-        trace = np.genfromtxt(f"{arguments.run}/loop_trace.csv", delimiter=",", names=True)
-        code = np.genfromtxt(f"{arguments.run}/loop_code.csv", delimiter=",", names=True)
-    except OSError as error:
+        settling = np.genfromtxt(f"{arguments.run}/settling_trace.csv", delimiter=",", names=True)
+        cycles = np.genfromtxt(f"{arguments.run}/cycles_trace.csv", delimiter=",", names=True)
+    except (OSError, ValueError) as error:
         print(f"plot_loop: {error}", file=sys.stderr)
         return 1
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
-    top.plot(trace["ref_edge_s"] * 1e9, trace["phase_error_s"] * 1e12, "o-", markersize=3)
-    top.axhline(0, color="grey", linewidth=0.5)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=100)
+    top.plot(np.arange(settling.size), settling["phase_error_s"] * 1e12, "o-", markersize=2, linewidth=0.8)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(arguments.title, fontsize=10)
-    loaded = code["time_s"] > 1e-9  # the banks show the preset once the logic has loaded it
-    bottom.plot(code["time_s"][loaded] * 1e9, code["code"][loaded], drawstyle="steps-post")
-    bottom.set_ylabel("fine code")
-    bottom.set_xlabel("time (ns)")
+    top.set_xlabel("reference cycle")
+    top.set_title(f"Settling run at {arguments.corner} (transistor front end, behavioural oscillator)", fontsize=9)
+
+    index = np.arange(cycles.size)
+    bottom.plot(index, cycles["transistor_error_s"] * 1e12, "o-", markersize=3, label="transistors")
+    if np.any(np.isfinite(cycles["model_error_s"])):
+        bottom.plot(index, cycles["model_error_s"] * 1e12, "s--", markersize=3, label="model")
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("judged cycle (ref 20 ps later from cycle 1)")
+    bottom.set_title(f"Ten cycles on transistors at {arguments.corner} (schematic)", fontsize=9)
+    bottom.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
     return 0

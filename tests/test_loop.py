@@ -401,7 +401,7 @@ OSCILLATOR_ARGUMENTS = ["+band=7", "+center=128", "+f_hz=3.2e9", "+slope_hz=-0.4
 def run_oscillator(tmp_path, arguments):
     root = os.path.join(os.path.dirname(__file__), "..")
     output = tmp_path / "oscillator.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(output),
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "loop_oscillator_tb", "-o", str(output),
                                os.path.join(root, "tests", "cases", "loop_oscillator_tb.sv"),
                                os.path.join(root, "rtl", "cosim", "rioma_oscillator_cosim.sv")],
                               capture_output=True, text=True, timeout=120)
@@ -432,3 +432,32 @@ def test_oscillator_period_phase_and_code_step(tmp_path):
 def test_oscillator_stops_without_its_fit(tmp_path):
     rises, _, fitted, text = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS[:-1])
     assert "Error:" in text and fitted == "0"
+
+
+def test_check_settling_log_allows_reversals_within_one_step():
+    small = "Error: time reversal (3.107124e-09->3.105135953e-09) in Icarus Shim VPI!\n"
+    large = "Error: time reversal (3.2e-08->3.19e-08) in Icarus Shim VPI!\n"
+    loop.check_settling_log("Circuit: rioma\n" + small)
+    with pytest.raises(MeasureError):
+        loop.check_settling_log(small + large)
+    with pytest.raises(MeasureError):
+        loop.check_settling_log(small + "doAnalyses: TRAN:  Timestep too small\n")
+
+
+# PRESET RECENTRING
+
+def test_recentred_level_follows_the_held_frequency():
+    fit = np.array([0.0, -0.4e6, 3.25e9])
+    assert loop.recentred_level(fit, 100, np.polyval(fit, 100), 3.2e9) == pytest.approx(125.0)
+    assert loop.recentred_level(fit, 100, np.polyval(fit, 100) + 0.8e6, 3.2e9) == pytest.approx(127.0)
+    assert loop.recentred_level(fit, 100, np.polyval(fit, 100) - 0.8e6, 3.2e9) == pytest.approx(123.0)
+    with pytest.raises(MeasureError):
+        loop.recentred_level(fit, 100, 4.0e9, 3.2e9)
+
+
+def test_level_error_from_a_held_period():
+    assert loop.level_error(loop.PERIOD, 80, 80.0, 1.1e-12) == pytest.approx(0.0)
+    assert loop.level_error(loop.PERIOD + 2.2e-12, 80, 80.4, 1.1e-12) == pytest.approx(2.4)
+    assert loop.level_error(loop.PERIOD - 2.2e-12, 80, 80.4, 1.1e-12) == pytest.approx(-1.6)
+    with pytest.raises(MeasureError):
+        loop.level_error(np.nan, 80, 80.0, 1.1e-12)

@@ -119,3 +119,44 @@ module rioma_oscillator_cosim (
   end
 
 endmodule
+
+// Logic and fitted oscillator in one Icarus run, because ngspice's Icarus shim runs one VVP a process.
+module rioma_settling_cosim (
+  input  logic clk,                       // ref
+  input  logic early,
+  input  logic en,
+  output logic fb,
+  output logic fbb,
+  output logic fitted,
+  output logic [7:0] code,
+  output logic [7:0] integral,
+  output logic preset_loaded
+);
+
+  logic [3:0] band;
+  logic [14:0] fine_t;
+  logic [3:0] fine_b;
+
+  rioma_cosim logic_shell (
+    .clk(clk),
+    .fb(fb),
+    .early(early),
+    .en(en),
+    .band(band),
+    .fine_t(fine_t),
+    .fine_b(fine_b),
+    .code(code),
+    .integral(integral),
+    .preset_loaded(preset_loaded)
+  );
+
+  rioma_oscillator_cosim oscillator (
+    .band(band),
+    .fine_t(fine_t),
+    .fine_b(fine_b),
+    .fb(fb),
+    .fbb(fbb),
+    .fitted(fitted)
+  );
+
+endmodule
