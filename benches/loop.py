@@ -3,6 +3,7 @@
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -670,12 +671,11 @@ def simulate(workdir, name, supply, writer, waves, check=check_log):
     if os.path.exists(data_path):
         os.remove(data_path)
     writer(deck_path, data_path)
-    began = clock.process_time()
     spice.run_ngspice(deck_path, os.path.join(workdir, f"{name}.log"), check=check)
     time, columns = measure.read_wrdata(data_path, waves)
     if np.max(columns["loaded"]) < supply / 2:
         raise MeasureError(f"{name}: the logic did not load its preset")
-    return time, columns, began
+    return time, columns
 
 
 def edges(time, waves, supply):
@@ -724,6 +724,13 @@ class Report:
             print(f"loop bench: {name} = {text} ({run})", file=sys.stderr)
 
 
+def cpu_minutes():
+    """CPU time of this bench and every simulation that it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def log(message):
     print(f"loop bench: {message}", file=sys.stderr)
 
@@ -733,7 +740,7 @@ def held_run(workdir, header, netlist, supply, band, level):
     preset_path = os.path.join(workdir, "held.hex")
     write_preset(preset_path, preset_words(band, int(level), 0, 0))
     stop = (HELD_CYCLES + 0.5) * PERIOD
-    time, waves, _ = simulate(workdir, "held", supply, lambda deck, data: write_loop_deck(
+    time, waves = simulate(workdir, "held", supply, lambda deck, data: write_loop_deck(
         deck, header, netlist, preset_path, supply, 0.0, stop, data), LOOP_WAVES)
     reference, _, feedback = edges(time, waves, supply)
     errors = pair_edges(reference, feedback, PERIOD)
@@ -774,7 +781,7 @@ def settling_run(workdir, header, netlist, supply, band, measured, level, fit, h
     preset_path = os.path.join(workdir, "settling.hex")
     write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
     stop = (FIRST_DECISION + cycles + 0.7) * PERIOD
-    time, waves, began = simulate(workdir, "settling", supply, lambda deck, data: write_settling_deck(
+    time, waves = simulate(workdir, "settling", supply, lambda deck, data: write_settling_deck(
         deck, header, netlist, preset_path, supply, stop, data, oscillator), SETTLING_WAVES, check_settling_log)
     if np.min(waves["fitted"][time > SETUP_END]) < supply / 2:
         raise MeasureError("the settling run left the fitted band")
@@ -788,7 +795,7 @@ def settling_run(workdir, header, netlist, supply, band, measured, level, fit, h
 def transistor_run(workdir, header, netlist, supply, name, band, level, delay, stop, step_time):
     preset_path = os.path.join(workdir, f"{name}.hex")
     write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
-    time, waves, _ = simulate(workdir, name, supply, lambda deck, data: write_loop_deck(
+    time, waves = simulate(workdir, name, supply, lambda deck, data: write_loop_deck(
         deck, header, netlist, preset_path, supply, delay, stop, data, PHASE_STEP, step_time), LOOP_WAVES)
     reference, falls, feedback = edges(time, waves, supply)
     return dict(time=time, waves=waves, reference=reference, falls=falls, feedback=feedback)
@@ -885,7 +892,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
     band_width = lock_band(BETA_LSB, lsb_time)
 
     # SETTLING RUN
-    for cycles in (100, SETTLING_CYCLES):
+    for cycles in (64, SETTLING_CYCLES):
         settling = settling_run(workdir, header, netlist, supply, band, measured, level, fit, held, cycles)
         errors = settling["errors"]
         samples = settling["samples"]
@@ -984,6 +991,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
     report.add("first_error_ps", cycle_errors[0] * 1e12, "ten transistor cycles", 2)
     report.add("settled_error_ps", settled_error * 1e12, "settling run", 2)
     report.add("run_minutes", (clock.time() - began) / 60, "whole bench, wall time", 1)
+    report.add("cpu_minutes", cpu_minutes(), "whole bench with its simulations", 1)
     report.emit()
     return 0
 
@@ -1040,6 +1048,7 @@ def full_loop(workdir, header, netlist, supply, began, report):
     report.add("full_detector_point_ps", point * 1e12, "whole transistor loop", 2)
     report.add("full_first_error_ps", errors[FIRST_DECISION] * 1e12, "whole transistor loop", 2)
     report.add("run_minutes", (clock.time() - began) / 60, "whole bench, wall time", 1)
+    report.add("cpu_minutes", cpu_minutes(), "whole bench with its simulations", 1)
     report.emit()
     return 0
 
