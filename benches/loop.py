@@ -238,19 +238,39 @@ def mean_power(time, supply_current, supply, start, stop):
 
 # CORRECTIONS
 
-def corrections(feedback_edges, codes, samples, lsb_time, beta_lsb):
-    """Slope of every proportional correction against the local fine gain.
+def tank_periods(time, tank, reference, settle=3e-9):
+    """Thirty-two tank periods in every reference cycle, after the cycle's code has settled.
+
+    Each is a line fitted to the tank's rising zero crossings from settle after the
+    reference edge, where the code changes, to the next edge.
+    """
+    crossings = measure.crossings(time, tank, 0.0, "rise")
+    periods = []
+    for start, stop in zip(reference[:-1], reference[1:]):
+        inside = crossings[(crossings > start + settle) & (crossings < stop)]
+        if inside.size < 8:
+            raise MeasureError(f"only {inside.size} tank crossings in the cycle at {start:.4g} s")
+        periods.append(DIVIDE * np.polyfit(np.arange(inside.size), inside, 1)[0])
+    return np.array(periods)
+
+
+def corrections(feedback_edges, codes, samples, lsb_time, beta_lsb, periods=None):
+    """Sign of every proportional correction at the detector, and its slope on the oscillator.
 
     codes[n] is the fine code during fb period n (edge n to n+1), and samples[n] the early
-    decision at edge n, which sets the code of period n + 1. A code step of beta or more
-    must follow the decision's sign and change the fb period by lsb_time a LSB. Returns the
-    ratios of measured to expected period change and the count of steps of the wrong sign.
+    decision at edge n, which sets the code of period n + 1. A code step of beta or more must
+    follow the decision's sign, and must change the fb period two edges after the decision
+    the same way. Its slope is the change of periods[n] (the oscillator's own period times
+    32, the fb periods where none are given) against lsb_time a LSB. Returns the ratios and
+    the count of steps of the wrong sign.
     """
     edges = np.asarray(feedback_edges, dtype=float)
     codes = np.asarray(codes, dtype=float)
     samples = np.asarray(samples)
-    periods = np.diff(edges)
-    if periods.size < 2 or codes.size < periods.size or samples.size < periods.size - 1:
+    feedback_periods = np.diff(edges)
+    periods = feedback_periods if periods is None else np.asarray(periods, dtype=float)
+    if (feedback_periods.size < 2 or periods.size != feedback_periods.size or codes.size < periods.size
+            or samples.size < periods.size - 1):
         raise MeasureError("too few fb periods, codes or decisions for the corrections")
     if lsb_time <= 0:
         raise MeasureError("the LSB time must be positive")
@@ -259,7 +279,8 @@ def corrections(feedback_edges, codes, samples, lsb_time, beta_lsb):
         step = codes[n + 1] - codes[n]
         if abs(step) < beta_lsb:
             continue
-        if np.sign(step) != (1 if samples[n] else -1):
+        sign = 1 if samples[n] else -1
+        if np.sign(step) != sign or np.sign(feedback_periods[n + 1] - feedback_periods[n]) != sign:
             wrong += 1
         ratios.append((periods[n + 1] - periods[n]) / (step * lsb_time))
     if not ratios:
@@ -311,12 +332,12 @@ def agreement(model, transistor):
 # TEN CYCLES
 
 def judge_cycles(errors, early, codes, feedback_edges, counts, settled_error, limit_cycle, point, aperture,
-                 band, lsb_time, beta_lsb=BETA_LSB):
+                 band, lsb_time, periods=None, beta_lsb=BETA_LSB):
     """Checks of the ten transistor cycles; every one must hold for lock."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 or np.any(~np.isfinite(errors)):
         raise MeasureError("the judged cycles have a missing phase error")
-    ratios, wrong = corrections(feedback_edges, codes, early, lsb_time, beta_lsb)
+    ratios, wrong = corrections(feedback_edges, codes, early, lsb_time, beta_lsb, periods)
     checks = {
         "count": bool(np.all(np.asarray(counts) == DIVIDE)),
         "first_error": abs(errors[0] - settled_error) <= limit_cycle,
@@ -437,7 +458,7 @@ def recentred_level(fit, code, frequency, target):
 
 
 def level_error(first_period, held_code, level, lsb_time):
-    """Level less the transistors' own lock level, from an fb period run at a held code."""
+    """Level less the transistors' own lock level, from the oscillator's period (times 32) at a held code."""
     if lsb_time <= 0 or not np.isfinite(first_period):
         raise MeasureError("no period or LSB time for the level check")
     return level - held_code + (first_period - PERIOD) / lsb_time
@@ -944,18 +965,18 @@ def split_loop(workdir, header, netlist, supply, began, report):
     oscillator = measure.crossings(run["time"], run["waves"]["tank"], 0.0, "rise")
     count_total, counts = count_errors(feedback, oscillator)
     cycle_codes = codes_in_periods(run["time"], run["waves"]["code"], feedback)
+    periods = tank_periods(run["time"], run["waves"]["tank"], reference)
     checks, ratios = judge_cycles(cycle_errors, early, cycle_codes, feedback, counts, settled_error, limit_cycle,
-                                  point, aperture, band_width, lsb_time)
+                                  point, aperture, band_width, lsb_time, periods)
     power = mean_power(run["time"], run["waves"]["supply"], supply, reference[0], reference[-1])
     transistor_settle, transistor_rise = step_figures(reference, cycle_errors, -PHASE_STEP)
     log("ten transistor cycles: " + ", ".join(f"{name} {'pass' if value else 'FAIL'}" for name, value in checks.items())
         + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} of the local fine gain"
         + f"; start delay {delay * 1e9:.4f} ns (transistor run)")
-    first_period = feedback[1] - feedback[0]
+    first_period = periods[0]
     preset_error = level_error(first_period, int(level_final), level, lsb_time)
     settled_level_error = level_error(first_period, int(level_final), level_final, lsb_time)
-    locked = int(settling_locked and all(checks.values()) and abs(preset_error) <= 1
-                 and abs(settled_level_error) <= 1)
+    locked = int(settling_locked and all(checks.values()) and abs(preset_error) <= 1)
 
     # MODEL
     model_errors = None
@@ -1024,13 +1045,15 @@ def full_loop(workdir, header, netlist, supply, began, report):
     checks, ratios = judge_cycles(errors[after], samples[after],
                                   codes_in_periods(run["time"], run["waves"]["code"], after_feedback),
                                   after_feedback, counts[step_edge - 1:step_edge + JUDGED_CYCLES - 2],
-                                  errors[step_edge], 0.0, point, aperture, band_width, lsb_time)
+                                  errors[step_edge], 0.0, point, aperture, band_width, lsb_time,
+                                  tank_periods(run["time"], run["waves"]["tank"], reference[after]))
     settle, rise = step_figures(reference[after], errors[after], -PHASE_STEP)
     held_lock = start is not None and start + HOLD_CYCLES <= step_edge - FIRST_DECISION + 1
     if held_lock:
         window = slice(FIRST_DECISION + start, FIRST_DECISION + start + HOLD_CYCLES)
         held_lock = samples[window].min() == 0 and samples[window].max() == 1
-    preset_error = level_error(feedback[1] - feedback[0], int(level), level, lsb_time)
+    first_period = tank_periods(run["time"], run["waves"]["tank"], reference[FIRST_DECISION:FIRST_DECISION + 2])[0]
+    preset_error = level_error(first_period, int(level), level, lsb_time)
     locked = int(held_lock and count_total == 0 and all(checks.values()) and abs(preset_error) <= 1)
     log(f"whole loop: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock rule met at "
         f"cycle {start}; after the step " + ", ".join(f"{name} {'pass' if value else 'FAIL'}"

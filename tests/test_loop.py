@@ -461,3 +461,29 @@ def test_level_error_from_a_held_period():
     assert loop.level_error(loop.PERIOD - 2.2e-12, 80, 80.4, 1.1e-12) == pytest.approx(-1.6)
     with pytest.raises(MeasureError):
         loop.level_error(np.nan, 80, 80.0, 1.1e-12)
+
+
+def test_tank_periods_of_a_known_sine():
+    time = np.arange(0, 30e-9, 2e-12)
+    tank = np.sin(2 * np.pi * 3.2e9 * time)
+    reference = np.array([0.0, 10e-9, 20e-9, 30e-9 - 1e-12])
+    assert np.allclose(loop.tank_periods(time, tank, reference), 10e-9, rtol=1e-6)
+    slower = np.sin(2 * np.pi * 3.1e9 * time)
+    assert np.allclose(loop.tank_periods(time, slower, reference), 32 / 3.1e9, rtol=1e-6)
+    with pytest.raises(MeasureError):
+        loop.tank_periods(time, tank, np.array([0.0, 2e-9]))
+
+
+def test_corrections_take_the_slope_from_the_oscillator_periods():
+    errors, early, codes, feedback = bang_bang(3e-12)
+    periods = np.diff(feedback)
+    ratios, wrong = loop.corrections(feedback, codes, early, LSB_TIME, 4, periods)
+    assert np.allclose(ratios, 1.0) and wrong == 0
+    stretched = loop.PERIOD + 2 * (periods - loop.PERIOD)
+    ratios, _ = loop.corrections(feedback, codes, early, LSB_TIME, 4, stretched)
+    assert np.allclose(ratios, 2.0)
+    reversed_feedback = np.concatenate([[0.0], np.cumsum(2 * loop.PERIOD - periods)])
+    _, wrong = loop.corrections(reversed_feedback, codes, early, LSB_TIME, 4, periods)
+    assert wrong > 0
+    with pytest.raises(MeasureError):
+        loop.corrections(feedback, codes, early, LSB_TIME, 4, periods[:-1])
