@@ -1,4 +1,4 @@
-// Start-up sequence of the loop, from reset release to the closed loop.
+// Start-up sequence of the loop, with the fb edge counter and the lock detector it steers.
 module rioma_sequencer
   import rioma_pkg::*;
 (
@@ -10,29 +10,158 @@ module rioma_sequencer
   input  logic [LEVEL_BITS-1:0] preset_level,
   input  logic [GAIN_BITS-1:0] preset_beta,
   input  logic [GAIN_BITS-1:0] preset_alpha,
+  input  logic band_fixed,                   // band override, no search and no walk
+  input  logic gear_fixed,                   // ladder ends at the preset gains, not the trimmed
+  input  logic [15:0] trim_scale,            // beta per cycle of the trim count
+  input  logic early,                        // falling-edge sample of the detector
+  input  logic [LEVEL_BITS-1:0] integral,
+  input  logic [7:0] bank_code,              // fine code on the banks
+  input  logic [9:0] edge_count,
+  input  logic lock,
+  input  logic loss,
+  input  logic rail,
 
   output state_t state,
   output logic running,                      // output registers carry the loop's codes
+  output logic load,                         // integrator takes start_level
   output logic [LEVEL_BITS-1:0] start_level,
   output logic [3:0] band,
   output logic [GAIN_BITS-1:0] alpha,        // gains in force, zero while the loop is open
   output logic [GAIN_BITS-1:0] beta,
   output logic [LEVEL_BITS-1:0] gamma,       // alpha + beta
-  output logic [LEVEL_BITS-1:0] delta        // 2 alpha + beta
+  output logic [LEVEL_BITS-1:0] delta,       // 2 alpha + beta
+  output logic forcing,                      // banks take forced_code, not the loop's code
+  output logic [7:0] forced_code,
+  output logic edge_clear,
+  output logic cal_fail,
+  output logic [TRIM_COUNT_BITS-1:0] trim_count,
+  output logic [GAIN_BITS-1:0] track_beta
 );
 
-  logic [5:0] settle_count;
-  logic settle_done;
+  localparam logic [1:0] WALK_NONE = 2'd0;
+  localparam logic [1:0] WALK_UP = 2'd1;
+  localparam logic [1:0] WALK_DOWN = 2'd2;
+  localparam int GAIN_WORD = 2 * GAIN_BITS + 2 * LEVEL_BITS;
+
+  logic [8:0] cycle;
+  logic [11:0] timeout;
+  logic [3:0] search_bit;
+  logic [1:0] last_walk;
+  logic [7:0] held_code;
+  logic offset_down;                         // trim offset lowers the code, the DCO runs fast
+  logic early_previous;
+  logic [GAIN_BITS-1:0] trim_sum;
+  logic [13:0] code_sum;
+  logic [7:0] code_mean;
+
+  logic [7:0] code_now;
+  logic flip;
+  logic lock_flip;
+  logic walk_up;
+  logic walk_down;
+  logic count_fast;
+  logic count_slow;
+  logic walk_blocked;
+  logic [3:0] search_band;
+  logic ladder_halves;
+  logic [GAIN_BITS-1:0] ladder_beta;
+  logic [GAIN_BITS-1:0] ladder_alpha;
+  logic [GAIN_BITS-1:0] final_beta;
+  logic [GAIN_BITS-1:0] final_alpha;
+  logic [GAIN_BITS:0] trim_next;
+  logic [4:0] trim_step;
+
+  function automatic logic [GAIN_WORD-1:0] gains(input logic [GAIN_BITS-1:0] new_alpha,
+                                                 input logic [GAIN_BITS-1:0] new_beta);
+    return {new_alpha, new_beta, LEVEL_BITS'(new_alpha) + LEVEL_BITS'(new_beta),
+            (LEVEL_BITS'(new_alpha) << 1) + LEVEL_BITS'(new_beta)};
+  endfunction
+
+  function automatic logic [7:0] offset_code(input logic [7:0] code,
+                                             input logic signed [8:0] offset);
+    logic signed [9:0] sum;
+    sum = $signed({2'b00, code}) + offset;
+    if (sum < 0) return 8'd0;
+    if (sum > 255) return 8'd255;
+    return sum[7:0];
+  endfunction
+
+  // CODE AND DECISIONS
+  assign code_now = (integral[LEVEL_BITS-1:FRACTION_BITS] != 8'hff && integral[FRACTION_BITS-1])
+                    ? integral[LEVEL_BITS-1:FRACTION_BITS] + 8'd1
+                    : integral[LEVEL_BITS-1:FRACTION_BITS];
+  assign flip = early != early_previous;
+  assign lock_flip = flip && early == offset_down;
+
+  // BAND SEARCH AND WALK
+  // A count above the target means the DCO runs fast at this band, so the tested bit stays.
+  assign search_band = (edge_count > 10'(SEARCH_TARGET) ? band : band & ~search_bit)
+                       | (search_bit >> 1);
+  // At the end of acquisition the fb edges of its last 64 cycles are counted as well. A
+  // target outside the fine range leaves the loop slipping cycles with the integrator
+  // anywhere, and only the count then shows which way to walk.
+  assign count_fast = state == STATE_ACQUIRE
+                      && edge_count > 10'(SEARCH_TARGET) + 10'(COUNT_MARGIN);
+  assign count_slow = state == STATE_ACQUIRE
+                      && edge_count < 10'(SEARCH_TARGET) - 10'(COUNT_MARGIN);
+  assign walk_up = count_fast || !count_slow && code_now > 8'(128 + WALK_MARGIN);
+  assign walk_down = count_slow || !count_fast && code_now < 8'(128 - WALK_MARGIN);
+  assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
+                        || walk_down && (band == 4'd0 || last_walk == WALK_UP);
+
+  // GEAR LADDER
+  assign final_beta = gear_fixed ? preset_beta : track_beta;
+  assign final_alpha = gear_fixed ? preset_alpha : track_beta >> 8;
+  assign ladder_halves = (beta >> 1) > final_beta;
+  assign ladder_beta = beta >> 1;
+  assign ladder_alpha = (beta >> 1) > (final_beta << 2) ? beta >> 5 : beta >> 7;
+
+  // TRIM
+  // The held code is the mean bank code over the last 64 acquisition cycles. Over that
+  // span the phase moves by no more than the limit cycle, so the mean lies within about
+  // an LSB of the code that matches the reference, closer than the integrator alone.
+  assign code_mean = 8'(({1'b0, code_sum} + 15'd32) >> 6);
+  assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
+
+  // Phase steps after the trim's end: 32 LSB back for five cycles, then binary steps from
+  // 16 LSB down to 1 LSB, each on the decision that the step before it produced.
+  always_comb
+    case (cycle)
+      9'd6: trim_step = 5'd16;
+      9'd9: trim_step = 5'd8;
+      9'd12: trim_step = 5'd4;
+      9'd15: trim_step = 5'd2;
+      9'd18: trim_step = 5'd1;
+      default: trim_step = 5'd0;
+    endcase
 
   // STATE
-  assign settle_done = state == STATE_SETTLE && settle_count == 6'(SETTLE_CYCLES - 1);
-
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state <= STATE_IDLE;
-      settle_count <= 6'd0;
+      cycle <= 9'd0;
+      timeout <= 12'd0;
       band <= SETTLE_BAND;
-    end else
+      search_bit <= 4'b1000;
+      last_walk <= WALK_NONE;
+      held_code <= SETTLE_CODE;
+      code_sum <= '0;
+      offset_down <= 1'b0;
+      early_previous <= 1'b0;
+      trim_sum <= '0;
+      trim_count <= '0;
+      track_beta <= '0;
+      forcing <= 1'b0;
+      forced_code <= SETTLE_CODE;
+      load <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      early_previous <= early;
+      load <= 1'b0;
+      cycle <= cycle == 9'h1ff ? cycle : cycle + 9'd1;
+      if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL && !lock)
+        timeout <= timeout + 12'd1;
+
       case (state)
         STATE_IDLE:
           if (preset) begin
@@ -41,32 +170,363 @@ module rioma_sequencer
           end else begin
             state <= STATE_SETTLE;
             band <= SETTLE_BAND;
+            cycle <= 9'd0;
           end
-        STATE_SETTLE: begin
-          settle_count <= settle_count + 6'd1;
-          if (settle_done) state <= STATE_ACQUIRE;
+
+        // With the band given, acquisition starts from the preset level, so that a known
+        // code needs no pull-in from mid-scale.
+        STATE_SETTLE:
+          if (cycle == 9'(SETTLE_CYCLES - 1)) begin
+            if (band_fixed) begin
+              state <= STATE_ACQUIRE;
+              load <= 1'b1;
+            end else begin
+              state <= STATE_SEARCH;
+            end
+            cycle <= 9'd0;
+            search_bit <= 4'b1000;
+          end
+
+        STATE_SEARCH:
+          if (cycle == 9'(SEARCH_WAIT + SEARCH_CYCLES)) begin
+            band <= search_band;
+            search_bit <= search_bit >> 1;
+            cycle <= 9'd0;
+            if (search_bit == 4'b0001) state <= STATE_ACQUIRE;
+          end
+
+        STATE_ACQUIRE: begin
+          if (cycle < 9'(ACQUIRE_CYCLES - 64)) code_sum <= '0;
+          else code_sum <= code_sum + 14'(bank_code);
+          if (cycle == 9'(ACQUIRE_CYCLES - 1)) begin
+            cycle <= 9'd0;
+            if (band_fixed || !walk_up && !walk_down) begin
+              state <= STATE_TRIM_WAIT;
+            end else if (walk_blocked) begin
+              state <= STATE_FAIL;
+            end else begin
+              band <= walk_up ? band + 4'd1 : band - 4'd1;
+              last_walk <= walk_up ? WALK_UP : WALK_DOWN;
+              load <= 1'b1;
+            end
+          end
         end
+
+        // The loop is held from the first trim cycle. The offset code goes out a cycle later,
+        // when the integrator no longer moves.
+        STATE_TRIM_WAIT:
+          if (cycle == 9'd0) begin
+            held_code <= code_mean;
+            offset_down <= code_mean[7];
+            forced_code <= offset_code(code_mean, code_mean[7] ? -9'sd64 : 9'sd64);
+            forcing <= 1'b1;
+          end else if (cycle >= 9'(TRIM_IGNORE) && flip && !lock_flip) begin
+            state <= STATE_TRIM_COUNT;
+            trim_count <= TRIM_COUNT_BITS'(1);
+            trim_sum <= GAIN_BITS'(trim_scale);
+          end
+
+        STATE_TRIM_COUNT:
+          if (lock_flip) begin
+            state <= STATE_TRIM_END;
+            cycle <= 9'd0;
+            track_beta <= trim_sum;
+            forced_code <= offset_code(held_code, offset_down ? 9'sd32 : -9'sd32);
+          end else if (flip) begin
+            trim_count <= TRIM_COUNT_BITS'(1);
+            trim_sum <= GAIN_BITS'(trim_scale);
+          end else begin
+            if (trim_count != '1) trim_count <= trim_count + 1'b1;
+            trim_sum <= trim_next[GAIN_BITS] ? '1 : trim_next[GAIN_BITS-1:0];
+          end
+
+        STATE_TRIM_END:
+          if (cycle == 9'd20) begin
+            state <= STATE_REACQUIRE;
+            cycle <= 9'd0;
+            forcing <= 1'b0;
+            load <= 1'b1;
+          end else if (cycle >= 9'd4) begin
+            forced_code <= offset_code(held_code, early ? 9'(trim_step) : -9'(trim_step));
+          end
+
+        STATE_REACQUIRE:
+          if (cycle == 9'(REACQUIRE_CYCLES - 1)) begin
+            state <= STATE_LADDER;
+            cycle <= 9'd0;
+          end
+
+        STATE_LADDER:
+          if (cycle == 9'(LADDER_CYCLES - 1)) begin
+            cycle <= 9'd0;
+            if (!ladder_halves) state <= STATE_TRACK;
+          end
+
+        STATE_TRACK:
+          if (loss) begin
+            state <= STATE_SEARCH;
+            cycle <= 9'd0;
+            timeout <= 12'd0;
+            band <= SETTLE_BAND;
+            search_bit <= 4'b1000;
+            last_walk <= WALK_NONE;
+            load <= 1'b1;
+          end else if (rail && !lock && !band_fixed) begin
+            if (walk_blocked) begin
+              state <= STATE_FAIL;
+            end else begin
+              state <= STATE_ACQUIRE;
+              cycle <= 9'd0;
+              band <= walk_up ? band + 4'd1 : band - 4'd1;
+              last_walk <= walk_up ? WALK_UP : WALK_DOWN;
+              load <= 1'b1;
+            end
+          end
+
         default: ;
       endcase
+
+      if (timeout == 12'(TIMEOUT_CYCLES - 1) && !lock) state <= STATE_FAIL;
+      if (state == STATE_FAIL) begin
+        cal_fail <= 1'b1;
+        forcing <= 1'b0;
+      end
+    end
 
   // GAINS
   // The gains load while the reset is held, so that the loop filter can form its first
   // levels before the release. A new gain reaches the proportional path one cycle after
   // the integrator.
   always_ff @(posedge clk)
-    if (preload) begin
-      alpha <= preset ? preset_alpha : '0;
-      beta <= preset ? preset_beta : '0;
-      gamma <= preset ? LEVEL_BITS'(preset_alpha) + LEVEL_BITS'(preset_beta) : '0;
-      delta <= preset ? (LEVEL_BITS'(preset_alpha) << 1) + LEVEL_BITS'(preset_beta) : '0;
-    end else if (settle_done) begin
-      alpha <= ACQUIRE_ALPHA;
-      beta <= ACQUIRE_BETA;
-      gamma <= LEVEL_BITS'(ACQUIRE_ALPHA) + LEVEL_BITS'(ACQUIRE_BETA);
-      delta <= (LEVEL_BITS'(ACQUIRE_ALPHA) << 1) + LEVEL_BITS'(ACQUIRE_BETA);
-    end
+    if (preload)
+      {alpha, beta, gamma, delta} <= preset ? gains(preset_alpha, preset_beta) : '0;
+    else
+      case (state)
+        STATE_ACQUIRE:
+          if (cycle == 9'd0)
+            {alpha, beta, gamma, delta} <= gains(PULL_IN_ALPHA, PULL_IN_BETA);
+          else if (cycle == 9'(PULL_IN_CYCLES))
+            {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
+          else if (cycle == 9'(ACQUIRE_CYCLES - 1) && (band_fixed || !walk_up && !walk_down))
+            {alpha, beta, gamma, delta} <= '0;
+        STATE_TRIM_END:
+          if (cycle == 9'd20) {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
+        STATE_REACQUIRE:
+          if (cycle == 9'(REACQUIRE_CYCLES - 1))
+            {alpha, beta, gamma, delta} <= ladder_halves ? gains(ladder_alpha, ladder_beta)
+                                                         : gains(final_alpha, final_beta);
+        STATE_LADDER:
+          if (cycle == 9'(LADDER_CYCLES - 1))
+            {alpha, beta, gamma, delta} <= ladder_halves ? gains(ladder_alpha, ladder_beta)
+                                                         : gains(final_alpha, final_beta);
+        STATE_TRACK:
+          if (loss) {alpha, beta, gamma, delta} <= '0;
+        STATE_FAIL:
+          {alpha, beta, gamma, delta} <= '0;
+        default: ;
+      endcase
 
   assign running = state != STATE_IDLE;
-  assign start_level = preset ? preset_level : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  assign start_level = preset && preload ? preset_level
+                     : state == STATE_REACQUIRE ? {held_code, {FRACTION_BITS{1'b0}}}
+                     : state == STATE_ACQUIRE && band_fixed ? preset_level
+                     : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT)
+                      || state == STATE_ACQUIRE && cycle == 9'(ACQUIRE_CYCLES - SEARCH_CYCLES - 1);
+
+endmodule
+
+// Count of both fb edges, carried into the reference domain through Gray code.
+module rioma_edge_counter (
+  input  logic clk,
+  input  logic reset_n,
+  input  logic fb,
+  input  logic clear,               // count restarts with this cycle's edges
+  output logic [9:0] count          // saturates
+);
+
+  logic [7:0] rise_binary;
+  logic [7:0] rise_gray;
+  logic [7:0] fall_binary;
+  logic [7:0] fall_gray;
+  logic [7:0] rise_meta;
+  logic [7:0] rise_sync;
+  logic [7:0] fall_meta;
+  logic [7:0] fall_sync;
+  logic [7:0] rise_seen;
+  logic [7:0] fall_seen;
+  logic [7:0] rise_now;
+  logic [7:0] fall_now;
+  logic [8:0] step;
+  logic [10:0] total;
+
+  function automatic logic [7:0] to_gray(input logic [7:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [7:0] from_gray(input logic [7:0] value);
+    logic [7:0] result;
+    result[7] = value[7];
+    for (int bit_index = 6; bit_index >= 0; bit_index--)
+      result[bit_index] = result[bit_index + 1] ^ value[bit_index];
+    return result;
+  endfunction
+
+  // FB DOMAIN
+  // The counters leave reset asynchronously to fb, which can cost one edge in the first
+  // counted cycle. No count is used before the settle state has ended.
+  always_ff @(posedge fb or negedge reset_n)
+    if (!reset_n) begin
+      rise_binary <= 8'd0;
+      rise_gray <= 8'd0;
+    end else begin
+      rise_binary <= rise_binary + 8'd1;
+      rise_gray <= to_gray(rise_binary + 8'd1);
+    end
+
+  always_ff @(negedge fb or negedge reset_n)
+    if (!reset_n) begin
+      fall_binary <= 8'd0;
+      fall_gray <= 8'd0;
+    end else begin
+      fall_binary <= fall_binary + 8'd1;
+      fall_gray <= to_gray(fall_binary + 8'd1);
+    end
+
+  // SYNCHRONISERS
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rise_meta <= 8'd0;
+      rise_sync <= 8'd0;
+      fall_meta <= 8'd0;
+      fall_sync <= 8'd0;
+    end else begin
+      rise_meta <= rise_gray;
+      rise_sync <= rise_meta;
+      fall_meta <= fall_gray;
+      fall_sync <= fall_meta;
+    end
+
+  // REFERENCE DOMAIN
+  assign rise_now = from_gray(rise_sync);
+  assign fall_now = from_gray(fall_sync);
+  assign step = {1'b0, rise_now - rise_seen} + {1'b0, fall_now - fall_seen};
+  assign total = {1'b0, count} + {2'b00, step};
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rise_seen <= 8'd0;
+      fall_seen <= 8'd0;
+      count <= 10'd0;
+    end else begin
+      rise_seen <= rise_now;
+      fall_seen <= fall_now;
+      if (clear) count <= {1'b0, step};
+      else count <= total[10] ? 10'h3ff : total[9:0];
+    end
+
+endmodule
+
+// Lock and loss-of-lock detection over 128-cycle windows in the tracking gear.
+module rioma_lock_detect
+  import rioma_pkg::*;
+(
+  input  logic clk,
+  input  logic reset_n,
+  input  logic active,                        // tracking gear in force
+  input  logic early,                         // falling-edge sample of the detector
+  input  logic [LEVEL_BITS-1:0] integral,
+  input  logic [9:0] edge_count,
+  input  logic [5:0] lock_run,                // equal decisions that spoil a window
+  input  logic [5:0] loss_run,                // equal decisions that lose lock
+  input  logic [3:0] count_tolerance,         // fb edges either side of 256
+
+  output logic edge_clear,                    // window starts with this cycle's edges
+  output logic lock,
+  output logic loss,                          // one-cycle pulse, only after lock
+  output logic rail                           // integrator within an LSB of either end
+);
+
+  logic started;
+  logic [6:0] window_cycle;
+  logic [7:0] early_count;
+  logic [5:0] run;
+  logic long_run;
+  logic good_window;
+  logic early_previous;
+  logic [LEVEL_BITS-1:0] window_start;
+  logic [LEVEL_BITS-1:0] movement;
+  logic window_end;
+  logic count_ok;
+  logic early_ok;
+  logic move_ok;
+  logic [5:0] next_run;
+
+  // WINDOW TESTS
+  assign window_end = started && window_cycle == 7'd0;
+  assign movement = integral > window_start ? integral - window_start : window_start - integral;
+  assign move_ok = movement <= MOVE_LIMIT;
+  assign early_ok = early_count >= 8'(EARLY_LOW) && early_count <= 8'(EARLY_HIGH);
+  assign count_ok = edge_count >= 10'(WINDOW_EDGES) - 10'(count_tolerance)
+                    && edge_count <= 10'(WINDOW_EDGES) + 10'(count_tolerance);
+  assign next_run = (started && early == early_previous) ? (run == 6'h3f ? run : run + 6'd1)
+                                                         : 6'd1;
+  assign edge_clear = active && (!started || window_end);
+  assign rail = integral[LEVEL_BITS-1:FRACTION_BITS] == 8'd0
+                || integral[LEVEL_BITS-1:FRACTION_BITS] == 8'hff;
+
+  // WINDOWS
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      started <= 1'b0;
+      window_cycle <= 7'd0;
+      early_count <= 8'd0;
+      early_previous <= 1'b0;
+      run <= 6'd0;
+      long_run <= 1'b0;
+      good_window <= 1'b0;
+      window_start <= '0;
+      lock <= 1'b0;
+      loss <= 1'b0;
+    end else if (!active) begin
+      started <= 1'b0;
+      window_cycle <= 7'd0;
+      early_count <= 8'd0;
+      run <= 6'd0;
+      long_run <= 1'b0;
+      good_window <= 1'b0;
+      lock <= 1'b0;
+      loss <= 1'b0;
+    end else begin
+      started <= 1'b1;
+      window_cycle <= window_cycle + 7'd1;
+      early_previous <= early;
+      run <= next_run;
+      loss <= 1'b0;
+
+      if (!started || window_end) begin
+        window_start <= integral;
+        early_count <= 8'(early);
+        long_run <= next_run >= lock_run;
+      end else begin
+        early_count <= early_count + 8'(early);
+        if (next_run >= lock_run) long_run <= 1'b1;
+      end
+
+      // Two good windows in a row give lock. After that only a long run, a rail or a wrong
+      // count of fb edges clears it.
+      if (window_end) begin
+        good_window <= count_ok && early_ok && move_ok && !long_run;
+        if (!lock && good_window && count_ok && early_ok && move_ok && !long_run) lock <= 1'b1;
+        if (lock && !count_ok) begin
+          lock <= 1'b0;
+          loss <= 1'b1;
+        end
+      end
+      if (lock && (next_run >= loss_run || rail)) begin
+        lock <= 1'b0;
+        loss <= 1'b1;
+      end
+    end
 
 endmodule
