@@ -1,6 +1,7 @@
 """Rioma loop on transistors: short DCO runs, the settling run, ten transistor cycles and the model."""
 
 import csv
+import glob
 import os
 import re
 import resource
@@ -37,7 +38,7 @@ HELD_FIRST_FIT = 2        # held-run edges before this one fall in the tank load
 SLOPE_TOLERANCE = 0.2
 COSIM = "build/rtl/rioma_cosim.vvp"
 SETTLING = "build/rtl/rioma_settling_cosim.vvp"
-MODEL = "build/model/rioma_model.vvp"
+MODEL_SOURCES = ["model/rioma_plant.sv", "model/rioma_model.sv"]
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SETUP_END = 1e-9          # the shell writes its registers in the first 40 ps
 COSIM_DELAY = 1e-12
@@ -351,12 +352,31 @@ def judge_cycles(errors, early, codes, feedback_edges, counts, settled_error, li
 
 # MODEL
 
-def run_model(table_path, band, level, beta, alpha, phase, step, cycles, offset, divider_delay):
-    """The model's step mode from the same state; returns its phase errors and early decisions."""
-    command = ["vvp", "-n", os.path.join(ROOT, MODEL), "+mode=step", f"+table={table_path}", f"+band={band}",
+def build_model(workdir):
+    """The model of the loop, compiled from source into the run folder."""
+    output = os.path.join(workdir, "rioma_model.vvp")
+    logic = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")), key=lambda path: not path.endswith("rioma_pkg.sv"))
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", "rioma_model"] + logic \
+        + [os.path.join(ROOT, path) for path in MODEL_SOURCES]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"the model did not build: {error}") from error
+    if result.returncode != 0:
+        raise MeasureError(f"the model did not build: {result.stderr.strip()[:300]}")
+    return output
+
+
+def run_model(program, table_path, band, level, beta, alpha, phase, step, cycles, point, divider_delay):
+    """The model's step mode from the same state; returns its phase errors and early decisions.
+
+    The model decides early where the error plus its detector offset is negative, so the
+    offset is the negative of the decision point.
+    """
+    command = ["vvp", "-n", program, "+mode=step", f"+table={table_path}", f"+band={band}",
                f"+level={level:.6f}", f"+beta={beta:.6f}", f"+alpha={alpha:.6f}", f"+phase_ps={phase * 1e12:.4f}",
                f"+step_ps={step * 1e12:.4f}", f"+cycles={cycles}", f"+f_ref_hz={F_REF:.6g}",
-               f"+detector_offset_ps={offset * 1e12:.4f}", f"+divider_delay_ps={divider_delay * 1e12:.4f}"]
+               f"+detector_offset_ps={-point * 1e12:.4f}", f"+divider_delay_ps={divider_delay * 1e12:.4f}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -650,10 +670,11 @@ def preset_search(workdir, header, netlist, target):
     """Short DCO runs: the band from mid-code points across the bank, then three fine codes in it."""
     rows = dco.sweep([(band, 128) for band in SCAN_BANDS], os.path.join(workdir, "preset_scan"),
                      header, netlist, settle=SCAN_SETTLE, window=SCAN_WINDOW)
-    band = nearest_band({band: frequency for band, _, frequency in rows}, target)
+    scan = {band: frequency for band, _, frequency in rows}
+    band = nearest_band(scan, target)
     rows = dco.sweep([(band, fine) for fine in PRESET_CODES], os.path.join(workdir, "preset_fine"),
                      header, netlist, settle=PRESET_SETTLE, window=PRESET_WINDOW)
-    return choose_preset({(band, fine): frequency for band, fine, frequency in rows}, target, extend=True)
+    return choose_preset({(band, fine): frequency for band, fine, frequency in rows}, target, extend=True), scan
 
 
 def check_log(text, setup_end=SETUP_END):
@@ -837,12 +858,28 @@ def start_delay(held, level_from, level_to, slope, wanted):
     return float(chosen[0])
 
 
-def write_table(path, band, codes, values):
+def band_table(band, codes, values, scan):
+    """Rows of the model's table: the preset band's curve, and one mid-code row in every other band.
+
+    The other bands take the scan's measured points, or between them its 1/f^2 line, which
+    the model only needs to place them; a step run stays in the preset band.
+    """
+    bands = sorted(scan)
+    slope, offset = np.polyfit(bands, [scan[other] ** -2 for other in bands], 1)
+    rows = [(band, int(code), float(value)) for code, value in zip(codes, values)]
+    for other in range(16):
+        if other != band:
+            rows.append((other, 128, scan.get(other, (offset + slope * other) ** -0.5)))
+    return sorted(rows)
+
+
+def write_table(path, rows):
     with open(path, "w", newline="") as handle:
+        handle.write("# written by benches/loop.py from its short DCO runs and held run\n")
         writer = csv.writer(handle)
         writer.writerow(["band", "fine", "f_hz"])
-        for code, value in zip(codes, values):
-            writer.writerow([band, int(code), f"{value:.1f}"])
+        for band, code, value in rows:
+            writer.writerow([band, code, f"{value:.1f}"])
 
 
 def main():
@@ -887,7 +924,7 @@ def preset_and_held(workdir, header, netlist, supply, report):
     the tank follows the step (0.46 MHz at fast between 6.25 and 5.9 ps).
     """
     target = DIVIDE * F_REF
-    band, level, step, fit = preset_search(workdir, header, netlist, target)
+    (band, level, step, fit), scan = preset_search(workdir, header, netlist, target)
     lsb_time = step / target * PERIOD
     log(f"preset band {band} level {level:.3f}, {step / 1e6:.4f} MHz a LSB (short DCO runs)")
     held = held_run(workdir, header, netlist, supply, band, level)
@@ -901,15 +938,15 @@ def preset_and_held(workdir, header, netlist, supply, report):
     report.add("lsb_time_ps", lsb_time * 1e12, "short DCO runs")
     report.add("divider_delay_ps", held["divider_delay"] * 1e12, "transistor held run, modulo one DCO period", 1)
     report.add("ref_rise_ps", held["ref_rise"] * 1e12, "transistor held run, 10 to 90 %", 1)
-    return band, level, preset, fit, lsb_time, held
+    return band, level, preset, fit, lsb_time, held, scan
 
 
 def split_loop(workdir, header, netlist, supply, began, report):
-    band, measured, level, fit, lsb_time, held = preset_and_held(workdir, header, netlist, supply, report)
+    band, measured, level, fit, lsb_time, held, scan = preset_and_held(workdir, header, netlist, supply, report)
     slope = np.polyval(np.polyder(fit), int(measured))
     codes, values = anchored_table(fit, int(measured), held["frequency"])
     table_path = os.path.join(workdir, "loop_table.csv")
-    write_table(table_path, band, codes, values)
+    write_table(table_path, band_table(band, codes, values, scan))
     band_width = lock_band(BETA_LSB, lsb_time)
 
     # SETTLING RUN
@@ -981,8 +1018,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
     # MODEL
     model_errors = None
     try:
-        model_errors, model_early = run_model(table_path, band, level_final, BETA_LSB, ALPHA_LSB, cycle_errors[0],
-                                              PHASE_STEP, JUDGED_CYCLES, point, held["divider_delay"])
+        model_errors, model_early = run_model(build_model(workdir), table_path, band, level_final, BETA_LSB,
+                                              ALPHA_LSB, cycle_errors[0], PHASE_STEP, JUDGED_CYCLES, point,
+                                              held["divider_delay"])
         model_settle, model_rise = step_figures(reference, model_errors, -PHASE_STEP)
         settle_error, bandwidth_error = (agreement(model_settle, transistor_settle),
                                          agreement(0.35 / model_rise, 0.35 / transistor_rise))
@@ -1019,7 +1057,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
 
 def full_loop(workdir, header, netlist, supply, began, report):
     """The whole transistor loop from the settling run's start, through the lock rule and the step."""
-    band, measured, level, fit, lsb_time, held = preset_and_held(workdir, header, netlist, supply, report)
+    band, measured, level, fit, lsb_time, held, _ = preset_and_held(workdir, header, netlist, supply, report)
     slope = np.polyval(np.polyder(fit), int(measured))
     delay = start_delay(held, measured, level, slope, PHASE_ERROR)
     step_edge = FIRST_DECISION + FULL_LOCK_CYCLES
