@@ -487,3 +487,13 @@ def test_corrections_take_the_slope_from_the_oscillator_periods():
     assert wrong > 0
     with pytest.raises(MeasureError):
         loop.corrections(feedback, codes, early, LSB_TIME, 4, periods[:-1])
+
+
+def test_band_table_fills_every_band_around_the_preset_band():
+    scan = {band: (0.08e-18 + band * 0.004e-18) ** -0.5 for band in (0, 5, 10, 15)}
+    rows = loop.band_table(7, [0, 128, 255], [3.3e9, 3.25e9, 3.2e9], scan)
+    assert sorted({band for band, _, _ in rows}) == list(range(16))
+    assert [row for row in rows if row[0] == 7] == [(7, 0, 3.3e9), (7, 128, 3.25e9), (7, 255, 3.2e9)]
+    assert dict(((band, code), value) for band, code, value in rows)[(5, 128)] == scan[5]
+    assert dict(((band, code), value) for band, code, value in rows)[(6, 128)] == pytest.approx(
+        (0.08e-18 + 6 * 0.004e-18) ** -0.5)
