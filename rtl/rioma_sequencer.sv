@@ -59,6 +59,7 @@ module rioma_sequencer
   logic [7:0] code_now;
   logic flip;
   logic lock_flip;
+  logic [7:0] walk_code;                     // mean code in acquisition, integrator in tracking
   logic walk_up;
   logic walk_down;
   logic count_fast;
@@ -100,15 +101,16 @@ module rioma_sequencer
   // A count above the target means the DCO runs fast at this band, so the tested bit stays.
   assign search_band = (edge_count > 10'(SEARCH_TARGET) ? band : band & ~search_bit)
                        | (search_bit >> 1);
-  // At the end of acquisition the fb edges of its last 64 cycles are counted as well. A
-  // target outside the fine range leaves the loop slipping cycles with the integrator
-  // anywhere, and only the count then shows which way to walk.
+  // Acquisition walks on the mean bank code of its last 128 cycles and on the fb edges of
+  // its last 64. A target outside the fine range leaves the loop slipping cycles with the
+  // integrator anywhere, and only these two show which way to walk.
   assign count_fast = state == STATE_ACQUIRE
                       && edge_count > 10'(SEARCH_TARGET) + 10'(COUNT_MARGIN);
   assign count_slow = state == STATE_ACQUIRE
                       && edge_count < 10'(SEARCH_TARGET) - 10'(COUNT_MARGIN);
-  assign walk_up = count_fast || !count_slow && code_now > 8'(128 + WALK_MARGIN);
-  assign walk_down = count_slow || !count_fast && code_now < 8'(128 - WALK_MARGIN);
+  assign walk_code = state == STATE_ACQUIRE ? code_mean : code_now;
+  assign walk_up = count_fast || !count_slow && walk_code > 8'(128 + WALK_MARGIN);
+  assign walk_down = count_slow || !count_fast && walk_code < 8'(128 - WALK_MARGIN);
   assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
                         || walk_down && (band == 4'd0 || last_walk == WALK_UP);
 

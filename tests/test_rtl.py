@@ -81,7 +81,8 @@ def test_unit_control_and_reset_benches_pass(tmp_path):
 # CLOSED-LOOP BENCH
 # Every check of loop_tb by name. A listed miss is a case that fails today and stays in.
 COLD_STARTS = [f"cold start {corner} {frequency} MHz, {part}"
-               for corner in ("tt", "slow", "fast") for frequency in ("97.5", "100.0", "102.5")
+               for corner in ("tt", "slow", "fast", "cold", "hot")
+               for frequency in ("97.5", "100.0", "102.5")
                for part in ("lock within 20 us", "phase error within 20 ps after lock",
                             "trim ends within 20 ps of lock")]
 LOOP_CHECKS = COLD_STARTS + [

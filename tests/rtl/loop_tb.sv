@@ -74,7 +74,7 @@ module loop_tb;
   end
 
   // HELPERS
-  string corners [3] = '{"tt", "slow", "fast"};
+  string corners [5] = '{"tt", "slow", "fast", "cold", "hot"};
   real frequencies [3] = '{97.5e6, 100.0e6, 102.5e6};
 
   // A run with +only=NAME takes the cases whose key begins with NAME.

@@ -54,7 +54,7 @@ The ladder keeps α at β/16 for most of its steps because the integrator must s
 
 Each of the four search steps sets the next band bit, waits 3 cycles for the DCO and the synchronisers, and counts both fb edges for 64 reference cycles. A count above 128 means that the DCO runs fast, so the bit stays set. One edge in 128 resolves 25 MHz at the output.
 
-At the end of acquisition the band walks by one if the integrator has settled more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The count catches a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. A walk loads the integrator with mid-scale and acquisition starts again. In tracking the band walks only when the integrator reaches a rail before lock.
+At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. A walk loads the integrator with mid-scale and acquisition starts again. In tracking the band walks only when the integrator reaches a rail before lock.
 
 ### Gain trim
 
@@ -116,7 +116,7 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 14 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 18 s of CPU.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
@@ -129,15 +129,21 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | cold start, 97.5 MHz | fast | 15.33 | 14 | 61 | 3.1 | pass |
 | cold start, 100 MHz | fast | 12.38 | 11 | 58 | 3.2 | pass |
 | cold start, 102.5 MHz | fast | 12.01 | 8 | 55 | 3.9 | pass |
+| cold start, 97.5 MHz | cold | 15.40 | 11 | 65 | 6.4 | pass |
+| cold start, 100 MHz | cold | 14.97 | 9 | 63 | -1.4 | pass |
+| cold start, 102.5 MHz | cold | 12.08 | 6 | 58 | 1.9 | pass |
+| cold start, 97.5 MHz | hot | 15.65 | 7 | 77 | -6.4 | pass |
+| cold start, 100 MHz | hot | 15.24 | 5 | 76 | 0.9 | pass |
+| cold start, 102.5 MHz | hot | 12.34 | 2 | 71 | -9.2 | pass |
 | target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 |
 | reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
 | trim from a locked code of 220 | tt | 9.88 | 7 | 67 (67.7 expected) | -6.7 | pass |
-| en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
-| drift from -40 to 125 °C and back over 40 µs | cold, hot | 14.97 | | | | fail |
+| en low with ref stopped, then released | tt | 12.61 after release | | | | pass |
+| drift from -40 to 125 °C and back over 40 µs | cold, hot | 14.96 | | | | fail |
 
 Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 16.04 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
 
 The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 129.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6102 generic cells. No liberty mapping or timing is part of it.
+`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6170 generic cells. No liberty mapping or timing is part of it.
