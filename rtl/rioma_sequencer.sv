@@ -128,9 +128,9 @@ module rioma_sequencer
   assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
 
   // Phase steps after the trim's end: 32 LSB back for five cycles, then single-cycle steps
-  // from 16 LSB down to 1 LSB, each on the decision that the step before it produced. Each
-  // step is smaller than the sum of those after it, so that a decision lost in the detector's
-  // noise near zero is made good by the later ones.
+  // from 16 LSB down to 1 LSB, each on the decision that the step before it produced. The
+  // first three are smaller than the sum of those after them, so that a decision lost in the
+  // detector's noise near zero is made good by the later ones.
   always_comb
     case (cycle)
       9'd6: trim_step = 5'd16;

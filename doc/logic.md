@@ -62,7 +62,7 @@ The loop is held and the fine code is set to the held code offset by k = 64 LSB 
 
 The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 168 gives 0.050 ps at 100 MHz, 0.051 ps at 97.5 MHz and 0.049 ps at 102.5 MHz.
 
-The flip at the lock point is seen a cycle late and the code takes another cycle, so the phase has passed the lock point by one to two slip steps (up to about 170 ps). TRIM_END takes it back with the code 32 LSB off the held code for five cycles, which leaves it within half a slip step. Single-cycle steps of 16, 10, 6, 4, 2 and 1 LSB follow, three cycles apart, each in the direction of the decision that the step before produced. Each step is smaller than the sum of those after it, so a decision that the detector's noise flips near zero is made good later. The integrator is then loaded with the held code.
+The flip at the lock point is seen a cycle late and the code takes another cycle, so the phase has passed the lock point by one to two slip steps (up to about 170 ps). TRIM_END takes it back with the code 32 LSB off the held code for five cycles, which leaves it within half a slip step. Single-cycle steps of 16, 10, 6, 4, 2 and 1 LSB follow, three cycles apart, each in the direction of the decision that the step before produced. The steps of 16, 10 and 6 LSB are each smaller than the sum of those after them, so a decision that the detector's noise flips near zero is made good later. The integrator is then loaded with the held code.
 
 ### Lock detection
 

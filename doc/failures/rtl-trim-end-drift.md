@@ -11,6 +11,6 @@ The phase steps after the trim assume that the held code matches the reference. 
 ## Fix
 
 - The held code is the mean over the last 128 acquisition cycles, which halves its error.
-- The steps are 16, 10, 6, 4, 2 and 1 LSB, each smaller than the sum of the ones after it.
+- The steps are 16, 10, 6, 4, 2 and 1 LSB, and the first three are each smaller than the sum of the ones after them.
 
 Over seeds 1, 2, 3 and 11 the nine cold starts and the trim from code 220 now end the trim within 11.4 ps of the lock point.
