@@ -129,6 +129,134 @@ foreach lead 5 2 1 0.5
   end
 end
 
+* HYSTERESIS
+* Each ramp opens with a cycle 8 ps away, so that every turning point is reached from a known decision.
+* The ramps run at a 3 ns period to keep the bench short, and early is read just before the next clock.
+* Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
+let top = 2*$vth
+set top = $&top
+set ramp_period = 3e-9
+set ramp_first = 2e-9
+let ramp_width = $ramp_period/2 - 200e-12
+alter @vck[pulse] = [ 0 $top $ramp_first 200e-12 200e-12 $&ramp_width $ramp_period ]
+set low_up = -100
+set high_up = 100
+set low_down = -100
+set high_down = 100
+set turn_up = 0
+set turn_down = 0
+foreach stage 1 2
+
+  * LEADS OF THIS STAGE
+  if $stage = 1
+    set up_leads = ( -4 -2 0 2 4 )
+    set down_leads = ( 4 2 0 -2 -4 )
+  else
+    set up_leads = ( )
+    set down_leads = ( )
+    foreach step -0.875 -0.625 -0.375 -0.125 0.125 0.375 0.625 0.875
+      let lead_up = $turn_up + $step
+      let lead_down = $turn_down - $step
+      set up_leads = ( $up_leads $&lead_up )
+      set down_leads = ( $down_leads $&lead_down )
+    end
+  end
+  set ramp_leads = ( -8 $up_leads 8 $down_leads )
+
+  * DATA EDGES
+  set data = ( 0 0 )
+  set data_bar = ( 0 $top )
+  let cycle = 0
+  foreach lead $ramp_leads
+    let rise = $ramp_first + cycle*$ramp_period + 85e-12 - $lead*1e-12 + $skew
+    let rise_end = rise + 30e-12
+    let fall = rise + $ramp_period/2
+    let fall_end = fall + 30e-12
+    set data = ( $data $&rise 0 $&rise_end $top $&fall $top $&fall_end 0 )
+    set data_bar = ( $data_bar $&rise $top $&rise_end 0 $&fall 0 $&fall_end $top )
+    let cycle = cycle + 1
+  end
+  alter @vd[pwl] = [ $data ]
+  alter @vdb[pwl] = [ $data_bar ]
+  let ramp_stop = $ramp_first + cycle*$ramp_period
+  tran 1p $&ramp_stop 0 1p
+
+  * DECISIONS AT THE PINS
+  let low_up = $low_up
+  let high_up = $high_up
+  let low_down = $low_down
+  let high_down = $high_down
+  let cycle = 0
+  let falling = 0
+  foreach lead $ramp_leads
+    let cycle = cycle + 1
+    if $lead > 7
+      let falling = 1
+    end
+    if abs($lead) < 7
+      let t_ck = -1
+      let t_d = -1
+      meas tran t_ck when v(clk)=$vth rise=$&cycle > /dev/null
+      meas tran t_d when v(d)=$vth rise=$&cycle > /dev/null
+      if t_ck < 0 | t_d < 0
+        echo "error: an edge of ramp cycle $&cycle was not found"
+        set failed = 1
+        break
+      end
+      let t_sample = t_ck + $ramp_period - 0.2e-9
+      let early_sampled = -1
+      meas tran early_sampled find v(early) at=$&t_sample > /dev/null
+      if early_sampled < 0
+        echo "error: early was not sampled in ramp cycle $&cycle"
+        set failed = 1
+        break
+      end
+      if early_sampled > $vth/2 & early_sampled < 1.5*$vth
+        echo "error: early is undecided in ramp cycle $&cycle"
+        set failed = 1
+      end
+      let lead_pin = 1e12*(t_ck - t_d)
+      if falling = 0
+        if early_sampled > $vth
+          let high_up = min(high_up, lead_pin)
+        else
+          let low_up = max(low_up, lead_pin)
+        end
+      else
+        if early_sampled > $vth
+          let high_down = min(high_down, lead_pin)
+        else
+          let low_down = max(low_down, lead_pin)
+        end
+      end
+    end
+  end
+  set low_up = $&low_up
+  set high_up = $&high_up
+  set low_down = $&low_down
+  set high_down = $&high_down
+
+  * TURNING POINTS
+  if low_up < -99 | high_up > 99 | low_down < -99 | high_down > 99
+    echo "error: a ramp never changes the decision"
+    set failed = 1
+    break
+  end
+  if low_up > high_up | low_down > high_down
+    echo "error: the decisions are not monotonic in the lead"
+    set failed = 1
+    break
+  end
+  let turn_up = (low_up + high_up)/2
+  let turn_down = (low_down + high_down)/2
+  set turn_up = $&turn_up
+  set turn_down = $&turn_down
+end
+let hysteresis = $turn_up - $turn_down
+let offset = ($turn_up + $turn_down)/2
+set hysteresis = $&hysteresis
+set offset = $&offset
+
 * FIGURES
 if $failed = 0
   let clk_to_q = 1e12*$delay
@@ -140,6 +268,8 @@ if $failed = 0
     echo "resolution_ps = $resolution"
   end
   echo "power_uw = $power"
+  echo "hysteresis_ps = $hysteresis"
+  echo "offset_ps = $offset"
 else
   quit 1
 end
