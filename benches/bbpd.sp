@@ -130,7 +130,7 @@ foreach lead 5 2 1 0.5
 end
 
 * HYSTERESIS
-* Each ramp opens with a cycle 8 ps away, so that every turning point is reached from a known decision.
+* Each ramp opens with a cycle 12 ps away, so that every turning point is reached from a known decision.
 * The ramps run at a 3 ns period to keep the bench short, and early is read just before the next clock.
 * Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
 let top = 2*$vth
@@ -149,8 +149,8 @@ foreach stage 1 2
 
   * LEADS OF THIS STAGE
   if $stage = 1
-    set up_leads = ( -4 -2 0 2 4 )
-    set down_leads = ( 4 2 0 -2 -4 )
+    set up_leads = ( -8 -6 -4 -2 0 2 4 6 8 )
+    set down_leads = ( 8 6 4 2 0 -2 -4 -6 -8 )
   else
     set up_leads = ( )
     set down_leads = ( )
@@ -161,7 +161,7 @@ foreach stage 1 2
       set down_leads = ( $down_leads $&lead_down )
     end
   end
-  set ramp_leads = ( -8 $up_leads 8 $down_leads )
+  set ramp_leads = ( -12 $up_leads 12 $down_leads )
 
   * DATA EDGES
   set data = ( 0 0 )
@@ -190,10 +190,10 @@ foreach stage 1 2
   let falling = 0
   foreach lead $ramp_leads
     let cycle = cycle + 1
-    if $lead > 7
+    if $lead > 11
       let falling = 1
     end
-    if abs($lead) < 7
+    if abs($lead) < 11
       let t_ck = -1
       let t_d = -1
       meas tran t_ck when v(clk)=$vth rise=$&cycle > /dev/null
