@@ -370,13 +370,17 @@ def noise_settings(blocks):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasureError(f"blocks have no figure {key}")
         settings[setting] = f"{value * 1e12:.6g}"
+    corner = blocks.get("dco_flicker_corner_hz")
+    if not isinstance(corner, (int, float)) or not math.isfinite(corner) or corner < 0:
+        raise MeasureError("blocks have no figure dco_flicker_corner_hz")
+    settings["dco_flicker_corner_hz"] = f"{corner:.6g}"
     return settings
 
 
 def noiseless(settings):
     quiet = dict(settings)
     for name in ("receiver_jitter_ps", "detector_noise_ps", "detector_aperture_ps",
-                 "divider_jitter_ps", "dco_jitter_ps"):
+                 "divider_jitter_ps", "dco_jitter_ps", "dco_flicker_corner_hz"):
         quiet[name] = "0"
     return quiet
 

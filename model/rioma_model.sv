@@ -116,6 +116,7 @@ module rioma_model;
     plant.divider_delay_s = plusarg_real("divider_delay_ps", 0.0) * PICO;
     plant.divider_jitter_s = plusarg_real("divider_jitter_ps", 0.0) * PICO;
     plant.dco_cycle_jitter_s = plusarg_real("dco_jitter_ps", 0.0) * PICO;
+    plant.dco_flicker_corner_hz = plusarg_real("dco_flicker_corner_hz", 0.0);
     plant.seed = plusarg_int("seed", 1);
 
     if (cycles < 1 || cycles > MAX_SAMPLES || tone_cycles < 16 || tone_cycles > MAX_SAMPLES)

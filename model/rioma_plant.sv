@@ -31,6 +31,7 @@ module rioma_plant (
   real divider_delay_s = 0.0;
   real divider_jitter_s = 0.0;
   real dco_cycle_jitter_s = 0.0;
+  real dco_flicker_corner_hz = 0.0;
   int seed = 1;
 
   // OBSERVATIONS
@@ -58,11 +59,16 @@ module rioma_plant (
   localparam int APERTURE_STREAM = 2;
   localparam int DIVIDER_STREAM = 3;
   localparam int OSCILLATOR_STREAM = 4;
+  localparam int FLICKER_STREAM = 5;
   integer receiver_state;
   integer detector_state;
   integer aperture_state;
   integer divider_state;
   integer oscillator_state;
+  integer flicker_state;
+  localparam int FLICKER_POLES = 6;
+  real flicker_states [FLICKER_POLES];
+  bit flicker_started;
 
   task reseed();
     receiver_state = 1000003 * seed + 11;
@@ -70,6 +76,8 @@ module rioma_plant (
     aperture_state = 1000003 * seed + 37;
     divider_state = 1000003 * seed + 41;
     oscillator_state = 1000003 * seed + 59;
+    flicker_state = 1000003 * seed + 67;
+    flicker_started = 1'b0;
   endtask
 
   // A source at zero draws nothing, which saves most of a noiseless run's time. Runs that
@@ -81,6 +89,7 @@ module rioma_plant (
       RECEIVER_STREAM: value = $dist_normal(receiver_state, 0, 1000000);
       DETECTOR_STREAM: value = $dist_normal(detector_state, 0, 1000000);
       DIVIDER_STREAM: value = $dist_normal(divider_state, 0, 1000000);
+      FLICKER_STREAM: value = $dist_normal(flicker_state, 0, 1000000);
       default: value = $dist_normal(oscillator_state, 0, 1000000);
     endcase
     return sigma * value * 1.0e-6;
@@ -265,6 +274,34 @@ module rioma_plant (
     return phase_time + (next_boundary() - phase) / frequency;
   endfunction
 
+  // FLICKER FM
+  // One first-order process a decade from 1 kHz, all of the same variance, add up to a 1/f
+  // frequency noise within 0.5 dB. Its level meets the white FM at dco_flicker_corner_hz.
+  // The processes start from a stationary draw, because the slowest settles over 16 000 cycles.
+
+  function real flicker_step(input real span);
+    real white;
+    real variance;
+    real pole;
+    real memory;
+    real sum;
+    if (dco_flicker_corner_hz == 0.0 || dco_cycle_jitter_s == 0.0) return 0.0;
+    white = dco_cycle_jitter_s * dco_cycle_jitter_s * span * f_ref_hz;
+    variance = $ln(10.0) * 2.0 * white * span * dco_flicker_corner_hz;
+    sum = 0.0;
+    pole = 1.0e3;
+    for (int k = 0; k < FLICKER_POLES; k++) begin
+      memory = $exp(-2.0 * 3.14159265358979323846 * pole * span);
+      if (!flicker_started) flicker_states[k] = gaussian(FLICKER_STREAM, $sqrt(variance));
+      else flicker_states[k] = memory * flicker_states[k]
+                               + gaussian(FLICKER_STREAM, $sqrt(variance * (1.0 - memory * memory)));
+      sum += flicker_states[k];
+      pole = pole * 10.0;
+    end
+    flicker_started = 1'b1;
+    return sum;
+  endfunction
+
   task pass_boundary(input real time_s);
     real span;
     phase_time = time_s;
@@ -279,9 +316,10 @@ module rioma_plant (
       pending_rise = last_rise;
       next_divider_jitter = gaussian(DIVIDER_STREAM, divider_jitter_s);
 
-      // White FM: the jitter that the next fb cycle accumulates is placed at its start.
+      // The jitter that the next fb cycle accumulates is placed at its start.
       span = DIVIDE / frequency;
-      phase = -frequency * $sqrt(span * f_ref_hz) * gaussian(OSCILLATOR_STREAM, dco_cycle_jitter_s);
+      phase = -frequency * (gaussian(OSCILLATOR_STREAM, dco_cycle_jitter_s * $sqrt(span * f_ref_hz))
+                            + flicker_step(span));
     end
   endtask
 

@@ -84,6 +84,27 @@ module rioma_plant_tb;
     error_s = plant.phase_error_s;
   endtask
 
+  // Variance of the DCO's period over count fb cycles, and the mean period.
+  task automatic measure_increments(input int count, output real variance, output real period);
+    real last;
+    real sum;
+    real square;
+    real step;
+    @(posedge fb);
+    last = plant.last_edge;
+    sum = 0.0;
+    square = 0.0;
+    for (int cycle = 0; cycle < count; cycle++) begin
+      @(posedge fb);
+      step = plant.last_edge - last - 32.0 / plant.dco_frequency_hz;
+      last = plant.last_edge;
+      sum += step;
+      square += step * step;
+    end
+    variance = square / count - (sum / count) ** 2;
+    period = 32.0 / plant.dco_frequency_hz + sum / count;
+  endtask
+
   string work;
   string table_path;
   string blend_path;
@@ -104,7 +125,36 @@ module rioma_plant_tb;
     rises++;
   end
 
+  // A record of the DCO's periods for the spectrum of its noise, read by tests/test_model.py.
+  task automatic write_periods(input string path, input int count);
+    int file;
+    real last;
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "cannot write %s", path);
+    @(posedge fb);
+    last = plant.last_edge;
+    repeat (count) begin
+      @(posedge fb);
+      $fwrite(file, "%.6e\n", plant.last_edge - last - 32.0 / plant.dco_frequency_hz);
+      last = plant.last_edge;
+    end
+    $fclose(file);
+  endtask
+
+  string periods_path;
+
   initial begin
+    if ($value$plusargs("periods=%s", periods_path)) begin
+      if (!$value$plusargs("work=%s", work)) work = "build/model";
+      write_table({work, "/plant_table.csv"}, 1.0);
+      plant.load_table({work, "/plant_table.csv"}, 0);
+      set_code(7, 128);
+      plant.dco_cycle_jitter_s = 0.08 * PICO;
+      if (!$value$plusargs("flicker_corner_hz=%f", plant.dco_flicker_corner_hz)) plant.dco_flicker_corner_hz = 0.0;
+      bias_en = 1'b1;
+      write_periods(periods_path, 32768);
+      $finish;
+    end
     if ($value$plusargs("table=%s", failing_table)) begin
       plant.load_table(failing_table, 0);
       $display("table %s loaded", failing_table);
@@ -228,6 +278,14 @@ module rioma_plant_tb;
           $sformatf("%0d unknown updates", plant.code_unknowns));
     set_code(7, 128);
 
+    // DCO NOISE
+    plant.dco_cycle_jitter_s = 0.1 * PICO;
+    measure_increments(4096, first_error, drift);
+    expected = (0.1 * PICO) ** 2 * drift * 100.0e6;
+    check("white FM gives its rms over a reference period", magnitude(first_error / expected - 1.0) < 0.08,
+          $sformatf("variance %g s^2 against %g", first_error, expected));
+    plant.dco_cycle_jitter_s = 0.0;
+
     // BIAS DOWN
     bias_en = 1'b0;
     cycles_before = plant.ref_cycles;
@@ -245,7 +303,7 @@ module rioma_plant_tb;
   end
 
   initial begin
-    #5000000000;
+    #1000000000000;
     $display("FAIL plant testbench timed out");
     $finish;
   end

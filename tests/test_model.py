@@ -54,6 +54,32 @@ def test_plant_refuses_a_bad_table(plant_bench, table, message):
     assert "loaded" not in result.stdout
 
 
+def period_spectrum(plant_bench, tmp_path, corner):
+    path = tmp_path / f"periods_{corner:g}.txt"
+    result = subprocess.run(["vvp", "-n", str(plant_bench), f"+work={tmp_path}", f"+periods={path}",
+                             f"+flicker_corner_hz={corner}"], capture_output=True, text=True, timeout=TIME_LIMIT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    periods = np.loadtxt(path)
+    assert periods.size == 32768
+    window = np.hanning(periods.size)
+    f_sample = tank(7, 128, 1.2e-15) / 32
+    density = 2 * np.abs(np.fft.rfft((periods - periods.mean()) * window)) ** 2 / (f_sample * np.sum(window ** 2))
+    return np.fft.rfftfreq(periods.size, 1 / f_sample), density
+
+
+def test_plant_dco_noise_has_its_white_level_and_flicker_corner(plant_bench, tmp_path):
+    f_sample = tank(7, 128, 1.2e-15) / 32
+    white = 2 * (0.08e-12) ** 2 * (100e6 / f_sample) / f_sample
+    frequencies, density = period_spectrum(plant_bench, tmp_path, 0)
+    middle = (frequencies > 1e6) & (frequencies < 1e7)
+    assert np.mean(density[middle]) / white == pytest.approx(1, rel=0.1)
+    frequencies, density = period_spectrum(plant_bench, tmp_path, 1e6)
+    low = (frequencies > 1e4) & (frequencies < 1e5)
+    ratio = np.mean(density[low] / (white * (1 + 1e6 / frequencies[low])))
+    assert ratio == pytest.approx(1, rel=0.3)
+    assert np.mean(density[middle] / (white * (1 + 1e6 / frequencies[middle]))) == pytest.approx(1, rel=0.1)
+
+
 def test_plant_reads_the_dco_bench_table(plant_bench):
     result = subprocess.run(["vvp", "-n", str(plant_bench), f"+table={CASES / 'dco_table_tt.csv'}"],
                             capture_output=True, text=True, timeout=TIME_LIMIT)
@@ -247,8 +273,10 @@ def test_figures_fails_on_a_missing_or_garbled_figure(text):
 def test_noise_settings_need_every_block_figure():
     blocks = {"rx_jitter_s": 0.19e-12, "detector_offset_s": 1e-12, "detector_noise_s": 0.2e-12,
               "detector_aperture_s": 0.5e-12, "divider_delay_s": 100e-12, "divider_jitter_s": 0.05e-12,
-              "dco_cycle_jitter_s": 80e-15}
+              "dco_cycle_jitter_s": 80e-15, "dco_flicker_corner_hz": 2e5}
     settings = bench.noise_settings(blocks)
+    assert float(settings["dco_flicker_corner_hz"]) == pytest.approx(2e5)
+    assert bench.noiseless(settings)["dco_flicker_corner_hz"] == "0"
     assert float(settings["divider_delay_ps"]) == pytest.approx(100)
     assert float(settings["dco_jitter_ps"]) == pytest.approx(0.08)
     del blocks["rx_jitter_s"]

@@ -7,7 +7,7 @@ The loop model is rioma_ctrl, unchanged, closed through a real-number plant in S
 The plant is event driven with a 1 fs time step, and it keeps every edge at its exact real time. One process runs the reference and the detector, and another runs the DCO and the divider's output.
 
 - The board edges come every 1/f_ref. Each edge at the detector is the board edge plus the phase modulation, the accumulated reference steps, the receiver delay and a white receiver jitter. ref runs only while bias_en is high, and it starts one period after bias_en rises.
-- The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. White FM noise is placed as one random timing step at the start of each divided cycle, scaled so that its rms over a reference period is dco_cycle_jitter_s.
+- The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. The DCO's noise is placed as one random timing step at the start of each divided cycle. Its white FM part has an rms of dco_cycle_jitter_s over a reference period. Its flicker FM part is the sum of six first-order processes with corners a decade apart from 1 kHz, which follows 1/f within 0.5 dB and meets the white level at dco_flicker_corner_hz.
 - fb falls 16 DCO cycles after it rises and rises again at 32, each edge a divider delay later. The rise also takes a white divider jitter. fb therefore counts exactly 32 DCO cycles, and a wrong band shows up in rioma_ctrl's counters.
 - The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Inside the aperture the decision is a coin toss.
 
@@ -29,7 +29,8 @@ They are reached hierarchically from a testbench (plant.NAME).
 | detector_aperture_s | real | 0 | full width of the window of random decisions |
 | detector_delay_s | real | 300e-12 | ref edge to early, must stay below half a reference period |
 | divider_delay_s, divider_jitter_s | real | 0 | DCO edge to fb, and rms jitter of an fb rise |
-| dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period |
+| dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period (white FM) |
+| dco_flicker_corner_hz | real | 0 | offset at which the flicker FM equals the white FM |
 | seed | int | 1 | seed of every stream |
 | place_feedback(rise_s) | task | | moves the DCO so that the next fb rise is at rise_s |
 | phase_error_s | real, read | | t_fb - t_ref of the latest decision, negative when fb leads |
@@ -62,6 +63,7 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 | trim_offset_lsb | 0 | moves the integrator by this much a cycle after the re-acquisition takes the held code |
 | f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
 | receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
+| dco_flicker_corner_hz | 0 | plant setting in Hz |
 | dump | none | CSV of the recorded cycles |
 | trace | off | prints state, band, code, error and β at every cycle of a cold start |
 
@@ -95,10 +97,7 @@ At its corner the bench runs:
 
 Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
 
-rj_sv_ps and rj_ps can differ for two reasons:
-
-- The model's output phase holds the loop's own quantization: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. The budget has neither.
-- The DCO's white FM is the only oscillator noise in the time-domain model. Its flicker is in the budget only.
+rj_sv_ps and rj_ps differ mainly because the model's output phase holds the loop's own quantization: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. The budget has neither. The budget also takes the detector's gain as 0.8/σ, which holds for Gaussian jitter, while the fitted gain of the model is lower (see Results).
 
 The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
 
