@@ -10,7 +10,6 @@ module loop_tb;
   localparam real LOCK_LIMIT_S = 20.0e-6;
   localparam real PHASE_LIMIT_S = 20.0e-12;
   localparam real NOISE_S = 0.4e-12;
-  localparam int SEED = 11;
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -30,6 +29,7 @@ module loop_tb;
 
   string cases;
   string only;
+  int seed;
   bit trace;
 
   rioma_plant plant (
@@ -122,6 +122,7 @@ module loop_tb;
     plant.table_blend = 0.0;
     plant.f_ref_hz = f_ref_hz;
     plant.detector_noise_s = NOISE_S;
+    plant.seed = seed;
     bias_en = 1'b1;
     write_register(REG_OVERRIDE, override);
     write_register(REG_INTEGRAL, 16'(level));
@@ -184,8 +185,8 @@ module loop_tb;
     bit held;
     start(corner, f_ref_hz);
     wait_lock(LOCK_LIMIT_S + 2.0e-6, lock_s);
-    $display("INFO %s: lock %0.2f us, band %0d, trim count %0d, %s", name, lock_s * 1.0e6,
-             band, controller.trim_count, phases());
+    $display("INFO %s: lock %0.2f us, band %0d, trim count %0d, trim end %0.2f ps, %s", name,
+             lock_s * 1.0e6, band, controller.trim_count, trim_end_error_s * 1.0e12, phases());
     hold(512, worst_s, held);
     check({name, ", lock within 20 us"}, lock_s > 0.0 && lock_s <= LOCK_LIMIT_S,
           $sformatf("lock at %0.2f us, state %0d, cal_fail %b", lock_s * 1.0e6,
@@ -193,6 +194,9 @@ module loop_tb;
     check({name, ", phase error within 20 ps after lock"}, lock_s > 0.0 && held
           && worst_s <= PHASE_LIMIT_S,
           $sformatf("worst %0.2f ps, lock held %b", worst_s * 1.0e12, held));
+    check({name, ", trim ends within 20 ps of lock"}, trim_ended
+          && absolute(trim_end_error_s) <= PHASE_LIMIT_S,
+          $sformatf("ended %b at %0.2f ps", trim_ended, trim_end_error_s * 1.0e12));
   endtask
 
   task automatic calibration_failure();
@@ -363,6 +367,7 @@ module loop_tb;
   initial begin
     if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases";
     if (!$value$plusargs("only=%s", only)) only = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 11;
     trace = $test$plusargs("trace");
     reg_reset_n = 1'b0;
     #(10.0e-9 * FEMTO) reg_reset_n = 1'b1;
