@@ -70,13 +70,23 @@ module rioma_plant (
   real flicker_states [FLICKER_POLES];
   bit flicker_started;
 
+  // The generators step by a linear congruence, so each stream's start is scrambled from the
+  // seed and the stream's number to keep nearby starts from running in parallel.
+  function integer stream_start(input int stream);
+    bit [31:0] mixed;
+    mixed = 32'(seed) * 32'h9e3779b9 + 32'(stream) * 32'h85ebca6b;
+    mixed = (mixed ^ (mixed >> 16)) * 32'h7feb352d;
+    mixed = (mixed ^ (mixed >> 15)) * 32'h846ca68b;
+    return integer'(mixed ^ (mixed >> 16));
+  endfunction
+
   task reseed();
-    receiver_state = 1000003 * seed + 11;
-    detector_state = 1000003 * seed + 23;
-    aperture_state = 1000003 * seed + 37;
-    divider_state = 1000003 * seed + 41;
-    oscillator_state = 1000003 * seed + 59;
-    flicker_state = 1000003 * seed + 67;
+    receiver_state = stream_start(RECEIVER_STREAM);
+    detector_state = stream_start(DETECTOR_STREAM);
+    aperture_state = stream_start(APERTURE_STREAM);
+    divider_state = stream_start(DIVIDER_STREAM);
+    oscillator_state = stream_start(OSCILLATOR_STREAM);
+    flicker_state = stream_start(FLICKER_STREAM);
     flicker_started = 1'b0;
   endtask
 
