@@ -362,27 +362,29 @@ def noise_settings(blocks):
     """Plant settings in ps from the blocks' figures in seconds."""
     names = {"receiver_jitter_ps": "rx_jitter_s", "detector_offset_ps": "detector_offset_s",
              "detector_noise_ps": "detector_noise_s", "detector_aperture_ps": "detector_aperture_s",
-             "divider_delay_ps": "divider_delay_s", "divider_jitter_ps": "divider_jitter_s",
-             "dco_jitter_ps": "dco_cycle_jitter_s"}
+             "detector_hysteresis_ps": "detector_hysteresis_s", "divider_delay_ps": "divider_delay_s",
+             "divider_jitter_ps": "divider_jitter_s", "dco_jitter_ps": "dco_cycle_jitter_s"}
     settings = {}
+    values = {}
     for setting, key in names.items():
         value = blocks.get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasureError(f"blocks have no figure {key}")
+        values[setting] = value
+
+    # The blocks count the latch's hysteresis in the aperture. The plant keeps the last
+    # decision inside the hysteresis and tosses a coin only in what remains.
+    values["detector_hysteresis_ps"] = abs(values["detector_hysteresis_ps"])
+    values["detector_aperture_ps"] -= values["detector_hysteresis_ps"]
+    if values["detector_aperture_ps"] < 0:
+        raise MeasureError("the detector's aperture is narrower than its hysteresis")
+    for setting, value in values.items():
         settings[setting] = f"{value * 1e12:.6g}"
     corner = blocks.get("dco_flicker_corner_hz")
     if not isinstance(corner, (int, float)) or not math.isfinite(corner) or corner < 0:
         raise MeasureError("blocks have no figure dco_flicker_corner_hz")
     settings["dco_flicker_corner_hz"] = f"{corner:.6g}"
     return settings
-
-
-def noiseless(settings):
-    quiet = dict(settings)
-    for name in ("receiver_jitter_ps", "detector_noise_ps", "detector_aperture_ps",
-                 "divider_jitter_ps", "dco_jitter_ps", "dco_flicker_corner_hz"):
-        quiet[name] = "0"
-    return quiet
 
 
 def scenario_start(table, f_ref):
@@ -418,7 +420,7 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
         result["lock_us_trim_offset"] = times[1]
 
     dump = os.path.join(workdir, f"model_limit_{name}.csv")
-    text = run_model(program, {**common, **noiseless(settings), **start, "mode": "track", "dump": dump,
+    text = run_model(program, {**common, **settings, **start, "mode": "track", "quiet": 1, "dump": dump,
                                "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
                      os.path.join(workdir, f"model_limit_{name}.log"))
     result["dj_pp_ps"] = figures(text, ["error_pp_ps"])["error_pp_ps"]
@@ -513,7 +515,8 @@ def main():
             sigma = math.hypot(result["sigma_ps"] * 1e-12, blocks["detector_noise_s"])
             loop = {"f_ref_hz": f_ref, "beta_lsb": result["beta_lsb"], "alpha_lsb": result["alpha_lsb"],
                     "lsb_time_s": result["lsb_time_s"], "sigma_s": sigma, "delay_cycles": LOOP_DELAY}
-            budget = noise_budget.integrated_jitter(blocks, loop, f_low=JITTER_BAND[0], f_high=JITTER_BAND[1])
+            budget = noise_budget.integrated_jitter(blocks, loop, f_low=JITTER_BAND[0],
+                                                    f_high=min(JITTER_BAND[1], f_ref / 2))
             result["rj_ps"] = budget["total_s"] * 1e12
             result["rj_by_source_ps"] = {name: value * 1e12 for name, value in budget["by_source"].items()}
             result["rj_agree_pct"] = 100 * abs(result["rj_sv_ps"] - result["rj_ps"]) / result["rj_ps"]

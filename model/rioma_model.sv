@@ -113,6 +113,7 @@ module rioma_model;
     plant.detector_offset_s = plusarg_real("detector_offset_ps", 0.0) * PICO;
     plant.detector_noise_s = plusarg_real("detector_noise_ps", 0.0) * PICO;
     plant.detector_aperture_s = plusarg_real("detector_aperture_ps", 0.0) * PICO;
+    plant.detector_hysteresis_s = plusarg_real("detector_hysteresis_ps", 0.0) * PICO;
     plant.divider_delay_s = plusarg_real("divider_delay_ps", 0.0) * PICO;
     plant.divider_jitter_s = plusarg_real("divider_jitter_ps", 0.0) * PICO;
     plant.dco_cycle_jitter_s = plusarg_real("dco_jitter_ps", 0.0) * PICO;
@@ -176,7 +177,12 @@ module rioma_model;
     #((plant.detector_delay_s + 10.0 * PICO) / FEMTO);
   endtask
 
+  // A record is only taken in lock: a preset start has no lock flag, so it must stay in
+  // its own state instead.
+  int unlocked_cycles = 0;
+
   task automatic record(input int index);
+    if (preset_band >= 0 ? controller.state != STATE_PRESET : lock !== 1'b1) unlocked_cycles++;
     errors[index] = plant.phase_error_s;
     outputs[index] = plant.paired_dco_edge_s - plant.ref_ideal_s;
     ideal_times[index] = plant.ref_ideal_s;
@@ -235,6 +241,7 @@ module rioma_model;
   // A step run prints nothing but its cycles, because the loop bench reads its output whole.
   task automatic report_assertions();
     if (mode != "step") begin
+      $display("unlocked_cycles = %0d", unlocked_cycles);
       $display("lock_violations = %0d", lock_violations);
       $display("code_violations = %0d", code_violations);
       $display("gear_violations = %0d", gear_violations);
@@ -242,6 +249,7 @@ module rioma_model;
     if (lock_violations + code_violations + gear_violations > 0)
       $fatal(1, "rioma_model: %0d assertions failed",
              lock_violations + code_violations + gear_violations);
+    if (unlocked_cycles > 0) $fatal(1, "rioma_model: %0d recorded cycles out of lock", unlocked_cycles);
   endtask
 
   // START
@@ -319,6 +327,17 @@ module rioma_model;
     $display("level = %.4f", real'(controller.integral) / (2.0 ** FRACTION_BITS));
   endtask
 
+  // Every random source is switched off once the loop is locked, because a cold start may
+  // need noise to lock with a detector whose latch holds its decision.
+  task automatic silence();
+    plant.receiver_jitter_s = 0.0;
+    plant.detector_noise_s = 0.0;
+    plant.detector_aperture_s = 0.0;
+    plant.divider_jitter_s = 0.0;
+    plant.dco_cycle_jitter_s = 0.0;
+    plant.dco_flicker_corner_hz = 0.0;
+  endtask
+
   // TRACKING STATISTICS
   task automatic run_track();
     real lock_time_s;
@@ -329,6 +348,7 @@ module rioma_model;
     int file;
 
     start(lock_time_s);
+    if ($test$plusargs("quiet")) silence();
     repeat (settle_cycles) next_decision();
     for (int cycle = 0; cycle < cycles; cycle++) begin
       next_decision();

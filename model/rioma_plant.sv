@@ -27,6 +27,7 @@ module rioma_plant (
   real detector_offset_s = 0.0;
   real detector_noise_s = 0.0;
   real detector_aperture_s = 0.0;    // full width of the random window
+  real detector_hysteresis_s = 0.0;  // full width of the window that keeps the last decision
   real detector_delay_s = 300.0e-12; // ref edge to early
   real divider_delay_s = 0.0;
   real divider_jitter_s = 0.0;
@@ -500,10 +501,13 @@ module rioma_plant (
     paired_dco_edge_s = best_edge;
     // The coin is tossed on every decision, so that runs with and without a stimulus stay
     // aligned draw for draw.
+    // The latch keeps its last decision through weak inputs, so a decision only turns once the
+    // input is half the hysteresis past the offset on the other side.
     decision = phase_error_s + detector_offset_s + gaussian(DETECTOR_STREAM, detector_noise_s);
     coin = (detector_aperture_s > 0.0) ? coin_toss() : 1'b0;
     if (magnitude(decision) < 0.5 * detector_aperture_s) early = coin;
-    else early = decision < 0.0;
+    else if (early) early = decision < 0.5 * detector_hysteresis_s;
+    else early = decision < -0.5 * detector_hysteresis_s;
   endtask
 
 endmodule

@@ -254,6 +254,17 @@ module rioma_plant_tb;
     check("a lead outside the aperture is early", decision === 1'b1, $sformatf("early %b", decision));
     plant.detector_aperture_s = 0.0;
 
+    // HYSTERESIS
+    plant.detector_hysteresis_s = 4.0 * PICO;
+    decide_at(-5.0 * PICO, decision, error_s);
+    decide_at(1.0 * PICO, decision, error_s);
+    check("inside the hysteresis an early decision holds", decision === 1'b1, $sformatf("early %b", decision));
+    decide_at(3.0 * PICO, decision, error_s);
+    check("past half the hysteresis a lag turns late", decision === 1'b0, $sformatf("early %b", decision));
+    decide_at(-1.0 * PICO, decision, error_s);
+    check("inside the hysteresis a late decision holds", decision === 1'b0, $sformatf("early %b", decision));
+    plant.detector_hysteresis_s = 0.0;
+
     // REFERENCE STEP
     decide_at(0.0, decision, error_s);
     first_error = plant.phase_error_s;
