@@ -9,7 +9,7 @@ The plant is event driven with a 1 fs time step, and it keeps every edge at its 
 - The board edges come every 1/f_ref. Each edge at the detector is the board edge plus the phase modulation, the accumulated reference steps, the receiver delay and a white receiver jitter. ref runs only while bias_en is high, and it starts one period after bias_en rises.
 - The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. The DCO's noise is placed as one random timing step at the start of each divided cycle. Its white FM part has an rms of dco_cycle_jitter_s over a reference period. Its flicker FM part is the sum of six first-order processes with corners a decade apart from 1 kHz, which follows 1/f within 0.5 dB and meets the white level at dco_flicker_corner_hz.
 - fb falls 16 DCO cycles after it rises and rises again at 32, each edge a divider delay later. The rise also takes a white divider jitter. fb therefore counts exactly 32 DCO cycles, and a wrong band shows up in rioma_ctrl's counters.
-- The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Inside the aperture the decision is a coin toss.
+- The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Its latch keeps the last decision until that sum is half the hysteresis past zero on the other side. Inside the aperture the decision is a coin toss.
 
 Every random source has its own stream seeded from `seed`, and a source at zero draws nothing. Two runs with the same sources on and the same seed therefore draw the same numbers, which the transfer measurement relies on.
 
@@ -27,6 +27,7 @@ They are reached hierarchically from a testbench (plant.NAME).
 | receiver_delay_s, receiver_jitter_s | real | 0 | receiver delay and rms jitter a ref edge |
 | detector_offset_s, detector_noise_s | real | 0 | decision offset and rms noise |
 | detector_aperture_s | real | 0 | full width of the window of random decisions |
+| detector_hysteresis_s | real | 0 | full width of the window that keeps the last decision |
 | detector_delay_s | real | 300e-12 | ref edge to early, must stay below half a reference period |
 | divider_delay_s, divider_jitter_s | real | 0 | DCO edge to fb, and rms jitter of an fb rise |
 | dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period (white FM) |
@@ -62,15 +63,17 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 | lock_limit_cycles | 8192 | cycles a cold start may take to lock |
 | trim_offset_lsb | 0 | moves the integrator by this much a cycle after the re-acquisition takes the held code |
 | f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
-| receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
+| receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, detector_hysteresis_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
 | dco_flicker_corner_hz | 0 | plant setting in Hz |
 | dump | none | CSV of the recorded cycles |
+| quiet | off | switches every random source off once a tracking run has locked |
 | trace | off | prints state, band, code, error and β at every cycle of a cold start |
 
 A preset start writes the preset registers on a clock of the model's own, raises en and places fb so that the error at the first decision has the requested value. The first decision is the second ref edge after en, and the codes start to move at the third. Without +band the run is a cold start from en.
 
 - **step** prints `cycle N error_ps E early D code C` for N from 0, then `DONE`. The error and early belong to the decision at ref edge N, and the code is the one that rioma_ctrl put on the banks at that edge. The step is applied right after the decision of cycle 0, so it first shows at cycle 1. The loop bench runs it as `vvp -n build/model/rioma_model.vvp +mode=step +table=FILE +band=B +level=L +beta=Bt +alpha=A +phase_ps=E +step_ps=20 +cycles=10 +f_ref_hz=F +detector_offset_ps=X +divider_delay_ps=D`.
 - **track** settles, records the phase error and the output phase (DCO edge minus board edge) and prints their mean, rms and peak to peak, with the gains in force.
+- A tracking or transfer run fails when any recorded cycle is out of lock (out of the preset state for a preset start).
 - **transfer** settles, then applies each tone in turn and records the output phase.
 - **lock** raises en with no preset and prints the time to rioma_ctrl's lock flag as lock_us.
 
@@ -87,9 +90,9 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 At its corner the bench runs:
 
 1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
-2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise and aperture, divider delay and jitter), saved as blocks.json.
+2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json. The blocks count the hysteresis in the aperture, so the plant's random window is the aperture less the hysteresis.
 3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
-   - a noiseless tracking run of 32 768 cycles, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
+   - a tracking run of 32 768 cycles with every random source switched off after lock, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
    - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
    - lock_us, the time from en to rioma_ctrl's lock flag, the longer of two cold starts: a plain one, and one whose integrator is moved 3 LSB after the trim, as if the trim had restored a code that far off.
