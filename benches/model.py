@@ -418,6 +418,8 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
             times.append(figures(text, ["lock_us"])["lock_us"])
         result["lock_us"] = worst(times)
         result["lock_us_trim_offset"] = times[1]
+        log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
+            f"{TRIM_OFFSET_LSB} LSB after the trim")
 
     dump = os.path.join(workdir, f"model_limit_{name}.csv")
     text = run_model(program, {**common, **settings, **start, "mode": "track", "quiet": 1, "dump": dump,
@@ -461,9 +463,6 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
         log(f"model at {name} MHz: tones alone give {raw[0] / 1e6:.3f} MHz and {raw[1]:.3f} dB")
     except MeasureError as error:
         log(f"model at {name} MHz: tones alone give no bandwidth ({error})")
-    if COLD_START:
-        log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
-            f"{TRIM_OFFSET_LSB} LSB after the trim")
     log(f"model at {name} MHz: band {result['band']} level {result['level']:.2f}, "
         f"LSB time {result['lsb_time_s'] * 1e12:.3f} ps, "
         f"beta {result['beta_lsb']:.4f} LSB, sigma {result['sigma_ps']:.3f} ps, "
