@@ -108,6 +108,38 @@ Every scenario of the bench starts cold from en, so the band, the level and the 
 
 ## Results
 
+Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 3.62 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
+
+That bench run fails at tt. The loop locks, but it does not stay locked in the tracking gear: with the noise switched off after lock at 97.5 MHz every one of the 32 768 recorded cycles was out of lock, and with the noise on it lost lock within 8000 cycles at all three reference frequencies. The cause is the detector's hysteresis (doc/failures/model-detector-aperture.md). Cold starts with the same table and blocks lock in:
+
+| f_ref (MHz) | band | lock_us |
+|---|---|---|
+| 97.5 | 10 | 26.08 |
+| 100 | 7 | 22.81 |
+| 102.5 | 5 | 17.15 |
+
+so lock from en also misses the specification's 20 µs at 97.5 and 100 MHz, against 12.6 to 14.7 µs without the hysteresis.
+
+To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0 and the aperture to its remaining 0.5 ps. These are diagnostic figures, not the design's.
+
+| f_ref (MHz) | 97.5 | 100 | 102.5 |
+|---|---|---|---|
+| lock_us | 12.94 | 12.59 | 14.68 |
+| band, level in tracking | 9, 211.23 | 7, 178.46 | 5, 161.98 |
+| β (LSB) | 0.0449 | 0.0442 | 0.0423 |
+| sigma_ps | 0.417 | 0.418 | 0.469 |
+| dj_pp_ps (noise off after lock) | 1.146 | 1.341 | 2.003 |
+| bw_mhz (fitted loop) | 1.230 | 1.394 | 0.852 |
+| peaking_db (fitted loop) | 0.382 | 0.358 | 0.543 |
+| detector gain, fitted against 0.8/σ (a ps) | 1.33 against 1.91 | 1.44 against 1.91 | 0.90 against 1.70 |
+| rj_sv_ps | 0.333 | 0.333 | 0.395 |
+| rj_sv_noiseless_ps | 0.302 | 0.313 | 0.481 |
+| rj_ps (budget) | 0.101 | 0.101 | 0.099 |
+
+- At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
+- The fitted detector gain is 25 to 50 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
+- rj_sv_ps is about three times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
+
 These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
 
 | f_ref (MHz) | band | level | β (LSB) | phase error rms (ps) | peak to peak (ps) |
