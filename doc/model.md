@@ -118,22 +118,22 @@ That bench run fails at tt. The loop locks, but it does not stay locked in the t
 | 100 | 7 | 22.81 |
 | 102.5 | 5 | 17.15 |
 
-so lock from en also misses the specification's 20 µs at 97.5 and 100 MHz, against 12.6 to 14.7 µs without the hysteresis.
+so lock from en also misses the specification's 20 µs at 97.5 and 100 MHz, against 12.6 to 15.6 µs without the hysteresis.
 
 To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0 and the aperture to its remaining 0.5 ps. These are diagnostic figures, not the design's.
 
 | f_ref (MHz) | 97.5 | 100 | 102.5 |
 |---|---|---|---|
-| lock_us | 12.94 | 12.59 | 14.68 |
-| band, level in tracking | 9, 211.23 | 7, 178.46 | 5, 161.98 |
-| β (LSB) | 0.0449 | 0.0442 | 0.0423 |
-| sigma_ps | 0.417 | 0.418 | 0.469 |
-| dj_pp_ps (noise off after lock) | 1.146 | 1.341 | 2.003 |
-| bw_mhz (fitted loop) | 1.230 | 1.394 | 0.852 |
-| peaking_db (fitted loop) | 0.382 | 0.358 | 0.543 |
-| detector gain, fitted against 0.8/σ (a ps) | 1.33 against 1.91 | 1.44 against 1.91 | 0.90 against 1.70 |
-| rj_sv_ps | 0.333 | 0.333 | 0.395 |
-| rj_sv_noiseless_ps | 0.302 | 0.313 | 0.481 |
+| lock_us | 15.58 | 12.59 | 14.68 |
+| band, level in tracking | 10, 113.85 | 7, 178.46 | 5, 161.98 |
+| β (LSB) | 0.0474 | 0.0442 | 0.0423 |
+| sigma_ps | 0.409 | 0.418 | 0.469 |
+| dj_pp_ps (noise off after lock) | 1.092 | 1.341 | 2.003 |
+| bw_mhz (fitted loop) | 1.232 | 1.394 | 0.852 |
+| peaking_db (fitted loop) | 0.385 | 0.358 | 0.543 |
+| detector gain, fitted against 0.8/σ (a ps) | 1.33 against 1.95 | 1.44 against 1.91 | 0.90 against 1.70 |
+| rj_sv_ps | 0.324 | 0.333 | 0.395 |
+| rj_sv_noiseless_ps | 0.295 | 0.313 | 0.481 |
 | rj_ps (budget) | 0.101 | 0.101 | 0.099 |
 
 - At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
