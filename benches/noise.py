@@ -69,6 +69,12 @@ RESET_LEAD = 8e-12
 
 # RUN FILES
 
+def fresh(path):
+    if os.path.exists(path):
+        os.remove(path)
+    return path
+
+
 def run_deck(workdir, name, lines):
     deck_path = os.path.join(workdir, f"{name}.sp")
     with open(deck_path, "w") as deck:
@@ -275,7 +281,7 @@ def start_lines(amplitude, common, frequency, inductance, resistance):
 
 def pre_run(workdir, circuit, start):
     """Frequency, amplitude and common mode of the running tank at the dco bench's step."""
-    data_path = os.path.join(workdir, "pre_run.txt")
+    data_path = fresh(os.path.join(workdir, "pre_run.txt"))
     lines = ["dco operating point for the kick run"] + circuit + start + [
         dco.TRAN_OPTIONS,
         f".tran {dco.MAX_STEP:g} {PRE_RUN:g} 0 {dco.MAX_STEP:g}",
@@ -306,7 +312,7 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
     stop = kicks[-1][0] + (SLOT_CYCLES + 1) * period
     rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
     current = charge / (rise + flat)
-    data_path = os.path.join(workdir, "kick_run.txt")
+    data_path = fresh(os.path.join(workdir, "kick_run.txt"))
     names = ["v(outp)", "v(outn)"] + [f"v({node})" for node in extra_saves]
     lines = ["dco impulse sensitivity by charge kicks"] + circuit + start + [
         "",
@@ -735,7 +741,7 @@ def stage_noise(text):
 
 
 def detector_ramp(workdir, name, header, netlist, vdd, leads, step):
-    data_path = os.path.join(workdir, f"{name}.txt")
+    data_path = fresh(os.path.join(workdir, f"{name}.txt"))
     run_deck(workdir, name, detector_ramp_lines(header, netlist, leads, data_path, step))
     time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dpb", "dp", "ckb", "ck"])
     return time, waves, detector_decisions(time, waves, vdd, len(leads))
@@ -810,6 +816,11 @@ def characterise(workdir, header, netlist, vdd, band, code):
     """Noise figures of every block at one corner and one DCO setting, in SI units.
 
     Every figure is an estimate from simulated sensitivities and device noise.
+    detector_offset_s is the lead of fb over ref at the detector's pins at which
+    early turns, the mean of a climbing and a falling ramp; early is 1 above it.
+    divider_delay_s runs from the tank's zero crossing that clocks the divider
+    to fb's rising edge. dco_phase_noise holds S_phi(f) = white / f^2 +
+    flicker / f^3 (rad^2/Hz, one-sided) for each source group.
     """
     try:
         return characterise_blocks(workdir, header, netlist, vdd, band, code)
@@ -846,10 +857,7 @@ def characterise_blocks(workdir, header, netlist, vdd, band, code):
     bias_times = rise + isf["period_s"] * np.arange(PHASES) / PHASES
     bias_points = list(zip(np.interp(bias_times, time, waves["outp"]), np.interp(bias_times, time, waves["outn"])))
     frequencies = (LOW_FREQUENCY, f0)
-    raw_paths = [os.path.join(workdir, f"tank_noise_{index}.raw") for index in range(PHASES)]
-    for path in raw_paths:
-        if os.path.exists(path):
-            os.remove(path)
+    raw_paths = [fresh(os.path.join(workdir, f"tank_noise_{index}.raw")) for index in range(PHASES)]
     run_deck(workdir, "tank_noise", noise_lines(circuit, bias_points, frequencies, raw_paths))
     total, flicker = parse_noise(raw_paths, frequencies)
     terms = phase_noise_terms(isf["coefficients"], bias_phases, total, flicker, q_max)
