@@ -5,24 +5,32 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop plots signoff clean
+.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model
 
 all: build
 
 # BUILD
 RTL := rtl/rioma_pkg.sv $(filter-out rtl/rioma_pkg.sv,$(wildcard rtl/*.sv))
 COSIM := build/rtl/rioma_cosim.vvp
+SETTLING := build/rtl/rioma_settling_cosim.vvp
 
-build: $(COSIM)
+build: $(COSIM) $(SETTLING)
 
 $(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_cosim $(RTL) rtl/cosim/rioma_cosim.sv
 
+$(SETTLING): $(RTL) rtl/cosim/rioma_cosim.sv rtl/cosim/rioma_oscillator_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_settling_cosim $(RTL) rtl/cosim/rioma_cosim.sv rtl/cosim/rioma_oscillator_cosim.sv
+
 # LOGIC CHECKS
-.PHONY: rtl-test cosim-smoke standin synth-count
+.PHONY: rtl-test loop-bench cosim-smoke standin synth-count synth-check
 rtl-test:
 	$(PYTHON) tests/rtl/run.py
+
+loop-bench:
+	$(PYTHON) tests/rtl/run.py loop_tb
 
 cosim-smoke: $(COSIM)
 	ngspice -b tests/cases/cosim_smoke.sp
@@ -35,6 +43,21 @@ standin:
 synth-count:
 	yosys -p "read_slang $(RTL); synth -top rioma_ctrl; stat"
 
+synth-check:
+	$(PYTHON) tests/rtl/synth_check.py
+
+# MODEL
+MODEL := build/model/rioma_model.vvp
+
+model-build: $(MODEL)
+
+$(MODEL): $(RTL) model/rioma_plant.sv model/rioma_model.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_model $(RTL) model/rioma_plant.sv model/rioma_model.sv
+
+model: setup model-build
+	signoff sim signoff/rioma.toml model --corner tt
+
 # TESTS
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -44,8 +67,14 @@ test: setup build
 
 # MAIN JOB
 loop: setup build
-	signoff sim signoff/rioma.toml loop --corner tt
-	$(PYTHON) benches/plot_loop.py build/signoff/rioma.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	signoff sim signoff/rioma.toml loop --corner tt --out build/loop/tt
+	$(PYTHON) benches/plot_loop.py build/loop/tt/spec/loop/tt doc/plots/lock_tt.png
+
+# The whole transistor loop through lock and the phase step takes well over half an hour a corner.
+CORNER ?= tt
+loop-full: setup build
+	RIOMA_LOOP_RUN=full signoff sim signoff/rioma.toml loop --corner $(CORNER) --out build/loop-full/$(CORNER); \
+	status=$$?; grep -h "loop bench:" build/loop-full/$(CORNER)/spec/loop/$(CORNER)/command.log; exit $$status
 
 # SIGN-OFF
 signoff: build
@@ -53,3 +82,19 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# DCO TABLES
+# Tables of the logic and model benches, from dco bench runs at the corners and at both ends of
+# the temperature range at tt.
+TABLE_RUNS := build/dco_tables
+dco-tables:
+	signoff sim signoff/rioma.toml dco --corner tt --out $(TABLE_RUNS)/tt
+	signoff sim signoff/rioma.toml dco --corner slow --out $(TABLE_RUNS)/slow
+	signoff sim signoff/rioma.toml dco --corner fast --out $(TABLE_RUNS)/fast
+	signoff sim signoff/rioma.toml dco --corner tt --at temp=-40 --out $(TABLE_RUNS)/cold
+	signoff sim signoff/rioma.toml dco --corner tt --at temp=125 --out $(TABLE_RUNS)/hot
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/tt/spec/dco/tt tt --source "tt, 1.8 V, 25 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/slow/spec/dco/slow slow --source "slow, ss, 1.71 V, 125 C"
+	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/fast/spec/dco/fast fast --source "fast, ff, 1.89 V, -40 C"
+	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/cold/spec/dco/tt_temp_-40.0" cold --source "tt, 1.8 V, -40 C"
+	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/hot/spec/dco/tt_temp_125.0" hot --source "tt, 1.8 V, 125 C"
