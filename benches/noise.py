@@ -2,7 +2,6 @@ import math
 import os
 import re
 import sys
-import time as clock
 
 import numpy as np
 
@@ -14,6 +13,7 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # KICK RUN
 STEPS_PER_CYCLE = 200
@@ -121,9 +121,6 @@ def coil_values(netlist):
     return inductance, resistance
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
     if not match:
@@ -135,12 +132,11 @@ def spice_number(text):
     return value * SUFFIXES.get(match.group(2), 1.0)
 
 
-def printed_values(text, prefix=""):
+def printed_values(text):
     """name = value lines of an ngspice log, as a dict."""
     values = {}
     for match in re.finditer(r"^(\S+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE):
-        if match.group(1).startswith(prefix):
-            values[match.group(1)] = float(match.group(2))
+        values[match.group(1)] = float(match.group(2))
     return values
 
 
@@ -309,7 +305,7 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
     step = period / STEPS_PER_CYCLE
     first = SETTLE_CYCLES * period
     kicks = kick_schedule(first, period)
-    stop = kicks[-1][0] + (SLOT_CYCLES + 1) * period
+    stop = kicks[-1][0] + (SLOT_CYCLES + 2) * period
     rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
     current = charge / (rise + flat)
     data_path = fresh(os.path.join(workdir, "kick_run.txt"))
