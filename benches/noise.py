@@ -754,8 +754,9 @@ def detector(workdir, header, netlist, vdd):
     Every ramp opens with a cycle far from the decision point, because the
     first decision after the operating point follows the latch's initial state.
     early turns at a higher lead while the lead climbs than while it falls, so
-    each ramp climbs and falls, and the aperture is the gap between the two
-    turning points plus the fine step.
+    each ramp climbs and falls, and the gap is reported as hysteresis. A
+    noiseless run shows no window of random decisions, so the aperture is given
+    as the fine step that bounds it.
     """
     count = len(COARSE_LEADS)
     leads = up_and_down(COARSE_LEADS)
@@ -772,7 +773,7 @@ def detector(workdir, header, netlist, vdd):
     climbing = 0.5 * sum(detector_flip(coarse[0] + rows[1:FINE_CYCLES + 1]))
     falling = 0.5 * sum(detector_flip(coarse[1] + rows[FINE_CYCLES + 2:]))
     offset = 0.5 * (climbing + falling)
-    aperture = abs(climbing - falling) + FINE_SPACING
+    aperture = FINE_SPACING
 
     # own noise of each buffer stage over its own slope
     level = vdd / 2

@@ -29,7 +29,7 @@ Phase noise by group, with S_φ(f) = w/f² + k/f³ (one-sided):
 Receiver, detector and divider:
 
 - The receiver's jitter comes from the rx bench's own deck at the corner (.noise at the crossing bias point over the output slope).
-- The detector's offset comes from lead ramps of fb against ref at 1 ps steps, 3 ns a cycle, read at the detector's pins. A coarse ramp brackets the turning points, and a fine ramp at 0.5 ps resolves them, climbing and then falling. Each ramp opens with a cycle 8 ps from the decision point, because the first decision follows the latch's initial state. The offset is the mean of the climbing and falling turning points, and the aperture is the gap between them (hysteresis) plus the fine step.
+- The detector's offset comes from lead ramps of fb against ref at 1 ps steps, 3 ns a cycle, read at the detector's pins. A coarse ramp brackets the turning points, and a fine ramp at 0.5 ps resolves them, climbing and then falling. Each ramp opens with a cycle 8 ps from the decision point, because the first decision follows the latch's initial state. The offset is the mean of the climbing and falling turning points, and the gap between them is the detector's hysteresis. A noiseless run shows no window of random decisions, so the aperture is given as the 0.5 ps fine step that bounds it.
 - The detector's noise is the own noise of each input buffer stage (data and clock, two inverters each), taken by .noise from 10 kHz to 100 GHz with that stage held at its switching point, over that stage's slope in the ramp. The sense amplifier's own noise is not included.
 - The divider's delay runs from the tank crossing that clocks cml_div2 to fb's rising edge, traced stage by stage through the kick run. Its jitter is a bound, kT/C at 5 fF on every switching node over its slope, because a held operating point of the latches and TSPC stages would not be the one they switch through.
 
@@ -70,7 +70,7 @@ Run: benches/noise.py at tt (tt, 1.8 V, 25 °C) on signoff's header and netlist 
 | receiver jitter (fs) | 191.6 |
 | detector offset, pin lead of fb at which early turns (ps) | -0.44 |
 | detector hysteresis (ps) | 3.12 |
-| detector aperture (ps) | 3.62 |
+| detector aperture, bound (ps) | 0.5 |
 | detector input buffer jitter (fs) | 270 |
 | divider delay, tank to fb (ps) | 744 |
 | divider jitter bound (fs) | 165 |
