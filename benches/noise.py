@@ -32,7 +32,8 @@ HARMONICS = 4
 
 # NOISE RUN
 LOW_FREQUENCY = 1e6
-GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
+GROUPS = ("core", "tail", "coil", "varactors", "switches")
+LOAD_NODES = {"fb", "fbb", "ser_clk", "entry_out"}
 REPORT_OFFSET = 1e6
 REFERENCE_PERIOD = 10e-9
 # The held tank shorts the coil at low frequency, where its loss noise is a voltage across the
@@ -335,11 +336,11 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
 
 def device_group(name):
     """Source group of an ngspice noise generator name."""
-    name = name.lower()
-    if "xsynth.xcoil." in name:
+    parts = name.lower().replace("onoise_", "onoise.", 1).split(".")
+    if "xcoil" in parts:
         return "coil"
-    if "xsynth.xdco." in name:
-        device = name.split("xsynth.xdco.")[1].split(".")[0]
+    if "xdco" in parts:
+        device = parts[parts.index("xdco") + 1]
         if device in ("xmn1", "xmn2", "xmp1", "xmp2"):
             return "core"
         if device.startswith(("xmtail", "xmpdiode", "xmbias", "xmmirror", "xmsegswitch")):
@@ -347,11 +348,29 @@ def device_group(name):
         if device.startswith(("xvar", "xmfine")):
             return "varactors"
         return "switches"
-    if ".xbias." in name or name.startswith("onoise_r.xbias."):
+    if "xbias" in parts:
         return "tail"
-    if name.startswith("onoise_rcode"):
+    if len(parts) > 1 and parts[1].startswith("rcode"):
         return "switches"
-    return "loads"
+    raise MeasureError(f"no source group for {name}")
+
+
+def tank_only(circuit):
+    """The dco bench's circuit with the DCO and its coil alone in place of the synthesizer.
+
+    The dividers' and obuf's latches make every held operating point need gmin
+    stepping, which cost 100 s of .noise at the fast corner, while their own
+    noise into the tank stayed 28 to 32 dB under the core pairs at every corner.
+    """
+    lines = []
+    for line in circuit:
+        fields = line.split()
+        if fields and fields[0] == "xsynth":
+            lines.append(f"xdco outp outn {' '.join(dco.CODE_PINS)} ib_dco vdd 0 dco")
+            lines.append("xcoil outp outn 0 coil")
+        elif not (fields and (fields[0] == "xentry" or LOAD_NODES & set(fields[1:3]))):
+            lines.append(line)
+    return lines
 
 
 def generator_kind(name):
@@ -371,7 +390,7 @@ def generator_kind(name):
 
 def noise_lines(circuit, bias_points, frequencies, raw_paths):
     """A deck that holds the tank at each bias point and runs .noise on the held current."""
-    lines = ["dco noise currents at the bias points of one cycle"] + circuit + [
+    lines = ["dco noise currents at the bias points of one cycle"] + tank_only(circuit) + [
         "",
         "* TANK HOLD",
         "vhold_p outp hold_p dc 0",

@@ -7,7 +7,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from measure import MeasureError  # noqa: E402
 
-DCO_GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
 REFERENCE_SOURCES = {"receiver": "rx_jitter_s", "detector": "detector_noise_s", "divider": "divider_jitter_s"}
 REPORT_OFFSET = 1e6
 GRID_POINTS = 4000

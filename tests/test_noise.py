@@ -140,11 +140,11 @@ def test_noise_spectra_add_devices_by_group():
     assert total["core"][0, 1] == pytest.approx(2.25e-24)
     assert total["coil"][1, 1] == pytest.approx(16e-24)
     assert total["tail"][0, 0] == pytest.approx(4e-24)
-    assert total["loads"][1, 0] == pytest.approx(4e-24)
+    assert total["switches"][1, 0] == pytest.approx(4e-24)
     assert flicker["core"][0, 0] == pytest.approx(4e-24)
     assert flicker["tail"][1, 0] == pytest.approx(4e-24)
     assert flicker["coil"][0, 0] == 0
-    assert np.all(total["varactors"] == 0) and np.all(total["switches"] == 0)
+    assert np.all(total["varactors"] == 0)
 
 
 def test_missing_noise_file_fails(tmp_path):
@@ -183,7 +183,10 @@ def test_groups_of_device_names():
     assert noise.device_group("onoise_r.xsynth.xcoil.rloss") == "coil"
     assert noise.device_group("onoise.m.xsynth.xdco.xmfinent3.msky130_fd_pr__nfet_01v8") == "varactors"
     assert noise.device_group("onoise.m.xsynth.xdco.xmswitch2.msky130_fd_pr__nfet_01v8") == "switches"
-    assert noise.device_group("onoise.m.xsynth.xobuf.xinv1.msky130_fd_pr__nfet_01v8") == "loads"
+    assert noise.device_group("onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8") == "core"
+    assert noise.device_group("onoise_rcode_fine_b2") == "switches"
+    with pytest.raises(MeasureError):
+        noise.device_group("onoise.m.xsynth.xobuf.xinv1.msky130_fd_pr__nfet_01v8")
 
 
 # RECEIVER FIGURES
@@ -456,3 +459,15 @@ def test_dco_share_of_unequal_groups_in_both_orders():
     assert noise_budget.dco_share(second, "tail") == pytest.approx(10 / 11)
     with pytest.raises(MeasureError):
         noise_budget.dco_share(first, "coil")
+
+
+def test_noise_deck_holds_the_dco_and_coil_without_loads(tmp_path):
+    circuit = noise.circuit_lines(str(tmp_path), "header.spice", "cells.spice", 8, 80)
+    assert any(line.startswith("xsynth ") for line in circuit)
+    tank = noise.tank_only(circuit)
+    assert not any(line.startswith(("xsynth", "xentry", "cwire_fb", "cdetector", "cload")) for line in tank)
+    dco_lines = [line for line in tank if line.startswith("xdco ")]
+    assert len(dco_lines) == 1 and dco_lines[0].split()[-4:] == ["ib_dco", "vdd", "0", "dco"]
+    assert "xcoil outp outn 0 coil" in tank
+    assert any(line.startswith("xbias ") for line in tank)
+    assert sum(line.startswith("vcode_") for line in tank) == 23
