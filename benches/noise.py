@@ -529,7 +529,7 @@ def divider_saves():
 
 
 def divider_timing(time, waves, start, temperature):
-    """Delay from the tank crossing that clocks the divider to fb's rising edge, and a jitter estimate.
+    """Delay from the tank crossing that clocks the divider to fb's last rising edge, and a jitter estimate.
 
     Each node's causing edge is its latest crossing before the next node's
     edge, so every stage must switch within half a period of its input. The
@@ -546,6 +546,9 @@ def divider_timing(time, waves, start, temperature):
     edges = measure.window(measure.crossings(time, fb_signal, fb_level, "rise"), start, time[-1])
     if edges.size == 0:
         raise MeasureError("no rising edge of fb after the start")
+
+    # the last edge only, because the divider's bias is still settling at the first
+    edges = edges[-1:]
     delays, stage_delays, variances = [], [], []
     for edge in edges:
         moment = edge
