@@ -17,7 +17,8 @@ DCO impulse sensitivity:
 Noise currents into the tank:
 
 - The tank is held at its voltages at 16 phases of the last cycle before the kicks, by voltage sources on outp and outn. A pair of current-controlled sources turns half the difference of their currents (the differential current into the tank) into the .noise output.
-- .noise runs at 1 MHz and at the carrier for each bias point, with the Sparse solver. Each device's noise is added into one group: core pairs, tail and its bias (tail devices, mirror, segments and the bias block), coil, varactors (fine bank with its drivers), switches (coarse bank, its drivers and the code inputs) and loads (dividers, obuf and the clock entry). A point fails unless the groups add up to the total output noise within 2 %.
+- .noise runs at 1 MHz and at the carrier for each bias point, with the Sparse solver. Each device's noise is added into one group: core pairs, tail and its bias (tail devices, mirror, segments and the bias block), coil, varactors (fine bank with its drivers) and switches (coarse bank, its drivers and the code inputs). A point fails unless the groups add up to the total output noise within 2 %.
+- The held deck carries the DCO and its coil without the dividers, obuf and clock entry. Their latches made every held operating point need gmin stepping (100 s of .noise at fast), while their own noise into the tank was 28 to 32 dB under the core pairs at tt, slow and fast in runs that held them.
 
 Phase noise by group, with S_φ(f) = w/f² + k/f³ (one-sided):
 
@@ -31,7 +32,7 @@ Receiver, detector and divider:
 - The receiver's jitter comes from the rx bench's own deck at the corner (.noise at the crossing bias point over the output slope).
 - The detector's offset comes from lead ramps of fb against ref at 1 ps steps, 3 ns a cycle, read at the detector's pins. A coarse ramp brackets the turning points, and a fine ramp at 0.5 ps resolves them, climbing and then falling. Each ramp opens with a cycle 8 ps from the decision point, because the first decision follows the latch's initial state. The offset is the mean of the climbing and falling turning points, and the gap between them is the detector's hysteresis. A noiseless run shows no window of random decisions, so the aperture is given as the 0.5 ps fine step that bounds it.
 - The detector's noise is the own noise of each input buffer stage (data and clock, two inverters each), taken by .noise from 10 kHz to 100 GHz with that stage held at its switching point, over that stage's slope in the ramp. The sense amplifier's own noise is not included.
-- The divider's delay runs from the tank crossing that clocks cml_div2 to fb's rising edge, traced stage by stage through the kick run. Its jitter is a bound, kT/C at 5 fF on every switching node over its slope, because a held operating point of the latches and TSPC stages would not be the one they switch through.
+- The divider's delay runs from the tank crossing that clocks cml_div2 to the last rising edge of fb in the kick run, traced stage by stage. Its jitter is a bound, kT/C at 5 fF on every switching node over its slope, because a held operating point of the latches and TSPC stages would not be the one they switch through.
 
 Loop:
 
@@ -44,20 +45,19 @@ Loop:
 | check | result |
 |---|---|
 | ISF of a lossy LC tank with a cubic negative conductance (tests) | 0.9994 cos(x) - 0.022 sin(x), mean -0.0004, rms 0.707 |
-| ISF mean at tt, kicks one and two cycles apart | 0.0050 and 0.0032, so the mean is resolved to about ±0.002 |
-| kick fit residual, tt and slow | 7.6 fs and 5.8 fs against kick responses of about 250 fs |
+| ISF mean at tt, kicks one and two cycles apart | 0.0047 and 0.0032, so the mean is resolved to about ±0.002 |
+| kick fit residual, tt and slow | 7.9 fs and 6.0 fs against kick responses of about 250 fs |
 
 ## Results at tt
 
-Run: benches/noise.py at tt (tt, 1.8 V, 25 °C) on signoff's header and netlist of the model bench, band 8 fine 80 (3.204 GHz), schematic. It took 268 s of CPU.
+Run: benches/noise.py at tt (tt, 1.8 V, 25 °C) on signoff's header and netlist of the model bench, band 8 fine 80 (3.204 GHz), schematic. It took 232 s of CPU.
 
 | DCO group | L(1 MHz) (dBc/Hz) | flicker corner (kHz) |
 |---|---|---|
-| core pairs | -125.0 | 2.6 |
+| core pairs | -125.0 | 2.3 |
 | coil | -128.1 | 0 |
-| tail and its bias | -134.2 | 790 |
+| tail and its bias | -134.6 | 760 |
 | switches | -138.3 | 0 |
-| loads | -155.3 | 0 |
 | varactors | -161.1 | 0 |
 
 | block figure | tt |
@@ -65,17 +65,17 @@ Run: benches/noise.py at tt (tt, 1.8 V, 25 °C) on signoff's header and netlist 
 | f0 (GHz) | 3.2041 |
 | tank amplitude, differential (V) | 0.732 |
 | ISF rms, mean | 0.704, 0.005 |
-| DCO 1/f³ corner (kHz) | 35 |
+| DCO 1/f³ corner (kHz) | 31 |
 | DCO jitter over 10 ns, white FM (fs) | 22.3 |
 | receiver jitter (fs) | 191.6 |
 | detector offset, pin lead of fb at which early turns (ps) | -0.44 |
 | detector hysteresis (ps) | 3.12 |
 | detector aperture, bound (ps) | 0.5 |
 | detector input buffer jitter (fs) | 270 |
-| divider delay, tank to fb (ps) | 744 |
+| divider delay, tank to fb (ps) | 756 |
 | divider jitter bound (fs) | 165 |
 
-The whole DCO gives about -123 dBc/Hz at 1 MHz, better than the -115 dBc/Hz of the architecture's budget. The tail and its bias give 5.8 % of the DCO's phase noise power from 1 to 50 MHz, well under a quarter, so pgate is not filtered.
+The whole DCO gives about -123 dBc/Hz at 1 MHz, better than the -115 dBc/Hz of the architecture's budget. The tail and its bias give 5.3 % of the DCO's phase noise power from 1 to 50 MHz, well under a quarter, so pgate is not filtered.
 
 doc/plots/phase_noise_tt.png shows each group of the free-running DCO and the output with the loop closed, drawn by benches/plot_noise.py from the run above with an LSB time of 1.111 ps (band 8 at tt in the dco bench). Inside the loop's bandwidth the output sits between -122 and -120 dBc/Hz, set by the receiver, detector and divider.
 
@@ -85,11 +85,10 @@ The loop uses f_ref = 100 MHz and the tracking gear above.
 
 | source, rms jitter 10 kHz to 50 MHz (fs) | tt, band 8 fine 80 | slow, band 15 fine 255 |
 |---|---|---|
-| core pairs | 47.4 | 91.1 |
-| coil | 33.0 | 64.7 |
-| tail and its bias | 18.3 | 12.2 |
+| core pairs | 47.4 | 91.0 |
+| coil | 33.1 | 64.7 |
+| tail and its bias | 17.4 | 11.1 |
 | switches | 10.2 | 22.3 |
-| loads | 1.4 | 2.3 |
 | varactors | 0.7 | 1.3 |
 | receiver | 40.9 | 44.9 |
 | detector | 57.5 | 88.6 |
@@ -100,7 +99,7 @@ The loop uses f_ref = 100 MHz and the tracking gear above.
 
 The specification's limit is 2.0 ps at the worst corner.
 
-The slow run (ss, 1.71 V, 125 °C) is at band 15 fine 255, where the tank swings least (1.02 Vpp in the dco bench). It oscillates at 2.791 GHz with 1.04 Vpp, below the output range, so it bounds the DCO's noise rather than an operating point. Its LSB time is 0.788 ps (band 15 at slow), and the loop is still taken at 100 MHz. At slow the DCO gives -119.7 dBc/Hz at 1 MHz, the receiver 247 fs, the detector's buffers 488 fs with an offset of +3.9 ps and 3.0 ps of hysteresis, and the divider 981 ps of delay with a bound of 248 fs. The run took 246 s of CPU.
+The slow run (ss, 1.71 V, 125 °C) is at band 15 fine 255, where the tank swings least (1.02 Vpp in the dco bench). It oscillates at 2.791 GHz with 1.04 Vpp, below the output range, so it bounds the DCO's noise rather than an operating point. Its LSB time is 0.788 ps (band 15 at slow), and the loop is still taken at 100 MHz. At slow the DCO gives -119.7 dBc/Hz at 1 MHz, the receiver 247 fs, the detector's buffers 488 fs with an offset of +3.9 ps and 3.0 ps of hysteresis, and the divider 981 ps of delay with a bound of 248 fs. The run took 235 s of CPU.
 
 ## What the estimate leaves out
 
