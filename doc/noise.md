@@ -1,6 +1,6 @@
 # Phase noise and random jitter
 
-The random jitter of Rioma is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so we take the DCO's impulse sensitivity function (ISF) from charge kicks, the noise currents into the tank from .noise at bias points of one cycle, and combine them after Hajimiri and Lee. The receiver, detector and divider add white jitter at the detector's inputs. A z-domain model of the tracking loop then gives the integrated jitter at the output from 10 kHz to 50 MHz. benches/noise.py makes every block figure at one corner, model/noise_budget.py holds the loop and the integration, and benches/plot_noise.py draws the spectra.
+The random jitter of Rioma is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so we take the DCO's impulse sensitivity function (ISF) from charge kicks, the noise currents into the tank from .noise at bias points of one cycle, and combine them as in A. Hajimiri and T. H. Lee, "A general theory of phase noise in electrical oscillators", IEEE Journal of Solid-State Circuits, 1998. The receiver, detector and divider add white jitter at the detector's inputs. A z-domain model of the tracking loop then gives the integrated jitter at the output from 10 kHz to 50 MHz. benches/noise.py makes every block figure at one corner, model/noise_budget.py holds the loop and the integration, and benches/plot_noise.py draws the spectra.
 
 Every figure below is from the schematic and is an estimate from device noise.
 
@@ -18,7 +18,7 @@ Noise currents into the tank:
 
 - The tank is held at its voltages at 16 phases of the last cycle before the kicks, by voltage sources on outp and outn. A pair of current-controlled sources turns half the difference of their currents (the differential current into the tank) into the .noise output.
 - .noise runs at 1 MHz and at the carrier for each bias point, with the Sparse solver. Each device's noise is added into one group: core pairs, tail and its bias (tail devices, mirror, segments and the bias block), coil, varactors (fine bank with its drivers) and switches (coarse bank, its drivers and the code inputs). A point fails unless the groups add up to the total output noise within 2 %.
-- The held deck carries the DCO and its coil without the dividers, obuf and clock entry. Their latches made every held operating point need gmin stepping (100 s of .noise at fast), while their own noise into the tank was 28 to 32 dB under the core pairs at tt, slow and fast in runs that held them.
+- The held deck carries the DCO and its coil without the dividers, obuf and clock entry. Their latches made every held operating point need gmin stepping (about 100 s of .noise at fast), while their own noise into the tank was 28 to 32 dB under the core pairs at tt, slow and fast in runs that held them.
 
 Phase noise by group, with S_φ(f) = w/f² + k/f³ (one-sided):
 
@@ -44,7 +44,7 @@ Loop:
 
 | check | result |
 |---|---|
-| ISF of a lossy LC tank with a cubic negative conductance (tests) | 0.9994 cos(x) - 0.022 sin(x), mean -0.0004, rms 0.707 |
+| ISF of a lossy LC tank with a cubic negative conductance (tests/test_noise.py) | 0.9994 cos(x) - 0.022 sin(x), mean -0.0004, rms 0.707 |
 | ISF mean at tt, kicks one and two cycles apart | 0.0047 and 0.0032, so the mean is resolved to about ±0.002 |
 | kick fit residual, tt and slow | 7.9 fs and 6.0 fs against kick responses of about 250 fs |
 
@@ -75,7 +75,7 @@ Run: benches/noise.py at tt (tt, 1.8 V, 25 °C) on signoff's header and netlist 
 | divider delay, tank to fb (ps) | 756 |
 | divider jitter bound (fs) | 165 |
 
-The whole DCO gives about -123 dBc/Hz at 1 MHz, better than the -115 dBc/Hz of the architecture's budget. The tail and its bias give 5.3 % of the DCO's phase noise power from 1 to 50 MHz, well under a quarter, so pgate is not filtered.
+The whole DCO gives about -123 dBc/Hz at 1 MHz, better than the -115 dBc/Hz assumed in the random-jitter budget of Rioma architecture (Budgets). The tail and its bias give 5.3 % of the DCO's phase noise power from 1 to 50 MHz, well under a quarter, so pgate is not filtered.
 
 doc/plots/phase_noise_tt.png shows each group of the free-running DCO and the output with the loop closed, drawn by benches/plot_noise.py from the run above with an LSB time of 1.111 ps (band 8 at tt in the dco bench). Inside the loop's bandwidth the output sits between -122 and -120 dBc/Hz, set by the receiver, detector and divider.
 
@@ -107,4 +107,4 @@ The slow run (ss, 1.71 V, 125 °C) is at band 15 fine 255, where the tank swings
 - .noise gives each device's density without its sign, so the noise near DC is weighted by the ISF's mean and the cycle's mean density, not by the mean of their product.
 - The sense amplifier's own noise is not in the detector figure, and the divider's figure is a bound.
 - The ΣΔ dither and the bang-bang limit cycle are deterministic and belong to the model's limit-cycle figure, not to this budget.
-- Runs at fast and at the other corners of the model bench have not been made here.
+- The fast corner was run once (ff, 1.89 V, -40 °C, band 13 fine 47, 3.193 GHz, schematic, 276 s of CPU) and gave 0.079 ps with an LSB time of 1.32 ps. It is not tabulated here, and no crossing corner was run.
