@@ -838,12 +838,12 @@ def characterise(workdir, header, netlist, vdd, band, code):
     detector_offset_s is the lead of fb over ref at the detector's pins at which
     early turns, the mean of a climbing and a falling ramp; early is 1 above it.
     divider_delay_s runs from the tank's zero crossing that clocks the divider
-    to fb's rising edge. dco_phase_noise holds S_phi(f) = white / f^2 +
+    to the last rising edge of fb in the kick run. dco_phase_noise holds S_phi(f) = white / f^2 +
     flicker / f^3 (rad^2/Hz, one-sided) for each source group.
     """
     try:
         return characterise_blocks(workdir, header, netlist, vdd, band, code)
-    except (IndexError, KeyError, ValueError, ZeroDivisionError, FloatingPointError) as error:
+    except (IndexError, KeyError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:
         raise MeasureError(f"noise characterisation failed: {type(error).__name__}: {error}") from error
 
 
