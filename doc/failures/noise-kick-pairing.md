@@ -4,4 +4,4 @@
 
 **Cause.** The kicks were spaced 2.5 cycles apart, so the -q kick of each pair landed half a cycle after its +q kick. The ISF of a tank changes sign over half a cycle, and a negative charge at the opposite phase gives the same shift as a positive one.
 
-**Fix.** Kicks are now a whole number of cycles apart (two), so both kicks of a pair land on the same phase. The tank of the tests now gives an ISF of 0.9996 cos(x) with a mean of -0.0004, and a test checks that both kicks of every pair are a whole number of cycles apart.
+**Fix.** Kicks are now a whole number of cycles apart (one), so both kicks of a pair land on the same phase. The tank of the tests now gives an ISF of 0.9994 cos(x) with a mean of -0.0004, and a test checks that both kicks of every pair are a whole number of cycles apart.
