@@ -115,8 +115,10 @@ def output_spectra(blocks, loop, frequency):
     frequency = np.asarray(frequency, dtype=float)
     f0 = positive(blocks, "f0_hz")
     settings = loop_settings(loop)
-    if np.max(frequency) > settings["f_ref_hz"] / 2 * 1.0001:
-        raise MeasureError("the loop model holds only up to half the reference frequency")
+    # Above half the reference frequency the sampled loop's transfer repeats as its mirror image,
+    # which still serves the last few MHz of the band at 97.5 MHz; past f_ref it would not.
+    if np.max(frequency) > settings["f_ref_hz"]:
+        raise MeasureError("the loop model holds only up to the reference frequency")
     high_pass, low_pass = transfers(frequency, loop)
     spectra = {}
     for group, term in dco_terms(blocks).items():

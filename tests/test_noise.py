@@ -471,3 +471,12 @@ def test_noise_deck_holds_the_dco_and_coil_without_loads(tmp_path):
     assert "xcoil outp outn 0 coil" in tank
     assert any(line.startswith("xbias ") for line in tank)
     assert sum(line.startswith("vcode_") for line in tank) == 23
+
+
+def test_band_past_half_the_reference_frequency():
+    slow_reference = dict(LOOP, f_ref_hz=97.5e6)
+    result = noise_budget.integrated_jitter(blocks(), slow_reference, f_low=1e4, f_high=5e7)
+    nominal = noise_budget.integrated_jitter(blocks(), LOOP)
+    assert result["total_s"] == pytest.approx(nominal["total_s"], rel=0.1)
+    with pytest.raises(MeasureError):
+        noise_budget.integrated_jitter(blocks(), dict(LOOP, f_ref_hz=40e6))
