@@ -38,6 +38,7 @@ Loop:
 
 - G(z) = K·t_LSB·(β + α/(1 - z⁻¹))·z⁻²/(1 - z⁻¹) with K = sqrt(2/π)/σ, so that the loop has two cycles of delay (one of sampling, one of phase integration).
 - DCO noise reaches the output through 1/(1 + G). The receiver, detector and divider jitter are white at the reference rate, 2σ²/f_ref one-sided, and reach the output through G/(1 + G).
+- Past half the reference frequency (the last 1.25 MHz of the band at 97.5 MHz) the sampled loop's transfer is taken as its mirror image.
 - The tracking gear is β·t_LSB = 0.05 ps with α = β/256. σ at the detector is the ΣΔ dither's 0.36 ps with every random source above added in quadrature.
 
 ## Checks of the method
