@@ -42,12 +42,14 @@ module rioma_sequencer
   localparam logic [1:0] WALK_UP = 2'd1;
   localparam logic [1:0] WALK_DOWN = 2'd2;
   localparam int GAIN_WORD = 2 * GAIN_BITS + 2 * LEVEL_BITS;
+  localparam logic [LEVEL_BITS-1:0] MID_LEVEL = {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
 
   logic [8:0] cycle;
   logic [11:0] timeout;
   logic [3:0] search_bit;
   logic [1:0] last_walk;
   logic [7:0] held_code;
+  logic [LEVEL_BITS-1:0] load_level;         // integrator start, taken the cycle after load
   logic offset_down;                         // trim offset lowers the code, the DCO runs fast
   logic early_previous;
   logic [GAIN_BITS-1:0] trim_sum;
@@ -57,13 +59,15 @@ module rioma_sequencer
   logic [7:0] code_now;
   logic flip;
   logic lock_flip;
+  logic [7:0] walk_code;                     // mean code in acquisition, integrator in tracking
   logic walk_up;
   logic walk_down;
   logic count_fast;
   logic count_slow;
   logic walk_blocked;
   logic [3:0] search_band;
-  logic ladder_halves;
+  logic ladder_halves;                       // registered, beta holds for a whole step
+  logic ladder_late;                         // last two steps of the ladder
   logic [GAIN_BITS-1:0] ladder_beta;
   logic [GAIN_BITS-1:0] ladder_alpha;
   logic [GAIN_BITS-1:0] final_beta;
@@ -97,24 +101,24 @@ module rioma_sequencer
   // A count above the target means the DCO runs fast at this band, so the tested bit stays.
   assign search_band = (edge_count > 10'(SEARCH_TARGET) ? band : band & ~search_bit)
                        | (search_bit >> 1);
-  // At the end of acquisition the fb edges of its last 64 cycles are counted as well. A
-  // target outside the fine range leaves the loop slipping cycles with the integrator
-  // anywhere, and only the count then shows which way to walk.
+  // Acquisition walks on the mean bank code of its last 128 cycles and on the fb edges of
+  // its last 64. A target outside the fine range leaves the loop slipping cycles with the
+  // integrator anywhere, and only these two show which way to walk.
   assign count_fast = state == STATE_ACQUIRE
                       && edge_count > 10'(SEARCH_TARGET) + 10'(COUNT_MARGIN);
   assign count_slow = state == STATE_ACQUIRE
                       && edge_count < 10'(SEARCH_TARGET) - 10'(COUNT_MARGIN);
-  assign walk_up = count_fast || !count_slow && code_now > 8'(128 + WALK_MARGIN);
-  assign walk_down = count_slow || !count_fast && code_now < 8'(128 - WALK_MARGIN);
+  assign walk_code = state == STATE_ACQUIRE ? code_mean : code_now;
+  assign walk_up = count_fast || !count_slow && walk_code > 8'(128 + WALK_MARGIN);
+  assign walk_down = count_slow || !count_fast && walk_code < 8'(128 - WALK_MARGIN);
   assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
                         || walk_down && (band == 4'd0 || last_walk == WALK_UP);
 
   // GEAR LADDER
   assign final_beta = gear_fixed ? preset_beta : track_beta;
   assign final_alpha = gear_fixed ? preset_alpha : track_beta >> 8;
-  assign ladder_halves = (beta >> 1) > final_beta;
   assign ladder_beta = beta >> 1;
-  assign ladder_alpha = (beta >> 1) > (final_beta << 2) ? beta >> 5 : beta >> 7;
+  assign ladder_alpha = ladder_late ? beta >> 7 : beta >> 5;
 
   // TRIM
   // The held code is the mean bank code over the last 128 acquisition cycles. Over that
@@ -124,9 +128,9 @@ module rioma_sequencer
   assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
 
   // Phase steps after the trim's end: 32 LSB back for five cycles, then single-cycle steps
-  // from 16 LSB down to 1 LSB, each on the decision that the step before it produced. Each
-  // step is smaller than the sum of those after it, so that a decision lost in the detector's
-  // noise near zero is made good by the later ones.
+  // from 16 LSB down to 1 LSB, each on the decision that the step before it produced. The
+  // first three are smaller than the sum of those after them, so that a decision lost in the
+  // detector's noise near zero is made good by the later ones.
   always_comb
     case (cycle)
       9'd6: trim_step = 5'd16;
@@ -148,7 +152,10 @@ module rioma_sequencer
       search_bit <= 4'b1000;
       last_walk <= WALK_NONE;
       held_code <= SETTLE_CODE;
+      load_level <= MID_LEVEL;
       code_sum <= '0;
+      ladder_halves <= 1'b0;
+      ladder_late <= 1'b0;
       offset_down <= 1'b0;
       early_previous <= 1'b0;
       trim_sum <= '0;
@@ -161,6 +168,8 @@ module rioma_sequencer
     end else begin
       early_previous <= early;
       load <= 1'b0;
+      ladder_halves <= (beta >> 1) > final_beta;
+      ladder_late <= (beta >> 1) <= (final_beta << 2);
       cycle <= cycle == 9'h1ff ? cycle : cycle + 9'd1;
       if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL && !lock)
         timeout <= timeout + 12'd1;
@@ -183,6 +192,7 @@ module rioma_sequencer
             if (band_fixed) begin
               state <= STATE_ACQUIRE;
               load <= 1'b1;
+              load_level <= preset_level;
             end else begin
               state <= STATE_SEARCH;
             end
@@ -211,6 +221,7 @@ module rioma_sequencer
               band <= walk_up ? band + 4'd1 : band - 4'd1;
               last_walk <= walk_up ? WALK_UP : WALK_DOWN;
               load <= 1'b1;
+              load_level <= MID_LEVEL;
             end
           end
         end
@@ -249,6 +260,7 @@ module rioma_sequencer
             cycle <= 9'd0;
             forcing <= 1'b0;
             load <= 1'b1;
+            load_level <= {held_code, {FRACTION_BITS{1'b0}}};
           end else if (cycle >= 9'd4) begin
             forced_code <= offset_code(held_code, early ? 9'(trim_step) : -9'(trim_step));
           end
@@ -274,6 +286,7 @@ module rioma_sequencer
             search_bit <= 4'b1000;
             last_walk <= WALK_NONE;
             load <= 1'b1;
+            load_level <= MID_LEVEL;
           end else if (rail && !lock && !band_fixed) begin
             if (walk_blocked) begin
               state <= STATE_FAIL;
@@ -283,6 +296,7 @@ module rioma_sequencer
               band <= walk_up ? band + 4'd1 : band - 4'd1;
               last_walk <= walk_up ? WALK_UP : WALK_DOWN;
               load <= 1'b1;
+              load_level <= MID_LEVEL;
             end
           end
 
@@ -331,10 +345,7 @@ module rioma_sequencer
       endcase
 
   assign running = state != STATE_IDLE;
-  assign start_level = preset && preload ? preset_level
-                     : state == STATE_REACQUIRE ? {held_code, {FRACTION_BITS{1'b0}}}
-                     : state == STATE_ACQUIRE && band_fixed ? preset_level
-                     : {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  assign start_level = !preload ? load_level : preset ? preset_level : MID_LEVEL;
   assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT)
                       || state == STATE_ACQUIRE && cycle == 9'(ACQUIRE_CYCLES - SEARCH_CYCLES - 1);
 
