@@ -1006,7 +1006,11 @@ def split_loop(workdir, header, netlist, supply, began, report):
     checks, ratios = judge_cycles(cycle_errors, early, cycle_codes, feedback, counts, settled_error, limit_cycle,
                                   point, aperture, band_width, lsb_time, periods)
     power = mean_power(run["time"], run["waves"]["supply"], supply, reference[0], reference[-1])
-    transistor_settle, transistor_rise = step_figures(reference, cycle_errors, -PHASE_STEP)
+    transistor_settle = transistor_rise = None
+    try:
+        transistor_settle, transistor_rise = step_figures(reference, cycle_errors, -PHASE_STEP)
+    except MeasureError as error:
+        log(f"no step figures from the ten transistor cycles: {error}")
     log("ten transistor cycles: " + ", ".join(f"{name} {'pass' if value else 'FAIL'}" for name, value in checks.items())
         + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} of the local fine gain"
         + f"; start delay {delay * 1e9:.4f} ns (transistor run)")
@@ -1017,16 +1021,18 @@ def split_loop(workdir, header, netlist, supply, began, report):
 
     # MODEL
     model_errors = None
+    settle_error = bandwidth_error = model_settle = model_rise = difference = None
     try:
-        model_errors, model_early = run_model(build_model(workdir), table_path, band, level_final, BETA_LSB,
-                                              ALPHA_LSB, cycle_errors[0], PHASE_STEP, JUDGED_CYCLES, point,
-                                              held["divider_delay"])
+        model_errors, _ = run_model(build_model(workdir), table_path, band, level_final, BETA_LSB, ALPHA_LSB,
+                                    cycle_errors[0], PHASE_STEP, JUDGED_CYCLES, point, held["divider_delay"])
+        difference = float(np.max(np.abs(model_errors - cycle_errors)))
         model_settle, model_rise = step_figures(reference, model_errors, -PHASE_STEP)
-        settle_error, bandwidth_error = (agreement(model_settle, transistor_settle),
-                                         agreement(0.35 / model_rise, 0.35 / transistor_rise))
+        if transistor_rise is None:
+            raise MeasureError("the transistors give no step figures to compare with")
+        settle_error = agreement(model_settle, transistor_settle)
+        bandwidth_error = agreement(0.35 / model_rise, 0.35 / transistor_rise)
     except MeasureError as error:
         log(f"model comparison not made: {error}")
-        settle_error = bandwidth_error = model_settle = model_rise = None
     write_trace(os.path.join(workdir, "cycles_trace.csv"),
                 {"ref_edge_s": list(reference), "transistor_error_s": list(cycle_errors), "early": list(early),
                  "model_error_s": list(model_errors) if model_errors is not None else [np.nan] * reference.size})
@@ -1036,8 +1042,12 @@ def split_loop(workdir, header, netlist, supply, began, report):
     report.add("power_mw", power * 1e3, "ten transistor cycles, every analog block")
     report.add("settle_error_pct", settle_error, "model against the ten transistor cycles", 1)
     report.add("bw_error_pct", bandwidth_error, "model against the ten transistor cycles", 1)
-    report.add("transistor_settle_ns", transistor_settle * 1e9, "ten transistor cycles")
-    report.add("transistor_bw_mhz", 0.35 / transistor_rise / 1e6, "ten transistor cycles", 2)
+    report.add("transistor_settle_ns", None if transistor_settle is None else transistor_settle * 1e9,
+               "ten transistor cycles")
+    report.add("transistor_bw_mhz", None if transistor_rise is None else 0.35 / transistor_rise / 1e6,
+               "ten transistor cycles", 2)
+    report.add("model_difference_ps", None if difference is None else difference * 1e12,
+               "largest model less transistor error over the ten cycles", 2)
     report.add("model_settle_ns", None if model_settle is None else model_settle * 1e9, "model, step mode")
     report.add("model_bw_mhz", None if model_rise is None else 0.35 / model_rise / 1e6, "model, step mode", 2)
     report.add("preset_error_lsb", preset_error, "preset against the lock level of the ten transistor cycles")
@@ -1085,7 +1095,11 @@ def full_loop(workdir, header, netlist, supply, began, report):
                                   after_feedback, counts[step_edge - 1:step_edge + JUDGED_CYCLES - 2],
                                   errors[step_edge], 0.0, point, aperture, band_width, lsb_time,
                                   tank_periods(run["time"], run["waves"]["tank"], reference[after]))
-    settle, rise = step_figures(reference[after], errors[after], -PHASE_STEP)
+    settle = rise = None
+    try:
+        settle, rise = step_figures(reference[step_edge:], errors[step_edge:], -PHASE_STEP)
+    except MeasureError as error:
+        log(f"no step figures from the whole loop: {error}")
     held_lock = start is not None and start + HOLD_CYCLES <= step_edge - FIRST_DECISION + 1
     if held_lock:
         window = slice(FIRST_DECISION + start, FIRST_DECISION + start + HOLD_CYCLES)
@@ -1104,8 +1118,8 @@ def full_loop(workdir, header, netlist, supply, began, report):
     report.add("full_lock_cycle", -1 if start is None else int(start), "whole transistor loop")
     report.add("full_count_errors", count_total, "whole transistor loop")
     report.add("full_power_mw", power * 1e3, "whole transistor loop, every analog block")
-    report.add("full_settle_ns", settle * 1e9, "whole transistor loop, after the step")
-    report.add("full_bw_mhz", 0.35 / rise / 1e6, "whole transistor loop, after the step", 2)
+    report.add("full_settle_ns", None if settle is None else settle * 1e9, "whole transistor loop, after the step")
+    report.add("full_bw_mhz", None if rise is None else 0.35 / rise / 1e6, "whole transistor loop, after the step", 2)
     report.add("full_detector_point_ps", point * 1e12, "whole transistor loop", 2)
     report.add("full_first_error_ps", errors[FIRST_DECISION] * 1e12, "whole transistor loop", 2)
     report.add("run_minutes", (clock.time() - began) / 60, "whole bench, wall time", 1)
