@@ -2,7 +2,7 @@
 
 **What failed.** In the slow run of the first loop bench, early stayed low until fb led ref by 27 ps (about 5 ps at tt), so the loop settled about 25 ps from the zero that the bench measured against. The bbpd bench, stepping fb by ±5 ps around its clock, sees less than 5 ps of offset at slow. The lock band of that bench was centred on zero, so the offset alone used most of it.
 
-**Cause.** The detector's decision point in the loop lies well before ref at slow, and its own bench does not show it. We now measure the point in every settling run as the phase error that best separates the early decisions, with crossings read at half supply on the analog ref and fb nodes.
+**Cause.** Not fully shown. The detector's decision point in the loop lies well before ref at slow, and its own bench does not see it. We now measure the point in every settling run as the phase error that best separates the early decisions, with crossings read at half supply on the analog ref and fb nodes.
 
 | corner | decision point (ps) | aperture (ps) | ref 10 to 90 % (ps) | fb 10 to 90 % (ps) |
 |---|---|---|---|---|
@@ -10,15 +10,16 @@
 | slow | -17.21 | 2.50 | 197 | 124 |
 | fast | +7.37 | 2.93 | 269 | 93 |
 
-These are from the loop bench's settling runs (schematic, transistor receiver and detector, fitted oscillator). The whole transistor loop at slow (`make loop-full CORNER=slow`) puts the point at -21.3 ps.
+These are from the loop bench's settling runs (schematic, transistor receiver and detector, fitted oscillator). The whole transistor loop (`make loop-full`) puts the point at -21.3 ps at slow and +6.2 ps at fast.
 
-At slow we took the suspects apart on the settling run's own waveforms, and in three variants of its deck:
+At slow we took the suspects apart on the settling run's waveforms and in variants of its deck that start 17 ps from the point and run 20 cycles:
 
 - Reading both crossings at 0.9 V instead of at half the 1.71 V supply moves the point by 0.8 ps.
 - Reading fb as the crossing of fb - fbb, which takes in the divider's fb to fbb skew, moves it by 1.6 ps.
 - The receiver's edge is no slower at slow than at tt. With the bbpd bench's own clock source (200 ps ramps behind 150 Ω) in place of the receiver, the point was -15.9 ps.
 - With 30 ps fb and fbb edges, as in the bbpd bench, in place of the divider's measured edges, the point was -14.7 ps.
+- A maximum step of 1 ps in place of 6.25 ps gave -17.9 ps against -18.2 ps.
 
-None of these explains more than a few ps. The bbpd bench runs at a maximum step of 0.5 ps, while every loop deck runs at the 6.25 ps that the DCO's tank needs.
+None of these explains more than a few ps. One difference is left untested: the bbpd bench alternates lead and lag on every cycle, while in the loop the decisions come in runs of three to seven equal ones.
 
 **Fix.** Every phase figure of the loop bench is now judged against the decision point measured at the corner: the lock band is centred on it, and early must match the side of it on which each error falls wherever the error lies outside the aperture. The model's detector offset is set from it. The offset itself stays in the design, and the detector's bench does not yet reproduce it.
