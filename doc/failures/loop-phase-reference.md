@@ -12,7 +12,7 @@
 
 These are from the loop bench's settling runs (schematic, transistor receiver and detector, fitted oscillator). The whole transistor loop (`make loop-full`) puts the point at -21.3 ps at slow and +6.2 ps at fast.
 
-At slow we took the suspects apart on the settling run's waveforms and in variants of its deck that start 17 ps from the point and run 20 cycles:
+At slow we took the suspects apart on the settling run's waveforms and in variants of its deck of 20 to 40 cycles:
 
 - Reading both crossings at 0.9 V instead of at half the 1.71 V supply moves the point by 0.8 ps.
 - Reading fb as the crossing of fb - fbb, which takes in the divider's fb to fbb skew, moves it by 1.6 ps.
