@@ -36,6 +36,7 @@ module rioma_ctrl
   logic [3:0] fixed_band;
   logic [7:0] fixed_code;
   logic gear_fixed;
+  logic [11:0] band_step;
 
   state_t state;
   logic running;
@@ -58,6 +59,7 @@ module rioma_ctrl
   logic window_clear;
   logic window_lock;
   logic loss;
+  logic drop;
   logic rail;
 
   logic [LEVEL_BITS-1:0] integral;
@@ -76,6 +78,9 @@ module rioma_ctrl
   logic [3:0] forced_binary;
   logic [14:0] fine_t_held;
   logic [3:0] fine_b_held;
+  logic [1:0] override_after;             // code override in force one and two cycles ago
+  logic [7:0] override_code;
+  logic release_override;
 
   logic [3:0] idle_band;
   logic [7:0] idle_code;
@@ -115,7 +120,8 @@ module rioma_ctrl
     .code_fixed(code_fixed),
     .fixed_band(fixed_band),
     .fixed_code(fixed_code),
-    .gear_fixed(gear_fixed)
+    .gear_fixed(gear_fixed),
+    .band_step(band_step)
   );
 
   // DETECTOR SAMPLE
@@ -133,6 +139,20 @@ module rioma_ctrl
     .count(edge_count)
   );
 
+  // CODE OVERRIDE
+  // The banks keep the override's code for two cycles after its release, until the
+  // integrator has taken that code and formed its levels from it.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      override_after <= 2'b00;
+      override_code <= MID_CODE;
+    end else begin
+      override_after <= {override_after[0], code_fixed};
+      if (code_fixed) override_code <= fixed_code;
+    end
+
+  assign release_override = override_after[0] && !code_fixed;
+
   // SEQUENCER
   rioma_sequencer sequencer (
     .clk(clk),
@@ -146,12 +166,17 @@ module rioma_ctrl
     .band_fixed(band_fixed),
     .gear_fixed(gear_fixed),
     .trim_scale(trim_scale),
+    .band_step(band_step),
+    .hold(code_fixed && running),
+    .release_override(release_override),
+    .override_code(override_code),
     .early(early_sample),
     .integral(integral),
     .bank_code(code),
     .edge_count(edge_count),
     .lock(window_lock),
     .loss(loss),
+    .drop(drop),
     .rail(rail),
     .state(state),
     .running(running),
@@ -171,7 +196,7 @@ module rioma_ctrl
   );
 
   // LOCK DETECT
-  assign tracking = state == STATE_TRACK;
+  assign tracking = state == STATE_TRACK && !code_fixed;
 
   rioma_lock_detect lock_detect (
     .clk(clk),
@@ -186,6 +211,7 @@ module rioma_ctrl
     .edge_clear(window_clear),
     .lock(window_lock),
     .loss(loss),
+    .drop(drop),
     .rail(rail)
   );
 
@@ -196,6 +222,7 @@ module rioma_ctrl
   rioma_loop_filter loop_filter (
     .clk(clk),
     .preload(preload | load),
+    .hold(code_fixed),
     .early(early_sample),
     .start_level(start_level),
     .alpha(alpha),
@@ -232,8 +259,8 @@ module rioma_ctrl
     .binary(binary_down)
   );
 
-  assign forcing = code_fixed || sequence_forcing;
-  assign forced_code = code_fixed ? fixed_code : sequence_code;
+  assign forcing = code_fixed || |override_after || sequence_forcing;
+  assign forced_code = code_fixed ? fixed_code : |override_after ? override_code : sequence_code;
 
   rioma_decode decode_forced (
     .code(forced_code),
@@ -260,7 +287,7 @@ module rioma_ctrl
   // Until the first edge after reset release the banks show the start point, so that in
   // preset mode the oscillator already runs at the preset when the loop closes.
   assign idle_band = preset ? preset_band : SETTLE_BAND;
-  assign idle_code = preset ? preset_level[LEVEL_BITS-1:FRACTION_BITS] : SETTLE_CODE;
+  assign idle_code = preset ? preset_level[LEVEL_BITS-1:FRACTION_BITS] : SEARCH_CODE;
 
   rioma_decode decode_idle (
     .code(idle_code),

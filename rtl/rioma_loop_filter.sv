@@ -4,6 +4,7 @@ module rioma_loop_filter
 (
   input  logic clk,
   input  logic preload,                       // reset held, registers take the start point
+  input  logic hold,                          // integrator and levels keep their values
   input  logic early,                         // falling-edge sample of the detector
   input  logic [LEVEL_BITS-1:0] start_level,
   input  logic [GAIN_BITS-1:0] alpha,
@@ -71,10 +72,11 @@ module rioma_loop_filter
 
   // REGISTERS
   // The sample of early arrives half a reference period before the edge, so it only selects.
-  always_ff @(posedge clk) begin
-    integral <= early ? integral_up : integral_down;
-    level_up <= early ? up_after_early : up_after_late;
-    level_down <= early ? down_after_early : down_after_late;
-  end
+  always_ff @(posedge clk)
+    if (preload || !hold) begin
+      integral <= early ? integral_up : integral_down;
+      level_up <= early ? up_after_early : up_after_late;
+      level_down <= early ? down_after_early : down_after_late;
+    end
 
 endmodule

@@ -27,8 +27,9 @@ package rioma_pkg;
 
   // START POINT WITHOUT PRESET
   localparam logic [3:0] SETTLE_BAND = 4'd8;
-  localparam logic [7:0] SETTLE_CODE = 8'd128;
+  localparam logic [7:0] MID_CODE = 8'd128;
   localparam int SETTLE_CYCLES = 64;
+  localparam logic [7:0] SEARCH_CODE = 8'd72;    // settle and search, targets land near mid-scale
 
   // BAND SEARCH AND WALK
   localparam int SEARCH_WAIT = 3;          // cycles after a band change before counting
@@ -37,6 +38,9 @@ package rioma_pkg;
   localparam int ACQUIRE_CYCLES = 250;
   localparam int WALK_MARGIN = 80;         // LSB from mid-scale that starts a walk
   localparam int COUNT_MARGIN = 2;         // fb edges off the target that start a walk
+  localparam int END_MARGIN = 8;           // LSB from a rail that walks off an end band
+  localparam int TRACK_MARGIN = 32;        // LSB from a rail that walks the band in tracking
+  localparam logic [11:0] BAND_STEP = 12'd379;  // band step per trim count, 1/256 LSB, 37 MHz
 
   // GAIN TRIM
   localparam int TRIM_OFFSET = 64;         // k, LSB
@@ -52,6 +56,7 @@ package rioma_pkg;
   localparam logic [GAIN_BITS-1:0] ACQUIRE_BETA = 24'd32 << FRACTION_BITS;
   localparam logic [GAIN_BITS-1:0] ACQUIRE_ALPHA = 24'd2 << FRACTION_BITS;
   localparam int REACQUIRE_CYCLES = 32;
+  localparam logic [GAIN_BITS-1:0] RETURN_BETA = 24'd1 << FRACTION_BITS;  // ladder after a long run
   localparam int LADDER_CYCLES = 24;
 
   // LOCK DETECT

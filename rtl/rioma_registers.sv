@@ -27,7 +27,8 @@ module rioma_registers
   output logic code_fixed,
   output logic [3:0] fixed_band,
   output logic [7:0] fixed_code,
-  output logic gear_fixed
+  output logic gear_fixed,
+  output logic [11:0] band_step
 );
 
   logic [7:0] integral;
@@ -44,7 +45,7 @@ module rioma_registers
     if (!reset_n) begin
       preset <= 1'b0;
       preset_band <= SETTLE_BAND;
-      integral <= SETTLE_CODE;
+      integral <= MID_CODE;
       fraction <= 16'd0;
       {beta_high, beta_low} <= ACQUIRE_BETA;
       {alpha_high, alpha_low} <= ACQUIRE_ALPHA;
@@ -52,6 +53,7 @@ module rioma_registers
       lock_word <= {COUNT_TOLERANCE, LOSS_RUN, LOCK_RUN};
       override_word <= 16'd0;
       gear_fixed <= 1'b0;
+      band_step <= BAND_STEP;
     end else if (write_enable) begin
       case (address)
         REG_CONTROL: preset <= write_data[0];
@@ -65,7 +67,7 @@ module rioma_registers
         REG_TRIM: trim_scale <= write_data;
         REG_LOCK: lock_word <= write_data;
         REG_OVERRIDE: override_word <= {write_data[15:4], 2'b00, write_data[1:0]};
-        REG_GEAR: gear_fixed <= write_data[0];
+        REG_GEAR: {band_step, gear_fixed} <= {write_data[15:4], write_data[0]};
         default: ;
       endcase
     end
@@ -86,7 +88,7 @@ module rioma_registers
         REG_TRIM: read_data <= trim_scale;
         REG_LOCK: read_data <= lock_word;
         REG_OVERRIDE: read_data <= override_word;
-        REG_GEAR: read_data <= {15'd0, gear_fixed};
+        REG_GEAR: read_data <= {band_step, 3'd0, gear_fixed};
         REG_TRIM_COUNT: read_data <= trim_count_word;
         REG_TRACK_BETA: read_data <= track_beta_word;
         REG_CODE: read_data <= code_word;

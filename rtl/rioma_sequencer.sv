@@ -13,12 +13,17 @@ module rioma_sequencer
   input  logic band_fixed,                   // band override, no search and no walk
   input  logic gear_fixed,                   // ladder ends at the preset gains, not the trimmed
   input  logic [15:0] trim_scale,            // beta per cycle of the trim count
+  input  logic [11:0] band_step,             // band step per trim count, 1/256 LSB
+  input  logic hold,                         // code override, everything but the reset waits
+  input  logic release_override,             // first cycle after the override
+  input  logic [7:0] override_code,
   input  logic early,                        // falling-edge sample of the detector
   input  logic [LEVEL_BITS-1:0] integral,
   input  logic [7:0] bank_code,              // fine code on the banks
   input  logic [9:0] edge_count,
   input  logic lock,
   input  logic loss,
+  input  logic drop,                         // lock lost on a long run
   input  logic rail,
 
   output state_t state,
@@ -42,7 +47,8 @@ module rioma_sequencer
   localparam logic [1:0] WALK_UP = 2'd1;
   localparam logic [1:0] WALK_DOWN = 2'd2;
   localparam int GAIN_WORD = 2 * GAIN_BITS + 2 * LEVEL_BITS;
-  localparam logic [LEVEL_BITS-1:0] MID_LEVEL = {SETTLE_CODE, {FRACTION_BITS{1'b0}}};
+  localparam logic [LEVEL_BITS-1:0] MID_LEVEL = {MID_CODE, {FRACTION_BITS{1'b0}}};
+  localparam logic [LEVEL_BITS-1:0] SEARCH_LEVEL = {SEARCH_CODE, {FRACTION_BITS{1'b0}}};
 
   logic [8:0] cycle;
   logic [11:0] timeout;
@@ -55,11 +61,11 @@ module rioma_sequencer
   logic [GAIN_BITS-1:0] trim_sum;
   logic [14:0] code_sum;
   logic [7:0] code_mean;
+  logic [7:0] walk_shift;                    // band step in LSB, from the trim count
 
   logic [7:0] code_now;
   logic flip;
   logic lock_flip;
-  logic [7:0] walk_code;                     // mean code in acquisition, integrator in tracking
   logic walk_up;
   logic walk_down;
   logic count_fast;
@@ -74,6 +80,10 @@ module rioma_sequencer
   logic [GAIN_BITS-1:0] final_alpha;
   logic [GAIN_BITS:0] trim_next;
   logic [4:0] trim_step;
+  logic [21:0] shift_product;
+  logic edge_near;
+  logic edge_walk_up;
+  logic edge_blocked;
 
   function automatic logic [GAIN_WORD-1:0] gains(input logic [GAIN_BITS-1:0] new_alpha,
                                                  input logic [GAIN_BITS-1:0] new_beta);
@@ -108,11 +118,26 @@ module rioma_sequencer
                       && edge_count > 10'(SEARCH_TARGET) + 10'(COUNT_MARGIN);
   assign count_slow = state == STATE_ACQUIRE
                       && edge_count < 10'(SEARCH_TARGET) - 10'(COUNT_MARGIN);
-  assign walk_code = state == STATE_ACQUIRE ? code_mean : code_now;
-  assign walk_up = count_fast || !count_slow && walk_code > 8'(128 + WALK_MARGIN);
-  assign walk_down = count_slow || !count_fast && walk_code < 8'(128 - WALK_MARGIN);
+  // An end band keeps a target that it can still reach, so it is left only on a bad count
+  // or on a mean code within END_MARGIN of the rail.
+  assign walk_up = count_fast || !count_slow
+                   && code_mean > (band == 4'd15 ? 8'(255 - END_MARGIN) : 8'(128 + WALK_MARGIN));
+  assign walk_down = count_slow || !count_fast
+                     && code_mean < (band == 4'd0 ? 8'(END_MARGIN) : 8'(128 - WALK_MARGIN));
   assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
                         || walk_down && (band == 4'd0 || last_walk == WALK_UP);
+
+  // Tracking walks when the integrator comes within TRACK_MARGIN of a rail, which a drift
+  // over temperature reaches in a locked die. Only the end bands and a walk that reverses
+  // the last one before lock returns block it.
+  assign edge_near = code_now < 8'(TRACK_MARGIN) || code_now > 8'(255 - TRACK_MARGIN);
+  assign edge_walk_up = code_now[7];
+  assign edge_blocked = edge_walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
+                        || !edge_walk_up && (band == 4'd0 || last_walk == WALK_UP);
+
+  // The band step in LSB is band_step * 2nk / f0, with the step in Hz fixed by the register
+  // because the logic cannot measure it. The integrator moves by it against the walk.
+  assign shift_product = trim_count * band_step;
 
   // GEAR LADDER
   assign final_beta = gear_fixed ? preset_beta : track_beta;
@@ -151,7 +176,7 @@ module rioma_sequencer
       band <= SETTLE_BAND;
       search_bit <= 4'b1000;
       last_walk <= WALK_NONE;
-      held_code <= SETTLE_CODE;
+      held_code <= MID_CODE;
       load_level <= MID_LEVEL;
       code_sum <= '0;
       ladder_halves <= 1'b0;
@@ -162,17 +187,23 @@ module rioma_sequencer
       trim_count <= '0;
       track_beta <= '0;
       forcing <= 1'b0;
-      forced_code <= SETTLE_CODE;
+      forced_code <= MID_CODE;
       load <= 1'b0;
       cal_fail <= 1'b0;
+      walk_shift <= '0;
+    end else if (hold) begin
+      load <= 1'b0;
     end else begin
       early_previous <= early;
       load <= 1'b0;
       ladder_halves <= (beta >> 1) > final_beta;
       ladder_late <= (beta >> 1) <= (final_beta << 2);
       cycle <= cycle == 9'h1ff ? cycle : cycle + 9'd1;
-      if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL && !lock)
+      walk_shift <= |shift_product[21:16] ? 8'hff : shift_product[15:8];
+      if (lock) timeout <= 12'd0;
+      else if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL)
         timeout <= timeout + 12'd1;
+      if (lock) last_walk <= WALK_NONE;
 
       case (state)
         STATE_IDLE:
@@ -205,7 +236,11 @@ module rioma_sequencer
             band <= search_band;
             search_bit <= search_bit >> 1;
             cycle <= 9'd0;
-            if (search_bit == 4'b0001) state <= STATE_ACQUIRE;
+            if (search_bit == 4'b0001) begin
+              state <= STATE_ACQUIRE;
+              load <= 1'b1;
+              load_level <= MID_LEVEL;
+            end
           end
 
         STATE_ACQUIRE: begin
@@ -277,6 +312,9 @@ module rioma_sequencer
             if (!ladder_halves) state <= STATE_TRACK;
           end
 
+        // A count outside the window or a rail that no walk relieves restarts the search. A
+        // long run only drops the gears back to the ladder, because a phase hit of a few
+        // picoseconds outlasts the tracking gear's reach without any frequency error.
         STATE_TRACK:
           if (loss) begin
             state <= STATE_SEARCH;
@@ -286,22 +324,49 @@ module rioma_sequencer
             search_bit <= 4'b1000;
             last_walk <= WALK_NONE;
             load <= 1'b1;
-            load_level <= MID_LEVEL;
+            load_level <= SEARCH_LEVEL;
+          end else if (drop) begin
+            state <= STATE_LADDER;
+            cycle <= 9'd0;
+          end else if (edge_near && !band_fixed && !edge_blocked) begin
+            state <= STATE_REACQUIRE;
+            cycle <= 9'd0;
+            band <= edge_walk_up ? band + 4'd1 : band - 4'd1;
+            last_walk <= edge_walk_up ? WALK_UP : WALK_DOWN;
+            load <= 1'b1;
+            load_level <= {offset_code(code_now, edge_walk_up ? -$signed({1'b0, walk_shift})
+                                                              : $signed({1'b0, walk_shift})),
+                           {FRACTION_BITS{1'b0}}};
           end else if (rail && !lock && !band_fixed) begin
-            if (walk_blocked) begin
-              state <= STATE_FAIL;
-            end else begin
-              state <= STATE_ACQUIRE;
-              cycle <= 9'd0;
-              band <= walk_up ? band + 4'd1 : band - 4'd1;
-              last_walk <= walk_up ? WALK_UP : WALK_DOWN;
-              load <= 1'b1;
-              load_level <= MID_LEVEL;
-            end
+            state <= STATE_FAIL;
           end
 
         default: ;
       endcase
+
+      // A closed loop takes the override's code into the integrator and re-acquires from it.
+      // An unfinished trim starts again with acquisition, because its count is lost.
+      if (release_override)
+        case (state)
+          STATE_ACQUIRE, STATE_TRIM_WAIT, STATE_TRIM_COUNT, STATE_TRIM_END: begin
+            state <= STATE_ACQUIRE;
+            cycle <= 9'd0;
+            forcing <= 1'b0;
+            load <= 1'b1;
+            load_level <= {override_code, {FRACTION_BITS{1'b0}}};
+          end
+          STATE_REACQUIRE, STATE_LADDER, STATE_TRACK: begin
+            state <= STATE_REACQUIRE;
+            cycle <= 9'd0;
+            load <= 1'b1;
+            load_level <= {override_code, {FRACTION_BITS{1'b0}}};
+          end
+          STATE_PRESET: begin
+            load <= 1'b1;
+            load_level <= {override_code, {FRACTION_BITS{1'b0}}};
+          end
+          default: ;
+        endcase
 
       if (timeout == 12'(TIMEOUT_CYCLES - 1) && !lock) state <= STATE_FAIL;
       if (state == STATE_FAIL) begin
@@ -317,7 +382,10 @@ module rioma_sequencer
   always_ff @(posedge clk)
     if (preload)
       {alpha, beta, gamma, delta} <= preset ? gains(preset_alpha, preset_beta) : '0;
-    else
+    else if (release_override && (state == STATE_REACQUIRE || state == STATE_LADDER
+                                  || state == STATE_TRACK))
+      {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
+    else if (!hold)
       case (state)
         STATE_ACQUIRE:
           if (cycle == 9'd0)
@@ -339,13 +407,16 @@ module rioma_sequencer
                                                          : gains(final_alpha, final_beta);
         STATE_TRACK:
           if (loss) {alpha, beta, gamma, delta} <= '0;
+          else if (drop) {alpha, beta, gamma, delta} <= gains(RETURN_BETA >> 4, RETURN_BETA);
+          else if (edge_near && !band_fixed && !edge_blocked)
+            {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
         STATE_FAIL:
           {alpha, beta, gamma, delta} <= '0;
         default: ;
       endcase
 
   assign running = state != STATE_IDLE;
-  assign start_level = !preload ? load_level : preset ? preset_level : MID_LEVEL;
+  assign start_level = !preload ? load_level : preset ? preset_level : SEARCH_LEVEL;
   assign edge_clear = state == STATE_SEARCH && cycle == 9'(SEARCH_WAIT)
                       || state == STATE_ACQUIRE && cycle == 9'(ACQUIRE_CYCLES - SEARCH_CYCLES - 1);
 
@@ -459,6 +530,7 @@ module rioma_lock_detect
   output logic edge_clear,                    // window starts with this cycle's edges
   output logic lock,
   output logic loss,                          // one-cycle pulse, only after lock
+  output logic drop,                          // the same for a long run
   output logic rail                           // integrator within an LSB of either end
 );
 
@@ -503,6 +575,7 @@ module rioma_lock_detect
       window_start <= '0;
       lock <= 1'b0;
       loss <= 1'b0;
+      drop <= 1'b0;
     end else if (!active) begin
       started <= 1'b0;
       window_cycle <= 7'd0;
@@ -512,12 +585,14 @@ module rioma_lock_detect
       good_window <= 1'b0;
       lock <= 1'b0;
       loss <= 1'b0;
+      drop <= 1'b0;
     end else begin
       started <= 1'b1;
       window_cycle <= window_cycle + 7'd1;
       early_previous <= early;
       run <= next_run;
       loss <= 1'b0;
+      drop <= 1'b0;
 
       if (!started || window_end) begin
         window_start <= integral;
@@ -529,7 +604,7 @@ module rioma_lock_detect
       end
 
       // Two good windows in a row give lock. After that only a long run, a rail or a wrong
-      // count of fb edges clears it.
+      // count of fb edges clears it, and only the last two restart the search.
       if (window_end) begin
         good_window <= count_ok && early_ok && move_ok && !long_run;
         if (!lock && good_window && count_ok && early_ok && move_ok && !long_run) lock <= 1'b1;
@@ -538,7 +613,11 @@ module rioma_lock_detect
           loss <= 1'b1;
         end
       end
-      if (lock && (next_run >= loss_run || rail)) begin
+      if (lock && next_run >= loss_run) begin
+        lock <= 1'b0;
+        drop <= 1'b1;
+      end
+      if (lock && rail) begin
         lock <= 1'b0;
         loss <= 1'b1;
       end

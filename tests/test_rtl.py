@@ -88,6 +88,8 @@ COLD_STARTS = [f"cold start {corner} {frequency} MHz, {part}"
 LOOP_CHECKS = COLD_STARTS + [
     "target above band 0 at fine 0, cal_fail raised and held",
     "target above band 0 at fine 0, lock never rises",
+    "target at code 230 of band 15, locks in the end band",
+    "target at code 25 of band 0, locks in the end band",
     "reference step 97.5 to 102.5 MHz, lock drops",
     "reference step 97.5 to 102.5 MHz, lock returns at 32 times the new reference",
     "5 LSB frequency error held in tracking, lock never rises",
@@ -96,6 +98,12 @@ LOOP_CHECKS = COLD_STARTS + [
     "trim from a locked code of 220, lock follows",
     "en low with the reference stopped, lock falls at once",
     "en low with the reference stopped, whole sequence restarts and locks",
+] + [f"{case}, {part}" for case in ("20 ps reference step after lock", "0.2 LSB DCO step after lock")
+      for part in ("no band search and no cal_fail", "lock returns", "fb count 256 +- 2 in every window")
+      ] + [
+    "slow drift from -40 to 125 C, no band search and no cal_fail",
+    "slow drift from -40 to 125 C, band walks and lock returns within 20 us of each",
+    "slow drift from -40 to 125 C, fb count 256 +- 2 in every window",
     "drift from -40 to 125 C and back, lock holds",
     "lock never high with cal_fail",
 ]

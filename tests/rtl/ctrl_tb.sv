@@ -75,6 +75,68 @@ module ctrl_tb;
 
   logic [15:0] value;
   int previous;
+  logic [8:0] held_cycle;
+  logic [LEVEL_BITS-1:0] held_integral;
+
+  // TRIM PHASE MODEL
+  // Lead of fb over ref in fb periods. Each cycle the code on the pins moves it by gain per
+  // LSB from the locked code, and it wraps at half a period either way. With the trim's
+  // 64 LSB offset a slip of half a period takes exactly n cycles.
+  real lead;
+  real gain;
+  int locked_code;
+
+  task automatic model_cycle();
+    cycle(lead > 0.0);
+    lead += (locked_code - pin_code()) * gain;
+    if (lead > 0.5) lead -= 1.0;
+    if (lead <= -0.5) lead += 1.0;
+  endtask
+
+  // Runs a trim at count n near code 180, with the lead set to nudge slip steps when the
+  // trim starts, and checks where the phase ends. The model locks at the held code, so that
+  // only the timing of the trim's end is under test.
+  task automatic trim_case(input int n, input real nudge);
+    string name = $sformatf("trim at n = %0d, crossing", n);
+    real step;
+    real previous_lead;
+    real crossing = -1.0;
+    real after_offset = 1.0;
+    locked_code = 180;
+    gain = 1.0 / (128.0 * n);
+    step = 64.0 * gain;
+    lead = 0.3 * gain;
+    en = 1'b0;
+    write_register(REG_OVERRIDE, 16'h00b1);
+    write_register(REG_INTEGRAL, 16'(locked_code));
+    en = 1'b1;
+    while (controller.state !== STATE_TRIM_WAIT) model_cycle();
+    model_cycle();
+    locked_code = controller.sequencer.held_code;
+    lead = nudge * step;
+    while (controller.state !== STATE_TRIM_END) begin
+      previous_lead = lead;
+      model_cycle();
+      if (controller.state === STATE_TRIM_COUNT && previous_lead <= 0.0 && lead > 0.0)
+        crossing = lead / step;
+    end
+    while (controller.state !== STATE_REACQUIRE) begin
+      model_cycle();
+      if (controller.sequencer.cycle == 9'd6) after_offset = lead;
+    end
+    name = {name, crossing < 0.5 ? " early" : " late", " in a cycle"};
+    check({name, ", count"}, controller.trim_count == n || controller.trim_count == n + 1,
+          $sformatf("count %0d", controller.trim_count));
+    check({name, ", 32 LSB steps end within half a slip step"},
+          after_offset < 0.5 * step && after_offset > -0.5 * step,
+          $sformatf("lead %0.3f slip steps, crossing %0.2f", after_offset / step, crossing));
+    check({name, ", trim ends within 20 ps"}, lead * 10.0e3 < 20.0 && lead * 10.0e3 > -20.0,
+          $sformatf("lead %0.1f ps, crossing %0.2f", lead * 10.0e3, crossing));
+    $display("INFO trim at n = %0d: held code %0d, crossing %0.2f of a slip step past, %0.3f steps after the 32 LSB cycles, end %0.2f ps",
+             n, controller.sequencer.held_code, crossing, after_offset / step, lead * 10.0e3);
+    en = 1'b0;
+    write_register(REG_OVERRIDE, 16'h0000);
+  endtask
 
   initial begin
     reg_reset_n = 1'b0;
@@ -148,19 +210,34 @@ module ctrl_tb;
     cycle(1'b0);
     check_codes("restart reloads the preset and closes the loop", 4'd5, 102);
 
+    // PRESET HELD
+    // Lock detection does not run in preset, so the timeout must not run either.
+    repeat (2500) begin
+      cycle(1'b1);
+      cycle(1'b0);
+    end
+    check("preset held for 5000 cycles keeps cal_fail low", cal_fail === 1'b0 && lock === 1'b0
+          && controller.state === STATE_PRESET, $sformatf("cal_fail %b, state %0d", cal_fail,
+                                                          controller.state));
+    cycle(1'b1);
+    previous = pin_code();
+    cycle(1'b1);
+    check("preset loop still closed after 5000 cycles", pin_code() >= previous + 3,
+          $sformatf("%0d then %0d", previous, pin_code()));
+
     // WITHOUT PRESET
     en = 1'b0;
     write_register(REG_CONTROL, 16'h0000);
-    check_codes("start point shows without preset", 4'd8, 128);
+    check_codes("start point shows without preset", 4'd8, 72);
     en = 1'b1;
     cycle(1'b1);
     cycle(1'b1);
     cycle(1'b1);
     repeat (64) cycle(1'b1);
-    check_codes("loop stays open for 64 settle cycles", 4'd8, 128);
+    check_codes("loop stays open for 64 settle cycles", 4'd8, 72);
     // With fb stopped every search step counts no edges, so every band bit is cleared.
     repeat (272) cycle(1'b1);
-    check_codes("band search with fb stopped ends at band 0", 4'd0, 128);
+    check_codes("band search with fb stopped ends at band 0", 4'd0, 72);
     check("acquisition follows the search", controller.state === STATE_ACQUIRE,
           $sformatf("state %0d", controller.state));
     cycle(1'b1);
@@ -187,7 +264,27 @@ module ctrl_tb;
     read_register(REG_STATUS, value);
     check("status shows the overridden band and acquisition", value[7:4] === 4'd3
           && value[11:8] === 4'(STATE_ACQUIRE) && value[1:0] === 2'b00, $sformatf("%h", value));
+
+    // Without the hold, the early decisions would move the integrator and the timeout would
+    // raise cal_fail within these 5000 cycles.
+    held_cycle = controller.sequencer.cycle;
+    held_integral = controller.integral;
+    repeat (5000) cycle(1'b1);
+    check("code override holds the integrator, the sequence and the timeout",
+          controller.integral === held_integral && controller.sequencer.cycle === held_cycle
+          && controller.state === STATE_ACQUIRE && cal_fail === 1'b0 && pin_code() == 156,
+          $sformatf("integral %0d, cycle %0d then %0d, state %0d, cal_fail %b, code %0d",
+                    controller.integral >> FRACTION_BITS, held_cycle, controller.sequencer.cycle,
+                    controller.state, cal_fail, pin_code()));
     write_register(REG_OVERRIDE, 16'h0000);
+    cycle(1'b1);
+    cycle(1'b1);
+    check("override release loads its code and acquires again",
+          controller.integral === 26'd156 << FRACTION_BITS && pin_code() == 156
+          && controller.state === STATE_ACQUIRE && controller.sequencer.cycle == 9'd1,
+          $sformatf("integral %0d, code %0d, state %0d, cycle %0d",
+                    controller.integral >> FRACTION_BITS, pin_code(), controller.state,
+                    controller.sequencer.cycle));
     cycle(1'b1);
     check("codes return to the loop", band === 4'd0 && pin_code() != 156,
           $sformatf("band %0d code %0d", band, pin_code()));
@@ -197,11 +294,17 @@ module ctrl_tb;
     read_register(REG_TRIM_COUNT, value);
     check("trim count reads zero before a trim", value === 16'h0000, $sformatf("%h", value));
 
+    // TRIM END
+    trim_case(51, 0.2);
+    trim_case(51, 0.8);
+    trim_case(99, 0.2);
+    trim_case(99, 0.8);
+
     finish_bench();
   end
 
   initial begin
-    #100000;
+    #500000;
     check("bench finished in time", 1'b0, "watchdog");
     finish_bench();
   end

@@ -10,6 +10,8 @@ module loop_tb;
   localparam real LOCK_LIMIT_S = 20.0e-6;
   localparam real PHASE_LIMIT_S = 20.0e-12;
   localparam real NOISE_S = 0.4e-12;
+  localparam real DRIFT_S = 2.0e-3;
+  localparam int DRIFT_GEAR = 64;            // tracking gear of the drift case, times TRIM
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -62,6 +64,57 @@ module loop_tb;
     state_traced = controller.state;
     if (lock === 1'b1 && cal_fail !== 1'b0) lock_with_fail++;
   end
+
+  // Band searches since the last enable, band walks out of tracking and the time from each
+  // walk to the next lock.
+  int searches = 0;
+  int track_walks = 0;
+  real walk_s = -1.0;
+  real walk_lock_s = 0.0;
+  bit walk_unlocked;
+  state_t state_seen;
+
+  always @(posedge ref_clk) begin
+    if (controller.state == STATE_SEARCH && state_seen != STATE_SEARCH) searches++;
+    if (controller.state == STATE_REACQUIRE && state_seen == STATE_TRACK) begin
+      track_walks++;
+      walk_s = seconds();
+      walk_unlocked = 1'b0;
+    end
+    if (lock !== 1'b1) walk_unlocked = 1'b1;
+    if (lock === 1'b1 && walk_unlocked && walk_s >= 0.0) begin
+      if (seconds() - walk_s > walk_lock_s) walk_lock_s = seconds() - walk_s;
+      walk_s = -1.0;
+    end
+    state_seen = controller.state;
+  end
+
+  // fb edges of both kinds in each 128-cycle window while count_windows is set
+  bit count_windows = 1'b0;
+  int fb_edges = 0;
+  int window_cycle = 0;
+  int bad_windows = 0;
+  int worst_count = WINDOW_EDGES;
+
+  always @(fb) if (count_windows) fb_edges++;
+
+  always @(posedge ref_clk)
+    if (!count_windows) begin
+      fb_edges = 0;
+      window_cycle = 0;
+    end else if (++window_cycle == WINDOW_CYCLES) begin
+      if (absolute(fb_edges - WINDOW_EDGES) > absolute(worst_count - WINDOW_EDGES))
+        worst_count = fb_edges;
+      if (fb_edges < WINDOW_EDGES - 2 || fb_edges > WINDOW_EDGES + 2) bad_windows++;
+      fb_edges = 0;
+      window_cycle = 0;
+    end
+
+  task automatic start_windows();
+    bad_windows = 0;
+    worst_count = WINDOW_EDGES;
+    count_windows = 1'b1;
+  endtask
 
   // The phase error is read half a period after the edge on which the trim hands back to the
   // loop, so that the plant has taken that edge's decision.
@@ -116,7 +169,7 @@ module loop_tb;
   // The override word is written with the reference running and en still low, because the
   // register block is clocked by the reference.
   task automatic start(input string corner, input real f_ref_hz,
-                       input logic [15:0] override = 16'd0, input logic [7:0] level = SETTLE_CODE);
+                       input logic [15:0] override = 16'd0, input logic [7:0] level = MID_CODE);
     power_down();
     plant.load_table(table_path(corner), 0);
     plant.table_blend = 0.0;
@@ -127,6 +180,11 @@ module loop_tb;
     write_register(REG_OVERRIDE, override);
     write_register(REG_INTEGRAL, 16'(level));
     foreach (state_cycles[index]) state_cycles[index] = 0;
+    searches = 0;
+    track_walks = 0;
+    walk_s = -1.0;
+    walk_lock_s = 0.0;
+    count_windows = 1'b0;
     trim_ended = 1'b0;
     en = 1'b1;
     enable_time = $realtime;
@@ -214,6 +272,21 @@ module loop_tb;
     check({name, ", cal_fail raised and held"}, cal_fail === 1'b1,
           $sformatf("cal_fail %b, state %0d", cal_fail, controller.state));
     check({name, ", lock never rises"}, !locked, "lock rose");
+  endtask
+
+  // A target that an end band can still reach must not walk off it.
+  task automatic end_band(input logic [3:0] end_band_code, input logic [7:0] fine_code);
+    string name = $sformatf("target at code %0d of band %0d", fine_code, end_band_code);
+    real f_hz;
+    real lock_s;
+    frequency_at("tt", end_band_code, fine_code, f_hz);
+    start("tt", f_hz / 32.0);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    $display("INFO %s: reference %0.2f MHz, lock %0.2f us, band %0d, held code %0d, %s", name,
+             f_hz / 32.0e6, lock_s * 1.0e6, band, controller.sequencer.held_code, phases());
+    check({name, ", locks in the end band"}, lock_s > 0.0 && band == end_band_code
+          && cal_fail === 1'b0, $sformatf("lock %0.2f us, band %0d, cal_fail %b",
+                                          lock_s * 1.0e6, band, cal_fail));
   endtask
 
   task automatic reference_step();
@@ -328,6 +401,103 @@ module loop_tb;
                     state_cycles[STATE_SEARCH], lock_s * 1.0e6));
   endtask
 
+  // After lock a disturbance is applied at once, and the loop must get lock back without a
+  // band search and without a slip in 2000 cycles.
+  task automatic recovery(input string name, input int searched, input real hit_s);
+    real returned_s = -1.0;
+    real worst_s = 0.0;
+    bit dropped = 1'b0;
+    repeat (2000) begin
+      @(negedge ref_clk);
+      if (absolute(plant.phase_error_s) > worst_s) worst_s = absolute(plant.phase_error_s);
+      if (lock !== 1'b1) dropped = 1'b1;
+      else if (dropped && returned_s < 0.0) returned_s = seconds() - hit_s;
+    end
+    count_windows = 1'b0;
+    $display("INFO %s: lock dropped %b, back after %0.2f us, worst %0.1f ps, worst count %0d, %s",
+             name, dropped, returned_s * 1.0e6, worst_s * 1.0e12, worst_count, phases());
+    check({name, ", no band search and no cal_fail"}, searches == searched && cal_fail === 1'b0,
+          $sformatf("%0d searches after lock, cal_fail %b", searches - searched, cal_fail));
+    check({name, ", lock returns"}, lock === 1'b1 && (!dropped || returned_s > 0.0)
+          && returned_s <= LOCK_LIMIT_S, $sformatf("lock %b, back after %0.2f us", lock,
+                                                  returned_s * 1.0e6));
+    check({name, ", fb count 256 +- 2 in every window"}, bad_windows == 0,
+          $sformatf("%0d windows off, worst %0d", bad_windows, worst_count));
+  endtask
+
+  task automatic reference_hit();
+    string name = "20 ps reference step after lock";
+    real lock_s;
+    int searched;
+    start("tt", 100.0e6);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(300);
+    searched = searches;
+    start_windows();
+    plant.step_reference(20.0e-12);
+    recovery(name, searched, seconds());
+  endtask
+
+  task automatic dco_step();
+    string name = "0.2 LSB DCO step after lock";
+    real lock_s;
+    real lsb_hz;
+    real blend_hz;
+    int searched;
+    int code;
+    start("cold", 100.0e6);
+    plant.load_table(table_path("hot"), 1);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(300);
+    code = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
+    lsb_hz = plant.frequency_table[0][band][code] - plant.frequency_table[0][band][code + 1];
+    blend_hz = plant.frequency_table[0][band][code] - plant.frequency_table[1][band][code];
+    searched = searches;
+    start_windows();
+    plant.table_blend = 0.2 * lsb_hz / blend_hz;
+    recovery(name, searched, seconds());
+    plant.table_blend = 0.0;
+  endtask
+
+  // The drift is compressed into DRIFT_S, so the tracking gear runs DRIFT_GEAR times faster
+  // through the TRIM register. The drift rate then stays well below the integrator's slew,
+  // as a real temperature ramp does at the default gear. The ramp pauses while lock is low,
+  // because at this rate the integrator moves more than the lock rule's 1/8 LSB in a window,
+  // while a real drift is negligible over a relock.
+  task automatic slow_drift();
+    string name = "slow drift from -40 to 125 C";
+    real lock_s;
+    real along = 0.0;
+    int searched;
+    start("cold", 100.0e6);
+    write_register(REG_TRIM, TRIM_SCALE * DRIFT_GEAR);
+    plant.load_table(table_path("hot"), 1);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    searched = searches;
+    start_windows();
+    while (along < 1.0) begin
+      @(posedge ref_clk);
+      if (lock === 1'b1) along += 1.0 / (DRIFT_S * 100.0e6);
+      plant.table_blend = along < 1.0 ? along : 1.0;
+      if (cal_fail !== 1'b0 || seconds() - enable_time / FEMTO > 2.0 * DRIFT_S) break;
+    end
+    plant.table_blend = 1.0;
+    cycles(2000);
+    count_windows = 1'b0;
+    $display("INFO %s: lock %0.2f us, %0d walks to band %0d, lock back within %0.2f us, worst count %0d",
+             name, lock_s * 1.0e6, track_walks, band, walk_lock_s * 1.0e6, worst_count);
+    check({name, ", no band search and no cal_fail"}, searches == searched && cal_fail === 1'b0,
+          $sformatf("%0d searches after lock, cal_fail %b", searches - searched, cal_fail));
+    check({name, ", band walks and lock returns within 20 us of each"}, track_walks > 0
+          && walk_s < 0.0 && walk_lock_s <= LOCK_LIMIT_S && lock === 1'b1,
+          $sformatf("%0d walks, lock back within %0.2f us, lock %b", track_walks,
+                    walk_lock_s * 1.0e6, lock));
+    check({name, ", fb count 256 +- 2 in every window"}, bad_windows == 0,
+          $sformatf("%0d windows off, worst %0d", bad_windows, worst_count));
+    plant.table_blend = 0.0;
+    write_register(REG_TRIM, TRIM_SCALE);
+  endtask
+
   task automatic temperature_drift();
     string name = "drift from -40 to 125 C and back";
     real lock_s;
@@ -377,10 +547,17 @@ module loop_tb;
         if (wanted({"cold ", corners[corner]}))
           cold_start(corners[corner], frequencies[frequency]);
     if (wanted("fail")) calibration_failure();
+    if (wanted("end")) begin
+      end_band(4'd15, 8'd230);
+      end_band(4'd0, 8'd25);
+    end
     if (wanted("step")) reference_step();
     if (wanted("error")) frequency_error();
     if (wanted("trim")) trim_at_220();
     if (wanted("restart")) restart();
+    if (wanted("hit")) reference_hit();
+    if (wanted("dco")) dco_step();
+    if (wanted("slow")) slow_drift();
     if (wanted("drift")) temperature_drift();
     check("lock never high with cal_fail", lock_with_fail == 0,
           $sformatf("%0d cycles", lock_with_fail));

@@ -32,7 +32,7 @@ module units_tb;
   logic [3:0] binary;
 
   rioma_loop_filter loop_filter (
-    .clk(clk), .preload(preload), .early(filter_early), .start_level(start_level),
+    .clk(clk), .preload(preload), .hold(1'b0), .early(filter_early), .start_level(start_level),
     .alpha(alpha), .beta(beta), .gamma(gamma), .delta(delta),
     .integral(integral), .level_up(level_up), .level_down(level_down)
   );
@@ -176,6 +176,23 @@ module units_tb;
     tick();
     check("bottom saturation steps up", integral === alpha, show(integral));
     check_levels("after bottom saturation");
+
+    // LEVEL CLAMP
+    // The pull-in step from an integrator well inside the range must clamp the level at
+    // either rail, never wrap to the other end.
+    set_gains(4.0, 60.0);
+    preload_filter(26'd230 * ONE_LSB);
+    filter_early = 1'b1;
+    tick();
+    check("pull-in level clamps at 255", integral === 26'd234 * ONE_LSB
+          && level_up === LEVEL_MAX && level_down === 26'd170 * ONE_LSB,
+          {show(integral), " ", show(level_up), " ", show(level_down)});
+    preload_filter(26'd20 * ONE_LSB);
+    filter_early = 1'b0;
+    tick();
+    check("pull-in level clamps at 0", integral === 26'd16 * ONE_LSB
+          && level_down === '0 && level_up === 26'd80 * ONE_LSB,
+          {show(integral), " ", show(level_up), " ", show(level_down)});
 
     // SIGMA-DELTA
     check_mean("fraction 0.25", 26'd100 * ONE_LSB + ONE_LSB / 4, 100.25);

@@ -20,7 +20,7 @@ rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fin
 
 ## Loop filter
 
-The fine level is the integrator plus the proportional step, in unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the loop has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator saturates at both rails. A first-order ΣΔ dithers the fraction onto the fine LSB.
+The fine level is the integrator plus the proportional step, in unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the loop has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator and both levels saturate at 0 and at 255 + 2^-18 LSB rather than wrap, also when a large β meets an integrator well inside the range (a pull-in step of 60 LSB from code 230 gives a level of 255). The ΣΔ holds code 255 when its residue would carry past the top. A first-order ΣΔ dithers the fraction onto the fine LSB.
 
 The filter keeps the two levels of the coming cycle in registers, so the sample of early only selects between them. A new gain reaches the integrator one cycle before the proportional path.
 
@@ -30,6 +30,7 @@ The filter keeps the two levels of the coming cycle in registers, so the sample 
 | acquisition | 32 LSB | 2 LSB | rest of the 250 acquisition cycles, and 32 cycles after the trim |
 | ladder | halves every 24 cycles | β/16, and β/64 in the last two steps | until β would fall below the tracking β |
 | tracking | n · TRIM (β·LSB time = 0.05 ps by default) | β/256 | until loss of lock |
+| return | 1 LSB, then the ladder | β/16 | after a long run in tracking |
 
 The ladder keeps α at β/16 for most of its steps because the integrator must settle within each step. With α falling four times faster than β, the integrator was left about one LSB off when β reached 1/20 LSB, and the phase then ran away in tracking (doc/failures/rtl-ladder-integrator.md).
 
@@ -37,16 +38,16 @@ The ladder keeps α at β/16 for most of its steps because the integrator must s
 
 | state | code | cycles | loop | what happens |
 |---|---|---|---|---|
-| IDLE | 0 | until release | open | banks show band 8, code 128, or the preset |
-| SETTLE | 1 | 64 | open | band 8, code 128 |
-| SEARCH | 4 | 4 × 68 | open | binary search on the band at code 128 |
-| ACQUIRE | 2 | 250 a band | closed | pull-in and acquisition gears, band walk |
+| IDLE | 0 | until release | open | banks show band 8, code 72, or the preset |
+| SETTLE | 1 | 64 | open | band 8, code 72 |
+| SEARCH | 4 | 4 × 68 | open | binary search on the band at code 72 |
+| ACQUIRE | 2 | 250 a band | closed | pull-in and acquisition gears from code 128, band walk |
 | TRIM_WAIT | 5 | up to n | held | offset code, waits for the flip at the anti-lock point |
 | TRIM_COUNT | 6 | n | held | counts reference cycles to the flip at the lock point |
 | TRIM_END | 7 | 24 | held | phase steps back onto the lock point |
-| REACQUIRE | 8 | 32 | closed | acquisition gear from the held code |
+| REACQUIRE | 8 | 32 | closed | acquisition gear from the held code, or after a walk in tracking |
 | LADDER | 9 | 24 a step | closed | β halves every step |
-| TRACK | 10 | until loss | closed | tracking gear, lock detection |
+| TRACK | 10 | until loss | closed | tracking gear, lock detection, band walk near a rail |
 | PRESET | 3 | until en falls | closed | preset band, level and gains |
 | FAIL | 11 | until en falls | held | cal_fail |
 
@@ -54,7 +55,17 @@ The ladder keeps α at β/16 for most of its steps because the integrator must s
 
 Each of the four search steps sets the next band bit, waits 3 cycles for the DCO and the synchronisers, and counts both fb edges for 64 reference cycles. A count above 128 means that the DCO runs fast, so the bit stays set. One edge in 128 resolves 25 MHz at the output.
 
-At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. A walk loads the integrator with mid-scale and acquisition starts again. In tracking the band walks only when the integrator reaches a rail before lock.
+The search runs with the fine code at 72 (SEARCH_CODE). The band it keeps is the slowest one that is still fast at the search code, so the target lies between the search code and about one band step (some 100 LSB) above it. At code 128 the targets landed between 128 and about 228, and 45 % of them at the slow corner lay above the walk threshold of 208. From code 72 they land around mid-scale. Acquisition starts from code 128.
+
+At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. In band 0 and band 15 the mean code walks off only within 8 LSB of its rail (below 8 or above 247), because a target at code 230 of band 15 can still be reached there. A walk loads the integrator with mid-scale and acquisition starts again.
+
+### Band walk in tracking
+
+A band holds about 95 MHz of fine range, and the DCO moves by about 130 MHz from -40 to 125 °C, so a locked die must be able to change band without a restart. In tracking, when the integer part of the integrator is below 32 or above 223, the band steps by one toward relief (up when the code is high). The integrator is loaded with the present code shifted against the walk by the band step in LSB, and the loop goes through REACQUIRE and the ladder to TRACK without the search or the trim. Lock drops during the walk and returns through the usual two windows.
+
+The band step in Hz is not known to the logic, so the shift is estimated from the trim. With the fine gain f0/(2nk) per LSB, a band step ΔfB is D = ΔfB · 2nk / f0 LSB, and the logic takes D = n · BAND_STEP / 256. The reset value of BAND_STEP (GEAR [15:4]) is 379, which is 37 MHz at f0 = 3.2 GHz and k = 64 (D ≈ 101 LSB at n = 68). An error in the estimate is taken up by the acquisition gear in REACQUIRE.
+
+No walk is taken off band 0 or band 15, or back against a walk made since the last lock. A rail reached in tracking before lock then raises cal_fail, and a rail after lock restarts the search.
 
 ### Gain trim
 
@@ -62,22 +73,36 @@ The loop is held and the fine code is set to the held code offset by k = 64 LSB 
 
 The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 168 gives 0.050 ps at 100 MHz, 0.051 ps at 97.5 MHz and 0.049 ps at 102.5 MHz.
 
-The flip at the lock point is seen a cycle late and the code takes another cycle, so the phase has passed the lock point by one to two slip steps (up to about 170 ps). TRIM_END takes it back with the code 32 LSB off the held code for five cycles, which leaves it within half a slip step. Single-cycle steps of 16, 10, 6, 4, 2 and 1 LSB follow, three cycles apart, each in the direction of the decision that the step before produced. The steps of 16, 10 and 6 LSB are each smaller than the sum of those after them, so a decision that the detector's noise flips near zero is made good later. The integrator is then loaded with the held code.
+A slip step s is the phase that the 64 LSB offset moves in one cycle, T_ref/(2n) (98 ps at n = 51 and 51 ps at n = 99). The end of the trim has the following latency, counted in rising edges of ref. The first decision past the lock point is made at edge E-1, where the phase is f·s past it (0 ≤ f < 1).
+
+| edge | what happens | phase past the lock point |
+|---|---|---|
+| E-1 | first decision past the lock point | f·s |
+| between E-1 and E0 | early sampled on the falling edge | |
+| E0 | sequencer sees the flip, enters TRIM_END and registers the held code 32 LSB back | (1 + f)·s |
+| E1 | banks take that code | (2 + f)·s |
+| E1 to E6 | five cycles at half the slip rate, back toward the lock point | (f - 0.5)·s at E6 |
+| E7 | 16 LSB step chosen from the decision at E6 | |
+| E8 to E9 | banks 16 LSB off the held code for one cycle | |
+| E10, E13, E16, E19, E22 | steps of 10, 6, 4, 2 and 1 LSB chosen, each from the decision that follows the cycle of the step before | |
+| E24 | REACQUIRE, the integrator loaded with the held code | |
+
+The phase has therefore passed the lock point by two to three slip steps (up to about 290 ps at n = 51) when the code changes, and the five cycles at 32 LSB leave it within half a slip step. The steps of 16, 10 and 6 LSB are each smaller than the sum of those after them, so a decision that the detector's noise flips near zero is made good later.
 
 ### Lock detection
 
 Lock is asserted after two successive 128-cycle windows in tracking in which:
 
-- the integrator moves by at most 1/8 LSB,
+- the integrator moves by at most 1/8 LSB, a rule that cannot fail at the tracking gear (α = β/256 moves at most 0.032 LSB in 128 cycles at n = 100), so the early count below is the tighter one,
 - early is high in 32 to 96 of the 128 decisions,
 - no run of equal decisions reaches 24, counting runs that began in the window before,
 - the edge counters see 256 ± 2 fb edges.
 
-The count is what catches a loop that follows a reference it cannot reach. Loss of lock is armed only after lock. It is raised on 32 equal decisions in a row, an integrator rail, or a window count outside 256 ± 2, and it restarts the band search and the timeout.
+The count is what catches a loop that follows a reference it cannot reach. Loss of lock is armed only after lock. A window count outside 256 ± 2 or an integrator rail restarts the band search and the timeout. A run of 32 equal decisions only drops lock and steps the gears back up. In tracking, 32 equal decisions move the phase by only about 1.65 ps, so a reference phase hit of a few picoseconds or a frequency step of a fraction of an LSB ends such a run without any slip. The loop then re-enters the ladder at β = 1 LSB and α = β/16, without the search or the trim, and lock returns through the usual two windows.
 
 ### Calibration failure
 
-cal_fail is raised on a walk off band 0 or band 15, a walk that reverses the previous one, or 4096 cycles from release or restart without lock. The loop is then held at its present codes, lock stays low, and only en low clears it.
+cal_fail is raised on a walk off band 0 or band 15, a walk that reverses the previous one, or 4096 cycles without lock. The timeout runs only from SETTLE to TRACK. It starts again at every lock and at a restart of the search, it stops under a code override, and it never runs in PRESET or IDLE. The loop is then held at its present codes, lock stays low, and only en low clears it.
 
 ## Registers
 
@@ -94,13 +119,13 @@ Sixteen words of 16 bits are written and read synchronously on ref. The register
 | 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 168 |
 | 9 | LOCK | [5:0] run that spoils a window, [11:6] run that loses lock, [15:12] edge tolerance | 24, 32, 2 |
 | 10 | OVERRIDE | bit 0 band override, bit 1 code override, [7:4] band, [15:8] fine code | 0 |
-| 11 | GEAR | bit 0 the ladder ends at the preset gains of words 4 to 7 instead of the trimmed ones | 0 |
+| 11 | GEAR | bit 0 the ladder ends at the preset gains of words 4 to 7 instead of the trimmed ones, [15:4] BAND_STEP, band step per trim count in 1/256 LSB | 0, 379 |
 | 12 | TRIM_COUNT | trim count n [9:0] (read only) | |
 | 13 | TRACK_BETA | trimmed β [15:0] in 2^-18 LSB, 0xffff when larger (read only) | |
 | 14 | CODE | integrator integer part [15:8], fine code [7:0] (read only) | |
 | 15 | STATUS | state [11:8], band [7:4], cal_fail bit 1, lock bit 0 (read only) | |
 
-A band override skips the search and every walk, and acquisition then starts from the INTEGRAL level. A code override drives the banks with the given code while the loop runs on behind it.
+A band override skips the search and every walk, and acquisition then starts from the INTEGRAL level. A code override drives the banks with the given code and holds the integrator, the sequencer and the timeout, and lock drops. On release the banks keep the override code for two more cycles while the integrator takes it. A loop in acquisition or in the trim then starts acquisition again from that code, and a loop in REACQUIRE, the ladder or tracking re-acquires from it. In PRESET only the integrator is loaded.
 
 In preset mode the band, integrator and gains load at reset release and the loop closes at the third ref edge, which applies the decision of the second. The sequencer stays in PRESET and lock detection does not run. The transistor loop bench starts this way through the d_cosim shell rtl/cosim/rioma_cosim.sv.
 
@@ -110,40 +135,59 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 
 | bench | checks |
 |---|---|
-| units_tb | loop filter, ΣΔ and decode against hand-computed values |
-| ctrl_tb | preset start, decision timing, restart, registers, the open-loop search and the pull-in step |
+| units_tb | loop filter, level clamp, ΣΔ and decode against hand-computed values |
+| ctrl_tb | preset start and a preset held for 5000 cycles, decision timing, restart, registers, the open-loop search, the pull-in step, the code override and the end of the trim against a phase model |
 | reset_tb | every output known after reset, with en toggled while ref is stopped |
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 18 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 97 s of CPU.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
-| cold start, 97.5 MHz | tt | 15.55 | 10 | 72 | -4.4 | pass |
-| cold start, 100 MHz | tt | 12.58 | 7 | 68 | -0.5 | pass |
-| cold start, 102.5 MHz | tt | 12.26 | 5 | 68 | 6.6 | pass |
-| cold start, 97.5 MHz | slow | 16.04 | 6 | 95 | -8.3 | pass |
-| cold start, 100 MHz | slow | 12.98 | 3 | 88 | -5.0 | pass |
-| cold start, 102.5 MHz | slow | 15.20 | 2 | 93 | 2.5 | pass |
-| cold start, 97.5 MHz | fast | 15.33 | 14 | 61 | 3.1 | pass |
-| cold start, 100 MHz | fast | 12.38 | 11 | 58 | 3.2 | pass |
-| cold start, 102.5 MHz | fast | 12.01 | 8 | 55 | 3.9 | pass |
-| cold start, 97.5 MHz | cold | 15.40 | 11 | 65 | 6.4 | pass |
-| cold start, 100 MHz | cold | 14.97 | 9 | 63 | -1.4 | pass |
-| cold start, 102.5 MHz | cold | 12.08 | 6 | 58 | 1.9 | pass |
-| cold start, 97.5 MHz | hot | 15.65 | 7 | 77 | -6.4 | pass |
-| cold start, 100 MHz | hot | 15.24 | 5 | 76 | 0.9 | pass |
-| cold start, 102.5 MHz | hot | 12.34 | 2 | 71 | -9.2 | pass |
+| cold start, 97.5 MHz | tt | 12.93 | 9 | 69 | -2.3 | pass |
+| cold start, 100 MHz | tt | 12.59 | 7 | 69 | 6.4 | pass |
+| cold start, 102.5 MHz | tt | 12.26 | 5 | 68 | 5.5 | pass |
+| cold start, 97.5 MHz | slow | 16.01 | 6 | 94 | -2.4 | pass |
+| cold start, 100 MHz | slow | 13.01 | 3 | 90 | 0.6 | pass |
+| cold start, 102.5 MHz | slow | 15.24 | 2 | 95 | -6.1 | pass |
+| cold start, 97.5 MHz | fast | 12.75 | 14 | 61 | 0.9 | pass |
+| cold start, 100 MHz | fast | 12.38 | 11 | 58 | 1.5 | pass |
+| cold start, 102.5 MHz | fast | 12.01 | 9 | 55 | -6.0 | pass |
+| cold start, 97.5 MHz | cold | 12.83 | 11 | 64 | -1.0 | pass |
+| cold start, 100 MHz | cold | 12.46 | 9 | 62 | 7.5 | pass |
+| cold start, 102.5 MHz | cold | 12.10 | 7 | 60 | 1.3 | pass |
+| cold start, 97.5 MHz | hot | 13.08 | 7 | 77 | -5.4 | pass |
+| cold start, 100 MHz | hot | 12.74 | 5 | 76 | 1.3 | pass |
+| cold start, 102.5 MHz | hot | 12.39 | 2 | 73 | 7.2 | pass |
 | target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 |
+| target at code 230 of band 15 (91.63 MHz) | tt | 14.16 | 15 | | | pass |
+| target at code 25 of band 0 (110.89 MHz) | tt | 11.29 | 0 | | | pass |
 | reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
-| trim from a locked code of 220 | tt | 9.88 | 7 | 67 (67.7 expected) | -6.7 | pass |
-| en low with ref stopped, then released | tt | 12.61 after release | | | | pass |
-| drift from -40 to 125 °C and back over 40 µs | cold, hot | 14.96 | | | | fail |
+| trim from a locked code of 220 | tt | 9.91 | 7 | 68 (67.7 expected) | -0.6 | pass |
+| en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
+| 20 ps reference step after lock | tt | 4.09 after the step | 7 | | | pass, no search, windows of 255 to 257 edges |
+| 0.2 LSB DCO step after lock | cold | 4.13 after the step | 9 | | | pass, no search, windows of 255 to 257 edges |
+| slow drift from -40 to 125 °C | cold, hot | 13.59, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search |
+| drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.48 | | | | fail |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. The slowest, slow at 97.5 MHz with one walk, locks in 16.04 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 218 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 16.01 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
 
-The drift case is a listed miss. At the band and code where the cold start locks, the hot table lies 129.3 MHz below the cold one, more than the whole fine range of 255 LSB (about 93 MHz at tt), so no band keeps the loop in range from one end of the temperature range to the other. The tracking integrator also moves by at most α (about 1.8·10^-4 LSB) a cycle, which follows about 0.36 LSB in 20 µs. Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
+The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 6170 generic cells. No liberty mapping or timing is part of it.
+The drift case over 40 µs is a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
+
+### Fixes and their cases
+
+- A long run in tracking restarted the band search, so a 20 ps reference step or a 0.2 LSB DCO step cost 12 to 15 µs without a valid clock and a cycle slip. It now drops into the ladder. Cases: 20 ps reference step after lock, 0.2 LSB DCO step after lock (loop_tb). Both failed before, with a search restart and a window of 262 and of 251 edges.
+- The timeout in PRESET. The RTL already kept the timeout out of PRESET. The cases (ctrl_tb, preset held for 5000 cycles) pass, and they fail when the timeout is allowed to run in PRESET.
+- Drift in tracking. The band walks near a rail with the integrator shifted by the estimated band step. Case: slow drift from -40 to 125 C (loop_tb). It failed before, with two search restarts and windows of up to 263 edges.
+- The latency of TRIM_END. The RTL was right and this note was not. Cases: trim at n = 51 and n = 99 with the crossing at 0.2 and 0.8 of a slip step (ctrl_tb), where the model locks at the held code. The 32 LSB cycles end at -0.3 and +0.3 slip steps and the trim within 0.4 ps. They pass on the RTL before and after.
+- Search at code 72. Walks in acquisition fell from eight of the fifteen cold starts to two, and the slowest lock from 16.04 to 16.01 µs. The start point checks of ctrl_tb expect code 72.
+- End bands. Cases: target at code 230 of band 15, target at code 25 of band 0 (loop_tb). Both raised cal_fail before.
+- Level clamp. Cases: pull-in level clamps at 255 and at 0 (units_tb). The RTL already clamped, and they pass before and after.
+- Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
+- The move rule of the lock windows is kept and described above as the looser one.
+
+`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 7217 generic cells, against 6170 before these fixes. No liberty mapping or timing is part of it.
