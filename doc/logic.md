@@ -20,7 +20,7 @@ rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fin
 
 ## Loop filter
 
-The fine level is the integrator plus the proportional step, in unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the loop has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator and both levels saturate at 0 and at 255 + 2^-18 LSB rather than wrap, also when a large β meets an integrator well inside the range (a pull-in step of 60 LSB from code 230 gives a level of 255). The ΣΔ holds code 255 when its residue would carry past the top. A first-order ΣΔ dithers the fraction onto the fine LSB.
+The fine level is the integrator plus the proportional step, in unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the loop has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator and both levels saturate at 0 and at 255 + 2^-18 LSB rather than wrap, also when a large β meets an integrator well inside the range (a pull-in step of 60 LSB from code 230 gives a level of 255). A first-order ΣΔ dithers the fraction onto the fine LSB and holds code 255 when its residue would carry past the top.
 
 The filter keeps the two levels of the coming cycle in registers, so the sample of early only selects between them. A new gain reaches the integrator one cycle before the proportional path.
 
@@ -55,15 +55,15 @@ The ladder keeps α at β/16 for most of its steps because the integrator must s
 
 Each of the four search steps sets the next band bit, waits 3 cycles for the DCO and the synchronisers, and counts both fb edges for 64 reference cycles. A count above 128 means that the DCO runs fast, so the bit stays set. One edge in 128 resolves 25 MHz at the output.
 
-The search runs with the fine code at 72 (SEARCH_CODE). The band it keeps is the slowest one that is still fast at the search code, so the target lies between the search code and about one band step (some 100 LSB) above it. At code 128 the targets landed between 128 and about 228, and 45 % of them at the slow corner lay above the walk threshold of 208. From code 72 they land around mid-scale. Acquisition starts from code 128.
+The search runs with the fine code at 72 (SEARCH_CODE). The band it keeps is the slowest one that is still fast at the search code, so the target lies between the search code and about one band step (some 100 LSB) above it. At code 128 the targets landed between 128 and about 228, and eight of the fifteen cold starts of loop_tb walked once because their mean code lay above 208. From code 72 they land around mid-scale. Acquisition starts from code 128.
 
 At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. In band 0 and band 15 the mean code walks off only within 8 LSB of its rail (below 8 or above 247), because a target at code 230 of band 15 can still be reached there. A walk loads the integrator with mid-scale and acquisition starts again.
 
 ### Band walk in tracking
 
-A band holds about 95 MHz of fine range, and the DCO moves by about 130 MHz from -40 to 125 °C, so a locked die must be able to change band without a restart. In tracking, when the integer part of the integrator is below 32 or above 223, the band steps by one toward relief (up when the code is high). The integrator is loaded with the present code shifted against the walk by the band step in LSB, and the loop goes through REACQUIRE and the ladder to TRACK without the search or the trim. Lock drops during the walk and returns through the usual two windows.
+A band holds about 93 MHz of fine range at tt, and the DCO moves by about 130 MHz from -40 to 125 °C, so a locked die must be able to change band without a restart. In tracking, when the integer part of the integrator is below 32 or above 223, the band steps by one toward relief (up when the code is high). The integrator is loaded with the present code shifted against the walk by the band step in LSB, and the loop goes through REACQUIRE and the ladder to TRACK without the search or the trim. Lock drops during the walk and returns through the usual two windows.
 
-The band step in Hz is not known to the logic, so the shift is estimated from the trim. With the fine gain f0/(2nk) per LSB, a band step ΔfB is D = ΔfB · 2nk / f0 LSB, and the logic takes D = n · BAND_STEP / 256. The reset value of BAND_STEP (GEAR [15:4]) is 379, which is 37 MHz at f0 = 3.2 GHz and k = 64 (D ≈ 101 LSB at n = 68). An error in the estimate is taken up by the acquisition gear in REACQUIRE.
+The band step in Hz is not known to the logic, so the shift is estimated from the trim. With the fine gain f0/(2nk) per LSB, a band step ΔfB is D = ΔfB · 2nk / f0 LSB, and the logic takes D = n · BAND_STEP / 256. The reset value of BAND_STEP (GEAR [15:4]) is 379, which is 37 MHz at f0 = 3.2 GHz and k = 64 (D = 100 LSB at n = 68). An error in the estimate is taken up by the acquisition gear in REACQUIRE.
 
 No walk is taken off band 0 or band 15, or back against a walk made since the last lock. A rail reached in tracking before lock then raises cal_fail, and a rail after lock restarts the search.
 
@@ -98,7 +98,7 @@ Lock is asserted after two successive 128-cycle windows in tracking in which:
 - no run of equal decisions reaches 24, counting runs that began in the window before,
 - the edge counters see 256 ± 2 fb edges.
 
-The count is what catches a loop that follows a reference it cannot reach. Loss of lock is armed only after lock. A window count outside 256 ± 2 or an integrator rail restarts the band search and the timeout. A run of 32 equal decisions only drops lock and steps the gears back up. In tracking, 32 equal decisions move the phase by only about 1.65 ps, so a reference phase hit of a few picoseconds or a frequency step of a fraction of an LSB ends such a run without any slip. The loop then re-enters the ladder at β = 1 LSB and α = β/16, without the search or the trim, and lock returns through the usual two windows.
+The count is what catches a loop that follows a reference it cannot reach. Loss of lock is armed only after lock. A window count outside 256 ± 2 or an integrator rail restarts the band search and the timeout. A run of 32 equal decisions only drops lock and steps the gears back up. In tracking, 32 equal decisions move the phase by only about 1.6 ps, so a reference phase hit of a few picoseconds or a frequency step of a fraction of an LSB ends such a run without any slip. The loop then re-enters the ladder at β = 1 LSB and α = β/16, without the search or the trim, and lock returns through the usual two windows.
 
 ### Calibration failure
 
@@ -141,7 +141,7 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 97 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 89 s of CPU.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
@@ -165,11 +165,11 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | target at code 25 of band 0 (110.89 MHz) | tt | 11.29 | 0 | | | pass |
 | reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
-| trim from a locked code of 220 | tt | 9.91 | 7 | 68 (67.7 expected) | -0.6 | pass |
+| trim from a locked code of 220 | tt | 9.90 | 7 | 68 (67.7 expected) | -0.7 | pass |
 | en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
-| 20 ps reference step after lock | tt | 4.09 after the step | 7 | | | pass, no search, windows of 255 to 257 edges |
-| 0.2 LSB DCO step after lock | cold | 4.13 after the step | 9 | | | pass, no search, windows of 255 to 257 edges |
-| slow drift from -40 to 125 °C | cold, hot | 13.59, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search |
+| 20 ps reference step after lock | tt | 4.11 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
+| 0.2 LSB DCO step after lock | cold | 4.14 after the step | 9 | | | pass, no search, every window within 256 ± 1 edges |
+| slow drift from -40 to 125 °C | cold, hot | 13.60, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
 | drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.48 | | | | fail |
 
 Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 218 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 16.01 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
