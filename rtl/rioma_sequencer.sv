@@ -81,9 +81,9 @@ module rioma_sequencer
   logic [GAIN_BITS:0] trim_next;
   logic [4:0] trim_step;
   logic [21:0] shift_product;
-  logic edge_near;
-  logic edge_walk_up;
-  logic edge_blocked;
+  logic rail_near;
+  logic rail_walk_up;
+  logic rail_blocked;
 
   function automatic logic [GAIN_WORD-1:0] gains(input logic [GAIN_BITS-1:0] new_alpha,
                                                  input logic [GAIN_BITS-1:0] new_beta);
@@ -127,16 +127,16 @@ module rioma_sequencer
   assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
                         || walk_down && (band == 4'd0 || last_walk == WALK_UP);
 
-  // Tracking walks when the integrator comes within TRACK_MARGIN of a rail, which a drift
-  // over temperature reaches in a locked die. Only the end bands and a walk that reverses
-  // the last one before lock returns block it.
-  assign edge_near = code_now < 8'(TRACK_MARGIN) || code_now > 8'(255 - TRACK_MARGIN);
-  assign edge_walk_up = code_now[7];
-  assign edge_blocked = edge_walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
-                        || !edge_walk_up && (band == 4'd0 || last_walk == WALK_UP);
+  // Tracking walks when the integrator comes within TRACK_MARGIN of a rail, which a locked
+  // die reaches when it drifts over temperature. The end bands block it, and so does a walk
+  // back against one made since the last lock.
+  assign rail_near = code_now < 8'(TRACK_MARGIN) || code_now > 8'(255 - TRACK_MARGIN);
+  assign rail_walk_up = code_now[7];
+  assign rail_blocked = rail_walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
+                        || !rail_walk_up && (band == 4'd0 || last_walk == WALK_UP);
 
-  // The band step in LSB is band_step * 2nk / f0, with the step in Hz fixed by the register
-  // because the logic cannot measure it. The integrator moves by it against the walk.
+  // A band step of f_band Hz is f_band * 2nk / f0 LSB. The logic cannot measure f_band, so
+  // it takes n * band_step / 256, and the integrator moves by that against the walk.
   assign shift_product = trim_count * band_step;
 
   // GEAR LADDER
@@ -328,13 +328,13 @@ module rioma_sequencer
           end else if (drop) begin
             state <= STATE_LADDER;
             cycle <= 9'd0;
-          end else if (edge_near && !band_fixed && !edge_blocked) begin
+          end else if (rail_near && !band_fixed && !rail_blocked) begin
             state <= STATE_REACQUIRE;
             cycle <= 9'd0;
-            band <= edge_walk_up ? band + 4'd1 : band - 4'd1;
-            last_walk <= edge_walk_up ? WALK_UP : WALK_DOWN;
+            band <= rail_walk_up ? band + 4'd1 : band - 4'd1;
+            last_walk <= rail_walk_up ? WALK_UP : WALK_DOWN;
             load <= 1'b1;
-            load_level <= {offset_code(code_now, edge_walk_up ? -$signed({1'b0, walk_shift})
+            load_level <= {offset_code(code_now, rail_walk_up ? -$signed({1'b0, walk_shift})
                                                               : $signed({1'b0, walk_shift})),
                            {FRACTION_BITS{1'b0}}};
           end else if (rail && !lock && !band_fixed) begin
@@ -408,7 +408,7 @@ module rioma_sequencer
         STATE_TRACK:
           if (loss) {alpha, beta, gamma, delta} <= '0;
           else if (drop) {alpha, beta, gamma, delta} <= gains(RETURN_BETA >> 4, RETURN_BETA);
-          else if (edge_near && !band_fixed && !edge_blocked)
+          else if (rail_near && !band_fixed && !rail_blocked)
             {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
         STATE_FAIL:
           {alpha, beta, gamma, delta} <= '0;
