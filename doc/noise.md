@@ -102,10 +102,22 @@ The specification's limit is 2.0 ps at the worst corner.
 
 The slow run (ss, 1.71 V, 125 °C) is at band 15 fine 255, where the tank swings least (1.02 Vpp in the dco bench). It oscillates at 2.791 GHz with 1.04 Vpp, below the output range, so it bounds the DCO's noise rather than an operating point. Its LSB time is 0.788 ps (band 15 at slow), and the loop is still taken at 100 MHz. At slow the DCO gives -119.7 dBc/Hz at 1 MHz, the receiver 247 fs, the detector's buffers 488 fs with an offset of +3.9 ps and 3.0 ps of hysteresis, and the divider 981 ps of delay with a bound of 248 fs. The run took 235 s of CPU.
 
+## In the model bench
+
+The model bench calls the characterisation at its own operating point near 3.2 GHz and feeds the budget with its trimmed tracking gear and its own σ at each reference frequency. In `signoff sim signoff/rioma.toml model` runs at each corner (model), rj_ps, the worst over 97.5, 100 and 102.5 MHz, and the characterisation's CPU time were:
+
+| corner | rj_ps | characterisation CPU (s) |
+|---|---|---|
+| tt | 0.101 | 173 |
+| slow | 0.140 | 198 |
+| fast | 0.080 | 272 |
+
+At fast the receiver's deck takes about 100 s of that, because every operating point of its bisection needs gmin and source stepping there.
+
 ## What the estimate leaves out
 
 - Noise that modulates the varactors' wells (driver noise, supply) changes the tank's capacitance. A held tank sees only the current this noise drives through the varactors, not the frequency modulation.
 - .noise gives each device's density without its sign, so the noise near DC is weighted by the ISF's mean and the cycle's mean density, not by the mean of their product.
 - The sense amplifier's own noise is not in the detector figure, and the divider's figure is a bound.
 - The ΣΔ dither and the bang-bang limit cycle are deterministic and belong to the model's limit-cycle figure, not to this budget.
-- The fast corner was run once (ff, 1.89 V, -40 °C, band 13 fine 47, 3.193 GHz, schematic, 276 s of CPU) and gave 0.079 ps with an LSB time of 1.32 ps. It is not tabulated here, and no crossing corner was run.
+- No crossing corner (slow and cold, fast and hot at 1.71 V) was run.
