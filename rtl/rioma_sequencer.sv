@@ -54,6 +54,7 @@ module rioma_sequencer
   logic [11:0] timeout;
   logic [3:0] search_bit;
   logic [1:0] last_walk;
+  logic end_retried;                         // acquisition repeated once at an end band
   logic [7:0] held_code;
   logic [LEVEL_BITS-1:0] load_level;         // integrator start, taken the cycle after load
   logic offset_down;                         // trim offset lowers the code, the DCO runs fast
@@ -176,6 +177,7 @@ module rioma_sequencer
       band <= SETTLE_BAND;
       search_bit <= 4'b1000;
       last_walk <= WALK_NONE;
+      end_retried <= 1'b0;
       held_code <= MID_CODE;
       load_level <= MID_LEVEL;
       code_sum <= '0;
@@ -243,6 +245,9 @@ module rioma_sequencer
             end
           end
 
+        // A pull-in of more than about 100 LSB can leave the integrator at a rail for most of
+        // an acquisition, so an end band is left only when a second acquisition, which starts
+        // where the first ended, also points off it.
         STATE_ACQUIRE: begin
           if (cycle < 9'(ACQUIRE_CYCLES - 128)) code_sum <= '0;
           else code_sum <= code_sum + 15'(bank_code);
@@ -250,11 +255,15 @@ module rioma_sequencer
             cycle <= 9'd0;
             if (band_fixed || !walk_up && !walk_down) begin
               state <= STATE_TRIM_WAIT;
+            end else if (walk_blocked && !end_retried
+                         && (walk_up ? band == 4'd15 : band == 4'd0)) begin
+              end_retried <= 1'b1;
             end else if (walk_blocked) begin
               state <= STATE_FAIL;
             end else begin
               band <= walk_up ? band + 4'd1 : band - 4'd1;
               last_walk <= walk_up ? WALK_UP : WALK_DOWN;
+              end_retried <= 1'b0;
               load <= 1'b1;
               load_level <= MID_LEVEL;
             end
@@ -323,6 +332,7 @@ module rioma_sequencer
             band <= SETTLE_BAND;
             search_bit <= 4'b1000;
             last_walk <= WALK_NONE;
+            end_retried <= 1'b0;
             load <= 1'b1;
             load_level <= SEARCH_LEVEL;
           end else if (drop) begin

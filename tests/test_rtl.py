@@ -90,6 +90,7 @@ LOOP_CHECKS = COLD_STARTS + [
     "target above band 0 at fine 0, lock never rises",
     "target at code 230 of band 15, locks in the end band",
     "target at code 25 of band 0, locks in the end band",
+    "target at code 15 of band 0, locks in the end band",
     "reference step 97.5 to 102.5 MHz, lock drops",
     "reference step 97.5 to 102.5 MHz, lock returns at 32 times the new reference",
     "5 LSB frequency error held in tracking, lock never rises",

@@ -550,6 +550,7 @@ module loop_tb;
     if (wanted("end")) begin
       end_band(4'd15, 8'd230);
       end_band(4'd0, 8'd25);
+      end_band(4'd0, 8'd15);
     end
     if (wanted("step")) reference_step();
     if (wanted("error")) frequency_error();

@@ -57,7 +57,7 @@ Each of the four search steps sets the next band bit, waits 3 cycles for the DCO
 
 The search runs with the fine code at 72 (SEARCH_CODE). The band it keeps is the slowest one that is still fast at the search code, so the target lies between the search code and about one band step (some 100 LSB) above it. At code 128 the targets landed between 128 and about 228, and eight of the fifteen cold starts of loop_tb walked once because their mean code lay above 208. From code 72 they land around mid-scale. Acquisition starts from code 128.
 
-At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. In band 0 and band 15 the mean code walks off only within 8 LSB of its rail (below 8 or above 247), because a target at code 230 of band 15 can still be reached there. A walk loads the integrator with mid-scale and acquisition starts again.
+At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. In band 0 and band 15 the mean code walks off only within 8 LSB of its rail (below 8 or above 247), because a target at code 230 of band 15 can still be reached there. A pull-in of more than about 100 LSB from mid-scale can hold the integrator at a rail for most of the 250 cycles (at code 15 of band 0 the mean was code 1). A walk off an end band is therefore taken only when a second acquisition, which starts where the first ended, also calls for it. A walk loads the integrator with mid-scale and acquisition starts again.
 
 ### Band walk in tracking
 
@@ -141,7 +141,7 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 89 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 99 s of CPU.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
@@ -160,16 +160,17 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | cold start, 97.5 MHz | hot | 13.08 | 7 | 77 | -5.4 | pass |
 | cold start, 100 MHz | hot | 12.74 | 5 | 76 | 1.3 | pass |
 | cold start, 102.5 MHz | hot | 12.39 | 2 | 73 | 7.2 | pass |
-| target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 |
+| target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
 | target at code 230 of band 15 (91.63 MHz) | tt | 14.16 | 15 | | | pass |
 | target at code 25 of band 0 (110.89 MHz) | tt | 11.29 | 0 | | | pass |
+| target at code 15 of band 0 (111.03 MHz) | tt | 13.53 | 0 | | | pass, two acquisitions |
 | reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
 | trim from a locked code of 220 | tt | 9.90 | 7 | 68 (67.7 expected) | -0.7 | pass |
 | en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
-| 20 ps reference step after lock | tt | 4.11 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
-| 0.2 LSB DCO step after lock | cold | 4.14 after the step | 9 | | | pass, no search, every window within 256 ± 1 edges |
-| slow drift from -40 to 125 °C | cold, hot | 13.60, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
+| 20 ps reference step after lock | tt | 4.12 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
+| 0.2 LSB DCO step after lock | cold | 4.11 after the step | 9 | | | pass, no search, every window within 256 ± 1 edges |
+| slow drift from -40 to 125 °C | cold, hot | 13.60, then within 6.17 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
 | drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.48 | | | | fail |
 
 Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 218 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 16.01 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
@@ -185,9 +186,9 @@ The drift case over 40 µs is a listed miss. At the band and code where the cold
 - Drift in tracking. The band walks near a rail with the integrator shifted by the estimated band step. Case: slow drift from -40 to 125 C (loop_tb). It failed before, with two search restarts and windows of up to 263 edges.
 - The latency of TRIM_END. The RTL was right and this note was not. Cases: trim at n = 51 and n = 99 with the crossing at 0.2 and 0.8 of a slip step (ctrl_tb), where the model locks at the held code. The 32 LSB cycles end at -0.3 and +0.3 slip steps and the trim within 0.4 ps. They pass on the RTL before and after.
 - Search at code 72. Walks in acquisition fell from eight of the fifteen cold starts to two, and the slowest lock from 16.04 to 16.01 µs. The start point checks of ctrl_tb expect code 72.
-- End bands. Cases: target at code 230 of band 15, target at code 25 of band 0 (loop_tb). Both raised cal_fail before.
+- End bands. Cases: target at code 230 of band 15, target at code 25 of band 0, target at code 15 of band 0 (loop_tb). All three raised cal_fail before, and the last one also with the 8 LSB rule alone.
 - Level clamp. Cases: pull-in level clamps at 255 and at 0 (units_tb). The RTL already clamped, and they pass before and after.
 - Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
 - The move rule of the lock windows is kept and described above as the looser one.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 7217 generic cells, against 6170 before these fixes. No liberty mapping or timing is part of it.
+`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 7192 generic cells, against 6170 before these fixes. No liberty mapping or timing is part of it.

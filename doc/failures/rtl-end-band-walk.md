@@ -11,3 +11,5 @@ Acquisition walks when the mean code lies more than 80 LSB from mid-scale. In an
 ## Fix
 
 In band 0 and band 15 the mean code walks off only within 8 LSB of its rail. A bad fb count still walks, and so still raises cal_fail in an end band. Both cases now lock in their end band, in 14.16 µs and 11.29 µs.
+
+A target at code 15 of band 0 (111.03 MHz) still raised cal_fail with that rule. The pull-in from mid-scale held the integrator at the bottom rail for most of the acquisition, and the mean code of its last 128 cycles was 1. A walk off an end band is now taken only when a second acquisition, which starts where the first ended, also calls for it. That case locks in 13.53 µs, and a target beyond band 0 raises cal_fail after two acquisitions instead of one.

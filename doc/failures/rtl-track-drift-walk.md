@@ -10,4 +10,4 @@ The only band walk in tracking was taken at a rail before lock. After lock a rai
 
 ## Fix
 
-In tracking, the band steps by one toward relief when the integer part of the integrator comes within 32 LSB of either rail. The integrator is loaded with the code shifted by the band step in LSB, estimated from the trim count, and the loop re-acquires and runs the ladder without the search. The timeout restarts at every lock, so that walks during a long drift do not add up to it. The drift case now takes four walks from band 9 to band 5 without a search and gets lock back within 7.45 µs of each walk.
+In tracking, the band steps by one toward relief when the integer part of the integrator comes within 32 LSB of either rail. The integrator is loaded with the code shifted by the band step in LSB, estimated from the trim count, and the loop re-acquires and runs the ladder without the search. The timeout restarts at every lock, so that walks during a long drift do not add up to it. The drift case now takes four walks from band 9 to band 5 without a search and gets lock back within 6.17 µs of each walk.

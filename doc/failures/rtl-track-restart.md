@@ -10,4 +10,4 @@ Loss of lock on 32 equal decisions restarted the whole sequence. In tracking, 32
 
 ## Fix
 
-A run of 32 equal decisions now only drops lock and takes the loop back into the gear ladder at β = 1 LSB and α = β/16, without the search or the trim. Lock returns through the usual two windows. The search restarts only on a window count outside 256 ± 2 or on an integrator rail. Both cases now get lock back without a search, in 4.11 µs after the reference step and 4.14 µs after the DCO step, with every window at 256 ± 1 edges.
+A run of 32 equal decisions now only drops lock and takes the loop back into the gear ladder at β = 1 LSB and α = β/16, without the search or the trim. Lock returns through the usual two windows. The search restarts only on a window count outside 256 ± 2 or on an integrator rail. Both cases now get lock back without a search, in 4.12 µs after the reference step and 4.11 µs after the DCO step, with every window at 256 ± 1 edges.
