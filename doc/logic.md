@@ -102,7 +102,7 @@ The count is what catches a loop that follows a reference it cannot reach. Loss 
 
 ### Calibration failure
 
-cal_fail is raised on a walk off band 0 or band 15, a walk that reverses the previous one, or 4096 cycles without lock. The timeout runs only from SETTLE to TRACK. It starts again at every lock and at a restart of the search, it stops under a code override, and it never runs in PRESET or IDLE. The loop is then held at its present codes, lock stays low, and only en low clears it.
+cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one, a rail in tracking before lock where no walk is allowed, or 4096 cycles without lock. The timeout runs only from SETTLE to TRACK. It starts again at every lock and at a restart of the search, it stops under a code override, and it never runs in PRESET or IDLE. The loop is then held at its present codes, lock stays low, and only en low clears it.
 
 ## Registers
 
