@@ -144,6 +144,71 @@ The first whole-transistor loop took 38 to 57 minutes a corner, so the plan move
      - ``make loop-full`` runs until the rule is met and then through the 20 ps step, about 80 cycles.
      - The recorded loop-full results at three corners in the README.
 
+Cases from the review of the logic as built
+-------------------------------------------
+
+The logic departed from the plan in five places (a pull-in gear at the start of each acquisition, a walk on the mean bank code or a bad count, a trim that ends with phase steps, a ladder that keeps α = β/16 until its last two steps, and acquisition from the INTEGRAL register under a band override). The specification, the plan and the logic's own description were reviewed by reading and arithmetic, with no simulation, by a reviewer who had no part in the logic. Each case below failed on paper or was checked by a case of the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - A reference phase hit of about 3 ps restarted the band search. In tracking, 32 equal decisions correct only about 1.65 ps, so a 20 ps step after lock fired loss of lock and left the output without a clock for 12 to 16 µs.
+     - serious
+     - 32 equal decisions in tracking drop lock and re-enter the ladder at β = 1 LSB without the search or the trim. Only a window count outside 256 ± 2 or a rail that no walk relieves restarts the search.
+     - Logic bench cases of a 20 ps reference step and a 0.2 LSB DCO step after lock, which restarted the search before the fix.
+   * - LR-2
+     - If the 4096-cycle timeout ran in preset mode, where lock detection does not run, a preset loop would open after 41 µs.
+     - serious
+     - None needed, the timeout never ran in PRESET. It now also restarts at every lock.
+     - Control bench case of a preset held for 5000 cycles.
+   * - LR-3
+     - A band holds about 95 MHz of fine range and the DCO moves about 130 MHz from -40 to 125 °C, so a die locked at one end of the range cannot stay in its band, and the only recovery was a full restart.
+     - serious
+     - Within 32 LSB of a rail in tracking, the band steps by one, the integrator shifts by the band step in LSB estimated from the trim count (BAND_STEP register), and the loop re-acquires and runs the ladder without the search.
+     - Logic bench case of a slow drift from the -40 °C table to the 125 °C table, run with the tracking gear 64 times faster to fit the bench's time. The drift of the plan's own case, over 40 µs, still fails and is on the pending list, together with the DCO's drift (doc/failures/dco-temperature-drift.md).
+   * - LR-4
+     - The description of the trim's end could not take back the overshoot it stated.
+     - minor
+     - The description was wrong, not the logic. It now gives the latency edge by edge (2 to 3 slip steps of overshoot).
+     - Control bench cases of the trim at n = 51 and n = 99 with the crossing early and late in a cycle.
+   * - LR-5
+     - The band search left the code half a band high, so at the slow LSB about 45 % of targets walked and two walks took the lock time to 18.6 µs.
+     - minor
+     - The search runs at fine code 72. Cold starts of the logic bench that walk fell from 8 of 15 to 2.
+     - Cold starts of the logic bench at three reference frequencies with five tables.
+   * - LR-6
+     - In band 0 and band 15 a reachable target at code 230 walked off the end band and raised cal_fail.
+     - minor
+     - In an end band the mean code walks off only within 8 LSB of the rail, and only after a second acquisition agrees.
+     - Logic bench targets at code 230 of band 15 and codes 25 and 15 of band 0.
+   * - LR-7
+     - The fine level could wrap past 255 with the pull-in gain.
+     - minor
+     - None needed, the level saturates. Now stated in the logic's description.
+     - Unit bench cases of the level clamped at 255 and at 0.
+   * - LR-8
+     - A code override during a run latched cal_fail after 4096 cycles and left the integrator at a rail.
+     - minor
+     - A code override holds the integrator, the sequencer and the timeout, and its release loads the code and re-acquires.
+     - Control bench cases of the override and its release.
+   * - LR-9
+     - The lock rule on integrator movement (at most 1/8 LSB a window) can never fail in tracking, where α moves at most 0.032 LSB in a window.
+     - minor
+     - The rule stays as planned, and the description says that the early-count rule is the tighter one.
+     - None, a description only.
+   * - LR-10
+     - At σ = 0.71 ps the tracking bandwidth with TRIM = 168 may fall to about 0.98 MHz, under the specification's 1 MHz.
+     - minor
+     - Not changed. The bandwidth is judged by the model bench at every corner and reference frequency.
+     - bandwidth row (model bench).
+
 Changes to the plan
 -------------------
 
