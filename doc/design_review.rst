@@ -213,3 +213,11 @@ Changes to the plan
 -------------------
 
 The output buffer is self-biased, so the bias block drives three currents (ib_rx, ib_dco and ib_div) and the plan's ib_obuf is not built. The register block has a reset of its own, so a preset survives en low. Neither change moves a row or a budget.
+
+The logic differs from the plan as follows, each reviewed in the cases LR-1 to LR-10:
+
+- Each acquisition opens with 64 cycles of a pull-in gear (β = 60 LSB, α = 4 LSB), and the band search runs at fine code 72.
+- The walk after acquisition acts on the mean bank code of the last 128 cycles or on a count more than 2 edges from 128. In tracking the band walks within 32 LSB of a rail, with the integrator shifted by the band step estimated from the trim.
+- The trim ends with phase steps that bring the phase back onto the lock point.
+- The ladder keeps α = β/16 until its last two steps. In tracking, 32 equal decisions re-enter the ladder instead of restarting the search.
+- The fine DCO bank is built of 15 thermometer units of 16 devices and binary units of 8, 4, 2 and 1, so the logic drives fine_t[14:0] and fine_b[3:0].
