@@ -2,7 +2,6 @@ import math
 import os
 import re
 import sys
-import time as clock
 
 import numpy as np
 
@@ -14,6 +13,7 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # KICK RUN
 STEPS_PER_CYCLE = 200
@@ -32,7 +32,8 @@ HARMONICS = 4
 
 # NOISE RUN
 LOW_FREQUENCY = 1e6
-GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
+GROUPS = ("core", "tail", "coil", "varactors", "switches")
+LOAD_NODES = {"fb", "fbb", "ser_clk", "entry_out"}
 REPORT_OFFSET = 1e6
 REFERENCE_PERIOD = 10e-9
 # The held tank shorts the coil at low frequency, where its loss noise is a voltage across the
@@ -68,6 +69,12 @@ RESET_LEAD = 8e-12
 
 
 # RUN FILES
+
+def fresh(path):
+    if os.path.exists(path):
+        os.remove(path)
+    return path
+
 
 def run_deck(workdir, name, lines):
     deck_path = os.path.join(workdir, f"{name}.sp")
@@ -115,9 +122,6 @@ def coil_values(netlist):
     return inductance, resistance
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
     if not match:
@@ -129,12 +133,11 @@ def spice_number(text):
     return value * SUFFIXES.get(match.group(2), 1.0)
 
 
-def printed_values(text, prefix=""):
+def printed_values(text):
     """name = value lines of an ngspice log, as a dict."""
     values = {}
     for match in re.finditer(r"^(\S+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE):
-        if match.group(1).startswith(prefix):
-            values[match.group(1)] = float(match.group(2))
+        values[match.group(1)] = float(match.group(2))
     return values
 
 
@@ -275,7 +278,7 @@ def start_lines(amplitude, common, frequency, inductance, resistance):
 
 def pre_run(workdir, circuit, start):
     """Frequency, amplitude and common mode of the running tank at the dco bench's step."""
-    data_path = os.path.join(workdir, "pre_run.txt")
+    data_path = fresh(os.path.join(workdir, "pre_run.txt"))
     lines = ["dco operating point for the kick run"] + circuit + start + [
         dco.TRAN_OPTIONS,
         f".tran {dco.MAX_STEP:g} {PRE_RUN:g} 0 {dco.MAX_STEP:g}",
@@ -303,10 +306,10 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
     step = period / STEPS_PER_CYCLE
     first = SETTLE_CYCLES * period
     kicks = kick_schedule(first, period)
-    stop = kicks[-1][0] + (SLOT_CYCLES + 1) * period
+    stop = kicks[-1][0] + (SLOT_CYCLES + 2) * period
     rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
     current = charge / (rise + flat)
-    data_path = os.path.join(workdir, "kick_run.txt")
+    data_path = fresh(os.path.join(workdir, "kick_run.txt"))
     names = ["v(outp)", "v(outn)"] + [f"v({node})" for node in extra_saves]
     lines = ["dco impulse sensitivity by charge kicks"] + circuit + start + [
         "",
@@ -333,11 +336,11 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
 
 def device_group(name):
     """Source group of an ngspice noise generator name."""
-    name = name.lower()
-    if "xsynth.xcoil." in name:
+    parts = name.lower().replace("onoise_", "onoise.", 1).split(".")
+    if "xcoil" in parts:
         return "coil"
-    if "xsynth.xdco." in name:
-        device = name.split("xsynth.xdco.")[1].split(".")[0]
+    if "xdco" in parts:
+        device = parts[parts.index("xdco") + 1]
         if device in ("xmn1", "xmn2", "xmp1", "xmp2"):
             return "core"
         if device.startswith(("xmtail", "xmpdiode", "xmbias", "xmmirror", "xmsegswitch")):
@@ -345,11 +348,29 @@ def device_group(name):
         if device.startswith(("xvar", "xmfine")):
             return "varactors"
         return "switches"
-    if ".xbias." in name or name.startswith("onoise_r.xbias."):
+    if "xbias" in parts:
         return "tail"
-    if name.startswith("onoise_rcode"):
+    if len(parts) > 1 and parts[1].startswith("rcode"):
         return "switches"
-    return "loads"
+    raise MeasureError(f"no source group for {name}")
+
+
+def tank_only(circuit):
+    """The dco bench's circuit with the DCO and its coil alone in place of the synthesizer.
+
+    The dividers' and obuf's latches make every held operating point need gmin
+    stepping, which cost 100 s of .noise at the fast corner, while their own
+    noise into the tank stayed 28 to 32 dB under the core pairs at every corner.
+    """
+    lines = []
+    for line in circuit:
+        fields = line.split()
+        if fields and fields[0] == "xsynth":
+            lines.append(f"xdco outp outn {' '.join(dco.CODE_PINS)} ib_dco vdd 0 dco")
+            lines.append("xcoil outp outn 0 coil")
+        elif not (fields and (fields[0] == "xentry" or LOAD_NODES & set(fields[1:3]))):
+            lines.append(line)
+    return lines
 
 
 def generator_kind(name):
@@ -369,7 +390,7 @@ def generator_kind(name):
 
 def noise_lines(circuit, bias_points, frequencies, raw_paths):
     """A deck that holds the tank at each bias point and runs .noise on the held current."""
-    lines = ["dco noise currents at the bias points of one cycle"] + circuit + [
+    lines = ["dco noise currents at the bias points of one cycle"] + tank_only(circuit) + [
         "",
         "* TANK HOLD",
         "vhold_p outp hold_p dc 0",
@@ -508,7 +529,7 @@ def divider_saves():
 
 
 def divider_timing(time, waves, start, temperature):
-    """Delay from the tank crossing that clocks the divider to fb's rising edge, and a jitter estimate.
+    """Delay from the tank crossing that clocks the divider to fb's last rising edge, and a jitter estimate.
 
     Each node's causing edge is its latest crossing before the next node's
     edge, so every stage must switch within half a period of its input. The
@@ -525,6 +546,9 @@ def divider_timing(time, waves, start, temperature):
     edges = measure.window(measure.crossings(time, fb_signal, fb_level, "rise"), start, time[-1])
     if edges.size == 0:
         raise MeasureError("no rising edge of fb after the start")
+
+    # the last edge only, because the divider's bias is still settling at the first
+    edges = edges[-1:]
     delays, stage_delays, variances = [], [], []
     for edge in edges:
         moment = edge
@@ -735,7 +759,7 @@ def stage_noise(text):
 
 
 def detector_ramp(workdir, name, header, netlist, vdd, leads, step):
-    data_path = os.path.join(workdir, f"{name}.txt")
+    data_path = fresh(os.path.join(workdir, f"{name}.txt"))
     run_deck(workdir, name, detector_ramp_lines(header, netlist, leads, data_path, step))
     time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dpb", "dp", "ckb", "ck"])
     return time, waves, detector_decisions(time, waves, vdd, len(leads))
@@ -752,8 +776,9 @@ def detector(workdir, header, netlist, vdd):
     Every ramp opens with a cycle far from the decision point, because the
     first decision after the operating point follows the latch's initial state.
     early turns at a higher lead while the lead climbs than while it falls, so
-    each ramp climbs and falls, and the aperture is the gap between the two
-    turning points plus the fine step.
+    each ramp climbs and falls, and the gap is reported as hysteresis. A
+    noiseless run shows no window of random decisions, so the aperture is given
+    as the fine step that bounds it.
     """
     count = len(COARSE_LEADS)
     leads = up_and_down(COARSE_LEADS)
@@ -770,7 +795,7 @@ def detector(workdir, header, netlist, vdd):
     climbing = 0.5 * sum(detector_flip(coarse[0] + rows[1:FINE_CYCLES + 1]))
     falling = 0.5 * sum(detector_flip(coarse[1] + rows[FINE_CYCLES + 2:]))
     offset = 0.5 * (climbing + falling)
-    aperture = abs(climbing - falling) + FINE_SPACING
+    aperture = FINE_SPACING
 
     # own noise of each buffer stage over its own slope
     level = vdd / 2
@@ -810,10 +835,15 @@ def characterise(workdir, header, netlist, vdd, band, code):
     """Noise figures of every block at one corner and one DCO setting, in SI units.
 
     Every figure is an estimate from simulated sensitivities and device noise.
+    detector_offset_s is the lead of fb over ref at the detector's pins at which
+    early turns, the mean of a climbing and a falling ramp; early is 1 above it.
+    divider_delay_s runs from the tank's zero crossing that clocks the divider
+    to the last rising edge of fb in the kick run. dco_phase_noise holds S_phi(f) = white / f^2 +
+    flicker / f^3 (rad^2/Hz, one-sided) for each source group.
     """
     try:
         return characterise_blocks(workdir, header, netlist, vdd, band, code)
-    except (IndexError, KeyError, ValueError, ZeroDivisionError, FloatingPointError) as error:
+    except (IndexError, KeyError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:
         raise MeasureError(f"noise characterisation failed: {type(error).__name__}: {error}") from error
 
 
@@ -846,10 +876,7 @@ def characterise_blocks(workdir, header, netlist, vdd, band, code):
     bias_times = rise + isf["period_s"] * np.arange(PHASES) / PHASES
     bias_points = list(zip(np.interp(bias_times, time, waves["outp"]), np.interp(bias_times, time, waves["outn"])))
     frequencies = (LOW_FREQUENCY, f0)
-    raw_paths = [os.path.join(workdir, f"tank_noise_{index}.raw") for index in range(PHASES)]
-    for path in raw_paths:
-        if os.path.exists(path):
-            os.remove(path)
+    raw_paths = [fresh(os.path.join(workdir, f"tank_noise_{index}.raw")) for index in range(PHASES)]
     run_deck(workdir, "tank_noise", noise_lines(circuit, bias_points, frequencies, raw_paths))
     total, flicker = parse_noise(raw_paths, frequencies)
     terms = phase_noise_terms(isf["coefficients"], bias_phases, total, flicker, q_max)
