@@ -21,7 +21,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_REF = 100e6
 PERIOD = 1 / F_REF
 DIVIDE = 32
-DCO_PERIOD = PERIOD / DIVIDE
+DCO_PERIOD = PERIOD / DIVIDE   # one oscillator cycle at lock
 BETA_LSB = 4
 ALPHA_LSB = BETA_LSB / 64
 FRACTION_BITS = 18
@@ -207,17 +207,6 @@ def lock_cycle(errors, point, band, hold=HOLD_CYCLES):
         if run == hold:
             return index - hold + 1
     return None
-
-
-def settling_time(edge_times, errors, band):
-    """Time of the first reference edge after which the phase error stays inside the band."""
-    errors = np.asarray(errors)
-    outside = np.nonzero(~(np.abs(errors) <= band))[0]
-    if outside.size == 0:
-        return edge_times[0]
-    if outside[-1] == errors.size - 1:
-        raise MeasureError("the phase error ends outside the band")
-    return edge_times[outside[-1] + 1]
 
 
 def drift_per_cycle(errors):

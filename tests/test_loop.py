@@ -75,15 +75,6 @@ def test_lock_band_of_beta_and_lsb_time():
     assert loop.lock_band(8, 1.25e-12) == pytest.approx(50e-12)
 
 
-def test_settling_time_finds_the_last_exit():
-    edges = np.arange(6) * PERIOD
-    errors = np.array([60e-12, 40e-12, 20e-12, 35e-12, 10e-12, -5e-12])
-    assert loop.settling_time(edges, errors, 30e-12) == edges[4]
-    assert loop.settling_time(edges, -errors, 30e-12) == edges[4]
-    with pytest.raises(MeasureError):
-        loop.settling_time(edges, np.append(errors[:-1], 50e-12), 30e-12)
-
-
 def test_drift_per_cycle_sign_and_size():
     errors = 3e-12 + 1.25e-12 * np.arange(6)
     assert loop.drift_per_cycle(errors) == pytest.approx(1.25e-12)
