@@ -18,7 +18,7 @@ module rioma_oscillator_cosim (
   real frequency_center;                  // Hz at the centre
   real slope;                             // Hz a LSB
   real curve;                             // Hz a LSB squared
-  real divider_delay;                     // tank crossing to fb crossing, s
+  real divider_delay;                     // tank crossing to the fb event, s
   real skew;                              // fbb edge after fb edge, s
   real first_edge;                        // first fb rise that the phase is set for, s
   real hold;                              // codes are ignored before this time, s
