@@ -20,6 +20,6 @@ At slow we took the suspects apart on the settling run's waveforms and in varian
 - With 30 ps fb and fbb edges, as in the bbpd bench, in place of the divider's measured edges, the point was -14.7 ps.
 - A maximum step of 1 ps in place of 6.25 ps gave -17.9 ps against -18.2 ps.
 
-None of these explains more than a few ps. The bbpd bench alternates lead and lag on every cycle, while in the loop the decisions come in runs of three to seven equal ones, so we also ran the bench's own sources at slow with a constant lead. fb leading by 6.9 ps at the pins gave early on all seven cycles and fb lagging by 13.1 ps gave late on all seven, so in the bench's setting the point lies after -6.9 ps and runs of equal decisions do not move it. Which difference between that setting and the loop puts the point near -17 ps is still open.
+None of these explains more than a few ps. The bbpd bench alternates lead and lag on every cycle, while in the loop the decisions come in runs of three to seven equal ones, so we also ran the bench's own sources at slow with a constant lead. fb leading by 6.9 ps at the pins gave early on all seven cycles and fb lagging by 13.1 ps gave late on all seven, so in the bench's setting the point lies after -6.9 ps and runs of equal decisions do not move it. With the same sources but 155 ps data ramps, close to the divider's 124 ps from 10 to 90 %, fb leading by 13.6 ps and by 20.6 ps both gave late on every cycle, so in the bench's setting the slower data edges move the point past -20.6 ps. The detector's data path is therefore very sensitive to the fb edge rate, which its bench does not exercise. In the settling run the same change of edge rate moved the point by only 2.5 ps, so which other difference between the two settings holds it near -17 ps is still open.
 
 **Fix.** Every phase figure of the loop bench is now judged against the decision point measured at the corner: the lock band is centred on it, and early must match the side of it on which each error falls wherever the error lies outside the aperture. The model's detector offset is set from it. The offset itself stays in the design, and the detector's bench does not yet reproduce it.
