@@ -1,8 +1,10 @@
 import csv
+import glob
 import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -38,18 +40,16 @@ LOOP_DELAY = 2                    # cycles from a decision to the phase it moves
 SETTLE_CYCLES = 2000
 NOISE_CYCLES = 32768
 LOCK_LIMIT_CYCLES = 8192
+TRIM_OFFSET_LSB = 3               # integrator moved after the trim in the second cold start
 SEED = 1
 SV_TIME_LIMIT = 900               # seconds a model run
 FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_sv_ps",
            "rj_sv_noiseless_ps", "rj_agree_pct", "dj_pp_ps", "sigma_ps")
 
-# The logic has only preset mode until its start-up sequence lands, so the tracking runs start
-# from the band and level that the table gives, with the gear that the trim would set.
-COLD_START = False
+# Every scenario starts cold from en and runs the logic's own sequence. A preset start from the
+# table's band and level, with the gear that the trim aims at, is kept for runs of the model alone.
+COLD_START = True
 
-SOURCES = ["rtl/rioma_pkg.sv", "rtl/rioma_decode.sv", "rtl/rioma_loop_filter.sv",
-           "rtl/rioma_registers.sv", "rtl/rioma_reset.sv", "rtl/rioma_sequencer.sv",
-           "rtl/rioma_sigma_delta.sv", "rtl/rioma_ctrl.sv"]
 
 
 # SHORT DCO TABLE
@@ -277,7 +277,8 @@ def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
 
 def build_model(workdir):
     output = os.path.join(workdir, "rioma_model.vvp")
-    sources = [os.path.join(ROOT, path) for path in SOURCES]
+    package = os.path.join(ROOT, "rtl", "rioma_pkg.sv")
+    sources = [package] + sorted(path for path in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if path != package)
     sources += [os.path.join(ROOT, "model", "rioma_plant.sv"), os.path.join(ROOT, "model", "rioma_model.sv")]
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", "rioma_model"] + sources
     try:
@@ -361,23 +362,29 @@ def noise_settings(blocks):
     """Plant settings in ps from the blocks' figures in seconds."""
     names = {"receiver_jitter_ps": "rx_jitter_s", "detector_offset_ps": "detector_offset_s",
              "detector_noise_ps": "detector_noise_s", "detector_aperture_ps": "detector_aperture_s",
-             "divider_delay_ps": "divider_delay_s", "divider_jitter_ps": "divider_jitter_s",
-             "dco_jitter_ps": "dco_cycle_jitter_s"}
+             "detector_hysteresis_ps": "detector_hysteresis_s", "divider_delay_ps": "divider_delay_s",
+             "divider_jitter_ps": "divider_jitter_s", "dco_jitter_ps": "dco_cycle_jitter_s"}
     settings = {}
+    values = {}
     for setting, key in names.items():
         value = blocks.get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasureError(f"blocks have no figure {key}")
+        values[setting] = value
+
+    # The blocks count the latch's hysteresis in the aperture. The plant keeps the last
+    # decision inside the hysteresis and tosses a coin only in what remains.
+    values["detector_hysteresis_ps"] = abs(values["detector_hysteresis_ps"])
+    values["detector_aperture_ps"] -= values["detector_hysteresis_ps"]
+    if values["detector_aperture_ps"] < 0:
+        raise MeasureError("the detector's aperture is narrower than its hysteresis")
+    for setting, value in values.items():
         settings[setting] = f"{value * 1e12:.6g}"
+    corner = blocks.get("dco_flicker_corner_hz")
+    if not isinstance(corner, (int, float)) or not math.isfinite(corner) or corner < 0:
+        raise MeasureError("blocks have no figure dco_flicker_corner_hz")
+    settings["dco_flicker_corner_hz"] = f"{corner:.6g}"
     return settings
-
-
-def noiseless(settings):
-    quiet = dict(settings)
-    for name in ("receiver_jitter_ps", "detector_noise_ps", "detector_aperture_ps",
-                 "divider_jitter_ps", "dco_jitter_ps"):
-        quiet[name] = "0"
-    return quiet
 
 
 def scenario_start(table, f_ref):
@@ -403,13 +410,19 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
     result = dict(loop)
 
     if COLD_START:
-        text = run_model(program, {**common, **settings, "mode": "lock",
-                                   "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 512},
-                         os.path.join(workdir, f"model_lock_{name}.log"))
-        result["lock_us"] = figures(text, ["lock_us"])["lock_us"]
+        times = []
+        for offset in (0, TRIM_OFFSET_LSB):
+            text = run_model(program, {**common, **settings, "mode": "lock", "trim_offset_lsb": offset,
+                                       "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 512},
+                             os.path.join(workdir, f"model_lock_{name}_offset{offset}.log"))
+            times.append(figures(text, ["lock_us"])["lock_us"])
+        result["lock_us"] = worst(times)
+        result["lock_us_trim_offset"] = times[1]
+        log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
+            f"{TRIM_OFFSET_LSB} LSB after the trim")
 
     dump = os.path.join(workdir, f"model_limit_{name}.csv")
-    text = run_model(program, {**common, **noiseless(settings), **start, "mode": "track", "dump": dump,
+    text = run_model(program, {**common, **settings, **start, "mode": "track", "quiet": 1, "dump": dump,
                                "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
                      os.path.join(workdir, f"model_limit_{name}.log"))
     result["dj_pp_ps"] = figures(text, ["error_pp_ps"])["error_pp_ps"]
@@ -467,6 +480,12 @@ def log(message):
     print(message, file=sys.stderr)
 
 
+def log_run_time(began):
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    log(f"run time {clock.time() - began:.0f} s, CPU time {cpu / 60:.1f} minutes")
+
+
 def main():
     began = clock.time()
     try:
@@ -495,14 +514,15 @@ def main():
             sigma = math.hypot(result["sigma_ps"] * 1e-12, blocks["detector_noise_s"])
             loop = {"f_ref_hz": f_ref, "beta_lsb": result["beta_lsb"], "alpha_lsb": result["alpha_lsb"],
                     "lsb_time_s": result["lsb_time_s"], "sigma_s": sigma, "delay_cycles": LOOP_DELAY}
-            budget = noise_budget.integrated_jitter(blocks, loop, f_low=JITTER_BAND[0], f_high=JITTER_BAND[1])
+            budget = noise_budget.integrated_jitter(blocks, loop, f_low=JITTER_BAND[0],
+                                                    f_high=min(JITTER_BAND[1], f_ref / 2))
             result["rj_ps"] = budget["total_s"] * 1e12
             result["rj_by_source_ps"] = {name: value * 1e12 for name, value in budget["by_source"].items()}
             result["rj_agree_pct"] = 100 * abs(result["rj_sv_ps"] - result["rj_ps"]) / result["rj_ps"]
             results[f_ref] = result
     except (MeasureError, ImportError, OSError, KeyError, ValueError) as error:
         log(f"model bench: {error}")
-        log(f"run time {clock.time() - began:.0f} s")
+        log_run_time(began)
         return 1
 
     bandwidths = [result["bw_mhz"] for result in results.values()]
@@ -524,7 +544,7 @@ def main():
         json.dump({"summary": summary, "by_reference": {f"{key:g}": value for key, value in results.items()}},
                   handle, indent=2, sort_keys=True)
 
-    log(f"run time {clock.time() - began:.0f} s")
+    log_run_time(began)
     for name in FIGURES:
         if name in summary:
             print(f"{name} = {summary[name]:.4f}")

@@ -2,7 +2,6 @@ import math
 import os
 import re
 import sys
-import time as clock
 
 import numpy as np
 
@@ -14,6 +13,7 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # KICK RUN
 STEPS_PER_CYCLE = 200
@@ -21,10 +21,10 @@ PHASES = 16
 KICK_FRACTION = 0.005
 KICK_RISE_CYCLES = 1 / 160
 KICK_FLAT_CYCLES = 1 / 80
-SETTLE_CYCLES = 12
-SLOT_CYCLES = 2  # whole cycles, so that +q and -q land on the same phase
-PRE_RUN = 6e-9
-PRE_WINDOW = 2e-9
+SETTLE_CYCLES = 10
+SLOT_CYCLES = 1  # whole cycles, so that +q and -q land on the same phase
+PRE_RUN = 5e-9
+PRE_WINDOW = 1.5e-9
 GUESS_FREQUENCY = 3.2e9
 GUESS_AMPLITUDE = 0.7
 GUESS_COMMON = 0.9
@@ -32,9 +32,13 @@ HARMONICS = 4
 
 # NOISE RUN
 LOW_FREQUENCY = 1e6
-GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
+GROUPS = ("core", "tail", "coil", "varactors", "switches")
+LOAD_NODES = {"fb", "fbb", "ser_clk", "entry_out"}
 REPORT_OFFSET = 1e6
 REFERENCE_PERIOD = 10e-9
+# The held tank shorts the coil at low frequency, where its loss noise is a voltage across the
+# tank and no current into it, so the coil counts only near the carrier.
+CARRIER_ONLY = ("coil",)
 
 # DIVIDER
 DIVIDER_CHAIN = [
@@ -53,18 +57,24 @@ DIVIDER_CHAIN = [
 NODE_CAPACITANCE_FLOOR = 5e-15  # below every switching node of the divider with its wire estimates
 
 # DETECTOR RAMP
-DETECTOR_PERIOD = 5e-9
+DETECTOR_PERIOD = 3e-9  # early is read 1.35 ns after the clock, past its 1.08 ns delay at slow
 DETECTOR_FIRST = 2e-9
 CLOCK_EDGE = 200e-12
 DATA_EDGE = 30e-12
-COARSE_LEADS = np.arange(-8e-12, 8.01e-12, 2e-12)
-COARSE_STEP = 1e-12
-FINE_CYCLES = 13
-FINE_SPACING = 0.25e-12
-FINE_STEP = 0.5e-12
+RAMP_STEP = 1e-12
+COARSE_LEADS = np.arange(-6e-12, 10.01e-12, 2e-12)
+FINE_CYCLES = 4
+FINE_SPACING = 0.5e-12
+RESET_LEAD = 8e-12
 
 
 # RUN FILES
+
+def fresh(path):
+    if os.path.exists(path):
+        os.remove(path)
+    return path
+
 
 def run_deck(workdir, name, lines):
     deck_path = os.path.join(workdir, f"{name}.sp")
@@ -112,9 +122,6 @@ def coil_values(netlist):
     return inductance, resistance
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
     if not match:
@@ -126,12 +133,11 @@ def spice_number(text):
     return value * SUFFIXES.get(match.group(2), 1.0)
 
 
-def printed_values(text, prefix=""):
+def printed_values(text):
     """name = value lines of an ngspice log, as a dict."""
     values = {}
     for match in re.finditer(r"^(\S+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE):
-        if match.group(1).startswith(prefix):
-            values[match.group(1)] = float(match.group(2))
+        values[match.group(1)] = float(match.group(2))
     return values
 
 
@@ -272,7 +278,7 @@ def start_lines(amplitude, common, frequency, inductance, resistance):
 
 def pre_run(workdir, circuit, start):
     """Frequency, amplitude and common mode of the running tank at the dco bench's step."""
-    data_path = os.path.join(workdir, "pre_run.txt")
+    data_path = fresh(os.path.join(workdir, "pre_run.txt"))
     lines = ["dco operating point for the kick run"] + circuit + start + [
         dco.TRAN_OPTIONS,
         f".tran {dco.MAX_STEP:g} {PRE_RUN:g} 0 {dco.MAX_STEP:g}",
@@ -290,7 +296,7 @@ def pre_run(workdir, circuit, start):
     amplitude = 0.5 * np.ptp(tank[inside])
     if amplitude < dco.MINIMUM_SWING / 2:
         raise MeasureError(f"the oscillator is not running ({2 * amplitude:.3g} Vpp)")
-    frequency = dco.window_frequency(time, tank, PRE_RUN - PRE_WINDOW, PRE_RUN)
+    frequency = dco.window_frequency(time, tank, PRE_RUN - PRE_WINDOW, PRE_RUN, minimum_cycles=3)
     common = float(np.mean(0.5 * (waves["outp"] + waves["outn"])[inside]))
     return frequency, float(amplitude), common
 
@@ -300,10 +306,10 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
     step = period / STEPS_PER_CYCLE
     first = SETTLE_CYCLES * period
     kicks = kick_schedule(first, period)
-    stop = kicks[-1][0] + (SLOT_CYCLES + 1) * period
+    stop = kicks[-1][0] + (SLOT_CYCLES + 2) * period
     rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
     current = charge / (rise + flat)
-    data_path = os.path.join(workdir, "kick_run.txt")
+    data_path = fresh(os.path.join(workdir, "kick_run.txt"))
     names = ["v(outp)", "v(outn)"] + [f"v({node})" for node in extra_saves]
     lines = ["dco impulse sensitivity by charge kicks"] + circuit + start + [
         "",
@@ -330,11 +336,11 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
 
 def device_group(name):
     """Source group of an ngspice noise generator name."""
-    name = name.lower()
-    if "xsynth.xcoil." in name:
+    parts = name.lower().replace("onoise_", "onoise.", 1).split(".")
+    if "xcoil" in parts:
         return "coil"
-    if "xsynth.xdco." in name:
-        device = name.split("xsynth.xdco.")[1].split(".")[0]
+    if "xdco" in parts:
+        device = parts[parts.index("xdco") + 1]
         if device in ("xmn1", "xmn2", "xmp1", "xmp2"):
             return "core"
         if device.startswith(("xmtail", "xmpdiode", "xmbias", "xmmirror", "xmsegswitch")):
@@ -342,11 +348,29 @@ def device_group(name):
         if device.startswith(("xvar", "xmfine")):
             return "varactors"
         return "switches"
-    if ".xbias." in name or name.startswith("onoise_r.xbias."):
+    if "xbias" in parts:
         return "tail"
-    if name.startswith("onoise_rcode"):
+    if len(parts) > 1 and parts[1].startswith("rcode"):
         return "switches"
-    return "loads"
+    raise MeasureError(f"no source group for {name}")
+
+
+def tank_only(circuit):
+    """The dco bench's circuit with the DCO and its coil alone in place of the synthesizer.
+
+    The dividers' and obuf's latches make every held operating point need gmin
+    stepping, which cost 100 s of .noise at the fast corner, while their own
+    noise into the tank stayed 28 to 32 dB under the core pairs at every corner.
+    """
+    lines = []
+    for line in circuit:
+        fields = line.split()
+        if fields and fields[0] == "xsynth":
+            lines.append(f"xdco outp outn {' '.join(dco.CODE_PINS)} ib_dco vdd 0 dco")
+            lines.append("xcoil outp outn 0 coil")
+        elif not (fields and (fields[0] == "xentry" or LOAD_NODES & set(fields[1:3]))):
+            lines.append(line)
+    return lines
 
 
 def generator_kind(name):
@@ -366,7 +390,7 @@ def generator_kind(name):
 
 def noise_lines(circuit, bias_points, frequencies, raw_paths):
     """A deck that holds the tank at each bias point and runs .noise on the held current."""
-    lines = ["dco noise currents at the bias points of one cycle"] + circuit + [
+    lines = ["dco noise currents at the bias points of one cycle"] + tank_only(circuit) + [
         "",
         "* TANK HOLD",
         "vhold_p outp hold_p dc 0",
@@ -468,6 +492,8 @@ def phase_noise_terms(isf_coefficients, bias_phases, total, flicker, q_max, low_
     for group in total:
         carrier = total[group][:, 1]
         low_white = np.clip(total[group][:, 0] - flicker[group][:, 0], 0.0, None)
+        if group in CARRIER_ONLY:
+            low_white = np.zeros_like(low_white)
         white = np.mean((gamma - mean) ** 2 * carrier) + mean ** 2 * np.mean(low_white)
         pink = mean ** 2 * np.mean(flicker[group][:, 0]) * low_frequency
         terms[group] = dict(white=float(white * scale), flicker=float(pink * scale))
@@ -503,7 +529,7 @@ def divider_saves():
 
 
 def divider_timing(time, waves, start, temperature):
-    """Delay from the tank crossing that clocks the divider to fb's rising edge, and a jitter estimate.
+    """Delay from the tank crossing that clocks the divider to fb's last rising edge, and a jitter estimate.
 
     Each node's causing edge is its latest crossing before the next node's
     edge, so every stage must switch within half a period of its input. The
@@ -520,9 +546,13 @@ def divider_timing(time, waves, start, temperature):
     edges = measure.window(measure.crossings(time, fb_signal, fb_level, "rise"), start, time[-1])
     if edges.size == 0:
         raise MeasureError("no rising edge of fb after the start")
+
+    # the last edge only, because the divider's bias is still settling at the first
+    edges = edges[-1:]
     delays, stage_delays, variances = [], [], []
     for edge in edges:
         moment = edge
+        later = fb_name
         stages = {}
         variance = 0.0
         for name, signal, level in reversed(signals[:-1]):
@@ -530,7 +560,8 @@ def divider_timing(time, waves, start, temperature):
             before = before[before < moment]
             if before.size == 0:
                 raise MeasureError(f"no edge of {name} before {moment:.6g} s")
-            stages[name] = moment - before[-1]
+            stages[later] = moment - before[-1]
+            later = name
             index = np.searchsorted(time, before[-1])
             slope = abs((signal[index] - signal[index - 1]) / (time[index] - time[index - 1]))
             if name != "tank":
@@ -603,7 +634,7 @@ def detector_ramp_lines(header, netlist, leads, data_path, step):
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata {data_path} v(clk) v(d) v(early) v(xpd.dp) v(xpd.ck)",
+        f"wrdata {data_path} v(clk) v(d) v(early) v(xpd.dpb) v(xpd.dp) v(xpd.ckb) v(xpd.ck)",
         ".endc",
         ".end",
     ]
@@ -637,9 +668,17 @@ def detector_flip(rows):
     return rows[flips[0]][0], rows[flips[0] + 1][0]
 
 
+DETECTOR_STAGES = [  # output node, driving source, output rises with the source, own devices
+    ("dpb", "vd", False, ("xdp1n", "xdp1p")),
+    ("dp", "vd", True, ("xdp2n", "xdp2p")),
+    ("ckb", "vck", False, ("xck1n", "xck1p")),
+    ("ck", "vck", True, ("xck2n", "xck2p")),
+]
+
+
 def detector_noise_lines(header, netlist):
-    """Input buffers of the detector held at their switching points, with .noise at dp and ck."""
-    return [
+    """Each input buffer stage held at its switching point in turn, with .noise at its output."""
+    lines = [
         "phase detector input buffer noise",
         f".include {header}",
         f".include {netlist}",
@@ -661,89 +700,117 @@ def detector_noise_lines(header, netlist):
         "set num_threads=1",
         "op",
         "let half = v(vdd)/2",
-        "set half = $&half",
         "let top = v(vdd)",
-        "set dlow = 0",
-        "set dhigh = $&top",
-        "set clow = 0",
-        "set chigh = $&top",
-        "repeat 36",
-        "  let dmiddle = ($dlow + $dhigh)/2",
-        "  let cmiddle = ($clow + $chigh)/2",
-        "  set dmiddle = $&dmiddle",
-        "  set cmiddle = $&cmiddle",
-        "  alter vd dc = $dmiddle",
-        "  alter vck dc = $cmiddle",
-        "  op",
-        "  if v(xpd.dp) > $half",
-        "    set dhigh = $dmiddle",
-        "  else",
-        "    set dlow = $dmiddle",
-        "  end",
-        "  if v(xpd.ck) > $half",
-        "    set chigh = $cmiddle",
-        "  else",
-        "    set clow = $cmiddle",
-        "  end",
-        "  destroy all",
-        "end",
-        "op",
-        "let data_error = v(xpd.dp) - $half",
-        "let clock_error = v(xpd.ck) - $half",
-        "print data_error clock_error",
-        "noise v(xpd.dp) vd dec 20 1e4 1e11",
-        "let data_noise = onoise_total",
-        "print data_noise",
-        "noise v(xpd.ck) vck dec 20 1e4 1e11",
-        "let clock_noise = onoise_total",
-        "print clock_noise",
-        ".endc",
-        ".end",
+        "set half = $&half",
+        "set top = $&top",
     ]
+    for node, source, rising, _ in DETECTOR_STAGES:
+        high_side, low_side = ("high", "low") if rising else ("low", "high")
+        lines += [
+            "set low = 0",
+            "set high = $top",
+            "repeat 36",
+            "  let middle = ($low + $high)/2",
+            "  set middle = $&middle",
+            f"  alter {source} dc = $middle",
+            "  op",
+            f"  if v(xpd.{node}) > $half",
+            f"    set {high_side} = $middle",
+            "  else",
+            f"    set {low_side} = $middle",
+            "  end",
+            "  destroy all",
+            "end",
+            "op",
+            f"let held = v(xpd.{node}) - $half",
+            f"echo stage {node}",
+            "print held",
+            f"noise v(xpd.{node}) {source} dec 20 1e4 1e11 1",
+            "print all",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def stage_noise(text):
+    """Integrated output noise (V rms) of each buffer stage's own devices, from the noise deck's log."""
+    blocks = re.split(r"^stage (\S+)\s*$", text, flags=re.MULTILINE)
+    found = {}
+    for position in range(1, len(blocks) - 1, 2):
+        found[blocks[position]] = printed_values(blocks[position + 1])
+    result = {}
+    for node, _, _, devices in DETECTOR_STAGES:
+        values = found.get(node)
+        if values is None or "held" not in values or "onoise_total" not in values:
+            raise MeasureError(f"the noise deck gave no result for the detector's {node}")
+        if abs(values["held"]) > 0.01:
+            raise MeasureError(f"the detector's {node} was not held at its switching point")
+        power = 0.0
+        for name, value in values.items():
+            parts = name.split(".")
+            if (name.startswith("onoise_total.m.xpd.") and len(parts) == 5 and parts[3] in devices
+                    and parts[4].startswith("msky130")):
+                power += value ** 2
+        if not power > 0 or not math.isfinite(power):
+            raise MeasureError(f"no device noise at the detector's {node}")
+        result[node] = math.sqrt(power)
+    return result
 
 
 def detector_ramp(workdir, name, header, netlist, vdd, leads, step):
-    data_path = os.path.join(workdir, f"{name}.txt")
+    data_path = fresh(os.path.join(workdir, f"{name}.txt"))
     run_deck(workdir, name, detector_ramp_lines(header, netlist, leads, data_path, step))
-    time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dp", "ck"])
+    time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dpb", "dp", "ckb", "ck"])
     return time, waves, detector_decisions(time, waves, vdd, len(leads))
 
 
+def up_and_down(leads):
+    """A ramp that climbs through leads and comes back down, each way after a cycle far outside."""
+    return np.concatenate([[-RESET_LEAD], leads, [RESET_LEAD], leads[::-1]])
+
+
 def detector(workdir, header, netlist, vdd):
-    """Offset of the detector from a coarse and a fine lead ramp, and its input buffers' jitter.
+    """Offset, hysteresis and input buffer jitter of the detector from lead ramps.
 
-    The aperture is bounded by the fine ramp's step, because a noiseless run
-    resolves every lead outside the one step where early turns.
+    Every ramp opens with a cycle far from the decision point, because the
+    first decision after the operating point follows the latch's initial state.
+    early turns at a higher lead while the lead climbs than while it falls, so
+    each ramp climbs and falls, and the gap is reported as hysteresis. A
+    noiseless run shows no window of random decisions, so the aperture is given
+    as the fine step that bounds it.
     """
-    _, _, rows = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, COARSE_LEADS, COARSE_STEP)
-    low, high = detector_flip(rows)
-    source = {lead: source for (lead, _), source in zip(rows, COARSE_LEADS)}
-    centre = 0.5 * (source[low] + source[high])
-    fine_leads = centre + FINE_SPACING * np.arange(-FINE_CYCLES // 2 + 1, FINE_CYCLES // 2 + 1)
-    time, waves, rows = detector_ramp(workdir, "detector_fine", header, netlist, vdd, fine_leads, FINE_STEP)
-    low, high = detector_flip(rows)
-    offset, aperture = 0.5 * (low + high), high - low
+    count = len(COARSE_LEADS)
+    leads = up_and_down(COARSE_LEADS)
+    _, _, rows = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, leads, RAMP_STEP)
+    coarse = (rows[1:count + 1], rows[count + 2:])
+    centres = []
+    for part, sources in zip(coarse, (leads[1:count + 1], leads[count + 2:])):
+        low, high = detector_flip(part)
+        source = {lead: source for (lead, _), source in zip(part, sources)}
+        centres.append(0.5 * (source[low] + source[high]))
+    offsets = FINE_SPACING * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
+    leads = np.concatenate([[-RESET_LEAD], centres[0] + offsets, [RESET_LEAD], centres[1] + offsets[::-1]])
+    time, waves, rows = detector_ramp(workdir, "detector_fine", header, netlist, vdd, leads, RAMP_STEP)
+    climbing = 0.5 * sum(detector_flip(coarse[0] + rows[1:FINE_CYCLES + 1]))
+    falling = 0.5 * sum(detector_flip(coarse[1] + rows[FINE_CYCLES + 2:]))
+    offset = 0.5 * (climbing + falling)
+    aperture = FINE_SPACING
 
-    # buffer slopes at the last clock edge
+    # own noise of each buffer stage over its own slope
     level = vdd / 2
-    slopes = {}
-    for node in ("dp", "ck"):
-        edges = measure.crossings(time, waves[node], level, "rise")
+    voltages = stage_noise(run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist)))
+    variance = 0.0
+    for node, _, rising, _ in DETECTOR_STAGES:
+        edge = "rise" if rising else "fall"
+        edges = measure.crossings(time, waves[node], level, edge)
         if edges.size == 0:
-            raise MeasureError(f"no rising edge at the detector's {node}")
-        slopes[node] = measure.slope_at(time, waves[node], level, "rise", edges.size - 1)
-
-    text = run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist))
-    values = printed_values(text)
-    for name in ("data_error", "clock_error", "data_noise", "clock_noise"):
-        if name not in values or not math.isfinite(values[name]):
-            raise MeasureError(f"the detector noise deck gave no {name}")
-    if abs(values["data_error"]) > 0.01 or abs(values["clock_error"]) > 0.01:
-        raise MeasureError("the detector's buffers were not held at their switching points")
-    if values["data_noise"] <= 0 or values["clock_noise"] <= 0:
-        raise MeasureError("the detector noise deck gave no output noise")
-    noise = math.hypot(values["data_noise"] / slopes["dp"], values["clock_noise"] / slopes["ck"])
-    return dict(detector_offset_s=offset, detector_noise_s=noise, detector_aperture_s=aperture)
+            raise MeasureError(f"no edge at the detector's {node}")
+        slope = abs(measure.slope_at(time, waves[node], level, edge, edges.size - 1))
+        variance += (voltages[node] / slope) ** 2
+    noise = math.sqrt(variance)
+    return dict(detector_offset_s=offset, detector_noise_s=noise, detector_aperture_s=aperture,
+                detector_hysteresis_s=climbing - falling)
 
 
 # CHARACTERISATION
@@ -765,7 +832,22 @@ def child_cpu():
 
 
 def characterise(workdir, header, netlist, vdd, band, code):
-    """Noise figures of every block at one corner and one DCO setting, in SI units."""
+    """Noise figures of every block at one corner and one DCO setting, in SI units.
+
+    Every figure is an estimate from simulated sensitivities and device noise.
+    detector_offset_s is the lead of fb over ref at the detector's pins at which
+    early turns, the mean of a climbing and a falling ramp; early is 1 above it.
+    divider_delay_s runs from the tank's zero crossing that clocks the divider
+    to the last rising edge of fb in the kick run. dco_phase_noise holds S_phi(f) = white / f^2 +
+    flicker / f^3 (rad^2/Hz, one-sided) for each source group.
+    """
+    try:
+        return characterise_blocks(workdir, header, netlist, vdd, band, code)
+    except (IndexError, KeyError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:
+        raise MeasureError(f"noise characterisation failed: {type(error).__name__}: {error}") from error
+
+
+def characterise_blocks(workdir, header, netlist, vdd, band, code):
     began = child_cpu()
     os.makedirs(workdir, exist_ok=True)
     temperature = header_temperature(header)
@@ -794,10 +876,7 @@ def characterise(workdir, header, netlist, vdd, band, code):
     bias_times = rise + isf["period_s"] * np.arange(PHASES) / PHASES
     bias_points = list(zip(np.interp(bias_times, time, waves["outp"]), np.interp(bias_times, time, waves["outn"])))
     frequencies = (LOW_FREQUENCY, f0)
-    raw_paths = [os.path.join(workdir, f"tank_noise_{index}.raw") for index in range(PHASES)]
-    for path in raw_paths:
-        if os.path.exists(path):
-            os.remove(path)
+    raw_paths = [fresh(os.path.join(workdir, f"tank_noise_{index}.raw")) for index in range(PHASES)]
     run_deck(workdir, "tank_noise", noise_lines(circuit, bias_points, frequencies, raw_paths))
     total, flicker = parse_noise(raw_paths, frequencies)
     terms = phase_noise_terms(isf["coefficients"], bias_phases, total, flicker, q_max)
@@ -832,8 +911,9 @@ def characterise(workdir, header, netlist, vdd, band, code):
         divider_stage_delays_s=stages,
     )
     result.update(detector(workdir, header, netlist, vdd))
-    for name, value in result.items():
-        if isinstance(value, float) and not math.isfinite(value) and name != "dco_sources":
+    for name, value in list(result.items()) + [(f"dco_sources {group}", level)
+                                               for group, level in result["dco_sources"].items()]:
+        if isinstance(value, float) and not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
     result["cpu_s"] = child_cpu() - began
     print(f"noise characterisation took {result['cpu_s']:.0f} s of CPU", file=sys.stderr)

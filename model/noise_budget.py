@@ -7,7 +7,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from measure import MeasureError  # noqa: E402
 
-DCO_GROUPS = ("core", "tail", "coil", "varactors", "switches", "loads")
 REFERENCE_SOURCES = {"receiver": "rx_jitter_s", "detector": "detector_noise_s", "divider": "divider_jitter_s"}
 REPORT_OFFSET = 1e6
 GRID_POINTS = 4000
@@ -116,8 +115,10 @@ def output_spectra(blocks, loop, frequency):
     frequency = np.asarray(frequency, dtype=float)
     f0 = positive(blocks, "f0_hz")
     settings = loop_settings(loop)
-    if np.max(frequency) > settings["f_ref_hz"] / 2 * 1.0001:
-        raise MeasureError("the loop model holds only up to half the reference frequency")
+    # Above half the reference frequency the sampled loop's transfer repeats as its mirror image,
+    # which still serves the last few MHz of the band at 97.5 MHz; past f_ref it would not.
+    if np.max(frequency) > settings["f_ref_hz"]:
+        raise MeasureError("the loop model holds only up to the reference frequency")
     high_pass, low_pass = transfers(frequency, loop)
     spectra = {}
     for group, term in dco_terms(blocks).items():
@@ -172,3 +173,17 @@ def bandwidth(loop, f_low=1e4):
     if below.size == 0:
         raise MeasureError("the jitter transfer never falls 3 dB below half the reference frequency")
     return float(frequency[below[0]])
+
+
+def dco_share(blocks, group, f_low=1e6, f_high=5e7):
+    """Fraction of the free-running DCO's phase noise power from f_low to f_high that one group gives."""
+    frequency = np.geomspace(f_low, f_high, GRID_POINTS)
+    powers = {}
+    for name, term in dco_terms(blocks).items():
+        powers[name] = integrate(frequency, term["white"] / frequency ** 2 + term["flicker"] / frequency ** 3)
+    if group not in powers:
+        raise MeasureError(f"no DCO group {group}")
+    whole = sum(powers.values())
+    if not whole > 0:
+        raise MeasureError("the DCO has no phase noise in the band")
+    return powers[group] / whole

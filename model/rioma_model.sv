@@ -73,6 +73,7 @@ module rioma_model;
   int tone_cycles = 4000;
   int lock_limit_cycles = 8192;
   real tone_amplitude_ps = 0.25;
+  real trim_offset_lsb = 0.0;
 
   function automatic real plusarg_real(input string name, input real fallback);
     real value;
@@ -103,6 +104,8 @@ module rioma_model;
     tone_cycles = plusarg_int("tone_cycles", tone_cycles);
     lock_limit_cycles = plusarg_int("lock_limit_cycles", lock_limit_cycles);
     tone_amplitude_ps = plusarg_real("tone_ps", tone_amplitude_ps);
+    trim_offset_lsb = plusarg_real("trim_offset_lsb", 0.0);
+    if (trim_offset_lsb < 0.0 || trim_offset_lsb > 16.0) $fatal(1, "rioma_model: trim offset out of range");
 
     plant.f_ref_hz = plusarg_real("f_ref_hz", 100.0e6);
     plant.receiver_delay_s = plusarg_real("receiver_delay_ps", 0.0) * PICO;
@@ -110,9 +113,11 @@ module rioma_model;
     plant.detector_offset_s = plusarg_real("detector_offset_ps", 0.0) * PICO;
     plant.detector_noise_s = plusarg_real("detector_noise_ps", 0.0) * PICO;
     plant.detector_aperture_s = plusarg_real("detector_aperture_ps", 0.0) * PICO;
+    plant.detector_hysteresis_s = plusarg_real("detector_hysteresis_ps", 0.0) * PICO;
     plant.divider_delay_s = plusarg_real("divider_delay_ps", 0.0) * PICO;
     plant.divider_jitter_s = plusarg_real("divider_jitter_ps", 0.0) * PICO;
     plant.dco_cycle_jitter_s = plusarg_real("dco_jitter_ps", 0.0) * PICO;
+    plant.dco_flicker_corner_hz = plusarg_real("dco_flicker_corner_hz", 0.0);
     plant.seed = plusarg_int("seed", 1);
 
     if (cycles < 1 || cycles > MAX_SAMPLES || tone_cycles < 16 || tone_cycles > MAX_SAMPLES)
@@ -172,7 +177,12 @@ module rioma_model;
     #((plant.detector_delay_s + 10.0 * PICO) / FEMTO);
   endtask
 
+  // A record is only taken in lock: a preset start has no lock flag, so it must stay in
+  // its own state instead.
+  int unlocked_cycles = 0;
+
   task automatic record(input int index);
+    if (preset_band >= 0 ? controller.state != STATE_PRESET : lock !== 1'b1) unlocked_cycles++;
     errors[index] = plant.phase_error_s;
     outputs[index] = plant.paired_dco_edge_s - plant.ref_ideal_s;
     ideal_times[index] = plant.ref_ideal_s;
@@ -216,17 +226,22 @@ module rioma_model;
                                           controller.beta, $realtime);
         gear_violations++;
       end
-      if (controller.beta != '0 && controller.beta < ACQUIRE_BETA) gear_armed = 1'b1;
+      if (controller.state == STATE_SETTLE || controller.state == STATE_SEARCH
+          || controller.state == STATE_ACQUIRE || controller.state == STATE_FAIL)
+        gear_armed = 1'b0;
+      else if (controller.beta != '0 && controller.beta < ACQUIRE_BETA)
+        gear_armed = 1'b1;
       last_beta = controller.beta;
     end
   end
 
-  // A restart clears the gear order: en low, or loss of lock, after which the band search runs.
-  always @(negedge en or negedge lock) gear_armed = 1'b0;
+  // A restart clears the gear order: en low, or a return to the search or acquisition.
+  always @(negedge en) gear_armed = 1'b0;
 
   // A step run prints nothing but its cycles, because the loop bench reads its output whole.
   task automatic report_assertions();
     if (mode != "step") begin
+      $display("unlocked_cycles = %0d", unlocked_cycles);
       $display("lock_violations = %0d", lock_violations);
       $display("code_violations = %0d", code_violations);
       $display("gear_violations = %0d", gear_violations);
@@ -234,6 +249,7 @@ module rioma_model;
     if (lock_violations + code_violations + gear_violations > 0)
       $fatal(1, "rioma_model: %0d assertions failed",
              lock_violations + code_violations + gear_violations);
+    if (unlocked_cycles > 0) $fatal(1, "rioma_model: %0d recorded cycles out of lock", unlocked_cycles);
   endtask
 
   // START
@@ -250,9 +266,23 @@ module rioma_model;
     next_decision();
   endtask
 
+  // The integrator is moved once, a cycle after the loop filter takes the held code at the
+  // start of the re-acquisition, to check lock from a trim that restores the code off target.
+  logic [LEVEL_BITS-1:0] moved_integral;
+
+  task automatic offset_after_trim(inout bit done);
+    if (done || trim_offset_lsb == 0.0 || controller.state != STATE_REACQUIRE || controller.load) return;
+    moved_integral = controller.integral + LEVEL_BITS'(longint'(trim_offset_lsb * (2.0 ** FRACTION_BITS)));
+    force controller.loop_filter.integral = moved_integral;
+    #1 release controller.loop_filter.integral;
+    done = 1'b1;
+  endtask
+
   task automatic cold_start(output real lock_time_s);
     real enable_time;
     bit trace;
+    bit offset_done;
+    offset_done = 1'b0;
     trace = $test$plusargs("trace");
     setup_done = 1'b1;
     #1000 en = 1'b1;
@@ -264,8 +294,10 @@ module rioma_model;
         $display("trace %0d state %0d band %0d code %0d error_ps %.2f early %0d beta %.4f", cycle,
                  controller.state, band, plant.fine_code, plant.phase_error_s / PICO, early,
                  real'(controller.beta) / (2.0 ** FRACTION_BITS));
+      offset_after_trim(offset_done);
       if (lock === 1'b1) lock_time_s = $realtime * FEMTO - enable_time;
     end
+    if (trim_offset_lsb != 0.0 && !offset_done) $fatal(1, "rioma_model: the trim offset was never applied");
   endtask
 
   task automatic start(output real lock_time_s);
@@ -295,6 +327,17 @@ module rioma_model;
     $display("level = %.4f", real'(controller.integral) / (2.0 ** FRACTION_BITS));
   endtask
 
+  // Every random source is switched off once the loop is locked, because a cold start may
+  // need noise to lock with a detector whose latch holds its decision.
+  task automatic silence();
+    plant.receiver_jitter_s = 0.0;
+    plant.detector_noise_s = 0.0;
+    plant.detector_aperture_s = 0.0;
+    plant.divider_jitter_s = 0.0;
+    plant.dco_cycle_jitter_s = 0.0;
+    plant.dco_flicker_corner_hz = 0.0;
+  endtask
+
   // TRACKING STATISTICS
   task automatic run_track();
     real lock_time_s;
@@ -305,6 +348,7 @@ module rioma_model;
     int file;
 
     start(lock_time_s);
+    if ($test$plusargs("quiet")) silence();
     repeat (settle_cycles) next_decision();
     for (int cycle = 0; cycle < cycles; cycle++) begin
       next_decision();

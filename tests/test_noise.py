@@ -99,7 +99,7 @@ def test_kick_fit_recovers_unequal_steps_of_both_signs():
 def test_kick_fit_fails_without_crossings_after_the_last_kick():
     period = 312.5e-12
     kicks = noise.kick_schedule(10 * period, period, phases=4)
-    times, rising = synthetic_crossings(period, kicks, [0.1e-12] * 8, 25)
+    times, rising = synthetic_crossings(period, kicks, [0.1e-12] * 8, int(kicks[-1][0] / period) + 1)
     with pytest.raises(MeasureError):
         noise.kick_shifts(times, rising, kicks, 5e-12)
 
@@ -140,11 +140,11 @@ def test_noise_spectra_add_devices_by_group():
     assert total["core"][0, 1] == pytest.approx(2.25e-24)
     assert total["coil"][1, 1] == pytest.approx(16e-24)
     assert total["tail"][0, 0] == pytest.approx(4e-24)
-    assert total["loads"][1, 0] == pytest.approx(4e-24)
+    assert total["switches"][1, 0] == pytest.approx(4e-24)
     assert flicker["core"][0, 0] == pytest.approx(4e-24)
     assert flicker["tail"][1, 0] == pytest.approx(4e-24)
     assert flicker["coil"][0, 0] == 0
-    assert np.all(total["varactors"] == 0) and np.all(total["switches"] == 0)
+    assert np.all(total["varactors"] == 0)
 
 
 def test_missing_noise_file_fails(tmp_path):
@@ -183,7 +183,10 @@ def test_groups_of_device_names():
     assert noise.device_group("onoise_r.xsynth.xcoil.rloss") == "coil"
     assert noise.device_group("onoise.m.xsynth.xdco.xmfinent3.msky130_fd_pr__nfet_01v8") == "varactors"
     assert noise.device_group("onoise.m.xsynth.xdco.xmswitch2.msky130_fd_pr__nfet_01v8") == "switches"
-    assert noise.device_group("onoise.m.xsynth.xobuf.xinv1.msky130_fd_pr__nfet_01v8") == "loads"
+    assert noise.device_group("onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8") == "core"
+    assert noise.device_group("onoise_rcode_fine_b2") == "switches"
+    with pytest.raises(MeasureError):
+        noise.device_group("onoise.m.xsynth.xobuf.xinv1.msky130_fd_pr__nfet_01v8")
 
 
 # RECEIVER FIGURES
@@ -235,8 +238,8 @@ def test_detector_that_never_flips_fails():
 
 
 def test_detector_decisions_read_leads_at_the_pins():
-    time = np.arange(0, 10.5e-9, 1e-12)
     period = noise.DETECTOR_PERIOD
+    time = np.arange(0, 2 * period + 0.5e-9, 1e-12)
     clock = np.where((time % period) > 1e-9, 1.8, 0.0)
     data = np.where(((time + 3e-12) % period) > 1e-9, 1.8, 0.0)
     early = np.where(time > 1.5e-9, 1.8, 0.0)
@@ -283,8 +286,10 @@ def test_cyclostationary_noise_through_a_cosine_isf():
     flat = np.full((16, 2), 4e-24)
     modulated = np.column_stack([np.full(16, 4e-24), 8e-24 * np.cos(phases) ** 2])
     pink = np.column_stack([np.full(16, 1e-24), np.zeros(16)])
-    terms = noise.phase_noise_terms(coefficients, phases, {"a": flat, "b": modulated}, {"a": pink, "b": pink}, 1e-12)
+    terms = noise.phase_noise_terms(coefficients, phases, {"a": flat, "b": modulated, "coil": flat},
+                                    {"a": pink, "b": pink, "coil": np.zeros((16, 2))}, 1e-12)
     scale = 1 / (1e-24 * (2 * np.pi) ** 2)
+    assert terms["coil"]["white"] == pytest.approx(0.5 * 4e-24 * scale)
     assert terms["a"]["white"] == pytest.approx((0.5 * 4e-24 + 0.01 * 3e-24) * scale)
     assert terms["b"]["white"] == pytest.approx((0.375 * 8e-24 + 0.01 * 3e-24) * scale)
     assert terms["a"]["flicker"] == pytest.approx(0.01 * 1e-24 * 1e6 * scale)
@@ -385,3 +390,93 @@ def test_missing_or_bad_loop_setting_fails(key):
         noise_budget.integrated_jitter(blocks(), loop)
     with pytest.raises(MeasureError):
         noise_budget.integrated_jitter(blocks(), dict(LOOP, **{key: float("nan")}))
+
+
+# DETECTOR BUFFER NOISE
+
+STAGE_LOG = """stage {node}
+held = {held}
+onoise_total = 3.0e-03
+onoise_total.m.xpd.{first}.msky130_fd_pr__nfet_01v8 = 2.0e-03
+onoise_total.m.xpd.{first}.msky130_fd_pr__nfet_01v8.id = 1.9e-03
+onoise_total.m.xpd.{second}.msky130_fd_pr__pfet_01v8 = 1.0e-03
+onoise_total.m.xpd.{other}.msky130_fd_pr__nfet_01v8 = 5.0e-03
+"""
+
+
+def stage_log(held=1e-6, skip=None):
+    text = ""
+    for node, _, _, devices in noise.DETECTOR_STAGES:
+        if node != skip:
+            text += STAGE_LOG.format(node=node, held=held, first=devices[0], second=devices[1], other="xother")
+    return text
+
+
+def test_buffer_stage_noise_counts_its_own_devices():
+    voltages = noise.stage_noise(stage_log())
+    for node, *_ in noise.DETECTOR_STAGES:
+        assert voltages[node] == pytest.approx(math.sqrt(5e-6))
+
+
+def test_buffer_stage_missing_or_off_its_threshold_fails():
+    with pytest.raises(MeasureError):
+        noise.stage_noise(stage_log(skip="ckb"))
+    with pytest.raises(MeasureError):
+        noise.stage_noise(stage_log(held=0.2))
+
+
+# DIVIDER DELAY
+
+def test_divider_delay_through_the_chain():
+    step = 1e-12
+    time = np.arange(0, 40e-9, step)
+    frequency = 3.2e9
+    waves = {"outp": 0.9 + 0.35 * np.sin(2 * np.pi * frequency * time)}
+    waves["outn"] = 1.8 - waves["outp"]
+    halving = {"cml_div2", "stage2", "stage3", "stage4", "divided"}
+    delays = {name: 20e-12 + 5e-12 * index for index, (name, _) in enumerate(noise.DIVIDER_CHAIN[1:])}
+    transitions = np.arange(0, 300) / (2 * frequency)
+    for name, (positive, negative) in noise.DIVIDER_CHAIN[1:]:
+        transitions = (transitions[::2] if name in halving else transitions) + delays[name]
+        level = np.zeros_like(time)
+        for index, moment in enumerate(transitions):
+            level[time >= moment] = (index + 1) % 2
+        if negative:
+            waves[positive], waves[negative] = 0.9 + 0.2 * level, 1.1 - 0.2 * level
+        else:
+            waves[positive] = 1.8 * level
+    delay, jitter, stages = noise.divider_timing(time, waves, 5e-9, 300.0)
+    assert stages["cml_div2"] == pytest.approx(delays["cml_div2"], abs=2 * step)
+    assert stages["fb"] == pytest.approx(delays["fb"], abs=2 * step)
+    assert delay == pytest.approx(sum(delays.values()), abs=10 * step)
+    assert jitter > 0
+
+
+def test_dco_share_of_unequal_groups_in_both_orders():
+    first = blocks(dco_sources={"core": -120.0, "tail": -130.0}, dco_flicker_corners_hz={"core": 0.0, "tail": 0.0})
+    second = blocks(dco_sources={"core": -130.0, "tail": -120.0}, dco_flicker_corners_hz={"core": 0.0, "tail": 0.0})
+    assert noise_budget.dco_share(first, "tail") == pytest.approx(1 / 11)
+    assert noise_budget.dco_share(second, "tail") == pytest.approx(10 / 11)
+    with pytest.raises(MeasureError):
+        noise_budget.dco_share(first, "coil")
+
+
+def test_noise_deck_holds_the_dco_and_coil_without_loads(tmp_path):
+    circuit = noise.circuit_lines(str(tmp_path), "header.spice", "cells.spice", 8, 80)
+    assert any(line.startswith("xsynth ") for line in circuit)
+    tank = noise.tank_only(circuit)
+    assert not any(line.startswith(("xsynth", "xentry", "cwire_fb", "cdetector", "cload")) for line in tank)
+    dco_lines = [line for line in tank if line.startswith("xdco ")]
+    assert len(dco_lines) == 1 and dco_lines[0].split()[-4:] == ["ib_dco", "vdd", "0", "dco"]
+    assert "xcoil outp outn 0 coil" in tank
+    assert any(line.startswith("xbias ") for line in tank)
+    assert sum(line.startswith("vcode_") for line in tank) == 23
+
+
+def test_band_past_half_the_reference_frequency():
+    slow_reference = dict(LOOP, f_ref_hz=97.5e6)
+    result = noise_budget.integrated_jitter(blocks(), slow_reference, f_low=1e4, f_high=5e7)
+    nominal = noise_budget.integrated_jitter(blocks(), LOOP)
+    assert result["total_s"] == pytest.approx(nominal["total_s"], rel=0.1)
+    with pytest.raises(MeasureError):
+        noise_budget.integrated_jitter(blocks(), dict(LOOP, f_ref_hz=40e6))

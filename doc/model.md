@@ -7,9 +7,9 @@ The loop model is rioma_ctrl, unchanged, closed through a real-number plant in S
 The plant is event driven with a 1 fs time step, and it keeps every edge at its exact real time. One process runs the reference and the detector, and another runs the DCO and the divider's output.
 
 - The board edges come every 1/f_ref. Each edge at the detector is the board edge plus the phase modulation, the accumulated reference steps, the receiver delay and a white receiver jitter. ref runs only while bias_en is high, and it starts one period after bias_en rises.
-- The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. White FM noise is placed as one random timing step at the start of each divided cycle, scaled so that its rms over a reference period is dco_cycle_jitter_s.
+- The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. The DCO's noise is placed as one random timing step at the start of each divided cycle. Its white FM part has an rms of dco_cycle_jitter_s over a reference period. Its flicker FM part is the sum of six first-order processes with corners a decade apart from 1 kHz, which follows 1/f within 0.5 dB and meets the white level at dco_flicker_corner_hz.
 - fb falls 16 DCO cycles after it rises and rises again at 32, each edge a divider delay later. The rise also takes a white divider jitter. fb therefore counts exactly 32 DCO cycles, and a wrong band shows up in rioma_ctrl's counters.
-- The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Inside the aperture the decision is a coin toss.
+- The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Its latch keeps the last decision until that sum is half the hysteresis past zero on the other side. Inside the aperture the decision is a coin toss.
 
 Every random source has its own stream seeded from `seed`, and a source at zero draws nothing. Two runs with the same sources on and the same seed therefore draw the same numbers, which the transfer measurement relies on.
 
@@ -27,9 +27,11 @@ They are reached hierarchically from a testbench (plant.NAME).
 | receiver_delay_s, receiver_jitter_s | real | 0 | receiver delay and rms jitter a ref edge |
 | detector_offset_s, detector_noise_s | real | 0 | decision offset and rms noise |
 | detector_aperture_s | real | 0 | full width of the window of random decisions |
+| detector_hysteresis_s | real | 0 | full width of the window that keeps the last decision |
 | detector_delay_s | real | 300e-12 | ref edge to early, must stay below half a reference period |
 | divider_delay_s, divider_jitter_s | real | 0 | DCO edge to fb, and rms jitter of an fb rise |
-| dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period |
+| dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period (white FM) |
+| dco_flicker_corner_hz | real | 0 | offset at which the flicker FM equals the white FM |
 | seed | int | 1 | seed of every stream |
 | place_feedback(rise_s) | task | | moves the DCO so that the next fb rise is at rise_s |
 | phase_error_s | real, read | | t_fb - t_ref of the latest decision, negative when fb leads |
@@ -59,15 +61,19 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 | settle_cycles | 2000 | cycles before a tracking or transfer record |
 | tones_hz, tone_ps, tone_cycles, tone_settle_cycles | none, 0.25, 4000, 300 | transfer tones, amplitude and cycles a tone |
 | lock_limit_cycles | 8192 | cycles a cold start may take to lock |
+| trim_offset_lsb | 0 | moves the integrator by this much a cycle after the re-acquisition takes the held code |
 | f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
-| receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
+| receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, detector_hysteresis_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
+| dco_flicker_corner_hz | 0 | plant setting in Hz |
 | dump | none | CSV of the recorded cycles |
+| quiet | off | switches every random source off once a tracking run has locked |
 | trace | off | prints state, band, code, error and β at every cycle of a cold start |
 
 A preset start writes the preset registers on a clock of the model's own, raises en and places fb so that the error at the first decision has the requested value. The first decision is the second ref edge after en, and the codes start to move at the third. Without +band the run is a cold start from en.
 
 - **step** prints `cycle N error_ps E early D code C` for N from 0, then `DONE`. The error and early belong to the decision at ref edge N, and the code is the one that rioma_ctrl put on the banks at that edge. The step is applied right after the decision of cycle 0, so it first shows at cycle 1. The loop bench runs it as `vvp -n build/model/rioma_model.vvp +mode=step +table=FILE +band=B +level=L +beta=Bt +alpha=A +phase_ps=E +step_ps=20 +cycles=10 +f_ref_hz=F +detector_offset_ps=X +divider_delay_ps=D`.
 - **track** settles, records the phase error and the output phase (DCO edge minus board edge) and prints their mean, rms and peak to peak, with the gains in force.
+- A tracking or transfer run fails when any recorded cycle is out of lock (out of the preset state for a preset start).
 - **transfer** settles, then applies each tone in turn and records the output phase.
 - **lock** raises en with no preset and prints the time to rioma_ctrl's lock flag as lock_us.
 
@@ -84,26 +90,55 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 At its corner the bench runs:
 
 1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
-2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise and aperture, divider delay and jitter), saved as blocks.json.
-3. The model at f_ref of 97.5, 100 and 102.5 MHz, each with every noise source at its level:
-   - a noiseless tracking run of 32 768 cycles, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
+2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json. The blocks count the hysteresis in the aperture, so the plant's random window is the aperture less the hysteresis.
+3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
+   - a tracking run of 32 768 cycles with every random source switched off after lock, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
    - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
-   - lock_us from a cold start, once the logic's start-up sequence is in rioma_ctrl.
+   - lock_us, the time from en to rioma_ctrl's lock flag, the longer of two cold starts: a plain one, and one whose integrator is moved 3 LSB after the trim, as if the trim had restored a code that far off.
 4. rj_ps from the noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise), and rj_agree_pct = 100 |rj_sv - rj| / rj.
 
 Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
 
-rj_sv_ps and rj_ps can differ for two reasons:
-
-- The model's output phase holds the loop's own quantization: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. The budget has neither.
-- The DCO's white FM is the only oscillator noise in the time-domain model. Its flicker is in the budget only.
+rj_sv_ps and rj_ps differ mainly because the model's output phase holds the loop's own quantization: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. The budget has neither. The budget also takes the detector's gain as 0.8/σ, which holds for Gaussian jitter, while the fitted gain of the model is lower (see Results).
 
 The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
 
-Until the start-up sequence is in rioma_ctrl, the tracking runs start in preset mode from the band and level that the table gives for 32 f_ref (the band whose level is nearest mid-code), with β set so that β times the LSB time is 0.05 ps and α = β/256, which is what the trim will set.
+Every scenario of the bench starts cold from en, so the band, the level and the trimmed gear are the logic's own. The LSB time for the budget and the fit is taken from the table at the band and level where the tracking run ends. A preset start (the band whose level for 32 f_ref is nearest mid-code, β · LSB time = 0.05 ps, α = β/256) remains for runs of the model alone.
 
 ## Results
+
+Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 3.62 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
+
+That bench run fails at tt. The loop locks, but it does not stay locked in the tracking gear: with the noise switched off after lock at 97.5 MHz every one of the 32 768 recorded cycles was out of lock, and with the noise on it lost lock within 8000 cycles at all three reference frequencies. The cause is the detector's hysteresis (doc/failures/model-detector-aperture.md). Cold starts with the same table and blocks lock in:
+
+| f_ref (MHz) | band | lock_us |
+|---|---|---|
+| 97.5 | 10 | 26.08 |
+| 100 | 7 | 22.81 |
+| 102.5 | 5 | 17.15 |
+
+so lock from en also misses the specification's 20 µs at 97.5 and 100 MHz, against 12.6 to 15.6 µs without the hysteresis.
+
+To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0 and the aperture to its remaining 0.5 ps. These are diagnostic figures, not the design's.
+
+| f_ref (MHz) | 97.5 | 100 | 102.5 |
+|---|---|---|---|
+| lock_us | 15.58 | 12.59 | 14.68 |
+| band, level in tracking | 10, 113.85 | 7, 178.46 | 5, 161.98 |
+| β (LSB) | 0.0474 | 0.0442 | 0.0423 |
+| sigma_ps | 0.409 | 0.418 | 0.469 |
+| dj_pp_ps (noise off after lock) | 1.092 | 1.341 | 2.003 |
+| bw_mhz (fitted loop) | 1.232 | 1.394 | 0.852 |
+| peaking_db (fitted loop) | 0.385 | 0.358 | 0.543 |
+| detector gain, fitted against 0.8/σ (a ps) | 1.33 against 1.95 | 1.44 against 1.91 | 0.90 against 1.70 |
+| rj_sv_ps | 0.324 | 0.333 | 0.395 |
+| rj_sv_noiseless_ps | 0.295 | 0.313 | 0.481 |
+| rj_ps (budget) | 0.101 | 0.101 | 0.099 |
+
+- At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
+- The fitted detector gain is 25 to 50 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
+- rj_sv_ps is about three times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
 
 These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
 
