@@ -10,7 +10,7 @@
 | slow | -17.21 | 2.50 | 197 | 124 |
 | fast | +7.37 | 2.93 | 269 | 93 |
 
-These are from the loop bench's settling runs (schematic, transistor receiver and detector, fitted oscillator). The whole transistor loop (`make loop-full`) puts the point at -3.5 ps at tt, -21.3 ps at slow and +6.2 ps at fast.
+These are from the loop bench's settling runs (schematic, transistor receiver and detector, fitted oscillator). The whole transistor loop (`make loop-full`) puts the point at -3.5 ps at tt, -19.1 ps at slow and +6.2 ps at fast.
 
 At slow we took the suspects apart on the settling run's waveforms and in variants of its deck of 20 to 40 cycles:
 
