@@ -398,28 +398,39 @@ def scenario_start(table, f_ref):
     return start, dict(band=band, level=level, gain_hz=gain)
 
 
-def model_corner(program, workdir, table_path, table, settings, f_ref, log):
-    """Every SV scenario at one reference frequency."""
-    name = f"{f_ref / 1e6:g}"
-    start, loop = scenario_start(table, f_ref)
+def reference_settings(settings, f_ref):
+    """Plant settings at one reference frequency.
 
-    # The blocks give the DCO's jitter over 10 ns and the plant takes it over a reference period.
+    The blocks give the DCO's jitter over 10 ns and the plant takes it over a reference period.
+    """
     settings = dict(settings)
     settings["dco_jitter_ps"] = f"{float(settings['dco_jitter_ps']) * math.sqrt(NOMINAL_F_REF / f_ref):.6g}"
+    return settings
+
+
+def lock_times(program, workdir, table_path, settings, f_ref, log):
+    """Lock from en, plain and with the integrator moved after the trim."""
+    name = f"{f_ref / 1e6:g}"
+    common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED}
+    times = []
+    for offset in (0, TRIM_OFFSET_LSB):
+        text = run_model(program, {**common, **reference_settings(settings, f_ref), "mode": "lock",
+                                   "trim_offset_lsb": offset, "lock_limit_cycles": LOCK_LIMIT_CYCLES,
+                                   "cycles": 512},
+                         os.path.join(workdir, f"model_lock_{name}_offset{offset}.log"))
+        times.append(figures(text, ["lock_us"])["lock_us"])
+    log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
+        f"{TRIM_OFFSET_LSB} LSB after the trim")
+    return times
+
+
+def model_corner(program, workdir, table_path, table, settings, f_ref, log):
+    """The tracking scenarios at one reference frequency."""
+    name = f"{f_ref / 1e6:g}"
+    start, loop = scenario_start(table, f_ref)
+    settings = reference_settings(settings, f_ref)
     common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED}
     result = dict(loop)
-
-    if COLD_START:
-        times = []
-        for offset in (0, TRIM_OFFSET_LSB):
-            text = run_model(program, {**common, **settings, "mode": "lock", "trim_offset_lsb": offset,
-                                       "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 512},
-                             os.path.join(workdir, f"model_lock_{name}_offset{offset}.log"))
-            times.append(figures(text, ["lock_us"])["lock_us"])
-        result["lock_us"] = worst(times)
-        result["lock_us_trim_offset"] = times[1]
-        log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
-            f"{TRIM_OFFSET_LSB} LSB after the trim")
 
     dump = os.path.join(workdir, f"model_limit_{name}.csv")
     text = run_model(program, {**common, **settings, **start, "mode": "track", "quiet": 1, "dump": dump,
@@ -507,9 +518,15 @@ def main():
             json.dump(blocks, handle, indent=2, sort_keys=True)
 
         program = build_model(workdir)
+        locks = {}
+        if COLD_START:
+            locks = {f_ref: lock_times(program, workdir, table_path, settings, f_ref, log) for f_ref in F_REFS}
         results = {}
         for f_ref in F_REFS:
             result = model_corner(program, workdir, table_path, table, settings, f_ref, log)
+            if COLD_START:
+                result["lock_us"] = worst(locks[f_ref])
+                result["lock_us_trim_offset"] = locks[f_ref][1]
             # The detector decides on the timing error plus its own noise, so both set its gain.
             sigma = math.hypot(result["sigma_ps"] * 1e-12, blocks["detector_noise_s"])
             loop = {"f_ref_hz": f_ref, "beta_lsb": result["beta_lsb"], "alpha_lsb": result["alpha_lsb"],
