@@ -118,7 +118,7 @@ That bench run fails at tt. The loop locks, but it does not stay locked in the t
 | 100 | 22.81 | 21.53 |
 | 102.5 | 27.14 | 20.90 |
 
-so lock from en also misses the specification's 20 µs, against 12.6 to 15.6 µs without the hysteresis. The slow corner's run fails the same way (hysteresis 3.0 ps, lock in 17.26 µs at 97.5 MHz before it stopped).
+so lock from en also misses the specification's 20 µs, against 12.6 to 15.6 µs without the hysteresis. The slow and fast corners' runs fail the same way. At slow (hysteresis 3.0 ps) the loop locked in 17.26 µs at 97.5 MHz before the bench stopped. At fast (hysteresis 2.88 ps) it locked in 16.64, 14.87 and 14.51 µs at the three frequencies, and in 20.58 µs at 97.5 MHz with the integrator moved.
 
 To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0 and the aperture to its remaining 0.5 ps. These are diagnostic figures, not the design's.
 
