@@ -196,6 +196,7 @@ module rioma_model;
   int gear_violations = 0;
   bit gear_armed = 1'b0;
   logic [GAIN_BITS-1:0] last_beta = '0;
+  state_t last_state = STATE_IDLE;
   real worst_locked_error = 0.0;
 
   // A thermometer word plus one is a power of two.
@@ -221,7 +222,10 @@ module rioma_model;
       if (lock === 1'b1 && (plant.phase_error_s > worst_locked_error
                             || -plant.phase_error_s > worst_locked_error))
         worst_locked_error = (plant.phase_error_s > 0.0) ? plant.phase_error_s : -plant.phase_error_s;
-      if (gear_armed && controller.beta > last_beta) begin
+      // The one rise that the logic makes on purpose is the drop from tracking into the return
+      // gear after a long run of equal decisions, which starts a new descent of the ladder.
+      if (gear_armed && controller.beta > last_beta
+          && !(last_state == STATE_TRACK && controller.beta == RETURN_BETA)) begin
         if (gear_violations < 5) $display("ASSERT beta rose from %0d to %0d at %0t", last_beta,
                                           controller.beta, $realtime);
         gear_violations++;
@@ -232,6 +236,7 @@ module rioma_model;
       else if (controller.beta != '0 && controller.beta < ACQUIRE_BETA)
         gear_armed = 1'b1;
       last_beta = controller.beta;
+      last_state = controller.state;
     end
   end
 

@@ -83,7 +83,7 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 
 - Lock implies a phase error within ±20 ps at every decision.
 - After reset release the band, fine_t and fine_b carry no X or Z, and fine_t is a thermometer word.
-- β never rises once it has fallen below the acquisition gear, until en falls or the sequencer returns to settling, the band search or acquisition.
+- β never rises once it has fallen below the acquisition gear, until en falls or the sequencer returns to settling, the band search or acquisition. The drop from tracking into the return gear (β = 1 LSB) after a long run of equal decisions starts a new descent and is allowed.
 
 ## Model bench
 
