@@ -372,12 +372,11 @@ def noise_settings(blocks):
             raise MeasureError(f"blocks have no figure {key}")
         values[setting] = value
 
-    # The blocks count the latch's hysteresis in the aperture. The plant keeps the last
-    # decision inside the hysteresis and tosses a coin only in what remains.
+    # The plant keeps the last decision inside the hysteresis and tosses a coin inside the
+    # aperture, which the blocks give apart.
     values["detector_hysteresis_ps"] = abs(values["detector_hysteresis_ps"])
-    values["detector_aperture_ps"] -= values["detector_hysteresis_ps"]
     if values["detector_aperture_ps"] < 0:
-        raise MeasureError("the detector's aperture is narrower than its hysteresis")
+        raise MeasureError("the detector's aperture is negative")
     for setting, value in values.items():
         settings[setting] = f"{value * 1e12:.6g}"
     corner = blocks.get("dco_flicker_corner_hz")

@@ -272,7 +272,7 @@ def test_figures_fails_on_a_missing_or_garbled_figure(text):
 
 def test_noise_settings_need_every_block_figure():
     blocks = {"rx_jitter_s": 0.19e-12, "detector_offset_s": 1e-12, "detector_noise_s": 0.2e-12,
-              "detector_aperture_s": 3.6e-12, "detector_hysteresis_s": -3.1e-12, "divider_delay_s": 100e-12,
+              "detector_aperture_s": 0.5e-12, "detector_hysteresis_s": -3.1e-12, "divider_delay_s": 100e-12,
               "divider_jitter_s": 0.05e-12, "dco_cycle_jitter_s": 80e-15, "dco_flicker_corner_hz": 2e5}
     settings = bench.noise_settings(blocks)
     assert float(settings["detector_hysteresis_ps"]) == pytest.approx(3.1)

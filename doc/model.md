@@ -90,7 +90,7 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 At its corner the bench runs:
 
 1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
-2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json. The blocks count the hysteresis in the aperture, so the plant's random window is the aperture less the hysteresis.
+2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json.
 3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
    - a tracking run of 32 768 cycles with every random source switched off after lock, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);

@@ -10,6 +10,6 @@ The blocks report the detector's aperture as 3.62 ps. Of that, 3.12 ps is the hy
 
 ## Fix
 
-The plant has a hysteresis of its own: a decision turns only once the input, with the offset and noise, is half the hysteresis past zero on the other side. The bench passes the blocks' hysteresis there and only the rest of the aperture as the random window. The plant testbench checks that an early decision holds through a 1 ps lag inside 4 ps of hysteresis and turns at 3 ps.
+The plant has a hysteresis of its own: a decision turns only once the input, with the offset and noise, is half the hysteresis past zero on the other side. The bench passes the blocks' hysteresis there, and the blocks now give the aperture apart from it (0.5 ps, the ramp's step). The plant testbench checks that an early decision holds through a 1 ps lag inside 4 ps of hysteresis and turns at 3 ps.
 
 With the hysteresis in place the loop no longer tracks at tt: the tracking gear moves the phase 0.05 ps a cycle, so crossing 3.12 ps of hysteresis takes more than 60 equal decisions, past the 32 that signal loss of lock. At 100 MHz the loop stayed in lock for 8000 cycles with 2.0 ps of hysteresis and lost it with 3.12 ps. This is open on the detector and the tracking gear.
