@@ -108,19 +108,19 @@ Every scenario of the bench starts cold from en, so the band, the level and the 
 
 ## Results
 
-Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 3.62 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
+Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 0.5 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
 
 That bench run fails at tt. The loop locks, but it does not stay locked in the tracking gear: with the noise switched off after lock at 97.5 MHz every one of the 32 768 recorded cycles was out of lock, and in hand runs with the noise on it lost lock within 8000 cycles at all three reference frequencies. The cause is the detector's hysteresis (doc/failures/model-detector-aperture.md). The bench's cold starts, before it stopped, locked in:
 
 | f_ref (MHz) | lock_us | lock_us, integrator moved 3 LSB after the trim |
 |---|---|---|
-| 97.5 | 19.52 | 20.83 |
-| 100 | 22.81 | 21.53 |
-| 102.5 | 27.14 | 20.90 |
+| 97.5 | 22.19 | 15.62 |
+| 100 | 24.15 | 16.47 |
+| 102.5 | 20.97 | 18.47 |
 
 so lock from en also misses the specification's 20 µs, against 12.6 to 15.6 µs without the hysteresis. The slow and fast corners' runs fail the same way. At slow (hysteresis 3.0 ps) the loop locked in 17.26 µs at 97.5 MHz before the bench stopped. At fast (hysteresis 2.88 ps) it locked in 16.64, 14.87 and 14.51 µs at the three frequencies, and in 20.58 µs at 97.5 MHz with the integrator moved.
 
-To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0 and the aperture to its remaining 0.5 ps. These are diagnostic figures, not the design's.
+To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0. These are diagnostic figures, not the design's.
 
 | f_ref (MHz) | 97.5 | 100 | 102.5 |
 |---|---|---|---|
