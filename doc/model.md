@@ -118,26 +118,26 @@ That bench run fails at tt. The loop locks, but it does not stay locked in the t
 | 100 | 24.15 | 16.47 |
 | 102.5 | 20.97 | 18.47 |
 
-so lock from en also misses the specification's 20 µs, against 12.6 to 15.6 µs without the hysteresis. The slow and fast corners' runs fail the same way. At slow (hysteresis 3.0 ps) the loop locked in 17.26 µs at 97.5 MHz before the bench stopped. At fast (hysteresis 2.88 ps) it locked in 16.64, 14.87 and 14.51 µs at the three frequencies, and in 20.58 µs at 97.5 MHz with the integrator moved.
+so lock from en also misses the specification's 20 µs, against 12.2 to 13.5 µs without the hysteresis. The slow and fast corners' runs fail the same way. At slow (hysteresis 3.0 ps) the loop locked in 17.26 µs at 97.5 MHz before the bench stopped. At fast (hysteresis 2.88 ps) it locked in 16.64, 14.87 and 14.51 µs at the three frequencies, and in 20.58 µs at 97.5 MHz with the integrator moved.
 
 To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0. These are diagnostic figures, not the design's.
 
 | f_ref (MHz) | 97.5 | 100 | 102.5 |
 |---|---|---|---|
-| lock_us | 15.58 | 12.59 | 14.68 |
-| band, level in tracking | 10, 113.85 | 7, 178.46 | 5, 161.98 |
-| β (LSB) | 0.0474 | 0.0442 | 0.0423 |
-| sigma_ps | 0.409 | 0.418 | 0.469 |
-| dj_pp_ps (noise off after lock) | 1.092 | 1.341 | 2.003 |
-| bw_mhz (fitted loop) | 1.232 | 1.394 | 0.852 |
-| peaking_db (fitted loop) | 0.385 | 0.358 | 0.543 |
-| detector gain, fitted against 0.8/σ (a ps) | 1.33 against 1.95 | 1.44 against 1.91 | 0.90 against 1.70 |
-| rj_sv_ps | 0.324 | 0.333 | 0.395 |
-| rj_sv_noiseless_ps | 0.295 | 0.313 | 0.481 |
+| lock_us, the longer of the two cold starts | 13.02 | 12.64 | 13.47 |
+| band, level in tracking | 10, 113.85 | 8, 78.72 | 5, 161.98 |
+| β (LSB) | 0.0474 | 0.0455 | 0.0423 |
+| sigma_ps | 0.413 | 0.410 | 0.467 |
+| dj_pp_ps (noise off after lock) | 1.090 | 1.129 | 2.008 |
+| bw_mhz (fitted loop) | 1.242 | 1.302 | 0.968 |
+| peaking_db (fitted loop) | 0.382 | 0.375 | 0.488 |
+| detector gain, fitted against 0.8/σ (a ps) | 1.34 against 1.93 | 1.39 against 1.94 | 1.02 against 1.71 |
+| rj_sv_ps | 0.326 | 0.322 | 0.392 |
+| rj_sv_noiseless_ps | 0.294 | 0.288 | 0.481 |
 | rj_ps (budget) | 0.101 | 0.101 | 0.099 |
 
 - At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
-- The fitted detector gain is 25 to 50 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
+- The fitted detector gain is 28 to 40 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
 - rj_sv_ps is about three times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
 
 These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
