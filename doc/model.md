@@ -138,7 +138,7 @@ To see the rest of the loop, we ran the bench's own scenarios on the same table 
 
 - At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
 - The fitted detector gain is 28 to 40 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
-- rj_sv_ps is about three times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
+- rj_sv_ps is three to four times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
 
 These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
 
