@@ -83,14 +83,14 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 
 - Lock implies a phase error within ±20 ps at every decision.
 - After reset release the band, fine_t and fine_b carry no X or Z, and fine_t is a thermometer word.
-- β never rises once it has fallen below the acquisition gear, until en falls or lock is lost.
+- β never rises once it has fallen below the acquisition gear, until en falls or the sequencer returns to settling, the band search or acquisition. The drop from tracking into the return gear (β = 1 LSB) after a long run of equal decisions starts a new descent and is allowed.
 
 ## Model bench
 
 At its corner the bench runs:
 
 1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
-2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json. The blocks count the hysteresis in the aperture, so the plant's random window is the aperture less the hysteresis.
+2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json.
 3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
    - a tracking run of 32 768 cycles with every random source switched off after lock, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
@@ -108,37 +108,37 @@ Every scenario of the bench starts cold from en, so the band, the level and the 
 
 ## Results
 
-Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 3.62 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
+Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 0.5 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
 
-That bench run fails at tt. The loop locks, but it does not stay locked in the tracking gear: with the noise switched off after lock at 97.5 MHz every one of the 32 768 recorded cycles was out of lock, and with the noise on it lost lock within 8000 cycles at all three reference frequencies. The cause is the detector's hysteresis (doc/failures/model-detector-aperture.md). Cold starts with the same table and blocks lock in:
+That bench run fails at tt. The loop locks, but it does not stay locked in the tracking gear: with the noise switched off after lock at 97.5 MHz every one of the 32 768 recorded cycles was out of lock, and in hand runs with the noise on it lost lock within 8000 cycles at all three reference frequencies. The cause is the detector's hysteresis (doc/failures/model-detector-aperture.md). The bench's cold starts, before it stopped, locked in:
 
-| f_ref (MHz) | band | lock_us |
+| f_ref (MHz) | lock_us | lock_us, integrator moved 3 LSB after the trim |
 |---|---|---|
-| 97.5 | 10 | 26.08 |
-| 100 | 7 | 22.81 |
-| 102.5 | 5 | 17.15 |
+| 97.5 | 22.19 | 15.62 |
+| 100 | 24.15 | 16.47 |
+| 102.5 | 20.97 | 18.47 |
 
-so lock from en also misses the specification's 20 µs at 97.5 and 100 MHz, against 12.6 to 15.6 µs without the hysteresis.
+so lock from en also misses the specification's 20 µs, against 12.2 to 13.5 µs without the hysteresis. The slow and fast corners' runs fail the same way. At slow (hysteresis 3.0 ps) the loop locked in 17.26 µs at 97.5 MHz before the bench stopped. At fast (hysteresis 2.88 ps) it locked in 16.64, 14.87 and 14.51 µs at the three frequencies, and in 20.58 µs at 97.5 MHz with the integrator moved.
 
-To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0 and the aperture to its remaining 0.5 ps. These are diagnostic figures, not the design's.
+To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0. These are diagnostic figures, not the design's.
 
 | f_ref (MHz) | 97.5 | 100 | 102.5 |
 |---|---|---|---|
-| lock_us | 15.58 | 12.59 | 14.68 |
-| band, level in tracking | 10, 113.85 | 7, 178.46 | 5, 161.98 |
-| β (LSB) | 0.0474 | 0.0442 | 0.0423 |
-| sigma_ps | 0.409 | 0.418 | 0.469 |
-| dj_pp_ps (noise off after lock) | 1.092 | 1.341 | 2.003 |
-| bw_mhz (fitted loop) | 1.232 | 1.394 | 0.852 |
-| peaking_db (fitted loop) | 0.385 | 0.358 | 0.543 |
-| detector gain, fitted against 0.8/σ (a ps) | 1.33 against 1.95 | 1.44 against 1.91 | 0.90 against 1.70 |
-| rj_sv_ps | 0.324 | 0.333 | 0.395 |
-| rj_sv_noiseless_ps | 0.295 | 0.313 | 0.481 |
+| lock_us, the longer of the two cold starts | 13.02 | 12.64 | 13.47 |
+| band, level in tracking | 10, 113.85 | 8, 78.72 | 5, 161.98 |
+| β (LSB) | 0.0474 | 0.0455 | 0.0423 |
+| sigma_ps | 0.413 | 0.410 | 0.467 |
+| dj_pp_ps (noise off after lock) | 1.090 | 1.129 | 2.008 |
+| bw_mhz (fitted loop) | 1.242 | 1.302 | 0.968 |
+| peaking_db (fitted loop) | 0.382 | 0.375 | 0.488 |
+| detector gain, fitted against 0.8/σ (a ps) | 1.34 against 1.93 | 1.39 against 1.94 | 1.02 against 1.71 |
+| rj_sv_ps | 0.326 | 0.322 | 0.392 |
+| rj_sv_noiseless_ps | 0.294 | 0.288 | 0.481 |
 | rj_ps (budget) | 0.101 | 0.101 | 0.099 |
 
 - At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
-- The fitted detector gain is 25 to 50 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
-- rj_sv_ps is about three times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
+- The fitted detector gain is 28 to 40 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
+- rj_sv_ps is three to four times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
 
 These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
 
