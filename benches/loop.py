@@ -31,6 +31,9 @@ FIRST_DECISION = 1        # index of the ref edge whose decision the logic takes
 HOLD_CYCLES = 32
 SETTLING_CYCLES = 300
 JUDGED_CYCLES = 10
+# The ten cycles start at least this far from the decision point, because the transistor run lands
+# a few tenths of a ps from the settling run's error and a sharp detector then decides either way.
+START_MARGIN = 2e-12
 FULL_LOCK_CYCLES = 64     # whole transistor loop: cycles before the step
 FULL_STEP_CYCLES = 20
 HELD_CYCLES = 6
@@ -954,7 +957,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
         # and clear of the aperture, so that transistors and model take the same first decision.
         last = FIRST_DECISION + start + HOLD_CYCLES
         clear = [index for index in range(last, samples.size)
-                 if samples[index] == 1 and errors[index] < point - aperture]
+                 if samples[index] == 1 and errors[index] < point - max(aperture, START_MARGIN)]
         last = clear[0] if clear else last
         window = slice(FIRST_DECISION + start, FIRST_DECISION + start + HOLD_CYCLES)
         settling_locked = int(samples[window].min() == 0 and samples[window].max() == 1)

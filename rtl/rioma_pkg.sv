@@ -47,7 +47,7 @@ package rioma_pkg;
   localparam int TRIM_IGNORE = 6;          // cycles before flips count, decisions still in flight
   localparam int TRIM_COUNT_BITS = 10;
   localparam int TRIM_END_CYCLES = 24;     // phase steps back onto the lock point
-  localparam logic [15:0] TRIM_SCALE = 16'd168;  // beta per cycle of n, 0.05 ps at 100 MHz
+  localparam logic [15:0] TRIM_SCALE = 16'd200;  // beta per cycle of n, 0.06 ps at 100 MHz
 
   // GEARS
   localparam logic [GAIN_BITS-1:0] PULL_IN_BETA = 24'd60 << FRACTION_BITS;

@@ -254,7 +254,7 @@ module ctrl_tb;
 
     // OVERRIDES AND STATUS
     read_register(REG_TRIM, value);
-    check("trim scale resets to 168", value === 16'd168, $sformatf("%0d", value));
+    check("trim scale resets to 200", value === 16'd200, $sformatf("%0d", value));
     write_register(REG_OVERRIDE, 16'h9c33);
     check_codes("band override reaches the pins at once", 4'd3, pin_code());
     cycle(1'b1);

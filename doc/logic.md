@@ -29,7 +29,7 @@ The filter keeps the two levels of the coming cycle in registers, so the sample 
 | pull-in | 60 LSB | 4 LSB | first 64 cycles of each acquisition |
 | acquisition | 32 LSB | 2 LSB | rest of the 250 acquisition cycles, and 32 cycles after the trim |
 | ladder | halves every 24 cycles | β/16, and β/64 in the last two steps | until β would fall below the tracking β |
-| tracking | n · TRIM (β·LSB time = 0.05 ps by default) | β/256 | until loss of lock |
+| tracking | n · TRIM (β·LSB time = 0.06 ps by default) | β/256 | until loss of lock |
 | return | 1 LSB, then the ladder | β/16 | after a long run in tracking |
 
 The ladder keeps α at β/16 for most of its steps because the integrator must settle within each step. With α falling four times faster than β, the integrator was left about one LSB off when β reached 1/20 LSB, and the phase then ran away in tracking (doc/failures/rtl-ladder-integrator.md).
@@ -71,7 +71,7 @@ No walk is taken off band 0 or band 15, or back against a walk made since the la
 
 The loop is held and the fine code is set to the held code offset by k = 64 LSB toward mid-scale, so a locked code of 220 trims at 156 and never clips. The held code is the mean bank code over the last 128 acquisition cycles, which lies within about an LSB of the code that matches the reference. The phase then slips by a whole fb period in 2n cycles. The trim waits for the flip of early at the anti-lock point, counts the n reference cycles up to the flip where fb's rising edge crosses ref, and ends there.
 
-The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 168 gives 0.050 ps at 100 MHz, 0.051 ps at 97.5 MHz and 0.049 ps at 102.5 MHz.
+The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 200 gives 0.060 ps at 100 MHz, 0.061 ps at 97.5 MHz and 0.058 ps at 102.5 MHz. The plan's 0.05 ps (168) left the model's bandwidth at 0.95 MHz at 102.5 MHz and tt, where the level sits within 0.02 LSB of a whole code and the ΣΔ's long pattern lowers the detector's gain, so the tracking gain was raised by 19 % (model bench at tt: 1.08 to 1.51 MHz and at most 0.45 dB over the three reference frequencies).
 
 A slip step s is the phase that the 64 LSB offset moves in one cycle, T_ref/(2n) (98 ps at n = 51 and 51 ps at n = 99). The end of the trim has the following latency, counted in rising edges of ref. The first decision past the lock point is made at edge E-1, where the phase is f·s past it (0 ≤ f < 1).
 
@@ -116,7 +116,7 @@ Sixteen words of 16 bits are written and read synchronously on ref. The register
 | 3 | FRACTION | top 16 of the 18 fraction bits | 0 |
 | 4, 5 | BETA_LOW, BETA_HIGH | preset β [15:0], [23:16] in 2^-18 LSB | 32 LSB |
 | 6, 7 | ALPHA_LOW, ALPHA_HIGH | preset α [15:0], [23:16] in 2^-18 LSB | 2 LSB |
-| 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 168 |
+| 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 200 |
 | 9 | LOCK | [5:0] run that spoils a window, [11:6] run that loses lock, [15:12] edge tolerance | 24, 32, 2 |
 | 10 | OVERRIDE | bit 0 band override, bit 1 code override, [7:4] band, [15:8] fine code | 0 |
 | 11 | GEAR | bit 0 the ladder ends at the preset gains of words 4 to 7 instead of the trimmed ones, [15:4] BAND_STEP, band step per trim count in 1/256 LSB | 0, 379 |
