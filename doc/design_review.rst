@@ -206,8 +206,8 @@ The logic departed from the plan in five places (a pull-in gear at the start of 
    * - LR-10
      - At σ = 0.71 ps the tracking bandwidth with TRIM = 168 may fall to about 0.98 MHz, under the specification's 1 MHz.
      - minor
-     - Not changed. The bandwidth is judged by the model bench at every corner and reference frequency.
-     - bandwidth row (model bench).
+     - The model bench gave 0.95 MHz at 102.5 MHz and tt, where the level sits within 0.02 LSB of a whole code and the ΣΔ's long pattern lowers the detector's gain. TRIM was raised from 168 to 200 (β·LSB time 0.06 ps), which gave 1.08 to 1.51 MHz and at most 0.45 dB at tt.
+     - bandwidth and peaking rows (model bench at every corner and reference frequency).
 
 Changes to the plan
 -------------------
@@ -220,4 +220,5 @@ The logic differs from the plan as follows, each reviewed in the cases LR-1 to L
 - The walk after acquisition acts on the mean bank code of the last 128 cycles or on a count more than 2 edges from 128. In tracking the band walks within 32 LSB of a rail, with the integrator shifted by the band step estimated from the trim.
 - The trim ends with phase steps that bring the phase back onto the lock point.
 - The ladder keeps α = β/16 until its last two steps. In tracking, 32 equal decisions re-enter the ladder instead of restarting the search.
+- The tracking gear is β·LSB time = 0.06 ps (TRIM = 200) in place of 0.05 ps, for the bandwidth at 102.5 MHz (LR-10).
 - The fine DCO bank is built of 15 thermometer units of 16 devices and binary units of 8, 4, 2 and 1, so the logic drives fine_t[14:0] and fine_b[3:0].
