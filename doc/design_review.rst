@@ -19,7 +19,7 @@ Faults of the plan
      - Tracking gear sized without the loop delay. With three cycles of delay, β·LSB time of 0.049 ps and α = β/64, the loop at σ = 0.35 ps gives 2.96 MHz and 0.94 dB, and 5.2 MHz at σ = 0.25 ps.
      - serious
      - early is sampled on the falling edge of ref (two cycles of delay), β·LSB time is 0.05 ps and α = β/256 with 18 fraction bits, which gives 1.1 to 2.2 MHz and at most 0.5 dB over σ = 0.36 to 0.65 ps.
-     - The falling-edge sampling and the 18 fraction bits are in the loop filter and its logic tests. The bandwidth and peaking rows wait for the model.
+     - The falling-edge sampling and the 18 fraction bits are in the loop filter and its logic tests. bandwidth and peaking rows (model bench), with sigma_ps printed beside them.
    * - DR-2
      - A fine LSB of 250 kHz is below the smallest cap_var_lvt step, and units of unequal devices step 1.7 and 0.3 LSB.
      - serious
@@ -34,17 +34,17 @@ Faults of the plan
      - The gain trim can end at the anti-lock point and the tracking gear then needs over 100 µs to lock.
      - serious
      - The trim ends on the flip where fb's rising edge crosses ref and restores the held code, then acquisition and a gear ladder follow.
-     - Waits for the sequencer and the model (lock_time row, logic bench trim case).
+     - lock_time row (model bench, cold start and a case with the integrator moved 3 LSB after the trim), and the logic bench's check of the trim's end within 20 ps of lock on every cold start.
    * - DR-5
      - The lock detector passes slow cycle slips.
      - serious
      - Two successive windows, integrator movement of at most 1/8 LSB, no run of 24 equal decisions.
-     - Waits for the lock detector (logic bench case with a 5 LSB frequency error).
+     - Logic bench case with a 5 LSB frequency error held in tracking, and the model's assertion that lock implies a phase error within 20 ps.
    * - DR-6
      - The DCO that presets the loop is not the loop's DCO, and a preset more than a few LSB off fails the 40-cycle loop.
      - serious
      - Every DCO measurement carries the loop's loads, options and maximum step, and the loop bench presets from its own short DCO run and checks the preset from the phase drift of a held-code run.
-     - loop bench, preset_error_lsb and locked. The preset is 0.24 LSB off at tt, but 2.23 LSB at slow and 1.42 LSB at fast, so those corners stay pending.
+     - loop bench, preset_error_lsb and locked. The short DCO runs now let each code settle 10 ns and the preset is re-centred on the held run (doc/failures/loop-preset-corners.md).
    * - DR-7
      - A clkbuf_8 serializer entry cannot carry 3.28 GHz at the slow corner.
      - serious
@@ -54,32 +54,32 @@ Faults of the plan
      - en stops ref, the logic's only clock, so the logic freezes with lock high.
      - serious
      - en resets the logic asynchronously and is released after two ref edges.
-     - Logic tests of the reset with ref stopped. The reset row waits for the Icarus reset bench in signoff.
+     - Logic bench case with en low and ref stopped, and the Icarus reset test (logic_reset row).
    * - DR-9
      - DCO sweeps of 32 start-ups in several benches exceed CI's time.
      - serious
      - One transient a corner steps the codes on the running oscillator, and the loop bench makes only a short DCO run of its own.
-     - Run times in the README. The whole loop bench takes 35 to 53 minutes a corner, so the split run of the specification is on the pending list.
+     - Run times in the README. The whole loop takes 42 to 67 minutes a corner (make loop-full), so CI runs the specification's split run.
    * - DR-10
      - The trim offset clips at a rail for a locked code of 220.
      - minor
      - The offset points toward mid-scale.
-     - Waits for the gain trim (logic bench trim case at code 220).
+     - Logic bench trim case from a locked code of 220.
    * - DR-11
      - cal_fail could never be raised.
      - minor
      - cal_fail on a walk off an end band, a reversed walk, or a 4096-cycle timeout.
-     - Waits for the sequencer (logic bench case with a target above the top band).
+     - Logic bench case with a target above band 0 at fine 0, which must raise cal_fail and never lock.
    * - DR-12
      - The lock budget was mis-added.
      - minor
      - The budget is kept in cycles and sums to 15.4 µs at 97.5 MHz.
-     - Waits for the model (lock_time row).
+     - lock_time row (model bench).
    * - DR-13
      - The fine LSB moves with frequency and corner, 1.1 to 1.5 ps.
      - minor
      - The limit-cycle budget allows 1.8 ps pp and the trim normalises β at the operating point.
-     - Waits for the model (limit_cycle row).
+     - limit_cycle row (model bench).
 
 Cases from the second review
 ----------------------------
@@ -97,12 +97,12 @@ Cases from the second review
      - Lock stays high with the output at the wrong frequency. After a reference step from 97.5 to 102.5 MHz in tracking, early flips about every ten cycles, no run of 32 equal decisions occurs and the integrator never reaches a rail, so lock stays high at 3.12 GHz.
      - serious
      - The lock detector counts fb edges in each 128-cycle window with the existing counters and needs 256 ± 2 for lock. A count outside that drops lock and restarts the band search.
-     - Not built yet. The rule stands in the description of the lock detector and the case is on the pending list (logic bench reference step).
+     - Logic bench case of a reference step from 97.5 to 102.5 MHz in tracking, in which lock drops and returns at the new frequency.
    * - SR-2
      - Start-up accepts a band with too little fine range left for the temperature range. Locked at code 17 at -40 °C, the 6.8 MHz of margin is used up as the die warms to 125 °C.
      - serious
      - During start-up, the band walk acts whenever the integrator settles more than 80 LSB from mid-scale, not only within 16 LSB of a rail.
-     - Not built yet. The rule stands in the description of the band walk and the case is on the pending list (model case that locks at one temperature extreme and drifts to the other).
+     - Logic bench cases of a drift from the -40 °C table to the 125 °C table. The measured DCO drifts about 130 MHz over the range, more than a band's fine range, so the tracking band walk of LR-3 is what holds lock for a slow drift, and the 40 µs drift of the plan's case fails (pending list).
 
 Cases from the review of the split loop run
 -------------------------------------------
