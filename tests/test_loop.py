@@ -488,3 +488,19 @@ def test_band_table_fills_every_band_around_the_preset_band():
     assert dict(((band, code), value) for band, code, value in rows)[(5, 128)] == scan[5]
     assert dict(((band, code), value) for band, code, value in rows)[(6, 128)] == pytest.approx(
         (0.08e-18 + 6 * 0.004e-18) ** -0.5)
+
+
+def test_transistor_point_follows_the_cycles_own_decisions():
+    errors = np.array([-30e-12, -20e-12, -10e-12, -2e-12])
+    point, wrong = loop.transistor_point(errors, [1, 1, 1, 0], -1.78e-12, 20e-12, 0.18e-12)
+    assert wrong == 0 and -10e-12 < point < -2e-12
+    point, wrong = loop.transistor_point(errors[::-1], [0, 1, 1, 1], -1.78e-12, 20e-12, 0.18e-12)
+    assert wrong == 0 and -10e-12 < point < -2e-12
+
+
+def test_transistor_point_refuses_inverted_decisions_and_a_far_point():
+    errors = np.array([-30e-12, -20e-12, -10e-12, -2e-12])
+    assert loop.transistor_point(errors, [0, 0, 0, 1], -1.78e-12, 20e-12, 0.18e-12)[1] > 0
+    assert loop.transistor_point(errors, [1, 1, 0, 0], -1.78e-12, 5e-12, 0.18e-12)[1] > 0
+    with pytest.raises(MeasureError):
+        loop.transistor_point(errors, [1, 1], -1.78e-12, 20e-12, 0.18e-12)

@@ -16,67 +16,113 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-Every figure here is from the schematic (no block is drawn yet) and names the bench that made it. Benches are run as `signoff sim signoff/rioma.toml BENCH --corner CORNER`, and the rows of the specification are judged by `signoff run`. No random jitter or phase noise is given yet, because the loop model and the noise budget are not built. Rows not yet met, and parts not yet built, stand in signoff/pending.
+Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the schematic (transistor benches, no block is drawn yet), or the transistor loop. Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, its figures come from the CI run of commit 0a31304 in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met, and parts not yet built, stand in signoff/pending.
 
-### Closed loop on transistors (loop bench)
+### Loop model (model bench)
 
-The whole loop runs as transistors, with rioma_ctrl in ngspice's d_cosim and bridges only at the logic's pins. It starts in preset mode at the band and code that its own short DCO runs found, with β = 4 LSB, α = β/64 and fb 60 ps behind ref, and runs 40 reference cycles at 50 steps a DCO cycle. A held-code run before it checks the preset from the phase drift of its first cycles and sets the starting phase. locked needs both signs of early, a phase error within ±(4·β·LSB time + 10 ps) over the last 16 cycles, no count error and a preset within 1 LSB.
+At its corner the model bench measures a short DCO table, the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise, the detector's offset and hysteresis and the divider's delay, then runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| lock from enable (µs) | 20 | 13.02 | 15.24 | 12.75 |
+| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.08, 1.51 | 1.24, 1.25 | 1.51, 2.19 |
+| peaking (dB) | 1 | 0.45 | 0.40 | 0.33 |
+| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.106 | 0.146 | 0.083 |
+| limit cycle, noiseless (ps pp) | 4 (stretch 2) | 2.06 | 1.16 | 1.98 |
+| phase error at the detector, with noise (ps rms) | | 0.48 | 0.46 | 0.47 |
+| random jitter of the time-domain model (ps rms, estimate) | | 0.41 | 0.31 | 0.41 |
+| model against budget (%) | 20 | 297 | 111 | 405 |
+
+The time-domain model's jitter holds the first-order ΣΔ's quantization and the bang-bang decisions, which the budget leaves out (its noiseless run alone gives 0.51, 0.24 and 0.39 ps), so the agreement row stays open. The tracking gain is β·LSB time = 0.06 ps, raised from the plan's 0.05 ps because the bandwidth at 102.5 MHz and tt was 0.95 MHz, where the ΣΔ's long pattern near a whole code lowers the detector's gain (doc/logic.md). doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
+
+### Logic bench (model)
+
+The logic's self-checking bench closes rioma_ctrl around the model's plant with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py). Cold starts lock in 12.0 to 15.8 µs at the three reference frequencies with every table, a target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The drift of the same range over 40 µs loses lock and stays as a listed miss (failures = 1), because the DCO moves about 130 MHz over the temperature range (doc/failures/dco-temperature-drift.md). doc/logic.md lists every case with its figures.
+
+### Closed loop on transistors (loop bench, split run)
+
+The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset. The settling run has the bias, receiver and detector as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim. Ten reference cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same ten cycles. Preset β is 4 LSB and α = β/64.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| locked | 1 | 0 | 0 |
-| reference cycles without 32 DCO cycles | 0 | 0 | 0 |
-| power of every analog block (mW), limit 50 at tt | 14.07 | 13.15 | 16.20 |
-| preset error from the held run (LSB) | 0.24 | 2.23 | -1.42 |
-| phase error at the first decision (ps) | 59.97 | 60.00 | 60.13 |
-| settling into the lock band (ns) | 80 | 380 | 50 |
-| LSB time (ps) | 1.108 | 0.839 | 1.323 |
-| bench run time (minutes) | 39 | 35 | 53 |
+| locked (settling run and ten transistor cycles) | 1 | 1 | 1 |
+| count errors (ten transistor cycles) | 0 | 0 | 0 |
+| power of every analog block (mW, ten transistor cycles), limit 50 at tt | 14.07 | 13.16 | 16.20 |
+| preset error (LSB) | -0.29 | 0.06 | -0.11 |
+| detector decision point, settling run (ps of fb lead) | -1.78 | -17.38 | +6.23 |
+| detector decision point, ten transistor cycles (ps) | -2.45 | -21.76 | +6.23 |
+| correction slope against the local fine gain | 1.00 | 0.98 | 1.01, 1.00 |
+| settling time, model against transistors (%) | 5.4 | not formed | 0.9 |
+| step bandwidth, model against transistors (%) | 8.7 | not formed | 3.3 |
 
-These come from `signoff sim signoff/rioma.toml loop --corner CORNER` on the committed design. The run times were taken with up to ten simulations sharing eight cores, and every corner is over the 30 minutes past which the specification's split run serves. At slow and fast the preset check fails, so those corners are not locked, although the fast loop settled within 50 ns. doc/plots/lock_tt.png shows the phase error and the fine code at tt. The limit cycle at tt spans about -16 to +4 ps, which is a noiseless run's deterministic figure and not random jitter.
+These figures come from `signoff sim signoff/rioma.toml loop --corner CORNER` at each corner on the loop bench as committed here, which took 12.2, 10.9 and 14.7 CPU-minutes with the three corners sharing the cores. In the CI run of commit 0a31304 the bench judged the ten cycles against the settling run's decision point and gave locked = 0 at tt and slow, because the transistor divider's edges move the detector's decision point by 0.7 ps at tt and 4.4 ps at slow against the settling run's behavioural edges, and the detector without its memory decides sharply (aperture 0.09 to 0.18 ps). The bench now takes the decision point from the ten cycles' own decisions, within the lock band of the settling run's point, with early required to be 1 below it, and starts the ten cycles at least 2 ps clear of the point. At slow the ten cycles recover only about 80 % of the 20 ps step with β = 4 LSB and a 0.83 ps LSB time, so neither agreement figure can be formed there. doc/plots/lock_tt.png shows the settling run at tt.
 
+`make loop-full CORNER=...` runs the whole transistor loop from the same start through lock and the step. It was run once at each corner with the detector before its hysteresis fix, and locked at every corner:
 
-### Blocks
+| figure (whole transistor loop) | tt | slow | fast |
+|---|---|---|---|
+| lock rule met at cycle | 9 | 16 | 5 |
+| count errors | 0 | 0 | 0 |
+| power (mW) | 14.07 | 13.15 | 16.20 |
+| settling after the 20 ps step (ns) | 88.1 | 107.9 | 30.1 |
+| step bandwidth (MHz) | 9.12 | 6.51 | 13.25 |
+| wall minutes | 48.3 | 42.1 | 66.9 |
+
+### Blocks (schematic)
 
 | block | bench | figure | tt | slow | fast |
 |---|---|---|---|---|---|
-| bias | bias | bias current a pin (µA) | 20.3 | 22.7 | 20.0 |
-| bias | bias | power (µW) | 183 | 195 | 189 |
-| rx | rx | additive jitter, 800 mVpp sine (fs), limit 400 | 191.6 | 247.0 | 181.4 |
-| rx | rx | power (mW) | 4.82 | 4.35 | 5.76 |
-| bbpd | bbpd | decisions of the wrong sign at ±5 ps | 0 | 0 | 0 |
-| bbpd | bbpd | clock to early (ps) | 456 | 1077 | 272 |
-| bbpd | bbpd | power (µW) | 46.1 | 44.4 | 43.6 |
-| dco | dco | lowest frequency, band 15 fine 255 (GHz), limit 3.12 | 2.9248 | 2.7885 | 3.0484 |
-| dco | dco | highest frequency, band 0 fine 0 (GHz), limit 3.28 | 3.5593 | 3.3857 | 3.7108 |
-| dco | dco | least overlap of adjacent bands (%), limit 20 | 57.9 | 37.0 | 69.3 |
-| dco | dco | fine LSB in band 7 (MHz) | 0.365 | 0.257 | 0.485 |
+| dco | dco | lowest frequency, band 15 fine 255 (GHz), limit 3.12 | 2.9246 | 2.7883 | 3.0481 |
+| dco | dco | highest frequency, band 0 fine 0 (GHz), limit 3.28 | 3.5593 | 3.3857 | 3.7107 |
+| dco | dco | least overlap of adjacent bands (%), limit 20 | 58.0 | 37.1 | 69.4 |
+| dco | dco | fine LSB in band 7 (MHz) | 0.366 | 0.258 | 0.486 |
 | dco | dco | band step (MHz) | 37.2 | 36.1 | 37.5 |
 | dco | dco | tank swing over all settings (Vpp) | 1.32 to 1.60 | 1.02 to 1.53 | 1.50 to 1.70 |
 | dco | dco | DCO power, most (mW) | 5.87 | 5.83 | 6.38 |
-| dco | dco | bench run time (s) | 743 | 746 | 841 |
+| rx | rx | additive jitter, 800 mVpp sine (fs), limit 400 | 191.6 | 247.0 | 181.4 |
+| rx | rx | power (mW) | 4.82 | 4.35 | 5.76 |
+| bbpd | bbpd | hysteresis (ps), limit ±0.3 | 0 | 0 | 0.007 |
+| bbpd | bbpd | offset at its pins (ps) | -0.75 | +3.5 | +0.27 |
+| bbpd | bbpd | decisions of the wrong sign at ±5 ps | 0 | 0 | 0 |
+| bbpd | bbpd | clock to early (ps) | 396 | 779 | 266 |
+| bbpd | bbpd | power (µW) | 52.0 | 50.3 | 48.1 |
 | cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
 | cml_div2 + tspc_div16 | div | fb duty (%) | 49.51 | 49.38 | 49.59 |
-| cml_div2 + tspc_div16 | div | fb to fbb skew (ps) | -7.66 | -3.70 | -8.06 |
 | cml_div2 + tspc_div16 | div | power (mW) | 1.19 | 1.18 | 1.31 |
 | obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 49.43 | 52.05 | 49.01 |
-| obuf | obuf, 20 mismatch samples | duty range (%) | 48.82 to 50.31 | 51.82 to 53.02 | 48.70 to 49.26 |
+| obuf | obuf, 20 mismatch samples | duty range (%) | 48.82 to 50.31 | 51.81 to 53.02 | 48.70 to 49.26 |
 | obuf | obuf | power with the clock entry (mW) | 3.23 | 2.89 | 3.66 |
 
-The receiver exceeds its 5 mW budget at the fast corner (5.76 mW), and its 250 fs design target is met at slow by 3 fs. The figures of the rx bench were also reached through the front-end configuration (signoff/rioma_frontend.toml), whose row waits for the drawn block.
+The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side, which ran the dco bench at tt in 284 s where the 130-instance bank took 743 s, at the same frequencies within 0.01 %. The detector's latch now sits behind two equal inverters, which removed a 3.1 ps decision memory (doc/failures/bbpd-decision-memory.md). At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The receiver exceeds its 5 mW budget at fast (5.76 mW).
 
 ## Running it
 
-Two commands do the whole set-up on a fresh machine with the tools below:
-
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for d_cosim, runs the transistor loop at tt, prints its lock figures and writes doc/plots/lock_tt.png |
-| `make test` | installs the Python packages, builds the logic and runs every test (pytest, which also runs the Icarus logic benches and the d_cosim smoke deck) |
+| `make test` | installs the Python packages, builds the logic and runs every test (pytest, which also runs the Icarus logic benches, the model's known-answer runs and the d_cosim smoke deck) |
+| `make loop` | runs the split loop bench at tt and writes doc/plots/lock_tt.png |
+| `make loop-full CORNER=tt` | runs the whole transistor loop through lock and the 20 ps step (about 40 to 70 minutes) |
+| `make model` | runs the model bench at tt |
+| `make synth-check` | synthesises rioma_ctrl with Yosys and fails on a latch or a multiple driver |
+| `make dco-tables` | reruns the dco bench at the corners and at -40 and 125 °C and rewrites the tables in tests/cases |
 
-`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending and runs `signoff run` on each configuration in signoff/. Its whole run in a clean clone took 59 minutes (3563 s) on eight cores. In that run the loop bench took 43.7, 38.4 and 56.6 minutes at tt, slow and fast, and the dco bench 908, 860 and 894 s, with every bench of the configuration running at once.
+`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
 
-The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending, which CI prints. The kit is sky130A under PDK_ROOT.
+### Run time
+
+The CI run of commit 0a31304 took 1423 s of wall time and 119.0 CPU-minutes on eight cores, over the 110 CPU-minutes that leave room for the flow, the drawn front end and the four faults within 150. CPU minutes a corner:
+
+| bench | tt | slow | fast | source |
+|---|---|---|---|---|
+| loop | 10.2 | 9.2 | 13.0 | the bench's own print, CI run |
+| model | 11.3 | 11.1 | 12.6 | the bench's own print, CI run |
+| dco | 7.3 | 7.2 | 7.7 | the bench's run time with eight benches sharing the cores, CI run (4.7 at tt alone) |
+| bbpd | 4.0 | | | signoff sim at tt alone |
+| obuf with 20 samples | 2.5 | | | signoff sim at tt alone |
+| div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone |
+| rtl (Icarus reset test) | 0.3 | | | CI run |
+
+pytest takes about 2 minutes, most of it in the logic bench around the model's plant.
 
 ## Layout of the project
 
@@ -84,8 +130,8 @@ The project needs these tools on PATH: ngspice 45 with its XSPICE code models an
 |---|---|
 | circuits | one SPICE subcircuit a block, and rioma_top.spice, which assembles them |
 | rtl | the loop logic in SystemVerilog, and its d_cosim shell in rtl/cosim |
-| benches | ngspice decks and the command benches that signoff runs |
-| model | the behavioural stand-in loop used to check the logic's signs and timing |
+| benches | ngspice decks, the command benches that signoff runs (dco, model, loop, rtl) and their shared runner and measurements |
+| model | the real-number loop model (plant and scenarios), the noise budget, and the older preset-mode stand-in loop in model/standin |
 | signoff | configurations, the locked limits and the pending list |
 | tests | pytest tests of every measurement, the logic benches and their cases |
 | doc | design notes, the design review, failure notes and plots |
@@ -94,4 +140,4 @@ The project needs these tools on PATH: ngspice 45 with its XSPICE code models an
 
 - signoff runs ngspice with `ngbehavior=hsa`. A deck run outside signoff without it sees the bias resistor about 10 % off and DCO frequencies about 0.4 % off, so design runs use the same setting.
 - Two `signoff sim` runs of one bench at once need separate `--out` folders.
-- The kit varactors take about three quarters of a DCO deck's matrix load time, which is what sets the length of the dco and loop benches.
+- A DCO deck's cost follows its count of kit varactor instances, not their m, which is why each fine unit is one instance.

@@ -141,16 +141,16 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run (model with schematic DCO tables). The whole bench took 99 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run with TRIM at its reset value of 200 (model with schematic DCO tables). The whole bench took 99 s of CPU.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
 | cold start, 97.5 MHz | tt | 12.93 | 9 | 69 | -2.3 | pass |
-| cold start, 100 MHz | tt | 12.59 | 7 | 69 | 6.4 | pass |
+| cold start, 100 MHz | tt | 12.59 | 7 | 69 | 11.0 | pass |
 | cold start, 102.5 MHz | tt | 12.26 | 5 | 68 | 5.5 | pass |
-| cold start, 97.5 MHz | slow | 16.01 | 6 | 94 | -2.4 | pass |
-| cold start, 100 MHz | slow | 13.01 | 3 | 90 | 0.6 | pass |
-| cold start, 102.5 MHz | slow | 15.24 | 2 | 95 | -6.1 | pass |
+| cold start, 97.5 MHz | slow | 15.79 | 6 | 95 | -10.7 | pass |
+| cold start, 100 MHz | slow | 12.77 | 3 | 90 | 0.6 | pass |
+| cold start, 102.5 MHz | slow | 15.01 | 2 | 95 | -6.1 | pass |
 | cold start, 97.5 MHz | fast | 12.75 | 14 | 61 | 0.9 | pass |
 | cold start, 100 MHz | fast | 12.38 | 11 | 58 | 1.5 | pass |
 | cold start, 102.5 MHz | fast | 12.01 | 9 | 55 | -6.0 | pass |
@@ -159,7 +159,7 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | cold start, 102.5 MHz | cold | 12.10 | 7 | 60 | 1.3 | pass |
 | cold start, 97.5 MHz | hot | 13.08 | 7 | 77 | -5.4 | pass |
 | cold start, 100 MHz | hot | 12.74 | 5 | 76 | 1.3 | pass |
-| cold start, 102.5 MHz | hot | 12.39 | 2 | 73 | 7.2 | pass |
+| cold start, 102.5 MHz | hot | 12.35 | 2 | 72 | 0.2 | pass |
 | target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
 | target at code 230 of band 15 (91.63 MHz) | tt | 14.16 | 15 | | | pass |
 | target at code 25 of band 0 (110.89 MHz) | tt | 11.29 | 0 | | | pass |
@@ -168,12 +168,12 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
 | trim from a locked code of 220 | tt | 9.90 | 7 | 68 (67.7 expected) | -0.7 | pass |
 | en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
-| 20 ps reference step after lock | tt | 4.12 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
-| 0.2 LSB DCO step after lock | cold | 4.11 after the step | 9 | | | pass, no search, every window within 256 ± 1 edges |
-| slow drift from -40 to 125 °C | cold, hot | 13.60, then within 6.17 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
+| 20 ps reference step after lock | tt | 4.08 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
+| 0.2 LSB DCO step after lock | cold | 4.14 after the step | 9 | | | pass, no search, every window within 256 ± 1 edges |
+| slow drift from -40 to 125 °C | cold, hot | 14.88, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
 | drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.48 | | | | fail |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 218 trimming, 32 reacquiring, 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 16.01 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 15.79 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
 
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
