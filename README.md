@@ -16,7 +16,7 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the schematic (transistor benches, no block is drawn yet), or the transistor loop. Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, its figures come from the CI run of commit 0a31304 in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met, and parts not yet built, stand in signoff/pending.
+Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the schematic (transistor benches, no block is drawn yet), or the transistor loop. Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, its figures come from the CI run of commit 37117da in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log. The run of 0a31304 before it gave the same model and block figures. Rows not yet met, and parts not yet built, stand in signoff/pending.
 
 ### Loop model (model bench)
 
@@ -55,7 +55,7 @@ The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench run
 | settling time, model against transistors (%) | 5.4 | not formed | 0.9 |
 | step bandwidth, model against transistors (%) | 8.7 | not formed | 3.3 |
 
-These figures come from `signoff sim signoff/rioma.toml loop --corner CORNER` at each corner on the loop bench as committed here, which took 12.2, 10.9 and 14.7 CPU-minutes with the three corners sharing the cores. In the CI run of commit 0a31304 the bench judged the ten cycles against the settling run's decision point and gave locked = 0 at tt and slow, because the transistor divider's edges move the detector's decision point by 0.7 ps at tt and 4.4 ps at slow against the settling run's behavioural edges, and the detector without its memory decides sharply (aperture 0.09 to 0.18 ps). The bench now takes the decision point from the ten cycles' own decisions, within the lock band of the settling run's point, with early required to be 1 below it, and starts the ten cycles at least 2 ps clear of the point. At slow the ten cycles recover only about 80 % of the 20 ps step with β = 4 LSB and a 0.83 ps LSB time, so neither agreement figure can be formed there. doc/plots/lock_tt.png shows the settling run at tt.
+In the CI run of the earlier commit 0a31304 the bench judged the ten cycles against the settling run's decision point and gave locked = 0 at tt and slow, because the transistor divider's edges move the detector's decision point by 0.7 ps at tt and 4.4 ps at slow against the settling run's behavioural edges, and the detector without its memory decides sharply (aperture 0.09 to 0.18 ps). The bench now takes the decision point from the ten cycles' own decisions, within the lock band of the settling run's point, with early required to be 1 below it, and starts the ten cycles at least 2 ps clear of the point. At slow the ten cycles recover only about 80 % of the 20 ps step with β = 4 LSB and a 0.83 ps LSB time, so neither agreement figure can be formed there. doc/plots/lock_tt.png shows the settling run at tt.
 
 `make loop-full CORNER=...` runs the whole transistor loop from the same start through lock and the step. It was run once at each corner with the detector before its hysteresis fix, and locked at every corner:
 
@@ -110,13 +110,13 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 
 ### Run time
 
-The CI run of commit 0a31304 took 1423 s of wall time and 119.0 CPU-minutes on eight cores, over the 110 CPU-minutes that leave room for the flow, the drawn front end and the four faults within 150. CPU minutes a corner:
+The CI run of commit 37117da took 1400 s of wall time and 122.2 CPU-minutes on eight cores, over the 110 CPU-minutes that leave room for the flow, the drawn front end and the four faults within 150. CPU minutes a corner:
 
 | bench | tt | slow | fast | source |
 |---|---|---|---|---|
-| loop | 10.2 | 9.2 | 13.0 | the bench's own print, CI run |
-| model | 11.3 | 11.1 | 12.6 | the bench's own print, CI run |
-| dco | 7.3 | 7.2 | 7.7 | the bench's run time with eight benches sharing the cores, CI run (4.7 at tt alone) |
+| loop | 11.9 | 10.6 | 13.5 | the bench's own print, CI run |
+| model | 11.3 | 11.4 | 12.9 | the bench's own print, CI run |
+| dco | 6.8 | 6.4 | 7.1 | the bench's run time with eight benches sharing the cores, CI run (4.7 at tt alone) |
 | bbpd | 4.0 | | | signoff sim at tt alone |
 | obuf with 20 samples | 2.5 | | | signoff sim at tt alone |
 | div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone |
