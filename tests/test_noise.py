@@ -14,12 +14,6 @@ import noise  # noqa: E402
 import noise_budget  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CASES = os.path.join(HERE, "cases")
-
-
-def case_text(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
 
 
 # ISF OF A KNOWN TANK
@@ -116,25 +110,69 @@ def test_kicks_pair_on_one_phase():
 
 # NOISE SPECTRA
 
-RAW_CASES = [os.path.join(CASES, f"noise_tank_point{index}.raw") for index in range(2)]
 FREQUENCIES = (1e6, 3.2e9)
+RAW_NAMES = [
+    "inoise_spectrum",
+    "onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8",
+    "onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8.1overf",
+    "onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8.id",
+    "onoise.m.xdco.xmtail.msky130_fd_pr__pfet_01v8_lvt",
+    "onoise.m.xdco.xmtail.msky130_fd_pr__pfet_01v8_lvt.1overf",
+    "onoise_r.xcoil.rloss",
+    "onoise_r.xcoil.rloss_1overf",
+    "onoise_r.xcoil.rloss_thermal",
+    "onoise.m.xdco.xmswitch0.msky130_fd_pr__nfet_01v8",
+    "onoise_spectrum",
+]
+# Densities in V/rtHz of the first bias point at 1 MHz and at the carrier; the second point has
+# twice each. The total is the root sum of squares of the device totals.
+RAW_FIRST_POINT = [
+    [1e-9, 3e-12, 2e-12, math.sqrt(5) * 1e-12, 2e-12, 1e-12, 4e-12, 0.0, 4e-12, 1e-12, math.sqrt(30) * 1e-12],
+    [1e-9, 1.5e-12, 0.0, 1.5e-12, 1e-12, 0.0, 2e-12, 0.0, 2e-12, 0.5e-12, math.sqrt(7.5) * 1e-12],
+]
 
 
-def garbled_copy(tmp_path, index, old, new):
+def raw_text(scale):
+    """An ngspice ASCII raw file of a .noise run at FREQUENCIES, in the form that the noise bench reads."""
+    lines = ["Title: dco noise currents at the bias points of one cycle",
+             "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(RAW_NAMES) + 1}", f"No. Points: {len(FREQUENCIES)}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(RAW_NAMES, start=1)]
+    lines.append("Values:")
+    for point, (frequency, values) in enumerate(zip(FREQUENCIES, RAW_FIRST_POINT)):
+        lines.append(f" {point}\t{frequency:.15e}")
+        for index, value in enumerate(values):
+            lines.append(f"\t{(value if index == 0 else scale * value):.15e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def raw_cases(tmp_path):
     paths = []
-    for number, path in enumerate(RAW_CASES):
-        text = case_text(os.path.basename(path))
+    for index in range(2):
+        path = tmp_path / f"noise_tank_point{index}.raw"
+        path.write_text(raw_text(1 + index))
+        paths.append(str(path))
+    return paths
+
+
+def garbled_copy(tmp_path, raw_cases, index, old, new):
+    paths = []
+    for number, path in enumerate(raw_cases):
+        with open(path) as handle:
+            text = handle.read()
         if number == index:
             assert old in text
             text = text.replace(old, new, 1)
-        copy = tmp_path / os.path.basename(path)
+        copy = tmp_path / ("garbled_" + os.path.basename(path))
         copy.write_text(text)
         paths.append(str(copy))
     return paths
 
 
-def test_noise_spectra_add_devices_by_group():
-    total, flicker = noise.parse_noise(RAW_CASES, FREQUENCIES)
+def test_noise_spectra_add_devices_by_group(raw_cases):
+    total, flicker = noise.parse_noise(raw_cases, FREQUENCIES)
     assert total["core"][0, 0] == pytest.approx(9e-24)
     assert total["core"][1, 0] == pytest.approx(36e-24)
     assert total["core"][0, 1] == pytest.approx(2.25e-24)
@@ -147,33 +185,33 @@ def test_noise_spectra_add_devices_by_group():
     assert np.all(total["varactors"] == 0)
 
 
-def test_missing_noise_file_fails(tmp_path):
+def test_missing_noise_file_fails(tmp_path, raw_cases):
     with pytest.raises(MeasureError):
-        noise.parse_noise([RAW_CASES[0], str(tmp_path / "missing.raw")], FREQUENCIES)
+        noise.parse_noise([raw_cases[0], str(tmp_path / "missing.raw")], FREQUENCIES)
 
 
-def test_noise_that_does_not_add_up_fails(tmp_path):
-    paths = garbled_copy(tmp_path, 1, "\t8.000000000000000e-12\n\t0.0", "\t8.000000000000000e-13\n\t0.0")
-    with pytest.raises(MeasureError):
-        noise.parse_noise(paths, FREQUENCIES)
-
-
-def test_noise_with_a_garbled_value_fails(tmp_path):
-    paths = garbled_copy(tmp_path, 0, "\t2.000000000000000e-12\n", "\tnan\n")
+def test_noise_that_does_not_add_up_fails(tmp_path, raw_cases):
+    paths = garbled_copy(tmp_path, raw_cases, 1, "\t8.000000000000000e-12\n\t0.0", "\t8.000000000000000e-13\n\t0.0")
     with pytest.raises(MeasureError):
         noise.parse_noise(paths, FREQUENCIES)
 
 
-def test_truncated_noise_file_fails(tmp_path):
-    text = case_text("noise_tank_point1.raw")
-    paths = garbled_copy(tmp_path, 1, text[text.index(" 1\t3.2"):], "")
+def test_noise_with_a_garbled_value_fails(tmp_path, raw_cases):
+    paths = garbled_copy(tmp_path, raw_cases, 0, "\t2.000000000000000e-12\n", "\tnan\n")
     with pytest.raises(MeasureError):
         noise.parse_noise(paths, FREQUENCIES)
 
 
-def test_noise_at_other_frequencies_fails():
+def test_truncated_noise_file_fails(tmp_path, raw_cases):
+    text = raw_text(2)
+    paths = garbled_copy(tmp_path, raw_cases, 1, text[text.index(" 1\t3.2"):], "")
     with pytest.raises(MeasureError):
-        noise.parse_noise(RAW_CASES, (1e6, 3.0e9))
+        noise.parse_noise(paths, FREQUENCIES)
+
+
+def test_noise_at_other_frequencies_fails(raw_cases):
+    with pytest.raises(MeasureError):
+        noise.parse_noise(raw_cases, (1e6, 3.0e9))
 
 
 def test_groups_of_device_names():
