@@ -243,7 +243,7 @@ foreach stage 1 2
     break
   end
   if low_up > high_up | low_down > high_down
-    echo "error: the decisions are not monotonic in the lead"
+    echo "error: the decisions are not monotonic in the phase advance of fb"
     set failed = 1
     break
   end

@@ -664,7 +664,7 @@ def detector_flip(rows):
         raise MeasureError("the ramp never changes the detector's decision")
     flips = np.nonzero(early[1:] != early[:-1])[0]
     if flips.size != 1 or early[0]:
-        raise MeasureError("the detector's decisions are not monotonic in the lead")
+        raise MeasureError("the detector's decisions are not monotonic in fb's phase advance")
     return rows[flips[0]][0], rows[flips[0] + 1][0]
 
 
@@ -775,7 +775,7 @@ def detector(workdir, header, netlist, vdd):
 
     Every ramp opens with a cycle far from the decision point, because the
     first decision after the operating point follows the latch's initial state.
-    early turns at a higher lead while the lead climbs than while it falls, so
+    early turns at a larger phase advance of fb while the advance climbs than while it falls, so
     each ramp climbs and falls, and the gap is reported as hysteresis. A
     noiseless run shows no window of random decisions, so the aperture is given
     as the fine step that bounds it.
@@ -835,7 +835,7 @@ def characterise(workdir, header, netlist, vdd, band, code):
     """Noise figures of every block at one corner and one DCO setting, in SI units.
 
     Every figure is an estimate from simulated sensitivities and device noise.
-    detector_offset_s is the lead of fb over ref at the detector's pins at which
+    detector_offset_s is the phase advance of fb on ref at the detector's pins at which
     early turns, the mean of a climbing and a falling ramp; early is 1 above it.
     divider_delay_s runs from the tank's zero crossing that clocks the divider
     to the last rising edge of fb in the kick run. dco_phase_noise holds S_phi(f) = white / f^2 +

@@ -93,7 +93,7 @@ module ctrl_tb;
     if (lead <= -0.5) lead += 1.0;
   endtask
 
-  // Runs a trim at count n near code 180, with the lead set to nudge slip steps when the
+  // Runs a trim at count n near code 180, with fb's starting phase set to nudge slip steps when the
   // trim starts, and checks where the phase ends. The model locks at the held code, so that
   // only the timing of the trim's end is under test.
   task automatic trim_case(input int n, input real nudge);
