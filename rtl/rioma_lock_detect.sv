@@ -1,0 +1,111 @@
+// Lock and loss-of-lock detection over 128-cycle windows in the tracking gear.
+module rioma_lock_detect
+  import rioma_pkg::*;
+(
+  input  logic clk,
+  input  logic reset_n,
+  input  logic active,                        // tracking gear in force
+  input  logic early,                         // falling-edge sample of the detector
+  input  logic [LEVEL_BITS-1:0] integral,
+  input  logic [9:0] edge_count,
+  input  logic [5:0] lock_run,                // equal decisions that spoil a window
+  input  logic [5:0] loss_run,                // equal decisions that lose lock
+  input  logic [3:0] count_tolerance,         // fb edges either side of 256
+
+  output logic edge_clear,                    // window starts with this cycle's edges
+  output logic lock,
+  output logic loss,                          // one-cycle pulse, only after lock
+  output logic drop,                          // the same for a long run
+  output logic rail                           // integrator within an LSB of either end
+);
+
+  logic started;
+  logic [6:0] window_cycle;
+  logic [7:0] early_count;
+  logic [5:0] run;
+  logic long_run;
+  logic good_window;
+  logic early_previous;
+  logic [LEVEL_BITS-1:0] window_start;
+  logic [LEVEL_BITS-1:0] movement;
+  logic window_end;
+  logic count_ok;
+  logic early_ok;
+  logic move_ok;
+  logic [5:0] next_run;
+
+  // WINDOW TESTS
+  assign window_end = started && window_cycle == 7'd0;
+  assign movement = integral > window_start ? integral - window_start : window_start - integral;
+  assign move_ok = movement <= MOVE_LIMIT;
+  assign early_ok = early_count >= 8'(EARLY_LOW) && early_count <= 8'(EARLY_HIGH);
+  assign count_ok = edge_count >= 10'(WINDOW_EDGES) - 10'(count_tolerance)
+                    && edge_count <= 10'(WINDOW_EDGES) + 10'(count_tolerance);
+  assign next_run = (started && early == early_previous) ? (run == 6'h3f ? run : run + 6'd1)
+                                                         : 6'd1;
+  assign edge_clear = active && (!started || window_end);
+  assign rail = integral[LEVEL_BITS-1:FRACTION_BITS] == 8'd0
+                || integral[LEVEL_BITS-1:FRACTION_BITS] == 8'hff;
+
+  // WINDOWS
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      started <= 1'b0;
+      window_cycle <= 7'd0;
+      early_count <= 8'd0;
+      early_previous <= 1'b0;
+      run <= 6'd0;
+      long_run <= 1'b0;
+      good_window <= 1'b0;
+      window_start <= '0;
+      lock <= 1'b0;
+      loss <= 1'b0;
+      drop <= 1'b0;
+    end else if (!active) begin
+      started <= 1'b0;
+      window_cycle <= 7'd0;
+      early_count <= 8'd0;
+      run <= 6'd0;
+      long_run <= 1'b0;
+      good_window <= 1'b0;
+      lock <= 1'b0;
+      loss <= 1'b0;
+      drop <= 1'b0;
+    end else begin
+      started <= 1'b1;
+      window_cycle <= window_cycle + 7'd1;
+      early_previous <= early;
+      run <= next_run;
+      loss <= 1'b0;
+      drop <= 1'b0;
+
+      if (!started || window_end) begin
+        window_start <= integral;
+        early_count <= 8'(early);
+        long_run <= next_run >= lock_run;
+      end else begin
+        early_count <= early_count + 8'(early);
+        if (next_run >= lock_run) long_run <= 1'b1;
+      end
+
+      // Two good windows in a row give lock. After that only a long run, a rail or a wrong
+      // count of fb edges clears it, and only the last two restart the search.
+      if (window_end) begin
+        good_window <= count_ok && early_ok && move_ok && !long_run;
+        if (!lock && good_window && count_ok && early_ok && move_ok && !long_run) lock <= 1'b1;
+        if (lock && !count_ok) begin
+          lock <= 1'b0;
+          loss <= 1'b1;
+        end
+      end
+      if (lock && next_run >= loss_run) begin
+        lock <= 1'b0;
+        drop <= 1'b1;
+      end
+      if (lock && rail) begin
+        lock <= 1'b0;
+        loss <= 1'b1;
+      end
+    end
+
+endmodule
