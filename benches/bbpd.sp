@@ -1,162 +1,123 @@
-Rioma phase detector decisions
+Rioma phase detector decisions through the front end
+.include circuits/frontend.spice
+.include circuits/bias.spice
 
-.param per=10n
-.param t0=2n
-.param tclk=200p
-.param tdata=30p
-.param lead=5p
-.param skew=0
-.param trise={t0+tclk/2-tdata/2+skew}
+.param fref=100meg
+.param vcm={vdd/2}
 
 .options method=trap
 
-* SUPPLY
+* SUPPLIES AND BIAS
+* The bias cell has its own supply, so that i(vdd) is the front end's alone.
 vdd vdd 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+xbias vdd_bias ib_rx ib_spare_dco ib_spare_div vdd_bias 0 bias
 
-* REFERENCE CLOCK
-vck cks 0 pulse(0 {vdd} {t0} {tclk} {tclk} {per/2-tclk} {per})
-rck cks clk 150
-cwire_clk clk 0 15f
+* BOARD SOURCE
+vref_p src_p 0 dc {vcm} sin({vcm} 0.2 {fref})
+vref_n src_n 0 dc {vcm} sin({vcm} -0.2 {fref})
+rboard_p src_p refp 50
+rboard_n src_n refn 50
 
 * DIVIDER OUTPUTS
-* fb leads ref by lead in the first cycle of each pair and lags it by lead in the second
-vd ds 0 pwl(0 0 {trise-lead} 0 {trise-lead+tdata} {vdd} {trise+per/2} {vdd} {trise+per/2+tdata} 0
-+ {trise+per+lead} 0 {trise+per+lead+tdata} {vdd} {trise+1.5*per} {vdd} {trise+1.5*per+tdata} 0 {2*per} 0) r=0
-vdb dbs 0 pwl(0 {vdd} {trise-lead} {vdd} {trise-lead+tdata} 0 {trise+per/2} 0 {trise+per/2+tdata} {vdd}
-+ {trise+per+lead} {vdd} {trise+per+lead+tdata} 0 {trise+1.5*per} 0 {trise+1.5*per+tdata} {vdd} {2*per} {vdd}) r=0
+* Edges are written by the control section once ref's own crossings are known.
+vd ds 0 pwl(0 0 1 0)
+vdb dbs 0 pwl(0 {vdd} 1 {vdd})
 rd ds d 300
 rdb dbs db 300
-cwire_d d 0 20f
-cwire_db db 0 20f
+cwire_d d 0 20f    $ wire estimate
+cwire_db db 0 20f    $ wire estimate
 
-* DETECTOR
-xpd clk d db early vdd 0 bbpd
+* FRONT END
+xfront refp refn d db early ref ib_rx vdd 0 frontend
+cwire_ref ref 0 10f    $ wire estimate
+clogic_ref ref 0 5f
 clogic_early early 0 5f
 
 .control
 set num_threads=1
 set failed = 0
-set checked = ( 3 4 5 6 )
+set period = 10e-9
+set edge = 30e-12
+* Steps of 2 ps moved no turning point by more than 0.05 ps against 0.5 ps steps at tt.
+set step = 2e-12
 
-* PIN SKEW
-tran 0.5p 65n 0 0.5p
-let vth = v(vdd)[0]/2
-set vth = $&vth
-let error = 0
-foreach k $checked
-  let t_cks = -1
-  let t_ds = -1
-  let t_ck = -1
-  let t_d = -1
-  meas tran t_cks when v(cks)=$vth rise=$k > /dev/null
-  meas tran t_ds when v(ds)=$vth rise=$k > /dev/null
-  meas tran t_ck when v(clk)=$vth rise=$k > /dev/null
-  meas tran t_d when v(d)=$vth rise=$k > /dev/null
-  if t_cks < 0 | t_ds < 0 | t_ck < 0 | t_d < 0
-    echo "error: an edge of cycle $k was not found"
-    set failed = 1
-  end
-  let error = error + ((t_ck - t_d) - (t_cks - t_ds))/4
-end
-set skew = $&error
-alterparam skew = $skew
-
-* DECISIONS
-* Each lead runs six cycles and judges the last four, where early must alternate.
-set resolution = 0
-set resolved = 1
-foreach lead 5 2 1 0.5
-  let lead_s = $lead*1e-12
-  set lead_s = $&lead_s
-  alterparam lead = $lead_s
-  reset
-  tran 0.5p 65n 0 0.5p
-  let errors = 0
-  let worst_delay = 0
-  let worst_skew = 0
-  foreach k $checked
-    let t_ck = -1
-    let t_d = -1
-    meas tran t_ck when v(clk)=$vth rise=$k > /dev/null
-    meas tran t_d when v(d)=$vth rise=$k > /dev/null
-    if t_ck < 0 | t_d < 0
-      echo "error: an edge of cycle $k was not found"
-      set failed = 1
-      let t_ck = 0
-    end
-    let lead_pin = t_ck - t_d
-    let worst_skew = max(worst_skew, abs(abs(lead_pin) - $lead_s))
-    let t_sample = t_ck + 4.8n
-    let early_sampled = -1
-    meas tran early_sampled find v(early) at=$&t_sample > /dev/null
-    let t_before = t_ck - 0.2n
-    let early_before = -1
-    meas tran early_before find v(early) at=$&t_before > /dev/null
-    if early_sampled < 0 | early_before < 0
-      echo "error: early was not sampled in cycle $k"
-      set failed = 1
-    end
-    if (lead_pin > 0) ne (early_sampled > $vth)
-      let errors = errors + 1
-    end
-    if (early_before > $vth) ne (early_sampled > $vth)
-      let t_q = -1
-      meas tran t_q when v(early)=$vth cross=1 td=$&t_ck > /dev/null
-      let worst_delay = max(worst_delay, t_q - t_ck)
-    end
-  end
-  if worst_skew > 0.2e-12
-    echo "error: pin leads are off their target by up to $&worst_skew s"
-    set failed = 1
-  end
-  if $lead = 5
-    set sign_errors = $&errors
-    set delay = $&worst_delay
-    let supply_current = 1
-    meas tran supply_current avg i(vdd) from=20n to=60n > /dev/null
-    if supply_current >= 0
-      echo "error: supply current was not measured"
-      set failed = 1
-    end
-    let power = -1e6*supply_current*2*$vth
-    set power = $&power
-  end
-  if errors > 0
-    set resolved = 0
-  end
-  if $resolved = 1
-    set resolution = $lead
-  end
-end
-
-* HYSTERESIS
-* Each ramp opens with a cycle 12 ps away, so that every turning point is reached from a known decision.
-* The ramps run at a 3 ns period to keep the bench short, and early is read just before the next clock.
-* Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
-let top = 2*$vth
+* PIN AMPLITUDE
+op
+let half = v(vdd)/2
+set vcm = $&half
+set vth = $&half
+let top = v(vdd)
 set top = $&top
-set ramp_period = 3e-9
-set ramp_first = 2e-9
-let ramp_width = $ramp_period/2 - 200e-12
-alter @vck[pulse] = [ 0 $top $ramp_first 200e-12 200e-12 $&ramp_width $ramp_period ]
+let vp = $vcm + 0.05
+let vn = $vcm - 0.05
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+let amplitude = 0.02/(v(refp) - v(refn))
+let amplitude_n = -amplitude
+alter @vref_p[sin] = [ $vcm $&amplitude 100e6 ]
+alter @vref_n[sin] = [ $vcm $&amplitude_n 100e6 ]
+alter vref_p dc = $vcm
+alter vref_n dc = $vcm
+
+* REFERENCE AND PIN TIMING
+* fb rises with ref's second edge by the source's own timing, which gives ref's crossing and the
+* delay from the source to the d pin.
+set first = 10.6e-9
+let rise = $first - $edge/2
+let rise_end = rise + $edge
+let fall = rise + $period/2
+let fall_end = fall + $edge
+alter @vd[pwl] = [ 0 0 $&rise 0 $&rise_end $top $&fall $top $&fall_end 0 ]
+alter @vdb[pwl] = [ 0 $top $&rise $top $&rise_end 0 $&fall 0 $&fall_end $top ]
+let stop = $first + 2n
+tran 1p $&stop 0 $step
+let t_ref = -1
+let t_ds = -1
+let t_d = -1
+meas tran t_ref when v(ref)=$vth rise=2 > /dev/null
+meas tran t_ds when v(ds)=$vth rise=1 > /dev/null
+meas tran t_d when v(d)=$vth rise=1 > /dev/null
+if t_ref < 0 | t_ds < 0 | t_d < 0
+  echo "error: ref or the d pin has no edge in the timing run"
+  set failed = 1
+end
+set first = $&t_ref
+let skew = t_ds - t_d
+set skew = $&skew
+let ref_delay = t_ref - $period
+set ref_delay = $&ref_delay
+
+* LEAD RAMPS
+* Each ramp opens with a cycle 12 ps away, so that every turning point is reached from a known
+* decision. The first stage brackets the turning points and judges the decisions at 5 ps and more;
+* the second places its leads 0.25 ps apart around them, on ref's crossings from the first, because
+* ref settles by about 1 ps over its first cycles. early is read just before the next edge of ref,
+* and its delay is not taken in a ramp's first cycle, which starts from the latch's operating point.
+* Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
 set low_up = -100
 set high_up = 100
 set low_down = -100
 set high_down = 100
 set turn_up = 0
 set turn_down = 0
+set sign_errors = 0
+set wrong_lead = 0
+set delay = 0
+set power = 0
 foreach stage 1 2
 
   * LEADS OF THIS STAGE
   if $stage = 1
-    set up_leads = ( -8 -6 -4 -2 0 2 4 6 8 )
-    set down_leads = ( 8 6 4 2 0 -2 -4 -6 -8 )
+    set up_leads = ( -8 -5 -3 -1 1 3 5 8 )
+    set down_leads = ( 8 5 3 1 -1 -3 -5 -8 )
   else
     set up_leads = ( )
     set down_leads = ( )
-    foreach step -0.875 -0.625 -0.375 -0.125 0.125 0.375 0.625 0.875
-      let lead_up = $turn_up + $step
-      let lead_down = $turn_down - $step
+    foreach offset -0.875 -0.625 -0.375 -0.125 0.125 0.375 0.625 0.875
+      let lead_up = $turn_up + $offset
+      let lead_down = $turn_down - $offset
       set up_leads = ( $up_leads $&lead_up )
       set down_leads = ( $down_leads $&lead_down )
     end
@@ -168,54 +129,81 @@ foreach stage 1 2
   set data_bar = ( 0 $top )
   let cycle = 0
   foreach lead $ramp_leads
-    let rise = $ramp_first + cycle*$ramp_period + 85e-12 - $lead*1e-12 + $skew
-    let rise_end = rise + 30e-12
-    let fall = rise + $ramp_period/2
-    let fall_end = fall + 30e-12
+    let crossing = $first + cycle*$period
+    if $stage = 2
+      let index = cycle + 1
+      set index = $&index
+      let crossing = $ref_times[$index]
+    end
+    let rise = crossing - $lead*1e-12 - $edge/2 + $skew
+    let rise_end = rise + $edge
+    let fall = rise + $period/2
+    let fall_end = fall + $edge
     set data = ( $data $&rise 0 $&rise_end $top $&fall $top $&fall_end 0 )
     set data_bar = ( $data_bar $&rise $top $&rise_end 0 $&fall 0 $&fall_end $top )
     let cycle = cycle + 1
   end
   alter @vd[pwl] = [ $data ]
   alter @vdb[pwl] = [ $data_bar ]
-  let ramp_stop = $ramp_first + cycle*$ramp_period
-  tran 1p $&ramp_stop 0 1p
+  let ramp_stop = $first + cycle*$period
+  set ramp_stop = $&ramp_stop
+  tran 1p $ramp_stop 0 $step
 
   * DECISIONS AT THE PINS
   let low_up = $low_up
   let high_up = $high_up
   let low_down = $low_down
   let high_down = $high_down
+  let sign_errors = $sign_errors
+  let wrong_lead = $wrong_lead
+  let worst_delay = $delay
   let cycle = 0
   let falling = 0
+  set ref_times = ( )
   foreach lead $ramp_leads
     let cycle = cycle + 1
+    let edge_number = cycle + 1
     if $lead > 11
       let falling = 1
     end
+    let t_ck = -1
+    let t_d = -1
+    meas tran t_ck when v(ref)=$vth rise=$&edge_number > /dev/null
+    meas tran t_d when v(d)=$vth rise=$&cycle > /dev/null
+    if t_ck < 0 | t_d < 0
+      echo "error: an edge of ramp cycle $&cycle was not found"
+      set failed = 1
+      break
+    end
+    set ref_times = ( $ref_times $&t_ck )
+    let t_sample = t_ck + $period - 0.2e-9
+    let t_before = t_ck - 0.2e-9
+    let early_sampled = -1
+    let early_before = -1
+    meas tran early_sampled find v(early) at=$&t_sample > /dev/null
+    meas tran early_before find v(early) at=$&t_before > /dev/null
+    if early_sampled < 0 | early_before < 0
+      echo "error: early was not sampled in ramp cycle $&cycle"
+      set failed = 1
+      break
+    end
+    if early_sampled > $vth/2 & early_sampled < 1.5*$vth
+      echo "error: early is undecided in ramp cycle $&cycle"
+      set failed = 1
+    end
+    let lead_pin = 1e12*(t_ck - t_d)
+    if (lead_pin > 0) ne (early_sampled > $vth)
+      let wrong_lead = max(wrong_lead, abs(lead_pin))
+      if abs(lead_pin) >= 5
+        let sign_errors = sign_errors + 1
+      end
+    end
+    if cycle > 1 & ((early_before > $vth) ne (early_sampled > $vth))
+      let t_q = -1
+      meas tran t_q when v(early)=$vth cross=1 td=$&t_ck > /dev/null
+      let worst_delay = max(worst_delay, t_q - t_ck)
+    end
     if abs($lead) < 11
-      let t_ck = -1
-      let t_d = -1
-      meas tran t_ck when v(clk)=$vth rise=$&cycle > /dev/null
-      meas tran t_d when v(d)=$vth rise=$&cycle > /dev/null
-      if t_ck < 0 | t_d < 0
-        echo "error: an edge of ramp cycle $&cycle was not found"
-        set failed = 1
-        break
-      end
-      let t_sample = t_ck + $ramp_period - 0.2e-9
-      let early_sampled = -1
-      meas tran early_sampled find v(early) at=$&t_sample > /dev/null
-      if early_sampled < 0
-        echo "error: early was not sampled in ramp cycle $&cycle"
-        set failed = 1
-        break
-      end
-      if early_sampled > $vth/2 & early_sampled < 1.5*$vth
-        echo "error: early is undecided in ramp cycle $&cycle"
-        set failed = 1
-      end
-      let lead_pin = 1e12*(t_ck - t_d)
       if falling = 0
         if early_sampled > $vth
           let high_up = min(high_up, lead_pin)
@@ -235,6 +223,22 @@ foreach stage 1 2
   set high_up = $&high_up
   set low_down = $&low_down
   set high_down = $&high_down
+  set sign_errors = $&sign_errors
+  set wrong_lead = $&wrong_lead
+  set delay = $&worst_delay
+
+  * POWER
+  if $stage = 1
+    let supply_current = 1
+    let t_from = $first + $period
+    meas tran supply_current avg i(vdd) from=$&t_from to=$ramp_stop > /dev/null
+    if supply_current >= 0
+      echo "error: supply current was not measured"
+      set failed = 1
+    end
+    let power = -1e3*supply_current*2*$vth
+    set power = $&power
+  end
 
   * TURNING POINTS
   if low_up < -99 | high_up > 99 | low_down < -99 | high_down > 99
@@ -258,18 +262,17 @@ set hysteresis = $&hysteresis
 set offset = $&offset
 
 * FIGURES
+* power_mw is the whole front end's, receiver and detector, with fb toggling.
 if $failed = 0
   let clk_to_q = 1e12*$delay
+  let ref_delay_ps = 1e12*$ref_delay
   echo "sign_errors = $sign_errors"
-  if $sign_errors = 0
-    echo "clk_to_q_ps = $&clk_to_q"
-  end
-  if $resolution > 0
-    echo "resolution_ps = $resolution"
-  end
-  echo "power_uw = $power"
+  echo "clk_to_q_ps = $&clk_to_q"
+  echo "wrong_lead_ps = $wrong_lead"
+  echo "power_mw = $power"
   echo "hysteresis_ps = $hysteresis"
   echo "offset_ps = $offset"
+  echo "ref_delay_ps = $&ref_delay_ps"
 else
   quit 1
 end

@@ -57,11 +57,10 @@ DIVIDER_CHAIN = [
 NODE_CAPACITANCE_FLOOR = 5e-15  # below every switching node of the divider with its wire estimates
 
 # DETECTOR RAMP
-DETECTOR_PERIOD = 3e-9  # early is read 1.35 ns after the clock, past its 1.08 ns delay at slow
-DETECTOR_FIRST = 2e-9
-CLOCK_EDGE = 200e-12
+DETECTOR_PERIOD = REFERENCE_PERIOD  # the receiver's own sine
+REF_DELAY_GUESS = 0.6e-9
 DATA_EDGE = 30e-12
-RAMP_STEP = 1e-12
+RAMP_STEP = 2e-12
 COARSE_LEADS = np.arange(-6e-12, 10.01e-12, 2e-12)
 FINE_CYCLES = 4
 FINE_SPACING = 0.5e-12
@@ -584,7 +583,7 @@ def receiver_jitter(workdir, header, netlist):
     with open(os.path.join(ROOT, "benches", "rx.sp")) as handle:
         bench = handle.read().splitlines()
     lines = ["receiver noise for the noise budget", f".include {header}", f".include {netlist}",
-             f".include {os.path.join(ROOT, 'circuits', 'frontend.spice')}"]
+             *spice.frontend_lines(netlist)]
     lines += [line for line in bench[1:] if not line.lower().startswith(".include circuits/")]
     return receiver_figures(run_deck(workdir, "rx_noise", lines))
 
@@ -599,60 +598,98 @@ def receiver_figures(text):
 
 # DETECTOR
 
-def detector_ramp_lines(header, netlist, leads, data_path, step):
-    """The detector with fb stepping from lagging to leading ref, one lead a reference cycle."""
-    period = DETECTOR_PERIOD
-    points_d, points_db = ["0 0"], ["0 {vdd}"]
-    for cycle, lead in enumerate(leads):
-        crossing = DETECTOR_FIRST + cycle * period + CLOCK_EDGE / 2
-        rise = crossing - lead - DATA_EDGE / 2
-        fall = rise + period / 2
-        points_d += [f"{rise:.12g} 0", f"{rise + DATA_EDGE:.12g} {{vdd}}", f"{fall:.12g} {{vdd}}",
-                     f"{fall + DATA_EDGE:.12g} 0"]
-        points_db += [f"{rise:.12g} {{vdd}}", f"{rise + DATA_EDGE:.12g} 0", f"{fall:.12g} 0",
-                      f"{fall + DATA_EDGE:.12g} {{vdd}}"]
-    stop = DETECTOR_FIRST + len(leads) * period
+def frontend_deck(title, header, netlist, data_points, data_bar_points):
+    """The front end with the board sine at 800 mVpp and fb from a source through its wire."""
     return [
-        "phase detector lead ramp",
+        title,
         f".include {header}",
         f".include {netlist}",
+        *spice.frontend_lines(netlist),
         "vdd vdd 0 {vdd}",
-        f"vck cks 0 pulse(0 {{vdd}} {DETECTOR_FIRST:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g}"
-        f" {period / 2 - CLOCK_EDGE:g} {period:g})",
-        "rck cks clk 150",
-        "cwire_clk clk 0 15f",
-        f"vd ds 0 pwl({' '.join(points_d)})",
-        f"vdb dbs 0 pwl({' '.join(points_db)})",
+        "vdd_bias vdd_bias 0 {vdd}",
+        "xbias vdd_bias ib_rx ib_spare_dco ib_spare_div vdd_bias 0 bias",
+        "vref_p src_p 0 dc {vdd/2} sin({vdd/2} 0.2 100meg)",
+        "vref_n src_n 0 dc {vdd/2} sin({vdd/2} -0.2 100meg)",
+        "rboard_p src_p refp 50",
+        "rboard_n src_n refn 50",
+        f"vd ds 0 pwl({' '.join(data_points)})",
+        f"vdb dbs 0 pwl({' '.join(data_bar_points)})",
         "rd ds d 300",
         "rdb dbs db 300",
         "cwire_d d 0 20f",
         "cwire_db db 0 20f",
-        "xpd clk d db early vdd 0 bbpd",
+        "xfront refp refn d db early ref ib_rx vdd 0 frontend",
+        "cwire_ref ref 0 10f",
+        "clogic_ref ref 0 5f",
         "clogic_early early 0 5f",
         ".options method=trap",
-        f".tran {step:g} {stop:.6g} 0 {step:g}",
+        "* KLU has no noise analysis",
+        ".options sparse",
+    ]
+
+
+PIN_AMPLITUDE = [  # the source amplitude that gives 800 mVpp across the terminated pins
+    "op",
+    "let half = v(vdd)/2",
+    "set vcm = $&half",
+    "let vp = $vcm + 0.05",
+    "let vn = $vcm - 0.05",
+    "alter vref_p dc = $&vp",
+    "alter vref_n dc = $&vn",
+    "op",
+    "let amplitude = 0.02/(v(refp) - v(refn))",
+    "let amplitude_n = -amplitude",
+    "alter @vref_p[sin] = [ $vcm $&amplitude 100e6 ]",
+    "alter @vref_n[sin] = [ $vcm $&amplitude_n 100e6 ]",
+    "alter vref_p dc = $vcm",
+    "alter vref_n dc = $vcm",
+]
+
+
+def data_edges(crossings, leads, skew):
+    """PWL points of d and db: fb rises lead before each of ref's crossings at the d pin."""
+    points_d, points_db = ["0 0"], ["0 {vdd}"]
+    for crossing, lead in zip(crossings, leads):
+        rise = crossing - lead - DATA_EDGE / 2 + skew
+        fall = rise + DETECTOR_PERIOD / 2
+        points_d += [f"{rise:.12g} 0", f"{rise + DATA_EDGE:.12g} {{vdd}}", f"{fall:.12g} {{vdd}}",
+                     f"{fall + DATA_EDGE:.12g} 0"]
+        points_db += [f"{rise:.12g} {{vdd}}", f"{rise + DATA_EDGE:.12g} 0", f"{fall:.12g} 0",
+                      f"{fall + DATA_EDGE:.12g} {{vdd}}"]
+    return points_d, points_db
+
+
+def detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, step, nodes):
+    """The front end with fb stepping through leads on ref, one lead a reference cycle."""
+    points_d, points_db = data_edges(crossings, leads, skew)
+    stop = crossings[len(leads) - 1] + DETECTOR_PERIOD / 2
+    saved = " ".join(f"v({node})" for node in nodes)
+    return frontend_deck("phase detector lead ramp", header, netlist, points_d, points_db) + [
         ".control",
         "set num_threads=1",
-        "run",
-        f"wrdata {data_path} v(clk) v(d) v(early) v(xpd.dpb) v(xpd.dp) v(xpd.ckb) v(xpd.ck)",
+        *PIN_AMPLITUDE,
+        f"tran {step:g} {stop + DETECTOR_PERIOD / 2:.6g} 0 {step:g}",
+        f"wrdata {data_path} v(ref) v(d) v(ds) v(early) {saved}",
         ".endc",
         ".end",
     ]
 
 
-def detector_decisions(time, waves, vdd, cycles):
-    """Lead of fb over ref at the detector's pins, and early, for each ramp cycle."""
+def detector_decisions(time, waves, vdd, crossings):
+    """Lead of fb over ref at the detector's pins, and early, for the cycle of each ref crossing."""
     level = vdd / 2
-    clocks = measure.crossings(time, waves["clk"], level, "rise")
+    clocks = measure.crossings(time, waves["ref"], level, "rise")
     datas = measure.crossings(time, waves["d"], level, "rise")
-    if clocks.size != cycles or datas.size != cycles:
-        raise MeasureError(f"the ramp shows {clocks.size} clock and {datas.size} data edges for {cycles} cycles")
     rows = []
-    for clock_edge, data_edge in zip(clocks, datas):
-        sample = np.interp(clock_edge + 0.45 * DETECTOR_PERIOD, time, waves["early"])
+    for nominal in crossings:
+        clock = clocks[np.abs(clocks - nominal) < DETECTOR_PERIOD / 4]
+        data = datas[np.abs(datas - nominal) < DETECTOR_PERIOD / 4]
+        if clock.size != 1 or data.size != 1:
+            raise MeasureError(f"the ramp shows {clock.size} ref and {data.size} d edges near {nominal:.6g} s")
+        sample = np.interp(clock[0] + 0.45 * DETECTOR_PERIOD, time, waves["early"])
         if level / 2 < sample < 1.5 * level:
-            raise MeasureError(f"early is undecided ({sample:.3g} V) at {clock_edge:.6g} s")
-        rows.append((clock_edge - data_edge, bool(sample > level)))
+            raise MeasureError(f"early is undecided ({sample:.3g} V) at {clock[0]:.6g} s")
+        rows.append((clock[0] - data[0], bool(sample > level)))
     return rows
 
 
@@ -668,34 +705,51 @@ def detector_flip(rows):
     return rows[flips[0]][0], rows[flips[0] + 1][0]
 
 
-DETECTOR_STAGES = [  # output node, driving source, output rises with the source, own devices
-    ("dpb", "vd", False, ("xdp1n", "xdp1p")),
-    ("dp", "vd", True, ("xdp2n", "xdp2p")),
-    ("ckb", "vck", False, ("xck1n", "xck1p")),
-    ("ck", "vck", True, ("xck2n", "xck2p")),
+DETECTOR_STAGES = [  # output node, driving source, output rises with the source
+    ("dpb", "vd", False),
+    ("dp", "vd", True),
+    ("ckb", "vref_p", False),
+    ("ck", "vref_p", True),
 ]
 
 
-def detector_noise_lines(header, netlist):
+def detector_view(netlist):
+    """Names of the detector's buffer outputs and of each one's own transistors in the netlist.
+
+    The drawn front end is one flat subcircuit whose nets keep the schematic's names with the
+    hierarchy joined by '_' (xpd/dpb is xpd_dpb); the schematic keeps bbpd as a subcircuit.
+    Own transistors are the ones whose drain or source sits on the stage's output.
+    """
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist: {error}") from error
+    flat = spice.subcircuit(text, "frontend")
+    if flat is not None and any(" xpd_" in f" {line.lower()} " for line in flat):
+        body, node_name, prefix = flat, "xpd_{}", "xfront"
+    else:
+        body, node_name, prefix = spice.subcircuit(text, "bbpd"), "{}", "xfront.xpd"
+        if body is None:
+            raise MeasureError("the netlist holds neither the drawn front end nor the detector")
+    nodes, devices = {}, {}
+    for node, _, _ in DETECTOR_STAGES:
+        net = node_name.format(node)
+        nodes[node] = f"xfront.xpd_{node}" if prefix == "xfront" else f"xfront.xpd.{node}"
+        devices[node] = []
+        for line in body:
+            words = line.lower().split()
+            if len(words) >= 6 and words[0].startswith("x") and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", words[5]) \
+                    and net in (words[1], words[3]):
+                devices[node].append(f"{prefix}.{words[0]}")
+        if not devices[node]:
+            raise MeasureError(f"no transistor drives the detector's {node}")
+    return nodes, devices
+
+
+def detector_noise_lines(header, netlist, nodes):
     """Each input buffer stage held at its switching point in turn, with .noise at its output."""
-    lines = [
-        "phase detector input buffer noise",
-        f".include {header}",
-        f".include {netlist}",
-        "vdd vdd 0 {vdd}",
-        "vck cks 0 dc 0 ac 1",
-        "rck cks clk 150",
-        "cwire_clk clk 0 15f",
-        "vd ds 0 dc 0 ac 1",
-        "vdb dbs 0 dc {vdd}",
-        "rd ds d 300",
-        "rdb dbs db 300",
-        "cwire_d d 0 20f",
-        "cwire_db db 0 20f",
-        "xpd clk d db early vdd 0 bbpd",
-        "clogic_early early 0 5f",
-        "* KLU has no noise analysis",
-        ".options sparse",
+    lines = frontend_deck("phase detector input buffer noise", header, netlist, ["0 0"], ["0 {vdd}"]) + [
         ".control",
         "set num_threads=1",
         "op",
@@ -703,18 +757,26 @@ def detector_noise_lines(header, netlist):
         "let top = v(vdd)",
         "set half = $&half",
         "set top = $&top",
+        "let pin_low = $half - 0.1",
+        "let pin_high = $half + 0.1",
+        "set pin_low = $&pin_low",
+        "set pin_high = $&pin_high",
     ]
-    for node, source, rising, _ in DETECTOR_STAGES:
+    for node, source, rising in DETECTOR_STAGES:
         high_side, low_side = ("high", "low") if rising else ("low", "high")
+        # The data path is held by d's own source, the clock path by the pins through the receiver.
+        low, high = ("0", "$top") if source == "vd" else ("$pin_low", "$pin_high")
         lines += [
-            "set low = 0",
-            "set high = $top",
-            "repeat 36",
+            "alter vd dc = 0",
+            "alter vref_p dc = $half",
+            f"set low = {low}",
+            f"set high = {high}",
+            "repeat 40",
             "  let middle = ($low + $high)/2",
             "  set middle = $&middle",
             f"  alter {source} dc = $middle",
             "  op",
-            f"  if v(xpd.{node}) > $half",
+            f"  if v({nodes[node]}) > $half",
             f"    set {high_side} = $middle",
             "  else",
             f"    set {low_side} = $middle",
@@ -722,10 +784,10 @@ def detector_noise_lines(header, netlist):
             "  destroy all",
             "end",
             "op",
-            f"let held = v(xpd.{node}) - $half",
+            f"let held = v({nodes[node]}) - $half",
             f"echo stage {node}",
             "print held",
-            f"noise v(xpd.{node}) {source} dec 20 1e4 1e11 1",
+            f"noise v({nodes[node]}) {source} dec 20 1e4 1e11 1",
             "print all",
             "destroy all",
         ]
@@ -733,36 +795,64 @@ def detector_noise_lines(header, netlist):
     return lines
 
 
-def stage_noise(text):
+def stage_noise(text, devices):
     """Integrated output noise (V rms) of each buffer stage's own devices, from the noise deck's log."""
     blocks = re.split(r"^stage (\S+)\s*$", text, flags=re.MULTILINE)
     found = {}
     for position in range(1, len(blocks) - 1, 2):
         found[blocks[position]] = printed_values(blocks[position + 1])
     result = {}
-    for node, _, _, devices in DETECTOR_STAGES:
+    for node, _, _ in DETECTOR_STAGES:
         values = found.get(node)
         if values is None or "held" not in values or "onoise_total" not in values:
             raise MeasureError(f"the noise deck gave no result for the detector's {node}")
         if abs(values["held"]) > 0.01:
             raise MeasureError(f"the detector's {node} was not held at its switching point")
-        power = 0.0
-        for name, value in values.items():
-            parts = name.split(".")
-            if (name.startswith("onoise_total.m.xpd.") and len(parts) == 5 and parts[3] in devices
-                    and parts[4].startswith("msky130")):
-                power += value ** 2
+        own = re.compile("onoise_total\\.m\\.(" + "|".join(re.escape(name) for name in devices[node])
+                         + ")\\.msky130_fd_pr__[np]fet_\\w+$")
+        power = sum(value ** 2 for name, value in values.items() if own.match(name))
         if not power > 0 or not math.isfinite(power):
             raise MeasureError(f"no device noise at the detector's {node}")
         result[node] = math.sqrt(power)
     return result
 
 
-def detector_ramp(workdir, name, header, netlist, vdd, leads, step):
+def detector_timing(workdir, header, netlist, vdd):
+    """ref's crossing in its second cycle, and the delay from d's source to its pin."""
+    guess = DETECTOR_PERIOD + REF_DELAY_GUESS
+    points_d, points_db = data_edges([guess], [0.0], 0.0)
+    data_path = fresh(os.path.join(workdir, "detector_timing.txt"))
+    lines = frontend_deck("phase detector timing", header, netlist, points_d, points_db) + [
+        ".control",
+        "set num_threads=1",
+        *PIN_AMPLITUDE,
+        f"tran {RAMP_STEP:g} {guess + 2e-9:.6g} 0 {RAMP_STEP:g}",
+        f"wrdata {data_path} v(ref) v(d) v(ds)",
+        ".endc",
+        ".end",
+    ]
+    run_deck(workdir, "detector_timing", lines)
+    time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds"])
+    level = vdd / 2
+    refs = measure.crossings(time, waves["ref"], level, "rise")
+    refs = refs[refs > DETECTOR_PERIOD / 2]
+    sources = measure.crossings(time, waves["ds"], level, "rise")
+    pins = measure.crossings(time, waves["d"], level, "rise")
+    if refs.size != 1 or sources.size != 1 or pins.size != 1:
+        raise MeasureError(f"the timing run shows {refs.size} ref, {sources.size} source and {pins.size} d edges")
+    return float(refs[0]), float(sources[0] - pins[0])
+
+
+def detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, nodes):
     data_path = fresh(os.path.join(workdir, f"{name}.txt"))
-    run_deck(workdir, name, detector_ramp_lines(header, netlist, leads, data_path, step))
-    time, waves = measure.read_wrdata(data_path, ["clk", "d", "early", "dpb", "dp", "ckb", "ck"])
-    return time, waves, detector_decisions(time, waves, vdd, len(leads))
+    stages = [node for node, _, _ in DETECTOR_STAGES]
+    run_deck(workdir, name, detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, RAMP_STEP,
+                                                [nodes[node] for node in stages]))
+    time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds", "early"] + stages)
+    rows = detector_decisions(time, waves, vdd, crossings)
+    refs = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    ref_times = [float(refs[np.argmin(np.abs(refs - crossing))]) for crossing in crossings]
+    return time, waves, rows, ref_times
 
 
 def up_and_down(leads):
@@ -771,27 +861,29 @@ def up_and_down(leads):
 
 
 def detector(workdir, header, netlist, vdd):
-    """Offset, hysteresis and input buffer jitter of the detector from lead ramps.
+    """Offset, hysteresis and input buffer jitter of the detector from lead ramps on the front end.
 
-    Every ramp opens with a cycle far from the decision point, because the
-    first decision after the operating point follows the latch's initial state.
-    early turns at a larger phase advance of fb while the advance climbs than while it falls, so
-    each ramp climbs and falls, and the gap is reported as hysteresis. A
-    noiseless run shows no window of random decisions, so the aperture is given
-    as the fine step that bounds it.
+    ref comes from the receiver on the board sine. Every ramp opens with a cycle far from the
+    decision point, because the first decision after the operating point follows the latch's
+    initial state. early turns at a larger phase advance of fb while the advance climbs than while
+    it falls, so each ramp climbs and falls, and the gap is reported as hysteresis. ref settles by
+    about 1 ps over its first cycles, so the fine ramp is placed on the coarse ramp's own ref
+    crossings. A noiseless run shows no window of random decisions, so the aperture is given as
+    the fine step that bounds it.
     """
+    nodes, devices = detector_view(netlist)
+    first, skew = detector_timing(workdir, header, netlist, vdd)
     count = len(COARSE_LEADS)
     leads = up_and_down(COARSE_LEADS)
-    _, _, rows = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, leads, RAMP_STEP)
+    crossings = first + DETECTOR_PERIOD * np.arange(len(leads))
+    _, _, rows, ref_times = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, crossings, leads, skew,
+                                          nodes)
     coarse = (rows[1:count + 1], rows[count + 2:])
-    centres = []
-    for part, sources in zip(coarse, (leads[1:count + 1], leads[count + 2:])):
-        low, high = detector_flip(part)
-        source = {lead: source for (lead, _), source in zip(part, sources)}
-        centres.append(0.5 * (source[low] + source[high]))
+    centres = [0.5 * sum(detector_flip(part)) for part in coarse]
     offsets = FINE_SPACING * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
     leads = np.concatenate([[-RESET_LEAD], centres[0] + offsets, [RESET_LEAD], centres[1] + offsets[::-1]])
-    time, waves, rows = detector_ramp(workdir, "detector_fine", header, netlist, vdd, leads, RAMP_STEP)
+    time, waves, rows, _ = detector_ramp(workdir, "detector_fine", header, netlist, vdd, ref_times[:len(leads)],
+                                         leads, skew, nodes)
     climbing = 0.5 * sum(detector_flip(coarse[0] + rows[1:FINE_CYCLES + 1]))
     falling = 0.5 * sum(detector_flip(coarse[1] + rows[FINE_CYCLES + 2:]))
     offset = 0.5 * (climbing + falling)
@@ -799,9 +891,9 @@ def detector(workdir, header, netlist, vdd):
 
     # own noise of each buffer stage over its own slope
     level = vdd / 2
-    voltages = stage_noise(run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist)))
+    voltages = stage_noise(run_deck(workdir, "detector_noise", detector_noise_lines(header, netlist, nodes)), devices)
     variance = 0.0
-    for node, _, rising, _ in DETECTOR_STAGES:
+    for node, _, rising in DETECTOR_STAGES:
         edge = "rise" if rising else "fall"
         edges = measure.crossings(time, waves[node], level, edge)
         if edges.size == 0:

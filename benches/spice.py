@@ -56,3 +56,31 @@ def run_ngspice(deck_path, log_path, check=check_plain):
         check(result.stdout + result.stderr)
     except MeasureError as error:
         raise MeasureError(f"{error}, see {log_path}") from error
+
+
+# FRONT END
+
+def subcircuit(text, name):
+    """Lines of a subcircuit's body in a netlist's text, or None when it is not there."""
+    lines = text.splitlines()
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].lower().startswith(".ends"):
+                    return lines[start + 1:stop]
+            raise MeasureError(f"subcircuit {name} has no .ends")
+    return None
+
+
+def frontend_lines(netlist):
+    """The front end's schematic include, unless the netlist already holds the block, drawn or not."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist: {error}") from error
+    if subcircuit(text, "frontend") is not None:
+        return []
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return [f".include {os.path.join(root, 'circuits', 'frontend.spice')}"]

@@ -277,15 +277,28 @@ def test_detector_that_never_flips_fails():
 
 def test_detector_decisions_read_leads_at_the_pins():
     period = noise.DETECTOR_PERIOD
-    time = np.arange(0, 2 * period + 0.5e-9, 1e-12)
+    time = np.arange(0, 3 * period, 1e-12)
     clock = np.where((time % period) > 1e-9, 1.8, 0.0)
     data = np.where(((time + 3e-12) % period) > 1e-9, 1.8, 0.0)
-    early = np.where(time > 1.5e-9, 1.8, 0.0)
-    rows = noise.detector_decisions(time, {"clk": clock, "d": data, "early": early}, 1.8, 2)
+    early = np.where(time > period + 1.5e-9, 1.8, 0.0)
+    waves = {"ref": clock, "d": data, "early": early}
+    rows = noise.detector_decisions(time, waves, 1.8, [1e-9 + period, 1e-9 + 2 * period])
     assert rows[0][0] == pytest.approx(3e-12, abs=1e-13)
     assert rows[0][1] and rows[1][1]
+    rows = noise.detector_decisions(time, waves, 1.8, [1e-9])
+    assert not rows[0][1]
     with pytest.raises(MeasureError):
-        noise.detector_decisions(time, {"clk": clock, "d": data, "early": early}, 1.8, 3)
+        noise.detector_decisions(time, waves, 1.8, [1e-9 + period / 2])
+
+
+def test_detector_decisions_with_data_lagging_have_negative_lead():
+    period = noise.DETECTOR_PERIOD
+    time = np.arange(0, 2 * period, 1e-12)
+    clock = np.where((time % period) > 1e-9, 1.8, 0.0)
+    data = np.where(((time - 2e-12) % period) > 1e-9, 1.8, 0.0)
+    rows = noise.detector_decisions(time, {"ref": clock, "d": data, "early": np.zeros_like(time)}, 1.8,
+                                    [1e-9 + period])
+    assert rows[0][0] == pytest.approx(-2e-12, abs=1e-13)
 
 
 # COIL AND NUMBERS
@@ -435,32 +448,98 @@ def test_missing_or_bad_loop_setting_fails(key):
 STAGE_LOG = """stage {node}
 held = {held}
 onoise_total = 3.0e-03
-onoise_total.m.xpd.{first}.msky130_fd_pr__nfet_01v8 = 2.0e-03
-onoise_total.m.xpd.{first}.msky130_fd_pr__nfet_01v8.id = 1.9e-03
-onoise_total.m.xpd.{second}.msky130_fd_pr__pfet_01v8 = 1.0e-03
-onoise_total.m.xpd.{other}.msky130_fd_pr__nfet_01v8 = 5.0e-03
+onoise_total.m.xfront.{first}.msky130_fd_pr__nfet_01v8 = 2.0e-03
+onoise_total.m.xfront.{first}.msky130_fd_pr__nfet_01v8.id = 1.9e-03
+onoise_total.m.xfront.{second}.msky130_fd_pr__pfet_01v8 = 1.0e-03
+onoise_total.m.xfront.{other}.msky130_fd_pr__nfet_01v8 = 5.0e-03
 """
+
+STAGE_DEVICES = {"dpb": ("xm1", "xm2"), "dp": ("xm3", "xm4"), "ckb": ("xm5", "xm6"), "ck": ("xm7", "xm8")}
 
 
 def stage_log(held=1e-6, skip=None):
     text = ""
-    for node, _, _, devices in noise.DETECTOR_STAGES:
+    for node, _, _ in noise.DETECTOR_STAGES:
         if node != skip:
-            text += STAGE_LOG.format(node=node, held=held, first=devices[0], second=devices[1], other="xother")
+            first, second = STAGE_DEVICES[node]
+            text += STAGE_LOG.format(node=node, held=held, first=first, second=second, other="xm19")
     return text
 
 
+def stage_devices():
+    return {node: [f"xfront.{name}" for name in names] for node, names in STAGE_DEVICES.items()}
+
+
 def test_buffer_stage_noise_counts_its_own_devices():
-    voltages = noise.stage_noise(stage_log())
+    voltages = noise.stage_noise(stage_log(), stage_devices())
     for node, *_ in noise.DETECTOR_STAGES:
         assert voltages[node] == pytest.approx(math.sqrt(5e-6))
 
 
+def test_buffer_stage_does_not_take_a_device_whose_name_only_begins_alike():
+    devices = stage_devices()
+    devices["dpb"] = ["xfront.xm1"]
+    text = stage_log().replace("xfront.xm19.", "xfront.xm1x.")
+    assert noise.stage_noise(text, devices)["dpb"] == pytest.approx(2e-3)
+
+
 def test_buffer_stage_missing_or_off_its_threshold_fails():
     with pytest.raises(MeasureError):
-        noise.stage_noise(stage_log(skip="ckb"))
+        noise.stage_noise(stage_log(skip="ckb"), stage_devices())
     with pytest.raises(MeasureError):
-        noise.stage_noise(stage_log(held=0.2))
+        noise.stage_noise(stage_log(held=0.2), stage_devices())
+    devices = stage_devices()
+    devices["ck"] = ["xfront.xm30"]
+    with pytest.raises(MeasureError):
+        noise.stage_noise(stage_log(), devices)
+
+
+# DETECTOR NAMES IN THE NETLIST
+
+FLAT_FRONTEND = """* frontend, extracted
+.subckt frontend inp inn fb fbb early ref ib vdd vss
+XM0 xpd_dpb fb vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 m=1
+XM1 vdd fb xpd_dpb vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 m=1
+XM2 xpd_dp xpd_dpb vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 m=1
+XM3 xpd_dp xpd_dpb vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 m=1
+XM4 xpd_ckb ref vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 m=1
+XM5 xpd_ckb ref vdd vdd sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.15 m=1
+XM6 xpd_ck xpd_ckb vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 m=1
+XM7 xpd_ck xpd_ckb vdd vdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15 m=1
+X8 xpd_dpb vss sky130_fd_pr__cap_mim_m3_1 l=3.31 w=3.31
+.ends frontend
+"""
+
+
+def test_detector_view_of_the_drawn_block(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT_FRONTEND)
+    nodes, devices = noise.detector_view(str(path))
+    assert nodes["dpb"] == "xfront.xpd_dpb"
+    assert devices["dpb"] == ["xfront.xm0", "xfront.xm1"]
+    assert devices["ck"] == ["xfront.xm6", "xfront.xm7"]
+
+
+def test_detector_view_of_the_schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    with open(os.path.join(HERE, "..", "circuits", "bbpd.spice")) as handle:
+        path.write_text(handle.read())
+    nodes, devices = noise.detector_view(str(path))
+    assert nodes["ckb"] == "xfront.xpd.ckb"
+    assert devices["ckb"] == ["xfront.xpd.xck1n", "xfront.xpd.xck1p"]
+    assert devices["dp"] == ["xfront.xpd.xdp2n", "xfront.xpd.xdp2p"]
+
+
+def test_detector_view_without_the_detector_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT_FRONTEND.replace("XM6 xpd_ck ", "XM6 xpd_other ").replace("XM7 xpd_ck ", "XM7 xpd_other "))
+    with pytest.raises(MeasureError):
+        noise.detector_view(str(path))
+    path.write_text(".subckt rx inp inn out ib vdd vss\n.ends rx\n")
+    with pytest.raises(MeasureError):
+        noise.detector_view(str(path))
+    with pytest.raises(MeasureError):
+        noise.detector_view(str(tmp_path / "missing.spice"))
 
 
 # DIVIDER DELAY
