@@ -14,7 +14,20 @@ RTL := rtl/rioma_pkg.sv $(filter-out rtl/rioma_pkg.sv,$(wildcard rtl/*.sv))
 COSIM := build/rtl/rioma_cosim.vvp
 SETTLING := build/rtl/rioma_settling_cosim.vvp
 
-build: $(COSIM) $(SETTLING)
+build: $(COSIM) $(SETTLING) layout
+
+# LAYOUT
+# Magic exits 0 after a script error, so the target checks for the GDS that the script's last
+# step writes.
+.PHONY: layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/frontend.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 
 $(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
 	@mkdir -p build/rtl

@@ -1,0 +1,613 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl
+
+# RECEIVER SIZES (w and l in um, fingers of one w each)
+set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 2
+set ref_w 10;    set ref_l 1;     set ref_nf 1
+set in_w 4;      set in_l 0.15;   set in_nf 120;    set in_units 2
+set load_w 4;    set load_l 0.5;  set load_nf 21
+set copy_w 4;    set copy_l 0.5;  set copy_nf 16
+set mirror_w 2;  set mirror_l 0.5; set mirror_nf 16
+set bufn_w 4;    set bufn_l 0.15; set bufn_nf 5
+set bufp_w 26;   set bufp_l 0.15; set bufp_nf 5
+
+set term_w 16;   set term_l 1.2
+set bias_w 0.35; set bias_l 5
+set cmfb_w 1;    set cmfb_l 3.9
+set degen_w 2;   set degen_l 2
+set fback_w 1;   set fback_l 4
+set decap_w 30;  set decap_l 30
+set band_w 4.7;  set band_l 4.7
+set oband_w 4.7; set oband_l 4.7
+
+# DETECTOR SIZES
+set ck1n_w 2; set ck1p_w 5; set ck2n_w 2; set ck2p_w 4
+set dn_w 1;   set dp_w 2;   set trim_w 3.31
+set sa_tail_w 4; set sa_in_w 2; set latch_w 1
+set logic_n_w 1; set logic_p_w 2
+set pd_l 0.15
+
+# WIRES
+# Supply, bias and tail wires are sized for at most 1 mA per um of metal width. The receiver
+# draws about 2.5 mA, so its supply trunks are 3 um wide.
+set power_width 3.0
+set tail_width 1.5
+set signal_width 0.5
+set trunk_space 0.5
+set bar_max 2.0
+
+set outdir build/layout
+file mkdir $outdir
+cd $outdir
+snap internal
+units internal
+
+# GEOMETRY HELPERS
+proc i {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc read_rects {path layer} {
+    set result {}
+    set inside 0
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {$line eq "<< $layer >>"}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            lappend result [lrange $line 1 4]
+        }
+    }
+    close $handle
+    return $result
+}
+
+proc fixed_bbox {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> x1 y1 x2 y2]} {
+        return [list $x1 $y1 $x2 $y2]
+    }
+
+    # Cells drawn without a guard ring have no fixed box: take the drawn extent.
+    set x1 1000000; set y1 1000000; set x2 -1000000; set y2 -1000000
+    set skip 0
+    foreach line [split $text "\n"] {
+        if {[string match "<< * >>" $line]} {
+            set skip [expr {$line eq "<< checkpaint >>"}]
+        } elseif {!$skip && [string match "rect *" $line]} {
+            lassign [lrange $line 1 4] a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# DEVICE CELLS
+# Each device cell is drawn by the kit's generator, saved, and read back for the places of
+# its contacts.
+proc make_device {cell draw parameters} {
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        cellname create $cell
+        pushstack $cell
+        if {[catch {sky130::${draw}_draw $parameters} message]} {
+            error "$cell: $message"
+        }
+        property gencell $draw
+        property library sky130
+        property parameters $parameters
+        save $cell
+        popstack
+    }
+    return $cell.mag
+}
+
+proc fet_cell {type w l nf} {
+    set cell [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+        [list w $w l $l nf $nf m 1 guard 1 viagl 100 viagr 0 viagt 0 viagb 0]]
+    set path [make_device $cell sky130_fd_pr__$type $parameters]
+    set ring [fixed_bbox $path]
+    lassign $ring rx1 ry1 rx2 ry2
+    set half [i [expr {$w / 2.0}]]
+    set columns {}
+    set top {}
+    set bottom {}
+    foreach r [read_rects $path viali] {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set yc [expr {($y1 + $y2) / 2}]
+        if {abs($xc - $rx1) < 40 || abs($xc - $rx2) < 40 || abs($yc - $ry1) < 40 || abs($yc - $ry2) < 40} {
+            continue
+        }
+        if {$y1 < 0 && $y2 > 0} {
+            lappend columns $xc
+        } elseif {$yc > $half} {
+            lappend top $r
+        } else {
+            lappend bottom $r
+        }
+    }
+    if {[llength $columns] != $nf + 1} {
+        error "$cell: [llength $columns] diffusion columns for $nf fingers"
+    }
+    return [dict create cell $cell kind fet w $half ring $ring \
+        columns [lsort -integer $columns] top $top bottom $bottom \
+        interleaved [expr {[llength $top] < $nf}]]
+}
+
+proc res_cell {type w l} {
+    if {$type eq "res_xhigh_po"} {
+        set draw sky130_fd_pr__res_xhigh_po_0p35
+        set defaults [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults]
+    } elseif {$w >= 5.73} {
+        set draw sky130_fd_pr__res_high_po_5p73
+        set defaults [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
+    } elseif {$w >= 1.41} {
+        set draw sky130_fd_pr__res_high_po_1p41
+        set defaults [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+    } else {
+        set draw sky130_fd_pr__res_high_po_0p69
+        set defaults [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
+    }
+    set cell [string map {. p} "${type}_w${w}_l${l}"]
+    set parameters [dict merge $defaults [list w $w l $l wmin $w wmax $w m 1 nx 1 guard 0]]
+    set path [make_device $cell $draw $parameters]
+    set ends [lsort -index 1 -integer [read_rects $path viali]]
+    if {[llength $ends] != 2} {
+        error "$cell: [llength $ends] resistor ends"
+    }
+    return [dict create cell $cell kind res ring [fixed_bbox $path] ends $ends]
+}
+
+proc cap_cell {w l} {
+    set cell [string map {. p} "cap_mim_w${w}_l${l}"]
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $w l $l nx 1 ny 1]]
+    set path [make_device $cell sky130_fd_pr__cap_mim_m3_1 $parameters]
+    set plate [lindex [read_rects $path mimcapcontact] 0]
+    set x1 1000000; set y1 1000000; set x2 -1000000; set y2 -1000000
+    foreach r [read_rects $path metal3] {
+        set x1 [expr {min($x1, [lindex $r 0])}]
+        set y1 [expr {min($y1, [lindex $r 1])}]
+        set x2 [expr {max($x2, [lindex $r 2])}]
+        set y2 [expr {max($y2, [lindex $r 3])}]
+    }
+    return [dict create cell $cell kind cap ring [fixed_bbox $path] plate $plate \
+        bottom [list $x1 $y1 $x2 $y2]]
+}
+
+# PLACED ELEMENTS
+# An element is placed with its own x mirrored on the right half, so both halves send
+# their wires outward to their own channel.
+proc place {element name xc yc sign} {
+    lassign [dict get $element ring] x1 y1 x2 y2
+    if {$sign > 0} {
+        box values [expr {$xc + $x1}] [expr {$yc + $y1}] [expr {$xc + $x1}] [expr {$yc + $y1}]
+        getcell [dict get $element cell]
+    } else {
+        box values [expr {$xc - $x2}] [expr {$yc + $y1}] [expr {$xc - $x2}] [expr {$yc + $y1}]
+        getcell [dict get $element cell] h
+    }
+    identify $name
+}
+
+proc local_rect {layer placement x1 y1 x2 y2} {
+    lassign $placement xc yc sign
+    rect $layer [expr {$xc + $sign * $x1}] [expr {$yc + $y1}] [expr {$xc + $sign * $x2}] [expr {$yc + $y2}]
+}
+
+# A bar is an m2 wire from an element to its net's trunk: {net y1 y2 xfar} in cell
+# coordinates, where xfar is the bar's end inside the element.
+proc add_bar {net placement y1 y2 xinner} {
+    global bars
+    lassign $placement xc yc sign
+    lappend bars [list $net [expr {$yc + $y1}] [expr {$yc + $y2}] [expr {$xc + $sign * $xinner}] $sign]
+}
+
+proc wire_fet {element placement nets} {
+    lassign $nets drain gate source
+    set half [dict get $element w]
+    set columns [dict get $element columns]
+    set bar [expr {min([i $::bar_max], max(60, ($half * 2 - 70) / 2))}]
+    set drain_bar [list [expr {-$half}] [expr {-$half + $bar}]]
+    set source_bar [list [expr {$half - 10 - $bar}] [expr {$half - 10}]]
+
+    # Source and drain straps
+    foreach {net span first} [list $drain $drain_bar 0 $source $source_bar 1] {
+        lassign $span y1 y2
+        set inner -1000000
+        for {set k $first} {$k < [llength $columns]} {incr k 2} {
+            set x [lindex $columns $k]
+            local_rect via1 $placement [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
+            set inner [expr {max($inner, $x + 26)}]
+        }
+        local_rect metal2 $placement [expr {[lindex $columns 0] - 26}] $y1 $inner $y2
+        add_bar $net $placement $y1 $y2 $inner
+    }
+
+    # Gate straps
+    set pads [lsort -index 0 -integer [dict get $element top]]
+    lassign [lindex $pads 0] px1 py1 px2 py2
+    set gx1 [expr {$px1 - 12}]
+    set gx2 [expr {[lindex $pads end 2] + 12}]
+    set gy1 [expr {$py1 - 6}]
+    set gy2 [expr {$py2 + 6}]
+    if {[dict get $element interleaved]} {
+        set link_x1 [expr {[lindex $columns end] + 60}]
+        set link_x2 [expr {$link_x1 + 46}]
+        set low [lsort -index 0 -integer [dict get $element bottom]]
+        lassign [lindex $low 0] bx1 by1 bx2 by2
+        local_rect metal1 $placement [expr {$bx1 - 12}] [expr {$by1 - 6}] $link_x2 [expr {$by2 + 6}]
+        local_rect metal1 $placement $link_x1 [expr {$by1 - 6}] $link_x2 $gy2
+        set gx2 $link_x2
+    }
+    local_rect metal1 $placement $gx1 $gy1 $gx2 $gy2
+    set yc [expr {($py1 + $py2) / 2}]
+    set xp [expr {($px1 + $px2) / 2}]
+    local_rect via1 $placement [expr {$xp - 26}] [expr {$yc - 26}] [expr {$xp + 26}] [expr {$yc + 26}]
+    local_rect metal2 $placement [expr {$xp - 26}] [expr {$yc - 30}] [expr {$xp + 26}] [expr {$yc + 30}]
+    add_bar $gate $placement [expr {$yc - 30}] [expr {$yc + 30}] [expr {$xp + 26}]
+}
+
+proc wire_res {element placement nets} {
+    foreach end [dict get $element ends] net $nets {
+        lassign $end x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        set half [expr {min([i $::bar_max], $y2 - $y1) / 2}]
+        set xv [expr {$x1 + 52}]
+        if {$x2 - $x1 < 52} {
+            set x1 [expr {($x1 + $x2) / 2 - 26}]
+            set xv [expr {$x1 + 52}]
+        }
+        local_rect via1 $placement $x1 [expr {$yc - $half}] $xv [expr {$yc + $half}]
+        add_bar $net $placement [expr {$yc - $half}] [expr {$yc + $half}] $xv
+    }
+}
+
+# The top plate leaves through an m4 tab and a via3 to an m3 pad outside the bottom plate,
+# so that no via sits under the MIM layer.
+proc wire_cap {element placement nets} {
+    lassign $nets top bottom
+    lassign [dict get $element bottom] mx1 my1 mx2 my2
+    lassign [dict get $element plate] cx1 cy1 cx2 cy2
+
+    set y1 [expr {$my1 + 40}]
+    set y2 [expr {$y1 + 120}]
+    local_rect metal3 $placement [expr {$mx1 - 100}] $y1 [expr {$mx1 + 20}] $y2
+    local_rect via2 $placement [expr {$mx1 - 100}] $y1 [expr {$mx1 - 40}] $y2
+    add_bar $bottom $placement $y1 $y2 [expr {$mx1 - 40}]
+
+    set y2 [expr {$my2 - 40}]
+    set y1 [expr {$y2 - 120}]
+    set pad2 [expr {$mx1 - 80}]
+    set pad1 [expr {$pad2 - 240}]
+    local_rect metal4 $placement $pad1 $y1 [expr {$cx1 + 20}] $y2
+    local_rect metal3 $placement $pad1 $y1 $pad2 $y2
+    local_rect via3 $placement [expr {$pad2 - 80}] [expr {$y1 + 8}] [expr {$pad2 - 8}] [expr {$y2 - 8}]
+    local_rect via2 $placement $pad1 $y1 [expr {$pad1 + 60}] $y2
+    add_bar $top $placement $y1 $y2 [expr {$pad1 + 60}]
+}
+
+# CELL BUILDER
+# rows: {band {left_element left_name left_nets} {right ...}} from the bottom up. Bands are
+# n (p-tap rings to vss), p (n-tap rings to vdd) or plain. Returns the trunks by net.
+proc build_cell {cell rows order} {
+    global bars
+    set bars {}
+    cellname create $cell
+    load $cell
+
+    # Core width
+    set span 0
+    foreach row $rows {
+        set width 400
+        foreach item [lrange $row 1 end] {
+            lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
+            set width [expr {$width + $x2 - $x1 + 300}]
+        }
+        set span [expr {max($span, $width)}]
+    }
+    set left [expr {-$span / 2}]
+    set right [expr {$span / 2}]
+
+    # Rows and bands
+    set y 0
+    set previous ""
+    set strips {}
+    foreach row $rows {
+        set band [lindex $row 0]
+        set height 0
+        foreach item [lrange $row 1 end] {
+            lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        if {$band ne $previous} {
+            if {$previous ne ""} {
+                set y [expr {$y + ($band eq "plain" || $previous eq "plain" ? 400 : 600)}]
+            }
+            if {$band ne "plain"} {
+                lappend strips [list $band [expr {$y - 120}] 0]
+            }
+        } elseif {$band eq "plain"} {
+            set y [expr {$y + 200}]
+        }
+        set yc [expr {$y + $height / 2}]
+        set side 1
+        foreach item [lrange $row 1 end] {
+            lassign $item element name nets
+            lassign [dict get $element ring] x1 y1 x2 y2
+            if {$side > 0} {
+                set xc [expr {$left - $x1}]
+            } else {
+                set xc [expr {$right + $x1}]
+            }
+            set placement [list $xc $yc $side]
+            place $element $name $xc $yc $side
+            wire_[dict get $element kind] $element $placement $nets
+            set side -1
+        }
+        set y [expr {$y + $height}]
+        if {$band ne "plain"} {
+            lset strips end 2 $y
+        }
+        set previous $band
+    }
+    set top_y $y
+
+    # Tap rings to the supplies
+    foreach strip $strips {
+        lassign $strip band y1 y2
+        set net [expr {$band eq "n" ? "vss" : "vdd"}]
+        foreach edge [list $left $right] sign {1 -1} {
+            rect metal1 [expr {$edge - 23}] $y1 [expr {$edge + 23}] $y2
+            rect via1 [expr {$edge - 26}] [expr {$y1 - 60}] [expr {$edge + 26}] [expr {$y1 + 60}]
+            lappend bars [list $net [expr {$y1 - 60}] [expr {$y1 + 60}] [expr {$edge + $sign * 26}] $sign]
+        }
+    }
+
+    # Trunk places, nearest the core first
+    set nets {}
+    foreach bar $bars {
+        set net [lindex $bar 0]
+        set key "$net,[lindex $bar 4]"
+        if {![dict exists $nets $key]} {
+            dict set nets $key [list [lindex $bar 1] [lindex $bar 2]]
+        }
+        lassign [dict get $nets $key] low high
+        dict set nets $key [list [expr {min($low, [lindex $bar 1])}] [expr {max($high, [lindex $bar 2])}]]
+    }
+    set names {}
+    foreach key [dict keys $nets] {
+        set net [lindex [split $key ,] 0]
+        if {[lsearch $names $net] < 0} { lappend names $net }
+    }
+    set ranked {}
+    foreach net $order { if {[lsearch $names $net] >= 0} { lappend ranked $net } }
+    foreach net $names { if {[lsearch $ranked $net] < 0} { lappend ranked $net } }
+
+    set trunks {}
+    foreach sign {1 -1} {
+        set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
+        foreach net $ranked {
+            if {![dict exists $nets "$net,$sign"]} { continue }
+            set width [i [trunk_width $net]]
+            set inner $edge
+            set outer [expr {$edge - $sign * $width}]
+            dict set trunks "$net,$sign" [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
+            set edge [expr {$outer - $sign * [i $::trunk_space]}]
+        }
+    }
+
+    # Links between the two channels below the core
+    set link_y [expr {-1000}]
+    set low_y {}
+    foreach net $ranked {
+        if {[dict exists $trunks "$net,1"] && [dict exists $trunks "$net,-1"]} {
+            set height [expr {$net in {vdd vss} ? 300 : 100}]
+            set y2 $link_y
+            set y1 [expr {$y2 - $height}]
+            set a [dict get $trunks "$net,1"]
+            set b [dict get $trunks "$net,-1"]
+            rect metal2 [lindex $a 0] $y1 [lindex $b 1] $y2
+            foreach t [list $a $b] {
+                rect via2 [expr {[lindex $t 0] + 6}] $y1 [expr {[lindex $t 1] - 6}] $y2
+            }
+            dict set low_y $net $y1
+            set link_y [expr {$y1 - 100}]
+        }
+    }
+    set bottom_y $link_y
+
+    # Bars and trunks
+    foreach bar $bars {
+        lassign $bar net y1 y2 xinner sign
+        lassign [dict get $trunks "$net,$sign"] tx1 tx2
+        if {$sign > 0} {
+            rect metal2 $tx1 $y1 $xinner $y2
+        } else {
+            rect metal2 $xinner $y1 $tx2 $y2
+        }
+        rect via2 [expr {$tx1 + 6}] $y1 [expr {$tx2 - 6}] $y2
+    }
+    set result {}
+    set extent {}
+    foreach key [dict keys $trunks] {
+        lassign [split $key ,] net sign
+        lassign [dict get $trunks $key] tx1 tx2
+        lassign [dict get $nets $key] y1 y2
+        set y1 [expr {$bottom_y}]
+        rect metal3 $tx1 $y1 $tx2 $y2
+        box values $tx1 [expr {$y2 - 60}] $tx2 $y2
+        label $net c metal3
+        dict set result $key [list $tx1 $tx2 $y1]
+        lappend extent $tx1 $tx2
+    }
+    property FIXED_BBOX "[tcl::mathfunc::min {*}$extent] $bottom_y [tcl::mathfunc::max {*}$extent] $top_y"
+    save $cell
+    return $result
+}
+
+proc trunk_width {net} {
+    if {$net in {vdd vss}} { return $::power_width }
+    if {$net in {tail}} { return $::tail_width }
+    return $::signal_width
+}
+
+proc fet {type w l nf} { return [fet_cell $type $w $l $nf] }
+
+# Splits a finger count into units that differ by at most one finger.
+proc split_fingers {nf units} {
+    set result {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend result [expr {$nf / $units + ($k < $nf % $units ? 1 : 0)}]
+    }
+    return $result
+}
+
+# RECEIVER
+set rows {}
+set tail_split [split_fingers $tail_nf $tail_units]
+for {set k 0} {$k < $tail_units} {incr k 2} {
+    set row [list n]
+    foreach j [list $k [expr {$k + 1}]] {
+        if {$j < $tail_units} {
+            lappend row [list [fet nfet_01v8 $tail_w $tail_l [lindex $tail_split $j]] xtail_$j {tail ib vss}]
+        }
+    }
+    lappend rows $row
+}
+lappend rows [list n [list [fet nfet_01v8 $ref_w $ref_l $ref_nf] xref {ib ib vss}]]
+
+# Input pair in a common-centroid quad: each row holds one unit of each side, swapped
+# from row to row.
+set in_split [split_fingers $in_nf $in_units]
+for {set k 0} {$k < $in_units} {incr k} {
+    set unit [fet nfet_01v8_lvt $in_w $in_l [lindex $in_split $k]]
+    set p [list $unit xin_p_$k {n1 inp tail}]
+    set n [list $unit xin_n_$k {n2 inn tail}]
+    lappend rows [expr {$k % 2 ? [list n $n $p] : [list n $p $n]}]
+}
+set unit [fet nfet_01v8 $mirror_w $mirror_l $mirror_nf]
+lappend rows [list n [list $unit xmirror_in {n5 n5 s5}] [list $unit xmirror_out {n3 n5 s3}]]
+lappend rows [list n [list [fet nfet_01v8 $bufn_w $bufn_l $bufn_nf] xbuf_n {out n3 vss}]]
+
+set unit [fet pfet_01v8_lvt $load_w $load_l $load_nf]
+lappend rows [list p [list $unit xload_p {n1 cm vdd}] [list $unit xload_n {n2 cm vdd}]]
+set unit [fet pfet_01v8_lvt $copy_w $copy_l $copy_nf]
+lappend rows [list p [list $unit xcopy_p {n5 n1 vdd}] [list $unit xcopy_n {n3 n2 vdd}]]
+lappend rows [list p [list [fet pfet_01v8 $bufp_w $bufp_l $bufp_nf] xbuf_p {out n3 vdd}]]
+
+set unit [res_cell res_high_po $term_w $term_l]
+lappend rows [list plain [list $unit xterm_p {inp ctr}] [list $unit xterm_n {inn ctr}]]
+set unit [res_cell res_xhigh_po $bias_w $bias_l]
+lappend rows [list plain [list $unit xbias_top {vdd ctr}] [list $unit xbias_bot {ctr vss}]]
+set unit [res_cell res_high_po $cmfb_w $cmfb_l]
+lappend rows [list plain [list $unit xcmfb_p {n1 cm}] [list $unit xcmfb_n {n2 cm}]]
+set unit [res_cell res_high_po $degen_w $degen_l]
+lappend rows [list plain [list $unit xdegen_in {s5 vss}] [list $unit xdegen_out {s3 vss}]]
+lappend rows [list plain [list [res_cell res_high_po $fback_w $fback_l] xfeedback {out n3}]]
+lappend rows [list plain [list [cap_cell $band_w $band_l] xband {n1 n2}] \
+    [list [cap_cell $oband_w $oband_l] xout_band {out vss}]]
+lappend rows [list plain [list [cap_cell $decap_w $decap_l] xctr_decap {ctr vss}]]
+
+set rx_trunks [build_cell rx $rows {inp inn ib out vss vdd tail n1 n2 cm n3 n5}]
+
+# DETECTOR
+proc pair {band type wl wr nets_left nets_right names} {
+    global pd_l
+    set row [list $band [list [fet $type $wl $pd_l 1] [lindex $names 0] $nets_left]]
+    if {$nets_right ne ""} {
+        lappend row [list [fet $type $wr $pd_l 1] [lindex $names 1] $nets_right]
+    }
+    return $row
+}
+set rows {}
+lappend rows [pair n nfet_01v8 $ck1n_w $ck2n_w {ckb clk vss} {ck ckb vss} {xck1n xck2n}]
+lappend rows [pair n nfet_01v8 $dn_w $dn_w {dpb d vss} {dnb db vss} {xdp1n xdn1n}]
+lappend rows [pair n nfet_01v8 $dn_w $dn_w {dp dpb vss} {dn dnb vss} {xdp2n xdn2n}]
+lappend rows [pair n nfet_01v8 $sa_tail_w 0 {s ck vss} "" {xtail}]
+lappend rows [pair n nfet_01v8 $sa_in_w $sa_in_w {x1 dp s} {x2 dn s} {xinp xinn}]
+lappend rows [pair n nfet_01v8 $latch_w $latch_w {outm outp x1} {outp outm x2} {xcrn1 xcrn2}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {set outm vss} {reset outp vss} {xsetn xresetn}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {q reset vss} {qb set vss} {xq1n xqb1n}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {q qb vss} {qb q vss} {xq2n xqb2n}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {early qb vss} {idle q vss} {xoutn xdumn}]
+
+lappend rows [pair p pfet_01v8 $ck1p_w $ck2p_w {ckb clk vdd} {ck ckb vdd} {xck1p xck2p}]
+lappend rows [pair p pfet_01v8 $dp_w $dp_w {dpb d vdd} {dnb db vdd} {xdp1p xdn1p}]
+lappend rows [pair p pfet_01v8 $dp_w $dp_w {dp dpb vdd} {dn dnb vdd} {xdp2p xdn2p}]
+lappend rows [pair p pfet_01v8 $latch_w $latch_w {outm outp vdd} {outp outm vdd} {xcrp1 xcrp2}]
+lappend rows [pair p pfet_01v8 $latch_w $latch_w {outm ck vdd} {outp ck vdd} {xpre1 xpre2}]
+lappend rows [pair p pfet_01v8 $latch_w $latch_w {x1 ck vdd} {x2 ck vdd} {xpre3 xpre4}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {set outm vdd} {reset outp vdd} {xsetp xresetp}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {qtop reset vdd} {qbtop set vdd} {xq1p xqb1p}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {q qb qtop} {qb q qbtop} {xq2p xqb2p}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {early qb vdd} {idle q vdd} {xoutp xdump}]
+set unit [cap_cell $trim_w $trim_w]
+lappend rows [list plain [list $unit xdp_trim {dpb vss}] [list $unit xdn_trim {dnb vss}]]
+
+# The clock input sits outermost in its channel and the data inputs innermost, so that the
+# supply trunks lie between them.
+set pd_trunks [build_cell bbpd $rows {d db vdd vss dp dn dpb dnb ck ckb clk}]
+
+# FRONT END
+cellname create frontend
+load frontend
+set gap [i 6]
+set rx_box [cellname list property rx FIXED_BBOX]
+set pd_box [cellname list property bbpd FIXED_BBOX]
+set rx_x 0
+set pd_x [expr {[lindex $rx_box 2] + $gap - [lindex $pd_box 0]}]
+box values [lindex $rx_box 0] [lindex $rx_box 1] [lindex $rx_box 0] [lindex $rx_box 1]
+getcell rx
+identify xrx
+box values [expr {$pd_x + [lindex $pd_box 0]}] [lindex $pd_box 1] [expr {$pd_x + [lindex $pd_box 0]}] [lindex $pd_box 1]
+getcell bbpd
+identify xpd
+
+# Ports on m4 runs below both cells, the reference away from the detector's data inputs
+set ports {
+    ref   {rx out,1 bbpd clk,1}
+    vdd   {rx vdd,1 bbpd vdd,1}
+    vss   {rx vss,1 bbpd vss,1}
+    inp   {rx inp,1}
+    inn   {rx inn,1}
+    ib    {rx ib,1}
+    fb    {bbpd d,1}
+    fbb   {bbpd db,-1}
+    early {bbpd early,1}
+}
+set y [expr {min([lindex $rx_box 1], [lindex $pd_box 1]) - [i 1]}]
+foreach {net taps} $ports {
+    set height [expr {$net in {vdd vss} ? [i $power_width] : [i 0.6]}]
+    set y2 $y
+    set y1 [expr {$y2 - $height}]
+    set xs {}
+    foreach {cell key} $taps {
+        set trunk [dict get [expr {$cell eq "rx" ? $rx_trunks : $pd_trunks}] $key]
+        set shift [expr {$cell eq "rx" ? $rx_x : $pd_x}]
+        lassign $trunk tx1 tx2 ty
+        set tx1 [expr {$tx1 + $shift}]
+        set tx2 [expr {$tx2 + $shift}]
+        rect metal3 $tx1 $y1 $tx2 $ty
+        rect via3 [expr {$tx1 + 8}] [expr {$y1 + 8}] [expr {$tx2 - 8}] [expr {$y2 - 8}]
+        lappend xs $tx1 $tx2
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - [i 1]}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + [i 1]}]
+    rect metal4 $x1 $y1 $x2 $y2
+    box values $x1 $y1 [expr {$x1 + 60}] $y2
+    label $net c metal4
+    port make
+    set y [expr {$y1 - [i 1]}]
+}
+save frontend
+gds write frontend.gds
+quit -noprompt
