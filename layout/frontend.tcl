@@ -179,7 +179,8 @@ proc cap_cell {w l} {
         set x2 [expr {max($x2, [lindex $r 2])}]
         set y2 [expr {max($y2, [lindex $r 3])}]
     }
-    return [dict create cell $cell kind cap ring [fixed_bbox $path] plate $plate \
+    # The box reaches 3.5 um past the left edge for the top plate's pad.
+    return [dict create cell $cell kind cap ring [fixed_bbox $path] margin 700 plate $plate \
         bottom [list $x1 $y1 $x2 $y2]]
 }
 
@@ -225,35 +226,39 @@ proc wire_fet {element placement nets} {
         set inner -1000000
         for {set k $first} {$k < [llength $columns]} {incr k 2} {
             set x [lindex $columns $k]
-            local_rect via1 $placement [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
-            set inner [expr {max($inner, $x + 26)}]
+            local_rect metal1 $placement [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
+            local_rect via1 $placement [expr {$x - 26}] [expr {$y1 + 6}] [expr {$x + 26}] [expr {$y2 - 6}]
+            set inner [expr {max($inner, $x + 32)}]
         }
         local_rect metal2 $placement [expr {[lindex $columns 0] - 26}] $y1 $inner $y2
         add_bar $net $placement $y1 $y2 $inner
     }
 
     # Gate straps
+    # Both pad rows get a strap, which also gives a lone pad its minimum m1 area. Pads that
+    # alternate between the rows are joined on the inner side.
     set pads [lsort -index 0 -integer [dict get $element top]]
+    set low [lsort -index 0 -integer [dict get $element bottom]]
     lassign [lindex $pads 0] px1 py1 px2 py2
-    set gx1 [expr {$px1 - 12}]
-    set gx2 [expr {[lindex $pads end 2] + 12}]
-    set gy1 [expr {$py1 - 6}]
+    set xp [expr {($px1 + $px2) / 2}]
+    set yc [expr {($py1 + $py2) / 2}]
+    set gx2 [expr {max([lindex $pads end 2] + 12, $xp + 42)}]
+    set bx2 [expr {max([lindex $low end 2] + 12, ([lindex $low 0 0] + [lindex $low 0 2]) / 2 + 42)}]
     set gy2 [expr {$py2 + 6}]
     if {[dict get $element interleaved]} {
         set link_x1 [expr {[lindex $columns end] + 60}]
         set link_x2 [expr {$link_x1 + 46}]
-        set low [lsort -index 0 -integer [dict get $element bottom]]
-        lassign [lindex $low 0] bx1 by1 bx2 by2
-        local_rect metal1 $placement [expr {$bx1 - 12}] [expr {$by1 - 6}] $link_x2 [expr {$by2 + 6}]
-        local_rect metal1 $placement $link_x1 [expr {$by1 - 6}] $link_x2 $gy2
+        local_rect metal1 $placement $link_x1 [expr {[lindex $low 0 1] - 6}] $link_x2 $gy2
         set gx2 $link_x2
+        set bx2 $link_x2
     }
-    local_rect metal1 $placement $gx1 $gy1 $gx2 $gy2
-    set yc [expr {($py1 + $py2) / 2}]
-    set xp [expr {($px1 + $px2) / 2}]
+    lassign [lindex $low 0] lx1 ly1 lx2 ly2
+    local_rect metal1 $placement [expr {min($lx1 - 12, ($lx1 + $lx2) / 2 - 42)}] [expr {$ly1 - 6}] $bx2 [expr {$ly2 + 6}]
+    local_rect metal1 $placement [expr {min($px1 - 12, $xp - 42)}] [expr {$py1 - 6}] $gx2 $gy2
+    local_rect metal1 $placement [expr {$xp - 32}] [expr {$yc - 26}] [expr {$xp + 32}] [expr {$yc + 26}]
     local_rect via1 $placement [expr {$xp - 26}] [expr {$yc - 26}] [expr {$xp + 26}] [expr {$yc + 26}]
-    local_rect metal2 $placement [expr {$xp - 26}] [expr {$yc - 30}] [expr {$xp + 26}] [expr {$yc + 30}]
-    add_bar $gate $placement [expr {$yc - 30}] [expr {$yc + 30}] [expr {$xp + 26}]
+    local_rect metal2 $placement [expr {$xp - 26}] [expr {$yc - 30}] [expr {$xp + 32}] [expr {$yc + 30}]
+    add_bar $gate $placement [expr {$yc - 30}] [expr {$yc + 30}] [expr {$xp + 32}]
 }
 
 proc wire_res {element placement nets} {
@@ -266,8 +271,10 @@ proc wire_res {element placement nets} {
             set x1 [expr {($x1 + $x2) / 2 - 26}]
             set xv [expr {$x1 + 52}]
         }
-        local_rect via1 $placement $x1 [expr {$yc - $half}] $xv [expr {$yc + $half}]
-        add_bar $net $placement [expr {$yc - $half}] [expr {$yc + $half}] $xv
+        local_rect metal1 $placement $x1 [expr {$yc - $half + 14}] $xv [expr {$yc + $half - 14}]
+        local_rect via1 $placement $x1 [expr {$yc - $half + 20}] $xv [expr {$yc + $half - 20}]
+        local_rect metal2 $placement $x1 [expr {$yc - $half + 14}] [expr {$xv + 6}] [expr {$yc + $half - 14}]
+        add_bar $net $placement [expr {$yc - $half + 14}] [expr {$yc + $half - 14}] [expr {$xv + 6}]
     }
 }
 
@@ -280,19 +287,22 @@ proc wire_cap {element placement nets} {
 
     set y1 [expr {$my1 + 40}]
     set y2 [expr {$y1 + 120}]
-    local_rect metal3 $placement [expr {$mx1 - 100}] $y1 [expr {$mx1 + 20}] $y2
-    local_rect via2 $placement [expr {$mx1 - 100}] $y1 [expr {$mx1 - 40}] $y2
-    add_bar $bottom $placement $y1 $y2 [expr {$mx1 - 40}]
+    local_rect metal3 $placement [expr {$mx1 - 120}] $y1 [expr {$mx1 + 20}] $y2
+    local_rect via2 $placement [expr {$mx1 - 110}] [expr {$y1 + 10}] [expr {$mx1 - 40}] [expr {$y2 - 10}]
+    local_rect metal2 $placement [expr {$mx1 - 120}] $y1 [expr {$mx1 - 30}] $y2
+    add_bar $bottom $placement $y1 $y2 [expr {$mx1 - 30}]
 
+    # The pad keeps the MIM's spacing to unrelated m3 (1.34 um).
     set y2 [expr {$my2 - 40}]
     set y1 [expr {$y2 - 120}]
-    set pad2 [expr {$mx1 - 80}]
+    set pad2 [expr {$mx1 - 300}]
     set pad1 [expr {$pad2 - 240}]
-    local_rect metal4 $placement $pad1 $y1 [expr {$cx1 + 20}] $y2
+    local_rect metal4 $placement $pad1 $y1 $cx1 $y2
     local_rect metal3 $placement $pad1 $y1 $pad2 $y2
-    local_rect via3 $placement [expr {$pad2 - 80}] [expr {$y1 + 8}] [expr {$pad2 - 8}] [expr {$y2 - 8}]
-    local_rect via2 $placement $pad1 $y1 [expr {$pad1 + 60}] $y2
-    add_bar $top $placement $y1 $y2 [expr {$pad1 + 60}]
+    local_rect via3 $placement [expr {$pad2 - 90}] [expr {$y1 + 10}] [expr {$pad2 - 10}] [expr {$y2 - 10}]
+    local_rect via2 $placement [expr {$pad1 + 10}] [expr {$y1 + 10}] [expr {$pad1 + 80}] [expr {$y2 - 10}]
+    local_rect metal2 $placement $pad1 $y1 [expr {$pad1 + 90}] $y2
+    add_bar $top $placement $y1 $y2 [expr {$pad1 + 90}]
 }
 
 # CELL BUILDER
@@ -310,7 +320,7 @@ proc build_cell {cell rows order} {
         set width 400
         foreach item [lrange $row 1 end] {
             lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
-            set width [expr {$width + $x2 - $x1 + 300}]
+            set width [expr {$width + $x2 - $x1 + [margin [lindex $item 0]] + 300}]
         }
         set span [expr {max($span, $width)}]
     }
@@ -335,14 +345,15 @@ proc build_cell {cell rows order} {
             if {$band ne "plain"} {
                 lappend strips [list $band [expr {$y - 120}] 0]
             }
-        } elseif {$band eq "plain"} {
-            set y [expr {$y + 200}]
+        } else {
+            set y [expr {$y + ($band eq "plain" ? 400 : 140)}]
         }
         set yc [expr {$y + $height / 2}]
         set side 1
         foreach item [lrange $row 1 end] {
             lassign $item element name nets
             lassign [dict get $element ring] x1 y1 x2 y2
+            set x1 [expr {$x1 - [margin $element]}]
             if {$side > 0} {
                 set xc [expr {$left - $x1}]
             } else {
@@ -366,9 +377,13 @@ proc build_cell {cell rows order} {
         lassign $strip band y1 y2
         set net [expr {$band eq "n" ? "vss" : "vdd"}]
         foreach edge [list $left $right] sign {1 -1} {
-            rect metal1 [expr {$edge - 23}] $y1 [expr {$edge + 23}] $y2
-            rect via1 [expr {$edge - 26}] [expr {$y1 - 60}] [expr {$edge + 26}] [expr {$y1 + 60}]
-            lappend bars [list $net [expr {$y1 - 60}] [expr {$y1 + 60}] [expr {$edge + $sign * 26}] $sign]
+            rect metal1 [expr {$edge - 23}] [expr {$y1 - 100}] [expr {$edge + 23}] $y2
+            rect metal1 [expr {$edge - 26}] [expr {$y1 - 76}] [expr {$edge + 26}] [expr {$y1 - 4}]
+            rect via1 [expr {$edge - 26}] [expr {$y1 - 70}] [expr {$edge + 26}] [expr {$y1 - 10}]
+            lappend bars [list $net [expr {$y1 - 76}] [expr {$y1 - 4}] [expr {$edge + $sign * 32}] $sign]
+        }
+        if {$band eq "p"} {
+            rect nwell [expr {$left - 60}] [expr {$y1 + 60}] [expr {$right + 60}] [expr {$y2 + 60}]
         }
     }
 
@@ -417,7 +432,7 @@ proc build_cell {cell rows order} {
             set b [dict get $trunks "$net,-1"]
             rect metal2 [lindex $a 0] $y1 [lindex $b 1] $y2
             foreach t [list $a $b] {
-                rect via2 [expr {[lindex $t 0] + 6}] $y1 [expr {[lindex $t 1] - 6}] $y2
+                rect via2 [expr {[lindex $t 0] + 10}] $y1 [expr {[lindex $t 1] - 10}] $y2
             }
             dict set low_y $net $y1
             set link_y [expr {$y1 - 100}]
@@ -434,7 +449,7 @@ proc build_cell {cell rows order} {
         } else {
             rect metal2 $xinner $y1 $tx2 $y2
         }
-        rect via2 [expr {$tx1 + 6}] $y1 [expr {$tx2 - 6}] $y2
+        rect via2 [expr {$tx1 + 10}] $y1 [expr {$tx2 - 10}] $y2
     }
     set result {}
     set extent {}
@@ -442,7 +457,8 @@ proc build_cell {cell rows order} {
         lassign [split $key ,] net sign
         lassign [dict get $trunks $key] tx1 tx2
         lassign [dict get $nets $key] y1 y2
-        set y1 [expr {$bottom_y}]
+        set y1 $bottom_y
+        set y2 [expr {$y2 + 20}]
         rect metal3 $tx1 $y1 $tx2 $y2
         box values $tx1 [expr {$y2 - 60}] $tx2 $y2
         label $net c metal3
@@ -452,6 +468,11 @@ proc build_cell {cell rows order} {
     property FIXED_BBOX "[tcl::mathfunc::min {*}$extent] $bottom_y [tcl::mathfunc::max {*}$extent] $top_y"
     save $cell
     return $result
+}
+
+proc margin {element} {
+    if {[dict exists $element margin]} { return [dict get $element margin] }
+    return 0
 }
 
 proc trunk_width {net} {
