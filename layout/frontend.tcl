@@ -2,13 +2,14 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl
 
 # RECEIVER SIZES (w and l in um, fingers of one w each)
-set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 2
+# The strap is the width of a unit's source and drain wires in um.
+set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 2; set tail_strap 1.0
 set ref_w 10;    set ref_l 1;     set ref_nf 1
-set in_w 4;      set in_l 0.15;   set in_nf 120;    set in_units 2
-set load_w 4;    set load_l 0.5;  set load_nf 21
-set copy_w 4;    set copy_l 0.5;  set copy_nf 16
-set mirror_w 2;  set mirror_l 0.5; set mirror_nf 16
-set bufn_w 4;    set bufn_l 0.15; set bufn_nf 5
+set in_w 4;      set in_l 0.15;   set in_nf 120;    set in_units 2;   set in_strap 0.4
+set load_w 4;    set load_l 0.5;  set load_nf 21;                     set load_strap 0.7
+set copy_w 4;    set copy_l 0.5;  set copy_nf 16;                     set copy_strap 0.5
+set mirror_w 2;  set mirror_l 0.5; set mirror_nf 16;                  set mirror_strap 0.5
+set bufn_w 4;    set bufn_l 0.15; set bufn_nf 5;                      set buf_strap 0.8
 set bufp_w 26;   set bufp_l 0.15; set bufp_nf 5
 
 set term_w 16;   set term_l 1.2
@@ -34,7 +35,7 @@ set power_width 3.0
 set tail_width 1.5
 set signal_width 0.5
 set trunk_space 0.5
-set bar_max 2.0
+set strap_min 0.36
 
 set outdir build/layout
 file mkdir $outdir
@@ -216,7 +217,7 @@ proc wire_fet {element placement nets} {
     lassign $nets drain gate source
     set half [dict get $element w]
     set columns [dict get $element columns]
-    set bar [expr {min([i $::bar_max], max(60, ($half * 2 - 70) / 2))}]
+    set bar [expr {max(64, min([i [dict get $element strap]], ($half * 2 - 70) / 2))}]
     set drain_bar [list [expr {-$half}] [expr {-$half + $bar}]]
     set source_bar [list [expr {$half - 10 - $bar}] [expr {$half - 10}]]
 
@@ -265,7 +266,7 @@ proc wire_res {element placement nets} {
     foreach end [dict get $element ends] net $nets {
         lassign $end x1 y1 x2 y2
         set yc [expr {($y1 + $y2) / 2}]
-        set half [expr {min([i $::bar_max], $y2 - $y1) / 2}]
+        set half [expr {min(400, $y2 - $y1) / 2}]
         set xv [expr {$x1 + 52}]
         if {$x2 - $x1 < 52} {
             set x1 [expr {($x1 + $x2) / 2 - 26}]
@@ -306,9 +307,10 @@ proc wire_cap {element placement nets} {
 }
 
 # CELL BUILDER
-# rows: {band {left_element left_name left_nets} {right ...}} from the bottom up. Bands are
-# n (p-tap rings to vss), p (n-tap rings to vdd) or plain. Returns the trunks by net.
-proc build_cell {cell rows order} {
+# rows: {band {left_element left_name left_nets} {right ...}} from the bottom up, with - for
+# an empty left place. Bands are n (p-tap rings to vss), p (n-tap rings to vdd) or plain.
+# twins: nets that trade places between the halves. Returns the trunks by net.
+proc build_cell {cell rows order twins} {
     global bars
     set bars {}
     cellname create $cell
@@ -319,6 +321,7 @@ proc build_cell {cell rows order} {
     foreach row $rows {
         set width 400
         foreach item [lrange $row 1 end] {
+            if {$item eq "-"} { continue }
             lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
             set width [expr {$width + $x2 - $x1 + [margin [lindex $item 0]] + 300}]
         }
@@ -335,6 +338,7 @@ proc build_cell {cell rows order} {
         set band [lindex $row 0]
         set height 0
         foreach item [lrange $row 1 end] {
+            if {$item eq "-"} { continue }
             lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
             set height [expr {max($height, $y2 - $y1)}]
         }
@@ -351,6 +355,10 @@ proc build_cell {cell rows order} {
         set yc [expr {$y + $height / 2}]
         set side 1
         foreach item [lrange $row 1 end] {
+            if {$item eq "-"} {
+                set side -1
+                continue
+            }
             lassign $item element name nets
             lassign [dict get $element ring] x1 y1 x2 y2
             set x1 [expr {$x1 - [margin $element]}]
@@ -407,10 +415,12 @@ proc build_cell {cell rows order} {
     foreach net $order { if {[lsearch $names $net] >= 0} { lappend ranked $net } }
     foreach net $names { if {[lsearch $ranked $net] < 0} { lappend ranked $net } }
 
+    # The right channel takes the mirror image of the left one's order.
+    set mirrored [lmap net $ranked { expr {[dict exists $twins $net] ? [dict get $twins $net] : $net} }]
     set trunks {}
     foreach sign {1 -1} {
         set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
-        foreach net $ranked {
+        foreach net [expr {$sign > 0 ? $ranked : $mirrored}] {
             if {![dict exists $nets "$net,$sign"]} { continue }
             set width [i [trunk_width $net]]
             set inner $edge
@@ -457,7 +467,7 @@ proc build_cell {cell rows order} {
         lassign [split $key ,] net sign
         lassign [dict get $trunks $key] tx1 tx2
         lassign [dict get $nets $key] y1 y2
-        set y1 $bottom_y
+        set y1 [expr {[dict exists $low_y $net] ? $bottom_y : $y1 - 20}]
         set y2 [expr {$y2 + 20}]
         rect metal3 $tx1 $y1 $tx2 $y2
         box values $tx1 [expr {$y2 - 60}] $tx2 $y2
@@ -481,7 +491,9 @@ proc trunk_width {net} {
     return $::signal_width
 }
 
-proc fet {type w l nf} { return [fet_cell $type $w $l $nf] }
+proc fet {type w l nf {strap 0}} {
+    return [dict merge [fet_cell $type $w $l $nf] [list strap [expr {max($strap, $::strap_min)}]]]
+}
 
 # Splits a finger count into units that differ by at most one finger.
 proc split_fingers {nf units} {
@@ -499,7 +511,7 @@ for {set k 0} {$k < $tail_units} {incr k 2} {
     set row [list n]
     foreach j [list $k [expr {$k + 1}]] {
         if {$j < $tail_units} {
-            lappend row [list [fet nfet_01v8 $tail_w $tail_l [lindex $tail_split $j]] xtail_$j {tail ib vss}]
+            lappend row [list [fet nfet_01v8 $tail_w $tail_l [lindex $tail_split $j] $tail_strap] xtail_$j {tail ib vss}]
         }
     }
     lappend rows $row
@@ -510,20 +522,20 @@ lappend rows [list n [list [fet nfet_01v8 $ref_w $ref_l $ref_nf] xref {ib ib vss
 # from row to row.
 set in_split [split_fingers $in_nf $in_units]
 for {set k 0} {$k < $in_units} {incr k} {
-    set unit [fet nfet_01v8_lvt $in_w $in_l [lindex $in_split $k]]
+    set unit [fet nfet_01v8_lvt $in_w $in_l [lindex $in_split $k] $in_strap]
     set p [list $unit xin_p_$k {n1 inp tail}]
     set n [list $unit xin_n_$k {n2 inn tail}]
     lappend rows [expr {$k % 2 ? [list n $n $p] : [list n $p $n]}]
 }
-set unit [fet nfet_01v8 $mirror_w $mirror_l $mirror_nf]
+set unit [fet nfet_01v8 $mirror_w $mirror_l $mirror_nf $mirror_strap]
 lappend rows [list n [list $unit xmirror_in {n5 n5 s5}] [list $unit xmirror_out {n3 n5 s3}]]
-lappend rows [list n [list [fet nfet_01v8 $bufn_w $bufn_l $bufn_nf] xbuf_n {out n3 vss}]]
+lappend rows [list n - [list [fet nfet_01v8 $bufn_w $bufn_l $bufn_nf $buf_strap] xbuf_n {out n3 vss}]]
 
-set unit [fet pfet_01v8_lvt $load_w $load_l $load_nf]
+set unit [fet pfet_01v8_lvt $load_w $load_l $load_nf $load_strap]
 lappend rows [list p [list $unit xload_p {n1 cm vdd}] [list $unit xload_n {n2 cm vdd}]]
-set unit [fet pfet_01v8_lvt $copy_w $copy_l $copy_nf]
+set unit [fet pfet_01v8_lvt $copy_w $copy_l $copy_nf $copy_strap]
 lappend rows [list p [list $unit xcopy_p {n5 n1 vdd}] [list $unit xcopy_n {n3 n2 vdd}]]
-lappend rows [list p [list [fet pfet_01v8 $bufp_w $bufp_l $bufp_nf] xbuf_p {out n3 vdd}]]
+lappend rows [list p - [list [fet pfet_01v8 $bufp_w $bufp_l $bufp_nf $buf_strap] xbuf_p {out n3 vdd}]]
 
 set unit [res_cell res_high_po $term_w $term_l]
 lappend rows [list plain [list $unit xterm_p {inp ctr}] [list $unit xterm_n {inn ctr}]]
@@ -533,12 +545,14 @@ set unit [res_cell res_high_po $cmfb_w $cmfb_l]
 lappend rows [list plain [list $unit xcmfb_p {n1 cm}] [list $unit xcmfb_n {n2 cm}]]
 set unit [res_cell res_high_po $degen_w $degen_l]
 lappend rows [list plain [list $unit xdegen_in {s5 vss}] [list $unit xdegen_out {s3 vss}]]
-lappend rows [list plain [list [res_cell res_high_po $fback_w $fback_l] xfeedback {out n3}]]
+lappend rows [list plain - [list [res_cell res_high_po $fback_w $fback_l] xfeedback {out n3}]]
 lappend rows [list plain [list [cap_cell $band_w $band_l] xband {n1 n2}] \
     [list [cap_cell $oband_w $oband_l] xout_band {out vss}]]
 lappend rows [list plain [list [cap_cell $decap_w $decap_l] xctr_decap {ctr vss}]]
 
-set rx_trunks [build_cell rx $rows {inp inn ib out vss vdd tail n1 n2 cm n3 n5}]
+# The first-stage outputs lie between the supply trunks rather than side by side.
+set rx_trunks [build_cell rx $rows {n1 vss n2 vdd inp tail inn ib cm ctr n5 s5 n3 s3 out} \
+    {n1 n2 n2 n1 inp inn inn inp n5 n3 n3 n5 s5 s3 s3 s5}]
 
 # DETECTOR
 proc pair {band type wl wr nets_left nets_right names} {
@@ -576,7 +590,9 @@ lappend rows [list plain [list $unit xdp_trim {dpb vss}] [list $unit xdn_trim {d
 
 # The clock input sits outermost in its channel and the data inputs innermost, so that the
 # supply trunks lie between them.
-set pd_trunks [build_cell bbpd $rows {d db vdd vss dp dn dpb dnb ck ckb clk}]
+set pd_trunks [build_cell bbpd $rows {d db vdd vss dp dn dpb dnb ck ckb clk} \
+    {d db db d dp dn dn dp dpb dnb dnb dpb x1 x2 x2 x1 outm outp outp outm set reset reset set
+     q qb qb q qtop qbtop qbtop qtop early idle idle early}]
 
 # FRONT END
 cellname create frontend
@@ -595,9 +611,9 @@ identify xpd
 
 # Ports on m4 runs below both cells, the reference away from the detector's data inputs
 set ports {
-    ref   {rx out,1 bbpd clk,1}
-    vdd   {rx vdd,1 bbpd vdd,1}
-    vss   {rx vss,1 bbpd vss,1}
+    ref   {rx out,-1 bbpd clk,1}
+    vdd   {rx vdd,-1 bbpd vdd,1}
+    vss   {rx vss,-1 bbpd vss,1}
     inp   {rx inp,1}
     inn   {rx inn,1}
     ib    {rx ib,1}
