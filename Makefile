@@ -21,13 +21,20 @@ build: $(COSIM) $(SETTLING) layout
 # step writes.
 .PHONY: layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/frontend.gds
+EXTRACTION := build/layout/frontend_extracted.spice
+layout: build/layout/frontend.gds $(EXTRACTION)
 
 build/layout/frontend.gds: layout/frontend.tcl
 	rm -rf build/layout
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/frontend.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+
+# Both configurations simulate this netlist. An empty extraction lets signoff extract the GDS with
+# Magic, and each finger that Magic writes as a device of its own is merged back into one with m.
+$(EXTRACTION): build/layout/frontend.gds layout/merge_fingers.py circuits/frontend.spice circuits/rx.spice circuits/bbpd.spice
+	signoff extract signoff/rioma.toml -D extraction= --out build/layout/extract --to build/layout/magic frontend
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/frontend.spice $@
 
 $(COSIM): $(RTL) rtl/cosim/rioma_cosim.sv
 	@mkdir -p build/rtl

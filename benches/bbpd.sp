@@ -1,5 +1,4 @@
 Rioma phase detector decisions through the front end
-.include circuits/frontend.spice
 .include circuits/bias.spice
 
 .param fref=100meg

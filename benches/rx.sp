@@ -1,5 +1,4 @@
 Rioma reference receiver additive jitter
-.include circuits/frontend.spice
 .include circuits/bias.spice
 
 .param fref=100meg
