@@ -6,6 +6,10 @@ Rioma phase detector decisions through the front end
 .param vcm={vdd/2}
 
 .options method=trap
+* A decision turns on a fraction of a picosecond, so the time step follows a tight error bound rather
+* than a fixed cap: 5 ps steps with these tolerances put the turning points within 0.06 ps of
+* 0.25 ps steps at tt, in a twentieth of the time.
+.options reltol=1e-4 trtol=1
 
 * SUPPLIES AND BIAS
 * The bias cell has its own supply, so that i(vdd) is the front end's alone.
@@ -39,8 +43,7 @@ set num_threads=1
 set failed = 0
 set period = 10e-9
 set edge = 30e-12
-* Steps of 2 ps moved no turning point by more than 0.05 ps against 0.5 ps steps at tt.
-set step = 2e-12
+set step = 5e-12
 
 * PIN AMPLITUDE
 op
@@ -90,11 +93,11 @@ let ref_delay = t_ref - $period
 set ref_delay = $&ref_delay
 
 * LEAD RAMPS
-* Each ramp opens with a cycle 12 ps away, so that every turning point is reached from a known
-* decision. The first stage brackets the turning points and judges the decisions at 5 ps and more;
+* Each ramp opens with 15 cycles 12 ps away, so that every turning point is reached from a known
+* decision and the receiver has settled from its operating point: its slow nodes move ref's edge
+* for over 100 ns, which showed as 0.5 ps of false hysteresis at tt with one opening cycle. The first stage brackets the turning points and judges the decisions at 5 ps and more;
 * the second places its leads 0.25 ps apart around them, on ref's crossings from the first, because
-* ref settles by about 1 ps over its first cycles. early is read just before the next edge of ref,
-* and its delay is not taken in a ramp's first cycle, which starts from the latch's operating point.
+* ref settles by about 1 ps over its first cycles. early is read just before the next edge of ref.
 * Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
 set low_up = -100
 set high_up = 100
@@ -122,7 +125,7 @@ foreach stage 1 2
       set down_leads = ( $down_leads $&lead_down )
     end
   end
-  set ramp_leads = ( -12 $up_leads 12 $down_leads )
+  set ramp_leads = ( -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 $up_leads 12 $down_leads )
 
   * DATA EDGES
   set data = ( 0 0 )
@@ -198,7 +201,7 @@ foreach stage 1 2
         let sign_errors = sign_errors + 1
       end
     end
-    if cycle > 1 & ((early_before > $vth) ne (early_sampled > $vth))
+    if abs($lead) < 11 & abs(lead_pin) >= 5 & ((early_before > $vth) ne (early_sampled > $vth))
       let t_q = -1
       meas tran t_q when v(early)=$vth cross=1 td=$&t_ck > /dev/null
       let worst_delay = max(worst_delay, t_q - t_ck)
@@ -262,7 +265,8 @@ set hysteresis = $&hysteresis
 set offset = $&offset
 
 * FIGURES
-* power_mw is the whole front end's, receiver and detector, with fb toggling.
+* power_mw is the whole front end's, receiver and detector, with fb toggling. clk_to_q_ps is the
+* slowest change of early after ref among the decisions at 5 ps or more.
 if $failed = 0
   let clk_to_q = 1e12*$delay
   let ref_delay_ps = 1e12*$ref_delay

@@ -60,11 +60,12 @@ NODE_CAPACITANCE_FLOOR = 5e-15  # below every switching node of the divider with
 DETECTOR_PERIOD = REFERENCE_PERIOD  # the receiver's own sine
 REF_DELAY_GUESS = 0.6e-9
 DATA_EDGE = 30e-12
-RAMP_STEP = 2e-12
+RAMP_STEP = 5e-12
 COARSE_LEADS = np.arange(-6e-12, 10.01e-12, 2e-12)
 FINE_CYCLES = 4
 FINE_SPACING = 0.5e-12
 RESET_LEAD = 8e-12
+SETTLE_LEADS = 15  # the receiver's slow nodes move ref's edge for over 100 ns after its operating point
 
 
 # RUN FILES
@@ -598,7 +599,7 @@ def receiver_figures(text):
 
 # DETECTOR
 
-def frontend_deck(title, header, netlist, data_points, data_bar_points):
+def frontend_deck(title, header, netlist, data_sources):
     """The front end with the board sine at 800 mVpp and fb from a source through its wire."""
     return [
         title,
@@ -608,12 +609,11 @@ def frontend_deck(title, header, netlist, data_points, data_bar_points):
         "vdd vdd 0 {vdd}",
         "vdd_bias vdd_bias 0 {vdd}",
         "xbias vdd_bias ib_rx ib_spare_dco ib_spare_div vdd_bias 0 bias",
-        "vref_p src_p 0 dc {vdd/2} sin({vdd/2} 0.2 100meg)",
+        "vref_p src_p 0 dc {vdd/2} ac 1 sin({vdd/2} 0.2 100meg)",
         "vref_n src_n 0 dc {vdd/2} sin({vdd/2} -0.2 100meg)",
         "rboard_p src_p refp 50",
         "rboard_n src_n refn 50",
-        f"vd ds 0 pwl({' '.join(data_points)})",
-        f"vdb dbs 0 pwl({' '.join(data_bar_points)})",
+        *data_sources,
         "rd ds d 300",
         "rdb dbs db 300",
         "cwire_d d 0 20f",
@@ -623,6 +623,8 @@ def frontend_deck(title, header, netlist, data_points, data_bar_points):
         "clogic_ref ref 0 5f",
         "clogic_early early 0 5f",
         ".options method=trap",
+        "* a decision turns on a fraction of a picosecond, so steps follow a tight error bound",
+        ".options reltol=1e-4 trtol=1",
         "* KLU has no noise analysis",
         ".options sparse",
     ]
@@ -647,7 +649,7 @@ PIN_AMPLITUDE = [  # the source amplitude that gives 800 mVpp across the termina
 
 
 def data_edges(crossings, leads, skew):
-    """PWL points of d and db: fb rises lead before each of ref's crossings at the d pin."""
+    """Sources of d and db: fb rises lead before each of ref's crossings at the d pin."""
     points_d, points_db = ["0 0"], ["0 {vdd}"]
     for crossing, lead in zip(crossings, leads):
         rise = crossing - lead - DATA_EDGE / 2 + skew
@@ -656,15 +658,14 @@ def data_edges(crossings, leads, skew):
                      f"{fall + DATA_EDGE:.12g} 0"]
         points_db += [f"{rise:.12g} {{vdd}}", f"{rise + DATA_EDGE:.12g} 0", f"{fall:.12g} 0",
                       f"{fall + DATA_EDGE:.12g} {{vdd}}"]
-    return points_d, points_db
+    return [f"vd ds 0 pwl({' '.join(points_d)})", f"vdb dbs 0 pwl({' '.join(points_db)})"]
 
 
 def detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, step, nodes):
     """The front end with fb stepping through leads on ref, one lead a reference cycle."""
-    points_d, points_db = data_edges(crossings, leads, skew)
     stop = crossings[len(leads) - 1] + DETECTOR_PERIOD / 2
     saved = " ".join(f"v({node})" for node in nodes)
-    return frontend_deck("phase detector lead ramp", header, netlist, points_d, points_db) + [
+    return frontend_deck("phase detector lead ramp", header, netlist, data_edges(crossings, leads, skew)) + [
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
@@ -749,7 +750,8 @@ def detector_view(netlist):
 
 def detector_noise_lines(header, netlist, nodes):
     """Each input buffer stage held at its switching point in turn, with .noise at its output."""
-    lines = frontend_deck("phase detector input buffer noise", header, netlist, ["0 0"], ["0 {vdd}"]) + [
+    lines = frontend_deck("phase detector input buffer noise", header, netlist,
+                          ["vd ds 0 dc 0 ac 1", "vdb dbs 0 dc {vdd}"]) + [
         ".control",
         "set num_threads=1",
         "op",
@@ -820,9 +822,8 @@ def stage_noise(text, devices):
 def detector_timing(workdir, header, netlist, vdd):
     """ref's crossing in its second cycle, and the delay from d's source to its pin."""
     guess = DETECTOR_PERIOD + REF_DELAY_GUESS
-    points_d, points_db = data_edges([guess], [0.0], 0.0)
     data_path = fresh(os.path.join(workdir, "detector_timing.txt"))
-    lines = frontend_deck("phase detector timing", header, netlist, points_d, points_db) + [
+    lines = frontend_deck("phase detector timing", header, netlist, data_edges([guess], [0.0], 0.0)) + [
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
@@ -856,16 +857,16 @@ def detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, n
 
 
 def up_and_down(leads):
-    """A ramp that climbs through leads and comes back down, each way after a cycle far outside."""
-    return np.concatenate([[-RESET_LEAD], leads, [RESET_LEAD], leads[::-1]])
+    """A ramp that climbs through leads and comes back down, each way after cycles far outside."""
+    return np.concatenate([[-RESET_LEAD] * SETTLE_LEADS, leads, [RESET_LEAD], leads[::-1]])
 
 
 def detector(workdir, header, netlist, vdd):
     """Offset, hysteresis and input buffer jitter of the detector from lead ramps on the front end.
 
-    ref comes from the receiver on the board sine. Every ramp opens with a cycle far from the
+    ref comes from the receiver on the board sine. Every ramp opens with cycles far from the
     decision point, because the first decision after the operating point follows the latch's
-    initial state. early turns at a larger phase advance of fb while the advance climbs than while
+    initial state and the receiver takes over 100 ns to settle from it. early turns at a larger phase advance of fb while the advance climbs than while
     it falls, so each ramp climbs and falls, and the gap is reported as hysteresis. ref settles by
     about 1 ps over its first cycles, so the fine ramp is placed on the coarse ramp's own ref
     crossings. A noiseless run shows no window of random decisions, so the aperture is given as
@@ -878,14 +879,15 @@ def detector(workdir, header, netlist, vdd):
     crossings = first + DETECTOR_PERIOD * np.arange(len(leads))
     _, _, rows, ref_times = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, crossings, leads, skew,
                                           nodes)
-    coarse = (rows[1:count + 1], rows[count + 2:])
+    coarse = (rows[SETTLE_LEADS:SETTLE_LEADS + count], rows[SETTLE_LEADS + count + 1:])
     centres = [0.5 * sum(detector_flip(part)) for part in coarse]
     offsets = FINE_SPACING * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
-    leads = np.concatenate([[-RESET_LEAD], centres[0] + offsets, [RESET_LEAD], centres[1] + offsets[::-1]])
+    leads = up_and_down(centres[0] + offsets)
+    leads[-FINE_CYCLES:] = centres[1] + offsets[::-1]
     time, waves, rows, _ = detector_ramp(workdir, "detector_fine", header, netlist, vdd, ref_times[:len(leads)],
                                          leads, skew, nodes)
-    climbing = 0.5 * sum(detector_flip(coarse[0] + rows[1:FINE_CYCLES + 1]))
-    falling = 0.5 * sum(detector_flip(coarse[1] + rows[FINE_CYCLES + 2:]))
+    climbing = 0.5 * sum(detector_flip(coarse[0] + rows[SETTLE_LEADS:SETTLE_LEADS + FINE_CYCLES]))
+    falling = 0.5 * sum(detector_flip(coarse[1] + rows[SETTLE_LEADS + FINE_CYCLES + 1:]))
     offset = 0.5 * (climbing + falling)
     aperture = FINE_SPACING
 

@@ -597,3 +597,15 @@ def test_band_past_half_the_reference_frequency():
     assert result["total_s"] == pytest.approx(nominal["total_s"], rel=0.1)
     with pytest.raises(MeasureError):
         noise_budget.integrated_jitter(blocks(), dict(LOOP, f_ref_hz=40e6))
+
+
+# DETECTOR RAMP
+
+def test_ramp_settles_then_climbs_and_falls():
+    leads = np.array([-1e-12, 0.0, 1e-12])
+    ramp = noise.up_and_down(leads)
+    assert len(ramp) == noise.SETTLE_LEADS + 2 * len(leads) + 1
+    assert np.all(ramp[:noise.SETTLE_LEADS] == -noise.RESET_LEAD)
+    assert list(ramp[noise.SETTLE_LEADS:noise.SETTLE_LEADS + 3]) == [-1e-12, 0.0, 1e-12]
+    assert ramp[noise.SETTLE_LEADS + 3] == noise.RESET_LEAD
+    assert list(ramp[-3:]) == [1e-12, 0.0, -1e-12]
