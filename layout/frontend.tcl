@@ -3,7 +3,7 @@
 
 # RECEIVER SIZES (w and l in um, fingers of one w each)
 # The strap is the width of a unit's source and drain wires in um.
-set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 2; set tail_strap 1.0
+set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 4; set tail_strap 1.0
 set ref_w 10;    set ref_l 1;     set ref_nf 1
 set in_w 4;      set in_l 0.15;   set in_nf 120;    set in_units 2;   set in_strap 0.4
 set load_w 4;    set load_l 0.5;  set load_nf 21;                     set load_strap 0.7
