@@ -25,7 +25,7 @@ Each cell is a stack of rows between two vertical wiring channels. A row holds a
 
 The receiver, from the bottom up:
 
-- tail current source (two units of 31 fingers) and the bias reference transistor
+- tail current source (four units of 15 or 16 fingers, two to a row) and the bias reference transistor
 - input pair, two rows of one unit of each side (60 fingers each)
 - mirror pair and the output buffer's NMOS
 - PMOS loads, copy transistors and the output buffer's PMOS
@@ -63,22 +63,22 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 
 ## Results
 
-The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the extracted layout of this version. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are the receiver's own bench runs in the README.
+The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 5b7350e. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are the receiver's own bench runs in the README.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| rx_jitter, extracted (fs, limit 400) | 202.9 | 263.0 | 180.4 |
+| rx_jitter, extracted (fs, limit 400) | 202.8 | 263.4 | 179.5 |
 | rx_jitter, schematic (fs) | 191.6 | 247.0 | 181.4 |
-| ref slope at the detector's threshold, extracted (V/ns) | 8.01 | 7.55 | 7.10 |
+| ref slope, extracted (V/ns) | 8.03 | 7.55 | 7.14 |
 
 | Figure | Value |
 |---|---|
 | DRC errors (KLayout deck and Magic's full rules) | 0 |
 | LVS | match |
-| area (frontend.area_um2) | 42,712 µm² (199.7 × 213.9 µm) |
-| wiring capacitance (frontend.wiring_fF) | 2,297 fF |
+| area (frontend.area_um2) | 40,100 µm² (177.3 × 226.2 µm) |
+| wiring capacitance (frontend.wiring_fF) | 2,208 fF |
 
-The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. The receiver's first-stage outputs carry 180 fF (n1) and 200 fF (n2), of which 82 fF each is coupling to the tail node between the input pair's own source and drain columns. ref carries 86 fF, the detector's outm and outp 62 fF each, and fb and fbb 17 and 16 fF.
+The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. The receiver's first-stage outputs carry 182 fF (n1) and 202 fF (n2), of which 82 fF each is coupling to the tail node between the input pair's own source and drain columns. ref carries 88 fF, the detector's outm and outp 62 fF each, and fb and fbb 17 and 16 fF.
 
 ## Extracted netlist
 
