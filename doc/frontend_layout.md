@@ -63,7 +63,7 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 
 ## Results
 
-The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 5b7350e. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are the receiver's own bench runs in the README.
+The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 5b7350e. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are those of the rx bench in Rioma, Results, Blocks (schematic).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
