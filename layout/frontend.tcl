@@ -30,7 +30,7 @@ set pd_l 0.15
 
 # WIRES
 # Supply, bias and tail wires are sized for at most 1 mA per um of metal width. The receiver
-# draws about 2.5 mA, so its supply trunks are 3 um wide.
+# draws about 2.7 mA at tt and 3 mA at fast, so its supply trunks are 3 um wide.
 set power_width 3.0
 set tail_width 1.5
 set signal_width 0.5

@@ -40,20 +40,20 @@ The output buffer, its feedback resistor and its capacitor are on the receiver's
 
 - The input pair is a common-centroid quad. Each of xin_p and xin_n is split into two units, and the two rows hold the units in opposite order (p then n, then n then p).
 - The detector's sense amplifier, latch, set and reset inverters and NOR latch are mirrored pairs on one row each (xinp and xinn, xcrn1 and xcrn2, and so on). The tail device sits on the left of its own row.
-- The right channel holds the mirror image of the left channel's order, with twin nets (n1 and n2, inp and inn, d and db, outm and outp, ...) trading places. The receiver's first-stage outputs are separated by the supply trunks rather than run side by side.
-- In the detector's left channel the clock input (clk) is the outermost trunk and the data input (d) the innermost, with the supply trunks between them. fb and fbb enter on the detector's own channels and never reach the receiver.
+- The right channel holds the mirror image of the left channel's order, with twin nets (n1 and n2, inp and inn, d and db, outm and outp and the like) trading places. The receiver's first-stage outputs are separated by the supply trunks rather than run side by side.
+- In the detector's left channel the data input (d) is the innermost trunk and the clock input (clk) lies about 11 µm further out, with the supply trunks between them. fb and fbb enter on the detector's own channels and never reach the receiver. Their m3 drops to the port runs cross the ref run once each, at right angles.
 - Tap rings of neighbouring rows are 0.7 µm apart and joined by an m1 strap along their outer sides. One n-well is painted over the whole PMOS band.
 - MIM capacitors stand 3.5 µm inside the channel, and their top plates leave on an m4 tab to an m3 pad 1.5 µm outside the bottom plate (the kit's 1.2 and 1.34 µm spacing rules).
 
 ## Wire widths
 
-Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. The receiver draws about 2.5 mA.
+Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. The receiver draws 2.7 mA at tt (4.82 mW in the rx bench's schematic power copy) and 3.0 mA at fast.
 
 | Wire | Width | Current |
 |---|---|---|
 | vdd and vss trunks (m3) and runs (m4) | 3 µm | receiver and detector |
 | tail trunk (m3) | 1.5 µm | 1.24 mA |
-| tail unit source and drain straps (m2) | 1.0 µm | 0.62 mA |
+| tail unit source and drain straps (m2) | 1.0 µm | 0.31 mA |
 | PMOS load straps | 0.7 µm | 0.62 mA |
 | output buffer straps | 0.8 µm | standing current of the buffer |
 | copy and mirror straps | 0.5 µm | 0.45 mA |
