@@ -44,7 +44,7 @@ snap internal
 units internal
 
 # GEOMETRY HELPERS
-proc i {um} { return [expr {int(round($um * 200.0))}] }
+proc internal {um} { return [expr {int(round($um * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -116,7 +116,7 @@ proc fet_cell {type w l nf} {
     set path [make_device $cell sky130_fd_pr__$type $parameters]
     set ring [fixed_bbox $path]
     lassign $ring rx1 ry1 rx2 ry2
-    set half [i [expr {$w / 2.0}]]
+    set half [internal [expr {$w / 2.0}]]
     set columns {}
     set top {}
     set bottom {}
@@ -217,7 +217,7 @@ proc wire_fet {element placement nets} {
     lassign $nets drain gate source
     set half [dict get $element w]
     set columns [dict get $element columns]
-    set bar [expr {max(64, min([i [dict get $element strap]], ($half * 2 - 70) / 2))}]
+    set bar [expr {max(64, min([internal [dict get $element strap]], ($half * 2 - 70) / 2))}]
     set drain_bar [list [expr {-$half}] [expr {-$half + $bar}]]
     set source_bar [list [expr {$half - 10 - $bar}] [expr {$half - 10}]]
 
@@ -422,11 +422,11 @@ proc build_cell {cell rows order twins} {
         set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
         foreach net [expr {$sign > 0 ? $ranked : $mirrored}] {
             if {![dict exists $nets "$net,$sign"]} { continue }
-            set width [i [trunk_width $net]]
+            set width [internal [trunk_width $net]]
             set inner $edge
             set outer [expr {$edge - $sign * $width}]
             dict set trunks "$net,$sign" [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
-            set edge [expr {$outer - $sign * [i $::trunk_space]}]
+            set edge [expr {$outer - $sign * [internal $::trunk_space]}]
         }
     }
 
@@ -597,7 +597,7 @@ set pd_trunks [build_cell bbpd $rows {d db vdd vss dp dn dpb dnb ck ckb clk} \
 # FRONT END
 cellname create frontend
 load frontend
-set gap [i 6]
+set gap [internal 6]
 set rx_box [cellname list property rx FIXED_BBOX]
 set pd_box [cellname list property bbpd FIXED_BBOX]
 set rx_x 0
@@ -621,9 +621,9 @@ set ports {
     fbb   {bbpd db,-1}
     early {bbpd early,1}
 }
-set y [expr {min([lindex $rx_box 1], [lindex $pd_box 1]) - [i 1]}]
+set y [expr {min([lindex $rx_box 1], [lindex $pd_box 1]) - [internal 1]}]
 foreach {net taps} $ports {
-    set height [expr {$net in {vdd vss} ? [i $power_width] : [i 0.6]}]
+    set height [expr {$net in {vdd vss} ? [internal $power_width] : [internal 0.6]}]
     set y2 $y
     set y1 [expr {$y2 - $height}]
     set xs {}
@@ -637,13 +637,13 @@ foreach {net taps} $ports {
         rect via3 [expr {$tx1 + 8}] [expr {$y1 + 8}] [expr {$tx2 - 8}] [expr {$y2 - 8}]
         lappend xs $tx1 $tx2
     }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - [i 1]}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + [i 1]}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - [internal 1]}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + [internal 1]}]
     rect metal4 $x1 $y1 $x2 $y2
     box values $x1 $y1 [expr {$x1 + 60}] $y2
     label $net c metal4
     port make
-    set y [expr {$y1 - [i 1]}]
+    set y [expr {$y1 - [internal 1]}]
 }
 save frontend
 gds write frontend.gds
