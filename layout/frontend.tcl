@@ -143,6 +143,8 @@ proc fet_cell {type w l nf} {
         interleaved [expr {[llength $top] < $nf}]]
 }
 
+# The kit's poly resistor generators come in five fixed widths. Other widths are drawn with
+# the rules of the next narrower one, and Magic extracts them as the generic device.
 proc res_cell {type w l} {
     if {$type eq "res_xhigh_po"} {
         set draw sky130_fd_pr__res_xhigh_po_0p35
@@ -205,8 +207,8 @@ proc local_rect {layer placement x1 y1 x2 y2} {
     rect $layer [expr {$xc + $sign * $x1}] [expr {$yc + $y1}] [expr {$xc + $sign * $x2}] [expr {$yc + $y2}]
 }
 
-# A bar is an m2 wire from an element to its net's trunk: {net y1 y2 xfar} in cell
-# coordinates, where xfar is the bar's end inside the element.
+# A bar is an m2 wire from an element to its net's trunk: {net y1 y2 xinner sign} in cell
+# coordinates, where xinner is the bar's end inside the element.
 proc add_bar {net placement y1 y2 xinner} {
     global bars
     lassign $placement xc yc sign
