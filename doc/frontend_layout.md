@@ -80,6 +80,10 @@ The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on th
 
 The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. The receiver's first-stage outputs carry 182 fF (n1) and 202 fF (n2), of which 82 fF each is coupling to the tail node between the input pair's own source and drain columns. ref carries 88 fF, the detector's outm and outp 62 fF each, and fb and fbb 17 and 16 fF.
 
+## Planted fault
+
+The fault gate_link (layout/faults/gate_link.patch) leaves out the m1 strap that joins the top and bottom gate pads of the interleaved input-pair units, so every other finger's gate floats. The configuration's [[fault]] entry rebuilds the layout with it and expects LVS to fail, which it does.
+
 ## Extracted netlist
 
 `signoff extract signoff/rioma_frontend.toml frontend` writes build/extracted/frontend.spice, a flat netlist with the schematic's port order. Internal nets take the instance path with an underscore: xrx/n1 becomes xrx_n1 and xpd/ckb becomes xpd_ckb. Devices are named X0, X1 and so on in Magic's order, so benches must probe nets rather than device names. Extraction is capacitance only.
