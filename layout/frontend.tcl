@@ -3,7 +3,7 @@
 
 # RECEIVER SIZES (w and l in um, fingers of one w each)
 # The strap is the width of a unit's source and drain wires in um.
-set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 2; set tail_strap 1.0
+set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 4; set tail_strap 1.0
 set ref_w 10;    set ref_l 1;     set ref_nf 1
 set in_w 4;      set in_l 0.15;   set in_nf 120;    set in_units 2;   set in_strap 0.4
 set load_w 4;    set load_l 0.5;  set load_nf 21;                     set load_strap 0.7
@@ -30,7 +30,7 @@ set pd_l 0.15
 
 # WIRES
 # Supply, bias and tail wires are sized for at most 1 mA per um of metal width. The receiver
-# draws about 2.5 mA, so its supply trunks are 3 um wide.
+# draws about 2.7 mA at tt and 3 mA at fast, so its supply trunks are 3 um wide.
 set power_width 3.0
 set tail_width 1.5
 set signal_width 0.5
@@ -44,7 +44,7 @@ snap internal
 units internal
 
 # GEOMETRY HELPERS
-proc i {um} { return [expr {int(round($um * 200.0))}] }
+proc internal {um} { return [expr {int(round($um * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -116,7 +116,7 @@ proc fet_cell {type w l nf} {
     set path [make_device $cell sky130_fd_pr__$type $parameters]
     set ring [fixed_bbox $path]
     lassign $ring rx1 ry1 rx2 ry2
-    set half [i [expr {$w / 2.0}]]
+    set half [internal [expr {$w / 2.0}]]
     set columns {}
     set top {}
     set bottom {}
@@ -143,6 +143,8 @@ proc fet_cell {type w l nf} {
         interleaved [expr {[llength $top] < $nf}]]
 }
 
+# The kit's poly resistor generators come in five fixed widths. Other widths are drawn with
+# the rules of the next narrower one, and Magic extracts them as the generic device.
 proc res_cell {type w l} {
     if {$type eq "res_xhigh_po"} {
         set draw sky130_fd_pr__res_xhigh_po_0p35
@@ -205,8 +207,8 @@ proc local_rect {layer placement x1 y1 x2 y2} {
     rect $layer [expr {$xc + $sign * $x1}] [expr {$yc + $y1}] [expr {$xc + $sign * $x2}] [expr {$yc + $y2}]
 }
 
-# A bar is an m2 wire from an element to its net's trunk: {net y1 y2 xfar} in cell
-# coordinates, where xfar is the bar's end inside the element.
+# A bar is an m2 wire from an element to its net's trunk: {net y1 y2 xinner sign} in cell
+# coordinates, where xinner is the bar's end inside the element.
 proc add_bar {net placement y1 y2 xinner} {
     global bars
     lassign $placement xc yc sign
@@ -217,7 +219,7 @@ proc wire_fet {element placement nets} {
     lassign $nets drain gate source
     set half [dict get $element w]
     set columns [dict get $element columns]
-    set bar [expr {max(64, min([i [dict get $element strap]], ($half * 2 - 70) / 2))}]
+    set bar [expr {max(64, min([internal [dict get $element strap]], ($half * 2 - 70) / 2))}]
     set drain_bar [list [expr {-$half}] [expr {-$half + $bar}]]
     set source_bar [list [expr {$half - 10 - $bar}] [expr {$half - 10}]]
 
@@ -422,11 +424,11 @@ proc build_cell {cell rows order twins} {
         set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
         foreach net [expr {$sign > 0 ? $ranked : $mirrored}] {
             if {![dict exists $nets "$net,$sign"]} { continue }
-            set width [i [trunk_width $net]]
+            set width [internal [trunk_width $net]]
             set inner $edge
             set outer [expr {$edge - $sign * $width}]
             dict set trunks "$net,$sign" [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
-            set edge [expr {$outer - $sign * [i $::trunk_space]}]
+            set edge [expr {$outer - $sign * [internal $::trunk_space]}]
         }
     }
 
@@ -597,7 +599,7 @@ set pd_trunks [build_cell bbpd $rows {d db vdd vss dp dn dpb dnb ck ckb clk} \
 # FRONT END
 cellname create frontend
 load frontend
-set gap [i 6]
+set gap [internal 6]
 set rx_box [cellname list property rx FIXED_BBOX]
 set pd_box [cellname list property bbpd FIXED_BBOX]
 set rx_x 0
@@ -621,9 +623,9 @@ set ports {
     fbb   {bbpd db,-1}
     early {bbpd early,1}
 }
-set y [expr {min([lindex $rx_box 1], [lindex $pd_box 1]) - [i 1]}]
+set y [expr {min([lindex $rx_box 1], [lindex $pd_box 1]) - [internal 1]}]
 foreach {net taps} $ports {
-    set height [expr {$net in {vdd vss} ? [i $power_width] : [i 0.6]}]
+    set height [expr {$net in {vdd vss} ? [internal $power_width] : [internal 0.6]}]
     set y2 $y
     set y1 [expr {$y2 - $height}]
     set xs {}
@@ -637,13 +639,13 @@ foreach {net taps} $ports {
         rect via3 [expr {$tx1 + 8}] [expr {$y1 + 8}] [expr {$tx2 - 8}] [expr {$y2 - 8}]
         lappend xs $tx1 $tx2
     }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - [i 1]}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + [i 1]}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - [internal 1]}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + [internal 1]}]
     rect metal4 $x1 $y1 $x2 $y2
     box values $x1 $y1 [expr {$x1 + 60}] $y2
     label $net c metal4
     port make
-    set y [expr {$y1 - [i 1]}]
+    set y [expr {$y1 - [internal 1]}]
 }
 save frontend
 gds write frontend.gds
