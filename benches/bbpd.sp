@@ -95,7 +95,8 @@ set ref_delay = $&ref_delay
 * LEAD RAMPS
 * Each ramp opens with 15 cycles 12 ps away, so that every turning point is reached from a known
 * decision and the receiver has settled from its operating point: its slow nodes move ref's edge
-* for over 100 ns, which showed as 0.5 ps of false hysteresis at tt with one opening cycle. The first stage brackets the turning points and judges the decisions at 5 ps and more;
+* for over 100 ns, which showed as 0.5 ps of false hysteresis at tt with one opening cycle. Two
+* cycles at +15 and -15 ps then turn early up and down for its delay. The first stage brackets the turning points and judges the decisions at 5 ps and more;
 * the second places its leads 0.25 ps apart around them, on ref's crossings from the first, because
 * ref settles by about 1 ps over its first cycles. early is read just before the next edge of ref.
 * Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
@@ -125,7 +126,7 @@ foreach stage 1 2
       set down_leads = ( $down_leads $&lead_down )
     end
   end
-  set ramp_leads = ( -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 $up_leads 12 $down_leads )
+  set ramp_leads = ( -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 15 -15 $up_leads 12 $down_leads )
 
   * DATA EDGES
   set data = ( 0 0 )
@@ -166,7 +167,7 @@ foreach stage 1 2
   foreach lead $ramp_leads
     let cycle = cycle + 1
     let edge_number = cycle + 1
-    if $lead > 11
+    if $lead = 12
       let falling = 1
     end
     let t_ck = -1
@@ -201,7 +202,7 @@ foreach stage 1 2
         let sign_errors = sign_errors + 1
       end
     end
-    if abs($lead) < 11 & abs(lead_pin) >= 5 & ((early_before > $vth) ne (early_sampled > $vth))
+    if abs($lead) > 14 & ((early_before > $vth) ne (early_sampled > $vth))
       let t_q = -1
       meas tran t_q when v(early)=$vth cross=1 td=$&t_ck > /dev/null
       let worst_delay = max(worst_delay, t_q - t_ck)
@@ -266,9 +267,13 @@ set offset = $&offset
 
 * FIGURES
 * power_mw is the whole front end's, receiver and detector, with fb toggling. clk_to_q_ps is the
-* slowest change of early after ref among the decisions at 5 ps or more.
+* slower change of early after ref in the two cycles at 15 ps.
 if $failed = 0
   let clk_to_q = 1e12*$delay
+  if clk_to_q <= 0
+    echo "error: early did not turn in the cycles at 15 ps"
+    quit 1
+  end
   let ref_delay_ps = 1e12*$ref_delay
   echo "sign_errors = $sign_errors"
   echo "clk_to_q_ps = $&clk_to_q"
