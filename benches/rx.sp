@@ -37,15 +37,15 @@ cwire_ref ref 0 10f    $ wire estimate
 clogic_ref ref 0 5f
 clogic_early early 0 5f
 
-* RECEIVER POWER COPY
-* A second receiver on its own supply, with the same source and loads, gives the receiver's power.
+* FRONT END POWER COPY
+* A second front end on its own supply, with the same source and loads, gives power_mw, which is the
+* front end's (receiver and detector). The detector's own share is about 0.05 mW.
 vcopy_p copy_src_p 0 dc {vcm} sin({vcm} 0.2 {fref})
 vcopy_n copy_src_n 0 dc {vcm} sin({vcm} -0.2 {fref})
 rcopy_p copy_src_p copy_p 50
 rcopy_n copy_src_n copy_n 50
-xrx_copy copy_p copy_n copy_ref ib_copy vdd_rx 0 rx
-xpd_copy copy_ref fb fbb copy_early vdd 0 bbpd
-cwire_copy copy_ref 0 15f    $ wire estimate
+xfront_copy copy_p copy_n fb fbb copy_early copy_ref ib_copy vdd_rx 0 frontend
+cwire_copy copy_ref 0 10f    $ wire estimate
 clogic_copy copy_ref 0 5f
 clogic_copy_early copy_early 0 5f
 
@@ -53,11 +53,14 @@ clogic_copy_early copy_early 0 5f
 set num_threads=1
 set failed = 0
 
+* The detector's first clock inverter output. Extraction renames it to xfront.xpd_ckb.
+set detector = xfront.xpd.ckb
+
 * PIN AMPLITUDE
 op
 let half = v(vdd)/2
 set vcm = $&half
-set vth = $&half
+set half = $&half
 let vp = $vcm + 0.05
 let vn = $vcm - 0.05
 alter vref_p dc = $&vp
@@ -69,6 +72,74 @@ alter @vref_p[sin] = [ $vcm $&amplitude 100e6 ]
 alter @vref_n[sin] = [ $vcm $&amplitude_n 100e6 ]
 alter @vcopy_p[sin] = [ $vcm $&amplitude 100e6 ]
 alter @vcopy_n[sin] = [ $vcm $&amplitude_n 100e6 ]
+
+* DETECTOR THRESHOLD
+* The detector switches where its first inverter output crosses half supply, which is not where
+* ref does, so the pin difference that puts that node at half supply is found by bisection and
+* ref's voltage there is the threshold.
+let vp = $vcm - 0.05
+let vn = $vcm + 0.05
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+if v($detector) < $half
+  echo "error: the detector clock is high with the pins 100 mV below their crossing"
+  set failed = 1
+end
+let vp = $vcm + 0.05
+let vn = $vcm - 0.05
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+if v($detector) > $half
+  echo "error: the detector clock is low with the pins 100 mV above their crossing"
+  set failed = 1
+end
+set low = -0.1
+set high = 0.1
+repeat 40
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  let vp = $vcm + middle/2
+  let vn = $vcm - middle/2
+  alter vref_p dc = $&vp
+  alter vref_n dc = $&vn
+  op
+  if v($detector) < $half
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy
+end
+let vp = $vcm + $middle/2
+let vn = $vcm - $middle/2
+alter vref_p dc = $&vp
+alter vref_n dc = $&vn
+op
+let detector_error = v($detector) - $half
+let vth = v(ref)
+set vth = $&vth
+let crossing = 1e3*(v(refp) - v(refn))
+set crossing = $&crossing
+if abs(detector_error) > 0.01
+  echo "error: no input holds the detector clock at half supply"
+  set failed = 1
+end
+if $vth < 0.2 | $vth > v(vdd) - 0.2
+  echo "error: the detector threshold lies at ref = $vth V"
+  set failed = 1
+end
+
+* OUTPUT NOISE
+set vn_rms = 0
+noise v(ref) vref_p dec 40 10k 10g
+let vn_rms = onoise_total
+set vn_rms = $&vn_rms
+if $vn_rms <= 0
+  echo "error: the noise analysis gave no output noise"
+  set failed = 1
+end
 alter vref_p dc = $vcm
 alter vref_n dc = $vcm
 
@@ -97,91 +168,29 @@ if abs(pins_pp - 0.8) > 0.01
   set failed = 1
 end
 if t_rise < 0 | t_fall < 0 | slope_rise <= 0 | slope_fall >= 0 | copy_current >= 0
-  echo "error: an edge or the supply current of the receiver was not measured"
+  echo "error: an edge or the supply current of the front end was not measured"
   set failed = 1
 end
 let power = -1e3*copy_current*2*$vcm
 let delay = t_rise - 20n
-set slope_rise = $&slope_rise
-set slope_fall = $&slope_fall
-set power = $&power
-set delay = $&delay
-set pins_pp = $&pins_pp
-
-* CROSSING BIAS POINT
-* ref rises with the pin difference, so the input that holds ref at its threshold is found by bisection.
-let vp = $vcm - 0.05
-let vn = $vcm + 0.05
-alter vref_p dc = $&vp
-alter vref_n dc = $&vn
-op
-if v(ref) > $vth
-  echo "error: ref is high with the pins 100 mV below their crossing"
-  set failed = 1
-end
-let vp = $vcm + 0.05
-let vn = $vcm - 0.05
-alter vref_p dc = $&vp
-alter vref_n dc = $&vn
-op
-if v(ref) < $vth
-  echo "error: ref is low with the pins 100 mV above their crossing"
-  set failed = 1
-end
-set low = -0.1
-set high = 0.1
-repeat 40
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  let vp = $vcm + middle/2
-  let vn = $vcm - middle/2
-  alter vref_p dc = $&vp
-  alter vref_n dc = $&vn
-  op
-  if v(ref) > $vth
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy
-end
-let vp = $vcm + $middle/2
-let vn = $vcm - $middle/2
-alter vref_p dc = $&vp
-alter vref_n dc = $&vn
-op
-let ref_error = v(ref) - $vth
-let crossing = 1e3*(v(refp) - v(refn))
-set crossing = $&crossing
-if abs(ref_error) > 0.01
-  echo "error: no input holds ref at its threshold"
-  set failed = 1
-end
-
-* OUTPUT NOISE
-set vn_rms = 0
-noise v(ref) vref_p dec 40 10k 10g
-let vn_rms = onoise_total
-set vn_rms = $&vn_rms
-if $vn_rms <= 0
-  echo "error: the noise analysis gave no output noise"
-  set failed = 1
-end
 
 * FIGURES
+* power_mw is the front end's, receiver and detector.
 if $failed = 0
-  let jitter_fs = 1e15*$vn_rms/$slope_rise
-  let jitter_fall_fs = -1e15*$vn_rms/$slope_fall
+  let jitter_fs = 1e15*$vn_rms/slope_rise
+  let jitter_fall_fs = -1e15*$vn_rms/slope_fall
   let vn_uv = 1e6*$vn_rms
-  let slope_v_per_ns = 1e-9*$slope_rise
-  let delay_ps = 1e12*$delay
-  let pins_mvpp = 1e3*$pins_pp
+  let slope_v_per_ns = 1e-9*slope_rise
+  let delay_ps = 1e12*delay
+  let pins_mvpp = 1e3*pins_pp
+  let threshold_mv = 1e3*$vth
   echo "jitter_fs = $&jitter_fs"
   echo "jitter_fall_fs = $&jitter_fall_fs"
-  echo "power_mw = $power"
+  echo "power_mw = $&power"
   echo "slope_v_per_ns = $&slope_v_per_ns"
   echo "noise_uv = $&vn_uv"
   echo "crossing_mv = $crossing"
+  echo "threshold_mv = $&threshold_mv"
   echo "delay_ps = $&delay_ps"
   echo "pins_mvpp = $&pins_mvpp"
 else
