@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model
+.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model rx-sizing
 
 all: build
 
@@ -101,3 +101,11 @@ dco-tables:
 	$(PYTHON) benches/dco_table.py $(TABLE_RUNS)/fast/spec/dco/fast fast --source "fast, ff, 1.89 V, -40 C"
 	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/cold/spec/dco/tt_temp_-40.0" cold --source "tt, 1.8 V, -40 C"
 	$(PYTHON) benches/dco_table.py "$(TABLE_RUNS)/hot/spec/dco/tt_temp_125.0" hot --source "tt, 1.8 V, 125 C"
+
+# RECEIVER SIZING
+# About 45 minutes on five cores. Results stay in build/rx_sizing.
+rx-sizing: setup
+	$(PYTHON) benches/rx_sizing.py grid
+	$(PYTHON) benches/rx_sizing.py pick
+	$(PYTHON) benches/rx_sizing_check.py
+	$(PYTHON) benches/rx_sizing_plot.py doc/plots/rx_sizing.png
