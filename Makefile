@@ -107,5 +107,6 @@ dco-tables:
 rx-sizing: setup
 	$(PYTHON) benches/rx_sizing.py grid
 	$(PYTHON) benches/rx_sizing.py pick
+	$(PYTHON) benches/rx_sizing.py table
 	$(PYTHON) benches/rx_sizing_check.py
 	$(PYTHON) benches/rx_sizing_plot.py doc/plots/rx_sizing.png

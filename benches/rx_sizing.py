@@ -26,9 +26,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "rx_sizing")
 
 # FACTORS
-# Finger counts of the receiver before sizing, each factor scales its devices' m from these.
-# The load follows the tail so that its overdrive and the first stage's output level hold,
-# and the mirror follows the copy so that the copy ratio is the only change.
+# Finger counts before sizing, from which every factor scales its devices' m. The load follows
+# the tail to hold its overdrive and the first stage's output level, and the mirror follows
+# the copy.
 FACTORS = {
     "tail": {"xtail": 62, "xload_p": 21, "xload_n": 21},
     "copy": {"xcopy_p": 16, "xcopy_n": 16, "xmirror_in": 16, "xmirror_out": 16},
@@ -41,9 +41,9 @@ NAMES = list(FACTORS)
 WIDTHS = {"copy": {"xdegen_in": 2.0, "xdegen_out": 2.0}}
 
 LEVELS = {
-    "tail": [0.55, 0.7, 0.85, 1.0],
-    "copy": [1.0, 1.5, 2.0],
-    "buffer": [1.0, 1.5, 2.0],
+    "tail": [0.85, 1.0, 1.15],
+    "copy": [1.0, 1.4, 1.8],
+    "buffer": [1.4, 2.0, 2.6],
     "out_band": [1.0, 2.5, 4.0],
 }
 
@@ -68,12 +68,16 @@ class SizingError(Exception):
 
 # NETLIST
 
-def scale_rx(text, factors):
-    """Return the rx subcircuit with each named device's m set from its base count and factor."""
-    counts = {}
+def scale_rx(text, factors, counts=None):
+    """Return the rx subcircuit with each named device's m set from its base count and factor.
+
+    Whole finger counts, where given, take the place of the scaled ones.
+    """
+    scaled = {}
     for name, devices in FACTORS.items():
         for device, base in devices.items():
-            counts[device] = base * factors[name]
+            scaled[device] = base * factors[name]
+    counts = {**scaled, **(counts or {})}
     widths = {}
     for name, devices in WIDTHS.items():
         for device, base in devices.items():
@@ -138,12 +142,12 @@ def bench_body():
     return "\n".join(body) + "\n"
 
 
-def write_run(folder, corner, factors):
+def write_run(folder, corner, factors, counts=None):
     header, spiceinit, _ = corner_header(corner)
     os.makedirs(folder, exist_ok=True)
     circuits = os.path.join(ROOT, "circuits")
     cells = open(os.path.join(circuits, "bias.spice")).read()
-    cells += scale_rx(open(os.path.join(circuits, "rx.spice")).read(), factors)
+    cells += scale_rx(open(os.path.join(circuits, "rx.spice")).read(), factors, counts)
     cells += open(os.path.join(circuits, "bbpd.spice")).read()
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(cells)
@@ -162,9 +166,9 @@ def parse_figures(text):
     return figures
 
 
-def simulate(folder, corner, factors):
+def simulate(folder, corner, factors, counts=None):
     """One rx deck at one corner and point. A failed run returns None for every figure."""
-    deck = write_run(folder, corner, factors)
+    deck = write_run(folder, corner, factors, counts)
     log = os.path.join(folder, "run.log")
     begin = time.time()
     try:
@@ -184,12 +188,12 @@ def simulate(folder, corner, factors):
     return row
 
 
-def run_points(points, tag):
+def run_points(points, tag, counts=None):
     """Every point at every corner, WORKERS runs at a time, one folder each."""
     jobs = []
     for index, factors in enumerate(points):
         for corner in CORNERS:
-            jobs.append((os.path.join(OUT, tag, corner, f"point{index:03d}"), corner, factors))
+            jobs.append((os.path.join(OUT, tag, corner, f"point{index:03d}"), corner, factors, counts))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rows = list(pool.map(lambda job: simulate(*job), jobs))
     return rows
@@ -358,19 +362,38 @@ def command_grid():
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     print(f"grid: {len(points)} points at {len(CORNERS)} corners, {len(failed)} runs failed, "
           f"{cpu:.1f} CPU-minutes, {(time.time() - start) / 60:.1f} minutes of wall time")
-    check_reference(rows)
+    command_reference()
 
 
-def check_reference(rows):
-    """The grid's own deck at factors 1.0 must give signoff's figures at every corner."""
-    for corner in CORNERS:
-        _, _, folder = corner_header(corner)
+def file_counts(text):
+    """Finger counts of the scaled devices in an rx netlist, and the factors of their first devices."""
+    counts = {}
+    for line in text.splitlines():
+        match = re.search(r"\sm=(\S+)", line.partition(";")[0])
+        if line.split() and match:
+            counts[line.split()[0].lower()] = float(match.group(1))
+    counts = {device: counts.get(device, 1.0) for devices in FACTORS.values() for device in devices}
+    factors = {name: counts[next(iter(devices))] / next(iter(devices.values()))
+               for name, devices in FACTORS.items()}
+    return counts, factors
+
+
+def command_reference():
+    """The grid's own deck, at the counts of circuits/rx.spice, must give signoff's figures."""
+    counts, factors = file_counts(open(os.path.join(ROOT, "circuits", "rx.spice")).read())
+    rows = run_points([factors], "reference", counts)
+    for row in rows:
+        _, _, folder = corner_header(row["corner"])
         reference = parse_figures(open(os.path.join(folder, "run.log")).read())
-        for row in rows:
-            if row["corner"] == corner and all(row[name] == 1.0 for name in NAMES):
-                if row["status"] != "ok" or abs(row["jitter_fs"] / reference["jitter_fs"] - 1) > 0.01:
-                    raise SizingError(f"the grid's deck at 1.0 gives {row['jitter_fs']} fs at {corner}, "
-                                      f"signoff's run {reference['jitter_fs']} fs")
+        if "jitter_fs" not in reference or "power_mw" not in reference:
+            raise SizingError(f"signoff's run at {row['corner']} printed no jitter or power")
+        if row["status"] != "ok":
+            raise SizingError(f"the grid's deck failed at {row['corner']}: {row['status']}")
+        for name in ("jitter_fs", "power_mw"):
+            if abs(row[name] / reference[name] - 1) > 0.001:
+                raise SizingError(f"the grid's deck gives {name} {row[name]} at {row['corner']}, "
+                                  f"signoff's run {reference[name]}")
+    print(f"reference: the grid's deck at {factors} repeats signoff's figures at every corner")
 
 
 def command_pick(margins=(1.0, 0.96, 0.92, 0.88)):
@@ -395,7 +418,7 @@ def command_pick(margins=(1.0, 0.96, 0.92, 0.88)):
         tried.add(key)
         factors = {name: actual[name] for name in NAMES}
         predicted = {corner: corner_surfaces[corner](list(factors.values())) for corner in CORNERS}
-        fresh = run_points([factors], f"chosen{len(tried)}")
+        fresh = run_points([factors], f"chosen{len(tried)}", counts)
         meets = all(row["status"] == "ok" and row["jitter_fs"] <= TARGET_FS for row in fresh)
         result = {"factors": factors, "counts": counts, "margin": margin, "meets": meets,
                   "predicted": {corner: {"jitter_fs": float(value[0][0]), "power_mw": float(value[1][0])}
@@ -428,13 +451,40 @@ def summary(result):
     return f"factors: {factors}\ncounts: {counts}\n" + "\n".join(lines)
 
 
+def command_table(shown=8):
+    """The grid's reference point and its cheapest points that meet the target, as a table."""
+    rows = read_grid(os.path.join(OUT, "grid.csv"))
+    points = {}
+    for row in rows:
+        points.setdefault(tuple(row[name] for name in NAMES), {})[row["corner"]] = row
+    entries = []
+    for key, runs in points.items():
+        jitter = {corner: runs[corner]["jitter_fs"] for corner in CORNERS}
+        power = {corner: runs[corner]["power_mw"] for corner in CORNERS}
+        worst_jitter = max(jitter, key=lambda corner: np.nan_to_num(jitter[corner], nan=np.inf))
+        worst_power = max(power, key=lambda corner: np.nan_to_num(power[corner], nan=np.inf))
+        entries.append((key, jitter, power, worst_jitter, worst_power))
+    meeting = [entry for entry in entries if all(value <= TARGET_FS for value in entry[1].values())]
+    meeting.sort(key=lambda entry: entry[2][entry[4]])
+    reference = [entry for entry in entries if all(value == 1.0 for value in entry[0])]
+    print(f"{len(entries)} points, {len(meeting)} meet {TARGET_FS:.0f} fs at every corner")
+    print("| " + " | ".join(NAMES) + " | " + " | ".join(f"{corner} (fs)" for corner in CORNERS)
+          + " | worst power (mW) |")
+    print("|" + "---|" * (len(NAMES) + len(CORNERS) + 1))
+    for key, jitter, power, _, worst_power in reference + meeting[:shown]:
+        print("| " + " | ".join(f"{value:g}" for value in key) + " | "
+              + " | ".join(f"{jitter[corner]:.0f}" for corner in CORNERS)
+              + f" | {power[worst_power]:.2f} ({worst_power}) |")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", choices=["grid", "pick"])
+    parser.add_argument("step", choices=["grid", "reference", "pick", "table"])
     arguments = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
     try:
-        {"grid": command_grid, "pick": command_pick}[arguments.step]()
+        {"grid": command_grid, "reference": command_reference, "pick": command_pick,
+         "table": command_table}[arguments.step]()
     except SizingError as error:
         print(f"rx sizing: {error}", file=sys.stderr)
         return 1

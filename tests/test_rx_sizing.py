@@ -169,3 +169,13 @@ def test_bench_figures_parse_and_ignore_other_lines():
     figures = rx_sizing.parse_figures("jitter_fs = 210.5\nnote = 3\npower_mw = 4.2e0\njitter_fs_x = 1\n")
     assert figures == {"jitter_fs": 210.5, "power_mw": 4.2}
     assert not np.isnan(figures["power_mw"])
+
+
+def test_whole_counts_override_the_scaled_ones_and_read_back():
+    counts, actual = rx_sizing.finger_counts({"tail": 0.74, "copy": 1.5, "buffer": 1.6, "out_band": 2.0})
+    text = rx_sizing.scale_rx(open(RX).read(), actual, counts)
+    assert device_parameter(text, "xload_p", "m") == 16
+    read, factors = rx_sizing.file_counts(text)
+    assert read == counts
+    assert factors["tail"] == pytest.approx(46 / 62)
+    assert factors["buffer"] == pytest.approx(8 / 5)
