@@ -52,8 +52,8 @@ clogic_copy_early copy_early 0 5f
 set num_threads=1
 set failed = 0
 
-* The detector's first clock inverter output. Extraction renames it to xfront.xpd_ckb.
-set detector = xfront.xpd.ckb
+* The detector's first clock inverter output (xpd/ckb, flat in the drawn block)
+set detector = xfront.xpd_ckb
 
 * PIN AMPLITUDE
 op
