@@ -20,7 +20,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError  # noqa: E402
-from spice import run_ngspice  # noqa: E402
+from spice import check_plain, run_ngspice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "rx_sizing")
@@ -142,19 +142,40 @@ def bench_body():
     return "\n".join(body) + "\n"
 
 
-def write_run(folder, corner, factors, counts=None):
+def deck_texts(corner, factors, counts=None):
     header, spiceinit, _ = corner_header(corner)
-    os.makedirs(folder, exist_ok=True)
     circuits = os.path.join(ROOT, "circuits")
     cells = open(os.path.join(circuits, "bias.spice")).read()
     cells += scale_rx(open(os.path.join(circuits, "rx.spice")).read(), factors, counts)
     cells += open(os.path.join(circuits, "bbpd.spice")).read()
+    return cells, header + ".include cells.spice\n" + bench_body(), spiceinit
+
+
+def write_run(folder, corner, factors, counts=None):
+    cells, deck, spiceinit = deck_texts(corner, factors, counts)
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(cells)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(header + ".include cells.spice\n" + bench_body())
+        handle.write(deck)
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
     return os.path.join(folder, "run.sp")
+
+
+def finished_run(folder, corner, factors, counts=None):
+    """Figures of an earlier run in folder of exactly this deck, or None."""
+    try:
+        cells, deck, _ = deck_texts(corner, factors, counts)
+        if open(os.path.join(folder, "cells.spice")).read() != cells:
+            return None
+        if open(os.path.join(folder, "run.sp")).read() != deck:
+            return None
+        log = open(os.path.join(folder, "run.log")).read()
+        check_plain(log)
+    except (OSError, MeasureError):
+        return None
+    figures = parse_figures(log)
+    return figures if all(name in figures for name in FIGURES) else None
 
 
 def parse_figures(text):
@@ -166,8 +187,14 @@ def parse_figures(text):
     return figures
 
 
-def simulate(folder, corner, factors, counts=None):
+def simulate(folder, corner, factors, counts=None, resume=False):
     """One rx deck at one corner and point. A failed run returns None for every figure."""
+    row = {"corner": corner, **{name: factors[name] for name in NAMES}}
+    earlier = finished_run(folder, corner, factors, counts) if resume else None
+    if earlier:
+        row.update({name: earlier[name] for name in FIGURES})
+        row.update({"status": "ok", "seconds": float("nan")})
+        return row
     deck = write_run(folder, corner, factors, counts)
     log = os.path.join(folder, "run.log")
     begin = time.time()
@@ -181,19 +208,18 @@ def simulate(folder, corner, factors, counts=None):
     except MeasureError as error:
         figures = {}
         status = f"failed: {error}"
-    row = {"corner": corner, **{name: factors[name] for name in NAMES}}
     row.update({name: figures.get(name) for name in FIGURES})
     row["status"] = status
     row["seconds"] = round(time.time() - begin, 1)
     return row
 
 
-def run_points(points, tag, counts=None):
+def run_points(points, tag, counts=None, resume=False):
     """Every point at every corner, WORKERS runs at a time, one folder each."""
     jobs = []
     for index, factors in enumerate(points):
         for corner in CORNERS:
-            jobs.append((os.path.join(OUT, tag, corner, f"point{index:03d}"), corner, factors, counts))
+            jobs.append((os.path.join(OUT, tag, corner, f"point{index:03d}"), corner, factors, counts, resume))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rows = list(pool.map(lambda job: simulate(*job), jobs))
     return rows
@@ -350,17 +376,20 @@ def command_headers():
             raise SizingError(f"signoff sim of rx at {corner} failed:\n{result.stderr}")
 
 
-def command_grid():
-    command_headers()
+def command_grid(resume=False):
+    """The whole grid. With resume, a run folder that holds a good run of the same deck is kept."""
+    if not resume:
+        command_headers()
     points = [dict(zip(NAMES, values)) for values in itertools.product(*(LEVELS[name] for name in NAMES))]
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rows = run_points(points, "grid")
+    rows = run_points(points, "grid", resume=resume)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     write_grid(os.path.join(OUT, "grid.csv"), rows)
     failed = [row for row in rows if row["status"] != "ok"]
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    print(f"grid: {len(points)} points at {len(CORNERS)} corners, {len(failed)} runs failed, "
+    kept = sum(1 for row in rows if np.isnan(row["seconds"]))
+    print(f"grid: {len(points)} points at {len(CORNERS)} corners, {kept} runs kept, {len(failed)} runs failed, "
           f"{cpu:.1f} CPU-minutes, {(time.time() - start) / 60:.1f} minutes of wall time")
     command_reference()
 
@@ -451,40 +480,49 @@ def summary(result):
     return f"factors: {factors}\ncounts: {counts}\n" + "\n".join(lines)
 
 
-def command_table(shown=8):
-    """The grid's reference point and its cheapest points that meet the target, as a table."""
+def command_table():
+    """The grid at its lowest output capacitor, and what the capacitor moves, as tables."""
     rows = read_grid(os.path.join(OUT, "grid.csv"))
     points = {}
     for row in rows:
         points.setdefault(tuple(row[name] for name in NAMES), {})[row["corner"]] = row
-    entries = []
-    for key, runs in points.items():
-        jitter = {corner: runs[corner]["jitter_fs"] for corner in CORNERS}
-        power = {corner: runs[corner]["power_mw"] for corner in CORNERS}
-        worst_jitter = max(jitter, key=lambda corner: np.nan_to_num(jitter[corner], nan=np.inf))
-        worst_power = max(power, key=lambda corner: np.nan_to_num(power[corner], nan=np.inf))
-        entries.append((key, jitter, power, worst_jitter, worst_power))
-    meeting = [entry for entry in entries if all(value <= TARGET_FS for value in entry[1].values())]
-    meeting.sort(key=lambda entry: entry[2][entry[4]])
-    reference = [entry for entry in entries if all(value == 1.0 for value in entry[0])]
-    print(f"{len(entries)} points, {len(meeting)} meet {TARGET_FS:.0f} fs at every corner")
-    print("| " + " | ".join(NAMES) + " | " + " | ".join(f"{corner} (fs)" for corner in CORNERS)
+    meeting = [key for key, runs in points.items()
+               if all(runs[corner]["jitter_fs"] <= TARGET_FS for corner in CORNERS)]
+    print(f"{len(points)} points, {len(meeting)} meet {TARGET_FS:.0f} fs at every corner: "
+          + "; ".join(", ".join(f"{name} {value:g}" for name, value in zip(NAMES, key)) for key in meeting))
+    band = NAMES.index("out_band")
+    lowest = min(key[band] for key in points)
+    print("| " + " | ".join(NAMES[:band]) + " | " + " | ".join(f"{corner} (fs)" for corner in CORNERS)
           + " | worst power (mW) |")
-    print("|" + "---|" * (len(NAMES) + len(CORNERS) + 1))
-    for key, jitter, power, _, worst_power in reference + meeting[:shown]:
-        print("| " + " | ".join(f"{value:g}" for value in key) + " | "
-              + " | ".join(f"{jitter[corner]:.0f}" for corner in CORNERS)
-              + f" | {power[worst_power]:.2f} ({worst_power}) |")
+    print("|" + "---|" * (band + len(CORNERS) + 1))
+    for key in sorted(points):
+        if key[band] != lowest:
+            continue
+        runs = points[key]
+        worst = max(CORNERS, key=lambda corner: runs[corner]["power_mw"])
+        print("| " + " | ".join(f"{value:g}" for value in key[:band]) + " | "
+              + " | ".join(f"{runs[corner]['jitter_fs']:.0f}" for corner in CORNERS)
+              + f" | {runs[worst]['power_mw']:.2f} ({worst}) |")
+    highest = max(key[band] for key in points)
+    print(f"| corner | jitter change from out_band {lowest:g} to {highest:g} (fs) |")
+    print("|---|---|")
+    for corner in CORNERS:
+        changes = [points[key[:band] + (highest,) + key[band + 1:]][corner]["jitter_fs"] - points[key][corner]["jitter_fs"]
+                   for key in points if key[band] == lowest]
+        print(f"| {corner} | {min(changes):+.0f} to {max(changes):+.0f} |")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("step", choices=["grid", "reference", "pick", "table"])
+    parser.add_argument("--resume", action="store_true", help="keep good grid runs of the same decks")
     arguments = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
     try:
-        {"grid": command_grid, "reference": command_reference, "pick": command_pick,
-         "table": command_table}[arguments.step]()
+        if arguments.step == "grid":
+            command_grid(arguments.resume)
+        else:
+            {"reference": command_reference, "pick": command_pick, "table": command_table}[arguments.step]()
     except SizingError as error:
         print(f"rx sizing: {error}", file=sys.stderr)
         return 1
