@@ -3,19 +3,19 @@
 
 # RECEIVER SIZES (w and l in um, fingers of one w each)
 # The strap is the width of a unit's source and drain wires in um.
-set tail_w 10;   set tail_l 1;    set tail_nf 62;   set tail_units 4; set tail_strap 1.0
+set tail_w 10;   set tail_l 1;    set tail_nf 68;   set tail_units 4; set tail_strap 1.0
 set ref_w 10;    set ref_l 1;     set ref_nf 1
 set in_w 4;      set in_l 0.15;   set in_nf 120;    set in_units 2;   set in_strap 0.4
-set load_w 4;    set load_l 0.5;  set load_nf 21;                     set load_strap 0.7
-set copy_w 4;    set copy_l 0.5;  set copy_nf 16;                     set copy_strap 0.5
-set mirror_w 2;  set mirror_l 0.5; set mirror_nf 16;                  set mirror_strap 0.5
-set bufn_w 4;    set bufn_l 0.15; set bufn_nf 5;                      set buf_strap 0.8
-set bufp_w 26;   set bufp_l 0.15; set bufp_nf 5
+set load_w 4;    set load_l 0.5;  set load_nf 23;                     set load_strap 0.7
+set copy_w 4;    set copy_l 0.5;  set copy_nf 22;                     set copy_strap 0.5
+set mirror_w 2;  set mirror_l 0.5; set mirror_nf 22;                  set mirror_strap 0.5
+set bufn_w 4;    set bufn_l 0.15; set bufn_nf 9;                      set buf_strap 0.8
+set bufp_w 26;   set bufp_l 0.15; set bufp_nf 9
 
 set term_w 16;   set term_l 1.2
 set bias_w 0.35; set bias_l 5
 set cmfb_w 1;    set cmfb_l 3.9
-set degen_w 2;   set degen_l 2
+set degen_w 2.75; set degen_l 2
 set fback_w 1;   set fback_l 4
 set decap_w 30;  set decap_l 30
 set band_w 4.7;  set band_l 4.7
