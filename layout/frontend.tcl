@@ -312,9 +312,10 @@ proc wire_cap {element placement nets} {
 # rows: {band {left_element left_name left_nets} {right ...}} from the bottom up, with - for
 # an empty left place. Bands are n (p-tap rings to vss), p (n-tap rings to vdd) or plain.
 # twins: nets that trade places between the halves. Returns the trunks by net.
-proc build_cell {cell rows order twins} {
-    global bars
+proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
+    global bars keepout
     set bars {}
+    set keepout {}
     cellname create $cell
     load $cell
 
@@ -371,6 +372,9 @@ proc build_cell {cell rows order twins} {
             }
             set placement [list $xc $yc $side]
             place $element $name $xc $yc $side
+            if {[dict get $element kind] eq "cap"} {
+                lappend keepout [list [expr {$yc + $y1}] [expr {$yc + $y2}]]
+            }
             wire_[dict get $element kind] $element $placement $nets
             set side -1
         }
@@ -397,7 +401,7 @@ proc build_cell {cell rows order twins} {
         }
     }
 
-    # Trunk places, nearest the core first
+    # Trunk extents by net and side
     set nets {}
     foreach bar $bars {
         set net [lindex $bar 0]
@@ -417,40 +421,110 @@ proc build_cell {cell rows order twins} {
     foreach net $order { if {[lsearch $names $net] >= 0} { lappend ranked $net } }
     foreach net $names { if {[lsearch $ranked $net] < 0} { lappend ranked $net } }
 
-    # The right channel takes the mirror image of the left one's order.
-    set mirrored [lmap net $ranked { expr {[dict exists $twins $net] ? [dict get $twins $net] : $net} }]
-    set trunks {}
-    foreach sign {1 -1} {
-        set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
-        foreach net [expr {$sign > 0 ? $ranked : $mirrored}] {
-            if {![dict exists $nets "$net,$sign"]} { continue }
-            set width [internal [trunk_width $net]]
-            set inner $edge
-            set outer [expr {$edge - $sign * $width}]
-            dict set trunks "$net,$sign" [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
-            set edge [expr {$outer - $sign * [internal $::trunk_space]}]
-        }
-    }
-
-    # Links between the two channels below the core
+    # Supply links below the core
     set link_y [expr {-1000}]
     set low_y {}
-    foreach net $ranked {
-        if {[dict exists $trunks "$net,1"] && [dict exists $trunks "$net,-1"]} {
-            set height [expr {$net in {vdd vss} ? 300 : 100}]
+    foreach net {vdd vss} {
+        if {[dict exists $nets "$net,1"] && [dict exists $nets "$net,-1"]} {
             set y2 $link_y
-            set y1 [expr {$y2 - $height}]
-            set a [dict get $trunks "$net,1"]
-            set b [dict get $trunks "$net,-1"]
-            rect metal2 [lindex $a 0] $y1 [lindex $b 1] $y2
-            foreach t [list $a $b] {
-                rect via2 [expr {[lindex $t 0] + 10}] $y1 [expr {[lindex $t 1] - 10}] $y2
-            }
-            dict set low_y $net $y1
+            set y1 [expr {$y2 - 300}]
+            dict set low_y $net [list $y1 $y2]
             set link_y [expr {$y1 - 100}]
         }
     }
     set bottom_y $link_y
+
+    # Signal links across the core
+    # A net used on both sides is joined by an m4 link at the height of one of its own bars,
+    # so that neither trunk runs past the net's rows. MIM rows keep their m4 to themselves.
+    global keepout
+    set taken $keepout
+    set links {}
+    foreach net $ranked {
+        if {$net in {vdd vss} || !([dict exists $nets "$net,1"] && [dict exists $nets "$net,-1"])} {
+            continue
+        }
+        lassign [dict get $nets "$net,1"] a1 a2
+        lassign [dict get $nets "$net,-1"] b1 b2
+        set best ""
+        foreach bar $bars {
+            if {[lindex $bar 0] ne $net} { continue }
+            set yc [expr {([lindex $bar 1] + [lindex $bar 2]) / 2}]
+            set y1 [expr {$yc - 50}]
+            set y2 [expr {$yc + 50}]
+            if {[overlaps $taken $y1 $y2 70]} { continue }
+            set cost [expr {max(0, $a1 - $y1) + max(0, $y2 - $a2) + max(0, $b1 - $y1) + max(0, $y2 - $b2)}]
+            if {$best eq "" || $cost < [lindex $best 2]} { set best [list $y1 $y2 $cost] }
+        }
+        if {$best eq ""} { error "$cell: no room for the link of $net" }
+        lassign $best y1 y2
+        lappend taken [list $y1 $y2]
+        dict set links $net [list $y1 $y2]
+        foreach sign {1 -1} {
+            lassign [dict get $nets "$net,$sign"] low high
+            dict set nets "$net,$sign" [list [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
+        }
+    }
+
+    # Trunk columns, nearest the core first
+    # With packing, signal nets whose extents lie apart share a column. Supplies, the tail and
+    # the nets in own take a column each, and the supplies and drops reach below the core.
+    set trunks {}
+    set extents {}
+    set mirrored [lmap net $ranked { expr {[dict exists $twins $net] ? [dict get $twins $net] : $net} }]
+    foreach sign {1 -1} {
+        set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
+        set columns {}
+        foreach net [expr {$sign > 0 ? $ranked : $mirrored}] {
+            set key "$net,$sign"
+            if {![dict exists $nets $key]} { continue }
+            lassign [dict get $nets $key] y1 y2
+            set y1 [expr {[dict exists $low_y $net] || $net in $drops ? $bottom_y : $y1 - 20}]
+            set y2 [expr {$y2 + 20}]
+            dict set extents $key [list $y1 $y2]
+            set width [internal [trunk_width $net]]
+            set shared [expr {$pack && $net ni $own && [trunk_width $net] == $::signal_width}]
+            set found -1
+            if {$shared} {
+                for {set k 0} {$k < [llength $columns]} {incr k} {
+                    lassign [lindex $columns $k] inner outer open spans
+                    if {$open && ![overlaps $spans $y1 $y2 80]} {
+                        set found $k
+                        break
+                    }
+                }
+            }
+            if {$found < 0} {
+                set outer [expr {$edge - $sign * $width}]
+                lappend columns [list $edge $outer $shared {}]
+                set edge [expr {$outer - $sign * [internal $::trunk_space]}]
+                set found [expr {[llength $columns] - 1}]
+            }
+            lassign [lindex $columns $found] inner outer open spans
+            lappend spans [list $y1 $y2]
+            lset columns $found [list $inner $outer $open $spans]
+            dict set trunks $key [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
+        }
+    }
+
+    foreach net [dict keys $low_y] {
+        lassign [dict get $low_y $net] y1 y2
+        set a [dict get $trunks "$net,1"]
+        set b [dict get $trunks "$net,-1"]
+        rect metal2 [lindex $a 0] $y1 [lindex $b 1] $y2
+        foreach t [list $a $b] {
+            rect via2 [expr {[lindex $t 0] + 10}] $y1 [expr {[lindex $t 1] - 10}] $y2
+        }
+    }
+    dict for {net span} $links {
+        lassign $span y1 y2
+        set a [dict get $trunks "$net,1"]
+        set b [dict get $trunks "$net,-1"]
+        rect metal4 [lindex $a 0] $y1 [lindex $b 1] $y2
+        foreach t [list $a $b] {
+            rect via3 [expr {[lindex $t 0] + 8}] [expr {$y1 + 8}] [expr {[lindex $t 1] - 8}] [expr {$y2 - 8}]
+        }
+    }
 
     # Bars and trunks
     foreach bar $bars {
@@ -468,18 +542,23 @@ proc build_cell {cell rows order twins} {
     foreach key [dict keys $trunks] {
         lassign [split $key ,] net sign
         lassign [dict get $trunks $key] tx1 tx2
-        lassign [dict get $nets $key] y1 y2
-        set y1 [expr {[dict exists $low_y $net] ? $bottom_y : $y1 - 20}]
-        set y2 [expr {$y2 + 20}]
+        lassign [dict get $extents $key] y1 y2
         rect metal3 $tx1 $y1 $tx2 $y2
         box values $tx1 [expr {$y2 - 60}] $tx2 $y2
         label $net c metal3
-        dict set result $key [list $tx1 $tx2 $y1]
+        dict set result $key [list $tx1 $tx2 $y1 $y2]
         lappend extent $tx1 $tx2
     }
     property FIXED_BBOX "[tcl::mathfunc::min {*}$extent] $bottom_y [tcl::mathfunc::max {*}$extent] $top_y"
     save $cell
     return $result
+}
+
+proc overlaps {spans y1 y2 space} {
+    foreach span $spans {
+        if {$y1 < [lindex $span 1] + $space && $y2 > [lindex $span 0] - $space} { return 1 }
+    }
+    return 0
 }
 
 proc margin {element} {
@@ -533,11 +612,16 @@ set unit [fet nfet_01v8 $mirror_w $mirror_l $mirror_nf $mirror_strap]
 lappend rows [list n [list $unit xmirror_in {n5 n5 s5}] [list $unit xmirror_out {n3 n5 s3}]]
 lappend rows [list n - [list [fet nfet_01v8 $bufn_w $bufn_l $bufn_nf $buf_strap] xbuf_n {out n3 vss}]]
 
-set unit [fet pfet_01v8_lvt $load_w $load_l $load_nf $load_strap]
-lappend rows [list p [list $unit xload_p {n1 cm vdd}] [list $unit xload_n {n2 cm vdd}]]
+# The buffer's feedback resistor and output capacitor sit between the NMOS and PMOS bands, so
+# that out and n3 stay within the buffer's rows.
+lappend rows [list plain - [list [res_cell res_high_po $fback_w $fback_l] xfeedback {out n3}]]
+lappend rows [list plain - [list [cap_cell $oband_w $oband_l] xout_band {out vss}]]
+
+lappend rows [list p - [list [fet pfet_01v8 $bufp_w $bufp_l $bufp_nf $buf_strap] xbuf_p {out n3 vdd}]]
 set unit [fet pfet_01v8_lvt $copy_w $copy_l $copy_nf $copy_strap]
 lappend rows [list p [list $unit xcopy_p {n5 n1 vdd}] [list $unit xcopy_n {n3 n2 vdd}]]
-lappend rows [list p - [list [fet pfet_01v8 $bufp_w $bufp_l $bufp_nf $buf_strap] xbuf_p {out n3 vdd}]]
+set unit [fet pfet_01v8_lvt $load_w $load_l $load_nf $load_strap]
+lappend rows [list p [list $unit xload_p {n1 cm vdd}] [list $unit xload_n {n2 cm vdd}]]
 
 set unit [res_cell res_high_po $term_w $term_l]
 lappend rows [list plain [list $unit xterm_p {inp ctr}] [list $unit xterm_n {inn ctr}]]
@@ -547,14 +631,12 @@ set unit [res_cell res_high_po $cmfb_w $cmfb_l]
 lappend rows [list plain [list $unit xcmfb_p {n1 cm}] [list $unit xcmfb_n {n2 cm}]]
 set unit [res_cell res_high_po $degen_w $degen_l]
 lappend rows [list plain [list $unit xdegen_in {s5 vss}] [list $unit xdegen_out {s3 vss}]]
-lappend rows [list plain - [list [res_cell res_high_po $fback_w $fback_l] xfeedback {out n3}]]
-lappend rows [list plain [list [cap_cell $band_w $band_l] xband {n1 n2}] \
-    [list [cap_cell $oband_w $oband_l] xout_band {out vss}]]
+lappend rows [list plain [list [cap_cell $band_w $band_l] xband {n1 n2}]]
 lappend rows [list plain [list [cap_cell $decap_w $decap_l] xctr_decap {ctr vss}]]
 
 # The first-stage outputs lie between the supply trunks rather than side by side.
 set rx_trunks [build_cell rx $rows {n1 vss n2 vdd inp tail inn ib cm ctr n5 s5 n3 s3 out} \
-    {n1 n2 n2 n1 inp inn inn inp n5 n3 n3 n5 s5 s3 s3 s5}]
+    {n1 n2 n2 n1 inp inn inn inp n5 n3 n3 n5 s5 s3 s3 s5} 0 {} {inp inn ib}]
 
 # DETECTOR
 proc pair {band type wl wr nets_left nets_right names} {
@@ -566,64 +648,96 @@ proc pair {band type wl wr nets_left nets_right names} {
     return $row
 }
 set rows {}
-lappend rows [pair n nfet_01v8 $ck1n_w $ck2n_w {ckb clk vss} {ck ckb vss} {xck1n xck2n}]
-lappend rows [pair n nfet_01v8 $dn_w $dn_w {dpb d vss} {dnb db vss} {xdp1n xdn1n}]
-lappend rows [pair n nfet_01v8 $dn_w $dn_w {dp dpb vss} {dn dnb vss} {xdp2n xdn2n}]
-lappend rows [pair n nfet_01v8 $sa_tail_w 0 {s ck vss} "" {xtail}]
-lappend rows [pair n nfet_01v8 $sa_in_w $sa_in_w {x1 dp s} {x2 dn s} {xinp xinn}]
-lappend rows [pair n nfet_01v8 $latch_w $latch_w {outm outp x1} {outp outm x2} {xcrn1 xcrn2}]
-lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {set outm vss} {reset outp vss} {xsetn xresetn}]
-lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {q reset vss} {qb set vss} {xq1n xqb1n}]
-lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {q qb vss} {qb q vss} {xq2n xqb2n}]
-lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {early qb vss} {idle q vss} {xoutn xdumn}]
-
-lappend rows [pair p pfet_01v8 $ck1p_w $ck2p_w {ckb clk vdd} {ck ckb vdd} {xck1p xck2p}]
-lappend rows [pair p pfet_01v8 $dp_w $dp_w {dpb d vdd} {dnb db vdd} {xdp1p xdn1p}]
-lappend rows [pair p pfet_01v8 $dp_w $dp_w {dp dpb vdd} {dn dnb vdd} {xdp2p xdn2p}]
-lappend rows [pair p pfet_01v8 $latch_w $latch_w {outm outp vdd} {outp outm vdd} {xcrp1 xcrp2}]
-lappend rows [pair p pfet_01v8 $latch_w $latch_w {outm ck vdd} {outp ck vdd} {xpre1 xpre2}]
-lappend rows [pair p pfet_01v8 $latch_w $latch_w {x1 ck vdd} {x2 ck vdd} {xpre3 xpre4}]
-lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {set outm vdd} {reset outp vdd} {xsetp xresetp}]
-lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {qtop reset vdd} {qbtop set vdd} {xq1p xqb1p}]
-lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {q qb qtop} {qb q qbtop} {xq2p xqb2p}]
-lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {early qb vdd} {idle q vdd} {xoutp xdump}]
 set unit [cap_cell $trim_w $trim_w]
 lappend rows [list plain [list $unit xdp_trim {dpb vss}] [list $unit xdn_trim {dnb vss}]]
 
-# The clock input sits outermost in its channel and the data inputs innermost, so that the
-# supply trunks lie between them.
-set pd_trunks [build_cell bbpd $rows {d db vdd vss dp dn dpb dnb ck ckb clk} \
+# Rows follow the signal from the data buffers up to the output, and the band changes between
+# NMOS and PMOS wherever the next stage's gates are on the other type.
+lappend rows [pair p pfet_01v8 $dp_w $dp_w {dpb d vdd} {dnb db vdd} {xdp1p xdn1p}]
+lappend rows [pair n nfet_01v8 $dn_w $dn_w {dpb d vss} {dnb db vss} {xdp1n xdn1n}]
+lappend rows [pair n nfet_01v8 $dn_w $dn_w {dp dpb vss} {dn dnb vss} {xdp2n xdn2n}]
+lappend rows [pair p pfet_01v8 $dp_w $dp_w {dp dpb vdd} {dn dnb vdd} {xdp2p xdn2p}]
+lappend rows [pair p pfet_01v8 $ck1p_w $ck2p_w {ckb clk vdd} {ck ckb vdd} {xck1p xck2p}]
+lappend rows [pair n nfet_01v8 $ck1n_w $ck2n_w {ckb clk vss} {ck ckb vss} {xck1n xck2n}]
+lappend rows [pair n nfet_01v8 $sa_tail_w 0 {s ck vss} "" {xtail}]
+lappend rows [pair n nfet_01v8 $sa_in_w $sa_in_w {x1 dp s} {x2 dn s} {xinp xinn}]
+lappend rows [pair n nfet_01v8 $latch_w $latch_w {outm outp x1} {outp outm x2} {xcrn1 xcrn2}]
+lappend rows [pair p pfet_01v8 $latch_w $latch_w {x1 ck vdd} {x2 ck vdd} {xpre3 xpre4}]
+lappend rows [pair p pfet_01v8 $latch_w $latch_w {outm ck vdd} {outp ck vdd} {xpre1 xpre2}]
+lappend rows [pair p pfet_01v8 $latch_w $latch_w {outm outp vdd} {outp outm vdd} {xcrp1 xcrp2}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {set outm vdd} {reset outp vdd} {xsetp xresetp}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {set outm vss} {reset outp vss} {xsetn xresetn}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {q reset vss} {qb set vss} {xq1n xqb1n}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {q qb vss} {qb q vss} {xq2n xqb2n}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {q qb qtop} {qb q qbtop} {xq2p xqb2p}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {qtop reset vdd} {qbtop set vdd} {xq1p xqb1p}]
+lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {early qb vdd} {idle q vdd} {xoutp xdump}]
+lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {early qb vss} {idle q vss} {xoutn xdumn}]
+
+# Internal nets share columns next to the core. The ports take columns of their own outside
+# the supplies, with the clock input outermost, so no link crosses them.
+set pd_trunks [build_cell bbpd $rows {dp dn dpb dnb x1 x2 s outm outp set reset q qb qtop qbtop ck ckb idle
+    early d db vdd vss clk} \
     {d db db d dp dn dn dp dpb dnb dnb dpb x1 x2 x2 x1 outm outp outp outm set reset reset set
-     q qb qb q qtop qbtop qbtop qtop early idle idle early}]
+     q qb qb q qtop qbtop qbtop qtop} 1 {early d db clk} {}]
 
 # FRONT END
+# The detector is raised until its clock input trunk faces the receiver's output trunk, and
+# a short m4 run across the gap joins them.
 cellname create frontend
 load frontend
 set gap [internal 6]
 set rx_box [cellname list property rx FIXED_BBOX]
 set pd_box [cellname list property bbpd FIXED_BBOX]
+lassign [dict get $rx_trunks out,-1] out_x1 out_x2 out_y1 out_y2
+lassign [dict get $pd_trunks clk,1] clk_x1 clk_x2 clk_y1 clk_y2
 set rx_x 0
+set rx_y 0
 set pd_x [expr {[lindex $rx_box 2] + $gap - [lindex $pd_box 0]}]
+set pd_y [expr {($out_y1 + $out_y2) / 2 - ($clk_y1 + $clk_y2) / 2}]
 box values [lindex $rx_box 0] [lindex $rx_box 1] [lindex $rx_box 0] [lindex $rx_box 1]
 getcell rx
 identify xrx
-box values [expr {$pd_x + [lindex $pd_box 0]}] [lindex $pd_box 1] [expr {$pd_x + [lindex $pd_box 0]}] [lindex $pd_box 1]
+box values [expr {$pd_x + [lindex $pd_box 0]}] [expr {$pd_y + [lindex $pd_box 1]}] \
+    [expr {$pd_x + [lindex $pd_box 0]}] [expr {$pd_y + [lindex $pd_box 1]}]
 getcell bbpd
 identify xpd
 
-# Ports on m4 runs below both cells, the reference away from the detector's data inputs
+proc port_label {net x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    box values $x1 $y1 [expr {$x1 + 60}] $y2
+    label $net c metal4
+    port make
+}
+
+# Reference
+set half [expr {[internal 0.6] / 2}]
+set y [expr {($out_y1 + $out_y2) / 2}]
+rect via3 [expr {$out_x1 + 8}] [expr {$y - $half + 8}] [expr {$out_x2 - 8}] [expr {$y + $half - 8}]
+rect via3 [expr {$pd_x + $clk_x1 + 8}] [expr {$y - $half + 8}] [expr {$pd_x + $clk_x2 - 8}] [expr {$y + $half - 8}]
+port_label ref $out_x1 [expr {$y - $half}] [expr {$pd_x + $clk_x2}] [expr {$y + $half}]
+
+# Detector ports on their own trunks
+# Each label sits on an m4 pad at the lower end of its trunk, outside every link.
+foreach {net key} {fb d,1 fbb db,-1 early early,1} {
+    lassign [dict get $pd_trunks $key] tx1 tx2 ty1 ty2
+    set x1 [expr {$pd_x + $tx1}]
+    set x2 [expr {$pd_x + $tx2}]
+    set y1 [expr {$pd_y + $ty1}]
+    set y2 [expr {$y1 + [internal 0.6]}]
+    rect via3 [expr {$x1 + 8}] [expr {$y1 + 8}] [expr {$x2 - 8}] [expr {$y2 - 8}]
+    port_label $net $x1 $y1 $x2 $y2
+}
+
+# Supply and receiver input ports on m4 runs below both cells
 set ports {
-    ref   {rx out,-1 bbpd clk,1}
     vdd   {rx vdd,-1 bbpd vdd,1}
     vss   {rx vss,-1 bbpd vss,1}
     inp   {rx inp,1}
     inn   {rx inn,1}
     ib    {rx ib,1}
-    fb    {bbpd d,1}
-    fbb   {bbpd db,-1}
-    early {bbpd early,1}
 }
-set y [expr {min([lindex $rx_box 1], [lindex $pd_box 1]) - [internal 1]}]
+set y [expr {min([lindex $rx_box 1], $pd_y + [lindex $pd_box 1]) - [internal 1]}]
 foreach {net taps} $ports {
     set height [expr {$net in {vdd vss} ? [internal $power_width] : [internal 0.6]}]
     set y2 $y
@@ -632,19 +746,17 @@ foreach {net taps} $ports {
     foreach {cell key} $taps {
         set trunk [dict get [expr {$cell eq "rx" ? $rx_trunks : $pd_trunks}] $key]
         set shift [expr {$cell eq "rx" ? $rx_x : $pd_x}]
+        set lift [expr {$cell eq "rx" ? $rx_y : $pd_y}]
         lassign $trunk tx1 tx2 ty
         set tx1 [expr {$tx1 + $shift}]
         set tx2 [expr {$tx2 + $shift}]
-        rect metal3 $tx1 $y1 $tx2 $ty
+        rect metal3 $tx1 $y1 $tx2 [expr {$ty + $lift}]
         rect via3 [expr {$tx1 + 8}] [expr {$y1 + 8}] [expr {$tx2 - 8}] [expr {$y2 - 8}]
         lappend xs $tx1 $tx2
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - [internal 1]}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + [internal 1]}]
-    rect metal4 $x1 $y1 $x2 $y2
-    box values $x1 $y1 [expr {$x1 + 60}] $y2
-    label $net c metal4
-    port make
+    port_label $net $x1 $y1 $x2 $y2
     set y [expr {$y1 - [internal 1]}]
 }
 save frontend
