@@ -209,10 +209,12 @@ proc local_rect {layer placement x1 y1 x2 y2} {
 
 # A bar is an m2 wire from an element to its net's trunk: {net y1 y2 xinner sign} in cell
 # coordinates, where xinner is the bar's end inside the element.
-proc add_bar {net placement y1 y2 xinner} {
+proc add_bar {net placement y1 y2 xinner {xouter ""}} {
     global bars
     lassign $placement xc yc sign
-    lappend bars [list $net [expr {$yc + $y1}] [expr {$yc + $y2}] [expr {$xc + $sign * $xinner}] $sign]
+    if {$xouter eq ""} { set xouter $xinner }
+    lappend bars [list $net [expr {$yc + $y1}] [expr {$yc + $y2}] [expr {$xc + $sign * $xinner}] $sign \
+        [expr {$xc + $sign * $xouter}]]
 }
 
 proc wire_fet {element placement nets} {
@@ -234,7 +236,7 @@ proc wire_fet {element placement nets} {
             set inner [expr {max($inner, $x + 32)}]
         }
         local_rect metal2 $placement [expr {[lindex $columns 0] - 26}] $y1 $inner $y2
-        add_bar $net $placement $y1 $y2 $inner
+        add_bar $net $placement $y1 $y2 $inner [expr {[lindex $columns 0] - 38}]
     }
 
     # Gate straps
@@ -261,7 +263,7 @@ proc wire_fet {element placement nets} {
     local_rect metal1 $placement [expr {$xp - 32}] [expr {$yc - 26}] [expr {$xp + 32}] [expr {$yc + 26}]
     local_rect via1 $placement [expr {$xp - 26}] [expr {$yc - 26}] [expr {$xp + 26}] [expr {$yc + 26}]
     local_rect metal2 $placement [expr {$xp - 26}] [expr {$yc - 30}] [expr {$xp + 32}] [expr {$yc + 30}]
-    add_bar $gate $placement [expr {$yc - 30}] [expr {$yc + 30}] [expr {$xp + 32}]
+    add_bar $gate $placement [expr {$yc - 30}] [expr {$yc + 30}] [expr {$xp + 32}] [expr {$xp - 38}]
 }
 
 proc wire_res {element placement nets} {
@@ -312,7 +314,7 @@ proc wire_cap {element placement nets} {
 # rows: {band {left_element left_name left_nets} {right ...}} from the bottom up, with - for
 # an empty left place. Bands are n (p-tap rings to vss), p (n-tap rings to vdd) or plain.
 # twins: nets that trade places between the halves. Returns the trunks by net.
-proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
+proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} {centre_columns 0}} {
     global bars keepout
     set bars {}
     set keepout {}
@@ -321,8 +323,9 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
 
     # Core width
     set span 0
+    set centre_half [expr {$centre_columns > 0 ? $centre_columns * 200 + 210 : 0}]
     foreach row $rows {
-        set width 400
+        set width [expr {400 + 2 * $centre_half}]
         foreach item [lrange $row 1 end] {
             if {$item eq "-"} { continue }
             lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
@@ -347,7 +350,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
         }
         if {$band ne $previous} {
             if {$previous ne ""} {
-                set y [expr {$y + ($band eq "plain" || $previous eq "plain" ? 400 : 600)}]
+                set y [expr {$y + ($band eq "plain" || $previous eq "plain" ? 400 : $::band_gap)}]
             }
             if {$band ne "plain"} {
                 lappend strips [list $band [expr {$y - 120}] 0]
@@ -421,6 +424,8 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
     foreach net $order { if {[lsearch $names $net] >= 0} { lappend ranked $net } }
     foreach net $names { if {[lsearch $ranked $net] < 0} { lappend ranked $net } }
 
+    balance nets $twins
+
     # Supply links below the core
     set link_y [expr {-1000}]
     set low_y {}
@@ -441,7 +446,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
     set taken $keepout
     set links {}
     foreach net $ranked {
-        if {$net in {vdd vss} || !([dict exists $nets "$net,1"] && [dict exists $nets "$net,-1"])} {
+        if {$net in {vdd vss} || $net in $centre || !([dict exists $nets "$net,1"] && [dict exists $nets "$net,-1"])} {
             continue
         }
         lassign [dict get $nets "$net,1"] a1 a2
@@ -466,18 +471,80 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
         }
     }
 
+    balance nets $twins
+
     # Trunk columns, nearest the core first
     # With packing, signal nets whose extents lie apart share a column. Supplies, the tail and
     # the nets in own take a column each, and the supplies and drops reach below the core.
+    # Centre columns
+    # Nets of both halves run in columns on the centre line, twins in mirrored places, and
+    # their bars come in from both sides without a link.
+    set centre_trunks {}
+    set slots {}
+    foreach net $ranked {
+        if {$net ni $centre || [dict exists $centre_trunks $net]} { continue }
+        set partner [expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}]
+        set group [expr {$partner ne $net && $partner in $names ? [list $net $partner] : [list $net]}]
+        set spans {}
+        foreach member $group {
+            set y1 1000000000
+            set y2 -1000000000
+            foreach sign {1 -1} {
+                if {[dict exists $nets "$member,$sign"]} {
+                    lassign [dict get $nets "$member,$sign"] a b
+                    set y1 [expr {min($y1, $a - 20)}]
+                    set y2 [expr {max($y2, $b + 20)}]
+                }
+            }
+            lappend spans [list $y1 $y2]
+        }
+        set choices {}
+        for {set k 0} {$k < $centre_columns} {incr k} {
+            lappend choices [list $k 1]
+            if {[llength $group] == 1} { lappend choices [list $k -1] }
+        }
+        set placed 0
+        foreach choice $choices {
+            lassign $choice k side
+            set fits 1
+            foreach member $group span $spans sign [lrange [list $side [expr {-$side}]] 0 [llength $group]-1] {
+                set used [expr {[dict exists $slots "$k,$sign"] ? [dict get $slots "$k,$sign"] : {}}]
+                if {[overlaps $used {*}$span 80]} { set fits 0 }
+            }
+            if {!$fits} { continue }
+            foreach member $group span $spans sign [lrange [list $side [expr {-$side}]] 0 [llength $group]-1] {
+                dict lappend slots "$k,$sign" $span
+                set x2 [expr {-$sign * ($k * 200 + 50)}]
+                set x1 [expr {$x2 - $sign * 100}]
+                dict set centre_trunks $member [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] {*}$span]
+            }
+            set placed 1
+            break
+        }
+        if {!$placed} { error "$cell: no centre column for $net" }
+    }
+
+    # The right channel repeats the left one's columns, and a twin takes its partner's column
+    # where it fits, so that both halves see the same neighbours.
     set trunks {}
     set extents {}
     set mirrored [lmap net $ranked { expr {[dict exists $twins $net] ? [dict get $twins $net] : $net} }]
+    set places {}
     foreach sign {1 -1} {
-        set edge [expr {$sign > 0 ? $left - 300 : $right + 300}]
+        set edge [expr {$sign > 0 ? $left - $::channel_gap : $right + $::channel_gap}]
         set columns {}
+        if {$sign < 0} {
+            foreach column $left_columns {
+                lassign $column inner outer open
+                set width [expr {abs($outer - $inner)}]
+                set outer [expr {$edge - $sign * $width}]
+                lappend columns [list $edge $outer $open {}]
+                set edge [expr {$outer - $sign * [internal $::trunk_space]}]
+            }
+        }
         foreach net [expr {$sign > 0 ? $ranked : $mirrored}] {
             set key "$net,$sign"
-            if {![dict exists $nets $key]} { continue }
+            if {![dict exists $nets $key] || $net in $centre} { continue }
             lassign [dict get $nets $key] y1 y2
             set y1 [expr {[dict exists $low_y $net] || $net in $drops ? $bottom_y : $y1 - 20}]
             set y2 [expr {$y2 + 20}]
@@ -485,7 +552,15 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
             set width [internal [trunk_width $net]]
             set shared [expr {$pack && $net ni $own && [trunk_width $net] == $::signal_width}]
             set found -1
-            if {$shared} {
+            set partner [expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}]
+            if {$sign < 0 && [dict exists $places $partner]} {
+                set k [dict get $places $partner]
+                lassign [lindex $columns $k] inner outer open spans
+                if {abs($outer - $inner) == $width && ($spans eq {} || ($open && $shared && ![overlaps $spans $y1 $y2 80]))} {
+                    set found $k
+                }
+            }
+            if {$found < 0 && $shared} {
                 for {set k 0} {$k < [llength $columns]} {incr k} {
                     lassign [lindex $columns $k] inner outer open spans
                     if {$open && ![overlaps $spans $y1 $y2 80]} {
@@ -500,11 +575,13 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
                 set edge [expr {$outer - $sign * [internal $::trunk_space]}]
                 set found [expr {[llength $columns] - 1}]
             }
+            if {$sign > 0} { dict set places $net $found }
             lassign [lindex $columns $found] inner outer open spans
             lappend spans [list $y1 $y2]
             lset columns $found [list $inner $outer $open $spans]
             dict set trunks $key [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
         }
+        if {$sign > 0} { set left_columns $columns }
     }
 
     foreach net [dict keys $low_y] {
@@ -526,9 +603,55 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
         }
     }
 
+    # Centre bars
+    # Where a bar from the left half crosses the centre line at the height of a bar from the
+    # right half, the right one climbs to m4 beside the centre columns and runs above it.
+    set inward {}
+    foreach bar $bars {
+        lassign $bar net y1 y2 xinner sign xouter
+        if {$net ni $centre} { continue }
+        lassign [dict get $centre_trunks $net] tx1 tx2
+        lappend inward [list $net $y1 $y2 [expr {min($xinner, $xouter, $tx1)}] [expr {max($xinner, $xouter, $tx2)}] \
+            $sign $xouter]
+    }
+    set stack_x [expr {$centre_columns * 200 - 50 + 60}]
+    foreach bar $inward {
+        lassign $bar net y1 y2 x1 x2 sign xouter
+        lassign [dict get $centre_trunks $net] tx1 tx2
+        set crossed 0
+        if {$sign < 0} {
+            foreach other $inward {
+                lassign $other onet oy1 oy2 ox1 ox2 osign
+                if {$osign > 0 && $onet ne $net && $oy1 < $y2 + 60 && $oy2 > $y1 - 60 && $ox2 + 60 > $x1} {
+                    set crossed 1
+                }
+            }
+        }
+        if {!$crossed} {
+            rect metal2 $x1 $y1 $x2 $y2
+            rect via2 [expr {$tx1 + 10}] $y1 [expr {$tx2 - 10}] $y2
+            continue
+        }
+        set yc [expr {($y1 + $y2) / 2}]
+        if {[overlaps $keepout [expr {$yc - 50}] [expr {$yc + 50}] 70]} { error "$cell: m4 bar of $net in a MIM row" }
+        rect metal2 $stack_x $y1 $xouter $y2
+        rect metal3 $stack_x [expr {$yc - 50}] [expr {$stack_x + 200}] [expr {$yc + 50}]
+        rect via2 [expr {$stack_x + 10}] $y1 [expr {$stack_x + 80}] $y2
+        rect via3 [expr {$stack_x + 110}] [expr {$yc - 42}] [expr {$stack_x + 192}] [expr {$yc + 42}]
+        rect metal4 $tx1 [expr {$yc - 50}] [expr {$stack_x + 200}] [expr {$yc + 50}]
+        rect via3 [expr {$tx1 + 8}] [expr {$yc - 42}] [expr {$tx2 - 8}] [expr {$yc + 42}]
+    }
+    dict for {net trunk} $centre_trunks {
+        lassign $trunk tx1 tx2 y1 y2
+        rect metal3 $tx1 $y1 $tx2 $y2
+        box values $tx1 [expr {$y2 - 60}] $tx2 $y2
+        label $net c metal3
+    }
+
     # Bars and trunks
     foreach bar $bars {
-        lassign $bar net y1 y2 xinner sign
+        lassign $bar net y1 y2 xinner sign xouter
+        if {$net in $centre} { continue }
         lassign [dict get $trunks "$net,$sign"] tx1 tx2
         if {$sign > 0} {
             rect metal2 $tx1 $y1 $xinner $y2
@@ -552,6 +675,21 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}}} {
     property FIXED_BBOX "[tcl::mathfunc::min {*}$extent] $bottom_y [tcl::mathfunc::max {*}$extent] $top_y"
     save $cell
     return $result
+}
+
+# Twin nets get the union of their mirrored extents, so that the two halves of a pair carry
+# equal trunks even where only one of them needs the length.
+proc balance {name twins} {
+    upvar $name nets
+    dict for {net twin} $twins {
+        if {[dict exists $nets "$net,1"] && [dict exists $nets "$twin,-1"]} {
+            lassign [dict get $nets "$net,1"] a1 a2
+            lassign [dict get $nets "$twin,-1"] b1 b2
+            set span [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+            dict set nets "$net,1" $span
+            dict set nets "$twin,-1" $span
+        }
+    }
 }
 
 proc overlaps {spans y1 y2 space} {
@@ -586,6 +724,8 @@ proc split_fingers {nf units} {
 }
 
 # RECEIVER
+set band_gap 600
+set channel_gap 300
 set rows {}
 set tail_split [split_fingers $tail_nf $tail_units]
 for {set k 0} {$k < $tail_units} {incr k 2} {
@@ -647,9 +787,14 @@ proc pair {band type wl wr nets_left nets_right names} {
     }
     return $row
 }
+# The detector's bands and channels sit closer than the receiver's, because its wiring load
+# sets the decision time.
+set band_gap 300
+set channel_gap 100
 set rows {}
 set unit [cap_cell $trim_w $trim_w]
-lappend rows [list plain [list $unit xdp_trim {dpb vss}] [list $unit xdn_trim {dnb vss}]]
+lappend rows [list plain [list $unit xdp_trim {dpb vss}]]
+lappend rows [list plain - [list $unit xdn_trim {dnb vss}]]
 
 # Rows follow the signal from the data buffers up to the output, and the band changes between
 # NMOS and PMOS wherever the next stage's gates are on the other type.
@@ -679,7 +824,7 @@ lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {early qb vss} {idle q vss}
 set pd_trunks [build_cell bbpd $rows {dp dn dpb dnb x1 x2 s outm outp set reset q qb qtop qbtop ck ckb idle
     early d db vdd vss clk} \
     {d db db d dp dn dn dp dpb dnb dnb dpb x1 x2 x2 x1 outm outp outp outm set reset reset set
-     q qb qb q qtop qbtop qbtop qtop} 1 {early d db clk} {}]
+     q qb qb q qtop qbtop qbtop qtop} 1 {early d db clk} {} {ck ckb s outm outp set reset q qb} 2]
 
 # FRONT END
 # The detector is raised until its clock input trunk faces the receiver's output trunk, and
