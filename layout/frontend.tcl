@@ -356,7 +356,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
                 lappend strips [list $band [expr {$y - 120}] 0]
             }
         } else {
-            set y [expr {$y + ($band eq "plain" ? 400 : 140)}]
+            set y [expr {$y + ($band eq "plain" ? 400 : $::row_gap)}]
         }
         set yc [expr {$y + $height / 2}]
         set side 1
@@ -614,31 +614,42 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
         lappend inward [list $net $y1 $y2 [expr {min($xinner, $xouter, $tx1)}] [expr {max($xinner, $xouter, $tx2)}] \
             $sign $xouter]
     }
+    # The climbing side alternates from one crossing to the next, so that twins carry equal
+    # shares of m4.
+    set climbers {}
+    set count 0
+    foreach bar $inward {
+        lassign $bar net y1 y2 x1 x2 sign
+        if {$sign < 0} { continue }
+        foreach other $inward {
+            lassign $other onet oy1 oy2 ox1 ox2 osign
+            if {$osign < 0 && $onet ne $net && $oy1 < $y2 + 60 && $oy2 > $y1 - 60 && $x2 + 60 > $ox1} {
+                lappend climbers [expr {$count % 2 ? $bar : $other}]
+                incr count
+            }
+        }
+    }
     set stack_x [expr {$centre_columns * 200 - 50 + 60}]
     foreach bar $inward {
         lassign $bar net y1 y2 x1 x2 sign xouter
         lassign [dict get $centre_trunks $net] tx1 tx2
-        set crossed 0
-        if {$sign < 0} {
-            foreach other $inward {
-                lassign $other onet oy1 oy2 ox1 ox2 osign
-                if {$osign > 0 && $onet ne $net && $oy1 < $y2 + 60 && $oy2 > $y1 - 60 && $ox2 + 60 > $x1} {
-                    set crossed 1
-                }
-            }
-        }
-        if {!$crossed} {
+        if {$bar ni $climbers} {
             rect metal2 $x1 $y1 $x2 $y2
             rect via2 [expr {$tx1 + 10}] $y1 [expr {$tx2 - 10}] $y2
             continue
         }
         set yc [expr {($y1 + $y2) / 2}]
         if {[overlaps $keepout [expr {$yc - 50}] [expr {$yc + 50}] 70]} { error "$cell: m4 bar of $net in a MIM row" }
-        rect metal2 $stack_x $y1 $xouter $y2
-        rect metal3 $stack_x [expr {$yc - 50}] [expr {$stack_x + 200}] [expr {$yc + 50}]
-        rect via2 [expr {$stack_x + 10}] $y1 [expr {$stack_x + 80}] $y2
-        rect via3 [expr {$stack_x + 110}] [expr {$yc - 42}] [expr {$stack_x + 192}] [expr {$yc + 42}]
-        rect metal4 $tx1 [expr {$yc - 50}] [expr {$stack_x + 200}] [expr {$yc + 50}]
+        set near [expr {-$sign * $stack_x}]
+        set far [expr {-$sign * ($stack_x + 200)}]
+        set via_far [expr {-$sign * ($stack_x + 80)}]
+        set via_near [expr {-$sign * ($stack_x + 110)}]
+        set via_end [expr {-$sign * ($stack_x + 192)}]
+        rect metal2 $near $y1 $xouter $y2
+        rect metal3 $near [expr {$yc - 50}] $far [expr {$yc + 50}]
+        rect via2 [expr {$near - $sign * 10}] $y1 $via_far $y2
+        rect via3 $via_near [expr {$yc - 42}] $via_end [expr {$yc + 42}]
+        rect metal4 [expr {$sign > 0 ? $tx2 : $tx1}] [expr {$yc - 50}] $far [expr {$yc + 50}]
         rect via3 [expr {$tx1 + 8}] [expr {$yc - 42}] [expr {$tx2 - 8}] [expr {$yc + 42}]
     }
     dict for {net trunk} $centre_trunks {
@@ -725,6 +736,7 @@ proc split_fingers {nf units} {
 
 # RECEIVER
 set band_gap 600
+set row_gap 140
 set channel_gap 300
 set rows {}
 set tail_split [split_fingers $tail_nf $tail_units]
@@ -790,6 +802,7 @@ proc pair {band type wl wr nets_left nets_right names} {
 # The detector's bands and channels sit closer than the receiver's, because its wiring load
 # sets the decision time.
 set band_gap 300
+set row_gap 0
 set channel_gap 100
 set rows {}
 set unit [cap_cell $trim_w $trim_w]
