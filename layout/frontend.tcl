@@ -324,7 +324,10 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
     # Core width
     set span 0
     set centre_half [expr {$centre_columns > 0 ? $centre_columns * 200 + 210 : 0}]
+    # With centre columns the MIM rows may overhang the centre, because no centre column
+    # passes them.
     foreach row $rows {
+        if {$centre_columns > 0 && [lindex $row 0] eq "plain"} { continue }
         set width [expr {400 + 2 * $centre_half}]
         foreach item [lrange $row 1 end] {
             if {$item eq "-"} { continue }
@@ -654,6 +657,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
     }
     dict for {net trunk} $centre_trunks {
         lassign $trunk tx1 tx2 y1 y2
+        if {[overlaps $keepout $y1 $y2 100]} { error "$cell: centre column of $net passes a MIM row" }
         rect metal3 $tx1 $y1 $tx2 $y2
         box values $tx1 [expr {$y2 - 60}] $tx2 $y2
         label $net c metal3
