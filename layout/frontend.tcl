@@ -328,7 +328,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
     # passes them.
     foreach row $rows {
         if {$centre_columns > 0 && [lindex $row 0] eq "plain"} { continue }
-        set width [expr {400 + 2 * $centre_half}]
+        set width [expr {($centre_columns > 0 ? 0 : 400) + 2 * $centre_half}]
         foreach item [lrange $row 1 end] {
             if {$item eq "-"} { continue }
             lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
