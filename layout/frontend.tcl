@@ -332,7 +332,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
         foreach item [lrange $row 1 end] {
             if {$item eq "-"} { continue }
             lassign [dict get [lindex $item 0] ring] x1 y1 x2 y2
-            set width [expr {$width + $x2 - $x1 + [margin [lindex $item 0]] + 300}]
+            set width [expr {$width + $x2 - $x1 + [margin [lindex $item 0]] + ($centre_columns > 0 ? 100 : 300)}]
         }
         set span [expr {max($span, $width)}]
     }
