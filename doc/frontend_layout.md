@@ -17,33 +17,47 @@ The plot is drawn from the GDS by layout/plot_layout.py with KLayout's renderer 
 | early | bbpd | early | detector decision |
 | vdd, vss | both | vdd, vss | supplies |
 
-Every port is a label on an m4 run below the two cells, in the top cell. The runs are, from the top: ref, vdd, vss, inp, inn, ib, fb, fbb and early.
+Every port is a label on m4 in the top cell. vdd, vss, inp, inn and ib are m4 runs below the two cells, in that order from the top. ref is the short m4 run across the 6 µm gap that joins the receiver's output trunk to the detector's clock trunk. fb, fbb and early are m4 pads at the lower ends of their own trunks in the detector's channels.
 
 ## Floorplan
 
-Each cell is a stack of rows between two vertical wiring channels. A row holds at most two elements, one on each side of the cell's centre line, and the right-hand one is the mirror image of the left-hand one. Every terminal leaves its element on an m2 strap that runs outward to an m3 trunk of its net in the channel on its own side. A net used on both sides has an m2 link below the rows. Rows are grouped in three bands: NMOS rows, PMOS rows and passives.
+Each cell is a stack of rows. A row holds at most two elements, one on each side of the cell's centre line, and the right-hand one is the mirror image of the left-hand one. Every terminal leaves its element on an m2 bar to an m3 trunk of its net, and every trunk ends at the rows of its own net. Twin nets (n1 and n2, outm and outp and the like) get the union of their mirrored extents, so that both halves of a pair carry equal trunks. The supplies are joined across a cell by m2 links below the rows.
 
-The receiver, from the bottom up:
+The receiver keeps one wiring channel on each side. A net used on both halves is joined by an m4 link at the height of one of its own bars. From the bottom up it holds:
 
-- tail current source (four units of 15 or 16 fingers, two to a row) and the bias reference transistor
+- tail current source (four units of 17 fingers, two to a row) and the bias reference transistor
 - input pair, two rows of one unit of each side (60 fingers each)
 - mirror pair and the output buffer's NMOS
-- PMOS loads, copy transistors and the output buffer's PMOS
-- termination, bias divider, common-mode feedback, degeneration and feedback resistors
-- band-limit and output capacitors, then the 30 × 30 µm common-mode decoupling capacitor
+- the buffer's feedback resistor and output capacitor, between the NMOS and PMOS bands, so that out and n3 stay within the buffer's rows
+- the output buffer's PMOS, the copy transistors and the PMOS loads
+- termination, bias divider, common-mode feedback and degeneration resistors
+- band-limit capacitor, then the 30 × 30 µm common-mode decoupling capacitor
 
-The detector puts its p and n data paths and the two halves of the sense amplifier on the left and right of its centre line, NMOS rows below the PMOS rows, and its two trim capacitors on top.
+The detector's rows follow its signal, and its bands change between NMOS and PMOS wherever the next stage's gates are on the other type. From the bottom up:
 
-The output buffer, its feedback resistor and its capacitor are on the receiver's right side, next to the detector, so ref stays short. The detector is placed 6 µm to the right of the receiver.
+| Rows | Band | Devices |
+|---|---|---|
+| trim capacitors | plain | xdp_trim, then xdn_trim |
+| data buffers | p, n, n, p | xdp1p/xdn1p, xdp1n/xdn1n, xdp2n/xdn2n, xdp2p/xdn2p |
+| clock buffer | p, n | xck1p/xck2p, xck1n/xck2n |
+| sense amplifier | n, n, n | xtail, xinp/xinn, xcrn1/xcrn2 |
+| precharge and latch | p, p, p | xpre3/xpre4, xpre1/xpre2, xcrp1/xcrp2 |
+| set and reset inverters | p, n | xsetp/xresetp, xsetn/xresetn |
+| NOR latch | n, n, p, p | xq1n/xqb1n, xq2n/xqb2n, xq2p/xqb2p, xq1p/xqb1p |
+| output and dummy | p, n | xoutp/xdump, xoutn/xdumn |
+
+Rows of one band abut, and bands are 1.5 µm apart. Nets of both halves (ck, ckb, s, outm, outp, set, reset, q and qb) run in four m3 columns on the centre line, two on each side, and their bars come in from both halves. Where a bar from the left half crosses the centre line at the height of a bar from the right half, one of them climbs through a via stack beside the columns and runs on m4, on alternate sides from one crossing to the next. Nets of one half share columns in the outer channels wherever their extents lie apart. The supplies and the port nets (early, fb, fbb and the clock input) take outer columns of their own, with the clock input outermost.
+
+The detector is placed 6 µm to the right of the receiver and raised until its clock trunk faces the receiver's output trunk.
 
 ## Symmetry and spacing
 
 - The input pair is a common-centroid quad. Each of xin_p and xin_n is split into two units, and the two rows hold the units in opposite order (p then n, then n then p).
-- The detector's sense amplifier, latch, set and reset inverters and NOR latch are mirrored pairs on one row each (xinp and xinn, xcrn1 and xcrn2, and so on). The tail device sits on the left of its own row.
-- The right channel holds the mirror image of the left channel's order, with twin nets (n1 and n2, inp and inn, d and db, outm and outp and the like) trading places. The receiver's first-stage outputs are separated by the supply trunks rather than run side by side.
-- In the detector's left channel the data input (d) is the innermost trunk and the clock input (clk) lies about 11 µm further out, with the supply trunks between them. fb and fbb enter on the detector's own channels and never reach the receiver. Their m3 drops to the port runs cross the ref run once each, at right angles.
-- Tap rings of neighbouring rows are 0.7 µm apart and joined by an m1 strap along their outer sides. One n-well is painted over the whole PMOS band.
-- MIM capacitors stand 3.5 µm inside the channel, and their top plates leave on an m4 tab to an m3 pad 1.5 µm outside the bottom plate (the kit's 1.2 and 1.34 µm spacing rules).
+- The receiver's right channel holds the mirror image of the left channel's order, with twin nets trading places. Its first-stage outputs are separated by the supply trunks rather than run side by side.
+- The detector's centre columns hold twins in mirrored places, and its right outer channel repeats the left one's columns, a twin taking its partner's column wherever it fits, so that both halves see the same neighbours.
+- fb and fbb never reach the receiver, and the clock input is separated from fb by the detector's supply trunks.
+- Tap rings of neighbouring receiver rows are 0.7 µm apart, and the detector's abut. An m1 strap along the rows' outer sides joins the rings of a band to its supply, and one n-well is painted over each PMOS band.
+- MIM capacitors stand 3.5 µm inside their channel, and their top plates leave on an m4 tab to an m3 pad 1.5 µm outside the bottom plate (the kit's 1.2 and 1.34 µm spacing rules). No centre column passes a MIM row.
 
 ## Wire widths
 
@@ -59,26 +73,40 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 | copy and mirror straps | 0.5 µm | 0.45 mA |
 | input pair straps | 0.4 µm | 0.31 mA a unit |
 | other straps | 0.36 µm | signal |
-| signal trunks (m3) and runs (m4) | 0.5 and 0.6 µm | signal |
+| signal trunks (m3), links (m4) and runs (m4) | 0.5, 0.5 and 0.6 µm | signal |
 
 ## Results
 
-The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 5b7350e. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are those of the rx bench in Rioma, Results, Blocks (schematic).
+The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 4f0fdd6. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are those of the rx bench in Rioma, Results, Blocks (schematic).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| rx_jitter, extracted (fs, limit 400) | 202.8 | 263.4 | 179.5 |
-| rx_jitter, schematic (fs) | 191.6 | 247.0 | 181.4 |
-| ref slope, extracted (V/ns) | 8.03 | 7.55 | 7.14 |
+| rx_jitter, extracted (fs, limit 400) | 186.9 | 260.0 | 147.0 |
+| ref slope, extracted (V/ns) | 10.89 | 9.49 | 10.64 |
+| receiver power, extracted (mW) | 5.68 | 5.12 | 6.80 |
 
 | Figure | Value |
 |---|---|
 | DRC errors (KLayout deck and Magic's full rules) | 0 |
 | LVS | match |
-| area (frontend.area_um2) | 40,100 µm² (177.3 × 226.2 µm) |
-| wiring capacitance (frontend.wiring_fF) | 2,208 fF |
+| area (frontend.area_um2) | 31,260 µm² (144.1 × 216.9 µm) |
+| wiring capacitance (frontend.wiring_fF) | 1,755 fF |
 
-The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. The receiver's first-stage outputs carry 182 fF (n1) and 202 fF (n2), of which 82 fF each is coupling to the tail node between the input pair's own source and drain columns. ref carries 88 fF, the detector's outm and outp 62 fF each, and fb and fbb 17 and 16 fF.
+The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For commit 4f0fdd6:
+
+| Net | Wiring (fF) | Net | Wiring (fF) |
+|---|---|---|---|
+| outm, outp | 11.2, 10.7 | ck, ckb | 13.1, 7.4 |
+| x1, x2 | 3.8, 3.8 | dp, dn | 6.4, 6.2 |
+| s | 5.4 | dpb, dnb | 9.5, 9.6 |
+| set, reset | 8.5, 8.5 | idle, qtop, qbtop | 2.4, 2.2, 2.2 |
+| q, qb | 12.3, 12.5 | early | 2.9 |
+| ref | 82.3 | n3 | 69.8 |
+| n1, n2 | 188.9, 191.7 | | |
+
+Every mirrored pair of the detector is within 4.4 % of its twin, and n1 and n2 are within 1.4 %. About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (contact columns and gates of its 9 fingers), and 82 fF of each of n1 and n2 is coupling to the tail node between the input pair's source and drain columns.
+
+The detector decides on the extracted front end, but its turning point at tt lies between -27.8 and -17.8 ps of fb lead at the pins, against +0.8 to +5.8 ps in the schematic, so the bbpd bench's ramps never cross it. The failure note "Extracted detector never decided" gives the timing and the trim that re-centres it.
 
 ## Planted fault
 
