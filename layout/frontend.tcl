@@ -323,7 +323,7 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
 
     # Core width
     set span 0
-    set centre_half [expr {$centre_columns > 0 ? $centre_columns * 200 + 210 : 0}]
+    set centre_half [expr {$centre_columns > 0 ? $centre_columns * 200 + 10 : 0}]
     # With centre columns the MIM rows may overhang the centre, because no centre column
     # passes them.
     foreach row $rows {
@@ -608,14 +608,14 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
 
     # Centre bars
     # Where a bar from the left half crosses the centre line at the height of a bar from the
-    # right half, the right one climbs to m4 beside the centre columns and runs above it.
+    # right half, one of them climbs to m4 through a via stack over its own element.
     set inward {}
     foreach bar $bars {
         lassign $bar net y1 y2 xinner sign xouter
         if {$net ni $centre} { continue }
         lassign [dict get $centre_trunks $net] tx1 tx2
         lappend inward [list $net $y1 $y2 [expr {min($xinner, $xouter, $tx1)}] [expr {max($xinner, $xouter, $tx2)}] \
-            $sign $xouter]
+            $sign $xouter $xinner]
     }
     # The climbing side alternates from one crossing to the next, so that twins carry equal
     # shares of m4.
@@ -632,9 +632,8 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
             }
         }
     }
-    set stack_x [expr {$centre_columns * 200 - 50 + 60}]
     foreach bar $inward {
-        lassign $bar net y1 y2 x1 x2 sign xouter
+        lassign $bar net y1 y2 x1 x2 sign xouter xinner
         lassign [dict get $centre_trunks $net] tx1 tx2
         if {$bar ni $climbers} {
             rect metal2 $x1 $y1 $x2 $y2
@@ -643,12 +642,13 @@ proc build_cell {cell rows order twins {pack 0} {own {}} {drops {}} {centre {}} 
         }
         set yc [expr {($y1 + $y2) / 2}]
         if {[overlaps $keepout [expr {$yc - 50}] [expr {$yc + 50}] 70]} { error "$cell: m4 bar of $net in a MIM row" }
-        set near [expr {-$sign * $stack_x}]
-        set far [expr {-$sign * ($stack_x + 200)}]
-        set via_far [expr {-$sign * ($stack_x + 80)}]
-        set via_near [expr {-$sign * ($stack_x + 110)}]
-        set via_end [expr {-$sign * ($stack_x + 192)}]
-        rect metal2 $near $y1 $xouter $y2
+        set near [expr {-$sign * ($centre_half + 100)}]
+        set far [expr {$near - $sign * 200}]
+        set via_far [expr {$near - $sign * 80}]
+        set via_near [expr {$near - $sign * 110}]
+        set via_end [expr {$near - $sign * 192}]
+        set ends [list [expr {$near + $sign * 20}] $far $xouter $xinner]
+        rect metal2 [tcl::mathfunc::min {*}$ends] $y1 [tcl::mathfunc::max {*}$ends] $y2
         rect metal3 $near [expr {$yc - 50}] $far [expr {$yc + 50}]
         rect via2 [expr {$near - $sign * 10}] $y1 $via_far $y2
         rect via3 $via_near [expr {$yc - 42}] $via_end [expr {$yc + 42}]
