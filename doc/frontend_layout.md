@@ -77,7 +77,7 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 
 ## Results
 
-The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 4f0fdd6. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope. The schematic figures, with their wire estimates, are those of the rx bench in Rioma, Results, Blocks (schematic).
+The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 95bb859. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -89,24 +89,24 @@ The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on th
 |---|---|
 | DRC errors (KLayout deck and Magic's full rules) | 0 |
 | LVS | match |
-| area (frontend.area_um2) | 31,260 µm² (144.1 × 216.9 µm) |
-| wiring capacitance (frontend.wiring_fF) | 1,755 fF |
+| area (frontend.area_um2) | 30,826 µm² (142.1 × 216.9 µm) |
+| wiring capacitance (frontend.wiring_fF) | 1,742 fF |
 
-The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For commit 4f0fdd6:
+The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For commit 95bb859:
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
-| outm, outp | 11.2, 10.7 | ck, ckb | 13.1, 7.4 |
+| outm, outp | 10.6, 10.1 | ck, ckb | 12.6, 7.2 |
 | x1, x2 | 3.8, 3.8 | dp, dn | 6.4, 6.2 |
-| s | 5.4 | dpb, dnb | 9.5, 9.6 |
-| set, reset | 8.5, 8.5 | idle, qtop, qbtop | 2.4, 2.2, 2.2 |
-| q, qb | 12.3, 12.5 | early | 2.9 |
-| ref | 82.3 | n3 | 69.8 |
+| s | 5.1 | dpb, dnb | 9.6, 9.6 |
+| set, reset | 8.2, 8.2 | idle, qtop, qbtop | 2.4, 2.2, 2.3 |
+| q, qb | 11.8, 12.0 | early | 2.9 |
+| ref | 82.0 | n3 | 69.8 |
 | n1, n2 | 188.9, 191.7 | | |
 
-Every mirrored pair of the detector is within 4.4 % of its twin, and n1 and n2 are within 1.4 %. About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (contact columns and gates of its 9 fingers), and 82 fF of each of n1 and n2 is coupling to the tail node between the input pair's source and drain columns.
+Every mirrored pair of the detector is within 4.8 % of its twin (outm and outp), and n1 and n2 are within 1.4 %. About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (contact columns and gates of its 9 fingers), and 82 fF of each of n1 and n2 is coupling to the tail node between the input pair's source and drain columns.
 
-The detector decides on the extracted front end, but its turning point at tt lies between -27.8 and -17.8 ps of fb lead at the pins, against +0.8 to +5.8 ps in the schematic, so the bbpd bench's ramps never cross it. The failure note "Extracted detector never decided" gives the timing and the trim that re-centres it.
+The detector decides on the extracted front end, but its turning point lies 12 to 30 ps away from the schematic's, so the bbpd bench's ramps never cross it. The failure note "Extracted detector never decided" gives the timing and the trim that re-centres it.
 
 ## Planted fault
 
