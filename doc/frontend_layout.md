@@ -46,7 +46,7 @@ The detector's rows follow its signal, and its bands change between NMOS and PMO
 | NOR latch | n, n, p, p | xq1n/xqb1n, xq2n/xqb2n, xq2p/xqb2p, xq1p/xqb1p |
 | output and dummy | p, n | xoutp/xdump, xoutn/xdumn |
 
-Rows of one band abut, and bands are 1.5 µm apart. Nets of both halves (ck, ckb, s, outm, outp, set, reset, q and qb) run in four m3 columns on the centre line, two on each side, and their bars come in from both halves. Where a bar from the left half crosses the centre line at the height of a bar from the right half, one of them climbs through a via stack beside the columns and runs on m4, on alternate sides from one crossing to the next. Nets of one half share columns in the outer channels wherever their extents lie apart. The supplies and the port nets (early, fb, fbb and the clock input) take outer columns of their own, with the clock input outermost.
+Rows of one band abut, and bands are 1.5 µm apart. Nets of both halves (ck, ckb, s, outm, outp, set, reset, q and qb) run in four m3 columns on the centre line, two on each side, and their bars come in from both halves. Where a bar from the left half crosses the centre line at the height of a bar from the right half, one of them climbs through a via stack over its own element and runs on m4, on alternate sides from one crossing to the next. Nets of one half share columns in the outer channels wherever their extents lie apart. The supplies and the port nets (early, fb, fbb and the clock input) take outer columns of their own, with the clock input outermost.
 
 The detector is placed 6 µm to the right of the receiver and raised until its clock trunk faces the receiver's output trunk.
 
