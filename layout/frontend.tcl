@@ -836,8 +836,8 @@ lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {qtop reset vdd} {qbtop set
 lappend rows [pair p pfet_01v8 $logic_p_w $logic_p_w {early qb vdd} {idle q vdd} {xoutp xdump}]
 lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {early qb vss} {idle q vss} {xoutn xdumn}]
 
-# Internal nets share columns next to the core. The ports take columns of their own outside
-# the supplies, with the clock input outermost, so no link crosses them.
+# Nets of both halves run in the centre columns and nets of one half share the outer ones. The
+# ports take outer columns of their own beyond the supplies, with the clock input outermost.
 set pd_trunks [build_cell bbpd $rows {dp dn dpb dnb x1 x2 s outm outp set reset q qb qtop qbtop ck ckb idle
     early d db vdd vss clk} \
     {d db db d dp dn dn dp dpb dnb dnb dpb x1 x2 x2 x1 outm outp outp outm set reset reset set
