@@ -25,8 +25,8 @@ EXTRACTION := build/layout/frontend_extracted.spice
 layout: build/layout/frontend.gds $(EXTRACTION)
 
 build/layout/frontend.gds: layout/frontend.tcl
-	rm -rf build/layout
 	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/frontend.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/frontend.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 

@@ -8,12 +8,12 @@ xck2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * DATA BUFFERS
 xdp1n dpb d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; same two-stage delay as the clock path
 xdp1p dpb d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp_trim dpb vss sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31    ; makes up the clock buffer's slower response to the ref ramp, centred at tt
+xdp_trim dpb vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65    ; makes up the clock path's slower response to the ref edge, centred on the drawn block at tt
 xdp2n dp dpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp2p dp dpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn1n dnb db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn1p dnb db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_trim dnb vss sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+xdn_trim dnb vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 xdn2n dn dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn2p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -23,7 +23,7 @@ set oband_w 4.7; set oband_l 4.7
 
 # DETECTOR SIZES
 set ck1n_w 2; set ck1p_w 5; set ck2n_w 2; set ck2p_w 4
-set dn_w 1;   set dp_w 2;   set trim_w 3.31
+set dn_w 1;   set dp_w 2;   set trim_w 3.65
 set sa_tail_w 4; set sa_in_w 2; set latch_w 1
 set logic_n_w 1; set logic_p_w 2
 set pd_l 0.15

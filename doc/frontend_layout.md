@@ -110,7 +110,7 @@ The detector decides on the extracted front end, but its turning point lies 12 t
 
 ## Planted fault
 
-The fault gate_link (layout/faults/gate_link.patch) leaves out the m1 strap that joins the top and bottom gate pads of the interleaved input-pair units, so every other finger's gate floats. The configuration's [[fault]] entry rebuilds the layout with it and expects LVS to fail, which it does.
+The fault gate_link (tests/faults/gate_link.patch) leaves out the m1 strap that joins the top and bottom gate pads of the interleaved input-pair units, so every other finger's gate floats. The [[fault]] entry of the front end's configuration redraws the GDS with it and expects LVS to fail.
 
 ## Extracted netlist
 
