@@ -128,26 +128,64 @@ foreach stage 1 2
   set ramp_leads = ( -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 15 -15 $up_leads 12 $down_leads )
 
   * DATA EDGES
-  set data = ( 0 0 )
-  set data_bar = ( 0 $top )
+  * The edges go to the sources as vectors, because a number turned into a string keeps only six
+  * digits, a picosecond at these times. For the same reason ref's crossings are kept as their
+  * drift from the reference period, in picoseconds.
+  let cycles = 0
+  foreach lead $ramp_leads
+    let cycles = cycles + 1
+  end
+  let data = vector(2 + 8*cycles)
+  let data_bar = vector(2 + 8*cycles)
+  let data[0] = 0
+  let data[1] = 0
+  let data_bar[0] = 0
+  let data_bar[1] = $top
   let cycle = 0
   foreach lead $ramp_leads
     let crossing = $first + cycle*$period
     if $stage = 2
       let index = cycle + 1
       set index = $&index
-      let crossing = $ref_times[$index]
+      let crossing = crossing + $drifts[$index]*1e-12
     end
     let rise = crossing - $lead*1e-12 - $edge/2 + $skew
-    let rise_end = rise + $edge
-    let fall = rise + $period/2
-    let fall_end = fall + $edge
-    set data = ( $data $&rise 0 $&rise_end $top $&fall $top $&fall_end 0 )
-    set data_bar = ( $data_bar $&rise $top $&rise_end 0 $&fall 0 $&fall_end $top )
+    let at = 2 + 8*cycle + 0
+    set at = $&at
+    let data[$at] = rise
+    let data_bar[$at] = rise
+    let at = 2 + 8*cycle + 1
+    set at = $&at
+    let data[$at] = 0
+    let data_bar[$at] = $top
+    let at = 2 + 8*cycle + 2
+    set at = $&at
+    let data[$at] = rise + $edge
+    let data_bar[$at] = rise + $edge
+    let at = 2 + 8*cycle + 3
+    set at = $&at
+    let data[$at] = $top
+    let data_bar[$at] = 0
+    let at = 2 + 8*cycle + 4
+    set at = $&at
+    let data[$at] = rise + $period/2
+    let data_bar[$at] = rise + $period/2
+    let at = 2 + 8*cycle + 5
+    set at = $&at
+    let data[$at] = $top
+    let data_bar[$at] = 0
+    let at = 2 + 8*cycle + 6
+    set at = $&at
+    let data[$at] = rise + $period/2 + $edge
+    let data_bar[$at] = rise + $period/2 + $edge
+    let at = 2 + 8*cycle + 7
+    set at = $&at
+    let data[$at] = 0
+    let data_bar[$at] = $top
     let cycle = cycle + 1
   end
-  alter @vd[pwl] = [ $data ]
-  alter @vdb[pwl] = [ $data_bar ]
+  alter @vd[pwl] = data
+  alter @vdb[pwl] = data_bar
   let ramp_stop = $first + cycle*$period
   set ramp_stop = $&ramp_stop
   tran 1p $ramp_stop 0 $step
@@ -162,7 +200,7 @@ foreach stage 1 2
   let worst_delay = $delay
   let cycle = 0
   let falling = 0
-  set ref_times = ( )
+  set drifts = ( )
   foreach lead $ramp_leads
     let cycle = cycle + 1
     let edge_number = cycle + 1
@@ -178,7 +216,8 @@ foreach stage 1 2
       set failed = 1
       break
     end
-    set ref_times = ( $ref_times $&t_ck )
+    let drift = 1e12*(t_ck - $first - (cycle - 1)*$period)
+    set drifts = ( $drifts $&drift )
     let t_sample = t_ck + $period - 0.2e-9
     let t_before = t_ck - 0.2e-9
     let early_sampled = -1

@@ -23,6 +23,10 @@ PERIOD = 1 / F_REF
 DIVIDE = 32
 DCO_PERIOD = PERIOD / DIVIDE   # one oscillator cycle at lock
 BETA_LSB = 4
+# KLU's pivots sent a kit varactor's model out of range 1.4 ns into the held run at tt once the
+# receiver was resized (timestep too small at the fine bank's gate), while the sparse solver ran
+# the same deck through, at about 30 % more CPU time.
+LOOP_TRAN_OPTIONS = ".options method=trap"
 ALPHA_LSB = BETA_LSB / 64
 FRACTION_BITS = 18
 PHASE_ERROR = 60e-12      # fb late at the first decision of the settling run
@@ -597,7 +601,7 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
         *logic_lines(preset_path, supply),
         *code_pin_lines(supply),
         "",
-        dco.TRAN_OPTIONS,
+        LOOP_TRAN_OPTIONS,
         ".ic v(xtop.outp)=1.0 v(xtop.outn)=0.6",
         f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
         "",
@@ -661,7 +665,7 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         *continued("+ [", recorded, "] output_bridge"),
         f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
         "",
-        dco.TRAN_OPTIONS,
+        LOOP_TRAN_OPTIONS,
         f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
         "",
         ".control",

@@ -820,14 +820,15 @@ def stage_noise(text, devices):
 
 
 def detector_timing(workdir, header, netlist, vdd):
-    """ref's crossing in its second cycle, and the delay from d's source to its pin."""
+    """ref's crossings through the settling cycles, and the delay from d's source to its pin."""
     guess = DETECTOR_PERIOD + REF_DELAY_GUESS
+    stop = guess + SETTLE_LEADS * DETECTOR_PERIOD + 2e-9
     data_path = fresh(os.path.join(workdir, "detector_timing.txt"))
     lines = frontend_deck("phase detector timing", header, netlist, data_edges([guess], [0.0], 0.0)) + [
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
-        f"tran {RAMP_STEP:g} {guess + 2e-9:.6g} 0 {RAMP_STEP:g}",
+        f"tran {RAMP_STEP:g} {stop:.6g} 0 {RAMP_STEP:g}",
         f"wrdata {data_path} v(ref) v(d) v(ds)",
         ".endc",
         ".end",
@@ -839,9 +840,16 @@ def detector_timing(workdir, header, netlist, vdd):
     refs = refs[refs > DETECTOR_PERIOD / 2]
     sources = measure.crossings(time, waves["ds"], level, "rise")
     pins = measure.crossings(time, waves["d"], level, "rise")
-    if refs.size != 1 or sources.size != 1 or pins.size != 1:
+    if refs.size != SETTLE_LEADS + 1 or sources.size != 1 or pins.size != 1:
         raise MeasureError(f"the timing run shows {refs.size} ref, {sources.size} source and {pins.size} d edges")
-    return float(refs[0]), float(sources[0] - pins[0])
+    return refs, float(sources[0] - pins[0])
+
+
+def ramp_crossings(measured, count):
+    """ref's crossings for count cycles: the measured ones, then whole periods after the last."""
+    measured = np.asarray(measured, dtype=float)
+    extra = measured[-1] + DETECTOR_PERIOD * np.arange(1, max(count - measured.size, 0) + 1)
+    return np.concatenate([measured, extra])[:count]
 
 
 def detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, nodes):
@@ -866,17 +874,19 @@ def detector(workdir, header, netlist, vdd):
 
     ref comes from the receiver on the board sine. Every ramp opens with cycles far from the
     decision point, because the first decision after the operating point follows the latch's
-    initial state and the receiver takes over 100 ns to settle from it. early turns at a larger phase advance of fb while the advance climbs than while
+    initial state and the receiver takes over 100 ns to settle from it. Its edge drifts by up to
+    5 ps meanwhile (extracted, fast), so the coarse ramp is placed on the crossings of a timing
+    run through the settling cycles. early turns at a larger phase advance of fb while the advance climbs than while
     it falls, so each ramp climbs and falls, and the gap is reported as hysteresis. ref settles by
     about 1 ps over its first cycles, so the fine ramp is placed on the coarse ramp's own ref
     crossings. A noiseless run shows no window of random decisions, so the aperture is given as
     the fine step that bounds it.
     """
     nodes, devices = detector_view(netlist)
-    first, skew = detector_timing(workdir, header, netlist, vdd)
+    settling, skew = detector_timing(workdir, header, netlist, vdd)
     count = len(COARSE_LEADS)
     leads = up_and_down(COARSE_LEADS)
-    crossings = first + DETECTOR_PERIOD * np.arange(len(leads))
+    crossings = ramp_crossings(settling, len(leads))
     _, _, rows, ref_times = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, crossings, leads, skew,
                                           nodes)
     coarse = (rows[SETTLE_LEADS:SETTLE_LEADS + count], rows[SETTLE_LEADS + count + 1:])

@@ -609,3 +609,13 @@ def test_ramp_settles_then_climbs_and_falls():
     assert list(ramp[noise.SETTLE_LEADS:noise.SETTLE_LEADS + 3]) == [-1e-12, 0.0, 1e-12]
     assert ramp[noise.SETTLE_LEADS + 3] == noise.RESET_LEAD
     assert list(ramp[-3:]) == [1e-12, 0.0, -1e-12]
+
+
+def test_ramp_crossings_continue_by_whole_periods():
+    period = noise.DETECTOR_PERIOD
+    measured = [1.0e-8, 2.0e-8 + 3e-12, 3.0e-8 + 4e-12]
+    crossings = noise.ramp_crossings(measured, 5)
+    assert list(crossings[:3]) == measured
+    assert crossings[3] == pytest.approx(measured[2] + period, abs=1e-18)
+    assert crossings[4] == pytest.approx(measured[2] + 2 * period, abs=1e-18)
+    assert list(noise.ramp_crossings(measured, 2)) == measured[:2]
