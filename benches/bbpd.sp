@@ -64,8 +64,9 @@ alter vref_p dc = $vcm
 alter vref_n dc = $vcm
 
 * REFERENCE AND PIN TIMING
-* fb rises with ref's second edge by the source's own timing, which gives ref's crossing and the
-* delay from the source to the d pin.
+* fb rises with ref's second edge by the source's own timing, which gives the delay from the source
+* to the d pin. ref's crossings through the settling cycles place the first ramp, because its edge
+* drifts by up to 5 ps while the receiver settles (extracted, fast).
 set first = 10.6e-9
 let rise = $first - $edge/2
 let rise_end = rise + $edge
@@ -73,7 +74,7 @@ let fall = rise + $period/2
 let fall_end = fall + $edge
 alter @vd[pwl] = [ 0 0 $&rise 0 $&rise_end $top $&fall $top $&fall_end 0 ]
 alter @vdb[pwl] = [ 0 $top $&rise $top $&rise_end 0 $&fall 0 $&fall_end $top ]
-let stop = $first + 2n
+let stop = $first + 15*$period + 2n
 tran 1p $&stop 0 $step
 let t_ref = -1
 let t_ds = -1
@@ -90,6 +91,18 @@ let skew = t_ds - t_d
 set skew = $&skew
 let ref_delay = t_ref - $period
 set ref_delay = $&ref_delay
+set drifts = ( )
+foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let edge_number = $cycle + 2
+  let t_settling = -1
+  meas tran t_settling when v(ref)=$vth rise=$&edge_number > /dev/null
+  if t_settling < 0
+    echo "error: ref has no edge in settling cycle $cycle"
+    set failed = 1
+  end
+  let drift = 1e12*(t_settling - $first - $cycle*$period)
+  set drifts = ( $drifts $&drift )
+end
 
 * LEAD RAMPS
 * Each ramp opens with 15 cycles 12 ps away, so that every turning point is reached from a known
@@ -130,7 +143,8 @@ foreach stage 1 2
   * DATA EDGES
   * The edges go to the sources as vectors, because a number turned into a string keeps only six
   * digits, a picosecond at these times. For the same reason ref's crossings are kept as their
-  * drift from the reference period, in picoseconds.
+  * drift from the reference period, in picoseconds. The second stage takes every cycle's drift
+  * from the first.
   let cycles = 0
   foreach lead $ramp_leads
     let cycles = cycles + 1
@@ -144,11 +158,12 @@ foreach stage 1 2
   let cycle = 0
   foreach lead $ramp_leads
     let crossing = $first + cycle*$period
-    if $stage = 2
-      let index = cycle + 1
-      set index = $&index
-      let crossing = crossing + $drifts[$index]*1e-12
+    let index = cycle + 1
+    if $stage = 1
+      let index = min(index, 16)
     end
+    set index = $&index
+    let crossing = crossing + $drifts[$index]*1e-12
     let rise = crossing - $lead*1e-12 - $edge/2 + $skew
     let at = 2 + 8*cycle + 0
     set at = $&at
