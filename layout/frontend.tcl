@@ -838,10 +838,12 @@ lappend rows [pair n nfet_01v8 $logic_n_w $logic_n_w {early qb vss} {idle q vss}
 
 # Nets of both halves run in the centre columns and nets of one half share the outer ones. The
 # ports take outer columns of their own beyond the supplies, with the clock input outermost.
+# The latch outputs q and qb keep out of the centre columns: beside set and reset there, they
+# coupled the stored decision into the next one (0.5 to 1 ps of hysteresis).
 set pd_trunks [build_cell bbpd $rows {dp dn dpb dnb x1 x2 s outm outp set reset q qb qtop qbtop ck ckb idle
     early d db vdd vss clk} \
     {d db db d dp dn dn dp dpb dnb dnb dpb x1 x2 x2 x1 outm outp outp outm set reset reset set
-     q qb qb q qtop qbtop qbtop qtop} 1 {early d db clk} {} {ck ckb s outm outp set reset q qb} 2]
+     q qb qb q qtop qbtop qbtop qtop} 1 {early d db clk} {} {ck ckb s outm outp set reset} 2]
 
 # FRONT END
 # The detector is raised until its clock input trunk faces the receiver's output trunk, and
