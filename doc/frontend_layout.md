@@ -46,7 +46,7 @@ The detector's rows follow its signal, and its bands change between NMOS and PMO
 | NOR latch | n, n, p, p | xq1n/xqb1n, xq2n/xqb2n, xq2p/xqb2p, xq1p/xqb1p |
 | output and dummy | p, n | xoutp/xdump, xoutn/xdumn |
 
-Rows of one band abut, and bands are 1.5 µm apart. Nets of both halves (ck, ckb, s, outm, outp, set, reset, q and qb) run in four m3 columns on the centre line, two on each side, and their bars come in from both halves. Where a bar from the left half crosses the centre line at the height of a bar from the right half, one of them climbs through a via stack over its own element and runs on m4, on alternate sides from one crossing to the next. Nets of one half share columns in the outer channels wherever their extents lie apart. The supplies and the port nets (early, fb, fbb and the clock input) take outer columns of their own, with the clock input outermost.
+Rows of one band abut, and bands are 1.5 µm apart. Nets of both halves (ck, ckb, s, outm, outp, set and reset) run in four m3 columns on the centre line, two on each side, and their bars come in from both halves. Where a bar from the left half crosses the centre line at the height of a bar from the right half, one of them climbs through a via stack over its own element and runs on m4, on alternate sides from one crossing to the next. Nets of one half share columns in the outer channels wherever their extents lie apart. The supplies and the port nets (early, fb, fbb and the clock input) take outer columns of their own, with the clock input outermost. The latch outputs q and qb are joined by m4 links beside their own rows instead: in the centre columns they ran beside set and reset and coupled the stored decision into the next one (doc/failures/bbpd-extracted-memory.md).
 
 The detector is placed 6 µm to the right of the receiver and raised until its clock trunk faces the receiver's output trunk.
 
@@ -61,12 +61,12 @@ The detector is placed 6 µm to the right of the receiver and raised until its c
 
 ## Wire widths
 
-Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. The receiver draws 2.7 mA at tt (4.82 mW in the rx bench's schematic power copy) and 3.0 mA at fast.
+Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. The front end draws 3.2 mA at tt and 3.6 mA at fast (5.67 and 6.78 mW in the bbpd bench, extracted).
 
 | Wire | Width | Current |
 |---|---|---|
 | vdd and vss trunks (m3) and runs (m4) | 3 µm | receiver and detector |
-| tail trunk (m3) | 1.5 µm | 1.24 mA |
+| tail trunk (m3) | 1.5 µm | 1.36 mA |
 | tail unit source and drain straps (m2) | 1.0 µm | 0.31 mA |
 | PMOS load straps | 0.7 µm | 0.62 mA |
 | output buffer straps | 0.8 µm | standing current of the buffer |
