@@ -98,15 +98,15 @@ The wiring capacitance is the sum over every extracted capacitor. Most of it is 
 |---|---|---|---|
 | outm, outp | 10.6, 10.1 | ck, ckb | 12.6, 7.2 |
 | x1, x2 | 3.8, 3.8 | dp, dn | 6.4, 6.2 |
-| s | 5.1 | dpb, dnb | 9.6, 9.6 |
-| set, reset | 8.2, 8.2 | idle, qtop, qbtop | 2.4, 2.2, 2.3 |
-| q, qb | 11.8, 12.0 | early | 2.9 |
+| s | 5.1 | dpb, dnb | 10.0, 9.9 |
+| set, reset | 7.2, 7.2 | idle, qtop, qbtop | 2.7, 2.6, 2.6 |
+| q, qb | 11.7, 11.8 | early | 3.3 |
 | ref | 82.0 | n3 | 69.8 |
 | n1, n2 | 188.9, 191.7 | | |
 
 Every mirrored pair of the detector is within 4.8 % of its twin (outm and outp), and n1 and n2 are within 1.4 %. About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (contact columns and gates of its 9 fingers), and 82 fF of each of n1 and n2 is coupling to the tail node between the input pair's source and drain columns.
 
-The detector decides on the extracted front end, but its turning point lies 12 to 30 ps away from the schematic's, so the bbpd bench's ramps never cross it. The failure note "Extracted detector never decided" gives the timing and the trim that re-centres it.
+The extraction moved the detector's turning point by 12 to 30 ps, and the trim capacitors grew from 3.31 to 3.65 µm to centre it again (doc/failures/bbpd-extracted-offset.md). The bbpd bench on the extracted front end then gives offsets of -0.95, -1.05 and -1.25 ps, no hysteresis and no sign error at tt, slow and fast.
 
 ## Planted fault
 

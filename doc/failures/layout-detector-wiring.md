@@ -53,3 +53,5 @@ The detector now decides, but its turning point sits 12 to 30 ps from the schema
 | 3.85 um | +9.3 to +14.3 ps | +7.2 to +12.2 ps | +5.3 to +8.3 ps |
 
 These are single runs without mismatch, and no bbpd bench run with a changed trim was made.
+
+The trim capacitors were then set to 3.65 um (doc/failures/bbpd-extracted-offset.md).
