@@ -16,7 +16,7 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the schematic (transistor benches, no block is drawn yet), or the transistor loop. Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, its figures come from the CI run of commit 37117da in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log. The run of 0a31304 before it gave the same model and block figures. Rows not yet met, and parts not yet built, stand in signoff/pending.
+Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), or the transistor loop (schematic blocks with the extracted front end). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Each table names the run that made it. Rows not yet met, and parts not yet built, stand in signoff/pending.
 
 ### Loop model (model bench)
 
@@ -68,7 +68,17 @@ In the CI run of the earlier commit 0a31304 the bench judged the ten cycles agai
 | step bandwidth (MHz) | 9.12 | 6.51 | 13.25 |
 | wall minutes | 48.3 | 42.1 | 66.9 |
 
+### Front end (drawn, extracted)
+
+The receiver and the detector are drawn together as the front end by layout/frontend.tcl, a Magic script that places the kit's device generators and every wire (doc/frontend_layout.md, doc/plots/frontend_layout.png). `make build` draws it, extracts it with `signoff extract` and merges the fingers that Magic writes as separate devices into one instance each (layout/merge_fingers.py), which made the extracted block as fast to simulate as its schematic. Both configurations simulate that netlist. The receiver's sizes come from the design-space sub-sampling of `make rx-sizing` (doc/rx_sizing.md): a grid of 81 points at five corners, interpolated with SciPy, picks the lowest power that holds the 250 fs design target at tt, slow, fast and both crossings.
+
+FRONTEND_TABLE
+
+The front end draws more than the receiver's 5 mW budget at fast, because the 250 fs target at fast and hot needs the copy and buffer current (doc/failures/rx-fast-hot-edge.md). The extraction moved the detector's decision point by 12 to 30 ps, which larger trim capacitors took back (doc/failures/bbpd-extracted-offset.md), and the latch outputs' coupling to set and reset gave 0.5 to 1 ps of hysteresis until they were routed apart (doc/failures/bbpd-extracted-memory.md).
+
 ### Blocks (schematic)
+
+From the CI run of commit CI_COMMIT.
 
 | block | bench | figure | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -79,13 +89,6 @@ In the CI run of the earlier commit 0a31304 the bench judged the ten cycles agai
 | dco | dco | band step (MHz) | 37.2 | 36.1 | 37.5 |
 | dco | dco | tank swing over all settings (Vpp) | 1.32 to 1.60 | 1.02 to 1.53 | 1.50 to 1.70 |
 | dco | dco | DCO power, most (mW) | 5.87 | 5.83 | 6.38 |
-| rx | rx | additive jitter, 800 mVpp sine (fs), limit 400 | 191.6 | 247.0 | 181.4 |
-| rx | rx | power (mW) | 4.82 | 4.35 | 5.76 |
-| bbpd | bbpd | hysteresis (ps), limit ±0.3 | 0 | 0 | 0.007 |
-| bbpd | bbpd | offset at its pins (ps) | -0.75 | +3.5 | +0.27 |
-| bbpd | bbpd | decisions of the wrong sign at ±5 ps | 0 | 0 | 0 |
-| bbpd | bbpd | clock to early (ps) | 396 | 779 | 266 |
-| bbpd | bbpd | power (µW) | 52.0 | 50.3 | 48.1 |
 | cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
 | cml_div2 + tspc_div16 | div | fb duty (%) | 49.51 | 49.38 | 49.59 |
 | cml_div2 + tspc_div16 | div | power (mW) | 1.19 | 1.18 | 1.31 |
@@ -93,7 +96,7 @@ In the CI run of the earlier commit 0a31304 the bench judged the ten cycles agai
 | obuf | obuf, 20 mismatch samples | duty range (%) | 48.82 to 50.31 | 51.81 to 53.02 | 48.70 to 49.26 |
 | obuf | obuf | power with the clock entry (mW) | 3.23 | 2.89 | 3.66 |
 
-The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side, which ran the dco bench at tt in 284 s where the 130-instance bank took 743 s, at the same frequencies within 0.01 %. The detector's latch now sits behind two equal inverters, which removed a 3.1 ps decision memory (doc/failures/bbpd-decision-memory.md). At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The receiver exceeds its 5 mW budget at fast (5.76 mW).
+The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side, which ran the dco bench at tt in 284 s where the 130-instance bank took 743 s, at the same frequencies within 0.01 %. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md).
 
 ## Running it
 
@@ -105,8 +108,10 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 | `make model` | runs the model bench at tt |
 | `make synth-check` | synthesises rioma_ctrl with Yosys and fails on a latch or a multiple driver |
 | `make dco-tables` | reruns the dco bench at the corners and at -40 and 125 °C and rewrites the tables in tests/cases |
+| `make layout` | draws the front end in Magic, extracts it and merges its fingers into build/layout/frontend_extracted.spice (part of `make build`) |
+| `make rx-sizing` | runs the receiver's sizing grid at five corners, the pick and the check against fresh runs (about 230 CPU-minutes), into build/rx_sizing |
 
-`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
+`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, Magic, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
 
 ### Run time
 
