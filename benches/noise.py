@@ -721,11 +721,7 @@ def detector_view(netlist):
     hierarchy joined by '_' (xpd/dpb is xpd_dpb); the schematic keeps bbpd as a subcircuit.
     Own transistors are the ones whose drain or source sits on the stage's output.
     """
-    try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read the netlist: {error}") from error
+    text = spice.read_netlist(netlist)
     flat = spice.subcircuit(text, "frontend")
     if flat is not None and any(" xpd_" in f" {line.lower()} " for line in flat):
         body, node_name, prefix = flat, "xpd_{}", "xfront"

@@ -73,14 +73,17 @@ def subcircuit(text, name):
     return None
 
 
-def frontend_lines(netlist):
-    """The front end's schematic include, unless the netlist already holds the block, drawn or not."""
+def read_netlist(netlist):
     try:
         with open(netlist) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read the netlist: {error}") from error
-    if subcircuit(text, "frontend") is not None:
+
+
+def frontend_lines(netlist):
+    """The front end's schematic include, unless the netlist already holds the block, drawn or not."""
+    if subcircuit(read_netlist(netlist), "frontend") is not None:
         return []
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     return [f".include {os.path.join(root, 'circuits', 'frontend.spice')}"]
