@@ -20,18 +20,18 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 
 ### Loop model (model bench)
 
-At its corner the model bench measures a short DCO table, the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise, the detector's offset and hysteresis and the divider's delay, then runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three.
+At its corner the model bench measures a short DCO table, the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise and the detector's offset and hysteresis on the extracted front end, and the divider's delay, then runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three. Figures from the CI run of commit ad1e7ab in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from enable (µs) | 20 | 13.02 | 15.24 | 12.75 |
-| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.08, 1.51 | 1.24, 1.25 | 1.51, 2.19 |
-| peaking (dB) | 1 | 0.45 | 0.40 | 0.33 |
-| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.106 | 0.146 | 0.083 |
+| lock from enable (µs) | 20 | 13.02 | 15.27 | 12.75 |
+| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.06, 1.42 | 1.03, 1.10 | 1.51, 2.25 |
+| peaking (dB) | 1 | 0.45 | 0.47 | 0.34 |
+| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.117 | 0.161 | 0.088 |
 | limit cycle, noiseless (ps pp) | 4 (stretch 2) | 2.06 | 1.16 | 1.98 |
-| phase error at the detector, with noise (ps rms) | | 0.48 | 0.46 | 0.47 |
-| random jitter of the time-domain model (ps rms, estimate) | | 0.41 | 0.31 | 0.41 |
-| model against budget (%) | 20 | 297 | 111 | 405 |
+| phase error at the detector, with noise (ps rms) | | 0.47 | 0.47 | 0.46 |
+| random jitter of the time-domain model (ps rms, estimate) | | 0.40 | 0.32 | 0.41 |
+| model against budget (%) | 20 | 253 | 97 | 377 |
 
 The time-domain model's jitter holds the first-order ΣΔ's quantization and the bang-bang decisions, which the budget leaves out (its noiseless run alone gives 0.51, 0.24 and 0.39 ps), so the agreement row stays open. The tracking gain is β·LSB time = 0.06 ps, raised from the plan's 0.05 ps because the bandwidth at 102.5 MHz and tt was 0.95 MHz, where the ΣΔ's long pattern near a whole code lowers the detector's gain (doc/logic.md). doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
 
@@ -41,23 +41,21 @@ The logic's self-checking bench closes rioma_ctrl around the model's plant with 
 
 ### Closed loop on transistors (loop bench, split run)
 
-The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset. The settling run has the bias, receiver and detector as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim. Ten reference cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same ten cycles. Preset β is 4 LSB and α = β/64.
+The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim. Ten reference cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same ten cycles. Preset β is 4 LSB and α = β/64. Every transistor deck holds the extracted front end. Figures from the CI run of commit ad1e7ab.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | locked (settling run and ten transistor cycles) | 1 | 1 | 1 |
 | count errors (ten transistor cycles) | 0 | 0 | 0 |
-| power of every analog block (mW, ten transistor cycles), limit 50 at tt | 14.07 | 13.16 | 16.20 |
-| preset error (LSB) | -0.29 | 0.06 | -0.11 |
-| detector decision point, settling run (ps of fb lead) | -1.78 | -17.38 | +6.23 |
-| detector decision point, ten transistor cycles (ps) | -2.45 | -21.76 | +6.23 |
-| correction slope against the local fine gain | 1.00 | 0.98 | 1.01, 1.00 |
-| settling time, model against transistors (%) | 5.4 | not formed | 0.9 |
-| step bandwidth, model against transistors (%) | 8.7 | not formed | 3.3 |
+| power of every analog block (mW, ten transistor cycles), limit 50 at tt | 14.89 | 13.89 | 17.20 |
+| preset error (LSB) | -0.16 | 0.79 | -0.28 |
+| detector decision point, ten transistor cycles (ps of fb lead) | -4.25 | -17.72 | +3.56 |
+| settling time, model against transistors (%) | 5.0 | not formed | 3.4 |
+| step bandwidth, model against transistors (%) | 4.5 | not formed | 2.4 |
 
 In the CI run of the earlier commit 0a31304 the bench judged the ten cycles against the settling run's decision point and gave locked = 0 at tt and slow, because the transistor divider's edges move the detector's decision point by 0.7 ps at tt and 4.4 ps at slow against the settling run's behavioural edges, and the detector without its memory decides sharply (aperture 0.09 to 0.18 ps). The bench now takes the decision point from the ten cycles' own decisions, within the lock band of the settling run's point, with early required to be 1 below it, and starts the ten cycles at least 2 ps clear of the point. At slow the ten cycles recover only about 80 % of the 20 ps step with β = 4 LSB and a 0.83 ps LSB time, so neither agreement figure can be formed there. doc/plots/lock_tt.png shows the settling run at tt.
 
-`make loop-full CORNER=...` runs the whole transistor loop from the same start through lock and the step. It was run once at each corner with the detector before its hysteresis fix, and locked at every corner:
+`make loop-full CORNER=...` runs the whole transistor loop from the same start through lock and the step. It was run once at each corner with the schematic front end and the detector before its hysteresis fix, and locked at every corner. It has not been run on the extracted front end:
 
 | figure (whole transistor loop) | tt | slow | fast |
 |---|---|---|---|
@@ -72,13 +70,27 @@ In the CI run of the earlier commit 0a31304 the bench judged the ten cycles agai
 
 The receiver and the detector are drawn together as the front end by layout/frontend.tcl, a Magic script that places the kit's device generators and every wire (doc/frontend_layout.md, doc/plots/frontend_layout.png). `make build` draws it, extracts it with `signoff extract` and merges the fingers that Magic writes as separate devices into one instance each (layout/merge_fingers.py), which made the extracted block as fast to simulate as its schematic. Both configurations simulate that netlist. The receiver's sizes come from the design-space sub-sampling of `make rx-sizing` (doc/rx_sizing.md): a grid of 81 points at five corners, interpolated with SciPy, picks the lowest power that holds the 250 fs design target at tt, slow, fast and both crossings.
 
-FRONTEND_TABLE
+From the CI run of commit ad1e7ab (rioma_frontend.toml and rioma.toml), extracted front end. Jitter is an estimate from .noise at the detector's own threshold over ref's slope there.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| receiver additive jitter, 800 mVpp sine (fs), limit 400 | 186.9 | 260.0 | 147.0 |
+| the same on the schematic, sizing note (fs), design target 250 | 175.3 | 246.3 | 138.7 |
+| ref's threshold at the detector (mV) and slope there (V/ns) | 859, 10.89 | 869, 9.49 | 875, 10.64 |
+| receiver delay, pins to ref (ps) | 823 | 942 | 667 |
+| front end power, receiver and detector (mW), receiver budget 5 | 5.68 | 5.12 | 6.80 |
+| detector offset at its pins (ps of fb lead) | -0.95 | -1.05 | -1.25 |
+| detector hysteresis (ps), limit ±0.3 | 0 | 0 | 0 |
+| decisions of the wrong sign at 5 ps and more | 0 | 0 | 0 |
+| clock to early (ps) | 729 | 1205 | 530 |
+
+The drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, covers 30,826 µm² and carries 1,744 fF of wiring capacitance, and the planted layout fault (an unjoined gate strap) fails LVS. rioma_frontend.toml ends SIGNOFF PASS.
 
 The front end draws more than the receiver's 5 mW budget at fast, because the 250 fs target at fast and hot needs the copy and buffer current (doc/failures/rx-fast-hot-edge.md). The extraction moved the detector's decision point by 12 to 30 ps, which larger trim capacitors took back (doc/failures/bbpd-extracted-offset.md), and the latch outputs' coupling to set and reset gave 0.5 to 1 ps of hysteresis until they were routed apart (doc/failures/bbpd-extracted-memory.md).
 
 ### Blocks (schematic)
 
-From the CI run of commit CI_COMMIT.
+From the CI run of commit ad1e7ab; these blocks are unchanged since the run of 37117da and gave the same figures.
 
 | block | bench | figure | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -115,19 +127,19 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 
 ### Run time
 
-The CI run of commit 37117da took 1400 s of wall time and 122.2 CPU-minutes on eight cores, over the 110 CPU-minutes that leave room for the flow, the drawn front end and the four faults within 150. CPU minutes a corner:
+The CI run of commit ad1e7ab took 1289 s of wall time and 115.9 CPU-minutes on eight cores, over the 110 CPU-minutes that leave room for the flow and the three faults still to come within 150. CPU minutes a corner:
 
 | bench | tt | slow | fast | source |
 |---|---|---|---|---|
-| loop | 11.9 | 10.6 | 13.5 | the bench's own print, CI run |
-| model | 11.3 | 11.4 | 12.9 | the bench's own print, CI run |
-| dco | 6.8 | 6.4 | 7.1 | the bench's run time with eight benches sharing the cores, CI run (4.7 at tt alone) |
-| bbpd | 4.0 | | | signoff sim at tt alone |
-| obuf with 20 samples | 2.5 | | | signoff sim at tt alone |
-| div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone |
+| loop (sparse solver) | 11.2 | 10.5 | 12.7 | the bench's own print, CI run |
+| model | 12.6 | 12.1 | 13.8 | the bench's own print, CI run |
+| dco | 5.9 | 5.3 | 6.4 | the bench's wall time with eight benches sharing the cores, CI run |
+| bbpd | 2.2 | | | signoff sim at tt, with other runs sharing the cores |
+| obuf with 20 samples | 2.5 | | | signoff sim at tt alone, run of 37117da |
+| div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone, run of 37117da (rx at fast takes about 1) |
 | rtl (Icarus reset test) | 0.3 | | | CI run |
 
-pytest takes about 2 minutes, most of it in the logic bench around the model's plant.
+make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 2 minutes, most of it in the logic bench around the model's plant.
 
 ## Layout of the project
 
@@ -135,10 +147,11 @@ pytest takes about 2 minutes, most of it in the logic bench around the model's p
 |---|---|
 | circuits | one SPICE subcircuit a block, and rioma_top.spice, which assembles them |
 | rtl | the loop logic in SystemVerilog, and its d_cosim shell in rtl/cosim |
-| benches | ngspice decks, the command benches that signoff runs (dco, model, loop, rtl) and their shared runner and measurements |
+| layout | the front end's Magic script, the finger merge, the wiring capacitance print and the layout plot |
+| benches | ngspice decks, the command benches that signoff runs (dco, model, loop, rtl), their shared runner and measurements, and the receiver's sizing grid |
 | model | the real-number loop model (plant and scenarios), the noise budget, and the older preset-mode stand-in loop in model/standin |
 | signoff | configurations, the locked limits and the pending list |
-| tests | pytest tests of every measurement, the logic benches and their cases |
+| tests | pytest tests of every measurement, the logic benches and their cases, and the planted faults |
 | doc | design notes, the design review, failure notes and plots |
 
 ## Notes for design runs
