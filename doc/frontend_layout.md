@@ -77,22 +77,22 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 
 ## Results
 
-The figures below come from `signoff run signoff/rioma_frontend.toml -j 2` on the layout of commit 95bb859. The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope.
+The figures below come from the CI run of commit ad1e7ab (`signoff run signoff/rioma_frontend.toml` in `bash .ci/run`). The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | rx_jitter, extracted (fs, limit 400) | 186.9 | 260.0 | 147.0 |
 | ref slope, extracted (V/ns) | 10.89 | 9.49 | 10.64 |
-| receiver power, extracted (mW) | 5.68 | 5.12 | 6.80 |
+| front end power, receiver and detector, extracted (mW) | 5.68 | 5.12 | 6.80 |
 
 | Figure | Value |
 |---|---|
 | DRC errors (KLayout deck and Magic's full rules) | 0 |
 | LVS | match |
 | area (frontend.area_um2) | 30,826 µm² (142.1 × 216.9 µm) |
-| wiring capacitance (frontend.wiring_fF) | 1,742 fF |
+| wiring capacitance (frontend.wiring_fF) | 1,744 fF |
 
-The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For commit 95bb859:
+The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For the layout of commit ad1e7ab:
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
