@@ -114,4 +114,4 @@ The fault gate_link (tests/faults/gate_link.patch) leaves out the m1 strap that 
 
 ## Extracted netlist
 
-`make build` runs `signoff extract signoff/rioma.toml -D extraction= frontend`, which writes build/layout/magic/frontend.spice, a flat netlist with the schematic's port order. Internal nets take the instance path with an underscore: xrx/n1 becomes xrx_n1 and xpd/ckb becomes xpd_ckb. Devices are named X0, X1 and so on in Magic's order, one a finger, so benches probe nets rather than device names. layout/merge_fingers.py then merges the fingers of each device into one instance with m, keeping every node's junction area and perimeter, into build/layout/frontend_extracted.spice, which both configurations simulate (their `extracted` key). With every finger a device of its own, 100 ns of the front end ran about nine times slower than its schematic; merged, it runs within 20 % of it with the same ref and early timing to 1 fs at tt. Extraction is capacitance only.
+`make build` runs `signoff extract signoff/rioma.toml -D extraction= frontend`, which writes build/layout/magic/frontend.spice, a flat netlist with the schematic's port order. Internal nets take the instance path with an underscore: xrx/n1 becomes xrx_n1 and xpd/ckb becomes xpd_ckb. Devices are named X0, X1 and so on in Magic's order, one a finger, so benches probe nets rather than device names. layout/merge_fingers.py then merges the fingers of each device into one instance with m, keeping every node's junction area and perimeter, into build/layout/frontend_extracted.spice, which both configurations simulate (their `extracted` key). With every finger a device of its own, 100 ns of the front end ran about nine times slower than its schematic; merged, it runs within 20 % of it, with the same ref and early crossings at tt to the seven digits printed (10 fs). Extraction is capacitance only.
