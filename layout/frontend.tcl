@@ -30,8 +30,8 @@ set pd_l 0.15
 
 # WIRES
 # Supply, bias and tail wires are sized for at most 1 mA per um of metal width. The receiver
-# draws about 2.7 mA at tt and 3 mA at fast, so its supply trunks are 3 um wide.
-set power_width 3.0
+# and detector draw up to 3.6 mA (6.8 mW at fast), so the supply trunks are 4 um wide.
+set power_width 4.0
 set tail_width 1.5
 set signal_width 0.5
 set trunk_space 0.5

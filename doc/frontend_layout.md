@@ -65,7 +65,7 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 
 | Wire | Width | Current |
 |---|---|---|
-| vdd and vss trunks (m3) and runs (m4) | 3 µm | receiver and detector |
+| vdd and vss trunks (m3) and runs (m4) | 4 µm | receiver and detector, up to 3.6 mA |
 | tail trunk (m3) | 1.5 µm | 1.36 mA |
 | tail unit source and drain straps (m2) | 1.0 µm | 0.31 mA |
 | PMOS load straps | 0.7 µm | 0.62 mA |
