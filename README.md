@@ -20,20 +20,20 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 
 ### Loop model (model bench)
 
-At its corner the model bench measures a short DCO table, the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise and the detector's offset and hysteresis on the extracted front end, and the divider's delay, then runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three. Figures from the CI run of commit ad1e7ab in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log.
+At its corner the model bench measures a short DCO table, the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise and the detector's offset and hysteresis on the extracted front end, and the divider's delay, then runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three. Figures from the CI run of commit f747060 in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
 | lock from enable (µs) | 20 | 13.02 | 15.27 | 12.75 |
-| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.06, 1.42 | 1.03, 1.10 | 1.51, 2.25 |
-| peaking (dB) | 1 | 0.45 | 0.47 | 0.34 |
+| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.09, 1.41 | 1.02, 1.13 | 1.51, 2.29 |
+| peaking (dB) | 1 | 0.44 | 0.46 | 0.34 |
 | random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.117 | 0.161 | 0.088 |
 | limit cycle, noiseless (ps pp) | 4 (stretch 2) | 2.06 | 1.16 | 1.98 |
 | phase error at the detector, with noise (ps rms) | | 0.47 | 0.47 | 0.46 |
 | random jitter of the time-domain model (ps rms, estimate) | | 0.40 | 0.32 | 0.41 |
-| model against budget (%) | 20 | 253 | 97 | 377 |
+| model against budget (%) | 20 | 254 | 96 | 376 |
 
-The time-domain model's jitter holds the first-order ΣΔ's quantization and the bang-bang decisions, which the budget leaves out (its noiseless run alone gives 0.51, 0.24 and 0.39 ps), so the agreement row stays open. The tracking gain is β·LSB time = 0.06 ps, raised from the plan's 0.05 ps because the bandwidth at 102.5 MHz and tt was 0.95 MHz, where the ΣΔ's long pattern near a whole code lowers the detector's gain (doc/logic.md). doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
+The time-domain model's jitter holds the first-order ΣΔ's quantization and the bang-bang decisions, which the budget leaves out (its noiseless run alone gives 0.50, 0.24 and 0.39 ps), so the agreement row stays open. The tracking gain is β·LSB time = 0.06 ps, raised from the plan's 0.05 ps because the bandwidth at 102.5 MHz and tt was 0.95 MHz, where the ΣΔ's long pattern near a whole code lowers the detector's gain (doc/logic.md). doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
 
 ### Logic bench (model)
 
@@ -41,7 +41,7 @@ The logic's self-checking bench closes rioma_ctrl around the model's plant with 
 
 ### Closed loop on transistors (loop bench, split run)
 
-The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim. Ten reference cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same ten cycles. Preset β is 4 LSB and α = β/64. Every transistor deck holds the extracted front end. Figures from the CI run of commit ad1e7ab.
+The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim. Ten reference cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same ten cycles. Preset β is 4 LSB and α = β/64. Every transistor deck holds the extracted front end. Figures from the CI run of commit f747060.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -49,9 +49,9 @@ The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench run
 | count errors (ten transistor cycles) | 0 | 0 | 0 |
 | power of every analog block (mW, ten transistor cycles), limit 50 at tt | 14.89 | 13.89 | 17.20 |
 | preset error (LSB) | -0.16 | 0.79 | -0.28 |
-| detector decision point, ten transistor cycles (ps of fb lead) | -4.25 | -17.72 | +3.56 |
+| detector decision point, ten transistor cycles (ps of fb lead) | -4.20 | -17.65 | +3.66 |
 | settling time, model against transistors (%) | 5.0 | not formed | 3.4 |
-| step bandwidth, model against transistors (%) | 4.5 | not formed | 2.4 |
+| step bandwidth, model against transistors (%) | 4.5 | not formed | 2.5 |
 
 In the CI run of the earlier commit 0a31304 the bench judged the ten cycles against the settling run's decision point and gave locked = 0 at tt and slow, because the transistor divider's edges move the detector's decision point by 0.7 ps at tt and 4.4 ps at slow against the settling run's behavioural edges, and the detector without its memory decides sharply (aperture 0.09 to 0.18 ps). The bench now takes the decision point from the ten cycles' own decisions, within the lock band of the settling run's point, with early required to be 1 below it, and starts the ten cycles at least 2 ps clear of the point. At slow the ten cycles recover only about 80 % of the 20 ps step with β = 4 LSB and a 0.83 ps LSB time, so neither agreement figure can be formed there. doc/plots/lock_tt.png shows the settling run at tt.
 
@@ -70,27 +70,27 @@ In the CI run of the earlier commit 0a31304 the bench judged the ten cycles agai
 
 The receiver and the detector are drawn together as the front end by layout/frontend.tcl, a Magic script that places the kit's device generators and every wire (doc/frontend_layout.md, doc/plots/frontend_layout.png). `make build` draws it, extracts it with `signoff extract` and merges the fingers that Magic writes as separate devices into one instance each (layout/merge_fingers.py), which made the extracted block as fast to simulate as its schematic. Both configurations simulate that netlist. The receiver's sizes come from the design-space sub-sampling of `make rx-sizing` (doc/rx_sizing.md): a grid of 81 points at five corners, interpolated with SciPy, picks the lowest power that holds the 250 fs design target at tt, slow, fast and both crossings.
 
-From the CI run of commit ad1e7ab (rioma_frontend.toml and rioma.toml), extracted front end. Jitter is an estimate from .noise at the detector's own threshold over ref's slope there.
+From the CI run of commit f747060 (rioma_frontend.toml and rioma.toml), extracted front end. Jitter is an estimate from .noise at the detector's own threshold over ref's slope there.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| receiver additive jitter, 800 mVpp sine (fs), limit 400 | 186.9 | 260.0 | 147.0 |
+| receiver additive jitter, 800 mVpp sine (fs), limit 400 | 187.3 | 260.7 | 147.1 |
 | the same on the schematic, sizing note (fs), design target 250 | 175.3 | 246.3 | 138.7 |
-| ref's threshold at the detector (mV) and slope there (V/ns) | 859, 10.89 | 869, 9.49 | 875, 10.64 |
-| receiver delay, pins to ref (ps) | 823 | 942 | 667 |
+| ref's threshold at the detector (mV) and slope there (V/ns) | 859, 10.86 | 869, 9.46 | 875, 10.62 |
+| receiver delay, pins to ref (ps) | 825 | 944 | 669 |
 | front end power, receiver and detector (mW), receiver budget 5 | 5.68 | 5.12 | 6.80 |
-| detector offset at its pins (ps of fb lead) | -0.95 | -1.05 | -1.25 |
-| detector hysteresis (ps), limit ±0.3 | 0 | 0 | 0 |
+| detector offset at its pins (ps of fb lead) | -1.0 | -1.25 | -1.25 |
+| detector hysteresis (ps), limit ±0.3 | 0.1 | 0 | 0 |
 | decisions of the wrong sign at 5 ps and more | 0 | 0 | 0 |
-| clock to early (ps) | 729 | 1205 | 530 |
+| clock to early (ps) | 730 | 1202 | 530 |
 
-The drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, covers 30,826 µm² and carries 1,744 fF of wiring capacitance, and the planted layout fault (an unjoined gate strap) fails LVS. rioma_frontend.toml ends SIGNOFF PASS.
+The drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, covers 32,861 µm² and carries 1,785 fF of wiring capacitance, and the planted layout fault (an unjoined gate strap) fails LVS. rioma_frontend.toml ends SIGNOFF PASS.
 
 The front end draws more than the receiver's 5 mW budget at fast, because the 250 fs target at fast and hot needs the copy and buffer current (doc/failures/rx-fast-hot-edge.md). The extraction moved the detector's decision point by 12 to 30 ps, which larger trim capacitors took back (doc/failures/bbpd-extracted-offset.md), and the latch outputs' coupling to set and reset gave 0.5 to 1 ps of hysteresis until they were routed apart (doc/failures/bbpd-extracted-memory.md).
 
 ### Blocks (schematic)
 
-From the CI run of commit ad1e7ab; these blocks are unchanged since the run of 37117da and gave the same figures.
+From the CI run of commit f747060; these blocks are unchanged since the run of 37117da and gave the same figures.
 
 | block | bench | figure | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -127,13 +127,13 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 
 ### Run time
 
-The CI run of commit ad1e7ab took 1289 s of wall time and 115.9 CPU-minutes on eight cores, over the 110 CPU-minutes that leave room for the flow and the three faults still to come within 150. CPU minutes a corner:
+The CI run of commit f747060 took 1227 s of wall time and 109.4 CPU-minutes on eight cores, and the run of ad1e7ab before it 1289 s and 115.9 CPU-minutes with the same benches. 110 CPU-minutes leave room for the flow and the three faults still to come within 150. CPU minutes a corner:
 
 | bench | tt | slow | fast | source |
 |---|---|---|---|---|
-| loop (sparse solver) | 11.2 | 10.5 | 12.7 | the bench's own print, CI run |
-| model | 12.6 | 12.1 | 13.8 | the bench's own print, CI run |
-| dco | 5.9 | 5.3 | 6.4 | the bench's wall time with eight benches sharing the cores, CI run |
+| loop (sparse solver) | 10.8 | 9.8 | 12.0 | the bench's own print, CI run |
+| model | 11.5 | 11.4 | 12.8 | the bench's own print, CI run |
+| dco | 5.8 | 5.5 | 6.2 | the bench's wall time with eight benches sharing the cores, CI run |
 | bbpd | 2.2 | | | signoff sim at tt, with other runs sharing the cores |
 | obuf with 20 samples | 2.5 | | | signoff sim at tt alone, run of 37117da |
 | div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone, run of 37117da (rx at fast takes about 1) |

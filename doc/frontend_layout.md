@@ -77,22 +77,22 @@ Supply, bias and tail wires are sized for at most 1 mA per µm of metal width. T
 
 ## Results
 
-The figures below come from the CI run of commit ad1e7ab (`signoff run signoff/rioma_frontend.toml` in `bash .ci/run`). The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope.
+The figures below come from the CI run of commit f747060 (`signoff run signoff/rioma_frontend.toml` in `bash .ci/run`). The rx bench simulates the extracted front end (capacitance only) at each corner, and the jitter is an estimate from .noise and the crossing slope.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| rx_jitter, extracted (fs, limit 400) | 186.9 | 260.0 | 147.0 |
-| ref slope, extracted (V/ns) | 10.89 | 9.49 | 10.64 |
+| rx_jitter, extracted (fs, limit 400) | 187.3 | 260.7 | 147.1 |
+| ref slope at the detector's threshold, extracted (V/ns) | 10.86 | 9.46 | 10.62 |
 | front end power, receiver and detector, extracted (mW) | 5.68 | 5.12 | 6.80 |
 
 | Figure | Value |
 |---|---|
 | DRC errors (KLayout deck and Magic's full rules) | 0 |
 | LVS | match |
-| area (frontend.area_um2) | 30,826 µm² (142.1 × 216.9 µm) |
-| wiring capacitance (frontend.wiring_fF) | 1,744 fF |
+| area (frontend.area_um2) | 32,861 µm² |
+| wiring capacitance (frontend.wiring_fF) | 1,785 fF |
 
-The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For the layout of commit ad1e7ab:
+The wiring capacitance is the sum over every extracted capacitor. Most of it is on the supplies and inside the large devices. `python3 layout/net_capacitance.py` prints the sum on each net that the detector and the receiver's output depend on, from build/layout/frontend_extracted.spice. For the layout of commit f747060:
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
@@ -101,12 +101,12 @@ The wiring capacitance is the sum over every extracted capacitor. Most of it is 
 | s | 5.1 | dpb, dnb | 10.0, 9.9 |
 | set, reset | 7.2, 7.2 | idle, qtop, qbtop | 2.7, 2.6, 2.6 |
 | q, qb | 11.7, 11.8 | early | 3.3 |
-| ref | 82.0 | n3 | 69.8 |
-| n1, n2 | 188.9, 191.7 | | |
+| ref | 84.9 | n3 | 72.1 |
+| n1, n2 | 189.3, 192.3 | | |
 
-Every mirrored pair of the detector is within 4.8 % of its twin (outm and outp), and n1 and n2 are within 1.4 %. About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (contact columns and gates of its 9 fingers), and 82 fF of each of n1 and n2 is coupling to the tail node between the input pair's source and drain columns.
+Every mirrored pair of the detector is within 4.8 % of its twin (outm and outp), and n1 and n2 are within 1.6 %. About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (contact columns and gates of its 9 fingers), and 82 fF of each of n1 and n2 is coupling to the tail node between the input pair's source and drain columns.
 
-The extraction moved the detector's turning point by 12 to 30 ps, and the trim capacitors grew from 3.31 to 3.65 µm to centre it again (doc/failures/bbpd-extracted-offset.md). The bbpd bench on the extracted front end then gives offsets of -0.95, -1.05 and -1.25 ps, no hysteresis and no sign error at tt, slow and fast.
+The extraction moved the detector's turning point by 12 to 30 ps, and the trim capacitors grew from 3.31 to 3.65 µm to centre it again (doc/failures/bbpd-extracted-offset.md). The bbpd bench on the extracted front end then gives offsets of -1.0, -1.25 and -1.25 ps, hysteresis of 0.1, 0 and 0 ps and no sign error at tt, slow and fast (CI run of f747060).
 
 ## Planted fault
 

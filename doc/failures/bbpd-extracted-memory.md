@@ -8,7 +8,7 @@
 
 ## Results
 
-bbpd bench, extracted front end, trim capacitors 3.65 µm:
+bbpd bench (`signoff sim` at each corner), extracted front end with 3 µm supply trunks, trim capacitors 3.65 µm. With the final 4 µm trunks the CI run of f747060 gives 0.1, 0 and 0 ps.
 
 | Corner | Hysteresis before | Hysteresis after | Offset after |
 |---|---|---|---|
