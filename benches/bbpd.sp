@@ -104,7 +104,7 @@ foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set drifts = ( $drifts $&drift )
 end
 
-* LEAD RAMPS
+* PHASE RAMPS
 * Each ramp opens with 15 cycles 12 ps away, so that every turning point is reached from a known
 * decision and the receiver has settled from its operating point: its slow nodes move ref's edge
 * for over 100 ns, which showed as 0.5 ps of false hysteresis at tt with one opening cycle. Two
@@ -165,38 +165,22 @@ foreach stage 1 2
     set index = $&index
     let crossing = crossing + $drifts[$index]*1e-12
     let rise = crossing - $lead*1e-12 - $edge/2 + $skew
-    let at = 2 + 8*cycle + 0
-    set at = $&at
-    let data[$at] = rise
-    let data_bar[$at] = rise
-    let at = 2 + 8*cycle + 1
-    set at = $&at
-    let data[$at] = 0
-    let data_bar[$at] = $top
-    let at = 2 + 8*cycle + 2
-    set at = $&at
-    let data[$at] = rise + $edge
-    let data_bar[$at] = rise + $edge
-    let at = 2 + 8*cycle + 3
-    set at = $&at
-    let data[$at] = $top
-    let data_bar[$at] = 0
-    let at = 2 + 8*cycle + 4
-    set at = $&at
-    let data[$at] = rise + $period/2
-    let data_bar[$at] = rise + $period/2
-    let at = 2 + 8*cycle + 5
-    set at = $&at
-    let data[$at] = $top
-    let data_bar[$at] = 0
-    let at = 2 + 8*cycle + 6
-    set at = $&at
-    let data[$at] = rise + $period/2 + $edge
-    let data_bar[$at] = rise + $period/2 + $edge
-    let at = 2 + 8*cycle + 7
-    set at = $&at
-    let data[$at] = 0
-    let data_bar[$at] = $top
+    let times = vector(4)
+    let times[1] = rise + $edge
+    let times[2] = rise + $period/2
+    let times[3] = rise + $period/2 + $edge
+    let times[0] = rise
+    foreach corner 0 1 2 3
+      let at = 2 + 8*cycle + 2*$corner
+      set at = $&at
+      let data[$at] = times[$corner]
+      let data_bar[$at] = times[$corner]
+      let at = at + 1
+      set at = $&at
+      let high = ($corner eq 1) or ($corner eq 2)
+      let data[$at] = high*$top
+      let data_bar[$at] = (1 - high)*$top
+    end
     let cycle = cycle + 1
   end
   alter @vd[pwl] = data

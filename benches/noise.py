@@ -649,7 +649,7 @@ PIN_AMPLITUDE = [  # the source amplitude that gives 800 mVpp across the termina
 
 
 def data_edges(crossings, leads, skew):
-    """Sources of d and db: fb rises lead before each of ref's crossings at the d pin."""
+    """Sources of d and db: fb rises its phase advance before each of ref's crossings at the d pin."""
     points_d, points_db = ["0 0"], ["0 {vdd}"]
     for crossing, lead in zip(crossings, leads):
         rise = crossing - lead - DATA_EDGE / 2 + skew
@@ -662,10 +662,10 @@ def data_edges(crossings, leads, skew):
 
 
 def detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, step, nodes):
-    """The front end with fb stepping through leads on ref, one lead a reference cycle."""
+    """The front end with fb stepping through phase advances on ref, one a reference cycle."""
     stop = crossings[len(leads) - 1] + DETECTOR_PERIOD / 2
     saved = " ".join(f"v({node})" for node in nodes)
-    return frontend_deck("phase detector lead ramp", header, netlist, data_edges(crossings, leads, skew)) + [
+    return frontend_deck("phase detector phase ramp", header, netlist, data_edges(crossings, leads, skew)) + [
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
@@ -677,7 +677,7 @@ def detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, step
 
 
 def detector_decisions(time, waves, vdd, crossings):
-    """Lead of fb over ref at the detector's pins, and early, for the cycle of each ref crossing."""
+    """Phase advance of fb over ref at the detector's pins, and early, for the cycle of each ref crossing."""
     level = vdd / 2
     clocks = measure.crossings(time, waves["ref"], level, "rise")
     datas = measure.crossings(time, waves["d"], level, "rise")
@@ -866,7 +866,7 @@ def up_and_down(leads):
 
 
 def detector(workdir, header, netlist, vdd):
-    """Offset, hysteresis and input buffer jitter of the detector from lead ramps on the front end.
+    """Offset, hysteresis and input buffer jitter of the detector from phase ramps on the front end.
 
     ref comes from the receiver on the board sine. Every ramp opens with cycles far from the
     decision point, because the first decision after the operating point follows the latch's

@@ -49,7 +49,7 @@ The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench run
 | count errors (ten transistor cycles) | 0 | 0 | 0 |
 | power of every analog block (mW, ten transistor cycles), limit 50 at tt | 14.89 | 13.89 | 17.20 |
 | preset error (LSB) | -0.16 | 0.79 | -0.28 |
-| detector decision point, ten transistor cycles (ps of fb lead) | -4.20 | -17.65 | +3.66 |
+| detector decision point, ten transistor cycles (ps of fb's phase advance) | -4.20 | -17.65 | +3.66 |
 | settling time, model against transistors (%) | 5.0 | not formed | 3.4 |
 | step bandwidth, model against transistors (%) | 4.5 | not formed | 2.5 |
 
@@ -79,7 +79,7 @@ From the CI run of commit f747060 (rioma_frontend.toml and rioma.toml), extracte
 | ref's threshold at the detector (mV) and slope there (V/ns) | 859, 10.86 | 869, 9.46 | 875, 10.62 |
 | receiver delay, pins to ref (ps) | 825 | 944 | 669 |
 | front end power, receiver and detector (mW), receiver budget 5 | 5.68 | 5.12 | 6.80 |
-| detector offset at its pins (ps of fb lead) | -1.0 | -1.25 | -1.25 |
+| detector offset at its pins (ps of fb's phase advance) | -1.0 | -1.25 | -1.25 |
 | detector hysteresis (ps), limit ±0.3 | 0.1 | 0 | 0 |
 | decisions of the wrong sign at 5 ps and more | 0 | 0 | 0 |
 | clock to early (ps) | 730 | 1202 | 530 |

@@ -10,7 +10,7 @@
 
 bbpd bench (`signoff sim` at each corner), extracted front end with 3 µm supply trunks, after this fix and the one in doc/failures/bbpd-extracted-memory.md. With the final 4 µm trunks the CI run of f747060 gives -1.0, -1.25 and -1.25 ps.
 
-| Corner | Offset (fb lead at the pins) | Sign errors at 5 ps and more | Clock to early |
+| Corner | Offset (phase advance of fb at the pins) | Sign errors at 5 ps and more | Clock to early |
 |---|---|---|---|
 | tt | -0.95 ps | 0 | 729 ps |
 | slow | -1.05 ps | 0 | 1205 ps |

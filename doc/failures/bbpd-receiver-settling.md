@@ -1,6 +1,6 @@
 # Detector ramps through the receiver showed false hysteresis
 
-**What failed.** Once the bbpd bench drove the whole front end, with ref from the receiver on the board sine, its lead ramps showed a hysteresis of 0.005 ps at tt with 2 ps time steps, 0.32 ps with 0.5 ps steps and 0.54 ps with 0.25 ps steps, over the ±0.3 ps row. The same detector clocked by the old bench's pulse source, at the tight tolerances below, showed 0 ps.
+**What failed.** Once the bbpd bench drove the whole front end, with ref from the receiver on the board sine, its phase ramps showed a hysteresis of 0.005 ps at tt with 2 ps time steps, 0.32 ps with 0.5 ps steps and 0.54 ps with 0.25 ps steps, over the ±0.3 ps row. The same detector clocked by the old bench's pulse source, at the tight tolerances below, showed 0 ps.
 
 **Cause.** Two things together.
 - A fixed 2 ps step is too coarse for a decision that turns on a fraction of a picosecond once the clock edge comes from the receiver, which gives ngspice no breakpoint at the edge. Turning points moved by up to 1.3 ps with the step.
@@ -9,7 +9,7 @@
 **Fix.**
 - Both detector benches (the bbpd bench and the model bench's detector ramps) set `reltol=1e-4 trtol=1` with a 5 ps cap in place of the fixed step. At tt this put the turning points within 0.06 ps of 0.25 ps steps in a twentieth of the CPU time.
 - Every ramp opens with 15 cycles of fb 12 ps (bbpd bench) or 8 ps (model bench) behind ref while the receiver settles.
-- The bbpd bench places its fine ramp on ref's crossings measured in its coarse ramp, cycle by cycle, and measures each lead at the pins.
+- The bbpd bench places its fine ramp on ref's crossings measured in its coarse ramp, cycle by cycle, and measures each phase advance at the pins.
 
 ## Results
 

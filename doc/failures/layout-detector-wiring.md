@@ -1,6 +1,6 @@
 # Extracted detector never decided
 
-**What failed.** With the front end simulated from its extraction, the bbpd bench at tt saw early stuck high for every lead from -80 to +30 ps and stopped with "a ramp never changes the decision". The clock path from ref to ck took 280 ps against 73 ps in the schematic, the data path from fb to dp 268 ps against 105 ps, and ref itself crossed 134 ps late.
+**What failed.** With the front end simulated from its extraction, the bbpd bench at tt saw early stuck high for every phase advance of fb from -80 to +30 ps and stopped with "a ramp never changes the decision". The clock path from ref to ck took 280 ps against 73 ps in the schematic, the data path from fb to dp 268 ps against 105 ps, and ref itself crossed 134 ps late.
 
 **Cause.** The first floorplan gave every net a vertical m3 trunk in a side channel, and a net used on both halves of a cell was joined by an m2 link below the core, so its two trunks ran the full height of the cell. The detector's internal nets carried 10 to 70 fF of wiring where the schematic has a few fF of device capacitance. The sense amplifier then regenerates so slowly that a data edge arriving well after the clock still wins. On the schematic at tt, 10 fF more on each of outm and outp moves the detector's turning point by about -22 ps, 10 fF more on ck by about -17 ps, and 5 fF more on each of s, x1 and x2 by about -12 ps.
 
@@ -33,7 +33,7 @@ Wiring capacitance in fF (sum of the Cw entries on each net, `python3 layout/net
 
 Every mirrored pair of the detector is within 4.8 % (outm and outp). About 51 fF of ref and 34 fF of n3 lie inside the output buffer's own devices (the contact columns and gates of 9 fingers of 26 um and of 4 um, from Magic's extraction of the two device cells alone), so those two targets cannot be met at the present buffer size. The detector's ck, outm, outp, q, qb, set, reset, dp, dpb and dnb stay above their targets. In this floorplan every terminal still reaches its net through a bar to a trunk, and ck alone spans seven rows, from the clock buffer to the precharge devices.
 
-Timing, from transients of the bbpd bench's deck with its lead ramp widened to 5 ps steps (ngspice run directly, extracted front end of commit 95bb859 against the schematic). The turning point is the lead of fb over ref at the pins, between the last lead that gives early low and the first that gives it high.
+Timing, from transients of the bbpd bench's deck with its phase ramp widened to 5 ps steps (ngspice run directly, extracted front end of commit 95bb859 against the schematic). The turning point is the phase advance of fb over ref at the pins, between the last one that gives early low and the first that gives it high.
 
 | Figure | Schematic | Before | After |
 |---|---|---|---|
