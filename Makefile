@@ -130,3 +130,30 @@ rx-sizing: setup
 	$(PYTHON) benches/rx_sizing.py table
 	$(PYTHON) benches/rx_sizing_check.py
 	$(PYTHON) benches/rx_sizing_plot.py doc/plots/rx_sizing.png
+
+# CROSSINGS
+# Each block's shortest bench once at the four crossings of crossings/rioma_crossings.toml, two
+# simulations at a time, outside CI. signoff judges every figure that has a row. A run folder holds
+# signoff's output, and its .log and .cpu files beside it hold the printed figures and the CPU time.
+.PHONY: crossings crossing-runs
+CROSSING_CONFIG := crossings/rioma_crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot slow_rc_low fast_rc_high
+CROSSING_BENCHES := dco rx bbpd div obuf bias
+CROSSING_DIR := build/crossings
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_DIR)/$(bench)/$(corner).log))
+
+crossings: build
+	rm -rf $(CROSSING_DIR)
+	git rev-parse --short HEAD > $(CROSSING_DIR).commit
+	-$(MAKE) --no-print-directory -k -j2 crossing-runs
+	@for log in $(CROSSING_LOGS); do echo "$$log ($$(cat $${log%.log}.cpu) CPU-s)"; grep -hv "^Not a sign-off" $$log; done
+	@! grep -L "^rc = 0$$" $(CROSSING_LOGS) | grep . || (echo "crossings: a run above failed"; exit 1)
+	@! grep -h "^row " $(CROSSING_LOGS) | grep -v ", met " || (echo "crossings: a row above is not met"; exit 1)
+
+crossing-runs: $(CROSSING_LOGS)
+
+# No mismatch samples here, so obuf gives its plain duty.
+$(CROSSING_DIR)/%.log:
+	@mkdir -p $(dir $@)
+	/usr/bin/time -f "%U %S" -o $(@:.log=.time) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(notdir $*) --samples 0 --out $(@:.log=) > $@ 2>&1; echo "rc = $$?" >> $@
+	awk '{printf "%.0f\n", $$1 + $$2}' $(@:.log=.time) > $(@:.log=.cpu)
