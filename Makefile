@@ -156,4 +156,4 @@ crossing-runs: $(CROSSING_LOGS)
 $(CROSSING_DIR)/%.log:
 	@mkdir -p $(dir $@)
 	/usr/bin/time -f "%U %S" -o $(@:.log=.time) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(notdir $*) --samples 0 --out $(@:.log=) > $@ 2>&1; echo "rc = $$?" >> $@
-	awk '{printf "%.0f\n", $$1 + $$2}' $(@:.log=.time) > $(@:.log=.cpu)
+	tail -1 $(@:.log=.time) | awk '{printf "%.0f\n", $$1 + $$2}' > $(@:.log=.cpu)
