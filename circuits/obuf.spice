@@ -1,14 +1,14 @@
 .subckt obuf inp inn out vdd vss
 
 * INPUT COUPLING
-xcoup_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1    $ 100 fF, 90 % of the tank swing reaches the gate
+xcoup_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1    $ 100 fF, about 87 % of the tank swing reaches the gate
 xcoup_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
 
 * SELF-BIASED PAIR
-xfirst_pp amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 3 fF on each tank node
-xfirst_pn amp_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ low threshold keeps the gain at the slow cold corner
-xfirst_np amp_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfirst_nn amp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfirst_pp amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ low threshold, at its shortest length, squares the 0.6 Vpp tank when slow and cold; about 15 fF on each tank node
+xfirst_pn amp_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58    $ low threshold keeps the gain at the slow cold corner
+xfirst_np amp_n gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfirst_nn amp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xfeed_p gate_p amp_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1    $ 40 kohm, input pole well below 3 GHz with the MIM
 xfeed_n gate_n amp_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 mult=1
 
