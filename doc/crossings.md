@@ -15,16 +15,16 @@ The target needs `make build` for the extracted front end. It runs `signoff sim`
 
 ## The run
 
-Every figure below comes from `make crossings` at commit fe26a39, run on 2026-12-20 from 23:21 to 23:37 UTC. The 24 runs took 31.7 CPU-minutes in all and 16 minutes of wall time. The rx and bbpd benches simulate the extracted front end, and every other block is the schematic. Four runs failed, all of them the bbpd bench.
+`make crossings` was run twice. The first run, at commit fe26a39 on 2026-12-20 from 23:21 to 23:37 UTC, failed in the four bbpd runs, and its DCO swings led us to the buffer's failure at slow_cold (see obuf below). After the buffer was mended, the second run at commit 1a15ade gave every figure below unless a figure says otherwise. It ran on 2026-12-21 from 00:23 to 00:43 UTC and took 37.8 CPU-minutes and 19 minutes of wall time, with other work sharing the machine (the first run took 31.7 CPU-minutes and 16 minutes). The rx and bbpd benches simulate the extracted front end, and every other block is the schematic. The four bbpd runs failed again, and every other run met its rows.
 
 | bench | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|
-| dco | 278 | 304 | 284 | 308 |
-| rx | 34 | 35 | 38 | 65 |
-| bbpd (ended at its first ramp) | 70 | 68 | 70 | 71 |
-| div | 53 | 58 | 58 | 65 |
-| obuf | 8 | 9 | 7 | 7 |
-| bias | 3 | 3 | 3 | 3 |
+| dco | 295 | 326 | 391 | 405 |
+| rx | 41 | 36 | 35 | 72 |
+| bbpd (ended at its first ramp) | 79 | 91 | 98 | 85 |
+| div | 68 | 59 | 61 | 61 |
+| obuf, with the row duty_cold_swing | 12 | 14 | 13 | 17 |
+| bias | 2 | 3 | 3 | 3 |
 
 The table gives CPU seconds a run, as GNU time reports them for `signoff sim` and its ngspice.
 
@@ -34,17 +34,17 @@ The table gives CPU seconds a run, as GNU time reports them for `signoff sim` an
 
 | figure | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|
-| lowest frequency, band 15 fine 255 (GHz) | at most 3.12 | 2.8445 | 2.9463 | 3.0468 | 2.7920 |
-| highest frequency, band 0 fine 0 (GHz) | at least 3.28 | 3.5374 | 3.5123 | 3.5819 | 3.5109 |
-| least overlap of adjacent bands (%) | at least 20 | 49.93 | 71.02 | 49.60 | 64.31 |
-| fine LSB in band 7 (MHz) | | 0.3316 | 0.4358 | 0.2620 | 0.4588 |
-| band step (MHz) | | 41.86 | 31.58 | 31.80 | 41.96 |
-| tank swing over all settings (Vpp) | | 0.532 to 0.856 | 1.541 to 1.812 | 1.709 to 2.011 | 0.738 to 0.946 |
-| tank swing at settings inside 3.12 to 3.28 GHz (Vpp) | | 0.614 to 0.733 | 1.569 to 1.751 | 1.737 to 1.880 | 0.763 to 0.910 |
-| DCO power, most (mW) | | 2.73 | 8.42 | 7.45 | 3.90 |
-| least voltage across the tail (mV) | | 282 | 560 | 464 | 734 |
+| lowest frequency, band 15 fine 255 (GHz) | at most 3.12 | 2.8424 | 2.9430 | 3.0436 | 2.7887 |
+| highest frequency, band 0 fine 0 (GHz) | at least 3.28 | 3.5333 | 3.5072 | 3.5772 | 3.5049 |
+| least overlap of adjacent bands (%) | at least 20 | 49.97 | 71.04 | 49.67 | 64.33 |
+| fine LSB in band 7 (MHz) | | 0.3307 | 0.4345 | 0.2616 | 0.4570 |
+| band step (MHz) | | 41.74 | 31.47 | 31.71 | 41.80 |
+| tank swing over all settings (Vpp) | | 0.526 to 0.848 | 1.537 to 1.805 | 1.704 to 2.005 | 0.731 to 0.937 |
+| tank swing at settings inside 3.12 to 3.28 GHz (Vpp) | | 0.611 to 0.726 | 1.564 to 1.746 | 1.732 to 1.876 | 0.758 to 0.902 |
+| DCO power, most (mW) | | 2.73 | 8.42 | 7.45 | 3.89 |
+| least voltage across the tail (mV) | | 281 | 560 | 464 | 732 |
 
-Every row is met. The swing, however, follows the bias current. Where ib_dco is low (slow_cold and fast_rc_high) the tank swings about half of the low end of the DCO's 1.2 to 1.8 Vpp design window, and the buffer fails on it at slow_cold (see obuf below). At slow_rc_low the swing reaches 2.0 Vpp, above the window, and no block was seen to fail on it.
+Every row is met. The swing, however, follows the bias current. Where ib_dco is low (slow_cold and fast_rc_high) the tank swings about half of the low end of the DCO's 1.2 to 1.8 Vpp design window. The dividers and the mended buffer work at that swing, but the DCO's phase noise there has not been estimated. At slow_rc_low the swing reaches 2.0 Vpp, above the window, and no block was seen to fail on it. Against the first run, the buffer's larger input moved every frequency down by 2 to 6 MHz.
 
 ### Receiver (rx bench, extracted front end)
 
@@ -61,9 +61,9 @@ The row is met at every crossing. The front end draws 7.37 mW at fast_hot, over 
 
 ### Detector (bbpd bench, extracted front end)
 
-The bench failed at all four crossings with "a ramp never changes the decision", so signoff reports both of its rows (detector_hysteresis and detector_sign) as not measured. The first ramp of the bench steps fb's phase advance from -8 to +8 ps and expects the decision to turn inside it. At the crossings it does not turn there. The detector still decides, but far from zero.
+The bench failed at all four crossings in both runs with "a ramp never changes the decision", so signoff reports both of its rows (detector_hysteresis and detector_sign) as not measured. The first ramp of the bench steps fb's phase advance from -8 to +8 ps and expects the decision to turn inside it. At the crossings it does not turn there. The detector still decides, but far from zero.
 
-To find the turning points we ran a copy of the deck that each failed run wrote, with the first ramp widened to -90 to +90 ps in steps of 10 ps (opening cycles at -120 and +120 ps) and the second ramp unchanged. This copy is not part of the project.
+To find the turning points we ran a copy of the deck that each failed run of the first run wrote (the front end is the same at both commits), with the first ramp widened to -90 to +90 ps in steps of 10 ps (opening cycles at -120 and +120 ps) and the second ramp unchanged. This copy is not part of the project.
 
 | figure (widened copy of the bbpd deck) | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|
@@ -83,18 +83,19 @@ The decision point moves by +41 ps from slow to slow_cold (temperature alone) an
 | skew of fb against fbb (ps) | | -17.21 | -3.72 | -3.70 | -8.06 |
 | power (mW) | | 0.74 | 1.54 | 1.41 | 0.98 |
 
-The bench drives the dividers with 1.2 Vpp. With the least swing that the DCO gives inside the output range at the same corner (`--at swing=0.6` at slow_cold and `--at swing=0.75` at fast_rc_high) the ratio is still 32, with 49.02 % and 49.59 % duty.
+The bench drives the dividers with 1.2 Vpp. With the least swing that the DCO gives inside the output range at the same corner (`--at swing=0.6` at slow_cold and `--at swing=0.75` at fast_rc_high, first run) the ratio is still 32, with 49.02 % and 49.59 % duty.
 
 ### Output buffer (obuf bench, schematic, no mismatch samples)
 
 | figure | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|
-| serializer clock duty (%) | 46 to 54 | 47.30 | 52.08 | 52.04 | 49.19 |
-| power with the clock entry (mW) | | 2.52 | 3.27 | 2.88 | 3.66 |
+| serializer clock duty, 1.2 Vpp tank (%) | 46 to 54 | 48.05 | 51.80 | 52.23 | 48.55 |
+| the same with 0.6 Vpp at -40 °C, row duty_cold_swing (%) | 46 to 54 | 47.15 | 47.16 | 47.17 | 47.75 |
+| power with the clock entry, 1.2 Vpp (mW) | | 2.80 | 3.65 | 3.10 | 4.25 |
 
-The row is met with the bench's 1.2 Vpp tank. It is not met with the swing that the DCO gives at slow_cold. `signoff sim crossings/rioma_crossings.toml obuf --corner slow_cold --samples 0 --at swing=...` gives no serializer clock edges at 0.6, 0.7, 1.0 and 1.1 Vpp, and at 0.8 Vpp the deck stops on a division by zero. Only 1.2 Vpp gives a clock. At 0.6 Vpp the second stage and its cross-coupled pair still swing rail to rail, but the output toggles about every third tank cycle (periods of 890 to 1010 ps). At fast_rc_high the buffer gives 48.25 % with 0.75 Vpp. The same sweep from 0.6 to 1.2 Vpp at tt, slow, fast and fast_hot stays between 47.8 and 52.1 %.
+The bench drives a 1.2 Vpp tank. In the first run the buffer met its row at every crossing (47.30, 52.08, 52.04 and 49.19 %), but not with the swing that the DCO gives at slow_cold. There `signoff sim crossings/rioma_crossings.toml obuf --corner slow_cold --samples 0 --at swing=...` gave no serializer clock edges at 0.6, 0.7, 1.0 and 1.1 Vpp, and at 0.8 Vpp the deck stopped on a division by zero. Only 1.2 Vpp gave a clock. The same sweep from 0.6 to 1.2 Vpp at tt, slow, fast and fast_hot stayed between 47.8 and 52.1 %, and fast_rc_high gave 48.25 % with 0.75 Vpp.
 
-We tried half-width cross-coupled devices in the second stage, no cross-coupled devices in either stage, and the first or second stage at twice its width. None gave a clock at slow_cold with 0.6 Vpp, so the buffer was left unchanged.
+The first stage now has low-threshold PMOS (doc/failures/obuf-crossing-swing.md). The buffer gives 47.2 % with 0.6 Vpp and 46.5 % with 0.5 Vpp at slow_cold, and with 20 mismatch samples 48.77 to 50.50 % at tt, 51.86 to 52.83 % at slow and 47.99 to 48.61 % at fast (signoff sim of signoff/rioma.toml with the circuit of commit 1a15ade). The dco bench at tt, slow and fast still meets its rows with the new input, at 5.0, 4.2 and 5.8 MHz lower highest frequencies (3.5543, 3.3815 and 3.7049 GHz). The new row duty_cold_swing holds the case in signoff/rioma.toml, at the slow corner run at -40 °C with 0.6 Vpp, and costs CI one obuf run of about 10 CPU-seconds. Because `--corner` replaces every row's corners, make crossings also runs that row at each crossing's process and supply, at -40 °C.
 
 ### Bias (bias bench, schematic)
 
@@ -110,6 +111,6 @@ The bias has no row. It starts and restarts at every crossing. Its current is 20
 
 ## Open items
 
-- The serializer clock stops at slow_cold, because the DCO swings 0.61 to 0.73 Vpp there inside the output range while the buffer needs about 1.2 Vpp. The DCO's tail follows ib_dco (12 µA there against 20 µA at tt).
-- The detector's decision point lies 16 to 40 ps from zero at the crossings, so detector_sign is missed and the bbpd bench ends at its first ramp.
+- The detector's decision point lies 16 to 40 ps from zero at the crossings, so detector_sign is missed and the bbpd bench ends at its first ramp. A mend changes the drawn detector.
+- At slow_cold and fast_rc_high the DCO swings 0.53 to 0.94 Vpp, below its design window. The blocks that it drives work there, and its phase noise at that swing has not been estimated.
 - Not run at the crossings: the model and loop benches, and the obuf bench's mismatch samples.
