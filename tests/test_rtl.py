@@ -33,7 +33,7 @@ def build(top, sources):
 # RUNNER
 
 def test_parse_counts_passes_and_failures():
-    passed, failed, problems, unknown = rtl_runner.parse(
+    passed, failed, problems, unknown, _, _ = rtl_runner.parse(
         "PASS one\nFAIL two: code 3, expected 4\nPASS three\nDONE 2 passed, 1 failed\n")
     assert (passed, failed) == (2, 1)
     assert problems == ["two: code 3, expected 4"]
@@ -45,7 +45,7 @@ def test_parse_reads_unknown_outputs():
 
 
 def test_parse_fails_a_bench_that_did_not_finish():
-    passed, failed, problems, _ = rtl_runner.parse("PASS one\nPASS two\n")
+    passed, failed, problems, *_ = rtl_runner.parse("PASS one\nPASS two\n")
     assert (passed, failed) == (2, 1)
     assert "did not finish" in problems[0]
 
@@ -59,6 +59,68 @@ def test_parse_fails_empty_and_garbled_output():
 def test_parse_fails_counts_that_disagree():
     assert rtl_runner.parse("PASS one\nDONE 0 passed, 1 failed\n")[1] == 1
     assert rtl_runner.parse("FAIL one: x\nDONE 1 passed, 0 failed\n")[1] == 2
+
+
+# LISTED MISSES
+
+LISTED = {"drift, lock holds": "too fast for the tracking gear"}
+
+
+def test_a_listed_miss_is_counted_apart():
+    counts = rtl_runner.parse("PASS one\nFAIL drift, lock holds: lock lost\nDONE 1 passed, 1 failed\n", LISTED)
+    assert (counts.passed, counts.failed) == (1, 0)
+    assert counts.missed == ["drift, lock holds"] and counts.mended == [] and counts.problems == []
+
+
+def test_an_unlisted_failure_is_counted_beside_a_listed_miss():
+    counts = rtl_runner.parse("FAIL one: code 3\nFAIL drift, lock holds: lock lost\nDONE 0 passed, 2 failed\n",
+                              LISTED)
+    assert (counts.passed, counts.failed) == (0, 1)
+    assert counts.problems == ["one: code 3"] and counts.missed == ["drift, lock holds"]
+    counts = rtl_runner.parse("FAIL drift, lock holds: lock lost\nFAIL one: code 3\nDONE 0 passed, 2 failed\n",
+                              LISTED)
+    assert (counts.failed, counts.missed) == (1, ["drift, lock holds"])
+
+
+def test_a_listed_check_that_passes_is_reported():
+    counts = rtl_runner.parse("PASS one\nPASS drift, lock holds\nDONE 2 passed, 0 failed\n", LISTED)
+    assert (counts.passed, counts.failed, counts.missed) == (2, 0, [])
+    assert counts.mended == ["drift, lock holds"]
+    lines = rtl_runner.report("loop_tb", counts, LISTED)
+    assert lines == ["MENDED loop_tb: drift, lock holds: a listed miss passes, so it comes off the list"]
+
+
+def test_a_listed_check_that_never_ran_or_ran_twice_fails():
+    counts = rtl_runner.parse("PASS one\nDONE 1 passed, 0 failed\n", LISTED)
+    assert counts.failed == 1 and "0 times" in counts.problems[0]
+    counts = rtl_runner.parse("FAIL drift, lock holds: a\nFAIL drift, lock holds: b\nDONE 0 passed, 2 failed\n",
+                              LISTED)
+    assert counts.failed == 1 and "2 times" in counts.problems[0]
+
+
+def test_a_listed_miss_still_counts_against_the_bench_total():
+    counts = rtl_runner.parse("PASS one\nFAIL drift, lock holds: lock lost\nDONE 1 passed, 0 failed\n", LISTED)
+    assert counts.failed == 1 and "the log shows 1, 1" in counts.problems[0]
+
+
+def test_the_list_of_misses_is_read_and_refuses_a_garbled_line(tmp_path):
+    listed = rtl_runner.listed_misses()
+    assert list(listed) == ["loop_tb"] and len(listed["loop_tb"]) == 1
+    path = tmp_path / "misses.txt"
+    path.write_text("# bench | check | reason\nloop_tb | drift, lock holds\n")
+    with pytest.raises(ValueError):
+        rtl_runner.listed_misses(path)
+    path.write_text("loop_tb | a | one\nloop_tb | a | two\n")
+    with pytest.raises(ValueError):
+        rtl_runner.listed_misses(path)
+    with pytest.raises(OSError):
+        rtl_runner.listed_misses(tmp_path / "none.txt")
+
+
+def test_runner_fails_without_its_list_of_misses(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(rtl_runner, "MISSES", tmp_path / "none.txt")
+    assert rtl_runner.main(["--build", str(tmp_path), "units_tb"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "0 passed, 1 failed"
 
 
 def test_runner_fails_a_missing_bench(tmp_path, capsys):
@@ -108,29 +170,34 @@ LOOP_CHECKS = COLD_STARTS + [
     "drift from -40 to 125 C and back, lock holds",
     "lock never high with cal_fail",
 ]
-LISTED_MISSES = {
-    "drift from -40 to 125 C and back, lock holds":
-        "the hot table lies 129 MHz below the cold one at the locked code, more than the fine range",
-}
+LISTED_MISSES = rtl_runner.listed_misses()["loop_tb"]
 
 
 @pytest.fixture(scope="module")
 def loop_results(tmp_path_factory):
     build = tmp_path_factory.mktemp("loop_tb")
-    passed, failed, problems, _, log = rtl_runner.run_bench("loop_tb", build)
+    counts, log = rtl_runner.run_bench("loop_tb", build)
     results = {}
     for line in log.splitlines():
         match = rtl_runner.RESULT.match(line)
         if match:
             name = match.group(2).split(": ")[0]
             results[name] = match.group(1)
-    return results, problems, log
+    return results, counts, log
 
 
 def test_loop_bench_ran_every_check_once(loop_results):
-    results, problems, log = loop_results
-    assert not [problem for problem in problems if problem.split(":")[0] not in results], log[-3000:]
+    results, counts, log = loop_results
+    assert not [problem for problem in counts.problems if problem.split(":")[0] not in results], log[-3000:]
     assert sorted(results) == sorted(LOOP_CHECKS), log[-3000:]
+
+
+def test_loop_bench_counts_its_listed_miss_apart(loop_results):
+    results, counts, log = loop_results
+    assert sorted(LISTED_MISSES) == sorted(set(LISTED_MISSES) & set(LOOP_CHECKS))
+    assert counts.missed + counts.mended == list(LISTED_MISSES), log[-3000:]
+    assert counts.failed == len([name for name in LOOP_CHECKS
+                                 if name not in LISTED_MISSES and results.get(name) != "PASS"])
 
 
 @pytest.mark.parametrize("name", [
@@ -148,9 +215,9 @@ def test_rtl_bench_fails_without_the_plant(tmp_path, monkeypatch):
 
 def test_loop_bench_fails_on_a_missing_table(tmp_path, monkeypatch):
     monkeypatch.setitem(rtl_runner.PLUSARGS, "loop_tb", ["+cases=" + str(tmp_path)])
-    passed, failed, problems, _, _ = rtl_runner.run_bench("loop_tb", tmp_path)
-    assert failed >= 1
-    assert any("did not finish" in problem or "vvp exited" in problem for problem in problems)
+    counts, _ = rtl_runner.run_bench("loop_tb", tmp_path)
+    assert counts.failed >= 1
+    assert any("did not finish" in problem or "vvp exited" in problem for problem in counts.problems)
 
 
 # SYNTHESIS CHECK

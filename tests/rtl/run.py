@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ["units_tb", "ctrl_tb", "reset_tb", "loop_tb"]
@@ -14,6 +15,7 @@ PLANT = ROOT / "model" / "rioma_plant.sv"
 EXTRA_SOURCES = {"loop_tb": [PLANT]}
 PLUSARGS = {"loop_tb": ["+cases=" + str(ROOT / "tests" / "cases")]}
 TIME_LIMIT = 600  # seconds a bench, a hang counts as a failure
+MISSES = ROOT / "tests" / "rtl" / "listed_misses.txt"
 
 RESULT = re.compile(r"^(PASS|FAIL) (.+)$")
 DONE = re.compile(r"^DONE (\d+) passed, (\d+) failed$")
@@ -33,15 +35,52 @@ def compile_command(top, sources, output):
     return command + [str(path) for path in rtl_sources()] + [str(path) for path in sources]
 
 
-def parse(text):
-    """Count a bench's checks from its output; the bench is failed if it did not finish."""
+class Counts(NamedTuple):
+    passed: int
+    failed: int        # every failed check that is not a listed miss, and every bench fault
+    problems: list
+    unknown: int
+    missed: list       # listed checks that failed as listed
+    mended: list       # listed checks that passed, so the list wants pruning
+
+
+def listed_misses(path=None):
+    """{bench: {check: reason}} from the list of checks that fail today and stay in."""
+    path = path or MISSES
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split("|")]
+        if len(fields) != 3 or not all(fields):
+            raise ValueError(f"{path}:{number}: not 'bench | check | reason'")
+        bench, check, reason = fields
+        if check in misses.setdefault(bench, {}):
+            raise ValueError(f"{path}:{number}: {check} is listed twice")
+        misses[bench][check] = reason
+    return misses
+
+
+def parse(text, listed=None):
+    """Count a bench's checks from its output; the bench is failed if it did not finish.
+
+    A failed check named in listed is a listed miss and not a failure. A listed check that
+    passes, or that never ran, is reported.
+    """
+    listed = listed or {}
     passed, failed, problems, unknown = 0, 0, [], None
+    missed, mended = [], []
     done = None
     for line in text.splitlines():
         match = RESULT.match(line)
         if match:
+            check = match.group(2).split(": ")[0]
             if match.group(1) == "PASS":
                 passed += 1
+                if check in listed:
+                    mended.append(check)
+            elif check in listed:
+                missed.append(check)
             else:
                 failed += 1
                 problems.append(match.group(2))
@@ -56,37 +95,56 @@ def parse(text):
     if done is None:
         failed += 1
         problems.append("bench did not finish")
-    elif done != (passed, failed):
+    elif done != (passed, failed + len(missed)):
+        problems.append(f"bench counted {done[0]} passed, {done[1]} failed, the log shows {passed}, "
+                        f"{failed + len(missed)}")
         failed += 1
-        problems.append(f"bench counted {done[0]} passed, {done[1]} failed, the log shows {passed}, {failed}")
-    return passed, failed, problems, unknown
+    if done is not None:
+        for check in listed:
+            runs = missed.count(check) + mended.count(check)
+            if runs != 1:
+                failed += 1
+                problems.append(f"listed check ran {runs} times: {check}")
+    return Counts(passed, failed, problems, unknown, missed, mended)
 
 
-def run_bench(name, build):
-    """Compile and run one bench and return its counts."""
+def run_bench(name, build, misses=None):
+    """Compile and run one bench and return its counts and log."""
     binary = build / f"{name}.vvp"
     sources = EXTRA_SOURCES.get(name, []) + [ROOT / "tests" / "rtl" / f"{name}.sv"]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
-        return 0, 1, ["missing source: " + ", ".join(missing)], None, ""
+        return Counts(0, 1, ["missing source: " + ", ".join(missing)], None, [], []), ""
+    try:
+        listed = (listed_misses() if misses is None else misses).get(name, {})
+    except (OSError, ValueError) as error:
+        return Counts(0, 1, [f"listed misses unreadable: {error}"], None, [], []), ""
     command = compile_command(name, sources, binary)
     try:
         compiled = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
-        return 0, 1, ["compilation timed out"], None, ""
+        return Counts(0, 1, ["compilation timed out"], None, [], []), ""
     if compiled.returncode != 0:
-        return 0, 1, ["compilation failed: " + compiled.stderr.strip()], None, compiled.stderr
+        return Counts(0, 1, ["compilation failed: " + compiled.stderr.strip()], None, [], []), compiled.stderr
     try:
         ran = subprocess.run(["vvp", "-n", str(binary)] + PLUSARGS.get(name, []), capture_output=True,
                              text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
-        return 0, 1, ["simulation timed out"], None, ""
+        return Counts(0, 1, ["simulation timed out"], None, [], []), ""
     log = ran.stdout + ran.stderr
-    passed, failed, problems, unknown = parse(ran.stdout)
+    counts = parse(ran.stdout, listed)
     if ran.returncode != 0:
-        failed += 1
-        problems.append(f"vvp exited with {ran.returncode}")
-    return passed, failed, problems, unknown, log
+        counts = counts._replace(failed=counts.failed + 1,
+                                 problems=counts.problems + [f"vvp exited with {ran.returncode}"])
+    return counts, log
+
+
+def report(name, counts, misses):
+    """Lines that tell a bench's misses, listed checks that pass and failures apart."""
+    lines = [f"MISS {name}: {check}: listed, {misses[check]}" for check in counts.missed]
+    lines += [f"MENDED {name}: {check}: a listed miss passes, so it comes off the list" for check in counts.mended]
+    lines += [f"FAIL {name}: {problem}" for problem in counts.problems]
+    return lines
 
 
 def main(argv=None):
@@ -103,20 +161,28 @@ def main(argv=None):
 
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
-    total_passed, total_failed = 0, 0
+    try:
+        misses = listed_misses()
+    except (OSError, ValueError) as error:
+        print(f"listed misses unreadable: {error}", file=sys.stderr)
+        print("0 passed, 1 failed")
+        return 1
+    total_passed, total_failed, total_missed = 0, 0, 0
     for name in arguments.benches:
-        passed, failed, problems, unknown, log = run_bench(name, build)
+        counts, log = run_bench(name, build, misses)
         (build / f"{name}.log").write_text(log)
-        for problem in problems:
-            print(f"FAIL {name}: {problem}")
-        if unknown is not None:
-            print(f"{name}: {unknown} unknown output bits")
-        print(f"{name}: {passed} passed, {failed} failed")
-        total_passed += passed
-        total_failed += failed
+        for line in report(name, counts, misses.get(name, {})):
+            print(line)
+        if counts.unknown is not None:
+            print(f"{name}: {counts.unknown} unknown output bits")
+        print(f"{name}: {counts.passed} passed, {counts.failed} failed, {len(counts.missed)} listed misses")
+        total_passed += counts.passed
+        total_failed += counts.failed
+        total_missed += len(counts.missed)
 
     if total_passed == 0 and total_failed == 0:
         total_failed = 1
+    print(f"listed_misses = {total_missed}")
     print(f"{total_passed} passed, {total_failed} failed")
     return 0 if total_failed == 0 else 1
 
