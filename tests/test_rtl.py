@@ -146,7 +146,7 @@ COLD_STARTS = [f"cold start {corner} {frequency} MHz, {part}"
                for corner in ("tt", "slow", "fast", "cold", "hot")
                for frequency in ("97.5", "100.0", "102.5")
                for part in ("lock within 20 us", "phase error within 20 ps after lock",
-                            "trim ends within 20 ps of lock")]
+                            "trim ends within 20 ps of lock", "lock after two whole windows in tracking")]
 LOOP_CHECKS = COLD_STARTS + [
     "target above band 0 at fine 0, cal_fail raised and held",
     "target above band 0 at fine 0, lock never rises",

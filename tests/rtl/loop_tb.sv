@@ -241,8 +241,10 @@ module loop_tb;
     real lock_s;
     real worst_s;
     bit held;
+    int tracked;
     start(corner, f_ref_hz);
     wait_lock(LOCK_LIMIT_S + 2.0e-6, lock_s);
+    tracked = state_cycles[STATE_TRACK];
     $display("INFO %s: lock %0.2f us, band %0d, trim count %0d, trim end %0.2f ps, %s", name,
              lock_s * 1.0e6, band, controller.trim_count, trim_end_error_s * 1.0e12, phases());
     hold(512, worst_s, held);
@@ -255,6 +257,9 @@ module loop_tb;
     check({name, ", trim ends within 20 ps of lock"}, trim_ended
           && absolute(trim_end_error_s) <= PHASE_LIMIT_S,
           $sformatf("ended %b at %0.2f ps", trim_ended, trim_end_error_s * 1.0e12));
+    check({name, ", lock after two whole windows in tracking"}, lock_s > 0.0
+          && tracked >= 2 * WINDOW_CYCLES,
+          $sformatf("lock after %0d cycles in tracking", tracked));
   endtask
 
   task automatic calibration_failure();
