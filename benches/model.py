@@ -407,20 +407,82 @@ def reference_settings(settings, f_ref):
     return settings
 
 
+def never_locked(text, limit_cycles):
+    """True when a lock run's output shows a run to its limit without lock, and no other fault."""
+    fatals = re.findall(r"^FATAL: .*$", text, re.M)
+    return (re.findall(r"^lock_us = (.*)$", text, re.M) == [f"none within {limit_cycles} cycles"]
+            and len(fatals) == 1 and fatals[0].endswith("rioma_model: no lock"))
+
+
+def cold_start(program, arguments, log_path):
+    """Lock time in us of one cold start from en, or None when the model never locks."""
+    try:
+        text = run_model(program, arguments, log_path)
+    except MeasureError:
+        if os.path.isfile(log_path):
+            with open(log_path) as handle:
+                if never_locked(handle.read(), arguments["lock_limit_cycles"]):
+                    return None
+        raise
+    return figures(text, ["lock_us"])["lock_us"]
+
+
+def limit_us(f_ref):
+    return LOCK_LIMIT_CYCLES / f_ref * 1e6
+
+
+def quiet_lock_times(program, workdir, table_path, f_refs=F_REFS):
+    """Lock from en without noise at every reference, which needs the table alone."""
+    times = {}
+    for f_ref in f_refs:
+        name = f"{f_ref / 1e6:g}"
+        times[f_ref] = [cold_start(program, {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED,
+                                             "mode": "lock", "trim_offset_lsb": 0,
+                                             "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 16},
+                                   os.path.join(workdir, f"model_lock_quiet_{name}.log"))]
+    return times
+
+
 def lock_times(program, workdir, table_path, settings, f_ref, log):
-    """Lock from en, plain and with the integrator moved after the trim."""
+    """Lock from en, plain and with the integrator moved after the trim; None where it never locks."""
     name = f"{f_ref / 1e6:g}"
     common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED}
     times = []
     for offset in (0, TRIM_OFFSET_LSB):
-        text = run_model(program, {**common, **reference_settings(settings, f_ref), "mode": "lock",
-                                   "trim_offset_lsb": offset, "lock_limit_cycles": LOCK_LIMIT_CYCLES,
-                                   "cycles": 512},
-                         os.path.join(workdir, f"model_lock_{name}_offset{offset}.log"))
-        times.append(figures(text, ["lock_us"])["lock_us"])
+        times.append(cold_start(program, {**common, **reference_settings(settings, f_ref), "mode": "lock",
+                                          "trim_offset_lsb": offset, "lock_limit_cycles": LOCK_LIMIT_CYCLES,
+                                          "cycles": 512},
+                                os.path.join(workdir, f"model_lock_{name}_offset{offset}.log")))
+        if times[-1] is None:
+            log(f"model at {name} MHz: no lock within {LOCK_LIMIT_CYCLES} cycles with the integrator moved "
+                f"{offset} LSB after the trim")
+            return times
     log(f"model at {name} MHz: lock in {times[0]:.3f} us, {times[1]:.3f} us with the integrator moved "
         f"{TRIM_OFFSET_LSB} LSB after the trim")
     return times
+
+
+def worst_lock(locks):
+    """Worst lock time over the references, a run that never locked counting as its limit."""
+    return worst(limit_us(f_ref) if time is None else time
+                 for f_ref, times in locks.items() for time in times)
+
+
+def report_no_lock(workdir, locks, how, began):
+    """Figures of a run whose loop never locked at some reference: lock_us alone."""
+    for f_ref, times in locks.items():
+        if None in times:
+            log(f"model at {f_ref / 1e6:g} MHz: no lock {how} within {LOCK_LIMIT_CYCLES} cycles "
+                f"({limit_us(f_ref):.2f} us)")
+    log("model bench: the tracking scenarios need a locked loop and were not run")
+    summary = {"lock_us": worst_lock(locks)}
+    with open(os.path.join(workdir, "model_figures.json"), "w") as handle:
+        json.dump({"summary": summary, "no_lock": how,
+                   "lock_us_by_reference": {f"{key:g}": value for key, value in locks.items()}},
+                  handle, indent=2, sort_keys=True)
+    log_run_time(began)
+    print(f"lock_us = {summary['lock_us']:.4f}")
+    return 0
 
 
 def model_corner(program, workdir, table_path, table, settings, f_ref, log):
@@ -510,16 +572,28 @@ def main():
         band, level, gain = operating_point(table, TARGET_HZ)
         code = int(round(level))
         log(f"DCO table: {len(rows)} points, {gain / 1e6:.4f} MHz a LSB at band {band} level {level:.2f}")
+        program = build_model(workdir)
+
+        # A cold start without noise needs the table alone, so it runs ahead of the noise
+        # characterisation. A loop that never locks there ends the run with lock_us at the run's
+        # limit, because the tracking scenarios mean nothing without lock.
+        if COLD_START:
+            quiet = quiet_lock_times(program, workdir, table_path)
+            if any(None in times for times in quiet.values()):
+                return report_no_lock(workdir, quiet, "without noise", began)
+            log("cold start without noise: lock in "
+                + ", ".join(f"{times[0]:.3f} us at {f_ref / 1e6:g} MHz" for f_ref, times in quiet.items()))
 
         blocks = noise.characterise(os.path.join(workdir, "noise"), header, netlist, vdd, band, code)
         settings = noise_settings(blocks)
         with open(os.path.join(workdir, "blocks.json"), "w") as handle:
             json.dump(blocks, handle, indent=2, sort_keys=True)
 
-        program = build_model(workdir)
         locks = {}
         if COLD_START:
             locks = {f_ref: lock_times(program, workdir, table_path, settings, f_ref, log) for f_ref in F_REFS}
+            if any(None in times for times in locks.values()):
+                return report_no_lock(workdir, locks, "with noise", began)
         results = {}
         for f_ref in F_REFS:
             result = model_corner(program, workdir, table_path, table, settings, f_ref, log)

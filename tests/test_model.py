@@ -368,3 +368,96 @@ def test_a_missing_model_program_fails(tmp_path):
 def test_a_run_cut_short_fails(model_program, tmp_path):
     with pytest.raises(bench.MeasureError):
         bench.run_model(model_program, step_arguments(cycles=100000), str(tmp_path / "slow.log"), time_limit=1)
+
+
+# LOCK FAILURE
+
+NO_LOCK = ("vvp -n model.vvp +mode=lock\nlock_us = none within 8192 cycles\nunlocked_cycles = 0\n"
+           "FATAL: model/rioma_model.sv:490: rioma_model: no lock\n       Time: 84020824821\n")
+
+
+def test_never_locked_reads_a_run_to_its_limit():
+    assert bench.never_locked(NO_LOCK, 8192)
+    assert not bench.never_locked(NO_LOCK, 3000)
+    assert not bench.never_locked(NO_LOCK.replace("none within 8192 cycles", "13.0157"), 8192)
+    assert not bench.never_locked(NO_LOCK + "FATAL: model/rioma_plant.sv:12: table row out of range\n", 8192)
+    assert not bench.never_locked(NO_LOCK.replace("FATAL", "INFO"), 8192)
+    assert not bench.never_locked(NO_LOCK + "lock_us = none within 8192 cycles\n", 8192)
+    assert not bench.never_locked("", 8192)
+
+
+def lock_arguments(table, f_ref, limit=3000):
+    return {"mode": "lock", "table": table, "f_ref_hz": f_ref, "cycles": 16, "lock_limit_cycles": limit}
+
+
+def test_cold_start_out_of_reach_gives_no_lock_and_no_crash(model_program, tmp_path):
+    arguments = lock_arguments(CASES / "dco_table_tt.csv", 115e6)
+    assert bench.cold_start(model_program, arguments, str(tmp_path / "lock.log")) is None
+    locked = bench.cold_start(model_program, lock_arguments(CASES / "dco_table_tt.csv", 100e6),
+                              str(tmp_path / "locked.log"))
+    assert 5 < locked < 20
+
+
+def test_cold_start_still_fails_a_run_that_dies(model_program, tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.cold_start(model_program, lock_arguments(CASES / "model_table_garbled.csv", 100e6),
+                         str(tmp_path / "dead.log"))
+    with pytest.raises(bench.MeasureError):
+        bench.cold_start(str(tmp_path / "none.vvp"), lock_arguments(CASES / "dco_table_tt.csv", 100e6),
+                         str(tmp_path / "none.log"))
+
+
+def test_worst_lock_counts_a_reference_without_lock_as_its_limit():
+    limit = 8192 / 97.5e6 * 1e6
+    assert bench.worst_lock({97.5e6: [13.0, None], 100e6: [12.0, 12.5]}) == pytest.approx(limit)
+    assert bench.worst_lock({100e6: [12.0, 12.5], 97.5e6: [None]}) == pytest.approx(limit)
+    assert bench.worst_lock({97.5e6: [13.0, 14.0], 100e6: [16.5, 12.0]}) == pytest.approx(16.5)
+    assert bench.worst_lock({100e6: [16.5, 12.0], 97.5e6: [13.0, 14.0]}) == pytest.approx(16.5)
+    with pytest.raises(bench.MeasureError):
+        bench.worst_lock({})
+
+
+def crossed_table(path):
+    """The tt table with band bits 1 and 3 exchanged, as a DCO whose bit drivers are crossed gives it."""
+    lines = [line for line in (CASES / "dco_table_tt.csv").read_text().splitlines()
+             if line and not line.startswith("#")]
+    rows = []
+    for line in lines[1:]:
+        band, rest = line.split(",", 1)
+        band = int(band)
+        crossed = (band & 0b0101) | ((band >> 1) & 1) << 3 | ((band >> 3) & 1) << 1
+        rows.append(f"{crossed},{rest}")
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    return path
+
+
+def test_crossed_band_bits_give_a_failing_lock_figure_and_no_tracking(model_program, tmp_path, capsys):
+    table = str(crossed_table(tmp_path / "crossed.csv"))
+    locks = bench.quiet_lock_times(model_program, str(tmp_path), table)
+    assert sorted(locks) == sorted(bench.F_REFS)
+    assert any(None in times for times in locks.values())
+    assert bench.report_no_lock(str(tmp_path), locks, "without noise", 0.0) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1
+    match = re.fullmatch(r"lock_us = (\S+)", printed[0])
+    assert match and float(match.group(1)) > 20
+    assert not list(tmp_path.glob("model_limit_*")) and not list(tmp_path.glob("model_transfer_*"))
+
+
+def test_the_same_table_uncrossed_locks_at_every_reference(model_program, tmp_path):
+    locks = bench.quiet_lock_times(model_program, str(tmp_path), str(CASES / "dco_table_tt.csv"))
+    assert all(5 < times[0] < 20 for times in locks.values())
+
+
+def test_lock_with_noise_stops_at_the_first_run_without_lock(model_program, tmp_path):
+    settings = {"receiver_jitter_ps": "0.2", "detector_offset_ps": "0", "detector_noise_ps": "0.4",
+                "detector_aperture_ps": "0.5", "detector_hysteresis_ps": "0", "divider_delay_ps": "100",
+                "divider_jitter_ps": "0.2", "dco_jitter_ps": "0.02", "dco_flicker_corner_hz": "3e4"}
+    messages = []
+    table = str(crossed_table(tmp_path / "crossed.csv"))
+    times = bench.lock_times(model_program, str(tmp_path), table, settings, 97.5e6, messages.append)
+    assert times == [None]
+    assert "no lock" in messages[0]
+    times = bench.lock_times(model_program, str(tmp_path), str(CASES / "dco_table_tt.csv"), settings, 100e6,
+                             messages.append)
+    assert len(times) == 2 and all(5 < time < 20 for time in times)
