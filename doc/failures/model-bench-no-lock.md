@@ -14,4 +14,4 @@ The bench treated every model run that did not end with DONE as a broken run, an
 - When a reference never locks, the bench prints lock_us at the run's limit (8192 reference cycles, 84.02 µs at 97.5 MHz) and stops, because the tracking scenarios mean nothing without lock. The cold starts with noise take the same path.
 - A model run that dies for any other reason still fails the bench.
 
-The faulted bench now prints lock_us = 84.02, 84.02 and 81.92 µs at tt, slow and fast in 3.0, 2.8 and 3.0 CPU-minutes (signoff sim, model bench, schematic blocks, patched copy). On the clean design the added cold starts cost about 3 s of CPU a corner, and the figures at tt are unchanged.
+The faulted bench now prints lock_us = 84.02, 84.02 and 81.92 µs at tt, slow and fast in 2.9 to 4.3 CPU-minutes a corner (signoff sim, model bench, schematic blocks and extracted front end, patched copy). On the clean design the three added cold starts take 0.33 s of CPU each at tt, and every figure of the model bench at tt is unchanged (lock_us = 13.0157 µs and the rest, signoff sim before and after the change).
