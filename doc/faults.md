@@ -9,7 +9,7 @@ Each fault is a slip that a designer could make, kept as a patch in tests/faults
 | single_lock_window | the lock detector raises lock at the end of the first good window in tracking instead of the second in a row (rtl/rioma_lock_detect.sv) | logic_bench (rtl.failures, at most 0) | 88 s, no corners | failures = 15 (every cold start locks after 130 cycles in tracking instead of 258) | rtl bench, model with schematic DCO tables |
 | gate_link | the strap that joins the top and bottom gate pads of the interleaved input pair is left out of the front end's Magic script | LVS of the front end | not measured here | not rerun here | front end configuration |
 
-The three new faults cost 10.6 to 12.3 CPU-minutes in all. The CPU figures are user and system time of `signoff sim` on a patched copy of commit df1fc5f (the model bench's own print for band_bits_crossed), taken on a machine that other runs shared, which moves them by up to 40 %.
+The three new faults cost 10.6 to 12.3 CPU-minutes in all. The CPU figures are user and system time of `signoff sim` on a patched copy of this branch (the model bench's own print for band_bits_crossed), taken on a machine that other runs shared, which moves them by up to 40 %.
 
 ## How each is caught
 

@@ -173,7 +173,7 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | slow drift from -40 to 125 °C | cold, hot | 14.88, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
 | drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.48 | | | | fail, listed miss |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 15.79 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, and the trim must end within 20 ps of the lock point.
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 15.79 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
 
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
@@ -188,7 +188,7 @@ A check that fails today stays in the bench and is named, with its reason, in te
 - A listed check that passes is counted as a pass and reported by a MENDED line and by listed_misses_passing, so that it can come off the list.
 - A listed check that does not run exactly once is a failure, because a renamed or dropped case would otherwise leave the list stale.
 
-The rtl bench therefore prints failures = 0 and listed_misses = 1 on the logic as it stands.
+The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as it stands (`signoff sim signoff/rioma.toml rtl`, 84 s of CPU).
 
 ### Fixes and their cases
 
