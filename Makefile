@@ -152,8 +152,9 @@ crossings: build
 
 crossing-runs: $(CROSSING_LOGS)
 
-# No mismatch samples here, so obuf gives its plain duty.
+# No mismatch samples here, so obuf gives its plain duty. One core a run keeps the two obuf rows
+# from adding a third simulation.
 $(CROSSING_DIR)/%.log:
 	@mkdir -p $(dir $@)
-	/usr/bin/time -f "%U %S" -o $(@:.log=.time) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(notdir $*) --samples 0 --out $(@:.log=) > $@ 2>&1; echo "rc = $$?" >> $@
+	/usr/bin/time -f "%U %S" -o $(@:.log=.time) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(notdir $*) --samples 0 -j 1 --out $(@:.log=) > $@ 2>&1; echo "rc = $$?" >> $@
 	tail -1 $(@:.log=.time) | awk '{printf "%.0f\n", $$1 + $$2}' > $(@:.log=.cpu)
