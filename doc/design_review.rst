@@ -29,7 +29,7 @@ Faults of the plan
      - Adjacent bands overlap by only 12.5 % at the slow corner, where the MIM rises 14 % and the varactor swing falls up to 18 %.
      - serious
      - The fine range is about 2.6 coarse steps at tt.
-     - band_overlap row at every corner (dco bench): 57.9 % at tt, 37.0 % at slow, 69.3 % at fast. The crossing run waits for the crossings target.
+     - band_overlap row at every corner (dco bench): 58.2 % at tt, 37.3 % at slow, 69.4 % at fast. ``make crossings`` at the four crossings: 49.7 to 71.0 % (doc/crossings.md).
    * - DR-4
      - The gain trim can end at the anti-lock point and the tracking gear then needs over 100 µs to lock.
      - serious
@@ -39,7 +39,7 @@ Faults of the plan
      - The lock detector passes slow cycle slips.
      - serious
      - Two successive windows, integrator movement of at most 1/8 LSB, no run of 24 equal decisions.
-     - Logic bench case with a 5 LSB frequency error held in tracking, and the model's assertion that lock implies a phase error within 20 ps.
+     - Logic bench case with a 5 LSB frequency error held in tracking, the check on every cold start that lock comes after two whole windows in tracking, the model's assertion that lock implies a phase error within 20 ps, and the planted fault single_lock_window.
    * - DR-6
      - The DCO that presets the loop is not the loop's DCO, and a preset more than a few LSB off fails the 40-cycle loop.
      - serious
@@ -49,7 +49,7 @@ Faults of the plan
      - A clkbuf_8 serializer entry cannot carry 3.28 GHz at the slow corner.
      - serious
      - The entry is clkinv_16 driving 60 fF behind 20 fF of wire, and duty_pct is the worse of obuf's output and the entry's output.
-     - duty and duty_mismatch rows at every corner (obuf bench).
+     - duty and duty_mismatch rows at every corner, and duty_cold_swing at the slow corner run at -40 °C with the DCO's 0.6 Vpp (obuf bench). The planted fault output_stage_widths.
    * - DR-8
      - en stops ref, the logic's only clock, so the logic freezes with lock high.
      - serious
@@ -102,7 +102,7 @@ Cases from the second review
      - Start-up accepts a band with too little fine range left for the temperature range. Locked at code 17 at -40 °C, the 6.8 MHz of margin is used up as the die warms to 125 °C.
      - serious
      - During start-up, the band walk acts whenever the integrator settles more than 80 LSB from mid-scale, not only within 16 LSB of a rail.
-     - Logic bench cases of a drift from the -40 °C table to the 125 °C table. The measured DCO drifts about 130 MHz over the range, more than a band's fine range, so the tracking band walk of LR-3 is what holds lock for a slow drift, and the 40 µs drift of the plan's case fails (pending list).
+     - Logic bench cases of a drift from the -40 °C table to the 125 °C table. The measured DCO drifts about 130 MHz over the range, more than a band's fine range, so the tracking band walk of LR-3 is what holds lock for a slow drift (logic bench case "slow drift from -40 to 125 C"). The 40 µs drift of the plan's case fails and stays in the logic bench as a listed miss (tests/rtl/listed_misses.txt).
 
 Cases from the review of the split loop run
 -------------------------------------------
@@ -172,7 +172,7 @@ The logic departed from the plan in five places (a pull-in gear at the start of 
      - A band holds about 95 MHz of fine range and the DCO moves about 130 MHz from -40 to 125 °C, so a die locked at one end of the range cannot stay in its band, and the only recovery was a full restart.
      - serious
      - Within 32 LSB of a rail in tracking, the band steps by one, the integrator shifts by the band step in LSB estimated from the trim count (BAND_STEP register), and the loop re-acquires and runs the ladder without the search.
-     - Logic bench case of a slow drift from the -40 °C table to the 125 °C table, run with the tracking gear 64 times faster to fit the bench's time. The drift of the plan's own case, over 40 µs, still fails and is on the pending list, together with the DCO's drift (doc/failures/dco-temperature-drift.md).
+     - Logic bench case of a slow drift from the -40 °C table to the 125 °C table, run with the tracking gear 64 times faster to fit the bench's time. The drift of the plan's own case, over 40 µs, still fails and stays as the logic bench's listed miss, and the DCO's drift is on the pending list (doc/failures/dco-temperature-drift.md).
    * - LR-4
      - The description of the trim's end could not take back the overshoot it stated.
      - minor
