@@ -130,6 +130,24 @@ def output_spectra(blocks, loop, frequency):
     return spectra
 
 
+def quantization_spectra(loop, frequency):
+    """Jitter spectra (s^2/Hz, one-sided) at the output from the loop's own quantization.
+
+    The first-order sigma-delta leaves its rounding error e (LSB^2/12) on the DCO's phase as
+    lsb_time * e in every reference cycle, so it takes the DCO's high-pass. A bang-bang decision
+    is the detector's linear gain times its input plus a noise of 1 - 2/pi, in decisions squared,
+    under Gaussian jitter, which is (pi/2 - 1) sigma^2 referred to the input, so it takes the
+    low-pass. Both are white at the reference rate.
+    """
+    settings = loop_settings(loop)
+    high_pass, low_pass = transfers(frequency, loop)
+    rate = settings["f_ref_hz"]
+    return {
+        "sigma_delta": np.abs(high_pass) ** 2 * 2 * settings["lsb_time_s"] ** 2 / 12 / rate,
+        "decisions": np.abs(low_pass) ** 2 * 2 * (math.pi / 2 - 1) * settings["sigma_s"] ** 2 / rate,
+    }
+
+
 def integrate(frequency, spectrum):
     """Integral of a one-sided spectrum over a grid by the trapezoidal rule."""
     frequency = np.asarray(frequency, dtype=float)
@@ -148,14 +166,23 @@ def jitter_from_phase_noise(frequency, level_dbc, f0):
 
 
 def integrated_jitter(blocks, loop, f_low=1e4, f_high=5e7):
-    """Random jitter at the output from f_low to f_high, in total and by source (an estimate from device noise)."""
+    """Jitter at the output from f_low to f_high, by source.
+
+    total_s and by_source hold device noise alone, the estimate of random jitter. quantization
+    holds the sigma-delta's and the decisions' own terms, and with_quantization_s adds them to
+    the device noise, which is what a time-domain run of the whole loop holds.
+    """
     if not 0 < f_low < f_high:
         raise MeasureError(f"bad band {f_low} to {f_high} Hz")
     frequency = np.geomspace(f_low, f_high, GRID_POINTS)
     spectra = output_spectra(blocks, loop, frequency)
     by_source = {source: math.sqrt(integrate(frequency, spectrum)) for source, spectrum in spectra.items()}
     total = math.sqrt(sum(value ** 2 for value in by_source.values()))
-    return {"total_s": total, "by_source": by_source, "largest": largest_source(by_source)}
+    quantization = {source: math.sqrt(integrate(frequency, spectrum))
+                    for source, spectrum in quantization_spectra(loop, frequency).items()}
+    whole = math.sqrt(total ** 2 + sum(value ** 2 for value in quantization.values()))
+    return {"total_s": total, "by_source": by_source, "largest": largest_source(by_source),
+            "quantization": quantization, "with_quantization_s": whole}
 
 
 def largest_source(by_source):

@@ -425,6 +425,48 @@ def test_total_is_the_root_sum_of_squares():
     assert set(result["by_source"]) == {"core", "tail", "receiver", "detector", "divider"}
 
 
+def test_sigma_delta_rounding_reaches_the_output_at_its_lsb_over_root_12():
+    # A loop this slow leaves the white rounding of every cycle on the output up to Nyquist.
+    slow = dict(LOOP, beta_lsb=1e-7, alpha_lsb=0.0)
+    result = noise_budget.integrated_jitter(blocks(), slow, f_low=1e4, f_high=50e6)
+    band = (50e6 - 1e4) / 50e6
+    expected = LOOP["lsb_time_s"] / math.sqrt(12) * math.sqrt(band)
+    assert result["quantization"]["sigma_delta"] == pytest.approx(expected, rel=0.01)
+    assert result["quantization"]["decisions"] < 0.01 * expected
+    coarse = noise_budget.integrated_jitter(blocks(), dict(slow, lsb_time_s=2 * LOOP["lsb_time_s"]), f_high=50e6)
+    assert coarse["quantization"]["sigma_delta"] == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_sigma_delta_rounding_is_high_passed_and_decisions_low_passed():
+    wider = dict(LOOP, beta_lsb=4 * LOOP["beta_lsb"])
+    narrow = noise_budget.integrated_jitter(blocks(), LOOP, f_low=1e4, f_high=2e5)["quantization"]
+    wide = noise_budget.integrated_jitter(blocks(), wider, f_low=1e4, f_high=2e5)["quantization"]
+    assert wide["sigma_delta"] < 0.5 * narrow["sigma_delta"]
+    narrow = noise_budget.integrated_jitter(blocks(), LOOP)["quantization"]
+    wide = noise_budget.integrated_jitter(blocks(), wider)["quantization"]
+    assert wide["decisions"] > 1.5 * narrow["decisions"]
+
+
+def test_decision_noise_is_a_white_source_of_root_pi_over_2_less_1_sigma():
+    # The decisions' own noise reaches the output as a receiver of that rms would.
+    referred = LOOP["sigma_s"] * math.sqrt(math.pi / 2 - 1)
+    quiet = blocks(rx_jitter_s=referred)
+    result = noise_budget.integrated_jitter(quiet, LOOP)
+    assert result["quantization"]["decisions"] == pytest.approx(result["by_source"]["receiver"], rel=1e-9)
+    wider = dict(LOOP, sigma_s=2 * LOOP["sigma_s"])
+    doubled = noise_budget.integrated_jitter(blocks(rx_jitter_s=2 * referred), wider)
+    assert doubled["quantization"]["decisions"] == pytest.approx(doubled["by_source"]["receiver"], rel=1e-9)
+
+
+def test_quantization_stays_out_of_the_device_total():
+    result = noise_budget.integrated_jitter(blocks(), LOOP)
+    assert set(result["quantization"]) == {"sigma_delta", "decisions"}
+    assert "sigma_delta" not in result["by_source"] and "decisions" not in result["by_source"]
+    squares = result["total_s"] ** 2 + sum(value ** 2 for value in result["quantization"].values())
+    assert result["with_quantization_s"] == pytest.approx(math.sqrt(squares), rel=1e-12)
+    assert result["with_quantization_s"] > result["total_s"]
+
+
 @pytest.mark.parametrize("key", ["f0_hz", "rx_jitter_s", "detector_noise_s", "divider_jitter_s"])
 def test_missing_block_figure_fails(key):
     values = blocks()
