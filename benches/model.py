@@ -43,8 +43,8 @@ LOCK_LIMIT_CYCLES = 8192
 TRIM_OFFSET_LSB = 3               # integrator moved after the trim in the second cold start
 SEED = 1
 SV_TIME_LIMIT = 900               # seconds a model run
-FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_sv_ps",
-           "rj_sv_noiseless_ps", "rj_agree_pct", "dj_pp_ps", "sigma_ps")
+FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_with_quantization_ps",
+           "rj_sv_ps", "rj_sv_noiseless_ps", "rj_agree_pct", "dj_pp_ps", "sigma_ps")
 
 # Every scenario starts cold from en and runs the logic's own sequence. A preset start from the
 # table's band and level, with the gear that the trim aims at, is kept for runs of the model alone.
@@ -534,7 +534,12 @@ def main():
                                                     f_high=min(JITTER_BAND[1], f_ref / 2))
             result["rj_ps"] = budget["total_s"] * 1e12
             result["rj_by_source_ps"] = {name: value * 1e12 for name, value in budget["by_source"].items()}
-            result["rj_agree_pct"] = 100 * abs(result["rj_sv_ps"] - result["rj_ps"]) / result["rj_ps"]
+            # The model's output phase holds the sigma-delta's rounding and the decisions' own
+            # quantization beside the device noise, so it is held against the budget with both.
+            result["rj_quantization_ps"] = {name: value * 1e12 for name, value in budget["quantization"].items()}
+            result["rj_with_quantization_ps"] = budget["with_quantization_s"] * 1e12
+            result["rj_agree_pct"] = (100 * abs(result["rj_sv_ps"] - result["rj_with_quantization_ps"])
+                                      / result["rj_with_quantization_ps"])
             results[f_ref] = result
     except (MeasureError, ImportError, OSError, KeyError, ValueError) as error:
         log(f"model bench: {error}")
@@ -548,6 +553,7 @@ def main():
         "bw_max_mhz": max(bandwidths),
         "peaking_db": worst(result["peaking_db"] for result in results.values()),
         "rj_ps": worst(result["rj_ps"] for result in results.values()),
+        "rj_with_quantization_ps": worst(result["rj_with_quantization_ps"] for result in results.values()),
         "rj_sv_ps": worst(result["rj_sv_ps"] for result in results.values()),
         "rj_sv_noiseless_ps": worst(result["limit_cycle_ps"] for result in results.values()),
         "rj_agree_pct": worst(result["rj_agree_pct"] for result in results.values()),
