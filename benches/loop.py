@@ -35,6 +35,11 @@ FIRST_DECISION = 1        # index of the ref edge whose decision the logic takes
 HOLD_CYCLES = 32
 SETTLING_CYCLES = 300
 JUDGED_CYCLES = 10
+# The judged cycles run this many edges past the one where the model's prediction from the same
+# start has recovered from the step, and never fewer than JUDGED_CYCLES nor more than MOST_CYCLES.
+RECOVERY_MARGIN = 2
+MOST_CYCLES = 14
+PREDICTED_CYCLES = 20
 # The ten cycles start at least this far from the decision point, because the transistor run lands
 # a few tenths of a ps from the settling run's error and a sharp detector then decides either way.
 START_MARGIN = 2e-12
@@ -59,6 +64,9 @@ PRESET_CODES = (64, 128, 192)
 # code step, so each fine code gets 10 ns before its window.
 PRESET_SETTLE = 10e-9
 PRESET_WINDOW = 3e-9
+# Nodes of tspc_div16's output stage, from the last flip-flop's output (divided) to fb and fbb
+OUTPUT_STAGE = ("split", "first_true", "first_comp", "second_true", "second_comp", "fb", "fbb")
+DIVIDED_SOURCE = 1e3      # ohm between the settling run's divided bridge and the output stage
 
 
 # PRESET FILE
@@ -354,6 +362,17 @@ def agreement(model, transistor):
 
 # TEN CYCLES
 
+def judged_cycles(predicted_settle):
+    """Transistor cycles to run for a step response that the model predicts recovers in predicted_settle.
+
+    The settling time counts from the first edge after the step, edge 1.
+    """
+    if not np.isfinite(predicted_settle) or predicted_settle < 0:
+        raise MeasureError(f"no predicted settling time: {predicted_settle}")
+    recovered = 1 + int(np.ceil(predicted_settle / PERIOD - 1e-9))
+    return int(min(max(JUDGED_CYCLES, recovered + 1 + RECOVERY_MARGIN), MOST_CYCLES))
+
+
 def judge_cycles(errors, early, codes, feedback_edges, counts, settled_error, limit_cycle, point, aperture,
                  band, lsb_time, periods=None, beta_lsb=BETA_LSB):
     """Checks of the ten transistor cycles; every one must hold for lock."""
@@ -612,12 +631,34 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
         "let supply = i(vsupply)",
         f"let code = {decoded('code', 8, half)}",
         f"let integral = {decoded('integral', 8, half)}",
-        f"wrdata {data_path} v(ref) v(fb) v(xtop.fbb) v(early) tank supply v(preset_loaded) code integral",
+        f"wrdata {data_path} v(ref) v(fb) v(xtop.fbb) v(early) tank supply v(preset_loaded) code integral "
+        "v(xtop.xsynth.xdiv16.divided)",
         ".endc",
         ".end",
     ]
     with open(path, "w") as deck:
         deck.write("\n".join(lines) + "\n")
+
+
+def output_stage_lines(netlist):
+    """tspc_div16's output stage from the netlist, as a subcircuit driven at its input (divided)."""
+    body = spice.subcircuit(spice.read_netlist(netlist), "tspc_div16")
+    if body is None:
+        raise MeasureError("the netlist holds no tspc_div16")
+    joined = []
+    for line in body:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    devices = [line for line in joined if line.lower().startswith("x") and len(line.split()) > 5
+               and line.split()[1] in OUTPUT_STAGE]
+    if {line.split()[1] for line in devices} != set(OUTPUT_STAGE):
+        raise MeasureError("tspc_div16 has no output stage from divided to fb and fbb")
+    gates = {line.split()[2] for line in devices}
+    if "divided" not in gates or not gates <= set(OUTPUT_STAGE) | {"divided"}:
+        raise MeasureError("tspc_div16's output stage takes an input other than divided")
+    return [".subckt fb_stage divided fb fbb vdd vss", *devices, ".ends fb_stage"]
 
 
 def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_path, oscillator):
@@ -655,12 +696,14 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
                    [f"d_{name}" for name in recorded], "] settling"),
         f'.model settling d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, SETTLING)}" '
         f'"+preset:{preset_path}" {arguments}] delay={COSIM_DELAY:g}',
-        "afb [d_fb_model] [fb] fb_bridge",
-        f".model fb_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
-        f"t_rise={oscillator['fb_ramp']:.6g} t_fall={oscillator['fb_ramp']:.6g}",
-        "afbb [d_fbb_model] [fbb] fbb_bridge",
-        f".model fbb_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
-        f"t_rise={oscillator['fbb_ramp']:.6g} t_fall={oscillator['fbb_ramp']:.6g}",
+        "* fb and fbb come from a copy of the divider's own output stage, because the detector's decision",
+        "* point follows the shape of their edges and the stage's output impedance.",
+        "adivided [d_fb_model] [divided_drive] divided_bridge",
+        f".model divided_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
+        f"t_rise={oscillator['divided_ramp']:.6g} t_fall={oscillator['divided_ramp']:.6g}",
+        f"rdivided divided_drive divided {DIVIDED_SOURCE:g}",
+        *output_stage_lines(netlist),
+        "xstage divided fb fbb vdd 0 fb_stage",
         *continued("aoutputs [", [f"d_{name}" for name in recorded], "]"),
         *continued("+ [", recorded, "] output_bridge"),
         f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
@@ -682,7 +725,7 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         deck.write("\n".join(lines) + "\n")
 
 
-LOOP_WAVES = ["ref", "fb", "fbb", "early", "tank", "supply", "loaded", "code", "integral"]
+LOOP_WAVES = ["ref", "fb", "fbb", "early", "tank", "supply", "loaded", "code", "integral", "divided"]
 SETTLING_WAVES = ["ref", "fb", "fbb", "early", "fitted", "supply", "loaded", "code", "integral"]
 
 
@@ -813,35 +856,55 @@ def held_run(workdir, header, netlist, supply, band, level):
     late = feedback[feedback > reference[HELD_FIRST_FIT] - PERIOD / 2]
     fbb_falls = measure.crossings(time, waves["fbb"], supply / 2, "fall")
     skews = [fbb_falls[np.argmin(np.abs(fbb_falls - edge))] - edge for edge in late]
+    divided_rises = measure.crossings(time, waves["divided"], supply / 2, "rise")
     after = reference[HELD_FIRST_FIT] - PERIOD / 2
     return dict(
         time=time, waves=waves, reference=reference, feedback=feedback, errors=errors, drift=drift,
         frequency=DIVIDE / (PERIOD + drift),
         divider_delay=wrapped_delay(late, tank_rises, np.median(np.diff(tank_rises[-64:]))),
         skew=float(np.median(skews)),
+        stage_delay=stage_delay(late, divided_rises),
+        divided_rise=transition_time(time, waves["divided"], 0, supply, "rise", after),
         ref_rise=transition_time(time, waves["ref"], 0, supply, "rise", after),
         fb_rise=transition_time(time, waves["fb"], 0, supply, "rise", after),
         fbb_fall=transition_time(time, waves["fbb"], 0, supply, "fall", after),
     )
 
 
+def stage_delay(feedback, divided):
+    """Median delay of the divider's output stage, from each divided rise to the fb rise after it."""
+    feedback = np.asarray(feedback)
+    divided = np.asarray(divided)
+    delays = []
+    for edge in feedback:
+        before = divided[divided <= edge]
+        if before.size and edge - before[-1] < PERIOD / 2:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no divided rise before an fb rise")
+    return float(np.median(delays))
+
+
 def settling_run(workdir, header, netlist, supply, band, measured, level, fit, held, cycles):
     """The settling run: transistor front end, the logic, and the oscillator fitted at this corner."""
-    fb_ramp = held["fb_rise"] / 0.8
-    fbb_ramp = held["fbb_fall"] / 0.8
-    # The bridge's crossing at half supply comes half a ramp after its event.
+    divided_ramp = held["divided_rise"] / 0.8
+    # The bridge's crossing at half supply comes half a ramp after its event, and fb follows
+    # divided by the output stage's delay. The tank-to-fb delay is known only modulo one DCO
+    # period, so whole periods are added where the stage is the longer.
+    lead = divided_ramp / 2 + held["stage_delay"] + COSIM_DELAY
+    divider_delay = held["divider_delay"] - lead
+    divider_delay += DCO_PERIOD * np.ceil(max(0.0, -divider_delay) / DCO_PERIOD)
     target = held["reference"][FIRST_DECISION] + PHASE_ERROR
     plusargs = {
         "band": band, "center": int(measured), "f_hz": held["frequency"],
         "slope_hz": np.polyval(np.polyder(fit), int(measured)), "curve_hz": fit[0],
-        "divider_delay_s": held["divider_delay"] - fb_ramp / 2 - COSIM_DELAY,
-        "skew_s": held["skew"] + fb_ramp / 2 - fbb_ramp / 2,
-        "first_edge_s": target - fb_ramp / 2 - COSIM_DELAY,
+        "divider_delay_s": divider_delay, "skew_s": 0.0,
+        "first_edge_s": target - lead,
         "hold_s": SETUP_END, "start_code": int(level),
     }
-    if plusargs["divider_delay_s"] <= 0 or plusargs["divider_delay_s"] + plusargs["skew_s"] <= 0:
-        raise MeasureError("the divider delay is shorter than the fb ramp")
-    oscillator = dict(plusargs=plusargs, fb_ramp=fb_ramp, fbb_ramp=fbb_ramp)
+    if plusargs["first_edge_s"] <= SETUP_END:
+        raise MeasureError("the first fb edge of the settling run falls in the logic's setup")
+    oscillator = dict(plusargs=plusargs, divided_ramp=divided_ramp)
     preset_path = os.path.join(workdir, "settling.hex")
     write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
     stop = (FIRST_DECISION + cycles + 0.7) * PERIOD
@@ -955,7 +1018,9 @@ def preset_and_held(workdir, header, netlist, supply, report):
     log(f"held run: {held['frequency'] / 1e9:.6f} GHz at code {int(level)}, {offset:.3f} LSB from the short "
         f"DCO runs, preset recentred to {preset:.3f}; divider delay {held['divider_delay'] * 1e12:.1f} ps modulo "
         f"one DCO period, fbb skew {held['skew'] * 1e12:.2f} ps, 10-90 % ref {held['ref_rise'] * 1e12:.1f} ps, "
-        f"fb {held['fb_rise'] * 1e12:.1f} ps, fbb {held['fbb_fall'] * 1e12:.1f} ps (transistor held run)")
+        f"fb {held['fb_rise'] * 1e12:.1f} ps, fbb {held['fbb_fall'] * 1e12:.1f} ps, divided "
+        f"{held['divided_rise'] * 1e12:.1f} ps; output stage delay {held['stage_delay'] * 1e12:.1f} ps "
+        "(transistor held run)")
     report.add("dco_deck_offset_lsb", offset, "short DCO runs against the transistor held run")
     report.add("lsb_time_ps", lsb_time * 1e12, "short DCO runs")
     report.add("divider_delay_ps", held["divider_delay"] * 1e12, "transistor held run, modulo one DCO period", 1)
@@ -1009,15 +1074,28 @@ def split_loop(workdir, header, netlist, supply, began, report):
                 {"ref_edge_s": list(settling["reference"][:samples.size]), "phase_error_s": list(errors[:samples.size]),
                  "early": [int(value) for value in samples]})
 
+    # LENGTH OF THE TRANSISTOR RUN
+    # At slow the loop slews only about 3.3 ps a cycle, so the recovery from the step can take
+    # nine of the ten cycles. The model's prediction from the planned start sets the length.
+    program = build_model(workdir)
+    predicted, _ = run_model(program, table_path, band, level_final, BETA_LSB, ALPHA_LSB, settled_error,
+                             PHASE_STEP, PREDICTED_CYCLES, point, held["divider_delay"])
+    try:
+        cycles = judged_cycles(step_figures(np.arange(PREDICTED_CYCLES) * PERIOD, predicted, -PHASE_STEP)[0])
+    except MeasureError as error:
+        log(f"the model from the planned start gives no settling time ({error}), so the run is the longest")
+        cycles = MOST_CYCLES
+    log(f"model from the planned start: {cycles} transistor cycles (model, step mode)")
+
     # TEN TRANSISTOR CYCLES
     delay = start_delay(held, measured, level_final, slope, settled_error)
     step_time = delay + (FIRST_DECISION + 1) * PERIOD
-    stop = held["reference"][FIRST_DECISION] + delay + (JUDGED_CYCLES - 1 + 0.6) * PERIOD
+    stop = held["reference"][FIRST_DECISION] + delay + (cycles - 1 + 0.6) * PERIOD
     run = transistor_run(workdir, header, netlist, supply, "cycles", band, level_final, delay, stop, step_time)
-    judged = slice(FIRST_DECISION, FIRST_DECISION + JUDGED_CYCLES)
+    judged = slice(FIRST_DECISION, FIRST_DECISION + cycles)
     reference = run["reference"][judged]
-    if reference.size != JUDGED_CYCLES:
-        raise MeasureError(f"the transistor run has {reference.size} judged ref edges, not {JUDGED_CYCLES}")
+    if reference.size != cycles:
+        raise MeasureError(f"the transistor run has {reference.size} judged ref edges, not {cycles}")
     cycle_errors = pair_edges(reference, run["feedback"], PERIOD)
     early = decisions(run["time"], run["waves"]["early"], falls_after(reference, run["falls"]), supply / 2)
     feedback = np.array([run["feedback"][np.argmin(np.abs(run["feedback"] - edge))] for edge in reference])
@@ -1048,8 +1126,8 @@ def split_loop(workdir, header, netlist, supply, began, report):
     model_errors = None
     settle_error = bandwidth_error = model_settle = model_rise = difference = None
     try:
-        model_errors, _ = run_model(build_model(workdir), table_path, band, level_final, BETA_LSB, ALPHA_LSB,
-                                    cycle_errors[0], PHASE_STEP, JUDGED_CYCLES, point, held["divider_delay"])
+        model_errors, _ = run_model(program, table_path, band, level_final, BETA_LSB, ALPHA_LSB,
+                                    cycle_errors[0], PHASE_STEP, cycles, point, held["divider_delay"])
         difference = float(np.max(np.abs(model_errors - cycle_errors)))
         model_settle, model_rise = step_figures(reference, model_errors, -PHASE_STEP)
         if transistor_rise is None:
@@ -1064,6 +1142,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
 
     report.add("locked", locked, "settling run and ten transistor cycles")
     report.add("count_errors", count_total, "ten transistor cycles")
+    report.add("judged_cycles", cycles, "transistor cycles run, from the model's prediction")
     report.add("power_mw", power * 1e3, "ten transistor cycles, every analog block")
     report.add("settle_error_pct", settle_error, "model against the ten transistor cycles", 1)
     report.add("bw_error_pct", bandwidth_error, "model against the ten transistor cycles", 1)

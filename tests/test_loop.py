@@ -504,3 +504,65 @@ def test_transistor_point_refuses_inverted_decisions_and_a_far_point():
     assert loop.transistor_point(errors, [1, 1, 0, 0], -1.78e-12, 5e-12, 0.18e-12)[1] > 0
     with pytest.raises(MeasureError):
         loop.transistor_point(errors, [1, 1], -1.78e-12, 20e-12, 0.18e-12)
+
+
+# SETTLING RUN'S OUTPUT STAGE AND RUN LENGTH
+
+DIVIDER = """* divider
+.subckt tspc_div16 inp inn fb fbb vdd vss
+xflop4_third_p divided second4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xsplit_p split divided vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xsplit_n split divided vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xfirst_true_p first_true split vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xfirst_comp_p first_comp divided vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xfirst_couple_tp first_true first_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xsecond_true_p second_true first_true vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xsecond_comp_p second_comp first_comp vdd vdd sky130_fd_pr__pfet_01v8 w=2
++ l=0.15
+xdrive_fbb_p fbb second_comp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xdrive_fb_p fb second_true vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+.ends tspc_div16
+"""
+
+
+def test_output_stage_takes_the_devices_from_divided_to_fb(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    lines = loop.output_stage_lines(str(netlist))
+    assert lines[0] == ".subckt fb_stage divided fb fbb vdd vss" and lines[-1] == ".ends fb_stage"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert "xflop4_third_p" not in names and len(names) == 9
+    assert any(line.startswith("xsecond_comp_p") and line.endswith("l=0.15") for line in lines)
+
+
+def test_output_stage_missing_or_cut_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("tspc_div16", "other"))
+    with pytest.raises(MeasureError):
+        loop.output_stage_lines(str(netlist))
+    netlist.write_text("\n".join(line for line in DIVIDER.splitlines() if not line.startswith("xdrive_fb_p")))
+    with pytest.raises(MeasureError):
+        loop.output_stage_lines(str(netlist))
+    netlist.write_text(DIVIDER.replace("xsplit_n split divided", "xsplit_n split clock4"))
+    with pytest.raises(MeasureError):
+        loop.output_stage_lines(str(netlist))
+
+
+def test_stage_delay_from_divided_to_fb():
+    divided = np.arange(6) * PERIOD + 1e-9
+    feedback = divided + 120e-12
+    assert loop.stage_delay(feedback, divided) == pytest.approx(120e-12)
+    assert loop.stage_delay(feedback[1:], divided) == pytest.approx(120e-12)
+    with pytest.raises(MeasureError):
+        loop.stage_delay(divided - 1e-9, divided)
+
+
+def test_judged_cycles_follow_the_predicted_recovery():
+    assert loop.judged_cycles(55.9e-9) == 10
+    assert loop.judged_cycles(43.1e-9) == 10
+    assert loop.judged_cycles(74.7e-9) == 12
+    assert loop.judged_cycles(80e-9) == 12
+    assert loop.judged_cycles(81e-9) == 13
+    assert loop.judged_cycles(400e-9) == loop.MOST_CYCLES
+    with pytest.raises(MeasureError):
+        loop.judged_cycles(float("nan"))
