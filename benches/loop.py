@@ -34,10 +34,13 @@ PHASE_STEP = 20e-12       # ref later from the second judged cycle on
 FIRST_DECISION = 1        # index of the ref edge whose decision the logic takes first
 HOLD_CYCLES = 32
 SETTLING_CYCLES = 300
+FIRST_SETTLING_CYCLES = 56   # the longer run follows only when the lock rule is not met in these
+CALIBRATION_CYCLES = 2
 JUDGED_CYCLES = 10
-# The judged cycles run this many edges past the one where the model's prediction from the same
-# start has recovered from the step, and never fewer than JUDGED_CYCLES nor more than MOST_CYCLES.
-RECOVERY_MARGIN = 2
+# The transistor cycles run long enough to show a recovery from the step 20 % slower than the
+# model predicts from the same start, the most that the agreement rows allow, and never fewer than
+# JUDGED_CYCLES nor more than MOST_CYCLES.
+RECOVERY_ALLOWANCE = 1.2
 MOST_CYCLES = 14
 PREDICTED_CYCLES = 20
 # The ten cycles start at least this far from the decision point, because the transistor run lands
@@ -45,7 +48,7 @@ PREDICTED_CYCLES = 20
 START_MARGIN = 2e-12
 FULL_LOCK_CYCLES = 64     # whole transistor loop: cycles before the step
 FULL_STEP_CYCLES = 20
-HELD_CYCLES = 6
+HELD_CYCLES = 5
 HELD_FIRST_FIT = 2        # held-run edges before this one fall in the tank loads' settling
 SLOPE_TOLERANCE = 0.2
 COSIM = "build/rtl/rioma_cosim.vvp"
@@ -64,9 +67,7 @@ PRESET_CODES = (64, 128, 192)
 # code step, so each fine code gets 10 ns before its window.
 PRESET_SETTLE = 10e-9
 PRESET_WINDOW = 3e-9
-# Nodes of tspc_div16's output stage, from the last flip-flop's output (divided) to fb and fbb
-OUTPUT_STAGE = ("split", "first_true", "first_comp", "second_true", "second_comp", "fb", "fbb")
-DIVIDED_SOURCE = 1e3      # ohm between the settling run's divided bridge and the output stage
+DRIVER_SOURCE = 1e3       # ohm between the settling run's bridges and the fb and fbb drivers' inputs
 
 
 # PRESET FILE
@@ -353,6 +354,24 @@ def step_figures(edge_times, errors, step):
     return first_crossing(1.0), rise
 
 
+def receiver_delays(reference, delay, step, step_time):
+    """Delay from the board's rising differential zero crossing to each ref edge.
+
+    The board sine of board_source crosses zero rising a quarter period after delay and every
+    period after that, each crossing later by step once it falls after step_time.
+    """
+    reference = np.asarray(reference, dtype=float)
+    count = np.floor((reference - delay - PERIOD / 4) / PERIOD)
+    board = delay + PERIOD / 4 + count * PERIOD
+    board = np.where(board > step_time, board + step, board)
+    board = np.where(board > reference, board - PERIOD, board)
+    delays = reference - board
+    first = delay + PERIOD / 4 - 1e-15
+    if reference.size == 0 or np.any(board < first) or np.any(delays <= 0) or np.any(delays >= PERIOD):
+        raise MeasureError("a ref edge has no board crossing within one period before it")
+    return delays
+
+
 def agreement(model, transistor):
     """Percent by which the model's figure misses the transistors'."""
     if transistor <= 0 or not np.isfinite(model):
@@ -369,8 +388,8 @@ def judged_cycles(predicted_settle):
     """
     if not np.isfinite(predicted_settle) or predicted_settle < 0:
         raise MeasureError(f"no predicted settling time: {predicted_settle}")
-    recovered = 1 + int(np.ceil(predicted_settle / PERIOD - 1e-9))
-    return int(min(max(JUDGED_CYCLES, recovered + 1 + RECOVERY_MARGIN), MOST_CYCLES))
+    recovered = 1 + int(np.ceil(RECOVERY_ALLOWANCE * predicted_settle / PERIOD - 1e-9))
+    return int(min(max(JUDGED_CYCLES, recovered + 1), MOST_CYCLES))
 
 
 def judge_cycles(errors, early, codes, feedback_edges, counts, settled_error, limit_cycle, point, aperture,
@@ -594,6 +613,7 @@ def decoded(name, bits, half):
 def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, data_path, step=0.0, step_time=None):
     """The whole transistor loop: board source, rioma_top, serializer clock entry and the logic."""
     half = supply / 2
+    drivers = output_drivers(netlist)[1]
     lines = [
         "rioma transistor loop",
         f".include {header}",
@@ -632,7 +652,7 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
         f"let code = {decoded('code', 8, half)}",
         f"let integral = {decoded('integral', 8, half)}",
         f"wrdata {data_path} v(ref) v(fb) v(xtop.fbb) v(early) tank supply v(preset_loaded) code integral "
-        "v(xtop.xsynth.xdiv16.divided)",
+        + " ".join(f"v(xtop.xsynth.xdiv16.{drivers[output]})" for output in ("fb", "fbb")),
         ".endc",
         ".end",
     ]
@@ -640,8 +660,8 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
         deck.write("\n".join(lines) + "\n")
 
 
-def output_stage_lines(netlist):
-    """tspc_div16's output stage from the netlist, as a subcircuit driven at its input (divided)."""
+def output_drivers(netlist):
+    """tspc_div16's fb and fbb drivers from the netlist, as a subcircuit, and the node that drives each."""
     body = spice.subcircuit(spice.read_netlist(netlist), "tspc_div16")
     if body is None:
         raise MeasureError("the netlist holds no tspc_div16")
@@ -652,13 +672,17 @@ def output_stage_lines(netlist):
         else:
             joined.append(line.strip())
     devices = [line for line in joined if line.lower().startswith("x") and len(line.split()) > 5
-               and line.split()[1] in OUTPUT_STAGE]
-    if {line.split()[1] for line in devices} != set(OUTPUT_STAGE):
-        raise MeasureError("tspc_div16 has no output stage from divided to fb and fbb")
-    gates = {line.split()[2] for line in devices}
-    if "divided" not in gates or not gates <= set(OUTPUT_STAGE) | {"divided"}:
-        raise MeasureError("tspc_div16's output stage takes an input other than divided")
-    return [".subckt fb_stage divided fb fbb vdd vss", *devices, ".ends fb_stage"]
+               and line.split()[1] in ("fb", "fbb")]
+    inputs = {}
+    for line in devices:
+        inputs.setdefault(line.split()[1], set()).add(line.split()[2])
+    if set(inputs) != {"fb", "fbb"} or any(len(nodes) != 1 for nodes in inputs.values()):
+        raise MeasureError("tspc_div16 has no single driver input for each of fb and fbb")
+    inputs = {output: nodes.pop() for output, nodes in inputs.items()}
+    if inputs["fb"] == inputs["fbb"] or set(inputs.values()) & {"fb", "fbb"}:
+        raise MeasureError("tspc_div16's fb and fbb drivers do not take two inputs of their own")
+    lines = [f".subckt fb_drivers {inputs['fb']} {inputs['fbb']} fb fbb vdd vss", *devices, ".ends fb_drivers"]
+    return lines, inputs
 
 
 def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_path, oscillator):
@@ -696,14 +720,18 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
                    [f"d_{name}" for name in recorded], "] settling"),
         f'.model settling d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, SETTLING)}" '
         f'"+preset:{preset_path}" {arguments}] delay={COSIM_DELAY:g}',
-        "* fb and fbb come from a copy of the divider's own output stage, because the detector's decision",
-        "* point follows the shape of their edges and the stage's output impedance.",
-        "adivided [d_fb_model] [divided_drive] divided_bridge",
-        f".model divided_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} "
-        f"t_rise={oscillator['divided_ramp']:.6g} t_fall={oscillator['divided_ramp']:.6g}",
-        f"rdivided divided_drive divided {DIVIDED_SOURCE:g}",
-        *output_stage_lines(netlist),
-        "xstage divided fb fbb vdd 0 fb_stage",
+        "* fb and fbb come from copies of the divider's own drivers, because the detector's decision point",
+        "* follows the shape of their edges and the drivers' output impedance. Each bridge is inverted.",
+        "atrue [d_fb_model] [true_drive] true_bridge",
+        f".model true_bridge dac_bridge out_low={supply:g} out_high=0 out_undef={half:g} "
+        f"t_rise={oscillator['true_ramp']:.6g} t_fall={oscillator['true_ramp']:.6g}",
+        f"rtrue true_drive driver_true {DRIVER_SOURCE:g}",
+        "acomplement [d_fbb_model] [complement_drive] complement_bridge",
+        f".model complement_bridge dac_bridge out_low={supply:g} out_high=0 out_undef={half:g} "
+        f"t_rise={oscillator['complement_ramp']:.6g} t_fall={oscillator['complement_ramp']:.6g}",
+        f"rcomplement complement_drive driver_complement {DRIVER_SOURCE:g}",
+        *output_drivers(netlist)[0],
+        "xdrivers driver_true driver_complement fb fbb vdd 0 fb_drivers",
         *continued("aoutputs [", [f"d_{name}" for name in recorded], "]"),
         *continued("+ [", recorded, "] output_bridge"),
         f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
@@ -725,7 +753,8 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         deck.write("\n".join(lines) + "\n")
 
 
-LOOP_WAVES = ["ref", "fb", "fbb", "early", "tank", "supply", "loaded", "code", "integral", "divided"]
+LOOP_WAVES = ["ref", "fb", "fbb", "early", "tank", "supply", "loaded", "code", "integral", "driver_true",
+              "driver_complement"]
 SETTLING_WAVES = ["ref", "fb", "fbb", "early", "fitted", "supply", "loaded", "code", "integral"]
 
 
@@ -856,62 +885,112 @@ def held_run(workdir, header, netlist, supply, band, level):
     late = feedback[feedback > reference[HELD_FIRST_FIT] - PERIOD / 2]
     fbb_falls = measure.crossings(time, waves["fbb"], supply / 2, "fall")
     skews = [fbb_falls[np.argmin(np.abs(fbb_falls - edge))] - edge for edge in late]
-    divided_rises = measure.crossings(time, waves["divided"], supply / 2, "rise")
+    true_falls = measure.crossings(time, waves["driver_true"], supply / 2, "fall")
+    complement_rises = measure.crossings(time, waves["driver_complement"], supply / 2, "rise")
     after = reference[HELD_FIRST_FIT] - PERIOD / 2
     return dict(
         time=time, waves=waves, reference=reference, feedback=feedback, errors=errors, drift=drift,
-        frequency=DIVIDE / (PERIOD + drift),
+        frequency=tank_frequency(tank_rises, reference[HELD_FIRST_FIT] - PERIOD / 2),
         divider_delay=wrapped_delay(late, tank_rises, np.median(np.diff(tank_rises[-64:]))),
         skew=float(np.median(skews)),
-        stage_delay=stage_delay(late, divided_rises),
-        divided_rise=transition_time(time, waves["divided"], 0, supply, "rise", after),
+        true_delay=stage_delay(late, true_falls),
+        complement_delay=stage_delay(fbb_falls[fbb_falls > late[0] - PERIOD / 2], complement_rises),
+        true_fall=transition_time(time, waves["driver_true"], 0, supply, "fall", after),
+        complement_rise=transition_time(time, waves["driver_complement"], 0, supply, "rise", after),
         ref_rise=transition_time(time, waves["ref"], 0, supply, "rise", after),
         fb_rise=transition_time(time, waves["fb"], 0, supply, "rise", after),
         fbb_fall=transition_time(time, waves["fbb"], 0, supply, "fall", after),
     )
 
 
-def stage_delay(feedback, divided):
-    """Median delay of the divider's output stage, from each divided rise to the fb rise after it."""
-    feedback = np.asarray(feedback)
-    divided = np.asarray(divided)
+def tank_frequency(rises, start):
+    """Oscillator frequency from a line through the tank's rising zero crossings after start.
+
+    The tank is read directly, because ref's own edges still drift with the bias at slow (1.4 ps
+    a cycle in the held run), which put the frequency from fb - ref 0.8 LSB high.
+    """
+    rises = np.asarray(rises)
+    rises = rises[rises > start]
+    if rises.size < 16:
+        raise MeasureError(f"only {rises.size} tank crossings for the held frequency")
+    return 1 / np.polyfit(np.arange(rises.size), rises, 1)[0]
+
+
+def stage_delay(outputs, inputs):
+    """Median delay from each input edge to the output edge after it, within half a period."""
+    outputs = np.asarray(outputs)
+    inputs = np.asarray(inputs)
     delays = []
-    for edge in feedback:
-        before = divided[divided <= edge]
+    for edge in outputs:
+        before = inputs[inputs <= edge]
         if before.size and edge - before[-1] < PERIOD / 2:
             delays.append(edge - before[-1])
     if not delays:
-        raise MeasureError("no divided rise before an fb rise")
+        raise MeasureError("no input edge before an output edge")
     return float(np.median(delays))
 
 
-def settling_run(workdir, header, netlist, supply, band, measured, level, fit, held, cycles):
-    """The settling run: transistor front end, the logic, and the oscillator fitted at this corner."""
-    divided_ramp = held["divided_rise"] / 0.8
-    # The bridge's crossing at half supply comes half a ramp after its event, and fb follows
-    # divided by the output stage's delay. The tank-to-fb delay is known only modulo one DCO
-    # period, so whole periods are added where the stage is the longer.
-    lead = divided_ramp / 2 + held["stage_delay"] + COSIM_DELAY
+def settling_oscillator(workdir, header, netlist, supply, band, measured, level, fit, held):
+    """The fitted oscillator's settings, with its fb and fbb events trimmed on a short settling run.
+
+    A bridge's linear ramp turns a driver on at another moment than the divider's own edge does,
+    which put fbb 15 ps early against fb at slow. A run of CALIBRATION_CYCLES measures where the
+    first fb rise and each fbb fall land, and the events are moved so that the first error is
+    PHASE_ERROR on the run's own ref and the fbb skew is the held run's.
+    """
+    true_ramp = held["true_fall"] / 0.8
+    complement_ramp = held["complement_rise"] / 0.8
+    # The tank-to-fb delay is known only modulo one DCO period, so whole periods are added where
+    # the drivers' path is the longer.
+    lead = COSIM_DELAY + true_ramp / 2 + held["true_delay"]
+    complement_lead = COSIM_DELAY + complement_ramp / 2 + held["complement_delay"]
     divider_delay = held["divider_delay"] - lead
     divider_delay += DCO_PERIOD * np.ceil(max(0.0, -divider_delay) / DCO_PERIOD)
     target = held["reference"][FIRST_DECISION] + PHASE_ERROR
     plusargs = {
         "band": band, "center": int(measured), "f_hz": held["frequency"],
         "slope_hz": np.polyval(np.polyder(fit), int(measured)), "curve_hz": fit[0],
-        "divider_delay_s": divider_delay, "skew_s": 0.0,
+        "divider_delay_s": divider_delay, "skew_s": held["skew"] + lead - complement_lead,
         "first_edge_s": target - lead,
         "hold_s": SETUP_END, "start_code": int(level),
     }
+    oscillator = dict(plusargs=plusargs, true_ramp=true_ramp, complement_ramp=complement_ramp)
+    check_events(plusargs)
+    run = settling_run(workdir, header, netlist, supply, band, level, oscillator, CALIBRATION_CYCLES, "calibration")
+    target = run["reference"][FIRST_DECISION] + PHASE_ERROR
+    late = run["feedback"][np.argmin(np.abs(run["feedback"] - target))] - target
+    skew = edge_skew(run["feedback"], measure.crossings(run["time"], run["waves"]["fbb"], supply / 2, "fall"))
+    plusargs["first_edge_s"] -= late
+    plusargs["skew_s"] += held["skew"] - skew
+    check_events(plusargs)
+    return oscillator, late, skew
+
+
+def check_events(plusargs):
+    if plusargs["divider_delay_s"] + plusargs["skew_s"] <= 0:
+        raise MeasureError("the fbb driver's path is longer than the divider delay")
     if plusargs["first_edge_s"] <= SETUP_END:
         raise MeasureError("the first fb edge of the settling run falls in the logic's setup")
-    oscillator = dict(plusargs=plusargs, divided_ramp=divided_ramp)
-    preset_path = os.path.join(workdir, "settling.hex")
+
+
+def edge_skew(rises, falls):
+    """Median time from each rise to the nearest fall."""
+    rises = np.asarray(rises)
+    falls = np.asarray(falls)
+    if rises.size == 0 or falls.size == 0:
+        raise MeasureError("no edges for a skew")
+    return float(np.median([falls[np.argmin(np.abs(falls - edge))] - edge for edge in rises]))
+
+
+def settling_run(workdir, header, netlist, supply, band, level, oscillator, cycles, name="settling"):
+    """The settling run: transistor front end, the logic, and the oscillator fitted at this corner."""
+    preset_path = os.path.join(workdir, f"{name}.hex")
     write_preset(preset_path, preset_words(band, level, BETA_LSB, ALPHA_LSB))
     stop = (FIRST_DECISION + cycles + 0.7) * PERIOD
-    time, waves = simulate(workdir, "settling", supply, lambda deck, data: write_settling_deck(
+    time, waves = simulate(workdir, name, supply, lambda deck, data: write_settling_deck(
         deck, header, netlist, preset_path, supply, stop, data, oscillator), SETTLING_WAVES, check_settling_log)
     if np.min(waves["fitted"][time > SETUP_END]) < supply / 2:
-        raise MeasureError("the settling run left the fitted band")
+        raise MeasureError(f"the {name} run left the fitted band")
     reference, falls, feedback = edges(time, waves, supply)
     errors = pair_edges(reference, feedback, PERIOD)
     samples = decisions(time, waves["early"], falls_after(reference[:-1], falls), supply / 2)
@@ -1018,9 +1097,9 @@ def preset_and_held(workdir, header, netlist, supply, report):
     log(f"held run: {held['frequency'] / 1e9:.6f} GHz at code {int(level)}, {offset:.3f} LSB from the short "
         f"DCO runs, preset recentred to {preset:.3f}; divider delay {held['divider_delay'] * 1e12:.1f} ps modulo "
         f"one DCO period, fbb skew {held['skew'] * 1e12:.2f} ps, 10-90 % ref {held['ref_rise'] * 1e12:.1f} ps, "
-        f"fb {held['fb_rise'] * 1e12:.1f} ps, fbb {held['fbb_fall'] * 1e12:.1f} ps, divided "
-        f"{held['divided_rise'] * 1e12:.1f} ps; output stage delay {held['stage_delay'] * 1e12:.1f} ps "
-        "(transistor held run)")
+        f"fb {held['fb_rise'] * 1e12:.1f} ps, fbb {held['fbb_fall'] * 1e12:.1f} ps, driver inputs "
+        f"{held['true_fall'] * 1e12:.1f} and {held['complement_rise'] * 1e12:.1f} ps; driver delays "
+        f"{held['true_delay'] * 1e12:.1f} and {held['complement_delay'] * 1e12:.1f} ps (transistor held run)")
     report.add("dco_deck_offset_lsb", offset, "short DCO runs against the transistor held run")
     report.add("lsb_time_ps", lsb_time * 1e12, "short DCO runs")
     report.add("divider_delay_ps", held["divider_delay"] * 1e12, "transistor held run, modulo one DCO period", 1)
@@ -1037,8 +1116,11 @@ def split_loop(workdir, header, netlist, supply, began, report):
     band_width = lock_band(BETA_LSB, lsb_time)
 
     # SETTLING RUN
-    for cycles in (64, SETTLING_CYCLES):
-        settling = settling_run(workdir, header, netlist, supply, band, measured, level, fit, held, cycles)
+    oscillator, late, skew = settling_oscillator(workdir, header, netlist, supply, band, measured, level, fit, held)
+    log(f"calibration run: first fb rise {late * 1e12:.2f} ps late, fbb skew {skew * 1e12:.2f} ps against "
+        f"{held['skew'] * 1e12:.2f} ps in the held run, both trimmed (settling deck)")
+    for cycles in (FIRST_SETTLING_CYCLES, SETTLING_CYCLES):
+        settling = settling_run(workdir, header, netlist, supply, band, level, oscillator, cycles)
         errors = settling["errors"]
         samples = settling["samples"]
         closed = slice(FIRST_DECISION, samples.size)
@@ -1109,9 +1191,17 @@ def split_loop(workdir, header, netlist, supply, began, report):
     log(f"ten transistor cycles: decision point {cycles_point * 1e12:.2f} ps against {point * 1e12:.2f} ps "
         f"in the settling run (transistor run)")
     power = mean_power(run["time"], run["waves"]["supply"], supply, reference[0], reference[-1])
+
+    # The step response is fb against the board's phase. The receiver's delay still grows by up
+    # to 9 ps over the judged cycles at slow as its bias settles from power-up, which would add
+    # a slow ramp of ref to the step, so that change is taken back out of the judged errors.
+    delays = receiver_delays(reference, delay, PHASE_STEP, step_time)
+    board_errors = cycle_errors + delays - delays[0]
+    log(f"receiver delay {delays[0] * 1e12:.2f} ps at the first judged edge, {delays[-1] * 1e12:.2f} ps at the "
+        "last (transistor run)")
     transistor_settle = transistor_rise = None
     try:
-        transistor_settle, transistor_rise = step_figures(reference, cycle_errors, -PHASE_STEP)
+        transistor_settle, transistor_rise = step_figures(reference, board_errors, -PHASE_STEP)
     except MeasureError as error:
         log(f"no step figures from the ten transistor cycles: {error}")
     log("ten transistor cycles: " + ", ".join(f"{name} {'pass' if value else 'FAIL'}" for name, value in checks.items())
@@ -1128,7 +1218,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
     try:
         model_errors, _ = run_model(program, table_path, band, level_final, BETA_LSB, ALPHA_LSB,
                                     cycle_errors[0], PHASE_STEP, cycles, point, held["divider_delay"])
-        difference = float(np.max(np.abs(model_errors - cycle_errors)))
+        difference = float(np.max(np.abs(model_errors - board_errors)))
         model_settle, model_rise = step_figures(reference, model_errors, -PHASE_STEP)
         if transistor_rise is None:
             raise MeasureError("the transistors give no step figures to compare with")
@@ -1137,7 +1227,8 @@ def split_loop(workdir, header, netlist, supply, began, report):
     except MeasureError as error:
         log(f"model comparison not made: {error}")
     write_trace(os.path.join(workdir, "cycles_trace.csv"),
-                {"ref_edge_s": list(reference), "transistor_error_s": list(cycle_errors), "early": list(early),
+                {"ref_edge_s": list(reference), "transistor_error_s": list(cycle_errors),
+                 "board_error_s": list(board_errors), "early": list(early),
                  "model_error_s": list(model_errors) if model_errors is not None else [np.nan] * reference.size})
 
     report.add("locked", locked, "settling run and ten transistor cycles")
@@ -1150,8 +1241,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
                "ten transistor cycles")
     report.add("transistor_bw_mhz", None if transistor_rise is None else 0.35 / transistor_rise / 1e6,
                "ten transistor cycles", 2)
+    report.add("receiver_drift_ps", (delays[-1] - delays[0]) * 1e12, "receiver delay over the transistor cycles", 2)
     report.add("model_difference_ps", None if difference is None else difference * 1e12,
-               "largest model less transistor error over the ten cycles", 2)
+               "largest model less transistor error against the board over the transistor cycles", 2)
     report.add("model_settle_ns", None if model_settle is None else model_settle * 1e9, "model, step mode")
     report.add("model_bw_mhz", None if model_rise is None else 0.35 / model_rise / 1e6, "model, step mode", 2)
     report.add("preset_error_lsb", preset_error, "preset against the lock level of the ten transistor cycles")

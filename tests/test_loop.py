@@ -506,7 +506,7 @@ def test_transistor_point_refuses_inverted_decisions_and_a_far_point():
         loop.transistor_point(errors, [1, 1], -1.78e-12, 20e-12, 0.18e-12)
 
 
-# SETTLING RUN'S OUTPUT STAGE AND RUN LENGTH
+# SETTLING RUN'S DRIVERS AND RUN LENGTH
 
 DIVIDER = """* divider
 .subckt tspc_div16 inp inn fb fbb vdd vss
@@ -525,44 +525,85 @@ xdrive_fb_p fb second_true vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 """
 
 
-def test_output_stage_takes_the_devices_from_divided_to_fb(tmp_path):
+def test_output_drivers_are_taken_with_their_inputs(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(DIVIDER)
-    lines = loop.output_stage_lines(str(netlist))
-    assert lines[0] == ".subckt fb_stage divided fb fbb vdd vss" and lines[-1] == ".ends fb_stage"
-    names = [line.split()[0] for line in lines[1:-1]]
-    assert "xflop4_third_p" not in names and len(names) == 9
-    assert any(line.startswith("xsecond_comp_p") and line.endswith("l=0.15") for line in lines)
+    lines, inputs = loop.output_drivers(str(netlist))
+    assert inputs == {"fb": "second_true", "fbb": "second_comp"}
+    assert lines[0] == ".subckt fb_drivers second_true second_comp fb fbb vdd vss" and lines[-1] == ".ends fb_drivers"
+    assert [line.split()[0] for line in lines[1:-1]] == ["xdrive_fbb_p", "xdrive_fb_p"]
 
 
-def test_output_stage_missing_or_cut_fails(tmp_path):
+def test_output_drivers_missing_or_shared_fail(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(DIVIDER.replace("tspc_div16", "other"))
     with pytest.raises(MeasureError):
-        loop.output_stage_lines(str(netlist))
+        loop.output_drivers(str(netlist))
     netlist.write_text("\n".join(line for line in DIVIDER.splitlines() if not line.startswith("xdrive_fb_p")))
     with pytest.raises(MeasureError):
-        loop.output_stage_lines(str(netlist))
-    netlist.write_text(DIVIDER.replace("xsplit_n split divided", "xsplit_n split clock4"))
+        loop.output_drivers(str(netlist))
+    netlist.write_text(DIVIDER.replace("xdrive_fbb_p fbb second_comp", "xdrive_fbb_p fbb second_true"))
     with pytest.raises(MeasureError):
-        loop.output_stage_lines(str(netlist))
+        loop.output_drivers(str(netlist))
+    netlist.write_text(DIVIDER.replace("xdrive_fb_p fb second_true vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15",
+                                       "xdrive_fb_p fb second_true vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15\n"
+                                       "xdrive_fb_n fb first_true vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15"))
+    with pytest.raises(MeasureError):
+        loop.output_drivers(str(netlist))
 
 
-def test_stage_delay_from_divided_to_fb():
-    divided = np.arange(6) * PERIOD + 1e-9
-    feedback = divided + 120e-12
-    assert loop.stage_delay(feedback, divided) == pytest.approx(120e-12)
-    assert loop.stage_delay(feedback[1:], divided) == pytest.approx(120e-12)
+def test_stage_delay_from_each_input_edge_to_the_next_output_edge():
+    inputs = np.arange(6) * PERIOD + 1e-9
+    outputs = inputs + 120e-12
+    assert loop.stage_delay(outputs, inputs) == pytest.approx(120e-12)
+    assert loop.stage_delay(outputs[1:], inputs) == pytest.approx(120e-12)
+    assert loop.stage_delay(inputs + 4e-9, inputs) == pytest.approx(4e-9)
     with pytest.raises(MeasureError):
-        loop.stage_delay(divided - 1e-9, divided)
+        loop.stage_delay(inputs + 6e-9, inputs)
+    with pytest.raises(MeasureError):
+        loop.stage_delay(inputs - 1e-9, inputs)
 
 
 def test_judged_cycles_follow_the_predicted_recovery():
     assert loop.judged_cycles(55.9e-9) == 10
     assert loop.judged_cycles(43.1e-9) == 10
-    assert loop.judged_cycles(74.7e-9) == 12
-    assert loop.judged_cycles(80e-9) == 12
-    assert loop.judged_cycles(81e-9) == 13
+    assert loop.judged_cycles(77.0e-9) == 12
+    assert loop.judged_cycles(75.0e-9) == 11
+    assert loop.judged_cycles(83.3e-9) == 12
+    assert loop.judged_cycles(84e-9) == 13
     assert loop.judged_cycles(400e-9) == loop.MOST_CYCLES
     with pytest.raises(MeasureError):
+        loop.judged_cycles(-1e-9)
+    with pytest.raises(MeasureError):
         loop.judged_cycles(float("nan"))
+
+
+def test_edge_skew_takes_the_nearest_fall_of_each_rise():
+    rises = np.arange(4) * PERIOD + 2e-9
+    assert loop.edge_skew(rises, rises - 3.5e-12) == pytest.approx(-3.5e-12)
+    assert loop.edge_skew(rises, rises + 3.5e-12) == pytest.approx(3.5e-12)
+    assert loop.edge_skew(rises, np.concatenate([rises + 5e-12, rises + PERIOD / 2])) == pytest.approx(5e-12)
+    with pytest.raises(MeasureError):
+        loop.edge_skew(rises, [])
+
+
+def test_tank_frequency_from_crossings_after_the_start():
+    rises = 1e-9 + np.arange(400) / 3.2005e9
+    assert loop.tank_frequency(rises, 0.0) == pytest.approx(3.2005e9, rel=1e-9)
+    slow_start = np.concatenate([rises[:100] * 1.001, rises[100:]])
+    assert loop.tank_frequency(slow_start, rises[100] - 1e-12) == pytest.approx(3.2005e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        loop.tank_frequency(rises, rises[-10])
+
+
+def test_receiver_delays_from_the_board_crossings_through_the_step():
+    delay, step_time = 10.7e-9, 10.7e-9 + 2 * PERIOD
+    board = delay + PERIOD / 4 + np.arange(1, 8) * PERIOD
+    board = np.where(board > step_time, board + 20e-12, board)
+    receiver = 913e-12 + np.arange(7) * 1.5e-12
+    found = loop.receiver_delays(board + receiver, delay, 20e-12, step_time)
+    assert np.allclose(found, receiver, atol=1e-16)
+    ignored = loop.receiver_delays(board + receiver, delay, 0.0, step_time)
+    assert np.allclose(ignored[3:] - receiver[3:], 20e-12, atol=1e-16)
+    with pytest.raises(MeasureError):
+        loop.receiver_delays([delay], delay, 20e-12, step_time)
