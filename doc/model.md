@@ -71,7 +71,7 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 
 A preset start writes the preset registers on a clock of the model's own, raises en and places fb so that the error at the first decision has the requested value. The first decision is the second ref edge after en, and the codes start to move at the third. Without +band the run is a cold start from en.
 
-- **step** prints `cycle N error_ps E early D code C` for N from 0, then `DONE`. The error and early belong to the decision at ref edge N, and the code is the one that rioma_ctrl put on the banks at that edge. The step is applied right after the decision of cycle 0, so it first shows at cycle 1. The loop bench runs it as `vvp -n build/model/rioma_model.vvp +mode=step +table=FILE +band=B +level=L +beta=Bt +alpha=A +phase_ps=E +step_ps=20 +cycles=10 +f_ref_hz=F +detector_offset_ps=X +divider_delay_ps=D`.
+- **step** prints `cycle N error_ps E early D code C` for N from 0, then `DONE`. The error and early belong to the decision at ref edge N, and the code is the one that rioma_ctrl put on the banks at that edge. The step is applied right after the decision of cycle 0, so it first shows at cycle 1. The loop bench runs it as `vvp -n build/model/rioma_model.vvp +mode=step +table=FILE +band=B +level=L +beta=Bt +alpha=A +phase_ps=E +step_ps=20 +cycles=N +f_ref_hz=F +detector_offset_ps=X +divider_delay_ps=D`, once for 20 cycles from the planned start, which sets how many transistor cycles it runs (ten, or more where the predicted recovery is slower), and once from the transistors' own first error for those cycles.
 - **track** settles, records the phase error and the output phase (DCO edge minus board edge) and prints their mean, rms and peak to peak, with the gains in force.
 - A tracking or transfer run fails when any recorded cycle is out of lock (out of the preset state for a preset start).
 - **transfer** settles, then applies each tone in turn and records the output phase.
@@ -96,11 +96,11 @@ At its corner the bench runs:
    - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
    - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
    - lock_us, the time from en to rioma_ctrl's lock flag, the longer of two cold starts: a plain one, and one whose integrator is moved 3 LSB after the trim, as if the trim had restored a code that far off.
-4. rj_ps from the noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise), and rj_agree_pct = 100 |rj_sv - rj| / rj.
+4. The noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise). rj_ps is its device noise alone. rj_with_quantization_ps adds the ΣΔ's rounding and the decisions' quantization, and rj_agree_pct = 100 |rj_sv - rj_with_quantization| / rj_with_quantization.
 
 Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
 
-rj_sv_ps and rj_ps differ mainly because the model's output phase holds the loop's own quantization: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. The budget has neither. The budget also takes the detector's gain as 0.8/σ, which holds for Gaussian jitter, while the fitted gain of the model is lower (see Results).
+The model's output phase holds the loop's own quantization beside the device noise: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. rj_ps, the random jitter row, leaves both out, so rj_sv_ps is compared with the budget that carries them (see the note Phase noise and random jitter, under Quantization of the loop). The budget takes the detector's gain as 0.8/σ, which holds for Gaussian jitter, while the fitted gain of the model is lower (see Results).
 
 The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
 
@@ -108,37 +108,44 @@ Every scenario of the bench starts cold from en, so the band, the level and the 
 
 ## Results
 
-Every figure here comes from the model, with the DCO table and the block figures of one `signoff sim signoff/rioma.toml model --corner tt` run on the schematic (22 table points, 0.349 MHz a LSB at band 8 level 78.7; detector offset -0.44 ps, noise 0.27 ps, hysteresis 3.12 ps and aperture 0.5 ps; receiver jitter 0.19 ps; divider delay 744 ps and jitter 0.16 ps; DCO white FM 22 fs over 10 ns with a 36 kHz flicker corner). The random jitter figures are estimates from device noise.
+Every figure here comes from the model, with the DCO table and the block figures that the model bench measured at the same corner (schematic blocks with the extracted front end). Runs: `signoff sim signoff/rioma.toml model --corner ...` of commit 58b7019. Random jitter figures are estimates from device noise, and the model's own jitter also holds the loop's quantization.
 
-That bench run fails at tt. The loop locks, but it does not stay locked in the tracking gear: with the noise switched off after lock at 97.5 MHz every one of the 32 768 recorded cycles was out of lock, and in hand runs with the noise on it lost lock within 8000 cycles at all three reference frequencies. The cause is the detector's hysteresis (doc/failures/model-detector-aperture.md). The bench's cold starts, before it stopped, locked in:
-
-| f_ref (MHz) | lock_us | lock_us, integrator moved 3 LSB after the trim |
-|---|---|---|
-| 97.5 | 22.19 | 15.62 |
-| 100 | 24.15 | 16.47 |
-| 102.5 | 20.97 | 18.47 |
-
-so lock from en also misses the specification's 20 µs, against 12.2 to 13.5 µs without the hysteresis. The slow and fast corners' runs fail the same way. At slow (hysteresis 3.0 ps) the loop locked in 17.26 µs at 97.5 MHz before the bench stopped. At fast (hysteresis 2.88 ps) it locked in 16.64, 14.87 and 14.51 µs at the three frequencies, and in 20.58 µs at 97.5 MHz with the integrator moved.
-
-To see the rest of the loop, we ran the bench's own scenarios on the same table and blocks with the hysteresis set to 0. These are diagnostic figures, not the design's.
-
-| f_ref (MHz) | 97.5 | 100 | 102.5 |
+| f_ref (MHz) at tt | 97.5 | 100 | 102.5 |
 |---|---|---|---|
-| lock_us, the longer of the two cold starts | 13.02 | 12.64 | 13.47 |
 | band, level in tracking | 10, 113.85 | 8, 78.72 | 5, 161.98 |
-| β (LSB) | 0.0474 | 0.0455 | 0.0423 |
-| sigma_ps | 0.413 | 0.410 | 0.467 |
-| dj_pp_ps (noise off after lock) | 1.090 | 1.129 | 2.008 |
-| bw_mhz (fitted loop) | 1.242 | 1.302 | 0.968 |
-| peaking_db (fitted loop) | 0.382 | 0.375 | 0.488 |
-| detector gain, fitted against 0.8/σ (a ps) | 1.34 against 1.93 | 1.39 against 1.94 | 1.02 against 1.71 |
-| rj_sv_ps | 0.326 | 0.322 | 0.392 |
-| rj_sv_noiseless_ps | 0.294 | 0.288 | 0.481 |
-| rj_ps (budget) | 0.101 | 0.101 | 0.099 |
+| β (LSB) | 0.0565 | 0.0542 | 0.0504 |
+| lock_us, the longer of the two cold starts | 13.02 | 12.64 | 12.22 |
+| sigma_ps | 0.417 | 0.416 | 0.474 |
+| dj_pp_ps (noise off after lock) | 1.107 | 1.132 | 2.059 |
+| bw_mhz, peaking_db (fitted loop) | 1.396, 0.348 | 1.414, 0.353 | 1.085, 0.444 |
+| detector gain, fitted against 0.8/σ (a ps) | 1.25 against 1.91 | 1.26 against 1.92 | 0.95 against 1.68 |
+| rj_ps (budget, device noise) | 0.117 | 0.116 | 0.113 |
+| budget's ΣΔ and decision terms | 0.315, 0.095 | 0.323, 0.094 | 0.345, 0.098 |
+| rj_with_quantization_ps | 0.349 | 0.356 | 0.376 |
+| rj_sv_ps (model) | 0.334 | 0.330 | 0.401 |
+| rj_sv_noiseless_ps | 0.296 | 0.289 | 0.505 |
+| rj_agree_pct | 4.3 | 7.4 | 6.6 |
 
-- At 102.5 MHz the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.0 ps and lowers the detector's gain, so the bandwidth falls below the specification's 1 MHz.
-- The fitted detector gain is 28 to 40 % below 0.8/σ at every frequency, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
-- rj_sv_ps is three to four times rj_ps, and most of it is the sigma-delta's quantization that the noiseless run also shows. The budget holds neither that nor the detector's binary decisions, so the agreement row cannot be met until it does.
+The worst figures at each corner:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock_us | 13.02 | 15.27 | 12.75 |
+| bw_mhz, least and most | 1.085, 1.414 | 1.022, 1.127 | 1.507, 2.290 |
+| peaking_db | 0.444 | 0.462 | 0.338 |
+| rj_ps | 0.117 | 0.161 | 0.089 |
+| rj_with_quantization_ps | 0.376 | 0.333 | 0.423 |
+| rj_sv_ps | 0.401 | 0.316 | 0.408 |
+| rj_agree_pct, limit 20 | 7.4 | 9.3 | 6.7 |
+| dj_pp_ps | 2.059 | 1.150 | 1.984 |
+| sigma_ps | 0.474 | 0.468 | 0.455 |
+| bench CPU minutes | 12.6 | 11.7 | 15.6 |
+
+- At 102.5 MHz and tt the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.06 ps and lowers the detector's gain, and the bandwidth comes out at 1.085 MHz.
+- The fitted detector gain is 34 to 43 % below 0.8/σ at tt, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
+- Near a whole code the noiseless run's ΣΔ pattern moves power below 5 MHz (0.22 ps from 1 to 5 MHz at 102.5 MHz and tt), while the runs with noise spread it. The budget's white ΣΔ term follows the runs with noise.
+
+### Noiseless runs on the dco bench's table
 
 These runs use the tt table of the dco bench (tests/cases/dco_table_tt.csv) with every noise source off, a detector offset of 0 and a divider delay of 100 ps. The start is the band and level that the bench picks for each reference frequency, and β · LSB time is 0.05 ps.
 

@@ -41,6 +41,12 @@ Loop:
 - Past half the reference frequency (the last 1.25 MHz of the band at 97.5 MHz) the sampled loop's transfer is taken as its mirror image.
 - The tracking gear is β·t_LSB = 0.05 ps with α = β/256. σ at the detector is the ΣΔ dither's 0.36 ps with every random source above added in quadrature.
 
+Quantization of the loop:
+
+- The first-order ΣΔ rounds the fine level to a whole code every reference cycle. Its rounding error e is spread over one LSB (variance 1/12 LSB²), and the phase that the DCO accumulates carries t_LSB·e. We take it as white at the reference rate, 2·t_LSB²/(12·f_ref) one-sided, and it reaches the output through 1/(1 + G) like the DCO's own noise.
+- A bang-bang decision is the linear gain K times the detector's input plus a quantization noise. Under Gaussian jitter that noise has a variance of 1 - 2/π in decisions squared and is uncorrelated with the input (Bussgang), which is (π/2 - 1)·σ² referred to the input. It is white at the reference rate and reaches the output through G/(1 + G) like the receiver.
+- Neither term is device noise. rj_ps, the estimate of random jitter that the specification's row holds, is device noise alone. The budget gives the two quantization terms apart, and their sum with the device noise (rj_with_quantization_ps) is what the model's time-domain jitter is compared with, because the model's output phase holds all three.
+
 ## Checks of the method
 
 | check | result |
@@ -114,10 +120,20 @@ The model bench calls the characterisation at its own operating point near 3.2 G
 
 At fast the receiver's deck takes about 100 s of that, because every operating point of its bisection needs gmin and source stepping there.
 
+The bench also compares the model's time-domain jitter (rj_sv_ps) with the budget's device noise and quantization together. Runs of commit 58b7019 at each corner (model, on block figures from the schematic blocks and the extracted front end), each figure at the reference frequency with the worst agreement:
+
+| corner, f_ref (MHz) | rj_ps | ΣΔ term | decision term | rj_with_quantization_ps | rj_sv_ps | agreement (%) |
+|---|---|---|---|---|---|---|
+| tt, 100 | 0.116 | 0.323 | 0.094 | 0.356 | 0.330 | 7.4 |
+| slow, 100 | 0.161 | 0.260 | 0.113 | 0.326 | 0.295 | 9.3 |
+| fast, 97.5 | 0.088 | 0.395 | 0.092 | 0.415 | 0.388 | 6.7 |
+
+The specification's limit on the agreement is 20 %. The quantization terms carry most of the power, so the comparison checks the device noise only coarsely. At tt and 100 MHz the model's device noise could be about 2.3 times the budget's before the two part by 20 %.
+
 ## What the estimate leaves out
 
 - Noise that modulates the varactors' wells (driver noise, supply) changes the tank's capacitance. A held tank sees only the current this noise drives through the varactors, not the frequency modulation.
 - .noise gives each device's density without its sign, so the noise near DC is weighted by the ISF's mean and the cycle's mean density, not by the mean of their product.
 - The sense amplifier's own noise is not in the detector figure, and the divider's figure is a bound.
-- The ΣΔ dither and the bang-bang limit cycle are deterministic and belong to the model's limit-cycle figure, not to this budget.
+- The ΣΔ dither and the bang-bang decisions are left out of the random jitter estimate. The budget's quantization terms take them as white noise, which holds when the device noise dithers them. With the noise switched off, the ΣΔ's pattern near a whole code moves part of its power below 5 MHz, and the limit cycle is a deterministic figure of the model.
 - No crossing corner (slow and cold, fast and hot at 1.71 V) was run.

@@ -23,3 +23,5 @@ At slow we took the suspects apart on the settling run's waveforms and in varian
 None of these explains more than a few ps. The bbpd bench alternates lead and lag on every cycle, while in the loop the decisions come in runs of three to seven equal ones, so we also ran the bench's own sources at slow with a constant lead. fb leading by 6.9 ps at the pins gave early on all seven cycles and fb lagging by 13.1 ps gave late on all seven, so in the bench's setting the point lies after -6.9 ps and runs of equal decisions do not move it. With the same sources but 155 ps data ramps, close to the divider's 124 ps from 10 to 90 %, fb leading by 13.6 ps and by 20.6 ps both gave late on every cycle, so in the bench's setting the slower data edges move the point past -20.6 ps. The detector's data path is therefore very sensitive to the fb edge rate, which its bench does not exercise. In the settling run the same change of edge rate moved the point by only 2.5 ps, so which other difference between the two settings holds it near -17 ps is still open.
 
 **Fix.** Every phase figure of the loop bench is now judged against the decision point measured at the corner: the lock band is centred on it, and early must match the side of it on which each error falls wherever the error lies outside the aperture. The model's detector offset is set from it. The offset itself stays in the design, and the detector's bench does not yet reproduce it.
+
+**Later.** The settling run now drives copies of the divider's own fb and fbb drivers instead of ideal bridges, with their events trimmed so that the fbb skew is the held run's. Its decision point moved to -7.30 ps at tt and -23.08 ps at slow, where the ten transistor cycles' own decisions place it (doc/failures/loop-slow-step-recovery.md). The drivers' output impedance and edge shape, which the bridges lacked, account for the 5.4 ps between the settling run and the transistor cycles at slow. Why the detector's own bench, with 30 ps edges behind 300 Ω, sees about -1 ps is still open.
