@@ -33,18 +33,21 @@
 
 ## Results
 
-Loop bench, schematic blocks with the extracted front end, runs of commit 8f22da2 (`signoff sim signoff/rioma.toml loop --corner ...`).
+Loop bench, schematic blocks with the extracted front end, runs of commit 82c1e7b (`signoff sim signoff/rioma.toml loop --corner ...`), which holds the output buffer with its low-threshold first stage.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| transistor cycles run | 10 | 12 | 10 |
-| settling run's decision point (ps) | -7.30 | -23.08 | +1.75 |
-| receiver drift over the judged cycles (ps) | 0.98 | 9.05 | -2.99 |
-| preset error (LSB) | 0.00 | 0.04 | 0.02 |
-| settling time, transistors and model (ns) | 51.6, 53.5 | 73.7, 77.6 | 44.8, 44.4 |
-| settle error (%), limit 20 | 3.6 | 5.3 | 0.8 |
-| step bandwidth, transistors and model (MHz) | 8.48, 8.54 | 5.93, 6.07 | 10.32, 10.36 |
-| bandwidth error (%), limit 20 | 0.6 | 2.4 | 0.4 |
-| bench CPU minutes | 12.4 | 9.8 | 15.7 |
+| preset band and level | 7, 168.59 | 3, 191.90 | 11, 158.83 |
+| transistor cycles run | 10 | 11 | 10 |
+| settling run's decision point (ps) | -7.39 | -23.04 | +2.16 |
+| receiver drift over the judged cycles (ps) | 0.98 | 9.03 | -2.99 |
+| preset error (LSB) | 0.02 | -0.01 | 0.02 |
+| settling time, transistors and model (ns) | 53.2, 54.8 | 63.8, 69.6 | 45.2, 44.8 |
+| settle error (%), limit 20 | 3.1 | 9.0 | 0.8 |
+| step bandwidth, transistors and model (MHz) | 8.56, 8.62 | 6.59, 6.75 | 10.30, 10.33 |
+| bandwidth error (%), limit 20 | 0.7 | 2.5 | 0.3 |
+| bench CPU minutes | 12.2 | 10.7 | 13.8 |
+
+The runs of commit 8f22da2, before the buffer changed, gave 3.6 and 0.6 % at tt, 5.3 and 2.4 % at slow (band 4, 12 cycles) and 0.8 and 0.4 % at fast. At fast the model's largest difference from the transistors is 11.4 ps, in the two cycles after the recovery: the receiver's delay shrank by 2.99 ps, so the transistors' detector turned one cycle before the model's. Neither figure reaches those cycles.
 
 The bench's CPU minutes were taken with seven or more simulations sharing the eight cores, and the same decks at tt took 8.4 minutes in one run and 12.4 in another, so they do not show the change. Counted in simulated time, the held run is 10 ns shorter at every corner (about 25 s of CPU), the settling runs with the calibration 4 periods shorter (about 5 s), and the transistor run at slow 20 ns longer (about 42 s), about 48 s less over the three corners than in the CI run of f747060.
