@@ -128,7 +128,7 @@ The bench also compares the model's time-domain jitter (rj_sv_ps) with the budge
 | slow, 100 | 0.161 | 0.260 | 0.113 | 0.326 | 0.295 | 9.3 |
 | fast, 97.5 | 0.088 | 0.395 | 0.092 | 0.415 | 0.388 | 6.7 |
 
-The specification's limit on the agreement is 20 %. The quantization terms carry most of the power, so the comparison checks the device noise only coarsely. At tt and 100 MHz the model's device noise could be about 2.3 times the budget's before the two part by 20 %.
+Runs of commit 82c1e7b, after the output buffer changed, gave 7.7 % at tt and 5.6 % at fast, and none at slow, where the model did not lock at 102.5 MHz. The specification's limit on the agreement is 20 %. The quantization terms carry most of the power, so the comparison checks the device noise only coarsely. At tt and 100 MHz the model's device noise could be about 2.3 times the budget's before the two part by 20 %.
 
 ## What the estimate leaves out
 
