@@ -72,6 +72,8 @@ module rioma_sequencer
   logic count_fast;
   logic count_slow;
   logic walk_blocked;
+  logic walk_reversed;
+  logic band_kept;                           // acquisition ends in this band, on to the trim
   logic [3:0] search_band;
   logic ladder_halves;                       // registered, beta holds for a whole step
   logic ladder_late;                         // last two steps of the ladder
@@ -127,6 +129,13 @@ module rioma_sequencer
                      && code_mean < (band == 4'd0 ? 8'(END_MARGIN) : 8'(128 - WALK_MARGIN));
   assign walk_blocked = walk_up && (band == 4'd15 || last_walk == WALK_DOWN)
                         || walk_down && (band == 4'd0 || last_walk == WALK_UP);
+  // A band step above about 160 LSB leaves targets where both neighbours call for a walk,
+  // so a walk back is refused and the present band kept while the count is good and the
+  // mean code stays END_MARGIN off both rails. Only a reversal at a rail is a failure.
+  assign walk_reversed = walk_up && last_walk == WALK_DOWN || walk_down && last_walk == WALK_UP;
+  assign band_kept = band_fixed || !walk_up && !walk_down
+                     || walk_reversed && !count_fast && !count_slow
+                        && code_mean >= 8'(END_MARGIN) && code_mean <= 8'(255 - END_MARGIN);
 
   // Tracking walks when the integrator comes within TRACK_MARGIN of a rail, which a locked
   // die reaches when it drifts over temperature. The end bands block it, and so does a walk
@@ -253,7 +262,7 @@ module rioma_sequencer
           else code_sum <= code_sum + 15'(bank_code);
           if (cycle == 9'(ACQUIRE_CYCLES - 1)) begin
             cycle <= 9'd0;
-            if (band_fixed || !walk_up && !walk_down) begin
+            if (band_kept) begin
               state <= STATE_TRIM_WAIT;
             end else if (walk_blocked && !end_retried
                          && (walk_up ? band == 4'd15 : band == 4'd0)) begin
@@ -402,7 +411,7 @@ module rioma_sequencer
             {alpha, beta, gamma, delta} <= gains(PULL_IN_ALPHA, PULL_IN_BETA);
           else if (cycle == 9'(PULL_IN_CYCLES))
             {alpha, beta, gamma, delta} <= gains(ACQUIRE_ALPHA, ACQUIRE_BETA);
-          else if (cycle == 9'(ACQUIRE_CYCLES - 1) && (band_fixed || !walk_up && !walk_down))
+          else if (cycle == 9'(ACQUIRE_CYCLES - 1) && band_kept)
             {alpha, beta, gamma, delta} <= '0;
         STATE_TRIM_END:
           if (cycle == 9'(TRIM_END_CYCLES - 1))
