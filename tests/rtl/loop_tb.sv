@@ -12,6 +12,7 @@ module loop_tb;
   localparam real NOISE_S = 0.4e-12;
   localparam real DRIFT_S = 2.0e-3;
   localparam int DRIFT_GEAR = 64;            // tracking gear of the drift case, times TRIM
+  localparam real ZONE_PHASE_S = 4.6e-9;     // reference phase as the dead-zone case acquires
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -294,6 +295,37 @@ module loop_tb;
                                           lock_s * 1.0e6, band, cal_fail));
   endtask
 
+  // The short slow table has a band step of about 160 LSB between bands 1 and 2, so at
+  // 102.5 MHz the target lies near code 207 of band 1 and code 45 of band 2. The reference
+  // phase is set near half a period as acquisition starts, which gives the longest pull-in.
+  // The integrator then spends part of the mean's window at the upper rail of band 1 and
+  // limit-cycles low in band 2, so both bands call for a walk to the other.
+  task automatic dead_zone();
+    string name = "target between bands 1 and 2 at slow, 102.5 MHz";
+    real lock_s;
+    real worst_s;
+    bit held;
+    start("slow_short", 102.5e6);
+    wait (controller.state == STATE_ACQUIRE);
+    @(negedge ref_clk);
+    plant.step_reference(plant.phase_error_s - ZONE_PHASE_S);
+    wait_lock(LOCK_LIMIT_S + 2.0e-6, lock_s);
+    $display("INFO %s: lock %0.2f us, band %0d, held code %0d, cal_fail %b, %s", name,
+             lock_s * 1.0e6, band, controller.sequencer.held_code, cal_fail, phases());
+    hold(512, worst_s, held);
+    check({name, ", one walk, then the trim"}, state_cycles[STATE_ACQUIRE] == 2 * ACQUIRE_CYCLES
+          && state_cycles[STATE_TRIM_COUNT] > 0,
+          $sformatf("%0d cycles in acquisition, %0d counting the trim", state_cycles[STATE_ACQUIRE],
+                    state_cycles[STATE_TRIM_COUNT]));
+    check({name, ", locks within 20 us without cal_fail"}, lock_s > 0.0
+          && lock_s <= LOCK_LIMIT_S && cal_fail === 1'b0,
+          $sformatf("lock at %0.2f us, state %0d, band %0d, cal_fail %b", lock_s * 1.0e6,
+                    controller.state, band, cal_fail));
+    check({name, ", phase error within 20 ps after lock"}, lock_s > 0.0 && held
+          && worst_s <= PHASE_LIMIT_S,
+          $sformatf("worst %0.2f ps, lock held %b", worst_s * 1.0e12, held));
+  endtask
+
   task automatic reference_step();
     string name = "reference step 97.5 to 102.5 MHz";
     real lock_s;
@@ -557,6 +589,7 @@ module loop_tb;
       end_band(4'd0, 8'd25);
       end_band(4'd0, 8'd15);
     end
+    if (wanted("zone")) dead_zone();
     if (wanted("step")) reference_step();
     if (wanted("error")) frequency_error();
     if (wanted("trim")) trim_at_220();
