@@ -310,8 +310,9 @@ module loop_tb;
     @(negedge ref_clk);
     plant.step_reference(plant.phase_error_s - ZONE_PHASE_S);
     wait_lock(LOCK_LIMIT_S + 2.0e-6, lock_s);
-    $display("INFO %s: lock %0.2f us, band %0d, held code %0d, cal_fail %b, %s", name,
-             lock_s * 1.0e6, band, controller.sequencer.held_code, cal_fail, phases());
+    $display({"INFO %s: lock %0.2f us, band %0d, held code %0d, trim count %0d, trim end %0.2f ps, ",
+              "cal_fail %b, %s"}, name, lock_s * 1.0e6, band, controller.sequencer.held_code,
+             controller.trim_count, trim_end_error_s * 1.0e12, cal_fail, phases());
     hold(512, worst_s, held);
     check({name, ", one walk, then the trim"}, state_cycles[STATE_ACQUIRE] == 2 * ACQUIRE_CYCLES
           && state_cycles[STATE_TRIM_COUNT] > 0,

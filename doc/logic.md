@@ -59,6 +59,8 @@ The search runs with the fine code at 72 (SEARCH_CODE). The band it keeps is the
 
 At the end of acquisition the band walks by one if the mean bank code of its last 128 cycles lies more than 80 LSB from mid-scale, or if the count of the last 64 acquisition cycles is more than 2 edges from 128. The mean and the count catch a target outside the fine range, where the loop keeps slipping cycles and the integrator can end anywhere. In band 0 and band 15 the mean code walks off only within 8 LSB of its rail (below 8 or above 247), because a target at code 230 of band 15 can still be reached there. A pull-in of more than about 100 LSB from mid-scale can hold the integrator at a rail for most of the 250 cycles (at code 15 of band 0 the mean was code 1). A walk off an end band is therefore taken only when a second acquisition, which starts where the first ended, also calls for it. A walk loads the integrator with mid-scale and acquisition starts again.
 
+A walk that would reverse the previous one is not taken. When the count is good and the mean code lies at least 8 LSB from both rails (8 to 247), the present band is kept and the trim follows. Near a band step of 160 LSB a target can lie more than 80 LSB from mid-scale in both neighbouring bands, and the pull-in's time at a rail or the acquisition gear's limit cycle then moves the mean past the walk threshold in each. The model's short table at slow has a step of about 159 LSB between bands 1 and 2, and at 102.5 MHz the target lies near code 207 of band 1 and code 45 of band 2. A code kept near a rail is moved later by the band walk in tracking.
+
 ### Band walk in tracking
 
 A band holds about 93 MHz of fine range at tt, and the DCO moves by about 130 MHz from -40 to 125 °C, so a locked die must be able to change band without a restart. In tracking, when the integer part of the integrator is below 32 or above 223, the band steps by one toward relief (up when the code is high). The integrator is loaded with the present code shifted against the walk by the band step in LSB, and the loop goes through REACQUIRE and the ladder to TRACK without the search or the trim. Lock drops during the walk and returns through the usual two windows.
@@ -102,7 +104,7 @@ The count is what catches a loop that follows a reference it cannot reach. Loss 
 
 ### Calibration failure
 
-cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one, a rail in tracking before lock where no walk is allowed, or 4096 cycles without lock. The timeout runs only from SETTLE to TRACK. It starts again at every lock and at a restart of the search, it stops under a code override, and it never runs in PRESET or IDLE. The loop is then held at its present codes, lock stays low, and only en low clears it.
+cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one with the mean code within 8 LSB of a rail or a count more than 2 edges from 128 (a target between two bands, which the specification's 20 % band overlap rules out), a rail in tracking before lock where no walk is allowed, or 4096 cycles without lock. The timeout runs only from SETTLE to TRACK. It starts again at every lock and at a restart of the search, it stops under a code override, and it never runs in PRESET or IDLE. The loop is then held at its present codes, lock stays low, and only en low clears it.
 
 ## Registers
 
@@ -141,7 +143,7 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The results below come from that run with TRIM at its reset value of 200 (model with schematic DCO tables). The whole bench took 99 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The results below come from that run with TRIM at its reset value of 200 (model with schematic DCO tables). The whole bench took 99 s of CPU.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
@@ -164,6 +166,7 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 | target at code 230 of band 15 (91.63 MHz) | tt | 14.16 | 15 | | | pass |
 | target at code 25 of band 0 (110.89 MHz) | tt | 11.29 | 0 | | | pass |
 | target at code 15 of band 0 (111.03 MHz) | tt | 13.53 | 0 | | | pass, two acquisitions |
+| target between bands 1 and 2 at slow, 102.5 MHz | slow, short table | 15.14 | 2 | 103 | -0.2 | pass, one walk, the walk back refused |
 | reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
 | trim from a locked code of 220 | tt | 9.90 | 7 | 68 (67.7 expected) | -0.7 | pass |
@@ -197,6 +200,7 @@ The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as
 - Drift in tracking. The band walks near a rail with the integrator shifted by the estimated band step. Case: slow drift from -40 to 125 C (loop_tb). It failed before, with two search restarts and windows of up to 263 edges.
 - The latency of TRIM_END. The RTL was right and this note was not. Cases: trim at n = 51 and n = 99 with the crossing at 0.2 and 0.8 of a slip step (ctrl_tb), where the model locks at the held code. The 32 LSB cycles end at -0.3 and +0.3 slip steps and the trim within 0.4 ps. They pass on the RTL before and after.
 - Search at code 72. Walks in acquisition fell from eight of the fifteen cold starts to two, and the slowest lock from 16.04 to 16.01 µs. The start point checks of ctrl_tb expect code 72.
+- Walk back between two bands. Case: target between bands 1 and 2 at slow, 102.5 MHz (loop_tb). It raised cal_fail before, after a walk to band 2 and a call to walk back (doc/failures/rtl-walk-dead-zone.md).
 - End bands. Cases: target at code 230 of band 15, target at code 25 of band 0, target at code 15 of band 0 (loop_tb). All three raised cal_fail before, and the last one also with the 8 LSB rule alone.
 - Level clamp. Cases: pull-in level clamps at 255 and at 0 (units_tb). The RTL already clamped, and they pass before and after.
 - Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
