@@ -208,6 +208,11 @@ The logic departed from the plan in five places (a pull-in gear at the start of 
      - minor
      - The model bench gave 0.95 MHz at 102.5 MHz and tt, where the level sits within 0.02 LSB of a whole code and the ΣΔ's long pattern lowers the detector's gain. TRIM was raised from 168 to 200 (β·LSB time 0.06 ps), which gave 1.08 to 1.51 MHz and at most 0.45 dB at tt.
      - bandwidth and peaking rows (model bench at every corner and reference frequency).
+   * - LR-11
+     - With a band step near or above 160 LSB (slow), a target can lie more than 80 LSB from mid-scale in both neighbouring bands. The walk back then raised cal_fail, and the model bench at slow did not lock at 102.5 MHz although both bands reach the target.
+     - serious
+     - A walk back in acquisition is refused and the present band kept for the trim while the count is good and the mean code lies at least 8 LSB from both rails. A walk back at a rail still raises cal_fail.
+     - Logic bench case of a target between bands 1 and 2 at slow, 102.5 MHz, which raised cal_fail before the fix.
 
 Changes to the plan
 -------------------

@@ -143,44 +143,44 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The results below come from that run with TRIM at its reset value of 200 (model with schematic DCO tables). The whole bench took 99 s of CPU.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The results below come from that run with TRIM at its reset value of 200 (model with schematic DCO tables). The four logic benches took 66 s of CPU together in `python3 benches/rtl.py`.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
-| cold start, 97.5 MHz | tt | 12.93 | 9 | 69 | -2.3 | pass |
-| cold start, 100 MHz | tt | 12.59 | 7 | 69 | 11.0 | pass |
-| cold start, 102.5 MHz | tt | 12.26 | 5 | 68 | 5.5 | pass |
-| cold start, 97.5 MHz | slow | 15.79 | 6 | 95 | -10.7 | pass |
-| cold start, 100 MHz | slow | 12.77 | 3 | 90 | 0.6 | pass |
-| cold start, 102.5 MHz | slow | 15.01 | 2 | 95 | -6.1 | pass |
-| cold start, 97.5 MHz | fast | 12.75 | 14 | 61 | 0.9 | pass |
-| cold start, 100 MHz | fast | 12.38 | 11 | 58 | 1.5 | pass |
-| cold start, 102.5 MHz | fast | 12.01 | 9 | 55 | -6.0 | pass |
-| cold start, 97.5 MHz | cold | 12.83 | 11 | 64 | -1.0 | pass |
-| cold start, 100 MHz | cold | 12.46 | 9 | 62 | 7.5 | pass |
-| cold start, 102.5 MHz | cold | 12.10 | 7 | 60 | 1.3 | pass |
-| cold start, 97.5 MHz | hot | 13.08 | 7 | 77 | -5.4 | pass |
-| cold start, 100 MHz | hot | 12.74 | 5 | 76 | 1.3 | pass |
-| cold start, 102.5 MHz | hot | 12.35 | 2 | 72 | 0.2 | pass |
-| target above band 0 at fine 0 (114.56 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
-| target at code 230 of band 15 (91.63 MHz) | tt | 14.16 | 15 | | | pass |
-| target at code 25 of band 0 (110.89 MHz) | tt | 11.29 | 0 | | | pass |
-| target at code 15 of band 0 (111.03 MHz) | tt | 13.53 | 0 | | | pass, two acquisitions |
+| cold start, 97.5 MHz | tt | 12.98 | 10 | 71 | 4.7 | pass |
+| cold start, 100 MHz | tt | 12.60 | 7 | 69 | 1.7 | pass |
+| cold start, 102.5 MHz | tt | 12.24 | 5 | 67 | 0.3 | pass |
+| cold start, 97.5 MHz | slow | 13.11 | 5 | 90 | -1.4 | pass |
+| cold start, 100 MHz | slow | 12.75 | 3 | 88 | -5.9 | pass |
+| cold start, 102.5 MHz | slow | 12.45 | 1 | 90 | -0.1 | pass |
+| cold start, 97.5 MHz | fast | 12.75 | 14 | 60 | -0.3 | pass |
+| cold start, 100 MHz | fast | 12.40 | 12 | 59 | -0.8 | pass |
+| cold start, 102.5 MHz | fast | 12.05 | 9 | 56 | -2.3 | pass |
+| cold start, 97.5 MHz | cold | 12.81 | 11 | 64 | -2.1 | pass |
+| cold start, 100 MHz | cold | 12.43 | 8 | 60 | -7.8 | pass |
+| cold start, 102.5 MHz | cold | 12.10 | 7 | 59 | 4.7 | pass |
+| cold start, 97.5 MHz | hot | 13.08 | 7 | 77 | -6.1 | pass |
+| cold start, 100 MHz | hot | 12.73 | 5 | 75 | 1.6 | pass |
+| cold start, 102.5 MHz | hot | 12.35 | 2 | 72 | -0.3 | pass |
+| target above band 0 at fine 0 (114.40 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
+| target at code 230 of band 15 (91.52 MHz) | tt | 14.13 | 15 | | | pass |
+| target at code 25 of band 0 (110.74 MHz) | tt | 11.31 | 0 | | | pass |
+| target at code 15 of band 0 (110.87 MHz) | tt | 13.55 | 0 | | | pass, two acquisitions |
 | target between bands 1 and 2 at slow, 102.5 MHz | slow, short table | 15.14 | 2 | 103 | -0.2 | pass, one walk, the walk back refused |
-| reference step 97.5 to 102.5 MHz | tt | 12.41 after the step | | | | pass |
+| reference step 97.5 to 102.5 MHz | tt | 12.44 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
-| trim from a locked code of 220 | tt | 9.90 | 7 | 68 (67.7 expected) | -0.7 | pass |
-| en low with ref stopped, then released | tt | 12.58 after release | | | | pass |
-| 20 ps reference step after lock | tt | 4.08 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
-| 0.2 LSB DCO step after lock | cold | 4.14 after the step | 9 | | | pass, no search, every window within 256 ± 1 edges |
-| slow drift from -40 to 125 °C | cold, hot | 14.88, then within 7.45 of each walk | 9 to 5 | | | pass, four walks, no search, every window within 256 ± 1 edges |
-| drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.48 | | | | fail, listed miss |
+| trim from a locked code of 220 | tt | 9.91 | 7 | 68 (67.7 expected) | 0.3 | pass |
+| en low with ref stopped, then released | tt | 12.61 after release | | | | pass |
+| 20 ps reference step after lock | tt | 4.12 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
+| 0.2 LSB DCO step after lock | cold | 4.15 after the step | 8 | | | pass, no search, every window within 256 ± 1 edges |
+| slow drift from -40 to 125 °C | cold, hot | 11.04, then within 4.89 of each walk | 5 at the end | | | pass, four walks, no search, every window within 256 ± 1 edges |
+| drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.49 | | | | fail, listed miss |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 137 to 219 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. Two of the fifteen cold starts walk once in acquisition (slow at 97.5 and 102.5 MHz). The slowest, slow at 97.5 MHz, locks in 15.79 µs against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 141 to 208 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. None of the fifteen cold starts walks in acquisition. The slowest, slow at 97.5 MHz, locks in 13.11 µs, and the case between bands 1 and 2, which walks once, in 15.14 µs, against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
 
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
-The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift.
+The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift (129.8 MHz a blend in this run).
 
 ### Listed misses
 
@@ -206,4 +206,4 @@ The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as
 - Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
 - The move rule of the lock windows is kept and described above as the looser one.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 7192 generic cells, against 6170 before these fixes. No liberty mapping or timing is part of it.
+`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 7234 generic cells, against 6170 before these fixes. No liberty mapping or timing is part of it.
