@@ -13,3 +13,5 @@ Acquisition walks on a mean code more than 80 LSB from mid-scale, and a walk tha
 A walk that would reverse the previous one in acquisition is refused, and the present band is kept for the trim, when the fb count of the acquisition is good and the mean code lies at least 8 LSB from both rails. A reversal with the mean code within 8 LSB of a rail, or with a bad count, still raises cal_fail, because then the target falls between the two bands. A code left near a rail is moved later by the tracking walk.
 
 The logic bench case "target between bands 1 and 2 at slow, 102.5 MHz" (loop_tb, the model bench's short slow table in tests/cases/dco_table_slow_short.csv, reference phase set to 4.6 ns as acquisition starts) raised cal_fail before the fix. With it the loop walks once to band 2, keeps it and locks in 15.14 µs with the held code at 45.
+
+The model bench at slow (`signoff sim signoff/rioma.toml model --corner slow`, schematic DCO table) then locked at every reference. The quiet cold starts locked in 12.99, 12.87 and 15.15 µs at 97.5, 100 and 102.5 MHz, the last after the walk to band 2, and the cold starts with noise in 13.05, 12.82 and 12.49 µs.
