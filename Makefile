@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model rx-sizing
+.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model rx-sizing flow
 
 all: build
 
@@ -130,3 +130,9 @@ rx-sizing: setup
 	$(PYTHON) benches/rx_sizing.py table
 	$(PYTHON) benches/rx_sizing_check.py
 	$(PYTHON) benches/rx_sizing_plot.py doc/plots/rx_sizing.png
+
+# FLOW
+# The logic through the kit's stock OpenROAD flow, then the plot of the routed block.
+flow:
+	$(PYTHON) flow/flow.py --out build/flow
+	$(PYTHON) flow/plot_layout.py build/flow doc/plots/logic_layout.png

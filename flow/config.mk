@@ -1,0 +1,26 @@
+export DESIGN_NAME = rioma_ctrl
+export DESIGN_NICKNAME = rioma_ctrl
+export PLATFORM = sky130hd
+
+# SOURCES
+# The package comes first, because slang reads every file in one pass.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(RIOMA_ROOT)/rtl/rioma_pkg.sv $(filter-out $(RIOMA_ROOT)/rtl/rioma_pkg.sv,$(wildcard $(RIOMA_ROOT)/rtl/*.sv))
+export SDC_FILE = $(RIOMA_ROOT)/flow/rioma_ctrl.sdc
+
+# SYNTHESIS
+export SYNTH_ARGS = -flatten -noabc
+
+# CORNERS
+# The flow repairs and reports both corners. Neither library has the specification's exact slow
+# and fast points, so the nearest ones outside the supply range are taken.
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
