@@ -19,7 +19,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+
+# REPAIR AND ROUTING
+# Setup repair works on the worst tenth of the failing endpoints, to bound its run time.
+export TNS_END_PERCENT = 10
+
+# Detailed routing takes the access points that global routing computed, because a second
+# pin access on one thread costs about ten CPU-minutes.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
