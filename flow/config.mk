@@ -24,10 +24,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # Setup repair works on the worst tenth of the failing endpoints, to bound its run time.
 export TNS_END_PERCENT = 10
 
-# Detailed routing takes the access points that global routing computed, because a second
-# pin access on one thread costs about ten CPU-minutes.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
-
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
