@@ -34,6 +34,10 @@ def route_violations(text):
         counts.append(int(match.group(1)))
     if not counts:
         raise ReportError("the route log holds no violation count")
+    # A failed step leaves its log in place, with the counts of the passes that ended.
+    for line in text.splitlines():
+        if line.startswith(("[ERROR", "Error:")):
+            raise ReportError(f"the route log holds an error: {line.strip()}")
     if not re.search(r"Complete detail routing", text):
         raise ReportError("the route log does not reach the end of detailed routing")
     return counts[-1]

@@ -36,6 +36,12 @@ def test_route_log_with_a_garbled_count_fails():
         flow.route_violations(case("flow_route_garbled.log"))
 
 
+def test_route_log_of_a_failed_step_fails():
+    text = case("flow_route.log") + "[ERROR DRT-0218] Guide is not connected to design for net n1.\n"
+    with pytest.raises(flow.ReportError, match="holds an error"):
+        flow.route_violations(text)
+
+
 def test_route_log_without_a_count_fails():
     with pytest.raises(flow.ReportError, match="no violation count"):
         flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
