@@ -106,7 +106,7 @@ def run_flow(work):
     for name in STAGE_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
     flow_home = Path(os.environ["FLOW_HOME"])
-    environment = dict(os.environ, RIOMA_ROOT=str(ROOT), TMPDIR="/tmp", NUM_CORES="2")
+    environment = dict(os.environ, RIOMA_ROOT=str(ROOT), TMPDIR="/tmp", NUM_CORES="4")
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", "finish"]
     with open(work / "flow.log", "w") as log:
@@ -130,7 +130,7 @@ def run_report(work):
                        PATH_REPORT=str(reports / "flow_paths.rpt"),
                        TYPICAL_REPORT=str(reports / "flow_typical.rpt"))
     (reports / "flow_paths.rpt").unlink(missing_ok=True)
-    command = ["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
+    command = ["openroad", "-no_init", "-no_splash", "-threads", "4", "-exit",
                str(ROOT / "flow" / "report.tcl")]
     with open(work / "report.log", "w") as log:
         result = subprocess.run(command, cwd=work, env=environment, stdout=log,

@@ -59,7 +59,7 @@ fb clocks only the two Gray-coded edge counters, and ref samples them through tw
 | SYNTH_ARGS | -flatten -noabc | keeps yosys's parallel-prefix adders, as noted in the logic's failure notes |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.6 | at 60 % global routing stopped on congestion |
 | TNS_END_PERCENT | 10 | setup repair works on the worst tenth of the failing endpoints, to bound its run time |
-| NUM_CORES | 2 | set by flow/flow.py, the most that the flow may take in CI |
+| NUM_CORES | 4 | set by flow/flow.py, so that detailed routing does not set the length of the CI run |
 
 ## Results
 
