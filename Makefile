@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/rioma.toml signoff/rioma_frontend.toml
 export TMPDIR := /tmp
 
-.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model rx-sizing
+.PHONY: all setup build test loop loop-full plots signoff clean dco-tables model-build model rx-sizing flow
 
 all: build
 
@@ -158,3 +158,9 @@ $(CROSSING_DIR)/%.log:
 	@mkdir -p $(dir $@)
 	/usr/bin/time -f "%U %S" -o $(@:.log=.time) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(notdir $*) --samples 0 -j 1 --out $(@:.log=) > $@ 2>&1; echo "rc = $$?" >> $@
 	tail -1 $(@:.log=.time) | awk '{printf "%.0f\n", $$1 + $$2}' > $(@:.log=.cpu)
+
+# FLOW
+# The logic through the kit's stock OpenROAD flow, then the plot of the routed block.
+flow:
+	$(PYTHON) flow/flow.py --out build/flow
+	$(PYTHON) flow/plot_layout.py build/flow doc/plots/logic_layout.png
