@@ -293,7 +293,7 @@ def model_program(tmp_path_factory):
 
 
 def step_arguments(**changes):
-    arguments = {"mode": "step", "table": CASES / "dco_table_tt.csv", "band": 8, "level": 80.58,
+    arguments = {"mode": "step", "table": CASES / "dco_table_tt.csv", "band": 8, "level": 69.24,
                  "beta": 4, "alpha": 0.0625, "phase_ps": 60, "step_ps": 20, "cycles": 10,
                  "f_ref_hz": 100e6, "detector_offset_ps": 0, "divider_delay_ps": 100}
     arguments.update(changes)
@@ -315,7 +315,7 @@ def test_step_mode_prints_ten_cycles_of_the_step_response(model_program, tmp_pat
     assert [int(match.group(1)) for match in cycles] == list(range(10))
     assert errors[0] == pytest.approx(60, abs=1e-3)
     assert all(decision == (error < 0) for error, decision in zip(errors, decisions))
-    assert codes[0] == 80
+    assert codes[0] == 69
     # fb lags, so the code falls and the DCO speeds up, and the step of ref takes 20 ps off at once
     assert codes[1] < codes[0]
     assert errors[0] - errors[1] == pytest.approx(20, abs=1.0)
