@@ -141,7 +141,7 @@ The worst figures at each corner:
 | sigma_ps | 0.474 | 0.468 | 0.455 |
 | bench CPU minutes | 12.6 | 11.7 | 15.6 |
 
-Runs of commit 82c1e7b, whose output buffer has a low-threshold first stage, gave rj_agree_pct of 7.7 % at tt and 5.6 % at fast. At slow that run did not lock at 102.5 MHz: the band search chose band 1, a walk moved it to band 2, the integrator then settled near code 10, and the sequencer went to its fail state (cal_fail). lock_us printed the run's limit of 79.9 µs and the tracking scenarios, with rj_agree_pct, were not run there.
+Runs of commit 82c1e7b, whose output buffer has a low-threshold first stage, gave rj_agree_pct of 7.7 % at tt and 5.6 % at fast. At slow that run did not lock at 102.5 MHz: the band search chose band 1, a walk moved it to band 2, the integrator then settled near code 10, and the walk back raised cal_fail. The sequencer now keeps the band on such a walk back when its code lies inside the fine range (doc/failures/rtl-walk-dead-zone.md), and the model bench at slow then locked at every reference (lock_us = 13.05 µs) with rj_agree_pct = 7.33 %.
 
 - At 102.5 MHz and tt the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.06 ps and lowers the detector's gain, and the bandwidth comes out at 1.085 MHz.
 - The fitted detector gain is 34 to 43 % below 0.8/σ at tt, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
