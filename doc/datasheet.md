@@ -144,6 +144,8 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
+- The logic misses setup timing at the slow Liberty view (ss, 1.60 V, 100 °C) by about 2 ns on single-cycle paths of ref. The view lies 110 mV below the specification's lowest supply, and the paths are still to be shortened in the logic.
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code, more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
-- The front end draws 6.80 mW at fast, over its 5 mW budget.
-- The detector's decision point moves with the shape of fb's edges (up to -17.65 ps at slow in the transistor loop).
+- The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges, and to +40 ps at the slow and cold crossing. A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
+- At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp, half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.
+- The front end draws 6.80 mW at fast and 7.37 mW at fast and hot, over its 5 mW budget.
