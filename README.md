@@ -122,8 +122,10 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 | `make dco-tables` | reruns the dco bench at the corners and at -40 and 125 °C and rewrites the tables in tests/cases |
 | `make layout` | draws the front end in Magic, extracts it and merges its fingers into build/layout/frontend_extracted.spice (part of `make build`) |
 | `make rx-sizing` | runs the receiver's sizing grid at five corners, the pick and the check against fresh runs (about 230 CPU-minutes), into build/rx_sizing |
+| `make flow` | runs the logic through the kit's stock OpenROAD flow into build/flow and redraws doc/plots/logic_layout.png (about 70 CPU-minutes) |
+| `make crossings` | runs each block's shortest bench once at the four crossing corners of crossings/rioma_crossings.toml, outside CI (about 38 CPU-minutes) |
 
-`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, Magic, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
+`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
 
 ### Run time
 
@@ -148,6 +150,8 @@ make build draws and extracts the front end in about 10 s, and the front end's c
 | circuits | one SPICE subcircuit a block, and rioma_top.spice, which assembles them |
 | rtl | the loop logic in SystemVerilog, and its d_cosim shell in rtl/cosim |
 | layout | the front end's Magic script, the finger merge, the wiring capacitance print and the layout plot |
+| flow | the logic's OpenROAD flow script, its configuration, SDC, report session and plot |
+| crossings | the configuration of the four crossing corners for `make crossings` |
 | benches | ngspice decks, the command benches that signoff runs (dco, model, loop, rtl), their shared runner and measurements, and the receiver's sizing grid |
 | model | the real-number loop model (plant and scenarios), the noise budget, and the older preset-mode stand-in loop in model/standin |
 | signoff | configurations, the locked limits and the pending list |
