@@ -122,7 +122,7 @@ The first whole-transistor loop took 38 to 57 minutes a corner, so the plan move
      - The run-time table could not hold. Ten transistor cycles cost a quarter of a 38 to 57 minute run, the loop bench repeated the model bench's ISF and noise runs, and the fault that must move a model row reruns the model bench at every corner, which adds up to at least 267 CPU-minutes, over two hours on a 2-core machine.
      - serious
      - The loop bench runs no ISF or noise analysis, the model bench uses a short DCO table, and the whole CI run with its fault reruns stays within 150 CPU-minutes and 30 minutes of wall time on 8 cores. The fine bank is built of 19 varactor instances a side (15 thermometer units of 16 devices and binary units of 8, 4, 2 and 1) in place of 65, each device still the minimum one.
-     - The CPU and wall time that .ci/run prints, and the run times a bench and corner in the README.
+     - The CPU and wall time that .ci/run prints, and the run times a bench and corner in the README. Not met since the logic's flow joined CI: the flow alone takes about 70 CPU-minutes (ci_cpu_time on the pending list).
    * - CR-2
      - The agreement rows compared the model with its own oscillator table. A transistor DCO that moves 0.6 times the fitted phase per LSB passes both rows, and settling counted in whole cycles jumps between 3 and 5 cycles on a 2 ps change.
      - serious

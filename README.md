@@ -16,44 +16,77 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), or the transistor loop (schematic blocks with the extracted front end). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Each table names the run that made it. Rows not yet met, and parts not yet built, stand in signoff/pending.
+Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), the transistor loop (schematic blocks with the extracted front end), or the routed logic (the OpenROAD flow with extracted parasitics). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, the figures come from the CI run of commit bbaa737 in a clean clone (`bash .ci/run`, 8 cores, an empty HOME), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met stand in signoff/pending, and doc/datasheet.md gives the IP's pins, registers and parameters.
+
+### The specification's rows
+
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| output range, lowest frequency | at most 3.12 GHz | 3.0445 GHz | fast | schematic, dco bench | met |
+| output range, highest frequency | at least 3.28 GHz | 3.3815 GHz | slow | schematic, dco bench | met |
+| overlap of adjacent bands | at least 20 % | 37.34 % | slow | schematic, dco bench | met |
+| lock from enable | at most 20 µs | 13.05 µs | slow | model | met |
+| tracking bandwidth | 1 to 3 MHz | 1.064 MHz | slow | model | met |
+| peaking | at most 1 dB | 0.44 dB | slow | model | met |
+| random jitter, 10 kHz to 50 MHz (estimate) | at most 2.0 ps (stretch 1.5) | 0.164 ps | slow | model, noise budget | met |
+| limit-cycle jitter | at most 4 ps (stretch 2) | 1.93 ps | tt | model | met |
+| receiver additive jitter (estimate) | at most 400 fs | 260.7 fs | slow | extracted front end, rx bench | met |
+| serializer clock duty | 46 to 54 % | 52.30 % | slow | schematic, obuf bench | met |
+| serializer clock duty, 20 mismatch samples | 46 to 54 % | 52.83 % | slow | schematic, obuf bench | met |
+| power at tt | at most 50 mW | 15.12 mW | tt | transistor loop | met |
+| lock on transistors, tt and every corner | locked | locked | tt, slow, fast | transistor loop | met |
+| DCO cycles in each reference cycle | 32 | 32 | every corner | transistor loop | met |
+| settling time, model against transistors | at most 20 % | 9.0 % | slow | transistor loop and model | met |
+| step bandwidth, model against transistors | at most 20 % | 2.5 % | slow | transistor loop and model | met |
+| logic bench failures | 0 | 0 (one listed miss) | | model | met |
+| unknown outputs after reset | 0 | 0 | | Icarus | met |
+| route violations | 0 | 0 | | routed logic | met |
+| setup slack, slow and fast, 5 % derate | at least 0 | -2.49 ns | slow | routed logic | open |
+| hold slack, slow and fast, 5 % derate | at least 0 | +0.098 ns | fast | routed logic | met |
 
 ### Loop model (model bench)
 
-At its corner the model bench measures a short DCO table, the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise and the detector's offset and hysteresis on the extracted front end, and the divider's delay, then runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three. Figures from the CI run of commit f747060 in a clean clone (`bash .ci/run`, 8 cores), whose build/signoff/rioma/spec folders hold each bench's log.
+At its corner the model bench measures a short DCO table, runs a cold start without noise at each reference frequency, then measures the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise and the detector's offset and hysteresis on the extracted front end, and the divider's delay, and runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from enable (µs) | 20 | 13.02 | 15.27 | 12.75 |
-| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.09, 1.41 | 1.02, 1.13 | 1.51, 2.29 |
-| peaking (dB) | 1 | 0.44 | 0.46 | 0.34 |
-| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.117 | 0.161 | 0.088 |
-| limit cycle, noiseless (ps pp) | 4 (stretch 2) | 2.06 | 1.16 | 1.98 |
-| phase error at the detector, with noise (ps rms) | | 0.47 | 0.47 | 0.46 |
-| random jitter of the time-domain model (ps rms, estimate) | | 0.40 | 0.32 | 0.41 |
-| model against budget (%) | 20 | 254 | 96 | 376 |
+| lock from enable (µs) | 20 | 12.95 | 13.05 | 12.77 |
+| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.39, 1.68 | 1.06, 1.09 | 1.38, 1.66 |
+| peaking (dB) | 1 | 0.36 | 0.44 | 0.36 |
+| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.118 | 0.164 | 0.089 |
+| the same with the ΣΔ's rounding and the decisions' quantization (ps rms) | | 0.377 | 0.336 | 0.424 |
+| jitter of the time-domain model (ps rms, estimate) | | 0.381 | 0.316 | 0.405 |
+| model against budget with quantization (%) | 20 | 7.7 | 7.3 | 5.6 |
+| limit cycle, noiseless (ps pp) | 4 (stretch 2) | 1.93 | 1.02 | 1.41 |
+| phase error at the detector, with noise (ps rms) | | 0.45 | 0.47 | 0.45 |
 
-The time-domain model's jitter holds the first-order ΣΔ's quantization and the bang-bang decisions, which the budget leaves out (its noiseless run alone gives 0.50, 0.24 and 0.39 ps), so the agreement row stays open. The tracking gain is β·LSB time = 0.06 ps, raised from the plan's 0.05 ps because the bandwidth at 102.5 MHz and tt was 0.95 MHz, where the ΣΔ's long pattern near a whole code lowers the detector's gain (doc/logic.md). doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
+The random jitter row holds device noise alone. The model's time-domain run also holds the first-order ΣΔ's rounding and the bang-bang decisions' quantization, so the agreement row compares it with the budget plus both terms (doc/noise.md, doc/failures/noise-agreement-quantization.md). The tracking gain is β·LSB time = 0.06 ps. doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
 
 ### Logic bench (model)
 
-The logic's self-checking bench closes rioma_ctrl around the model's plant with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py). Cold starts lock in 12.0 to 15.8 µs at the three reference frequencies with every table, a target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The drift of the same range over 40 µs loses lock and stays as a listed miss (failures = 1), because the DCO moves about 130 MHz over the temperature range (doc/failures/dco-temperature-drift.md). doc/logic.md lists every case with its figures.
+The logic's self-checking bench closes rioma_ctrl around the model's plant with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 12.0 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.1 µs, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The rtl bench prints failures = 0.
+
+One case fails and stays in the bench as a listed miss (tests/rtl/listed_misses.txt): the drift of the whole temperature range within 40 µs loses lock, because the DCO moves about 130 MHz over the range, more than a band's fine range, far faster than the tracking integrator can follow (doc/failures/dco-temperature-drift.md). The bench prints it as listed_misses = 1 and would report it if it passed. doc/logic.md lists every case with its figures.
 
 ### Closed loop on transistors (loop bench, split run)
 
-The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim. Ten reference cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same ten cycles. Preset β is 4 LSB and α = β/64. Every transistor deck holds the extracted front end. Figures from the CI run of commit f747060.
+The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset, with the held run's frequency from the tank's own zero crossings. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim, and drives copies of the divider's own fb and fbb drivers, so it shares the transistors' decision point. The transistor cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same cycles. The run is as long as a recovery 20 % slower than the model's needs, and never shorter than ten cycles. The step response is taken against the board's phase, with the receiver's change of delay since the first judged edge added back. Preset β is 4 LSB and α = β/64.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| locked (settling run and ten transistor cycles) | 1 | 1 | 1 |
-| count errors (ten transistor cycles) | 0 | 0 | 0 |
-| power of every analog block (mW, ten transistor cycles), limit 50 at tt | 14.89 | 13.89 | 17.20 |
-| preset error (LSB) | -0.16 | 0.79 | -0.28 |
-| detector decision point, ten transistor cycles (ps of fb's phase advance) | -4.20 | -17.65 | +3.66 |
-| settling time, model against transistors (%) | 5.0 | not formed | 3.4 |
-| step bandwidth, model against transistors (%) | 4.5 | not formed | 2.5 |
+| locked (settling run and transistor cycles) | 1 | 1 | 1 |
+| transistor cycles run | 10 | 11 | 10 |
+| count errors | 0 | 0 | 0 |
+| power of every analog block (mW), limit 50 at tt | 15.12 | 14.02 | 17.63 |
+| preset error (LSB) | 0.02 | -0.01 | 0.02 |
+| detector decision point (ps of fb's phase advance) | -7.39 | -23.04 | +2.16 |
+| receiver drift over the judged cycles (ps) | 0.98 | 9.03 | -2.99 |
+| settling time, transistors and model (ns) | 53.2, 54.8 | 63.8, 69.6 | 45.2, 44.8 |
+| settling time, model against transistors (%), limit 20 | 3.1 | 9.0 | 0.8 |
+| step bandwidth, transistors and model (MHz) | 8.56, 8.62 | 6.59, 6.75 | 10.30, 10.33 |
+| step bandwidth, model against transistors (%), limit 20 | 0.7 | 2.5 | 0.3 |
 
-In the CI run of the earlier commit 0a31304 the bench judged the ten cycles against the settling run's decision point and gave locked = 0 at tt and slow, because the transistor divider's edges move the detector's decision point by 0.7 ps at tt and 4.4 ps at slow against the settling run's behavioural edges, and the detector without its memory decides sharply (aperture 0.09 to 0.18 ps). The bench now takes the decision point from the ten cycles' own decisions, within the lock band of the settling run's point, with early required to be 1 below it, and starts the ten cycles at least 2 ps clear of the point. At slow the ten cycles recover only about 80 % of the 20 ps step with β = 4 LSB and a 0.83 ps LSB time, so neither agreement figure can be formed there. doc/plots/lock_tt.png shows the settling run at tt.
+In the CI run of commit f747060 the slow corner formed neither agreement figure: the settling run's ideal fb edges put the decision point 5 ps from the transistors', the held run read the DCO 0.8 LSB high, and the receiver's delay was still growing by 9 ps over the cycles. doc/failures/loop-slow-step-recovery.md records each attempt. doc/plots/lock_tt.png shows the settling run at tt.
 
 `make loop-full CORNER=...` runs the whole transistor loop from the same start through lock and the step. It was run once at each corner with the schematic front end and the detector before its hysteresis fix, and locked at every corner. It has not been run on the extracted front end:
 
@@ -70,7 +103,7 @@ In the CI run of the earlier commit 0a31304 the bench judged the ten cycles agai
 
 The receiver and the detector are drawn together as the front end by layout/frontend.tcl, a Magic script that places the kit's device generators and every wire (doc/frontend_layout.md, doc/plots/frontend_layout.png). `make build` draws it, extracts it with `signoff extract` and merges the fingers that Magic writes as separate devices into one instance each (layout/merge_fingers.py), which made the extracted block as fast to simulate as its schematic. Both configurations simulate that netlist. The receiver's sizes come from the design-space sub-sampling of `make rx-sizing` (doc/rx_sizing.md): a grid of 81 points at five corners, interpolated with SciPy, picks the lowest power that holds the 250 fs design target at tt, slow, fast and both crossings.
 
-From the CI run of commit f747060 (rioma_frontend.toml and rioma.toml), extracted front end. Jitter is an estimate from .noise at the detector's own threshold over ref's slope there.
+From the CI run of commit bbaa737 (rioma_frontend.toml and rioma.toml), extracted front end, with the same figures as the run of f747060. Jitter is an estimate from .noise at the detector's own threshold over ref's slope there.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -90,25 +123,99 @@ The front end draws more than the receiver's 5 mW budget at fast, because the 25
 
 ### Blocks (schematic)
 
-From the CI run of commit f747060; these blocks are unchanged since the run of 37117da and gave the same figures.
-
 | block | bench | figure | tt | slow | fast |
 |---|---|---|---|---|---|
-| dco | dco | lowest frequency, band 15 fine 255 (GHz), limit 3.12 | 2.9246 | 2.7883 | 3.0481 |
-| dco | dco | highest frequency, band 0 fine 0 (GHz), limit 3.28 | 3.5593 | 3.3857 | 3.7107 |
-| dco | dco | least overlap of adjacent bands (%), limit 20 | 58.0 | 37.1 | 69.4 |
-| dco | dco | fine LSB in band 7 (MHz) | 0.366 | 0.258 | 0.486 |
-| dco | dco | band step (MHz) | 37.2 | 36.1 | 37.5 |
-| dco | dco | tank swing over all settings (Vpp) | 1.32 to 1.60 | 1.02 to 1.53 | 1.50 to 1.70 |
+| dco | dco | lowest frequency, band 15 fine 255 (GHz), limit 3.12 | 2.9213 | 2.7855 | 3.0445 |
+| dco | dco | highest frequency, band 0 fine 0 (GHz), limit 3.28 | 3.5543 | 3.3815 | 3.7049 |
+| dco | dco | least overlap of adjacent bands (%), limit 20 | 58.15 | 37.34 | 69.41 |
+| dco | dco | fine LSB in band 7 (MHz) | 0.365 | 0.258 | 0.485 |
+| dco | dco | band step (MHz) | 37.1 | 36.0 | 37.4 |
+| dco | dco | tank swing over all settings (Vpp) | 1.31 to 1.59 | 1.02 to 1.52 | 1.49 to 1.69 |
 | dco | dco | DCO power, most (mW) | 5.87 | 5.83 | 6.38 |
 | cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
 | cml_div2 + tspc_div16 | div | fb duty (%) | 49.51 | 49.38 | 49.59 |
 | cml_div2 + tspc_div16 | div | power (mW) | 1.19 | 1.18 | 1.31 |
-| obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 49.43 | 52.05 | 49.01 |
-| obuf | obuf, 20 mismatch samples | duty range (%) | 48.82 to 50.31 | 51.81 to 53.02 | 48.70 to 49.26 |
-| obuf | obuf | power with the clock entry (mW) | 3.23 | 2.89 | 3.66 |
+| obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 49.61 | 52.30 | 48.38 |
+| obuf | obuf, 20 mismatch samples | duty range (%) | 48.77 to 50.50 | 51.86 to 52.83 | 47.99 to 48.61 |
+| obuf | obuf, slow corner at -40 °C with 0.6 Vpp (row duty_cold_swing) | duty (%) | | 47.15 | |
+| obuf | obuf | power with the clock entry (mW) | 3.57 | 3.10 | 4.28 |
 
-The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side, which ran the dco bench at tt in 284 s where the 130-instance bank took 743 s, at the same frequencies within 0.01 %. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md).
+The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down.
+
+### Logic flow (OpenROAD, routed and extracted)
+
+flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks (doc/flow.md, doc/plots/logic_layout.png).
+
+| figure | slow view | fast view | limit |
+|---|---|---|---|
+| route violations (both views, one routed block) | 0 | 0 | 0 |
+| worst setup slack, 5 % derate (ns) | -2.49 | +3.00 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.268 | +0.098 | at least 0 |
+| cells, cell area, core area at the typical view | 7,598, 69,216 µm², 150,487 µm² | | |
+| power at tt, ref at 100 MHz (mW, vectorless estimate) | 11.0 | | |
+| CPU and wall time of the flow bench | 103.2 CPU-minutes, 50.1 minutes on four threads | | |
+
+From the flow bench of the CI run of commit bbaa737 (routed block, parasitics extracted by the flow). The power is OpenSTA's vectorless estimate with early toggling in half the cycles and the register port still (doc/flow.md).
+
+The setup slack misses at the slow view on true single-cycle paths of ref. The worst ends at the sequencer's walk_shift, which forms the product of the trim count and the band step every cycle, and others end at the edge counter's count, the sequencer's forced_code and the lock detector. The logic must register the product or count over two cycles, and the row stays on the pending list until then. The flow takes far more CPU time than its share of CI, because pin access runs twice on 9,889 instances and the detailed router starts from about 4,500 met1 violations (doc/failures/flow-pin-access.md).
+
+### Crossings (make crossings, outside CI)
+
+`make crossings` runs each block's shortest bench once at the four crossings that the specification's ranges allow, through crossings/rioma_crossings.toml, and signoff judges every figure that has a row. doc/crossings.md holds every figure with its run. The results below are from the run at commit 1a15ade on 2026-12-21 (37.8 CPU-minutes, 19 minutes of wall time), with the rx and bbpd benches on the extracted front end and every other block on the schematic.
+
+| corner | process | supply (V) | temperature (°C) | resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 | -40 | high |
+| fast_hot | ff | 1.71 | 125 | low |
+| slow_rc_low | ss | 1.71 | 125 | low |
+| fast_rc_high | ff | 1.89 | -40 | high |
+
+| block, bench | figure | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
+|---|---|---|---|---|---|---|
+| dco | lowest frequency (GHz) | at most 3.12 | 2.8424 | 2.9430 | 3.0436 | 2.7887 |
+| dco | highest frequency (GHz) | at least 3.28 | 3.5333 | 3.5072 | 3.5772 | 3.5049 |
+| dco | least band overlap (%) | at least 20 | 49.97 | 71.04 | 49.67 | 64.33 |
+| dco | tank swing inside 3.12 to 3.28 GHz (Vpp) | | 0.611 to 0.726 | 1.564 to 1.746 | 1.732 to 1.876 | 0.758 to 0.902 |
+| rx | additive jitter (fs, estimate) | at most 400 | 209.8 | 250.8 | 220.4 | 187.8 |
+| rx | front end power (mW) | | 3.87 | 7.37 | 6.47 | 4.94 |
+| bbpd | bench result | | failed | failed | failed | failed |
+| bbpd | decision point, widened copy of the deck (ps) | | +40.0 | -38.0 | -34.3 | +15.8 |
+| div | ratio | 32 | 32 | 32 | 32 | 32 |
+| obuf | duty, 1.2 Vpp tank (%) | 46 to 54 | 48.05 | 51.80 | 52.23 | 48.55 |
+| obuf | duty, 0.6 Vpp tank at -40 °C (%) | 46 to 54 | 47.15 | 47.16 | 47.17 | 47.75 |
+| bias | ib_dco (µA) | | 11.97 | 31.65 | 30.31 | 11.75 |
+
+Two blocks failed at the crossings in the first run (commit fe26a39):
+
+- The output buffer gave no serializer clock at slow_cold with the 0.6 to 0.73 Vpp that the DCO swings there, because ib_dco falls to 12 µA. Its first stage now has low-threshold PMOS (doc/failures/obuf-crossing-swing.md), and the row duty_cold_swing keeps the case in CI (the slow corner at -40 °C with 0.6 Vpp).
+- The bbpd bench ends at its first ramp at every crossing, because the detector's decision point lies 16 to 40 ps from zero there, outside the ramp's ±8 ps, and detector_sign is missed. The data path is 43 to 120 ps slower than the clock path, so the latch decides while its inputs still move, and the shifts from process and from temperature or passives add at the crossings. A mend changes the drawn detector, and the case stands on the pending list (crossing_detector_offset).
+
+The model and loop benches and the buffer's mismatch samples were not run at the crossings.
+
+### Planted faults
+
+Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at (doc/faults.md).
+
+| fault | slip | caught by | caught figure (tt, slow, fast) |
+|---|---|---|---|
+| band_bits_crossed | the drivers of band bits 1 and 3 take each other's input in the DCO, so the bands fall out of order | lock_time (model bench) | no lock within 8192 cycles: 84.02, 84.02 and 81.92 µs |
+| output_stage_widths | the output buffer's last pull-up and pull-down widths swapped | duty (obuf bench) | 72.5, 88.3 and 68.6 % |
+| single_lock_window | the lock detector raises lock on the first good window in tracking instead of two in a row | logic_bench (rtl bench) | failures = 15 |
+| gate_link | the strap that joins the interleaved gate pads of the front end's input pair left out of the Magic script | LVS (rioma_frontend.toml) | LVS mismatch |
+
+### Open items
+
+signoff/pending lists every figure not yet met with its best figure, and CI prints it. In short:
+
+| key | what is open |
+|---|---|
+| rioma:spec:setup_slack | the logic misses setup at the slow Liberty view on single-cycle paths of ref (walk_shift, the edge counter's count, forced_code, the lock detector) |
+| ci_cpu_time | the flow alone takes about 70 CPU-minutes, so CI goes over its 150 CPU-minutes and 30 minutes of wall time |
+| loop_run_time | the loop bench takes 10 to 14 CPU-minutes a corner against its 12-minute share, and make loop-full has not been run on the extracted front end |
+| dco_temperature_drift, drift_case_gear | the DCO's drift over temperature exceeds a band's fine range, and the logic bench's slow drift case runs the tracking gear 64 times faster |
+| rx_power_budget | the front end draws 6.80 mW at fast against the receiver's 5 mW budget |
+| detector_threshold, crossing_detector_offset | the detector's decision point follows the shape of fb's edges and moves 16 to 40 ps at the crossings |
+| dco_slow_swing, dco_crossing_swing, bias_spread | the tank swings under its 1.2 Vpp design window at slow toward full fine code and at the cold crossings, where ib_dco falls to 12 µA |
 
 ## Running it
 
@@ -129,19 +236,24 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 
 ### Run time
 
-The CI run of commit f747060 took 1227 s of wall time and 109.4 CPU-minutes on eight cores, and the run of ad1e7ab before it 1289 s and 115.9 CPU-minutes with the same benches. 110 CPU-minutes leave room for the flow and the three faults still to come within 150. CPU minutes a corner:
+The CI run of commit bbaa737 took 5206 s of wall time and 286.9 CPU-minutes on eight cores, over the 30 minutes and 150 CPU-minutes that CI may take (ci_cpu_time on the pending list). A `signoff run --release` of the same commit shared the machine at the lowest priority for most of that run, which lengthened the wall time and raised each process's CPU time (the model bench at tt took 16.2 CPU-minutes in it against 11.5 alone). The CI run of f747060, before the flow and the three faults, took 1227 s and 109.4 CPU-minutes. CPU minutes a corner:
 
 | bench | tt | slow | fast | source |
 |---|---|---|---|---|
-| loop (sparse solver) | 10.8 | 9.8 | 12.0 | the bench's own print, CI run |
-| model | 11.5 | 11.4 | 12.8 | the bench's own print, CI run |
-| dco | 5.8 | 5.5 | 6.2 | the bench's wall time with eight benches sharing the cores, CI run |
+| flow (no corners) | 103.2 | | | the flow's stage logs, CI run |
+| loop | 16.1 | 14.4 | 20.5 | the bench's own print, CI run with the release run beside it |
+| model | 16.2 | 16.0 | 18.7 | the bench's own print, CI run with the release run beside it |
+| loop | 10.8 | 9.8 | 12.0 | the bench's own print, CI run of f747060 |
+| model | 11.5 | 11.4 | 12.8 | the bench's own print, CI run of f747060 |
+| dco | 5.8 | 5.5 | 6.2 | the bench's wall time with eight benches sharing the cores, CI run of f747060 |
 | bbpd | 2.2 | | | signoff sim at tt, with other runs sharing the cores |
 | obuf with 20 samples | 2.5 | | | signoff sim at tt alone, run of 37117da |
 | div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone, run of 37117da (rx at fast takes about 1) |
-| rtl (Icarus reset test) | 0.3 | | | CI run |
+| rtl (logic bench and reset test) | 1.4 | | | CI run of f747060 |
 
-make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 2 minutes, most of it in the logic bench around the model's plant.
+`signoff run --release` on both configurations of the same commit, in a clean clone beside the CI run, ended SIGNOFF PASS for rioma_frontend and SIGNOFF FAIL for rioma on one open item, setup_slack (-2.49 ns), with every fault caught. The release bars hold every other row.
+
+The three faults rerun the model bench's cold starts (about 3 to 4 CPU-minutes a corner), the obuf bench without samples and the rtl bench, 10.6 to 12.3 CPU-minutes in all (doc/faults.md). make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 2 minutes, most of it in the logic bench around the model's plant.
 
 ## Layout of the project
 

@@ -5,11 +5,11 @@ Rioma is a 3.12 to 3.28 GHz bang-bang digital PLL on SKY130 for the transmit clo
 ## Features
 
 - Output 3.12 to 3.28 GHz (N = 32), from a 97.5 to 102.5 MHz sine of 800 mVpp differential
-- Calibrated cold start in at most 15.3 µs (model), with band search, gain trim and a gear ladder
-- Tracking bandwidth 1.0 to 2.3 MHz with at most 0.46 dB of peaking at every corner (model)
-- Random jitter 0.16 ps rms, 10 kHz to 50 MHz, at the worst corner (estimate from device noise)
+- Calibrated cold start in at most 13.1 µs (model), with band search, gain trim and a gear ladder
+- Tracking bandwidth 1.06 to 1.68 MHz with at most 0.44 dB of peaking at every corner (model)
+- Random jitter 0.164 ps rms, 10 kHz to 50 MHz, at the worst corner (estimate from device noise)
 - Serializer clock of 50 ± 4 % duty, untrimmed, at every corner and mismatch sample
-- 14.9 mW of analog power at 1.8 V and 25 °C, plus the logic
+- 15.1 mW of analog power at 1.8 V and 25 °C, plus the logic
 - Preset mode, register access to every gain and code, lock and calibration-failure flags
 
 ## Block diagram
@@ -91,28 +91,31 @@ Sixteen 16-bit words, written on ref with reg_we high, read through reg_rdata on
 
 ## Parameters
 
-Minimum and maximum are the least and greatest figure over the tt, slow and fast corners, and typical is tt. The source column says where each figure comes from: the model (rioma_ctrl around the real-number plant, with block parameters simulated at the corner), the extracted front end, the schematic, or the transistor loop (schematic blocks with the extracted front end, ten reference cycles after the split run's settling). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Figures are from the CI run of commit f747060 unless the row names another run.
+Minimum and maximum are the least and greatest figure over the tt, slow and fast corners, and typical is tt. The source column says where each figure comes from: the model (rioma_ctrl around the real-number plant, with block parameters simulated at the corner), the extracted front end, the schematic, or the transistor loop (schematic blocks with the extracted front end, ten reference cycles after the split run's settling). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Figures are from the CI run of commit bbaa737 unless the row names another run.
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| output frequency reached, lowest | 2.788 | 2.925 | 3.048 | GHz | at most 3.12 | schematic, dco bench |
-| output frequency reached, highest | 3.386 | 3.559 | 3.711 | GHz | at least 3.28 | schematic, dco bench |
-| overlap of adjacent bands | 37.1 | 58.0 | 69.4 | % of a band | at least 20 | schematic, dco bench |
-| fine LSB in band 7 | 0.258 | 0.366 | 0.486 | MHz | | schematic, dco bench |
-| band step | 36.1 | 37.2 | 37.5 | MHz | | schematic, dco bench |
-| lock from en | 12.75 | 13.02 | 15.27 | µs | at most 20 | model |
-| tracking bandwidth | 1.02 | 1.09 | 2.29 | MHz | 1 to 3 | model |
-| jitter peaking | 0.34 | 0.44 | 0.46 | dB | at most 1 | model |
-| random jitter, 10 kHz to 50 MHz | 0.088 | 0.117 | 0.161 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
-| limit-cycle jitter, noiseless | 1.15 | 2.06 | 2.06 | ps pp | at most 4 (stretch 2) | model |
+| output frequency reached, lowest | 2.786 | 2.921 | 3.044 | GHz | at most 3.12 | schematic, dco bench |
+| output frequency reached, highest | 3.382 | 3.554 | 3.705 | GHz | at least 3.28 | schematic, dco bench |
+| overlap of adjacent bands | 37.3 | 58.2 | 69.4 | % of a band | at least 20 | schematic, dco bench |
+| fine LSB in band 7 | 0.258 | 0.365 | 0.485 | MHz | | schematic, dco bench |
+| band step | 36.0 | 37.1 | 37.4 | MHz | | schematic, dco bench |
+| lock from en | 12.77 | 12.95 | 13.05 | µs | at most 20 | model |
+| tracking bandwidth | 1.06 | 1.39 | 1.68 | MHz | 1 to 3 | model |
+| jitter peaking | 0.36 | 0.36 | 0.44 | dB | at most 1 | model |
+| random jitter, 10 kHz to 50 MHz | 0.089 | 0.118 | 0.164 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
+| limit-cycle jitter, noiseless | 1.02 | 1.93 | 1.93 | ps pp | at most 4 (stretch 2) | model |
 | receiver additive jitter, 800 mVpp | 147.1 | 187.3 | 260.7 | fs rms | at most 400 | extracted, rx bench, estimate |
 | detector offset, fb's phase advance | -1.25 | -1.0 | -1.0 | ps | | extracted, bbpd bench |
 | detector hysteresis | 0 | 0.1 | 0.1 | ps | | extracted, bbpd bench |
-| serializer clock duty, nominal | 49.01 | 49.43 | 52.05 | % | 46 to 54 | schematic, obuf bench |
-| serializer clock duty, 20 mismatch samples a corner | 48.70 | | 53.02 | % | 46 to 54 | schematic, obuf bench |
+| serializer clock duty, nominal | 48.38 | 49.61 | 52.30 | % | 46 to 54 | schematic, obuf bench |
+| serializer clock duty, 20 mismatch samples a corner | 47.99 | | 52.83 | % | 46 to 54 | schematic, obuf bench |
 | DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation, estimate |
-| power, every analog block, locked | 13.89 | 14.89 | 17.20 | mW | at most 50 at tt | transistor loop |
+| power, every analog block, locked | 14.02 | 15.12 | 17.63 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
+| settling time, model against transistors | | 3.1 | 9.0 | % | at most 20 | transistor loop and model |
+| logic area | | 69,216 | | µm² | | routed logic, typical Liberty |
+| logic setup slack, slow and fast views, 5 % derate | -2.49 | | +3.00 | ns | at least 0 | routed logic |
 
 The power limit holds at tt only.
 
@@ -123,10 +126,10 @@ The power limit holds at tt only.
 | front end (rx and bbpd) | 5.68 | extracted, rx bench |
 | dco, most over all codes | 5.87 | schematic, dco bench |
 | cml_div2 and tspc_div16 | 1.19 | schematic, div bench |
-| obuf with the serializer clock entry | 3.23 | schematic, obuf bench |
+| obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim) |
-| rioma_ctrl | see doc/flow.md | OpenROAD flow report at tt |
-| whole analog loop, locked | 14.89 | transistor loop |
+| rioma_ctrl | 11.0 | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
+| whole analog loop, locked | 15.12 | transistor loop |
 
 The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (bias bench at tt). The power-down current of the other blocks was not simulated.
 
@@ -144,7 +147,7 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic misses setup timing at the slow Liberty view (ss, 1.60 V, 100 °C) by about 2 ns on single-cycle paths of ref. The view lies 110 mV below the specification's lowest supply, and the paths are still to be shortened in the logic.
+- The logic misses setup timing at the slow Liberty view (ss, 1.60 V, 100 °C) by 2.49 ns on single-cycle paths of ref. The view lies 110 mV below the specification's lowest supply, and the paths are still to be shortened in the logic.
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code, more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges, and to +40 ps at the slow and cold crossing. A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
 - At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp, half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.

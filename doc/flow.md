@@ -63,6 +63,8 @@ fb clocks only the two Gray-coded edge counters, and ref samples them through tw
 
 ## Results
 
+The flow bench of the CI run of commit bbaa737 (a fresh run from synthesis, four threads, with a release run of the same commit beside it) gave 0 route violations, -2.49 ns of setup slack at slow and +3.00 ns at fast, and +0.268 ns of hold slack at slow and +0.098 ns at fast. The typical view there holds 7,598 cells with 69,216 µm² of cell area in a 150,487 µm² core, and the vectorless power at tt is 11.0 mW (sequential 3.4, combinational 4.5, clock tree 3.1). The bench took 103.2 CPU-minutes and 50.1 minutes of wall time. That commit holds the sequencer's walk-back change, which the run below does not.
+
 From the flow run of commit d453dec's settings in build/flow (extracted layout of the logic, RCX parasitics). Stages up to global routing ran on one thread. Detailed routing first ran with `-no_pin_access` and failed (doc/failures/flow-pin-access.md), and the run was then resumed at detailed routing with the committed settings on two threads. The report session's figures agree with the flow's own final report (worst setup -2.02 ns).
 
 | figure | slow | fast | worst | limit |
