@@ -194,7 +194,7 @@ The model and loop benches and the buffer's mismatch samples were not run at the
 
 ### Planted faults
 
-Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at (doc/faults.md).
+Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of bbaa737 caught all four. The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones after the buffer's mend (commit 1a15ade): model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
 
 | fault | slip | caught by | caught figure (tt, slow, fast) |
 |---|---|---|---|

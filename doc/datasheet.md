@@ -12,6 +12,8 @@ Rioma is a 3.12 to 3.28 GHz bang-bang digital PLL on SKY130 for the transmit clo
 - 15.1 mW of analog power at 1.8 V and 25 °C, plus the logic
 - Preset mode, register access to every gain and code, lock and calibration-failure flags
 
+The figures in this list come from the CI run of commit bbaa737, whose sources the parameter table gives.
+
 ## Block diagram
 
 ```
@@ -110,7 +112,7 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | detector hysteresis | 0 | 0.1 | 0.1 | ps | | extracted, bbpd bench |
 | serializer clock duty, nominal | 48.38 | 49.61 | 52.30 | % | 46 to 54 | schematic, obuf bench |
 | serializer clock duty, 20 mismatch samples a corner | 47.99 | | 52.83 | % | 46 to 54 | schematic, obuf bench |
-| DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation, estimate |
+| DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation at tt (doc/noise.md), estimate |
 | power, every analog block, locked | 14.02 | 15.12 | 17.63 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
 | settling time, model against transistors | | 3.1 | 9.0 | % | at most 20 | transistor loop and model |
@@ -127,11 +129,11 @@ The power limit holds at tt only.
 | dco, most over all codes | 5.87 | schematic, dco bench |
 | cml_div2 and tspc_div16 | 1.19 | schematic, div bench |
 | obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
-| bias | 0.18 | schematic, bias bench at tt (signoff sim) |
+| bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
 | rioma_ctrl | 11.0 | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
 | whole analog loop, locked | 15.12 | transistor loop |
 
-The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (bias bench at tt). The power-down current of the other blocks was not simulated.
+The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
 
 ## Plots
 
@@ -147,8 +149,8 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic misses setup timing at the slow Liberty view (ss, 1.60 V, 100 °C) by 2.49 ns on single-cycle paths of ref. The view lies 110 mV below the specification's lowest supply, and the paths are still to be shortened in the logic.
-- The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code, more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
-- The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges, and to +40 ps at the slow and cold crossing. A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
-- At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp, half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.
-- The front end draws 6.80 mW at fast and 7.37 mW at fast and hot, over its 5 mW budget.
+- The logic misses setup timing at the slow Liberty view (ss, 1.60 V, 100 °C) by 2.49 ns on single-cycle paths of ref (routed logic, CI run of bbaa737). The view lies 110 mV below the specification's lowest supply, and the paths are still to be shortened in the logic.
+- The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
+- The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
+- At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp (schematic, make crossings at commit 1a15ade), half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.
+- The front end draws 6.80 mW at fast (extracted, CI run of bbaa737) and 7.37 mW at fast and hot (make crossings at commit 1a15ade), over its 5 mW budget.
