@@ -222,10 +222,9 @@ module rioma_model;
       if (lock === 1'b1 && (plant.phase_error_s > worst_locked_error
                             || -plant.phase_error_s > worst_locked_error))
         worst_locked_error = (plant.phase_error_s > 0.0) ? plant.phase_error_s : -plant.phase_error_s;
-      // The one rise that the logic makes on purpose is the drop from tracking into the return
-      // gear after a long run of equal decisions, which starts a new descent of the ladder.
-      if (gear_armed && controller.beta > last_beta
-          && !(last_state == STATE_TRACK && controller.beta == RETURN_BETA)) begin
+      // The logic raises beta on purpose only when it leaves tracking: into the return gear
+      // after a long run, into acquisition when lock has not come back, or for a band walk.
+      if (gear_armed && controller.beta > last_beta && last_state != STATE_TRACK) begin
         if (gear_violations < 5) $display("ASSERT beta rose from %0d to %0d at %0t", last_beta,
                                           controller.beta, $realtime);
         gear_violations++;

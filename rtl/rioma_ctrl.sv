@@ -45,8 +45,6 @@ module rioma_ctrl
   logic [3:0] loop_band;
   logic [GAIN_BITS-1:0] alpha;
   logic [GAIN_BITS-1:0] beta;
-  logic [LEVEL_BITS-1:0] gamma;
-  logic [LEVEL_BITS-1:0] delta;
   logic sequence_forcing;
   logic [7:0] sequence_code;
   logic search_clear;
@@ -57,14 +55,15 @@ module rioma_ctrl
   logic tracking;
   logic [9:0] edge_count;
   logic window_clear;
+  logic window_end;
   logic window_lock;
   logic loss;
   logic drop;
   logic rail;
 
   logic [LEVEL_BITS-1:0] integral;
-  logic [LEVEL_BITS-1:0] level_up;
-  logic [LEVEL_BITS-1:0] level_down;
+  logic [DITHER_LEVEL_BITS-1:0] level_up;
+  logic [DITHER_LEVEL_BITS-1:0] level_down;
   logic [7:0] code_up;
   logic [7:0] code_down;
   logic [7:0] code;
@@ -174,6 +173,7 @@ module rioma_ctrl
     .integral(integral),
     .bank_code(code),
     .edge_count(edge_count),
+    .window_end(window_end),
     .lock(window_lock),
     .loss(loss),
     .drop(drop),
@@ -185,8 +185,6 @@ module rioma_ctrl
     .band(loop_band),
     .alpha(alpha),
     .beta(beta),
-    .gamma(gamma),
-    .delta(delta),
     .forcing(sequence_forcing),
     .forced_code(sequence_code),
     .edge_clear(search_clear),
@@ -209,6 +207,7 @@ module rioma_ctrl
     .loss_run(loss_run),
     .count_tolerance(count_tolerance),
     .edge_clear(window_clear),
+    .window_end(window_end),
     .lock(window_lock),
     .loss(loss),
     .drop(drop),
@@ -227,8 +226,6 @@ module rioma_ctrl
     .start_level(start_level),
     .alpha(alpha),
     .beta(beta),
-    .gamma(gamma),
-    .delta(delta),
     .integral(integral),
     .level_up(level_up),
     .level_down(level_down)

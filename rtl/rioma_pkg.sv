@@ -2,10 +2,15 @@
 package rioma_pkg;
 
   // NUMBER FORMATS
+  // The tracking alpha is n * TRIM / 256 in 2^-18 LSB, 40 steps at the fewest trim count of
+  // about 51, so 18 fraction bits keep its truncation under 2.5 %.
   localparam int FRACTION_BITS = 18;
-  localparam int LEVEL_BITS = 8 + FRACTION_BITS;  // integrator and fine level, unsigned 8.18 LSB
+  localparam int LEVEL_BITS = 8 + FRACTION_BITS;  // integrator, unsigned 8.18 LSB
   localparam int GAIN_BITS = 24;                  // beta and alpha, unsigned 6.18 LSB
   localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
+  localparam int DITHER_BITS = 10;                // fraction of the fine levels and the sigma-delta
+  localparam int DITHER_LEVEL_BITS = 8 + DITHER_BITS;
+  localparam int DROPPED_BITS = FRACTION_BITS - DITHER_BITS;
 
   // REGISTER MAP
   localparam logic [3:0] REG_CONTROL = 4'd0;
@@ -44,7 +49,7 @@ package rioma_pkg;
 
   // GAIN TRIM
   localparam int TRIM_OFFSET = 64;         // k, LSB
-  localparam int TRIM_IGNORE = 6;          // cycles before flips count, decisions still in flight
+  localparam int TRIM_IGNORE = 8;          // cycles before flips count, decisions still in flight
   localparam int TRIM_COUNT_BITS = 10;
   localparam int TRIM_END_CYCLES = 24;     // phase steps back onto the lock point
   localparam logic [15:0] TRIM_SCALE = 16'd200;  // beta per cycle of n, 0.06 ps at 100 MHz
@@ -56,15 +61,23 @@ package rioma_pkg;
   localparam logic [GAIN_BITS-1:0] ACQUIRE_BETA = 24'd32 << FRACTION_BITS;
   localparam logic [GAIN_BITS-1:0] ACQUIRE_ALPHA = 24'd2 << FRACTION_BITS;
   localparam int REACQUIRE_CYCLES = 32;
-  localparam logic [GAIN_BITS-1:0] RETURN_BETA = 24'd1 << FRACTION_BITS;  // ladder after a long run
   localparam int LADDER_CYCLES = 24;
+
+  // RECOVERY
+  localparam logic [GAIN_BITS-1:0] RETURN_BETA = 24'd1 << FRACTION_BITS;     // after a long run
+  localparam logic [GAIN_BITS-1:0] RETURN_ALPHA = 24'd1 << (FRACTION_BITS - 3);
+  localparam int RETURN_STEPS = 32;         // ladder steps at the return gear, at most
+  localparam int RETURN_FLIPS = 6;          // flips of early in a step that let the return gear go
+  localparam int RETURN_RUN_LIMIT = 200;    // equal decisions at the return gear that acquire again
+  localparam int RECOVER_WINDOWS = 2;       // windows in tracking before acquisition again
 
   // LOCK DETECT
   localparam int WINDOW_CYCLES = 128;
   localparam int WINDOW_EDGES = 256;
   localparam int EARLY_LOW = 32;           // 25 % of a window
   localparam int EARLY_HIGH = 96;          // 75 % of a window
-  localparam logic [LEVEL_BITS-1:0] MOVE_LIMIT = 1 << (FRACTION_BITS - 3);  // 1/8 LSB
+  localparam int MOVE_BITS = 6;             // integrator movement resolved to 1/64 LSB
+  localparam int MOVE_LIMIT = 1 << (MOVE_BITS - 3);  // 1/8 LSB
   localparam logic [5:0] LOCK_RUN = 6'd24;
   localparam logic [5:0] LOSS_RUN = 6'd32;
   localparam logic [3:0] COUNT_TOLERANCE = 4'd2;

@@ -75,6 +75,8 @@ module ctrl_tb;
 
   logic [15:0] value;
   int previous;
+  int code_before;
+  int at_edge;
   logic [8:0] held_cycle;
   logic [LEVEL_BITS-1:0] held_integral;
 
@@ -189,6 +191,18 @@ module ctrl_tb;
     #3;
     cycle(1'b0);
     check_code("decision is taken at the falling edge", 103);
+    // DECISION TO CODE
+    // A decision made after ref's edge k is sampled at the falling edge and reaches the banks
+    // at edge k + 1, as a step of two beta (4 LSB) between the levels formed ahead.
+    repeat (4) cycle(1'b0);
+    code_before = pin_code();
+    cycle(1'b1);
+    at_edge = pin_code();
+    cycle(1'b0);
+    check("a decision reaches the banks at the next edge and not before", at_edge <= code_before + 1
+          && pin_code() >= at_edge + 3, $sformatf("codes %0d, %0d, %0d", code_before, at_edge,
+                                                  pin_code()));
+
     read_register(REG_CODE, value);
     check("code register shows integral and code", value[15:8] === 8'd100,
           $sformatf("%h", value));
@@ -246,7 +260,8 @@ module ctrl_tb;
     check("integrator takes the pull-in step", controller.integral === 26'd132 << 18,
           $sformatf("%0d", controller.integral >> 18));
     cycle(1'b1);
-    check_codes("pull-in gains reach the code a cycle later", 4'd0, 196);
+    // The level holds the integrator before its step, 128 + 60.
+    check_codes("pull-in gains reach the code a cycle later", 4'd0, 188);
     previous = pin_code();
     repeat (3) cycle(1'b0);
     check("pull-in gear steps down when late", pin_code() < previous,

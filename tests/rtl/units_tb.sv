@@ -7,6 +7,8 @@ module units_tb;
   `include "check.svh"
 
   localparam logic [LEVEL_BITS-1:0] ONE_LSB = 1 << FRACTION_BITS;
+  localparam logic [DITHER_LEVEL_BITS-1:0] ONE_LEVEL = 1 << DITHER_BITS;
+  localparam logic [DITHER_LEVEL_BITS-1:0] LEVEL_TOP = '1;
 
   logic clk = 1'b0;
 
@@ -15,15 +17,13 @@ module units_tb;
   logic [LEVEL_BITS-1:0] start_level = '0;
   logic [GAIN_BITS-1:0] alpha = '0;
   logic [GAIN_BITS-1:0] beta = '0;
-  logic [LEVEL_BITS-1:0] gamma = '0;
-  logic [LEVEL_BITS-1:0] delta = '0;
   logic [LEVEL_BITS-1:0] integral;
-  logic [LEVEL_BITS-1:0] level_up;
-  logic [LEVEL_BITS-1:0] level_down;
+  logic [DITHER_LEVEL_BITS-1:0] level_up;
+  logic [DITHER_LEVEL_BITS-1:0] level_down;
 
   logic delta_early = 1'b0;
-  logic [LEVEL_BITS-1:0] delta_up = '0;
-  logic [LEVEL_BITS-1:0] delta_down = '0;
+  logic [DITHER_LEVEL_BITS-1:0] delta_up = '0;
+  logic [DITHER_LEVEL_BITS-1:0] delta_down = '0;
   logic [7:0] code_up;
   logic [7:0] code_down;
 
@@ -33,8 +33,7 @@ module units_tb;
 
   rioma_loop_filter loop_filter (
     .clk(clk), .preload(preload), .hold(1'b0), .early(filter_early), .start_level(start_level),
-    .alpha(alpha), .beta(beta), .gamma(gamma), .delta(delta),
-    .integral(integral), .level_up(level_up), .level_down(level_down)
+    .alpha(alpha), .beta(beta), .integral(integral), .level_up(level_up), .level_down(level_down)
   );
 
   rioma_sigma_delta sigma_delta (
@@ -53,8 +52,6 @@ module units_tb;
   task automatic set_gains(input real alpha_lsb, input real beta_lsb);
     alpha = GAIN_BITS'(longint'(alpha_lsb * ONE_LSB));
     beta = GAIN_BITS'(longint'(beta_lsb * ONE_LSB));
-    gamma = LEVEL_BITS'(alpha) + LEVEL_BITS'(beta);
-    delta = 2 * LEVEL_BITS'(alpha) + LEVEL_BITS'(beta);
   endtask
 
   task automatic preload_filter(input logic [LEVEL_BITS-1:0] value);
@@ -64,19 +61,27 @@ module units_tb;
     preload = 1'b0;
   endtask
 
-  task automatic check_levels(input string name);
-    check({name, ", levels"}, level_up === add(integral, gamma)
-                              && level_down === subtract(integral, gamma),
-          {show(integral), " ", show(level_up), " ", show(level_down)});
-  endtask
-
-  function automatic logic [LEVEL_BITS-1:0] add(input logic [LEVEL_BITS-1:0] value,
-                                                 input logic [LEVEL_BITS-1:0] step);
-    return (longint'(value) + step > LEVEL_MAX) ? LEVEL_MAX : value + step;
+  // The levels are the integrator before the last step, plus and minus beta.
+  function automatic logic [DITHER_LEVEL_BITS-1:0] level_of(input logic [LEVEL_BITS-1:0] value);
+    return value >> DROPPED_BITS;
   endfunction
 
-  function automatic logic [LEVEL_BITS-1:0] subtract(input logic [LEVEL_BITS-1:0] value,
-                                                      input logic [LEVEL_BITS-1:0] step);
+  task automatic check_levels(input string name, input logic [LEVEL_BITS-1:0] base);
+    logic [DITHER_LEVEL_BITS-1:0] step = beta >> DROPPED_BITS;
+    check({name, ", levels"}, level_up === add(level_of(base), step)
+                              && level_down === subtract(level_of(base), step),
+          {show(integral), " ", show_level(level_up), " ", show_level(level_down)});
+  endtask
+
+  function automatic logic [DITHER_LEVEL_BITS-1:0] add(input logic [DITHER_LEVEL_BITS-1:0] value,
+                                                        input logic [DITHER_LEVEL_BITS-1:0] step);
+    return (longint'(value) + step > LEVEL_TOP) ? LEVEL_TOP : value + step;
+  endfunction
+
+  function automatic logic [DITHER_LEVEL_BITS-1:0] subtract(
+    input logic [DITHER_LEVEL_BITS-1:0] value,
+    input logic [DITHER_LEVEL_BITS-1:0] step
+  );
     return (step > value) ? '0 : value - step;
   endfunction
 
@@ -84,8 +89,12 @@ module units_tb;
     return $sformatf("%0.6f LSB", real'(value) / real'(ONE_LSB));
   endfunction
 
+  function automatic string show_level(input logic [DITHER_LEVEL_BITS-1:0] value);
+    return $sformatf("%0.4f LSB", real'(value) / real'(ONE_LEVEL));
+  endfunction
+
   // SIGMA-DELTA MEAN
-  task automatic check_mean(input string name, input logic [LEVEL_BITS-1:0] level,
+  task automatic check_mean(input string name, input logic [DITHER_LEVEL_BITS-1:0] level,
                             input real expected);
     longint total = 0;
     int count = 10000;
@@ -98,8 +107,8 @@ module units_tb;
     for (int cycle = 0; cycle < count; cycle++) begin
       #1;
       total += code_up;
-      if (code_up !== level[LEVEL_BITS-1:FRACTION_BITS]
-          && code_up !== level[LEVEL_BITS-1:FRACTION_BITS] + 8'd1 || code_down !== code_up)
+      if (code_up !== level[DITHER_LEVEL_BITS-1:DITHER_BITS]
+          && code_up !== level[DITHER_LEVEL_BITS-1:DITHER_BITS] + 8'd1 || code_down !== code_up)
         in_range = 1'b0;
       tick();
     end
@@ -125,21 +134,20 @@ module units_tb;
     set_gains(3.0 / 16.0, 2.5);
     preload_filter(26'd100 * ONE_LSB);
     check("preload takes the start level", integral === 26'd100 * ONE_LSB, show(integral));
-    check_levels("preload");
+    check_levels("preload", 26'd100 * ONE_LSB);
 
     filter_early = 1'b1;
     tick();
     check("early decision raises the integrator", integral === 26'd100 * ONE_LSB + alpha,
           show(integral));
-    check("early decision raises both levels", level_up === 26'd100 * ONE_LSB + alpha + gamma
-          && level_down === 26'd100 * ONE_LSB + alpha - gamma,
-          {show(level_up), " ", show(level_down)});
+    check_levels("levels from the integrator before the step", 26'd100 * ONE_LSB);
     filter_early = 1'b0;
     tick();
+    check_levels("levels follow the early step a cycle later", 26'd100 * ONE_LSB + alpha);
     tick();
     check("late decisions lower the integrator", integral === 26'd100 * ONE_LSB - alpha,
           show(integral));
-    check_levels("late decisions");
+    check_levels("late decisions", 26'd100 * ONE_LSB);
 
     preload_filter(26'd100 * ONE_LSB);
     filter_early = 1'b1;
@@ -150,32 +158,31 @@ module units_tb;
     repeat (40) tick();
     check("integrator subtracts alpha each late decision",
           integral === 26'd100 * ONE_LSB + 26'd60 * alpha, show(integral));
-    check_levels("after a run");
+    check_levels("after a run", 26'd100 * ONE_LSB + 26'd61 * alpha);
 
     set_gains(2.0, 8.0);
     preload_filter(LEVEL_MAX - ONE_LSB / 4);
-    check_levels("preload near the top");
+    check_levels("preload near the top", LEVEL_MAX - ONE_LSB / 4);
     filter_early = 1'b1;
     repeat (3) tick();
     check("integrator saturates at the top", integral === LEVEL_MAX, show(integral));
-    check("top saturation keeps the lower level", level_down === LEVEL_MAX - gamma,
-          show(level_down));
-    check_levels("top saturation");
+    check("top saturation clamps the upper level", level_up === LEVEL_TOP
+          && level_down === level_of(LEVEL_MAX) - 20'd8 * ONE_LEVEL, show_level(level_down));
     filter_early = 1'b0;
     tick();
     check("top saturation steps down", integral === LEVEL_MAX - alpha, show(integral));
-    check_levels("after top saturation");
+    check_levels("after top saturation", LEVEL_MAX);
 
     preload_filter(ONE_LSB / 2);
     filter_early = 1'b0;
     repeat (3) tick();
     check("integrator saturates at zero", integral === '0, show(integral));
-    check("bottom saturation keeps the upper level", level_up === gamma, show(level_up));
-    check_levels("bottom saturation");
+    check("bottom saturation clamps the lower level", level_down === '0
+          && level_up === 20'd8 * ONE_LEVEL, show_level(level_up));
     filter_early = 1'b1;
     tick();
     check("bottom saturation steps up", integral === alpha, show(integral));
-    check_levels("after bottom saturation");
+    check_levels("after bottom saturation", '0);
 
     // LEVEL CLAMP
     // The pull-in step from an integrator well inside the range must clamp the level at
@@ -185,28 +192,30 @@ module units_tb;
     filter_early = 1'b1;
     tick();
     check("pull-in level clamps at 255", integral === 26'd234 * ONE_LSB
-          && level_up === LEVEL_MAX && level_down === 26'd170 * ONE_LSB,
-          {show(integral), " ", show(level_up), " ", show(level_down)});
+          && level_up === LEVEL_TOP && level_down === 20'd170 * ONE_LEVEL,
+          {show(integral), " ", show_level(level_up), " ", show_level(level_down)});
     preload_filter(26'd20 * ONE_LSB);
     filter_early = 1'b0;
     tick();
     check("pull-in level clamps at 0", integral === 26'd16 * ONE_LSB
-          && level_down === '0 && level_up === 26'd80 * ONE_LSB,
-          {show(integral), " ", show(level_up), " ", show(level_down)});
+          && level_down === '0 && level_up === 20'd80 * ONE_LEVEL,
+          {show(integral), " ", show_level(level_up), " ", show_level(level_down)});
 
     // SIGMA-DELTA
-    check_mean("fraction 0.25", 26'd100 * ONE_LSB + ONE_LSB / 4, 100.25);
-    check_mean("fraction 0.3", 26'd37 * ONE_LSB + 26'd78643, 37.0 + 78643.0 / 262144.0);
-    check_mean("fraction 0.75 near the top", 26'd254 * ONE_LSB + 3 * ONE_LSB / 4, 254.75);
-    check_mean("smallest fraction", 26'd9 * ONE_LSB + 26'd1, 9.0 + 1.0 / 262144.0);
-    check_mean("largest fraction", 26'd9 * ONE_LSB + ONE_LSB - 26'd1, 10.0 - 1.0 / 262144.0);
+    check_mean("fraction 0.25", 20'd100 * ONE_LEVEL + ONE_LEVEL / 4, 100.25);
+    check_mean("fraction 0.3", 20'd37 * ONE_LEVEL + ONE_LEVEL * 3 / 10,
+               37.0 + real'(ONE_LEVEL * 3 / 10) / real'(ONE_LEVEL));
+    check_mean("fraction 0.75 near the top", 20'd254 * ONE_LEVEL + 3 * ONE_LEVEL / 4, 254.75);
+    check_mean("smallest fraction", 20'd9 * ONE_LEVEL + 20'd1, 9.0 + 1.0 / real'(ONE_LEVEL));
+    check_mean("largest fraction", 20'd9 * ONE_LEVEL + ONE_LEVEL - 20'd1,
+               10.0 - 1.0 / real'(ONE_LEVEL));
 
-    delta_up = 26'd200 * ONE_LSB;
-    delta_down = 26'd50 * ONE_LSB;
+    delta_up = 20'd200 * ONE_LEVEL;
+    delta_down = 20'd50 * ONE_LEVEL;
     #1 check("codes follow their levels", code_up === 8'd200 && code_down === 8'd50,
              $sformatf("%0d and %0d", code_up, code_down));
-    delta_up = 26'd60 * ONE_LSB;
-    delta_down = 26'd210 * ONE_LSB;
+    delta_up = 20'd60 * ONE_LEVEL;
+    delta_down = 20'd210 * ONE_LEVEL;
     #1 check("codes follow their levels, swapped", code_up === 8'd60 && code_down === 8'd210,
              $sformatf("%0d and %0d", code_up, code_down));
 
@@ -215,8 +224,8 @@ module units_tb;
     preload = 1'b1;
     tick();
     preload = 1'b0;
-    delta_up = 26'd100 * ONE_LSB + ONE_LSB / 2;
-    delta_down = 26'd100 * ONE_LSB + ONE_LSB / 4;
+    delta_up = 20'd100 * ONE_LEVEL + ONE_LEVEL / 2;
+    delta_down = 20'd100 * ONE_LEVEL + ONE_LEVEL / 4;
     delta_early = 1'b1;
     tick();
     delta_down = delta_up;
@@ -224,7 +233,7 @@ module units_tb;
     preload = 1'b1;
     tick();
     preload = 1'b0;
-    delta_down = 26'd100 * ONE_LSB + ONE_LSB / 4;
+    delta_down = 20'd100 * ONE_LEVEL + ONE_LEVEL / 4;
     delta_early = 1'b0;
     tick();
     delta_down = delta_up;
