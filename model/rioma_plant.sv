@@ -33,6 +33,7 @@ module rioma_plant (
   real divider_jitter_s = 0.0;
   real dco_cycle_jitter_s = 0.0;
   real dco_flicker_corner_hz = 0.0;
+  real dco_step_ratio = 0.0;         // relative DCO offset at every band and code, positive is faster
   int seed = 1;
 
   // OBSERVATIONS
@@ -271,11 +272,30 @@ module rioma_plant (
     for (int unit = 0; unit < 15; unit++) units += fine_t[unit];
     fine_code = 16 * units + fine_b;
     if (!table_loaded[0]) return 0.0;
-    if (table_blend == 0.0) return frequency_table[0][band][fine_code];
+    if (table_blend == 0.0) return frequency_table[0][band][fine_code] * (1.0 + dco_step_ratio);
     if (!table_loaded[1]) $fatal(1, "rioma_plant: table_blend set without a table in slot 1");
-    return (1.0 - table_blend) * frequency_table[0][band][fine_code]
-           + table_blend * frequency_table[1][band][fine_code];
+    return ((1.0 - table_blend) * frequency_table[0][band][fine_code]
+            + table_blend * frequency_table[1][band][fine_code]) * (1.0 + dco_step_ratio);
   endfunction
+
+  // DCO STEP
+  // step_oscillator moves the DCO by a number of fine LSB at the present band and code. A
+  // positive step makes the DCO faster, so the loop answers with a higher code. The step is
+  // kept as a ratio, so that a later band or code change carries the same relative offset.
+  task step_oscillator(input real lsb);
+    int code;
+    real present_hz;
+    real lsb_hz;
+    advance_to(now_s());
+    if (bank_frequency() <= 0.0) $fatal(1, "rioma_plant: step_oscillator without a known code");
+    code = fine_code < CODES - 1 ? fine_code : CODES - 2;
+    present_hz = (1.0 - table_blend) * frequency_table[0][band][code]
+                 + table_blend * frequency_table[1][band][code];
+    lsb_hz = present_hz - (1.0 - table_blend) * frequency_table[0][band][code + 1]
+             - table_blend * frequency_table[1][band][code + 1];
+    dco_step_ratio += lsb * lsb_hz / present_hz;
+    retune();
+  endtask
 
   function real next_boundary();
     return (phase < HALF) ? HALF : DIVIDE;
@@ -389,7 +409,7 @@ module rioma_plant (
     replan();
   endtask
 
-  always @(band, fine_t, fine_b, table_blend) retune();
+  always @(band, fine_t, fine_b, table_blend, dco_step_ratio) retune();
 
   // The DCO starts with fb low, half a divided cycle before its first rise.
   always @(bias_en)

@@ -98,6 +98,15 @@ def test_a_listed_check_that_never_ran_or_ran_twice_fails():
     assert counts.failed == 1 and "2 times" in counts.problems[0]
 
 
+def test_a_subset_run_may_leave_a_listed_check_out_but_not_run_it_twice():
+    counts = rtl_runner.parse("PASS one\nDONE 1 passed, 0 failed\n", LISTED, subset=True)
+    assert (counts.passed, counts.failed, counts.problems) == (1, 0, [])
+    counts = rtl_runner.parse("FAIL drift, lock holds: a\nFAIL drift, lock holds: b\nDONE 0 passed, 2 failed\n",
+                              LISTED, subset=True)
+    assert counts.failed == 1 and "2 times" in counts.problems[0]
+    assert rtl_runner.parse("PASS one\n", LISTED, subset=True)[1] == 1
+
+
 def test_a_listed_miss_still_counts_against_the_bench_total():
     counts = rtl_runner.parse("PASS one\nFAIL drift, lock holds: lock lost\nDONE 1 passed, 0 failed\n", LISTED)
     assert counts.failed == 1 and "the log shows 1, 1" in counts.problems[0]
@@ -171,6 +180,18 @@ LOOP_CHECKS = COLD_STARTS + [
     "slow drift from -40 to 125 C, band walks and lock returns within 20 us of each",
     "slow drift from -40 to 125 C, fb count 256 +- 2 in every window",
     "drift from -40 to 125 C and back, lock holds",
+] + [f"DCO step of {step} LSB after lock, DCO moves by the step"
+     for step in ("+5", "-5", "+30", "-30", "+100", "-100")
+     ] + [f"{case}, {part}"
+          for case in [f"DCO step of {step} LSB after lock" for step in ("+5", "-5", "+30", "-30", "+100", "-100")]
+          + ["reference step of +0.07 % after lock", "reference step of -1 % after lock",
+             "100 ps reference step after lock"]
+          for part in ("cal_fail low throughout", "lock returns and holds", "DCO at 32 times the reference",
+                       "phase error within 20 ps at the end")
+          ] + [
+    "fb count off by 3 in a window before lock, 259 edges at the pin in that window",
+    "fb count off by 3 in a window before lock, no lock at the end of that window or the next",
+    "fb count off by 3 in a window before lock, lock rises once the counts are right",
     "lock never high with cal_fail",
 ]
 LISTED_MISSES = rtl_runner.listed_misses()["loop_tb"]

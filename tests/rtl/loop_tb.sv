@@ -13,6 +13,8 @@ module loop_tb;
   localparam real DRIFT_S = 2.0e-3;
   localparam int DRIFT_GEAR = 64;            // tracking gear of the drift case, times TRIM
   localparam real ZONE_PHASE_S = 4.6e-9;     // reference phase as the dead-zone case acquires
+  localparam int RECOVERY_CYCLES = 6000;     // watched after a disturbance
+  localparam int SETTLED_CYCLES = 512;       // end of the watch where lock and phase are judged
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -23,6 +25,10 @@ module loop_tb;
   logic [15:0] reg_rdata;
   logic ref_clk;
   logic fb;
+  logic fb_pin;                   // fb at the controller, which only counts its edges
+  logic fb_late = 1'b0;           // fb a quarter period later
+  bit fb_delayed = 1'b0;
+  bit fb_invert = 1'b0;
   logic early;
   logic [3:0] band;
   logic [14:0] fine_t;
@@ -40,8 +46,12 @@ module loop_tb;
     .ref_clk(ref_clk), .fb(fb), .early(early)
   );
 
+  assign fb_pin = (fb_delayed ? fb_late : fb) ^ fb_invert;
+
+  always @(fb) fb_late <= #(2.5e-9 * FEMTO) fb;
+
   rioma_ctrl controller (
-    .clk(ref_clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .clk(ref_clk), .fb(fb_pin), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
@@ -69,6 +79,7 @@ module loop_tb;
   // Band searches since the last enable, band walks out of tracking and the time from each
   // walk to the next lock.
   int searches = 0;
+  int acquisitions = 0;
   int track_walks = 0;
   real walk_s = -1.0;
   real walk_lock_s = 0.0;
@@ -77,6 +88,7 @@ module loop_tb;
 
   always @(posedge ref_clk) begin
     if (controller.state == STATE_SEARCH && state_seen != STATE_SEARCH) searches++;
+    if (controller.state == STATE_ACQUIRE && state_seen != STATE_ACQUIRE) acquisitions++;
     if (controller.state == STATE_REACQUIRE && state_seen == STATE_TRACK) begin
       track_walks++;
       walk_s = seconds();
@@ -127,9 +139,16 @@ module loop_tb;
     state_before = controller.state;
   end
 
+  // Edges at the controller's fb pin while count_pin is set
+  bit count_pin = 1'b0;
+  int pin_edges = 0;
+
+  always @(fb_pin) if (count_pin) pin_edges++;
+
   // HELPERS
   string corners [5] = '{"tt", "slow", "fast", "cold", "hot"};
   real frequencies [3] = '{97.5e6, 100.0e6, 102.5e6};
+  int oscillator_steps [6] = '{5, -5, 30, -30, 100, -100};  // LSB, positive is a faster DCO
 
   // A run with +only=NAME takes the cases whose key begins with NAME.
   function automatic bit wanted(input string key);
@@ -142,6 +161,15 @@ module loop_tb;
 
   function automatic real absolute(input real value);
     return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic string plus(input bit positive);
+    return positive ? "+" : "";
+  endfunction
+
+  function automatic string microseconds(input real value_s);
+    if (value_s < 0.0) return "never";
+    return $sformatf("%0.2f us", value_s * 1.0e6);
   endfunction
 
   function automatic string table_path(input string corner);
@@ -182,6 +210,7 @@ module loop_tb;
     write_register(REG_INTEGRAL, 16'(level));
     foreach (state_cycles[index]) state_cycles[index] = 0;
     searches = 0;
+    acquisitions = 0;
     track_walks = 0;
     walk_s = -1.0;
     walk_lock_s = 0.0;
@@ -571,6 +600,162 @@ module loop_tb;
     check({name, ", lock holds"}, lock_s > 0.0 && held, "lock lost during the drift");
   endtask
 
+  // RECOVERY AFTER LOCK
+  // The reference steps of earlier cases add up in the plant. Each case below clears them and
+  // reseeds the plant's streams before its cold start, so that it runs alone with +only as it
+  // does in the whole bench.
+  task automatic fresh_plant();
+    plant.reference_step_s = 0.0;
+    plant.reseed();
+  endtask
+
+  task automatic lock_for_recovery(output real lock_s);
+    fresh_plant();
+    start("tt", 100.0e6);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(300);
+  endtask
+
+  // Watches RECOVERY_CYCLES cycles from the disturbance. The relock time runs to the last
+  // rise of lock, and lock and phase are judged over the last SETTLED_CYCLES.
+  task automatic watch_recovery(input string name, input real lock_s);
+    real disturbed_s = seconds();
+    int searched = searches;
+    int acquired = acquisitions;
+    logic [3:0] band_before = band;
+    logic lock_before = lock;
+    real relock_s = -1.0;
+    real failed_s = -1.0;
+    real worst_s = 0.0;
+    real settled_s = 0.0;
+    real error_s;
+    int drops = 0;
+    int fail_cycles = 0;
+    int unlocked_cycles = 0;
+
+    for (int cycle = 0; cycle < RECOVERY_CYCLES; cycle++) begin
+      @(negedge ref_clk);
+      error_s = absolute(plant.phase_error_s);
+      if (error_s > worst_s) worst_s = error_s;
+      if (cal_fail !== 1'b0) begin
+        if (fail_cycles == 0) failed_s = seconds() - disturbed_s;
+        fail_cycles++;
+      end
+      if (lock_before === 1'b1 && lock !== 1'b1) drops++;
+      if (lock_before !== 1'b1 && lock === 1'b1) relock_s = seconds() - disturbed_s;
+      lock_before = lock;
+      if (cycle >= RECOVERY_CYCLES - SETTLED_CYCLES) begin
+        if (error_s > settled_s) settled_s = error_s;
+        if (lock !== 1'b1) unlocked_cycles++;
+      end
+    end
+
+    $display({"INFO %s: lock %0.2f us, lock drops %0d, relock %s after the step, ",
+              "worst %0.1f ps, last %0d cycles %0.1f ps, searches %0d, acquisitions %0d, ",
+              "cal_fail %s after the step, band %0d to %0d, state %0d, DCO %0.4f GHz"},
+             name, lock_s * 1.0e6, drops, microseconds(relock_s),
+             worst_s * 1.0e12, SETTLED_CYCLES, settled_s * 1.0e12, searches - searched,
+             acquisitions - acquired,
+             microseconds(failed_s),
+             band_before, band, controller.state, plant.dco_frequency_hz / 1.0e9);
+    check({name, ", cal_fail low throughout"}, fail_cycles == 0,
+          $sformatf("cal_fail high in %0d of %0d cycles", fail_cycles, RECOVERY_CYCLES));
+    check({name, ", lock returns and holds"}, lock_s > 0.0 && (drops == 0 || relock_s > 0.0)
+          && unlocked_cycles == 0,
+          $sformatf("lock %0.2f us, %0d drops, relock %s, unlocked in %0d of the last %0d cycles",
+                    lock_s * 1.0e6, drops, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES));
+    check({name, ", DCO at 32 times the reference"},
+          absolute(plant.dco_frequency_hz / (32.0 * plant.f_ref_hz) - 1.0) < 1.0e-3,
+          $sformatf("DCO %0.4f GHz, reference %0.4f MHz", plant.dco_frequency_hz / 1.0e9,
+                    plant.f_ref_hz / 1.0e6));
+    check({name, ", phase error within 20 ps at the end"}, settled_s <= PHASE_LIMIT_S,
+          $sformatf("worst %0.1f ps over the last %0d cycles", settled_s * 1.0e12, SETTLED_CYCLES));
+  endtask
+
+  // The step is applied on a falling edge, when no code change is pending, and checked
+  // against the table's LSB at the code in force.
+  task automatic oscillator_jump(input int lsb);
+    string name = $sformatf("DCO step of %s%0d LSB after lock", plus(lsb > 0), lsb);
+    real lock_s;
+    real before_hz;
+    real lsb_hz;
+    int code;
+    lock_for_recovery(lock_s);
+    @(negedge ref_clk);
+    code = plant.fine_code < 255 ? plant.fine_code : 254;
+    lsb_hz = plant.frequency_table[0][band][code] - plant.frequency_table[0][band][code + 1];
+    before_hz = plant.dco_frequency_hz;
+    plant.step_oscillator(lsb);
+    check({name, ", DCO moves by the step"},
+          absolute((plant.dco_frequency_hz - before_hz) / (lsb * lsb_hz) - 1.0) < 0.01,
+          $sformatf("moved %0.3f MHz, expected %0.3f MHz", (plant.dco_frequency_hz - before_hz) / 1.0e6,
+                    lsb * lsb_hz / 1.0e6));
+    watch_recovery(name, lock_s);
+    plant.dco_step_ratio = 0.0;
+  endtask
+
+  task automatic reference_jump(input real percent);
+    string name = $sformatf("reference step of %s%0g %% after lock", plus(percent > 0.0), percent);
+    real lock_s;
+    lock_for_recovery(lock_s);
+    plant.f_ref_hz = 100.0e6 * (1.0 + percent / 100.0);
+    watch_recovery(name, lock_s);
+  endtask
+
+  task automatic phase_jump();
+    string name = "100 ps reference step after lock";
+    real lock_s;
+    lock_for_recovery(lock_s);
+    plant.step_reference(100.0e-12);
+    watch_recovery(name, lock_s);
+  endtask
+
+  // Three inversions of the controller's fb pin in the middle of the second window in tracking
+  // add three edges to the window that would otherwise give lock. An odd number of inversions
+  // leaves the pin inverted, which the edge counters cannot tell from fb. The pin takes fb a
+  // quarter period late from the start of tracking, because a rise of fb next to a ref edge
+  // can move one edge between windows and leave a count of 258. The switch falls where fb and
+  // its late copy agree, and the inversions where the late copy is steady.
+  task automatic window_count();
+    string name = "fb count off by 3 in a window before lock";
+    int spoiled = WINDOW_CYCLES + WINDOW_CYCLES / 2;
+    int window_edges = 0;
+    int lock_cycle = -1;
+    int fail_cycles = 0;
+
+    fresh_plant();
+    start("tt", 100.0e6);
+    for (int cycle = 0; cycle < TIMEOUT_CYCLES && controller.state != STATE_TRACK; cycle++)
+      @(posedge ref_clk);
+    #(3.75e-9 * FEMTO) fb_delayed = 1'b1;
+    pin_edges = 0;
+    count_pin = 1'b1;
+    for (int tracked = 1; tracked <= LOCK_LIMIT_S * 100.0e6 && lock_cycle < 0; tracked++) begin
+      @(posedge ref_clk);
+      if (tracked == WINDOW_CYCLES) window_edges = -pin_edges;
+      if (tracked == 2 * WINDOW_CYCLES) window_edges += pin_edges;
+      if (lock === 1'b1) lock_cycle = tracked;
+      if (cal_fail !== 1'b0) fail_cycles++;
+      if (tracked >= spoiled && tracked < spoiled + 12 && tracked % 4 == 0)
+        #(5.0e-9 * FEMTO) fb_invert = !fb_invert;
+    end
+    count_pin = 1'b0;
+
+    $display("INFO %s: %0d edges at the pin in the second window, lock %0d cycles after tracking began, %s",
+             name, window_edges, lock_cycle, phases());
+    check({name, ", 259 edges at the pin in that window"}, window_edges == WINDOW_EDGES + 3,
+          $sformatf("%0d edges", window_edges));
+    check({name, ", no lock at the end of that window or the next"},
+          lock_cycle < 0 || lock_cycle > 3 * WINDOW_CYCLES + WINDOW_CYCLES / 2,
+          $sformatf("lock %0d cycles after tracking began", lock_cycle));
+    check({name, ", lock rises once the counts are right"}, lock_cycle > 0 && fail_cycles == 0,
+          $sformatf("lock %0d cycles after tracking began, cal_fail in %0d cycles", lock_cycle,
+                    fail_cycles));
+    power_down();
+    fb_delayed = 1'b0;
+    fb_invert = 1'b0;
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases";
@@ -599,6 +784,13 @@ module loop_tb;
     if (wanted("dco")) dco_step();
     if (wanted("slow")) slow_drift();
     if (wanted("drift")) temperature_drift();
+    if (wanted("recover dco")) foreach (oscillator_steps[index]) oscillator_jump(oscillator_steps[index]);
+    if (wanted("recover reference")) begin
+      reference_jump(0.07);
+      reference_jump(-1.0);
+    end
+    if (wanted("recover phase")) phase_jump();
+    if (wanted("window")) window_count();
     check("lock never high with cal_fail", lock_with_fail == 0,
           $sformatf("%0d cycles", lock_with_fail));
     finish_bench();

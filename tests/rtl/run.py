@@ -61,11 +61,12 @@ def listed_misses(path=None):
     return misses
 
 
-def parse(text, listed=None):
+def parse(text, listed=None, subset=False):
     """Count a bench's checks from its output; the bench is failed if it did not finish.
 
     A failed check named in listed is a listed miss and not a failure. A listed check that
-    passes, or that never ran, is reported.
+    passes, or that never ran, is reported. A subset run may leave listed checks out, but
+    none may run twice.
     """
     listed = listed or {}
     passed, failed, problems, unknown = 0, 0, [], None
@@ -102,14 +103,17 @@ def parse(text, listed=None):
     if done is not None:
         for check in listed:
             runs = missed.count(check) + mended.count(check)
-            if runs != 1:
+            if runs > 1 or runs == 0 and not subset:
                 failed += 1
                 problems.append(f"listed check ran {runs} times: {check}")
     return Counts(passed, failed, problems, unknown, missed, mended)
 
 
-def run_bench(name, build, misses=None):
-    """Compile and run one bench and return its counts and log."""
+def run_bench(name, build, misses=None, only=None):
+    """Compile and run one bench and return its counts and log.
+
+    only runs the cases whose key begins with it, in the benches that read +only.
+    """
     binary = build / f"{name}.vvp"
     sources = EXTRA_SOURCES.get(name, []) + [ROOT / "tests" / "rtl" / f"{name}.sv"]
     missing = [str(path) for path in sources if not path.is_file()]
@@ -127,12 +131,13 @@ def run_bench(name, build, misses=None):
     if compiled.returncode != 0:
         return Counts(0, 1, ["compilation failed: " + compiled.stderr.strip()], None, [], []), compiled.stderr
     try:
-        ran = subprocess.run(["vvp", "-n", str(binary)] + PLUSARGS.get(name, []), capture_output=True,
+        plusargs = PLUSARGS.get(name, []) + ([f"+only={only}"] if only else [])
+        ran = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True,
                              text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
         return Counts(0, 1, ["simulation timed out"], None, [], []), ""
     log = ran.stdout + ran.stderr
-    counts = parse(ran.stdout, listed)
+    counts = parse(ran.stdout, listed, subset=bool(only))
     if ran.returncode != 0:
         counts = counts._replace(failed=counts.failed + 1,
                                  problems=counts.problems + [f"vvp exited with {ran.returncode}"])
@@ -150,6 +155,7 @@ def report(name, counts, misses):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logic testbenches in Icarus.")
     parser.add_argument("--build", default=str(ROOT / "build" / "rtl"), help="working folder")
+    parser.add_argument("--only", help="run only the cases whose key begins with this (loop_tb)")
     parser.add_argument("benches", nargs="*", default=BENCHES)
     arguments = parser.parse_args(argv)
 
@@ -169,7 +175,7 @@ def main(argv=None):
         return 1
     total_passed, total_failed, total_missed = 0, 0, 0
     for name in arguments.benches:
-        counts, log = run_bench(name, build, misses)
+        counts, log = run_bench(name, build, misses, arguments.only)
         (build / f"{name}.log").write_text(log)
         for line in report(name, counts, misses.get(name, {})):
             print(line)
