@@ -149,6 +149,49 @@ def test_unit_control_and_reset_benches_pass(tmp_path):
     assert "reset_tb: 0 unknown output bits" in result.stdout
 
 
+# An unknown output forced for a moment, in tracking or on one register word, must fail the
+# reset test and show in its count.
+INJECTIONS = {
+    "lock in tracking": """
+    wait (reset_tb.controller.state == rioma_pkg::STATE_TRACK);
+    #100 force reset_tb.lock = 1'bx;
+    #20 release reset_tb.lock;""",
+    "read word 9": """
+    wait (reset_tb.reg_reset_n === 1'b1 && reset_tb.reg_addr === 4'd9);
+    #6 force reset_tb.reg_rdata = 16'hxxxx;
+    #6 release reset_tb.reg_rdata;""",
+}
+
+
+@pytest.mark.parametrize("fault", list(INJECTIONS))
+def test_reset_bench_fails_on_an_unknown_output(tmp_path, fault):
+    (tmp_path / "inject.sv").write_text("`timescale 1ns/1ps\nmodule inject;\n  initial begin"
+                                        + INJECTIONS[fault] + "\n  end\nendmodule\n")
+    sources = [rtl_runner.PLANT, ROOT / "tests" / "rtl" / "reset_tb.sv", tmp_path / "inject.sv"]
+    command = rtl_runner.compile_command("reset_tb", sources, tmp_path / "reset_tb.vvp") + ["-s", "inject"]
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "reset_tb.vvp")] + rtl_runner.PLUSARGS["reset_tb"],
+                         capture_output=True, text=True, timeout=600)
+    counts = rtl_runner.parse(ran.stdout)
+    assert counts.failed >= 1 and counts.unknown and counts.unknown > 0, ran.stdout[-3000:]
+    if fault == "read word 9":
+        assert any("every register reads known: 16 unknown bits, words at 9" in problem
+                   for problem in counts.problems), ran.stdout[-3000:]
+
+
+def test_reset_bench_fails_without_the_plant(tmp_path, monkeypatch):
+    monkeypatch.setitem(rtl_bench.run.EXTRA_SOURCES, "reset_tb", [tmp_path / "missing_plant.sv"])
+    assert rtl_bench.reset_unknowns(tmp_path) is None
+
+
+def test_reset_bench_fails_on_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setitem(rtl_runner.PLUSARGS, "reset_tb", ["+cases=" + str(tmp_path)])
+    counts, _ = rtl_runner.run_bench("reset_tb", tmp_path)
+    assert counts.failed >= 1
+    assert any("did not finish" in problem or "vvp exited" in problem for problem in counts.problems)
+
+
 # CLOSED-LOOP BENCH
 # Every check of loop_tb by name. A listed miss is a case that fails today and stays in.
 COLD_STARTS = [f"cold start {corner} {frequency} MHz, {part}"

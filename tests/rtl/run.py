@@ -12,8 +12,8 @@ BENCHES = ["units_tb", "ctrl_tb", "reset_tb", "loop_tb"]
 
 # Closed-loop benches run around the model's plant and read the DCO tables in tests/cases.
 PLANT = ROOT / "model" / "rioma_plant.sv"
-EXTRA_SOURCES = {"loop_tb": [PLANT]}
-PLUSARGS = {"loop_tb": ["+cases=" + str(ROOT / "tests" / "cases")]}
+EXTRA_SOURCES = {"loop_tb": [PLANT], "reset_tb": [PLANT]}
+PLUSARGS = {bench: ["+cases=" + str(ROOT / "tests" / "cases")] for bench in ("loop_tb", "reset_tb")}
 TIME_LIMIT = 600  # seconds a bench, a hang counts as a failure
 MISSES = ROOT / "tests" / "rtl" / "listed_misses.txt"
 
