@@ -26,7 +26,7 @@ module rioma_ctrl
   logic [3:0] preset_band;
   logic [LEVEL_BITS-1:0] preset_level;
   logic [GAIN_BITS-1:0] preset_beta;
-  logic [GAIN_BITS-1:0] preset_alpha;
+  logic [ALPHA_BITS-1:0] preset_alpha;
   logic [15:0] trim_scale;
   logic [5:0] lock_run;
   logic [5:0] loss_run;
@@ -43,7 +43,7 @@ module rioma_ctrl
   logic load;
   logic [LEVEL_BITS-1:0] start_level;
   logic [3:0] loop_band;
-  logic [GAIN_BITS-1:0] alpha;
+  logic [ALPHA_BITS-1:0] alpha;
   logic [GAIN_BITS-1:0] beta;
   logic sequence_forcing;
   logic [7:0] sequence_code;
@@ -62,8 +62,6 @@ module rioma_ctrl
   logic rail;
 
   logic [LEVEL_BITS-1:0] integral;
-  logic [DITHER_LEVEL_BITS-1:0] level_up;
-  logic [DITHER_LEVEL_BITS-1:0] level_down;
   logic [7:0] code_up;
   logic [7:0] code_down;
   logic [7:0] code;
@@ -103,7 +101,7 @@ module rioma_ctrl
     .write_data(reg_wdata),
     .read_data(reg_rdata),
     .trim_count_word(16'(trim_count)),
-    .track_beta_word(|track_beta[GAIN_BITS-1:16] ? 16'hffff : track_beta[15:0]),
+    .track_beta_word(track_beta[GAIN_BITS-1:GAIN_BITS-16]),
     .code_word({integral[LEVEL_BITS-1:FRACTION_BITS], code}),
     .status_word({4'd0, state, band, 2'd0, cal_fail, lock}),
     .preset(preset),
@@ -225,10 +223,7 @@ module rioma_ctrl
     .early(early_sample),
     .start_level(start_level),
     .alpha(alpha),
-    .beta(beta),
-    .integral(integral),
-    .level_up(level_up),
-    .level_down(level_down)
+    .integral(integral)
   );
 
   // SIGMA-DELTA
@@ -236,8 +231,8 @@ module rioma_ctrl
     .clk(clk),
     .preload(preload),
     .early(early_sample),
-    .level_up(level_up),
-    .level_down(level_down),
+    .integral(integral),
+    .beta(beta),
     .code_up(code_up),
     .code_down(code_down)
   );

@@ -43,8 +43,12 @@ module rioma_lock_detect
   assign window_end = started && window_cycle == 7'd0;
   assign move_ok = $signed(movement) >= -MOVE_LIMIT && $signed(movement) <= MOVE_LIMIT;
   assign early_ok = early_count >= 8'(EARLY_LOW) && early_count <= 8'(EARLY_HIGH);
-  assign count_ok = edge_count >= 10'(WINDOW_EDGES) - 10'(count_tolerance)
-                    && edge_count <= 10'(WINDOW_EDGES) + 10'(count_tolerance);
+  // 256 + d edges with |d| <= 15 read as 1_0000_dddd for d >= 0 and 0_1111_dddd for d < 0,
+  // so the tolerance is compared on the low four bits alone.
+  assign count_ok = !edge_count[9] && (edge_count[8] ? edge_count[7:4] == 4'h0
+                                                       && edge_count[3:0] <= count_tolerance
+                                                     : edge_count[7:4] == 4'hf
+                                                       && ~edge_count[3:0] < count_tolerance);
   assign window_ok = count_ok && early_ok && move_ok && !long_run;
   assign next_run = (started && decision == decision_previous) ? (run == 6'h3f ? run : run + 6'd1)
                                                                : 6'd1;

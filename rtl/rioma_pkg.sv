@@ -6,7 +6,8 @@ package rioma_pkg;
   // about 51, so 18 fraction bits keep its truncation under 2.5 %.
   localparam int FRACTION_BITS = 18;
   localparam int LEVEL_BITS = 8 + FRACTION_BITS;  // integrator, unsigned 8.18 LSB
-  localparam int GAIN_BITS = 24;                  // beta and alpha, unsigned 6.18 LSB
+  localparam int GAIN_BITS = 24;                  // beta, unsigned 6.18 LSB
+  localparam int ALPHA_BITS = 21;                 // alpha, unsigned 3.18 LSB, under 8 LSB
   localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
   localparam int DITHER_BITS = 10;                // fraction of the fine levels and the sigma-delta
   localparam int DITHER_LEVEL_BITS = 8 + DITHER_BITS;
@@ -76,7 +77,7 @@ package rioma_pkg;
   localparam int WINDOW_EDGES = 256;
   localparam int EARLY_LOW = 32;           // 25 % of a window
   localparam int EARLY_HIGH = 96;          // 75 % of a window
-  localparam int MOVE_BITS = 6;             // integrator movement resolved to 1/64 LSB
+  localparam int MOVE_BITS = 4;             // integrator movement resolved to 1/16 LSB
   localparam int MOVE_LIMIT = 1 << (MOVE_BITS - 3);  // 1/8 LSB
   localparam logic [5:0] LOCK_RUN = 6'd24;
   localparam logic [5:0] LOSS_RUN = 6'd32;

@@ -18,7 +18,7 @@ module rioma_registers
   output logic [3:0] preset_band,
   output logic [LEVEL_BITS-1:0] preset_level,
   output logic [GAIN_BITS-1:0] preset_beta,
-  output logic [GAIN_BITS-1:0] preset_alpha,
+  output logic [ALPHA_BITS-1:0] preset_alpha,
   output logic [15:0] trim_scale,
   output logic [5:0] lock_run,
   output logic [5:0] loss_run,
@@ -36,7 +36,7 @@ module rioma_registers
   logic [15:0] beta_low;
   logic [7:0] beta_high;
   logic [15:0] alpha_low;
-  logic [7:0] alpha_high;
+  logic [ALPHA_BITS-17:0] alpha_high;
   logic [15:0] lock_word;
   logic [15:0] override_word;
 
@@ -48,7 +48,7 @@ module rioma_registers
       integral <= MID_CODE;
       fraction <= 16'd0;
       {beta_high, beta_low} <= ACQUIRE_BETA;
-      {alpha_high, alpha_low} <= ACQUIRE_ALPHA;
+      {alpha_high, alpha_low} <= ALPHA_BITS'(ACQUIRE_ALPHA);
       trim_scale <= TRIM_SCALE;
       lock_word <= {COUNT_TOLERANCE, LOSS_RUN, LOCK_RUN};
       override_word <= 16'd0;
@@ -63,7 +63,7 @@ module rioma_registers
         REG_BETA_LOW: beta_low <= write_data;
         REG_BETA_HIGH: beta_high <= write_data[7:0];
         REG_ALPHA_LOW: alpha_low <= write_data;
-        REG_ALPHA_HIGH: alpha_high <= write_data[7:0];
+        REG_ALPHA_HIGH: alpha_high <= write_data[ALPHA_BITS-17:0];
         REG_TRIM: trim_scale <= write_data;
         REG_LOCK: lock_word <= write_data;
         REG_OVERRIDE: override_word <= {write_data[15:4], 2'b00, write_data[1:0]};
@@ -84,7 +84,7 @@ module rioma_registers
         REG_BETA_LOW: read_data <= beta_low;
         REG_BETA_HIGH: read_data <= {8'd0, beta_high};
         REG_ALPHA_LOW: read_data <= alpha_low;
-        REG_ALPHA_HIGH: read_data <= {8'd0, alpha_high};
+        REG_ALPHA_HIGH: read_data <= 16'(alpha_high);
         REG_TRIM: read_data <= trim_scale;
         REG_LOCK: read_data <= lock_word;
         REG_OVERRIDE: read_data <= override_word;

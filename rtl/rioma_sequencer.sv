@@ -9,7 +9,7 @@ module rioma_sequencer
   input  logic [3:0] preset_band,
   input  logic [LEVEL_BITS-1:0] preset_level,
   input  logic [GAIN_BITS-1:0] preset_beta,
-  input  logic [GAIN_BITS-1:0] preset_alpha,
+  input  logic [ALPHA_BITS-1:0] preset_alpha,
   input  logic band_fixed,                   // band override, no search and no walk
   input  logic gear_fixed,                   // ladder ends at the preset gains, not the trimmed
   input  logic [15:0] trim_scale,            // beta per cycle of the trim count
@@ -32,7 +32,7 @@ module rioma_sequencer
   output logic load,                         // integrator takes start_level
   output logic [LEVEL_BITS-1:0] start_level,
   output logic [3:0] band,
-  output logic [GAIN_BITS-1:0] alpha,        // gains in force, zero while the loop is open
+  output logic [ALPHA_BITS-1:0] alpha,       // gains in force, zero while the loop is open
   output logic [GAIN_BITS-1:0] beta,
   output logic forcing,                      // banks take forced_code, not the loop's code
   output logic [7:0] forced_code,
@@ -74,7 +74,7 @@ module rioma_sequencer
   logic ladder_halves;                       // registered, beta holds for a whole step
   logic recovering;                          // lock lost in tracking, not yet back
   logic returning;                           // ladder at the return gear
-  logic [5:0] return_steps;
+  logic [4:0] return_steps;
   logic [2:0] step_flips;                    // flips of early in this ladder step
   logic [7:0] run;                           // equal decisions, saturating
   logic [1:0] recover_windows;
@@ -94,7 +94,7 @@ module rioma_sequencer
   logic [3:0] search_band;
   logic use_preset;
   logic [GAIN_BITS-1:0] final_beta;
-  logic [GAIN_BITS-1:0] final_alpha;
+  logic [ALPHA_BITS-1:0] final_alpha;
   logic [GAIN_BITS-1:0] beta_and_above;      // bits of beta's highest one and above
   logic [GAIN_BITS:0] trim_next;
   logic [16:0] shift_next;
@@ -186,8 +186,9 @@ module rioma_sequencer
   // TRIM
   // The held code is the mean bank code over the last 128 acquisition cycles. Over that
   // span the phase moves by no more than the limit cycle, so the mean lies within about
-  // an LSB of the code that matches the reference, closer than the integrator alone.
-  assign code_mean = 8'(({1'b0, code_sum} + 16'd64) >> 7);
+  // an LSB of the code that matches the reference, closer than the integrator alone. The sum
+  // starts at 64, so the mean rounds to the nearest code.
+  assign code_mean = code_sum[14:7];
   assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
   assign shift_next = {1'b0, shift_sum} + {5'd0, band_step};
 
@@ -231,8 +232,9 @@ module rioma_sequencer
   // final_beta has no bit at or above beta's next lower bit, which a prefix OR of beta marks.
   // The preset gains are the final gear under the gear override and the start in preset mode.
   assign use_preset = preload ? preset : gear_fixed;
-  assign final_beta = use_preset ? preset_beta : preload ? '0 : track_beta;
-  assign final_alpha = use_preset ? preset_alpha : preload ? '0 : track_beta >> 8;
+  assign track_beta = trim_sum;
+  assign final_beta = use_preset ? preset_beta : track_beta;
+  assign final_alpha = use_preset ? preset_alpha : ALPHA_BITS'(track_beta >> 8);
 
   for (genvar bit_index = 0; bit_index < GAIN_BITS; bit_index++) begin : prefix
     assign beta_and_above[bit_index] = |beta[bit_index:0];
@@ -265,7 +267,7 @@ module rioma_sequencer
   // The return gear stays while its loop still slews or rings, seen as few flips of early in
   // a step, so that it can take up a step of tens of LSB before the ladder.
   assign return_held = returning && step_flips < 3'(RETURN_FLIPS)
-                       && return_steps != 6'(RETURN_STEPS - 1);
+                       && return_steps != 5'(RETURN_STEPS - 1);
   // A count outside the window or a rail restarts the search. A long run only returns to the
   // ladder, because a phase hit of a few picoseconds outlasts the tracking gear's reach
   // without any frequency error. If lock has not come back two windows into tracking, the
@@ -420,7 +422,7 @@ module rioma_sequencer
       else if (ladder_end && !return_held || override_closed) returning <= 1'b0;
 
       if (track_drop) return_steps <= '0;
-      else if (ladder_end && return_held) return_steps <= return_steps + 6'd1;
+      else if (ladder_end && return_held) return_steps <= return_steps + 5'd1;
 
       if (state != STATE_TRACK) recover_windows <= '0;
       else if (window_end && recover_windows != 2'(RECOVER_WINDOWS))
@@ -452,14 +454,13 @@ module rioma_sequencer
     if (!reset_n) begin
       held_code <= MID_CODE;
       offset_down <= 1'b0;
-      code_sum <= '0;
+      code_sum <= 15'd64;
       trim_count <= '0;
       trim_sum <= '0;
       shift_sum <= '0;
-      track_beta <= '0;
     end else if (step) begin
       if (state == STATE_ACQUIRE)
-        code_sum <= cycle < 9'(ACQUIRE_CYCLES - 128) ? '0 : code_sum + 15'(bank_code);
+        code_sum <= cycle < 9'(ACQUIRE_CYCLES - 128) ? 15'd64 : code_sum + 15'(bank_code);
 
       if (trim_start) begin
         held_code <= code_mean;
@@ -475,8 +476,6 @@ module rioma_sequencer
         trim_sum <= trim_next[GAIN_BITS] ? '1 : trim_next[GAIN_BITS-1:0];
         shift_sum <= shift_next[16] ? 16'hffff : shift_next[15:0];
       end
-
-      if (count_end) track_beta <= trim_sum;
     end
 
   // FORCED CODE
@@ -499,17 +498,20 @@ module rioma_sequencer
   // The gains load while the reset is held, so that the loop filter can form its first
   // levels before the release.
   always_ff @(posedge clk)
-    if (preload || gear == GEAR_STEP && !ladder_halves) begin
+    if (preload && !preset) begin
+      alpha <= '0;
+      beta <= '0;
+    end else if (preload || gear == GEAR_STEP && !ladder_halves) begin
       alpha <= final_alpha;
       beta <= final_beta;
     end else
       case (gear)
         GEAR_OPEN: {alpha, beta} <= '0;
-        GEAR_PULL_IN: {alpha, beta} <= {PULL_IN_ALPHA, PULL_IN_BETA};
-        GEAR_ACQUIRE: {alpha, beta} <= {ACQUIRE_ALPHA, ACQUIRE_BETA};
-        GEAR_RETURN: {alpha, beta} <= {RETURN_ALPHA, RETURN_BETA};
+        GEAR_PULL_IN: {alpha, beta} <= {ALPHA_BITS'(PULL_IN_ALPHA), PULL_IN_BETA};
+        GEAR_ACQUIRE: {alpha, beta} <= {ALPHA_BITS'(ACQUIRE_ALPHA), ACQUIRE_BETA};
+        GEAR_RETURN: {alpha, beta} <= {ALPHA_BITS'(RETURN_ALPHA), RETURN_BETA};
         GEAR_STEP: begin
-          alpha <= beta >> 6;
+          alpha <= ALPHA_BITS'(beta >> 6);
           beta <= beta >> 1;
         end
         default: ;

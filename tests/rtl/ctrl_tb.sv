@@ -256,12 +256,13 @@ module ctrl_tb;
           $sformatf("state %0d", controller.state));
     cycle(1'b1);
     cycle(1'b1);
-    check_codes("pull-in gains reach the integrator first", 4'd0, 128);
+    // beta reaches the code at the first edge after the gains (128 + 60), and the integrator,
+    // which steps on the decision of the cycle before, a cycle later (132 + 60).
+    check_codes("pull-in beta reaches the code first", 4'd0, 188);
     check("integrator takes the pull-in step", controller.integral === 26'd132 << 18,
           $sformatf("%0d", controller.integral >> 18));
     cycle(1'b1);
-    // The level holds the integrator before its step, 128 + 60.
-    check_codes("pull-in gains reach the code a cycle later", 4'd0, 188);
+    check_codes("pull-in step of the integrator reaches the code a cycle later", 4'd0, 192);
     previous = pin_code();
     repeat (3) cycle(1'b0);
     check("pull-in gear steps down when late", pin_code() < previous,
