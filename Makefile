@@ -64,7 +64,7 @@ synth-count:
 	yosys -p "read_slang $(RTL); synth -top rioma_ctrl; stat"
 
 synth-check:
-	$(PYTHON) tests/rtl/synth_check.py
+	$(PYTHON) tests/rtl/synth_check.py --budget 3500
 
 # MODEL
 MODEL := build/model/rioma_model.vvp

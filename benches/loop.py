@@ -32,6 +32,9 @@ FRACTION_BITS = 18
 PHASE_ERROR = 60e-12      # fb late at the first decision of the settling run
 PHASE_STEP = 20e-12       # ref later from the second judged cycle on
 FIRST_DECISION = 1        # index of the ref edge whose decision the logic takes first
+# The integrator steps on the decision of the cycle before, so it also takes the first edge's
+# decision, and a quarter period after an edge it holds every decision but the last two.
+FIRST_INTEGRATED = 0
 HOLD_CYCLES = 32
 SETTLING_CYCLES = 300
 FIRST_SETTLING_CYCLES = 56   # the longer run follows only when the lock rule is not met in these
@@ -1142,10 +1145,13 @@ def split_loop(workdir, header, netlist, supply, began, report):
         last = samples.size - 1
         window = slice(last - HOLD_CYCLES, last)
         settling_locked = 0
-    level_final = integrator_after(level, ALPHA_LSB, samples[FIRST_DECISION:last])
+    # The start of the transistor cycles takes every decision up to the last edge, the one still
+    # waiting in the logic's decision register included.
+    level_final = integrator_after(level, ALPHA_LSB, samples[FIRST_INTEGRATED:last])
+    level_shown = integrator_after(level, ALPHA_LSB, samples[FIRST_INTEGRATED:last - 1])
     pins = np.interp(settling["reference"][last] + PERIOD / 4, settling["time"], settling["waves"]["integral"])
-    if int(round(pins)) != int(level_final):
-        raise MeasureError(f"integrator rebuilt as {level_final:.4f} but the logic shows {pins:.0f}")
+    if int(round(pins)) != int(level_shown):
+        raise MeasureError(f"integrator rebuilt as {level_shown:.4f} but the logic shows {pins:.0f}")
     settled_error = errors[last]
     limit_cycle = float(np.ptp(errors[window]))
     log(f"settling run: ten transistor cycles start from edge {last}")

@@ -214,6 +214,51 @@ The logic departed from the plan in five places (a pull-in gear at the start of 
      - A walk back in acquisition is refused and the present band kept for the trim while the count is good and the mean code lies at least 8 LSB from both rails. A walk back at a rail still raises cal_fail.
      - Logic bench case of a target between bands 1 and 2 at slow, 102.5 MHz, which raised cal_fail before the fix.
 
+Review of the landed design
+---------------------------
+
+After the logic, the model, the drawn front end, the flow and the faults had landed, the landed circuits, logic and model were read again by reviewers who had no part in them, each hunting one kind of fault. The cases below are those that the lean logic covers. RR-1 to RR-5 and RR-11 to RR-15, and PR-1, PR-2, PR-4 and PR-5 of the review of the changes for temperature and the ΣΔ clock, wait for the parts that they name and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-6
+     - After lock, a 5 LSB DCO step, a reference step of +0.07 % or a 100 ps phase hit dropped lock for good, and the 4096-cycle timeout raised cal_fail 41.3 µs later.
+     - high
+     - The timeout runs only until the first lock after enable or a restarted search. A run holds β = 1 LSB and α = 1/8 LSB while the loop still slews, then steps down the ladder. A run of 200 there, or two windows in tracking without lock, acquire again in the same band. A rail restarts the search. cal_fail never rises from tracking.
+     - Logic bench cases of DCO steps of 5, 30 and 100 LSB of both signs, reference steps of +0.07 % and -1 %, and a 100 ps reference phase step after lock, each with cal_fail checked low in every cycle (doc/failures/rtl-lock-loss-cal-fail.md).
+   * - RR-7
+     - The product of the trim count and the band step, the edge counter's decode and sums, forced_code after the falling-edge sample and the lock detector's 26-bit movement missed setup at the slow view.
+     - high
+     - The band step is summed over the trim count, the Gray decode is registered and one edge counter is left, both signs of every forced code are formed a cycle ahead, runs are counted on a rising-edge copy of early and the movement is registered. early still only selects between two codes formed ahead.
+     - setup_slack and hold_slack rows (flow bench), and the control bench case that a decision reaches the banks at the next edge and not before.
+   * - RR-8
+     - Kogge-Stone adders of full-adder cells, 26-bit levels, six gain adders and a multiplier made 7,600 cells and 43 CPU-minutes of detailed routing.
+     - medium
+     - One edge counter, gains of α and β alone, levels of 10 fraction bits formed from the integrator before its step, the ladder compared by a prefix mask, and the stock flow variables of the sky130hd designs (doc/flow.md).
+     - make synth-count and the flow bench's CPU time. The count is still above 3,500 cells and stays on the pending list as logic_cells.
+   * - RR-9
+     - The reset test checked 5 of 200 cycles, never read the CODE and STATUS words and never left the search.
+     - medium
+     - Every output bit is checked in every cycle, every register word is read with en low and in tracking, and the loop is closed around the plant into tracking.
+     - logic_reset row (reset test), and the logic bench case of a window whose fb count is off by 3, where lock must not rise.
+   * - RR-10
+     - The logic's power had no row, while OpenSTA's estimate was 11.0 mW against the plan's 5 mW.
+     - medium
+     - The flow bench prints logic_power_mw and a project row holds it to 5 mW.
+     - logic_power row (flow bench).
+   * - PR-3
+     - A run that re-entered acquisition at β = 32 LSB would ring at 111 to 182 ps pp for about 500 cycles after a phase hit.
+     - serious
+     - A run returns to β = 1 LSB, and acquisition follows only after a run of 200 or two windows in tracking without lock.
+     - Logic bench case of a 100 ps reference phase step, which relocks through the return gear with no acquisition and a largest error of 100.2 ps.
+
 Changes to the plan
 -------------------
 
@@ -224,6 +269,6 @@ The logic differs from the plan as follows, each reviewed in the cases LR-1 to L
 - Each acquisition opens with 64 cycles of a pull-in gear (β = 60 LSB, α = 4 LSB), and the band search runs at fine code 72.
 - The walk after acquisition acts on the mean bank code of the last 128 cycles or on a count more than 2 edges from 128. In tracking the band walks within 32 LSB of a rail, with the integrator shifted by the band step estimated from the trim.
 - The trim ends with phase steps that bring the phase back onto the lock point.
-- The ladder keeps α = β/16 until its last two steps. In tracking, 32 equal decisions re-enter the ladder instead of restarting the search.
+- The ladder sets α = β/64 at every step. In tracking, 32 equal decisions enter the return gear and the ladder instead of restarting the search.
 - The tracking gear is β·LSB time = 0.06 ps (TRIM = 200) in place of 0.05 ps, for the bandwidth at 102.5 MHz (LR-10).
 - The fine DCO bank is built of 15 thermometer units of 16 devices and binary units of 8, 4, 2 and 1, so the logic drives fine_t[14:0] and fine_b[3:0].

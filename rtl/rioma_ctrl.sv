@@ -215,7 +215,7 @@ module rioma_ctrl
   assign lock = window_lock && !sequence_fail;
   assign cal_fail = sequence_fail;
 
-  // LOOP FILTER
+  // INTEGRATOR
   rioma_loop_filter loop_filter (
     .clk(clk),
     .preload(preload | load),
@@ -226,7 +226,7 @@ module rioma_ctrl
     .integral(integral)
   );
 
-  // SIGMA-DELTA
+  // PROPORTIONAL PATH AND SIGMA-DELTA
   rioma_sigma_delta sigma_delta (
     .clk(clk),
     .preload(preload),

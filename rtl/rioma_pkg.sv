@@ -9,7 +9,7 @@ package rioma_pkg;
   localparam int GAIN_BITS = 24;                  // beta, unsigned 6.18 LSB
   localparam int ALPHA_BITS = 21;                 // alpha, unsigned 3.18 LSB, under 8 LSB
   localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
-  localparam int DITHER_BITS = 10;                // fraction of the fine levels and the sigma-delta
+  localparam int DITHER_BITS = 10;                // fraction of the proportional path and the sigma-delta
   localparam int DITHER_LEVEL_BITS = 8 + DITHER_BITS;
   localparam int DROPPED_BITS = FRACTION_BITS - DITHER_BITS;
 

@@ -293,6 +293,14 @@ def test_synth_check_passes_on_the_logic():
     assert synth_check.main([]) == 0
 
 
+def test_logic_within_its_cell_budget():
+    assert synth_check.main(["--budget", "3500"]) == 0
+
+
+def test_cell_budget_fails_a_larger_logic():
+    assert synth_check.main(["--budget", "3000"]) == 1
+
+
 def test_synth_check_fails_on_a_latch():
     assert synth_check.main(["--top", "latch_top", str(ROOT / "tests" / "cases" / "rtl_latch.sv")]) == 1
 

@@ -46,6 +46,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Synthesise the logic with yosys and fail on a "
                                                  "latch or a multiple driver.")
     parser.add_argument("--top", default="rioma_ctrl")
+    parser.add_argument("--budget", type=int, help="most generic cells allowed")
     parser.add_argument("sources", nargs="*", type=Path)
     arguments = parser.parse_args(argv)
 
@@ -70,6 +71,10 @@ def main(argv=None):
         print(f"synth-check: {arguments.top}: {problem}", file=sys.stderr)
         return 1
     print(f"synth-check: {arguments.top}: {cells} cells, no latch, no multiple driver")
+    if arguments.budget is not None and cells > arguments.budget:
+        print(f"synth-check: {arguments.top}: {cells} cells, over the budget of {arguments.budget}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

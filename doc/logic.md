@@ -1,6 +1,6 @@
 # Loop logic
 
-rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fine banks from the phase detector's early decision. After enable it finds the band by counting fb edges, pulls the loop in, trims the proportional gain against the measured fine gain, steps the gains down to the tracking gear and then watches for lock. fb clocks nothing but two Gray-coded edge counters, which ref samples through two-flop synchronisers. en resets the logic asynchronously. Because ref stops while the bias is down, the reset is released only after two ref edges, and the whole sequence starts again.
+rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fine banks from the phase detector's early decision. After enable it finds the band by counting fb edges, pulls the loop in, trims the proportional gain against the measured fine gain, steps the gains down to the tracking gear and then watches for lock. fb clocks nothing but a Gray-coded counter of its rises, which ref samples through a two-flop synchroniser together with a copy of fb's level, so that both edges are counted. en resets the logic asynchronously. Because ref stops while the bias is down, the reset is released only after two ref edges, and the whole sequence starts again.
 
 ## Ports
 
@@ -20,19 +20,23 @@ rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fin
 
 ## Loop filter
 
-The fine level is the integrator plus the proportional step, in unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the loop has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator and both levels saturate at 0 and at 255 + 2^-18 LSB rather than wrap, also when a large β meets an integrator well inside the range (a pull-in step of 60 LSB from code 230 gives a level of 255). A first-order ΣΔ dithers the fraction onto the fine LSB and holds code 255 when its residue would carry past the top.
+The integrator holds unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the proportional path has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). Every cycle the proportional path adds the ΣΔ's residue to the integrator, in 8.10 LSB, forms the sums plus and minus β, and takes both codes from them. The sample of early then only selects one of the two codes, and the residue that goes with it, so no sum waits for it. The integrator steps by α on a rising-edge copy of the decision, one cycle later than the proportional path, so that its one sum has a whole cycle. The integral path therefore acts two cycles after the proportional path, which moves the tracking gear's response by under 1 % at α = β/256. The integrator saturates at 0 and at the top, and both codes at 0 and 255, rather than wrap, also when a large β meets an integrator well inside the range (a pull-in step of 60 LSB from code 230 gives code 255).
 
-The filter keeps the two levels of the coming cycle in registers, so the sample of early only selects between them. A new gain reaches the integrator one cycle before the proportional path.
+The fraction widths are the fewest that keep the gains' truncation under 3 %:
+
+- The tracking α is n · TRIM / 256 in units of 2^-18 LSB. The smallest trim count of the cold starts is 56 (fast, 102.5 MHz), and n = 51 is the smallest that the DCO's largest fine LSB can give, where α is 39.8 units and its truncation at most 2.5 %. With 17 bits it would be 19.9 units and up to 5 %, so the integrator keeps 18 fraction bits.
+- The tracking β is n · TRIM in the same units, about 0.039 LSB at n = 51. The proportional path carries 10 fraction bits, in which that β is 40 units and its truncation at most 2.5 %.
+- α is held in 21 bits, so preset values of 8 LSB and more are not taken (ALPHA_HIGH holds bits [20:16]).
 
 | gear | β | α | length |
 |---|---|---|---|
 | pull-in | 60 LSB | 4 LSB | first 64 cycles of each acquisition |
 | acquisition | 32 LSB | 2 LSB | rest of the 250 acquisition cycles, and 32 cycles after the trim |
-| ladder | halves every 24 cycles | β/16, and β/64 in the last two steps | until β would fall below the tracking β |
+| ladder | halves every 24 cycles | β/64 | until β would fall below the tracking β |
 | tracking | n · TRIM (β·LSB time = 0.06 ps by default) | β/256 | until loss of lock |
-| return | 1 LSB, then the ladder | β/16 | after a long run in tracking |
+| return | 1 LSB | 1/8 LSB | after a long run in tracking, 24 to 768 cycles, then the ladder |
 
-The ladder keeps α at β/16 for most of its steps because the integrator must settle within each step. With α falling four times faster than β, the integrator was left about one LSB off when β reached 1/20 LSB, and the phase then ran away in tracking (doc/failures/rtl-ladder-integrator.md).
+The ladder compares β/2 with the tracking β once a cycle. β is a power of two on every ladder step, so the comparison is a mask of β's bits at and below each position against the tracking β, with no subtraction.
 
 ## Start-up sequence
 
@@ -42,18 +46,18 @@ The ladder keeps α at β/16 for most of its steps because the integrator must s
 | SETTLE | 1 | 64 | open | band 8, code 72 |
 | SEARCH | 4 | 4 × 68 | open | binary search on the band at code 72 |
 | ACQUIRE | 2 | 250 a band | closed | pull-in and acquisition gears from code 128, band walk |
-| TRIM_WAIT | 5 | up to n | held | offset code, waits for the flip at the anti-lock point |
+| TRIM_WAIT | 5 | up to n | held | held code, then the offset code from the third cycle, waits for the flip at the anti-lock point |
 | TRIM_COUNT | 6 | n | held | counts reference cycles to the flip at the lock point |
 | TRIM_END | 7 | 24 | held | phase steps back onto the lock point |
 | REACQUIRE | 8 | 32 | closed | acquisition gear from the held code, or after a walk in tracking |
-| LADDER | 9 | 24 a step | closed | β halves every step |
-| TRACK | 10 | until loss | closed | tracking gear, lock detection, band walk near a rail |
+| LADDER | 9 | 24 a step | closed | β halves every step, after the return gear when lock was lost on a run |
+| TRACK | 10 | until loss | closed | tracking gear, lock detection, band walk near a rail, acquisition again two windows after a return without lock |
 | PRESET | 3 | until en falls | closed | preset band, level and gains |
 | FAIL | 11 | until en falls | held | cal_fail |
 
 ### Band search and walk
 
-Each of the four search steps sets the next band bit, waits 3 cycles for the DCO and the synchronisers, and counts both fb edges for 64 reference cycles. A count above 128 means that the DCO runs fast, so the bit stays set. One edge in 128 resolves 25 MHz at the output.
+Each of the four search steps sets the next band bit, waits 3 cycles for the DCO and the synchronisers, and counts both fb edges for 64 reference cycles. The count of both edges is twice the rises less the level of fb, both taken through the synchroniser. An edge close to a ref edge can reach the count and the level in different cycles, which moves one edge between neighbouring counts and never adds up. A count above 128 means that the DCO runs fast, so the bit stays set. One edge in 128 resolves 25 MHz at the output.
 
 The search runs with the fine code at 72 (SEARCH_CODE). The band it keeps is the slowest one that is still fast at the search code, so the target lies between the search code and about one band step (some 100 LSB) above it. At code 128 the targets landed between 128 and about 228, and eight of the fifteen cold starts of loop_tb walked once because their mean code lay above 208. From code 72 they land around mid-scale. Acquisition starts from code 128.
 
@@ -67,11 +71,11 @@ A band holds about 93 MHz of fine range at tt, and the DCO moves by about 130 MH
 
 The band step in Hz is not known to the logic, so the shift is estimated from the trim. With the fine gain f0/(2nk) per LSB, a band step ΔfB is D = ΔfB · 2nk / f0 LSB, and the logic takes D = n · BAND_STEP / 256. The reset value of BAND_STEP (GEAR [15:4]) is 379, which is 37 MHz at f0 = 3.2 GHz and k = 64 (D = 100 LSB at n = 68). An error in the estimate is taken up by the acquisition gear in REACQUIRE.
 
-No walk is taken off band 0 or band 15, or back against a walk made since the last lock. A rail reached in tracking before lock then raises cal_fail, and a rail after lock restarts the search.
+No walk is taken off band 0 or band 15, or back against a walk made since the last lock. A rail reached in tracking where no walk is allowed restarts the search. The shift is summed, one BAND_STEP for each counted trim cycle, so that no product is formed in one cycle.
 
 ### Gain trim
 
-The loop is held and the fine code is set to the held code offset by k = 64 LSB toward mid-scale, so a locked code of 220 trims at 156 and never clips. The held code is the mean bank code over the last 128 acquisition cycles, which lies within about an LSB of the code that matches the reference. The phase then slips by a whole fb period in 2n cycles. The trim waits for the flip of early at the anti-lock point, counts the n reference cycles up to the flip where fb's rising edge crosses ref, and ends there.
+The loop is held and the fine code is set to the held code offset by k = 64 LSB toward mid-scale, so a locked code of 220 trims at 156 and never clips. The banks show the held code for two cycles first, while the offset code is formed from it. Both signs of every forced code of the trim are formed a cycle ahead, so the decision only selects between them. The held code is the mean bank code over the last 128 acquisition cycles, which lies within about an LSB of the code that matches the reference. The phase then slips by a whole fb period in 2n cycles. The trim waits for the flip of early at the anti-lock point, counts the n reference cycles up to the flip where fb's rising edge crosses ref, and ends there.
 
 The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 200 gives 0.060 ps at 100 MHz, 0.061 ps at 97.5 MHz and 0.058 ps at 102.5 MHz. The plan's 0.05 ps (168) left the model's bandwidth at 0.95 MHz at 102.5 MHz and tt, where the level sits within 0.02 LSB of a whole code and the ΣΔ's long pattern lowers the detector's gain, so the tracking gain was raised by 19 % (model bench at tt: 1.08 to 1.51 MHz and at most 0.45 dB over the three reference frequencies).
 
@@ -95,16 +99,22 @@ The phase has therefore passed the lock point by two to three slip steps (up to 
 
 Lock is asserted after two successive 128-cycle windows in tracking in which:
 
-- the integrator moves by at most 1/8 LSB, a rule that cannot fail at the tracking gear (α = β/256 moves at most 0.032 LSB in 128 cycles at n = 100), so the early count below is the tighter one,
+- the integrator moves by at most 1/8 LSB, taken on the integrator truncated to 1/64 LSB over the window's first 127 cycles, because the difference is registered; at the tracking gear this cannot fail (α = β/256 moves at most 0.032 LSB in a window), so the early count below is the tighter rule,
 - early is high in 32 to 96 of the 128 decisions,
-- no run of equal decisions reaches 24, counting runs that began in the window before,
-- the edge counters see 256 ± 2 fb edges.
+- no run of equal decisions reaches 24, counting runs that began in the window before, on a rising-edge copy of early,
+- the edge counter sees 256 ± 2 fb edges.
 
-The count is what catches a loop that follows a reference it cannot reach. Loss of lock is armed only after lock. A window count outside 256 ± 2 or an integrator rail restarts the band search and the timeout. A run of 32 equal decisions only drops lock and steps the gears back up. In tracking, 32 equal decisions move the phase by only about 1.6 ps, so a reference phase hit of a few picoseconds or a frequency step of a fraction of an LSB ends such a run without any slip. The loop then re-enters the ladder at β = 1 LSB and α = β/16, without the search or the trim, and lock returns through the usual two windows.
+The count is what catches a loop that follows a reference it cannot reach. Loss of lock is armed only after lock. A window count outside 256 ± 2 or an integrator rail restarts the band search and the timeout.
+
+### Recovery after a run
+
+In tracking, 32 equal decisions move the phase by only about 1.6 ps, so a reference phase hit of a few picoseconds or a frequency step of a fraction of an LSB ends in such a run without any slip. A run of 32 after lock drops lock and puts the loop in the return gear (β = 1 LSB, α = 1/8 LSB) without the search or the trim. The return gear keeps its 24-cycle step while early flips fewer than 6 times in a step, for at most 32 steps, because a loop that still slews or rings flips once or twice a step, while a settled one flips every two to four cycles. The ladder then steps the gains down to the tracking gear, and lock returns through the usual two windows.
+
+A frequency step larger than about 10 LSB cannot be taken up at β = 1 LSB before the phase slips a whole cycle. A run of 200 decisions in the return gear, or two windows in tracking after the return without lock, therefore start acquisition again in the same band from the present code, followed by the trim, the ladder and tracking. Acquisition does not follow at once, because at β = 32 LSB a phase hit rings at 111 to 182 ps pp for about 500 cycles, against 4.9 ps pp at β = 1 LSB. The start-up cold starts never take this path, because lock after two windows is part of the 20 µs budget.
 
 ### Calibration failure
 
-cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one with the mean code within 8 LSB of a rail or a count more than 2 edges from 128 (a target between two bands, which the specification's 20 % band overlap rules out), a rail in tracking before lock where no walk is allowed, or 4096 cycles without lock. The timeout runs only from SETTLE to TRACK. It starts again at every lock and at a restart of the search, it stops under a code override, and it never runs in PRESET or IDLE. The loop is then held at its present codes, lock stays low, and only en low clears it.
+cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one with the mean code within 8 LSB of a rail or a count more than 2 edges from 128 (a target between two bands, which the specification's 20 % band overlap rules out), or 4096 cycles without lock from enable or from a restarted search. The timeout stops at the first lock and runs again only from a restarted search, so a loop that has locked never raises cal_fail from tracking or from its recovery. A rail in tracking where no walk is allowed restarts the search. The timeout stops under a code override and never runs in PRESET or IDLE. On cal_fail the loop is held at its present codes, lock stays low, and only en low clears it.
 
 ## Registers
 
@@ -117,13 +127,13 @@ Sixteen words of 16 bits are written and read synchronously on ref. The register
 | 2 | INTEGRAL | preset integer level [7:0], also the start of acquisition under a band override | 128 |
 | 3 | FRACTION | top 16 of the 18 fraction bits | 0 |
 | 4, 5 | BETA_LOW, BETA_HIGH | preset β [15:0], [23:16] in 2^-18 LSB | 32 LSB |
-| 6, 7 | ALPHA_LOW, ALPHA_HIGH | preset α [15:0], [23:16] in 2^-18 LSB | 2 LSB |
+| 6, 7 | ALPHA_LOW, ALPHA_HIGH | preset α [15:0], [20:16] in 2^-18 LSB | 2 LSB |
 | 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 200 |
-| 9 | LOCK | [5:0] run that spoils a window, [11:6] run that loses lock, [15:12] edge tolerance | 24, 32, 2 |
+| 9 | LOCK | [5:0] run that spoils a window, [11:6] run that loses lock, [15:12] edge tolerance (at most 15) | 24, 32, 2 |
 | 10 | OVERRIDE | bit 0 band override, bit 1 code override, [7:4] band, [15:8] fine code | 0 |
 | 11 | GEAR | bit 0 the ladder ends at the preset gains of words 4 to 7 instead of the trimmed ones, [15:4] BAND_STEP, band step per trim count in 1/256 LSB | 0, 379 |
 | 12 | TRIM_COUNT | trim count n [9:0] (read only) | |
-| 13 | TRACK_BETA | trimmed β [15:0] in 2^-18 LSB, 0xffff when larger (read only) | |
+| 13 | TRACK_BETA | trimmed β [23:8] in 2^-10 LSB, the running sum during a trim count (read only) | |
 | 14 | CODE | integrator integer part [15:8], fine code [7:0] (read only) | |
 | 15 | STATUS | state [11:8], band [7:4], cal_fail bit 1, lock bit 0 (read only) | |
 
@@ -138,49 +148,66 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | bench | checks |
 |---|---|
 | units_tb | loop filter, level clamp, ΣΔ and decode against hand-computed values |
-| ctrl_tb | preset start and a preset held for 5000 cycles, decision timing, restart, registers, the open-loop search, the pull-in step, the code override and the end of the trim against a phase model |
-| reset_tb | every output known after reset, with en toggled while ref is stopped |
+| ctrl_tb | preset start and a preset held for 5000 cycles, the delay from a decision to the banks, restart, registers, the open-loop search, the pull-in step, the code override and the end of the trim against a phase model |
+| reset_tb | every output bit in every cycle from the first reset, every register word read with en low and in tracking, the loop closed around the plant into tracking, and en toggled while ref is stopped |
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The results below come from that run with TRIM at its reset value of 200 (model with schematic DCO tables). The four logic benches took 66 s of CPU together in `python3 benches/rtl.py`.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The results below come from `python3 tests/rtl/run.py` on the logic of this note (model with schematic DCO tables, TRIM at its reset value of 200). The four logic benches took 132 s of CPU together.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
-| cold start, 97.5 MHz | tt | 12.98 | 10 | 71 | 4.7 | pass |
-| cold start, 100 MHz | tt | 12.60 | 7 | 69 | 1.7 | pass |
-| cold start, 102.5 MHz | tt | 12.24 | 5 | 67 | 0.3 | pass |
-| cold start, 97.5 MHz | slow | 13.11 | 5 | 90 | -1.4 | pass |
-| cold start, 100 MHz | slow | 12.75 | 3 | 88 | -5.9 | pass |
-| cold start, 102.5 MHz | slow | 12.45 | 1 | 90 | -0.1 | pass |
-| cold start, 97.5 MHz | fast | 12.75 | 14 | 60 | -0.3 | pass |
-| cold start, 100 MHz | fast | 12.40 | 12 | 59 | -0.8 | pass |
-| cold start, 102.5 MHz | fast | 12.05 | 9 | 56 | -2.3 | pass |
-| cold start, 97.5 MHz | cold | 12.81 | 11 | 64 | -2.1 | pass |
-| cold start, 100 MHz | cold | 12.43 | 8 | 60 | -7.8 | pass |
-| cold start, 102.5 MHz | cold | 12.10 | 7 | 59 | 4.7 | pass |
-| cold start, 97.5 MHz | hot | 13.08 | 7 | 77 | -6.1 | pass |
-| cold start, 100 MHz | hot | 12.73 | 5 | 75 | 1.6 | pass |
-| cold start, 102.5 MHz | hot | 12.35 | 2 | 72 | -0.3 | pass |
+| cold start, 97.5 MHz | tt | 12.99 | 10 | 71 | 4.6 | pass |
+| cold start, 100 MHz | tt | 12.61 | 7 | 68 | 2.2 | pass |
+| cold start, 102.5 MHz | tt | 12.26 | 5 | 67 | -0.2 | pass |
+| cold start, 97.5 MHz | slow | 13.13 | 5 | 90 | -2.0 | pass |
+| cold start, 100 MHz | slow | 12.78 | 3 | 88 | -10.4 | pass |
+| cold start, 102.5 MHz | slow | 12.45 | 1 | 88 | -8.3 | pass |
+| cold start, 97.5 MHz | fast | 12.76 | 14 | 60 | -0.8 | pass |
+| cold start, 100 MHz | fast | 12.42 | 12 | 59 | -1.3 | pass |
+| cold start, 102.5 MHz | fast | 12.06 | 9 | 56 | 0.2 | pass |
+| cold start, 97.5 MHz | cold | 12.85 | 11 | 64 | -4.3 | pass |
+| cold start, 100 MHz | cold | 12.46 | 8 | 61 | 1.5 | pass |
+| cold start, 102.5 MHz | cold | 12.14 | 7 | 60 | 1.1 | pass |
+| cold start, 97.5 MHz | hot | 13.11 | 7 | 78 | 0.8 | pass |
+| cold start, 100 MHz | hot | 12.75 | 5 | 75 | 2.3 | pass |
+| cold start, 102.5 MHz | hot | 12.37 | 2 | 72 | 0.2 | pass |
 | target above band 0 at fine 0 (114.40 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
-| target at code 230 of band 15 (91.52 MHz) | tt | 14.13 | 15 | | | pass |
-| target at code 25 of band 0 (110.74 MHz) | tt | 11.31 | 0 | | | pass |
-| target at code 15 of band 0 (110.87 MHz) | tt | 13.55 | 0 | | | pass, two acquisitions |
-| target between bands 1 and 2 at slow, 102.5 MHz | slow, short table | 15.14 | 2 | 103 | -0.2 | pass, one walk, the walk back refused |
-| reference step 97.5 to 102.5 MHz | tt | 12.44 after the step | | | | pass |
+| target at code 230 of band 15 (91.52 MHz) | tt | 14.19 | 15 | | | pass |
+| target at code 25 of band 0 (110.74 MHz) | tt | 11.33 | 0 | | | pass |
+| target at code 15 of band 0 (110.87 MHz) | tt | 13.57 | 0 | | | pass, two acquisitions |
+| target between bands 1 and 2 at slow, 102.5 MHz | slow, short table | 15.16 | 2 | 103 | -1.4 | pass, one walk, the walk back refused |
+| reference step 97.5 to 102.5 MHz | tt | 12.43 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
-| trim from a locked code of 220 | tt | 9.91 | 7 | 68 (67.7 expected) | 0.3 | pass |
+| trim from a locked code of 220 | tt | 9.94 | 7 | 68 (67.7 expected) | -0.8 | pass |
 | en low with ref stopped, then released | tt | 12.61 after release | | | | pass |
-| 20 ps reference step after lock | tt | 4.12 after the step | 7 | | | pass, no search, every window within 256 ± 1 edges |
-| 0.2 LSB DCO step after lock | cold | 4.15 after the step | 8 | | | pass, no search, every window within 256 ± 1 edges |
-| slow drift from -40 to 125 °C | cold, hot | 11.04, then within 4.89 of each walk | 5 at the end | | | pass, four walks, no search, every window within 256 ± 1 edges |
+| window with an fb count off by 3 (259 edges) before lock | tt | 513 cycles into tracking | 7 | | | pass, no lock at that window or the next |
+| slow drift from -40 to 125 °C | cold, hot | 11.03, then within 4.89 of each walk | 5 at the end | | | pass, four walks, no search, every window within 256 ± 1 edges |
 | drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.49 | | | | fail, listed miss |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 141 to 208 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. None of the fifteen cold starts walks in acquisition. The slowest, slow at 97.5 MHz, locks in 13.11 µs, and the case between bands 1 and 2, which walks once, in 15.14 µs, against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 142 to 210 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. None of the fifteen cold starts walks in acquisition. The slowest, slow at 97.5 MHz, locks in 13.13 µs, and the case between bands 1 and 2, which walks once, in 15.16 µs, against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
+
+The recovery cases start from a cold start at tt and 100 MHz, wait for lock and 300 cycles, apply the disturbance at once and watch 6000 cycles. Each checks cal_fail low in every cycle from the disturbance on, lock back and held over the last 512 cycles, the DCO within 1e-3 of 32 times the reference, and the phase error within 20 ps over the last 512 cycles. The DCO steps are made by the plant's step_oscillator at the local LSB, and a positive step makes the DCO faster.
+
+| disturbance after lock | relock after it (µs) | largest phase error (ps) | path | result |
+|---|---|---|---|---|
+| 20 ps reference phase step | 4.37 | 20.6 | return gear | pass |
+| 0.2 LSB DCO step (cold table blended toward hot) | 4.36 | 7.5 | return gear | pass |
+| 100 ps reference phase step | 5.78 | 100.2 | return gear | pass |
+| DCO +5 LSB | 8.65 | 264.9 | return gear | pass |
+| DCO -5 LSB | 8.68 | 282.0 | return gear | pass |
+| reference +0.07 % | 10.36 | 379.2 | return gear | pass |
+| DCO +30 LSB | 11.20 | 4941 | acquisition again, band kept | pass |
+| DCO -30 LSB | 11.22 | 4941 | acquisition again, band kept | pass |
+| DCO +100 LSB | 23.28 | 4988 | acquisition again, then a walk to band 8 | pass |
+| DCO -100 LSB | 20.81 | 5052 | acquisition again, band kept | pass |
+| reference -1 % | 23.51 | 5001 | acquisition again, then a walk to band 8 | pass |
+
+None of them restarts the search, and cal_fail stays low in all. Steps of 30 LSB and more slip cycles in the return gear, which is why their largest phase error is about half a period, and relock through acquisition. The two slowest take 21 to 24 µs, because they walk a band after the second acquisition.
 
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
-The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift (129.8 MHz a blend in this run).
+The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift (129.7 MHz a blend in this run).
 
 ### Listed misses
 
@@ -206,4 +233,21 @@ The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as
 - Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
 - The move rule of the lock windows is kept and described above as the looser one.
 
-`make synth-check` synthesises rioma_ctrl with yosys (`read_slang`, `synth -top rioma_ctrl`) and fails on a latch, a multiple driver or a missing report. It gives 7234 generic cells, against 6170 before these fixes. No liberty mapping or timing is part of it.
+- Lock lost in tracking. Cases: the DCO, reference and phase steps after lock (loop_tb). All nine raised cal_fail 41.3 µs after the disturbance on the logic before the return gear (doc/failures/rtl-lock-loss-cal-fail.md).
+- Decision to banks. Case: a decision reaches the banks at the next edge and not before (ctrl_tb).
+- Window count. Case: a window whose fb count is off by 3 before lock (loop_tb). With a count off by 2 the same case fails, so the check has teeth.
+
+## Size
+
+`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`) and `make synth-check` the same with a check that fails on a latch, a multiple driver or a missing report. The logic of this note gives 3,785 generic cells, against 7,234 before it. The plan's budget is 3,500, so the count stays on the pending list (logic_cells). The sizes of its parts, each synthesised alone, and what was done to each:
+
+| part | cells | what changed |
+|---|---|---|
+| sequencer | 1,786 before the last two changes | one enabled data path a register, gains of α and β alone (the γ and δ adders of every gear change gone), the band walk's shift summed over the trim count in place of a 10 by 12-bit product, one pair of offset adders for every forced code and the walk's load, the ladder's comparison by a prefix mask, and the trimmed β read from the trim's own sum |
+| loop filter | 620 | four sums in place of six, levels of 10 fraction bits |
+| registers | 572 | unchanged, 280 of it the read-back of the twelve written words |
+| lock detector | 364 | movement on 14 bits and registered, runs on a rising-edge copy of early |
+| ΣΔ | 168 | 10 fraction bits |
+| edge counter | 125 | one counter of rises and a synchronised copy of fb's level in place of two counters, the Gray decode registered, the count a difference from the window's start |
+
+The flow maps the logic into the kit's cells (doc/flow.md). Further cuts that were weighed and not made: a single integrator adder whose operand follows early, which would put a 26-bit sum in the half cycle after the falling-edge sample, and the trim's offsets formed through the loop filter, which would change the trim's end timing that the control bench checks.
