@@ -64,7 +64,18 @@ The random jitter row holds device noise alone. The model's time-domain run also
 
 ### Logic bench (model)
 
-The logic's self-checking bench closes rioma_ctrl around the model's plant with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 12.0 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.1 µs, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The rtl bench prints failures = 0.
+The logic's self-checking bench closes rioma_ctrl around the model's plant with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 12.1 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The rtl bench prints failures = 0.
+
+After lock, a run of 32 equal decisions drops lock into a return gear (β = 1 LSB, α = 1/8 LSB) and the ladder, and the loop acquires again in its band when that cannot take the disturbance up. cal_fail never rises after lock. Each recovery case starts from lock at tt and 100 MHz (model with the schematic DCO table, `python3 tests/rtl/run.py` on the logic of this README):
+
+| disturbance after lock | relock (µs) | largest phase error (ps) | path |
+|---|---|---|---|
+| 100 ps reference phase step | 5.6 | 101 | return gear |
+| DCO +5 and -5 LSB | 8.4 | 277 | return gear |
+| reference +0.07 % | 9.6 | 358 | return gear |
+| DCO +30 and -30 LSB | 11.2 | 4946 | acquisition again |
+| DCO +100 and -100 LSB | 20.8 to 23.3 | 5056 | acquisition again, and a band walk for +100 |
+| reference -1 % | 23.6 | 4999 | acquisition again and a band walk |
 
 One case fails and stays in the bench as a listed miss (tests/rtl/listed_misses.txt): the drift of the whole temperature range within 40 µs loses lock, because the DCO moves about 130 MHz over the range, more than a band's fine range, far faster than the tracking integrator can follow (doc/failures/dco-temperature-drift.md). The bench prints it as listed_misses = 1 and would report it if it passed. doc/logic.md lists every case with its figures.
 

@@ -68,7 +68,7 @@ Unless a row says otherwise: tt process, vdd = 1.8 V, 25 °C, reference 100 MHz,
 | preset | en rises with CONTROL bit 0 set | the loop closes at once from the preset band, level, fraction, β and α of words 1 to 7, with no search or trim and no lock detection |
 | power-down | en low | bias currents off, the logic held in reset, registers kept |
 
-In tracking the band steps by one when the integrator comes within 32 LSB of a rail, so the loop follows a slow temperature drift. A window count of fb edges outside 256 ± 2, or a rail that no band step relieves, restarts the band search. doc/logic.md describes the sequence cycle by cycle.
+In tracking the band steps by one when the integrator comes within 32 LSB of a rail, so the loop follows a slow temperature drift. A run of 32 equal decisions after lock, as a phase hit or a DCO step gives, drops lock into a return gear of β = 1 LSB and α = 1/8 LSB and the ladder. When that cannot take the disturbance up, the loop acquires again in its band. A window count of fb edges outside 256 ± 2, or a rail that no band step relieves, restarts the band search. cal_fail never rises after lock. doc/logic.md describes the sequence cycle by cycle.
 
 ## Registers
 
@@ -81,13 +81,13 @@ Sixteen 16-bit words, written on ref with reg_we high, read through reg_rdata on
 | 2 | INTEGRAL | preset integer level [7:0], also the start of acquisition under a band override | 128 |
 | 3 | FRACTION | top 16 of the 18 fraction bits | 0 |
 | 4, 5 | BETA_LOW, BETA_HIGH | preset β [15:0], [23:16] in 2^-18 LSB | 32 LSB |
-| 6, 7 | ALPHA_LOW, ALPHA_HIGH | preset α [15:0], [23:16] in 2^-18 LSB | 2 LSB |
+| 6, 7 | ALPHA_LOW, ALPHA_HIGH | preset α [15:0], [20:16] in 2^-18 LSB | 2 LSB |
 | 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 200 |
 | 9 | LOCK | [5:0] run that spoils a window, [11:6] run that loses lock, [15:12] edge tolerance | 24, 32, 2 |
 | 10 | OVERRIDE | bit 0 band override, bit 1 code override, [7:4] band, [15:8] fine code | 0 |
 | 11 | GEAR | bit 0 the ladder ends at the preset gains, [15:4] BAND_STEP in 1/256 LSB a trim count | 0, 379 |
 | 12 | TRIM_COUNT | trim count n [9:0], read only | |
-| 13 | TRACK_BETA | trimmed β [15:0] in 2^-18 LSB, read only | |
+| 13 | TRACK_BETA | trimmed β [23:8] in 2^-10 LSB, read only | |
 | 14 | CODE | integrator integer part [15:8], fine code [7:0], read only | |
 | 15 | STATUS | state [11:8], band [7:4], cal_fail bit 1, lock bit 0, read only | |
 

@@ -157,57 +157,57 @@ loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the D
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
-| cold start, 97.5 MHz | tt | 12.99 | 10 | 71 | 4.6 | pass |
-| cold start, 100 MHz | tt | 12.61 | 7 | 68 | 2.2 | pass |
-| cold start, 102.5 MHz | tt | 12.26 | 5 | 67 | -0.2 | pass |
-| cold start, 97.5 MHz | slow | 13.13 | 5 | 90 | -2.0 | pass |
-| cold start, 100 MHz | slow | 12.78 | 3 | 88 | -10.4 | pass |
-| cold start, 102.5 MHz | slow | 12.45 | 1 | 88 | -8.3 | pass |
-| cold start, 97.5 MHz | fast | 12.76 | 14 | 60 | -0.8 | pass |
-| cold start, 100 MHz | fast | 12.42 | 12 | 59 | -1.3 | pass |
-| cold start, 102.5 MHz | fast | 12.06 | 9 | 56 | 0.2 | pass |
-| cold start, 97.5 MHz | cold | 12.85 | 11 | 64 | -4.3 | pass |
-| cold start, 100 MHz | cold | 12.46 | 8 | 61 | 1.5 | pass |
-| cold start, 102.5 MHz | cold | 12.14 | 7 | 60 | 1.1 | pass |
-| cold start, 97.5 MHz | hot | 13.11 | 7 | 78 | 0.8 | pass |
-| cold start, 100 MHz | hot | 12.75 | 5 | 75 | 2.3 | pass |
-| cold start, 102.5 MHz | hot | 12.37 | 2 | 72 | 0.2 | pass |
+| cold start, 97.5 MHz | tt | 12.99 | 10 | 71 | 2.8 | pass |
+| cold start, 100 MHz | tt | 12.62 | 7 | 69 | 0.8 | pass |
+| cold start, 102.5 MHz | tt | 12.27 | 5 | 67 | -0.1 | pass |
+| cold start, 97.5 MHz | slow | 13.13 | 5 | 90 | -2.9 | pass |
+| cold start, 100 MHz | slow | 12.77 | 3 | 89 | -2.4 | pass |
+| cold start, 102.5 MHz | slow | 12.45 | 1 | 89 | -10.0 | pass |
+| cold start, 97.5 MHz | fast | 12.77 | 14 | 60 | 1.4 | pass |
+| cold start, 100 MHz | fast | 12.41 | 12 | 58 | 9.7 | pass |
+| cold start, 102.5 MHz | fast | 12.07 | 9 | 56 | -3.4 | pass |
+| cold start, 97.5 MHz | cold | 12.83 | 11 | 64 | 0.0 | pass |
+| cold start, 100 MHz | cold | 12.46 | 8 | 61 | 3.0 | pass |
+| cold start, 102.5 MHz | cold | 12.14 | 7 | 60 | -1.2 | pass |
+| cold start, 97.5 MHz | hot | 13.09 | 7 | 77 | -8.0 | pass |
+| cold start, 100 MHz | hot | 12.74 | 5 | 75 | 4.1 | pass |
+| cold start, 102.5 MHz | hot | 12.36 | 2 | 71 | -4.5 | pass |
 | target above band 0 at fine 0 (114.40 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
-| target at code 230 of band 15 (91.52 MHz) | tt | 14.19 | 15 | | | pass |
-| target at code 25 of band 0 (110.74 MHz) | tt | 11.33 | 0 | | | pass |
+| target at code 230 of band 15 (91.52 MHz) | tt | 14.17 | 15 | | | pass |
+| target at code 25 of band 0 (110.74 MHz) | tt | 11.32 | 0 | | | pass |
 | target at code 15 of band 0 (110.87 MHz) | tt | 13.57 | 0 | | | pass, two acquisitions |
-| target between bands 1 and 2 at slow, 102.5 MHz | slow, short table | 15.16 | 2 | 103 | -1.4 | pass, one walk, the walk back refused |
+| target between bands 1 and 2 at slow, 102.5 MHz | slow, short table | 15.17 | 2 | 103 | -0.5 | pass, one walk, the walk back refused |
 | reference step 97.5 to 102.5 MHz | tt | 12.43 after the step | | | | pass |
 | 5 LSB frequency error held in tracking | tt | never | 7 | | | pass |
-| trim from a locked code of 220 | tt | 9.94 | 7 | 68 (67.7 expected) | -0.8 | pass |
+| trim from a locked code of 220 | tt | 9.92 | 7 | 68 (67.7 expected) | -0.9 | pass |
 | en low with ref stopped, then released | tt | 12.61 after release | | | | pass |
 | window with an fb count off by 3 (259 edges) before lock | tt | 513 cycles into tracking | 7 | | | pass, no lock at that window or the next |
-| slow drift from -40 to 125 °C | cold, hot | 11.03, then within 4.89 of each walk | 5 at the end | | | pass, four walks, no search, every window within 256 ± 1 edges |
-| drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.49 | | | | fail, listed miss |
+| slow drift from -40 to 125 °C | cold, hot | 11.03, then within 3.61 of each walk | 5 at the end | | | pass, four walks, no search, every window within 256 ± 1 edges |
+| drift from -40 to 125 °C and back over 40 µs | cold, hot | 12.50 | | | | fail, listed miss |
 
-Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 142 to 210 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. None of the fifteen cold starts walks in acquisition. The slowest, slow at 97.5 MHz, locks in 13.13 µs, and the case between bands 1 and 2, which walks once, in 15.16 µs, against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
+Every cold start spends 64 cycles settling, 272 searching, 250 acquiring (500 with one walk), 143 to 210 trimming, 32 reacquiring, 192 (slow) or 216 in the ladder and 258 in the two lock windows. None of the fifteen cold starts walks in acquisition. The slowest, slow at 97.5 MHz, locks in 13.13 µs, and the case between bands 1 and 2, which walks once, in 15.17 µs, against the specification's 20 µs. Lock is checked within 20 µs of enable, the phase error over the 512 cycles after lock must stay within 20 ps, the trim must end within 20 ps of the lock point, and lock must come after at least two whole windows in tracking (it comes after 258 cycles in every cold start).
 
 The recovery cases start from a cold start at tt and 100 MHz, wait for lock and 300 cycles, apply the disturbance at once and watch 6000 cycles. Each checks cal_fail low in every cycle from the disturbance on, lock back and held over the last 512 cycles, the DCO within 1e-3 of 32 times the reference, and the phase error within 20 ps over the last 512 cycles. The DCO steps are made by the plant's step_oscillator at the local LSB, and a positive step makes the DCO faster.
 
 | disturbance after lock | relock after it (µs) | largest phase error (ps) | path | result |
 |---|---|---|---|---|
-| 20 ps reference phase step | 4.37 | 20.6 | return gear | pass |
-| 0.2 LSB DCO step (cold table blended toward hot) | 4.36 | 7.5 | return gear | pass |
-| 100 ps reference phase step | 5.78 | 100.2 | return gear | pass |
-| DCO +5 LSB | 8.65 | 264.9 | return gear | pass |
-| DCO -5 LSB | 8.68 | 282.0 | return gear | pass |
-| reference +0.07 % | 10.36 | 379.2 | return gear | pass |
-| DCO +30 LSB | 11.20 | 4941 | acquisition again, band kept | pass |
-| DCO -30 LSB | 11.22 | 4941 | acquisition again, band kept | pass |
-| DCO +100 LSB | 23.28 | 4988 | acquisition again, then a walk to band 8 | pass |
-| DCO -100 LSB | 20.81 | 5052 | acquisition again, band kept | pass |
-| reference -1 % | 23.51 | 5001 | acquisition again, then a walk to band 8 | pass |
+| 20 ps reference phase step | 4.34 | 20.2 | return gear | pass |
+| 0.2 LSB DCO step (cold table blended toward hot) | 4.40 | 7.7 | return gear | pass |
+| 100 ps reference phase step | 5.57 | 100.8 | return gear | pass |
+| DCO +5 LSB | 8.44 | 276.7 | return gear | pass |
+| DCO -5 LSB | 8.42 | 264.5 | return gear | pass |
+| reference +0.07 % | 9.62 | 357.8 | return gear | pass |
+| DCO +30 LSB | 11.24 | 4946 | acquisition again, band kept | pass |
+| DCO -30 LSB | 11.22 | 4934 | acquisition again, band kept | pass |
+| DCO +100 LSB | 23.30 | 4990 | acquisition again, then a walk to band 8 | pass |
+| DCO -100 LSB | 20.79 | 5056 | acquisition again, band kept | pass |
+| reference -1 % | 23.57 | 4999 | acquisition again, then a walk to band 8 | pass |
 
 None of them restarts the search, and cal_fail stays low in all. Steps of 30 LSB and more slip cycles in the return gear, which is why their largest phase error is about half a period, and relock through acquisition. The two slowest take 21 to 24 µs, because they walk a band after the second acquisition.
 
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
-The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.8 % of the way into the first ramp, after about 2.3 MHz of drift (129.7 MHz a blend in this run).
+The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.9 % of the way into the first ramp, after about 2.5 MHz of drift (129.8 MHz a blend in this run).
 
 ### Listed misses
 
@@ -239,15 +239,16 @@ The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as
 
 ## Size
 
-`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`) and `make synth-check` the same with a check that fails on a latch, a multiple driver or a missing report. The logic of this note gives 3,785 generic cells, against 7,234 before it. The plan's budget is 3,500, so the count stays on the pending list (logic_cells). The sizes of its parts, each synthesised alone, and what was done to each:
+`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`), and `make synth-check` the same with a check that fails on a latch, a multiple driver, a missing report or more than 3,500 cells (the plan's budget). The logic of this note gives 3,493 generic cells, against 7,234 before it. The sizes of its parts, each synthesised alone, and what was done to each:
 
 | part | cells | what changed |
 |---|---|---|
-| sequencer | 1,786 before the last two changes | one enabled data path a register, gains of α and β alone (the γ and δ adders of every gear change gone), the band walk's shift summed over the trim count in place of a 10 by 12-bit product, one pair of offset adders for every forced code and the walk's load, the ladder's comparison by a prefix mask, and the trimmed β read from the trim's own sum |
-| loop filter | 620 | four sums in place of six, levels of 10 fraction bits |
-| registers | 572 | unchanged, 280 of it the read-back of the twelve written words |
-| lock detector | 364 | movement on 14 bits and registered, runs on a rising-edge copy of early |
-| ΣΔ | 168 | 10 fraction bits |
+| sequencer | 1,616 | one enabled data path a register, gains of α and β alone (the γ and δ adders of every gear change gone), the band walk's shift summed over the trim count in place of a 10 by 12-bit product, one pair of offset adders for every forced code and the walk's load, the ladder's comparison by a prefix mask, and the trimmed β read from the trim's own sum |
+| registers | 563 | α's high word narrowed to 5 bits, TRACK_BETA read without saturation, 280 cells of it the read-back of the twelve written words |
+| lock detector | 347 | movement on 12 bits and registered, runs on a rising-edge copy of early, the count's tolerance compared on its low four bits |
+| integrator | 329 | one sum, on the decision of the cycle before, with α in 21 bits |
+| proportional path and ΣΔ | 262 | the residue added to the integrator once, then plus and minus β, in place of two level registers and four sums, with 10 fraction bits |
 | edge counter | 125 | one counter of rises and a synchronised copy of fb's level in place of two counters, the Gray decode registered, the count a difference from the window's start |
+| decoders, output registers and overrides | about 250 | unchanged |
 
-The flow maps the logic into the kit's cells (doc/flow.md). Further cuts that were weighed and not made: a single integrator adder whose operand follows early, which would put a 26-bit sum in the half cycle after the falling-edge sample, and the trim's offsets formed through the loop filter, which would change the trim's end timing that the control bench checks.
+The flow maps the logic into the kit's cells (doc/flow.md). A cut that was weighed and not made is the trim's offsets formed through the proportional path, which would change the end of the trim that the control bench checks. The integrator's single sum steps on the decision of the cycle before, because a sum whose operand follows early would sit in the half cycle after the falling-edge sample.

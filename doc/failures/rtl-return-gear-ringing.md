@@ -12,4 +12,4 @@ With α/β = 1/8 and the integral path two cycles behind the proportional one, a
 
 The return gear is held for another step while early flips fewer than 6 times in a step, for at most 32 steps. A loop that limit-cycles flips every two to four cycles, while a slewing or ringing one flips once or twice a step. α stays at 1/8 LSB, which slews a 5 LSB step back without a slip. A run of 200 in the return gear acquires again at once, because it means a frequency error that the gear cannot take up without cycle slips.
 
-Variants of α (1/8 to 1/64), of the most steps (8 to 64) and of the run that acquires again (96 to 200, or none) were run on the same cases. With the chosen settings a 100 ps phase step relocks in 5.8 µs without acquisition and a 5 LSB step in 8.7 µs, while 30 and 100 LSB steps acquire again and relock in 11.2 to 23.3 µs (logic bench, model, tt).
+Variants of α (1/8 to 1/64), of the most steps (8 to 64) and of the run that acquires again (96 to 200, or none) were run on the same cases. With the chosen settings, and the proportional and integral paths of the final logic, a 100 ps phase step relocks in 5.6 µs without acquisition and a 5 LSB step in 8.4 µs, while 30 and 100 LSB steps acquire again and relock in 11.2 to 23.3 µs (logic bench, model, tt).
