@@ -9,7 +9,12 @@ export VERILOG_FILES = $(RIOMA_ROOT)/rtl/rioma_pkg.sv $(filter-out $(RIOMA_ROOT)
 export SDC_FILE = $(RIOMA_ROOT)/flow/rioma_ctrl.sdc
 
 # SYNTHESIS
-export SYNTH_ARGS = -flatten -noabc
+# Adders go to ABC as gates, not to the kit's full-adder cells, whose pins crowd met1.
+export ADDER_MAP_FILE :=
+
+# ABC's area script sizes and buffers against the typical library, which left far less for the
+# flow's own setup repair than the speed script did.
+export ABC_AREA = 1
 
 # CORNERS
 # The flow repairs and reports both corners. Neither library has the specification's exact slow
@@ -23,6 +28,13 @@ export HOLD_SLACK_MARGIN = 0.1
 # REPAIR AND ROUTING
 # Setup repair works on the worst tenth of the failing endpoints, to bound its run time.
 export TNS_END_PERCENT = 10
+export FASTROUTE_TCL = $(RIOMA_ROOT)/flow/fastroute.tcl
+
+# Detailed routing takes the access points that global routing found, in place of a second pin
+# access of about the same length. A diode added after detailed routing would have none, so the
+# antenna repair stays with global routing.
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40

@@ -14,6 +14,20 @@ CORNERS = ("slow", "fast")
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
 STAGE_FOLDERS = ("logs", "objects", "reports", "results")
 RUN = Path("sky130hd") / "rioma_ctrl" / "base"
+THREADS = "3"
+
+# Stages by the prefix of the flow's log names
+STAGES = (
+    ("synthesis", ("1_",)),
+    ("floorplan", ("2_",)),
+    ("placement", ("3_",)),
+    ("clock tree", ("4_",)),
+    ("global routing", ("5_1_",)),
+    ("detailed routing", ("5_2_",)),
+    ("fill and final report", ("5_3_", "6_")),
+)
+ELAPSED = re.compile(r"Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+) ")
+POWER_COLUMNS = ["Group", "Internal", "Switching", "Leakage", "Total"]
 
 
 class ReportError(Exception):
@@ -89,24 +103,133 @@ def worst_slacks(slacks):
     return worst
 
 
-def figures(route_log, timing_report):
-    """The bench's three figures from the route log and the timing report."""
+def logic_power_mw(text):
+    """Total power (mW) of the one report_power table in the typical report."""
+    lines = text.splitlines()
+    headers = [number for number, line in enumerate(lines) if line.split()[:1] == ["Group"]]
+    if not headers:
+        raise ReportError("the typical report holds no power table")
+    if len(headers) > 1:
+        raise ReportError("the typical report holds more than one power table")
+    start = headers[0]
+    units = lines[start + 1] if start + 1 < len(lines) else ""
+    if lines[start].split() != POWER_COLUMNS or not units.rstrip().endswith("Power (Watts)"):
+        raise ReportError(f"unparsed power header: {lines[start].strip()}")
+    for line in lines[start + 2:]:
+        words = line.split()
+        if words[:1] == ["Total"]:
+            break
+    else:
+        raise ReportError("the power table has no total")
+    if len(words) != 6 or words[5] != "100.0%":
+        raise ReportError(f"unparsed power total: {line.strip()}")
+    try:
+        internal, switching, leakage, total = (float(word) for word in words[1:5])
+    except ValueError:
+        raise ReportError(f"unparsed power total: {line.strip()}") from None
+    parts = (internal, switching, leakage, total)
+    if not all(math.isfinite(value) and value >= 0 for value in parts) or total == 0:
+        raise ReportError(f"unparsed power total: {line.strip()}")
+    # Each column is rounded to three digits, so the parts add up to the total within 1 %.
+    if abs(internal + switching + leakage - total) > 0.01 * total:
+        raise ReportError(f"the power total is not the sum of its columns: {line.strip()}")
+    return total * 1e3
+
+
+def typical_cells(text):
+    """Mapped cells at the typical view, without fill, taps and decaps."""
+    counts = [line.split() for line in text.splitlines() if line.split()[:1] == ["cells"]]
+    if len(counts) != 1:
+        raise ReportError(f"the typical report holds {len(counts)} cell counts, not one")
+    if len(counts[0]) != 2 or not counts[0][1].isdigit() or int(counts[0][1]) == 0:
+        raise ReportError(f"unparsed cell count: {' '.join(counts[0])}")
+    return int(counts[0][1])
+
+
+def figures(route_log, timing_report, typical_report):
+    """The bench's figures from the route log, the timing report and the typical report."""
     violations = route_violations(route_log)
     worst = worst_slacks(corner_slacks(timing_report))
     return {
         "route_violations": violations,
         "setup_slack_ns": worst["setup_slack_ns"][0],
         "hold_slack_ns": worst["hold_slack_ns"][0],
+        "logic_power_mw": logic_power_mw(typical_report),
+        "cells": typical_cells(typical_report),
     }, worst
 
 
+# STAGE TIMES
+
+def elapsed_seconds(text):
+    """Seconds of GNU time's elapsed field, [hours:]minutes:seconds."""
+    fields = text.split(":")
+    if len(fields) not in (2, 3):
+        raise ValueError(text)
+    seconds = 0.0
+    for field in fields:
+        seconds = seconds * 60 + float(field)
+    return seconds
+
+
+def log_times(text):
+    """CPU and wall seconds of every timed command in one log, or None when none is timed."""
+    cpu = wall = 0.0
+    timed = False
+    for line in text.splitlines():
+        if "Elapsed time:" not in line:
+            continue
+        match = ELAPSED.search(line)
+        try:
+            if not match:
+                raise ValueError(line)
+            wall += elapsed_seconds(match.group(1))
+            cpu += float(match.group(2)) + float(match.group(3))
+        except ValueError:
+            raise ReportError(f"unparsed time line: {line.strip()}") from None
+        timed = True
+    return (cpu, wall) if timed else None
+
+
+def stage_times(logs):
+    """CPU and wall seconds of each flow stage, from {log name: text} of the flow's logs."""
+    times = {}
+    for stage, prefixes in STAGES:
+        cpu = wall = 0.0
+        timed = False
+        for name, text in logs.items():
+            if not name.startswith(prefixes):
+                continue
+            seconds = log_times(text)
+            if seconds is None:
+                continue
+            cpu += seconds[0]
+            wall += seconds[1]
+            timed = True
+        if not timed:
+            raise ReportError(f"no log of the {stage} stage holds a time")
+        times[stage] = (cpu, wall)
+    return times
+
+
+def read_logs(folder):
+    if not folder.is_dir():
+        raise ReportError(f"missing log folder {folder}")
+    return {path.stem: path.read_text(errors="replace") for path in sorted(folder.glob("*.log"))}
+
+
 # FLOW RUN
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def run_flow(work):
     for name in STAGE_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
     flow_home = Path(os.environ["FLOW_HOME"])
-    environment = dict(os.environ, RIOMA_ROOT=str(ROOT), TMPDIR="/tmp", NUM_CORES="4")
+    environment = dict(os.environ, RIOMA_ROOT=str(ROOT), TMPDIR="/tmp", NUM_CORES=THREADS)
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", "finish"]
     with open(work / "flow.log", "w") as log:
@@ -129,15 +252,16 @@ def run_report(work):
                        TIMING_REPORT=str(reports / "flow_timing.rpt"),
                        PATH_REPORT=str(reports / "flow_paths.rpt"),
                        TYPICAL_REPORT=str(reports / "flow_typical.rpt"))
-    (reports / "flow_paths.rpt").unlink(missing_ok=True)
-    command = ["openroad", "-no_init", "-no_splash", "-threads", "4", "-exit",
+    for name in ("flow_timing.rpt", "flow_paths.rpt", "flow_typical.rpt"):
+        (reports / name).unlink(missing_ok=True)
+    command = ["openroad", "-no_init", "-no_splash", "-threads", THREADS, "-exit",
                str(ROOT / "flow" / "report.tcl")]
     with open(work / "report.log", "w") as log:
         result = subprocess.run(command, cwd=work, env=environment, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ReportError(f"the report session failed (exit {result.returncode}), see {work / 'report.log'}")
-    return reports / "flow_timing.rpt"
+    return reports
 
 
 def read_text(path):
@@ -157,15 +281,23 @@ def main():
     start = time.monotonic()
     try:
         run_flow(work)
-        timing_report = run_report(work)
-        values, worst = figures(read_text(work / "logs" / RUN / "5_2_route.log"), read_text(timing_report))
+        report_start = (child_cpu_seconds(), time.monotonic())
+        reports = run_report(work)
+        report_time = (child_cpu_seconds() - report_start[0], time.monotonic() - report_start[1])
+        values, worst = figures(read_text(work / "logs" / RUN / "5_2_route.log"),
+                                read_text(reports / "flow_timing.rpt"),
+                                read_text(reports / "flow_typical.rpt"))
+        times = stage_times(read_logs(work / "logs" / RUN))
     except (ReportError, OSError, KeyError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    times["report session"] = report_time
+    cpu_minutes = child_cpu_seconds() / 60
     wall_minutes = (time.monotonic() - start) / 60
 
+    print(f"flow bench: {'stage':<24}{'CPU min':>9}{'wall min':>10}", file=sys.stderr)
+    for stage, (cpu, wall) in times.items():
+        print(f"flow bench: {stage:<24}{cpu / 60:>9.2f}{wall / 60:>10.2f}", file=sys.stderr)
     for name in SLACKS:
         value, corner = worst[name]
         print(f"flow bench: worst {name} {value:.4f} at {corner}", file=sys.stderr)
@@ -173,6 +305,8 @@ def main():
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"logic_power_mw = {values['logic_power_mw']:.3f}")
+    print(f"cells = {values['cells']}")
     return 0
 
 

@@ -108,11 +108,104 @@ def test_empty_timing_report_fails():
         flow.corner_slacks("")
 
 
+# TYPICAL REPORT
+
+def test_power_is_the_total_column_in_milliwatts():
+    assert flow.logic_power_mw(case("flow_typical.rpt")) == pytest.approx(4.20, abs=1e-6)
+
+
+def test_power_table_missing_fails():
+    with pytest.raises(flow.ReportError, match="no power table"):
+        flow.logic_power_mw(case("flow_typical_no_power.rpt"))
+
+
+def test_garbled_power_total_fails():
+    with pytest.raises(flow.ReportError, match="unparsed power total"):
+        flow.logic_power_mw(case("flow_typical_garbled_power.rpt"))
+
+
+def test_power_total_that_is_not_the_sum_fails():
+    text = case("flow_typical.rpt").replace("1.93e-08   4.20e-03", "1.93e-08   4.20e-02")
+    with pytest.raises(flow.ReportError, match="not the sum"):
+        flow.logic_power_mw(text)
+
+
+def test_power_table_without_a_total_or_twice_fails():
+    text = case("flow_typical.rpt")
+    with pytest.raises(flow.ReportError, match="no total"):
+        flow.logic_power_mw("\n".join(line for line in text.splitlines() if not line.startswith("Total")))
+    with pytest.raises(flow.ReportError, match="more than one"):
+        flow.logic_power_mw(text + text)
+
+
+def test_power_in_other_units_fails():
+    text = case("flow_typical.rpt").replace("Power (Watts)", "Power (mW)")
+    with pytest.raises(flow.ReportError, match="unparsed power header"):
+        flow.logic_power_mw(text)
+
+
+def test_cell_count_is_read():
+    assert flow.typical_cells(case("flow_typical.rpt")) == 3120
+
+
+def test_missing_or_garbled_cell_count_fails():
+    with pytest.raises(flow.ReportError, match="0 cell counts"):
+        flow.typical_cells(case("flow_typical.rpt").replace("cells 3120", ""))
+    with pytest.raises(flow.ReportError, match="unparsed cell count"):
+        flow.typical_cells(case("flow_typical.rpt").replace("cells 3120", "cells 3,120"))
+
+
+# STAGE TIMES
+
+def timed_log(wall, user, system):
+    return (f"[INFO] step\nElapsed time: {wall}[h:]min:sec. CPU time: user {user} sys {system} (98%). "
+            "Peak memory: 671508KB.\n")
+
+
+STAGE_LOGS = {
+    "1_1_yosys_canonicalize": timed_log("0:01.06", "0.94", "0.10"),
+    "1_2_yosys": timed_log("0:42.31", "41.56", "1.05"),
+    "2_1_floorplan": timed_log("0:12.00", "11.00", "1.00"),
+    "3_3_place_gp": timed_log("1:30.00", "250.00", "2.00"),
+    "4_1_cts": timed_log("0:40.00", "39.00", "1.00"),
+    "5_1_grt": timed_log("2:00.00", "300.00", "0.00"),
+    "5_2_route": timed_log("1:02:03", "7000.00", "20.00"),
+    "6_report": timed_log("0:20.00", "19.50", "0.50"),
+}
+
+
+def test_stage_times_add_up_each_stage():
+    times = flow.stage_times(STAGE_LOGS)
+    assert times["synthesis"] == pytest.approx((43.65, 43.37))
+    assert times["placement"] == pytest.approx((252.0, 90.0))
+    assert times["detailed routing"] == pytest.approx((7020.0, 3723.0))
+    assert list(times) == [stage for stage, _ in flow.STAGES]
+
+
+def test_stage_without_a_time_fails():
+    logs = dict(STAGE_LOGS, **{"4_1_cts": "[INFO CTS-0001] no time line\n"})
+    with pytest.raises(flow.ReportError, match="clock tree"):
+        flow.stage_times(logs)
+
+
+def test_garbled_time_line_fails():
+    logs = dict(STAGE_LOGS, **{"5_1_grt": timed_log("2:00.00", "3OO.00", "0.00")})
+    with pytest.raises(flow.ReportError, match="unparsed time line"):
+        flow.stage_times(logs)
+
+
+def test_missing_log_folder_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing log folder"):
+        flow.read_logs(tmp_path / "logs")
+
+
 # BENCH FIGURES
 
 def test_figures_take_the_worst_of_both_corners():
-    values, _ = flow.figures(case("flow_route_left.log"), case("flow_timing_fast_worse.rpt"))
-    assert values == {"route_violations": 3, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05}
+    values, _ = flow.figures(case("flow_route_left.log"), case("flow_timing_fast_worse.rpt"),
+                             case("flow_typical.rpt"))
+    assert values == {"route_violations": 3, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05,
+                      "logic_power_mw": pytest.approx(4.20), "cells": 3120}
 
 
 def test_missing_report_fails(tmp_path):
@@ -126,4 +219,4 @@ def test_bench_fails_without_the_flow(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "the flow failed" in result.stderr
-    assert "slack" not in result.stdout and "route_violations" not in result.stdout
+    assert result.stdout == ""
