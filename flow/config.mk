@@ -31,10 +31,13 @@ export TNS_END_PERCENT = 10
 export FASTROUTE_TCL = $(RIOMA_ROOT)/flow/fastroute.tcl
 
 # Detailed routing takes the access points that global routing found, in place of a second pin
-# access of about the same length. A diode added after detailed routing would have none, so the
-# antenna repair stays with global routing.
+# access of about the same length. A diode added after detailed routing has none and stops the
+# router (DRT-0218), so the antenna repair is made after global routing with a margin, and the
+# stock repair after detailed routing is replaced by one whose second pass runs pin access.
 export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+export POST_GLOBAL_ROUTE_TCL = $(RIOMA_ROOT)/flow/global_route_post.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(RIOMA_ROOT)/flow/detail_route_post.tcl
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40

@@ -36,8 +36,8 @@ class ReportError(Exception):
 
 # REPORT READERS
 
-def route_violations(text):
-    """Violations left by the last iteration of the detailed router's log."""
+def route_iterations(text):
+    """Violations after each iteration of the detailed router, from its log."""
     counts = []
     for line in text.splitlines():
         if "Number of violations" not in line:
@@ -54,6 +54,26 @@ def route_violations(text):
             raise ReportError(f"the route log holds an error: {line.strip()}")
     if not re.search(r"Complete detail routing", text):
         raise ReportError("the route log does not reach the end of detailed routing")
+    return counts
+
+
+def route_violations(text):
+    """Violations left by the last iteration of the detailed router's log."""
+    return route_iterations(text)[-1]
+
+
+def antenna_nets(text):
+    """Nets over an antenna ratio in the check that ends the detailed router's log."""
+    counts = []
+    for line in text.splitlines():
+        if "ANT-0002" not in line:
+            continue
+        match = re.search(r"Found (\d+) net violations\.\s*$", line)
+        if not match:
+            raise ReportError(f"unparsed antenna line: {line.strip()}")
+        counts.append(int(match.group(1)))
+    if not counts:
+        raise ReportError("the route log holds no antenna check")
     return counts[-1]
 
 
@@ -147,16 +167,18 @@ def typical_cells(text):
 
 
 def figures(route_log, timing_report, typical_report):
-    """The bench's figures from the route log, the timing report and the typical report."""
+    """The bench's figures from the route log and the two reports, and the slacks of each corner."""
     violations = route_violations(route_log)
-    worst = worst_slacks(corner_slacks(timing_report))
+    slacks = corner_slacks(timing_report)
+    worst = worst_slacks(slacks)
     return {
         "route_violations": violations,
+        "antenna_nets": antenna_nets(route_log),
         "setup_slack_ns": worst["setup_slack_ns"][0],
         "hold_slack_ns": worst["hold_slack_ns"][0],
         "logic_power_mw": logic_power_mw(typical_report),
         "cells": typical_cells(typical_report),
-    }, worst
+    }, slacks
 
 
 # STAGE TIMES
@@ -284,9 +306,10 @@ def main():
         report_start = (child_cpu_seconds(), time.monotonic())
         reports = run_report(work)
         report_time = (child_cpu_seconds() - report_start[0], time.monotonic() - report_start[1])
-        values, worst = figures(read_text(work / "logs" / RUN / "5_2_route.log"),
-                                read_text(reports / "flow_timing.rpt"),
-                                read_text(reports / "flow_typical.rpt"))
+        route_log = read_text(work / "logs" / RUN / "5_2_route.log")
+        values, slacks = figures(route_log, read_text(reports / "flow_timing.rpt"),
+                                 read_text(reports / "flow_typical.rpt"))
+        iterations = route_iterations(route_log)
         times = stage_times(read_logs(work / "logs" / RUN))
     except (ReportError, OSError, KeyError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
@@ -298,15 +321,18 @@ def main():
     print(f"flow bench: {'stage':<24}{'CPU min':>9}{'wall min':>10}", file=sys.stderr)
     for stage, (cpu, wall) in times.items():
         print(f"flow bench: {stage:<24}{cpu / 60:>9.2f}{wall / 60:>10.2f}", file=sys.stderr)
-    for name in SLACKS:
-        value, corner = worst[name]
-        print(f"flow bench: worst {name} {value:.4f} at {corner}", file=sys.stderr)
+    print(f"flow bench: violations after each detailed-route iteration {' '.join(map(str, iterations))}",
+          file=sys.stderr)
+    for corner in CORNERS:
+        print(f"flow bench: {corner} setup {slacks[corner]['setup_slack_ns']:.4f} ns, "
+              f"hold {slacks[corner]['hold_slack_ns']:.4f} ns", file=sys.stderr)
     print(f"flow bench: {cpu_minutes:.2f} CPU-minutes, {wall_minutes:.2f} minutes of wall time", file=sys.stderr)
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
     print(f"logic_power_mw = {values['logic_power_mw']:.3f}")
     print(f"cells = {values['cells']}")
+    print(f"antenna_nets = {values['antenna_nets']}")
     return 0
 
 

@@ -47,6 +47,21 @@ def test_route_log_without_a_count_fails():
         flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
+def test_antenna_count_is_the_last_check():
+    assert flow.antenna_nets(case("flow_route_left.log")) == 2
+
+
+def test_route_log_without_an_antenna_check_fails():
+    with pytest.raises(flow.ReportError, match="no antenna check"):
+        flow.antenna_nets(case("flow_route_unfinished.log"))
+
+
+def test_garbled_antenna_count_fails():
+    text = case("flow_route_left.log").replace("Found 2 net", "Found two net")
+    with pytest.raises(flow.ReportError, match="unparsed antenna line"):
+        flow.antenna_nets(text)
+
+
 # TIMING REPORT
 
 def test_corner_slacks_are_read_as_written():
@@ -204,7 +219,7 @@ def test_missing_log_folder_fails(tmp_path):
 def test_figures_take_the_worst_of_both_corners():
     values, _ = flow.figures(case("flow_route_left.log"), case("flow_timing_fast_worse.rpt"),
                              case("flow_typical.rpt"))
-    assert values == {"route_violations": 3, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05,
+    assert values == {"route_violations": 3, "antenna_nets": 2, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05,
                       "logic_power_mw": pytest.approx(4.20), "cells": 3120}
 
 
