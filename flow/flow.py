@@ -157,7 +157,7 @@ def logic_power_mw(text):
 
 
 def typical_cells(text):
-    """Mapped cells at the typical view, without fill, taps and decaps."""
+    """Mapped cells at the typical view, without fill, taps, decaps and diodes."""
     counts = [line.split() for line in text.splitlines() if line.split()[:1] == ["cells"]]
     if len(counts) != 1:
         raise ReportError(f"the typical report holds {len(counts)} cell counts, not one")

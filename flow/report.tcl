@@ -45,7 +45,7 @@ set_propagated_clock [all_clocks]
 set_power_activity -input_ports [get_ports early] -activity 0.5 -clock ref
 set_power_activity -input_ports [get_ports {reg_we reg_addr[*] reg_wdata[*] en reg_reset_n}] -activity 0.0
 
-# Fill, tap and decap cells count in neither figure.
+# Fill, tap, decap and diode cells count in neither figure.
 set block [ord::get_db_block]
 set micron [$block getDbUnitsPerMicron]
 set cells 0

@@ -12,4 +12,6 @@
 
 The slack figures of the first two runs were not kept.
 
-**Fix, not made yet.** The logic must shorten the paths: register the product of walk_shift, which is used only at a walk, and split the edge counter's difference and sum over two cycles. The row stays on the pending list until then. It has not been shown out of reach.
+**Fix.** The logic was rebuilt lean (commit f66a159): the band walk's shift is summed over the trim count, every forced code is formed a cycle ahead, and a single edge counter remains. In the flow, ABC's area script in place of its speed script brought the flow's own setup slack after the clock tree from -2.25 to +0.006 ns on the former logic (runs to the clock tree on one thread, the logic flow note, section Variables compared).
+
+**Result.** The flow bench of commit c2787e0 on the lean logic (merge 39bc0b5, ABC's speed script) meets setup with +0.287 ns at the slow view and +3.305 ns at the fast view, and hold with +0.260 and +0.102 ns. The worst setup path is the half-period path from the falling-edge sample of early to the sequencer's trim_sum. With ABC's area script the slow view had +0.534 ns (flow bench of commit a359b65), and with the former flow settings +0.235 ns.
