@@ -178,4 +178,6 @@ The stages of the final run (commit c2787e0), from the flow's logs:
 | report session (flow/report.tcl) | 0.24 | 0.18 |
 | the bench in all | 39.85 | 17.68 |
 
+`signoff sim signoff/rioma.toml flow` on commit 6dc9e4c (same settings) gave the same figures and router counts in 37.0 CPU-minutes and 16.2 minutes of wall time, detailed routing 24.2 of it, so the CPU time varies by about 3 minutes from run to run on a shared machine. There signoff judged route_violations, setup_slack and hold_slack met and logic_power missed.
+
 The bench is over its 20 CPU-minute share of CI. Detailed routing is most of it: its first three iterations take 4.3 to 4.8 CPU-minutes each on the whole block, with 1,514, 714 and 596 violations, mostly met1 shorts and spacing. The antenna repair after it repeats pin access for a single diode, which costs 6.8 CPU-minutes of the 8.7.
