@@ -12,6 +12,11 @@ export SDC_FILE = $(RIOMA_ROOT)/flow/rioma_ctrl.sdc
 # Adders go to ABC as gates, not to the kit's full-adder cells, whose pins crowd met1.
 export ADDER_MAP_FILE :=
 
+# ABC's area script sizes and buffers against the typical library, which left far more for the
+# slow view's setup than the speed script (+0.28 against -0.07 ns on the lean logic), at about
+# 3 mW more in the power estimate.
+export ABC_AREA = 1
+
 # CORNERS
 # The flow repairs and reports both corners. Neither library has the specification's exact slow
 # and fast points, so the nearest ones outside the supply range are taken.
