@@ -241,8 +241,8 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
    * - RR-8
      - Kogge-Stone adders of full-adder cells, 26-bit levels, six gain adders and a multiplier made 7,600 cells and 43 CPU-minutes of detailed routing.
      - medium
-     - One edge counter, gains of α and β alone, levels of 10 fraction bits formed from the integrator before its step, the ladder compared by a prefix mask, and the stock flow variables of the sky130hd designs (doc/flow.md).
-     - make synth-count and the flow bench's CPU time. The count is still above 3,500 cells and stays on the pending list as logic_cells.
+     - One edge counter, gains of α and β alone, one integrator sum on the decision of the cycle before, both codes formed from the integrator in 10 fraction bits, the ladder compared by a prefix mask, and the stock flow variables of the sky130hd designs (doc/flow.md).
+     - make synth-check, which fails above 3,500 generic cells (3,493 on the lean logic), and the flow bench's CPU time, which is still over its 20-minute share and stands on the pending list under ci_cpu_time.
    * - RR-9
      - The reset test checked 5 of 200 cycles, never read the CODE and STATUS words and never left the search.
      - medium

@@ -6,13 +6,14 @@ Rioma is a 3.12 to 3.28 GHz bang-bang digital PLL on SKY130 for the transmit clo
 
 - Output 3.12 to 3.28 GHz (N = 32), from a 97.5 to 102.5 MHz sine of 800 mVpp differential
 - Calibrated cold start in at most 13.1 µs (model), with band search, gain trim and a gear ladder
-- Tracking bandwidth 1.06 to 1.68 MHz with at most 0.44 dB of peaking at every corner (model)
+- Tracking bandwidth 1.04 to 1.65 MHz with at most 0.45 dB of peaking at every corner (model)
+- Lock regained after a phase hit or a DCO step, without a band search and never with cal_fail (model)
 - Random jitter 0.164 ps rms, 10 kHz to 50 MHz, at the worst corner (estimate from device noise)
 - Serializer clock of 50 ± 4 % duty, untrimmed, at every corner and mismatch sample
 - 15.1 mW of analog power at 1.8 V and 25 °C, plus the logic
 - Preset mode, register access to every gain and code, lock and calibration-failure flags
 
-The figures in this list come from the CI run of commit bbaa737, whose sources the parameter table gives.
+The figures in this list come from the CI run of commit 2d57eac, whose sources the parameter table gives.
 
 ## Block diagram
 
@@ -102,11 +103,11 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | overlap of adjacent bands | 37.3 | 58.2 | 69.4 | % of a band | at least 20 | schematic, dco bench |
 | fine LSB in band 7 | 0.258 | 0.365 | 0.485 | MHz | | schematic, dco bench |
 | band step | 36.0 | 37.1 | 37.4 | MHz | | schematic, dco bench |
-| lock from en | 12.77 | 12.95 | 13.05 | µs | at most 20 | model |
-| tracking bandwidth | 1.06 | 1.39 | 1.68 | MHz | 1 to 3 | model |
-| jitter peaking | 0.36 | 0.36 | 0.44 | dB | at most 1 | model |
+| lock from en | 12.77 | 12.96 | 13.04 | µs | at most 20 | model |
+| tracking bandwidth | 1.04 | 1.33 | 1.65 | MHz | 1 to 3 | model |
+| jitter peaking | 0.35 | 0.36 | 0.45 | dB | at most 1 | model |
 | random jitter, 10 kHz to 50 MHz | 0.089 | 0.118 | 0.164 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
-| limit-cycle jitter, noiseless | 1.02 | 1.93 | 1.93 | ps pp | at most 4 (stretch 2) | model |
+| limit-cycle jitter, noiseless | 0.97 | 1.91 | 1.91 | ps pp | at most 4 (stretch 2) | model |
 | receiver additive jitter, 800 mVpp | 147.1 | 187.3 | 260.7 | fs rms | at most 400 | extracted, rx bench, estimate |
 | detector offset, fb's phase advance | -1.25 | -1.0 | -1.0 | ps | | extracted, bbpd bench |
 | detector hysteresis | 0 | 0.1 | 0.1 | ps | | extracted, bbpd bench |
@@ -115,9 +116,11 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation at tt (doc/noise.md), estimate |
 | power, every analog block, locked | 14.02 | 15.12 | 17.63 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
-| settling time, model against transistors | | 3.1 | 9.0 | % | at most 20 | transistor loop and model |
-| logic area | | 69,216 | | µm² | | routed logic, typical Liberty |
-| logic setup slack, slow and fast views, 5 % derate | -2.49 | | +3.00 | ns | at least 0 | routed logic |
+| settling time, model against transistors | SETMIN | 3.7 | 8.7 | % | at most 20 | transistor loop and model |
+| logic cells | | FLOWCELLS | | | | routed logic, typical Liberty (3,493 in Yosys's generic synthesis) |
+| logic cell area | | CELLAREA | | µm² | | routed logic, typical Liberty |
+| logic setup slack, slow and fast views, 5 % derate | SETUPSLOW | | SETUPFAST | ns | at least 0 | routed logic |
+| logic hold slack, slow and fast views, 5 % derate | HOLDSLOW | | HOLDFAST | ns | at least 0 | routed logic |
 
 The power limit holds at tt only.
 
@@ -130,8 +133,9 @@ The power limit holds at tt only.
 | cml_div2 and tspc_div16 | 1.19 | schematic, div bench |
 | obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
-| rioma_ctrl | 11.0 | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
+| rioma_ctrl | POWER | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
 | whole analog loop, locked | 15.12 | transistor loop |
+| the IP with the logic | TOTALPOWER | transistor loop and routed logic (estimate) |
 
 The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
 
@@ -149,7 +153,8 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic misses setup timing at the slow Liberty view (ss, 1.60 V, 100 °C) by 2.49 ns on single-cycle paths of ref (routed logic, CI run of bbaa737). The view lies 110 mV below the specification's lowest supply, and the paths are still to be shortened in the logic.
+- The logic's power estimate at tt is POWER mW (routed logic, OpenSTA vectorless, CI run of 2d57eac), over the plan's 5 mW. More than half of it is the flip-flops and the clock tree, which the stock flow does not gate.
+- After lock, a DCO step of 30 LSB or more, or a reference step of 1 %, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
 - At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp (schematic, make crossings at commit 1a15ade), half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.

@@ -6,7 +6,7 @@ Each fault is a slip that a designer could make, kept as a patch in tests/faults
 |---|---|---|---|---|---|
 | band_bits_crossed | the drivers of band bits 1 and 3 take each other's input pin in circuits/dco.spice, so band1 switches the 8-unit MIM slice and band3 the 2-unit one | lock_time (model.lock_us, at most 20 µs) | 4.3, 2.9 and 3.3 CPU-minutes at tt, slow and fast (3.0, 2.8 and 3.0 in an earlier run with fewer other jobs on the machine) | no lock at 97.5 and 102.5 MHz at tt and slow and at 100 and 102.5 MHz at fast, so lock_us = 84.02, 84.02 and 81.92 µs (the run's limit of 8192 cycles) | model bench, schematic blocks and the extracted front end, cold starts without noise |
 | output_stage_widths | the output stage's regular pull-up takes the n width (5.5 µm) and its pull-down the p width (14 µm) in circuits/obuf.spice | duty (obuf.duty_pct, 46 to 54 %) | 7.5, 6.1 and 6.3 s at tt, slow and fast | 72.33, 88.84 and 67.97 % | obuf bench, schematic, no mismatch samples |
-| single_lock_window | the lock detector raises lock at the end of the first good window in tracking instead of the second in a row (rtl/rioma_lock_detect.sv) | logic_bench (rtl.failures, at most 0) | 88 s, no corners | failures = 15 (every cold start locks after 130 cycles in tracking instead of 258) | rtl bench, model with schematic DCO tables |
+| single_lock_window | the lock detector raises lock at the end of the first good window in tracking instead of the second in a row (rtl/rioma_lock_detect.sv) | logic_bench (rtl.failures, at most 0) | 88 s, no corners | failures = 15 (every cold start locks after 130 cycles in tracking instead of 258); failures = 17 on the lean logic (patch rewritten for its lock detector, rtl bench on a patched copy of commit 792be13) | rtl bench, model with schematic DCO tables |
 | gate_link | the strap that joins the top and bottom gate pads of the interleaved input pair is left out of the front end's Magic script | LVS of the front end | not measured here | not rerun here | front end configuration |
 
 The three new faults cost 10.6 to 12.3 CPU-minutes in all. The CPU figures are user and system time of `signoff sim` on a patched copy of this branch (the model bench's own print for band_bits_crossed), taken on a machine that other runs shared, which moves them by up to 40 %.
