@@ -37,13 +37,13 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 | lock on transistors, tt and every corner | locked | locked | tt, slow, fast | transistor loop | met |
 | DCO cycles in each reference cycle | 32 | 32 | every corner | transistor loop | met |
 | settling time, model against transistors | at most 20 % | 8.7 % | slow | transistor loop and model | met |
-| step bandwidth, model against transistors | at most 20 % | BWERR | | transistor loop and model | met |
+| step bandwidth, model against transistors | at most 20 % | 0.3 % | fast | transistor loop and model | met |
 | logic bench failures | 0 | 0 (one listed miss) | | model | met |
 | unknown outputs after reset | 0 | 0 | | Icarus | met |
 | route violations | 0 | 0 | | routed logic | met |
-| setup slack, slow and fast, 5 % derate | at least 0 | SETUP ns | slow | routed logic | met |
-| hold slack, slow and fast, 5 % derate | at least 0 | HOLD ns | fast | routed logic | met |
-| logic power at tt (project row, estimate) | at most 5 mW | POWER mW | tt | routed logic | open |
+| setup slack, slow and fast, 5 % derate | at least 0 | +0.309 ns | slow | routed logic | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | +0.099 ns | fast | routed logic | met |
+| logic power at tt (project row, estimate) | at most 5 mW | 9.27 mW | tt | routed logic | open |
 
 ### Loop model (model bench)
 
@@ -89,14 +89,15 @@ The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench run
 | locked (settling run and transistor cycles) | 1 | 1 | 1 |
 | transistor cycles run | 10 | 11 | 10 |
 | count errors | 0 | 0 | 0 |
-| power of every analog block (mW), limit 50 at tt | 15.12 | 14.02 | 17.63 |
-| preset error (LSB) | 0.02 | -0.01 | 0.02 |
-| detector decision point (ps of fb's phase advance) | -7.39 | -23.04 | +2.16 |
-| receiver drift over the judged cycles (ps) | 0.98 | 9.03 | -2.99 |
-| settling time, transistors and model (ns) | 53.2, 54.8 | 63.8, 69.6 | 45.2, 44.8 |
-| settling time, model against transistors (%), limit 20 | 3.1 | 9.0 | 0.8 |
-| step bandwidth, transistors and model (MHz) | 8.56, 8.62 | 6.59, 6.75 | 10.30, 10.33 |
-| step bandwidth, model against transistors (%), limit 20 | 0.7 | 2.5 | 0.3 |
+| power of every analog block (mW), limit 50 at tt | 15.12 | 14.02 | 17.62 |
+| preset error (LSB) | 0.00 | -0.01 | 0.01 |
+| detector decision point (ps of fb's phase advance) | -7.01 | -22.97 | +1.90 |
+| receiver drift over the judged cycles (ps) | 0.98 | 9.03 | -3.00 |
+| settling time, transistors and model (ns) | 50.6, 52.5 | 66.3, 72.1 | 45.2, 44.9 |
+| settling time, model against transistors (%), limit 20 | 3.7 | 8.7 | 0.8 |
+| step bandwidth, transistors and model (MHz) | 8.53, 8.54 | 6.38, 6.37 | 10.30, 10.33 |
+| step bandwidth, model against transistors (%), limit 20 | 0.2 | 0.1 | 0.3 |
+| largest difference, model against transistors, cycle by cycle (ps) | 1.00 | 1.85 | 0.30 |
 
 In the CI run of commit f747060 the slow corner formed neither agreement figure: the settling run's ideal fb edges put the decision point 5 ps from the transistors', the held run read the DCO 0.8 LSB high, and the receiver's delay was still growing by 9 ps over the cycles. doc/failures/loop-slow-step-recovery.md records each attempt. doc/plots/lock_tt.png shows the settling run at tt.
 
@@ -156,18 +157,18 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 
 ### Logic flow (OpenROAD, routed and extracted)
 
-flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks (doc/flow.md, doc/plots/logic_layout.png). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,493 cells, under the plan's 3,500, and the flow maps it into FLOWCELLS cells of the kit.
+flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks (doc/flow.md, doc/plots/logic_layout.png). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,493 cells, under the plan's 3,500, and the flow maps it into 4,585 cells of the kit.
 
 | figure | slow view | fast view | limit |
 |---|---|---|---|
 | route violations (both views, one routed block) | 0 | 0 | 0 |
-| worst setup slack, 5 % derate (ns) | SETUPSLOW | SETUPFAST | at least 0 |
-| worst hold slack, 5 % derate (ns) | HOLDSLOW | HOLDFAST | at least 0 |
-| cells at the typical view, without fill, taps, decaps and diodes | FLOWCELLS | | |
-| power at tt, ref at 100 MHz (mW, vectorless estimate) | POWER | | 5 (project row) |
-| CPU and wall time of the flow bench | FLOWCPU CPU-minutes, FLOWWALL minutes on three threads | | 20 CPU-minutes (plan) |
+| worst setup slack, 5 % derate (ns) | +0.309 | +3.283 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.188 | +0.099 | at least 0 |
+| cells at the typical view, without fill, taps, decaps and diodes | 4,585 | | |
+| power at tt, ref at 100 MHz (mW, vectorless estimate) | 9.27 | | 5 (project row) |
+| CPU and wall time of the flow bench | 30.3 CPU-minutes, 17.9 minutes on three threads | | 20 CPU-minutes (plan) |
 
-From the flow bench of the CI run of commit 2d57eac (routed block, parasitics extracted by the flow). The power is OpenSTA's vectorless estimate with early toggling in half the cycles and the register port still, and the flip-flops and the clock tree alone take POWERSEQCLK mW of it. It misses the plan's 5 mW and stands on the pending list as logic_power, because the stock flow inserts no clock gating. ABC's area script closes setup at the slow view, where the speed script missed it by 0.07 ns on this logic (CI run of commit aa7521f) while estimating 6.05 mW. The flow takes more CPU time than its 20-minute share, most of it in detailed routing (doc/flow.md). The IP's power at tt with the logic is 15.12 mW of analog blocks (transistor loop) and POWER mW of logic (estimate), TOTALPOWER mW in all.
+From the flow bench of the CI run of commit 2d57eac (routed block, parasitics extracted by the flow). The power is OpenSTA's vectorless estimate with early toggling in half the cycles and the register port still, and the flip-flops and the clock tree alone take 5.52 mW of it. It misses the plan's 5 mW and stands on the pending list as logic_power, because the stock flow inserts no clock gating. ABC's area script closes setup at the slow view, where the speed script missed it by 0.07 ns on this logic (CI run of commit aa7521f) while estimating 6.05 mW. The flow takes more CPU time than its 20-minute share, most of it in detailed routing (doc/flow.md). The IP's power at tt with the logic is 15.12 mW of analog blocks (transistor loop) and 9.27 mW of logic (estimate), 24.4 mW in all.
 
 ### Crossings (make crossings, outside CI)
 
@@ -204,7 +205,7 @@ The model and loop benches and the buffer's mismatch samples were not run at the
 
 ### Planted faults
 
-Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of 2d57eac FAULTSCAUGHT. The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones after the buffer's mend (commit 1a15ade): model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
+Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of 2d57eac caught all four (faults 3 of 3 in rioma, LVS in rioma_frontend). The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones after the buffer's mend (commit 1a15ade): model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
 
 | fault | slip | caught by | caught figure (tt, slow, fast) |
 |---|---|---|---|
@@ -219,8 +220,8 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 | key | what is open |
 |---|---|
-| rioma:spec:logic_power | the routed logic's power estimate at tt is POWER mW against the plan's 5 mW, more than half of it in the flip-flops and the clock tree, which the stock flow does not gate |
-| ci_cpu_time | CIITEM |
+| rioma:spec:logic_power | the routed logic's power estimate at tt is 9.27 mW against the plan's 5 mW, more than half of it in the flip-flops and the clock tree, which the stock flow does not gate |
+| ci_cpu_time | the CI run of 2d57eac took 2890 s and 212.4 CPU-minutes on eight cores, against 30 minutes and 150 CPU-minutes; the flow alone takes 30 CPU-minutes against its 20-minute share |
 | loop_run_time | the loop bench takes 10 to 14 CPU-minutes a corner against its 12-minute share, and make loop-full has not been run on the extracted front end |
 | dco_temperature_drift, drift_case_gear | the DCO's drift over temperature exceeds a band's fine range, and the logic bench's slow drift case runs the tracking gear 64 times faster |
 | rx_power_budget | the front end draws 6.80 mW at fast against the receiver's 5 mW budget |
@@ -239,31 +240,29 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 | `make dco-tables` | reruns the dco bench at the corners and at -40 and 125 °C and rewrites the tables in tests/cases |
 | `make layout` | draws the front end in Magic, extracts it and merges its fingers into build/layout/frontend_extracted.spice (part of `make build`) |
 | `make rx-sizing` | runs the receiver's sizing grid at five corners, the pick and the check against fresh runs (about 230 CPU-minutes), into build/rx_sizing |
-| `make flow` | runs the logic through the kit's stock OpenROAD flow into build/flow and redraws doc/plots/logic_layout.png (about FLOWCPU CPU-minutes) |
+| `make flow` | runs the logic through the kit's stock OpenROAD flow into build/flow and redraws doc/plots/logic_layout.png (about 30.3 CPU-minutes) |
 | `make crossings` | runs each block's shortest bench once at the four crossing corners of crossings/rioma_crossings.toml, outside CI (about 38 CPU-minutes) |
 
 `bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
 
 ### Run time
 
-The CI run of commit bbaa737 took 5206 s of wall time and 286.9 CPU-minutes on eight cores, over the 30 minutes and 150 CPU-minutes that CI may take (ci_cpu_time on the pending list). A `signoff run --release` of the same commit shared the machine at the lowest priority for most of that run, which lengthened the wall time and raised each process's CPU time (the model bench at tt took 16.2 CPU-minutes in it against 11.5 alone). The CI run of f747060, before the flow and the three faults, took 1227 s and 109.4 CPU-minutes. CPU minutes a corner:
+The CI run of commit 2d57eac took 2890 s of wall time and 212.4 CPU-minutes on eight cores, with no other run on the machine for most of it. rioma ended SIGNOFF OPEN, with logic_power the one failed row and on the pending list, and rioma_frontend SIGNOFF PASS. The run is over the 30 minutes and 150 CPU-minutes that CI may take (ci_cpu_time on the pending list): the model and loop benches took 15.5 to 21 CPU-minutes a corner with eight benches sharing the cores, against 11 to 13 alone, and the flow 30.3. The CI run of commit aa7521f, with ABC's speed script, shared the machine with two other flow runs and a release run started beside it, and its spec stage took 41 minutes. CPU minutes a corner, from the CI run of 2d57eac:
 
 | bench | tt | slow | fast | source |
 |---|---|---|---|---|
-| flow (no corners) | 103.2 | | | the flow's stage logs, CI run |
-| loop | 16.1 | 14.4 | 20.5 | the bench's own print, CI run with the release run beside it |
-| model | 16.2 | 16.0 | 18.7 | the bench's own print, CI run with the release run beside it |
-| loop | 10.8 | 9.8 | 12.0 | the bench's own print, CI run of f747060 |
-| model | 11.5 | 11.4 | 12.8 | the bench's own print, CI run of f747060 |
+| flow (no corners) | 30.3 | | | the flow bench's own print (7.9 in global and 17.4 in detailed routing) |
+| model | 16.5 | 16.3 | 18.1 | the bench's own print |
+| loop | 17.1 | 15.5 | 21.0 | the bench's own print |
 | dco | 5.8 | 5.5 | 6.2 | the bench's wall time with eight benches sharing the cores, CI run of f747060 |
 | bbpd | 2.2 | | | signoff sim at tt, with other runs sharing the cores |
 | obuf with 20 samples | 2.5 | | | signoff sim at tt alone, run of 37117da |
 | div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone, run of 37117da (rx at fast takes about 1) |
-| rtl (logic bench and reset test) | 1.4 | | | CI run of f747060 |
+| rtl (logic bench and reset test) | 2.2 | | | the four logic benches' CPU time in `python3 tests/rtl/run.py` |
 
-`signoff run --release` on both configurations of the same commit, in a clean clone beside the CI run, ended SIGNOFF PASS for rioma_frontend and SIGNOFF FAIL for rioma on one open item, setup_slack (-2.49 ns), with every fault caught. The release bars hold every other row.
+`signoff run --release` was not run on this logic. A release run of commit 3bfc7a3 was started beside the CI run of aa7521f and stopped when that run showed the setup miss, and none has been made on the commit of the area script.
 
-The three faults rerun the model bench's cold starts (about 3 to 4 CPU-minutes a corner), the obuf bench without samples and the rtl bench, 10.6 to 12.3 CPU-minutes in all (doc/faults.md). make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 2 minutes, most of it in the logic bench around the model's plant.
+The three faults rerun the model bench's cold starts (about 3 to 4 CPU-minutes a corner), the obuf bench without samples and the rtl bench (doc/faults.md). make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 3 minutes, most of it in the logic bench around the model's plant.
 
 ## Layout of the project
 

@@ -94,7 +94,7 @@ Sixteen 16-bit words, written on ref with reg_we high, read through reg_rdata on
 
 ## Parameters
 
-Minimum and maximum are the least and greatest figure over the tt, slow and fast corners, and typical is tt. The source column says where each figure comes from: the model (rioma_ctrl around the real-number plant, with block parameters simulated at the corner), the extracted front end, the schematic, or the transistor loop (schematic blocks with the extracted front end, ten reference cycles after the split run's settling). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Figures are from the CI run of commit bbaa737 unless the row names another run.
+Minimum and maximum are the least and greatest figure over the tt, slow and fast corners, and typical is tt. The source column says where each figure comes from: the model (rioma_ctrl around the real-number plant, with block parameters simulated at the corner), the extracted front end, the schematic, or the transistor loop (schematic blocks with the extracted front end, ten reference cycles after the split run's settling). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Figures are from the CI run of commit 2d57eac, whose block figures are the same as in the run of bbaa737, unless the row names another run.
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
@@ -114,13 +114,13 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | serializer clock duty, nominal | 48.38 | 49.61 | 52.30 | % | 46 to 54 | schematic, obuf bench |
 | serializer clock duty, 20 mismatch samples a corner | 47.99 | | 52.83 | % | 46 to 54 | schematic, obuf bench |
 | DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation at tt (doc/noise.md), estimate |
-| power, every analog block, locked | 14.02 | 15.12 | 17.63 | mW | at most 50 at tt | transistor loop |
+| power, every analog block, locked | 14.02 | 15.12 | 17.62 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
-| settling time, model against transistors | SETMIN | 3.7 | 8.7 | % | at most 20 | transistor loop and model |
-| logic cells | | FLOWCELLS | | | | routed logic, typical Liberty (3,493 in Yosys's generic synthesis) |
-| logic cell area | | CELLAREA | | µm² | | routed logic, typical Liberty |
-| logic setup slack, slow and fast views, 5 % derate | SETUPSLOW | | SETUPFAST | ns | at least 0 | routed logic |
-| logic hold slack, slow and fast views, 5 % derate | HOLDSLOW | | HOLDFAST | ns | at least 0 | routed logic |
+| settling time, model against transistors | 0.8 | 3.7 | 8.7 | % | at most 20 | transistor loop and model |
+| logic cells | | 4,585 | | | | routed logic, typical Liberty (3,493 in Yosys's generic synthesis) |
+| logic cell area | | 34,541 | | µm² | | routed logic, typical Liberty |
+| logic setup slack, slow and fast views, 5 % derate | +0.309 | | +3.283 | ns | at least 0 | routed logic |
+| logic hold slack, slow and fast views, 5 % derate | +0.188 | | +0.099 | ns | at least 0 | routed logic |
 
 The power limit holds at tt only.
 
@@ -133,9 +133,9 @@ The power limit holds at tt only.
 | cml_div2 and tspc_div16 | 1.19 | schematic, div bench |
 | obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
-| rioma_ctrl | POWER | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
+| rioma_ctrl | 9.27 | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
 | whole analog loop, locked | 15.12 | transistor loop |
-| the IP with the logic | TOTALPOWER | transistor loop and routed logic (estimate) |
+| the IP with the logic | 24.4 | transistor loop and routed logic (estimate) |
 
 The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
 
@@ -153,7 +153,7 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic's power estimate at tt is POWER mW (routed logic, OpenSTA vectorless, CI run of 2d57eac), over the plan's 5 mW. More than half of it is the flip-flops and the clock tree, which the stock flow does not gate.
+- The logic's power estimate at tt is 9.27 mW (routed logic, OpenSTA vectorless, CI run of 2d57eac), over the plan's 5 mW. More than half of it is the flip-flops and the clock tree, which the stock flow does not gate.
 - After lock, a DCO step of 30 LSB or more, or a reference step of 1 %, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.

@@ -67,7 +67,7 @@ fb clocks only the Gray-coded counter of its rises, and ref samples that count a
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | reads the package and the modules in one pass, package first |
 | ADDER_MAP_FILE | empty | adders reach ABC as gates instead of the kit's full-adder cells, as in the stock gcd design |
-| ABC_AREA | 0 (not set) | ABC's speed script: the area script met setup with more margin but raised the power estimate by a third (below) |
+| ABC_AREA | 1 | ABC's area script: the speed script missed setup at the slow view by 0.07 ns on the final lean logic, and the area script raises the power estimate by about a half (below) |
 | SYNTH_ARGS | not set | the stock script flattens by itself, and the former -noabc only skipped Yosys's generic ABC pass ahead of the Liberty mapping |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.6 | a sparser placement or a smaller core did not lower the router's violations |
 | TNS_END_PERCENT | 10 | setup repair works on the worst tenth of the failing endpoints, to bound its run time |
@@ -83,26 +83,26 @@ The detailed router's own pin access is skipped because it repeated global routi
 
 ## Results
 
-From the flow bench of commit c2787e0 on 2026-12-21 (the lean logic of main's 99409c7, merged in 39bc0b5, a fresh run from synthesis on three threads). Figures are from the routed block with the parasitics that the flow extracted.
+From the flow bench of the CI run of commit 2d57eac on 2026-12-21 (the final lean logic, ABC's area script, a fresh run from synthesis on three threads). Figures are from the routed block with the parasitics that the flow extracted.
 
 | figure | slow view | fast view | limit |
 |---|---|---|---|
 | route violations (one routed block) | 0 | 0 | 0 |
 | nets over an antenna ratio | 0 | | |
-| worst setup slack, 5 % derate (ns) | +0.287 | +3.305 | at least 0 |
-| worst hold slack, 5 % derate (ns) | +0.260 | +0.102 | at least 0 |
-| power at the typical view (mW) | 7.36 | | at most 5 |
+| worst setup slack, 5 % derate (ns) | +0.309 | +3.283 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.188 | +0.099 | at least 0 |
+| power at the typical view (mW) | 9.27 | | at most 5 |
 
 | figure at the typical view | value |
 |---|---|
-| standard cells, without fill, taps, decaps and diodes | 4,276 |
-| cell area | 40,973 µm² |
-| core area at 40 % utilization | 90,562 µm² |
-| power by group (mW) | sequential 2.99, combinational 1.56, clock tree 2.80 |
+| standard cells, without fill, taps, decaps and diodes | 4,585 |
+| cell area | 34,541 µm² |
+| core area at 40 % utilization | 76,455 µm² |
+| power by group (mW) | sequential 3.08, combinational 3.75, clock tree 2.44 |
 
-Setup and hold are met at both views. The worst setup path at the slow view runs in half a period from the falling-edge sample of early to the sequencer's trim_sum. The worst hold check sits at the flow's 0.1 ns margin, on a synchroniser stage of the edge counter at the fast view.
+The same logic with ABC's speed script (CI run of commit aa7521f) missed setup at the slow view by 0.0715 ns, on the half-period path from the falling-edge sample of early through the sequencer's flip and next-state logic to sequencer.state[3], while its power estimate was 6.05 mW. Setup is a row of the specification and the power a row of the project, so the area script stays. The power misses its 5 mW row and stands on the pending list. The flip-flops and the clock tree make up 5.5 mW of it, more than the row alone.
 
-The power misses its 5 mW row by half and stands on the pending list. The 609 flip-flops and the clock tree make up 5.8 mW of it, more than the row alone.
+The bench took 30.3 CPU-minutes and 17.9 minutes of wall time in that CI run: 7.9 in global routing and 17.4 in detailed routing, whose violations fell 1,448, 579, 460, 89 and 0 over five iterations, with no antenna repair after it.
 
 ## Variables compared
 
@@ -156,15 +156,15 @@ Every run is on the logic of merge 39bc0b5, from synthesis, three threads. The r
 | utilization 50 | met1 0.7, 50 % margin, CORE_UTILIZATION = 50 | 1,540, 5 | 19.0 | 29.9, 13.4 | +0.349, +3.315 | +0.227, +0.103 | 4,947 | 10.10 | 3 |
 | a359b65 | met1 0.7, 50 % margin, repair after detailed routing | 1,469, 7 and 1 | 23.0 | 34.3, 14.7 | +0.534, +3.351 | +0.096, +0.096 | 4,947 | 9.99 | 0 |
 | b63aeb0 | the same with an 80 % margin | 1,529, 7 and 4 | 25.4 | 37.0, 15.7 | +0.478, +3.342 | +0.097, +0.097 | 4,947 | 10.00 | 0 |
-| c2787e0 | a359b65 with the speed script (chosen) | 1,514, 6 and 4 | 27.5 | 39.9, 17.7 | +0.287, +3.305 | +0.260, +0.102 | 4,276 | 7.36 | 0 |
+| c2787e0 | a359b65 with the speed script | 1,514, 6 and 4 | 27.5 | 39.9, 17.7 | +0.287, +3.305 | +0.260, +0.102 | 4,276 | 7.36 | 0 |
 
 Raising the met1 adjustment from 0.5 to 0.7 lowered the first count by a quarter and detailed routing from 23.1 to 16.2 CPU-minutes. At 0.85 the first count fell further, but the router needed seven iterations and took longer, because each early iteration walks the whole block whatever its count. A sparser placement or a smaller core helped neither the count nor the time. The run of met1 0.85 shared the machine with other work, which lengthened its times. The 80 % margin placed 234 diodes and 72 jumpers after global routing and still left one net for the repair after detailed routing.
 
-Against the former settings, the chosen ones take 8 CPU-minutes less and keep the power estimate within 0.14 mW. The area script would save another 5.6 CPU-minutes and nearly double the setup margin, at 2.6 mW more in the power estimate. We keep the speed script because the power row is the one that both miss by more, and the setup margin of the speed script holds at both views.
+On this logic the area script saved 5.6 CPU-minutes against the speed script and nearly doubled the setup margin, at 2.6 mW more in the power estimate. The speed script was first chosen for the power, but on the final lean logic it missed setup at the slow view (Results), so the area script is in flow/config.mk.
 
 ## Run time
 
-The stages of the final run (commit c2787e0), from the flow's logs:
+The stages of the flow bench of commit c2787e0 (speed script, the lean logic of 39bc0b5), from the flow's logs. The CI run of commit 2d57eac gives its own stages under Results.
 
 | stage | CPU minutes | wall minutes |
 |---|---|---|
