@@ -4,7 +4,7 @@ rioma_ctrl goes through the kit's stock OpenROAD-flow-scripts on the sky130hd pl
 
 ![Routed rioma_ctrl, metal layers only](plots/logic_layout.png)
 
-flow/plot_layout.py draws the plot from the flow's GDS with KLayout's renderer, showing the routing layers and the cell boundary.
+flow/plot_layout.py draws the plot from the flow's GDS with KLayout's renderer, showing the routing layers and the cell boundary. The plot is of the routed block of the CI run of commit 2d57eac.
 
 ## Running it
 
