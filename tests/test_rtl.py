@@ -193,86 +193,67 @@ def test_reset_bench_fails_on_a_missing_table(tmp_path, monkeypatch):
 
 
 # CLOSED-LOOP BENCH
-# Every check of loop_tb by name. A listed miss is a case that fails today and stays in.
-COLD_STARTS = [f"cold start {corner} {frequency} MHz, {part}"
-               for corner in ("tt", "slow", "fast", "cold", "hot")
-               for frequency in ("97.5", "100.0", "102.5")
-               for part in ("lock within 20 us", "phase error within 20 ps after lock",
-                            "trim ends within 20 ps of lock", "lock after two whole windows in tracking")]
-LOOP_CHECKS = COLD_STARTS + [
-    "target above band 0 at fine 0, cal_fail raised and held",
-    "target above band 0 at fine 0, lock never rises",
-    "target at code 230 of band 15, locks in the end band",
-    "target at code 25 of band 0, locks in the end band",
-    "target at code 15 of band 0, locks in the end band",
-    "target between bands 1 and 2 at slow, 102.5 MHz, one walk, then the trim",
-    "target between bands 1 and 2 at slow, 102.5 MHz, locks within 20 us without cal_fail",
-    "target between bands 1 and 2 at slow, 102.5 MHz, phase error within 20 ps after lock",
-    "reference step 97.5 to 102.5 MHz, lock drops",
-    "reference step 97.5 to 102.5 MHz, lock returns at 32 times the new reference",
-    "5 LSB frequency error held in tracking, lock never rises",
-    "trim from a locked code of 220, count matches the full 64 LSB offset",
-    "trim from a locked code of 220, trim ends within 20 ps of lock",
-    "trim from a locked code of 220, lock follows",
-    "en low with the reference stopped, lock falls at once",
-    "en low with the reference stopped, whole sequence restarts and locks",
-] + [f"{case}, {part}" for case in ("20 ps reference step after lock", "0.2 LSB DCO step after lock")
-      for part in ("no band search and no cal_fail", "lock returns", "fb count 256 +- 2 in every window")
-      ] + [
-    "slow drift from -40 to 125 C, no band search and no cal_fail",
-    "slow drift from -40 to 125 C, band walks and lock returns within 20 us of each",
-    "slow drift from -40 to 125 C, fb count 256 +- 2 in every window",
-    "drift from -40 to 125 C and back, lock holds",
-] + [f"DCO step of {step} LSB after lock, DCO moves by the step"
-     for step in ("+5", "-5", "+30", "-30", "+100", "-100")
-     ] + [f"{case}, {part}"
-          for case in [f"DCO step of {step} LSB after lock" for step in ("+5", "-5", "+30", "-30", "+100", "-100")]
-          + ["reference step of +0.07 % after lock", "reference step of -1 % after lock",
-             "100 ps reference step after lock"]
-          for part in ("cal_fail low throughout", "lock returns and holds", "DCO at 32 times the reference",
-                       "phase error within 20 ps at the end")
-          ] + [
-    "fb count off by 3 in a window before lock, 259 edges at the pin in that window",
-    "fb count off by 3 in a window before lock, no lock at the end of that window or the next",
-    "fb count off by 3 in a window before lock, lock rises once the counts are right",
-    "lock never high with cal_fail",
-]
+# The whole closed-loop bench runs once, in the rtl bench under signoff, which fails unless every
+# check of tests/rtl/loop_checks.txt ran exactly once.
+LOOP_CHECKS = rtl_runner.expected_checks(rtl_runner.CHECK_LISTS["loop_tb"])
 LISTED_MISSES = rtl_runner.listed_misses()["loop_tb"]
 
 
-@pytest.fixture(scope="module")
-def loop_results(tmp_path_factory):
-    build = tmp_path_factory.mktemp("loop_tb")
-    counts, log = rtl_runner.run_bench("loop_tb", build)
-    results = {}
-    for line in log.splitlines():
-        match = rtl_runner.RESULT.match(line)
-        if match:
-            name = match.group(2).split(": ")[0]
-            results[name] = match.group(1)
-    return results, counts, log
+def loop_log(results):
+    lines = [f"{verdict} {check}: detail" for check, verdict in results]
+    passed = sum(verdict == "PASS" for _, verdict in results)
+    return "\n".join(lines + [f"DONE {passed} passed, {len(results) - passed} failed"]) + "\n"
 
 
-def test_loop_bench_ran_every_check_once(loop_results):
-    results, counts, log = loop_results
-    assert not [problem for problem in counts.problems if problem.split(":")[0] not in results], log[-3000:]
-    assert sorted(results) == sorted(LOOP_CHECKS), log[-3000:]
+def test_loop_check_list_holds_every_listed_miss():
+    assert len(LOOP_CHECKS) > 100
+    assert set(LISTED_MISSES) <= set(LOOP_CHECKS)
 
 
-def test_loop_bench_counts_its_listed_miss_apart(loop_results):
-    results, counts, log = loop_results
-    assert sorted(LISTED_MISSES) == sorted(set(LISTED_MISSES) & set(LOOP_CHECKS))
-    assert counts.missed + counts.mended == list(LISTED_MISSES), log[-3000:]
-    assert counts.failed == len([name for name in LOOP_CHECKS
-                                 if name not in LISTED_MISSES and results.get(name) != "PASS"])
+def test_loop_parse_passes_every_check_run_once():
+    checks = ["first check", "second check", "third check"]
+    counts = rtl_runner.parse(loop_log([(check, "PASS") for check in checks]), expected=checks)
+    assert (counts.passed, counts.failed, counts.problems) == (3, 0, [])
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(reason=LISTED_MISSES[name], strict=True))
-    if name in LISTED_MISSES else name for name in LOOP_CHECKS])
-def test_loop_bench_case(loop_results, name):
-    results, _, log = loop_results
-    assert results.get(name) == "PASS", log[-3000:]
+@pytest.mark.parametrize("results, problem", [
+    ([("first check", "PASS"), ("third check", "PASS")], "check ran 0 times: second check"),
+    ([("first check", "PASS"), ("second check", "PASS"), ("second check", "PASS"), ("third check", "PASS")],
+     "check ran 2 times: second check"),
+    ([("first check", "PASS"), ("second check", "PASS"), ("third check", "PASS"), ("fourth check", "PASS")],
+     "check not in the bench's list: fourth check"),
+])
+def test_loop_parse_fails_a_missing_repeated_or_unlisted_check(results, problem):
+    counts = rtl_runner.parse(loop_log(results), expected=["first check", "second check", "third check"])
+    assert counts.failed >= 1
+    assert problem in counts.problems
+
+
+def test_loop_parse_counts_a_listed_miss_apart():
+    checks = ["first check", "second check"]
+    counts = rtl_runner.parse(loop_log([("first check", "PASS"), ("second check", "FAIL")]),
+                              listed={"second check": "fails today"}, expected=checks)
+    assert (counts.failed, counts.missed, counts.problems) == (0, ["second check"], [])
+
+
+def test_loop_subset_may_leave_checks_out():
+    counts = rtl_runner.parse(loop_log([("first check", "PASS")]), subset=True,
+                              expected=["first check", "second check"])
+    assert (counts.failed, counts.problems) == (0, [])
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "one check\none check\n"])
+def test_check_list_empty_or_repeated_fails(tmp_path, text):
+    path = tmp_path / "checks.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        rtl_runner.expected_checks(path)
+
+
+def test_loop_bench_fails_on_a_missing_check_list(tmp_path, monkeypatch):
+    monkeypatch.setitem(rtl_runner.CHECK_LISTS, "loop_tb", tmp_path / "missing.txt")
+    counts, _ = rtl_runner.run_bench("loop_tb", tmp_path)
+    assert counts.failed == 1 and "check list unreadable" in counts.problems[0]
 
 
 def test_rtl_bench_fails_without_the_plant(tmp_path, monkeypatch):

@@ -16,6 +16,7 @@ EXTRA_SOURCES = {"loop_tb": [PLANT], "reset_tb": [PLANT]}
 PLUSARGS = {bench: ["+cases=" + str(ROOT / "tests" / "cases")] for bench in ("loop_tb", "reset_tb")}
 TIME_LIMIT = 600  # seconds a bench, a hang counts as a failure
 MISSES = ROOT / "tests" / "rtl" / "listed_misses.txt"
+CHECK_LISTS = {"loop_tb": ROOT / "tests" / "rtl" / "loop_checks.txt"}
 
 RESULT = re.compile(r"^(PASS|FAIL) (.+)$")
 DONE = re.compile(r"^DONE (\d+) passed, (\d+) failed$")
@@ -61,14 +62,28 @@ def listed_misses(path=None):
     return misses
 
 
-def parse(text, listed=None, subset=False):
+def expected_checks(path):
+    """Names of the checks a bench must run, from its check list."""
+    checks = [line.strip() for line in Path(path).read_text().splitlines()
+              if line.strip() and not line.startswith("#")]
+    if not checks:
+        raise ValueError(f"{path}: no checks")
+    twice = sorted({check for check in checks if checks.count(check) > 1})
+    if twice:
+        raise ValueError(f"{path}: listed twice: {twice[0]}")
+    return checks
+
+
+def parse(text, listed=None, subset=False, expected=None):
     """Count a bench's checks from its output; the bench is failed if it did not finish.
 
     A failed check named in listed is a listed miss and not a failure. A listed check that
     passes, or that never ran, is reported. A subset run may leave listed checks out, but
-    none may run twice.
+    none may run twice. With expected, a whole run must run each of those checks exactly
+    once and no other.
     """
     listed = listed or {}
+    ran = []
     passed, failed, problems, unknown = 0, 0, [], None
     missed, mended = [], []
     done = None
@@ -76,6 +91,7 @@ def parse(text, listed=None, subset=False):
         match = RESULT.match(line)
         if match:
             check = match.group(2).split(": ")[0]
+            ran.append(check)
             if match.group(1) == "PASS":
                 passed += 1
                 if check in listed:
@@ -106,6 +122,15 @@ def parse(text, listed=None, subset=False):
             if runs > 1 or runs == 0 and not subset:
                 failed += 1
                 problems.append(f"listed check ran {runs} times: {check}")
+    if done is not None and expected is not None:
+        for check in expected:
+            runs = ran.count(check)
+            if runs > 1 or runs == 0 and not subset:
+                failed += 1
+                problems.append(f"check ran {runs} times: {check}")
+        for check in sorted(set(ran) - set(expected)):
+            failed += 1
+            problems.append(f"check not in the bench's list: {check}")
     return Counts(passed, failed, problems, unknown, missed, mended)
 
 
@@ -123,6 +148,10 @@ def run_bench(name, build, misses=None, only=None):
         listed = (listed_misses() if misses is None else misses).get(name, {})
     except (OSError, ValueError) as error:
         return Counts(0, 1, [f"listed misses unreadable: {error}"], None, [], []), ""
+    try:
+        expected = expected_checks(CHECK_LISTS[name]) if name in CHECK_LISTS else None
+    except (OSError, ValueError) as error:
+        return Counts(0, 1, [f"check list unreadable: {error}"], None, [], []), ""
     command = compile_command(name, sources, binary)
     try:
         compiled = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT)
@@ -137,7 +166,7 @@ def run_bench(name, build, misses=None, only=None):
     except subprocess.TimeoutExpired:
         return Counts(0, 1, ["simulation timed out"], None, [], []), ""
     log = ran.stdout + ran.stderr
-    counts = parse(ran.stdout, listed, subset=bool(only))
+    counts = parse(ran.stdout, listed, subset=bool(only), expected=expected)
     if ran.returncode != 0:
         counts = counts._replace(failed=counts.failed + 1,
                                  problems=counts.problems + [f"vvp exited with {ran.returncode}"])

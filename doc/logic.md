@@ -217,6 +217,7 @@ A check that fails today stays in the bench and is named, with its reason, in te
 - Every other failed check, and a bench that does not finish or whose own count disagrees with its log, is counted in rtl.failures.
 - A listed check that passes is counted as a pass and reported by a MENDED line and by listed_misses_passing, so that it can come off the list.
 - A listed check that does not run exactly once is a failure, because a renamed or dropped case would otherwise leave the list stale.
+- Every check of loop_tb is named in tests/rtl/loop_checks.txt, and a whole run fails unless each of them ran exactly once and no other ran. The closed-loop bench is therefore run once in CI, by the rtl bench, and pytest tests only this bookkeeping on short made-up logs.
 
 The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as it stands (`signoff sim signoff/rioma.toml rtl`, 84 s of CPU).
 
