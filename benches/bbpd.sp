@@ -43,6 +43,7 @@ set failed = 0
 set period = 10e-9
 set edge = 30e-12
 set step = 5e-12
+save v(ref) v(d) v(ds) v(early) v(vdd) v(refp) v(refn) i(vdd)
 
 * PIN AMPLITUDE
 op

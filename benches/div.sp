@@ -45,7 +45,10 @@ let worst_power = 0
 foreach frequency 3.12g 3.28g
   alterparam freq=$frequency
   reset
-  tran 1p 40n 0 2p
+
+  * 50 steps a tank cycle at 3.28 GHz, and reset clears the saves
+  save v(vdd) v(fb) v(fbb) v(tank_p) v(tank_n) i(vsupply)
+  tran 1p 40n 0 6p
 
   let vmid = mean(v(vdd)) / 2
   let settle = 8n

@@ -75,7 +75,8 @@ alter @vcopy_n[sin] = [ $vcm $&amplitude_n 100e6 ]
 * DETECTOR THRESHOLD
 * The detector switches where its first inverter output crosses half supply, which is not where
 * ref does, so the pin difference that puts that node at half supply is found by bisection and
-* ref's voltage there is the threshold.
+* ref's voltage there is the threshold. Halving stops at 12 nV at the pins, because an operating
+* point holds its nodes only to about 1 uV and further halvings follow that tolerance.
 let vp = $vcm - 0.05
 let vn = $vcm + 0.05
 alter vref_p dc = $&vp
@@ -96,7 +97,7 @@ if v($detector) > $half
 end
 set low = -0.1
 set high = 0.1
-repeat 40
+repeat 24
   let middle = ($low + $high)/2
   set middle = $&middle
   let vp = $vcm + middle/2
@@ -143,7 +144,10 @@ alter vref_p dc = $vcm
 alter vref_n dc = $vcm
 
 * EDGES AND POWER
-tran 1.5625p 30n 0 1.5625p
+* The judged edges are ref's first fall and rise after 15 ns, 0.6 to 1.1 ns after the pins cross
+* at 15 and 20 ns, and the pins and the copy's supply are read over the cycle from 10 to 20 ns.
+save v(refp) v(refn) v(ref) i(vdd_rx)
+tran 1.5625p 22n 0 1.5625p
 let pins = v(refp) - v(refn)
 let ref_slope = deriv(v(ref))
 let pins_pp = -1
@@ -152,7 +156,7 @@ let t_fall = -1
 let slope_rise = 0
 let slope_fall = 0
 let copy_current = 1
-meas tran pins_pp pp pins from=10n to=30n > /dev/null
+meas tran pins_pp pp pins from=10n to=20n > /dev/null
 meas tran t_rise when v(ref)=$vth rise=1 td=15n > /dev/null
 meas tran t_fall when v(ref)=$vth fall=1 td=15n > /dev/null
 if t_rise > 0
@@ -161,7 +165,7 @@ end
 if t_fall > 0
   meas tran slope_fall find ref_slope at=$&t_fall > /dev/null
 end
-meas tran copy_current avg i(vdd_rx) from=10n to=30n > /dev/null
+meas tran copy_current avg i(vdd_rx) from=10n to=20n > /dev/null
 if abs(pins_pp - 0.8) > 0.01
   echo "error: the pins see $&pins_pp V peak to peak"
   set failed = 1

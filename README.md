@@ -255,14 +255,63 @@ The CI run of commit 2d57eac took 2890 s of wall time and 212.4 CPU-minutes on e
 | model | 16.5 | 16.3 | 18.1 | the bench's own print |
 | loop | 17.1 | 15.5 | 21.0 | the bench's own print |
 | dco | 5.8 | 5.5 | 6.2 | the bench's wall time with eight benches sharing the cores, CI run of f747060 |
-| bbpd | 2.2 | | | signoff sim at tt, with other runs sharing the cores |
-| obuf with 20 samples | 2.5 | | | signoff sim at tt alone, run of 37117da |
-| div, rx, bias | 1.1, 0.5, 0.03 | | | signoff sim at tt alone, run of 37117da (rx at fast takes about 1) |
+| bbpd | 3.1 | 3.0 | 2.7 | signoff sim, one core, with other runs sharing the machine (short deck benches below) |
+| obuf, 20 samples and the cold swing case at tt | 3.3 | | | the same |
+| div | 0.4 | 0.51 | 0.53 | the same |
+| rx | 0.67 | 0.62 | 1.24 | the same |
+| bias | 0.03 | | | signoff sim at tt alone, run of 37117da |
 | rtl (logic bench and reset test) | 2.2 | | | the four logic benches' CPU time in `python3 tests/rtl/run.py` |
 
 `signoff run --release` was not run on this logic. A release run of commit 3bfc7a3 was started beside the CI run of aa7521f and stopped when that run showed the setup miss, and none has been made on the commit of the area script.
 
 The three faults rerun the model bench's cold starts (about 3 to 4 CPU-minutes a corner), the obuf bench without samples and the rtl bench (doc/faults.md). make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 3 minutes, most of it in the logic bench around the model's plant.
+
+### Short deck benches
+
+The bbpd, obuf, div and rx decks were timed with `signoff sim signoff/rioma.toml BENCH --corner tt -j 1` on commit e603e8b, each deck before and after its change in runs back to back, while other runs kept the load at 7 to 9 on the machine's eight cores. CPU is user and system time from GNU time, so it includes signoff's own work (about 10 s of extraction and LVS of the front end for rx). Nearly all the rest is transient. In direct ngspice runs at tt with a transient of 0.1 ns or less, an obuf run takes 0.7 s and an rx run 7 s, most of which goes to the 44 operating points of its threshold search.
+
+| bench | CPU before (s) | CPU after (s) | change |
+|---|---|---|---|
+| rx | 54.5 | 40.3 | transient ends at 22 ns, pins and power read over 10 to 20 ns, 24 halvings in the threshold search, four vectors saved |
+| div | 86.9 and 75.7 | 21.1 and 30.8 | step cap of 6 ps in place of 2 ps, six vectors saved |
+| bbpd | 188.5 | 184.6 | eight vectors saved |
+| obuf, 22 runs | 199.6 (9.07 a run) | | unchanged |
+
+- rx. The judged edges are ref's first fall and rise after 15 ns, 0.6 to 1.1 ns after the pins cross (1.1 ns at the slow_cold crossing), so the run now ends at 22 ns in place of 30 ns. The fixed 1.5625 ps step stays, because ref's slope is the derivative of the saved points. Caps of 5, 10 and 50 ps with reltol=1e-4 trtol=1 raised the jitter by 0.1, 0.8 and 1.0 fs, and a 50 ps cap with the default tolerances by 27 fs. The pins and the copy's supply are read over one cycle in place of two, and power_mw reads 0.2 % higher because the receiver's current still falls by about 0.4 % from the second cycle to the third. The threshold search halves 24 times (12 nV at the pins) in place of 40, which moved the crossing by 1 µV and the threshold by 0.04 mV, the size of an operating point's own tolerance. The model bench runs the same deck for its receiver jitter, so it saves the same time at each corner.
+- div. Both transients sat at their 2 ps cap, 20,009 points each. At 6 ps, 50 steps a cycle at 3.28 GHz, the count is the same, the duty moves by 0.001 % and the skew by 0.05 ps.
+- bbpd. Its transients sit at the 5 ps cap (176,495 time points in all), and they now save only the eight vectors that the deck reads. The same time points then took 6 % less CPU in direct ngspice runs and 2 % less in the pair above, and system time fell from 3.0 to 1.7 s.
+
+Tried and left as it was:
+- bbpd. Caps of 20 and 50 ps moved the turning points by 0.15 to 0.25 ps (hysteresis -0.15 and 0 ps, offset -0.825 and -0.75 ps, against 0.1 and -1.0 ps at 5 ps), too much for the ±0.3 ps row. A 20 ps cap in the timing run alone cut 12 % of the time points, but it moved the fine ramp's placement, which gave a hysteresis of 0 ps and an offset of -1.05 ps. With a 20 ps cap in the coarse ramp as well, the fine ramp's decisions came out of order and the run failed. The 15 opening cycles of each ramp are the receiver's settling (failure note "Detector ramps through the receiver showed false hysteresis"), and each ramp ends 0.2 ns after its last reading.
+- obuf. The duty is still settling at 7 ns at slow, where waits of 4.5, 5 and 7 ns give 52.26, 52.28 and 52.30 %, and in the cold swing case at slow (46.86, 46.96 and 47.15 %), so the 7 ns wait stays. The 1.5 ps cap gives about 200 steps a cycle, which the duty row needs, and the run sits at it (7,076 time points). Saving only the four vectors that the deck reads gave no gain that two pairs of direct runs could show (8.4 and 8.4 s, 9.4 and 9.9 s), so the deck is unchanged.
+- rx at fast. Each operating point there needs true gmin stepping after the dynamic stepping fails, and in a direct run the 29 operating points and the noise analysis took 26 s, against about 4 s at tt. With gminsteps=10, which goes straight to true gmin stepping, they took 17 s, but the figures at fast moved (the crossing by 10 µV, the jitter by 0.03 fs) and tt was no faster, so the deck keeps ngspice's default stepping.
+
+Figures at tt from the same runs, before and after (extracted front end for rx and bbpd, schematic for div):
+
+| bench | figure | before | after |
+|---|---|---|---|
+| rx | jitter_fs, limit 400 | 187.27 | 187.27 |
+| rx | jitter_fall_fs | 159.45 | 159.45 |
+| rx | slope_v_per_ns | 10.857 | 10.857 |
+| rx | noise_uv | 2033.3 | 2033.3 |
+| rx | delay_ps | 825.33 | 825.32 |
+| rx | threshold_mv | 859.34 | 859.30 |
+| rx | crossing_mv | 0.24777 | 0.24677 |
+| rx | pins_mvpp | 799.02 | 799.02 |
+| rx | power_mw | 5.6846 | 5.6973 |
+| div | ratio, exactly 32 | 32 | 32 |
+| div | fb_duty_pct | 49.512 | 49.511 |
+| div | skew_ps | -7.66 | -7.71 |
+| div | power_mw | 1.1876 | 1.1875 |
+| bbpd | sign_errors, at most 0 | 0 | 0 |
+| bbpd | hysteresis_ps, ±0.3 | 0.1 | 0.1 |
+| bbpd | offset_ps | -1 | -1 |
+| bbpd | clk_to_q_ps | 729.8 | 729.8 |
+| bbpd | wrong_lead_ps | 1 | 1 |
+| bbpd | ref_delay_ps | 827.37 | 827.37 |
+| bbpd | power_mw | 5.6728 | 5.6728 |
+
+The changed decks were also run once at slow and at fast (signoff sim, one core, same commit). rx gives 260.69 and 147.10 fs of jitter and 5.1266 and 6.8191 mW. div gives a ratio of 32 at both, an fb duty of 49.375 and 49.588 % and a skew of -3.73 and -8.08 ps. bbpd gives no sign errors, a hysteresis of 0 ps at both, an offset of -1.25 ps at both and a clock to early of 1202 and 530 ps. Against the front end and block tables above only the rx power moved, by 0.2 to 0.3 %.
 
 ## Layout of the project
 

@@ -28,7 +28,7 @@ Every figure here is from the schematic (rx bench deck in ngspice). Jitter is an
 | slow_cold | ss | 1.71 | -40 | high |
 | fast_hot | ff | 1.71 | 125 | low |
 
-Each grid run includes the header that `signoff sim` wrote for the rx bench at that corner, so no run pays the kit's .lib call. The deck is the rx bench itself with the scaled receiver, and its 30 ns transient was not shortened. After the grid, the same deck at the counts of circuits/rx.spice must repeat signoff's own jitter and power at every corner within 0.1 %.
+Each grid run includes the header that `signoff sim` wrote for the rx bench at that corner, so no run pays the kit's .lib call. The deck is the rx bench itself with the scaled receiver. The grid ran on the bench as it then stood, with a 30 ns transient, power read over 10 to 30 ns and 40 halvings in the threshold search. The bench now ends at 22 ns and reads power over 10 to 20 ns, which gives the same jitter and 0.2 % more power at tt (README, Short deck benches). After the grid, the same deck at the counts of circuits/rx.spice must repeat signoff's own jitter and power at every corner within 0.1 %.
 
 ## Interpolation and pick
 
