@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -275,35 +276,65 @@ def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
 
 # SV MODEL
 
-def build_model(workdir):
-    output = os.path.join(workdir, "rioma_model.vvp")
+# Verilator builds the model into one C++ file, which takes about a third less CPU than the
+# split build, and keeps its default optimisation, because the run-time library at -O0 runs the
+# model five times slower.
+VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1fs/1fs", "--build-jobs", "1",
+                   "-Wno-WIDTHEXPAND", "-Wno-ZERODLY", "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0"]
+VERILATOR_FATAL = re.compile(r"^\[\d+\] %Fatal: (.*)$", re.M)
+
+
+def model_sources():
     package = os.path.join(ROOT, "rtl", "rioma_pkg.sv")
     sources = [package] + sorted(path for path in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if path != package)
-    sources += [os.path.join(ROOT, "model", "rioma_plant.sv"), os.path.join(ROOT, "model", "rioma_model.sv")]
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", "rioma_model"] + sources
+    return sources + [os.path.join(ROOT, "model", "rioma_plant.sv"), os.path.join(ROOT, "model", "rioma_model.sv")]
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build_model(workdir):
+    """Verilator build of the model from the committed sources, in a folder of its own."""
+    folder = os.path.join(workdir, "verilator")
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    command = (["verilator"] + VERILATOR_FLAGS + ["--Mdir", folder, "--top-module", "rioma_model",
+                                                  "-o", "rioma_model"] + model_sources())
+    began = child_cpu()
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=SV_TIME_LIMIT)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=SV_TIME_LIMIT, cwd=folder)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"iverilog failed: {error}") from error
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed: {result.stderr.strip()[:2000]}")
-    return output
+        raise MeasureError(f"verilator failed: {error}") from error
+    with open(os.path.join(workdir, "verilator.log"), "w") as log_file:
+        log_file.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    program = os.path.join(folder, "rioma_model")
+    if result.returncode != 0 or not os.access(program, os.X_OK):
+        raise MeasureError(f"verilator failed: {(result.stdout + result.stderr).strip()[-2000:]}")
+    log(f"model build took {child_cpu() - began:.0f} s of CPU")
+    return program
 
 
 def run_model(program, arguments, log_path, time_limit=SV_TIME_LIMIT):
-    """Run one scenario and return its output; a crash, a fatal or a missing DONE fails."""
-    command = ["vvp", "-n", program] + [f"+{name}={value}" for name, value in arguments.items()]
+    """Run one scenario and return its output; a crash, a fatal or a missing DONE fails.
+
+    Verilator's own messages begin with "- " and are left out of the output.
+    """
+    command = [program, "+verilator+quiet"] + [f"+{name}={value}" for name, value in arguments.items()]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=time_limit)
-    except FileNotFoundError as error:
-        raise MeasureError(f"vvp is missing: {error}") from error
+    except OSError as error:
+        raise MeasureError(f"model program {program} does not run: {error}") from error
     except subprocess.TimeoutExpired as error:
         raise MeasureError(f"model run passed {time_limit} s: {' '.join(command)}") from error
-    with open(log_path, "w") as log:
-        log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
-    text = result.stdout
+    with open(log_path, "w") as log_file:
+        log_file.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    text = "".join(line for line in result.stdout.splitlines(keepends=True) if not line.startswith("- "))
     lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if result.returncode != 0 or "FATAL" in text or not lines or lines[-1] != "DONE":
+    if (result.returncode != 0 or "%Fatal" in text or "%Error" in text or "FATAL" in text or not lines
+            or lines[-1] != "DONE"):
         raise MeasureError(f"model run failed, see {log_path}: "
                            + (result.stdout + result.stderr).strip()[-500:])
     return text
@@ -409,9 +440,10 @@ def reference_settings(settings, f_ref):
 
 def never_locked(text, limit_cycles):
     """True when a lock run's output shows a run to its limit without lock, and no other fault."""
-    fatals = re.findall(r"^FATAL: .*$", text, re.M)
+    fatals = VERILATOR_FATAL.findall(text)
     return (re.findall(r"^lock_us = (.*)$", text, re.M) == [f"none within {limit_cycles} cycles"]
-            and len(fatals) == 1 and fatals[0].endswith("rioma_model: no lock"))
+            and len(fatals) == 1 and fatals[0].endswith("rioma_model: no lock")
+            and "FATAL" not in text)
 
 
 def cold_start(program, arguments, log_path):
@@ -565,7 +597,9 @@ def main():
         import noise
         import noise_budget
 
+        began_cpu = child_cpu()
         rows = dco.sweep(short_table_settings(), os.path.join(workdir, "dco"), header, netlist)
+        log(f"DCO sweep took {child_cpu() - began_cpu:.0f} s of CPU")
         table_path = os.path.join(workdir, "model_table.csv")
         write_table(table_path, rows)
         table = fit_table(rows)
@@ -573,6 +607,7 @@ def main():
         code = int(round(level))
         log(f"DCO table: {len(rows)} points, {gain / 1e6:.4f} MHz a LSB at band {band} level {level:.2f}")
         program = build_model(workdir)
+        began_cpu = child_cpu()
 
         # A cold start without noise needs the table alone, so it runs ahead of the noise
         # characterisation. A loop that never locks there ends the run with lock_us at the run's
@@ -584,7 +619,9 @@ def main():
             log("cold start without noise: lock in "
                 + ", ".join(f"{times[0]:.3f} us at {f_ref / 1e6:g} MHz" for f_ref, times in quiet.items()))
 
+        model_cpu = child_cpu() - began_cpu
         blocks = noise.characterise(os.path.join(workdir, "noise"), header, netlist, vdd, band, code)
+        began_cpu = child_cpu()
         settings = noise_settings(blocks)
         with open(os.path.join(workdir, "blocks.json"), "w") as handle:
             json.dump(blocks, handle, indent=2, sort_keys=True)
@@ -615,6 +652,7 @@ def main():
             result["rj_agree_pct"] = (100 * abs(result["rj_sv_ps"] - result["rj_with_quantization_ps"])
                                       / result["rj_with_quantization_ps"])
             results[f_ref] = result
+        log(f"model runs took {model_cpu + child_cpu() - began_cpu:.0f} s of CPU")
     except (MeasureError, ImportError, OSError, KeyError, ValueError) as error:
         log(f"model bench: {error}")
         log_run_time(began)

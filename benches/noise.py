@@ -280,6 +280,8 @@ def pre_run(workdir, circuit, start):
     """Frequency, amplitude and common mode of the running tank at the dco bench's step."""
     data_path = fresh(os.path.join(workdir, "pre_run.txt"))
     lines = ["dco operating point for the kick run"] + circuit + start + [
+        "* only the tank is kept, because keeping every node of the divider cost a third of the run",
+        ".save v(outp) v(outn)",
         dco.TRAN_OPTIONS,
         f".tran {dco.MAX_STEP:g} {PRE_RUN:g} 0 {dco.MAX_STEP:g}",
         ".control",
@@ -669,6 +671,7 @@ def detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, step
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
+        f"save v(ref) v(d) v(ds) v(early) {saved}",
         f"tran {step:g} {stop + DETECTOR_PERIOD / 2:.6g} 0 {step:g}",
         f"wrdata {data_path} v(ref) v(d) v(ds) v(early) {saved}",
         ".endc",
@@ -824,6 +827,7 @@ def detector_timing(workdir, header, netlist, vdd):
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
+        "save v(ref) v(d) v(ds)",
         f"tran {RAMP_STEP:g} {stop:.6g} 0 {RAMP_STEP:g}",
         f"wrdata {data_path} v(ref) v(d) v(ds)",
         ".endc",

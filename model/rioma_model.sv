@@ -495,11 +495,13 @@ module rioma_model;
   endtask
 
   // MAIN
-  // Both resets are driven from X to low at time 0, because an initial value in a declaration
-  // makes no edge and the logic's registers would never see their reset.
+  // The register reset is driven high and then low at time 0, because an initial value in a
+  // declaration makes no edge and the registers would never see their reset. Verilator starts
+  // every signal at 0, so the edge from X to low that Icarus sees would not happen there.
   initial begin
     en = 1'b0;
-    reg_reset_n = 1'b0;
+    reg_reset_n = 1'b1;
+    #0 reg_reset_n = 1'b0;
     read_settings();
     plant.load_table(table_path, 0);
     #1000 reg_reset_n = 1'b1;

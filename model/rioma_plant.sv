@@ -107,14 +107,20 @@ module rioma_plant (
     return sigma * value * 1.0e-6;
   endfunction
 
+  // The coin comes from $dist_uniform and not from $random, because the standard fixes the
+  // algorithm of the first and Icarus and Verilator then toss the same coins.
   function bit coin_toss();
     integer value;
-    value = $random(aperture_state);
-    return value[16];
+    value = $dist_uniform(aperture_state, 0, 1);
+    return value[0];
   endfunction
 
-  initial reseed();
-  always @(seed) reseed();
+  // The reseed is a process that waits on seed, because Verilator runs always @(seed) as
+  // combinational logic and would reseed at every evaluation, so that every draw repeated.
+  initial begin
+    reseed();
+    forever @(seed) reseed();
+  end
 
   function real now_s();
     return $realtime * FEMTO;
@@ -195,8 +201,12 @@ module rioma_plant (
         if (line != "band,fine,f_hz")
           $fatal(1, "rioma_plant: %s does not begin with band,fine,f_hz", path);
       end else if (line.len() > 0) begin
+        // A row is three numbers and nothing after them. It takes two scans, because $sscanf
+        // in Verilator gives -1, not 3, when the line ends before a trailing %s.
         rest = "";
-        fields = $sscanf(line, "%d,%d,%f%s", band_value, fine_value, frequency, rest);
+        fields = $sscanf(line, "%d,%d,%f", band_value, fine_value, frequency);
+        if (fields == 3 && $sscanf(line, "%d,%d,%f%s", band_value, fine_value, frequency, rest) == 4)
+          fields = 4;
         if (fields != 3)
           $fatal(1, "rioma_plant: %s row %0d is not band,fine,f_hz: %s", path, line_number, line);
         if (band_value < 0 || band_value >= BANDS || fine_value < 0 || fine_value >= CODES)
@@ -270,7 +280,7 @@ module rioma_plant (
     if ($isunknown(band) || $isunknown(fine_t) || $isunknown(fine_b)) return -1.0;
     units = 0;
     for (int unit = 0; unit < 15; unit++) units += fine_t[unit];
-    fine_code = 16 * units + fine_b;
+    fine_code = 16 * units + int'(fine_b);
     if (!table_loaded[0]) return 0.0;
     if (table_blend == 0.0) return frequency_table[0][band][fine_code] * (1.0 + dco_step_ratio);
     if (!table_loaded[1]) $fatal(1, "rioma_plant: table_blend set without a table in slot 1");
@@ -371,15 +381,26 @@ module rioma_plant (
   endfunction
 
   // One process runs the DCO and the divider's output. A change of code, bias or phase
-  // interrupts its sleep, so that it plans again from the new state.
+  // interrupts its sleep, so that it plans again from the new state. The sleep is a fork that
+  // ends at the wake time or at a replan, and the flag drops a wake that a replan made stale,
+  // because Verilator cannot disable a named block from outside it.
+  bit replanned = 1'b0;
+
   initial begin : oscillator
     real wake;
     forever begin
       wake = next_event();
-      begin : sleeping
-        if (wake < 0.0) @(wake_up);
-        else begin
-          if (wake > now_s()) #((wake - now_s()) / FEMTO);
+      replanned = 1'b0;
+      if (wake < 0.0) @(wake_up);
+      else begin
+        if (wake > now_s()) begin
+          fork
+            #((wake - now_s()) / FEMTO);
+            @(wake_up);
+          join_any
+          disable fork;
+        end
+        if (!replanned) begin
           advance_to(wake);
           if (pending_fall >= 0.0 && pending_fall <= wake) begin
             fb = 1'b0;
@@ -395,7 +416,7 @@ module rioma_plant (
   end
 
   task replan();
-    disable oscillator.sleeping;
+    replanned = 1'b1;
     -> wake_up;
   endtask
 

@@ -362,7 +362,7 @@ def test_a_reference_out_of_reach_never_locks_and_fails(model_program, tmp_path)
 
 def test_a_missing_model_program_fails(tmp_path):
     with pytest.raises(bench.MeasureError):
-        bench.run_model(str(tmp_path / "none.vvp"), step_arguments(), str(tmp_path / "none.log"))
+        bench.run_model(str(tmp_path / "none"), step_arguments(), str(tmp_path / "none.log"))
 
 
 def test_a_run_cut_short_fails(model_program, tmp_path):
@@ -370,18 +370,71 @@ def test_a_run_cut_short_fails(model_program, tmp_path):
         bench.run_model(model_program, step_arguments(cycles=100000), str(tmp_path / "slow.log"), time_limit=1)
 
 
+@pytest.mark.parametrize("row", ["8,128,3280000000.0x", "8,128", "8,128,3.28 GHz", "8,128,3.28e9,1", "8;128;3.28e9"])
+def test_the_model_refuses_a_garbled_table_row(model_program, tmp_path, row):
+    table = tmp_path / "table.csv"
+    table.write_text((CASES / "dco_table_tt.csv").read_text() + row + "\n")
+    log_path = tmp_path / "garbled.log"
+    with pytest.raises(bench.MeasureError):
+        bench.run_model(model_program, step_arguments(table=table), str(log_path))
+    assert "is not band,fine,f_hz" in log_path.read_text()
+    table.write_text((CASES / "dco_table_tt.csv").read_text() + "8,128,3.28e9\n")
+    assert "DONE" in bench.run_model(model_program, step_arguments(table=table), str(log_path))
+
+
+NOISY = {"mode": "track", "f_ref_hz": 102.5e6, "cycles": 1500, "settle_cycles": 200, "receiver_jitter_ps": 0.2,
+         "detector_offset_ps": 0.5, "detector_noise_ps": 0.3, "detector_aperture_ps": 0.4,
+         "detector_hysteresis_ps": 0.2, "divider_delay_ps": 100, "divider_jitter_ps": 0.1, "dco_jitter_ps": 0.05,
+         "dco_flicker_corner_hz": 1e5}
+
+
+def test_icarus_and_verilator_run_the_same_noisy_model(model_program, tmp_path):
+    program = tmp_path / "rioma_model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program), "-s",
+                             "rioma_model"] + bench.model_sources(), capture_output=True, text=True,
+                            timeout=TIME_LIMIT)
+    assert result.returncode == 0, result.stderr
+    dumps = []
+    for name, command in (("icarus", ["vvp", "-n", str(program)]), ("verilator", [model_program])):
+        dump = tmp_path / f"{name}.csv"
+        arguments = {**NOISY, "table": CASES / "dco_table_tt.csv", "dump": dump}
+        result = subprocess.run(command + [f"+{key}={value}" for key, value in arguments.items()],
+                                capture_output=True, text=True, timeout=TIME_LIMIT)
+        assert result.returncode == 0 and "DONE" in result.stdout, result.stdout[-2000:]
+        dumps.append(dump.read_text())
+    errors = [float(line.split(",")[2]) for line in dumps[0].splitlines()[1:]]
+    assert len(errors) == NOISY["cycles"] and np.std(errors) > 0.2e-12
+    assert dumps[0] == dumps[1]
+
+
+def test_a_model_that_does_not_build_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module rioma_model;\n  initial begin\nendmodule\n")
+    monkeypatch.setattr(bench, "model_sources", lambda: [str(broken)])
+    with pytest.raises(bench.MeasureError):
+        bench.build_model(str(tmp_path / "broken"))
+    monkeypatch.undo()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.MeasureError):
+        bench.build_model(str(tmp_path / "no_tool"))
+
+
 # LOCK FAILURE
 
-NO_LOCK = ("vvp -n model.vvp +mode=lock\nlock_us = none within 8192 cycles\nunlocked_cycles = 0\n"
-           "FATAL: model/rioma_model.sv:490: rioma_model: no lock\n       Time: 84020824821\n")
+NO_LOCK = ("verilator/rioma_model +verilator+quiet +mode=lock\nlock_us = none within 8192 cycles\n"
+           "unlocked_cycles = 0\n[84020824821] %Fatal: rioma_model.sv:490: Assertion failed in "
+           "rioma_model.run_lock: rioma_model: no lock\n%Error: model/rioma_model.sv:490: Verilog $stop\n"
+           "Aborting...\n")
 
 
 def test_never_locked_reads_a_run_to_its_limit():
     assert bench.never_locked(NO_LOCK, 8192)
     assert not bench.never_locked(NO_LOCK, 3000)
     assert not bench.never_locked(NO_LOCK.replace("none within 8192 cycles", "13.0157"), 8192)
-    assert not bench.never_locked(NO_LOCK + "FATAL: model/rioma_plant.sv:12: table row out of range\n", 8192)
-    assert not bench.never_locked(NO_LOCK.replace("FATAL", "INFO"), 8192)
+    assert not bench.never_locked(NO_LOCK + "[0] %Fatal: rioma_plant.sv:12: Assertion failed in "
+                                  "rioma_model.plant.load_table: rioma_plant: table row out of range\n", 8192)
+    assert not bench.never_locked(NO_LOCK.replace("%Fatal", "%Info"), 8192)
+    assert not bench.never_locked(NO_LOCK.replace("[84020824821] %Fatal:", "%Fatal:"), 8192)
     assert not bench.never_locked(NO_LOCK + "lock_us = none within 8192 cycles\n", 8192)
     assert not bench.never_locked("", 8192)
 
@@ -403,7 +456,7 @@ def test_cold_start_still_fails_a_run_that_dies(model_program, tmp_path):
         bench.cold_start(model_program, lock_arguments(CASES / "model_table_garbled.csv", 100e6),
                          str(tmp_path / "dead.log"))
     with pytest.raises(bench.MeasureError):
-        bench.cold_start(str(tmp_path / "none.vvp"), lock_arguments(CASES / "dco_table_tt.csv", 100e6),
+        bench.cold_start(str(tmp_path / "none"), lock_arguments(CASES / "dco_table_tt.csv", 100e6),
                          str(tmp_path / "none.log"))
 
 
