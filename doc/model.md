@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is rioma_ctrl, unchanged, closed through a real-number plant in SystemVerilog. model/rioma_plant.sv holds the board reference and receiver, the detector, the DCO on a fitted frequency table and the divider. model/rioma_model.sv instantiates rioma_ctrl and the plant and runs one scenario a run, chosen by plusargs. benches/model.py measures the blocks at a corner, runs the model at three reference frequencies and prints the specification's model figures. Every figure in this note comes from the model.
+The loop model is rioma_ctrl, unchanged, closed through a real-number plant in SystemVerilog. model/rioma_plant.sv holds the board reference and receiver, the detector, the DCO on a fitted frequency table and the divider. model/rioma_model.sv instantiates rioma_ctrl and the plant and runs one scenario a run, chosen by plusargs. benches/model.py measures the blocks at a corner, runs the model at three reference frequencies and prints the specification's model figures. The bench builds the model with Verilator, and the logic and loop benches run the same sources in Icarus. Every figure in this note comes from the model.
 
 ## Plant
 
@@ -11,7 +11,7 @@ The plant is event driven with a 1 fs time step, and it keeps every edge at its 
 - fb falls 16 DCO cycles after it rises and rises again at 32, each edge a divider delay later. The rise also takes a white divider jitter. fb therefore counts exactly 32 DCO cycles, and a wrong band shows up in rioma_ctrl's counters.
 - The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Its latch keeps the last decision until that sum is half the hysteresis past zero on the other side. Inside the aperture the decision is a coin toss.
 
-Every random source has its own stream seeded from `seed`, and a source at zero draws nothing. Two runs with the same sources on and the same seed therefore draw the same numbers, which the transfer measurement relies on.
+Every random source has its own stream seeded from `seed`, and a source at zero draws nothing. Two runs with the same sources on and the same seed therefore draw the same numbers, which the transfer measurement relies on. The draws come from $dist_normal and, for the coin inside the aperture, $dist_uniform. The standard fixes both algorithms, so a run in Icarus and the same run in Verilator give the same output, draw for draw.
 
 ### Settings and observations
 
@@ -48,7 +48,7 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 
 ## Scenarios
 
-`make model-build` writes build/model/rioma_model.vvp. A run needs +mode and +table, and every value below is a plusarg.
+`make model-build` writes build/model/rioma_model.vvp for Icarus. The model bench builds its own Verilator binary (see Verilator build below), which takes the same plusargs. A run needs +mode and +table, and every value below is a plusarg.
 
 | plusarg | default | meaning |
 |---|---|---|
@@ -89,7 +89,7 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 
 At its corner the bench runs:
 
-1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz.
+1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz. Every setting is used (see DCO table below).
 2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json.
 3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
    - a tracking run of 32 768 cycles with every random source switched off after lock, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
@@ -105,6 +105,47 @@ The model's output phase holds the loop's own quantization beside the device noi
 The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
 
 Every scenario of the bench starts cold from en, so the band, the level and the trimmed gear are the logic's own. The LSB time for the budget and the fit is taken from the table at the band and level where the tracking run ends. A preset start (the band whose level for 32 f_ref is nearest mid-code, β · LSB time = 0.05 ps, α = β/256) remains for runs of the model alone.
+
+### Verilator build
+
+The bench builds the model in its run folder (verilator/rioma_model) from rtl/*.sv, model/rioma_plant.sv and model/rioma_model.sv, with no cache, so a patched source always reaches the runs:
+
+```
+verilator --binary --timing --timescale 1fs/1fs --build-jobs 1 -Wno-WIDTHEXPAND -Wno-ZERODLY \
+  -MAKEFLAGS VM_PARALLEL_BUILDS=0 --top-module rioma_model -o rioma_model SOURCES
+```
+
+The RTL has no timescale and takes 1 fs from the command line. The two warnings left out are the width extensions in rioma_lock_detect's comparisons and the plant's delays, which are computed at run time. A failed build, a missing tool or a missing binary fails the bench. Verilator's own lines (they begin with "- ") are left out of a run's output, and its `%Fatal` fails the run like Icarus's `FATAL`.
+
+- One C++ file (VM_PARALLEL_BUILDS=0) took 34 s of CPU to build against 46 s for the split build.
+- Verilator's default optimisation is kept. With the model's code at -O0 the build took 27 s, but a tracking run of 34 768 cycles took 2.9 s instead of 0.7 s, and with the run-time library at -O0 as well it took 4.3 s. The bench runs about 20 times that many cycles.
+
+Five constructs were changed so that both simulators run the sources alike.
+
+| construct | before | now | reason |
+|---|---|---|---|
+| DCO sleep | `disable oscillator.sleeping` from replan | a fork of the wake time and the wake_up event, and a flag that drops a wake made stale by a replan | Verilator disables a named block only from inside it |
+| reseed | `always @(seed) reseed()` | an initial process that reseeds and then waits on seed | Verilator ran the always block as combinational logic, so every draw repeated the first |
+| register reset | reg_reset_n from X to 0 at time 0 | reg_reset_n to 1, then to 0 after #0 | Verilator starts every signal at 0, so the registers saw no reset and the trim scale stayed 0 |
+| table row | one $sscanf with a trailing %s, 3 fields | a scan of three numbers, and a scan with a trailing %s that must not find it | Verilator's $sscanf gives -1 when the line ends before the %s |
+| aperture coin | bit 16 of $random | $dist_uniform(0, 1) | the standard leaves $random's algorithm to the simulator |
+
+The first four leave Icarus's output unchanged: step, lock and noisy tracking runs without an aperture gave the same bytes as before, and loop_tb gave the same 131 passes and one listed miss. The coin changes every run with an aperture, which includes every noisy run of the bench. With it, a noisy tracking run in Icarus and in Verilator gives the same dump, which tests/test_model.py checks.
+
+### DCO table
+
+We ran the model in Verilator on the tt table of the bench's run, and on short tables fitted from the dco bench's slow and fast tables, each with the tt run's block figures, with all 22 settings and again without codes 0 and 255 of band 0 or of band 15. Every setting is used, so none was dropped.
+
+- Every band needs its mid-code, because the fit and the plant refuse a table with a band that has no code. The cold start's band search and walks reach bands by count, and the crossed band bits of the planted fault send them to bands out of order.
+- Band 7's three codes give the fine curve of bands 4 to 11, where the loop tracks at tt (bands 5, 7 and 9).
+- Band 0's end codes give the curves of bands 0 to 3, where the loop tracks at slow. Without them lock_us at 102.5 MHz moved from 15.16 to 12.49 µs and the tracking band from 2 to 1 on the slow table.
+- Band 15's end codes give the curves of bands 12 to 15, which the cold start passes through at 97.5 MHz. Without them the noiseless lock at tt moved from 12.975 to 12.934 µs and bw_mhz at 97.5 MHz from 1.347 to 1.398 MHz.
+
+### Run time
+
+The noise characterisation's runs now keep only the vectors they write: the DCO operating-point run (pre_run) saves the tank alone instead of every node of the divider, and the detector's timing and ramp runs save the nodes that they write. The solution is unchanged, and blocks.json of the run after the change equals the one before, apart from its CPU time.
+
+With the model in Verilator the bench took 10.9 CPU-minutes at tt (Results, Verilator against Icarus), against a target of 7. The DCO sweep and the noise characterisation now take nine tenths of that. The sweep's settling and window are those of benches/dco.py, which the bench takes unchanged, and every one of its 22 settings is used. The noise characterisation's remaining time is in the kick run (about 120 s at 200 steps a cycle) and in the receiver and detector transients, each of which settles the receiver for 150 ns from its operating point. The model's own runs take 16 s for the 21 runs of a corner, so a sweep over seeds or fine-level fractions costs about 5 s a reference and seed.
 
 ## Results
 
@@ -146,6 +187,48 @@ Runs of commit 82c1e7b, whose output buffer has a low-threshold first stage, gav
 - At 102.5 MHz and tt the level sits 0.02 LSB from a whole code. The sigma-delta's long pattern widens the limit cycle to 2.06 ps and lowers the detector's gain, and the bandwidth comes out at 1.085 MHz.
 - The fitted detector gain is 34 to 43 % below 0.8/σ at tt, because the phase error is dominated by the bounded sigma-delta pattern rather than by Gaussian jitter.
 - Near a whole code the noiseless run's ΣΔ pattern moves power below 5 MHz (0.22 ps from 1 to 5 MHz at 102.5 MHz and tt), while the runs with noise spread it. The budget's white ΣΔ term follows the runs with noise.
+
+### Verilator against Icarus
+
+Runs: `signoff sim signoff/rioma.toml model --corner tt` of commit e603e8b (Icarus) and of commit 38abb20 (Verilator), each as the only bench on the machine, and the same of 38abb20 at slow. Every figure comes from the model, on the DCO table and block figures that the bench measured at the corner (schematic blocks with the extracted front end).
+
+| figure | tt, Icarus | tt, Verilator | slow, Verilator |
+|---|---|---|---|
+| lock_us | 12.9644 | 12.9644 | 13.0362 |
+| bw_mhz | 1.3338 | 1.3471 | 1.0170 |
+| bw_min_mhz | 1.3338 | 1.3471 | 1.0170 |
+| bw_max_mhz | 1.6478 | 1.5789 | 1.0560 |
+| peaking_db | 0.3623 | 0.3595 | 0.4585 |
+| rj_ps | 0.1177 | 0.1176 | 0.1638 |
+| rj_with_quantization_ps | 0.3772 | 0.3772 | 0.3354 |
+| rj_sv_ps | 0.3747 | 0.3770 | 0.3156 |
+| rj_sv_noiseless_ps | 0.4396 | 0.4396 | 0.2412 |
+| rj_agree_pct | 7.2421 | 7.0427 | 6.1631 |
+| dj_pp_ps | 1.9087 | 1.9087 | 0.9736 |
+| sigma_ps | 0.4505 | 0.4508 | 0.4717 |
+
+The DCO table, the block figures and every noiseless run are the same at tt, so lock_us, dj_pp_ps and rj_sv_noiseless_ps did not move. The noisy runs moved because the aperture coin draws from another generator. To show that the moves lie within the seed scatter, we ran the tracking and transfer scenarios again in Verilator with seeds 1 to 10 on each run's own table and block figures:
+
+| figure, over seeds 1 to 10 | tt | slow |
+|---|---|---|
+| bw_mhz (worst over the references) | 1.307 to 1.404 | 0.949 to 1.051 |
+| peaking_db | 0.353 to 0.371 | 0.449 to 0.479 |
+| sigma_ps | 0.451 to 0.456 | 0.469 to 0.475 |
+| rj_sv_ps | 0.374 to 0.381 | 0.312 to 0.321 |
+
+The bandwidth at slow lies near its 1 MHz floor. The bench's seed gives 1.017 MHz, but seeds 4, 6 and 7 give 0.979, 0.997 and 0.949 MHz, so the row passes by the seed and not by a margin.
+
+The bench's CPU time alone, by part:
+
+| part | tt, Icarus | tt, Verilator |
+|---|---|---|
+| DCO sweep, 22 settings | 295 s | 289 s |
+| model build | under 1 s | 34 s |
+| noise characterisation | 314 s | 304 s |
+| model runs (21) | 326 s | 16 s |
+| whole `signoff sim` | 15.1 min | 10.9 min |
+
+The Icarus run's DCO sweep and model runs are taken from its files' times, and every other part from the bench's own log. The times are those of single runs on a shared machine and move by about 10 % from run to run. In the noise characterisation pre_run fell from 29 to 19 s, and the detector's timing, coarse and fine ramps took 28, 47 and 36 s. The kick run (117 to 128 s) and the receiver's deck (30 to 35 s) are unchanged. At slow, with the tt run sharing the machine, the whole run took 12.4 CPU-minutes.
 
 ### Noiseless runs on the dco bench's table
 
