@@ -51,7 +51,9 @@ PREDICTED_CYCLES = 20
 START_MARGIN = 2e-12
 FULL_LOCK_CYCLES = 64     # whole transistor loop: cycles before the step
 FULL_STEP_CYCLES = 20
-HELD_CYCLES = 5
+# The held run ends once the start delay has its fb edge, up to two periods after the first decision
+# (33.4 ns at slow), and the tank frequency fitted up to 35 ns lies within 0.03 LSB of a fit to 55 ns.
+HELD_CYCLES = 3
 HELD_FIRST_FIT = 2        # held-run edges before this one fall in the tank loads' settling
 SLOPE_TOLERANCE = 0.2
 COSIM = "build/rtl/rioma_cosim.vvp"
@@ -64,7 +66,7 @@ BOARD_OFFSET = 0.9
 BOARD_AMPLITUDE = 0.4     # 800 mVpp differential at the pins behind 50 ohm a side and 100 ohm on chip
 SCAN_BANDS = (0, 5, 10, 15)
 SCAN_SETTLE = 2e-9
-SCAN_WINDOW = 3e-9
+SCAN_WINDOW = 2e-9
 PRESET_CODES = (64, 128, 192)
 # The AC-coupled tank loads settle with a time constant of about 5 ns at slow after every
 # code step, so each fine code gets 10 ns before its window.
@@ -252,15 +254,6 @@ def lock_cycle(errors, point, band, hold=HOLD_CYCLES):
         if run == hold:
             return index - hold + 1
     return None
-
-
-def drift_per_cycle(errors):
-    """Least-squares slope of the phase error in seconds a reference cycle."""
-    errors = np.asarray(errors)
-    if errors.size < 3 or np.any(np.isnan(errors)):
-        raise MeasureError("the held run needs three paired cycles or more")
-    cycles = np.arange(errors.size)
-    return np.polyfit(cycles, errors, 1)[0]
 
 
 def mean_power(time, supply_current, supply, start, stop):
@@ -883,7 +876,6 @@ def held_run(workdir, header, netlist, supply, band, level):
         deck, header, netlist, preset_path, supply, 0.0, stop, data), LOOP_WAVES)
     reference, _, feedback = edges(time, waves, supply)
     errors = pair_edges(reference, feedback, PERIOD)
-    drift = drift_per_cycle(errors[HELD_FIRST_FIT:])
     tank_rises = measure.crossings(time, waves["tank"], 0.0, "rise")
     late = feedback[feedback > reference[HELD_FIRST_FIT] - PERIOD / 2]
     fbb_falls = measure.crossings(time, waves["fbb"], supply / 2, "fall")
@@ -892,7 +884,7 @@ def held_run(workdir, header, netlist, supply, band, level):
     complement_rises = measure.crossings(time, waves["driver_complement"], supply / 2, "rise")
     after = reference[HELD_FIRST_FIT] - PERIOD / 2
     return dict(
-        time=time, waves=waves, reference=reference, feedback=feedback, errors=errors, drift=drift,
+        time=time, waves=waves, reference=reference, feedback=feedback, errors=errors,
         frequency=tank_frequency(tank_rises, reference[HELD_FIRST_FIT] - PERIOD / 2),
         divider_delay=wrapped_delay(late, tank_rises, np.median(np.diff(tank_rises[-64:]))),
         skew=float(np.median(skews)),

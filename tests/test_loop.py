@@ -75,14 +75,6 @@ def test_lock_band_of_beta_and_lsb_time():
     assert loop.lock_band(8, 1.25e-12) == pytest.approx(50e-12)
 
 
-def test_drift_per_cycle_sign_and_size():
-    errors = 3e-12 + 1.25e-12 * np.arange(6)
-    assert loop.drift_per_cycle(errors) == pytest.approx(1.25e-12)
-    assert loop.drift_per_cycle(-errors) == pytest.approx(-1.25e-12)
-    with pytest.raises(MeasureError):
-        loop.drift_per_cycle([1e-12, np.nan, 2e-12])
-
-
 def test_mean_power_of_a_known_current():
     time = np.linspace(0, 1e-6, 1001)
     current = np.full_like(time, -10e-3)
