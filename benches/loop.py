@@ -831,6 +831,23 @@ def falls_after(reference, falls):
     return np.array(following)
 
 
+def logic_decisions(time, code, integral, reference, beta_lsb=BETA_LSB):
+    """Decision that the logic took at each ref edge from FIRST_DECISION on, from the code it then set.
+
+    The code of the cycle after the next rising edge lies beta above the integrator for early
+    and beta below it for late. Returns one decision for every edge that has a whole cycle
+    of code after the next one.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < FIRST_DECISION + 3:
+        raise MeasureError("too few ref edges for the logic's decisions")
+    middles = (reference[FIRST_DECISION + 1:-1] + reference[FIRST_DECISION + 2:]) / 2
+    offsets = np.round(np.interp(middles, time, code)) - np.round(np.interp(middles, time, integral))
+    if np.any(np.abs(offsets) < beta_lsb / 2):
+        raise MeasureError("a code of the logic lies neither above nor below its integrator")
+    return (offsets > 0).astype(int)
+
+
 def codes_in_periods(time, code, feedback):
     """Fine code in the middle of every fb period."""
     middles = (feedback[:-1] + feedback[1:]) / 2
@@ -989,8 +1006,14 @@ def settling_run(workdir, header, netlist, supply, band, level, oscillator, cycl
     reference, falls, feedback = edges(time, waves, supply)
     errors = pair_edges(reference, feedback, PERIOD)
     samples = decisions(time, waves["early"], falls_after(reference[:-1], falls), supply / 2)
+    # Near the decision point early can still be moving at ref's falling edge, where the logic
+    # samples it, so from FIRST_DECISION on the decisions are read back from the logic's code.
+    taken = logic_decisions(time, waves["code"], waves["integral"], reference)
+    count = min(taken.size, samples.size - FIRST_DECISION)
+    moved = int(np.sum(samples[FIRST_DECISION:FIRST_DECISION + count] != taken[:count]))
+    samples = np.concatenate([samples[:FIRST_DECISION], taken[:count]])
     return dict(time=time, waves=waves, reference=reference, feedback=feedback, errors=errors,
-                samples=samples)
+                samples=samples, moved=moved)
 
 
 def transistor_run(workdir, header, netlist, supply, name, band, level, delay, stop, step_time):
@@ -1149,7 +1172,8 @@ def split_loop(workdir, header, netlist, supply, began, report):
     log(f"settling run: ten transistor cycles start from edge {last}")
     log(f"settling run: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock band "
         f"+-{band_width * 1e12:.2f} ps, lock rule met at cycle {start}, ends at {settled_error * 1e12:.2f} ps "
-        f"with level {level_final:.4f} (settling run)")
+        f"with level {level_final:.4f}; {settling['moved']} decisions of the logic differ from early read at "
+        "ref's falling edge (settling run)")
     write_trace(os.path.join(workdir, "settling_trace.csv"),
                 {"ref_edge_s": list(settling["reference"][:samples.size]), "phase_error_s": list(errors[:samples.size]),
                  "early": [int(value) for value in samples]})

@@ -55,6 +55,32 @@ def test_decisions_sample_at_given_times():
         loop.decisions(time, early, [], 0.9)
 
 
+def logic_waves(taken, level=120):
+    """Code and integrator of a logic that took the given decisions from the second ref edge on."""
+    reference = np.arange(len(taken) + 3) * PERIOD
+    time = np.linspace(0, reference[-1] + PERIOD, 4001)
+    code = np.full(time.size, float(level))
+    for index, decision in enumerate(taken):
+        start = reference[index + 2]
+        code[(time >= start) & (time < start + PERIOD)] = level + (4 if decision else -4)
+    return time, code, np.full(time.size, float(level)), reference
+
+
+def test_logic_decisions_read_back_from_the_code():
+    for taken in ([1, 0, 0, 1, 1], [0, 1, 1, 0, 0]):
+        time, code, integral, reference = logic_waves(taken)
+        assert list(loop.logic_decisions(time, code, integral, reference)) == taken
+
+
+def test_logic_decisions_fail_an_unclear_code_or_too_few_edges():
+    time, code, integral, reference = logic_waves([1, 0, 1])
+    code[(time > reference[3]) & (time < reference[4])] = 121
+    with pytest.raises(MeasureError):
+        loop.logic_decisions(time, code, integral, reference)
+    with pytest.raises(MeasureError):
+        loop.logic_decisions(time, code, integral, reference[:3])
+
+
 # COUNTS
 
 def test_count_errors_of_a_right_and_a_wrong_divider():
