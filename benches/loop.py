@@ -1172,8 +1172,8 @@ def split_loop(workdir, header, netlist, supply, began, report):
     log(f"settling run: ten transistor cycles start from edge {last}")
     log(f"settling run: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock band "
         f"+-{band_width * 1e12:.2f} ps, lock rule met at cycle {start}, ends at {settled_error * 1e12:.2f} ps "
-        f"with level {level_final:.4f}; {settling['moved']} decisions of the logic differ from early read at "
-        "ref's falling edge (settling run)")
+        f"with level {level_final:.4f}; early read at ref's falling edge misses {settling['moved']} of the "
+        "logic's decisions (settling run)")
     write_trace(os.path.join(workdir, "settling_trace.csv"),
                 {"ref_edge_s": list(settling["reference"][:samples.size]), "phase_error_s": list(errors[:samples.size]),
                  "early": [int(value) for value in samples]})
