@@ -84,22 +84,83 @@ One case fails and stays in the bench as a listed miss (tests/rtl/listed_misses.
 
 The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset, with the held run's frequency from the tank's own zero crossings. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim, and drives copies of the divider's own fb and fbb drivers, so it shares the transistors' decision point. The transistor cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same cycles. The run is as long as a recovery 20 % slower than the model's needs, and never shorter than ten cycles. The step response is taken against the board's phase, with the receiver's change of delay since the first judged edge added back. Preset β is 4 LSB and α = β/64.
 
+These figures come from signoff sim at tt (commit a06ec6a) and at slow and fast (commit 55c65ad), with the extracted front end and the other blocks as schematics.
+
 | figure | tt | slow | fast |
 |---|---|---|---|
 | locked (settling run and transistor cycles) | 1 | 1 | 1 |
 | transistor cycles run | 10 | 11 | 10 |
 | count errors | 0 | 0 | 0 |
 | power of every analog block (mW), limit 50 at tt | 15.12 | 14.02 | 17.62 |
-| preset error (LSB) | 0.00 | -0.01 | 0.01 |
-| detector decision point (ps of fb's phase advance) | -7.01 | -22.97 | +1.90 |
+| preset error (LSB) | 0.00 | 0.02 | 0.01 |
+| detector decision point (ps of fb's phase advance) | -7.01 | -23.08 | +1.68 |
 | receiver drift over the judged cycles (ps) | 0.98 | 9.03 | -3.00 |
-| settling time, transistors and model (ns) | 50.6, 52.5 | 66.3, 72.1 | 45.2, 44.9 |
-| settling time, model against transistors (%), limit 20 | 3.7 | 8.7 | 0.8 |
-| step bandwidth, transistors and model (MHz) | 8.53, 8.54 | 6.38, 6.37 | 10.30, 10.33 |
-| step bandwidth, model against transistors (%), limit 20 | 0.2 | 0.1 | 0.3 |
-| largest difference, model against transistors, cycle by cycle (ps) | 1.00 | 1.85 | 0.30 |
+| settling time, transistors and model (ns) | 50.5, 52.5 | 65.1, 70.4 | 45.2, 44.8 |
+| settling time, model against transistors (%), limit 20 | 3.9 | 8.1 | 0.8 |
+| step bandwidth, transistors and model (MHz) | 8.53, 8.54 | 6.38, 6.48 | 10.30, 10.33 |
+| step bandwidth, model against transistors (%), limit 20 | 0.1 | 1.6 | 0.3 |
+| largest difference, model against transistors, cycle by cycle (ps) | 1.00 | 1.98 | 0.30 |
 
 In the CI run of commit f747060 the slow corner formed neither agreement figure: the settling run's ideal fb edges put the decision point 5 ps from the transistors', the held run read the DCO 0.8 LSB high, and the receiver's delay was still growing by 9 ps over the cycles. doc/failures/loop-slow-step-recovery.md records each attempt. doc/plots/lock_tt.png shows the settling run at tt.
+
+#### Run time of the split run
+
+Nearly all of the bench's time goes to its transistor decks. We timed each run from its run folder's file times, in signoff sim at tt before and after the cuts below (commits e603e8b and a06ec6a), and at slow and fast after them (commit 55c65ad). Other benches shared the eight cores at a load of 7 to 14 throughout, which moved the times of unchanged runs by up to 30 %, so the table also gives each run's time points.
+
+| run | deck | simulated at tt (ns) | time points at tt | tt before (min) | tt after (min) | slow after (min) | fast after (min) |
+|---|---|---|---|---|---|---|---|
+| band scan | DCO | 25, now 21 | 4,026, now 3,386 | 1.07 | 1.04 | 1.06 | 1.23 |
+| three fine codes | DCO | 44 | 7,060 | 1.58 | 2.06 | 1.78 | 2.05 |
+| held run | loop | 55, now 35 | 9,193, now 5,865 | 3.77 | 2.74 | 2.24 | 3.28 |
+| calibration run | settling | 37 | 6,085 | 0.13 | 0.16 | 0.14 | 0.18 |
+| settling run | settling | 577 | 94,544 | 1.81 | 2.86 | 1.92 | 2.31 |
+| ten transistor cycles | loop | 120 | 20,020 | 8.43 | 9.82 | 7.06 | 10.27 |
+| whole bench (CPU-minutes) | | | | 16.1 | 17.2 | 13.7 | 18.7 |
+
+At the rates of the run before, the cuts take 1.5 minutes off at tt, about 9 %. Run side by side at tt under the same load, commit e603e8b took 19.5 CPU-minutes and d02a0c5 took 17.7, with the same figures as a06ec6a. Before the cuts the bench took 16.7 CPU-minutes at slow and 23.3 at fast in runs beside the tt runs. The bench is still over its share (loop_run_time on the pending list). What we measured:
+
+- The ten cycles' first judged edge lies 24 ns into the run. The board waits 10.6 ns, and its first ref edge, on which the logic takes no decision, comes 13.3 ns before the second. In the held run at tt, fb - ref still moves by 3.7 ps in the reference cycle from 13 ns and by 0.8 ps in the one from 23 ns, once the held code's own drift is taken out. At slow the tank runs 0.61 LSB fast from 12 to 17 ns and 0.17 LSB fast from 17 to 22 ns. The start delay therefore stays between one and two periods.
+- The held run's 5.5 cycles served a drift fit over four cycles that no figure used. The start delay needs the fb edge up to two periods after the first decision (33.4 ns at slow), so the run now ends at 35 ns. The tank frequency fitted from 18.4 to 35 ns lies 0.001, 0.030 and 0.002 LSB from the fit to 55 ns at tt, slow and fast, within the 0.1 LSB that the settling run's oscillator needs. The divider delay still settles and reads 0.6 ps (tt) and 1.1 ps (slow) shorter over two fb edges than over four. Edge rates, driver delays and the fbb skew are unchanged to 0.01 ps.
+- A 2 ns window instead of 3 ns moves the band scan's fitted band by 0.003 (7.40 at tt, 3.43 at slow). Two scan bands (5 and 10) would put slow in band 4 instead of 3, because 1/f² bends by 0.1 band over the bank, so the scan keeps four bands.
+- At slow a 64-code step still reads 0.18 LSB fast after 8 ns, so every fine code keeps its 10 ns.
+- A save list of the written waves gave identical data and no change of CPU time beyond the spread of repeated runs (6 ns of the held deck took 20.6 and 24.4 s with it and 20.9 and 22.7 s without).
+- Every deck keeps trap. The DCO, held and cycle decks read the tank's frequency and keep 6.25 ps, 50 steps a DCO cycle, and no deck measures jitter. The settling deck at 12.5 ps, with its calibration at 6.25 ps, took half the time points but only a third less CPU time, and moved the decision point from -7.01 to -8.01 ps and the lock cycle from 9 to 14, so it keeps 6.25 ps.
+- KLU still stops the held deck 2.0 ns in at tt, with a fine-bank varactor's cosh out of range.
+- A loop deck spends about 11 s before its first time step (6.6 s reading and expanding the netlist, 4.9 s in the operating point) and then about 16 ms a time point, three quarters of it in device evaluation (ngspice rusage over 3 ns of the held deck).
+- The held run's first cycles repeat the ten cycles' start-up at a neighbouring code, but the settling run, which sets the ten cycles' preset and start, needs the held run first, so the two cannot be one run.
+
+With the shorter held run the slow settling run stopped at its integrator check (rebuilt as 190.93, the logic shows 191). At edge 28 the phase error lay on the decision point (-23.1 ps), and early was still crossing mid-supply at ref's falling edge, where the logic samples it. The bench read 0 and the logic took 1. The settling run now reads each decision from the logic's first one on back from the code that the logic sets an edge later, which lies β above or below its integrator. The two readings agree at every edge of the tt run and of the earlier slow and fast runs, so tt is unchanged by it.
+
+Figures at tt before and after the cuts (same machine, commits e603e8b and a06ec6a):
+
+| figure | before | after |
+|---|---|---|
+| dco_deck_offset_lsb | -0.589 | -0.59 |
+| lsb_time_ps | 1.148 | 1.148 |
+| divider_delay_ps | 292.9 | 292.3 |
+| ref_rise_ps | 160 | 160 |
+| locked | 1 | 1 |
+| count_errors | 0 | 0 |
+| judged_cycles | 10 | 10 |
+| power_mw | 15.117 | 15.117 |
+| settle_error_pct | 3.7 | 3.9 |
+| bw_error_pct | 0.2 | 0.1 |
+| transistor_settle_ns | 50.58 | 50.531 |
+| transistor_bw_mhz | 8.53 | 8.53 |
+| receiver_drift_ps | 0.98 | 0.98 |
+| model_difference_ps | 1 | 1 |
+| model_settle_ns | 52.474 | 52.481 |
+| model_bw_mhz | 8.54 | 8.54 |
+| preset_error_lsb | 0 | 0.001 |
+| settled_level_error_lsb | -0.562 | -0.562 |
+| settling_locked | 1 | 1 |
+| settling_cycles | 9 | 9 |
+| detector_point_ps | -7.01 | -7.01 |
+| detector_aperture_ps | 0.5 | 0.5 |
+| first_error_ps | -12.88 | -12.98 |
+| settled_error_ps | -12.86 | -12.87 |
+| run_minutes | 16.9 | 18.8 |
+| cpu_minutes | 16.1 | 17.2 |
 
 `make loop-full CORNER=...` runs the whole transistor loop from the same start through lock and the step. It was run once at each corner with the schematic front end and the detector before its hysteresis fix, and locked at every corner. It has not been run on the extracted front end:
 
@@ -222,7 +283,7 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 |---|---|
 | rioma:spec:logic_power | the routed logic's power estimate at tt is 9.27 mW against the plan's 5 mW, more than half of it in the flip-flops and the clock tree, which the stock flow does not gate |
 | ci_cpu_time | the CI run of 2d57eac took 2890 s and 212.4 CPU-minutes on eight cores, against 30 minutes and 150 CPU-minutes; the flow alone takes 30 CPU-minutes against its 20-minute share |
-| loop_run_time | the loop bench takes 10 to 14 CPU-minutes a corner against its 12-minute share, and make loop-full has not been run on the extracted front end |
+| loop_run_time | the loop bench takes 13.7 to 18.7 CPU-minutes a corner with other benches on the machine, against 8 at tt alone and 10 at any corner, and make loop-full has not been run on the extracted front end |
 | dco_temperature_drift, drift_case_gear | the DCO's drift over temperature exceeds a band's fine range, and the logic bench's slow drift case runs the tracking gear 64 times faster |
 | rx_power_budget | the front end draws 6.80 mW at fast against the receiver's 5 mW budget |
 | detector_threshold, crossing_detector_offset | the detector's decision point follows the shape of fb's edges and moves 16 to 40 ps at the crossings |
