@@ -51,7 +51,9 @@ PREDICTED_CYCLES = 20
 START_MARGIN = 2e-12
 FULL_LOCK_CYCLES = 64     # whole transistor loop: cycles before the step
 FULL_STEP_CYCLES = 20
-HELD_CYCLES = 5
+# The held run ends once the start delay has its fb edge, up to two periods after the first decision
+# (33.4 ns at slow), and the tank frequency fitted up to 35 ns lies within 0.03 LSB of a fit to 55 ns.
+HELD_CYCLES = 3
 HELD_FIRST_FIT = 2        # held-run edges before this one fall in the tank loads' settling
 SLOPE_TOLERANCE = 0.2
 COSIM = "build/rtl/rioma_cosim.vvp"
@@ -64,7 +66,7 @@ BOARD_OFFSET = 0.9
 BOARD_AMPLITUDE = 0.4     # 800 mVpp differential at the pins behind 50 ohm a side and 100 ohm on chip
 SCAN_BANDS = (0, 5, 10, 15)
 SCAN_SETTLE = 2e-9
-SCAN_WINDOW = 3e-9
+SCAN_WINDOW = 2e-9
 PRESET_CODES = (64, 128, 192)
 # The AC-coupled tank loads settle with a time constant of about 5 ns at slow after every
 # code step, so each fine code gets 10 ns before its window.
@@ -252,15 +254,6 @@ def lock_cycle(errors, point, band, hold=HOLD_CYCLES):
         if run == hold:
             return index - hold + 1
     return None
-
-
-def drift_per_cycle(errors):
-    """Least-squares slope of the phase error in seconds a reference cycle."""
-    errors = np.asarray(errors)
-    if errors.size < 3 or np.any(np.isnan(errors)):
-        raise MeasureError("the held run needs three paired cycles or more")
-    cycles = np.arange(errors.size)
-    return np.polyfit(cycles, errors, 1)[0]
 
 
 def mean_power(time, supply_current, supply, start, stop):
@@ -838,6 +831,23 @@ def falls_after(reference, falls):
     return np.array(following)
 
 
+def logic_decisions(time, code, integral, reference, beta_lsb=BETA_LSB):
+    """Decision that the logic took at each ref edge from FIRST_DECISION on, from the code it then set.
+
+    The code of the cycle after the next rising edge lies beta above the integrator for early
+    and beta below it for late. Returns one decision for every edge that has a whole cycle
+    of code after the next one.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < FIRST_DECISION + 3:
+        raise MeasureError("too few ref edges for the logic's decisions")
+    middles = (reference[FIRST_DECISION + 1:-1] + reference[FIRST_DECISION + 2:]) / 2
+    offsets = np.round(np.interp(middles, time, code)) - np.round(np.interp(middles, time, integral))
+    if np.any(np.abs(offsets) < beta_lsb / 2):
+        raise MeasureError("a code of the logic lies neither above nor below its integrator")
+    return (offsets > 0).astype(int)
+
+
 def codes_in_periods(time, code, feedback):
     """Fine code in the middle of every fb period."""
     middles = (feedback[:-1] + feedback[1:]) / 2
@@ -883,7 +893,6 @@ def held_run(workdir, header, netlist, supply, band, level):
         deck, header, netlist, preset_path, supply, 0.0, stop, data), LOOP_WAVES)
     reference, _, feedback = edges(time, waves, supply)
     errors = pair_edges(reference, feedback, PERIOD)
-    drift = drift_per_cycle(errors[HELD_FIRST_FIT:])
     tank_rises = measure.crossings(time, waves["tank"], 0.0, "rise")
     late = feedback[feedback > reference[HELD_FIRST_FIT] - PERIOD / 2]
     fbb_falls = measure.crossings(time, waves["fbb"], supply / 2, "fall")
@@ -892,7 +901,7 @@ def held_run(workdir, header, netlist, supply, band, level):
     complement_rises = measure.crossings(time, waves["driver_complement"], supply / 2, "rise")
     after = reference[HELD_FIRST_FIT] - PERIOD / 2
     return dict(
-        time=time, waves=waves, reference=reference, feedback=feedback, errors=errors, drift=drift,
+        time=time, waves=waves, reference=reference, feedback=feedback, errors=errors,
         frequency=tank_frequency(tank_rises, reference[HELD_FIRST_FIT] - PERIOD / 2),
         divider_delay=wrapped_delay(late, tank_rises, np.median(np.diff(tank_rises[-64:]))),
         skew=float(np.median(skews)),
@@ -997,8 +1006,14 @@ def settling_run(workdir, header, netlist, supply, band, level, oscillator, cycl
     reference, falls, feedback = edges(time, waves, supply)
     errors = pair_edges(reference, feedback, PERIOD)
     samples = decisions(time, waves["early"], falls_after(reference[:-1], falls), supply / 2)
+    # Near the decision point early can still be moving at ref's falling edge, where the logic
+    # samples it, so from FIRST_DECISION on the decisions are read back from the logic's code.
+    taken = logic_decisions(time, waves["code"], waves["integral"], reference)
+    count = min(taken.size, samples.size - FIRST_DECISION)
+    moved = int(np.sum(samples[FIRST_DECISION:FIRST_DECISION + count] != taken[:count]))
+    samples = np.concatenate([samples[:FIRST_DECISION], taken[:count]])
     return dict(time=time, waves=waves, reference=reference, feedback=feedback, errors=errors,
-                samples=samples)
+                samples=samples, moved=moved)
 
 
 def transistor_run(workdir, header, netlist, supply, name, band, level, delay, stop, step_time):
@@ -1157,7 +1172,8 @@ def split_loop(workdir, header, netlist, supply, began, report):
     log(f"settling run: ten transistor cycles start from edge {last}")
     log(f"settling run: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock band "
         f"+-{band_width * 1e12:.2f} ps, lock rule met at cycle {start}, ends at {settled_error * 1e12:.2f} ps "
-        f"with level {level_final:.4f} (settling run)")
+        f"with level {level_final:.4f}; early read at ref's falling edge misses {settling['moved']} of the "
+        "logic's decisions (settling run)")
     write_trace(os.path.join(workdir, "settling_trace.csv"),
                 {"ref_edge_s": list(settling["reference"][:samples.size]), "phase_error_s": list(errors[:samples.size]),
                  "early": [int(value) for value in samples]})
