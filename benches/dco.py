@@ -1,5 +1,6 @@
 import csv
 import os
+import resource
 import sys
 import time as clock
 
@@ -11,7 +12,6 @@ import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # SIMULATION SETTINGS
 TRAN_OPTIONS = ".options method=trap klu"
@@ -35,6 +35,12 @@ FINE_UNIT_LSB = 16
 FINE_BITS = 4
 CODE_PINS = ([f"band{bit}" for bit in range(4)] + [f"fine_t{unit}" for unit in range(FINE_UNITS)]
              + [f"fine_b{bit}" for bit in range(FINE_BITS)])
+
+
+# The entry cell sky130_fd_sc_hd__clkinv_16 is written as its 24 PMOS and 16 NMOS merged with m,
+# which takes 38 devices out of every step. The merge is exact because the bench draws no mismatch.
+ENTRY = ["xentry_p entry_out ser_clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=24",
+         "xentry_n entry_out ser_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16"]
 
 
 # CODES
@@ -86,7 +92,6 @@ def write_deck(path, settings, header, netlist, settle, window, data_path):
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'circuits', 'rioma_top.spice')}",
-        f".include {STANDARD_CELLS}",
         "",
         "* SUPPLY AND BIAS",
         "vsupply vdd 0 {vdd}",
@@ -101,7 +106,7 @@ def write_deck(path, settings, header, netlist, settle, window, data_path):
         "",
         "* SERIALIZER CLOCK ENTRY",
         "cwire_ser ser_clk 0 20f",
-        "xentry ser_clk 0 0 vdd vdd entry_out sky130_fd_sc_hd__clkinv_16",
+        *ENTRY,
         "cload entry_out 0 60f",
         "",
         "* CODE SOURCES",
@@ -122,6 +127,7 @@ def write_deck(path, settings, header, netlist, settle, window, data_path):
         ".control",
         "set num_threads=1",
         "run",
+        "rusage traniter tranpoints accept rejected trantime",
         "let tank = v(outp) - v(outn)",
         "let supply = -i(vsupply)",
         "let core = " + " + ".join(currents),
@@ -150,6 +156,26 @@ def window_frequency(time, signal, start, stop, minimum_cycles=4):
         index = np.arange(edges.size)
         slopes.append(np.polyfit(index, edges, 1)[0])
     return 2.0 / (slopes[0] + slopes[1])
+
+
+def settling_time(time, signal, change, stop, final, tolerance, window):
+    """Wait after a code change from which every window fit up to stop stays within tolerance of final.
+
+    The windows start at each rising zero crossing after change and last window
+    seconds. A tank still outside tolerance in the last window fails.
+    """
+    if not np.isfinite(final) or final <= 0 or tolerance <= 0 or window <= 0:
+        raise MeasureError(f"bad reference {final} Hz, tolerance {tolerance} Hz or window {window} s")
+    starts = measure.window(measure.crossings(time, signal, 0.0, "rise"), change, stop - window)
+    if starts.size == 0:
+        raise MeasureError(f"no window of {window:.3g} s fits between {change:.4g} and {stop:.4g} s")
+    errors = np.array([abs(window_frequency(time, signal, start, start + window, minimum_cycles=1) - final)
+                       for start in starts])
+    if errors[-1] > tolerance:
+        raise MeasureError(f"still {errors[-1]:.4g} Hz from {final:.6g} Hz at {stop:.4g} s")
+    outside = np.nonzero(errors > tolerance)[0]
+    first = starts[outside[-1] + 1] if outside.size else starts[0]
+    return first - change
 
 
 def band_overlaps(table):
@@ -265,7 +291,9 @@ def main():
                  for i in range(len(codes) - 1)]
         print(f"band {band} fine step {lsb[band] / 1e6:.4f} MHz, by quarter "
               + " ".join(f"{step:.4f}" for step in local), file=sys.stderr)
-    print(f"run time {clock.time() - began:.0f} s", file=sys.stderr)
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"run time {clock.time() - began:.0f} s, CPU time {cpu / 60:.2f} minutes", file=sys.stderr)
 
     print(f"fmin_ghz = {table[(15, FINE_FULL)] / 1e9:.5f}")
     print(f"fmax_ghz = {table[(0, 0)] / 1e9:.5f}")

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import dco  # noqa: E402
+import dco_settling  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -75,6 +76,38 @@ def test_code_sources_hold_each_setting_through_its_window(tmp_path):
             assert level == expected, (pin, index)
 
 
+def kit_cell_devices(name):
+    path = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    counts = {}
+    with open(path) as handle:
+        lines = iter(handle.read().splitlines())
+    for line in lines:
+        if line.split()[:2] == [".subckt", name]:
+            break
+    for line in lines:
+        if line.startswith(".ends"):
+            return counts
+        words = line.split()
+        sizes = {key: float(value.rstrip("u")) * 1e-6 for key, value in (word.split("=") for word in words[6:])}
+        key = (words[5], round(sizes["w"], 3), round(sizes["l"], 3))
+        counts[key] = counts.get(key, 0) + 1
+    raise AssertionError(f"{name} not in the standard cells")
+
+
+def test_merged_entry_holds_every_device_of_the_kit_cell(tmp_path):
+    deck = tmp_path / "deck.sp"
+    dco.write_deck(str(deck), [(7, 128)], "header.spice", "cells.spice", 2e-9, 3e-9, "data.txt")
+    merged = {}
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("xentry"):
+            sizes = dict(word.split("=") for word in words[6:])
+            assert words[1:3] == ["entry_out", "ser_clk"]
+            merged[(words[5], float(sizes["w"]), float(sizes["l"]))] = int(sizes["m"])
+    assert merged == kit_cell_devices("sky130_fd_sc_hd__clkinv_16")
+    assert "sky130_fd_sc_hd.spice" not in deck.read_text()
+
+
 # WINDOW FREQUENCY
 
 def test_window_frequency_of_a_sampled_sine():
@@ -107,6 +140,63 @@ def test_window_frequency_with_a_missed_cycle_fails():
     signal[(time > 3e-9) & (time < 3.4e-9)] = 0.5
     with pytest.raises(MeasureError):
         dco.window_frequency(time, signal, 1e-9, 5e-9)
+
+
+# SETTLING
+
+def settling_tank(step, tau=1e-9, final=3.2e9, change=2e-9, stop=14e-9):
+    time = np.arange(0.0, stop, dco.MAX_STEP)
+    frequency = np.where(time < change, final - 30e6, final + step * np.exp(-(time - change) / tau))
+    return time, 0.7 * np.sin(2 * np.pi * np.cumsum(frequency) * dco.MAX_STEP + 0.3)
+
+
+def expected_wait(step, tau, window, tolerance):
+    return tau * np.log(abs(step) * tau * (1 - np.exp(-window / tau)) / (window * tolerance))
+
+
+@pytest.mark.parametrize("step", [20e6, -20e6])
+@pytest.mark.parametrize("window", [0.5e-9, 1e-9, 2e-9])
+def test_settling_time_of_an_exponential_approach(step, window):
+    time, tank = settling_tank(step)
+    wait = dco.settling_time(time, tank, 2e-9, 14e-9, 3.2e9, 40e3, window)
+    assert wait == pytest.approx(expected_wait(step, 1e-9, window, 40e3), abs=0.35e-9)
+
+
+def test_settling_time_follows_the_time_constant():
+    time, fast = settling_tank(20e6, tau=0.5e-9)
+    _, slow = settling_tank(20e6, tau=1e-9)
+    short = dco.settling_time(time, fast, 2e-9, 14e-9, 3.2e9, 40e3, 1e-9)
+    long = dco.settling_time(time, slow, 2e-9, 14e-9, 3.2e9, 40e3, 1e-9)
+    assert short == pytest.approx(expected_wait(20e6, 0.5e-9, 1e-9, 40e3), abs=0.35e-9)
+    assert long > 1.6 * short
+
+
+def test_settling_time_of_a_settled_tank_is_the_first_window():
+    time, tank = settling_tank(0.0)
+    assert dco.settling_time(time, tank, 2e-9, 14e-9, 3.2e9, 40e3, 1e-9) < 0.35e-9
+
+
+def test_settling_time_of_a_tank_that_never_settles_fails():
+    time, tank = settling_tank(20e6, tau=5e-9)
+    with pytest.raises(MeasureError):
+        dco.settling_time(time, tank, 2e-9, 14e-9, 3.2e9, 40e3, 1e-9)
+
+
+def test_settling_time_against_a_wrong_reference_fails():
+    time, tank = settling_tank(20e6)
+    with pytest.raises(MeasureError):
+        dco.settling_time(time, tank, 2e-9, 14e-9, 3.21e9, 40e3, 1e-9)
+
+
+def test_settling_time_with_garbled_input_fails():
+    time, tank = settling_tank(20e6)
+    with pytest.raises(MeasureError):
+        dco.settling_time(time, tank, 2e-9, 14e-9, float("nan"), 40e3, 1e-9)
+    with pytest.raises(MeasureError):
+        dco.settling_time(time, tank, 13.5e-9, 14e-9, 3.2e9, 40e3, 1e-9)
+    tank[time > 8e-9] = np.nan
+    with pytest.raises(MeasureError):
+        dco.settling_time(time, tank, 2e-9, 14e-9, 3.2e9, 40e3, 1e-9)
 
 
 # OVERLAP
@@ -208,6 +298,66 @@ def test_analyse_of_a_missing_or_garbled_file_fails(tmp_path):
     path.write_text("0 1 2\n3 4\n")
     with pytest.raises(MeasureError):
         dco.analyse(str(path), [(0, 0)], 2e-9, 3e-9)
+
+
+# SETTLED SWEEP
+
+def settling_waveform(path, settings, table, settle, window, slow=None, step=4e6, tau=1e-9):
+    slot = settle + window
+    time = np.arange(0.0, dco.START + slot * len(settings), dco.MAX_STEP)
+    index = np.clip(((time - dco.START) // slot).astype(int), 0, len(settings) - 1)
+    frequency = np.array([table[setting] for setting in settings])[index]
+    if slow is not None:
+        change = dco.START + settings.index(slow) * slot
+        inside = (time >= change) & (index == settings.index(slow))
+        frequency[inside] += step * np.exp(-(time[inside] - change) / tau)
+    tank = 0.7 * np.sin(2 * np.pi * np.cumsum(frequency) * dco.MAX_STEP)
+    ones = np.ones_like(time)
+    np.savetxt(path, np.column_stack([time, tank, time, 5e-3 * ones, time, 3e-3 * ones, time, 0.3 * ones]))
+
+
+def test_small_steps_hold_every_bench_setting_once():
+    settings = dco_settling.small_steps()
+    assert sorted(settings) == sorted(dco.bench_settings())
+    for before, after in zip(settings, settings[1:]):
+        if before[0] == after[0]:
+            assert abs(after[1] - before[1]) <= 64
+        elif after != (8, 0):
+            assert abs(after[0] - before[0]) == 1 and after[1] == before[1]
+
+
+def test_settled_sweep_reads_final_frequency_and_wait(tmp_path):
+    settings = dco_settling.small_steps()
+    table = linear_table(fine_range=93e6)
+    path = tmp_path / "long.txt"
+    settling_waveform(path, settings, table, 6e-9, 1.5e-9, slow=(9, 0))
+    final, drift, waits, lsb = dco_settling.settled(str(path), settings, 6e-9, 1.5e-9)
+    assert lsb == pytest.approx(93e6 / 255, rel=1e-3)
+    for setting in settings:
+        assert final[setting] == pytest.approx(table[setting], abs=0.02 * lsb)
+    assert drift[(9, 0)] > 0.01 * lsb
+    assert abs(drift[(10, 0)]) < 0.01 * lsb
+    assert waits[(9, 0)] == pytest.approx(expected_wait(4e6, 1e-9, 1e-9, 0.1 * lsb), abs=0.35e-9)
+    assert waits[(10, 0)] < 0.35e-9
+
+
+def test_settled_sweep_shows_a_slow_setting_in_its_drift(tmp_path):
+    settings = dco_settling.small_steps()
+    path = tmp_path / "long.txt"
+    settling_waveform(path, settings, linear_table(fine_range=93e6), 6e-9, 1.5e-9, slow=(9, 0), tau=4e-9)
+    _, drift, _, lsb = dco_settling.settled(str(path), settings, 6e-9, 1.5e-9)
+    assert drift[(9, 0)] == pytest.approx(4e6 * (np.exp(-5.25 / 4) - np.exp(-6.75 / 4)), rel=0.2)
+    assert drift[(9, 0)] > dco_settling.TOLERANCE_LSB * lsb
+
+
+def test_settled_sweep_of_a_missing_or_short_file_fails(tmp_path):
+    settings = dco_settling.small_steps()
+    with pytest.raises(MeasureError):
+        dco_settling.settled(str(tmp_path / "none.txt"), settings)
+    path = tmp_path / "short.txt"
+    settling_waveform(path, settings[:20], linear_table(fine_range=93e6), 6e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        dco_settling.settled(str(path), settings, 6e-9, 1.5e-9)
 
 
 # NGSPICE

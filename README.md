@@ -153,7 +153,7 @@ The front end draws more than the receiver's 5 mW budget at fast, because the 25
 | obuf | obuf, slow corner at -40 °C with 0.6 Vpp (row duty_cold_swing) | duty (%) | | 47.15 | |
 | obuf | obuf | power with the clock entry (mW) | 3.57 | 3.10 | 4.28 |
 
-The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down.
+The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down. doc/dco.md describes the dco bench, how far its frequencies are from settled and where its run time goes.
 
 ### Logic flow (OpenROAD, routed and extracted)
 
