@@ -24,7 +24,7 @@ The serializer clock entry is the kit cell sky130_fd_sc_hd__clkinv_16, whose net
 
 ## Settling after a code step
 
-The tank's frequency follows its amplitude after a code change, and the amplitude settles with the tank's Q. benches/dco_settling.py reruns the bench's settings on a run's own circuit with 7.5 ns waits and 1.5 ns windows, ordered in small steps (one band at a fixed fine code, or 64 fine codes, but for one step from band 7 fine 192 to band 8 fine 0), and takes the last window as the settled frequency (`python3 benches/dco_settling.py RUN OUT`, where RUN is a dco bench run folder of signoff sim). Its deck ran in ngspice with signoff's settings at tt, slow and fast, on the netlists that signoff sim wrote for the dco bench at commit e603e8b.
+The tank's frequency follows its amplitude after a code change, and the amplitude settles with the tank's Q. benches/dco_settling.py reruns the bench's settings on a run's own circuit with 7.5 ns waits and 1.5 ns windows, ordered in small steps (one band at a fixed fine code, or 64 fine codes, but for one step from band 7 fine 192 to band 8 fine 0), and takes the last window as the settled frequency (`python3 benches/dco_settling.py RUN OUT`, where RUN is a dco bench run folder of signoff sim). Its deck ran in ngspice with signoff's settings at tt, slow and fast, on the netlists that signoff sim wrote for the dco bench at commit e603e8b. The script itself then ran on the after runs of the comparison below at tt and slow (15.8 and 14.5 CPU-minutes) and gave the same largest errors, 0.93 and 3.49 LSB.
 
 - Between 1.5 and 4.5 ns after a step, the frequency error decays with a time constant of 1.48 ns at tt, 1.83 ns at slow and 1.19 ns at fast (median over the steps).
 - A band change that switches MIM units off settles more slowly, as the plates of those units recover through their 0.42/1 µm hold-down devices (failure note "DCO frequency crept for 10 ns after a band change"). The step from band 8 to band 7 at fine 255, which turns band bit 3 off and bits 0 to 2 on, is still 1.9 LSB (tt), 5.6 LSB (slow) and 0.65 LSB (fast) from its settled frequency in a 2 ns window after 3.5 ns.
@@ -54,7 +54,7 @@ Every shorter wait or window in the table moves the worst steps by well over 0.1
 
 ## Comparison
 
-Before is the bench at commit e603e8b and after is this bench with the merged entry, each run with `signoff sim signoff/rioma.toml dco --corner CORNER` on the schematic. Both forms of a corner ran at the same time on the same machine, so that they shared its load. The CPU time is that of the whole command, ngspice included.
+Before is the bench at commit e603e8b and after is the bench with the merged entry (benches/dco.py of commit 3ad9e23), each run with `signoff sim signoff/rioma.toml dco --corner CORNER` on the schematic. Both forms of a corner ran at the same time on the same machine, so that they shared its load. The CPU time is that of the whole command, ngspice included.
 
 | Corner | Before (CPU-minutes) | After (CPU-minutes) | Largest frequency difference (LSB) | Printed figures |
 |---|---|---|---|---|
