@@ -37,9 +37,22 @@ export FASTROUTE_TCL = $(RIOMA_ROOT)/flow/fastroute.tcl
 # stock repair after detailed routing is replaced by one whose second pass runs pin access.
 export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
 export POST_GLOBAL_ROUTE_TCL = $(RIOMA_ROOT)/flow/global_route_post.tcl
+# The stock repair after global routing is skipped, because it also places jumpers, which left
+# more nets for the repair after detailed routing than diodes alone.
+export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL = $(RIOMA_ROOT)/flow/detail_route_post.tcl
 
 # FLOORPLAN AND PLACEMENT
+# A free site on either side of every cell gives the router room to reach the pins on li1. Pin
+# access then works on single cells instead of abutting groups, and detailed routing starts with
+# fewer shorts on met1.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# CLOCK TREE
+# The tree is built of the smaller clock buffers, because the clkbuf_16 that CTS picks by itself
+# drew half of the clock tree's power in the simulated activity.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8

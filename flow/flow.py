@@ -15,6 +15,9 @@ SLACKS = ("setup_slack_ns", "hold_slack_ns")
 STAGE_FOLDERS = ("logs", "objects", "reports", "results")
 RUN = Path("sky130hd") / "rioma_ctrl" / "base"
 THREADS = "3"
+# Idle OpenMP threads sleep at once instead of spinning. On a loaded machine a spinning thread
+# burns CPU time while the thread that it waits for is descheduled.
+WAIT_POLICY = "PASSIVE"
 
 # Stages by the prefix of the flow's log names
 STAGES = (
@@ -26,6 +29,10 @@ STAGES = (
     ("detailed routing", ("5_2_",)),
     ("fill and final report", ("5_3_", "6_")),
 )
+ACTIVITY_SCOPE = "activity_tb/controller"
+ACTIVITY_TIMES = ("enable_fs", "lock_fs", "end_fs")
+# Power windows of the activity run, by the times that open and close them
+WINDOWS = {"run": ("enable_fs", "end_fs"), "track": ("lock_fs", "end_fs")}
 ELAPSED = re.compile(r"Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+) ")
 POWER_COLUMNS = ["Group", "Internal", "Switching", "Leakage", "Total"]
 
@@ -156,6 +163,62 @@ def logic_power_mw(text):
     return total * 1e3
 
 
+def power_groups(text):
+    """Total power (mW) of each group of the one report_power table in a report."""
+    logic_power_mw(text)
+    lines = text.splitlines()
+    start = next(number for number, line in enumerate(lines) if line.split()[:1] == ["Group"])
+    groups = {}
+    for line in lines[start + 3:]:
+        words = line.split()
+        if words[:1] == ["Total"]:
+            break
+        if not words or set(line.strip()) == {"-"}:
+            continue
+        try:
+            groups[words[0]] = float(words[4]) * 1e3
+        except (IndexError, ValueError):
+            raise ReportError(f"unparsed power group: {line.strip()}") from None
+    return groups
+
+
+def annotated_pins(text):
+    """Pins that took their activity from the VCD, from report_activity_annotation -report_unannotated.
+
+    The simulated netlist has no antenna diodes, so their pins alone may go without. A diode draws
+    no power of its own, and the switching of its net is the driver's.
+    """
+    counts = {}
+    unannotated = []
+    listing = False
+    for line in text.splitlines():
+        words = line.split()
+        if words == ["Unannotated", "pins:"]:
+            listing = True
+            continue
+        if listing and len(words) == 1 and "/" in words[0]:
+            unannotated.append(words[0])
+            continue
+        listing = False
+        if len(words) == 2 and words[0] in ("vcd", "unannotated"):
+            if not words[1].isdigit():
+                raise ReportError(f"unparsed annotation line: {line.strip()}")
+            if words[0] in counts:
+                raise ReportError(f"the annotation report holds {words[0]} twice")
+            counts[words[0]] = int(words[1])
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise ReportError("the power report holds no activity annotation")
+    if counts["vcd"] == 0:
+        raise ReportError("no pin took its activity from the VCD")
+    if len(unannotated) != counts["unannotated"]:
+        raise ReportError(f"the annotation report lists {len(unannotated)} unannotated pins, "
+                          f"not {counts['unannotated']}")
+    others = [pin for pin in unannotated if not pin.endswith("/DIODE")]
+    if others:
+        raise ReportError(f"{len(others)} pins have no activity from the VCD, {others[0]} first")
+    return counts["vcd"]
+
+
 def typical_cells(text):
     """Mapped cells at the typical view, without fill, taps, decaps and diodes."""
     counts = [line.split() for line in text.splitlines() if line.split()[:1] == ["cells"]]
@@ -166,19 +229,186 @@ def typical_cells(text):
     return int(counts[0][1])
 
 
-def figures(route_log, timing_report, typical_report):
-    """The bench's figures from the route log and the two reports, and the slacks of each corner."""
+def figures(route_log, timing_report, typical_report, power_reports):
+    """The bench's figures from the route log and the reports, and the slacks of each corner.
+
+    power_reports holds the report of each power window with simulated activity, and the row's
+    figure is the larger of them. The vectorless estimate of the typical report goes beside it.
+    """
     violations = route_violations(route_log)
     slacks = corner_slacks(timing_report)
     worst = worst_slacks(slacks)
+    windows = {}
+    for window in WINDOWS:
+        annotated_pins(power_reports[window])
+        windows[window] = logic_power_mw(power_reports[window])
     return {
         "route_violations": violations,
         "antenna_nets": antenna_nets(route_log),
         "setup_slack_ns": worst["setup_slack_ns"][0],
         "hold_slack_ns": worst["hold_slack_ns"][0],
-        "logic_power_mw": logic_power_mw(typical_report),
+        "logic_power_mw": max(windows.values()),
+        "logic_power_track_mw": windows["track"],
+        "logic_power_run_mw": windows["run"],
+        "logic_power_vectorless_mw": logic_power_mw(typical_report),
         "cells": typical_cells(typical_report),
     }, slacks
+
+
+# ACTIVITY
+
+def activity_times(text):
+    """Enable, lock and end times (fs) that the activity run prints."""
+    times = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ACTIVITY_TIMES:
+            continue
+        if len(words) != 2 or not words[1].isdigit():
+            raise ReportError(f"unparsed activity time: {line.strip()}")
+        if words[0] in times:
+            raise ReportError(f"the activity run prints {words[0]} twice")
+        times[words[0]] = int(words[1])
+    for name in ACTIVITY_TIMES:
+        if name not in times:
+            raise ReportError(f"the activity run prints no {name}")
+    if not times["enable_fs"] < times["lock_fs"] < times["end_fs"]:
+        raise ReportError("the activity run's times are out of order")
+    return times
+
+
+def vcd_time(line, number, time):
+    """Time of a VCD timestamp line, which must not run back from time."""
+    word = line.strip()
+    if not word[1:].isdigit():
+        raise ReportError(f"VCD line {number} unparsed: {word}")
+    now = int(word[1:])
+    if time is not None and now < time:
+        raise ReportError(f"VCD line {number}: time runs back")
+    return now
+
+
+def vcd_command(line, number):
+    """Checks a VCD line that starts with $, which may only end or open a block of values."""
+    word = line.strip()
+    comment = word.startswith("$comment") and word.endswith("$end")
+    if word not in ("$dumpvars", "$dumpall", "$end") and not comment:
+        raise ReportError(f"VCD line {number} unparsed: {word}")
+
+
+def vcd_window(lines, start, end):
+    """Lines of a VCD from start to end (in its time unit), opening with every value at start.
+
+    Values ahead of the window are read to know the state at its start. Inside the window only the
+    times and commands are checked, and OpenSTA's reader parses the rest.
+    """
+    if not 0 <= start < end:
+        raise ReportError(f"empty VCD window {start} to {end}")
+    numbered = enumerate(lines, 1)
+    for number, line in numbered:
+        yield line
+        if "$enddefinitions" in line:
+            break
+    else:
+        raise ReportError("the VCD has no end of definitions")
+
+    # STATE AT THE START
+    values = {}
+    time = None
+    for number, line in numbered:
+        first = line[:1]
+        if first == "#":
+            now = vcd_time(line, number, time)
+            if now > start:
+                break
+            time = now
+        elif first == "$":
+            vcd_command(line, number)
+        elif first in ("b", "B", "r", "R"):
+            fields = line.split()
+            if len(fields) != 2:
+                raise ReportError(f"VCD line {number} unparsed: {line.strip()}")
+            if time is None:
+                raise ReportError(f"VCD line {number}: a value before the first time")
+            values[fields[1]] = line.strip()
+        elif first and first in "01xXzZ" and len(line.strip()) > 1:
+            if time is None:
+                raise ReportError(f"VCD line {number}: a value before the first time")
+            values[line[1:].strip()] = line.strip()
+        elif line.strip():
+            raise ReportError(f"VCD line {number} unparsed: {line.strip()}")
+    else:
+        raise ReportError("the VCD ends before the window closes")
+    if time is None:
+        raise ReportError("the VCD begins after the window opens")
+    yield f"#{start}\n$dumpvars\n"
+    yield from (value + "\n" for value in values.values())
+    yield "$end\n"
+
+    # CHANGES IN THE WINDOW
+    time = now
+    if now > end:
+        yield f"#{end}\n"
+        return
+    yield line
+    for number, line in numbered:
+        first = line[:1]
+        if first == "#":
+            now = vcd_time(line, number, time)
+            if now > end:
+                break
+            time = now
+        elif first == "$":
+            vcd_command(line, number)
+        yield line
+    else:
+        if time < end:
+            raise ReportError("the VCD ends before the window closes")
+    if time != end:
+        yield f"#{end}\n"
+
+
+def cell_models():
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+
+
+def run_activity(work):
+    """Simulates the routed netlist around the plant and cuts its VCD into the power windows."""
+    folder = work / "activity"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    netlist = work / "results" / RUN / "6_final.v"
+    package = ROOT / "rtl" / "rioma_pkg.sv"
+    sources = cell_models() + [netlist, package, ROOT / "model" / "rioma_plant.sv",
+                               ROOT / "flow" / "activity_tb.sv"]
+    for path in sources:
+        if not path.is_file():
+            raise ReportError(f"missing simulation source {path}")
+
+    # Flip-flops switch 1 ns after their clock and gates at once, so that the clock tree's
+    # zero-delay buffers cannot race the data.
+    binary = folder / "activity.vvp"
+    compile_command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
+                       "-o", str(binary), "-s", "activity_tb"] + [str(path) for path in sources]
+    dump = folder / "activity.vcd"
+    run_command = ["vvp", "-n", str(binary), f"+cases={ROOT / 'tests' / 'cases'}", f"+dump={dump}"]
+    with open(folder / "activity.log", "w") as log:
+        for command in (compile_command, run_command):
+            result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    text=True)
+            log.write(result.stdout)
+            if result.returncode != 0 or "FATAL" in result.stdout:
+                raise ReportError(f"the activity run failed (exit {result.returncode}), "
+                                  f"see {folder / 'activity.log'}")
+    times = activity_times(result.stdout)
+
+    paths = {}
+    for window, (opening, closing) in WINDOWS.items():
+        paths[window] = folder / f"{window}.vcd"
+        with open(dump) as source, open(paths[window], "w") as target:
+            target.writelines(vcd_window(source, times[opening], times[closing]))
+    return times, paths
 
 
 # STAGE TIMES
@@ -251,7 +481,8 @@ def run_flow(work):
     for name in STAGE_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
     flow_home = Path(os.environ["FLOW_HOME"])
-    environment = dict(os.environ, RIOMA_ROOT=str(ROOT), TMPDIR="/tmp", NUM_CORES=THREADS)
+    environment = dict(os.environ, RIOMA_ROOT=str(ROOT), TMPDIR="/tmp", NUM_CORES=THREADS,
+                       OMP_WAIT_POLICY=WAIT_POLICY)
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", "finish"]
     with open(work / "flow.log", "w") as log:
@@ -261,20 +492,27 @@ def run_flow(work):
         raise ReportError(f"the flow failed (exit {result.returncode}), see {work / 'flow.log'}")
 
 
-def run_report(work):
+def run_report(work, activity):
     results = work / "results" / RUN
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             raise ReportError(f"the flow left no {name}")
     reports = work / "reports" / RUN
     environment = dict(os.environ,
+                       OMP_WAIT_POLICY=WAIT_POLICY,
                        RESULTS=str(results),
                        LIBERTY=str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"),
                        SDC=str(ROOT / "flow" / "rioma_ctrl.sdc"),
                        TIMING_REPORT=str(reports / "flow_timing.rpt"),
                        PATH_REPORT=str(reports / "flow_paths.rpt"),
-                       TYPICAL_REPORT=str(reports / "flow_typical.rpt"))
-    for name in ("flow_timing.rpt", "flow_paths.rpt", "flow_typical.rpt"):
+                       TYPICAL_REPORT=str(reports / "flow_typical.rpt"),
+                       ACTIVITY_SCOPE=ACTIVITY_SCOPE,
+                       RUN_VCD=str(activity["run"]),
+                       TRACK_VCD=str(activity["track"]),
+                       RUN_REPORT=str(reports / "flow_power_run.rpt"),
+                       TRACK_REPORT=str(reports / "flow_power_track.rpt"))
+    for name in ("flow_timing.rpt", "flow_paths.rpt", "flow_typical.rpt", "flow_power_run.rpt",
+                 "flow_power_track.rpt"):
         (reports / name).unlink(missing_ok=True)
     command = ["openroad", "-no_init", "-no_splash", "-threads", THREADS, "-exit",
                str(ROOT / "flow" / "report.tcl")]
@@ -303,17 +541,23 @@ def main():
     start = time.monotonic()
     try:
         run_flow(work)
+        activity_start = (child_cpu_seconds(), time.monotonic())
+        activity, vcds = run_activity(work)
+        activity_time = (child_cpu_seconds() - activity_start[0], time.monotonic() - activity_start[1])
         report_start = (child_cpu_seconds(), time.monotonic())
-        reports = run_report(work)
+        reports = run_report(work, vcds)
         report_time = (child_cpu_seconds() - report_start[0], time.monotonic() - report_start[1])
         route_log = read_text(work / "logs" / RUN / "5_2_route.log")
+        power_reports = {window: read_text(reports / f"flow_power_{window}.rpt") for window in WINDOWS}
         values, slacks = figures(route_log, read_text(reports / "flow_timing.rpt"),
-                                 read_text(reports / "flow_typical.rpt"))
+                                 read_text(reports / "flow_typical.rpt"), power_reports)
+        groups = {window: power_groups(text) for window, text in power_reports.items()}
         iterations = route_iterations(route_log)
         times = stage_times(read_logs(work / "logs" / RUN))
     except (ReportError, OSError, KeyError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
+    times["activity run"] = activity_time
     times["report session"] = report_time
     cpu_minutes = child_cpu_seconds() / 60
     wall_minutes = (time.monotonic() - start) / 60
@@ -326,11 +570,19 @@ def main():
     for corner in CORNERS:
         print(f"flow bench: {corner} setup {slacks[corner]['setup_slack_ns']:.4f} ns, "
               f"hold {slacks[corner]['hold_slack_ns']:.4f} ns", file=sys.stderr)
+    period_fs = 10_000_000
+    print(f"flow bench: activity run, lock {(activity['lock_fs'] - activity['enable_fs']) // period_fs} cycles "
+          f"after enable, end {(activity['end_fs'] - activity['lock_fs']) // period_fs} cycles after lock",
+          file=sys.stderr)
+    for window, power in groups.items():
+        parts = ", ".join(f"{group} {value:.3f}" for group, value in power.items() if value > 0)
+        print(f"flow bench: {window} window power by group (mW): {parts}", file=sys.stderr)
     print(f"flow bench: {cpu_minutes:.2f} CPU-minutes, {wall_minutes:.2f} minutes of wall time", file=sys.stderr)
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
-    print(f"logic_power_mw = {values['logic_power_mw']:.3f}")
+    for name in ("logic_power_mw", "logic_power_track_mw", "logic_power_run_mw", "logic_power_vectorless_mw"):
+        print(f"{name} = {values[name]:.3f}")
     print(f"cells = {values['cells']}")
     print(f"antenna_nets = {values['antenna_nets']}")
     return 0

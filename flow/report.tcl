@@ -66,3 +66,12 @@ puts $report [format "core_area_um2 %.1f" \
   [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]
 close $report
 report_power -scene typical >> $env(TYPICAL_REPORT)
+
+# SIMULATED ACTIVITY
+# Each window's VCD replaces the activity of every pin that it names, which is every pin but the
+# antenna diodes'.
+foreach {vcd report} [list $env(RUN_VCD) $env(RUN_REPORT) $env(TRACK_VCD) $env(TRACK_REPORT)] {
+  read_vcd -scope $env(ACTIVITY_SCOPE) $vcd
+  report_activity_annotation -report_unannotated > $report
+  report_power -scene typical >> $report
+}

@@ -170,6 +170,100 @@ def test_missing_or_garbled_cell_count_fails():
         flow.typical_cells(case("flow_typical.rpt").replace("cells 3120", "cells 3,120"))
 
 
+def test_power_groups_in_milliwatts():
+    groups = flow.power_groups(case("flow_typical.rpt"))
+    assert groups == {"Sequential": pytest.approx(2.01), "Combinational": pytest.approx(1.29),
+                      "Clock": pytest.approx(0.90), "Macro": 0.0, "Pad": 0.0}
+
+
+def test_garbled_power_group_fails():
+    text = case("flow_typical.rpt").replace("2.00e-10   9.00e-04", "2.00e-10   9.OOe-04")
+    with pytest.raises(flow.ReportError, match="unparsed power group"):
+        flow.power_groups(text)
+
+
+# ACTIVITY
+
+def test_annotated_pins_are_read():
+    assert flow.annotated_pins(case("flow_power_run.rpt")) == 16210
+
+
+def test_unannotated_pins_other_than_diodes_fail():
+    text = case("flow_power_run.rpt").replace("ANTENNA_2/DIODE", "_1234_/A")
+    with pytest.raises(flow.ReportError, match="1 pins have no activity from the VCD, _1234_/A first"):
+        flow.annotated_pins(text)
+
+
+def test_unannotated_count_that_is_not_the_list_fails():
+    text = case("flow_power_run.rpt").replace("unannotated     2", "unannotated     3")
+    with pytest.raises(flow.ReportError, match="lists 2 unannotated pins, not 3"):
+        flow.annotated_pins(text)
+
+
+def test_missing_or_garbled_annotation_fails():
+    with pytest.raises(flow.ReportError, match="no activity annotation"):
+        flow.annotated_pins(case("flow_typical.rpt"))
+    with pytest.raises(flow.ReportError, match="unparsed annotation line"):
+        flow.annotated_pins(case("flow_power_run.rpt").replace("16210", "16,210"))
+    with pytest.raises(flow.ReportError, match="no pin took"):
+        flow.annotated_pins(case("flow_power_run.rpt").replace("16210", "0"))
+
+
+def test_activity_times_are_read():
+    times = flow.activity_times(case("flow_activity.log"))
+    assert times == {"enable_fs": 165000000, "lock_fs": 12770000000, "end_fs": 32770000000}
+
+
+def test_activity_run_without_lock_or_with_a_garbled_time_fails():
+    text = case("flow_activity.log")
+    with pytest.raises(flow.ReportError, match="no lock_fs"):
+        flow.activity_times(text.replace("lock_fs 12770000000\n", ""))
+    with pytest.raises(flow.ReportError, match="unparsed activity time"):
+        flow.activity_times(text.replace("lock_fs 12770000000", "lock_fs 1.277e10"))
+    with pytest.raises(flow.ReportError, match="twice"):
+        flow.activity_times(text + "end_fs 32780000000\n")
+    with pytest.raises(flow.ReportError, match="out of order"):
+        flow.activity_times(text.replace("lock_fs 12770000000", "lock_fs 40000000000"))
+
+
+def window(start, end, text=None):
+    lines = (text or case("flow_activity.vcd")).splitlines(keepends=True)
+    return "".join(flow.vcd_window(lines, start, end))
+
+
+def test_vcd_window_opens_with_the_values_at_its_start():
+    text = window(200, 300)
+    body = text[text.index("$enddefinitions"):].splitlines()[1:]
+    assert body == ["#200", "$dumpvars", "0!", 'b01 "', "$end", "#250", "1!", "#300", "0!", 'b10 "']
+    assert text.startswith("$date today $end\n$timescale 1fs $end\n")
+
+
+def test_vcd_window_between_times_closes_at_its_end():
+    body = window(120, 260).split("$enddefinitions $end\n")[1].splitlines()
+    assert body == ["#120", "$dumpvars", "0!", 'b00 "', "$end", "#150", "1!", "#200", "0!", 'b01 "', "#250",
+                    "1!", "#260"]
+
+
+def test_vcd_window_outside_the_dump_fails():
+    with pytest.raises(flow.ReportError, match="ends before the window closes"):
+        window(300, 500)
+    with pytest.raises(flow.ReportError, match="begins after the window opens"):
+        window(50, 300)
+    with pytest.raises(flow.ReportError, match="empty VCD window"):
+        window(300, 300)
+
+
+def test_garbled_vcd_fails():
+    with pytest.raises(flow.ReportError, match="unparsed: #2x0"):
+        window(100, 400, case("flow_activity.vcd").replace("#200", "#2x0"))
+    with pytest.raises(flow.ReportError, match="unparsed: \\$dumpoff"):
+        window(100, 400, case("flow_activity.vcd").replace("#250\n", "#250\n$dumpoff\n"))
+    with pytest.raises(flow.ReportError, match="time runs back"):
+        window(100, 400, case("flow_activity.vcd").replace("#300", "#180"))
+    with pytest.raises(flow.ReportError, match="no end of definitions"):
+        window(100, 400, case("flow_activity.vcd").replace("$enddefinitions", "$definitions"))
+
+
 # STAGE TIMES
 
 def timed_log(wall, user, system):
@@ -216,11 +310,32 @@ def test_missing_log_folder_fails(tmp_path):
 
 # BENCH FIGURES
 
+POWER_REPORTS = {"run": case("flow_power_run.rpt"), "track": case("flow_power_track.rpt")}
+
+
 def test_figures_take_the_worst_of_both_corners():
     values, _ = flow.figures(case("flow_route_left.log"), case("flow_timing_fast_worse.rpt"),
-                             case("flow_typical.rpt"))
+                             case("flow_typical.rpt"), POWER_REPORTS)
     assert values == {"route_violations": 3, "antenna_nets": 2, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05,
-                      "logic_power_mw": pytest.approx(4.20), "cells": 3120}
+                      "logic_power_mw": pytest.approx(4.60), "logic_power_track_mw": pytest.approx(4.40),
+                      "logic_power_run_mw": pytest.approx(4.60), "logic_power_vectorless_mw": pytest.approx(4.20),
+                      "cells": 3120}
+
+
+def test_power_figure_is_the_larger_window_in_either_order():
+    swapped = {"run": POWER_REPORTS["track"], "track": POWER_REPORTS["run"]}
+    values, _ = flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"),
+                             case("flow_typical.rpt"), swapped)
+    assert values["logic_power_mw"] == pytest.approx(4.60)
+    assert values["logic_power_track_mw"] == pytest.approx(4.60)
+    assert values["logic_power_run_mw"] == pytest.approx(4.40)
+
+
+def test_power_window_without_annotation_fails():
+    reports = dict(POWER_REPORTS, track=case("flow_typical.rpt"))
+    with pytest.raises(flow.ReportError, match="no activity annotation"):
+        flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"), case("flow_typical.rpt"),
+                     reports)
 
 
 def test_missing_report_fails(tmp_path):

@@ -1,6 +1,6 @@
 # Logic flow
 
-rioma_ctrl goes through the kit's stock OpenROAD-flow-scripts on the sky130hd platform, from the SystemVerilog in rtl/ to a routed block. flow/flow.py runs the flow with flow/config.mk and flow/rioma_ctrl.sdc in a work folder of its own, never in the flow's installation. It then opens the routed database in one more OpenROAD session (flow/report.tcl) with the parasitics that the flow extracted, and writes the worst slack of each corner, the cell count, the area and the power at typical.
+rioma_ctrl goes through the kit's stock OpenROAD-flow-scripts on the sky130hd platform, from the SystemVerilog in rtl/ to a routed block. flow/flow.py runs the flow with flow/config.mk and flow/rioma_ctrl.sdc in a work folder of its own, never in the flow's installation. It then simulates the routed netlist around the plant for its switching activity, and opens the routed database in one more OpenROAD session (flow/report.tcl) with the parasitics that the flow extracted. That session writes the worst slack of each corner, the cell count, the area and the power at typical.
 
 ![Routed rioma_ctrl, metal layers only](plots/logic_layout.png)
 
@@ -22,17 +22,40 @@ The flow bench has no corners of signoff's, because the flow times its own slow 
 | route_violations | violations left after the last iteration of detailed routing (5_2_route.log) | route_violations |
 | setup_slack_ns | worst setup, recovery and other late checks over both corners, 5 % derate (flow_timing.rpt) | setup_slack |
 | hold_slack_ns | worst hold, removal and other early checks over both corners, 5 % derate (flow_timing.rpt) | hold_slack |
-| logic_power_mw | total of OpenSTA's power table at the typical view (flow_typical.rpt) | logic_power |
+| logic_power_mw | the larger of the two windows' power with simulated activity (below) | logic_power |
+| logic_power_track_mw | power in the tracking window, with its activity (flow_power_track.rpt) | |
+| logic_power_run_mw | power of the whole run, with its activity (flow_power_run.rpt) | |
+| logic_power_vectorless_mw | OpenSTA's vectorless estimate (flow_typical.rpt) | |
 | cells | standard cells at the typical view, without fill, taps, decaps and diodes (flow_typical.rpt) | |
 | antenna_nets | nets over an antenna ratio in the check that ends detailed routing (5_2_route.log) | |
 
-On stderr the bench also prints the CPU and wall time of each stage, the violations after each iteration of the detailed router and the setup and hold slack of each corner. The stage times come from the elapsed lines that the stock flow writes at the end of each step's log (GNU time), summed over the logs of a stage, and the report session is timed by flow.py itself. The total is the CPU time of every process that the bench started.
+On stderr the bench also prints the CPU and wall time of each stage, the violations after each iteration of the detailed router, the setup and hold slack of each corner, the cycle of lock in the activity run and the power of each window by group. The stage times come from the elapsed lines that the stock flow writes at the end of each step's log (GNU time), summed over the logs of a stage. The activity run and the report session are timed by flow.py itself. The total is the CPU time of every process that the bench started.
 
-The bench fails when the flow or the report session fails, when a report or a log is missing, when either corner or either slack is missing, when a corner has no timed path, when the power table, its total or the cell count is missing or does not parse, when the power total is not the sum of its columns, and when a stage has no time. The work folder keeps every log, the flow's own reports and three of ours under reports/sky130hd/rioma_ctrl/base: flow_timing.rpt, flow_paths.rpt (the worst path of each group at each corner) and flow_typical.rpt.
+The bench fails when the flow or the report session fails, when a report or a log is missing, when either corner or either slack is missing, when a corner has no timed path, when the power table, its total or the cell count is missing or does not parse, when the power total is not the sum of its columns, and when a stage has no time. It also fails when the activity run does not compile, stops with an error or prints no times, when its dump does not cover a window or holds a timestamp or command that does not parse, and when a pin other than an antenna diode's takes no activity from the dump. The work folder keeps every log, the flow's own reports and five of ours under reports/sky130hd/rioma_ctrl/base: flow_timing.rpt, flow_paths.rpt (the worst path of each group at each corner), flow_typical.rpt, flow_power_track.rpt and flow_power_run.rpt. The activity run keeps its log and dumps in activity/.
 
 ### Power
 
-The power is OpenSTA's vectorless estimate on the routed block at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics, and with ref and fb both at 100 MHz. early toggles in half the reference cycles (activity 0.5 against ref), the register port and both resets are held still, and every other node takes the activity that OpenSTA propagates through the cells from its inputs and registers. That propagation treats the wide adders' inputs as random, while in tracking only the low bits of the integrator move, so the figure is likely high. No simulation-based activity is used. The row logic_power holds it to 5 mW.
+The row logic_power is judged on activity from a simulation of the routed block. flow/activity_tb.sv runs the flow's netlist (6_final.v) in Icarus around the real-number plant (model/rioma_plant.sv) with the tt DCO table in tests/cases, the reference at 100 MHz, 0.4 ps of detector noise and seed 11. This is the logic bench's cold start at tt and 100 MHz, with the same register writes ahead of enable. The cells are the kit's functional models, with a 1 ns clock-to-output delay on every flip-flop and none on the gates, so that the zero-delay clock tree cannot race the data. Glitches are therefore not counted.
+
+The testbench dumps every net and cell pin of rioma_ctrl (scope activity_tb/controller, two levels deep) from enable to 2,000 cycles after lock. It stops with an error when lock has not risen 2,500 cycles after enable, when cal_fail rises before lock, or when lock falls in those 2,000 cycles. The netlist locks 1,261 cycles after enable (12.6 µs), within two cycles of the RTL in the same testbench. flow.py cuts two windows from the dump:
+
+| window | from | to | figure |
+|---|---|---|---|
+| whole run | enable | 2,000 cycles after lock | logic_power_run_mw |
+| tracking | lock | 2,000 cycles after lock | logic_power_track_mw |
+
+Each window opens with every value at its start, so no transition before it is counted. The report session reads each window with read_vcd and the scope above, and reports the power at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics and both clocks at 100 MHz. Every pin of the block takes its activity from the dump except the antenna diodes', which write_verilog leaves out of 6_final.v. A diode draws no power of its own, and its net's switching is counted at the driver. The row's figure is the larger of the two windows, and the row holds it to 5 mW.
+
+The vectorless estimate stays beside it as logic_power_vectorless_mw. There early toggles in half the reference cycles (activity 0.5 against ref), the register port and both resets are held still, and every other node takes the activity that OpenSTA propagates through the cells. That propagation treats the wide adders' inputs as random, while in tracking only the low bits of the integrator move. On the block of commit e603e8b, the same block as in the CI run of 2d57eac, the two estimates compare as follows (flow run of this branch with that commit's settings, routed logic):
+
+| group (mW) | vectorless | whole run | tracking |
+|---|---|---|---|
+| sequential | 3.08 | 2.28 | 2.29 |
+| combinational | 3.75 | 0.45 | 0.54 |
+| clock tree | 2.44 | 2.44 | 2.44 |
+| total | 9.27 | 5.17 | 5.27 |
+
+The propagated activity overstated the gates' power sevenfold. The clock tree and the flip-flops' clock pins, which switch every cycle in both estimates, are nine tenths of the simulated figure.
 
 ## Settings
 
@@ -70,39 +93,43 @@ fb clocks only the Gray-coded counter of its rises, and ref samples that count a
 | ABC_AREA | 1 | ABC's area script: the speed script missed setup at the slow view by 0.07 ns on the final lean logic, and the area script raises the power estimate by about a half (below) |
 | SYNTH_ARGS | not set | the stock script flattens by itself, and the former -noabc only skipped Yosys's generic ABC pass ahead of the Liberty mapping |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.6 | a sparser placement or a smaller core did not lower the router's violations |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site on either side of every cell, which shortens pin access and detailed routing (below) |
+| CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkbuf_8 | the clock tree of smaller buffers draws less power than the clkbuf_16 that CTS chooses by itself (below) |
 | TNS_END_PERCENT | 10 | setup repair works on the worst tenth of the failing endpoints, to bound its run time |
 | FASTROUTE_TCL | flow/fastroute.tcl | the platform's 0.2 on every layer, and 0.7 on met1 |
 | DETAILED_ROUTE_ARGS | -no_pin_access -verbose 1 -drc_report_iter_step 5 | detailed routing takes global routing's access points, so pin access runs once |
-| POST_GLOBAL_ROUTE_TCL | flow/global_route_post.tcl | a second antenna repair with a 50 % ratio margin |
+| SKIP_ANTENNA_REPAIR, POST_GLOBAL_ROUTE_TCL | 1, flow/global_route_post.tcl | the one antenna repair after global routing, with diodes alone and a 50 % ratio margin, in place of the stock repair |
 | SKIP_ANTENNA_REPAIR_POST_DRT, POST_DETAIL_ROUTE_TCL | 1, flow/detail_route_post.tcl | antenna repair after detailed routing whose second routing pass runs pin access |
-| NUM_CORES | 3 | set by flow/flow.py, which gives the report session three threads too |
+| NUM_CORES | 3 | set by flow/flow.py, which gives the report session three threads too, and OMP_WAIT_POLICY = PASSIVE with it (below) |
 
 SWAP_ARITH_OPERATORS is not set. The stock synthesis script then maps every wide adder through its own Kogge-Stone extra map, and with SWAP_ARITH_OPERATORS it keeps alternative adder architectures for OpenROAD's replace_arith_modules, which needs OPENROAD_HIERARCHICAL = 1. In that mode the adder map is skipped and ABC runs a fixed gate-level script, so ABC_AREA then has no effect.
 
-The detailed router's own pin access is skipped because it repeated global routing's for 5.3 to 6.8 CPU-minutes. A diode placed after detailed routing has no access point of global routing's and stops the second routing pass (DRT-0218, failure note "Pin access twice in the stock flow"). We therefore repair antennas a second time after global routing with a 50 % ratio margin, and replace the stock repair after detailed routing with flow/detail_route_post.tcl. It runs only while a net still breaks a rule, and its routing pass runs the full pin access again. In the final run it placed one diode and took 8.7 CPU-minutes.
+The detailed router's own pin access is skipped because it repeated global routing's (4.4 CPU-minutes on two threads before the padding). A diode placed after detailed routing has no access point of global routing's and stops the second routing pass (DRT-0218, failure note "Pin access twice in the stock flow"). We therefore repair antennas after global routing with a 50 % ratio margin, and replace the stock repair after detailed routing with flow/detail_route_post.tcl. It runs only while a net still breaks a rule, and its routing pass runs the full pin access again. The repair after global routing places diodes alone. With the stock repair and its jumpers the block left three nets for the repair after detailed routing, and with diodes alone one (runs clock buffers and diodes only below), though the repair cost about the same. With the padding every run has needed that repair, for one to three nets and about 4 CPU-minutes.
 
 ## Results
 
-From the flow bench of the CI run of commit 2d57eac on 2026-12-21 (the final lean logic, ABC's area script, a fresh run from synthesis on three threads). Figures are from the routed block with the parasitics that the flow extracted.
+From the flow bench of this branch's settings (run passive below) on the logic of commit e603e8b, which is the logic of the CI run of 2d57eac, a fresh run from synthesis on three threads. Figures are from the routed block with the parasitics that the flow extracted, and the power is from the simulated activity.
 
 | figure | slow view | fast view | limit |
 |---|---|---|---|
 | route violations (one routed block) | 0 | 0 | 0 |
 | nets over an antenna ratio | 0 | | |
-| worst setup slack, 5 % derate (ns) | +0.309 | +3.283 | at least 0 |
-| worst hold slack, 5 % derate (ns) | +0.188 | +0.099 | at least 0 |
-| power at the typical view (mW) | 9.27 | | at most 5 |
+| worst setup slack, 5 % derate (ns) | +0.433 | +3.320 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.226 | +0.099 | at least 0 |
+| power at the typical view, tracking window (mW) | 4.99 | | at most 5 |
 
 | figure at the typical view | value |
 |---|---|
-| standard cells, without fill, taps, decaps and diodes | 4,585 |
-| cell area | 34,541 µm² |
+| standard cells, without fill, taps, decaps and diodes | 4,698 |
+| cell area | 34,651 µm² |
 | core area at 40 % utilization | 76,455 µm² |
-| power by group (mW) | sequential 3.08, combinational 3.75, clock tree 2.44 |
+| power of the whole run | 4.89 mW |
+| power by group, tracking window (mW) | sequential 2.29, combinational 0.56, clock tree 2.14 |
+| vectorless estimate | 9.17 mW |
 
-The same logic with ABC's speed script (CI run of commit aa7521f) missed setup at the slow view by 0.0715 ns, on the half-period path from the falling-edge sample of early through the sequencer's flip and next-state logic to sequencer.state[3], while its power estimate was 6.05 mW. Setup is a row of the specification and the power a row of the project, so the area script stays. The power misses its 5 mW row and stands on the pending list. The flip-flops and the clock tree make up 5.5 mW of it, more than the row alone.
+The power meets its row by 0.01 mW, so a small change to the flow or the logic can move it either way. The flip-flops and the clock tree are 4.4 mW of it, because every flip-flop is clocked in every cycle. In the tracking window 429 of the 538 flip-flops change state at most once (194 of them in the sequencer and 149 in the register block), and the stock flow inserts no clock gating.
 
-The bench took 30.3 CPU-minutes and 17.9 minutes of wall time in that CI run: 7.9 in global routing and 17.4 in detailed routing, whose violations fell 1,448, 579, 460, 89 and 0 over five iterations, with no antenna repair after it.
+The settings of the CI run of 2d57eac (no padding, CTS's own clock buffers) give 5.27 mW on the same logic with the simulated activity, against 9.27 mW vectorless (Power above). ABC's speed script missed setup at the slow view by 0.0715 ns on this logic (CI run of commit aa7521f), on the half-period path from the falling-edge sample of early through the sequencer's flip and next-state logic to sequencer.state[3], so the area script stays.
 
 ## Variables compared
 
@@ -162,22 +189,51 @@ Raising the met1 adjustment from 0.5 to 0.7 lowered the first count by a quarter
 
 On this logic the area script saved 5.6 CPU-minutes against the speed script and nearly doubled the setup margin, at 2.6 mW more in the power estimate. The speed script was first chosen for the power, but on the final lean logic it missed setup at the slow view (Results), so the area script is in flow/config.mk.
 
+### Run time of the final lean logic
+
+Every run is on the logic of commit e603e8b, from synthesis, with the settings of that commit's flow/config.mk and the row's changes on top of the run before it. The rows base, padding, smaller set and two threads are runs of the stock Makefile, the others runs of the flow bench (whose CPU and wall time include the activity run and the report session, about 0.5 CPU-minutes), and all of them shared the machine with other work (a load of seven to ten on eight cores). Power is from the simulated activity of the tracking window and of the whole run, with the vectorless estimate beside it. The first count is the violations after the router's first iteration, and the counts after "and" are those of the routing pass of the antenna repair after detailed routing.
+
+| run | settings | threads | pin access CPU (min), unique instances | first count, iterations | detailed routing CPU (min), of it antenna repair | flow CPU, wall (min) | setup slow, fast (ns) | hold slow, fast (ns) | cells | power tracking, run, vectorless (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| base | config.mk of commit e603e8b | 2 | 4.43, 150 | 1,448, 5 | 16.55, none | 26.60, 17.21 | +0.309, +3.283 | +0.188, +0.099 | 4,585 | 5.27, 5.17, 9.27 |
+| padding | one free site on either side of every cell | 2 | 2.00, 150 | 1,109, 5 and 2 | 15.79, 4.5 | 23.63, 14.29 | +0.534, +3.344 | +0.195, +0.100 | 4,633 | 5.37, 5.27, 9.54 |
+| smaller set | padding, and 45 more patterns of cell types on the DONT_USE list | 2 | 1.83, 127 | 1,062, 4 and 4 | 16.37, 4.4 | 23.44, 15.82 | +0.398, +3.362 | +0.252, +0.105 | 4,689 | 5.39, 5.29, 9.69 |
+| clock buffers | padding, CTS_BUF_LIST of clkbuf_4 and clkbuf_8 | 3 | 1.88, 150 | 928, 5 and 4 | 15.48, 4.1 | 26.33, 15.69 | +0.450, +3.318 | +0.218, +0.099 | 4,698 | 4.99, 4.89, 9.17 |
+| two threads | clock buffers on two threads | 2 | 1.45, 150 | 928, 5 and 4 | 15.31, 4.4 | 22.08, 13.10 | the same netlist | | 4,698 | |
+| diodes only | the stock repair after global routing skipped (SKIP_ANTENNA_REPAIR = 1), ours with diodes alone | 3 | 1.93, 150 | 916, 4 and 2 | 16.25, 4.3 | 25.12, 13.86 | +0.433, +3.320 | +0.226, +0.099 | 4,698 | 4.99, 4.89, 9.17 |
+| passive | diodes only, with OMP_WAIT_POLICY = PASSIVE | 3 | 1.93, 150 | 916, 4 and 2 | 15.94, 4.3 | 24.42, 14.79 | +0.433, +3.320 | +0.226, +0.099 | 4,698 | 4.99, 4.89, 9.17 |
+
+The padding halved pin access, most likely because its patterns are then chosen for each cell alone instead of over rows of abutting cells (4,614 groups against 2,735). It also cut the first count by a quarter and the later iterations by more, so the main routing pass fell from 16.1 to 10.9 CPU-minutes. Every padded run, however, left one to three nets over an antenna ratio after detailed routing, and the repair that followed cost about 4 CPU-minutes (a second full pin access of about 2 and a routing pass that walks the block two to four times). The run without padding needed no repair.
+
+The smaller set of cell families (a2111, o2111, a311, o311, a41, o41, a32, o32, the a2bb2 and o2bb2 types, every type with an inverted input, maj3, mux2, mux4, xor3, xnor3, and the non-inverting and-or and or-and types) brought 53 cell types out of synthesis against 75 and 127 unique instances against 150, for 0.17 CPU-minutes less in pin access. It added 56 cells and took 0.14 ns of setup margin, so it is not used.
+
+The clock tree that CTS builds by itself is of 66 buffers, nearly all clkbuf_16, whose internal power was 1.2 mW of the tree's 2.5 mW in the simulated activity (run padding). A run to the clock tree from the padded placement, simulated in the same way with placement parasitics, compared three buffer lists:
+
+| CTS_BUF_LIST | clock buffers | clock tree (mW) | total (mW) |
+|---|---|---|---|
+| not set (clkbuf_16) | 66 | 2.58 | 5.32 |
+| clkbuf_4, clkbuf_8 | 100 | 2.20 | 4.94 |
+| clkbuf_4 | 154 | 2.19 | 4.93 |
+
+The list of clkbuf_4 and clkbuf_8 saves the same power with fewer cells, and it is in flow/config.mk. In the routed block it lowered the tracking window's power from 5.37 to 4.99 mW.
+
+On two threads the block of run clock buffers came out the same, netlist for netlist. Pin access then took 1.45 CPU-minutes against 1.88 in the same wall time, and detailed routing 15.3 against 15.5 CPU-minutes in 8.4 against 7.5 minutes of wall time. The flow took 22.1 CPU-minutes and 13.1 minutes of wall time on two threads against 25.9 and 15.2 on three, but 2.1 CPU-minutes of that difference is placement, which took 3.7 CPU-minutes in that run and 1.4 to 1.9 in every other. Waiting OpenMP threads spin before they sleep, and while other work holds the cores a spinning thread burns CPU time. Run passive repeats run diodes only with OMP_WAIT_POLICY = PASSIVE. It produced the same block, with 0.7 CPU-minutes less (placement 1.56 against 1.86) and 0.9 minutes more of wall time, which is within the spread of a shared machine. We keep three threads and the passive policy.
+
 ## Run time
 
-The stages of the flow bench of commit c2787e0 (speed script, the lean logic of 39bc0b5), from the flow's logs. The CI run of commit 2d57eac gives its own stages under Results.
+The stages of the flow bench of run passive, the settings of this branch, from the flow's logs beside those of run base, the former settings on two threads. Both shared the machine with other work at a load of seven to ten on eight cores. In the CI run of commit 2d57eac, with eight benches on eight cores, the former settings took 30.3 CPU-minutes and 17.9 minutes of wall time, 7.9 CPU-minutes in global routing and 17.4 in detailed routing.
 
-| stage | CPU minutes | wall minutes |
+| stage | run base, CPU, wall (min) | run passive, CPU, wall (min) |
 |---|---|---|
-| synthesis | 0.44 | 0.44 |
-| floorplan | 0.44 | 0.33 |
-| placement | 1.75 | 1.15 |
-| clock tree | 0.43 | 0.32 |
-| global routing, 5.97 of it pin access | 7.89 | 2.97 |
-| detailed routing, 17.8 of it routing and 8.7 the antenna repair | 27.47 | 11.16 |
-| fill and final report | 0.65 | 0.58 |
-| report session (flow/report.tcl) | 0.24 | 0.18 |
-| the bench in all | 39.85 | 17.68 |
+| synthesis | 0.26, 0.26 | 0.30, 0.40 |
+| floorplan | 0.69, 0.54 | 0.93, 0.93 |
+| placement | 1.53, 1.41 | 1.56, 1.81 |
+| clock tree | 0.43, 0.36 | 0.59, 0.57 |
+| global routing | 6.50, 4.16 | 3.26, 2.02 |
+| detailed routing | 16.55, 9.87 | 15.94, 7.02 |
+| fill and final report | 0.66, 0.63 | 0.72, 0.65 |
+| activity run | | 0.18, 0.30 |
+| report session | | 0.29, 0.23 |
+| in all | 27.17, 17.81 (the flow alone) | 24.42, 14.79 |
 
-`signoff sim signoff/rioma.toml flow` on commit 6dc9e4c (same settings) gave the same figures and router counts in 37.0 CPU-minutes and 16.2 minutes of wall time, detailed routing 24.2 of it, so the CPU time varies by about 3 minutes from run to run on a shared machine. There signoff judged route_violations, setup_slack and hold_slack met and logic_power missed.
-
-The bench is over its 20 CPU-minute share of CI. Detailed routing is most of it: its first three iterations take 4.3 to 4.8 CPU-minutes each on the whole block, with 1,514, 714 and 596 violations, mostly met1 shorts and spacing. The antenna repair after it repeats pin access for a single diode, which costs 6.8 CPU-minutes of the 8.7.
+The bench is still over the 15 CPU-minutes and 12 minutes of wall time that CI allows it. Detailed routing remains most of it: each of its first three iterations walks the whole block for about 3 to 3.5 CPU-minutes whatever its count, and the antenna repair after it repeats pin access for one diode. The activity run and the report session take about half a CPU-minute between them.
