@@ -46,7 +46,7 @@ The testbench dumps every net and cell pin of rioma_ctrl (scope activity_tb/cont
 
 Each window opens with every value at its start, so no transition before it is counted. The report session reads each window with read_vcd and the scope above, and reports the power at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics and both clocks at 100 MHz. Every pin of the block takes its activity from the dump except the antenna diodes', which write_verilog leaves out of 6_final.v. A diode draws no power of its own, and its net's switching is counted at the driver. The row's figure is the larger of the two windows, and the row holds it to 5 mW.
 
-The vectorless estimate stays beside it as logic_power_vectorless_mw. There early toggles in half the reference cycles (activity 0.5 against ref), the register port and both resets are held still, and every other node takes the activity that OpenSTA propagates through the cells. That propagation treats the wide adders' inputs as random, while in tracking only the low bits of the integrator move. On the block of commit e603e8b, the same block as in the CI run of 2d57eac, the two estimates compare as follows (flow run of this branch with that commit's settings, routed logic):
+The vectorless estimate stays beside it as logic_power_vectorless_mw. There early toggles in half the reference cycles (activity 0.5 against ref), the register port and both resets are held still, and every other node takes the activity that OpenSTA propagates through the cells. That propagation treats the wide adders' inputs as random, while in tracking only the low bits of the integrator move. On the block of commit e603e8b, the same block as in the CI run of 2d57eac, the two estimates compare as follows (run base under Variables compared, routed logic):
 
 | group (mW) | vectorless | whole run | tracking |
 |---|---|---|---|
