@@ -28,6 +28,7 @@ module activity_tb;
 
   string cases;
   string dump;
+  real f_ref_hz;
 
   rioma_plant plant (
     .bias_en(bias_en), .band(band), .fine_t(fine_t), .fine_b(fine_b),
@@ -55,6 +56,7 @@ module activity_tb;
     int cycles;
     if (!$value$plusargs("cases=%s", cases)) $fatal(1, "activity_tb: no +cases folder");
     if (!$value$plusargs("dump=%s", dump)) $fatal(1, "activity_tb: no +dump file");
+    if (!$value$plusargs("f_ref_hz=%f", f_ref_hz)) $fatal(1, "activity_tb: no +f_ref_hz");
     reg_reset_n = 1'b0;
     #(10.0e-9 * FEMTO) reg_reset_n = 1'b1;
     en = 1'b0;
@@ -62,7 +64,7 @@ module activity_tb;
 
     plant.load_table({cases, "/dco_table_tt.csv"}, 0);
     plant.table_blend = 0.0;
-    plant.f_ref_hz = 100.0e6;
+    plant.f_ref_hz = f_ref_hz;
     plant.detector_noise_s = NOISE_S;
     plant.seed = SEED;
     bias_en = 1'b1;

@@ -33,6 +33,9 @@ ACTIVITY_SCOPE = "activity_tb/controller"
 ACTIVITY_TIMES = ("enable_fs", "lock_fs", "end_fs")
 # Power windows of the activity run, by the times that open and close them
 WINDOWS = {"run": ("enable_fs", "end_fs"), "track": ("lock_fs", "end_fs")}
+# The ΣΔ's toggling follows the fine level's fraction, so the activity runs step the reference by
+# about a quarter of a fine LSB (one LSB is about 11.6 kHz of reference at tt) across a whole LSB.
+REFERENCES_HZ = (100.0e6, 100.0029e6, 100.0058e6, 100.0087e6)
 ELAPSED = re.compile(r"Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+) ")
 POWER_COLUMNS = ["Group", "Internal", "Switching", "Leakage", "Total"]
 
@@ -232,25 +235,31 @@ def typical_cells(text):
 def figures(route_log, timing_report, typical_report, power_reports):
     """The bench's figures from the route log and the reports, and the slacks of each corner.
 
-    power_reports holds the report of each power window with simulated activity, and the row's
-    figure is the larger of them. The vectorless estimate of the typical report goes beside it.
+    power_reports holds the report of each power window with simulated activity, keyed by
+    (window, reference in Hz), and the row's figure is the largest of them. The vectorless
+    estimate of the typical report goes beside it.
     """
     violations = route_violations(route_log)
     slacks = corner_slacks(timing_report)
     worst = worst_slacks(slacks)
-    windows = {}
+    powers = {}
+    for key, text in power_reports.items():
+        annotated_pins(text)
+        powers[key] = logic_power_mw(text)
     for window in WINDOWS:
-        annotated_pins(power_reports[window])
-        windows[window] = logic_power_mw(power_reports[window])
+        if not any(key[0] == window for key in powers):
+            raise ReportError(f"no power report of the {window} window")
+    worst_key = max(powers, key=powers.get)
     return {
         "route_violations": violations,
         "antenna_nets": antenna_nets(route_log),
         "setup_slack_ns": worst["setup_slack_ns"][0],
         "hold_slack_ns": worst["hold_slack_ns"][0],
-        "logic_power_mw": max(windows.values()),
-        "logic_power_track_mw": windows["track"],
-        "logic_power_run_mw": windows["run"],
+        "logic_power_mw": powers[worst_key],
+        "logic_power_track_mw": max(value for key, value in powers.items() if key[0] == "track"),
+        "logic_power_run_mw": max(value for key, value in powers.items() if key[0] == "run"),
         "logic_power_vectorless_mw": logic_power_mw(typical_report),
+        "logic_power_worst_reference_mhz": worst_key[1] / 1e6,
         "cells": typical_cells(typical_report),
     }, slacks
 
@@ -373,11 +382,11 @@ def cell_models():
     return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
 
 
-def run_activity(work):
+def run_activity(work, reference_hz, name):
     """Simulates the routed netlist around the plant and cuts its VCD into the power windows."""
-    folder = work / "activity"
+    folder = work / "activity" / name
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir()
+    folder.mkdir(parents=True)
     netlist = work / "results" / RUN / "6_final.v"
     package = ROOT / "rtl" / "rioma_pkg.sv"
     sources = cell_models() + [netlist, package, ROOT / "model" / "rioma_plant.sv",
@@ -392,7 +401,8 @@ def run_activity(work):
     compile_command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
                        "-o", str(binary), "-s", "activity_tb"] + [str(path) for path in sources]
     dump = folder / "activity.vcd"
-    run_command = ["vvp", "-n", str(binary), f"+cases={ROOT / 'tests' / 'cases'}", f"+dump={dump}"]
+    run_command = ["vvp", "-n", str(binary), f"+cases={ROOT / 'tests' / 'cases'}", f"+dump={dump}",
+                   f"+f_ref_hz={reference_hz:.1f}"]
     with open(folder / "activity.log", "w") as log:
         for command in (compile_command, run_command):
             result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -408,6 +418,7 @@ def run_activity(work):
         paths[window] = folder / f"{window}.vcd"
         with open(dump) as source, open(paths[window], "w") as target:
             target.writelines(vcd_window(source, times[opening], times[closing]))
+    dump.unlink()
     return times, paths
 
 
@@ -492,6 +503,11 @@ def run_flow(work):
         raise ReportError(f"the flow failed (exit {result.returncode}), see {work / 'flow.log'}")
 
 
+def power_report_path(reports, key):
+    window, reference_hz = key
+    return reports / f"flow_power_{window}_{reference_hz / 1e6:.4f}.rpt"
+
+
 def run_report(work, activity):
     results = work / "results" / RUN
     for name in ("6_final.odb", "6_final.spef"):
@@ -507,13 +523,12 @@ def run_report(work, activity):
                        PATH_REPORT=str(reports / "flow_paths.rpt"),
                        TYPICAL_REPORT=str(reports / "flow_typical.rpt"),
                        ACTIVITY_SCOPE=ACTIVITY_SCOPE,
-                       RUN_VCD=str(activity["run"]),
-                       TRACK_VCD=str(activity["track"]),
-                       RUN_REPORT=str(reports / "flow_power_run.rpt"),
-                       TRACK_REPORT=str(reports / "flow_power_track.rpt"))
-    for name in ("flow_timing.rpt", "flow_paths.rpt", "flow_typical.rpt", "flow_power_run.rpt",
-                 "flow_power_track.rpt"):
+                       POWER_RUNS=" ".join(f"{path} {power_report_path(reports, key)}"
+                                           for key, path in activity.items()))
+    for name in ("flow_timing.rpt", "flow_paths.rpt", "flow_typical.rpt"):
         (reports / name).unlink(missing_ok=True)
+    for key in activity:
+        power_report_path(reports, key).unlink(missing_ok=True)
     command = ["openroad", "-no_init", "-no_splash", "-threads", THREADS, "-exit",
                str(ROOT / "flow" / "report.tcl")]
     with open(work / "report.log", "w") as log:
@@ -542,13 +557,16 @@ def main():
     try:
         run_flow(work)
         activity_start = (child_cpu_seconds(), time.monotonic())
-        activity, vcds = run_activity(work)
+        activity, vcds = {}, {}
+        for index, reference_hz in enumerate(REFERENCES_HZ):
+            activity[reference_hz], paths = run_activity(work, reference_hz, f"reference{index}")
+            vcds.update({(window, reference_hz): path for window, path in paths.items()})
         activity_time = (child_cpu_seconds() - activity_start[0], time.monotonic() - activity_start[1])
         report_start = (child_cpu_seconds(), time.monotonic())
         reports = run_report(work, vcds)
         report_time = (child_cpu_seconds() - report_start[0], time.monotonic() - report_start[1])
         route_log = read_text(work / "logs" / RUN / "5_2_route.log")
-        power_reports = {window: read_text(reports / f"flow_power_{window}.rpt") for window in WINDOWS}
+        power_reports = {key: read_text(power_report_path(reports, key)) for key in vcds}
         values, slacks = figures(route_log, read_text(reports / "flow_timing.rpt"),
                                  read_text(reports / "flow_typical.rpt"), power_reports)
         groups = {window: power_groups(text) for window, text in power_reports.items()}
@@ -571,18 +589,21 @@ def main():
         print(f"flow bench: {corner} setup {slacks[corner]['setup_slack_ns']:.4f} ns, "
               f"hold {slacks[corner]['hold_slack_ns']:.4f} ns", file=sys.stderr)
     period_fs = 10_000_000
-    print(f"flow bench: activity run, lock {(activity['lock_fs'] - activity['enable_fs']) // period_fs} cycles "
-          f"after enable, end {(activity['end_fs'] - activity['lock_fs']) // period_fs} cycles after lock",
-          file=sys.stderr)
-    for window, power in groups.items():
+    for reference_hz, times in activity.items():
+        print(f"flow bench: activity run at {reference_hz / 1e6:.4f} MHz, lock "
+              f"{(times['lock_fs'] - times['enable_fs']) // period_fs} cycles after enable, end "
+              f"{(times['end_fs'] - times['lock_fs']) // period_fs} cycles after lock", file=sys.stderr)
+    for (window, reference_hz), power in groups.items():
         parts = ", ".join(f"{group} {value:.3f}" for group, value in power.items() if value > 0)
-        print(f"flow bench: {window} window power by group (mW): {parts}", file=sys.stderr)
+        print(f"flow bench: {window} window at {reference_hz / 1e6:.4f} MHz, power by group (mW): {parts}",
+              file=sys.stderr)
     print(f"flow bench: {cpu_minutes:.2f} CPU-minutes, {wall_minutes:.2f} minutes of wall time", file=sys.stderr)
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
     for name in ("logic_power_mw", "logic_power_track_mw", "logic_power_run_mw", "logic_power_vectorless_mw"):
         print(f"{name} = {values[name]:.3f}")
+    print(f"logic_power_worst_reference_mhz = {values['logic_power_worst_reference_mhz']:.4f}")
     print(f"cells = {values['cells']}")
     print(f"antenna_nets = {values['antenna_nets']}")
     return 0

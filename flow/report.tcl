@@ -70,7 +70,10 @@ report_power -scene typical >> $env(TYPICAL_REPORT)
 # SIMULATED ACTIVITY
 # Each window's VCD replaces the activity of every pin that it names, which is every pin but the
 # antenna diodes'.
-foreach {vcd report} [list $env(RUN_VCD) $env(RUN_REPORT) $env(TRACK_VCD) $env(TRACK_REPORT)] {
+if {[llength $env(POWER_RUNS)] == 0 || [llength $env(POWER_RUNS)] % 2} {
+  error "POWER_RUNS must hold pairs of a VCD and its report"
+}
+foreach {vcd report} $env(POWER_RUNS) {
   read_vcd -scope $env(ACTIVITY_SCOPE) $vcd
   report_activity_annotation -report_unannotated > $report
   report_power -scene typical >> $report

@@ -310,7 +310,7 @@ def test_missing_log_folder_fails(tmp_path):
 
 # BENCH FIGURES
 
-POWER_REPORTS = {"run": case("flow_power_run.rpt"), "track": case("flow_power_track.rpt")}
+POWER_REPORTS = {("run", 100e6): case("flow_power_run.rpt"), ("track", 100e6): case("flow_power_track.rpt")}
 
 
 def test_figures_take_the_worst_of_both_corners():
@@ -319,11 +319,11 @@ def test_figures_take_the_worst_of_both_corners():
     assert values == {"route_violations": 3, "antenna_nets": 2, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05,
                       "logic_power_mw": pytest.approx(4.60), "logic_power_track_mw": pytest.approx(4.40),
                       "logic_power_run_mw": pytest.approx(4.60), "logic_power_vectorless_mw": pytest.approx(4.20),
-                      "cells": 3120}
+                      "logic_power_worst_reference_mhz": pytest.approx(100.0), "cells": 3120}
 
 
 def test_power_figure_is_the_larger_window_in_either_order():
-    swapped = {"run": POWER_REPORTS["track"], "track": POWER_REPORTS["run"]}
+    swapped = {("run", 100e6): POWER_REPORTS[("track", 100e6)], ("track", 100e6): POWER_REPORTS[("run", 100e6)]}
     values, _ = flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"),
                              case("flow_typical.rpt"), swapped)
     assert values["logic_power_mw"] == pytest.approx(4.60)
@@ -331,8 +331,28 @@ def test_power_figure_is_the_larger_window_in_either_order():
     assert values["logic_power_run_mw"] == pytest.approx(4.40)
 
 
+@pytest.mark.parametrize("order", [(100e6, 100.0029e6), (100.0029e6, 100e6)])
+def test_power_figure_is_the_worst_reference_in_either_order(order):
+    higher = case("flow_power_track.rpt").replace("3.44e-03   9.60e-04   1.93e-08   4.40e-03",
+                                                "4.14e-03   9.60e-04   1.93e-08   5.10e-03")
+    reports = {("run", order[0]): POWER_REPORTS[("run", 100e6)], ("track", order[0]): higher,
+               ("run", order[1]): POWER_REPORTS[("run", 100e6)], ("track", order[1]): POWER_REPORTS[("track", 100e6)]}
+    values, _ = flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"),
+                             case("flow_typical.rpt"), reports)
+    assert values["logic_power_mw"] == pytest.approx(5.10)
+    assert values["logic_power_worst_reference_mhz"] == pytest.approx(order[0] / 1e6)
+
+
+def test_power_without_a_track_window_fails():
+    reports = {("run", 100e6): POWER_REPORTS[("run", 100e6)]}
+    with pytest.raises(flow.ReportError, match="no power report of the track window"):
+        flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"), case("flow_typical.rpt"),
+                     reports)
+
+
 def test_power_window_without_annotation_fails():
-    reports = dict(POWER_REPORTS, track=case("flow_typical.rpt"))
+    reports = dict(POWER_REPORTS)
+    reports[("track", 100e6)] = case("flow_typical.rpt")
     with pytest.raises(flow.ReportError, match="no activity annotation"):
         flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"), case("flow_typical.rpt"),
                      reports)

@@ -35,7 +35,7 @@ The bench fails when the flow or the report session fails, when a report or a lo
 
 ### Power
 
-The row logic_power is judged on activity from a simulation of the routed block. flow/activity_tb.sv runs the flow's netlist (6_final.v) in Icarus around the real-number plant (model/rioma_plant.sv) with the tt DCO table in tests/cases, the reference at 100 MHz, 0.4 ps of detector noise and seed 11. This is the logic bench's cold start at tt and 100 MHz, with the same register writes ahead of enable. The cells are the kit's functional models, with a 1 ns clock-to-output delay on every flip-flop and none on the gates, so that the zero-delay clock tree cannot race the data. Glitches are therefore not counted.
+The row logic_power is judged on activity from a simulation of the routed block. flow/activity_tb.sv runs the flow's netlist (6_final.v) in Icarus around the real-number plant (model/rioma_plant.sv) with the tt DCO table in tests/cases, 0.4 ps of detector noise and seed 11. This is the logic bench's cold start at tt, with the same register writes ahead of enable. The ΣΔ toggles the fine code at a rate set by the fine level's fraction, so the run is made at four references, 100.0000, 100.0029, 100.0058 and 100.0087 MHz, which move the level by about a quarter of a fine LSB each (one LSB is about 11.6 kHz of reference at tt), and the row takes the worst. The cells are the kit's functional models, with a 1 ns clock-to-output delay on every flip-flop and none on the gates, so that the zero-delay clock tree cannot race the data. Glitches are therefore not counted.
 
 The testbench dumps every net and cell pin of rioma_ctrl (scope activity_tb/controller, two levels deep) from enable to 2,000 cycles after lock. It stops with an error when lock has not risen 2,500 cycles after enable, when cal_fail rises before lock, or when lock falls in those 2,000 cycles. The netlist locks 1,261 cycles after enable (12.6 µs), within two cycles of the RTL in the same testbench. flow.py cuts two windows from the dump:
 
@@ -44,7 +44,7 @@ The testbench dumps every net and cell pin of rioma_ctrl (scope activity_tb/cont
 | whole run | enable | 2,000 cycles after lock | logic_power_run_mw |
 | tracking | lock | 2,000 cycles after lock | logic_power_track_mw |
 
-Each window opens with every value at its start, so no transition before it is counted. The report session reads each window with read_vcd and the scope above, and reports the power at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics and both clocks at 100 MHz. Every pin of the block takes its activity from the dump except the antenna diodes', which write_verilog leaves out of 6_final.v. A diode draws no power of its own, and its net's switching is counted at the driver. The row's figure is the larger of the two windows, and the row holds it to 5 mW.
+Each window opens with every value at its start, so no transition before it is counted. The report session reads each window with read_vcd and the scope above, and reports the power at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics and both clocks at 100 MHz. Every pin of the block takes its activity from the dump except the antenna diodes', which write_verilog leaves out of 6_final.v. A diode draws no power of its own, and its net's switching is counted at the driver. The row's figure is the largest of the eight windows (two at each reference), and the row holds it to 5 mW. logic_power_worst_reference_mhz names the reference that gave it.
 
 The vectorless estimate stays beside it as logic_power_vectorless_mw. There early toggles in half the reference cycles (activity 0.5 against ref), the register port and both resets are held still, and every other node takes the activity that OpenSTA propagates through the cells. That propagation treats the wide adders' inputs as random, while in tracking only the low bits of the integrator move. On the block of commit e603e8b, the same block as in the CI run of 2d57eac, the two estimates compare as follows (run base under Variables compared, routed logic):
 
@@ -108,7 +108,7 @@ The detailed router's own pin access is skipped because it repeated global routi
 
 ## Results
 
-From the flow bench of this branch's settings (run passive below) on the logic of commit e603e8b, which is the logic of the CI run of 2d57eac, a fresh run from synthesis on three threads. Figures are from the routed block with the parasitics that the flow extracted, and the power is from the simulated activity.
+From the flow bench of the present settings (run passive below) on the logic of commit e603e8b, which is the logic of the CI run of 2d57eac, a fresh run from synthesis on three threads. Figures are from the routed block with the parasitics that the flow extracted, and the power is from the simulated activity.
 
 | figure | slow view | fast view | limit |
 |---|---|---|---|
@@ -116,7 +116,8 @@ From the flow bench of this branch's settings (run passive below) on the logic o
 | nets over an antenna ratio | 0 | | |
 | worst setup slack, 5 % derate (ns) | +0.433 | +3.320 | at least 0 |
 | worst hold slack, 5 % derate (ns) | +0.226 | +0.099 | at least 0 |
-| power at the typical view, tracking window (mW) | 4.99 | | at most 5 |
+| power at the typical view, tracking window at 100 MHz (mW) | 4.99 | | at most 5 |
+| the same, worst of the four references (100.0029 MHz) | 5.10 | | at most 5 |
 
 | figure at the typical view | value |
 |---|---|
@@ -127,7 +128,7 @@ From the flow bench of this branch's settings (run passive below) on the logic o
 | power by group, tracking window (mW) | sequential 2.29, combinational 0.56, clock tree 2.14 |
 | vectorless estimate | 9.17 mW |
 
-The power meets its row by 0.01 mW, so a small change to the flow or the logic can move it either way. The flip-flops and the clock tree are 4.4 mW of it, because every flip-flop is clocked in every cycle. In the tracking window 429 of the 538 flip-flops change state at most once (194 of them in the sequencer and 149 in the register block), and the stock flow inserts no clock gating.
+At 100 MHz the tracking window meets the row by 0.01 mW, but the four references give 4.99, 5.10, 5.02 and 4.90 mW in tracking and 4.89, 4.96, 4.91 and 4.82 mW over the whole run (the four activity runs and the report session of the flow bench, on the routed block of run passive). The worst, 5.10 mW at 100.0029 MHz, misses the row by 0.10 mW, which stays on the pending list. The flip-flops and the clock tree are 4.4 mW of it, because every flip-flop is clocked in every cycle. In the tracking window 429 of the 538 flip-flops change state at most once (194 of them in the sequencer and 149 in the register block), and the stock flow inserts no clock gating.
 
 The settings of the CI run of 2d57eac (no padding, CTS's own clock buffers) give 5.27 mW on the same logic with the simulated activity, against 9.27 mW vectorless (Power above). ABC's speed script missed setup at the slow view by 0.0715 ns on this logic (CI run of commit aa7521f), on the half-period path from the falling-edge sample of early through the sequencer's flip and next-state logic to sequencer.state[3], so the area script stays.
 
