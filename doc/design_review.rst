@@ -242,7 +242,7 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
      - Kogge-Stone adders of full-adder cells, 26-bit levels, six gain adders and a multiplier made 7,600 cells and 43 CPU-minutes of detailed routing.
      - medium
      - One edge counter, gains of α and β alone, one integrator sum on the decision of the cycle before, both codes formed from the integrator in 10 fraction bits, the ladder compared by a prefix mask, and the stock flow variables of the sky130hd designs (doc/flow.md).
-     - make synth-check, which fails above 3,500 generic cells (3,493 on the lean logic), and the flow bench's CPU time, which is still over its 20-minute share and stands on the pending list under ci_cpu_time.
+     - make synth-check, which fails above 3,500 generic cells (3,493 on the lean logic), and the flow bench's CPU time, 22.6 CPU-minutes in the release run of b6a5401, still over its 20-minute share and on the pending list under ci_cpu_time.
    * - RR-9
      - The reset test checked 5 of 200 cycles, never read the CODE and STATUS words and never left the search.
      - medium
@@ -251,8 +251,8 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
    * - RR-10
      - The logic's power had no row, while OpenSTA's estimate was 11.0 mW against the plan's 5 mW.
      - medium
-     - The flow bench prints logic_power_mw and a project row holds it to 5 mW.
-     - logic_power row (flow bench).
+     - The flow bench prints logic_power_mw from simulated activity of the routed netlist around the plant, the worst of four references across one fine LSB, and a project row holds it to 5 mW.
+     - logic_power row (flow bench), 5.10 mW in the release run of b6a5401, on the pending list.
    * - PR-3
      - A run that re-entered acquisition at β = 32 LSB would ring at 111 to 182 ps pp for about 500 cycles after a phase hit.
      - serious

@@ -16,7 +16,7 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), the transistor loop (schematic blocks with the extracted front end), or the routed logic (the OpenROAD flow with extracted parasitics). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, the figures come from the CI run of commit 2d57eac in a clean clone (`bash .ci/run`, 8 cores, an empty HOME), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met stand in signoff/pending, and doc/datasheet.md gives the IP's pins, registers and parameters.
+Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), the transistor loop (schematic blocks with the extracted front end), or the routed logic (the OpenROAD flow with extracted parasitics). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, the figures come from the release run of commit b6a5401 in a clean clone (`signoff run --release` on both configurations, 8 cores, an empty HOME, after the CI run of the same commit), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met stand in signoff/pending, and doc/datasheet.md gives the IP's pins, registers and parameters.
 
 ### The specification's rows
 
@@ -26,8 +26,8 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 | output range, highest frequency | at least 3.28 GHz | 3.3815 GHz | slow | schematic, dco bench | met |
 | overlap of adjacent bands | at least 20 % | 37.34 % | slow | schematic, dco bench | met |
 | lock from enable | at most 20 µs | 13.04 µs | slow | model | met |
-| tracking bandwidth | 1 to 3 MHz | 1.042 MHz | slow | model | met |
-| peaking | at most 1 dB | 0.45 dB | slow | model | met |
+| tracking bandwidth | 1 to 3 MHz | 1.006 MHz | slow | model | met |
+| peaking | at most 1 dB | 0.46 dB | slow | model | met |
 | random jitter, 10 kHz to 50 MHz (estimate) | at most 2.0 ps (stretch 1.5) | 0.164 ps | slow | model, noise budget | met |
 | limit-cycle jitter | at most 4 ps (stretch 2) | 1.91 ps | tt | model | met |
 | receiver additive jitter (estimate) | at most 400 fs | 260.7 fs | slow | extracted front end, rx bench | met |
@@ -36,14 +36,14 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 | power at tt | at most 50 mW | 15.12 mW | tt | transistor loop | met |
 | lock on transistors, tt and every corner | locked | locked | tt, slow, fast | transistor loop | met |
 | DCO cycles in each reference cycle | 32 | 32 | every corner | transistor loop | met |
-| settling time, model against transistors | at most 20 % | 8.7 % | slow | transistor loop and model | met |
-| step bandwidth, model against transistors | at most 20 % | 0.3 % | fast | transistor loop and model | met |
+| settling time, model against transistors | at most 20 % | 8.1 % | slow | transistor loop and model | met |
+| step bandwidth, model against transistors | at most 20 % | 1.6 % | slow | transistor loop and model | met |
 | logic bench failures | 0 | 0 (one listed miss) | | model | met |
 | unknown outputs after reset | 0 | 0 | | Icarus | met |
 | route violations | 0 | 0 | | routed logic | met |
-| setup slack, slow and fast, 5 % derate | at least 0 | +0.309 ns | slow | routed logic | met |
+| setup slack, slow and fast, 5 % derate | at least 0 | +0.433 ns | slow | routed logic | met |
 | hold slack, slow and fast, 5 % derate | at least 0 | +0.099 ns | fast | routed logic | met |
-| logic power at tt (project row, estimate) | at most 5 mW | 9.27 mW | tt | routed logic | open |
+| logic power at tt (project row, simulated activity, worst of four references) | at most 5 mW | 5.10 mW | tt | routed logic | open |
 
 ### Loop model (model bench)
 
@@ -52,13 +52,13 @@ At its corner the model bench measures a short DCO table, runs a cold start with
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
 | lock from enable (µs) | 20 | 12.96 | 13.04 | 12.77 |
-| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.33, 1.65 | 1.04, 1.08 | 1.41, 1.65 |
-| peaking (dB) | 1 | 0.36 | 0.45 | 0.35 |
+| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.34, 1.53 | 1.01, 1.04 | 1.42, 1.59 |
+| peaking (dB) | 1 | 0.36 | 0.46 | 0.35 |
 | random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.118 | 0.164 | 0.089 |
 | the same with the ΣΔ's rounding and the decisions' quantization (ps rms) | | 0.377 | 0.335 | 0.424 |
-| jitter of the time-domain model (ps rms, estimate) | | 0.375 | 0.317 | 0.406 |
-| model against budget with quantization (%) | 20 | 7.2 | 6.8 | 5.2 |
-| limit cycle, noiseless (ps pp) | 4 (stretch 2) | 1.91 | 0.97 | 1.40 |
+| jitter of the time-domain model (ps rms, estimate) | | 0.377 | 0.315 | 0.405 |
+| model against budget with quantization (%) | 20 | 7.0 | 6.6 | 5.0 |
+| limit cycle, noiseless (ps pp) | 4 (stretch 2) | 1.91 | 1.00 | 1.40 |
 | phase error at the detector, with noise (ps rms) | | 0.45 | 0.47 | 0.45 |
 
 The random jitter row holds device noise alone. The model's time-domain run also holds the first-order ΣΔ's rounding and the bang-bang decisions' quantization, so the agreement row compares it with the budget plus both terms (doc/noise.md, doc/failures/noise-agreement-quantization.md). The tracking gain is β·LSB time = 0.06 ps. doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
@@ -84,7 +84,7 @@ One case fails and stays in the bench as a listed miss (tests/rtl/listed_misses.
 
 The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset, with the held run's frequency from the tank's own zero crossings. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim, and drives copies of the divider's own fb and fbb drivers, so it shares the transistors' decision point. The transistor cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same cycles. The run is as long as a recovery 20 % slower than the model's needs, and never shorter than ten cycles. The step response is taken against the board's phase, with the receiver's change of delay since the first judged edge added back. Preset β is 4 LSB and α = β/64.
 
-These figures come from signoff sim at tt (commit a06ec6a) and at slow and fast (commit 55c65ad), with the extracted front end and the other blocks as schematics.
+These figures come from signoff sim at tt (commit a06ec6a) and at slow and fast (commit 55c65ad), with the extracted front end and the other blocks as schematics. The release run of commit b6a5401 gave the same power, decision points, agreement figures and largest differences at all three corners.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -218,18 +218,20 @@ The fine bank is built of 15 thermometer units of 16 minimum varactors and binar
 
 ### Logic flow (OpenROAD, routed and extracted)
 
-flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks (doc/flow.md, doc/plots/logic_layout.png). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,493 cells, under the plan's 3,500, and the flow maps it into 4,585 cells of the kit.
+flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks (doc/flow.md, doc/plots/logic_layout.png). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,493 cells, under the plan's 3,500, and the flow maps it into 4,698 cells of the kit.
 
 | figure | slow view | fast view | limit |
 |---|---|---|---|
 | route violations (both views, one routed block) | 0 | 0 | 0 |
-| worst setup slack, 5 % derate (ns) | +0.309 | +3.283 | at least 0 |
-| worst hold slack, 5 % derate (ns) | +0.188 | +0.099 | at least 0 |
-| cells at the typical view, without fill, taps, decaps and diodes | 4,585 | | |
-| power at tt, ref at 100 MHz (mW, vectorless estimate) | 9.27 | | 5 (project row) |
-| CPU and wall time of the flow bench | 30.3 CPU-minutes, 17.9 minutes on three threads | | 20 CPU-minutes (plan) |
+| worst setup slack, 5 % derate (ns) | +0.433 | +3.320 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.226 | +0.099 | at least 0 |
+| cells at the typical view, without fill, taps, decaps and diodes | 4,698 | | |
+| cell area and core area at 40 % utilization (µm²) | 34,651 and 76,455 | | |
+| power at tt, simulated activity, worst of four references (mW) | 5.10 | | 5 (project row) |
+| power at tt, vectorless estimate (mW) | 9.17 | | |
+| CPU and wall time of the flow bench | 22.6 CPU-minutes, 12.9 minutes on three threads | | 20 CPU-minutes (plan) |
 
-From the flow bench of the CI run of commit 2d57eac (routed block, parasitics extracted by the flow). The power is OpenSTA's vectorless estimate with early toggling in half the cycles and the register port still, and the flip-flops and the clock tree alone take 5.52 mW of it. It misses the plan's 5 mW and stands on the pending list as logic_power, because the stock flow inserts no clock gating. ABC's area script closes setup at the slow view, where the speed script missed it by 0.07 ns on this logic (CI run of commit aa7521f) while estimating 6.05 mW. The flow takes more CPU time than its 20-minute share, most of it in detailed routing (doc/flow.md). The IP's power at tt with the logic is 15.12 mW of analog blocks (transistor loop) and 9.27 mW of logic (estimate), 24.4 mW in all.
+From the flow bench of the release run of commit b6a5401 (routed block, parasitics extracted by the flow). The power row takes its activity from gate-level runs of the routed netlist around the plant, from enable at tt to 2,000 cycles after lock, at four references 100.0000 to 100.0087 MHz that step the fine level by a quarter of an LSB each, because the ΣΔ's toggling follows the fraction. Tracking gives 4.99, 5.10, 5.02 and 4.90 mW, and the worst misses the plan's 5 mW by 0.10 mW (logic_power on the pending list). The flip-flops and the clock tree are 4.4 mW of it, because every flip-flop is clocked every cycle while 429 of the 538 hold still in tracking, and the stock flow inserts no clock gating. OpenSTA's vectorless estimate, 9.17 mW, treats the adders' inputs as random and is printed beside it. ABC's area script closes setup at the slow view, where the speed script missed it by 0.07 ns on this logic (CI run of commit aa7521f). The flow takes more CPU time than its 20-minute share, most of it in detailed routing (doc/flow.md). The IP's power at tt with the logic is 15.12 mW of analog blocks (transistor loop) and 5.10 mW of logic, 20.2 mW in all.
 
 ### Crossings (make crossings, outside CI)
 
@@ -266,7 +268,7 @@ The model and loop benches and the buffer's mismatch samples were not run at the
 
 ### Planted faults
 
-Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of 2d57eac caught all four (faults 3 of 3 in rioma, LVS in rioma_frontend). The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones after the buffer's mend (commit 1a15ade): model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
+Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of b6a5401 caught all four (faults 3 of 3 in rioma, LVS in rioma_frontend). The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones after the buffer's mend (commit 1a15ade): model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
 
 | fault | slip | caught by | caught figure (tt, slow, fast) |
 |---|---|---|---|
@@ -281,9 +283,11 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 | key | what is open |
 |---|---|
-| rioma:spec:logic_power | the routed logic's power estimate at tt is 9.27 mW against the plan's 5 mW, more than half of it in the flip-flops and the clock tree, which the stock flow does not gate |
-| ci_cpu_time | the CI run of 2d57eac took 2890 s and 212.4 CPU-minutes on eight cores, against 30 minutes and 150 CPU-minutes; the flow alone takes 30 CPU-minutes against its 20-minute share |
-| loop_run_time | the loop bench takes 13.7 to 18.7 CPU-minutes a corner with other benches on the machine, against 8 at tt alone and 10 at any corner, and make loop-full has not been run on the extracted front end |
+| rioma:spec:logic_power | the routed logic's power at tt is 5.10 mW at the worst of four references against the plan's 5 mW, 4.4 mW of it in the flip-flops and the clock tree, which the stock flow does not gate |
+| ci_cpu_time | the CI run of b6a5401 took 2724 s and 195.0 CPU-minutes on eight cores, against 30 minutes and 150 CPU-minutes; the DCO decks' varactor loading and the unsettled sweep set most of it; third recorded attempt |
+| loop_run_time | the loop bench takes 15.0 to 19.8 CPU-minutes a corner with eight benches on the machine, against its 12-minute share, and make loop-full has not been run on the extracted front end |
+| dco_sweep_settling | the DCO sweep's wait leaves some frequencies up to 0.93, 3.5 and 0.29 LSB from settled at tt, slow and fast |
+| model_bandwidth_slow_margin | the model's bandwidth at slow is 1.006 MHz at the bench's seed and below 1 MHz at three of seeds 1 to 10 |
 | dco_temperature_drift, drift_case_gear | the DCO's drift over temperature exceeds a band's fine range, and the logic bench's slow drift case runs the tracking gear 64 times faster |
 | rx_power_budget | the front end draws 6.80 mW at fast against the receiver's 5 mW budget |
 | detector_threshold, crossing_detector_offset | the detector's decision point follows the shape of fb's edges and moves 16 to 40 ps at the crossings |
@@ -293,7 +297,7 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 | command | what it does |
 |---|---|
-| `make test` | installs the Python packages, builds the logic and runs every test (pytest, which also runs the Icarus logic benches, the model's known-answer runs and the d_cosim smoke deck) |
+| `make test` | installs the Python packages, builds the logic and runs every test (pytest, which also runs the short Icarus logic benches, the model's known-answer runs in Icarus and Verilator and the d_cosim smoke deck; the closed-loop logic bench runs in the rtl bench) |
 | `make loop` | runs the split loop bench at tt and writes doc/plots/lock_tt.png |
 | `make loop-full CORNER=tt` | runs the whole transistor loop through lock and the 20 ps step (about 40 to 70 minutes) |
 | `make model` | runs the model bench at tt |
@@ -304,28 +308,42 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 | `make flow` | runs the logic through the kit's stock OpenROAD flow into build/flow and redraws doc/plots/logic_layout.png (about 30.3 CPU-minutes) |
 | `make crossings` | runs each block's shortest bench once at the four crossing corners of crossings/rioma_crossings.toml, outside CI (about 38 CPU-minutes) |
 
-`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
+`bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Verilator with a C++ compiler (the model bench), Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.
 
 ### Run time
 
-The CI run of commit 2d57eac took 2890 s of wall time and 212.4 CPU-minutes on eight cores, with no other run on the machine for most of it. rioma ended SIGNOFF OPEN, with logic_power the one failed row and on the pending list, and rioma_frontend SIGNOFF PASS. The run is over the 30 minutes and 150 CPU-minutes that CI may take (ci_cpu_time on the pending list): the model and loop benches took 15.5 to 21 CPU-minutes a corner with eight benches sharing the cores, against 11 to 13 alone, and the flow 30.3. The CI run of commit aa7521f, with ABC's speed script, shared the machine with two other flow runs and a release run started beside it, and its spec stage took 41 minutes. CPU minutes a corner, from the CI run of 2d57eac:
+The CI run of commit b6a5401 in a clean clone took 2724 s of wall time and 195.0 CPU-minutes on eight cores, with no other run on the machine. rioma ended SIGNOFF OPEN, with logic_power the one failed row and on the pending list, and rioma_frontend SIGNOFF PASS. The run is over the 30 minutes and 150 CPU-minutes that CI may take, and ci_cpu_time stays on the pending list. The CI run of commit 2d57eac, before the benches were cut, took 2890 s and 212.4 CPU-minutes. CPU minutes a corner, with eight benches sharing the cores, from the CI run of b6a5401:
 
-| bench | tt | slow | fast | source |
-|---|---|---|---|---|
-| flow (no corners) | 30.3 | | | the flow bench's own print (7.9 in global and 17.4 in detailed routing) |
-| model | 16.5 | 16.3 | 18.1 | the bench's own print |
-| loop | 17.1 | 15.5 | 21.0 | the bench's own print |
-| dco | 5.8 | 5.5 | 6.2 | the bench's wall time with eight benches sharing the cores, CI run of f747060 |
-| bbpd | 3.1 | 3.0 | 2.7 | signoff sim, one core, with other runs sharing the machine (short deck benches below) |
-| obuf, 20 samples and the cold swing case at tt | 3.3 | | | the same |
-| div | 0.4 | 0.51 | 0.53 | the same |
-| rx | 0.67 | 0.62 | 1.24 | the same |
-| bias | 0.03 | | | signoff sim at tt alone, run of 37117da |
-| rtl (logic bench and reset test) | 2.2 | | | the four logic benches' CPU time in `python3 tests/rtl/run.py` |
+| bench | tt | slow | fast | plan's share a corner | source |
+|---|---|---|---|---|---|
+| flow (no corners) | 23.4 | | | 20 | the flow bench's own print, 12.9 minutes of wall time |
+| model | 12.3 | 11.7 | 14.4 | 12 | the bench's own print (DCO sweep about 5, noise characterisation about 5, Verilator build 0.6, model runs 0.3 alone) |
+| loop | 16.2 | 15.0 | 19.8 | 12 | the bench's own print |
+| dco | 9.7 | 9.0 | 10.5 | 6 | the bench's own print |
+| fault band_bits_crossed | 6.1 | 5.7 | 6.3 | | the model bench's print on the patched copy (its DCO sweep and the cold starts that fail) |
 
-`signoff run --release` was not run on this logic. A release run of commit 3bfc7a3 was started beside the CI run of aa7521f and stopped when that run showed the setup miss, and none has been made on the commit of the area script.
+The rest, about 35 CPU-minutes, is the short deck benches (about 2 a corner for rx, obuf and div together, 3 for bbpd, and 20 obuf samples at each corner), the rtl bench (2.4), the other two faults, pytest (2.2), the build and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault, 2.5 minutes of wall time beside the rest). The wall time is set by the order in which signoff starts the benches. The loop bench starts after the dco, model, rx and obuf runs have freed cores, about 7 minutes in, and its fast corner took 20 minutes, and the faults took 12 minutes after that, the model's DCO sweep at two corners side by side and then the third.
 
-The three faults rerun the model bench's cold starts (about 3 to 4 CPU-minutes a corner), the obuf bench without samples and the rtl bench (doc/faults.md). make build draws and extracts the front end in about 10 s, and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault) takes about 2 minutes of wall time. pytest takes about 3 minutes, most of it in the logic bench around the model's plant.
+The DCO decks are most of the rest. Each time step of the whole synthesizer costs about 17 ms, about three quarters of it in loading the devices, and the fine bank's 38 varactor instances are behavioural charge and resistor pairs. The sweep's 3.5 ns wait after a code step is already too short to settle some steps (dco_sweep_settling, doc/failures/dco-sweep-unsettled.md), so the wait cannot be cut, and the cut waits for the DCO's redesign for temperature. This is the third recorded attempt at the CI budget (8028e2c, 2d57eac and b6a5401), so the item stays open until the whole specification is built.
+
+`signoff run --release` ran on both configurations in the clean clone of commit b6a5401 after its CI run, side by side, in 41 minutes of wall time and 187 CPU-minutes. Its last lines:
+
+```
+SIGNOFF FAIL rioma (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS rioma_frontend: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+The one failed item of rioma is the row logic_power (5.10 mW against 5 mW), which is on the pending list; spec passed 27 of 28 items and faults 3 of 3. A release allows nothing open, so every item on signoff/pending stands against it.
+
+What the cuts of b6a5401 changed, each with its figures before and after in its note:
+
+- The model runs in Verilator instead of Icarus (doc/model.md). Its 21 runs take 16 s instead of about 5 minutes, and the build 34 s.
+- The dco bench writes the serializer entry as one PMOS and one NMOS with m, exact with no mismatch drawn (doc/dco.md, 9 % faster).
+- The loop bench's held run lasts 35 ns instead of 55 ns, and its band scan windows are 2 ns (loop section above).
+- rx, div and bbpd save only what they read, rx ends at 22 ns and div steps at 6 ps (below).
+- The flow pads every cell by one site and builds its clock tree of clkbuf_4 and clkbuf_8 (doc/flow.md).
+- pytest no longer runs the whole logic bench, which the rtl bench runs under signoff and holds to its list of checks.
+- The two configurations are signed off side by side.
 
 ### Short deck benches
 

@@ -13,7 +13,7 @@ Rioma is a 3.12 to 3.28 GHz bang-bang digital PLL on SKY130 for the transmit clo
 - 15.1 mW of analog power at 1.8 V and 25 °C, plus the logic
 - Preset mode, register access to every gain and code, lock and calibration-failure flags
 
-The figures in this list come from the CI run of commit 2d57eac, whose sources the parameter table gives.
+The figures in this list come from the release run of commit b6a5401, whose sources the parameter table gives.
 
 ## Block diagram
 
@@ -94,7 +94,7 @@ Sixteen 16-bit words, written on ref with reg_we high, read through reg_rdata on
 
 ## Parameters
 
-Minimum and maximum are the least and greatest figure over the tt, slow and fast corners, and typical is tt. The source column says where each figure comes from: the model (rioma_ctrl around the real-number plant, with block parameters simulated at the corner), the extracted front end, the schematic, or the transistor loop (schematic blocks with the extracted front end, ten reference cycles after the split run's settling). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Figures are from the CI run of commit 2d57eac, whose block figures are the same as in the run of bbaa737, unless the row names another run.
+Minimum and maximum are the least and greatest figure over the tt, slow and fast corners, and typical is tt. The source column says where each figure comes from: the model (rioma_ctrl around the real-number plant, with block parameters simulated at the corner), the extracted front end, the schematic, or the transistor loop (schematic blocks with the extracted front end, ten reference cycles after the split run's settling). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Figures are from the release run of commit b6a5401 (`signoff run --release` in a clean clone), unless the row names another run.
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
@@ -104,10 +104,10 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | fine LSB in band 7 | 0.258 | 0.365 | 0.485 | MHz | | schematic, dco bench |
 | band step | 36.0 | 37.1 | 37.4 | MHz | | schematic, dco bench |
 | lock from en | 12.77 | 12.96 | 13.04 | µs | at most 20 | model |
-| tracking bandwidth | 1.04 | 1.33 | 1.65 | MHz | 1 to 3 | model |
-| jitter peaking | 0.35 | 0.36 | 0.45 | dB | at most 1 | model |
+| tracking bandwidth | 1.01 | 1.34 | 1.59 | MHz | 1 to 3 | model |
+| jitter peaking | 0.35 | 0.36 | 0.46 | dB | at most 1 | model |
 | random jitter, 10 kHz to 50 MHz | 0.089 | 0.118 | 0.164 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
-| limit-cycle jitter, noiseless | 0.97 | 1.91 | 1.91 | ps pp | at most 4 (stretch 2) | model |
+| limit-cycle jitter, noiseless | 1.00 | 1.91 | 1.91 | ps pp | at most 4 (stretch 2) | model |
 | receiver additive jitter, 800 mVpp | 147.1 | 187.3 | 260.7 | fs rms | at most 400 | extracted, rx bench, estimate |
 | detector offset, fb's phase advance | -1.25 | -1.0 | -1.0 | ps | | extracted, bbpd bench |
 | detector hysteresis | 0 | 0.1 | 0.1 | ps | | extracted, bbpd bench |
@@ -116,11 +116,11 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation at tt (doc/noise.md), estimate |
 | power, every analog block, locked | 14.02 | 15.12 | 17.62 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
-| settling time, model against transistors | 0.8 | 3.7 | 8.7 | % | at most 20 | transistor loop and model |
-| logic cells | | 4,585 | | | | routed logic, typical Liberty (3,493 in Yosys's generic synthesis) |
-| logic cell area | | 34,541 | | µm² | | routed logic, typical Liberty |
-| logic setup slack, slow and fast views, 5 % derate | +0.309 | | +3.283 | ns | at least 0 | routed logic |
-| logic hold slack, slow and fast views, 5 % derate | +0.188 | | +0.099 | ns | at least 0 | routed logic |
+| settling time, model against transistors | 0.8 | 3.9 | 8.1 | % | at most 20 | transistor loop and model |
+| logic cells | | 4,698 | | | | routed logic, typical Liberty (3,493 in Yosys's generic synthesis) |
+| logic cell area | | 34,651 | | µm² | | routed logic, typical Liberty |
+| logic setup slack, slow and fast views, 5 % derate | +0.433 | | +3.320 | ns | at least 0 | routed logic |
+| logic hold slack, slow and fast views, 5 % derate | +0.226 | | +0.099 | ns | at least 0 | routed logic |
 
 The power limit holds at tt only.
 
@@ -128,14 +128,14 @@ The power limit holds at tt only.
 
 | block | power (mW) | source |
 |---|---|---|
-| front end (rx and bbpd) | 5.68 | extracted, rx bench |
+| front end (rx and bbpd) | 5.70 | extracted, rx bench |
 | dco, most over all codes | 5.87 | schematic, dco bench |
 | cml_div2 and tspc_div16 | 1.19 | schematic, div bench |
 | obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
-| rioma_ctrl | 9.27 | routed logic, typical Liberty, vectorless estimate (doc/flow.md) |
+| rioma_ctrl | 5.10 | routed logic, typical Liberty, simulated activity, worst of four references near 100 MHz (doc/flow.md); 9.17 vectorless |
 | whole analog loop, locked | 15.12 | transistor loop |
-| the IP with the logic | 24.4 | transistor loop and routed logic (estimate) |
+| the IP with the logic | 20.2 | transistor loop and routed logic |
 
 The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
 
@@ -153,7 +153,7 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic's power estimate at tt is 9.27 mW (routed logic, OpenSTA vectorless, CI run of 2d57eac), over the plan's 5 mW. More than half of it is the flip-flops and the clock tree, which the stock flow does not gate.
+- The logic's power at tt is 5.10 mW at the worst of four references near 100 MHz (routed logic, simulated activity, release run of b6a5401), over the plan's 5 mW. The flip-flops and the clock tree are 4.4 mW of it, and the stock flow does not gate them.
 - After lock, a DCO step of 30 LSB or more, or a reference step of 1 %, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
