@@ -324,7 +324,7 @@ The CI run of commit b6a5401 in a clean clone took 2724 s of wall time and 195.0
 
 The rest, about 35 CPU-minutes, is the short deck benches (rx, div and bbpd about 4 CPU-minutes a corner together and obuf's 63 runs about 10, from the single runs under Short deck benches below), the rtl bench (2.4), the other two faults, pytest (2.2), the build and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault, 2.5 minutes of wall time beside the rest). The wall time is set by the order in which signoff starts the benches. The loop bench starts after the dco, model, rx and obuf runs have freed cores, about 7 minutes in, and its fast corner took 20 minutes, and the faults took 12 minutes after that, the model's DCO sweep at two corners side by side and then the third.
 
-The DCO decks are most of the rest. Each time step of the whole synthesizer costs about 17 ms, about three quarters of it in loading the devices, and the fine bank's 38 varactor instances are behavioural charge and resistor pairs. The sweep's 3.5 ns wait after a code step is already too short to settle some steps (dco_sweep_settling, doc/failures/dco-sweep-unsettled.md), so the wait cannot be cut, and the cut waits for the DCO's redesign for temperature. This is the third recorded attempt at the CI budget (8028e2c, 2d57eac and b6a5401), so the item stays open until the whole specification is built.
+The DCO decks (the dco bench, the model bench's table and the loop bench's short and held runs) take the largest share. Each time step of the whole synthesizer costs about 17 ms, about three quarters of it in loading the devices, and the fine bank's 38 varactor instances are behavioural charge and resistor pairs. The sweep's 3.5 ns wait after a code step is already too short to settle some steps (dco_sweep_settling, doc/failures/dco-sweep-unsettled.md), so the wait cannot be cut, and the cut waits for the DCO's redesign for temperature. This is the third recorded attempt at the CI budget (8028e2c, 2d57eac and b6a5401), so the item stays open until the whole specification is built.
 
 `signoff run --release` ran on both configurations in the clean clone of commit b6a5401 after its CI run, side by side, in 41 minutes of wall time and 187 CPU-minutes. Its last lines:
 
