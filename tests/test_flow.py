@@ -226,8 +226,45 @@ def test_activity_run_without_lock_or_with_a_garbled_time_fails():
         flow.activity_times(text.replace("lock_fs 12770000000", "lock_fs 40000000000"))
 
 
+# A two-bit count and its clock in a dump of the activity run's form, written out here rather than
+# kept as a waveform file.
+COUNT_DUMP = (
+    '$date today $end\n'
+    '$timescale 1fs $end\n'
+    '$scope module activity_tb $end\n'
+    '$scope module controller $end\n'
+    '$var wire 1 ! clk $end\n'
+    '$var wire 2 " code [1:0] $end\n'
+    '$upscope $end\n'
+    '$upscope $end\n'
+    '$enddefinitions $end\n'
+    '$comment Show the parameter values. $end\n'
+    '$dumpall\n'
+    '$end\n'
+    '#100\n'
+    '$dumpvars\n'
+    '0!\n'
+    'b00 "\n'
+    '$end\n'
+    '#150\n'
+    '1!\n'
+    '#200\n'
+    '0!\n'
+    'b01 "\n'
+    '#250\n'
+    '1!\n'
+    '#300\n'
+    '0!\n'
+    'b10 "\n'
+    '#350\n'
+    '1!\n'
+    '#400\n'
+    '0!\n'
+)
+
+
 def window(start, end, text=None):
-    lines = (text or case("flow_activity.vcd")).splitlines(keepends=True)
+    lines = (text or COUNT_DUMP).splitlines(keepends=True)
     return "".join(flow.vcd_window(lines, start, end))
 
 
@@ -255,13 +292,13 @@ def test_vcd_window_outside_the_dump_fails():
 
 def test_garbled_vcd_fails():
     with pytest.raises(flow.ReportError, match="unparsed: #2x0"):
-        window(100, 400, case("flow_activity.vcd").replace("#200", "#2x0"))
+        window(100, 400, COUNT_DUMP.replace("#200", "#2x0"))
     with pytest.raises(flow.ReportError, match="unparsed: \\$dumpoff"):
-        window(100, 400, case("flow_activity.vcd").replace("#250\n", "#250\n$dumpoff\n"))
+        window(100, 400, COUNT_DUMP.replace("#250\n", "#250\n$dumpoff\n"))
     with pytest.raises(flow.ReportError, match="time runs back"):
-        window(100, 400, case("flow_activity.vcd").replace("#300", "#180"))
+        window(100, 400, COUNT_DUMP.replace("#300", "#180"))
     with pytest.raises(flow.ReportError, match="no end of definitions"):
-        window(100, 400, case("flow_activity.vcd").replace("$enddefinitions", "$definitions"))
+        window(100, 400, COUNT_DUMP.replace("$enddefinitions", "$definitions"))
 
 
 # STAGE TIMES
