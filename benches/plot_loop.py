@@ -28,7 +28,7 @@ def main():
     top.plot(np.arange(settling.size), settling["phase_error_s"] * 1e12, "o-", markersize=2, linewidth=0.8)
     top.set_ylabel("fb - ref (ps)")
     top.set_xlabel("reference cycle")
-    top.set_title(f"Settling run at {arguments.corner} (transistor front end, behavioural oscillator)", fontsize=9)
+    top.set_title(f"Settling run at {arguments.corner} (extracted front end, behavioural oscillator)", fontsize=9)
 
     index = np.arange(cycles.size)
     bottom.plot(index, cycles["transistor_error_s"] * 1e12, "o-", markersize=3, label="transistors")
@@ -36,7 +36,7 @@ def main():
         bottom.plot(index, cycles["model_error_s"] * 1e12, "s--", markersize=3, label="model")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("judged cycle (ref 20 ps later from cycle 1)")
-    bottom.set_title(f"Ten cycles on transistors at {arguments.corner} (schematic)", fontsize=9)
+    bottom.set_title(f"Ten cycles on transistors at {arguments.corner} (extracted front end, schematic blocks)", fontsize=9)
     bottom.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)

@@ -101,7 +101,7 @@ These figures come from signoff sim at tt (commit a06ec6a) and at slow and fast 
 | step bandwidth, model against transistors (%), limit 20 | 0.1 | 1.6 | 0.3 |
 | largest difference, model against transistors, cycle by cycle (ps) | 1.00 | 1.98 | 0.30 |
 
-In the CI run of commit f747060 the slow corner formed neither agreement figure: the settling run's ideal fb edges put the decision point 5 ps from the transistors', the held run read the DCO 0.8 LSB high, and the receiver's delay was still growing by 9 ps over the cycles. doc/failures/loop-slow-step-recovery.md records each attempt. doc/plots/lock_tt.png shows the settling run at tt.
+In the CI run of commit f747060 the slow corner formed neither agreement figure: the settling run's ideal fb edges put the decision point 5 ps from the transistors', the held run read the DCO 0.8 LSB high, and the receiver's delay was still growing by 9 ps over the cycles. doc/failures/loop-slow-step-recovery.md records each attempt. doc/plots/lock_tt.png shows the settling run and the ten transistor cycles at tt (release run of b6a5401).
 
 #### Run time of the split run
 
