@@ -19,6 +19,7 @@ module activity_tb;
   logic [15:0] reg_rdata;
   logic ref_clk;
   logic fb;
+  logic ck_sd;
   logic early;
   logic [3:0] band;
   logic [14:0] fine_t;
@@ -32,11 +33,11 @@ module activity_tb;
 
   rioma_plant plant (
     .bias_en(bias_en), .band(band), .fine_t(fine_t), .fine_b(fine_b),
-    .ref_clk(ref_clk), .fb(fb), .early(early)
+    .ref_clk(ref_clk), .fb(fb), .ck_sd(ck_sd), .early(early)
   );
 
   rioma_ctrl controller (
-    .clk(ref_clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .clk(ref_clk), .ck_sd(ck_sd), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );

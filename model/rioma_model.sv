@@ -27,10 +27,12 @@ module rioma_model;
   logic cal_fail;
   logic ref_clk;
   logic fb;
+  logic ck_sd;
   logic early;
 
   rioma_ctrl controller (
     .clk(setup_done ? ref_clk : setup_clock),
+    .ck_sd(ck_sd),
     .fb(fb),
     .early(early),
     .en(en),
@@ -53,6 +55,7 @@ module rioma_model;
     .fine_b(fine_b),
     .ref_clk(ref_clk),
     .fb(fb),
+    .ck_sd(ck_sd),
     .early(early)
   );
 
@@ -115,6 +118,7 @@ module rioma_model;
     plant.detector_aperture_s = plusarg_real("detector_aperture_ps", 0.0) * PICO;
     plant.detector_hysteresis_s = plusarg_real("detector_hysteresis_ps", 0.0) * PICO;
     plant.divider_delay_s = plusarg_real("divider_delay_ps", 0.0) * PICO;
+    plant.clock_delay_s = plusarg_real("clock_delay_ps", 150.0) * PICO;
     plant.divider_jitter_s = plusarg_real("divider_jitter_ps", 0.0) * PICO;
     plant.dco_cycle_jitter_s = plusarg_real("dco_jitter_ps", 0.0) * PICO;
     plant.dco_flicker_corner_hz = plusarg_real("dco_flicker_corner_hz", 0.0);

@@ -8,6 +8,7 @@ module rioma_plant (
   input  logic [3:0] fine_b,
   output logic ref_clk,          // squared reference at the detector and the logic
   output logic fb,               // divided oscillator, rising edge compared with ref
+  output logic ck_sd,            // DCO/8, the sigma-delta's clock
   output logic early             // detector decision, 1 when fb rose before ref
 );
 
@@ -15,6 +16,7 @@ module rioma_plant (
   localparam int CODES = 256;
   localparam real DIVIDE = 32.0;
   localparam real HALF = 16.0;
+  localparam real EIGHTH = 4.0;      // DCO cycles between ck_sd edges
   localparam real FEMTO = 1.0e-15;   // seconds a time unit
 
   // SETTINGS
@@ -30,6 +32,7 @@ module rioma_plant (
   real detector_hysteresis_s = 0.0;  // full width of the window that keeps the last decision
   real detector_delay_s = 300.0e-12; // ref edge to early
   real divider_delay_s = 0.0;
+  real clock_delay_s = 150.0e-12;    // DCO edge to ck_sd edge, shorter than the divider's delay to fb
   real divider_jitter_s = 0.0;
   real dco_cycle_jitter_s = 0.0;
   real dco_flicker_corner_hz = 0.0;
@@ -269,6 +272,8 @@ module rioma_plant (
   real next_divider_jitter = 0.0;
   real pending_fall = -1.0;          // fb edges waiting out the divider delay
   real pending_rise = -1.0;
+  real pending_clock = -1.0;         // ck_sd edge waiting out its delay
+  bit pending_clock_level;
   real last_rise = -1.0;             // fb rises, known ahead of fb itself
   real last_edge = -1.0;             // the DCO edges behind them
   real previous_rise = -1.0;
@@ -307,8 +312,11 @@ module rioma_plant (
     retune();
   endtask
 
+  // Boundaries fall every four DCO cycles, where ck_sd turns; fb falls at 16 and rises at 32.
   function real next_boundary();
-    return (phase < HALF) ? HALF : DIVIDE;
+    real boundary;
+    boundary = EIGHTH * ($floor(phase / EIGHTH) + 1.0);
+    return (boundary > DIVIDE) ? DIVIDE : boundary;
   endfunction
 
   function real crossing_time();
@@ -345,10 +353,14 @@ module rioma_plant (
 
   task pass_boundary(input real time_s);
     real span;
+    real boundary;
+    boundary = next_boundary();
     phase_time = time_s;
-    if (next_boundary() == HALF) begin
-      phase = HALF;
-      pending_fall = time_s + divider_delay_s;
+    pending_clock = time_s + clock_delay_s;
+    pending_clock_level = (int'(boundary / EIGHTH) % 2) == 0;
+    if (boundary < DIVIDE) begin
+      phase = boundary;
+      if (boundary == HALF) pending_fall = time_s + divider_delay_s;
     end else begin
       previous_rise = last_rise;
       previous_edge = last_edge;
@@ -377,6 +389,7 @@ module rioma_plant (
     if (running && frequency > 0.0) soonest = crossing_time();
     if (pending_fall >= 0.0 && (soonest < 0.0 || pending_fall < soonest)) soonest = pending_fall;
     if (pending_rise >= 0.0 && (soonest < 0.0 || pending_rise < soonest)) soonest = pending_rise;
+    if (pending_clock >= 0.0 && (soonest < 0.0 || pending_clock < soonest)) soonest = pending_clock;
     return soonest;
   endfunction
 
@@ -409,6 +422,10 @@ module rioma_plant (
           if (pending_rise >= 0.0 && pending_rise <= wake) begin
             fb = 1'b1;
             pending_rise = -1.0;
+          end
+          if (pending_clock >= 0.0 && pending_clock <= wake) begin
+            ck_sd = pending_clock_level;
+            pending_clock = -1.0;
           end
         end
       end
@@ -446,7 +463,9 @@ module rioma_plant (
       running = 1'b0;
       pending_fall = -1.0;
       pending_rise = -1.0;
+      pending_clock = -1.0;
       fb = 1'b0;
+      ck_sd = 1'b0;
       replan();
     end
 
@@ -466,7 +485,9 @@ module rioma_plant (
     previous_edge = last_edge - period;
     pending_fall = -1.0;
     pending_rise = -1.0;
+    pending_clock = -1.0;
     fb = phase < HALF;
+    ck_sd = (int'($floor(phase / EIGHTH)) % 2) == 0;
     replan();
   endtask
 
@@ -489,6 +510,7 @@ module rioma_plant (
     real edge_time;
     ref_clk = 1'b0;
     fb = 1'b0;
+    ck_sd = 1'b0;
     early = 1'b0;
     forever begin
       wait (bias_en === 1'b1);
@@ -516,8 +538,9 @@ module rioma_plant (
 
   // DETECTOR
   // The fb rise nearest the ref edge is paired with it. One that has not happened yet is
-  // predicted from the DCO's state, which is exact because the codes change only at ref
-  // edges and the DCO jitter of a cycle is drawn at its start.
+  // predicted from the DCO's state and its present frequency. The DCO jitter of a cycle is
+  // drawn at its start, and a code that the ck_sd stage changes before that rise moves it by
+  // under a femtosecond, because the detector decides within the detector delay of the edge.
   task decide(input real ref_edge_s);
     real best;
     real best_edge;

@@ -3,6 +3,7 @@ module rioma_ctrl
   import rioma_pkg::*;
 (
   input  logic clk,               // ref
+  input  logic ck_sd,             // DCO/8, still while the bias is down
   input  logic fb,                // divided oscillator
   input  logic early,             // detector decision, high when fb rose before ref
   input  logic en,                // asynchronous reset of the loop, low while the bias is down
@@ -62,19 +63,15 @@ module rioma_ctrl
   logic rail;
 
   logic [LEVEL_BITS-1:0] integral;
-  logic [7:0] code_up;
-  logic [7:0] code_down;
-  logic [7:0] code;
-  logic [14:0] thermometer_up;
-  logic [14:0] thermometer_down;
-  logic [3:0] binary_up;
-  logic [3:0] binary_down;
+  logic [LEVEL_CODE_BITS-1:0] level;
+  logic latest;
+  logic [ENTRY_BITS-1:0] entry_a;
+  logic [ENTRY_BITS-1:0] entry_b;
+  logic dither_valid;
+  logic [14:0] dither_thermometer;
+  logic [3:0] dither_binary;
   logic forcing;
   logic [7:0] forced_code;
-  logic [14:0] forced_thermometer;
-  logic [3:0] forced_binary;
-  logic [14:0] fine_t_held;
-  logic [3:0] fine_b_held;
   logic [1:0] override_after;             // code override in force one and two cycles ago
   logic [7:0] override_code;
   logic release_override;
@@ -102,7 +99,7 @@ module rioma_ctrl
     .read_data(reg_rdata),
     .trim_count_word(16'(trim_count)),
     .track_beta_word(track_beta[GAIN_BITS-1:GAIN_BITS-16]),
-    .code_word({integral[LEVEL_BITS-1:FRACTION_BITS], code}),
+    .code_word({integral[LEVEL_BITS-1:FRACTION_BITS], level[LEVEL_CODE_BITS-1:SHAPED_BITS]}),
     .status_word({4'd0, state, band, 2'd0, cal_fail, lock}),
     .preset(preset),
     .preset_band(preset_band),
@@ -120,12 +117,6 @@ module rioma_ctrl
     .gear_fixed(gear_fixed),
     .band_step(band_step)
   );
-
-  // DETECTOR SAMPLE
-  // early is taken on the falling edge, half a period after the detector decides, so that
-  // the decision reaches the code at the next rising edge. The sample has no reset, because
-  // every register that it steers is loaded while the reset is held.
-  always_ff @(negedge clk) early_sample <= early;
 
   // FB EDGES
   rioma_edge_counter edge_counter (
@@ -169,7 +160,7 @@ module rioma_ctrl
     .override_code(override_code),
     .early(early_sample),
     .integral(integral),
-    .bank_code(code),
+    .bank_level(level),
     .edge_count(edge_count),
     .window_end(window_end),
     .lock(window_lock),
@@ -226,58 +217,44 @@ module rioma_ctrl
     .integral(integral)
   );
 
-  // PROPORTIONAL PATH AND SIGMA-DELTA
-  rioma_sigma_delta sigma_delta (
-    .clk(clk),
-    .preload(preload),
-    .early(early_sample),
-    .integral(integral),
-    .beta(beta),
-    .code_up(code_up),
-    .code_down(code_down)
-  );
-
-  // OUTPUT REGISTERS
-  // Both codes are decoded within the cycle, so that the sample of early only selects.
-  rioma_decode decode_up (
-    .code(code_up),
-    .thermometer(thermometer_up),
-    .binary(binary_up)
-  );
-
-  rioma_decode decode_down (
-    .code(code_down),
-    .thermometer(thermometer_down),
-    .binary(binary_down)
-  );
-
+  // PROPORTIONAL PATH AND FIRST SIGMA-DELTA STAGE
+  // early is taken on the falling edge, half a period after the detector decides, and only
+  // selects between the two levels formed on the rising edge before.
   assign forcing = code_fixed || |override_after || sequence_forcing;
   assign forced_code = code_fixed ? fixed_code : |override_after ? override_code : sequence_code;
 
-  rioma_decode decode_forced (
-    .code(forced_code),
-    .thermometer(forced_thermometer),
-    .binary(forced_binary)
+  rioma_sigma_delta sigma_delta (
+    .clk(clk),
+    .reset_n(reset_n),
+    .preload(preload),
+    .running(running),
+    .forcing(forcing),
+    .forced_code(forced_code),
+    .early(early),
+    .integral(integral),
+    .beta(beta),
+    .early_sample(early_sample),
+    .level(level),
+    .latest(latest),
+    .entry_a(entry_a),
+    .entry_b(entry_b)
   );
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      code <= 8'd0;
-      fine_t_held <= '0;
-      fine_b_held <= 4'd0;
-    end else if (forcing) begin
-      code <= forced_code;
-      fine_t_held <= forced_thermometer;
-      fine_b_held <= forced_binary;
-    end else begin
-      code <= early_sample ? code_up : code_down;
-      fine_t_held <= early_sample ? thermometer_up : thermometer_down;
-      fine_b_held <= early_sample ? binary_up : binary_down;
-    end
+  // SECOND SIGMA-DELTA STAGE AND BANK REGISTERS
+  rioma_dither dither (
+    .clk(ck_sd),
+    .reset_n(reset_n),
+    .latest(latest),
+    .entry_a(entry_a),
+    .entry_b(entry_b),
+    .valid(dither_valid),
+    .thermometer(dither_thermometer),
+    .binary(dither_binary)
+  );
 
   // OUTPUTS
-  // Until the first edge after reset release the banks show the start point, so that in
-  // preset mode the oscillator already runs at the preset when the loop closes.
+  // Until the ck_sd stage carries a level of the running loop the banks show the start point,
+  // so that in preset mode the oscillator already runs at the preset when the loop closes.
   assign idle_band = preset ? preset_band : SETTLE_BAND;
   assign idle_code = preset ? preset_level[LEVEL_BITS-1:FRACTION_BITS] : SEARCH_CODE;
 
@@ -288,7 +265,7 @@ module rioma_ctrl
   );
 
   assign band = band_fixed ? fixed_band : running ? loop_band : idle_band;
-  assign fine_t = running ? fine_t_held : idle_thermometer;
-  assign fine_b = running ? fine_b_held : idle_binary;
+  assign fine_t = dither_valid ? dither_thermometer : idle_thermometer;
+  assign fine_b = dither_valid ? dither_binary : idle_binary;
 
 endmodule

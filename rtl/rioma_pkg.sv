@@ -9,9 +9,13 @@ package rioma_pkg;
   localparam int GAIN_BITS = 24;                  // beta, unsigned 6.18 LSB
   localparam int ALPHA_BITS = 21;                 // alpha, unsigned 3.18 LSB, under 8 LSB
   localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
-  localparam int DITHER_BITS = 10;                // fraction of the proportional path and the sigma-delta
+  localparam int DITHER_BITS = 10;                // fraction of the proportional path and the first stage
   localparam int DITHER_LEVEL_BITS = 8 + DITHER_BITS;
   localparam int DROPPED_BITS = FRACTION_BITS - DITHER_BITS;
+  localparam int SHAPED_BITS = 3;                 // fraction that the ck_sd stage dithers
+  localparam int RESIDUE_BITS = DITHER_BITS - SHAPED_BITS;
+  localparam int LEVEL_CODE_BITS = 8 + SHAPED_BITS;
+  localparam int ENTRY_BITS = 2 + 2 * LEVEL_CODE_BITS;  // valid, decision, both levels
 
   // REGISTER MAP
   localparam logic [3:0] REG_CONTROL = 4'd0;

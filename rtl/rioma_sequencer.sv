@@ -19,7 +19,7 @@ module rioma_sequencer
   input  logic [7:0] override_code,
   input  logic early,                        // falling-edge sample of the detector
   input  logic [LEVEL_BITS-1:0] integral,
-  input  logic [7:0] bank_code,              // fine code on the banks
+  input  logic [LEVEL_CODE_BITS-1:0] bank_level,  // fine level on the banks, 8.3 LSB
   input  logic [9:0] edge_count,
   input  logic window_end,
   input  logic lock,
@@ -68,7 +68,7 @@ module rioma_sequencer
   logic early_previous;
   logic [GAIN_BITS-1:0] trim_sum;
   logic [15:0] shift_sum;                    // band step in 1/256 LSB, summed over the count
-  logic [14:0] code_sum;
+  logic [LEVEL_CODE_BITS+6:0] code_sum;
   logic [7:0] code_up;                       // held or present code plus and minus a step
   logic [7:0] code_down;
   logic ladder_halves;                       // registered, beta holds for a whole step
@@ -188,7 +188,7 @@ module rioma_sequencer
   // span the phase moves by no more than the limit cycle, so the mean lies within about
   // an LSB of the code that matches the reference, closer than the integrator alone. The sum
   // starts at 64, so the mean rounds to the nearest code.
-  assign code_mean = code_sum[14:7];
+  assign code_mean = code_sum[LEVEL_CODE_BITS+6:SHAPED_BITS+7];
   assign trim_next = {1'b0, trim_sum} + {{(GAIN_BITS - 15){1'b0}}, trim_scale};
   assign shift_next = {1'b0, shift_sum} + {5'd0, band_step};
 
@@ -454,13 +454,14 @@ module rioma_sequencer
     if (!reset_n) begin
       held_code <= MID_CODE;
       offset_down <= 1'b0;
-      code_sum <= 15'd64;
+      code_sum <= (LEVEL_CODE_BITS+7)'(64 << SHAPED_BITS);
       trim_count <= '0;
       trim_sum <= '0;
       shift_sum <= '0;
     end else if (step) begin
       if (state == STATE_ACQUIRE)
-        code_sum <= cycle < 9'(ACQUIRE_CYCLES - 128) ? 15'd64 : code_sum + 15'(bank_code);
+        code_sum <= cycle < 9'(ACQUIRE_CYCLES - 128) ? (LEVEL_CODE_BITS+7)'(64 << SHAPED_BITS)
+                    : code_sum + (LEVEL_CODE_BITS+7)'(bank_level);
 
       if (trim_start) begin
         held_code <= code_mean;

@@ -5,6 +5,7 @@ module rioma_cosim
   import rioma_pkg::*;
 (
   input  logic clk,                       // ref
+  input  logic ck_sd,                     // DCO/8
   input  logic fb,
   input  logic early,
   input  logic en,
@@ -59,6 +60,7 @@ module rioma_cosim
   // CONTROLLER
   rioma_ctrl controller (
     .clk(setup_done ? clk : setup_clock),
+    .ck_sd(ck_sd),
     .fb(fb),
     .early(early),
     .en(en & setup_done),
@@ -75,7 +77,7 @@ module rioma_cosim
   );
 
   // PINS
-  assign code = controller.running ? controller.code : controller.idle_code;
+  assign code = controller.running ? controller.level[LEVEL_CODE_BITS-1:SHAPED_BITS] : controller.idle_code;
   assign integral = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
 
 endmodule

@@ -25,6 +25,7 @@ module loop_tb;
   logic [15:0] reg_rdata;
   logic ref_clk;
   logic fb;
+  logic ck_sd;
   logic fb_pin;                   // fb at the controller, which only counts its edges
   logic fb_late = 1'b0;           // fb a quarter period later
   bit fb_delayed = 1'b0;
@@ -43,7 +44,7 @@ module loop_tb;
 
   rioma_plant plant (
     .bias_en(bias_en), .band(band), .fine_t(fine_t), .fine_b(fine_b),
-    .ref_clk(ref_clk), .fb(fb), .early(early)
+    .ref_clk(ref_clk), .fb(fb), .ck_sd(ck_sd), .early(early)
   );
 
   assign fb_pin = (fb_delayed ? fb_late : fb) ^ fb_invert;
@@ -51,7 +52,7 @@ module loop_tb;
   always @(fb) fb_late <= #(2.5e-9 * FEMTO) fb;
 
   rioma_ctrl controller (
-    .clk(ref_clk), .fb(fb_pin), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .clk(ref_clk), .ck_sd(ck_sd), .fb(fb_pin), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
@@ -70,7 +71,7 @@ module loop_tb;
     if (en) state_cycles[controller.state]++;
     if (trace && controller.state != state_traced)
       $display("TRACE %0.3f us: state %0d, band %0d, code %0d, error %0.1f ps, beta %0d",
-               $realtime / 1.0e9, controller.state, band, controller.code,
+               $realtime / 1.0e9, controller.state, band, controller.level[LEVEL_CODE_BITS-1:SHAPED_BITS],
                plant.phase_error_s * 1.0e12, controller.beta);
     state_traced = controller.state;
     if (lock === 1'b1 && cal_fail !== 1'b0) lock_with_fail++;

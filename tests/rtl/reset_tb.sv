@@ -18,10 +18,14 @@ module reset_tb;
   logic plant_ref;
   logic plant_fb;
   logic plant_early;
+  logic plant_ck_sd;
+  logic bench_ck_sd = 1'b0;
+  logic bench_ck_sd_running = 1'b0;     // a free-running ck_sd, not locked to the bench's ref
 
   logic clk;
   logic fb;
   logic early;
+  logic ck_sd;
   logic en;
   logic reg_reset_n;
   logic reg_we;
@@ -41,14 +45,17 @@ module reset_tb;
   assign clk = closed ? plant_ref : bench_clk;
   assign fb = closed ? plant_fb : bench_fb;
   assign early = closed ? plant_early : bench_early;
+  assign ck_sd = closed ? plant_ck_sd : bench_ck_sd;
+
+  always #1.27 if (bench_ck_sd_running) bench_ck_sd = !bench_ck_sd;
 
   rioma_plant plant (
     .bias_en(bias_en), .band(band), .fine_t(fine_t), .fine_b(fine_b),
-    .ref_clk(plant_ref), .fb(plant_fb), .early(plant_early)
+    .ref_clk(plant_ref), .fb(plant_fb), .ck_sd(plant_ck_sd), .early(plant_early)
   );
 
   rioma_ctrl controller (
-    .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .clk(clk), .ck_sd(ck_sd), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
@@ -147,6 +154,8 @@ module reset_tb;
     check_stretch("register block running, en low");
 
     // OPEN LOOP
+    // ck_sd has been still so far, as it is while the bias is down, and now runs unlocked.
+    bench_ck_sd_running = 1'b1;
     en = 1'b1;
     for (int step = 0; step < 200; step++) begin
       reg_addr = 4'(step);
@@ -160,8 +169,12 @@ module reset_tb;
     // en LOW WITH THE REFERENCE STOPPED
     en = 1'b0;
     bench_clk = 1'bx;
+    bench_ck_sd_running = 1'b0;
+    bench_ck_sd = 1'bx;
     #50 check_known("en low with the reference unknown");
     bench_clk = 1'b0;
+    bench_ck_sd = 1'b0;
+    bench_ck_sd_running = 1'b1;
     en = 1'b1;
     #5 en = 1'b0;
     #5 check_known("en pulse with the reference stopped");

@@ -1,0 +1,97 @@
+// Second sigma-delta stage on ck_sd, which dithers the fine code between two neighbours.
+module rioma_dither
+  import rioma_pkg::*;
+(
+  input  logic clk,                           // ck_sd, DCO/8
+  input  logic reset_n,                       // reset of the ref domain
+  input  logic latest,                        // ref domain, toggles on each falling edge of ref
+  input  logic [ENTRY_BITS-1:0] entry_a,
+  input  logic [ENTRY_BITS-1:0] entry_b,
+  output logic valid,                         // banks carry the loop's code
+  output logic [14:0] thermometer,
+  output logic [3:0] binary
+);
+
+  logic [1:0] reset_stages;
+  logic local_reset_n;
+  logic latest_first;
+  logic latest_second;
+  logic selected;
+  logic [SHAPED_BITS-1:0] accumulator;
+
+  logic [1:0] entry_valid;
+  logic [SHAPED_BITS-1:0] shaped [2];
+  logic [14:0] thermometer_low [2];
+  logic [14:0] thermometer_high [2];
+  logic [3:0] binary_low [2];
+  logic [3:0] binary_high [2];
+  logic [SHAPED_BITS:0] sum;
+
+  // RESET AND TOGGLE SYNCHRONISERS
+  // ck_sd is still while the bias is down, so the stage stays in reset until it runs.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) reset_stages <= 2'b00;
+    else reset_stages <= {reset_stages[0], 1'b1};
+
+  assign local_reset_n = reset_stages[1];
+
+  // In lock ck_sd rises within a few hundred picoseconds of ref's falling edge, where latest
+  // toggles, so the first stage takes the falling edge of ck_sd, half a ck_sd period away.
+  // A rising-edge first stage would sit on the toggle in every cycle, and its
+  // latency would alternate between two and three ck_sd cycles with the DCO's phase, which
+  // weights the levels unevenly.
+  always_ff @(negedge clk or negedge local_reset_n)
+    if (!local_reset_n) latest_first <= 1'b0;
+    else latest_first <= latest;
+
+  always_ff @(posedge clk or negedge local_reset_n)
+    if (!local_reset_n) latest_second <= 1'b0;
+    else latest_second <= latest_first;
+
+  assign selected = latest_second;
+
+  // BOTH NEIGHBOURS OF EACH ENTRY
+  // An entry is still for at least two ck_sd cycles before selected turns to it, so the
+  // decode from the ref domain has those cycles (a timing exception in the flow's constraints).
+  for (genvar index = 0; index < 2; index++) begin : entries
+    logic [ENTRY_BITS-1:0] entry;
+    logic [LEVEL_CODE_BITS-1:0] level;
+    logic [7:0] code;
+    assign entry = index ? entry_b : entry_a;
+    assign entry_valid[index] = entry[ENTRY_BITS-1];
+    assign level = entry[ENTRY_BITS-2] ? entry[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]
+                                       : entry[LEVEL_CODE_BITS-1:0];
+    assign code = level[LEVEL_CODE_BITS-1:SHAPED_BITS];
+    assign shaped[index] = level[SHAPED_BITS-1:0];
+
+    rioma_decode decode_low (
+      .code(code),
+      .thermometer(thermometer_low[index]),
+      .binary(binary_low[index])
+    );
+
+    // A code of 255 carries no fraction, so the upper neighbour never wraps into use.
+    rioma_decode decode_high (
+      .code(code + 8'd1),
+      .thermometer(thermometer_high[index]),
+      .binary(binary_high[index])
+    );
+  end
+
+  // ACCUMULATOR AND BANK REGISTERS
+  assign sum = {1'b0, accumulator} + {1'b0, shaped[selected]};
+
+  always_ff @(posedge clk or negedge local_reset_n)
+    if (!local_reset_n) begin
+      accumulator <= '0;
+      valid <= 1'b0;
+      thermometer <= '0;
+      binary <= 4'd0;
+    end else begin
+      accumulator <= sum[SHAPED_BITS-1:0];
+      valid <= entry_valid[selected];
+      thermometer <= sum[SHAPED_BITS] ? thermometer_high[selected] : thermometer_low[selected];
+      binary <= sum[SHAPED_BITS] ? binary_high[selected] : binary_low[selected];
+    end
+
+endmodule
