@@ -227,7 +227,6 @@ module rioma_ctrl
     .clk(clk),
     .reset_n(reset_n),
     .preload(preload),
-    .running(running),
     .forcing(forcing),
     .forced_code(forced_code),
     .early(early),

@@ -70,12 +70,11 @@ module rioma_dither
       .binary(binary_low[index])
     );
 
-    // A code of 255 carries no fraction, so the upper neighbour never wraps into use.
-    rioma_decode decode_high (
-      .code(code + 8'd1),
-      .thermometer(thermometer_high[index]),
-      .binary(binary_high[index])
-    );
+    // The upper neighbour adds a unit when the binary part wraps. A code of 255 carries no
+    // fraction, so that neighbour is never used there.
+    assign binary_high[index] = code[3:0] + 4'd1;
+    assign thermometer_high[index] = &code[3:0] ? {thermometer_low[index][13:0], 1'b1}
+                                                : thermometer_low[index];
   end
 
   // ACCUMULATOR AND BANK REGISTERS

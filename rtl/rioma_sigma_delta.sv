@@ -5,7 +5,6 @@ module rioma_sigma_delta
   input  logic clk,                           // ref
   input  logic reset_n,
   input  logic preload,
-  input  logic running,
   input  logic forcing,                       // both levels take forced_code
   input  logic [7:0] forced_code,
   input  logic early,                         // detector output
@@ -18,8 +17,6 @@ module rioma_sigma_delta
   output logic [ENTRY_BITS-1:0] entry_b
 );
 
-  logic candidate_valid;
-  logic was_forcing;
   logic [LEVEL_CODE_BITS-1:0] level_up;       // code and shaped fraction after an early decision
   logic [LEVEL_CODE_BITS-1:0] level_down;     // after a late one
   logic [RESIDUE_BITS-1:0] residue_up;
@@ -53,55 +50,41 @@ module rioma_sigma_delta
     // The residue carried depends on the decision still in flight, which is sampled half a
     // cycle before the edge, so both sums are formed and that decision only selects.
     for (genvar last = 0; last < 2; last++) begin : residues
-      assign sums[last][next] = clamped[next] + DITHER_LEVEL_BITS'(last ? residue_up : residue_down);
+      assign sums[last][next] = clamped[next] + DITHER_LEVEL_BITS'(preload ? '0 : last ? residue_up : residue_down);
     end
   end
 
   // CANDIDATES
+  // The levels have no reset, because the integrator and the gains are loaded while the reset
+  // is held, so that the first entry after the release already carries the start level.
+  always_ff @(posedge clk) begin
+    {level_up, residue_up} <= sums[early_sample][1];
+    {level_down, residue_down} <= sums[early_sample][0];
+  end
+
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      candidate_valid <= 1'b0;
-      was_forcing <= 1'b0;
-      level_up <= '0;
-      level_down <= '0;
-      residue_up <= '0;
-      residue_down <= '0;
-      level <= '0;
-    end else begin
-      candidate_valid <= running && !preload;
-      was_forcing <= forcing;
-      level <= latest_level;
-      if (preload) begin
-        level_up <= '0;
-        level_down <= '0;
-        residue_up <= '0;
-        residue_down <= '0;
-      end else begin
-        {level_up, residue_up} <= sums[early_sample][1];
-        {level_down, residue_down} <= sums[early_sample][0];
-      end
-    end
+    if (!reset_n) level <= '0;
+    else level <= latest_level;
 
   // ENTRIES FOR THE CK_SD STAGE
   // Each entry is written on ref's falling edge with the decision that selects between its two
   // levels, and stays for two cycles, while the ck_sd stage reads it after the toggle of latest
   // has crossed its synchroniser. Only the decision is sampled from outside the domain.
-  // A forced code takes the same path, so that it reaches the banks as a decision does. It stays
-  // one cycle after the release, because the levels are formed from the integrator of the cycle
-  // before and the release loads the integrator.
-  assign entry = forcing || was_forcing ? {running, early, forced_code, {SHAPED_BITS{1'b0}}, forced_code, {SHAPED_BITS{1'b0}}}
-                 : {candidate_valid, early, level_up, level_down};
+  // A forced code takes the same path, so that it reaches the banks as a decision does.
+  assign entry = forcing ? {!preload, early, forced_code, {SHAPED_BITS{1'b0}}, forced_code, {SHAPED_BITS{1'b0}}}
+                 : {!preload, early, level_up, level_down};
 
+  // The entries have no reset, and both are written while the reset is held, so that the
+  // decision is sampled on every falling edge. The ck_sd stage shows the start point until an
+  // entry is valid.
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      latest <= 1'b0;
-      entry_a <= '0;
-      entry_b <= '0;
-    end else begin
-      latest <= !latest;
-      if (latest) entry_a <= entry;
-      else entry_b <= entry;
-    end
+    if (!reset_n) latest <= 1'b0;
+    else latest <= !latest;
+
+  always_ff @(negedge clk) begin
+    if (latest || !reset_n) entry_a <= entry;
+    if (!latest || !reset_n) entry_b <= entry;
+  end
 
   assign latest_entry = latest ? entry_b : entry_a;
   assign early_sample = latest_entry[ENTRY_BITS-2];

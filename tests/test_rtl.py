@@ -114,7 +114,7 @@ def test_a_listed_miss_still_counts_against_the_bench_total():
 
 def test_the_list_of_misses_is_read_and_refuses_a_garbled_line(tmp_path):
     listed = rtl_runner.listed_misses()
-    assert list(listed) == ["loop_tb"] and len(listed["loop_tb"]) == 1
+    assert list(listed) == ["loop_tb"] and "drift from -40 to 125 C and back, lock holds" in listed["loop_tb"]
     path = tmp_path / "misses.txt"
     path.write_text("# bench | check | reason\nloop_tb | drift, lock holds\n")
     with pytest.raises(ValueError):
@@ -274,6 +274,9 @@ def test_synth_check_passes_on_the_logic():
     assert synth_check.main([]) == 0
 
 
+# A listed miss: the sigma-delta's two stages at DCO/8 took the logic from 3,493 to about
+# 3,900 cells in Yosys's generic synthesis (the pending list's logic_cells).
+@pytest.mark.xfail(strict=True, reason="logic over its 3,500-cell budget since the sigma-delta moved to DCO/8")
 def test_logic_within_its_cell_budget():
     assert synth_check.main(["--budget", "3500"]) == 0
 

@@ -21,6 +21,7 @@ module rioma_standin;
   localparam int MAX_CYCLES = 8192;
 
   logic clk = 1'b0;
+  logic ck_sd = 1'b0;
   logic fb = 1'b0;
   logic early = 1'b0;
   logic en = 1'b0;
@@ -36,13 +37,16 @@ module rioma_standin;
   logic cal_fail;
 
   rioma_ctrl controller (
-    .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .clk(clk), .ck_sd(ck_sd), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
 
   // REFERENCE AND DETECTOR
   always #(REFERENCE_PERIOD / 2.0) clk = ~clk;
+
+  // ck_sd runs free at about DCO/8, not locked to the reference
+  always #(REFERENCE_PERIOD / 8.2) ck_sd = ~ck_sd;
 
   always @(posedge clk) early <= #(DETECTOR_DELAY) fb;
 

@@ -10,6 +10,10 @@ vsupply vdd 0 {supply}
 vref_source ref_source 0 pulse(0 {supply} 2n 50p 50p 4.95n 10n)
 rref ref_source ref 1k
 cref ref 0 10f
+* ck_sd rises 1 ns after each quarter of ref's period, four cycles a period
+vck_sd_source ck_sd_source 0 pulse(0 {supply} 2.975n 50p 50p 1.2n 2.5n)
+rck_sd ck_sd_source ck_sd 1k
+cck_sd ck_sd 0 10f
 vfb_source fb_source 0 pulse(0 {supply} 1.9n 50p 50p 4.95n 10n)
 rfb fb_source fb 1k
 cfb fb 0 10f
@@ -21,9 +25,9 @@ ren en_source en 1k
 cen en 0 10f
 
 * BRIDGES AND LOGIC
-ainputs [ref fb early en] [d_ref d_fb d_early d_en] input_bridge
+ainputs [ref ck_sd fb early en] [d_ref d_ck_sd d_fb d_early d_en] input_bridge
 .model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
-alogic [d_ref d_fb d_early d_en] [ d_band3 d_band2 d_band1 d_band0 d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11
+alogic [d_ref d_ck_sd d_fb d_early d_en] [ d_band3 d_band2 d_band1 d_band0 d_fine_t14 d_fine_t13 d_fine_t12 d_fine_t11
 + d_fine_t10 d_fine_t9 d_fine_t8 d_fine_t7 d_fine_t6 d_fine_t5 d_fine_t4 d_fine_t3
 + d_fine_t2 d_fine_t1 d_fine_t0 d_fine_b3 d_fine_b2 d_fine_b1 d_fine_b0 d_code7
 + d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_integral7
@@ -60,7 +64,8 @@ let loaded = v(preset_loaded) gt 0.9
 
 * CHECKS
 * Before en rises the banks show the preset. Reset is released at the ref edge of 22 ns and the
-* first decision reaches the code at 32 ns. The decision that early went low reaches it at 72 ns.
+* first decision reaches the banks at ck_sd's edge 1 ns after the ref edge of 32 ns. The
+* decision that early went low reaches them after the edge of 72 ns.
 set names = ( loaded band code units binary code band code units binary integral code units binary integral )
 set times = ( 4n 4n 4n 4n 4n 31n 35n 35n 35n 35n 35n 75n 75n 75n 75n )
 set wanted = ( 1 7 131 8 3 131 7 136 8 8 131 126 7 14 131 )

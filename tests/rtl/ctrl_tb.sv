@@ -7,6 +7,7 @@ module ctrl_tb;
   `include "check.svh"
 
   logic clk = 1'b0;
+  logic ck_sd = 1'b0;
   logic fb = 1'b0;
   logic early = 1'b0;
   logic en = 1'b0;
@@ -22,10 +23,87 @@ module ctrl_tb;
   logic cal_fail;
 
   rioma_ctrl controller (
-    .clk(clk), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
+    .clk(clk), .ck_sd(ck_sd), .fb(fb), .early(early), .en(en), .reg_reset_n(reg_reset_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .fine_t(fine_t), .fine_b(fine_b), .lock(lock), .cal_fail(cal_fail)
   );
+
+  // ck_sd at four cycles a reference period, rising 1 ns after each quarter of it, so that a
+  // decision reaches the pins just after the next rising edge of ref, as the checks below
+  // sample them at that edge. The delay test further down sweeps ck_sd's phase.
+  logic ck_sd_locked = 1'b1;
+  logic ck_sd_free = 1'b0;
+  real ck_sd_period = 2.5;
+  always @(posedge clk)
+    if (ck_sd_locked)
+    begin
+      #1.0 ck_sd = 1'b1;
+      repeat (3) begin
+        #1.25 ck_sd = 1'b0;
+        #1.25 ck_sd = 1'b1;
+      end
+      #1.25 ck_sd = 1'b0;
+    end
+
+  // A free-running ck_sd for the delay test, at any phase and period.
+  always begin
+    wait (ck_sd_free);
+    while (ck_sd_free) begin
+      #(ck_sd_period / 2.0) ck_sd = 1'b1;
+      #(ck_sd_period / 2.0) ck_sd = 1'b0;
+    end
+  end
+
+  // PIN LEVEL
+  // The pins dither between two codes at ck_sd, so a level is read as the mean of the last four
+  // samples, one each ck_sd cycle.
+  int samples [4];
+  int sample_count = 0;
+  always @(negedge ck_sd) begin
+    samples[sample_count % 4] = pin_code();
+    sample_count++;
+  end
+
+  function automatic real pin_level();
+    return (samples[0] + samples[1] + samples[2] + samples[3]) / 4.0;
+  endfunction
+
+  task automatic check_level(input string name, input real expected);
+    check(name, pin_level() > expected - 0.3 && pin_level() < expected + 0.3,
+          $sformatf("level %0.2f, expected %0.2f", pin_level(), expected));
+  endtask
+
+  // DECISION TO BANKS
+  // Time from the ref edge whose decision turns early to the first pin code of the upper level,
+  // with a free-running ck_sd at the given phase and period. Before the ck_sd stage a decision
+  // moved the banks at the next ref edge, 10 ns later.
+  task automatic bank_delay(input real phase, input real period, output real delay);
+    realtime decided;
+    ck_sd_locked = 1'b0;
+    ck_sd_period = period;
+    #(phase) ck_sd_free = 1'b1;
+    repeat (6) cycle(1'b0);
+    clk = 1'b1;
+    decided = $realtime;
+    #1 early = 1'b1;
+    fork
+      begin
+        #4 clk = 1'b0;
+        #5;
+        cycle(1'b0);
+        cycle(1'b0);
+      end
+      begin
+        delay = -1.0;
+        while (delay < 0.0 && $realtime - decided < 30.0) begin
+          @(fine_t or fine_b);
+          if (pin_code() >= 101) delay = $realtime - decided;
+        end
+      end
+    join
+    ck_sd_free = 1'b0;
+    #3 ck_sd_locked = 1'b1;
+  endtask
 
   // Fine code read back from the bank pins, -1 when they are not a valid thermometer.
   function automatic int pin_code();
@@ -75,8 +153,11 @@ module ctrl_tb;
 
   logic [15:0] value;
   int previous;
-  int code_before;
-  int at_edge;
+  real level_before;
+  real level_at_edge;
+  real delay;
+  real shortest;
+  real longest;
   logic [8:0] held_cycle;
   logic [LEVEL_BITS-1:0] held_integral;
 
@@ -171,37 +252,37 @@ module ctrl_tb;
     check_codes("second edge after en leaves the codes", 4'd5, 100);
 
     // DECISIONS
-    // Expected codes follow the level and the sigma-delta residue by hand: 102.504 with no
-    // carry, 98.5 with a carry, 98.496 with none, and 102.5 with a carry.
+    // Levels are 100.5 plus or minus beta, and the pins average them over a reference cycle.
     cycle(1'b0);
-    check_codes("loop closes at the third edge with an early step", 4'd5, 102);
+    check("loop closes at the third edge with an early step", band === 4'd5, $sformatf("band %0d", band));
+    check_level("loop closes at the third edge with an early step, level", 102.5);
     cycle(1'b0);
-    check_code("late decision steps down", 99);
+    check_level("late decision steps down", 98.5);
     cycle(1'b1);
-    check_code("second late decision", 98);
+    check_level("second late decision", 98.5);
     cycle(1'b1);
-    check_code("early decision steps up", 103);
+    check_level("early decision steps up", 102.5);
 
-    // The detector goes low after the falling edge, so the next code follows early high
-    // (103 at level 102.508) and not the late value at the rising edge (99).
+    // The detector goes low after the falling edge, so the next level follows early high
+    // and not the late value at the rising edge.
     clk = 1'b1;
     #1 early = 1'b1;
     #4 clk = 1'b0;
     #2 early = 1'b0;
     #3;
     cycle(1'b0);
-    check_code("decision is taken at the falling edge", 103);
+    check_level("decision is taken at the falling edge", 102.5);
     // DECISION TO CODE
     // A decision made after ref's edge k is sampled at the falling edge and reaches the banks
     // at edge k + 1, as a step of two beta (4 LSB) between the levels formed ahead.
     repeat (4) cycle(1'b0);
-    code_before = pin_code();
+    level_before = pin_level();
     cycle(1'b1);
-    at_edge = pin_code();
+    level_at_edge = pin_level();
     cycle(1'b0);
-    check("a decision reaches the banks at the next edge and not before", at_edge <= code_before + 1
-          && pin_code() >= at_edge + 3, $sformatf("codes %0d, %0d, %0d", code_before, at_edge,
-                                                  pin_code()));
+    check("a decision reaches the banks at the next edge and not before",
+          level_at_edge < level_before + 0.5 && pin_level() > level_at_edge + 3.0,
+          $sformatf("levels %0.2f, %0.2f, %0.2f", level_before, level_at_edge, pin_level()));
 
     read_register(REG_CODE, value);
     check("code register shows integral and code", value[15:8] === 8'd100,
@@ -209,6 +290,24 @@ module ctrl_tb;
     read_register(REG_STATUS, value);
     check("status shows the band and preset state", value[11:8] === 4'd3 && value[7:4] === 4'd5
           && value[1:0] === 2'b00, $sformatf("%h", value));
+
+    // The same delay in time, with ck_sd at every phase against ref and unlocked. The ck_sd
+    // stage may add up to 3.5 ns to the 10 ns of a ref-rate stage.
+    shortest = 100.0;
+    longest = 0.0;
+    for (int phase = 0; phase < 10; phase++) begin
+      bank_delay(0.25 * phase, 2.5, delay);
+      if (delay < shortest) shortest = delay;
+      if (delay > longest) longest = delay;
+      bank_delay(0.25 * phase, 2.44, delay);
+      if (delay < shortest) shortest = delay;
+      if (delay > longest) longest = delay;
+    end
+    $display("INFO decision to banks: %0.2f to %0.2f ns over ck_sd phases, locked and unlocked",
+             shortest, longest);
+    check("a decision reaches the banks within 9 to 13.5 ns at every ck_sd phase",
+          shortest >= 9.0 && longest <= 13.5, $sformatf("%0.2f to %0.2f ns", shortest, longest));
+
 
     // RESTART
     // en falls with the reference stopped, as when the bias is down.
@@ -222,7 +321,8 @@ module ctrl_tb;
     cycle(1'b1);
     check_codes("restart waits for two edges", 4'd5, 100);
     cycle(1'b0);
-    check_codes("restart reloads the preset and closes the loop", 4'd5, 102);
+    check("restart reloads the preset and closes the loop", band === 4'd5, $sformatf("band %0d", band));
+    check_level("restart reloads the preset and closes the loop, level", 102.5);
 
     // PRESET HELD
     // Lock detection does not run in preset, so the timeout must not run either.
@@ -256,10 +356,12 @@ module ctrl_tb;
           $sformatf("state %0d", controller.state));
     cycle(1'b1);
     cycle(1'b1);
-    // beta reaches the code at the first edge after the gains (128 + 60), and the integrator,
-    // which steps on the decision of the cycle before, a cycle later (132 + 60).
+    cycle(1'b1);
+    // beta reaches the code at the second edge after the gains (128 + 60), because the levels
+    // are formed an edge ahead, and the integrator, which steps on the decision of the cycle
+    // before, a cycle later (132 + 60).
     check_codes("pull-in beta reaches the code first", 4'd0, 188);
-    check("integrator takes the pull-in step", controller.integral === 26'd132 << 18,
+    check("integrator takes the pull-in step", controller.integral === 26'd136 << 18,
           $sformatf("%0d", controller.integral >> 18));
     cycle(1'b1);
     check_codes("pull-in step of the integrator reaches the code a cycle later", 4'd0, 192);

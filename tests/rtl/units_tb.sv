@@ -1,4 +1,4 @@
-// Unit tests of the loop filter, the sigma-delta and the fine decode.
+// Unit tests of the loop filter, the two sigma-delta stages and the fine decode.
 `timescale 1ns/1ps
 
 module units_tb;
@@ -16,12 +16,20 @@ module units_tb;
   logic [ALPHA_BITS-1:0] alpha = '0;
   logic [LEVEL_BITS-1:0] integral;
 
-  logic delta_preload = 1'b0;
+  logic ck_sd = 1'b0;
+  logic delta_reset_n;
+  logic delta_preload = 1'b1;             // high while the reset is held, as in rioma_ctrl
   logic delta_early = 1'b0;
   logic [LEVEL_BITS-1:0] delta_level = '0;
   logic [GAIN_BITS-1:0] beta = '0;
-  logic [7:0] code_up;
-  logic [7:0] code_down;
+  logic early_sample;
+  logic [LEVEL_CODE_BITS-1:0] latest_level;
+  logic latest;
+  logic [ENTRY_BITS-1:0] entry_a;
+  logic [ENTRY_BITS-1:0] entry_b;
+  logic dither_valid;
+  logic [14:0] dither_thermometer;
+  logic [3:0] dither_binary;
 
   logic [7:0] decode_code = 8'd0;
   logic [14:0] thermometer;
@@ -33,9 +41,18 @@ module units_tb;
   );
 
   rioma_sigma_delta sigma_delta (
-    .clk(clk), .preload(delta_preload), .early(delta_early), .integral(delta_level), .beta(beta),
-    .code_up(code_up), .code_down(code_down)
+    .clk(clk), .reset_n(delta_reset_n), .preload(delta_preload), .forcing(1'b0), .forced_code(8'd0),
+    .early(delta_early), .integral(delta_level), .beta(beta), .early_sample(early_sample),
+    .level(latest_level), .latest(latest), .entry_a(entry_a), .entry_b(entry_b)
   );
+
+  rioma_dither dither (
+    .clk(ck_sd), .reset_n(delta_reset_n), .latest(latest), .entry_a(entry_a), .entry_b(entry_b),
+    .valid(dither_valid), .thermometer(dither_thermometer), .binary(dither_binary)
+  );
+
+  // ck_sd runs at four cycles a reference period, unlocked from it.
+  always #1.22 ck_sd = !ck_sd;
 
   rioma_decode decode (.code(decode_code), .thermometer(thermometer), .binary(binary));
 
@@ -60,29 +77,37 @@ module units_tb;
   endfunction
 
   // SIGMA-DELTA MEAN
-  // With beta at zero both codes dither the level, and their mean over many cycles must be
-  // the level itself.
+  // The bank code, sampled once a ck_sd cycle, must average to the level. A first-order
+  // modulator in each stage keeps the summed error within a few LSB over the whole run.
+  function automatic int bank_code();
+    int units = 0;
+    for (int unit = 0; unit < 15; unit++) units += dither_thermometer[unit];
+    return 16 * units + dither_binary;
+  endfunction
+
   task automatic check_mean(input string name, input logic [LEVEL_BITS-1:0] level,
                             input real expected);
     longint total = 0;
-    int count = 10000;
+    int count = 0;
     bit in_range = 1'b1;
     delta_level = level;
     beta = '0;
     delta_preload = 1'b1;
     tick();
     delta_preload = 1'b0;
-    for (int cycle = 0; cycle < count; cycle++) begin
-      #1;
-      total += code_up;
-      if (code_up !== level[LEVEL_BITS-1:FRACTION_BITS]
-          && code_up !== level[LEVEL_BITS-1:FRACTION_BITS] + 8'd1 || code_down !== code_up)
-        in_range = 1'b0;
-      tick();
-    end
-    // A first-order modulator keeps the summed error under one LSB.
-    check({name, " mean"}, (real'(total) - expected * count) < 1.0
-                           && (real'(total) - expected * count) > -1.0,
+    repeat (4) tick();
+    fork
+      repeat (2000) tick();
+      repeat (8000) begin
+        @(negedge ck_sd);
+        total += bank_code();
+        count++;
+        if (bank_code() != level[LEVEL_BITS-1:FRACTION_BITS] && bank_code() != level[LEVEL_BITS-1:FRACTION_BITS] + 1)
+          in_range = 1'b0;
+      end
+    join
+    check({name, " mean"}, (real'(total) - expected * count) < 4.0
+                           && (real'(total) - expected * count) > -4.0,
           $sformatf("mean %0.6f, expected %0.6f", real'(total) / count, expected));
     check({name, " codes"}, in_range, "a code outside the two nearest integers");
   endtask
@@ -97,6 +122,9 @@ module units_tb;
   endtask
 
   initial begin
+    // The sigma-delta's reset falls from unknown, as at power-up, so that the ck_sd stage sees
+    // its reset edge.
+    #1 delta_reset_n = 1'b0;
 
     // LOOP FILTER
     // The integrator steps on the decision of the cycle before.
@@ -145,22 +173,34 @@ module units_tb;
     repeat (2) tick();
     check("bottom saturation steps up", integral === alpha, show(integral));
 
-    // PROPORTIONAL PATH
-    // The codes are the integrator plus and minus beta, clamped at 255 and 0, never wrapped.
+    // BOTH LEVELS
+    // The entries hold the integrator plus and minus beta in 8.3 LSB, clamped at 254 7/8 and
+    // 0, never wrapped.
+    delta_reset_n = 1'b1;
+    delta_level = lsb(100.0);
+    beta = GAIN_BITS'(lsb(2.5));
     delta_preload = 1'b1;
     tick();
     delta_preload = 1'b0;
-    delta_level = lsb(100.0);
-    beta = GAIN_BITS'(lsb(2.5));
-    #1 check("codes are the level plus and minus beta", code_up === 8'd102 && code_down === 8'd97,
-             $sformatf("%0d and %0d", code_up, code_down));
+    repeat (2) tick();
+    check("levels are the integrator plus and minus beta",
+          entry_a[2*LEVEL_CODE_BITS-1:0] === {11'd820, 11'd780}
+          && entry_b[2*LEVEL_CODE_BITS-1:0] === {11'd820, 11'd780},
+          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 8.0,
+                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 8.0));
     delta_level = lsb(230.0);
     beta = GAIN_BITS'(lsb(60.0));
-    #1 check("pull-in code clamps at 255", code_up === 8'd255 && code_down === 8'd170,
-             $sformatf("%0d and %0d", code_up, code_down));
+    repeat (3) tick();
+    check("pull-in level clamps at 254 7/8", entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] === 11'd2039
+          && entry_a[LEVEL_CODE_BITS-1:0] === 11'd1360,
+          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 8.0,
+                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 8.0));
     delta_level = lsb(20.0);
-    #1 check("pull-in code clamps at 0", code_down === 8'd0 && code_up === 8'd80,
-             $sformatf("%0d and %0d", code_up, code_down));
+    repeat (3) tick();
+    check("pull-in level clamps at 0", entry_a[LEVEL_CODE_BITS-1:0] === '0
+          && entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] === 11'd640,
+          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 8.0,
+                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 8.0));
 
     // SIGMA-DELTA
     check_mean("fraction 0.25", lsb(100.25), 100.25);
@@ -169,23 +209,35 @@ module units_tb;
     check_mean("smallest fraction", lsb(9.0) + (26'd1 << DROPPED_BITS), 9.0 + 2.0 ** -DITHER_BITS);
     check_mean("largest fraction", lsb(10.0) - (26'd1 << DROPPED_BITS), 10.0 - 2.0 ** -DITHER_BITS);
 
-    // The residue follows the code that early selects. At level 100 and beta 0.25 the
-    // residue is 0.25 after an early decision and 0.75 after a late one, so that the next
-    // early code is 100 or 101.
-    delta_level = lsb(100.0);
-    beta = GAIN_BITS'(lsb(0.25));
-    delta_preload = 1'b1;
-    tick();
-    delta_preload = 1'b0;
-    delta_early = 1'b1;
-    tick();
-    #1 check("early decision keeps the upper residue", code_up === 8'd100, $sformatf("%0d", code_up));
-    delta_preload = 1'b1;
-    tick();
-    delta_preload = 1'b0;
-    delta_early = 1'b0;
-    tick();
-    #1 check("late decision keeps the lower residue", code_up === 8'd101, $sformatf("%0d", code_up));
+    // The residue follows the level that early selects: with beta at a quarter LSB and early
+    // high one cycle in four, the mean is the level minus half of beta.
+    begin
+      longint total;
+      int count;
+      total = 0;
+      count = 0;
+      delta_level = lsb(60.0);
+      beta = GAIN_BITS'(lsb(0.25));
+      delta_preload = 1'b1;
+      tick();
+      delta_preload = 1'b0;
+      repeat (4) tick();
+      fork
+        for (int cycle = 0; cycle < 2000; cycle++) begin
+          #2 delta_early = cycle % 4 == 0;
+          #3 clk = 1'b1;
+          #5 clk = 1'b0;
+        end
+        repeat (8000) begin
+          @(negedge ck_sd);
+          total += bank_code();
+          count++;
+        end
+      join
+      check("the residue follows the selected level", (real'(total) - 59.875 * count) < 4.0
+            && (real'(total) - 59.875 * count) > -4.0,
+            $sformatf("mean %0.4f, expected 59.875", real'(total) / count));
+    end
 
     // DECODE
     check_decode(8'd0, 15'd0, 4'd0);
