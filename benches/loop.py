@@ -657,8 +657,13 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
 
 
 def output_drivers(netlist):
-    """tspc_div16's fb and fbb drivers from the netlist, as a subcircuit, and the node that drives each."""
-    body = spice.subcircuit(spice.read_netlist(netlist), "tspc_div16")
+    """tspc_div16's fb and fbb drivers from the netlist, as a subcircuit, and the node that drives each.
+
+    A driver is either a device whose drain is fb or fbb or an instance of
+    tspc_div16_driver whose output is, and the netlist must then hold that cell.
+    """
+    text = spice.read_netlist(netlist)
+    body = spice.subcircuit(text, "tspc_div16")
     if body is None:
         raise MeasureError("the netlist holds no tspc_div16")
     joined = []
@@ -667,16 +672,27 @@ def output_drivers(netlist):
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line.strip())
-    devices = [line for line in joined if line.lower().startswith("x") and len(line.split()) > 5
-               and line.split()[1] in ("fb", "fbb")]
+    devices = []
     inputs = {}
-    for line in devices:
-        inputs.setdefault(line.split()[1], set()).add(line.split()[2])
+    for line in joined:
+        fields = line.split()
+        if not line.lower().startswith("x") or len(fields) < 6:
+            continue
+        if fields[-1].lower() == "tspc_div16_driver":
+            output, gate = fields[2], fields[1]
+        else:
+            output, gate = fields[1], fields[2]
+        if output in ("fb", "fbb"):
+            devices.append(line)
+            inputs.setdefault(output, set()).add(gate)
     if set(inputs) != {"fb", "fbb"} or any(len(nodes) != 1 for nodes in inputs.values()):
         raise MeasureError("tspc_div16 has no single driver input for each of fb and fbb")
     inputs = {output: nodes.pop() for output, nodes in inputs.items()}
     if inputs["fb"] == inputs["fbb"] or set(inputs.values()) & {"fb", "fbb"}:
         raise MeasureError("tspc_div16's fb and fbb drivers do not take two inputs of their own")
+    if any(line.split()[-1].lower() == "tspc_div16_driver" for line in devices) \
+            and spice.subcircuit(text, "tspc_div16_driver") is None:
+        raise MeasureError("the netlist holds no tspc_div16_driver")
     lines = [f".subckt fb_drivers {inputs['fb']} {inputs['fbb']} fb fbb vdd vss", *devices, ".ends fb_drivers"]
     return lines, inputs
 

@@ -91,9 +91,11 @@ xsecond_couple_cp second_comp second_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 
 xsecond_couple_cn second_comp second_true vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * OUTPUT DRIVERS
-xdrive_fbb_p fbb second_comp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 35 fF of wire and inputs in 30 ps
-xdrive_fbb_n fbb second_comp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdrive_fb_p fb second_true vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrive_fb_n fb second_true vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
+xdrive_fbb second_comp fbb vdd vss tspc_div16_driver
+xdrive_fb second_true fb vdd vss tspc_div16_driver
 .ends tspc_div16
+
+.subckt tspc_div16_driver in out vdd vss
+xdrive_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 35 fF of wire and inputs in 30 ps
+xdrive_n out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends tspc_div16_driver
