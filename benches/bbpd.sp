@@ -1,5 +1,6 @@
 Rioma phase detector decisions through the front end
 .include circuits/bias.spice
+.include circuits/tspc_div16.spice
 
 .param fref=100meg
 .param vcm={vdd/2}
@@ -23,11 +24,17 @@ rboard_p src_p refp 50
 rboard_n src_n refn 50
 
 * DIVIDER OUTPUTS
+* d and db come from the divider's own drivers, on a supply of their own. Their inputs stand for
+* the second coupled pair, with its 10 to 90 % times and its skew at tt in the div bench and
+* 1 kohm of source.
 * Edges are written by the control section once ref's own crossings are known.
-vd ds 0 pwl(0 0 1 0)
-vdb dbs 0 pwl(0 {vdd} 1 {vdd})
-rd ds d 300
-rdb dbs db 300
+vdriver vdd_driver 0 {vdd}
+vd ds 0 pwl(0 {vdd} 1 {vdd})
+vdb dbs 0 pwl(0 0 1 0)
+rd ds d_drive 1k
+rdb dbs db_drive 1k
+xdriver_d d_drive d vdd_driver 0 tspc_div16_driver
+xdriver_db db_drive db vdd_driver 0 tspc_div16_driver
 cwire_d d 0 20f    $ wire estimate
 cwire_db db 0 20f    $ wire estimate
 
@@ -41,9 +48,12 @@ clogic_early early 0 5f
 set num_threads=1
 set failed = 0
 set period = 10e-9
-set edge = 30e-12
+* linear ramps of 69 and 49 ps from 10 to 90 %, and db's input 3.9 ps after d's
+set edge_rise = 86e-12
+set edge_fall = 61e-12
+set pair_skew = 3.9e-12
 set step = 5e-12
-save v(ref) v(d) v(ds) v(early) v(vdd) v(refp) v(refn) i(vdd)
+save v(ref) v(d) v(db) v(ds) v(d_drive) v(db_drive) v(early) v(vdd) v(refp) v(refn) i(vdd)
 
 * PIN AMPLITUDE
 op
@@ -66,27 +76,60 @@ alter vref_n dc = $vcm
 
 * REFERENCE AND PIN TIMING
 * fb rises with ref's second edge by the source's own timing, which gives the delay from the source
-* to the d pin. ref's crossings through the settling cycles place the first ramp, because its edge
-* drifts by up to 5 ps while the receiver settles (extracted, fast).
+* through the driver to the d pin. ref's crossings through the settling cycles place the first
+* ramp, because its edge drifts by up to 5 ps while the receiver settles (extracted, fast).
+* A driver inverts, so d's source falls as d rises, and every ramp is centred on its crossing.
 set first = 10.6e-9
-let rise = $first - $edge/2
-let rise_end = rise + $edge
-let fall = rise + $period/2
-let fall_end = fall + $edge
-alter @vd[pwl] = [ 0 0 $&rise 0 $&rise_end $top $&fall $top $&fall_end 0 ]
-alter @vdb[pwl] = [ 0 $top $&rise $top $&rise_end 0 $&fall 0 $&fall_end $top ]
+let fall = $first - $edge_fall/2
+let fall_end = fall + $edge_fall
+let rise = $first + $pair_skew - $edge_rise/2
+let rise_end = rise + $edge_rise
+let back_rise = $first - $edge_rise/2 + $period/2
+let back_rise_end = back_rise + $edge_rise
+let back_fall = fall + $pair_skew + $period/2
+let back_fall_end = back_fall + $edge_fall
+alter @vd[pwl] = [ 0 $top $&fall $top $&fall_end 0 $&back_rise 0 $&back_rise_end $top ]
+alter @vdb[pwl] = [ 0 0 $&rise 0 $&rise_end $top $&back_fall $top $&back_fall_end 0 ]
 let stop = $first + 15*$period + 2n
 tran 1p $&stop 0 $step
 let t_ref = -1
 let t_ds = -1
 let t_d = -1
 meas tran t_ref when v(ref)=$vth rise=2 > /dev/null
-meas tran t_ds when v(ds)=$vth rise=1 > /dev/null
+meas tran t_ds when v(ds)=$vth fall=1 > /dev/null
 meas tran t_d when v(d)=$vth rise=1 > /dev/null
 if t_ref < 0 | t_ds < 0 | t_d < 0
   echo "error: ref or the d pin has no edge in the timing run"
   set failed = 1
 end
+
+* DRIVER EDGES
+let input_low = 0.1*$top
+let input_high = 0.9*$top
+let input_fall = -1
+let input_fall_end = -1
+let input_rise = -1
+let input_rise_end = -1
+meas tran input_fall when v(d_drive)=$&input_high fall=1 > /dev/null
+meas tran input_fall_end when v(d_drive)=$&input_low fall=1 > /dev/null
+meas tran input_rise when v(db_drive)=$&input_low rise=1 > /dev/null
+meas tran input_rise_end when v(db_drive)=$&input_high rise=1 > /dev/null
+if input_fall < 0 | input_fall_end < input_fall | input_rise < 0 | input_rise_end < input_rise
+  echo "error: a driver input has no whole edge in the timing run"
+  set failed = 1
+end
+let t_db = -1
+meas tran t_db when v(db)=$vth fall=1 > /dev/null
+if t_db < 0
+  echo "error: the db pin has no edge in the timing run"
+  set failed = 1
+end
+let input_fall_ps = 1e12*(input_fall_end - input_fall)
+let input_rise_ps = 1e12*(input_rise_end - input_rise)
+let pin_skew_ps = 1e12*(t_db - t_d)
+set input_fall_ps = $&input_fall_ps
+set input_rise_ps = $&input_rise_ps
+set pin_skew_ps = $&pin_skew_ps
 set first = $&t_ref
 let skew = t_ds - t_d
 set skew = $&skew
@@ -106,12 +149,14 @@ foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * PHASE RAMPS
-* Each ramp opens with 15 cycles 12 ps away, so that every turning point is reached from a known
+* Each ramp opens with 15 cycles 48 ps away, so that every turning point is reached from a known
 * decision and the receiver has settled from its operating point: its slow nodes move ref's edge
 * for over 100 ns, which showed as 0.5 ps of false hysteresis at tt with one opening cycle. Two
-* cycles at +15 and -15 ps then turn early up and down for its delay. The first stage brackets the turning points and judges the decisions at 5 ps and more;
-* the second places its leads 0.25 ps apart around them, on ref's crossings from the first, because
-* ref settles by about 1 ps over its first cycles. early is read just before the next edge of ref.
+* cycles at +52 and -52 ps then turn early up and down for its delay. The first stage brackets
+* the turning points out to 40 ps, because the divider's drivers move them by up to 30 ps, and
+* judges the decisions at 5 ps and more; the second places its leads 0.25 ps apart around them,
+* on ref's crossings from the first, because ref settles by about 1 ps over its first cycles.
+* early is read just before the next edge of ref.
 * Vectors do not outlive a transient's plot, so the ramp keeps its state in variables.
 set low_up = -100
 set high_up = 100
@@ -127,8 +172,8 @@ foreach stage 1 2
 
   * LEADS OF THIS STAGE
   if $stage = 1
-    set up_leads = ( -8 -5 -3 -1 1 3 5 8 )
-    set down_leads = ( 8 5 3 1 -1 -3 -5 -8 )
+    set up_leads = ( -40 -24 -14 -8 -5 -3 -1 1 3 5 8 14 24 40 )
+    set down_leads = ( 40 24 14 8 5 3 1 -1 -3 -5 -8 -14 -24 -40 )
   else
     set up_leads = ( )
     set down_leads = ( )
@@ -139,7 +184,7 @@ foreach stage 1 2
       set down_leads = ( $down_leads $&lead_down )
     end
   end
-  set ramp_leads = ( -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 -12 15 -15 $up_leads 12 $down_leads )
+  set ramp_leads = ( -48 -48 -48 -48 -48 -48 -48 -48 -48 -48 -48 -48 -48 -48 -48 52 -52 $up_leads 48 $down_leads )
 
   * DATA EDGES
   * The edges go to the sources as vectors, because a number turned into a string keeps only six
@@ -153,9 +198,9 @@ foreach stage 1 2
   let data = vector(2 + 8*cycles)
   let data_bar = vector(2 + 8*cycles)
   let data[0] = 0
-  let data[1] = 0
+  let data[1] = $top
   let data_bar[0] = 0
-  let data_bar[1] = $top
+  let data_bar[1] = 0
   let cycle = 0
   foreach lead $ramp_leads
     let crossing = $first + cycle*$period
@@ -165,22 +210,27 @@ foreach stage 1 2
     end
     set index = $&index
     let crossing = crossing + $drifts[$index]*1e-12
-    let rise = crossing - $lead*1e-12 - $edge/2 + $skew
+    let middle = crossing - $lead*1e-12 + $skew
     let times = vector(4)
-    let times[1] = rise + $edge
-    let times[2] = rise + $period/2
-    let times[3] = rise + $period/2 + $edge
-    let times[0] = rise
+    let times_bar = vector(4)
+    let times[0] = middle - $edge_fall/2
+    let times[1] = middle + $edge_fall/2
+    let times[2] = middle + $period/2 - $edge_rise/2
+    let times[3] = middle + $period/2 + $edge_rise/2
+    let times_bar[0] = middle + $pair_skew - $edge_rise/2
+    let times_bar[1] = middle + $pair_skew + $edge_rise/2
+    let times_bar[2] = middle + $pair_skew + $period/2 - $edge_fall/2
+    let times_bar[3] = middle + $pair_skew + $period/2 + $edge_fall/2
     foreach corner 0 1 2 3
       let at = 2 + 8*cycle + 2*$corner
       set at = $&at
       let data[$at] = times[$corner]
-      let data_bar[$at] = times[$corner]
+      let data_bar[$at] = times_bar[$corner]
       let at = at + 1
       set at = $&at
       let high = ($corner eq 1) or ($corner eq 2)
-      let data[$at] = high*$top
-      let data_bar[$at] = (1 - high)*$top
+      let data[$at] = (1 - high)*$top
+      let data_bar[$at] = high*$top
     end
     let cycle = cycle + 1
   end
@@ -204,7 +254,7 @@ foreach stage 1 2
   foreach lead $ramp_leads
     let cycle = cycle + 1
     let edge_number = cycle + 1
-    if $lead = 12
+    if $lead = 48
       let falling = 1
     end
     let t_ck = -1
@@ -240,12 +290,12 @@ foreach stage 1 2
         let sign_errors = sign_errors + 1
       end
     end
-    if abs($lead) > 14 & ((early_before > $vth) ne (early_sampled > $vth))
+    if abs($lead) > 50 & ((early_before > $vth) ne (early_sampled > $vth))
       let t_q = -1
       meas tran t_q when v(early)=$vth cross=1 td=$&t_ck > /dev/null
       let worst_delay = max(worst_delay, t_q - t_ck)
     end
-    if abs($lead) < 11
+    if abs($lead) < 45
       if falling = 0
         if early_sampled > $vth
           let high_up = min(high_up, lead_pin)
@@ -305,7 +355,7 @@ set offset = $&offset
 
 * FIGURES
 * power_mw is the whole front end's, receiver and detector, with fb toggling. clk_to_q_ps is the
-* slower change of early after ref in the two cycles at 15 ps.
+* slower change of early after ref in the two cycles at 52 ps.
 if $failed = 0
   let clk_to_q = 1e12*$delay
   if clk_to_q <= 0
@@ -320,6 +370,9 @@ if $failed = 0
   echo "hysteresis_ps = $hysteresis"
   echo "offset_ps = $offset"
   echo "ref_delay_ps = $&ref_delay_ps"
+  echo "input_rise_ps = $input_rise_ps"
+  echo "input_fall_ps = $input_fall_ps"
+  echo "pin_skew_ps = $pin_skew_ps"
 else
   quit 1
 end

@@ -1,4 +1,4 @@
-.subckt tspc_div16 inp inn fb fbb vdd vss
+.subckt tspc_div16 inp inn fb fbb ck_sd vdd vss
 
 * INPUT COUPLING
 xcoup_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1    $ 50 fF against 4 fF of gate
@@ -67,6 +67,12 @@ xflop4_second_n2 second_mid4 clock4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xflop4_third_p divided second4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xflop4_third_n1 divided clock4 third_mid4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xflop4_third_n2 third_mid4 second4 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* SIGMA-DELTA CLOCK
+xsd_first_p sd_middle clock3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ minimum, the only load added to clock3
+xsd_first_n sd_middle clock3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd_second_p ck_sd sd_middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 30 fF of wire and a clkbuf_8 input in about 120 ps
+xsd_second_n ck_sd sd_middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SPLIT
 xsplit_p split divided vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ one gate of delay, taken out by the coupled pairs below

@@ -76,7 +76,8 @@ def test_code_sources_hold_each_setting_through_its_window(tmp_path):
             assert level == expected, (pin, index)
 
 
-def kit_cell_devices(name):
+def kit_cell_devices(name, by_input=None):
+    """Device counts of a kit cell by model, width and length, and by whether by_input is the gate."""
     path = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     counts = {}
     with open(path) as handle:
@@ -90,6 +91,8 @@ def kit_cell_devices(name):
         words = line.split()
         sizes = {key: float(value.rstrip("u")) * 1e-6 for key, value in (word.split("=") for word in words[6:])}
         key = (words[5], round(sizes["w"], 3), round(sizes["l"], 3))
+        if by_input is not None:
+            key = (words[2] == by_input, *key)
         counts[key] = counts.get(key, 0) + 1
     raise AssertionError(f"{name} not in the standard cells")
 
@@ -106,6 +109,166 @@ def test_merged_entry_holds_every_device_of_the_kit_cell(tmp_path):
             merged[(words[5], float(sizes["w"]), float(sizes["l"]))] = int(sizes["m"])
     assert merged == kit_cell_devices("sky130_fd_sc_hd__clkinv_16")
     assert "sky130_fd_sc_hd.spice" not in deck.read_text()
+
+
+def test_clock_buffer_holds_every_device_of_the_kit_cell(tmp_path):
+    deck = tmp_path / "deck.sp"
+    dco.write_deck(str(deck), [(7, 128)], "header.spice", "cells.spice", 2e-9, 3e-9, "data.txt")
+    lines = deck.read_text().splitlines()
+    body = lines[lines.index(".subckt sd_clock_buffer in vdd vss") + 1:lines.index(".ends sd_clock_buffer")]
+    merged = {}
+    for line in body:
+        words = line.split()
+        sizes = dict(word.split("=") for word in words[6:])
+        key = (words[2] == "in", words[5], float(sizes["w"]), float(sizes["l"]))
+        merged[key] = merged.get(key, 0) + int(sizes["m"])
+    assert merged == kit_cell_devices("sky130_fd_sc_hd__clkbuf_8", by_input="A")
+    assert "xsd_clock ck_sd vdd 0 sd_clock_buffer" in lines and "cwire_ck_sd ck_sd 0 30f" in lines
+    assert any(line.startswith("xsynth outp outn fb fbb ck_sd ser_clk ") for line in lines)
+
+
+# DITHER STUDY
+
+def test_dither_study_follows_band_seven_code_128_in_steps_of_one_code():
+    settings = dco.sweep_settings()
+    place = settings.index((7, 128))
+    study = settings[place + 1:place + 1 + len(dco.DITHER_STUDY)]
+    assert study == dco.DITHER_STUDY
+    assert {fine for _, fine in study} == {127, 128, 129, (128, 129), (127, 128)}
+    middles = [128] + [sum(fine) / 2 if dco.dithered(fine) else fine for _, fine in study]
+    assert all(abs(after - before) <= 1 for before, after in zip(middles, middles[1:]))
+    assert settings[:place + 1] + settings[place + 1 + len(study):] == dco.bench_settings()
+
+
+def test_code_sources_toggle_a_dither_every_half_period(tmp_path):
+    settings = [(7, 64), (7, (127, 128)), (7, 0)]
+    deck = tmp_path / "deck.sp"
+    settle, window = 3.5e-9, 2e-9
+    dco.write_deck(str(deck), settings, "header.spice", "cells.spice", settle, window, "data.txt")
+    text = deck.read_text()
+    start, stop = dco.dither_window(1, settle, window)
+    quarter = dco.DITHER_PERIOD / 4
+
+    def level(pin, moment):
+        points = re.search(rf"^vcode_{pin} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+        times = [float(value) for value in points[0::2]]
+        return points[1::2][max(k for k, at in enumerate(times) if at <= moment)]
+
+    for moment, code in ((start + quarter / 2, 127), (start + 2 * quarter, 128), (stop - quarter / 2, 127),
+                         (start - 2 * quarter, 128), (start - 3.5 * quarter, 127)):
+        for pin in ("fine_t6", "fine_t7", "fine_b0", "fine_b3"):
+            expected = "{vdd}" if dco.code_levels(7, code)[pin] else "0"
+            assert level(pin, moment) == expected, (pin, moment)
+    assert stop == pytest.approx(dco.START + 2 * (settle + window) - dco.DITHER_GUARD)
+    assert stop - start == pytest.approx(dco.DITHER_PERIOD)
+    assert level("fine_t7", dco.START + 2 * (settle + window) + 0.5e-9) == "0"
+    assert level("fine_b0", dco.START + settle + window - 0.5e-9) == "0"
+
+
+def test_a_dither_of_other_than_two_codes_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        dco.write_deck(str(tmp_path / "deck.sp"), [(7, (127, 128, 129))], "header.spice", "cells.spice",
+                       3.5e-9, 2e-9, "data.txt")
+
+
+def alternating_tank(first, second, toggle, stop=12e-9, step=dco.MAX_STEP, share=0.5):
+    """A tank that runs at second for share of each dither period from toggle on, else at first."""
+    time = np.arange(0.0, stop, step)
+    phase = np.mod((time - toggle) / dco.DITHER_PERIOD, 1.0)
+    frequency = np.where(phase < share, second, first)
+    return time, 0.7 * np.sin(2 * np.pi * np.cumsum(frequency) * step + 0.3)
+
+
+def test_mean_frequency_of_a_sampled_sine():
+    time, signal = sampled_sine(3.2e9, 6e-9)
+    assert dco.mean_frequency(time, signal, 2e-9, 4.5e-9) == pytest.approx(3.2e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [2.0e-9, 2.3e-9, 3.1e-9])
+def test_mean_frequency_of_a_dithered_tank_is_the_mean(start):
+    lsb = 0.37e6
+    time, tank = alternating_tank(3.2e9, 3.2e9 - lsb, start + dco.DITHER_PERIOD / 4)
+    mean = dco.mean_frequency(time, tank, start, start + dco.DITHER_WINDOW)
+    assert mean == pytest.approx(3.2e9 - lsb / 2, abs=0.01 * lsb)
+
+
+@pytest.mark.parametrize("share", [0.25, 0.75])
+def test_mean_frequency_follows_the_share_of_each_code(share):
+    lsb = 0.37e6
+    start = 2.2e-9
+    time, tank = alternating_tank(3.2e9, 3.2e9 - lsb, start + dco.DITHER_PERIOD / 4, share=share)
+    mean = dco.mean_frequency(time, tank, start, start + dco.DITHER_WINDOW)
+    assert mean == pytest.approx(3.2e9 - share * lsb, abs=0.01 * lsb)
+
+
+def test_mean_frequency_of_a_part_period_is_biased():
+    lsb = 0.37e6
+    start = 2.2e-9
+    time, tank = alternating_tank(3.2e9, 3.2e9 - lsb, start + dco.DITHER_PERIOD / 4)
+    mean = dco.mean_frequency(time, tank, start, start + 0.75 * dco.DITHER_WINDOW)
+    assert abs(mean - (3.2e9 - lsb / 2)) > 0.1 * lsb
+
+
+def test_mean_frequency_past_the_waveform_or_of_a_stopped_tank_fails():
+    time, tank = alternating_tank(3.2e9, 3.2e9 - 0.37e6, 0.3e-9)
+    with pytest.raises(MeasureError):
+        dco.mean_frequency(time, tank, 10e-9, 10e-9 + dco.DITHER_WINDOW)
+    with pytest.raises(MeasureError):
+        dco.mean_frequency(time, tank, 4e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        dco.mean_frequency(time, 0.1 + 0 * tank, 2e-9, 2e-9 + dco.DITHER_WINDOW)
+
+
+def dither_rows(error_high=0.0, error_low=0.0, lsb=0.37e6):
+    top = 3.2e9
+    values = {127: top, 128: top - lsb, 129: top - 2.2 * lsb}
+    return [dict(band=7, fine=129, mean_hz=values[129]),
+            dict(band=7, fine=(128, 129), mean_hz=(values[128] + values[129]) / 2 + error_high * 1.2 * lsb),
+            dict(band=7, fine=128, mean_hz=values[128]),
+            dict(band=7, fine=(127, 128), mean_hz=(values[127] + values[128]) / 2 + error_low * lsb),
+            dict(band=7, fine=127, mean_hz=values[127]),
+            dict(band=0, fine=0, mean_hz=None)]
+
+
+def test_dither_error_in_lsb_of_each_pair():
+    assert dco.dither_error(dither_rows()) == pytest.approx(0.0, abs=1e-9)
+    assert dco.dither_error(dither_rows(error_high=0.3)) == pytest.approx(0.3)
+    assert dco.dither_error(dither_rows(error_low=-0.05)) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("high, low", [(0.08, -0.2), (0.2, -0.08)])
+def test_dither_error_takes_the_worse_pair_in_either_place(high, low):
+    assert dco.dither_error(dither_rows(error_high=high, error_low=low)) == pytest.approx(0.2)
+
+
+def test_dither_error_takes_the_last_reading_of_a_static_code():
+    rows = dither_rows(error_high=0.1)
+    rows.insert(0, dict(band=7, fine=128, mean_hz=3.3e9))
+    assert dco.dither_error(rows) == pytest.approx(0.1)
+
+
+def test_dither_error_without_a_setting_fails():
+    with pytest.raises(MeasureError):
+        dco.dither_error([row for row in dither_rows() if row["fine"] != 129])
+    with pytest.raises(MeasureError):
+        dco.dither_error([row for row in dither_rows() if not dco.dithered(row["fine"])])
+    with pytest.raises(MeasureError):
+        dco.dither_error([])
+
+
+def test_dither_error_of_garbled_readings_fails():
+    rows = dither_rows()
+    rows[3]["mean_hz"] = float("nan")
+    with pytest.raises(MeasureError):
+        dco.dither_error(rows)
+    rows = dither_rows()
+    rows[0]["mean_hz"], rows[4]["mean_hz"] = rows[4]["mean_hz"], rows[0]["mean_hz"]
+    with pytest.raises(MeasureError):
+        dco.dither_error(rows)
+    rows = dither_rows()
+    rows[2]["mean_hz"] = -1.0
+    with pytest.raises(MeasureError):
+        dco.dither_error(rows)
 
 
 # WINDOW FREQUENCY
@@ -282,6 +445,31 @@ def test_analyse_reads_each_window(tmp_path):
         assert row["f_hz"] == pytest.approx(frequency, rel=1e-5)
         assert row["swing_vpp"] == pytest.approx(1.4, abs=0.01)
         assert row["core_a"] == pytest.approx(3e-3)
+
+
+def test_analyse_reads_a_dither_on_its_own_window(tmp_path):
+    settle, window = 3.5e-9, 2e-9
+    slot = settle + window
+    settings = [(7, 0), (7, 127), (7, (127, 128)), (7, 128), (7, 0)]
+    lsb = 0.37e6
+    values = {0: 3.25e9, 127: 3.2e9, 128: 3.2e9 - lsb}
+    time = np.arange(0.0, dco.START + slot * len(settings), dco.MAX_STEP)
+    index = np.clip(((time - dco.START) // slot).astype(int), 0, len(settings) - 1)
+    toggle = dco.dither_window(2, settle, window)[0] + dco.DITHER_PERIOD / 4
+    phase = np.mod((time - toggle) / dco.DITHER_PERIOD, 1.0)
+    frequency = np.array([values[0], values[127], 0.0, values[128], values[0]])[index]
+    inside = index == 2
+    frequency[inside] = np.where(phase[inside] < 0.5, values[128], values[127])
+    tank = 0.7 * np.sin(2 * np.pi * np.cumsum(frequency) * dco.MAX_STEP)
+    ones = np.ones_like(time)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([time, tank, time, 5e-3 * ones, time, 3e-3 * ones, time, 0.3 * ones]))
+    results = dco.analyse(str(path), settings, settle, window)
+    assert results[0]["mean_hz"] is None
+    assert results[1]["mean_hz"] == pytest.approx(values[127], abs=0.01 * lsb)
+    assert results[2]["f_hz"] == results[2]["mean_hz"]
+    assert results[2]["mean_hz"] == pytest.approx(values[127] - lsb / 2, abs=0.02 * lsb)
+    assert dco.dither_error(results) < 0.02
 
 
 def test_analyse_of_a_dead_oscillator_fails(tmp_path):
