@@ -1,8 +1,8 @@
 # DCO bench
 
-The dco bench (benches/dco.py) steps the band and fine codes on one running oscillator and fits each setting's frequency. The deck holds the whole synthesizer on the schematic (DCO, coil, cml_div2, tspc_div16 and obuf), the bias block, 20 fF of wire and 5 fF of detector input on fb and fbb, and the serializer clock entry with 60 fF after it. Each code pin is driven from a PWL source through 1 kΩ with 50 ps edges.
+The dco bench (benches/dco.py) steps the band and fine codes on one running oscillator and fits each setting's frequency. The deck holds the whole synthesizer on the schematic (DCO, coil, cml_div2, tspc_div16 and obuf), the bias block, 20 fF of wire and 5 fF of detector input on fb and fbb, 30 fF of wire and the ΣΔ's first clock buffer on ck_sd, and the serializer clock entry with 60 fF after it. Each code pin is driven from a PWL source through 1 kΩ with 50 ps edges.
 
-The bench runs 41 settings: every band at fine 0 and 255, and fine 0, 64, 128, 192 and 255 in bands 0, 7 and 15. Bands are taken in order, and odd bands run their fine codes downward, so a band change keeps the fine code. The model bench's 22-setting table and the loop bench's preset search use the same sweep function with their own settings.
+The bench runs 41 settings: every band at fine 0 and 255, and fine 0, 64, 128, 192 and 255 in bands 0, 7 and 15. Bands are taken in order, and odd bands run their fine codes downward, so a band change keeps the fine code. Five more settings follow band 7's code 128, with the fine code dithered at ck_sd's rate (below). The model bench's 22-setting table and the loop bench's preset search use the same sweep function with their own settings.
 
 ## Timing and measurement
 
@@ -14,13 +14,54 @@ The bench runs 41 settings: every band at fine 0 and 255, and fine 0, 64, 128, 1
 | largest time step | 6.25 ps, 50 steps a cycle at 3.2 GHz |
 | integration and solver | trap, KLU, one thread |
 
-The frequency is a straight-line fit of the rising and of the falling zero crossings of outp - outn in the window, and the two slopes are averaged. In the same window the bench takes the tank's peak-to-peak swing, the mean current of the tail devices (times vdd, the DCO power) and the lowest voltage across the tail (headroom). It prints fmin_ghz, fmax_ghz, overlap_min_pct, fine_lsb_mhz, band_step_mhz, swing_min_vpp, swing_max_vpp, dco_power_max_mw and tail_min_mv, and writes dco_table.csv for benches/dco_table.py.
+The frequency is a straight-line fit of the rising and of the falling zero crossings of outp - outn in the window, and the two slopes are averaged. In the same window the bench takes the tank's peak-to-peak swing, the mean current of the tail devices (times vdd, the DCO power) and the lowest voltage across the tail (headroom). It prints fmin_ghz, fmax_ghz, overlap_min_pct, fine_lsb_mhz, band_step_mhz, swing_min_vpp, swing_max_vpp, dco_power_max_mw, tail_min_mv and dither_error_lsb, and writes dco_table.csv of the 41 settings for benches/dco_table.py.
 
-Each run's ngspice log ends with the step count, the Newton iterations and the rejected steps. At tt the sweep takes 37,128 steps, none rejected, with 3.7 Newton iterations a step. About four fifths of the time goes into loading the devices (29 ns deck of eight settings at tt). The fine bank's 38 cap_var_lvt instances, whose charge and resistance are behavioural expressions, are part of the DCO's netlist and stay as drawn.
+Each run's ngspice log ends with the step count, the Newton iterations and the rejected steps. At tt the sweep takes 41,594 steps with the dither study (37,128 without it), none rejected, with 3.7 Newton iterations a step. About four fifths of the time goes into loading the devices (29 ns deck of eight settings at tt). The fine bank's 38 cap_var_lvt instances, whose charge and resistance are behavioural expressions, are part of the DCO's netlist and stay as drawn.
 
 ## Loads
 
 The serializer clock entry is the kit cell sky130_fd_sc_hd__clkinv_16, whose netlist holds 24 PMOS (1/0.15 µm) and 16 NMOS (0.42/0.15 µm) in parallel. The bench writes it as one PMOS with m=24 and one NMOS with m=16. The merge is exact because no row of the dco bench draws mismatch, and tests/test_dco.py checks the merged sizes against the kit's netlist. On a 29 ns deck of eight settings at tt both forms gave the same frequencies, swings, currents and headroom to the last printed digit, with the same 17,523 Newton iterations, and the merged deck ran its transient in 78.1 s of CPU against 86.2 s (schematic, back-to-back runs).
+
+The ΣΔ's clock buffer is the kit cell sky130_fd_sc_hd__clkbuf_8, written in the same way as a subcircuit of two merged inverters, the input one with m=2 and the output one with m=8, with its output open. tests/test_dco.py checks it against the kit's netlist too.
+
+## Fine code dithered at ck_sd's rate
+
+The ΣΔ's second stage moves the fine code between a level and the level plus one at ck_sd, DCO/8, so the fine-bank drivers switch up to every 2.5 ns. The tank's mean frequency under that dither must equal the mean of the two static codes' frequencies, or the ΣΔ's fraction is not the fraction that the loop gets. The study runs in band 7 after code 128, in steps of at most one code:
+
+| order | code | kind |
+|---|---|---|
+| 1 | 129 | static |
+| 2 | 128 and 129 alternating | binary LSB only |
+| 3 | 128 | static |
+| 4 | 127 and 128 alternating | thermometer unit 8 swapping with the four binary bits |
+| 5 | 127 | static |
+
+Band 7's code 128 in the sweep runs just before the study and takes the 64-code step from 192, so no reading of the study is the first after a large step. A static code read twice counts by its later reading, in the table as in the study.
+
+A dithered code pin toggles every 1.25 ns (a period of eight DCO cycles at 3.2 GHz) through the same 1 kΩ and 50 ps edges as every other code pin. Each setting of the study is read on a window of exactly one dither period that ends 0.5 ns before the next setting, so that the window holds each code for the same time. The window ends a quarter period from the nearest toggles, because the phase at each end is interpolated between the zero crossings around it, and a crossing pair that spans a code change would bias it. The mean frequency is the phase difference over the window, counted on the rising and on the falling crossings and averaged. A line fit weighs the middle of its window more than its ends and would not give a dithered tank's mean.
+
+dither_error_lsb is the larger of |f_dithered - (f_a + f_b)/2| / |f_a - f_b| over the two dithered settings, where f_a and f_b are the static readings of the two codes. The project's row dco_dither holds it to 0.1 LSB.
+
+### Results
+
+Frequencies of the study at commit af545ef (`signoff sim signoff/rioma.toml dco --corner CORNER`, schematic), each the mean over its window:
+
+| setting | tt (GHz) | slow (GHz) |
+|---|---|---|
+| 129 | 3.2142978 | 3.0654598 |
+| 128 and 129 alternating | 3.2145468 | 3.0656644 |
+| 128 | 3.2146666 | 3.0657342 |
+| 127 and 128 alternating | 3.2152718 | 3.0663259 |
+| 127 | 3.2150345 | 3.0659971 |
+| error of 128/129 (LSB of its own step) | 0.175 | 0.246 |
+| error of 127/128 (LSB of its own step) | 1.145 | 1.750 |
+| dither_error_lsb (row dco_dither, at most 0.1) | 1.145, missed | 1.750, missed |
+
+Both dithers run fast of their mean. The fast corner was not run.
+
+The unit swap runs 1.15 LSB fast at tt and 1.75 LSB at slow, which misses the row. The cycle-by-cycle frequency steps by about 5 LSB for one DCO cycle at every swap in both directions, because the unit's and the bits' varactors take their capacitance away faster than they add it (doc/failures/dco-dither-unit-swap.md). A short deck of the study alone (band 7 at 128, then the five settings, written by the bench's write_deck on the tt run's header and netlist) gave 1.29 LSB for the swap and 0.20 LSB for the binary LSB at the bench's 6.25 ps step, and 1.23 and 0.04 LSB at 3.125 ps. The swap's error is therefore the circuit's, while most of the binary LSB's comes from the trapezoidal rule at 6.25 ps.
+
+The study adds 27.5 ns to the 230 ns sweep. At tt the bench took 4.45 CPU-minutes against 4.09 for the bench of commit e40ecc5, the two run side by side on the same machine, and its sweep took 41,594 time steps against 37,128. A second run at af545ef beside the slow run took 3.95 CPU-minutes, so the spread between runs is as large as the study's cost. The printed figures at tt are unchanged but for fine_lsb_mhz (0.3653 to 0.3654). The 41 settings of the table moved by at most 0.045 LSB, the largest at band 7's code 128, which is now read after the study's 1-code step rather than after the 64-code step.
 
 ## Settling after a code step
 
