@@ -59,7 +59,7 @@ Frequencies of the study at commit af545ef (`signoff sim signoff/rioma.toml dco 
 
 Both dithers run fast of their mean. The fast corner was not run.
 
-The unit swap runs 1.15 LSB fast at tt and 1.75 LSB at slow, which misses the row. The cycle-by-cycle frequency steps by about 5 LSB for one DCO cycle at every swap in both directions, because the unit's and the bits' varactors take their capacitance away faster than they add it (doc/failures/dco-dither-unit-swap.md). A short deck of the study alone (band 7 at 128, then the five settings, written by the bench's write_deck on the tt run's header and netlist) gave 1.29 LSB for the swap and 0.20 LSB for the binary LSB at the bench's 6.25 ps step, and 1.23 and 0.04 LSB at 3.125 ps. The swap's error is therefore the circuit's, while most of the binary LSB's comes from the trapezoidal rule at 6.25 ps.
+The unit swap runs 1.15 LSB fast at tt and 1.75 LSB at slow, which misses the row. The cycle-by-cycle frequency steps by about 5 LSB for one DCO cycle at every swap in both directions, because the unit's and the bits' varactors take their capacitance away faster than they add it (failure note "Fine code dithered at ck_sd's rate runs fast of its mean"). A short deck of the study alone (band 7 at 128, then the five settings, written by the bench's write_deck on the tt run's header and netlist) gave 1.29 LSB for the swap and 0.20 LSB for the binary LSB at the bench's 6.25 ps step, and 1.23 and 0.04 LSB at 3.125 ps. The swap's error is therefore the circuit's, while most of the binary LSB's comes from the trapezoidal rule at 6.25 ps.
 
 The study adds 27.5 ns to the 230 ns sweep. At tt the bench took 4.45 CPU-minutes against 4.09 for the bench of commit e40ecc5, the two run side by side on the same machine, and its sweep took 41,594 time steps against 37,128. A second run at af545ef beside the slow run took 3.95 CPU-minutes, so the spread between runs is as large as the study's cost. The printed figures at tt are unchanged but for fine_lsb_mhz (0.3653 to 0.3654). The 41 settings of the table moved by at most 0.045 LSB, the largest at band 7's code 128, which is now read after the study's 1-code step rather than after the 64-code step.
 

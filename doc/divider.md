@@ -84,6 +84,6 @@ Before is the bench of commit e40ecc5 and after is commit af545ef, each `signoff
 | power_mw, front end | 5.673 | 5.663 | 5.132 | 5.115 | 6.780 | 6.774 |
 | pin_skew_ps, fbb against fb | | -8.21 | | +2.29 | | -11.73 |
 
-The loop bench's settling run, with copies of the same drivers, put the decision point at fb − ref of -7.01, -23.08 and +1.68 ps at tt, slow and fast (release run of commit b6a5401), which is 7.01, 23.08 and -1.68 ps of phase advance. The bench now agrees with the loop within 0.7 ps at tt, 4.5 ps at slow and 1.5 ps at fast, where it disagreed by 8.0 ps at tt and 24.3 ps at slow. detector_sign is missed at tt and slow, because fb must lead ref by 7.7 ps and 27.6 ps before early rises. doc/failures/bbpd-divider-drivers.md gives the cause. The hysteresis row is met at every corner.
+The loop bench's settling run, with copies of the same drivers, put the decision point at fb − ref of -7.01, -23.08 and +1.68 ps at tt, slow and fast (release run of commit b6a5401), which is 7.01, 23.08 and -1.68 ps of phase advance. The bench now agrees with the loop within 0.7 ps at tt, 4.5 ps at slow and 1.5 ps at fast, where it disagreed by 8.0 ps at tt and 24.3 ps at slow. detector_sign is missed at tt and slow, because fb must lead ref by 7.7 ps and 27.6 ps before early rises. The failure note "Detector decides late once fb comes through the divider's drivers" gives the cause. The hysteresis row is met at every corner.
 
 The wider first stage adds 12 reference cycles to the bench's 85. The bench took 129, 124 and 109 s of CPU at tt, slow and fast against 136, 134 and 124 s before, both measured with GNU time while other runs shared the machine, so the change is within the spread between runs.
