@@ -39,6 +39,7 @@ HOLD_CYCLES = 32
 SETTLING_CYCLES = 300
 FIRST_SETTLING_CYCLES = 56   # the longer run follows only when the lock rule is not met in these
 CALIBRATION_CYCLES = 2
+CLOCK_CYCLES = 8           # DCO cycles in one ck_sd cycle
 JUDGED_CYCLES = 10
 # The transistor cycles run long enough to show a recovery from the step 20 % slower than the
 # model predicts from the same start, the most that the agreement rows allow, and never fewer than
@@ -73,6 +74,13 @@ PRESET_CODES = (64, 128, 192)
 PRESET_SETTLE = 10e-9
 PRESET_WINDOW = 3e-9
 DRIVER_SOURCE = 1e3       # ohm between the settling run's bridges and the fb and fbb drivers' inputs
+# The detector search halves a bracket of fb - ref at the detector's pins every cycle. The bracket
+# holds the decision points seen so far (-23 to +2 ps) with room on both sides, and seven halvings
+# leave 0.9 ps, about the settling run's own aperture.
+SEARCH_LOW = -72e-12
+SEARCH_HIGH = 40e-12
+SEARCH_CYCLES = 7
+SEARCH_SOURCE = "rtl/cosim/rioma_oscillator_cosim.sv"
 
 
 # PRESET FILE
@@ -410,20 +418,13 @@ def judge_cycles(errors, early, codes, feedback_edges, counts, settled_error, li
 
 def build_model(workdir):
     """The model of the loop, compiled from source into the run folder."""
-    output = os.path.join(workdir, "rioma_model.vvp")
     logic = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")), key=lambda path: not path.endswith("rioma_pkg.sv"))
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", "rioma_model"] + logic \
-        + [os.path.join(ROOT, path) for path in MODEL_SOURCES]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"the model did not build: {error}") from error
-    if result.returncode != 0:
-        raise MeasureError(f"the model did not build: {result.stderr.strip()[:300]}")
-    return output
+    return compile_program(workdir, "rioma_model", "rioma_model",
+                           logic + [os.path.join(ROOT, path) for path in MODEL_SOURCES])
 
 
-def run_model(program, table_path, band, level, beta, alpha, phase, step, cycles, point, divider_delay):
+def run_model(program, table_path, band, level, beta, alpha, phase, step, cycles, point, divider_delay,
+              clock_delay):
     """The model's step mode from the same state; returns its phase errors and early decisions.
 
     The model decides early where the error plus its detector offset is negative, so the
@@ -432,7 +433,8 @@ def run_model(program, table_path, band, level, beta, alpha, phase, step, cycles
     command = ["vvp", "-n", program, "+mode=step", f"+table={table_path}", f"+band={band}",
                f"+level={level:.6f}", f"+beta={beta:.6f}", f"+alpha={alpha:.6f}", f"+phase_ps={phase * 1e12:.4f}",
                f"+step_ps={step * 1e12:.4f}", f"+cycles={cycles}", f"+f_ref_hz={F_REF:.6g}",
-               f"+detector_offset_ps={-point * 1e12:.4f}", f"+divider_delay_ps={divider_delay * 1e12:.4f}"]
+               f"+detector_offset_ps={-point * 1e12:.4f}", f"+divider_delay_ps={divider_delay * 1e12:.4f}",
+               f"+clock_delay_ps={clock_delay * 1e12:.4f}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -514,13 +516,27 @@ def choose_preset(table, target, extend=False):
     return best
 
 
-def anchored_table(fit, code, frequency):
-    """Fine codes 0 to 255 of the fitted curve, moved so that it passes through frequency at code."""
-    codes = np.arange(256)
-    values = np.polyval(fit, codes) + frequency - np.polyval(fit, code)
+def dco_curve(fit):
+    """Fine codes 0 to 255 of the curve fitted through the short DCO runs."""
+    values = np.polyval(fit, np.arange(256))
     if not np.all(np.diff(values) < 0):
-        raise MeasureError("the anchored tuning curve does not fall with code")
-    return codes, values
+        raise MeasureError("the fitted tuning curve does not fall with code")
+    return values
+
+
+def plant_delays(divider_delay, offset, dco_period):
+    """Divider and ck_sd delays for the model's plant, from the transistors' fb delay and ck_sd offset.
+
+    The plant starts a ck_sd rise at every eighth DCO crossing from an fb rise's own and needs
+    its ck_sd delay under one DCO period. The divider's delay is known only modulo one DCO
+    period, so whole periods are added to it until ck_sd rises offset after fb.
+    """
+    if not dco_period > 0 or not np.isfinite(divider_delay + offset):
+        raise MeasureError("no DCO period or delays for the model's plant")
+    total = (offset + divider_delay) % (CLOCK_CYCLES * dco_period)
+    periods = int(np.floor(total / dco_period))
+    clock = total - periods * dco_period
+    return divider_delay + ((CLOCK_CYCLES - periods) % CLOCK_CYCLES) * dco_period, clock
 
 
 def recentred_level(fit, code, frequency, target):
@@ -578,9 +594,12 @@ def logic_lines(preset_path, supply):
     half = supply / 2
     outputs = logic_outputs()
     lines = ["* LOGIC",
-             "ainputs [ref fb early en] [d_ref d_fb d_early d_en] input_bridge",
+             "* ck_sd reaches the logic through its bridge up to one time step late. It only clocks the",
+             "* fine code's changes, about 1.2 ns from the synchroniser's edge, and no figure is timed on it.",
+             "ainputs [ref ck_sd fb early en] [d_ref d_ck_sd d_fb d_early d_en] input_bridge",
              f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12"]
-    lines += continued("alogic [d_ref d_fb d_early d_en] [", [f"d_{name}" for name in outputs], "] logic")
+    lines += continued("alogic [d_ref d_ck_sd d_fb d_early d_en] [", [f"d_{name}" for name in outputs],
+                       "] logic")
     lines.append(f'.model logic d_cosim simulation="ivlng" '
                  f'sim_args=["{os.path.join(ROOT, COSIM)}" "+preset:{preset_path}"] delay={COSIM_DELAY:g}')
     recorded = [name for name in outputs if name.startswith(("code", "integral", "preset"))]
@@ -604,6 +623,12 @@ def code_pin_lines(supply):
 
 def decoded(name, bits, half):
     return " + ".join(f"{2 ** bit}*(v({name}{bit}) gt {half:g})" for bit in range(bits))
+
+
+def bank_code(half):
+    """The fine code on the DCO's own pins, thermometer units of 16 and binary bits."""
+    units = [f"16*(v(fine_t{unit}) gt {half:g})" for unit in range(dco.FINE_UNITS)]
+    return " + ".join(units + [f"{2 ** bit}*(v(fine_b{bit}) gt {half:g})" for bit in range(dco.FINE_BITS)])
 
 
 def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, data_path, step=0.0, step_time=None):
@@ -651,8 +676,9 @@ def write_loop_deck(path, header, netlist, preset_path, supply, delay, stop, dat
         "let supply = i(vsupply)",
         f"let code = {decoded('code', 8, half)}",
         f"let integral = {decoded('integral', 8, half)}",
+        f"let bank = {bank_code(half)}",
         f"wrdata {data_path} v(ref) v(fb) v(xtop.fbb) v(early) tank supply v(preset_loaded) code integral "
-        + " ".join(f"v(xtop.xsynth.xdiv16.{drivers[output]})" for output in ("fb", "fbb")),
+        + " ".join(f"v(xtop.xsynth.xdiv16.{drivers[output]})" for output in ("fb", "fbb")) + " v(ck_sd) bank",
         ".endc",
         ".end",
     ]
@@ -701,14 +727,10 @@ def output_drivers(netlist):
     return lines, inputs
 
 
-def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_path, oscillator):
-    """Bias, receiver and detector as transistors; the logic and a fitted oscillator in d_cosim."""
-    half = supply / 2
-    arguments = " ".join(f'"+{key}={value:.12g}"' for key, value in oscillator["plusargs"].items())
-    recorded = ["fitted"] + [f"code{bit}" for bit in range(7, -1, -1)] + [f"integral{bit}" for bit in range(7, -1, -1)] \
-        + ["preset_loaded"]
-    lines = [
-        "rioma settling run",
+def front_end_lines(header, netlist, title):
+    """Bias, receiver and detector as transistors, with fb and fbb from copies of the divider's drivers."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         *spice.frontend_lines(netlist),
@@ -728,14 +750,13 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         "* The DCO and divider reference diodes stay as the bias block's loads.",
         "xdco_diode ib_dco ib_dco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xdiv_diode ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "",
-        "* LOGIC, OSCILLATOR AND DIVIDER",
-        "ainputs [ref early en] [d_ref d_early d_en] input_bridge",
-        f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12",
-        *continued("alogic [d_ref d_early d_en] [d_fb_model d_fbb_model",
-                   [f"d_{name}" for name in recorded], "] settling"),
-        f'.model settling d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, SETTLING)}" '
-        f'"+preset:{preset_path}" {arguments}] delay={COSIM_DELAY:g}',
+    ]
+
+
+def driver_lines(netlist, supply, oscillator):
+    """Bridges from d_fb_model and d_fbb_model onto the drivers' inputs."""
+    half = supply / 2
+    return [
         "* fb and fbb come from copies of the divider's own drivers, because the detector's decision point",
         "* follows the shape of their edges and the drivers' output impedance. Each bridge is inverted.",
         "atrue [d_fb_model] [true_drive] true_bridge",
@@ -748,6 +769,27 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         f"rcomplement complement_drive driver_complement {DRIVER_SOURCE:g}",
         *output_drivers(netlist)[0],
         "xdrivers driver_true driver_complement fb fbb vdd 0 fb_drivers",
+    ]
+
+
+def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_path, oscillator):
+    """Bias, receiver and detector as transistors; the logic and a fitted oscillator in d_cosim."""
+    half = supply / 2
+    arguments = " ".join(f'"+{key}={value:.12g}"' for key, value in oscillator["plusargs"].items())
+    recorded = ["fitted", "decision"] + [f"code{bit}" for bit in range(7, -1, -1)] \
+        + [f"integral{bit}" for bit in range(7, -1, -1)] + ["preset_loaded"]
+    lines = [
+        *front_end_lines(header, netlist, "rioma settling run"),
+        "",
+        "* LOGIC, OSCILLATOR AND DIVIDER",
+        "* ck_sd runs inside the oscillator's module, which hands it to the logic without a bridge.",
+        "ainputs [ref early en] [d_ref d_early d_en] input_bridge",
+        f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12",
+        *continued("alogic [d_ref d_early d_en] [d_fb_model d_fbb_model",
+                   [f"d_{name}" for name in recorded], "] settling"),
+        f'.model settling d_cosim simulation="ivlng" sim_args=["{os.path.join(ROOT, SETTLING)}" '
+        f'"+preset:{preset_path}" {arguments}] delay={COSIM_DELAY:g}',
+        *driver_lines(netlist, supply, oscillator),
         *continued("aoutputs [", [f"d_{name}" for name in recorded], "]"),
         *continued("+ [", recorded, "] output_bridge"),
         f".model output_bridge dac_bridge out_low=0 out_high={supply:g} out_undef={half:g} t_rise=50p t_fall=50p",
@@ -761,7 +803,38 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
         "let supply = i(vsupply)",
         f"let code = {decoded('code', 8, half)}",
         f"let integral = {decoded('integral', 8, half)}",
-        f"wrdata {data_path} v(ref) v(fb) v(fbb) v(early) v(fitted) supply v(preset_loaded) code integral",
+        f"wrdata {data_path} v(ref) v(fb) v(fbb) v(early) v(fitted) supply v(preset_loaded) code integral "
+        "v(decision)",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+def write_search_deck(path, header, netlist, program, supply, stop, data_path, oscillator, search):
+    """The settling run's front end and drivers, with fb placed by the detector search."""
+    half = supply / 2
+    arguments = " ".join(f'"+{key}={value:.12g}"' for key, value in search.items())
+    lines = [
+        *front_end_lines(header, netlist, "rioma detector search"),
+        "",
+        "* SEARCH",
+        "* The search sees ref and early through bridges, which only moves where it places fb.",
+        "* Every phase is read on the detector's own pins.",
+        "ainputs [ref early] [d_ref d_early] input_bridge",
+        f".model input_bridge adc_bridge in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12",
+        "asearch [d_ref d_early] [d_fb_model d_fbb_model] search",
+        f'.model search d_cosim simulation="ivlng" sim_args=["{program}" {arguments}] delay={COSIM_DELAY:g}',
+        *driver_lines(netlist, supply, oscillator),
+        "",
+        LOOP_TRAN_OPTIONS,
+        f".tran {dco.MAX_STEP:g} {stop:.6g} 0 {dco.MAX_STEP:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data_path} v(ref) v(fb) v(fbb) v(early) v(true_drive) v(complement_drive)",
         ".endc",
         ".end",
     ]
@@ -770,8 +843,9 @@ def write_settling_deck(path, header, netlist, preset_path, supply, stop, data_p
 
 
 LOOP_WAVES = ["ref", "fb", "fbb", "early", "tank", "supply", "loaded", "code", "integral", "driver_true",
-              "driver_complement"]
-SETTLING_WAVES = ["ref", "fb", "fbb", "early", "fitted", "supply", "loaded", "code", "integral"]
+              "driver_complement", "ck_sd", "bank"]
+SETTLING_WAVES = ["ref", "fb", "fbb", "early", "fitted", "supply", "loaded", "code", "integral", "decision"]
+SEARCH_WAVES = ["ref", "fb", "fbb", "early", "true_drive", "complement_drive"]
 
 
 # RUNS
@@ -851,27 +925,58 @@ def falls_after(reference, falls):
     return np.array(following)
 
 
-def logic_decisions(time, code, integral, reference, beta_lsb=BETA_LSB):
-    """Decision that the logic took at each ref edge from FIRST_DECISION on, from the code it then set.
+def logic_decisions(time, decision, reference, threshold):
+    """Decision that the logic took at each ref edge from FIRST_DECISION on, read from its decision pin.
 
-    The code of the cycle after the next rising edge lies beta above the integrator for early
-    and beta below it for late. Returns one decision for every edge that has a whole cycle
-    of code after the next one.
+    The logic holds the decision of edge n from the falling edge after it to the next falling
+    edge, so it is read a quarter period after edge n + 1. Returns one decision for every edge
+    whose reading falls inside the run.
     """
+    time = np.asarray(time, dtype=float)
     reference = np.asarray(reference, dtype=float)
-    if reference.size < FIRST_DECISION + 3:
+    if reference.size < FIRST_DECISION + 2:
         raise MeasureError("too few ref edges for the logic's decisions")
-    middles = (reference[FIRST_DECISION + 1:-1] + reference[FIRST_DECISION + 2:]) / 2
-    offsets = np.round(np.interp(middles, time, code)) - np.round(np.interp(middles, time, integral))
-    if np.any(np.abs(offsets) < beta_lsb / 2):
-        raise MeasureError("a code of the logic lies neither above nor below its integrator")
-    return (offsets > 0).astype(int)
+    moments = reference[FIRST_DECISION + 1:] + PERIOD / 4
+    moments = moments[moments <= time[-1]]
+    if moments.size == 0:
+        raise MeasureError("the run ends before the logic's first decision can be read")
+    values = np.interp(moments, time, decision)
+    if np.any(np.abs(values - threshold) < threshold / 2):
+        raise MeasureError("the logic's decision pin lies between its levels")
+    return (values > threshold).astype(int)
 
 
-def codes_in_periods(time, code, feedback):
-    """Fine code in the middle of every fb period."""
-    middles = (feedback[:-1] + feedback[1:]) / 2
-    return np.round(np.interp(middles, time, code))
+def bank_codes(time, bank, reference, settle=3e-9):
+    """Mean fine code on the DCO's pins in every reference cycle, over the window that tank_periods reads.
+
+    The ck_sd stage dithers the banks between two codes, so the code is a time average.
+    """
+    time = np.asarray(time, dtype=float)
+    bank = np.asarray(bank, dtype=float)
+    means = []
+    for start, stop in zip(reference[:-1], reference[1:]):
+        inside = (time >= start + settle) & (time <= stop)
+        if np.count_nonzero(inside) < 2 or time[inside][-1] - time[inside][0] < (stop - start - settle) / 2:
+            raise MeasureError(f"no fine code recorded in the cycle at {start:.4g} s")
+        means.append(np.trapezoid(bank[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
+def clock_offset(clock_rises, feedback_rises, period):
+    """Delay from fb's rise to each of ck_sd's rises, modulo one ck_sd period, as a circular mean.
+
+    A mean of angles stays right where the delay lies near 0 or a whole period, where the
+    plain remainders would split between the two ends.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    feedback_rises = np.asarray(feedback_rises, dtype=float)
+    if clock_rises.size < 2 or feedback_rises.size == 0 or not period > 0:
+        raise MeasureError("too few ck_sd or fb edges for ck_sd's delay")
+    angles = 2 * np.pi * np.subtract.outer(clock_rises, feedback_rises).ravel() / period
+    mean = np.arctan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
+    if np.hypot(np.mean(np.sin(angles)), np.mean(np.cos(angles))) < 0.95:
+        raise MeasureError("ck_sd's rises hold no steady delay after fb's")
+    return float((mean / (2 * np.pi) % 1.0) * period)
 
 
 class Report:
@@ -920,10 +1025,13 @@ def held_run(workdir, header, netlist, supply, band, level):
     true_falls = measure.crossings(time, waves["driver_true"], supply / 2, "fall")
     complement_rises = measure.crossings(time, waves["driver_complement"], supply / 2, "rise")
     after = reference[HELD_FIRST_FIT] - PERIOD / 2
+    dco_period = np.median(np.diff(tank_rises[-64:]))
+    clock_rises = measure.crossings(time, waves["ck_sd"], supply / 2, "rise")
     return dict(
         time=time, waves=waves, reference=reference, feedback=feedback, errors=errors,
         frequency=tank_frequency(tank_rises, reference[HELD_FIRST_FIT] - PERIOD / 2),
-        divider_delay=wrapped_delay(late, tank_rises, np.median(np.diff(tank_rises[-64:]))),
+        divider_delay=wrapped_delay(late, tank_rises, dco_period),
+        clock_offset=clock_offset(clock_rises[clock_rises > late[0]], late, CLOCK_CYCLES * dco_period),
         skew=float(np.median(skews)),
         true_delay=stage_delay(late, true_falls),
         complement_delay=stage_delay(fbb_falls[fbb_falls > late[0] - PERIOD / 2], complement_rises),
@@ -962,14 +1070,8 @@ def stage_delay(outputs, inputs):
     return float(np.median(delays))
 
 
-def settling_oscillator(workdir, header, netlist, supply, band, measured, level, fit, held):
-    """The fitted oscillator's settings, with its fb and fbb events trimmed on a short settling run.
-
-    A bridge's linear ramp turns a driver on at another moment than the divider's own edge does,
-    which put fbb 15 ps early against fb at slow. A run of CALIBRATION_CYCLES measures where the
-    first fb rise and each fbb fall land, and the events are moved so that the first error is
-    PHASE_ERROR on the run's own ref and the fbb skew is the held run's.
-    """
+def settling_oscillator(band, measured, level, fit, held):
+    """The fitted oscillator's settings, before the calibration run trims its events."""
     true_ramp = held["true_fall"] / 0.8
     complement_ramp = held["complement_rise"] / 0.8
     # The tank-to-fb delay is known only modulo one DCO period, so whole periods are added where
@@ -978,24 +1080,129 @@ def settling_oscillator(workdir, header, netlist, supply, band, measured, level,
     complement_lead = COSIM_DELAY + complement_ramp / 2 + held["complement_delay"]
     divider_delay = held["divider_delay"] - lead
     divider_delay += DCO_PERIOD * np.ceil(max(0.0, -divider_delay) / DCO_PERIOD)
-    target = held["reference"][FIRST_DECISION] + PHASE_ERROR
     plusargs = {
         "band": band, "center": int(measured), "f_hz": held["frequency"],
         "slope_hz": np.polyval(np.polyder(fit), int(measured)), "curve_hz": fit[0],
         "divider_delay_s": divider_delay, "skew_s": held["skew"] + lead - complement_lead,
-        "first_edge_s": target - lead,
+        "clock_phase": clock_phase(divider_delay + lead, held["clock_offset"], held["frequency"]),
+        "first_edge_s": held["reference"][FIRST_DECISION] + PHASE_ERROR - lead,
         "hold_s": SETUP_END, "start_code": int(level),
     }
-    oscillator = dict(plusargs=plusargs, true_ramp=true_ramp, complement_ramp=complement_ramp)
     check_events(plusargs)
+    return dict(plusargs=plusargs, true_ramp=true_ramp, complement_ramp=complement_ramp, lead=lead)
+
+
+def clock_phase(feedback_delay, offset, frequency):
+    """DCO cycles from the crossing that starts an fb rise to the one that starts a ck_sd rise, 0 to 8.
+
+    feedback_delay runs from that crossing to fb's rise at the detector, and offset from there
+    to ck_sd's rise.
+    """
+    if not frequency > 0 or not np.isfinite(feedback_delay + offset):
+        raise MeasureError("no frequency or delay for ck_sd's phase")
+    return float(((feedback_delay + offset) * frequency) % CLOCK_CYCLES)
+
+
+def calibrate_oscillator(workdir, header, netlist, supply, band, level, oscillator, held):
+    """Trims the oscillator's fb and fbb events on a short settling run.
+
+    A bridge's linear ramp turns a driver on at another moment than the divider's own edge does,
+    which put fbb 15 ps early against fb at slow. A run of CALIBRATION_CYCLES measures where the
+    first fb rise and each fbb fall land, and the events are moved so that the first error is
+    PHASE_ERROR on the run's own ref and the fbb skew is the held run's.
+    """
+    plusargs = oscillator["plusargs"]
     run = settling_run(workdir, header, netlist, supply, band, level, oscillator, CALIBRATION_CYCLES, "calibration")
     target = run["reference"][FIRST_DECISION] + PHASE_ERROR
-    late = run["feedback"][np.argmin(np.abs(run["feedback"] - target))] - target
+    rise = run["feedback"][np.argmin(np.abs(run["feedback"] - target))]
+    late = rise - target
     skew = edge_skew(run["feedback"], measure.crossings(run["time"], run["waves"]["fbb"], supply / 2, "fall"))
-    plusargs["first_edge_s"] -= late
+    oscillator["lead"] = rise - plusargs["first_edge_s"]
+    plusargs["first_edge_s"] = target - oscillator["lead"]
     plusargs["skew_s"] += held["skew"] - skew
+    plusargs["clock_phase"] = clock_phase(plusargs["divider_delay_s"] + oscillator["lead"], held["clock_offset"],
+                                          held["frequency"])
     check_events(plusargs)
-    return oscillator, late, skew
+    oscillator["reference"] = run["reference"]
+    return late, skew
+
+
+def compile_program(workdir, name, top, sources):
+    """An Icarus program compiled from source into the run folder."""
+    output = os.path.join(workdir, f"{name}.vvp")
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output, "-s", top] + sources
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"{name} did not build: {error}") from error
+    if result.returncode != 0:
+        raise MeasureError(f"{name} did not build: {result.stderr.strip()[:300]}")
+    return output
+
+
+def detector_search(workdir, header, netlist, supply, held, oscillator):
+    """Decision point of the detector with fb and fbb through the divider's drivers, from a phase search.
+
+    Each cycle places fb at the middle of the bracket that the decisions so far leave, and the
+    point is the threshold that explains every placed cycle's error at the detector's pins and
+    its decision at ref's falling edge. The same run gives the lead from each bridge event to
+    fb's rise at the detector and the fbb skew.
+    """
+    program = compile_program(workdir, "rioma_detector_search", "rioma_detector_search",
+                              [os.path.join(ROOT, SEARCH_SOURCE)])
+    # fb is placed on the calibration run's ref edges, whose front end this deck repeats.
+    expected = expected_edges(oscillator["reference"][FIRST_DECISION:], SEARCH_CYCLES)
+    search = {"cycles": SEARCH_CYCLES, **{f"ref_{index + 1}_s": edge for index, edge in enumerate(expected)},
+              "period_s": PERIOD, "lead_s": oscillator["lead"], "skew_s": oscillator["plusargs"]["skew_s"],
+              "low_s": SEARCH_LOW, "high_s": SEARCH_HIGH}
+    stop = held["reference"][0] + (SEARCH_CYCLES + 0.6) * PERIOD
+    deck_path = os.path.join(workdir, "search.sp")
+    data_path = os.path.join(workdir, "search.txt")
+    if os.path.exists(data_path):
+        os.remove(data_path)
+    write_search_deck(deck_path, header, netlist, program, supply, stop, data_path, oscillator, search)
+    spice.run_ngspice(deck_path, os.path.join(workdir, "search.log"), check=check_settling_log)
+    time, waves = measure.read_wrdata(data_path, SEARCH_WAVES)
+    reference, falls, feedback = edges(time, waves, supply)
+    placed = reference[1:SEARCH_CYCLES + 1]
+    if placed.size != SEARCH_CYCLES:
+        raise MeasureError(f"the search has {placed.size} placed ref edges, not {SEARCH_CYCLES}")
+    errors = pair_edges(placed, feedback, PERIOD)
+    early = decisions(time, waves["early"], falls_after(placed, falls), supply / 2)
+    point, aperture = decision_point(errors, early)
+    skew = edge_skew(feedback, measure.crossings(time, waves["fbb"], supply / 2, "fall"))
+    return dict(point=point, aperture=aperture, errors=errors, early=early, reference=reference,
+                targets=search_targets(early), skew=skew)
+
+
+def expected_edges(edges, count, period=PERIOD):
+    """ref's rises on the settling deck's front end, the measured ones and then extended to count.
+
+    The receiver's delay settles from power-up, so each later period's excess over period
+    shrinks by the ratio of the last two measured ones, taken at most 0.9.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("three ref edges are needed to extend them")
+    excess = np.diff(edges) - period
+    ratio = float(np.clip(excess[-1] / excess[-2], 0.0, 0.9)) if excess[-2] != 0 else 0.0
+    extended, step = list(edges[:count]), excess[-1]
+    while len(extended) < count:
+        step *= ratio
+        extended.append(extended[-1] + period + step)
+    return np.array(extended)
+
+
+def search_targets(early, low=SEARCH_LOW, high=SEARCH_HIGH):
+    """fb - ref that the search aimed at in each cycle, replayed from the decisions."""
+    targets = []
+    for decision in early:
+        targets.append((low + high) / 2)
+        if decision:
+            low = targets[-1]
+        else:
+            high = targets[-1]
+    return np.array(targets)
 
 
 def check_events(plusargs):
@@ -1027,8 +1234,8 @@ def settling_run(workdir, header, netlist, supply, band, level, oscillator, cycl
     errors = pair_edges(reference, feedback, PERIOD)
     samples = decisions(time, waves["early"], falls_after(reference[:-1], falls), supply / 2)
     # Near the decision point early can still be moving at ref's falling edge, where the logic
-    # samples it, so from FIRST_DECISION on the decisions are read back from the logic's code.
-    taken = logic_decisions(time, waves["code"], waves["integral"], reference)
+    # samples it, so from FIRST_DECISION on the decisions are read back from the logic itself.
+    taken = logic_decisions(time, waves["decision"], reference, supply / 2)
     count = min(taken.size, samples.size - FIRST_DECISION)
     moved = int(np.sum(samples[FIRST_DECISION:FIRST_DECISION + count] != taken[:count]))
     samples = np.concatenate([samples[:FIRST_DECISION], taken[:count]])
@@ -1148,15 +1355,35 @@ def preset_and_held(workdir, header, netlist, supply, report):
 def split_loop(workdir, header, netlist, supply, began, report):
     band, measured, level, fit, lsb_time, held, scan = preset_and_held(workdir, header, netlist, supply, report)
     slope = np.polyval(np.polyder(fit), int(measured))
-    codes, values = anchored_table(fit, int(measured), held["frequency"])
-    table_path = os.path.join(workdir, "loop_table.csv")
-    write_table(table_path, band_table(band, codes, values, scan))
     band_width = lock_band(BETA_LSB, lsb_time)
 
-    # SETTLING RUN
-    oscillator, late, skew = settling_oscillator(workdir, header, netlist, supply, band, measured, level, fit, held)
+    # MODEL'S PLANT
+    # The model runs on the short DCO runs' own curve. Its start level is the settling run's
+    # moved by the DCO deck's offset from the held run, so that it starts at the transistors'
+    # frequency as it starts at their phase; the offset sets no gain.
+    table_path = os.path.join(workdir, "loop_table.csv")
+    write_table(table_path, band_table(band, np.arange(256), dco_curve(fit), scan))
+    deck_offset = (np.polyval(fit, int(measured)) - held["frequency"]) / -slope
+    plant_divider, plant_clock = plant_delays(held["divider_delay"], held["clock_offset"], 1 / held["frequency"])
+
+    # DETECTOR SEARCH
+    # The search places fb through the settling deck's bridges and drivers, so it follows the
+    # calibration run, which trims their lead and the fbb skew.
+    oscillator = settling_oscillator(band, measured, level, fit, held)
+    late, skew = calibrate_oscillator(workdir, header, netlist, supply, band, level, oscillator, held)
     log(f"calibration run: first fb rise {late * 1e12:.2f} ps late, fbb skew {skew * 1e12:.2f} ps against "
         f"{held['skew'] * 1e12:.2f} ps in the held run, both trimmed (settling deck)")
+    search = detector_search(workdir, header, netlist, supply, held, oscillator)
+    log(f"detector search: decision point {search['point'] * 1e12:.2f} ps, aperture {search['aperture'] * 1e12:.2f} "
+        f"ps from fb - ref of {' '.join(f'{value * 1e12:.2f}' for value in search['errors'])} ps with early "
+        f"{''.join(str(value) for value in search['early'])}, placed "
+        f"{' '.join(f'{value * 1e12:.2f}' for value in search['errors'] - search['targets'])} ps from their aims; "
+        f"fbb skew {search['skew'] * 1e12:.2f} ps against {held['skew'] * 1e12:.2f} ps in the held run (search deck)")
+    log(f"ck_sd rises {held['clock_offset'] * 1e12:.1f} ps after fb, modulo a ck_sd period (transistor held run); "
+        f"settling oscillator's ck_sd phase {oscillator['plusargs']['clock_phase']:.3f} DCO cycles, model's ck_sd "
+        f"delay {plant_clock * 1e12:.1f} ps and divider delay {plant_divider * 1e12:.1f} ps")
+
+    # SETTLING RUN
     for cycles in (FIRST_SETTLING_CYCLES, SETTLING_CYCLES):
         settling = settling_run(workdir, header, netlist, supply, band, level, oscillator, cycles)
         errors = settling["errors"]
@@ -1189,7 +1416,8 @@ def split_loop(workdir, header, netlist, supply, began, report):
         raise MeasureError(f"integrator rebuilt as {level_shown:.4f} but the logic shows {pins:.0f}")
     settled_error = errors[last]
     limit_cycle = float(np.ptp(errors[window]))
-    log(f"settling run: ten transistor cycles start from edge {last}")
+    log(f"settling run: ten transistor cycles start from edge {last}; first error "
+        f"{errors[FIRST_DECISION] * 1e12:.2f} ps against {PHASE_ERROR * 1e12:.0f} ps set")
     log(f"settling run: decision point {point * 1e12:.2f} ps, aperture {aperture * 1e12:.2f} ps, lock band "
         f"+-{band_width * 1e12:.2f} ps, lock rule met at cycle {start}, ends at {settled_error * 1e12:.2f} ps "
         f"with level {level_final:.4f}; early read at ref's falling edge misses {settling['moved']} of the "
@@ -1202,8 +1430,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
     # At slow the loop slews only about 3.3 ps a cycle, so the recovery from the step can take
     # nine of the ten cycles. The model's prediction from the planned start sets the length.
     program = build_model(workdir)
-    predicted, _ = run_model(program, table_path, band, level_final, BETA_LSB, ALPHA_LSB, settled_error,
-                             PHASE_STEP, PREDICTED_CYCLES, point, held["divider_delay"])
+    model_level = level_final + deck_offset
+    predicted, _ = run_model(program, table_path, band, model_level, BETA_LSB, ALPHA_LSB, settled_error,
+                             PHASE_STEP, PREDICTED_CYCLES, search["point"], plant_divider, plant_clock)
     try:
         cycles = judged_cycles(step_figures(np.arange(PREDICTED_CYCLES) * PERIOD, predicted, -PHASE_STEP)[0])
     except MeasureError as error:
@@ -1225,8 +1454,12 @@ def split_loop(workdir, header, netlist, supply, began, report):
     feedback = np.array([run["feedback"][np.argmin(np.abs(run["feedback"] - edge))] for edge in reference])
     oscillator = measure.crossings(run["time"], run["waves"]["tank"], 0.0, "rise")
     count_total, counts = count_errors(feedback, oscillator)
-    cycle_codes = codes_in_periods(run["time"], run["waves"]["code"], feedback)
+    cycle_codes = bank_codes(run["time"], run["waves"]["bank"], reference)
     periods = tank_periods(run["time"], run["waves"]["tank"], reference)
+    first_period = periods[0]
+    preset_error = level_error(first_period, int(level_final), level, lsb_time)
+    log(f"ten transistor cycles: the DCO runs {preset_error:.2f} LSB from the held run's curve at code "
+        f"{int(level_final)} in the first judged cycle, against {int(level)} in the held run (transistor run)")
     checks, ratios = judge_cycles(cycle_errors, early, cycle_codes, feedback, counts, settled_error, limit_cycle,
                                   point, aperture, band_width, lsb_time, periods)
     cycles_point, _ = transistor_point(cycle_errors, early, point, band_width, aperture)
@@ -1249,8 +1482,6 @@ def split_loop(workdir, header, netlist, supply, began, report):
     log("ten transistor cycles: " + ", ".join(f"{name} {'pass' if value else 'FAIL'}" for name, value in checks.items())
         + f"; correction slopes {' '.join(f'{ratio:.3f}' for ratio in ratios)} of the local fine gain"
         + f"; start delay {delay * 1e9:.4f} ns (transistor run)")
-    first_period = periods[0]
-    preset_error = level_error(first_period, int(level_final), level, lsb_time)
     settled_level_error = level_error(first_period, int(level_final), level_final, lsb_time)
     locked = int(settling_locked and all(checks.values()) and abs(preset_error) <= 1)
 
@@ -1258,9 +1489,13 @@ def split_loop(workdir, header, netlist, supply, began, report):
     model_errors = None
     settle_error = bandwidth_error = model_settle = model_rise = difference = None
     try:
-        model_errors, _ = run_model(program, table_path, band, level_final, BETA_LSB, ALPHA_LSB,
-                                    cycle_errors[0], PHASE_STEP, cycles, point, held["divider_delay"])
+        model_errors, _ = run_model(program, table_path, band, model_level, BETA_LSB, ALPHA_LSB,
+                                    cycle_errors[0], PHASE_STEP, cycles, search["point"], plant_divider, plant_clock)
         difference = float(np.max(np.abs(model_errors - board_errors)))
+        unmoved, _ = run_model(program, table_path, band, level_final, BETA_LSB, ALPHA_LSB, cycle_errors[0],
+                               PHASE_STEP, cycles, search["point"], plant_divider, plant_clock)
+        log(f"model without the DCO deck's offset ({deck_offset:.3f} LSB): largest difference "
+            f"{np.max(np.abs(unmoved - board_errors)) * 1e12:.2f} ps against {difference * 1e12:.2f} ps (model)")
         model_settle, model_rise = step_figures(reference, model_errors, -PHASE_STEP)
         if transistor_rise is None:
             raise MeasureError("the transistors give no step figures to compare with")
@@ -1279,13 +1514,13 @@ def split_loop(workdir, header, netlist, supply, began, report):
     report.add("power_mw", power * 1e3, "ten transistor cycles, every analog block")
     report.add("settle_error_pct", settle_error, "model against the ten transistor cycles", 1)
     report.add("bw_error_pct", bandwidth_error, "model against the ten transistor cycles", 1)
+    report.add("model_cycle_difference_ps", None if difference is None else difference * 1e12,
+               "largest model less transistor error against the board, cycle by cycle", 2)
     report.add("transistor_settle_ns", None if transistor_settle is None else transistor_settle * 1e9,
                "ten transistor cycles")
     report.add("transistor_bw_mhz", None if transistor_rise is None else 0.35 / transistor_rise / 1e6,
                "ten transistor cycles", 2)
     report.add("receiver_drift_ps", (delays[-1] - delays[0]) * 1e12, "receiver delay over the transistor cycles", 2)
-    report.add("model_difference_ps", None if difference is None else difference * 1e12,
-               "largest model less transistor error against the board over the transistor cycles", 2)
     report.add("model_settle_ns", None if model_settle is None else model_settle * 1e9, "model, step mode")
     report.add("model_bw_mhz", None if model_rise is None else 0.35 / model_rise / 1e6, "model, step mode", 2)
     report.add("preset_error_lsb", preset_error, "preset against the lock level of the ten transistor cycles")
@@ -1295,6 +1530,9 @@ def split_loop(workdir, header, netlist, supply, began, report):
     report.add("settling_cycles", -1 if start is None else int(start), "settling run, cycles before the lock window")
     report.add("detector_point_ps", point * 1e12, "settling run", 2)
     report.add("detector_aperture_ps", aperture * 1e12, "settling run", 2)
+    report.add("search_point_ps", search["point"] * 1e12, "detector search, the model's decision point", 2)
+    report.add("search_aperture_ps", search["aperture"] * 1e12, "detector search", 2)
+    report.add("ck_sd_offset_ps", held["clock_offset"] * 1e12, "transistor held run, modulo a ck_sd period", 1)
     report.add("first_error_ps", cycle_errors[0] * 1e12, "ten transistor cycles", 2)
     report.add("settled_error_ps", settled_error * 1e12, "settling run", 2)
     report.add("run_minutes", (clock.time() - began) / 60, "whole bench, wall time", 1)
@@ -1329,7 +1567,7 @@ def full_loop(workdir, header, netlist, supply, began, report):
     after = slice(step_edge, step_edge + JUDGED_CYCLES)
     after_feedback = feedback[step_edge - 1:step_edge - 1 + JUDGED_CYCLES]
     checks, ratios = judge_cycles(errors[after], samples[after],
-                                  codes_in_periods(run["time"], run["waves"]["code"], after_feedback),
+                                  bank_codes(run["time"], run["waves"]["bank"], reference[after]),
                                   after_feedback, counts[step_edge - 1:step_edge + JUDGED_CYCLES - 2],
                                   errors[step_edge], 0.0, point, aperture, band_width, lsb_time,
                                   tank_periods(run["time"], run["waves"]["tank"], reference[after]))

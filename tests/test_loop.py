@@ -55,30 +55,32 @@ def test_decisions_sample_at_given_times():
         loop.decisions(time, early, [], 0.9)
 
 
-def logic_waves(taken, level=120):
-    """Code and integrator of a logic that took the given decisions from the second ref edge on."""
+def logic_waves(taken, supply=1.8):
+    """A decision pin that holds each decision from the falling edge after its ref edge to the next."""
     reference = np.arange(len(taken) + 3) * PERIOD
     time = np.linspace(0, reference[-1] + PERIOD, 4001)
-    code = np.full(time.size, float(level))
+    pin = np.zeros(time.size)
     for index, decision in enumerate(taken):
-        start = reference[index + 2]
-        code[(time >= start) & (time < start + PERIOD)] = level + (4 if decision else -4)
-    return time, code, np.full(time.size, float(level)), reference
+        start = reference[index + loop.FIRST_DECISION] + PERIOD / 2
+        pin[(time >= start) & (time < start + PERIOD)] = supply * decision
+    return time, pin, reference
 
 
-def test_logic_decisions_read_back_from_the_code():
+def test_logic_decisions_read_back_from_the_decision_pin():
     for taken in ([1, 0, 0, 1, 1], [0, 1, 1, 0, 0]):
-        time, code, integral, reference = logic_waves(taken)
-        assert list(loop.logic_decisions(time, code, integral, reference)) == taken
+        time, pin, reference = logic_waves(taken)
+        assert list(loop.logic_decisions(time, pin, reference, 0.9)[:len(taken)]) == taken
 
 
-def test_logic_decisions_fail_an_unclear_code_or_too_few_edges():
-    time, code, integral, reference = logic_waves([1, 0, 1])
-    code[(time > reference[3]) & (time < reference[4])] = 121
+def test_logic_decisions_fail_a_pin_between_levels_or_too_few_edges():
+    time, pin, reference = logic_waves([1, 0, 1])
+    pin[(time > reference[3]) & (time < reference[4])] = 0.8
     with pytest.raises(MeasureError):
-        loop.logic_decisions(time, code, integral, reference)
+        loop.logic_decisions(time, pin, reference, 0.9)
     with pytest.raises(MeasureError):
-        loop.logic_decisions(time, code, integral, reference[:3])
+        loop.logic_decisions(time, pin, reference[:2], 0.9)
+    with pytest.raises(MeasureError):
+        loop.logic_decisions(time[time < reference[2]], pin[time < reference[2]], reference, 0.9)
 
 
 # COUNTS
@@ -391,20 +393,64 @@ def test_parse_model_fails_garbled_output():
 
 # TUNING TABLE
 
-def test_anchored_table_passes_through_the_held_frequency():
+def test_dco_curve_is_the_fit_itself():
     fit = np.array([-1e2, -0.4e6, 3.3e9])
-    codes, values = loop.anchored_table(fit, 120, 3.2e9)
-    assert values[120] == pytest.approx(3.2e9)
-    assert values[121] - values[120] == pytest.approx(np.polyval(fit, 121) - np.polyval(fit, 120))
+    values = loop.dco_curve(fit)
+    assert values.size == 256
+    assert values[120] == pytest.approx(np.polyval(fit, 120))
     with pytest.raises(MeasureError):
-        loop.anchored_table(-fit, 120, 3.2e9)
+        loop.dco_curve(-fit)
+
+
+def test_plant_delays_keep_ck_sd_after_fb_and_under_one_dco_period():
+    dco_period = 312.5e-12
+    for offset, divider, clock in ((1000e-12, 1540e-12, 40e-12), (2400e-12, 290e-12, 190e-12)):
+        plant_divider, plant_clock = loop.plant_delays(290e-12, offset, dco_period)
+        assert plant_divider == pytest.approx(divider, abs=1e-16)
+        assert plant_clock == pytest.approx(clock, abs=1e-16)
+        assert (plant_clock - plant_divider) % (8 * dco_period) == pytest.approx(offset, abs=1e-16)
+    with pytest.raises(MeasureError):
+        loop.plant_delays(290e-12, np.nan, dco_period)
+
+
+def test_clock_offset_from_fb_and_ck_sd_rises_near_and_far_from_a_wrap():
+    dco_period = 312.5e-12
+    feedback = np.arange(4) * 32 * dco_period + 1e-9
+    for offset in (700e-12, 2495e-12, 3e-12):
+        clocks = np.sort(np.concatenate([feedback + offset + step * 8 * dco_period for step in range(4)]))
+        clocks = clocks + np.tile([0.5e-12, -0.5e-12], clocks.size // 2)
+        assert loop.clock_offset(clocks, feedback, 8 * dco_period) == pytest.approx(offset % 2.5e-9, abs=1e-13)
+    with pytest.raises(MeasureError):
+        loop.clock_offset(feedback[:1], feedback, 8 * dco_period)
+    with pytest.raises(MeasureError):
+        loop.clock_offset(feedback + np.array([0, 0.6e-9, 1.2e-9, 1.9e-9]), feedback, 8 * dco_period)
+
+
+def test_clock_phase_in_dco_cycles():
+    assert loop.clock_phase(290e-12, 700e-12, 3.2e9) == pytest.approx(3.168)
+    assert loop.clock_phase(290e-12, 2400e-12, 3.2e9) == pytest.approx((2690e-12 * 3.2e9) % 8)
+    with pytest.raises(MeasureError):
+        loop.clock_phase(290e-12, 700e-12, 0.0)
+
+
+def test_bank_codes_average_a_dither_and_skip_the_step():
+    reference = np.arange(4) * PERIOD
+    time = np.linspace(0, 3 * PERIOD, 30001)
+    bank = np.where((time // 1.25e-9) % 2 == 1, 129.0, 128.0)
+    # 8 LSB higher from 1 ns after the second edge, inside the window that the tank settles in
+    bank[time >= reference[1] + 1e-9] += 8
+    codes = loop.bank_codes(time, bank, reference)
+    # the window from 3 to 10 ns of each cycle holds 3.75 ns of the upper code
+    assert codes == pytest.approx([128 + 3.75 / 7, 136 + 3.75 / 7, 136 + 3.75 / 7], abs=1e-3)
+    with pytest.raises(MeasureError):
+        loop.bank_codes(time[time < 1.5 * PERIOD], bank[time < 1.5 * PERIOD], reference)
 
 
 # BEHAVIOURAL OSCILLATOR
 
 OSCILLATOR_ARGUMENTS = ["+band=7", "+center=128", "+f_hz=3.2e9", "+slope_hz=-0.4e6", "+curve_hz=0",
-                        "+divider_delay_s=300e-12", "+skew_s=-5e-12", "+first_edge_s=20.06e-9", "+hold_s=1e-9",
-                        "+start_code=128"]
+                        "+divider_delay_s=300e-12", "+skew_s=-5e-12", "+clock_phase=0", "+first_edge_s=20.06e-9",
+                        "+hold_s=1e-9", "+start_code=128"]
 
 
 def run_oscillator(tmp_path, arguments):
@@ -419,28 +465,47 @@ def run_oscillator(tmp_path, arguments):
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if "$finish" not in line]
     assert lines[-1] == "DONE"
-    rises = np.array([float(line.split()[1]) for line in lines if line.startswith("rise")]) * 1e-15
-    falls = np.array([float(line.split()[1]) for line in lines if line.startswith("fbb_fall")]) * 1e-15
+
+    def times(name):
+        return np.array([float(line.split()[1]) for line in lines if line.startswith(name + " ")]) * 1e-15
+
     fitted = [line for line in lines if line.startswith("fitted")][0].split()[1]
-    return rises, falls, fitted, result.stdout
+    return times("rise"), times("fbb_fall"), times("clock"), fitted, result.stdout
 
 
-def test_oscillator_period_phase_and_code_step(tmp_path):
-    rises, falls, fitted, _ = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS)
+def test_oscillator_period_phase_and_code_step_on_a_boundary(tmp_path):
+    rises, falls, clocks, fitted, _ = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS)
     assert rises[1] == pytest.approx(20.06e-9, abs=1e-15)
     assert rises[2] - rises[1] == pytest.approx(32 / 3.2e9, abs=1e-15)
-    # The code rises 16 LSB at 35 ns, 5.24 ns after the tank crossing of the rise at 30.06 ns.
+    # The code rises 16 LSB at the ck_sd rise of 39.76 ns, which is also the tank crossing
+    # of the fb rise at 40.06 ns, so that rise keeps its time and the next period is the new one.
     lower = 3.2e9 - 16 * 0.4e6
-    before = 35e-9 - 29.76e-9
-    assert rises[3] - rises[2] == pytest.approx(before + (32 - before * 3.2e9) / lower, abs=1e-15)
+    assert rises[3] == pytest.approx(40.06e-9, abs=1e-15)
     assert rises[4] - rises[3] == pytest.approx(32 / lower, abs=1e-15)
+    assert rises[5] - rises[4] == pytest.approx(32 / lower, abs=1e-15)
     assert falls[1] - rises[1] == pytest.approx(-5e-12, abs=1e-15)
     assert fitted == "0"
 
 
-def test_oscillator_stops_without_its_fit(tmp_path):
-    rises, _, fitted, text = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS[:-1])
-    assert "Error:" in text and fitted == "0"
+def test_oscillator_clock_every_eight_cycles_at_its_phase(tmp_path):
+    _, _, clocks, _, _ = run_oscillator(tmp_path, OSCILLATOR_ARGUMENTS)
+    before = clocks[clocks < 39.7e-9]
+    after = clocks[clocks > 39.8e-9]
+    assert np.diff(before) == pytest.approx(8 / 3.2e9, abs=1e-15)
+    assert before[-1] == pytest.approx(37.26e-9, abs=1e-15)
+    assert np.any(np.abs(clocks - 39.76e-9) < 1e-15)
+    assert np.diff(after[:4]) == pytest.approx(8 / (3.2e9 - 16 * 0.4e6), abs=1e-15)
+    shifted = run_oscillator(tmp_path, [argument if not argument.startswith("+clock_phase") else "+clock_phase=3"
+                                        for argument in OSCILLATOR_ARGUMENTS])[2]
+    assert shifted[shifted < 39e-9][-1] == pytest.approx(37.26e-9 + 3 / 3.2e9, abs=1e-15)
+
+
+def test_oscillator_stops_without_its_fit_or_with_a_clock_phase_out_of_range(tmp_path):
+    for arguments in (OSCILLATOR_ARGUMENTS[:-1],
+                      [argument if not argument.startswith("+clock_phase") else "+clock_phase=8"
+                       for argument in OSCILLATOR_ARGUMENTS]):
+        _, _, _, fitted, text = run_oscillator(tmp_path, arguments)
+        assert "Error:" in text and fitted == "0"
 
 
 def test_check_settling_log_allows_reversals_within_one_step():
@@ -625,3 +690,58 @@ def test_receiver_delays_from_the_board_crossings_through_the_step():
     assert np.allclose(ignored[3:] - receiver[3:], 20e-12, atol=1e-16)
     with pytest.raises(MeasureError):
         loop.receiver_delays([delay], delay, 20e-12, step_time)
+
+
+# DETECTOR SEARCH
+
+SEARCH_ARGUMENTS = ["+cycles=8"] + [f"+ref_{index}_s={3.1 + 10 * index}e-9" for index in range(1, 9)] + ["+period_s=10e-9", "+lead_s=100e-12", "+skew_s=-3e-12", "+low_s=-72e-12", "+high_s=40e-12"]
+
+
+def run_search(tmp_path, arguments):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    output = tmp_path / "search.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "loop_search_tb", "-o", str(output),
+                               os.path.join(root, "tests", "cases", "loop_search_tb.sv"),
+                               os.path.join(root, loop.SEARCH_SOURCE)], capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(output), *arguments], capture_output=True, text=True, timeout=120)
+
+
+def test_search_halves_its_bracket_onto_the_decision_point(tmp_path):
+    for point in (-23.3, 1.7):
+        result = run_search(tmp_path, [f"+point_s={point}e-12", *SEARCH_ARGUMENTS])
+        assert result.returncode == 0, result.stderr
+        lines = result.stdout.splitlines()
+        errors = [float(line.split()[1]) for line in lines if line.startswith("error ")]
+        low, high = (float(value) for value in [line for line in lines if line.startswith("bracket")][0].split()[1:])
+        assert errors[0] == pytest.approx(-16.0, abs=1e-3)
+        assert errors[1] == pytest.approx(-44.0 if point < -16 else 12.0, abs=1e-3)
+        assert low < point <= high and high - low == pytest.approx(112 / 2 ** (len(errors) - 1), abs=1e-3)
+        assert [line for line in lines if line.startswith("skew")][0] == "skew -3.0000"
+
+
+def test_search_stops_without_its_settings_or_with_an_empty_bracket(tmp_path):
+    missing = run_search(tmp_path, ["+point_s=0", *SEARCH_ARGUMENTS[1:]])
+    assert missing.returncode != 0 and "cycles" in missing.stdout + missing.stderr
+    inverted = run_search(tmp_path, ["+point_s=0", *SEARCH_ARGUMENTS[:-2], "+low_s=40e-12", "+high_s=-72e-12"])
+    assert inverted.returncode != 0
+    late = run_search(tmp_path, ["+point_s=0", "+ref_1_s=3.1e-9", *SEARCH_ARGUMENTS])
+    assert late.returncode != 0 and "ref fell" in late.stdout + late.stderr
+    assert inverted.returncode != 0
+
+
+def test_expected_edges_follow_the_receiver_settling():
+    periods = 10e-9 + 1.2e-12 * 0.5 ** np.arange(8)
+    edges = 13.3e-9 + np.concatenate([[0], np.cumsum(periods)])
+    assert loop.expected_edges(edges[:3], 7) == pytest.approx(edges[:7], abs=1e-16)
+    assert loop.expected_edges(edges[:3], 2) == pytest.approx(edges[:2], abs=1e-16)
+    # a growing excess is not carried on
+    growing = np.array([0, 10.001e-9, 20.003e-9])
+    assert np.diff(loop.expected_edges(growing, 5))[2:] == pytest.approx(10e-9 + 2e-12 * 0.9 ** np.arange(1, 3))
+    with pytest.raises(MeasureError):
+        loop.expected_edges(edges[:2], 5)
+
+
+def test_search_targets_replay_the_bracket():
+    targets = loop.search_targets([1, 0, 0, 1], -72e-12, 40e-12)
+    assert targets * 1e12 == pytest.approx([-16, 12, -2, -9])
