@@ -294,8 +294,10 @@ def corrections(feedback_edges, codes, samples, lsb_time, beta_lsb, periods=None
     """Sign of every proportional correction at the detector, and its slope on the oscillator.
 
     codes[n] is the fine code during fb period n (edge n to n+1), and samples[n] the early
-    decision at edge n, which sets the code of period n + 1. A code step of beta or more must
-    follow the decision's sign, and must change the fb period two edges after the decision
+    decision at edge n, which sets the code of period n + 1. A code step of more than half of
+    beta is a proportional one, because the ck_sd stage can move the banks a few hundred ps
+    before the edge that starts a period and the mean code of a period then takes a share of
+    the step. Such a step must follow the decision's sign, and must change the fb period two edges after the decision
     the same way. Its slope is the change of periods[n] (the oscillator's own period times
     32, the fb periods where none are given) against lsb_time a LSB. Returns the ratios and
     the count of steps of the wrong sign.
@@ -313,7 +315,7 @@ def corrections(feedback_edges, codes, samples, lsb_time, beta_lsb, periods=None
     ratios, wrong = [], 0
     for n in range(periods.size - 1):
         step = codes[n + 1] - codes[n]
-        if abs(step) < beta_lsb:
+        if abs(step) <= beta_lsb / 2:
             continue
         sign = 1 if samples[n] else -1
         if np.sign(step) != sign or np.sign(feedback_periods[n + 1] - feedback_periods[n]) != sign:

@@ -339,6 +339,16 @@ def test_corrections_known_ratios_and_garbled_inputs():
         loop.corrections(feedback[:2], codes, [1], LSB_TIME, 4)
 
 
+def test_corrections_count_a_step_that_the_mean_code_splits():
+    # The banks moved 0.4 ns before the edge that starts period 2, so period 1 takes 0.23 LSB.
+    codes = np.array([191, 191.23, 195.0, 195.36])
+    feedback = np.cumsum([0, *(10e-9 + (codes - 191) * LSB_TIME)])
+    ratios, wrong = loop.corrections(feedback, codes, [1, 1, 1, 1], LSB_TIME, 4)
+    assert ratios == pytest.approx([1.0]) and wrong == 0
+    ratios, wrong = loop.corrections(feedback, codes, [1, 0, 1, 1], LSB_TIME, 4)
+    assert wrong == 1
+
+
 # STEP RESPONSE
 
 def test_step_figures_of_a_linear_recovery():
