@@ -1461,7 +1461,7 @@ def split_loop(workdir, header, netlist, supply, began, report):
     first_period = periods[0]
     preset_error = level_error(first_period, int(level_final), level, lsb_time)
     log(f"ten transistor cycles: the DCO runs {preset_error:.2f} LSB from the held run's curve at code "
-        f"{int(level_final)} in the first judged cycle, against {int(level)} in the held run (transistor run)")
+        f"{int(level_final)} in the first judged cycle, against {int(measured)} in the held run (transistor run)")
     checks, ratios = judge_cycles(cycle_errors, early, cycle_codes, feedback, counts, settled_error, limit_cycle,
                                   point, aperture, band_width, lsb_time, periods)
     cycles_point, _ = transistor_point(cycle_errors, early, point, band_width, aperture)

@@ -34,22 +34,36 @@ The decision point is the threshold that explains each placed cycle's error and 
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rioma.toml loop` on this machine, schematic blocks with the extracted front end. Before is commit e40ecc5 (tt), or the README's runs of a06ec6a and 55c65ad (slow and fast); after is the commit named in each column.
+Every figure below comes from `signoff sim signoff/rioma.toml loop` on this machine, one corner a run, schematic blocks with the extracted front end. Before is commit e40ecc5 at tt, run beside the others, and the README's runs of 55c65ad at slow and fast. After is the bench of commit 8e78c95 at tt and fast and of f8c1268 at slow, which differ only in the least proportional step of the correction check.
 
-| figure | tt before | tt after (8e78c95) |
-|---|---|---|
-| locked | 1 | 1 |
-| count_errors | 0 | 0 |
-| judged_cycles | 10 | 12 |
-| power_mw | 15.117 | 15.174 |
-| settle_error_pct | 3.9 | 3.0 |
-| bw_error_pct | 0.1 | 0.2 |
-| model_cycle_difference_ps | 1.00 | 1.27 |
-| transistor settling, model settling (ns) | 50.53, 52.48 | 81.50, 79.09 |
-| transistor and model step bandwidth (MHz) | 8.53, 8.54 | 8.77, 8.79 |
-| detector point, settling run (ps) | -7.01 | -7.31 |
-| detector point, search (ps) | | -7.74 |
-| ck_sd after fb, modulo 2.5 ns (ps) | | 2218.9 |
-| cpu_minutes | 6.9 | 9.1 |
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| judged_cycles | 10 | 12 | 11 | 14 | 10 | 11 |
+| power_mw | 15.117 | 15.174 | 14.02 | 14.081 | 17.62 | 17.694 |
+| settle_error_pct | 3.9 | 3.0 | 8.1 | 5.7 | 0.8 | 1.7 |
+| bw_error_pct | 0.1 | 0.2 | 1.6 | 3.0 | 0.3 | 1.3 |
+| model_cycle_difference_ps | 1.00 | 1.27 | 1.98 | 2.34 | 0.30 | 0.85 |
+| transistor and model settling (ns) | 50.53, 52.48 | 81.50, 79.09 | 65.1, 70.4 | 91.04, 96.19 | 45.2, 44.8 | 70.63, 71.79 |
+| transistor and model step bandwidth (MHz) | 8.53, 8.54 | 8.77, 8.79 | 6.38, 6.48 | 6.34, 6.53 | 10.30, 10.33 | 10.16, 10.29 |
+| detector point, settling run (ps) | -7.01 | -7.31 | -23.08 | -23.03 | +1.68 | +1.84 |
+| detector point, search (ps) | | -7.74 | | -23.43 | | +1.29 |
+| ck_sd after fb, modulo 2.5 ns (ps) | | 2218.9 | | 2121.1 | | 2276.8 |
+| cpu_minutes | 6.9 | 9.1 | 13.7 | 10.3 | 18.7 | 12.3 |
+
+The search's decision point lies 0.4 to 0.55 ps from the settling run's at every corner, within the two apertures. The before columns at slow and fast ran on a more loaded machine, so only tt compares in CPU time.
+
+| run | deck | tt before (min) | tt after | slow after | fast after |
+|---|---|---|---|---|---|
+| band scan | DCO | 0.43 | 0.54 | 0.44 | 0.63 |
+| three fine codes | DCO | 0.83 | 0.91 | 0.92 | 1.08 |
+| held run | loop | 1.29 | 1.17 | 1.44 | 2.29 |
+| calibration run | settling | 0.08 | 0.08 | 0.09 | 0.10 |
+| detector search | search | | 0.17 | 0.16 | 0.21 |
+| settling run | settling | 1.33 | 1.35 | 1.19 | 1.42 |
+| transistor cycles | loop | 3.26 | 6.00 | 7.15 | 7.61 |
+
+Times are wall minutes of each ngspice run from its run folder's file times, with one thread a run. The transistor cycles grew most: at tt they ran 12 cycles instead of 10 and took 23,430 time points instead of 20,019, and each time point cost about 1.6 times as much, because the fine bank's wells now switch at ck_sd's rate.
 
 power_mw rose by 0.057 mW at tt. The held run, at the same code and without dither, rose by 0.062 mW (15.106 to 15.168 mW over its last two cycles), which is tspc_div16's ck_sd stage. The fine bank's drivers switching at ck_sd's rate therefore add under 0.02 mW, within the change that the transistor cycles' other start state brings.
