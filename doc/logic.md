@@ -1,12 +1,13 @@
 # Loop logic
 
-rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fine banks from the phase detector's early decision. After enable it finds the band by counting fb edges, pulls the loop in, trims the proportional gain against the measured fine gain, steps the gains down to the tracking gear and then watches for lock. fb clocks nothing but a Gray-coded counter of its rises, which ref samples through a two-flop synchroniser together with a copy of fb's level, so that both edges are counted. en resets the logic asynchronously. Because ref stops while the bias is down, the reset is released only after two ref edges, and the whole sequence starts again.
+rioma_ctrl runs on ref, the squared reference, except for the second stage of its ΣΔ, which runs on ck_sd (DCO/8) from the divider chain, and steers the DCO's band and fine banks from the phase detector's early decision. After enable it finds the band by counting fb edges, pulls the loop in, trims the proportional gain against the measured fine gain, steps the gains down to the tracking gear and then watches for lock. fb clocks nothing but a Gray-coded counter of its rises, which ref samples through a two-flop synchroniser together with a copy of fb's level, so that both edges are counted. en resets the logic asynchronously. Because ref stops while the bias is down, the reset is released only after two ref edges, and the whole sequence starts again.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | clk | in | ref |
+| ck_sd | in | DCO/8 from the divider's second stage, about 400 MHz; still while the bias is down |
 | fb | in | divided oscillator, clocks only the edge counters |
 | early | in | detector decision, high when fb rose before ref |
 | en | in | asynchronous reset of everything but the registers |
@@ -14,13 +15,25 @@ rioma_ctrl runs on ref, the squared reference, and steers the DCO's band and fin
 | reg_we, reg_addr[3:0], reg_wdata[15:0] | in | synchronous register write on ref |
 | reg_rdata[15:0] | out | registered read of reg_addr |
 | band[3:0] | out | MIM band, a higher band is slower |
-| fine_t[14:0], fine_b[3:0] | out | fine code c as c >> 4 thermometer units of 16 LSB and fine_b = c & 15 |
+| fine_t[14:0], fine_b[3:0] | out | fine code c as c >> 4 thermometer units of 16 LSB and fine_b = c & 15, registered on ck_sd |
 | lock | out | lock detected, never high with cal_fail |
 | cal_fail | out | calibration failed, held until en falls |
 
 ## Loop filter
 
-The integrator holds unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks one reference cycle after it is made, and the proportional path has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). Every cycle the proportional path adds the ΣΔ's residue to the integrator, in 8.10 LSB, forms the sums plus and minus β, and takes both codes from them. The sample of early then only selects one of the two codes, and the residue that goes with it, so no sum waits for it. The integrator steps by α on a rising-edge copy of the decision, one cycle later than the proportional path, so that its one sum has a whole cycle. The integral path therefore acts two cycles after the proportional path, which moves the tracking gear's response by under 1 % at α = β/256. The integrator saturates at 0 and at the top, and both codes at 0 and 255, rather than wrap, also when a large β meets an integrator well inside the range (a pull-in step of 60 LSB from code 230 gives code 255).
+The integrator holds unsigned 8.18 LSB. early is sampled on the falling edge of ref, so a decision reaches the banks about one reference cycle after it is made, and the proportional path has two cycles of delay in all. early = 1 means that fb rose before ref, so the DCO is fast and the code rises (a rising code adds capacitance). The integrator steps by α on a rising-edge copy of the decision, one cycle later than the proportional path, so that its one sum has a whole cycle. The integrator saturates at 0 and at the top rather than wrap.
+
+## Fine code and the ΣΔ
+
+The fine level is dithered in two stages, so that one LSB is held for a ck_sd cycle (2.5 ns) instead of a reference period, which moved the phase by 1.14 ps at tt.
+
+- On ref's rising edge both next levels are formed from the integrator of the cycle before: the integrator plus and minus β in 8.10 LSB, clamped at 0 and at 254 7/8, plus the residue of the first stage, and rounded to 8.3 LSB (a code and a 3-bit shaped fraction). The residue that the next levels carry depends on the decision still in flight, so all four sums are formed and that decision, sampled half a cycle before the edge, only selects.
+- On ref's falling edge early and both levels are written into one of two entries, and the bit latest toggles. An entry holds for two reference cycles. A forced code (the search's and the trim's codes, the code override) is written on the same path, with no fraction, so it reaches the banks as a decision does.
+- The ck_sd stage synchronises latest, its first flip-flop on ck_sd's falling edge and its second on the rising edge, and then reads the newest entry. In lock ck_sd rises within a few hundred picoseconds of ref's falling edge, where latest toggles, and a rising-edge first stage would sit on the toggle in every cycle. Its latency then alternated between two and three ck_sd cycles with the DCO's phase, which weighted the levels unevenly by cycle length and left the acquisition's mean code about 2 LSB above the applied one, so the trim ended up to 66 ps off (logic bench, before the falling-edge stage).
+- A 3-bit accumulator on ck_sd adds the entry's shaped fraction every cycle, and its carry selects the code plus one. Both neighbours of each entry are decoded from the ref domain's registers, which are still when read, so the ck_sd path is an adder of three bits and two multiplexers.
+- The banks show the start point until an entry of the released loop reaches the ck_sd stage, which is held in reset by en and released by two ck_sd edges, so the logic starts with ck_sd still.
+
+A decision therefore reaches the banks 9.5 to 11.3 ns after the ref edge that made it, over every phase of ck_sd against ref and with ck_sd unlocked at 2.44 ns (control bench), against 10 ns with the ΣΔ at the reference rate. A change of β or of the integrator reaches them one cycle later than before, because the levels are formed an edge ahead. The level that the sequencer averages in acquisition, and that REG_CODE reads back, is the latest entry's level in 8.3 LSB.
 
 The fraction widths are the fewest that keep the gains' truncation under 3 %:
 
