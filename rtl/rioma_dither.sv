@@ -19,12 +19,14 @@ module rioma_dither
   logic selected;
   logic [SHAPED_BITS-1:0] accumulator;
 
-  logic [1:0] entry_valid;
-  logic [SHAPED_BITS-1:0] shaped [2];
-  logic [14:0] thermometer_low [2];
-  logic [14:0] thermometer_high [2];
-  logic [3:0] binary_low [2];
-  logic [3:0] binary_high [2];
+  logic picked_valid;
+  logic [LEVEL_CODE_BITS-1:0] picked;         // level of the newest entry
+  logic [7:0] code;
+  logic [SHAPED_BITS-1:0] shaped;
+  logic [14:0] thermometer_low;
+  logic [14:0] thermometer_high;
+  logic [3:0] binary_low;
+  logic [3:0] binary_high;
   logic [SHAPED_BITS:0] sum;
 
   // RESET AND TOGGLE SYNCHRONISERS
@@ -50,35 +52,40 @@ module rioma_dither
 
   assign selected = latest_second;
 
-  // BOTH NEIGHBOURS OF EACH ENTRY
-  // An entry is still for at least two ck_sd cycles before selected turns to it, so the
-  // decode from the ref domain has those cycles (a timing exception in the flow's constraints).
-  for (genvar index = 0; index < 2; index++) begin : entries
-    logic [ENTRY_BITS-1:0] entry;
-    logic [LEVEL_CODE_BITS-1:0] level;
-    logic [7:0] code;
-    assign entry = index ? entry_b : entry_a;
-    assign entry_valid[index] = entry[ENTRY_BITS-1];
-    assign level = entry[ENTRY_BITS-2] ? entry[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]
-                                       : entry[LEVEL_CODE_BITS-1:0];
-    assign code = level[LEVEL_CODE_BITS-1:SHAPED_BITS];
-    assign shaped[index] = level[SHAPED_BITS-1:0];
+  // NEWEST ENTRY
+  // The level is taken into a register of its own before it is decoded, so that neither the
+  // entry multiplexers nor the decoders sit in a ck_sd cycle with the accumulator. An entry is
+  // still for at least one and a half ck_sd periods before selected turns to it (a timing
+  // exception in the flow's constraints).
+  always_ff @(posedge clk or negedge local_reset_n)
+    if (!local_reset_n) begin
+      picked_valid <= 1'b0;
+      picked <= '0;
+    end else if (selected) begin
+      picked_valid <= entry_b[ENTRY_BITS-1];
+      picked <= entry_b[ENTRY_BITS-2] ? entry_b[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] : entry_b[LEVEL_CODE_BITS-1:0];
+    end else begin
+      picked_valid <= entry_a[ENTRY_BITS-1];
+      picked <= entry_a[ENTRY_BITS-2] ? entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] : entry_a[LEVEL_CODE_BITS-1:0];
+    end
 
-    rioma_decode decode_low (
-      .code(code),
-      .thermometer(thermometer_low[index]),
-      .binary(binary_low[index])
-    );
+  // BOTH NEIGHBOURS
+  // The upper neighbour adds a unit when the binary part wraps. A code of 255 carries no
+  // fraction, so that neighbour is never used there.
+  assign code = picked[LEVEL_CODE_BITS-1:SHAPED_BITS];
+  assign shaped = picked[SHAPED_BITS-1:0];
 
-    // The upper neighbour adds a unit when the binary part wraps. A code of 255 carries no
-    // fraction, so that neighbour is never used there.
-    assign binary_high[index] = code[3:0] + 4'd1;
-    assign thermometer_high[index] = &code[3:0] ? {thermometer_low[index][13:0], 1'b1}
-                                                : thermometer_low[index];
-  end
+  rioma_decode decode_low (
+    .code(code),
+    .thermometer(thermometer_low),
+    .binary(binary_low)
+  );
+
+  assign binary_high = code[3:0] + 4'd1;
+  assign thermometer_high = &code[3:0] ? {thermometer_low[13:0], 1'b1} : thermometer_low;
 
   // ACCUMULATOR AND BANK REGISTERS
-  assign sum = {1'b0, accumulator} + {1'b0, shaped[selected]};
+  assign sum = {1'b0, accumulator} + {1'b0, shaped};
 
   always_ff @(posedge clk or negedge local_reset_n)
     if (!local_reset_n) begin
@@ -88,9 +95,9 @@ module rioma_dither
       binary <= 4'd0;
     end else begin
       accumulator <= sum[SHAPED_BITS-1:0];
-      valid <= entry_valid[selected];
-      thermometer <= sum[SHAPED_BITS] ? thermometer_high[selected] : thermometer_low[selected];
-      binary <= sum[SHAPED_BITS] ? binary_high[selected] : binary_low[selected];
+      valid <= picked_valid;
+      thermometer <= sum[SHAPED_BITS] ? thermometer_high : thermometer_low;
+      binary <= sum[SHAPED_BITS] ? binary_high : binary_low;
     end
 
 endmodule

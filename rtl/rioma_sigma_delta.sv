@@ -29,9 +29,14 @@ module rioma_sigma_delta
   logic [DITHER_LEVEL_BITS-1:0] step;
   logic [DITHER_LEVEL_BITS+1:0] bases [2];   // [next decision]
   logic [DITHER_LEVEL_BITS-1:0] clamped [2];
-  logic [DITHER_LEVEL_BITS-1:0] sums [2][2]; // [last decision][next decision]
+  logic [DITHER_LEVEL_BITS-1:0] sums [2];   // [next decision]
+  logic [RESIDUE_BITS-1:0] residue;         // of the decision before last
 
   // BOTH LEVELS
+  // The residue of a decision is carried two cycles later, because the decision is sampled
+  // only half a cycle before the next levels are formed, and a sum that waits for it would sit
+  // in that half cycle. The rounding error is then shaped by 1 - z^-2, which still returns
+  // every residue, so the mean level stays exact.
   // Levels saturate at 0 and at 254 7/8, so that a carried residue never takes the level to
   // 255 with a fraction and the upper neighbour of a code always exists.
   assign top = integral[LEVEL_BITS-1:DROPPED_BITS];
@@ -46,20 +51,16 @@ module rioma_sigma_delta
     assign clamped[next] = bases[next][DITHER_LEVEL_BITS+1] ? '0
                            : high ? {8'd254, {SHAPED_BITS{1'b1}}, {RESIDUE_BITS{1'b0}}}
                            : bases[next][DITHER_LEVEL_BITS-1:0];
-
-    // The residue carried depends on the decision still in flight, which is sampled half a
-    // cycle before the edge, so both sums are formed and that decision only selects.
-    for (genvar last = 0; last < 2; last++) begin : residues
-      assign sums[last][next] = clamped[next] + DITHER_LEVEL_BITS'(preload ? '0 : last ? residue_up : residue_down);
-    end
+    assign sums[next] = clamped[next] + DITHER_LEVEL_BITS'(residue);
   end
 
   // CANDIDATES
   // The levels have no reset, because the integrator and the gains are loaded while the reset
   // is held, so that the first entry after the release already carries the start level.
   always_ff @(posedge clk) begin
-    {level_up, residue_up} <= sums[early_sample][1];
-    {level_down, residue_down} <= sums[early_sample][0];
+    {level_up, residue_up} <= sums[1];
+    {level_down, residue_down} <= sums[0];
+    residue <= preload ? '0 : early_sample ? residue_up : residue_down;
   end
 
   always_ff @(posedge clk or negedge reset_n)

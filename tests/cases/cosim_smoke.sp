@@ -63,11 +63,11 @@ let units = units + (v(fine_t10) gt 0.9) + (v(fine_t11) gt 0.9) + (v(fine_t12) g
 let loaded = v(preset_loaded) gt 0.9
 
 * CHECKS
-* Before en rises the banks show the preset. Reset is released at the ref edge of 22 ns and the
-* first decision reaches the banks at ck_sd's edge 1 ns after the ref edge of 32 ns. The
-* decision that early went low reaches them after the edge of 72 ns.
+* Before en rises the banks show the preset. Reset is released at the ref edge of 22 ns, and the
+* first decision reaches the code at the ref edge of 32 ns and the banks through the ck_sd
+* stage at 35.5 ns. The decision that early went low reaches them at 75.5 ns.
 set names = ( loaded band code units binary code band code units binary integral code units binary integral )
-set times = ( 4n 4n 4n 4n 4n 31n 35n 35n 35n 35n 35n 75n 75n 75n 75n )
+set times = ( 4n 4n 4n 4n 4n 31n 38n 38n 38n 38n 38n 78n 78n 78n 78n )
 set wanted = ( 1 7 131 8 3 131 7 136 8 8 131 126 7 14 131 )
 let failures = 0
 let index = 0

@@ -54,18 +54,12 @@ module ctrl_tb;
     end
   end
 
-  // PIN LEVEL
-  // The pins dither between two codes at ck_sd, so a level is read as the mean of the last four
-  // samples, one each ck_sd cycle.
-  int samples [4];
-  int sample_count = 0;
-  always @(negedge ck_sd) begin
-    samples[sample_count % 4] = pin_code();
-    sample_count++;
-  end
-
+  // LEVEL
+  // The pins dither between two codes at ck_sd and reach the banks a little after the next ref
+  // edge, so the checks read the level that the latest decision selected, in 8.3 LSB. The
+  // delay test below times the pins themselves.
   function automatic real pin_level();
-    return (samples[0] + samples[1] + samples[2] + samples[3]) / 4.0;
+    return real'(controller.level) / 8.0;
   endfunction
 
   task automatic check_level(input string name, input real expected);
@@ -81,7 +75,9 @@ module ctrl_tb;
     realtime decided;
     ck_sd_locked = 1'b0;
     ck_sd_period = period;
-    #(phase) ck_sd_free = 1'b1;
+    fork
+      #(phase) ck_sd_free = 1'b1;
+    join_none
     repeat (6) cycle(1'b0);
     clk = 1'b1;
     decided = $realtime;
@@ -291,8 +287,8 @@ module ctrl_tb;
     check("status shows the band and preset state", value[11:8] === 4'd3 && value[7:4] === 4'd5
           && value[1:0] === 2'b00, $sformatf("%h", value));
 
-    // The same delay in time, with ck_sd at every phase against ref and unlocked. The ck_sd
-    // stage may add up to 3.5 ns to the 10 ns of a ref-rate stage.
+    // The same delay in time, with ck_sd at every phase against ref and unlocked. The plan lets
+    // the ck_sd stage add up to 3.5 ns to the 10 ns of a ref-rate stage.
     shortest = 100.0;
     longest = 0.0;
     for (int phase = 0; phase < 10; phase++) begin
@@ -302,11 +298,14 @@ module ctrl_tb;
       bank_delay(0.25 * phase, 2.44, delay);
       if (delay < shortest) shortest = delay;
       if (delay > longest) longest = delay;
+      bank_delay(0.25 * phase, 2.56, delay);
+      if (delay < shortest) shortest = delay;
+      if (delay > longest) longest = delay;
     end
-    $display("INFO decision to banks: %0.2f to %0.2f ns over ck_sd phases, locked and unlocked",
+    $display("INFO decision to banks: %0.2f to %0.2f ns over ck_sd phases at 2.44, 2.5 and 2.56 ns",
              shortest, longest);
-    check("a decision reaches the banks within 9 to 13.5 ns at every ck_sd phase",
-          shortest >= 9.0 && longest <= 13.5, $sformatf("%0.2f to %0.2f ns", shortest, longest));
+    check("a decision reaches the banks within 11 to 13.5 ns at every ck_sd phase",
+          shortest >= 11.0 && longest <= 13.5, $sformatf("%0.2f to %0.2f ns", shortest, longest));
 
 
     // RESTART
