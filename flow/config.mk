@@ -3,9 +3,12 @@ export DESIGN_NICKNAME = rioma_ctrl
 export PLATFORM = sky130hd
 
 # SOURCES
-# The package comes first, because slang reads every file in one pass.
+# The package comes first, because slang reads every file in one pass. The model of the kit's
+# clock gate is left out, so that synthesis takes the cell from the kit's library.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(RIOMA_ROOT)/rtl/rioma_pkg.sv $(filter-out $(RIOMA_ROOT)/rtl/rioma_pkg.sv,$(wildcard $(RIOMA_ROOT)/rtl/*.sv))
+RTL_PACKAGE = $(RIOMA_ROOT)/rtl/rioma_pkg.sv
+KIT_MODELS = $(wildcard $(RIOMA_ROOT)/rtl/sky130_fd_sc_hd__*.sv)
+export VERILOG_FILES = $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE) $(KIT_MODELS),$(wildcard $(RIOMA_ROOT)/rtl/*.sv))
 export SDC_FILE = $(RIOMA_ROOT)/flow/rioma_ctrl.sdc
 
 # SYNTHESIS
@@ -48,6 +51,9 @@ export POST_DETAIL_ROUTE_TCL = $(RIOMA_ROOT)/flow/detail_route_post.tcl
 # access then works on single cells instead of abutting groups, and detailed routing starts with
 # fewer shorts on met1.
 export CORE_UTILIZATION = 40
+# The last met4 strap of the power grid can sit on the core's edge, and with the stock margin its
+# via pads on met3 then touch the pins on the die's edge, which the router cannot repair.
+export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.6
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -12,6 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
+CLOCKS = ("ref", "ck_sd", "fb")
+DOMAINS = CLOCKS + ("other",)
+DOMAIN_GROUPS = ("flops", "tree", "logic")
+TREE_FIELDS = ("buffers", "gates", "flops")
 STAGE_FOLDERS = ("logs", "objects", "reports", "results")
 RUN = Path("sky130hd") / "rioma_ctrl" / "base"
 THREADS = "3"
@@ -87,9 +91,26 @@ def antenna_nets(text):
     return counts[-1]
 
 
-def corner_slacks(text):
-    """Setup and hold slack (ns) of each corner of the timing report, as {corner: {name: value}}."""
+def slack_value(word, number, line):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ReportError(f"line {number} unparsed: {line.strip()}") from None
+    # A slack this large means that no path was timed.
+    if not math.isfinite(value) or abs(value) >= 1000:
+        raise ReportError(f"line {number}: no timed path ({line.strip()})")
+    return value
+
+
+def timing_report(text):
+    """Slacks (ns) of the timing report: {corner: {name: value}}, {corner: {clock: {name: value}}}.
+
+    The report also counts the paths from ck_sd to ref, which must be none, because the
+    constraints give that crossing no exception.
+    """
     slacks = {}
+    clocks = {}
+    crossings = None
     corner = None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -102,26 +123,55 @@ def corner_slacks(text):
             if corner in slacks:
                 raise ReportError(f"line {number}: corner {corner} twice")
             slacks[corner] = {}
+            clocks[corner] = {}
+            continue
+        if words[:3] == ["paths", "ck_sd", "ref"]:
+            if len(words) != 4 or not words[3].isdigit():
+                raise ReportError(f"line {number} unparsed: {line.strip()}")
+            if crossings is not None:
+                raise ReportError(f"line {number}: the crossing count twice")
+            crossings = int(words[3])
+            continue
+        if corner is not None and words[0] == "clock" and len(words) == 6:
+            clock = words[1]
+            if clock not in CLOCKS or tuple(words[2::2]) != SLACKS:
+                raise ReportError(f"line {number} unparsed: {line.strip()}")
+            if clock in clocks[corner]:
+                raise ReportError(f"line {number}: clock {clock} twice at {corner}")
+            clocks[corner][clock] = {name: slack_value(word, number, line)
+                                     for name, word in zip(SLACKS, words[3::2])}
             continue
         if corner is None or len(words) != 2 or words[0] not in SLACKS:
             raise ReportError(f"line {number} unparsed: {line.strip()}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise ReportError(f"line {number} unparsed: {line.strip()}") from None
-        # A slack this large means that no path was timed.
-        if not math.isfinite(value) or abs(value) >= 1000:
-            raise ReportError(f"line {number}: no timed path ({line.strip()})")
         if words[0] in slacks[corner]:
             raise ReportError(f"line {number}: {words[0]} twice at {corner}")
-        slacks[corner][words[0]] = value
+        slacks[corner][words[0]] = slack_value(words[1], number, line)
     for corner in CORNERS:
         if corner not in slacks:
             raise ReportError(f"the timing report has no {corner} corner")
         for name in SLACKS:
             if name not in slacks[corner]:
                 raise ReportError(f"the timing report has no {name} at {corner}")
-    return slacks
+        for clock in CLOCKS:
+            if clock not in clocks[corner]:
+                raise ReportError(f"the timing report has no clock {clock} at {corner}")
+    if crossings is None:
+        raise ReportError("the timing report has no count of paths from ck_sd to ref")
+    if crossings:
+        raise ReportError(f"{crossings} paths run from ck_sd to ref, which the constraints do not cover")
+    return slacks, clocks
+
+
+def corner_slacks(text):
+    """Setup and hold slack (ns) of each corner of the timing report, as {corner: {name: value}}."""
+    return timing_report(text)[0]
+
+
+def clock_slacks(text):
+    """Worst setup and hold slack (ns) of the paths that each clock captures, over both corners."""
+    clocks = timing_report(text)[1]
+    return {clock: {name: min(clocks[corner][clock][name] for corner in CORNERS) for name in SLACKS}
+            for clock in CLOCKS}
 
 
 def worst_slacks(slacks):
@@ -222,6 +272,62 @@ def annotated_pins(text):
     return counts["vcd"]
 
 
+def clock_trees(text):
+    """Buffers and inverters, clock gates and flip-flops of each clock's tree, from the typical report."""
+    trees = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["clock_tree"]:
+            continue
+        if (len(words) != 8 or words[1] not in CLOCKS or tuple(words[2::2]) != TREE_FIELDS
+                or not all(word.isdigit() for word in words[3::2])):
+            raise ReportError(f"unparsed clock tree line: {line.strip()}")
+        if words[1] in trees:
+            raise ReportError(f"the typical report holds the tree of {words[1]} twice")
+        trees[words[1]] = {name: int(word) for name, word in zip(TREE_FIELDS, words[3::2])}
+    for clock in CLOCKS:
+        if clock not in trees:
+            raise ReportError(f"the typical report holds no tree of {clock}")
+    if trees["ref"]["flops"] == 0 or trees["ck_sd"]["flops"] == 0:
+        raise ReportError("a clock tree reaches no flip-flop")
+    return trees
+
+
+def domain_power(text):
+    """Power (mW) of each clock domain by group, {domain: {group: value}}, from a power report.
+
+    The table must hold every domain once, and its cells must add up to the report's total
+    within 1 %, so that no cell is left out or counted twice.
+    """
+    total = logic_power_mw(text)
+    lines = text.splitlines()
+    titles = [number for number, line in enumerate(lines) if line.strip() == "Power by clock domain (Watts)"]
+    if len(titles) != 1:
+        raise ReportError(f"the power report holds {len(titles)} tables by clock domain, not one")
+    start = titles[0]
+    if start + 1 >= len(lines) or lines[start + 1].split() != ["domain", *DOMAIN_GROUPS]:
+        raise ReportError("unparsed header of the table by clock domain")
+    table = {}
+    for line in lines[start + 2:start + 2 + len(DOMAINS)]:
+        words = line.split()
+        if len(words) != 1 + len(DOMAIN_GROUPS) or words[0] not in DOMAINS or words[0] in table:
+            raise ReportError(f"unparsed domain line: {line.strip()}")
+        try:
+            values = [float(word) * 1e3 for word in words[1:]]
+        except ValueError:
+            raise ReportError(f"unparsed domain line: {line.strip()}") from None
+        # Leakage of fill and decap cells can come out a hair below zero.
+        if not all(math.isfinite(value) and value > -1e-6 for value in values):
+            raise ReportError(f"unparsed domain line: {line.strip()}")
+        table[words[0]] = dict(zip(DOMAIN_GROUPS, values))
+    if len(table) != len(DOMAINS):
+        raise ReportError("the table by clock domain is cut short")
+    summed = sum(sum(groups.values()) for groups in table.values())
+    if abs(summed - total) > 0.01 * total:
+        raise ReportError(f"the table by clock domain adds up to {summed:.3f} mW, not the total {total:.3f} mW")
+    return table
+
+
 def typical_cells(text):
     """Mapped cells at the typical view, without fill, taps, decaps and diodes."""
     counts = [line.split() for line in text.splitlines() if line.split()[:1] == ["cells"]]
@@ -236,12 +342,14 @@ def figures(route_log, timing_report, typical_report, power_reports):
     """The bench's figures from the route log and the reports, and the slacks of each corner.
 
     power_reports holds the report of each power window with simulated activity, keyed by
-    (window, reference in Hz), and the row's figure is the largest of them. The vectorless
-    estimate of the typical report goes beside it.
+    (window, reference in Hz), and the row's figure is the largest of them. Its split by clock
+    domain goes with it, and the vectorless estimate of the typical report beside it.
     """
     violations = route_violations(route_log)
     slacks = corner_slacks(timing_report)
     worst = worst_slacks(slacks)
+    clocks = clock_slacks(timing_report)
+    trees = clock_trees(typical_report)
     powers = {}
     for key, text in power_reports.items():
         annotated_pins(text)
@@ -250,7 +358,8 @@ def figures(route_log, timing_report, typical_report, power_reports):
         if not any(key[0] == window for key in powers):
             raise ReportError(f"no power report of the {window} window")
     worst_key = max(powers, key=powers.get)
-    return {
+    domains = domain_power(power_reports[worst_key])
+    values = {
         "route_violations": violations,
         "antenna_nets": antenna_nets(route_log),
         "setup_slack_ns": worst["setup_slack_ns"][0],
@@ -261,7 +370,20 @@ def figures(route_log, timing_report, typical_report, power_reports):
         "logic_power_vectorless_mw": logic_power_mw(typical_report),
         "logic_power_worst_reference_mhz": worst_key[1] / 1e6,
         "cells": typical_cells(typical_report),
-    }, slacks
+    }
+    for clock in CLOCKS:
+        for name in SLACKS:
+            values[name.replace("_ns", f"_{clock}_ns")] = clocks[clock][name]
+    for clock in CLOCKS:
+        values[f"clock_buffers_{clock}"] = trees[clock]["buffers"]
+        values[f"clock_gates_{clock}"] = trees[clock]["gates"]
+    for domain in CLOCKS:
+        values[f"logic_power_{domain}_mw"] = sum(domains[domain].values())
+    for group in DOMAIN_GROUPS:
+        values[f"logic_power_{group}_mw"] = sum(domains[domain][group] for domain in DOMAINS)
+    for clock in CLOCKS:
+        values[f"clock_tree_power_{clock}_mw"] = domains[clock]["tree"]
+    return values, slacks
 
 
 # ACTIVITY
@@ -570,6 +692,7 @@ def main():
         values, slacks = figures(route_log, read_text(reports / "flow_timing.rpt"),
                                  read_text(reports / "flow_typical.rpt"), power_reports)
         groups = {window: power_groups(text) for window, text in power_reports.items()}
+        domains = {window: domain_power(text) for window, text in power_reports.items()}
         iterations = route_iterations(route_log)
         times = stage_times(read_logs(work / "logs" / RUN))
     except (ReportError, OSError, KeyError) as error:
@@ -597,15 +720,19 @@ def main():
         parts = ", ".join(f"{group} {value:.3f}" for group, value in power.items() if value > 0)
         print(f"flow bench: {window} window at {reference_hz / 1e6:.4f} MHz, power by group (mW): {parts}",
               file=sys.stderr)
+    for (window, reference_hz), table in domains.items():
+        parts = "; ".join(f"{domain} " + ", ".join(f"{group} {value:.3f}" for group, value in groups.items())
+                          for domain, groups in table.items())
+        print(f"flow bench: {window} window at {reference_hz / 1e6:.4f} MHz, power by domain (mW): {parts}",
+              file=sys.stderr)
     print(f"flow bench: {cpu_minutes:.2f} CPU-minutes, {wall_minutes:.2f} minutes of wall time", file=sys.stderr)
-    print(f"route_violations = {values['route_violations']}")
-    print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
-    for name in ("logic_power_mw", "logic_power_track_mw", "logic_power_run_mw", "logic_power_vectorless_mw"):
-        print(f"{name} = {values[name]:.3f}")
-    print(f"logic_power_worst_reference_mhz = {values['logic_power_worst_reference_mhz']:.4f}")
-    print(f"cells = {values['cells']}")
-    print(f"antenna_nets = {values['antenna_nets']}")
+    for name, value in values.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        elif name.endswith("_ns") or name.endswith("_mhz"):
+            print(f"{name} = {value:.4f}")
+        else:
+            print(f"{name} = {value:.3f}")
     return 0
 
 

@@ -1,15 +1,36 @@
 current_design rioma_ctrl
 
 # CLOCKS
-# Both clocks at the top of the reference range, 102.5 MHz.
+# ref and fb at the top of the reference range, 102.5 MHz, and ck_sd at DCO/8 from the top of
+# the output range, 3.28 GHz.
 set period 9.756
+set sd_period 2.439
 create_clock -name ref -period $period [get_ports clk]
 create_clock -name fb -period $period [get_ports fb]
+create_clock -name ck_sd -period $sd_period [get_ports ck_sd]
 set_clock_uncertainty 0.1 [all_clocks]
 
 # fb clocks only the Gray-coded edge counters, which ref samples through two-flop synchronisers,
 # and the counters' reset is released from ref at any phase of fb.
 set_clock_groups -asynchronous -group {ref} -group {fb}
+
+# REF TO CK_SD
+# Each entry is written with the toggle of latest on ref's falling edge, and the ck_sd stage
+# turns to it a falling and a rising edge of ck_sd after the toggle arrives, 1.5 periods or
+# 3.66 ns. The entries' paths through the decoders are held to 3.0 ns from their flip-flops,
+# which leaves the rest for setup and the skew between the trees, and the toggle itself to
+# 1.0 ns, which bounds the crossing's share of the loop delay. OpenSTA has no -datapath_only,
+# and -ignore_clock_latency leaves out both clock paths in the same way.
+set_max_delay -ignore_clock_latency 3.0 -from [get_clocks ref] -to [get_clocks ck_sd]
+set_max_delay -ignore_clock_latency 1.0 -from [get_cells {sigma_delta.latest*}] -to [get_clocks ck_sd]
+
+# An entry is rewritten a reference period after the stage has left it, so the crossing has no
+# hold check.
+set_false_path -hold -from [get_clocks ref] -to [get_clocks ck_sd]
+
+# The ref domain's reset clears the ck_sd stage's reset synchroniser at once, and its release is
+# taken by the synchroniser's two flip-flops.
+set_false_path -from [get_clocks ref] -to [get_pins {dither.reset_stages*/RESET_B}]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -32,6 +53,14 @@ set_input_delay -clock ref -min 0.5 $reset_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {early reg_we reg_addr[*] reg_wdata[*] en reg_reset_n}]
 
 # OUTPUTS
-set_output_delay -clock ref -max 2.0 [all_outputs]
-set_output_delay -clock ref -min 0.0 [all_outputs]
+# The bank pins feed the DCO's unclocked driver inverters, which take the code as it stands. A
+# quarter of a ck_sd period is left for those drivers and the wire to the DCO, so every bit
+# settles 1.83 ns after ck_sd's edge.
+set bank_outputs [get_ports {fine_t[*] fine_b[*]}]
+set_output_delay -clock ck_sd -max [expr {$sd_period / 4}] $bank_outputs
+set_output_delay -clock ck_sd -min 0.0 $bank_outputs
+
+set ref_outputs [get_ports {reg_rdata[*] band[*] lock cal_fail}]
+set_output_delay -clock ref -max 2.0 $ref_outputs
+set_output_delay -clock ref -min 0.0 $ref_outputs
 set_load 0.02 [all_outputs]

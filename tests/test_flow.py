@@ -118,6 +118,46 @@ def test_unknown_corner_and_repeated_corner_fail():
         flow.corner_slacks(text + "corner slow\n")
 
 
+def test_clock_slacks_are_the_worst_corner_of_each_clock():
+    assert flow.clock_slacks(case("flow_timing_slow_worse.rpt")) == {
+        "ref": {"setup_slack_ns": 0.4, "hold_slack_ns": 0.08},
+        "ck_sd": {"setup_slack_ns": -0.35, "hold_slack_ns": 0.12},
+        "fb": {"setup_slack_ns": 6.0, "hold_slack_ns": 0.19},
+    }
+    assert flow.clock_slacks(case("flow_timing_fast_worse.rpt")) == {
+        "ref": {"setup_slack_ns": 1.5, "hold_slack_ns": 0.2},
+        "ck_sd": {"setup_slack_ns": 0.9, "hold_slack_ns": 0.05},
+        "fb": {"setup_slack_ns": 6.0, "hold_slack_ns": 0.4},
+    }
+
+
+def test_missing_or_garbled_clock_slack_fails():
+    text = case("flow_timing_slow_worse.rpt")
+    with pytest.raises(flow.ReportError, match="no clock ck_sd at fast"):
+        flow.corner_slacks(text.replace("clock ck_sd setup_slack_ns 2.1000 hold_slack_ns 0.1200\n", ""))
+    with pytest.raises(flow.ReportError, match="line 5 unparsed"):
+        flow.corner_slacks(text.replace("ck_sd setup_slack_ns -0.3500", "ck_sd setup_slack_ns -O.3500"))
+    with pytest.raises(flow.ReportError, match="line 5 unparsed"):
+        flow.corner_slacks(text.replace("-0.3500 hold_slack_ns 0.3100", "-0.3500 hold 0.3100"))
+    with pytest.raises(flow.ReportError, match="line 5 unparsed"):
+        flow.corner_slacks(text.replace("clock ck_sd setup_slack_ns -0.3500", "clock sd setup_slack_ns -0.3500"))
+    with pytest.raises(flow.ReportError, match="line 5: no timed path"):
+        flow.corner_slacks(text.replace("ck_sd setup_slack_ns -0.3500", "ck_sd setup_slack_ns 1e+30"))
+    with pytest.raises(flow.ReportError, match="clock ref twice at fast"):
+        flow.corner_slacks(text.replace("paths ck_sd ref 0", "clock ref setup_slack_ns 3.1000 hold_slack_ns 0.0800"
+                                                             "\npaths ck_sd ref 0"))
+
+
+def test_a_path_from_ck_sd_to_ref_fails():
+    text = case("flow_timing_slow_worse.rpt")
+    with pytest.raises(flow.ReportError, match="2 paths run from ck_sd to ref"):
+        flow.corner_slacks(text.replace("paths ck_sd ref 0", "paths ck_sd ref 2"))
+    with pytest.raises(flow.ReportError, match="no count of paths from ck_sd to ref"):
+        flow.corner_slacks(text.replace("paths ck_sd ref 0\n", ""))
+    with pytest.raises(flow.ReportError, match="line 13 unparsed"):
+        flow.corner_slacks(text.replace("paths ck_sd ref 0", "paths ck_sd ref none"))
+
+
 def test_empty_timing_report_fails():
     with pytest.raises(flow.ReportError, match="no slow corner"):
         flow.corner_slacks("")
@@ -180,6 +220,59 @@ def test_garbled_power_group_fails():
     text = case("flow_typical.rpt").replace("2.00e-10   9.00e-04", "2.00e-10   9.OOe-04")
     with pytest.raises(flow.ReportError, match="unparsed power group"):
         flow.power_groups(text)
+
+
+def test_clock_trees_are_read():
+    assert flow.clock_trees(case("flow_typical.rpt")) == {
+        "ref": {"buffers": 96, "gates": 12, "flops": 404},
+        "ck_sd": {"buffers": 5, "gates": 0, "flops": 27},
+        "fb": {"buffers": 7, "gates": 0, "flops": 15},
+    }
+
+
+def test_missing_or_garbled_clock_tree_fails():
+    text = case("flow_typical.rpt")
+    with pytest.raises(flow.ReportError, match="no tree of ck_sd"):
+        flow.clock_trees(text.replace("clock_tree ck_sd buffers 5 gates 0 flops 27\n", ""))
+    with pytest.raises(flow.ReportError, match="unparsed clock tree line"):
+        flow.clock_trees(text.replace("gates 12", "gates twelve"))
+    with pytest.raises(flow.ReportError, match="unparsed clock tree line"):
+        flow.clock_trees(text.replace("ref buffers 96 gates 12", "ref gates 12 buffers 96"))
+    with pytest.raises(flow.ReportError, match="twice"):
+        flow.clock_trees(text + "clock_tree fb buffers 7 gates 0 flops 15\n")
+    with pytest.raises(flow.ReportError, match="reaches no flip-flop"):
+        flow.clock_trees(text.replace("ck_sd buffers 5 gates 0 flops 27", "ck_sd buffers 5 gates 0 flops 0"))
+
+
+def test_domain_power_in_milliwatts():
+    table = flow.domain_power(case("flow_power_track.rpt"))
+    assert table["ref"] == {"flops": pytest.approx(1.80), "tree": pytest.approx(1.20), "logic": pytest.approx(0.25)}
+    assert table["ck_sd"] == {"flops": pytest.approx(0.43), "tree": pytest.approx(0.62), "logic": pytest.approx(0.10)}
+    assert sum(table["fb"].values()) == 0 and list(table) == list(flow.DOMAINS)
+
+
+def test_domain_table_that_misses_the_total_fails():
+    text = case("flow_power_track.rpt")
+    with pytest.raises(flow.ReportError, match="adds up to 3.800 mW, not the total 4.400 mW"):
+        flow.domain_power(text.replace("ck_sd 4.3000e-04 6.2000e-04", "ck_sd 4.3000e-04 0.2000e-04"))
+    with pytest.raises(flow.ReportError, match="adds up to 5.000 mW"):
+        flow.domain_power(text.replace("fb 0.0000e+00 0.0000e+00 0.0000e+00", "fb 6.0000e-04 0.0000e+00 0.0000e+00"))
+
+
+def test_missing_or_garbled_domain_table_fails():
+    text = case("flow_power_track.rpt")
+    with pytest.raises(flow.ReportError, match="0 tables by clock domain"):
+        flow.domain_power(case("flow_typical.rpt"))
+    with pytest.raises(flow.ReportError, match="unparsed header"):
+        flow.domain_power(text.replace("domain flops tree logic", "domain flops logic tree"))
+    with pytest.raises(flow.ReportError, match="unparsed domain line"):
+        flow.domain_power(text.replace("ref 1.8000e-03", "ref 1.8OOOe-03"))
+    with pytest.raises(flow.ReportError, match="unparsed domain line"):
+        flow.domain_power(text.replace("fb 0.0000e+00", "ref 0.0000e+00"))
+    with pytest.raises(flow.ReportError, match="unparsed domain line"):
+        flow.domain_power(text.replace("ck_sd 4.3000e-04", "ck_sd -4.3000e-04"))
+    with pytest.raises(flow.ReportError, match="cut short"):
+        flow.domain_power(text.replace("other 0.0000e+00 0.0000e+00 -1.0000e-13\n", ""))
 
 
 # ACTIVITY
@@ -356,7 +449,16 @@ def test_figures_take_the_worst_of_both_corners():
     assert values == {"route_violations": 3, "antenna_nets": 2, "setup_slack_ns": 0.9, "hold_slack_ns": 0.05,
                       "logic_power_mw": pytest.approx(4.60), "logic_power_track_mw": pytest.approx(4.40),
                       "logic_power_run_mw": pytest.approx(4.60), "logic_power_vectorless_mw": pytest.approx(4.20),
-                      "logic_power_worst_reference_mhz": pytest.approx(100.0), "cells": 3120}
+                      "logic_power_worst_reference_mhz": pytest.approx(100.0), "cells": 3120,
+                      "setup_slack_ref_ns": 1.5, "hold_slack_ref_ns": 0.2, "setup_slack_ck_sd_ns": 0.9,
+                      "hold_slack_ck_sd_ns": 0.05, "setup_slack_fb_ns": 6.0, "hold_slack_fb_ns": 0.4,
+                      "clock_buffers_ref": 96, "clock_gates_ref": 12, "clock_buffers_ck_sd": 5,
+                      "clock_gates_ck_sd": 0, "clock_buffers_fb": 7, "clock_gates_fb": 0,
+                      "logic_power_ref_mw": pytest.approx(3.25), "logic_power_ck_sd_mw": pytest.approx(1.35),
+                      "logic_power_fb_mw": 0.0, "logic_power_flops_mw": pytest.approx(2.23),
+                      "logic_power_tree_mw": pytest.approx(1.82), "logic_power_logic_mw": pytest.approx(0.55),
+                      "clock_tree_power_ref_mw": pytest.approx(1.15), "clock_tree_power_ck_sd_mw": pytest.approx(0.67),
+                      "clock_tree_power_fb_mw": 0.0}
 
 
 def test_power_figure_is_the_larger_window_in_either_order():
@@ -372,12 +474,14 @@ def test_power_figure_is_the_larger_window_in_either_order():
 def test_power_figure_is_the_worst_reference_in_either_order(order):
     higher = case("flow_power_track.rpt").replace("3.44e-03   9.60e-04   1.93e-08   4.40e-03",
                                                 "4.14e-03   9.60e-04   1.93e-08   5.10e-03")
+    higher = higher.replace("ref 1.8000e-03", "ref 2.5000e-03")
     reports = {("run", order[0]): POWER_REPORTS[("run", 100e6)], ("track", order[0]): higher,
                ("run", order[1]): POWER_REPORTS[("run", 100e6)], ("track", order[1]): POWER_REPORTS[("track", 100e6)]}
     values, _ = flow.figures(case("flow_route.log"), case("flow_timing_slow_worse.rpt"),
                              case("flow_typical.rpt"), reports)
     assert values["logic_power_mw"] == pytest.approx(5.10)
     assert values["logic_power_worst_reference_mhz"] == pytest.approx(order[0] / 1e6)
+    assert values["logic_power_ref_mw"] == pytest.approx(3.95)
 
 
 def test_power_without_a_track_window_fails():
