@@ -1,3 +1,4 @@
+import concurrent.futures
 import csv
 import glob
 import json
@@ -34,18 +35,28 @@ TRACKING_STEP = 0.05e-12          # beta times the LSB time in the tracking gear
 ALPHA_RATIO = 256
 BANDWIDTH_LIMITS = (1.0, 3.0)     # MHz, the specification's
 JITTER_BAND = (1e4, 5e7)
-TONES_HZ = (0.2e6, 0.5e6, 0.8e6, 1.1e6, 1.5e6, 2.0e6, 2.8e6)
+TONES_HZ = (0.1e6, 0.15e6, 0.2e6, 0.3e6, 0.5e6, 0.8e6, 1.1e6, 1.4e6, 1.7e6, 2.0e6, 2.4e6, 2.9e6, 3.5e6)
 TONE_PS = 0.25
-TONE_CYCLES = 10000
+TONE_CYCLES = 4000
+TONE_SEEDS = (1, 2, 3, 4)
 LOOP_DELAY = 2                    # cycles from a decision to the phase it moves
 SETTLE_CYCLES = 2000
 NOISE_CYCLES = 32768
+LIMIT_CYCLES = 8192
+# Fractions of the fine level above the whole code nearest the operating point. Near a whole
+# code and near each eighth the two stages' pattern is longest.
+LIMIT_FRACTIONS = (0.002, 0.005, 0.02, 0.06, 0.12, 0.125, 0.13, 0.25, 0.375, 0.38, 0.5, 0.625, 0.75, 0.87,
+                   0.875, 0.995)
+BANDWIDTH_FRACTIONS = (0.002, 0.125, 0.5, 0.995)
+LANDING_LSB = 0.01                # largest miss of a fraction that still counts as landed
+MODEL_WORKERS = 2
 LOCK_LIMIT_CYCLES = 8192
 TRIM_OFFSET_LSB = 3               # integrator moved after the trim in the second cold start
 SEED = 1
 SV_TIME_LIMIT = 900               # seconds a model run
 FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_with_quantization_ps",
-           "rj_sv_ps", "rj_sv_noiseless_ps", "rj_agree_pct", "dj_pp_ps", "sigma_ps")
+           "rj_sv_ps", "rj_sv_ideal_ps", "rj_sv_noiseless_ps", "rj_agree_pct", "rj_agree_rounded_pct",
+           "rj_agree_ideal_pct", "dj_pp_ps", "sigma_ps", "tank_settle_ps")
 
 # Every scenario starts cold from en and runs the logic's own sequence. A preset start from the
 # table's band and level, with the gear that the trim aims at, is kept for runs of the model alone.
@@ -160,6 +171,103 @@ def operating_point(table, target):
     return best
 
 
+def tank_settling(time, tank, settings, start, settle, window):
+    """Time constant of the first-order lag that loses the same phase after each fine step.
+
+    The sweep holds each setting for settle + window seconds from start. For every step that
+    changes the fine code within a band, the phase at the step comes from a line through the
+    rising crossings of the window before it, and the phase at the end of the step's own window
+    from a line through that window's crossings. A frequency that settles as f_new + (f_old -
+    f_new) exp(-t / tau) loses (f_new - f_old) tau cycles against an instant change. Returns the
+    median tau over the steps and each step's value.
+    """
+    slot = settle + window
+    edges = measure.crossings(time, tank, 0.0, "rise")
+    counts = np.arange(edges.size, dtype=float)
+    steps = []
+    for index in range(1, len(settings)):
+        (old_band, old_code), (band, code) = settings[index - 1], settings[index]
+        if band != old_band or code == old_code:
+            continue
+        change = start + index * slot
+        before = (edges > change - window) & (edges < change)
+        after = (edges > change + settle) & (edges < change + slot)
+        if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 5:
+            raise MeasureError(f"too few cycles around the step to band {band} code {code}")
+        line_before = np.polyfit(edges[before], counts[before], 1)
+        line_after = np.polyfit(edges[after], counts[after], 1)
+        end = edges[after][-1]
+        gained = np.polyval(line_after, end) - np.polyval(line_before, change)
+        step_hz = line_after[0] - line_before[0]
+        if abs(step_hz) < 1e6:
+            raise MeasureError(f"the step to band {band} code {code} moves the DCO by {step_hz:.3g} Hz")
+        steps.append(dict(band=band, old_code=old_code, code=code, step_hz=step_hz,
+                          tau_s=(line_after[0] * (end - change) - gained) / step_hz))
+    if not steps:
+        raise MeasureError("the sweep holds no fine step")
+    taus = np.array([step["tau_s"] for step in steps])
+    if not np.all(np.isfinite(taus)) or np.median(taus) <= 0 or np.max(taus) >= settle:
+        raise MeasureError("the tank's settling after the fine steps is not a lag within the wait: "
+                           + ", ".join(f"{tau * 1e12:.0f} ps" for tau in taus))
+    return float(np.median(taus)), steps
+
+
+def fraction_ratio(table, band, code, fraction, f_ref):
+    """Relative DCO offset that puts the loop's level at code + fraction for f_ref.
+
+    A dither between two codes gives the mean of their frequencies, so the level's frequency is
+    interpolated linearly between them, as the plant's ideal DAC does.
+    """
+    if not 0 <= band < BANDS or not 0 <= code < CODES - 1 or not 0 <= fraction < 1:
+        raise MeasureError(f"band {band} code {code} fraction {fraction} is outside the table")
+    frequency = (1 - fraction) * table[band][code] + fraction * table[band][code + 1]
+    return DIVIDE * f_ref / frequency - 1
+
+
+def landed_fraction(level, code):
+    """Fraction of a level above a whole code, which must lie within one LSB above it."""
+    fraction = level - code
+    if not -LANDING_LSB <= fraction < 1 + LANDING_LSB:
+        raise MeasureError(f"level {level:.4f} lies outside the LSB above code {code}")
+    return fraction
+
+
+def worst_case(cases, key, pick=max):
+    """The case whose key is worst by pick, from a list of dicts; ties keep the first."""
+    cases = list(cases)
+    if not cases:
+        raise MeasureError(f"no cases to pick a worst {key} from")
+    values = [case.get(key) for case in cases]
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+        raise MeasureError(f"a case has no finite {key}")
+    return cases[values.index(pick(values))]
+
+
+def tone_statistics(gains_by_seed):
+    """Mean |H| in dB over seeds at each tone, with the seeds' standard deviation and range.
+
+    gains_by_seed holds one list of |H| a seed, each over the same tones.
+    """
+    try:
+        gains = np.asarray(gains_by_seed, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"tone gains are not one list of numbers a seed: {error}") from error
+    if gains.ndim != 2 or gains.shape[0] < 2 or gains.shape[1] < 3:
+        raise MeasureError(f"tone gains of shape {gains.shape}, two or more seeds of three or more tones needed")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise MeasureError("a tone gain is not finite and positive")
+    decibels = 20 * np.log10(gains)
+    return decibels.mean(axis=0), decibels.std(axis=0, ddof=1), np.ptp(decibels, axis=0)
+
+
+def transfer_from_tones(frequencies, gains_by_seed):
+    """-3 dB point and peak of the seeds' mean |H|, read from the tones alone."""
+    mean, spread, scatter = tone_statistics(gains_by_seed)
+    bandwidth, peaking = bandwidth_and_peaking(frequencies, 10 ** (mean / 20))
+    return dict(bandwidth_hz=bandwidth, peaking_db=peaking, mean_db=mean.tolist(), spread_db=spread.tolist(),
+                scatter_db=scatter.tolist())
+
+
 # MEASUREMENTS
 
 def bandwidth_and_peaking(frequencies, gains):
@@ -257,6 +365,13 @@ def lock_in(times, outputs, reference_outputs, frequency, amplitude):
     rotation = np.exp(-2j * np.pi * frequency * times)
     stimulus = amplitude * np.sin(2 * np.pi * frequency * times)
     return np.sum(difference * rotation) / np.sum(stimulus * rotation)
+
+
+def agreement(model_value, budget_value):
+    """Distance of the model's figure from the budget's, in percent of the budget's."""
+    if not budget_value > 0 or not math.isfinite(model_value):
+        raise MeasureError(f"no agreement of {model_value} with a budget of {budget_value}")
+    return 100 * abs(model_value - budget_value) / budget_value
 
 
 def worst(values):
@@ -366,18 +481,29 @@ def read_dump(path, columns=3):
     return [data[:, column] for column in range(columns)]
 
 
-def transfer(program, workdir, name, arguments):
-    """|H| at every tone, from a run with the tones and a run with the same seed and none."""
-    runs = {}
+def run_jobs(program, jobs, workers=MODEL_WORKERS):
+    """Run (arguments, log_path) jobs, a few at a time, and return their outputs in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_model, program, arguments, log_path) for arguments, log_path in jobs]
+        return [future.result() for future in futures]
+
+
+def transfer_jobs(workdir, name, arguments):
+    """The pair of runs for one seed's |H|, with the tones and with the same seed and none."""
+    jobs = []
     for label, amplitude in (("tone", TONE_PS), ("quiet", 0)):
         dump = os.path.join(workdir, f"model_transfer_{label}_{name}.csv")
-        run_model(program, {**arguments, "mode": "transfer", "settle_cycles": SETTLE_CYCLES,
-                            "tone_cycles": TONE_CYCLES, "tone_ps": amplitude, "dump": dump,
-                            "tones_hz": ",".join(f"{tone:g}" for tone in TONES_HZ)},
-                  os.path.join(workdir, f"model_transfer_{label}_{name}.log"))
-        runs[label] = read_dump(dump, 3)
-    tone, times, outputs = runs["tone"]
-    quiet_tone, quiet_times, quiet_outputs = runs["quiet"]
+        jobs.append(({**arguments, "mode": "transfer", "settle_cycles": SETTLE_CYCLES,
+                      "tone_cycles": TONE_CYCLES, "tone_ps": amplitude, "dump": dump,
+                      "tones_hz": ",".join(f"{tone:g}" for tone in TONES_HZ)},
+                     os.path.join(workdir, f"model_transfer_{label}_{name}.log")))
+    return jobs
+
+
+def transfer_gains(jobs):
+    """|H| at every tone from the dumps of a pair of transfer runs."""
+    runs = [read_dump(arguments["dump"], 3) for arguments, _ in jobs]
+    (tone, times, outputs), (quiet_tone, quiet_times, quiet_outputs) = runs
     if tone.size != quiet_tone.size or np.any(times != quiet_times):
         raise MeasureError("the runs with and without tones did not step together")
     gains = []
@@ -386,7 +512,7 @@ def transfer(program, workdir, name, arguments):
         transfer_value = lock_in(times[inside], outputs[inside], quiet_outputs[inside], frequency,
                                  TONE_PS * 1e-12)
         gains.append(abs(transfer_value))
-    return list(TONES_HZ), gains
+    return gains
 
 
 def noise_settings(blocks):
@@ -463,12 +589,13 @@ def limit_us(f_ref):
     return LOCK_LIMIT_CYCLES / f_ref * 1e6
 
 
-def quiet_lock_times(program, workdir, table_path, f_refs=F_REFS):
-    """Lock from en without noise at every reference, which needs the table alone."""
+def quiet_lock_times(program, workdir, table_path, f_refs=F_REFS, settle_s=0.0):
+    """Lock from en without noise at every reference, which needs the table and the tank alone."""
     times = {}
     for f_ref in f_refs:
         name = f"{f_ref / 1e6:g}"
         times[f_ref] = [cold_start(program, {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED,
+                                             "tank_settle_ps": f"{settle_s * 1e12:.6g}",
                                              "mode": "lock", "trim_offset_lsb": 0,
                                              "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": 16},
                                    os.path.join(workdir, f"model_lock_quiet_{name}.log"))]
@@ -520,61 +647,127 @@ def report_no_lock(workdir, locks, how, began):
 def model_corner(program, workdir, table_path, table, settings, f_ref, log):
     """The tracking scenarios at one reference frequency."""
     name = f"{f_ref / 1e6:g}"
-    start, loop = scenario_start(table, f_ref)
+    start, _ = scenario_start(table, f_ref)
     settings = reference_settings(settings, f_ref)
-    common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED}
-    result = dict(loop)
+    common = {"table": table_path, "f_ref_hz": f"{f_ref:.6g}", "seed": SEED, **settings, **start}
+    result = {}
 
+    # OPERATING POINT AND NOISELESS LIMIT CYCLE
     dump = os.path.join(workdir, f"model_limit_{name}.csv")
-    text = run_model(program, {**common, **settings, **start, "mode": "track", "quiet": 1, "dump": dump,
+    text = run_model(program, {**common, "mode": "track", "quiet": 1, "dump": dump,
                                "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
                      os.path.join(workdir, f"model_limit_{name}.log"))
-    result["dj_pp_ps"] = figures(text, ["error_pp_ps"])["error_pp_ps"]
+    values = figures(text, ["error_pp_ps", "band", "level_mean"])
     ideal, output, _ = read_dump(dump, 3)
     if ideal.size != NOISE_CYCLES:
         raise MeasureError(f"{dump} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
     result["limit_cycle_ps"] = integrated_jitter(output, f_ref) * 1e12
+    band, code = int(values["band"]), int(round(values["level_mean"]))
+    own_fraction = values["level_mean"] - math.floor(values["level_mean"])
+    natural = dict(fraction=own_fraction, landed=own_fraction, dj_pp_ps=values["error_pp_ps"])
 
-    dump = os.path.join(workdir, f"model_noise_{name}.csv")
-    text = run_model(program, {**common, **settings, **start, "mode": "track", "dump": dump,
-                               "settle_cycles": SETTLE_CYCLES, "cycles": NOISE_CYCLES},
-                     os.path.join(workdir, f"model_noise_{name}.log"))
-    values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb", "band", "level"])
-    result["sigma_ps"] = values["error_rms_ps"]
-    result["beta_lsb"] = values["beta_lsb"]
-    result["alpha_lsb"] = values["alpha_lsb"]
-    result["band"] = int(values["band"])
-    result["level"] = values["level"]
-    result["lsb_time_s"] = lsb_time(table, result["band"], result["level"], f_ref)
-    ideal, output, _ = read_dump(dump, 3)
-    if ideal.size != NOISE_CYCLES:
-        raise MeasureError(f"{dump} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
-    result["rj_sv_ps"] = integrated_jitter(output, f_ref) * 1e12
+    # JOBS
+    noise_jobs = []
+    for mode, extra in (("rounded", {}), ("ideal", {"ideal_dac": 1})):
+        dump = os.path.join(workdir, f"model_noise_{mode}_{name}.csv")
+        noise_jobs.append(({**common, **extra, "mode": "track", "dump": dump, "settle_cycles": SETTLE_CYCLES,
+                            "cycles": NOISE_CYCLES}, os.path.join(workdir, f"model_noise_{mode}_{name}.log")))
+    # The fraction sweeps start in preset mode from the band and trimmed gear of the cold start
+    # above, because a cold start with the DCO offset may choose the neighbouring band where two
+    # bands reach the target.
+    values = figures(text, ["beta_lsb", "alpha_lsb"])
+    preset = {"band": band, "beta": f"{values['beta_lsb']:.6f}", "alpha": f"{values['alpha_lsb']:.8f}"}
 
-    frequencies, gains = transfer(program, workdir, name, {**common, **settings, **start})
-    detector_gain = fit_detector_gain(frequencies, gains, f_ref, result["beta_lsb"], result["alpha_lsb"],
+    def preset_at(fraction):
+        ratio = fraction_ratio(table, band, code, fraction, f_ref)
+        return {**common, **preset, "level": f"{code + fraction:.6f}", "dco_ratio": f"{ratio:.10g}"}
+
+    limit_jobs = [({**preset_at(fraction), "mode": "track", "quiet": 1, "settle_cycles": SETTLE_CYCLES // 2,
+                    "cycles": LIMIT_CYCLES}, os.path.join(workdir, f"model_limit_{name}_fraction{fraction:g}.log"))
+                  for fraction in LIMIT_FRACTIONS]
+    tone_jobs = {fraction: [job for seed in TONE_SEEDS
+                            for job in transfer_jobs(workdir, f"{name}_fraction{fraction:g}_seed{seed}",
+                                                     {**preset_at(fraction), "seed": seed})]
+                 for fraction in BANDWIDTH_FRACTIONS}
+    every = noise_jobs + limit_jobs + [job for jobs in tone_jobs.values() for job in jobs]
+    texts = run_jobs(program, every)
+    noise_texts, texts = texts[:len(noise_jobs)], texts[len(noise_jobs):]
+    limit_texts, tone_texts = texts[:len(limit_jobs)], texts[len(limit_jobs):]
+
+    # RANDOM JITTER, ROUNDED AND IDEAL DAC
+    for (arguments, _), text, mode in zip(noise_jobs, noise_texts, ("rounded", "ideal")):
+        values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb", "band", "level"])
+        ideal, output, _ = read_dump(arguments["dump"], 3)
+        if ideal.size != NOISE_CYCLES:
+            raise MeasureError(f"{arguments['dump']} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
+        if mode == "ideal":
+            result["rj_sv_ideal_ps"] = integrated_jitter(output, f_ref) * 1e12
+            result["sigma_ideal_ps"] = values["error_rms_ps"]
+            continue
+        result["rj_sv_ps"] = integrated_jitter(output, f_ref) * 1e12
+        result["sigma_ps"] = values["error_rms_ps"]
+        result["beta_lsb"] = values["beta_lsb"]
+        result["alpha_lsb"] = values["alpha_lsb"]
+        result["band"] = int(values["band"])
+        result["level"] = values["level"]
+        result["lsb_time_s"] = lsb_time(table, result["band"], result["level"], f_ref)
+
+    # LIMIT CYCLE OVER THE FRACTION
+    cases = [natural]
+    for fraction, text in zip(LIMIT_FRACTIONS, limit_texts):
+        values = figures(text, ["error_pp_ps", "level_mean"])
+        fraction_landed = landed_fraction(values["level_mean"], code)
+        if abs(fraction_landed - fraction) > LANDING_LSB:
+            raise MeasureError(f"the run at fraction {fraction:g} and {name} MHz landed at {fraction_landed:.4f}")
+        cases.append(dict(fraction=fraction, landed=fraction_landed, dj_pp_ps=values["error_pp_ps"]))
+    result["limit_cases"] = cases
+    worst_limit = worst_case(cases, "dj_pp_ps")
+    result["dj_pp_ps"] = worst_limit["dj_pp_ps"]
+    result["dj_pp_fraction"] = worst_limit["landed"]
+    log(f"model at {name} MHz: limit cycle by fraction above code {code} of band {band}: "
+        + ", ".join(f"{case['landed']:.4f} {case['dj_pp_ps']:.3f} ps" for case in cases))
+
+    # TRANSFER OVER THE FRACTION
+    cases = []
+    for fraction in BANDWIDTH_FRACTIONS:
+        jobs, texts = tone_jobs[fraction], tone_texts[:len(tone_jobs[fraction])]
+        tone_texts = tone_texts[len(jobs):]
+        levels = [figures(text, ["level_mean"])["level_mean"] for text in texts]
+        gains = [transfer_gains(jobs[index:index + 2]) for index in range(0, len(jobs), 2)]
+        fraction_landed = landed_fraction(float(np.mean(levels)), code)
+        transfer_result = transfer_from_tones(TONES_HZ, gains)
+        case = dict(transfer_result, fraction=fraction, landed=fraction_landed, gains_by_seed=gains,
+                    bw_mhz=transfer_result["bandwidth_hz"] / 1e6)
+        cases.append(case)
+        log(f"model at {name} MHz, fraction {fraction_landed:.4f}: bw {case['bw_mhz']:.3f} MHz, peaking "
+            f"{case['peaking_db']:.3f} dB; tones (MHz: mean dB, standard deviation over seeds): "
+            + ", ".join(f"{tone / 1e6:g}: {mean:+.2f} {spread:.2f}" for tone, mean, spread
+                        in zip(TONES_HZ, case["mean_db"], case["spread_db"])))
+    result["transfer_cases"] = cases
+    worst_band = min(cases, key=lambda case: min(case["bw_mhz"] - BANDWIDTH_LIMITS[0],
+                                                 BANDWIDTH_LIMITS[1] - case["bw_mhz"]))
+    result["bw_mhz"] = worst_bandwidth(case["bw_mhz"] for case in cases)
+    result["bw_fraction"] = worst_band["landed"]
+    result["bw_min_mhz"] = min(case["bw_mhz"] for case in cases)
+    result["bw_max_mhz"] = max(case["bw_mhz"] for case in cases)
+    worst_peak = worst_case(cases, "peaking_db")
+    result["peaking_db"] = worst_peak["peaking_db"]
+    result["peaking_fraction"] = worst_peak["landed"]
+
+    # The fit only compares the detector's gain with 0.8/sigma and sets no figure.
+    mean_gains = 10 ** (np.mean([case["mean_db"] for case in cases], axis=0) / 20)
+    detector_gain = fit_detector_gain(TONES_HZ, mean_gains, f_ref, result["beta_lsb"], result["alpha_lsb"],
                                       result["lsb_time_s"])
-    dense = np.geomspace(JITTER_BAND[0], f_ref / 2, 2000)
-    fitted = np.abs(loop_transfer(dense, f_ref, detector_gain, result["beta_lsb"], result["alpha_lsb"],
-                                  result["lsb_time_s"]))
-    bandwidth, peaking = bandwidth_and_peaking(dense, fitted)
-    result["bw_mhz"] = bandwidth / 1e6
-    result["peaking_db"] = peaking
     result["detector_gain_per_ps"] = detector_gain * 1e-12
-    result["tones"] = list(zip(frequencies, gains))
-    try:
-        raw = bandwidth_and_peaking(frequencies, gains)
-        log(f"model at {name} MHz: tones alone give {raw[0] / 1e6:.3f} MHz and {raw[1]:.3f} dB")
-    except MeasureError as error:
-        log(f"model at {name} MHz: tones alone give no bandwidth ({error})")
     log(f"model at {name} MHz: band {result['band']} level {result['level']:.2f}, "
         f"LSB time {result['lsb_time_s'] * 1e12:.3f} ps, "
         f"beta {result['beta_lsb']:.4f} LSB, sigma {result['sigma_ps']:.3f} ps, "
-        f"dj {result['dj_pp_ps']:.3f} ps pp, bw {result['bw_mhz']:.3f} MHz, "
-        f"peaking {peaking:.3f} dB, rj {result['rj_sv_ps']:.3f} ps (noiseless {result['limit_cycle_ps']:.3f}), "
-        f"detector gain "
-        f"{detector_gain * 1e-12:.3f} a ps against {math.sqrt(2 / math.pi) / result['sigma_ps']:.3f} "
-        f"from sigma")
+        f"dj {result['dj_pp_ps']:.3f} ps pp at fraction {result['dj_pp_fraction']:.4f}, "
+        f"bw {result['bw_min_mhz']:.3f} to {result['bw_max_mhz']:.3f} MHz, "
+        f"peaking {result['peaking_db']:.3f} dB at fraction {result['peaking_fraction']:.4f}, "
+        f"rj {result['rj_sv_ps']:.3f} ps (ideal DAC {result['rj_sv_ideal_ps']:.3f}, "
+        f"noiseless {result['limit_cycle_ps']:.3f}), detector gain {detector_gain * 1e-12:.3f} a ps against "
+        f"{math.sqrt(2 / math.pi) / result['sigma_ps']:.3f} from sigma")
     return result
 
 
@@ -600,6 +793,14 @@ def main():
         began_cpu = child_cpu()
         rows = dco.sweep(short_table_settings(), os.path.join(workdir, "dco"), header, netlist)
         log(f"DCO sweep took {child_cpu() - began_cpu:.0f} s of CPU")
+        time, columns = measure.read_wrdata(os.path.join(workdir, "dco", "dco_sweep.txt"),
+                                            ["tank", "supply", "core", "headroom"])
+        settle_s, steps = tank_settling(time, columns["tank"], short_table_settings(), dco.START, dco.SETTLE,
+                                        dco.WINDOW)
+        del time, columns
+        log("tank settling after the fine steps: "
+            + ", ".join(f"band {step['band']} code {step['old_code']} to {step['code']} {step['tau_s'] * 1e12:.0f} ps"
+                        for step in steps) + f", median {settle_s * 1e12:.0f} ps")
         table_path = os.path.join(workdir, "model_table.csv")
         write_table(table_path, rows)
         table = fit_table(rows)
@@ -613,7 +814,7 @@ def main():
         # characterisation. A loop that never locks there ends the run with lock_us at the run's
         # limit, because the tracking scenarios mean nothing without lock.
         if COLD_START:
-            quiet = quiet_lock_times(program, workdir, table_path)
+            quiet = quiet_lock_times(program, workdir, table_path, settle_s=settle_s)
             if any(None in times for times in quiet.values()):
                 return report_no_lock(workdir, quiet, "without noise", began)
             log("cold start without noise: lock in "
@@ -623,6 +824,7 @@ def main():
         blocks = noise.characterise(os.path.join(workdir, "noise"), header, netlist, vdd, band, code)
         began_cpu = child_cpu()
         settings = noise_settings(blocks)
+        settings["tank_settle_ps"] = f"{settle_s * 1e12:.6g}"
         with open(os.path.join(workdir, "blocks.json"), "w") as handle:
             json.dump(blocks, handle, indent=2, sort_keys=True)
 
@@ -649,8 +851,16 @@ def main():
             # quantization beside the device noise, so it is held against the budget with both.
             result["rj_quantization_ps"] = {name: value * 1e12 for name, value in budget["quantization"].items()}
             result["rj_with_quantization_ps"] = budget["with_quantization_s"] * 1e12
-            result["rj_agree_pct"] = (100 * abs(result["rj_sv_ps"] - result["rj_with_quantization_ps"])
-                                      / result["rj_with_quantization_ps"])
+            result["rj_agree_rounded_pct"] = agreement(result["rj_sv_ps"], result["rj_with_quantization_ps"])
+            # With an ideal DAC the sigma-delta's rounding is gone from the model, so the budget
+            # keeps the decisions' quantization beside the device noise.
+            result["rj_ideal_budget_ps"] = math.hypot(budget["total_s"], budget["quantization"]["decisions"]) * 1e12
+            result["rj_agree_ideal_pct"] = agreement(result["rj_sv_ideal_ps"], result["rj_ideal_budget_ps"])
+            result["rj_agree_pct"] = max(result["rj_agree_rounded_pct"], result["rj_agree_ideal_pct"])
+            log(f"model at {f_ref / 1e6:g} MHz: rj {result['rj_sv_ps']:.3f} ps against a budget of "
+                f"{result['rj_with_quantization_ps']:.3f} ps with the sigma-delta "
+                f"({result['rj_agree_rounded_pct']:.1f} %), ideal DAC {result['rj_sv_ideal_ps']:.3f} ps against "
+                f"{result['rj_ideal_budget_ps']:.3f} ps ({result['rj_agree_ideal_pct']:.1f} %)")
             results[f_ref] = result
         log(f"model runs took {model_cpu + child_cpu() - began_cpu:.0f} s of CPU")
     except (MeasureError, ImportError, OSError, KeyError, ValueError) as error:
@@ -661,14 +871,18 @@ def main():
     bandwidths = [result["bw_mhz"] for result in results.values()]
     summary = {
         "bw_mhz": worst_bandwidth(bandwidths),
-        "bw_min_mhz": min(bandwidths),
-        "bw_max_mhz": max(bandwidths),
+        "bw_min_mhz": min(result["bw_min_mhz"] for result in results.values()),
+        "bw_max_mhz": max(result["bw_max_mhz"] for result in results.values()),
         "peaking_db": worst(result["peaking_db"] for result in results.values()),
+        "tank_settle_ps": settle_s * 1e12,
         "rj_ps": worst(result["rj_ps"] for result in results.values()),
         "rj_with_quantization_ps": worst(result["rj_with_quantization_ps"] for result in results.values()),
         "rj_sv_ps": worst(result["rj_sv_ps"] for result in results.values()),
         "rj_sv_noiseless_ps": worst(result["limit_cycle_ps"] for result in results.values()),
         "rj_agree_pct": worst(result["rj_agree_pct"] for result in results.values()),
+        "rj_agree_rounded_pct": worst(result["rj_agree_rounded_pct"] for result in results.values()),
+        "rj_agree_ideal_pct": worst(result["rj_agree_ideal_pct"] for result in results.values()),
+        "rj_sv_ideal_ps": worst(result["rj_sv_ideal_ps"] for result in results.values()),
         "dj_pp_ps": worst(result["dj_pp_ps"] for result in results.values()),
         "sigma_ps": worst(result["sigma_ps"] for result in results.values()),
     }
@@ -678,6 +892,12 @@ def main():
         json.dump({"summary": summary, "by_reference": {f"{key:g}": value for key, value in results.items()}},
                   handle, indent=2, sort_keys=True)
 
+    for figure, fraction, pick in (("dj_pp_ps", "dj_pp_fraction", max), ("peaking_db", "peaking_fraction", max)):
+        f_ref, result = pick(results.items(), key=lambda item: item[1][figure])
+        log(f"worst {figure} {result[figure]:.4f} at {f_ref / 1e6:g} MHz, fraction {result[fraction]:.4f}")
+    f_ref, result = next((f_ref, result) for f_ref, result in results.items()
+                         if result["bw_mhz"] == summary["bw_mhz"])
+    log(f"worst bw_mhz {summary['bw_mhz']:.4f} at {f_ref / 1e6:g} MHz, fraction {result['bw_fraction']:.4f}")
     log_run_time(began)
     for name in FIGURES:
         if name in summary:

@@ -77,6 +77,7 @@ module rioma_model;
   int lock_limit_cycles = 8192;
   real tone_amplitude_ps = 0.25;
   real trim_offset_lsb = 0.0;
+  bit ideal_dac = 1'b0;
 
   function automatic real plusarg_real(input string name, input real fallback);
     real value;
@@ -122,7 +123,10 @@ module rioma_model;
     plant.divider_jitter_s = plusarg_real("divider_jitter_ps", 0.0) * PICO;
     plant.dco_cycle_jitter_s = plusarg_real("dco_jitter_ps", 0.0) * PICO;
     plant.dco_flicker_corner_hz = plusarg_real("dco_flicker_corner_hz", 0.0);
+    plant.dco_step_ratio = plusarg_real("dco_ratio", 0.0);
+    plant.tank_settle_s = plusarg_real("tank_settle_ps", 0.0) * PICO;
     plant.seed = plusarg_int("seed", 1);
+    ideal_dac = $test$plusargs("ideal_dac");
 
     if (cycles < 1 || cycles > MAX_SAMPLES || tone_cycles < 16 || tone_cycles > MAX_SAMPLES)
       $fatal(1, "rioma_model: cycle counts out of range");
@@ -165,6 +169,42 @@ module rioma_model;
     write_register(REG_BETA_HIGH, {8'd0, beta_word[23:16]});
     write_register(REG_ALPHA_LOW, alpha_word[15:0]);
     write_register(REG_ALPHA_HIGH, {8'd0, alpha_word[23:16]});
+  endtask
+
+  // IDEAL FINE DAC
+  // The plant takes the exact level that the loop asks for, the integrator plus or minus beta
+  // before either sigma-delta stage rounds it, at the ck_sd edge where the banks would take the
+  // rounded one. The levels are read from inside rioma_ctrl and follow its pipeline: both are
+  // formed from the integrator before ref's rising edge, the decision picks one into the entry
+  // that latest points away from on the falling edge, and the ck_sd stage's selected entry
+  // drives the banks at its next rising edge.
+  real exact_up;
+  real exact_down;
+  real exact_entries [2];
+  bit exact_ready = 1'b0;
+
+  always @(posedge ref_clk) begin
+    exact_up = (real'(controller.integral) + real'(controller.beta)) / (2.0 ** FRACTION_BITS);
+    exact_down = (real'(controller.integral) - real'(controller.beta)) / (2.0 ** FRACTION_BITS);
+  end
+
+  always @(negedge ref_clk)
+    exact_entries[controller.sigma_delta.latest ? 0 : 1] = early ? exact_up : exact_down;
+
+  initial forever begin
+    wait (exact_ready);
+    @(posedge ck_sd);
+    if (exact_ready) plant.ideal_level = exact_entries[controller.dither.selected];
+  end
+
+  // The ideal DAC starts once two entries have been written from the running loop.
+  task automatic start_ideal_dac();
+    repeat (2) @(negedge ref_clk);
+    #1;
+    exact_ready = 1'b1;
+    @(posedge ck_sd);
+    #1;
+    plant.ideal_dac = 1'b1;
   endtask
 
   // CYCLE RECORD
@@ -353,14 +393,18 @@ module rioma_model;
     real spread;
     real lowest;
     real highest;
+    real level_mean;
     int file;
 
     start(lock_time_s);
     if ($test$plusargs("quiet")) silence();
+    if (ideal_dac) start_ideal_dac();
     repeat (settle_cycles) next_decision();
+    level_mean = 0.0;
     for (int cycle = 0; cycle < cycles; cycle++) begin
       next_decision();
       record(cycle);
+      level_mean += real'(controller.integral) / (2.0 ** FRACTION_BITS) / cycles;
     end
 
     mean = 0.0;
@@ -389,6 +433,7 @@ module rioma_model;
     $display("error_rms_ps = %.4f", $sqrt(spread) / PICO);
     $display("error_pp_ps = %.4f", (highest - lowest) / PICO);
     $display("dco_frequency_hz = %.1f", plant.dco_frequency_hz);
+    $display("level_mean = %.6f", level_mean);
     report_gears();
   endtask
 
@@ -432,7 +477,11 @@ module rioma_model;
     int periods;
     int samples;
     int file;
+    real level_sum;
+    int level_count;
 
+    level_sum = 0.0;
+    level_count = 0;
     parse_tones();
     if (dump_path != "") begin
       file = $fopen(dump_path, "w");
@@ -440,6 +489,7 @@ module rioma_model;
       $fwrite(file, "tone_hz,ref_ideal_s,output_s,error_s\n");
     end
     start(lock_time_s);
+    if (ideal_dac) start_ideal_dac();
     repeat (settle_cycles) next_decision();
     for (int tone = 0; tone < tone_count; tone++) begin
       frequency = tones[tone];
@@ -452,6 +502,8 @@ module rioma_model;
       for (int cycle = 0; cycle < samples; cycle++) begin
         next_decision();
         record(cycle);
+        level_sum += real'(controller.integral) / (2.0 ** FRACTION_BITS);
+        level_count++;
       end
       if (dump_path != "")
         for (int cycle = 0; cycle < samples; cycle++)
@@ -479,6 +531,7 @@ module rioma_model;
     end
     plant.ref_pm_amplitude_s = 0.0;
     if (dump_path != "") $fclose(file);
+    $display("level_mean = %.6f", level_sum / level_count);
     report_gears();
   endtask
 

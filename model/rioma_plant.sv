@@ -37,6 +37,9 @@ module rioma_plant (
   real dco_cycle_jitter_s = 0.0;
   real dco_flicker_corner_hz = 0.0;
   real dco_step_ratio = 0.0;         // relative DCO offset at every band and code, positive is faster
+  real tank_settle_s = 0.0;          // time constant of the frequency after a code change, 0 is at once
+  bit ideal_dac = 1'b0;              // frequency from ideal_level instead of the bank pins
+  real ideal_level = 0.0;            // fine level in LSB, read while ideal_dac is set
   int seed = 1;
 
   // OBSERVATIONS
@@ -267,7 +270,8 @@ module rioma_plant (
   // exact real time, and only the scheduler's wake-up is rounded to the femtosecond.
   real phase = HALF;
   real phase_time = 0.0;
-  real frequency = 0.0;
+  real frequency = 0.0;              // at phase_time
+  real target_frequency = 0.0;       // of the present code, which frequency settles toward
   bit running = 1'b0;
   real next_divider_jitter = 0.0;
   real pending_fall = -1.0;          // fb edges waiting out the divider delay
@@ -280,17 +284,30 @@ module rioma_plant (
   real previous_edge = -1.0;
   event wake_up;
 
+  function real code_frequency(input int code);
+    if (table_blend == 0.0) return frequency_table[0][band][code];
+    if (!table_loaded[1]) $fatal(1, "rioma_plant: table_blend set without a table in slot 1");
+    return (1.0 - table_blend) * frequency_table[0][band][code] + table_blend * frequency_table[1][band][code];
+  endfunction
+
+  // An ideal DAC interpolates the frequency between the two codes around the level, which is
+  // the mean frequency that a dither between them gives.
   function real bank_frequency();
     int units;
+    int below;
+    real weight;
     if ($isunknown(band) || $isunknown(fine_t) || $isunknown(fine_b)) return -1.0;
     units = 0;
     for (int unit = 0; unit < 15; unit++) units += fine_t[unit];
     fine_code = 16 * units + int'(fine_b);
     if (!table_loaded[0]) return 0.0;
-    if (table_blend == 0.0) return frequency_table[0][band][fine_code] * (1.0 + dco_step_ratio);
-    if (!table_loaded[1]) $fatal(1, "rioma_plant: table_blend set without a table in slot 1");
-    return ((1.0 - table_blend) * frequency_table[0][band][fine_code]
-            + table_blend * frequency_table[1][band][fine_code]) * (1.0 + dco_step_ratio);
+    if (!ideal_dac) return code_frequency(fine_code) * (1.0 + dco_step_ratio);
+    if (!(ideal_level >= 0.0 && ideal_level <= CODES - 1))
+      $fatal(1, "rioma_plant: ideal level %g is outside the fine range", ideal_level);
+    below = int'($floor(ideal_level));
+    if (below > CODES - 2) below = CODES - 2;
+    weight = ideal_level - below;
+    return ((1.0 - weight) * code_frequency(below) + weight * code_frequency(below + 1)) * (1.0 + dco_step_ratio);
   endfunction
 
   // DCO STEP
@@ -304,10 +321,8 @@ module rioma_plant (
     advance_to(now_s());
     if (bank_frequency() <= 0.0) $fatal(1, "rioma_plant: step_oscillator without a known code");
     code = fine_code < CODES - 1 ? fine_code : CODES - 2;
-    present_hz = (1.0 - table_blend) * frequency_table[0][band][code]
-                 + table_blend * frequency_table[1][band][code];
-    lsb_hz = present_hz - (1.0 - table_blend) * frequency_table[0][band][code + 1]
-             - table_blend * frequency_table[1][band][code + 1];
+    present_hz = code_frequency(code);
+    lsb_hz = present_hz - code_frequency(code + 1);
     dco_step_ratio += lsb * lsb_hz / present_hz;
     retune();
   endtask
@@ -319,8 +334,41 @@ module rioma_plant (
     return (boundary > DIVIDE) ? DIVIDE : boundary;
   endfunction
 
+  // TANK SETTLING
+  // After a code change the frequency moves toward the new code's frequency with the tank's
+  // time constant, so the phase that it gains in a span has a closed form.
+  function bit settling();
+    return tank_settle_s > 0.0 && frequency != target_frequency;
+  endfunction
+
+  function real cycles_in(input real span);
+    if (!settling()) return frequency * span;
+    return target_frequency * span
+           + (frequency - target_frequency) * tank_settle_s * (1.0 - $exp(-span / tank_settle_s));
+  endfunction
+
+  function real frequency_after(input real span);
+    if (!settling()) return frequency;
+    return target_frequency + (frequency - target_frequency) * $exp(-span / tank_settle_s);
+  endfunction
+
+  // The time to a phase ahead comes from Newton's method, which needs two or three steps
+  // because the frequency moves by well under 1 % within a span.
+  function real span_to(input real goal);
+    real span;
+    real miss;
+    span = (goal - phase) / frequency;
+    if (!settling()) return span;
+    for (int step = 0; step < 10; step++) begin
+      miss = cycles_in(span) - (goal - phase);
+      span = span - miss / frequency_after(span);
+      if (magnitude(miss) < 1.0e-10) break;
+    end
+    return span;
+  endfunction
+
   function real crossing_time();
-    return phase_time + (next_boundary() - phase) / frequency;
+    return phase_time + span_to(next_boundary());
   endfunction
 
   // FLICKER FM
@@ -355,6 +403,7 @@ module rioma_plant (
     real span;
     real boundary;
     boundary = next_boundary();
+    frequency = frequency_after(time_s - phase_time);
     phase_time = time_s;
     pending_clock = time_s + clock_delay_s;
     pending_clock_level = (int'(boundary / EIGHTH) % 2) == 0;
@@ -379,7 +428,8 @@ module rioma_plant (
   task advance_to(input real time_s);
     if (!running || frequency <= 0.0) return;
     while (crossing_time() <= time_s) pass_boundary(crossing_time());
-    phase = phase + frequency * (time_s - phase_time);
+    phase = phase + cycles_in(time_s - phase_time);
+    frequency = frequency_after(time_s - phase_time);
     phase_time = time_s;
   endtask
 
@@ -442,12 +492,18 @@ module rioma_plant (
     advance_to(now_s());
     value = bank_frequency();
     if (value < 0.0) code_unknowns++;
-    else frequency = value;
-    dco_frequency_hz = frequency;
+    else begin
+      target_frequency = value;
+      if (tank_settle_s <= 0.0 || frequency <= 0.0) frequency = value;
+      // A settled frequency within rounding of its target is snapped to it, so that the
+      // closed form is skipped.
+      if (magnitude(frequency - target_frequency) < 1.0e-12 * target_frequency) frequency = target_frequency;
+    end
+    dco_frequency_hz = target_frequency;
     replan();
   endtask
 
-  always @(band, fine_t, fine_b, table_blend, dco_step_ratio) retune();
+  always @(band, fine_t, fine_b, table_blend, dco_step_ratio, ideal_dac, ideal_level) retune();
 
   // The DCO starts with fb low, half a divided cycle before its first rise.
   always @(bias_en)
@@ -458,6 +514,7 @@ module rioma_plant (
       last_rise = -1.0;
       previous_rise = -1.0;
       next_divider_jitter = gaussian(DIVIDER_STREAM, divider_jitter_s);
+      frequency = 0.0;
       retune();
     end else begin
       running = 1'b0;
@@ -549,7 +606,7 @@ module rioma_plant (
 
     if (!running || frequency <= 0.0) return;
     advance_to(now_s());
-    best_edge = phase_time + (DIVIDE - phase) / frequency;
+    best_edge = phase_time + span_to(DIVIDE);
     best = best_edge + divider_delay_s + next_divider_jitter;
     if (last_rise >= 0.0 && magnitude(last_rise - ref_edge_s) < magnitude(best - ref_edge_s)) begin
       best = last_rise;

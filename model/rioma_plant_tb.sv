@@ -17,6 +17,7 @@ module rioma_plant_tb;
   logic [3:0] fine_b = 4'd0;
   logic ref_clk;
   logic fb;
+  logic ck_sd;
   logic early;
 
   rioma_plant plant (.*);
@@ -140,6 +141,29 @@ module rioma_plant_tb;
     end
     $fclose(file);
   endtask
+
+  // Span from the DCO edge behind an fb rise, where the code changes, to the edge behind the
+  // 20th rise after it, with the code settled for 100 ns before.
+  task automatic span_after_step(input int from_code, input int to_code, input real settle_s,
+                                 output real span_s);
+    real step_edge;
+    plant.tank_settle_s = settle_s;
+    set_code(7, from_code);
+    #100000000;
+    @(posedge fb);
+    step_edge = plant.last_edge;
+    set_code(7, to_code);
+    repeat (20) @(posedge fb);
+    span_s = plant.last_edge - step_edge;
+    plant.tank_settle_s = 0.0;
+  endtask
+
+  real instant_s;
+  real settled_s;
+  real lag_s;
+  real expected_lag_s;
+  real frequency_before;
+  real frequency_after;
 
   string periods_path;
 
@@ -288,6 +312,36 @@ module rioma_plant_tb;
     check("unknown bank pins are counted", plant.code_unknowns > 0,
           $sformatf("%0d unknown updates", plant.code_unknowns));
     set_code(7, 128);
+
+    // TANK SETTLING
+    // A lag of tau loses (f_after - f_before) tau cycles against an instant change, so a step
+    // up in frequency delays the later edges and a step down advances them.
+    for (int to_code = 64; to_code <= 192; to_code += 128) begin
+      frequency_before = plant.frequency_table[0][7][128];
+      frequency_after = plant.frequency_table[0][7][to_code];
+      span_after_step(128, to_code, 0.0, instant_s);
+      span_after_step(128, to_code, 1.0e-9, settled_s);
+      lag_s = settled_s - instant_s;
+      expected_lag_s = (frequency_after - frequency_before) * 1.0e-9 / frequency_after;
+      check($sformatf("a tank lag of 1 ns moves the edges by (f1 - f0) tau / f1 after a step to code %0d",
+                      to_code), magnitude(lag_s / expected_lag_s - 1.0) < 0.01,
+            $sformatf("%g s against %g s", lag_s, expected_lag_s));
+    end
+    set_code(7, 128);
+
+    // IDEAL DAC
+    plant.ideal_level = 100.25;
+    plant.ideal_dac = 1'b1;
+    #1;
+    expected = 0.75 * plant.frequency_table[0][7][100] + 0.25 * plant.frequency_table[0][7][101];
+    check("the ideal DAC interpolates the frequency between the codes around its level",
+          magnitude(plant.dco_frequency_hz / expected - 1.0) < 1.0e-12 && plant.fine_code == 128,
+          $sformatf("%g Hz against %g, code %0d", plant.dco_frequency_hz, expected, plant.fine_code));
+    plant.ideal_dac = 1'b0;
+    #1;
+    check("the banks drive the DCO again without the ideal DAC",
+          magnitude(plant.dco_frequency_hz / plant.frequency_table[0][7][128] - 1.0) < 1.0e-12,
+          $sformatf("%g Hz", plant.dco_frequency_hz));
 
     // DCO NOISE
     plant.dco_cycle_jitter_s = 0.1 * PICO;

@@ -57,7 +57,7 @@ package rioma_pkg;
   localparam int TRIM_IGNORE = 8;          // cycles before flips count, decisions still in flight
   localparam int TRIM_COUNT_BITS = 10;
   localparam int TRIM_END_CYCLES = 24;     // phase steps back onto the lock point
-  localparam logic [15:0] TRIM_SCALE = 16'd200;  // beta per cycle of n, 0.06 ps at 100 MHz
+  localparam logic [15:0] TRIM_SCALE = 16'd232;  // beta per cycle of n, 0.069 ps at 100 MHz
 
   // GEARS
   localparam logic [GAIN_BITS-1:0] PULL_IN_BETA = 24'd60 << FRACTION_BITS;

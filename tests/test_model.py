@@ -514,3 +514,191 @@ def test_lock_with_noise_stops_at_the_first_run_without_lock(model_program, tmp_
     times = bench.lock_times(model_program, str(tmp_path), str(CASES / "dco_table_tt.csv"), settings, 100e6,
                              messages.append)
     assert len(times) == 2 and all(5 < time < 20 for time in times)
+
+
+# TANK SETTLING
+
+def lagged_tank(steps, tau, start=5e-9, settle=3.5e-9, window=2e-9, step=2e-12):
+    """Tank voltage whose frequency follows each setting's frequency with a first-order lag."""
+    slot = settle + window
+    time = np.arange(0, start + slot * len(steps), step)
+    targets = np.array([steps[min(max(int((t - start) // slot), 0), len(steps) - 1)] for t in time])
+    frequency = np.empty_like(time)
+    frequency[0] = targets[0]
+    decay = math.exp(-step / tau)
+    for index in range(1, time.size):
+        frequency[index] = targets[index] + (frequency[index - 1] - targets[index]) * decay
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * step)])
+    return time, np.sin(2 * np.pi * phase)
+
+
+def test_tank_settling_recovers_a_known_lag_after_steps_both_ways():
+    settings = [(0, 0), (0, 128), (0, 255), (1, 128), (1, 0)]
+    frequencies = [3.30e9, 3.25e9, 3.20e9, 3.18e9, 3.23e9]
+    for tau in (0.2e-9, 0.4e-9):
+        time, tank_voltage = lagged_tank(frequencies, tau)
+        median, steps = bench.tank_settling(time, tank_voltage, settings, 5e-9, 3.5e-9, 2e-9)
+        assert [(step["band"], step["code"]) for step in steps] == [(0, 128), (0, 255), (1, 0)]
+        assert [step["step_hz"] > 0 for step in steps] == [False, False, True]
+        assert median == pytest.approx(tau, rel=0.03)
+        assert all(step["tau_s"] == pytest.approx(tau, rel=0.03) for step in steps)
+
+
+def test_tank_settling_refuses_a_sweep_without_fine_steps_or_with_a_broken_wave():
+    time, tank_voltage = lagged_tank([3.30e9, 3.25e9, 3.20e9], 0.3e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.tank_settling(time, tank_voltage, [(0, 128), (1, 128), (2, 128)], 5e-9, 3.5e-9, 2e-9)
+    broken = tank_voltage.copy()
+    broken[100] = np.nan
+    with pytest.raises(bench.MeasureError):
+        bench.tank_settling(time, broken, [(0, 0), (0, 128), (0, 255)], 5e-9, 3.5e-9, 2e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.tank_settling(time, np.zeros_like(time) + 0.1, [(0, 0), (0, 128), (0, 255)], 5e-9, 3.5e-9, 2e-9)
+
+
+# FRACTION SWEEP
+
+def test_fraction_ratio_puts_the_level_at_its_fraction():
+    table = bench.fit_table(known_rows())
+    for fraction in (0.002, 0.5, 0.995):
+        ratio = bench.fraction_ratio(table, 7, 120, fraction, 100e6)
+        shifted = table[7] * (1 + ratio)
+        level = 120 + (shifted[120] - 3.2e9) / (shifted[120] - shifted[121])
+        assert level - 120 == pytest.approx(fraction, abs=1e-6)
+    # a faster DCO needs a higher code, so a higher fraction asks for more offset
+    assert bench.fraction_ratio(table, 7, 120, 0.9, 100e6) > bench.fraction_ratio(table, 7, 120, 0.1, 100e6)
+    with pytest.raises(bench.MeasureError):
+        bench.fraction_ratio(table, 7, 255, 0.5, 100e6)
+    with pytest.raises(bench.MeasureError):
+        bench.fraction_ratio(table, 7, 120, 1.0, 100e6)
+
+
+def test_landed_fraction_must_lie_in_the_lsb_above_its_code():
+    assert bench.landed_fraction(120.37, 120) == pytest.approx(0.37)
+    assert bench.landed_fraction(119.995, 120) == pytest.approx(-0.005)
+    for level in (121.2, 119.9):
+        with pytest.raises(bench.MeasureError):
+            bench.landed_fraction(level, 120)
+
+
+def test_worst_case_picks_the_worst_fraction_in_either_order():
+    cases = [dict(fraction=0.002, dj_pp_ps=0.61), dict(fraction=0.5, dj_pp_ps=0.43),
+             dict(fraction=0.875, dj_pp_ps=0.25)]
+    assert bench.worst_case(cases, "dj_pp_ps")["fraction"] == 0.002
+    assert bench.worst_case(cases[::-1], "dj_pp_ps")["fraction"] == 0.002
+    assert bench.worst_case(cases, "dj_pp_ps", pick=min)["fraction"] == 0.875
+    assert bench.worst_case(cases[::-1], "dj_pp_ps", pick=min)["fraction"] == 0.875
+    with pytest.raises(bench.MeasureError):
+        bench.worst_case([], "dj_pp_ps")
+    with pytest.raises(bench.MeasureError):
+        bench.worst_case(cases + [dict(fraction=0.3)], "dj_pp_ps")
+    with pytest.raises(bench.MeasureError):
+        bench.worst_case(cases + [dict(fraction=0.3, dj_pp_ps=float("nan"))], "dj_pp_ps")
+
+
+# TRANSFER FROM THE TONES
+
+def noisy_tones(natural, damping, seeds=4, scatter_db=0.3):
+    tones = np.array(bench.TONES_HZ)
+    exact = np.abs(second_order(tones, natural, damping))
+    generator = np.random.default_rng(11)
+    return tones, exact, [exact * 10 ** (generator.normal(0, scatter_db, tones.size) / 20) for _ in range(seeds)]
+
+
+def test_tones_give_the_bandwidth_and_peak_of_a_known_response_with_noise():
+    natural, damping = 0.75e6, 1.2
+    tones, exact, gains = noisy_tones(natural, damping)
+    dense = np.geomspace(1e4, 1e8, 20000)
+    expected, expected_peak = bench.bandwidth_and_peaking(dense, np.abs(second_order(dense, natural, damping)))
+    result = bench.transfer_from_tones(tones, gains)
+    assert 1.0e6 < expected < 3.0e6
+    assert result["bandwidth_hz"] == pytest.approx(expected, rel=0.05)
+    assert result["peaking_db"] == pytest.approx(expected_peak, abs=0.35)
+    assert np.all(np.array(result["spread_db"]) > 0.05) and np.all(np.array(result["spread_db"]) < 0.8)
+    assert len(result["mean_db"]) == len(tones)
+    doubled = bench.transfer_from_tones(tones, noisy_tones(natural / 2, damping)[2])
+    assert doubled["bandwidth_hz"] == pytest.approx(expected / 2, rel=0.07)
+
+
+def test_tones_take_their_peak_from_the_tones_and_not_from_a_shape():
+    tones = np.array(bench.TONES_HZ)
+    flat = np.where(tones < 1.5e6, 1.0, 10 ** (-6 * np.log2(tones / 1.5e6) / 20))
+    bumped = flat.copy()
+    bumped[2] *= 10 ** (0.8 / 20)
+    result = bench.transfer_from_tones(tones, [bumped, bumped * 1.001])
+    assert result["peaking_db"] == pytest.approx(0.8, abs=0.01)
+    assert bench.transfer_from_tones(tones, [flat, flat * 1.001])["peaking_db"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gains", [
+    [[1.0] * len(bench.TONES_HZ)],
+    [[1.0] * len(bench.TONES_HZ), [1.0] * (len(bench.TONES_HZ) - 1)],
+    [[1.0] * len(bench.TONES_HZ), [float("nan")] + [1.0] * (len(bench.TONES_HZ) - 1)],
+    [[1.0] * len(bench.TONES_HZ), [0.0] + [1.0] * (len(bench.TONES_HZ) - 1)],
+])
+def test_tones_refuse_one_seed_or_garbled_gains(gains):
+    with pytest.raises(bench.MeasureError):
+        bench.transfer_from_tones(bench.TONES_HZ, gains)
+
+
+def test_agreement_is_relative_to_the_budget_and_refuses_no_budget():
+    assert bench.agreement(0.12, 0.10) == pytest.approx(20)
+    assert bench.agreement(0.08, 0.10) == pytest.approx(20)
+    with pytest.raises(bench.MeasureError):
+        bench.agreement(0.1, 0.0)
+    with pytest.raises(bench.MeasureError):
+        bench.agreement(float("nan"), 0.1)
+
+
+# FRACTION AND IDEAL DAC IN THE MODEL
+
+def table_rows(path):
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    assert lines[0] == "band,fine,f_hz"
+    rows = []
+    for line in lines[1:]:
+        band, fine, frequency = line.split(",")
+        rows.append((int(band), int(fine), float(frequency)))
+    return rows
+
+
+def quiet_track(model_program, tmp_path, name, **changes):
+    arguments = {"mode": "track", "table": CASES / "dco_table_tt.csv", "f_ref_hz": 100e6, "quiet": 1,
+                 "divider_delay_ps": 100, "settle_cycles": 1000, "cycles": 2048}
+    arguments.update(changes)
+    text = bench.run_model(model_program, arguments, str(tmp_path / f"{name}.log"))
+    return bench.figures(text, ["band", "level_mean", "error_pp_ps", "error_rms_ps"])
+
+
+def test_a_dco_offset_lands_the_tracking_level_at_its_fraction(model_program, tmp_path):
+    table = bench.fit_table(table_rows(CASES / "dco_table_tt.csv"))
+    natural = quiet_track(model_program, tmp_path, "natural")
+    band, code = int(natural["band"]), int(round(natural["level_mean"]))
+    for fraction in (0.1, 0.9):
+        ratio = bench.fraction_ratio(table, band, code, fraction, 100e6)
+        landed = quiet_track(model_program, tmp_path, f"fraction{fraction}", dco_ratio=f"{ratio:.10g}")
+        assert int(landed["band"]) == band
+        assert landed["level_mean"] - code == pytest.approx(fraction, abs=bench.LANDING_LSB)
+
+
+def test_the_ideal_dac_reproduces_the_dco_white_fm_above_the_loop(model_program, tmp_path):
+    sigma, f_ref = 0.5e-12, 100e6
+    dump = tmp_path / "ideal.csv"
+    # A preset start, because a cold start does not lock with this much DCO noise
+    bench.run_model(model_program, {"mode": "track", "table": CASES / "dco_table_tt.csv", "f_ref_hz": f_ref,
+                                    "band": 8, "level": 69.24, "beta": 0.05, "divider_delay_ps": 100,
+                                    "dco_jitter_ps": sigma * 1e12, "ideal_dac": 1, "settle_cycles": 500,
+                                    "cycles": 32768, "dump": dump},
+                    str(tmp_path / "ideal.log"))
+    _, output, _ = bench.read_dump(str(dump), 3)
+    measured = bench.integrated_jitter(output, f_ref, f_low=30e6, f_high=50e6)
+    # A random walk of sigma a cycle, integrated from 30 to 50 MHz where the loop passes it
+    expected = sigma * math.sqrt((1 / math.tan(0.3 * math.pi) - 1 / math.tan(0.5 * math.pi)) / (2 * math.pi))
+    assert measured == pytest.approx(expected, rel=0.06)
+
+
+def test_the_ideal_dac_takes_the_rounding_out_of_the_limit_cycle(model_program, tmp_path):
+    rounded = quiet_track(model_program, tmp_path, "rounded")
+    ideal = quiet_track(model_program, tmp_path, "ideal", ideal_dac=1)
+    assert ideal["error_rms_ps"] < 0.8 * rounded["error_rms_ps"]
+    assert ideal["level_mean"] == pytest.approx(rounded["level_mean"], abs=0.01)

@@ -7,7 +7,8 @@ The loop model is rioma_ctrl, unchanged, closed through a real-number plant in S
 The plant is event driven with a 1 fs time step, and it keeps every edge at its exact real time. One process runs the reference and the detector, and another runs the DCO and the divider's output.
 
 - The board edges come every 1/f_ref. Each edge at the detector is the board edge plus the phase modulation, the accumulated reference steps, the receiver delay and a white receiver jitter. ref runs only while bias_en is high, and it starts one period after bias_en rises.
-- The DCO is a phase accumulator in DCO cycles. A code change takes effect at once, so a code set at a ref edge moves the next fb rise. The DCO's noise is placed as one random timing step at the start of each divided cycle. Its white FM part has an rms of dco_cycle_jitter_s over a reference period. Its flicker FM part is the sum of six first-order processes with corners a decade apart from 1 kHz, which follows 1/f within 0.5 dB and meets the white level at dco_flicker_corner_hz.
+- The DCO is a phase accumulator in DCO cycles. After a code change its frequency approaches the new code's frequency as a first-order lag with the time constant tank_settle_s (0 makes the change instant). The phase gained over a span has a closed form, and the time of the next boundary is found by Newton's method. The DCO's noise is placed as one random timing step at the start of each divided cycle. Its white FM part has an rms of dco_cycle_jitter_s over a reference period. Its flicker FM part is the sum of six first-order processes with corners a decade apart from 1 kHz, which follows 1/f within 0.5 dB and meets the white level at dco_flicker_corner_hz.
+- ck_sd, the sigma-delta's clock, turns every 4 DCO cycles, clock_delay_s after the DCO edge, so the plant wakes every 4 DCO cycles.
 - fb falls 16 DCO cycles after it rises and rises again at 32, each edge a divider delay later. The rise also takes a white divider jitter. fb therefore counts exactly 32 DCO cycles, and a wrong band shows up in rioma_ctrl's counters.
 - The detector decides detector_delay_s after each ref edge. It pairs the ref edge with the fb rise nearest in time, which is predicted from the DCO's state when it has not happened yet, and sets early when the error plus the offset and a white noise is negative. Its latch keeps the last decision until that sum is half the hysteresis past zero on the other side. Inside the aperture the decision is a coin toss.
 
@@ -32,6 +33,10 @@ They are reached hierarchically from a testbench (plant.NAME).
 | divider_delay_s, divider_jitter_s | real | 0 | DCO edge to fb, and rms jitter of an fb rise |
 | dco_cycle_jitter_s | real | 0 | rms jitter of the free-running DCO over one reference period (white FM) |
 | dco_flicker_corner_hz | real | 0 | offset at which the flicker FM equals the white FM |
+| clock_delay_s | real | 150e-12 | DCO edge to ck_sd edge |
+| dco_step_ratio | real | 0 | relative DCO offset at every band and code, positive is faster |
+| tank_settle_s | real | 0 | time constant of the frequency's approach to a new code's frequency |
+| ideal_dac, ideal_level | bit, real | 0, 0 | while ideal_dac is set the frequency is interpolated between the codes around ideal_level (LSB) and the bank pins are ignored |
 | seed | int | 1 | seed of every stream |
 | place_feedback(rise_s) | task | | moves the DCO so that the next fb rise is at rise_s |
 | phase_error_s | real, read | | t_fb - t_ref of the latest decision, negative when fb leads |
@@ -65,6 +70,9 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 | f_ref_hz, seed | 100e6, 1 | reference frequency and seed |
 | receiver_delay_ps, receiver_jitter_ps, detector_offset_ps, detector_noise_ps, detector_aperture_ps, detector_hysteresis_ps, divider_delay_ps, divider_jitter_ps, dco_jitter_ps | 0 | plant settings in ps |
 | dco_flicker_corner_hz | 0 | plant setting in Hz |
+| clock_delay_ps, tank_settle_ps | 150, 0 | plant settings in ps |
+| dco_ratio | 0 | the plant's dco_step_ratio |
+| ideal_dac | off | drives the DCO from the exact level that the loop asks for (see Ideal DAC) |
 | dump | none | CSV of the recorded cycles |
 | quiet | off | switches every random source off once a tracking run has locked |
 | trace | off | prints state, band, code, error and β at every cycle of a cold start |
@@ -72,10 +80,14 @@ Capacitance adds, so 1/f² moves by the same amount for a given fine step in eve
 A preset start writes the preset registers on a clock of the model's own, raises en and places fb so that the error at the first decision has the requested value. The first decision is the second ref edge after en, and the codes start to move at the third. Without +band the run is a cold start from en.
 
 - **step** prints `cycle N error_ps E early D code C` for N from 0, then `DONE`. The error and early belong to the decision at ref edge N, and the code is the one that rioma_ctrl put on the banks at that edge. The step is applied right after the decision of cycle 0, so it first shows at cycle 1. The loop bench runs it as `vvp -n build/model/rioma_model.vvp +mode=step +table=FILE +band=B +level=L +beta=Bt +alpha=A +phase_ps=E +step_ps=20 +cycles=N +f_ref_hz=F +detector_offset_ps=X +divider_delay_ps=D`, once for 20 cycles from the planned start, which sets how many transistor cycles it runs (ten, or more where the predicted recovery is slower), and once from the transistors' own first error for those cycles.
-- **track** settles, records the phase error and the output phase (DCO edge minus board edge) and prints their mean, rms and peak to peak, with the gains in force.
+- **track** settles, records the phase error and the output phase (DCO edge minus board edge) and prints their mean, rms and peak to peak, the mean integrator level over the record (level_mean) and the gains in force.
 - A tracking or transfer run fails when any recorded cycle is out of lock (out of the preset state for a preset start).
 - **transfer** settles, then applies each tone in turn and records the output phase.
 - **lock** raises en with no preset and prints the time to rioma_ctrl's lock flag as lock_us.
+
+### Ideal DAC
+
+With +ideal_dac the model hands the plant the exact level that the loop asks for, the integrator plus or minus β before either sigma-delta stage rounds it. The model is a testbench, so it reads the level from inside rioma_ctrl (controller.integral, controller.beta, sigma_delta.latest and dither.selected) and follows the logic's own pipeline. Both levels are formed from the integrator before ref's rising edge, the decision picks one into the entry that latest points away from on the falling edge, and the level of the entry that the ck_sd stage selects reaches the plant at the next rising edge of ck_sd, where the banks would take the rounded code. The plant interpolates the frequency linearly between the two codes around the level, which is the mean frequency of a dither between them. The mode starts two reference cycles after lock (after the preset start in preset mode), once both entries hold levels of the running loop.
 
 ### Assertions
 
@@ -90,21 +102,44 @@ A run ends with `$fatal` when any of these fails, after it prints the counts.
 At its corner the bench runs:
 
 1. A DCO sweep on the dco bench's deck, loads and step (benches/dco.py), with every band at mid-code and codes 0 and 255 in bands 0, 7 and 15, 22 settings in all. The rows are written to model_table.csv, which the plant fits, and the fine gain is taken at the code nearest 3.2 GHz. Every setting is used (see DCO table below).
-2. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json.
-3. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
-   - a tracking run of 32 768 cycles with every random source switched off after lock, whose peak-to-peak phase error is dj_pp_ps and whose output phase, integrated as below, is rj_sv_noiseless_ps;
-   - a tracking run of 32 768 cycles, whose phase error rms is sigma_ps and whose output phase gives rj_sv_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower);
-   - two transfer runs with the same seed, one with seven tones of 0.25 ps from 0.2 to 2.8 MHz (10 000 cycles each) and one without. The lock-in of their difference gives |H| at each tone, the detector gain of the linearised loop is fitted to those, and bw_mhz and peaking_db are the -3 dB point and the peak of the fitted loop;
-   - lock_us, the time from en to rioma_ctrl's lock flag, the longer of two cold starts: a plain one, and one whose integrator is moved 3 LSB after the trim, as if the trim had restored a code that far off.
-4. The noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise). rj_ps is its device noise alone. rj_with_quantization_ps adds the ΣΔ's rounding and the decisions' quantization, and rj_agree_pct = 100 |rj_sv - rj_with_quantization| / rj_with_quantization.
+2. The tank's settling from the same sweep (see Tank settling below), which sets the plant's tank_settle_s in every run.
+3. The block figures of benches/noise.py at that band and code (DCO jitter and flicker, receiver jitter, detector offset, noise, aperture and hysteresis, divider delay and jitter), saved as blocks.json.
+4. The model at f_ref of 97.5, 100 and 102.5 MHz, each run with every noise source at its level unless it says otherwise:
+   - lock_us, the time from en to rioma_ctrl's lock flag, the longer of two cold starts: a plain one, and one whose integrator is moved 3 LSB after the trim, as if the trim had restored a code that far off;
+   - a cold-start tracking run of 32 768 cycles with every random source switched off after lock, which gives the operating point (band, trimmed β and α, level) and rj_sv_noiseless_ps;
+   - the limit-cycle sweep, noiseless tracking runs of 8192 cycles with the level at 16 fractions above the whole code nearest the operating point (0.002, 0.005, 0.02, 0.06, 0.12, 0.125, 0.13, 0.25, 0.375, 0.38, 0.5, 0.625, 0.75, 0.87, 0.875 and 0.995 LSB), whose peak-to-peak phase error is dj_pp_ps;
+   - the transfer at the fractions 0.002, 0.125, 0.5 and 0.995, from four seeds (1 to 4), each a pair of runs with the same seed, one with 13 tones of 0.25 ps from 0.1 to 3.5 MHz (4000 cycles each) and one without;
+   - two tracking runs of 32 768 cycles at the operating point's own fraction, one with the banks and one with the ideal DAC, whose phase error rms is sigma_ps and whose output phases give rj_sv_ps and rj_sv_ideal_ps (a Hann periodogram integrated from 10 kHz to 50 MHz, or to f_ref/2 where that is lower).
+5. The noise budget (model/noise_budget.py) with the tracking gear in force, the fine LSB time and the σ that the detector sees (the timing error's rms and the detector's own noise). rj_ps is its device noise alone.
 
-Each figure is the worst over the three frequencies, the largest except bw_mhz, which is the bandwidth farthest outside or nearest an edge of 1 to 3 MHz. bw_min_mhz and bw_max_mhz are printed beside it. model_figures.json in the run folder keeps every frequency's figures and tones, and the bench exits non-zero when a simulation or a measurement fails.
+The figures are printed as follows.
 
-The model's output phase holds the loop's own quantization beside the device noise: the sigma-delta's rounding of the fine code (about the LSB time over √12 at the output, 0.32 ps at tt) and the detector's binary decisions. The noiseless run shows the first alone, and with noise on both turn random. rj_ps, the random jitter row, leaves both out, so rj_sv_ps is compared with the budget that carries them (see the note Phase noise and random jitter, under Quantization of the loop). The budget takes the detector's gain as 0.8/σ, which holds for Gaussian jitter, while the fitted gain of the model is lower (see Results).
+| figure | meaning |
+|---|---|
+| lock_us | the longest of the six cold starts |
+| bw_mhz | the -3 dB point farthest outside, or nearest an edge of, 1 to 3 MHz over references and fractions, with bw_min_mhz and bw_max_mhz beside it |
+| peaking_db | the largest peak over references and fractions |
+| dj_pp_ps | the largest noiseless peak to peak over references and fractions |
+| rj_ps | device noise from the budget, the random-jitter row |
+| rj_agree_pct | the worse of rj_agree_rounded_pct, 100 abs(rj_sv - rj_with_quantization) / rj_with_quantization, and rj_agree_ideal_pct, the same for rj_sv_ideal against the budget's device noise and decision term |
+| sigma_ps | the largest phase error rms at the operating points |
+| tank_settle_ps | the tank's time constant at the corner |
 
-The transfer needs the pair of runs and the fit, because a single tone small enough to leave the detector's gain alone is read with about 1 dB of scatter in 10 000 cycles. With trial noise levels the fitted bandwidth at 100 MHz moved by about ±5 % between seeds.
+The bench logs the fraction at which each worst lies, every fraction's limit cycle and bandwidth, and each tone's mean and standard deviation over the seeds. model_figures.json in the run folder keeps every reference's cases and tones, and the bench exits non-zero when a simulation or a measurement fails. The model runs go two at a time.
 
-Every scenario of the bench starts cold from en, so the band, the level and the trimmed gear are the logic's own. The LSB time for the budget and the fit is taken from the table at the band and level where the tracking run ends. A preset start (the band whose level for 32 f_ref is nearest mid-code, β · LSB time = 0.05 ps, α = β/256) remains for runs of the model alone.
+### Fractions
+
+The fine level's fraction is set with the plant's dco_step_ratio. For a fraction φ above code c of the operating band, the ratio is 32 f_ref / ((1 - φ) f(c) + φ f(c + 1)) - 1 on the fitted table, so that the loop's level settles at c + φ. The sweeps start in preset mode from the band, β and α that the logic's own cold start chose and trimmed, with the level at c + φ, because a cold start with the offset may choose the neighbouring band where two bands reach the target (at slow and 102.5 MHz it chose band 1 or band 2 with offsets of under 1 LSB). Each run's mean level must land within 0.01 LSB of its fraction, or the bench fails.
+
+Near a whole code and near each eighth the two stages' pattern is longest, because the first stage rounds to eighths at the reference rate and the ck_sd stage dithers each eighth over 8 ck_sd cycles, so the sweep holds fractions at and beside 0, 1/8, 3/8 and 7/8.
+
+### Transfer
+
+The lock-in of the difference between the runs with and without tones gives |H| at each tone and seed. bw_mhz and peaking_db come from the mean over the seeds in dB: the -3 dB point is interpolated between the two tones around it (dB against log frequency), and the peak is the largest tone. No fitted shape sets either figure. The peak of the loop lies at 0.15 to 0.3 MHz, where the integral path (α = β/256) lifts |H|, so the low tones are spaced closely there. A seed's tone scatters by 0.1 to 0.8 dB, so the peak, the largest of five noisy means near the top, reads about 0.1 to 0.3 dB above the loop's own. The linearised loop's detector gain is still fitted to the mean tones and logged beside 0.8/σ, and sets no figure.
+
+### Tank settling
+
+After a fine step the frequency does not follow a single exponential. Steps up in frequency overshoot and ring for about 1.5 ns, and steps down approach from above. The loop feels the phase that the settling loses, so the bench takes, for each of the six fine steps of its sweep (codes 0, 128 and 255 in bands 0, 7 and 15), the time constant of the first-order lag that loses the same phase. The phase at the step comes from a line through the rising crossings of the window before it, the phase at the end of the step's own window from a line through that window's crossings, and tau = (f_new Δt - cycles) / (f_new - f_old). tank_settle_s is the median over the six steps. A step that gains phase, a median that is not positive or a value as long as the wait fails the bench. The sweep's steps are 127 or 128 LSB through the deck's 1 kΩ code sources, while the loop moves one LSB at a time, so the figure includes the code pins' own delay and assumes that the settling scales with the step.
 
 ### Verilator build
 
