@@ -316,18 +316,23 @@ def test_step_mode_prints_ten_cycles_of_the_step_response(model_program, tmp_pat
     assert errors[0] == pytest.approx(60, abs=1e-3)
     assert all(decision == (error < 0) for error, decision in zip(errors, decisions))
     assert codes[0] == 69
-    # fb lags, so the code falls and the DCO speeds up, and the step of ref takes 20 ps off at once
-    assert codes[1] < codes[0]
+    # fb lags, so the code falls and the DCO speeds up, and the step of ref takes 20 ps off at once.
+    # From a preset start the first decision reaches the banks at the third edge.
+    moved = next(cycle for cycle, code in enumerate(codes) if code != codes[0])
+    assert moved <= 3 and codes[moved] < codes[0]
     assert errors[0] - errors[1] == pytest.approx(20, abs=1.0)
-    assert errors[2] < errors[1] - 2
+    assert errors[moved + 1] < errors[moved] - 2
 
 
 def test_step_mode_with_a_negative_error_raises_the_code(model_program, tmp_path):
     text = bench.run_model(model_program, step_arguments(phase_ps=-60, step_ps=0), str(tmp_path / "step.log"))
     cycles = [STEP_LINE.match(line) for line in text.splitlines() if line.startswith("cycle ")]
+    codes = [int(match.group(4)) for match in cycles]
+    errors = [float(match.group(2)) for match in cycles]
     assert int(cycles[0].group(3)) == 1
-    assert int(cycles[1].group(4)) > int(cycles[0].group(4))
-    assert float(cycles[3].group(2)) > float(cycles[1].group(2))
+    moved = next(cycle for cycle, code in enumerate(codes) if code != codes[0])
+    assert moved <= 3 and codes[moved] > codes[0]
+    assert errors[moved + 2] > errors[moved]
 
 
 @pytest.mark.parametrize("changes", [

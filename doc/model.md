@@ -184,7 +184,47 @@ With the model in Verilator the bench took 10.9 CPU-minutes at tt (Results, Veri
 
 ## Results
 
-Every figure here comes from the model, with the DCO table and the block figures that the model bench measured at the same corner (schematic blocks with the extracted front end). Runs: `signoff sim signoff/rioma.toml model --corner ...` of commit 58b7019. Random jitter figures are estimates from device noise, and the model's own jitter also holds the loop's quantization.
+Every figure here comes from the model, with the DCO table, the tank's settling and the block figures that the model bench measured at the same corner (schematic blocks with the extracted front end). Runs: `signoff sim signoff/rioma.toml model --corner CORNER` of commit 69d541a, one corner at a time, with the sigma-delta's second stage at ck_sd and TRIM_SCALE = 232. Random jitter figures are estimates from device noise. The model's own jitter also holds the loop's quantization, and the noiseless peak to peak is a deterministic limit cycle, not random jitter.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock_us | 12.96 | 13.03 | 12.76 |
+| bw_mhz, least and most over references and fractions | 1.841, 2.004 | 1.144, 1.315 | 2.205, 2.467 |
+| fraction and reference of bw_mhz, the row's figure | 0.9957, 97.5 MHz (1.841) | 0.0027, 97.5 MHz (1.144) | 0.1257, 97.5 MHz (2.467) |
+| peaking_db | 0.597 | 0.857 | 0.572 |
+| fraction and reference of the largest peak | 0.9957, 102.5 MHz | 0.0026, 100 MHz | 0.9957, 102.5 MHz |
+| dj_pp_ps, noiseless | 0.602 | 0.518 | 0.691 |
+| fraction and reference of the largest limit cycle | 0.7504, 102.5 MHz | 0.0204, 97.5 MHz | 0.7504, 102.5 MHz |
+| rj_ps (budget, device noise) | 0.130 | 0.172 | 0.107 |
+| rj_sv_ps against rj_with_quantization_ps | 0.189, 0.386 | 0.226, 0.342 | 0.181, 0.434 |
+| rj_agree_rounded_pct | 51.5 | 33.8 | 58.8 |
+| rj_sv_ideal_ps against the budget's device noise and decisions | 0.173, 0.162 | 0.215, 0.209 | 0.157, 0.138 |
+| rj_agree_ideal_pct | 6.2 | 2.7 | 15.1 |
+| rj_agree_pct, the row (limit 20) | 51.5 | 33.8 | 58.8 |
+| sigma_ps | 0.314 | 0.414 | 0.270 |
+| tank_settle_ps | 169 | 137 | 228 |
+| β in tracking (LSB), over the references | 0.058 to 0.062 | 0.075 to 0.085 | 0.049 to 0.053 |
+| bench CPU minutes (model runs alone) | 11.6 (6.3) | 10.7 (5.9) | 12.9 (6.3) |
+
+- The limit cycle is 0.25 to 0.69 ps pp over every fraction, reference and corner, under the 0.8 ps design target at its worst fraction. With the first stage at the reference rate it reached 1.9 to 2.7 ps near a whole code. The worst now lies at no particular fraction, because the proportional path's own limit cycle (about 0.23 ps with the ideal DAC at tt) sets most of it.
+- The bandwidth moves by under 12 % over the fraction at any one reference, inside the tones' scatter, because the sigma-delta's pattern no longer sets the detector's gain. The spread over corners comes from σ (0.31 ps at tt, 0.41 ps at slow) and the LSB time.
+- The peak is the largest seed mean of the tones at 0.1 to 0.5 MHz. A single seed's tone scatters by up to 0.96 dB at slow, so the figure reads above the linearised loop's 0.3 to 0.4 dB. It stays under the specification's 1 dB, but not under the plan's 0.5 dB.
+- With the ideal DAC the model agrees with the budget within 2 to 6 % at tt and slow and 14 to 15 % at fast, so the device noise and the decisions' quantization are modelled alike in both. The rounded agreement misses its 20 % because the budget's sigma-delta term is still that of one stage at the reference rate (the LSB time over √12, 0.25 to 0.35 ps), while the two-stage modulator leaves about a quarter of it: the first stage's residue of an eighth of an LSB and one LSB for a ck_sd cycle, √((1/8)² + (f_ref/f_sd)²) = 0.28 of the old term. With that term the budget would give about 0.19 ps at tt, against the model's 0.189 ps.
+
+### Tracking gear
+
+The trim sets β · LSB time to TRIM_SCALE × 10 ns / (2^18 · 128) at 100 MHz. The spread over corners, references, fractions and seeds was measured first with TRIM_SCALE = 200 and then set so that its middle lies near 1.7 MHz. With 232 the bandwidth spans 1.14 to 2.47 MHz, whose geometric middle is 1.68 MHz and arithmetic middle 1.81 MHz, with 14 % to the 1 MHz floor and 18 % to the 3 MHz ceiling.
+
+| TRIM_SCALE | tt | slow | fast |
+|---|---|---|---|
+| 200 | 1.59 to 1.63 MHz (100 MHz), 0.40 to 0.48 dB | 0.97 to 1.14 MHz, 0.55 to 0.77 dB | 1.91 to 1.97 MHz (97.5 MHz), 0.31 to 0.53 dB |
+| 232 | 1.84 to 2.00 MHz, up to 0.60 dB | 1.14 to 1.32 MHz, up to 0.86 dB | 2.21 to 2.47 MHz, up to 0.57 dB |
+
+The TRIM_SCALE = 200 figures come from the bench's working copy before commit 69d541a, on the tt and slow runs' own tables and block figures: at tt from the 100 MHz reference alone, at slow from 97.5 and 100 MHz (its 102.5 MHz runs stopped on the band change of failure note "Fraction sweep left its band at slow", and ran again on the preset sweep with 1.07 to 1.14 MHz), and at fast from the 97.5 MHz reference's tone dumps, which that run wrote before it stopped on a fault in the bench's log line. The same bench at commit 11c65ed, with one seed, a fitted shape and no fraction sweep, gave bw_mhz = 1.583 and peaking_db = 0.322 at tt, with dj_pp_ps = 0.539 and rj_agree_pct = 52.5.
+
+### Results with the sigma-delta at the reference rate
+
+Runs of commit 58b7019, before the sigma-delta's second stage moved to ck_sd.
 
 | f_ref (MHz) at tt | 97.5 | 100 | 102.5 |
 |---|---|---|---|
