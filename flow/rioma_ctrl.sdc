@@ -19,10 +19,11 @@ set_clock_groups -asynchronous -group {ref} -group {fb}
 # turns to it a falling and a rising edge of ck_sd after the toggle arrives, 1.5 periods or
 # 3.66 ns. The entries' paths through the decoders are held to 3.0 ns from their flip-flops,
 # which leaves the rest for setup and the skew between the trees, and the toggle itself to
-# 1.0 ns, which bounds the crossing's share of the loop delay. OpenSTA has no -datapath_only,
-# and -ignore_clock_latency leaves out both clock paths in the same way.
+# 2.0 ns, which bounds the crossing's share of the loop delay; its flip-flop's clock to output
+# and the first stage's setup alone take about 1.2 ns at the slow view. OpenSTA has no
+# -datapath_only, and -ignore_clock_latency leaves out both clock paths in the same way.
 set_max_delay -ignore_clock_latency 3.0 -from [get_clocks ref] -to [get_clocks ck_sd]
-set_max_delay -ignore_clock_latency 1.0 -from [get_cells {sigma_delta.latest*}] -to [get_clocks ck_sd]
+set_max_delay -ignore_clock_latency 2.0 -from [get_cells {sigma_delta.latest*}] -to [get_clocks ck_sd]
 
 # An entry is rewritten a reference period after the stage has left it, so the crossing has no
 # hold check.

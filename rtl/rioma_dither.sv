@@ -19,15 +19,17 @@ module rioma_dither
   logic selected;
   logic [SHAPED_BITS-1:0] accumulator;
 
-  logic picked_valid;
-  logic [LEVEL_CODE_BITS-1:0] picked;         // level of the newest entry
-  logic [7:0] code;
-  logic [SHAPED_BITS-1:0] shaped;
+  logic [WORD_BITS-1:0] words [2];
+  logic [WORD_BITS-1:0] picked;               // bank words of the newest entry
   logic [14:0] thermometer_low;
   logic [14:0] thermometer_high;
   logic [3:0] binary_low;
   logic [3:0] binary_high;
+  logic wrap;
+  logic [SHAPED_BITS-1:0] shaped;
+  logic picked_valid;
   logic [SHAPED_BITS:0] sum;
+  logic carry;
 
   // RESET AND TOGGLE SYNCHRONISERS
   // ck_sd is still while the bias is down, so the stage stays in reset until it runs.
@@ -53,51 +55,52 @@ module rioma_dither
   assign selected = latest_second;
 
   // NEWEST ENTRY
-  // The level is taken into a register of its own before it is decoded, so that neither the
-  // entry multiplexers nor the decoders sit in a ck_sd cycle with the accumulator. An entry is
-  // still for at least one and a half ck_sd periods before selected turns to it (a timing
-  // exception in the flow's constraints).
+  // Each entry's bank words are decoded in the ref domain, where the entry is still, and the
+  // newest is taken into a register before the accumulator uses it, so that neither the entry
+  // multiplexers nor the decoders sit in a ck_sd cycle. An entry is still for at least one and
+  // a half ck_sd periods before selected turns to it (a timing exception in the flow's
+  // constraints). The decoders are kept apart, because a synthesis that shares one decoder
+  // behind the entry multiplexer puts the decode on the ck_sd path.
+  rioma_entry_decode decode_a (
+    .entry(entry_a),
+    .word(words[0])
+  );
+
+  rioma_entry_decode decode_b (
+    .entry(entry_b),
+    .word(words[1])
+  );
+
   always_ff @(posedge clk or negedge local_reset_n)
-    if (!local_reset_n) begin
-      picked_valid <= 1'b0;
-      picked <= '0;
-    end else if (selected) begin
-      picked_valid <= entry_b[ENTRY_BITS-1];
-      picked <= entry_b[ENTRY_BITS-2] ? entry_b[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] : entry_b[LEVEL_CODE_BITS-1:0];
-    end else begin
-      picked_valid <= entry_a[ENTRY_BITS-1];
-      picked <= entry_a[ENTRY_BITS-2] ? entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] : entry_a[LEVEL_CODE_BITS-1:0];
-    end
+    if (!local_reset_n) picked <= '0;
+    else picked <= words[selected];
+
+  assign {picked_valid, shaped, wrap, binary_high, binary_low, thermometer_low} = picked;
 
   // BOTH NEIGHBOURS
   // The upper neighbour adds a unit when the binary part wraps. A code of 255 carries no
   // fraction, so that neighbour is never used there.
-  assign code = picked[LEVEL_CODE_BITS-1:SHAPED_BITS];
-  assign shaped = picked[SHAPED_BITS-1:0];
-
-  rioma_decode decode_low (
-    .code(code),
-    .thermometer(thermometer_low),
-    .binary(binary_low)
-  );
-
-  assign binary_high = code[3:0] + 4'd1;
-  assign thermometer_high = &code[3:0] ? {thermometer_low[13:0], 1'b1} : thermometer_low;
+  assign thermometer_high = wrap ? {thermometer_low[13:0], 1'b1} : thermometer_low;
 
   // ACCUMULATOR AND BANK REGISTERS
+  // The carry is registered and chooses the neighbour a cycle later, because an adder's carry
+  // and the bank multiplexers do not fit one ck_sd cycle at the slow view. Every carry still
+  // reaches the banks once, so the mean level holds.
   assign sum = {1'b0, accumulator} + {1'b0, shaped};
 
   always_ff @(posedge clk or negedge local_reset_n)
     if (!local_reset_n) begin
       accumulator <= '0;
+      carry <= 1'b0;
       valid <= 1'b0;
       thermometer <= '0;
       binary <= 4'd0;
     end else begin
       accumulator <= sum[SHAPED_BITS-1:0];
+      carry <= sum[SHAPED_BITS];
       valid <= picked_valid;
-      thermometer <= sum[SHAPED_BITS] ? thermometer_high : thermometer_low;
-      binary <= sum[SHAPED_BITS] ? binary_high : binary_low;
+      thermometer <= carry ? thermometer_high : thermometer_low;
+      binary <= carry ? binary_high : binary_low;
     end
 
 endmodule

@@ -12,10 +12,11 @@ package rioma_pkg;
   localparam int DITHER_BITS = 10;                // fraction of the proportional path and the first stage
   localparam int DITHER_LEVEL_BITS = 8 + DITHER_BITS;
   localparam int DROPPED_BITS = FRACTION_BITS - DITHER_BITS;
-  localparam int SHAPED_BITS = 3;                 // fraction that the ck_sd stage dithers
+  localparam int SHAPED_BITS = 2;                 // fraction that the ck_sd stage dithers, four cycles a reference period
   localparam int RESIDUE_BITS = DITHER_BITS - SHAPED_BITS;
   localparam int LEVEL_CODE_BITS = 8 + SHAPED_BITS;
   localparam int ENTRY_BITS = 2 + 2 * LEVEL_CODE_BITS;  // valid, decision, both levels
+  localparam int WORD_BITS = 1 + SHAPED_BITS + 1 + 4 + 4 + 15;  // an entry's bank words for the ck_sd stage
 
   // REGISTER MAP
   localparam logic [3:0] REG_CONTROL = 4'd0;

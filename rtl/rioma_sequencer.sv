@@ -19,7 +19,7 @@ module rioma_sequencer
   input  logic [7:0] override_code,
   input  logic early,                        // falling-edge sample of the detector
   input  logic [LEVEL_BITS-1:0] integral,
-  input  logic [LEVEL_CODE_BITS-1:0] bank_level,  // fine level on the banks, 8.3 LSB
+  input  logic [LEVEL_CODE_BITS-1:0] bank_level,  // fine level on the banks, 8.2 LSB
   input  logic [9:0] edge_count,
   input  logic window_end,
   input  logic lock,

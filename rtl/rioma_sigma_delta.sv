@@ -11,7 +11,7 @@ module rioma_sigma_delta
   input  logic [LEVEL_BITS-1:0] integral,
   input  logic [GAIN_BITS-1:0] beta,
   output logic early_sample,                  // falling-edge sample of early
-  output logic [LEVEL_CODE_BITS-1:0] level,  // level of the latest decision, 8.3 LSB
+  output logic [LEVEL_CODE_BITS-1:0] level,  // level of the latest decision, 8.2 LSB
   output logic latest,                        // entry_b holds the latest decision
   output logic [ENTRY_BITS-1:0] entry_a,
   output logic [ENTRY_BITS-1:0] entry_b
@@ -37,7 +37,7 @@ module rioma_sigma_delta
   // only half a cycle before the next levels are formed, and a sum that waits for it would sit
   // in that half cycle. The rounding error is then shaped by 1 - z^-2, which still returns
   // every residue, so the mean level stays exact.
-  // Levels saturate at 0 and at 254 7/8, so that a carried residue never takes the level to
+  // Levels saturate at 0 and at 254 3/4, so that a carried residue never takes the level to
   // 255 with a fraction and the upper neighbour of a code always exists.
   assign top = integral[LEVEL_BITS-1:DROPPED_BITS];
   assign step = DITHER_LEVEL_BITS'(beta >> DROPPED_BITS);
@@ -87,9 +87,13 @@ module rioma_sigma_delta
     if (!latest || !reset_n) entry_b <= entry;
   end
 
+  // early is also sampled into a flip-flop of its own, which the integrator and the sequencer
+  // read, so that the entry multiplexer stays out of their half cycle. Both sample early at the
+  // same edge; an early still moving there can split them, which misplaces one cycle's residue.
+  always_ff @(negedge clk) early_sample <= early;
+
   assign latest_entry = latest ? entry_b : entry_a;
-  assign early_sample = latest_entry[ENTRY_BITS-2];
-  assign latest_level = early_sample ? latest_entry[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]
+  assign latest_level = latest_entry[ENTRY_BITS-2] ? latest_entry[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]
                         : latest_entry[LEVEL_CODE_BITS-1:0];
 
 

@@ -56,10 +56,10 @@ module ctrl_tb;
 
   // LEVEL
   // The pins dither between two codes at ck_sd and reach the banks a little after the next ref
-  // edge, so the checks read the level that the latest decision selected, in 8.3 LSB. The
+  // edge, so the checks read the level that the latest decision selected, in 8.2 LSB. The
   // delay test below times the pins themselves.
   function automatic real pin_level();
-    return real'(controller.level) / 8.0;
+    return real'(controller.level) / real'(1 << SHAPED_BITS);
   endfunction
 
   task automatic check_level(input string name, input real expected);
@@ -371,7 +371,7 @@ module ctrl_tb;
 
     // OVERRIDES AND STATUS
     read_register(REG_TRIM, value);
-    check("trim scale resets to 200", value === 16'd200, $sformatf("%0d", value));
+    check("trim scale resets to 232", value === 16'd232, $sformatf("%0d", value));
     write_register(REG_OVERRIDE, 16'h9c33);
     check_codes("band override reaches the pins at once", 4'd3, pin_code());
     cycle(1'b1);

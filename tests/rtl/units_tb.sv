@@ -77,8 +77,9 @@ module units_tb;
   endfunction
 
   // SIGMA-DELTA MEAN
-  // The bank code, sampled once a ck_sd cycle, must average to the level. A first-order
-  // modulator in each stage keeps the summed error within a few LSB over the whole run.
+  // The bank code, sampled once a ck_sd cycle, must average to the level, and stay within an
+  // LSB of its two nearest codes, because the first stage's error is shaped by 1 - z^-2. Each
+  // stage returns every residue, so the summed error stays within a few LSB over the run.
   function automatic int bank_code();
     int units = 0;
     for (int unit = 0; unit < 15; unit++) units += dither_thermometer[unit];
@@ -102,14 +103,14 @@ module units_tb;
         @(negedge ck_sd);
         total += bank_code();
         count++;
-        if (bank_code() != level[LEVEL_BITS-1:FRACTION_BITS] && bank_code() != level[LEVEL_BITS-1:FRACTION_BITS] + 1)
+        if (bank_code() + 1 < level[LEVEL_BITS-1:FRACTION_BITS] || bank_code() > level[LEVEL_BITS-1:FRACTION_BITS] + 2)
           in_range = 1'b0;
       end
     join
     check({name, " mean"}, (real'(total) - expected * count) < 4.0
                            && (real'(total) - expected * count) > -4.0,
           $sformatf("mean %0.6f, expected %0.6f", real'(total) / count, expected));
-    check({name, " codes"}, in_range, "a code outside the two nearest integers");
+    check({name, " codes"}, in_range, "a code more than one LSB from the nearest integers");
   endtask
 
   // DECODE
@@ -174,7 +175,7 @@ module units_tb;
     check("bottom saturation steps up", integral === alpha, show(integral));
 
     // BOTH LEVELS
-    // The entries hold the integrator plus and minus beta in 8.3 LSB, clamped at 254 7/8 and
+    // The entries hold the integrator plus and minus beta in 8.2 LSB, clamped at 254 3/4 and
     // 0, never wrapped.
     delta_reset_n = 1'b1;
     delta_level = lsb(100.0);
@@ -184,23 +185,23 @@ module units_tb;
     delta_preload = 1'b0;
     repeat (2) tick();
     check("levels are the integrator plus and minus beta",
-          entry_a[2*LEVEL_CODE_BITS-1:0] === {11'd820, 11'd780}
-          && entry_b[2*LEVEL_CODE_BITS-1:0] === {11'd820, 11'd780},
-          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 8.0,
-                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 8.0));
+          entry_a[2*LEVEL_CODE_BITS-1:0] === {10'd410, 10'd390}
+          && entry_b[2*LEVEL_CODE_BITS-1:0] === {10'd410, 10'd390},
+          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 4.0,
+                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 4.0));
     delta_level = lsb(230.0);
     beta = GAIN_BITS'(lsb(60.0));
     repeat (3) tick();
-    check("pull-in level clamps at 254 7/8", entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] === 11'd2039
-          && entry_a[LEVEL_CODE_BITS-1:0] === 11'd1360,
-          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 8.0,
-                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 8.0));
+    check("pull-in level clamps at 254 3/4", entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] === 10'd1019
+          && entry_a[LEVEL_CODE_BITS-1:0] === 10'd680,
+          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 4.0,
+                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 4.0));
     delta_level = lsb(20.0);
     repeat (3) tick();
     check("pull-in level clamps at 0", entry_a[LEVEL_CODE_BITS-1:0] === '0
-          && entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] === 11'd640,
-          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 8.0,
-                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 8.0));
+          && entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS] === 10'd320,
+          $sformatf("%0.3f and %0.3f", real'(entry_a[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]) / 4.0,
+                    real'(entry_a[LEVEL_CODE_BITS-1:0]) / 4.0));
 
     // SIGMA-DELTA
     check_mean("fraction 0.25", lsb(100.25), 100.25);

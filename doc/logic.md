@@ -27,13 +27,13 @@ The integrator holds unsigned 8.18 LSB. early is sampled on the falling edge of 
 
 The fine level is dithered in two stages, so that one LSB is held for a ck_sd cycle (2.5 ns) instead of a reference period, which moved the phase by 1.14 ps at tt.
 
-- On ref's rising edge both next levels are formed from the integrator of the cycle before: the integrator plus and minus β in 8.10 LSB, clamped at 0 and at 254 7/8, plus the residue of the first stage, and rounded to 8.3 LSB (a code and a 3-bit shaped fraction). The residue that the next levels carry depends on the decision still in flight, so all four sums are formed and that decision, sampled half a cycle before the edge, only selects.
+- On ref's rising edge both next levels are formed from the integrator of the cycle before: the integrator plus and minus β in 8.10 LSB, clamped at 0 and at 254 3/4, plus the residue of the first stage, and rounded to 8.2 LSB (a code and a 2-bit shaped fraction). The residue that the next levels carry depends on the decision still in flight, so all four sums are formed and that decision, sampled half a cycle before the edge, only selects.
 - On ref's falling edge early and both levels are written into one of two entries, and the bit latest toggles. An entry holds for two reference cycles. A forced code (the search's and the trim's codes, the code override) is written on the same path, with no fraction, so it reaches the banks as a decision does.
 - The ck_sd stage synchronises latest, its first flip-flop on ck_sd's falling edge and its second on the rising edge, and then reads the newest entry. In lock ck_sd rises within a few hundred picoseconds of ref's falling edge, where latest toggles, and a rising-edge first stage would sit on the toggle in every cycle. Its latency then alternated between two and three ck_sd cycles with the DCO's phase, which weighted the levels unevenly by cycle length and left the acquisition's mean code about 2 LSB above the applied one, so the trim ended up to 66 ps off (logic bench, before the falling-edge stage).
-- A 3-bit accumulator on ck_sd adds the entry's shaped fraction every cycle, and its carry selects the code plus one. Both neighbours of each entry are decoded from the ref domain's registers, which are still when read, so the ck_sd path is an adder of three bits and two multiplexers.
+- A 2-bit accumulator on ck_sd adds the entry's shaped fraction every cycle, and its carry selects the code plus one. Both neighbours of each entry are decoded from the ref domain's registers, which are still when read, so the ck_sd path is an adder of three bits and two multiplexers.
 - The banks show the start point until an entry of the released loop reaches the ck_sd stage, which is held in reset by en and released by two ck_sd edges, so the logic starts with ck_sd still.
 
-A decision therefore reaches the banks 9.5 to 11.3 ns after the ref edge that made it, over every phase of ck_sd against ref and with ck_sd unlocked at 2.44 ns (control bench), against 10 ns with the ΣΔ at the reference rate. A change of β or of the integrator reaches them one cycle later than before, because the levels are formed an edge ahead. The level that the sequencer averages in acquisition, and that REG_CODE reads back, is the latest entry's level in 8.3 LSB.
+A decision therefore reaches the banks 9.5 to 11.3 ns after the ref edge that made it, over every phase of ck_sd against ref and with ck_sd unlocked at 2.44 ns (control bench), against 10 ns with the ΣΔ at the reference rate. A change of β or of the integrator reaches them one cycle later than before, because the levels are formed an edge ahead. The level that the sequencer averages in acquisition, and that REG_CODE reads back, is the latest entry's level in 8.2 LSB.
 
 The fraction widths are the fewest that keep the gains' truncation under 3 %:
 
