@@ -12,7 +12,6 @@ import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BOLTZMANN = 1.380649e-23
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # KICK RUN
@@ -33,9 +32,10 @@ HARMONICS = 4
 # NOISE RUN
 LOW_FREQUENCY = 1e6
 GROUPS = ("core", "tail", "coil", "varactors", "switches")
-LOAD_NODES = {"fb", "fbb", "ser_clk", "entry_out"}
+LOAD_NODES = {"fb", "fbb", "ck_sd", "ser_clk", "entry_out"}
 REPORT_OFFSET = 1e6
 REFERENCE_PERIOD = 10e-9
+NOMINAL_REFERENCE = 100e6
 # The held tank shorts the coil at low frequency, where its loss noise is a voltage across the
 # tank and no current into it, so the coil counts only near the carrier.
 CARRIER_ONLY = ("coil",)
@@ -50,18 +50,33 @@ DIVIDER_CHAIN = [
     ("stage3", ("xsynth.xdiv16.clock3", None)),
     ("stage4", ("xsynth.xdiv16.clock4", None)),
     ("divided", ("xsynth.xdiv16.divided", None)),
-    ("split", ("xsynth.xdiv16.first_true", None)),
-    ("driver", ("xsynth.xdiv16.second_true", None)),
+    ("split", ("xsynth.xdiv16.split", None)),
+    ("first_pair", ("xsynth.xdiv16.first_true", None)),
+    ("second_pair", ("xsynth.xdiv16.second_true", None)),
     ("fb", ("fb", None)),
 ]
-NODE_CAPACITANCE_FLOOR = 5e-15  # below every switching node of the divider with its wire estimates
+DIVIDER_STAGES = {  # cell, its instance in the synthesizer and its own outputs, for each stage after the tank
+    "cml_div2": ("cml_div2", "xdiv2", ("outp", "outn")),
+    "input_pair": ("tspc_div16", "xdiv16", ("amp_p",)),
+    "stage1": ("tspc_div16", "xdiv16", ("clock1",)),
+    "stage2": ("tspc_div16", "xdiv16", ("clock2",)),
+    "stage3": ("tspc_div16", "xdiv16", ("clock3",)),
+    "stage4": ("tspc_div16", "xdiv16", ("clock4",)),
+    "divided": ("tspc_div16", "xdiv16", ("divided",)),
+    "split": ("tspc_div16", "xdiv16", ("split",)),
+    "first_pair": ("tspc_div16", "xdiv16", ("first_true",)),
+    "second_pair": ("tspc_div16", "xdiv16", ("second_true",)),
+    "fb": ("tspc_div16", "xdiv16", ("fb",)),
+}
+STAGE_NOISE_FREQUENCY = 1e9  # above the flicker corners, where the channel noise is white
 
 # DETECTOR RAMP
 DETECTOR_PERIOD = REFERENCE_PERIOD  # the receiver's own sine
 REF_DELAY_GUESS = 0.6e-9
-DATA_EDGE = 30e-12
+DRIVER_SOURCE = 1e3  # ohm, the second coupled pair's output as the loop bench takes it
 RAMP_STEP = 5e-12
-COARSE_LEADS = np.arange(-6e-12, 10.01e-12, 2e-12)
+COARSE_LEADS = np.arange(-4e-12, 20.01e-12, 2e-12)
+COARSE_LIMIT = 40e-12  # the coarse window moves by its width, up to this lead, while it misses the turns
 FINE_CYCLES = 4
 FINE_SPACING = 0.5e-12
 RESET_LEAD = 8e-12
@@ -276,9 +291,10 @@ def start_lines(amplitude, common, frequency, inductance, resistance):
     return [f".ic v(outp)={common + drop / 2:.6g} v(outn)={common - drop / 2:.6g}"]
 
 
-def pre_run(workdir, circuit, start):
+def pre_run(workdir, circuit, start, label=""):
     """Frequency, amplitude and common mode of the running tank at the dco bench's step."""
-    data_path = fresh(os.path.join(workdir, "pre_run.txt"))
+    name = f"pre_run_{label}" if label else "pre_run"
+    data_path = fresh(os.path.join(workdir, f"{name}.txt"))
     lines = ["dco operating point for the kick run"] + circuit + start + [
         "* only the tank is kept, because keeping every node of the divider cost a third of the run",
         ".save v(outp) v(outn)",
@@ -291,7 +307,7 @@ def pre_run(workdir, circuit, start):
         ".endc",
         ".end",
     ]
-    run_deck(workdir, "pre_run", lines)
+    run_deck(workdir, name, lines)
     time, waves = measure.read_wrdata(data_path, ["outp", "outn"])
     inside = time >= PRE_RUN - PRE_WINDOW
     tank = waves["outp"] - waves["outn"]
@@ -303,7 +319,7 @@ def pre_run(workdir, circuit, start):
     return frequency, float(amplitude), common
 
 
-def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
+def kick_run(workdir, circuit, start, frequency, charge, extra_saves=(), label=""):
     period = 1.0 / frequency
     step = period / STEPS_PER_CYCLE
     first = SETTLE_CYCLES * period
@@ -311,7 +327,8 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
     stop = kicks[-1][0] + (SLOT_CYCLES + 2) * period
     rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
     current = charge / (rise + flat)
-    data_path = fresh(os.path.join(workdir, "kick_run.txt"))
+    name = f"kick_run_{label}" if label else "kick_run"
+    data_path = fresh(os.path.join(workdir, f"{name}.txt"))
     names = ["v(outp)", "v(outn)"] + [f"v({node})" for node in extra_saves]
     lines = ["dco impulse sensitivity by charge kicks"] + circuit + start + [
         "",
@@ -328,7 +345,7 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=()):
         ".endc",
         ".end",
     ]
-    run_deck(workdir, "kick_run", lines)
+    run_deck(workdir, name, lines)
     keys = ["outp", "outn"] + list(extra_saves)
     time, waves = measure.read_wrdata(data_path, keys)
     return time, waves, kicks, 2 * rise + flat
@@ -521,27 +538,28 @@ def white_jitter(terms, f0, interval=REFERENCE_PERIOD):
 
 # DIVIDER
 
-def divider_saves():
+def divider_saves(stages=()):
+    """Chain nodes, and every node that a stage's noise deck holds, as top-level names."""
     saves = []
     for _, (positive, negative) in DIVIDER_CHAIN[1:]:
-        saves.append(positive)
-        if negative:
-            saves.append(negative)
-    return saves
+        saves += [positive] + ([negative] if negative else [])
+    for stage in stages:
+        saves += [name for name in stage["top"].values() if name != "0"]
+    return list(dict.fromkeys(saves))
 
 
-def divider_timing(time, waves, start, temperature):
-    """Delay from the tank crossing that clocks the divider to fb's last rising edge, and a jitter estimate.
+def divider_timing(time, waves, start):
+    """Delay from the tank crossing that clocks the divider to fb's last rising edge, and each stage's edge.
 
     Each node's causing edge is its latest crossing before the next node's
-    edge, so every stage must switch within half a period of its input. The
-    jitter estimate charges every switching node with kT/C noise at a floor
-    capacitance over its slope at the crossing.
+    edge, so every stage must switch within half a period of its input. Each
+    stage's edge gives its moment, its slope at the crossing and the node's
+    swing after start.
     """
     signals = []
+    inside = time >= start
     for name, (positive, negative) in DIVIDER_CHAIN:
         signal = waves[positive] - (waves[negative] if negative else 0.0)
-        inside = time >= start
         level = 0.0 if negative else 0.5 * (np.max(signal[inside]) + np.min(signal[inside]))
         signals.append((name, signal, level))
     fb_name, fb_signal, fb_level = signals[-1]
@@ -550,33 +568,241 @@ def divider_timing(time, waves, start, temperature):
         raise MeasureError("no rising edge of fb after the start")
 
     # the last edge only, because the divider's bias is still settling at the first
-    edges = edges[-1:]
-    delays, stage_delays, variances = [], [], []
-    for edge in edges:
-        moment = edge
-        later = fb_name
-        stages = {}
-        variance = 0.0
-        for name, signal, level in reversed(signals[:-1]):
-            before = measure.crossings(time, signal, level, "both")
-            before = before[before < moment]
-            if before.size == 0:
-                raise MeasureError(f"no edge of {name} before {moment:.6g} s")
-            stages[later] = moment - before[-1]
-            later = name
-            index = np.searchsorted(time, before[-1])
-            slope = abs((signal[index] - signal[index - 1]) / (time[index] - time[index - 1]))
-            if name != "tank":
-                variance += BOLTZMANN * temperature / NODE_CAPACITANCE_FLOOR / slope ** 2
-            moment = before[-1]
-        fb_index = np.searchsorted(time, edge)
-        fb_slope = (fb_signal[fb_index] - fb_signal[fb_index - 1]) / (time[fb_index] - time[fb_index - 1])
-        variance += BOLTZMANN * temperature / NODE_CAPACITANCE_FLOOR / fb_slope ** 2
-        delays.append(edge - moment)
-        stage_delays.append(stages)
-        variances.append(variance)
-    stages = {name: float(np.mean([row[name] for row in stage_delays])) for name in stage_delays[0]}
-    return float(np.mean(delays)), float(math.sqrt(np.mean(variances))), stages
+    edge = edges[-1]
+    moment = edge
+    later = fb_name
+    delays = {}
+    crossings = {fb_name: edge}
+    for name, signal, level in reversed(signals[:-1]):
+        before = measure.crossings(time, signal, level, "both")
+        before = before[before < moment]
+        if before.size == 0:
+            raise MeasureError(f"no edge of {name} before {moment:.6g} s")
+        delays[later] = moment - before[-1]
+        later = name
+        moment = before[-1]
+        crossings[name] = moment
+    stages = {}
+    for name, signal, level in signals[1:]:
+        index = int(np.searchsorted(time, crossings[name]))
+        slope = (signal[index] - signal[index - 1]) / (time[index] - time[index - 1])
+        swing = float(np.ptp(signal[inside]))
+        if slope == 0 or swing <= 0:
+            raise MeasureError(f"the divider's {name} does not switch")
+        stages[name] = dict(moment=float(crossings[name]), slope=float(slope), swing=swing,
+                            delay=float(delays[name]))
+    return float(edge - moment), stages
+
+
+def netlist_cells(text):
+    """Ports and element lines of every subcircuit in a netlist, continuation lines joined."""
+    cells, current = {}, None
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and current is not None:
+            if current["lines"]:
+                current["lines"][-1] += " " + line[1:].strip()
+            else:
+                current["ports"] += [word for word in line[1:].split() if "=" not in word]
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = {"ports": [word for word in words[2:] if "=" not in word], "lines": []}
+            cells[words[1].lower()] = current
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None:
+            current["lines"].append(line)
+    return cells
+
+
+def cell_devices(cells, name, prefix="", connections=None):
+    """Transistors and resistors of a cell with its subcircuits flattened, by cell-local node names."""
+    if name not in cells:
+        raise MeasureError(f"the netlist holds no {name}")
+    connections = connections or {}
+    devices = []
+    for line in cells[name]["lines"]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].lower().startswith("x") or len(words) < 3:
+            continue
+        model = words[-1].lower()
+        nodes = [connections.get(node, prefix + node) for node in words[1:-1]]
+        instance = prefix + words[0].lower()
+        if model in cells:
+            ports = cells[model]["ports"]
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{instance} gives {len(nodes)} nodes to {model}'s {len(ports)} ports")
+            devices += cell_devices(cells, model, instance + ".", dict(zip(ports, nodes)))
+        elif re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model) or re.fullmatch(r"sky130_fd_pr__res_\w+", model):
+            parameters = [word for word in line.split() if "=" in word]
+            devices.append(dict(name=instance, model=model, nodes=nodes, parameters=parameters,
+                                fet="fet" in model))
+    return devices
+
+
+def channel_nodes(device):
+    return (device["nodes"][0], device["nodes"][2]) if device["fet"] else tuple(device["nodes"][:2])
+
+
+def stage_view(devices, outputs, ports, supplies=("vdd", "vss")):
+    """Own devices of a stage, the free nodes inside it and the nodes that its noise deck holds.
+
+    A stage owns every device whose channel touches its outputs, and the nodes
+    beyond those channels that no gate or port reaches (the middle of a stack,
+    a tail), with the devices on them in turn.
+    """
+    gates = {device["nodes"][1] for device in devices if device["fet"]}
+    free, own = set(outputs), []
+    grown = True
+    while grown:
+        grown = False
+        for device in devices:
+            if device in own or not free & set(channel_nodes(device)):
+                continue
+            own.append(device)
+            grown = True
+            for node in channel_nodes(device):
+                if node not in supplies and node not in gates and node not in ports:
+                    free.add(node)
+    if not own:
+        raise MeasureError(f"no device drives {', '.join(outputs)}")
+    held = sorted({node for device in own for node in device["nodes"]} - free - set(supplies))
+    return own, sorted(free - set(outputs)), held
+
+
+def top_name(node, path, cells, top_ports):
+    """Top-level name of a node inside the instance path [(instance, cell), ...] below the deck's top."""
+    maps = []
+    parent_ports = top_ports
+    for instance, cell in path:
+        maps.append((instance, dict(zip(cells[cell]["ports"], parent_ports[instance]))))
+        parent_ports = {words[0].lower(): [word for word in words[1:-1]]
+                        for words in ([w for w in line.split() if "=" not in w] for line in cells[cell]["lines"])
+                        if words[0].lower().startswith("x")}
+    name = node
+    for level in range(len(maps) - 1, -1, -1):
+        instance, ports = maps[level]
+        if name not in ports:
+            return ".".join([entry[0] for entry in maps[:level + 1]] + [name])
+        name = ports[name]
+    return name
+
+
+def divider_stages(netlist, circuit):
+    """Every divider stage of the chain with its own devices and the nodes that hold it, by top-level name."""
+    text = spice.read_netlist(netlist)
+    with open(os.path.join(ROOT, "circuits", "rioma_top.spice")) as handle:
+        text += "\n" + handle.read()
+    cells = netlist_cells(text)
+    top_ports = {}
+    for line in circuit:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower() == "xsynth":
+            top_ports["xsynth"] = words[1:-1]
+    if "xsynth" not in top_ports:
+        raise MeasureError("the dco bench's deck has no synthesizer")
+    stages = []
+    for name, (cell, instance, outputs) in DIVIDER_STAGES.items():
+        if cell not in cells or "rioma_synth" not in cells:
+            raise MeasureError(f"the netlist holds no {cell}")
+        devices = cell_devices(cells, cell)
+        own, free, held = stage_view(devices, outputs, cells[cell]["ports"])
+        path = [("xsynth", "rioma_synth"), (instance, cell)]
+        top = {node: top_name(node, path, cells, top_ports) for node in list(outputs) + held}
+        stages.append(dict(name=name, devices=own, free=free, held=held, outputs=outputs, top=top))
+    return stages
+
+
+def stage_noise_lines(header, netlist, stages, values):
+    """Each stage's own devices held at the moment its output crosses, with .noise on the held output's current."""
+    lines = ["divider stage noise at the switching edges", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}"]
+    for stage in stages:
+        name = stage["name"]
+
+        def local(node):
+            return {"vdd": "vdd", "vss": "0"}.get(node, f"{name}_{node.replace('.', '_')}")
+
+        lines += ["", f"* {name.upper()}"]
+        for device in stage["devices"]:
+            nodes = " ".join(local(node) for node in device["nodes"])
+            lines.append(f"x{name}_{device['name'].replace('.', '_')} {nodes} {device['model']} "
+                         + " ".join(device["parameters"]))
+        for index, node in enumerate(stage["held"]):
+            lines.append(f"vheld_{name}_{index} {local(node)} 0 dc {values[name][node]:.6g}")
+        for index, node in enumerate(stage["outputs"]):
+            lines.append(f"vsense_{name}_{index} {local(node)} {local(node)}_fixed dc 0")
+            lines.append(f"vfix_{name}_{index} {local(node)}_fixed 0 dc {values[name][node]:.6g}"
+                         + (" ac 1" if index == 0 else ""))
+        if len(stage["outputs"]) == 1:
+            lines.append(f"hsense_{name} sense_{name} 0 vsense_{name}_0 1")
+        else:
+            lines += [f"hsense_{name}_p sense_{name} middle_{name} vsense_{name}_0 0.5",
+                      f"hsense_{name}_n middle_{name} 0 vsense_{name}_1 -0.5"]
+    lines += ["", "* KLU has no noise analysis", ".options sparse", ".control", "set num_threads=1", "op"]
+    for stage in stages:
+        for index, _ in enumerate(stage["outputs"]):
+            lines.append(f"print i(vsense_{stage['name']}_{index})")
+    for stage in stages:
+        name = stage["name"]
+        lines += [f"noise v(sense_{name}) vfix_{name}_0 lin 1 {STAGE_NOISE_FREQUENCY:g} {STAGE_NOISE_FREQUENCY:g}",
+                  f"echo stage {name}",
+                  "print onoise_spectrum",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def stage_figures(text, stages):
+    """Held current (A) and white noise current density (A^2/Hz, one-sided) of each stage, from its log."""
+    blocks = re.split(r"^stage (\S+)\s*$", text, flags=re.MULTILINE)
+    values = printed_values(blocks[0])
+    found = {blocks[position]: printed_values(blocks[position + 1]) for position in range(1, len(blocks) - 1, 2)}
+    result = {}
+    for stage in stages:
+        name = stage["name"]
+        currents = [values.get(f"i(vsense_{name}_{index})") for index in range(len(stage["outputs"]))]
+        density = found.get(name, {}).get("onoise_spectrum")
+        if None in currents or density is None:
+            raise MeasureError(f"the divider's noise deck gave no result for {name}")
+        current = currents[0] if len(currents) == 1 else 0.5 * (currents[0] - currents[1])
+        if not (math.isfinite(current) and math.isfinite(density)) or current == 0 or density <= 0:
+            raise MeasureError(f"the divider's {name} has no current or noise at its edge")
+        result[name] = dict(current_a=abs(current), density_a2_hz=density ** 2)
+    return result
+
+
+def edge_jitter(density, current, slope, swing):
+    """rms shift of a crossing from white noise current on a node that a current slews.
+
+    The noise integrates on the node for the time the current takes to slew half the swing,
+    so the charge moves by sqrt(S T / 2) and the crossing by that over the current.
+    """
+    if current <= 0 or slope == 0 or swing <= 0 or density < 0:
+        raise MeasureError("an edge needs a current, a slope and a swing")
+    window = 0.5 * swing / abs(slope)
+    return math.sqrt(density * window / 2) / current
+
+
+def divider_noise(workdir, header, netlist, stages, time, waves, edges):
+    """White jitter at fb from every divider stage's own devices at its switching edge."""
+    values = {}
+    for stage in stages:
+        moment = edges[stage["name"]]["moment"]
+        values[stage["name"]] = {node: float(np.interp(moment, time, waves[top])) if top != "0" else 0.0
+                                 for node, top in stage["top"].items()}
+    figures = stage_figures(run_deck(workdir, "divider_noise", stage_noise_lines(header, netlist, stages, values)),
+                            stages)
+    jitter = {}
+    for stage in stages:
+        name = stage["name"]
+        edge = edges[name]
+        jitter[name] = edge_jitter(figures[name]["density_a2_hz"], figures[name]["current_a"], edge["slope"],
+                                   edge["swing"])
+    return math.sqrt(sum(value ** 2 for value in jitter.values())), jitter, figures
 
 
 # RECEIVER
@@ -602,7 +828,9 @@ def receiver_figures(text):
 # DETECTOR
 
 def frontend_deck(title, header, netlist, data_sources):
-    """The front end with the board sine at 800 mVpp and fb from a source through its wire."""
+    """The front end with the board sine at 800 mVpp and fb and fbb from the divider's own drivers."""
+    if spice.subcircuit(spice.read_netlist(netlist), "tspc_div16_driver") is None:
+        raise MeasureError("the netlist holds no tspc_div16_driver")
     return [
         title,
         f".include {header}",
@@ -616,8 +844,10 @@ def frontend_deck(title, header, netlist, data_sources):
         "rboard_p src_p refp 50",
         "rboard_n src_n refn 50",
         *data_sources,
-        "rd ds d 300",
-        "rdb dbs db 300",
+        f"rd ds d_drive {DRIVER_SOURCE:g}",
+        f"rdb dbs db_drive {DRIVER_SOURCE:g}",
+        "xdrive_d d_drive d vdd 0 tspc_div16_driver",
+        "xdrive_db db_drive db vdd 0 tspc_div16_driver",
         "cwire_d d 0 20f",
         "cwire_db db 0 20f",
         "xfront refp refn d db early ref ib_rx vdd 0 frontend",
@@ -650,24 +880,32 @@ PIN_AMPLITUDE = [  # the source amplitude that gives 800 mVpp across the termina
 ]
 
 
-def data_edges(crossings, leads, skew):
-    """Sources of d and db: fb rises its phase advance before each of ref's crossings at the d pin."""
-    points_d, points_db = ["0 0"], ["0 {vdd}"]
+def data_edges(crossings, leads, skew, drive):
+    """Driver inputs for d and db, so that fb rises its phase advance before each of ref's crossings at the d pin.
+
+    skew runs from the true input's crossing to fb's. The inputs swing with the
+    divider's second coupled pair, the complement crossing complement_delay after the true one.
+    """
+    true_ramp, complement_ramp = drive["true_ramp"], drive["complement_ramp"]
+    points_d, points_db = ["0 {vdd}"], ["0 0"]
     for crossing, lead in zip(crossings, leads):
-        rise = crossing - lead - DATA_EDGE / 2 + skew
-        fall = rise + DETECTOR_PERIOD / 2
-        points_d += [f"{rise:.12g} 0", f"{rise + DATA_EDGE:.12g} {{vdd}}", f"{fall:.12g} {{vdd}}",
-                     f"{fall + DATA_EDGE:.12g} 0"]
-        points_db += [f"{rise:.12g} {{vdd}}", f"{rise + DATA_EDGE:.12g} 0", f"{fall:.12g} 0",
-                      f"{fall + DATA_EDGE:.12g} {{vdd}}"]
+        fall = crossing - lead + skew - true_ramp / 2
+        rise = fall + DETECTOR_PERIOD / 2
+        points_d += [f"{fall:.12g} {{vdd}}", f"{fall + true_ramp:.12g} 0", f"{rise:.12g} 0",
+                     f"{rise + true_ramp:.12g} {{vdd}}"]
+        start = fall + true_ramp / 2 + drive["complement_delay"] - complement_ramp / 2
+        points_db += [f"{start:.12g} 0", f"{start + complement_ramp:.12g} {{vdd}}",
+                      f"{start + DETECTOR_PERIOD / 2:.12g} {{vdd}}",
+                      f"{start + DETECTOR_PERIOD / 2 + complement_ramp:.12g} 0"]
     return [f"vd ds 0 pwl({' '.join(points_d)})", f"vdb dbs 0 pwl({' '.join(points_db)})"]
 
 
-def detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, step, nodes):
+def detector_ramp_lines(header, netlist, crossings, leads, skew, drive, data_path, step, nodes):
     """The front end with fb stepping through phase advances on ref, one a reference cycle."""
     stop = crossings[len(leads) - 1] + DETECTOR_PERIOD / 2
     saved = " ".join(f"v({node})" for node in nodes)
-    return frontend_deck("phase detector phase ramp", header, netlist, data_edges(crossings, leads, skew)) + [
+    return frontend_deck("phase detector phase ramp", header, netlist,
+                         data_edges(crossings, leads, skew, drive)) + [
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
@@ -709,7 +947,7 @@ def detector_flip(rows):
     return rows[flips[0]][0], rows[flips[0] + 1][0]
 
 
-DETECTOR_STAGES = [  # output node, driving source, output rises with the source
+DETECTOR_STAGES = [  # output node, driving source, output rises with fb or ref
     ("dpb", "vd", False),
     ("dp", "vd", True),
     ("ckb", "vref_p", False),
@@ -750,7 +988,7 @@ def detector_view(netlist):
 def detector_noise_lines(header, netlist, nodes):
     """Each input buffer stage held at its switching point in turn, with .noise at its output."""
     lines = frontend_deck("phase detector input buffer noise", header, netlist,
-                          ["vd ds 0 dc 0 ac 1", "vdb dbs 0 dc {vdd}"]) + [
+                          ["vd ds 0 dc {vdd} ac 1", "vdb dbs 0 dc 0"]) + [
         ".control",
         "set num_threads=1",
         "op",
@@ -764,11 +1002,13 @@ def detector_noise_lines(header, netlist, nodes):
         "set pin_high = $&pin_high",
     ]
     for node, source, rising in DETECTOR_STAGES:
-        high_side, low_side = ("high", "low") if rising else ("low", "high")
+        # fb's driver inverts its input, so the data stages follow the source the other way
+        follows = rising != (source == "vd")
+        high_side, low_side = ("high", "low") if follows else ("low", "high")
         # The data path is held by d's own source, the clock path by the pins through the receiver.
         low, high = ("0", "$top") if source == "vd" else ("$pin_low", "$pin_high")
         lines += [
-            "alter vd dc = 0",
+            "alter vd dc = $top",
             "alter vref_p dc = $half",
             f"set low = {low}",
             f"set high = {high}",
@@ -818,27 +1058,27 @@ def stage_noise(text, devices):
     return result
 
 
-def detector_timing(workdir, header, netlist, vdd):
-    """ref's crossings through the settling cycles, and the delay from d's source to its pin."""
+def detector_timing(workdir, header, netlist, vdd, drive):
+    """ref's crossings through the settling cycles, and the delay from fb's driver input to the d pin."""
     guess = DETECTOR_PERIOD + REF_DELAY_GUESS
     stop = guess + SETTLE_LEADS * DETECTOR_PERIOD + 2e-9
     data_path = fresh(os.path.join(workdir, "detector_timing.txt"))
-    lines = frontend_deck("phase detector timing", header, netlist, data_edges([guess], [0.0], 0.0)) + [
+    lines = frontend_deck("phase detector timing", header, netlist, data_edges([guess], [0.0], 0.0, drive)) + [
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
-        "save v(ref) v(d) v(ds)",
+        "save v(ref) v(d) v(ds) v(d_drive)",
         f"tran {RAMP_STEP:g} {stop:.6g} 0 {RAMP_STEP:g}",
-        f"wrdata {data_path} v(ref) v(d) v(ds)",
+        f"wrdata {data_path} v(ref) v(d) v(ds) v(d_drive)",
         ".endc",
         ".end",
     ]
     run_deck(workdir, "detector_timing", lines)
-    time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds"])
+    time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds", "d_drive"])
     level = vdd / 2
     refs = measure.crossings(time, waves["ref"], level, "rise")
     refs = refs[refs > DETECTOR_PERIOD / 2]
-    sources = measure.crossings(time, waves["ds"], level, "rise")
+    sources = measure.crossings(time, waves["ds"], level, "fall")
     pins = measure.crossings(time, waves["d"], level, "rise")
     if refs.size != SETTLE_LEADS + 1 or sources.size != 1 or pins.size != 1:
         raise MeasureError(f"the timing run shows {refs.size} ref, {sources.size} source and {pins.size} d edges")
@@ -852,10 +1092,10 @@ def ramp_crossings(measured, count):
     return np.concatenate([measured, extra])[:count]
 
 
-def detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, nodes):
+def detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, drive, nodes):
     data_path = fresh(os.path.join(workdir, f"{name}.txt"))
     stages = [node for node, _, _ in DETECTOR_STAGES]
-    run_deck(workdir, name, detector_ramp_lines(header, netlist, crossings, leads, skew, data_path, RAMP_STEP,
+    run_deck(workdir, name, detector_ramp_lines(header, netlist, crossings, leads, skew, drive, data_path, RAMP_STEP,
                                                 [nodes[node] for node in stages]))
     time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds", "early"] + stages)
     rows = detector_decisions(time, waves, vdd, crossings)
@@ -865,37 +1105,99 @@ def detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, n
 
 
 def up_and_down(leads):
-    """A ramp that climbs through leads and comes back down, each way after cycles far outside."""
-    return np.concatenate([[-RESET_LEAD] * SETTLE_LEADS, leads, [RESET_LEAD], leads[::-1]])
+    """A ramp that climbs through leads and comes back down, each way after cycles RESET_LEAD outside them."""
+    return np.concatenate([[np.min(leads) - RESET_LEAD] * SETTLE_LEADS, leads, [np.max(leads) + RESET_LEAD],
+                           leads[::-1]])
 
 
-def detector(workdir, header, netlist, vdd):
+def window_shift(parts):
+    """-1 or +1 where every decision of a climbing or falling part is early or late, else 0."""
+    shifts = set()
+    for part in parts:
+        decisions = [decision for _, decision in part]
+        if all(decisions):
+            shifts.add(-1)
+        elif not any(decisions):
+            shifts.add(1)
+    if shifts == {-1, 1}:
+        raise MeasureError("the detector's turns lie on both sides of the coarse window")
+    return shifts.pop() if shifts else 0
+
+
+def coarse_ramp(workdir, header, netlist, vdd, settling, skew, drive, nodes):
+    """Coarse ramps from COARSE_LEADS, moved by the window's width while every decision falls on one side."""
+    window = np.array(COARSE_LEADS)
+    width = window[-1] - window[0]
+    count = len(window)
+    moved = 0
+    for attempt in range(int(2 * COARSE_LIMIT / width) + 2):
+        leads = up_and_down(window)
+        crossings = ramp_crossings(settling, len(leads))
+        name = "detector_coarse" + (f"_{attempt}" if attempt else "")
+        _, _, rows, ref_times = detector_ramp(workdir, name, header, netlist, vdd, crossings, leads, skew, drive,
+                                              nodes)
+        parts = (rows[SETTLE_LEADS:SETTLE_LEADS + count], rows[SETTLE_LEADS + count + 1:])
+        shift = window_shift(parts)
+        if shift == 0:
+            return parts, ref_times
+        if shift == -moved:
+            raise MeasureError("the detector's hysteresis is wider than the coarse window")
+        moved = shift
+        window = window + shift * width
+        if window[0] > COARSE_LIMIT + 1e-15 or window[-1] < -COARSE_LIMIT - 1e-15:
+            break
+    raise MeasureError(f"the detector does not turn between {-COARSE_LIMIT * 1e12:g} and "
+                       f"{COARSE_LIMIT * 1e12:g} ps of phase advance")
+
+
+def drive_edges(time, waves, edge):
+    """10 to 90 % ramps of the second coupled pair at fb's rising edge, and the complement's delay."""
+    supply_low, supply_high = 0.0, float(np.max(waves["xsynth.xdiv16.second_true"]))
+    ramps = {}
+    crossings = {}
+    for name, node, direction in (("true", "xsynth.xdiv16.second_true", "fall"),
+                                  ("complement", "xsynth.xdiv16.second_comp", "rise")):
+        signal = waves[node]
+        span = supply_high - supply_low
+        levels = (0.9, 0.1) if direction == "fall" else (0.1, 0.9)
+        starts = measure.crossings(time, signal, supply_low + levels[0] * span, direction)
+        stops = measure.crossings(time, signal, supply_low + levels[1] * span, direction)
+        middles = measure.crossings(time, signal, supply_low + 0.5 * span, direction)
+        starts, stops, middles = (values[(values > edge - 0.5e-9) & (values < edge)] for values in
+                                  (starts, stops, middles))
+        if starts.size != 1 or stops.size != 1 or middles.size != 1:
+            raise MeasureError(f"no single {direction} of the second coupled pair's {name} side before fb's edge")
+        ramps[name] = (stops[0] - starts[0]) / 0.8
+        crossings[name] = middles[0]
+    return dict(true_ramp=float(ramps["true"]), complement_ramp=float(ramps["complement"]),
+                complement_delay=float(crossings["complement"] - crossings["true"]))
+
+
+def detector(workdir, header, netlist, vdd, drive):
     """Offset, hysteresis and input buffer jitter of the detector from phase ramps on the front end.
 
-    ref comes from the receiver on the board sine. Every ramp opens with cycles far from the
-    decision point, because the first decision after the operating point follows the latch's
-    initial state and the receiver takes over 100 ns to settle from it. Its edge drifts by up to
-    5 ps meanwhile (extracted, fast), so the coarse ramp is placed on the crossings of a timing
-    run through the settling cycles. early turns at a larger phase advance of fb while the advance climbs than while
-    it falls, so each ramp climbs and falls, and the gap is reported as hysteresis. ref settles by
-    about 1 ps over its first cycles, so the fine ramp is placed on the coarse ramp's own ref
-    crossings. A noiseless run shows no window of random decisions, so the aperture is given as
-    the fine step that bounds it.
+    ref comes from the receiver on the board sine, and fb and fbb from copies of the divider's
+    drivers whose inputs swing as its second coupled pair does. Every ramp opens with cycles far
+    from the decision point, because the first decision after the operating point follows the
+    latch's initial state and the receiver takes over 100 ns to settle from it. Its edge drifts by
+    up to 5 ps meanwhile (extracted, fast), so the coarse ramp is placed on the crossings of a
+    timing run through the settling cycles. early turns at a larger phase advance of fb while the
+    advance climbs than while it falls, so each ramp climbs and falls, and the gap is reported as
+    hysteresis. ref settles by about 1 ps over its first cycles, so the fine ramp is placed on the
+    coarse ramp's own ref crossings. A noiseless run shows no window of random decisions, so the
+    aperture is given as the fine step that bounds it.
     """
     nodes, devices = detector_view(netlist)
-    settling, skew = detector_timing(workdir, header, netlist, vdd)
-    count = len(COARSE_LEADS)
-    leads = up_and_down(COARSE_LEADS)
-    crossings = ramp_crossings(settling, len(leads))
-    _, _, rows, ref_times = detector_ramp(workdir, "detector_coarse", header, netlist, vdd, crossings, leads, skew,
-                                          nodes)
-    coarse = (rows[SETTLE_LEADS:SETTLE_LEADS + count], rows[SETTLE_LEADS + count + 1:])
+    settling, skew = detector_timing(workdir, header, netlist, vdd, drive)
+    coarse, ref_times = coarse_ramp(workdir, header, netlist, vdd, settling, skew, drive, nodes)
     centres = [0.5 * sum(detector_flip(part)) for part in coarse]
     offsets = FINE_SPACING * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
     leads = up_and_down(centres[0] + offsets)
     leads[-FINE_CYCLES:] = centres[1] + offsets[::-1]
+    leads[:SETTLE_LEADS] = min(centres) + offsets[0] - RESET_LEAD
+    leads[SETTLE_LEADS + FINE_CYCLES] = max(centres) + offsets[-1] + RESET_LEAD
     time, waves, rows, _ = detector_ramp(workdir, "detector_fine", header, netlist, vdd, ref_times[:len(leads)],
-                                         leads, skew, nodes)
+                                         leads, skew, drive, nodes)
     climbing = 0.5 * sum(detector_flip(coarse[0] + rows[SETTLE_LEADS:SETTLE_LEADS + FINE_CYCLES]))
     falling = 0.5 * sum(detector_flip(coarse[1] + rows[SETTLE_LEADS + FINE_CYCLES + 1:]))
     offset = 0.5 * (climbing + falling)
@@ -919,51 +1221,41 @@ def detector(workdir, header, netlist, vdd):
 
 # CHARACTERISATION
 
-def header_temperature(header):
-    try:
-        with open(header) as handle:
-            match = re.search(r"^\.temp\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
-    except OSError as error:
-        raise MeasureError(f"cannot read the header: {error}") from error
-    if not match:
-        raise MeasureError("the header sets no temperature")
-    return spice_number(match.group(1)) + 273.15
-
-
 def child_cpu():
     times = os.times()
     return times.children_user + times.children_system
 
 
-def characterise(workdir, header, netlist, vdd, band, code):
-    """Noise figures of every block at one corner and one DCO setting, in SI units.
+class Costs:
+    """CPU time of the characterisation's parts, in seconds of ngspice."""
 
-    Every figure is an estimate from simulated sensitivities and device noise.
-    detector_offset_s is the phase advance of fb on ref at the detector's pins at which
-    early turns, the mean of a climbing and a falling ramp; early is 1 above it.
-    divider_delay_s runs from the tank's zero crossing that clocks the divider
-    to the last rising edge of fb in the kick run. dco_phase_noise holds S_phi(f) = white / f^2 +
-    flicker / f^3 (rad^2/Hz, one-sided) for each source group.
-    """
-    try:
-        return characterise_blocks(workdir, header, netlist, vdd, band, code)
-    except (IndexError, KeyError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:
-        raise MeasureError(f"noise characterisation failed: {type(error).__name__}: {error}") from error
+    def __init__(self):
+        self.parts = {}
+        self.began = child_cpu()
+
+    def add(self, part):
+        now = child_cpu()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.began
+        self.began = now
 
 
-def characterise_blocks(workdir, header, netlist, vdd, band, code):
-    began = child_cpu()
-    os.makedirs(workdir, exist_ok=True)
-    temperature = header_temperature(header)
-    inductance, resistance = coil_values(netlist)
+def reference_name(f_ref):
+    return f"{f_ref / 1e6:g}"
+
+
+def dco_point(workdir, header, netlist, band, code, coil, label, costs, extra_saves=()):
+    """ISF and phase noise by source of the DCO at one band and code."""
+    inductance, resistance = coil
     circuit = circuit_lines(workdir, header, netlist, band, code)
 
     # operating point and kicks
     guess = start_lines(GUESS_AMPLITUDE, GUESS_COMMON, GUESS_FREQUENCY, inductance, resistance)
-    frequency, amplitude, common = pre_run(workdir, circuit, guess)
+    frequency, amplitude, common = pre_run(workdir, circuit, guess, label)
+    costs.add("pre_run")
     start = start_lines(amplitude, common, frequency, inductance, resistance)
     charge = KICK_FRACTION * amplitude / ((2 * np.pi * frequency) ** 2 * inductance)
-    time, waves, kicks, width = kick_run(workdir, circuit, start, frequency, charge, divider_saves())
+    time, waves, kicks, width = kick_run(workdir, circuit, start, frequency, charge, extra_saves, label)
+    costs.add("kick_run")
     tank = waves["outp"] - waves["outn"]
     first = kicks[0][0]
     settled = (time > first - 4 / frequency) & (time < first - width)
@@ -980,18 +1272,18 @@ def characterise_blocks(workdir, header, netlist, vdd, band, code):
     bias_times = rise + isf["period_s"] * np.arange(PHASES) / PHASES
     bias_points = list(zip(np.interp(bias_times, time, waves["outp"]), np.interp(bias_times, time, waves["outn"])))
     frequencies = (LOW_FREQUENCY, f0)
-    raw_paths = [fresh(os.path.join(workdir, f"tank_noise_{index}.raw")) for index in range(PHASES)]
-    run_deck(workdir, "tank_noise", noise_lines(circuit, bias_points, frequencies, raw_paths))
+    raw_paths = [fresh(os.path.join(workdir, f"tank_noise_{label}_{index}.raw")) for index in range(PHASES)]
+    run_deck(workdir, f"tank_noise_{label}", noise_lines(circuit, bias_points, frequencies, raw_paths))
+    costs.add("tank_noise")
     total, flicker = parse_noise(raw_paths, frequencies)
     terms = phase_noise_terms(isf["coefficients"], bias_phases, total, flicker, q_max)
     white = sum(term["white"] for term in terms.values())
     pink = sum(term["flicker"] for term in terms.values())
     if white <= 0:
         raise MeasureError("the tank sees no white noise")
-
-    delay, divider_jitter, stages = divider_timing(time, waves, first, temperature)
-    receiver = receiver_jitter(workdir, header, netlist)
-    result = dict(
+    figures = dict(
+        band=int(band),
+        code=int(code),
         f0_hz=float(f0),
         amplitude_v=float(amplitude),
         q_max_c=float(q_max),
@@ -1008,20 +1300,94 @@ def characterise_blocks(workdir, header, netlist, vdd, band, code):
         dco_cycle_jitter_s=white_jitter(terms, f0),
         noise_current_a2_hz={group: {"low": total[group][:, 0].tolist(), "carrier": total[group][:, 1].tolist(),
                                      "low_flicker": flicker[group][:, 0].tolist()} for group in GROUPS},
+    )
+    return figures, (circuit, time, waves, first)
+
+
+def characterise(workdir, header, netlist, vdd, band, code, references=None):
+    """Noise figures of every block at one corner, in SI units, with the DCO at each reference's setting.
+
+    references maps each reference frequency (Hz) to the band and fine code that the loop locks
+    in there, and band and code serve NOMINAL_REFERENCE where it is not given. by_reference holds
+    the DCO's figures at each setting under its frequency in MHz ("97.5", "100", "102.5"), and the
+    top-level DCO keys are NOMINAL_REFERENCE's. dco_cycle_jitter_s is over 10 ns at every setting.
+    Every figure is an estimate from simulated sensitivities and device noise.
+    detector_offset_s is the phase advance of fb on ref at the detector's pins at which
+    early turns, the mean of a climbing and a falling ramp; early is 1 above it.
+    divider_delay_s runs from the tank's zero crossing that clocks the divider
+    to the last rising edge of fb in the kick run. dco_phase_noise holds S_phi(f) = white / f^2 +
+    flicker / f^3 (rad^2/Hz, one-sided) for each source group.
+    """
+    try:
+        return characterise_blocks(workdir, header, netlist, vdd, band, code, references)
+    except (IndexError, KeyError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:
+        raise MeasureError(f"noise characterisation failed: {type(error).__name__}: {error}") from error
+
+
+def characterise_blocks(workdir, header, netlist, vdd, band, code, references=None):
+    costs = Costs()
+    began = costs.began
+    os.makedirs(workdir, exist_ok=True)
+    coil = coil_values(netlist)
+    points = dict(references or {})
+    points.setdefault(NOMINAL_REFERENCE, (band, code))
+
+    # DCO at each reference's setting, the divider's nodes kept at the nominal one
+    by_reference = {}
+    nominal = None
+    for f_ref in sorted(points):
+        point_band, point_code = points[f_ref]
+        name = reference_name(f_ref)
+        saves = ()
+        if f_ref == NOMINAL_REFERENCE:
+            stages = divider_stages(netlist, circuit_lines(workdir, header, netlist, point_band, point_code))
+            saves = divider_saves(stages)
+        figures, run = dco_point(workdir, header, netlist, point_band, point_code, coil, name, costs, saves)
+        by_reference[name] = dict(f_ref_hz=float(f_ref), **figures)
+        if f_ref == NOMINAL_REFERENCE:
+            nominal = run
+
+    # divider
+    _, time, waves, first = nominal
+    delay, edges = divider_timing(time, waves, first)
+    divider_jitter, stage_jitter, stage_figures = divider_noise(workdir, header, netlist, stages, time, waves, edges)
+    costs.add("divider_noise")
+    drive = drive_edges(time, waves, edges["fb"]["moment"])
+
+    receiver = receiver_jitter(workdir, header, netlist)
+    costs.add("rx_noise")
+    result = dict(by_reference[reference_name(NOMINAL_REFERENCE)])
+    result.update(
+        by_reference=by_reference,
         rx_jitter_s=receiver["jitter_fs"] * 1e-15,
         rx_delay_s=receiver["delay_ps"] * 1e-12,
         divider_delay_s=delay,
         divider_jitter_s=divider_jitter,
-        divider_stage_delays_s=stages,
+        divider_stage_delays_s={name: edge["delay"] for name, edge in edges.items()},
+        divider_stage_jitter_s=stage_jitter,
+        divider_stage_currents_a={name: value["current_a"] for name, value in stage_figures.items()},
+        divider_drive=drive,
     )
-    result.update(detector(workdir, header, netlist, vdd))
-    for name, value in list(result.items()) + [(f"dco_sources {group}", level)
-                                               for group, level in result["dco_sources"].items()]:
-        if isinstance(value, float) and not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
+    result.update(detector(workdir, header, netlist, vdd, drive))
+    costs.add("detector")
+    check_finite(result)
     result["cpu_s"] = child_cpu() - began
-    print(f"noise characterisation took {result['cpu_s']:.0f} s of CPU", file=sys.stderr)
+    result["cpu_by_part_s"] = costs.parts
+    print(f"noise characterisation took {result['cpu_s']:.0f} s of CPU: "
+          + ", ".join(f"{part} {value:.0f} s" for part, value in costs.parts.items()), file=sys.stderr)
     return result
+
+
+def check_finite(values, name=""):
+    """Fail on any number that is not finite, in nested dicts and lists."""
+    if isinstance(values, dict):
+        for key, value in values.items():
+            check_finite(value, f"{name} {key}".strip())
+    elif isinstance(values, (list, tuple)):
+        for value in values:
+            check_finite(value, name)
+    elif isinstance(values, float) and not math.isfinite(values) and "dco_sources" not in name.split():
+        raise MeasureError(f"{name} is not finite")
 
 
 def main():
@@ -1031,12 +1397,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("band", type=int)
     parser.add_argument("code", type=int)
+    parser.add_argument("--reference", nargs=3, action="append", default=[], metavar=("F_REF_HZ", "BAND", "CODE"),
+                        help="another reference frequency and the band and code that the loop locks in there")
     parser.add_argument("--json")
     arguments = parser.parse_args()
     try:
+        references = {float(f_ref): (int(band), int(code)) for f_ref, band, code in arguments.reference}
         header, netlist, workdir, vdd = measure.signoff_environment()
-        result = characterise(os.path.join(workdir, "noise"), header, netlist, vdd, arguments.band, arguments.code)
-    except MeasureError as error:
+        result = characterise(os.path.join(workdir, "noise"), header, netlist, vdd, arguments.band, arguments.code,
+                              references)
+    except (MeasureError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     if arguments.json:

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -10,49 +11,195 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import noise_budget  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
-# TRACKING GEAR
-F_REF = 100e6
-BETA_TIME = 0.05e-12
-ALPHA_RATIO = 1 / 256
-SIGMA_DELTA = 0.36e-12  # the fine LSB dither at the detector, which sets the least sigma
-
-
-def tracking_loop(blocks, lsb_time, sigma=None):
-    """Tracking gear after the trim; sigma defaults to the dither and every random source at the detector."""
-    if sigma is None:
-        sigma = math.sqrt(SIGMA_DELTA ** 2 + blocks["rx_jitter_s"] ** 2 + blocks["detector_noise_s"] ** 2
-                          + blocks["divider_jitter_s"] ** 2 + blocks["dco_cycle_jitter_s"] ** 2)
-    beta = BETA_TIME / lsb_time
-    return dict(f_ref_hz=F_REF, beta_lsb=beta, alpha_lsb=beta * ALPHA_RATIO, lsb_time_s=lsb_time,
-                sigma_s=sigma, delay_cycles=2)
+NOMINAL = "100"
+BEGIN = "<!-- tables written by benches/plot_noise.py -->"
+END = "<!-- end of the written tables -->"
+GROUP_NAMES = {"core": "core pairs", "coil": "coil", "tail": "tail and its bias", "switches": "switches",
+               "varactors": "varactors"}
+SOURCE_NAMES = dict(GROUP_NAMES, receiver="receiver", detector="detector", divider="divider")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("result", help="JSON written by benches/noise.py --json")
-    parser.add_argument("plot")
-    parser.add_argument("--lsb-time-s", type=float, required=True)
-    parser.add_argument("--sigma-s", type=float)
-    parser.add_argument("--title", default="")
-    arguments = parser.parse_args()
-    with open(arguments.result) as handle:
-        blocks = json.load(handle)
-    loop = tracking_loop(blocks, arguments.lsb_time_s, arguments.sigma_s)
+# RUN FILES
 
+def read_run(folder):
+    """blocks.json and model_figures.json of one model bench run."""
+    files = {}
+    for name in ("blocks", "model_figures"):
+        path = os.path.join(folder, f"{name}.json")
+        try:
+            with open(path) as handle:
+                files[name] = json.load(handle)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"cannot read {path}: {error}") from error
+    blocks, figures = files["blocks"], files["model_figures"]
+    for key in ("by_reference", "dco_sources", "rx_jitter_s", "detector_noise_s", "divider_jitter_s",
+                "divider_stage_jitter_s", "cpu_by_part_s"):
+        if key not in blocks:
+            raise MeasureError(f"{folder}: blocks.json has no {key}")
+    if "by_reference" not in figures or NOMINAL not in figures["by_reference"]:
+        raise MeasureError(f"{folder}: model_figures.json has no run at {NOMINAL} MHz")
+    for name, result in figures["by_reference"].items():
+        for key in ("rj_ps", "rj_by_source_ps", "sigma_ps", "beta_lsb", "alpha_lsb", "lsb_time_s", "bw_mhz"):
+            if key not in result:
+                raise MeasureError(f"{folder}: model_figures.json has no {key} at {name} MHz")
+        if name not in blocks["by_reference"]:
+            raise MeasureError(f"{folder}: blocks.json has no DCO figures at {name} MHz")
+    return blocks, figures
+
+
+def reference_blocks(blocks, name):
+    """The blocks with the DCO's figures at one reference's own band and code."""
+    return {**blocks, **blocks["by_reference"][name]}
+
+
+def tracking_loop(blocks, result, name):
+    """The model bench's tracking loop at one reference, sigma with the detector's own noise."""
+    sigma = math.hypot(result["sigma_ps"] * 1e-12, blocks["detector_noise_s"])
+    return dict(f_ref_hz=float(name) * 1e6, beta_lsb=result["beta_lsb"],
+                alpha_lsb=result["alpha_lsb"], lsb_time_s=result["lsb_time_s"], sigma_s=sigma, delay_cycles=2)
+
+
+def references(figures):
+    return sorted(figures["by_reference"], key=float)
+
+
+# TABLES
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def dco_table(runs):
+    corners = list(runs)
+    rows = []
+    for group, label in GROUP_NAMES.items():
+        row = [label]
+        for corner in corners:
+            blocks = runs[corner][0]
+            corner_hz = blocks["dco_flicker_corners_hz"][group]
+            row.append(f"{blocks['dco_sources'][group]:.1f}, {corner_hz / 1e3:.1f}")
+        rows.append(row)
+    return table(["DCO group, L(1 MHz) (dBc/Hz) and flicker corner (kHz)"] + corners, rows)
+
+
+def reference_table(runs):
+    rows = []
+    for corner, (blocks, figures) in runs.items():
+        for name in references(figures):
+            point = blocks["by_reference"][name]
+            rows.append([corner, name, f"{point['band']}, {point['code']}", f"{point['f0_hz'] / 1e9:.4f}",
+                         f"{2 * point['amplitude_v']:.3f}", f"{point['isf_rms']:.3f}, {point['isf_mean']:.4f}",
+                         f"{point['dco_flicker_corner_hz'] / 1e3:.1f}", f"{point['dco_cycle_jitter_s'] * 1e15:.1f}",
+                         f"{figures['by_reference'][name]['lsb_time_s'] * 1e12:.3f}"])
+    return table(["corner", "f_ref (MHz)", "band, code", "f0 (GHz)", "tank (Vpp diff)", "ISF rms, mean",
+                  "1/f³ corner (kHz)", "DCO jitter over 10 ns (fs)", "LSB time (ps)"], rows)
+
+
+def block_table(runs):
+    corners = list(runs)
+    entries = [
+        ("receiver jitter (fs)", lambda b: f"{b['rx_jitter_s'] * 1e15:.1f}"),
+        ("detector offset, pin lead of fb at which early turns (ps)", lambda b: f"{b['detector_offset_s'] * 1e12:.2f}"),
+        ("detector hysteresis (ps)", lambda b: f"{b['detector_hysteresis_s'] * 1e12:.2f}"),
+        ("detector aperture, bound (ps)", lambda b: f"{b['detector_aperture_s'] * 1e12:.2f}"),
+        ("detector input buffer jitter (fs)", lambda b: f"{b['detector_noise_s'] * 1e15:.1f}"),
+        ("divider delay, tank to fb (ps)", lambda b: f"{b['divider_delay_s'] * 1e12:.1f}"),
+        ("divider jitter at fb (fs)", lambda b: f"{b['divider_jitter_s'] * 1e15:.1f}"),
+        ("fb driver input ramps, true and complement (ps)",
+         lambda b: f"{b['divider_drive']['true_ramp'] * 1e12:.1f}, {b['divider_drive']['complement_ramp'] * 1e12:.1f}"),
+    ]
+    return table(["block figure"] + corners, [[label] + [value(runs[corner][0]) for corner in corners]
+                                              for label, value in entries])
+
+
+def divider_table(runs):
+    corners = list(runs)
+    stages = list(next(iter(runs.values()))[0]["divider_stage_jitter_s"])
+    rows = []
+    for stage in stages:
+        row = [stage]
+        for corner in corners:
+            blocks = runs[corner][0]
+            row.append(f"{blocks['divider_stage_delays_s'][stage] * 1e12:.1f}, "
+                       f"{blocks['divider_stage_currents_a'][stage] * 1e6:.0f}, "
+                       f"{blocks['divider_stage_jitter_s'][stage] * 1e15:.1f}")
+        rows.append(row)
+    return table(["divider stage, delay (ps), held current (µA) and jitter (fs)"] + corners, rows)
+
+
+def budget_table(runs):
+    columns = [(corner, name) for corner, (_, figures) in runs.items() for name in references(figures)]
+    sources = list(next(iter(runs.values()))[1]["by_reference"][NOMINAL]["rj_by_source_ps"])
+    rows = []
+    for source in sources:
+        rows.append([SOURCE_NAMES.get(source, source)]
+                    + [f"{runs[corner][1]['by_reference'][name]['rj_by_source_ps'][source] * 1e3:.1f}"
+                       for corner, name in columns])
+    rows.append(["total (ps)"] + [f"{runs[corner][1]['by_reference'][name]['rj_ps']:.3f}" for corner, name in columns])
+    rows.append(["σ at the detector (ps)"]
+                + [f"{tracking_loop(runs[corner][0], runs[corner][1]['by_reference'][name], name)['sigma_s'] * 1e12:.3f}"
+                   for corner, name in columns])
+    rows.append(["jitter transfer bandwidth, model (MHz)"]
+                + [f"{runs[corner][1]['by_reference'][name]['bw_mhz']:.2f}" for corner, name in columns])
+    return table(["source, rms jitter 10 kHz to 50 MHz (fs)"] + [f"{corner}, {name} MHz" for corner, name in columns],
+                 rows)
+
+
+def cost_table(runs):
+    corners = list(runs)
+    parts = list(next(iter(runs.values()))[0]["cpu_by_part_s"])
+    rows = [[part] + [f"{runs[corner][0]['cpu_by_part_s'].get(part, 0.0):.0f}" for corner in corners]
+            for part in parts]
+    rows.append(["whole characterisation"] + [f"{runs[corner][0]['cpu_s']:.0f}" for corner in corners])
+    return table(["CPU time (s)"] + corners, rows)
+
+
+def tables(runs, run_name):
+    lines = [BEGIN, "", f"Run: {run_name}. Every figure is from the schematic and is an estimate from device noise.",
+             ""]
+    for part in (dco_table, reference_table, block_table, divider_table, budget_table, cost_table):
+        lines += part(runs) + [""]
+    return lines + [END]
+
+
+def write_tables(doc_path, lines):
+    """Replace the written tables in the doc, between their markers."""
+    try:
+        with open(doc_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {doc_path}: {error}") from error
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
+    if len(pattern.findall(text)) != 1:
+        raise MeasureError(f"{doc_path} has no single place for the written tables")
+    with open(doc_path, "w") as handle:
+        handle.write(pattern.sub(lambda _: "\n".join(lines), text))
+
+
+# PLOT
+
+def plot(path, blocks, figures, title):
+    """Free-running DCO groups and the output with the loop closed, at the nominal reference."""
+    result = figures["by_reference"][NOMINAL]
+    own = reference_blocks(blocks, NOMINAL)
+    loop = tracking_loop(blocks, result, NOMINAL)
     frequency = np.geomspace(1e4, 5e7, 400)
-    free = noise_budget.dco_phase_noise(blocks, frequency)
-    spectra = noise_budget.output_spectra(blocks, loop, frequency)
-    scale = (2 * np.pi * blocks["f0_hz"]) ** 2 / 2
+    free = noise_budget.dco_phase_noise(own, frequency)
+    spectra = noise_budget.output_spectra(own, loop, frequency)
+    scale = (2 * np.pi * own["f0_hz"]) ** 2 / 2
     closed = 10 * np.log10(sum(spectra.values()) * scale)
-    result = noise_budget.integrated_jitter(blocks, loop)
 
     figure, axis = plt.subplots(figsize=(7, 4.5))
     for group, level in free.items():
         if np.all(np.isfinite(level)) and np.max(level) > -200:
-            axis.semilogx(frequency, level, linewidth=1, label=f"DCO {group}")
+            axis.semilogx(frequency, level, linewidth=1, label=f"DCO {GROUP_NAMES.get(group, group)}")
     total = 10 * np.log10(sum(10 ** (level / 10) for level in free.values()))
     axis.semilogx(frequency, total, "k--", linewidth=1.2, label="DCO free running")
     axis.semilogx(frequency, closed, "k", linewidth=2, label="output, loop closed")
@@ -60,18 +207,34 @@ def main():
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(-170, -70)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"{arguments.title} estimate from device noise, "
-                   f"{1e12 * result['total_s']:.3f} ps rms 10 kHz to 50 MHz", fontsize=9)
+    axis.set_title(f"{title}: estimate from device noise, {result['rj_ps']:.3f} ps rms 10 kHz to 50 MHz", fontsize=9)
     axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
-    figure.savefig(arguments.plot, dpi=110)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
 
-    print(f"sigma_ps = {1e12 * loop['sigma_s']:.3f}")
-    print(f"bandwidth_mhz = {noise_budget.bandwidth(loop) / 1e6:.3f}")
-    for source, value in result["by_source"].items():
-        print(f"{source}_fs = {1e15 * value:.1f}")
-    print(f"tail_share_1_to_50_mhz_pct = {100 * noise_budget.dco_share(blocks, 'tail'):.2f}")
-    print(f"rj_ps = {1e12 * result['total_s']:.4f}")
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER", help="model bench run folders by corner")
+    parser.add_argument("--run-name", required=True, help="bench, commit and corners of the runs, for the doc")
+    parser.add_argument("--doc", default="doc/noise.md")
+    parser.add_argument("--plot", default="doc/plots/phase_noise_tt.png")
+    arguments = parser.parse_args()
+    try:
+        runs = {}
+        for entry in arguments.runs:
+            corner, separator, folder = entry.partition("=")
+            if not separator or not corner or not folder:
+                raise MeasureError(f"{entry} is not CORNER=FOLDER")
+            runs[corner] = read_run(folder)
+        if "tt" not in runs:
+            raise MeasureError("the plot needs the tt run")
+        write_tables(arguments.doc, tables(runs, arguments.run_name))
+        plot(arguments.plot, *runs["tt"], f"tt, {NOMINAL} MHz, schematic")
+    except (MeasureError, KeyError, TypeError, ValueError) as error:
+        print(f"plot_noise: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

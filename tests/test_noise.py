@@ -604,11 +604,130 @@ def test_divider_delay_through_the_chain():
             waves[positive], waves[negative] = 0.9 + 0.2 * level, 1.1 - 0.2 * level
         else:
             waves[positive] = 1.8 * level
-    delay, jitter, stages = noise.divider_timing(time, waves, 5e-9, 300.0)
-    assert stages["cml_div2"] == pytest.approx(delays["cml_div2"], abs=2 * step)
-    assert stages["fb"] == pytest.approx(delays["fb"], abs=2 * step)
+    delay, stages = noise.divider_timing(time, waves, 5e-9)
+    assert stages["cml_div2"]["delay"] == pytest.approx(delays["cml_div2"], abs=2 * step)
+    assert stages["fb"]["delay"] == pytest.approx(delays["fb"], abs=2 * step)
     assert delay == pytest.approx(sum(delays.values()), abs=10 * step)
-    assert jitter > 0
+    assert stages["fb"]["slope"] > 0
+    assert stages["fb"]["swing"] == pytest.approx(1.8)
+    assert stages["cml_div2"]["swing"] == pytest.approx(0.4)
+    fb_edges = noise.measure.crossings(time, waves["fb"], 0.9, "rise")
+    assert stages["fb"]["moment"] == pytest.approx(fb_edges[-1], abs=step)
+
+
+def test_divider_without_an_fb_edge_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    waves = {positive: np.full_like(time, 0.9) for _, (positive, _) in noise.DIVIDER_CHAIN}
+    waves.update({"outn": np.full_like(time, 0.9), "xsynth.div2n": np.full_like(time, 0.9)})
+    with pytest.raises(MeasureError):
+        noise.divider_timing(time, waves, 1e-9)
+
+
+# DIVIDER STAGE NOISE
+
+def test_edge_jitter_of_a_known_noise_current_and_slope():
+    # 4e-24 A^2/Hz on a node slewed by 0.1 mA at 100 V/ns over a 1.8 V swing integrates for 9 ps
+    expected = math.sqrt(4e-24 * 9e-12 / 2) / 1e-4
+    assert noise.edge_jitter(4e-24, 1e-4, 1e11, 1.8) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(42.43e-15, rel=1e-3)
+    assert noise.edge_jitter(4e-24, 1e-4, -1e11, 1.8) == pytest.approx(expected, rel=1e-12)
+    assert noise.edge_jitter(4e-24, 2e-4, 1e11, 1.8) == pytest.approx(expected / 2 / math.sqrt(2), rel=1e-12)
+    assert noise.edge_jitter(16e-24, 1e-4, 1e11, 1.8) == pytest.approx(2 * expected, rel=1e-12)
+    with pytest.raises(MeasureError):
+        noise.edge_jitter(4e-24, 0.0, 1e11, 1.8)
+    with pytest.raises(MeasureError):
+        noise.edge_jitter(4e-24, 1e-4, 0.0, 1.8)
+
+
+STAGE_CELLS = """.subckt toggle clock in out comp vdd vss
+xthird_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xthird_n1 out clock mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ stacked
+xthird_n2 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xcouple_p out comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xnext_p comp out vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdrive out drive vdd vss buffer
+.ends toggle
+.subckt buffer in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+.ends buffer
+.subckt wrap a b c d vdd vss
+xtoggle a b c d vdd vss toggle
+.ends wrap
+"""
+
+
+def test_stage_owns_its_stack_and_holds_its_inputs():
+    cells = noise.netlist_cells(STAGE_CELLS)
+    devices = noise.cell_devices(cells, "toggle")
+    assert [device["name"] for device in devices][-2:] == ["xdrive.xp", "xdrive.xn"]
+    assert devices[-1]["nodes"] == ["drive", "out", "vss", "vss"]
+    own, free, held = noise.stage_view(devices, ("out",), cells["toggle"]["ports"])
+    assert [device["name"] for device in own] == ["xthird_p", "xthird_n1", "xthird_n2", "xcouple_p"]
+    assert free == ["mid"]
+    assert held == ["clock", "comp", "in"]
+    own, free, held = noise.stage_view(devices, ("drive",), cells["toggle"]["ports"])
+    assert [device["name"] for device in own] == ["xdrive.xp", "xdrive.xn"]
+    assert held == ["out"]
+    with pytest.raises(MeasureError):
+        noise.stage_view(devices, ("nowhere",), cells["toggle"]["ports"])
+
+
+def test_stage_nodes_resolve_to_top_level_names():
+    cells = noise.netlist_cells(STAGE_CELLS)
+    top = {"xwrap": ["ta", "tb", "tc", "td", "vdd", "0"]}
+    path = [("xwrap", "wrap"), ("xtoggle", "toggle")]
+    assert noise.top_name("mid", path, cells, top) == "xwrap.xtoggle.mid"
+    assert noise.top_name("in", path, cells, top) == "tb"
+    assert noise.top_name("vss", path, cells, top) == "0"
+    assert noise.top_name("drive", path, cells, top) == "xwrap.xtoggle.drive"
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(MeasureError):
+        noise.cell_devices(noise.netlist_cells(STAGE_CELLS), "tspc_div16")
+
+
+STAGE_NOISE_LOG = """i(vsense_single_0) = -2.000000e-04
+i(vsense_pair_0) = 3.000000e-04
+i(vsense_pair_1) = -1.000000e-04
+stage single
+onoise_spectrum = 2.000000e-12
+stage pair
+onoise_spectrum = 3.000000e-12
+"""
+NOISE_STAGES = [dict(name="single", outputs=("out",)), dict(name="pair", outputs=("outp", "outn"))]
+
+
+def test_stage_currents_and_densities_are_read():
+    figures = noise.stage_figures(STAGE_NOISE_LOG, NOISE_STAGES)
+    assert figures["single"]["current_a"] == pytest.approx(2e-4)
+    assert figures["single"]["density_a2_hz"] == pytest.approx(4e-24)
+    assert figures["pair"]["current_a"] == pytest.approx(2e-4)
+    assert figures["pair"]["density_a2_hz"] == pytest.approx(9e-24)
+
+
+@pytest.mark.parametrize("old, new", [("stage pair\n", ""), ("i(vsense_pair_1) = -1.000000e-04\n", ""),
+                                      ("onoise_spectrum = 2.000000e-12", "onoise_spectrum = nan"),
+                                      ("= -2.000000e-04", "= 0.000000e+00")])
+def test_stage_noise_log_with_a_missing_or_garbled_line_fails(old, new):
+    assert old in STAGE_NOISE_LOG
+    with pytest.raises(MeasureError):
+        noise.stage_figures(STAGE_NOISE_LOG.replace(old, new), NOISE_STAGES)
+
+
+def test_stage_noise_deck_holds_every_input_and_senses_the_output():
+    cells = noise.netlist_cells(STAGE_CELLS)
+    own, free, held = noise.stage_view(noise.cell_devices(cells, "toggle"), ("out",), cells["toggle"]["ports"])
+    stage = dict(name="third", devices=own, free=free, held=held, outputs=("out",))
+    values = {"third": {"out": 0.9, "clock": 1.7, "comp": 0.2, "in": 1.1}}
+    lines = noise.stage_noise_lines("header.spice", "cells.spice", [stage], values)
+    assert "xthird_xthird_n1 third_out third_clock third_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines
+    assert "vheld_third_0 third_clock 0 dc 1.7" in lines
+    assert "vfix_third_0 third_out_fixed 0 dc 0.9 ac 1" in lines
+    assert not any(line.startswith("vheld") and " third_mid " in line for line in lines)
+    assert ".options sparse" in lines
 
 
 def test_dco_share_of_unequal_groups_in_both_orders():
@@ -647,9 +766,9 @@ def test_ramp_settles_then_climbs_and_falls():
     leads = np.array([-1e-12, 0.0, 1e-12])
     ramp = noise.up_and_down(leads)
     assert len(ramp) == noise.SETTLE_LEADS + 2 * len(leads) + 1
-    assert np.all(ramp[:noise.SETTLE_LEADS] == -noise.RESET_LEAD)
+    assert np.all(ramp[:noise.SETTLE_LEADS] == -1e-12 - noise.RESET_LEAD)
     assert list(ramp[noise.SETTLE_LEADS:noise.SETTLE_LEADS + 3]) == [-1e-12, 0.0, 1e-12]
-    assert ramp[noise.SETTLE_LEADS + 3] == noise.RESET_LEAD
+    assert ramp[noise.SETTLE_LEADS + 3] == 1e-12 + noise.RESET_LEAD
     assert list(ramp[-3:]) == [1e-12, 0.0, -1e-12]
 
 
@@ -661,3 +780,93 @@ def test_ramp_crossings_continue_by_whole_periods():
     assert crossings[3] == pytest.approx(measured[2] + period, abs=1e-18)
     assert crossings[4] == pytest.approx(measured[2] + 2 * period, abs=1e-18)
     assert list(noise.ramp_crossings(measured, 2)) == measured[:2]
+
+
+# DETECTOR DRIVE
+
+DRIVE = dict(true_ramp=20e-12, complement_ramp=25e-12, complement_delay=3e-12)
+
+
+def pwl_points(line):
+    values = line[line.index("pwl(") + 4:line.rindex(")")].replace("{vdd}", "1.8").split()
+    return np.array(values, dtype=float).reshape(-1, 2)
+
+
+def test_driver_inputs_cross_at_the_lead_and_the_complement_follows():
+    crossing, lead, skew = 20e-9, 3e-12, -40e-12
+    true_line, complement_line = noise.data_edges([crossing], [lead], skew, DRIVE)
+    true_points, complement_points = pwl_points(true_line), pwl_points(complement_line)
+    assert true_points[0, 1] == pytest.approx(1.8) and complement_points[0, 1] == 0
+    middle = crossing - lead + skew
+    falling = np.interp(0.9, true_points[1:3, 1][::-1], true_points[1:3, 0][::-1])
+    assert falling == pytest.approx(middle, abs=1e-16)
+    assert true_points[2, 0] - true_points[1, 0] == pytest.approx(DRIVE["true_ramp"])
+    rising = np.interp(0.9, complement_points[1:3, 1], complement_points[1:3, 0])
+    assert rising - falling == pytest.approx(DRIVE["complement_delay"], abs=1e-16)
+    assert complement_points[2, 0] - complement_points[1, 0] == pytest.approx(DRIVE["complement_ramp"])
+    later, _ = noise.data_edges([crossing], [lead + 2e-12], skew, DRIVE)
+    assert pwl_points(later)[1, 0] == pytest.approx(true_points[1, 0] - 2e-12, abs=1e-16)
+
+
+def test_drive_edges_of_known_ramps():
+    step = 0.1e-12
+    time = np.arange(0, 2e-9, step)
+    fb_edge = 1.5e-9
+    true_middle, complement_middle = fb_edge - 30e-12, fb_edge - 26e-12
+    waves = {"xsynth.xdiv16.second_true": np.clip(0.9 - (time - true_middle) * 1.8 / 20e-12, 0, 1.8),
+             "xsynth.xdiv16.second_comp": np.clip(0.9 + (time - complement_middle) * 1.8 / 30e-12, 0, 1.8)}
+    drive = noise.drive_edges(time, waves, fb_edge)
+    assert drive["true_ramp"] == pytest.approx(20e-12, rel=1e-3)
+    assert drive["complement_ramp"] == pytest.approx(30e-12, rel=1e-3)
+    assert drive["complement_delay"] == pytest.approx(4e-12, abs=2 * step)
+    swapped = {"xsynth.xdiv16.second_true": waves["xsynth.xdiv16.second_comp"],
+               "xsynth.xdiv16.second_comp": waves["xsynth.xdiv16.second_true"]}
+    with pytest.raises(MeasureError):
+        noise.drive_edges(time, swapped, fb_edge)
+
+
+def test_coarse_window_moves_toward_the_turn():
+    leads = np.arange(-6e-12, 10.01e-12, 2e-12)
+    early = [(lead, True) for lead in leads]
+    late = [(lead, False) for lead in leads]
+    turning = [(lead, bool(lead > 1e-12)) for lead in leads]
+    assert noise.window_shift((early, early)) == -1
+    assert noise.window_shift((late, turning)) == 1
+    assert noise.window_shift((turning, turning)) == 0
+    with pytest.raises(MeasureError):
+        noise.window_shift((late, early))
+
+
+def test_ramp_resets_outside_its_own_window():
+    leads = np.array([22e-12, 23e-12])
+    ramp = noise.up_and_down(leads)
+    assert ramp[0] == pytest.approx(22e-12 - noise.RESET_LEAD)
+    assert ramp[noise.SETTLE_LEADS + 2] == pytest.approx(23e-12 + noise.RESET_LEAD)
+
+
+def test_detector_buffer_bisection_follows_the_inverting_driver():
+    nodes = {node: f"xfront.xpd.{node}" for node, _, _ in noise.DETECTOR_STAGES}
+    lines = noise.detector_noise_lines("header.spice", os.path.join(HERE, "..", "circuits", "tspc_div16.spice"),
+                                       nodes)
+    text = "\n".join(lines)
+    assert "xdrive_d d_drive d vdd 0 tspc_div16_driver" in lines
+    # dpb falls as fb rises, so it rises with fb's driver input and an output above half lowers the input
+    dpb = text[text.index("alter vd dc = $middle"):]
+    assert dpb.index("set high = $middle") < dpb.index("set low = $middle")
+    dp = text[text.index("echo stage dpb"):]
+    dp = dp[dp.index("alter vd dc = $middle"):]
+    assert dp.index("set low = $middle") < dp.index("set high = $middle")
+
+
+def test_detector_deck_without_the_driver_cell_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt tspc_div16 inp inn fb fbb vdd vss\n.ends tspc_div16\n")
+    with pytest.raises(MeasureError):
+        noise.frontend_deck("title", "header.spice", str(path), [])
+
+
+def test_noise_deck_drops_the_sigma_delta_clock_load(tmp_path):
+    circuit = noise.circuit_lines(str(tmp_path), "header.spice", "cells.spice", 8, 80)
+    circuit += ["cwire_ck_sd ck_sd 0 30f", "xck_sd_load ck_sd 0 0 vdd vdd ck_sd_load sky130_fd_sc_hd__clkbuf_8"]
+    tank = noise.tank_only(circuit)
+    assert not any("ck_sd" in line for line in tank)
