@@ -22,6 +22,8 @@ KICK_RISE_CYCLES = 1 / 160
 KICK_FLAT_CYCLES = 1 / 80
 SETTLE_CYCLES = 10
 SLOT_CYCLES = 1  # whole cycles, so that +q and -q land on the same phase
+KICKS_PER_CYCLE = 2
+MINIMUM_SAMPLES = 12  # a crossing inside a kick's guard merges the two kicks around it
 PRE_RUN = 5e-9
 PRE_WINDOW = 1.5e-9
 GUESS_FREQUENCY = 3.2e9
@@ -68,6 +70,7 @@ DIVIDER_STAGES = {  # cell, its instance in the synthesizer and its own outputs,
     "second_pair": ("tspc_div16", "xdiv16", ("second_true",)),
     "fb": ("tspc_div16", "xdiv16", ("fb",)),
 }
+DIVIDER_WINDOW = 11e-9  # over one fb period after the first kick
 STAGE_NOISE_FREQUENCY = 1e9  # above the flicker corners, where the channel noise is white
 
 # DETECTOR RAMP
@@ -158,20 +161,29 @@ def printed_values(text):
 
 # KICK SCHEDULE
 
-def kick_schedule(first, period, phases=PHASES, slot_cycles=SLOT_CYCLES):
-    """Kick times and signs: +q then -q at each of the phases, one kick a slot."""
+def kick_schedule(first, period, phases=PHASES, slot_cycles=SLOT_CYCLES, per_cycle=KICKS_PER_CYCLE):
+    """Kick times and signs, listed as +q then -q at each of the phases.
+
+    A slot holds per_cycle kicks of one sign, evenly spread over the cycle, and the
+    next slot the opposite kicks at the same phases. The phases sit half a step off
+    the zero crossings, so that a crossing lies between every two kicks.
+    """
+    if phases % per_cycle:
+        raise MeasureError(f"{phases} phases do not split into {per_cycle} kicks a cycle")
     kicks = []
-    for phase in range(phases):
-        for sign in (1, -1):
-            index = len(kicks)
-            kicks.append((first + index * slot_cycles * period + phase * period / phases, sign))
+    for group in range(phases // per_cycle):
+        start = first + 2 * group * slot_cycles * period
+        for part in range(per_cycle):
+            phase = (group + 0.5) / phases + part / per_cycle
+            kicks.append((start + phase * period, 1))
+            kicks.append((start + (slot_cycles + phase) * period, -1))
     return kicks
 
 
 def kick_pulses(kicks, current, rise, flat):
     """PWL points of trapezoid current pulses, each centred on its kick time."""
     points = ["0 0"]
-    for centre, sign in kicks:
+    for centre, sign in sorted(kicks):
         start = centre - rise - flat / 2
         level = sign * current
         points += [f"{start:.9g} 0", f"{start + rise:.9g} {level:.6g}",
@@ -186,7 +198,8 @@ def kick_shifts(crossing_times, crossing_rising, kicks, guard):
 
     Each crossing is a line in its index (with its own offset for falling
     crossings and a slow quadratic drift) plus a step at every kick that has
-    passed. Crossings within guard after a kick are left out.
+    passed. Crossings within guard of a kick are left out. Kicks with no kept
+    crossing between them share one step, and their shifts are returned as NaN.
     """
     times = np.asarray(crossing_times, dtype=float)
     rising = np.asarray(crossing_rising, dtype=bool)
@@ -194,10 +207,19 @@ def kick_shifts(crossing_times, crossing_rising, kicks, guard):
     keep = np.ones(times.size, dtype=bool)
     for time in kick_times:
         keep &= ~((times > time - guard) & (times < time + guard))
+    kept = times[keep]
+
+    # kicks that no kept crossing separates
+    groups = []
+    for kick in np.argsort(kick_times):
+        if groups and not np.any((kept > kick_times[groups[-1][-1]]) & (kept < kick_times[kick])):
+            groups[-1].append(kick)
+        else:
+            groups.append([kick])
     index = np.arange(times.size, dtype=float)
     scale = max(index[-1], 1.0)
     columns = [np.ones_like(index), index / scale, (index / scale) ** 2, (~rising).astype(float)]
-    columns += [(times > time).astype(float) for time in kick_times]
+    columns += [(times > kick_times[group[0]]).astype(float) for group in groups]
     matrix = np.column_stack(columns)[keep]
     if matrix.shape[0] < matrix.shape[1] + 8:
         raise MeasureError(f"{matrix.shape[0]} crossings for {matrix.shape[1]} unknowns in the kick fit")
@@ -209,7 +231,11 @@ def kick_shifts(crossing_times, crossing_rising, kicks, guard):
     if rank < matrix.shape[1]:
         raise MeasureError("the kick fit is singular")
     residual = times[keep] - matrix @ solution
-    return solution[4:], float(np.std(residual))
+    shifts = np.full(kick_times.size, np.nan)
+    for group, shift in zip(groups, solution[4:]):
+        if len(group) == 1:
+            shifts[group[0]] = shift
+    return shifts, float(np.std(residual))
 
 
 def phase_at(times, rising_times, period):
@@ -267,8 +293,12 @@ def isf_from_run(time, tank, kicks, charge, q_max, kick_width):
         if kicks[plus][1] != 1 or kicks[minus][1] != -1:
             raise MeasureError("kicks must come in +q, -q pairs")
         half = 0.5 * (shifts[plus] - shifts[minus])
+        if not np.isfinite(half):
+            continue
         samples.append(-2 * np.pi * half / period * q_max / charge)
         phases.append(float(np.angle(np.exp(1j * kick_phases[plus]) + np.exp(1j * kick_phases[minus])) % (2 * np.pi)))
+    if len(samples) < MINIMUM_SAMPLES:
+        raise MeasureError(f"only {len(samples)} of {len(kicks) // 2} ISF samples are resolved")
     samples = np.array(samples)
     phases = np.array(phases)
     coefficients = fourier_fit(phases, samples)
@@ -276,7 +306,7 @@ def isf_from_run(time, tank, kicks, charge, q_max, kick_width):
     shape = fourier_value(coefficients, dense)
     return dict(period_s=period, phases=phases, isf=samples, coefficients=coefficients,
                 isf_mean=float(coefficients[0]), isf_rms=float(np.sqrt(np.mean(shape ** 2))),
-                fit_residual_s=residual, lag_s=float(np.mean(0.5 * (shifts[0::2] + shifts[1::2]))))
+                fit_residual_s=residual, lag_s=float(np.nanmean(0.5 * (shifts[0::2] + shifts[1::2]))))
 
 
 # DCO RUNS
@@ -324,7 +354,10 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=(), label="
     step = period / STEPS_PER_CYCLE
     first = SETTLE_CYCLES * period
     kicks = kick_schedule(first, period)
-    stop = kicks[-1][0] + (SLOT_CYCLES + 2) * period
+    stop = max(time for time, _ in kicks) + (SLOT_CYCLES + 2) * period
+    if extra_saves:
+        # the divider's figures need a rising edge of fb after the first kick
+        stop = max(stop, first + DIVIDER_WINDOW)
     rise, flat = KICK_RISE_CYCLES * period, KICK_FLAT_CYCLES * period
     current = charge / (rise + flat)
     name = f"kick_run_{label}" if label else "kick_run"
@@ -545,7 +578,7 @@ def divider_saves(stages=()):
         saves += [positive] + ([negative] if negative else [])
     for stage in stages:
         saves += [name for name in stage["top"].values() if name != "0"]
-    return list(dict.fromkeys(saves))
+    return list(dict.fromkeys(saves + ["fbb"]))
 
 
 def divider_timing(time, waves, start):
@@ -1059,7 +1092,7 @@ def stage_noise(text, devices):
 
 
 def detector_timing(workdir, header, netlist, vdd, drive):
-    """ref's crossings through the settling cycles, and the delay from fb's driver input to the d pin."""
+    """ref's crossings through the settling cycles, the skew from fb's driver input to the d pin and db's skew."""
     guess = DETECTOR_PERIOD + REF_DELAY_GUESS
     stop = guess + SETTLE_LEADS * DETECTOR_PERIOD + 2e-9
     data_path = fresh(os.path.join(workdir, "detector_timing.txt"))
@@ -1067,22 +1100,24 @@ def detector_timing(workdir, header, netlist, vdd, drive):
         ".control",
         "set num_threads=1",
         *PIN_AMPLITUDE,
-        "save v(ref) v(d) v(ds) v(d_drive)",
+        "save v(ref) v(d) v(ds) v(db)",
         f"tran {RAMP_STEP:g} {stop:.6g} 0 {RAMP_STEP:g}",
-        f"wrdata {data_path} v(ref) v(d) v(ds) v(d_drive)",
+        f"wrdata {data_path} v(ref) v(d) v(ds) v(db)",
         ".endc",
         ".end",
     ]
     run_deck(workdir, "detector_timing", lines)
-    time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds", "d_drive"])
+    time, waves = measure.read_wrdata(data_path, ["ref", "d", "ds", "db"])
     level = vdd / 2
     refs = measure.crossings(time, waves["ref"], level, "rise")
     refs = refs[refs > DETECTOR_PERIOD / 2]
     sources = measure.crossings(time, waves["ds"], level, "fall")
     pins = measure.crossings(time, waves["d"], level, "rise")
-    if refs.size != SETTLE_LEADS + 1 or sources.size != 1 or pins.size != 1:
-        raise MeasureError(f"the timing run shows {refs.size} ref, {sources.size} source and {pins.size} d edges")
-    return refs, float(sources[0] - pins[0])
+    complements = measure.crossings(time, waves["db"], level, "fall")
+    if refs.size != SETTLE_LEADS + 1 or sources.size != 1 or pins.size != 1 or complements.size != 1:
+        raise MeasureError(f"the timing run shows {refs.size} ref, {sources.size} source, {pins.size} d and "
+                           f"{complements.size} db edges")
+    return refs, float(sources[0] - pins[0]), float(complements[0] - pins[0])
 
 
 def ramp_crossings(measured, count):
@@ -1151,7 +1186,7 @@ def coarse_ramp(workdir, header, netlist, vdd, settling, skew, drive, nodes):
 
 
 def drive_edges(time, waves, edge):
-    """10 to 90 % ramps of the second coupled pair at fb's rising edge, and the complement's delay."""
+    """10 to 90 % ramps of the second coupled pair at fb's rising edge, the complement's delay and fbb's skew."""
     supply_low, supply_high = 0.0, float(np.max(waves["xsynth.xdiv16.second_true"]))
     ramps = {}
     crossings = {}
@@ -1169,8 +1204,13 @@ def drive_edges(time, waves, edge):
             raise MeasureError(f"no single {direction} of the second coupled pair's {name} side before fb's edge")
         ramps[name] = (stops[0] - starts[0]) / 0.8
         crossings[name] = middles[0]
+    falls = measure.crossings(time, waves["fbb"], 0.5 * supply_high, "fall")
+    falls = falls[np.abs(falls - edge) < 0.5e-9]
+    if falls.size != 1:
+        raise MeasureError("no single fall of fbb at fb's edge")
     return dict(true_ramp=float(ramps["true"]), complement_ramp=float(ramps["complement"]),
-                complement_delay=float(crossings["complement"] - crossings["true"]))
+                complement_delay=float(crossings["complement"] - crossings["true"]),
+                output_skew=float(falls[0] - edge))
 
 
 def detector(workdir, header, netlist, vdd, drive):
@@ -1188,7 +1228,9 @@ def detector(workdir, header, netlist, vdd, drive):
     aperture is given as the fine step that bounds it.
     """
     nodes, devices = detector_view(netlist)
-    settling, skew = detector_timing(workdir, header, netlist, vdd, drive)
+    settling, skew, complement_skew = detector_timing(workdir, header, netlist, vdd, drive)
+    # The copies' complement input moves so that db falls as far from d's rise as fbb does from fb's.
+    drive = dict(drive, complement_delay=drive["complement_delay"] + drive["output_skew"] - complement_skew)
     coarse, ref_times = coarse_ramp(workdir, header, netlist, vdd, settling, skew, drive, nodes)
     centres = [0.5 * sum(detector_flip(part)) for part in coarse]
     offsets = FINE_SPACING * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
@@ -1216,7 +1258,7 @@ def detector(workdir, header, netlist, vdd, drive):
         variance += (voltages[node] / slope) ** 2
     noise = math.sqrt(variance)
     return dict(detector_offset_s=offset, detector_noise_s=noise, detector_aperture_s=aperture,
-                detector_hysteresis_s=climbing - falling)
+                detector_hysteresis_s=climbing - falling, detector_drive=drive)
 
 
 # CHARACTERISATION

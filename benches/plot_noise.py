@@ -47,8 +47,8 @@ def read_run(folder):
         for key in ("rj_ps", "rj_by_source_ps", "sigma_ps", "beta_lsb", "alpha_lsb", "lsb_time_s", "bw_mhz"):
             if key not in result:
                 raise MeasureError(f"{folder}: model_figures.json has no {key} at {name} MHz")
-        if name not in blocks["by_reference"]:
-            raise MeasureError(f"{folder}: blocks.json has no DCO figures at {name} MHz")
+    if NOMINAL not in blocks["by_reference"]:
+        raise MeasureError(f"{folder}: blocks.json has no DCO figures at {NOMINAL} MHz")
     return blocks, figures
 
 
@@ -92,21 +92,22 @@ def dco_table(runs):
 def reference_table(runs):
     rows = []
     for corner, (blocks, figures) in runs.items():
-        for name in references(figures):
+        for name in sorted(blocks["by_reference"], key=float):
             point = blocks["by_reference"][name]
             rows.append([corner, name, f"{point['band']}, {point['code']}", f"{point['f0_hz'] / 1e9:.4f}",
                          f"{2 * point['amplitude_v']:.3f}", f"{point['isf_rms']:.3f}, {point['isf_mean']:.4f}",
                          f"{point['dco_flicker_corner_hz'] / 1e3:.1f}", f"{point['dco_cycle_jitter_s'] * 1e15:.1f}",
-                         f"{figures['by_reference'][name]['lsb_time_s'] * 1e12:.3f}"])
+                         f"{point['kick_fit_residual_s'] * 1e15:.1f}"])
     return table(["corner", "f_ref (MHz)", "band, code", "f0 (GHz)", "tank (Vpp diff)", "ISF rms, mean",
-                  "1/f³ corner (kHz)", "DCO jitter over 10 ns (fs)", "LSB time (ps)"], rows)
+                  "1/f³ corner (kHz)", "DCO jitter over 10 ns (fs)", "kick fit residual (fs)"], rows)
 
 
 def block_table(runs):
     corners = list(runs)
     entries = [
         ("receiver jitter (fs)", lambda b: f"{b['rx_jitter_s'] * 1e15:.1f}"),
-        ("detector offset, pin lead of fb at which early turns (ps)", lambda b: f"{b['detector_offset_s'] * 1e12:.2f}"),
+        ("detector offset, pin lead of fb at which early turns (ps)",
+         lambda b: f"{b['detector_offset_s'] * 1e12:.2f}"),
         ("detector hysteresis (ps)", lambda b: f"{b['detector_hysteresis_s'] * 1e12:.2f}"),
         ("detector aperture, bound (ps)", lambda b: f"{b['detector_aperture_s'] * 1e12:.2f}"),
         ("detector input buffer jitter (fs)", lambda b: f"{b['detector_noise_s'] * 1e15:.1f}"),
@@ -143,9 +144,11 @@ def budget_table(runs):
                     + [f"{runs[corner][1]['by_reference'][name]['rj_by_source_ps'][source] * 1e3:.1f}"
                        for corner, name in columns])
     rows.append(["total (ps)"] + [f"{runs[corner][1]['by_reference'][name]['rj_ps']:.3f}" for corner, name in columns])
-    rows.append(["σ at the detector (ps)"]
-                + [f"{tracking_loop(runs[corner][0], runs[corner][1]['by_reference'][name], name)['sigma_s'] * 1e12:.3f}"
-                   for corner, name in columns])
+    sigmas = [tracking_loop(runs[corner][0], runs[corner][1]["by_reference"][name], name)["sigma_s"]
+              for corner, name in columns]
+    rows.append(["σ at the detector (ps)"] + [f"{sigma * 1e12:.3f}" for sigma in sigmas])
+    rows.append(["LSB time, model table (ps)"]
+                + [f"{runs[corner][1]['by_reference'][name]['lsb_time_s'] * 1e12:.3f}" for corner, name in columns])
     rows.append(["jitter transfer bandwidth, model (MHz)"]
                 + [f"{runs[corner][1]['by_reference'][name]['bw_mhz']:.2f}" for corner, name in columns])
     return table(["source, rms jitter 10 kHz to 50 MHz (fs)"] + [f"{corner}, {name} MHz" for corner, name in columns],

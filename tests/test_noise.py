@@ -814,13 +814,15 @@ def test_drive_edges_of_known_ramps():
     fb_edge = 1.5e-9
     true_middle, complement_middle = fb_edge - 30e-12, fb_edge - 26e-12
     waves = {"xsynth.xdiv16.second_true": np.clip(0.9 - (time - true_middle) * 1.8 / 20e-12, 0, 1.8),
-             "xsynth.xdiv16.second_comp": np.clip(0.9 + (time - complement_middle) * 1.8 / 30e-12, 0, 1.8)}
+             "xsynth.xdiv16.second_comp": np.clip(0.9 + (time - complement_middle) * 1.8 / 30e-12, 0, 1.8),
+             "fbb": np.clip(0.9 - (time - fb_edge - 5e-12) * 1.8 / 40e-12, 0, 1.8)}
     drive = noise.drive_edges(time, waves, fb_edge)
+    assert drive["output_skew"] == pytest.approx(5e-12, abs=2 * step)
     assert drive["true_ramp"] == pytest.approx(20e-12, rel=1e-3)
     assert drive["complement_ramp"] == pytest.approx(30e-12, rel=1e-3)
     assert drive["complement_delay"] == pytest.approx(4e-12, abs=2 * step)
     swapped = {"xsynth.xdiv16.second_true": waves["xsynth.xdiv16.second_comp"],
-               "xsynth.xdiv16.second_comp": waves["xsynth.xdiv16.second_true"]}
+               "xsynth.xdiv16.second_comp": waves["xsynth.xdiv16.second_true"], "fbb": waves["fbb"]}
     with pytest.raises(MeasureError):
         noise.drive_edges(time, swapped, fb_edge)
 
