@@ -22,8 +22,6 @@ KICK_RISE_CYCLES = 1 / 160
 KICK_FLAT_CYCLES = 1 / 80
 SETTLE_CYCLES = 10
 SLOT_CYCLES = 1  # whole cycles, so that +q and -q land on the same phase
-KICKS_PER_CYCLE = 2
-MINIMUM_SAMPLES = 12  # a crossing inside a kick's guard merges the two kicks around it
 PRE_RUN = 5e-9
 PRE_WINDOW = 1.5e-9
 GUESS_FREQUENCY = 3.2e9
@@ -161,29 +159,20 @@ def printed_values(text):
 
 # KICK SCHEDULE
 
-def kick_schedule(first, period, phases=PHASES, slot_cycles=SLOT_CYCLES, per_cycle=KICKS_PER_CYCLE):
-    """Kick times and signs, listed as +q then -q at each of the phases.
-
-    A slot holds per_cycle kicks of one sign, evenly spread over the cycle, and the
-    next slot the opposite kicks at the same phases. The phases sit half a step off
-    the zero crossings, so that a crossing lies between every two kicks.
-    """
-    if phases % per_cycle:
-        raise MeasureError(f"{phases} phases do not split into {per_cycle} kicks a cycle")
+def kick_schedule(first, period, phases=PHASES, slot_cycles=SLOT_CYCLES):
+    """Kick times and signs: +q then -q at each of the phases, one kick a slot."""
     kicks = []
-    for group in range(phases // per_cycle):
-        start = first + 2 * group * slot_cycles * period
-        for part in range(per_cycle):
-            phase = (group + 0.5) / phases + part / per_cycle
-            kicks.append((start + phase * period, 1))
-            kicks.append((start + (slot_cycles + phase) * period, -1))
+    for phase in range(phases):
+        for sign in (1, -1):
+            index = len(kicks)
+            kicks.append((first + index * slot_cycles * period + phase * period / phases, sign))
     return kicks
 
 
 def kick_pulses(kicks, current, rise, flat):
     """PWL points of trapezoid current pulses, each centred on its kick time."""
     points = ["0 0"]
-    for centre, sign in sorted(kicks):
+    for centre, sign in kicks:
         start = centre - rise - flat / 2
         level = sign * current
         points += [f"{start:.9g} 0", f"{start + rise:.9g} {level:.6g}",
@@ -198,8 +187,7 @@ def kick_shifts(crossing_times, crossing_rising, kicks, guard):
 
     Each crossing is a line in its index (with its own offset for falling
     crossings and a slow quadratic drift) plus a step at every kick that has
-    passed. Crossings within guard of a kick are left out. Kicks with no kept
-    crossing between them share one step, and their shifts are returned as NaN.
+    passed. Crossings within guard after a kick are left out.
     """
     times = np.asarray(crossing_times, dtype=float)
     rising = np.asarray(crossing_rising, dtype=bool)
@@ -207,19 +195,10 @@ def kick_shifts(crossing_times, crossing_rising, kicks, guard):
     keep = np.ones(times.size, dtype=bool)
     for time in kick_times:
         keep &= ~((times > time - guard) & (times < time + guard))
-    kept = times[keep]
-
-    # kicks that no kept crossing separates
-    groups = []
-    for kick in np.argsort(kick_times):
-        if groups and not np.any((kept > kick_times[groups[-1][-1]]) & (kept < kick_times[kick])):
-            groups[-1].append(kick)
-        else:
-            groups.append([kick])
     index = np.arange(times.size, dtype=float)
     scale = max(index[-1], 1.0)
     columns = [np.ones_like(index), index / scale, (index / scale) ** 2, (~rising).astype(float)]
-    columns += [(times > kick_times[group[0]]).astype(float) for group in groups]
+    columns += [(times > time).astype(float) for time in kick_times]
     matrix = np.column_stack(columns)[keep]
     if matrix.shape[0] < matrix.shape[1] + 8:
         raise MeasureError(f"{matrix.shape[0]} crossings for {matrix.shape[1]} unknowns in the kick fit")
@@ -231,11 +210,7 @@ def kick_shifts(crossing_times, crossing_rising, kicks, guard):
     if rank < matrix.shape[1]:
         raise MeasureError("the kick fit is singular")
     residual = times[keep] - matrix @ solution
-    shifts = np.full(kick_times.size, np.nan)
-    for group, shift in zip(groups, solution[4:]):
-        if len(group) == 1:
-            shifts[group[0]] = shift
-    return shifts, float(np.std(residual))
+    return solution[4:], float(np.std(residual))
 
 
 def phase_at(times, rising_times, period):
@@ -293,12 +268,8 @@ def isf_from_run(time, tank, kicks, charge, q_max, kick_width):
         if kicks[plus][1] != 1 or kicks[minus][1] != -1:
             raise MeasureError("kicks must come in +q, -q pairs")
         half = 0.5 * (shifts[plus] - shifts[minus])
-        if not np.isfinite(half):
-            continue
         samples.append(-2 * np.pi * half / period * q_max / charge)
         phases.append(float(np.angle(np.exp(1j * kick_phases[plus]) + np.exp(1j * kick_phases[minus])) % (2 * np.pi)))
-    if len(samples) < MINIMUM_SAMPLES:
-        raise MeasureError(f"only {len(samples)} of {len(kicks) // 2} ISF samples are resolved")
     samples = np.array(samples)
     phases = np.array(phases)
     coefficients = fourier_fit(phases, samples)
@@ -306,7 +277,7 @@ def isf_from_run(time, tank, kicks, charge, q_max, kick_width):
     shape = fourier_value(coefficients, dense)
     return dict(period_s=period, phases=phases, isf=samples, coefficients=coefficients,
                 isf_mean=float(coefficients[0]), isf_rms=float(np.sqrt(np.mean(shape ** 2))),
-                fit_residual_s=residual, lag_s=float(np.nanmean(0.5 * (shifts[0::2] + shifts[1::2]))))
+                fit_residual_s=residual, lag_s=float(np.mean(0.5 * (shifts[0::2] + shifts[1::2]))))
 
 
 # DCO RUNS
@@ -354,7 +325,7 @@ def kick_run(workdir, circuit, start, frequency, charge, extra_saves=(), label="
     step = period / STEPS_PER_CYCLE
     first = SETTLE_CYCLES * period
     kicks = kick_schedule(first, period)
-    stop = max(time for time, _ in kicks) + (SLOT_CYCLES + 2) * period
+    stop = kicks[-1][0] + (SLOT_CYCLES + 2) * period
     if extra_saves:
         # the divider's figures need a rising edge of fb after the first kick
         stop = max(stop, first + DIVIDER_WINDOW)
