@@ -922,9 +922,14 @@ def detector_ramp_lines(header, netlist, crossings, leads, skew, drive, data_pat
 
 
 def detector_decisions(time, waves, vdd, crossings):
-    """Phase advance of fb over ref at the detector's pins, and early, for the cycle of each ref crossing."""
+    """Phase advance of fb over ref at the detector's pins, and early, for the cycle of each ref crossing.
+
+    early is read where the logic takes it, at ref's falling edge, and is None
+    where it is still between a quarter and three quarters of the supply there.
+    """
     level = vdd / 2
     clocks = measure.crossings(time, waves["ref"], level, "rise")
+    falls = measure.crossings(time, waves["ref"], level, "fall")
     datas = measure.crossings(time, waves["d"], level, "rise")
     rows = []
     for nominal in crossings:
@@ -932,16 +937,23 @@ def detector_decisions(time, waves, vdd, crossings):
         data = datas[np.abs(datas - nominal) < DETECTOR_PERIOD / 4]
         if clock.size != 1 or data.size != 1:
             raise MeasureError(f"the ramp shows {clock.size} ref and {data.size} d edges near {nominal:.6g} s")
-        sample = np.interp(clock[0] + 0.45 * DETECTOR_PERIOD, time, waves["early"])
-        if level / 2 < sample < 1.5 * level:
-            raise MeasureError(f"early is undecided ({sample:.3g} V) at {clock[0]:.6g} s")
-        rows.append((clock[0] - data[0], bool(sample > level)))
+        fall = falls[(falls > clock[0]) & (falls < clock[0] + 0.75 * DETECTOR_PERIOD)]
+        if fall.size != 1:
+            raise MeasureError(f"ref does not fall once in the cycle after {clock[0]:.6g} s")
+        sample = np.interp(fall[0], time, waves["early"])
+        decision = None if level / 2 < sample < 1.5 * level else bool(sample > level)
+        rows.append((clock[0] - data[0], decision))
     return rows
 
 
 def detector_flip(rows):
-    """The two pin leads between which early turns from 0 to 1; decisions must be monotonic."""
-    rows = sorted(rows)
+    """The two pin leads between which early turns from 0 to 1; decisions must be monotonic.
+
+    Undecided cycles are left out, and the turn lies between the decided cycles around them.
+    """
+    rows = sorted(row for row in rows if row[1] is not None)
+    if not rows:
+        raise MeasureError("the ramp has no decided cycle")
     early = np.array([decision for _, decision in rows])
     if early.all() or not early.any():
         raise MeasureError("the ramp never changes the detector's decision")
@@ -1116,11 +1128,17 @@ def up_and_down(leads):
                            leads[::-1]])
 
 
+def undecided_span(rows):
+    """Span of the leads left undecided, widened by the fine step, or 0 where every cycle decided."""
+    leads = [lead for lead, decision in rows if decision is None]
+    return max(leads) - min(leads) + FINE_SPACING if leads else 0.0
+
+
 def window_shift(parts):
     """-1 or +1 where every decision of a climbing or falling part is early or late, else 0."""
     shifts = set()
     for part in parts:
-        decisions = [decision for _, decision in part]
+        decisions = [decision for _, decision in part if decision is not None]
         if all(decisions):
             shifts.add(-1)
         elif not any(decisions):
@@ -1196,7 +1214,8 @@ def detector(workdir, header, netlist, vdd, drive):
     advance climbs than while it falls, so each ramp climbs and falls, and the gap is reported as
     hysteresis. ref settles by about 1 ps over its first cycles, so the fine ramp is placed on the
     coarse ramp's own ref crossings. A noiseless run shows no window of random decisions, so the
-    aperture is given as the fine step that bounds it.
+    aperture is given as the fine step that bounds it, or as the span of leads at which early has
+    not settled when the logic takes it, where that is wider.
     """
     nodes, devices = detector_view(netlist)
     settling, skew, complement_skew = detector_timing(workdir, header, netlist, vdd, drive)
@@ -1211,10 +1230,11 @@ def detector(workdir, header, netlist, vdd, drive):
     leads[SETTLE_LEADS + FINE_CYCLES] = max(centres) + offsets[-1] + RESET_LEAD
     time, waves, rows, _ = detector_ramp(workdir, "detector_fine", header, netlist, vdd, ref_times[:len(leads)],
                                          leads, skew, drive, nodes)
-    climbing = 0.5 * sum(detector_flip(coarse[0] + rows[SETTLE_LEADS:SETTLE_LEADS + FINE_CYCLES]))
-    falling = 0.5 * sum(detector_flip(coarse[1] + rows[SETTLE_LEADS + FINE_CYCLES + 1:]))
+    parts = (coarse[0] + rows[SETTLE_LEADS:SETTLE_LEADS + FINE_CYCLES],
+             coarse[1] + rows[SETTLE_LEADS + FINE_CYCLES + 1:])
+    climbing, falling = (0.5 * sum(detector_flip(part)) for part in parts)
     offset = 0.5 * (climbing + falling)
-    aperture = FINE_SPACING
+    aperture = max([FINE_SPACING] + [undecided_span(part) for part in parts])
 
     # own noise of each buffer stage over its own slope
     level = vdd / 2

@@ -278,8 +278,8 @@ def test_detector_that_never_flips_fails():
 def test_detector_decisions_read_leads_at_the_pins():
     period = noise.DETECTOR_PERIOD
     time = np.arange(0, 3 * period, 1e-12)
-    clock = np.where((time % period) > 1e-9, 1.8, 0.0)
-    data = np.where(((time + 3e-12) % period) > 1e-9, 1.8, 0.0)
+    clock = np.where(((time % period) > 1e-9) & ((time % period) < 6e-9), 1.8, 0.0)
+    data = np.where((((time + 3e-12) % period) > 1e-9) & (((time + 3e-12) % period) < 6e-9), 1.8, 0.0)
     early = np.where(time > period + 1.5e-9, 1.8, 0.0)
     waves = {"ref": clock, "d": data, "early": early}
     rows = noise.detector_decisions(time, waves, 1.8, [1e-9 + period, 1e-9 + 2 * period])
@@ -291,11 +291,31 @@ def test_detector_decisions_read_leads_at_the_pins():
         noise.detector_decisions(time, waves, 1.8, [1e-9 + period / 2])
 
 
+def test_detector_decision_still_moving_at_refs_fall_is_undecided():
+    period = noise.DETECTOR_PERIOD
+    time = np.arange(0, 2 * period, 1e-12)
+    clock = np.where(((time % period) > 1e-9) & ((time % period) < 6e-9), 1.8, 0.0)
+    early = np.clip((time - period - 5.5e-9) / 1e-9, 0, 1) * 1.8
+    rows = noise.detector_decisions(time, {"ref": clock, "d": clock, "early": early}, 1.8, [1e-9, 1e-9 + period])
+    assert rows[0][1] is False
+    assert rows[1][1] is None
+
+
+def test_detector_flip_leaves_undecided_cycles_out():
+    leads = np.arange(-4e-12, 4.01e-12, 1e-12)
+    rows = [(lead, None if abs(lead) < 0.1e-12 else bool(lead > 0)) for lead in leads]
+    assert noise.detector_flip(rows) == (pytest.approx(-1e-12), pytest.approx(1e-12))
+    assert noise.undecided_span(rows) == pytest.approx(noise.FINE_SPACING)
+    assert noise.undecided_span([(1e-12, True)]) == 0
+    with pytest.raises(MeasureError):
+        noise.detector_flip([(lead, None) for lead in leads])
+
+
 def test_detector_decisions_with_data_lagging_have_negative_lead():
     period = noise.DETECTOR_PERIOD
     time = np.arange(0, 2 * period, 1e-12)
-    clock = np.where((time % period) > 1e-9, 1.8, 0.0)
-    data = np.where(((time - 2e-12) % period) > 1e-9, 1.8, 0.0)
+    clock = np.where(((time % period) > 1e-9) & ((time % period) < 6e-9), 1.8, 0.0)
+    data = np.where((((time - 2e-12) % period) > 1e-9) & (((time - 2e-12) % period) < 6e-9), 1.8, 0.0)
     rows = noise.detector_decisions(time, {"ref": clock, "d": data, "early": np.zeros_like(time)}, 1.8,
                                     [1e-9 + period])
     assert rows[0][0] == pytest.approx(-2e-12, abs=1e-13)
