@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import random
@@ -12,6 +13,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import noise  # noqa: E402
 import noise_budget  # noqa: E402
+import plot_noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -892,3 +894,98 @@ def test_noise_deck_drops_the_sigma_delta_clock_load(tmp_path):
     circuit += ["cwire_ck_sd ck_sd 0 30f", "xck_sd_load ck_sd 0 0 vdd vdd ck_sd_load sky130_fd_sc_hd__clkbuf_8"]
     tank = noise.tank_only(circuit)
     assert not any("ck_sd" in line for line in tank)
+
+
+# CHARACTERISATION AT EACH REFERENCE
+
+def stub_characterisation(monkeypatch, calls):
+    def dco_point(workdir, header, netlist, band, code, coil, label, costs, extra_saves=()):
+        calls.append((label, band, code, bool(extra_saves)))
+        return dict(band=band, code=code, f0_hz=3.0e9 + 1e7 * band + 1e4 * code, dco_cycle_jitter_s=1e-14 * band,
+                    dco_sources={"core": -120.0}), ([], np.zeros(2), {}, 0.0)
+
+    monkeypatch.setattr(noise, "coil_values", lambda netlist: (1e-9, 1.0))
+    monkeypatch.setattr(noise, "circuit_lines", lambda *arguments: [])
+    monkeypatch.setattr(noise, "divider_stages", lambda netlist, circuit: [])
+    monkeypatch.setattr(noise, "divider_saves", lambda stages: ["fb"])
+    monkeypatch.setattr(noise, "dco_point", dco_point)
+    monkeypatch.setattr(noise, "divider_timing", lambda *arguments: (7e-10, {"fb": dict(moment=1e-9, delay=2e-11)}))
+    monkeypatch.setattr(noise, "divider_noise", lambda *arguments: (3e-13, {"fb": 3e-13}, {"fb": {"current_a": 1e-4}}))
+    monkeypatch.setattr(noise, "drive_edges", lambda *arguments: DRIVE)
+    monkeypatch.setattr(noise, "receiver_jitter", lambda *arguments: {"jitter_fs": 190.0, "delay_ps": 800.0})
+    monkeypatch.setattr(noise, "detector", lambda *arguments: dict(detector_offset_s=1e-12))
+
+
+def test_each_reference_gets_its_own_dco_point_and_the_nominal_one_fills_the_old_keys(tmp_path, monkeypatch):
+    calls = []
+    stub_characterisation(monkeypatch, calls)
+    result = noise.characterise(str(tmp_path), "header.spice", "cells.spice", 1.8, 7, 167,
+                                {97.5e6: (9, 200), 102.5e6: (5, 151)})
+    assert calls == [("97.5", 9, 200, False), ("100", 7, 167, True), ("102.5", 5, 151, False)]
+    assert set(result["by_reference"]) == {"97.5", "100", "102.5"}
+    assert result["by_reference"]["97.5"]["code"] == 200
+    assert result["by_reference"]["102.5"]["f_ref_hz"] == 102.5e6
+    assert result["f0_hz"] == result["by_reference"]["100"]["f0_hz"] == pytest.approx(3.0e9 + 7e7 + 1.67e6)
+    assert result["dco_cycle_jitter_s"] == pytest.approx(7e-14)
+    assert result["divider_jitter_s"] == pytest.approx(3e-13)
+
+
+def test_a_given_nominal_reference_overrides_band_and_code(tmp_path, monkeypatch):
+    calls = []
+    stub_characterisation(monkeypatch, calls)
+    result = noise.characterise(str(tmp_path), "header.spice", "cells.spice", 1.8, 7, 167, {100e6: (8, 90)})
+    assert calls == [("100", 8, 90, True)]
+    assert result["code"] == 90
+
+
+def test_a_figure_that_is_not_finite_fails(tmp_path, monkeypatch):
+    calls = []
+    stub_characterisation(monkeypatch, calls)
+    monkeypatch.setattr(noise, "receiver_jitter", lambda *arguments: {"jitter_fs": float("nan"), "delay_ps": 800.0})
+    with pytest.raises(MeasureError):
+        noise.characterise(str(tmp_path), "header.spice", "cells.spice", 1.8, 7, 167)
+
+
+# NOTE TABLES
+
+
+def run_folder(tmp_path, drop=None):
+    point = dict(band=7, code=167, f0_hz=3.2e9, amplitude_v=0.35, isf_rms=0.7, isf_mean=0.003,
+                 dco_flicker_corner_hz=1e4, dco_cycle_jitter_s=2.3e-14, kick_fit_residual_s=5e-15)
+    blocks = dict(by_reference={"100": point}, dco_sources={"core": -125.0}, rx_jitter_s=1.9e-13,
+                  detector_noise_s=3.8e-13, divider_jitter_s=3.5e-13, divider_stage_jitter_s={"fb": 7e-14},
+                  cpu_by_part_s={"kick_run": 46.0})
+    figures = {"by_reference": {"100": dict(rj_ps=0.14, rj_by_source_ps={"core": 0.05}, sigma_ps=0.45, beta_lsb=0.05,
+                                            alpha_lsb=0.0002, lsb_time_s=1.16e-12, bw_mhz=1.3)}}
+    if drop:
+        del blocks[drop]
+    (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    (tmp_path / "model_figures.json").write_text(json.dumps(figures))
+    return str(tmp_path)
+
+
+def test_note_tables_read_a_whole_run(tmp_path):
+    blocks, figures = plot_noise.read_run(run_folder(tmp_path))
+    loop = plot_noise.tracking_loop(blocks, figures["by_reference"]["100"], "100")
+    assert loop["f_ref_hz"] == pytest.approx(100e6)
+    assert loop["sigma_s"] == pytest.approx(math.hypot(0.45e-12, 3.8e-13))
+
+
+def test_note_tables_from_a_run_without_its_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        plot_noise.read_run(str(tmp_path))
+    with pytest.raises(MeasureError):
+        plot_noise.read_run(run_folder(tmp_path, drop="divider_jitter_s"))
+    (tmp_path / "model_figures.json").write_text("{garbled")
+    with pytest.raises(MeasureError):
+        plot_noise.read_run(str(tmp_path))
+
+
+def test_note_tables_replace_only_their_own_place(tmp_path):
+    doc = tmp_path / "note.md"
+    doc.write_text(f"# Note\n\n{plot_noise.BEGIN}\nold\n{plot_noise.END}\n\nAfter.\n")
+    plot_noise.write_tables(str(doc), [plot_noise.BEGIN, "new", plot_noise.END])
+    assert doc.read_text() == f"# Note\n\n{plot_noise.BEGIN}\nnew\n{plot_noise.END}\n\nAfter.\n"
+    doc.write_text("# Note\n")
+    with pytest.raises(MeasureError):
+        plot_noise.write_tables(str(doc), [plot_noise.BEGIN, "new", plot_noise.END])
