@@ -37,7 +37,7 @@ Receiver and detector:
 
 - The receiver's jitter comes from the rx bench's own deck at the corner (.noise at the crossing bias point over the output slope).
 - The detector's fb and fbb come from two copies of tspc_div16_driver, each loaded with 20 fF of wire and the detector, as in the loop bench. Their inputs are ramps through 1 kΩ whose 10 to 90 % times are those of the second coupled pair's true and complement outputs at fb's rising edge in the kick run, with the complement crossing as far after the true side as it does there.
-- The offset comes from lead ramps of fb against ref read at the detector's pins. A coarse ramp at 2 ps steps from -4 to +20 ps brackets the turning points, and it moves by its width, up to ±40 ps, while every decision of a climb or a fall is on one side. A fine ramp at 0.5 ps then resolves the turns, climbing and then falling. Each ramp opens with cycles 8 ps below its lowest lead, and the fall starts after one cycle 8 ps above the highest, because the first decision follows the latch's initial state. early is read at ref's falling edge, where the logic takes it. The offset is the mean of the climbing and falling turning points, and the gap between them is the detector's hysteresis. A noiseless run shows no window of random decisions, so the aperture is given as the 0.5 ps fine step that bounds it, or, where early is still between a quarter and three quarters of the supply at ref's fall in some cycles, as the span of those cycles' leads plus one fine step. Those cycles are left out of the turning points.
+- The offset comes from lead ramps of fb against ref read at the detector's pins. A coarse ramp at 2 ps steps from -4 to +24 ps brackets the turning points, and it moves by its width, up to ±40 ps, while every decision of a climb or a fall is on one side. A fine ramp at 0.5 ps then resolves the turns, climbing and then falling. Each ramp opens with cycles 8 ps below its lowest lead, and the fall starts after one cycle 8 ps above the highest, because the first decision follows the latch's initial state. early is read at ref's falling edge, where the logic takes it. The offset is the mean of the climbing and falling turning points, and the gap between them is the detector's hysteresis. A noiseless run shows no window of random decisions, so the aperture is given as the 0.5 ps fine step that bounds it, or, where early is still between a quarter and three quarters of the supply at ref's fall in some cycles, as the span of those cycles' leads plus one fine step. Those cycles are left out of the turning points.
 - The detector's noise is the own noise of each input buffer stage (data and clock, two inverters each), taken by .noise from 10 kHz to 100 GHz with that stage held at its switching point, over that stage's slope in the fine ramp. The data stages are held through fb's driver. The sense amplifier's own noise is not included.
 
 Loop:
