@@ -26,30 +26,41 @@ SOURCE_NAMES = dict(GROUP_NAMES, receiver="receiver", detector="detector", divid
 
 # RUN FILES
 
-def read_run(folder):
-    """blocks.json and model_figures.json of one model bench run."""
-    files = {}
-    for name in ("blocks", "model_figures"):
-        path = os.path.join(folder, f"{name}.json")
-        try:
-            with open(path) as handle:
-                files[name] = json.load(handle)
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"cannot read {path}: {error}") from error
-    blocks, figures = files["blocks"], files["model_figures"]
+def read_json(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def read_run(folder, with_figures=True):
+    """blocks.json and model_figures.json of one model bench run, or its blocks alone."""
+    blocks = read_json(os.path.join(folder, "blocks.json"))
+    figures = read_json(os.path.join(folder, "model_figures.json")) if with_figures else None
     for key in ("by_reference", "dco_sources", "rx_jitter_s", "detector_noise_s", "divider_jitter_s",
                 "divider_stage_jitter_s", "cpu_by_part_s"):
         if key not in blocks:
             raise MeasureError(f"{folder}: blocks.json has no {key}")
+    if NOMINAL not in blocks["by_reference"]:
+        raise MeasureError(f"{folder}: blocks.json has no DCO figures at {NOMINAL} MHz")
+    if figures is None:
+        return blocks, figures
     if "by_reference" not in figures or NOMINAL not in figures["by_reference"]:
         raise MeasureError(f"{folder}: model_figures.json has no run at {NOMINAL} MHz")
     for name, result in figures["by_reference"].items():
         for key in ("rj_ps", "rj_by_source_ps", "sigma_ps", "beta_lsb", "alpha_lsb", "lsb_time_s", "bw_mhz"):
             if key not in result:
                 raise MeasureError(f"{folder}: model_figures.json has no {key} at {name} MHz")
-    if NOMINAL not in blocks["by_reference"]:
-        raise MeasureError(f"{folder}: blocks.json has no DCO figures at {NOMINAL} MHz")
     return blocks, figures
+
+
+def read_references(path):
+    """DCO figures at each reference from a run of benches/noise.py with --json."""
+    points = read_json(path).get("by_reference")
+    if not isinstance(points, dict) or len(points) < 2:
+        raise MeasureError(f"{path} holds no DCO figures at several references")
+    return points
 
 
 def reference_blocks(blocks, name):
@@ -89,11 +100,12 @@ def dco_table(runs):
     return table(["DCO group, L(1 MHz) (dBc/Hz) and flicker corner (kHz)"] + corners, rows)
 
 
-def reference_table(runs):
+def reference_table(runs, references):
     rows = []
-    for corner, (blocks, figures) in runs.items():
-        for name in sorted(blocks["by_reference"], key=float):
-            point = blocks["by_reference"][name]
+    for corner, (blocks, _) in runs.items():
+        points = references.get(corner, blocks["by_reference"])
+        for name in sorted(points, key=float):
+            point = points[name]
             rows.append([corner, name, f"{point['band']}, {point['code']}", f"{point['f0_hz'] / 1e9:.4f}",
                          f"{2 * point['amplitude_v']:.3f}", f"{point['isf_rms']:.3f}, {point['isf_mean']:.4f}",
                          f"{point['dco_flicker_corner_hz'] / 1e3:.1f}", f"{point['dco_cycle_jitter_s'] * 1e15:.1f}",
@@ -136,8 +148,8 @@ def divider_table(runs):
 
 
 def budget_table(runs):
-    columns = [(corner, name) for corner, (_, figures) in runs.items() for name in references(figures)]
-    sources = list(next(iter(runs.values()))[1]["by_reference"][NOMINAL]["rj_by_source_ps"])
+    columns = [(corner, name) for corner, (_, figures) in runs.items() if figures for name in references(figures)]
+    sources = list(runs[columns[0][0]][1]["by_reference"][NOMINAL]["rj_by_source_ps"])
     rows = []
     for source in sources:
         rows.append([SOURCE_NAMES.get(source, source)]
@@ -164,10 +176,11 @@ def cost_table(runs):
     return table(["CPU time (s)"] + corners, rows)
 
 
-def tables(runs, run_name):
-    lines = [BEGIN, "", f"Run: {run_name}. Every figure is from the schematic and is an estimate from device noise.",
+def tables(runs, references, run_name):
+    lines = [BEGIN, "", f"Runs: {run_name}. Every figure is from the schematic and is an estimate from device noise.",
              ""]
-    for part in (dco_table, reference_table, block_table, divider_table, budget_table, cost_table):
+    lines += dco_table(runs) + [""] + reference_table(runs, references) + [""]
+    for part in (block_table, divider_table, budget_table, cost_table):
         lines += part(runs) + [""]
     return lines + [END]
 
@@ -217,23 +230,31 @@ def plot(path, blocks, figures, title):
     plt.close(figure)
 
 
+def pair(entry):
+    corner, separator, path = entry.partition("=")
+    if not separator or not corner or not path:
+        raise MeasureError(f"{entry} is not CORNER=PATH")
+    return corner, path
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER", help="model bench run folders by corner")
+    parser.add_argument("--blocks-only", action="append", default=[], metavar="CORNER=FOLDER",
+                        help="a corner whose model bench stopped after its block figures")
+    parser.add_argument("--references", action="append", default=[], metavar="CORNER=JSON",
+                        help="benches/noise.py --json output with the DCO at each reference")
     parser.add_argument("--run-name", required=True, help="bench, commit and corners of the runs, for the doc")
     parser.add_argument("--doc", default="doc/noise.md")
     parser.add_argument("--plot", default="doc/plots/phase_noise_tt.png")
     arguments = parser.parse_args()
     try:
-        runs = {}
-        for entry in arguments.runs:
-            corner, separator, folder = entry.partition("=")
-            if not separator or not corner or not folder:
-                raise MeasureError(f"{entry} is not CORNER=FOLDER")
-            runs[corner] = read_run(folder)
-        if "tt" not in runs:
-            raise MeasureError("the plot needs the tt run")
-        write_tables(arguments.doc, tables(runs, arguments.run_name))
+        runs = {corner: read_run(folder) for corner, folder in map(pair, arguments.runs)}
+        runs.update({corner: read_run(folder, False) for corner, folder in map(pair, arguments.blocks_only)})
+        references = {corner: read_references(path) for corner, path in map(pair, arguments.references)}
+        if "tt" not in runs or runs["tt"][1] is None:
+            raise MeasureError("the plot needs the tt run with its model figures")
+        write_tables(arguments.doc, tables(runs, references, arguments.run_name))
         plot(arguments.plot, *runs["tt"], f"tt, {NOMINAL} MHz, schematic")
     except (MeasureError, KeyError, TypeError, ValueError) as error:
         print(f"plot_noise: {error}", file=sys.stderr)

@@ -989,3 +989,21 @@ def test_note_tables_replace_only_their_own_place(tmp_path):
     doc.write_text("# Note\n")
     with pytest.raises(MeasureError):
         plot_noise.write_tables(str(doc), [plot_noise.BEGIN, "new", plot_noise.END])
+
+
+def test_note_tables_take_blocks_alone_only_when_asked(tmp_path):
+    folder = run_folder(tmp_path)
+    os.remove(os.path.join(folder, "model_figures.json"))
+    blocks, figures = plot_noise.read_run(folder, with_figures=False)
+    assert figures is None and blocks["rx_jitter_s"] == pytest.approx(1.9e-13)
+    with pytest.raises(MeasureError):
+        plot_noise.read_run(folder)
+
+
+def test_note_references_need_several_points(tmp_path):
+    path = tmp_path / "three.json"
+    path.write_text(json.dumps({"by_reference": {"100": {}}}))
+    with pytest.raises(MeasureError):
+        plot_noise.read_references(str(path))
+    path.write_text(json.dumps({"by_reference": {"97.5": {}, "100": {}, "102.5": {}}}))
+    assert list(plot_noise.read_references(str(path))) == ["97.5", "100", "102.5"]
