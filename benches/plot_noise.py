@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import noise  # noqa: E402
 import noise_budget  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -46,7 +47,11 @@ def read_run(folder, with_figures=True):
         raise MeasureError(f"{folder}: blocks.json has no DCO figures at {NOMINAL} MHz")
     if figures is None:
         return blocks, figures
-    if "by_reference" not in figures or NOMINAL not in figures["by_reference"]:
+    if not isinstance(figures.get("by_reference"), dict):
+        raise MeasureError(f"{folder}: model_figures.json has no runs by reference")
+    # the model bench names its references in Hz, the blocks in MHz
+    figures["by_reference"] = {f"{float(key) / 1e6:g}": value for key, value in figures["by_reference"].items()}
+    if NOMINAL not in figures["by_reference"]:
         raise MeasureError(f"{folder}: model_figures.json has no run at {NOMINAL} MHz")
     for name, result in figures["by_reference"].items():
         for key in ("rj_ps", "rj_by_source_ps", "sigma_ps", "beta_lsb", "alpha_lsb", "lsb_time_s", "bw_mhz"):
@@ -56,11 +61,15 @@ def read_run(folder, with_figures=True):
 
 
 def read_references(path):
-    """DCO figures at each reference from a run of benches/noise.py with --json."""
-    points = read_json(path).get("by_reference")
+    """A run of benches/noise.py with --json that holds the DCO at several references."""
+    blocks = read_json(path)
+    points = blocks.get("by_reference")
     if not isinstance(points, dict) or len(points) < 2:
         raise MeasureError(f"{path} holds no DCO figures at several references")
-    return points
+    for key in ("cpu_s", "cpu_by_part_s"):
+        if key not in blocks:
+            raise MeasureError(f"{path} has no {key}")
+    return blocks
 
 
 def reference_blocks(blocks, name):
@@ -103,7 +112,7 @@ def dco_table(runs):
 def reference_table(runs, references):
     rows = []
     for corner, (blocks, _) in runs.items():
-        points = references.get(corner, blocks["by_reference"])
+        points = references[corner]["by_reference"] if corner in references else blocks["by_reference"]
         for name in sorted(points, key=float):
             point = points[name]
             rows.append([corner, name, f"{point['band']}, {point['code']}", f"{point['f0_hz'] / 1e9:.4f}",
@@ -134,7 +143,7 @@ def block_table(runs):
 
 def divider_table(runs):
     corners = list(runs)
-    stages = list(next(iter(runs.values()))[0]["divider_stage_jitter_s"])
+    stages = [name for name, _ in noise.DIVIDER_CHAIN[1:]]
     rows = []
     for stage in stages:
         row = [stage]
@@ -149,7 +158,8 @@ def divider_table(runs):
 
 def budget_table(runs):
     columns = [(corner, name) for corner, (_, figures) in runs.items() if figures for name in references(figures)]
-    sources = list(runs[columns[0][0]][1]["by_reference"][NOMINAL]["rj_by_source_ps"])
+    given = runs[columns[0][0]][1]["by_reference"][NOMINAL]["rj_by_source_ps"]
+    sources = [source for source in SOURCE_NAMES if source in given] + sorted(set(given) - set(SOURCE_NAMES))
     rows = []
     for source in sources:
         rows.append([SOURCE_NAMES.get(source, source)]
@@ -167,22 +177,27 @@ def budget_table(runs):
                  rows)
 
 
-def cost_table(runs):
-    corners = list(runs)
-    parts = list(next(iter(runs.values()))[0]["cpu_by_part_s"])
-    rows = [[part] + [f"{runs[corner][0]['cpu_by_part_s'].get(part, 0.0):.0f}" for corner in corners]
-            for part in parts]
-    rows.append(["whole characterisation"] + [f"{runs[corner][0]['cpu_s']:.0f}" for corner in corners])
-    return table(["CPU time (s)"] + corners, rows)
+COST_PARTS = {"pre_run": "pre-runs", "kick_run": "kick runs", "tank_noise": "tank noise decks",
+              "divider_noise": "divider noise deck", "rx_noise": "receiver deck", "detector": "detector ramps and noise"}
+
+
+def cost_table(runs, costs):
+    """CPU time by part, of each model bench run and of each run at every reference."""
+    columns = [(f"{corner}, model bench", runs[corner][0]) for corner in runs]
+    columns += [(f"{corner}, three references", blocks) for corner, blocks in costs.items()]
+    rows = [[label] + [f"{blocks['cpu_by_part_s'].get(part, 0.0):.1f}" for _, blocks in columns]
+            for part, label in COST_PARTS.items()]
+    rows.append(["whole characterisation"] + [f"{blocks['cpu_s']:.0f}" for _, blocks in columns])
+    return table(["CPU time (s)"] + [label for label, _ in columns], rows)
 
 
 def tables(runs, references, run_name):
     lines = [BEGIN, "", f"Runs: {run_name}. Every figure is from the schematic and is an estimate from device noise.",
              ""]
     lines += dco_table(runs) + [""] + reference_table(runs, references) + [""]
-    for part in (block_table, divider_table, budget_table, cost_table):
+    for part in (block_table, divider_table, budget_table):
         lines += part(runs) + [""]
-    return lines + [END]
+    return lines + cost_table(runs, references) + ["", END]
 
 
 def write_tables(doc_path, lines):

@@ -955,7 +955,7 @@ def run_folder(tmp_path, drop=None):
     blocks = dict(by_reference={"100": point}, dco_sources={"core": -125.0}, rx_jitter_s=1.9e-13,
                   detector_noise_s=3.8e-13, divider_jitter_s=3.5e-13, divider_stage_jitter_s={"fb": 7e-14},
                   cpu_by_part_s={"kick_run": 46.0})
-    figures = {"by_reference": {"100": dict(rj_ps=0.14, rj_by_source_ps={"core": 0.05}, sigma_ps=0.45, beta_lsb=0.05,
+    figures = {"by_reference": {"1e+08": dict(rj_ps=0.14, rj_by_source_ps={"core": 0.05}, sigma_ps=0.45, beta_lsb=0.05,
                                             alpha_lsb=0.0002, lsb_time_s=1.16e-12, bw_mhz=1.3)}}
     if drop:
         del blocks[drop]
@@ -1006,4 +1006,8 @@ def test_note_references_need_several_points(tmp_path):
     with pytest.raises(MeasureError):
         plot_noise.read_references(str(path))
     path.write_text(json.dumps({"by_reference": {"97.5": {}, "100": {}, "102.5": {}}}))
-    assert list(plot_noise.read_references(str(path))) == ["97.5", "100", "102.5"]
+    with pytest.raises(MeasureError):
+        plot_noise.read_references(str(path))
+    path.write_text(json.dumps({"by_reference": {"97.5": {}, "100": {}, "102.5": {}}, "cpu_s": 1.0,
+                                "cpu_by_part_s": {}}))
+    assert list(plot_noise.read_references(str(path))["by_reference"]) == ["97.5", "100", "102.5"]
