@@ -63,17 +63,98 @@ Quantization of the loop:
 
 ## Results
 
-The tables below are written by benches/plot_noise.py from blocks.json and model_figures.json in the model bench's run folders. doc/plots/phase_noise_tt.png is drawn by the same script from the tt run at 100 MHz, with the model's own tracking gear, LSB time and σ.
+The tables below are written by benches/plot_noise.py from blocks.json and model_figures.json in the model bench's run folders, and the DCO rows at each reference from the JSON that benches/noise.py writes. doc/plots/phase_noise_tt.png is drawn by the same script from the tt run at 100 MHz, with the model's own tracking gear, LSB time and σ.
 
 <!-- tables written by benches/plot_noise.py -->
+
+Runs: the model bench (signoff sim signoff/rioma.toml model) at tt on commit a9ab9b8, at fast on 60e7ad4 and at slow on d407736, where it stopped after its block figures, and benches/noise.py at the three references in copies of those run folders, at tt and fast on a9ab9b8 and at slow on 60e7ad4. benches/noise.py is the same at 60e7ad4 and a9ab9b8, and at d407736 it differs only in the coarse ramp's first window, which the slow run moved once. Every figure is from the schematic and is an estimate from device noise.
+
+| DCO group, L(1 MHz) (dBc/Hz) and flicker corner (kHz) | tt | fast | slow |
+|---|---|---|---|
+| core pairs | -124.6, 0.7 | -126.6, 2.4 | -122.5, 0.1 |
+| coil | -127.7, 0.0 | -130.1, 0.0 | -125.7, 0.0 |
+| tail and its bias | -138.1, 395.9 | -135.2, 718.8 | -143.0, 68.7 |
+| switches | -138.0, 0.0 | -141.9, 0.0 | -136.6, 0.0 |
+| varactors | -158.4, 0.0 | -163.0, 0.0 | -153.1, 0.0 |
+
+| corner | f_ref (MHz) | band, code | f0 (GHz) | tank (Vpp diff) | ISF rms, mean | 1/f³ corner (kHz) | DCO jitter over 10 ns (fs) | kick fit residual (fs) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 97.5 | 10, 102 | 3.1240 | 1.428 | 0.710, 0.0023 | 7.7 | 22.6 | 5.1 |
+| tt | 100 | 7, 167 | 3.2042 | 1.417 | 0.711, 0.0025 | 8.6 | 23.0 | 5.0 |
+| tt | 102.5 | 5, 151 | 3.2843 | 1.443 | 0.705, 0.0042 | 23.6 | 22.7 | 7.7 |
+| fast | 97.5 | 14, 133 | 3.1235 | 1.627 | 0.691, 0.0035 | 36.2 | 17.8 | 7.6 |
+| fast | 100 | 11, 157 | 3.2038 | 1.604 | 0.690, 0.0037 | 39.0 | 18.2 | 8.5 |
+| fast | 102.5 | 9, 122 | 3.2842 | 1.614 | 0.686, 0.0060 | 97.3 | 18.5 | 10.1 |
+| slow | 97.5 | 5, 197 | 3.1241 | 1.257 | 0.722, 0.0015 | 0.8 | 30.3 | 2.3 |
+| slow | 100 | 3, 196 | 3.2025 | 1.307 | 0.716, 0.0011 | 0.4 | 28.9 | 3.8 |
+| slow | 102.5 | 1, 205 | 3.2835 | 1.355 | 0.711, 0.0017 | 1.1 | 27.8 | 5.5 |
+
+| block figure | tt | fast | slow |
+|---|---|---|---|
+| receiver jitter (fs) | 187.3 | 147.1 | 260.7 |
+| detector offset, pin lead of fb at which early turns (ps) | 7.02 | -0.55 | 21.51 |
+| detector hysteresis (ps) | -0.00 | -0.01 | -0.06 |
+| detector aperture, bound (ps) | 0.50 | 0.50 | 0.50 |
+| detector input buffer jitter (fs) | 385.1 | 254.1 | 669.4 |
+| divider delay, tank to fb (ps) | 756.6 | 580.7 | 990.0 |
+| divider jitter at fb (fs) | 362.4 | 378.6 | 453.8 |
+| fb driver input ramps, true and complement (ps) | 61.9, 90.6 | 48.2, 78.2 | 88.4, 110.8 |
+
+| divider stage, delay (ps), held current (µA) and jitter (fs) | tt | fast | slow |
+|---|---|---|---|
+| cml_div2 | 48.7, 114, 175.7 | 39.2, 112, 155.7 | 50.5, 117, 197.5 |
+| input_pair | 61.7, 102, 196.7 | 35.3, 112, 182.6 | 84.3, 88, 247.5 |
+| stage1 | 46.6, 226, 67.0 | 39.5, 265, 90.2 | 52.6, 183, 80.9 |
+| stage2 | 79.5, 208, 76.9 | 62.7, 240, 110.8 | 104.9, 172, 89.4 |
+| stage3 | 98.1, 118, 101.0 | 75.0, 142, 116.8 | 137.5, 94, 130.2 |
+| stage4 | 104.1, 117, 101.0 | 78.9, 141, 116.4 | 145.8, 93, 129.2 |
+| divided | 112.2, 119, 108.3 | 86.0, 143, 125.8 | 145.2, 94, 141.8 |
+| split | 35.2, 119, 73.8 | 23.6, 153, 54.3 | 52.2, 84, 115.2 |
+| first_pair | 55.1, 173, 81.8 | 47.8, 220, 99.0 | 66.8, 133, 108.9 |
+| second_pair | 46.0, 357, 49.3 | 33.7, 463, 38.1 | 68.2, 257, 78.1 |
+| fb | 69.3, 430, 68.6 | 58.9, 501, 90.0 | 81.9, 363, 78.7 |
+
+| source, rms jitter 10 kHz to 50 MHz (fs) | tt, 97.5 MHz | tt, 100 MHz | tt, 102.5 MHz | fast, 97.5 MHz | fast, 100 MHz | fast, 102.5 MHz |
+|---|---|---|---|---|---|---|
+| core pairs | 49.0 | 48.1 | 48.2 | 36.3 | 36.3 | 36.2 |
+| coil | 34.2 | 33.6 | 33.6 | 24.2 | 24.2 | 24.2 |
+| tail and its bias | 11.1 | 10.9 | 10.9 | 14.5 | 14.5 | 14.5 |
+| switches | 10.5 | 10.3 | 10.3 | 6.2 | 6.2 | 6.2 |
+| varactors | 1.0 | 1.0 | 1.0 | 0.5 | 0.5 | 0.5 |
+| receiver | 41.0 | 41.2 | 40.5 | 35.1 | 34.6 | 34.0 |
+| detector | 84.3 | 84.7 | 83.3 | 60.6 | 59.7 | 58.8 |
+| divider | 79.3 | 79.7 | 78.4 | 90.3 | 88.9 | 87.6 |
+| total (ps) | 0.137 | 0.137 | 0.136 | 0.123 | 0.122 | 0.120 |
+| σ at the detector (ps) | 0.593 | 0.594 | 0.591 | 0.513 | 0.516 | 0.515 |
+| LSB time, model table (ps) | 1.128 | 1.156 | 1.185 | 1.331 | 1.347 | 1.381 |
+| jitter transfer bandwidth, model (MHz) | 1.29 | 1.39 | 1.38 | 1.51 | 1.51 | 1.49 |
+
+| CPU time (s) | tt, model bench | fast, model bench | slow, model bench | tt, three references | fast, three references | slow, three references |
+|---|---|---|---|---|---|---|
+| pre-runs | 8.2 | 8.6 | 5.8 | 23.4 | 28.7 | 19.5 |
+| kick runs | 52.3 | 57.4 | 48.9 | 176.1 | 163.1 | 128.1 |
+| tank noise decks | 1.4 | 6.4 | 1.2 | 4.7 | 15.3 | 2.9 |
+| divider noise deck | 0.5 | 0.5 | 0.4 | 0.5 | 0.3 | 0.4 |
+| receiver deck | 17.4 | 43.2 | 16.1 | 19.9 | 32.9 | 14.9 |
+| detector ramps and noise | 101.4 | 170.5 | 192.7 | 107.4 | 140.7 | 114.6 |
+| whole characterisation | 181 | 287 | 265 | 332 | 381 | 280 |
+
 <!-- end of the written tables -->
 
 The specification's limit on rj_ps is 2.0 ps at the worst corner.
+
+The tt and fast model benches met every row but noise_agreement, which the model bench also missed before these changes (52.5 % at tt on commit 11c65ed). At slow the model bench stopped after its block figures: the model locked with 21 to 23 ps of phase error, past the 20 ps that its lock assertion allows, because the detector turns at a pin lead of fb over 21 ps there. That offset is the detector's own (RR-4 in the design review), so the slow column holds block figures and no budget.
+
+With fb and fbb from the divider's drivers the detector's turn at tt moved from a pin lead of -0.51 ps, which the model bench found with 30 ps sources through 300 Ω on commit 11c65ed, to the offset in the table above. The divider's jitter at tt is 2.2 times the kT/C bound of 5 fF a node that the model bench gave on commit 11c65ed (166 fs), and the input pair and cml_div2 give most of it.
+
+The DCO rows at 97.5 and 102.5 MHz come from benches/noise.py run on its own in a copy of each corner's model bench folder (with signoff's ngspice settings), at the band and code that the model's fitted table gives for each reference. The budget columns use the 100 MHz DCO figures at every reference, because the model bench of these runs passed one setting to the characterisation.
+
+The kick runs and the detector's ramps cost the most. Two kicks a cycle took the three kick runs at tt from 130 to 119 s of CPU (commits 6346e93 and 077b445), because the 100 MHz run must still hold an edge of fb, and they moved the ISF mean (see Checks of the method), so the kicks stay one a cycle. The receiver deck is the rx bench's own, with its second front end for the power figure, and it costs most at fast.
 
 ## What the estimate leaves out
 
 - Noise that modulates the varactors' wells (driver noise, supply) changes the tank's capacitance. A held tank sees only the current this noise drives through the varactors, not the frequency modulation.
 - .noise gives each device's density without its sign, so the noise near DC is weighted by the ISF's mean and the cycle's mean density, not by the mean of their product.
-- The sense amplifier's own noise is not in the detector figure. The divider's figure takes white channel noise over each edge's slewing time and leaves out flicker noise, which moves the edges by far less than a picosecond within a reference cycle.
+- The sense amplifier's own noise is not in the detector figure. The divider's figure takes white channel noise over each edge's slewing time, leaves out flicker noise and counts the fb path alone.
 - The ΣΔ dither and the bang-bang decisions are left out of the random jitter estimate. The budget's quantization terms take them as white noise, which holds when the device noise dithers them.
 - No crossing corner (slow and cold, fast and hot at 1.71 V) was run.
