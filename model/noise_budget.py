@@ -10,6 +10,8 @@ from measure import MeasureError  # noqa: E402
 REFERENCE_SOURCES = {"receiver": "rx_jitter_s", "detector": "detector_noise_s", "divider": "divider_jitter_s"}
 REPORT_OFFSET = 1e6
 GRID_POINTS = 4000
+SHAPED_STEP = 0.25         # LSB, the first sigma-delta stage's step (two fraction bits)
+CK_SD_CYCLES = 4           # ck_sd cycles a reference cycle, DCO/8 against DCO/32
 
 
 # INPUTS
@@ -133,17 +135,24 @@ def output_spectra(blocks, loop, frequency):
 def quantization_spectra(loop, frequency):
     """Jitter spectra (s^2/Hz, one-sided) at the output from the loop's own quantization.
 
-    The first-order sigma-delta leaves its rounding error e (LSB^2/12) on the DCO's phase as
-    lsb_time * e in every reference cycle, so it takes the DCO's high-pass. A bang-bang decision
-    is the detector's linear gain times its input plus a noise of 1 - 2/pi, in decisions squared,
-    under Gaussian jitter, which is (pi/2 - 1) sigma^2 referred to the input, so it takes the
-    low-pass. Both are white at the reference rate.
+    The sigma-delta has two stages. The first rounds the level to SHAPED_STEP LSB once a
+    reference cycle with its error shaped by 1 - z^-2, so the phase it leaves is
+    lsb_time * e * (1 + z^-1) with e of SHAPED_STEP^2/12. The second dithers between two codes
+    at ck_sd, CK_SD_CYCLES a reference cycle, first-order, so it leaves lsb_time / CK_SD_CYCLES
+    times an error of 1/12 LSB^2, white at ck_sd's rate. Both take the DCO's high-pass. A
+    bang-bang decision is the detector's linear gain times its input plus a noise of 1 - 2/pi, in
+    decisions squared, under Gaussian jitter, which is (pi/2 - 1) sigma^2 referred to the input,
+    so it takes the low-pass, white at the reference rate.
     """
     settings = loop_settings(loop)
     high_pass, low_pass = transfers(frequency, loop)
     rate = settings["f_ref_hz"]
+    lsb_time = settings["lsb_time_s"]
+    delay = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / rate)
+    first = np.abs(1 + delay) ** 2 * 2 * (lsb_time * SHAPED_STEP) ** 2 / 12 / rate
+    second = 2 * (lsb_time / CK_SD_CYCLES) ** 2 / 12 / (CK_SD_CYCLES * rate)
     return {
-        "sigma_delta": np.abs(high_pass) ** 2 * 2 * settings["lsb_time_s"] ** 2 / 12 / rate,
+        "sigma_delta": np.abs(high_pass) ** 2 * (first + second),
         "decisions": np.abs(low_pass) ** 2 * 2 * (math.pi / 2 - 1) * settings["sigma_s"] ** 2 / rate,
     }
 

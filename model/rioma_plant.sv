@@ -443,47 +443,55 @@ module rioma_plant (
     return soonest;
   endfunction
 
-  // One process runs the DCO and the divider's output. A change of code, bias or phase
-  // interrupts its sleep, so that it plans again from the new state. The sleep is a fork that
-  // ends at the wake time or at a replan, and the flag drops a wake that a replan made stale,
-  // because Verilator cannot disable a named block from outside it.
-  bit replanned = 1'b0;
+  // One process runs the DCO and the divider's output. A change of code, bias or phase makes it
+  // plan again from the new state. Each plan starts a timer of its own that wakes the process
+  // only if no later plan has replaced it, so a stale timer ends by itself. A sleep that a replan
+  // had to cut short would leave a waiting process behind in Verilator at every wake, and those
+  // piled up over long runs with a still code.
+  int plan = 0;
+  bit due = 1'b0;
+
+  task automatic timer(input int for_plan, input real delay_fs);
+    #(delay_fs);
+    if (for_plan == plan) begin
+      due = 1'b1;
+      -> wake_up;
+    end
+  endtask
 
   initial begin : oscillator
     real wake;
     forever begin
       wake = next_event();
-      replanned = 1'b0;
-      if (wake < 0.0) @(wake_up);
-      else begin
-        if (wake > now_s()) begin
+      due = 1'b0;
+      if (wake >= 0.0) begin
+        if (wake <= now_s()) due = 1'b1;
+        else
           fork
-            #((wake - now_s()) / FEMTO);
-            @(wake_up);
-          join_any
-          disable fork;
+            timer(plan, (wake - now_s()) / FEMTO);
+          join_none
+      end
+      if (!due) @(wake_up);
+      if (due) begin
+        advance_to(wake);
+        if (pending_fall >= 0.0 && pending_fall <= wake) begin
+          fb = 1'b0;
+          pending_fall = -1.0;
         end
-        if (!replanned) begin
-          advance_to(wake);
-          if (pending_fall >= 0.0 && pending_fall <= wake) begin
-            fb = 1'b0;
-            pending_fall = -1.0;
-          end
-          if (pending_rise >= 0.0 && pending_rise <= wake) begin
-            fb = 1'b1;
-            pending_rise = -1.0;
-          end
-          if (pending_clock >= 0.0 && pending_clock <= wake) begin
-            ck_sd = pending_clock_level;
-            pending_clock = -1.0;
-          end
+        if (pending_rise >= 0.0 && pending_rise <= wake) begin
+          fb = 1'b1;
+          pending_rise = -1.0;
+        end
+        if (pending_clock >= 0.0 && pending_clock <= wake) begin
+          ck_sd = pending_clock_level;
+          pending_clock = -1.0;
         end
       end
     end
   end
 
   task replan();
-    replanned = 1'b1;
+    plan++;
     -> wake_up;
   endtask
 

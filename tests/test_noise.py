@@ -447,15 +447,20 @@ def test_total_is_the_root_sum_of_squares():
     assert set(result["by_source"]) == {"core", "tail", "receiver", "detector", "divider"}
 
 
-def test_sigma_delta_rounding_reaches_the_output_at_its_lsb_over_root_12():
-    # A loop this slow leaves the white rounding of every cycle on the output up to Nyquist.
+def test_sigma_delta_rounding_reaches_the_output_from_both_stages():
+    # A loop this slow leaves the rounding on the output up to Nyquist: the first stage's quarter
+    # LSB shaped by 1 - z^-2, whose phase carries |1 + z^-1|^2, and the second stage's LSB at
+    # four times the rate, each over root 12.
     slow = dict(LOOP, beta_lsb=1e-7, alpha_lsb=0.0)
-    result = noise_budget.integrated_jitter(blocks(), slow, f_low=1e4, f_high=50e6)
-    band = (50e6 - 1e4) / 50e6
-    expected = LOOP["lsb_time_s"] / math.sqrt(12) * math.sqrt(band)
+    low, high = 1e4, 50e6
+    result = noise_budget.integrated_jitter(blocks(), slow, f_low=low, f_high=high)
+    rate = LOOP["f_ref_hz"]
+    step = LOOP["lsb_time_s"] / 4
+    shaped = 2 * (high - low) + rate / math.pi * (math.sin(2 * math.pi * high / rate) - math.sin(2 * math.pi * low / rate))
+    expected = math.sqrt(step ** 2 / 12 * 2 / rate * shaped + 2 * step ** 2 / 12 / (4 * rate) * (high - low))
     assert result["quantization"]["sigma_delta"] == pytest.approx(expected, rel=0.01)
     assert result["quantization"]["decisions"] < 0.01 * expected
-    coarse = noise_budget.integrated_jitter(blocks(), dict(slow, lsb_time_s=2 * LOOP["lsb_time_s"]), f_high=50e6)
+    coarse = noise_budget.integrated_jitter(blocks(), dict(slow, lsb_time_s=2 * LOOP["lsb_time_s"]), f_high=high)
     assert coarse["quantization"]["sigma_delta"] == pytest.approx(2 * expected, rel=0.01)
 
 
