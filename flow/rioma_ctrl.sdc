@@ -61,6 +61,12 @@ set bank_outputs [get_ports {fine_t[*] fine_b[*]}]
 set_output_delay -clock ck_sd -max [expr {$sd_period / 4}] $bank_outputs
 set_output_delay -clock ck_sd -min 0.0 $bank_outputs
 
+# The pins show the start point, decoded from the ref domain's preset registers, until the ck_sd
+# stage's valid rises once after the reset release. Neither the start point, which holds still
+# while it is shown, nor that single change of the multiplexer is timed against ck_sd.
+set_false_path -from [get_clocks ref] -to $bank_outputs
+set_false_path -from [get_cells {dither.valid*}] -to $bank_outputs
+
 set ref_outputs [get_ports {reg_rdata[*] band[*] lock cal_fail}]
 set_output_delay -clock ref -max 2.0 $ref_outputs
 set_output_delay -clock ref -min 0.0 $ref_outputs

@@ -85,8 +85,9 @@ module rioma_dither
   // ACCUMULATOR AND BANK REGISTERS
   // The carry is registered and chooses the neighbour a cycle later, because an adder's carry
   // and the bank multiplexers do not fit one ck_sd cycle at the slow view. Every carry still
-  // reaches the banks once, so the mean level holds.
-  assign sum = {1'b0, accumulator} + {1'b0, shaped};
+  // reaches the banks once, so the mean level holds. An entry written before the release
+  // carries no level, so its fraction is not taken.
+  assign sum = {1'b0, accumulator} + {1'b0, picked_valid ? shaped : '0};
 
   always_ff @(posedge clk or negedge local_reset_n)
     if (!local_reset_n) begin
