@@ -56,7 +56,7 @@ SEED = 1
 SV_TIME_LIMIT = 900               # seconds a model run
 FIGURES = ("lock_us", "bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_with_quantization_ps",
            "rj_sv_ps", "rj_sv_ideal_ps", "rj_sv_noiseless_ps", "rj_agree_pct", "rj_agree_rounded_pct",
-           "rj_agree_ideal_pct", "dj_pp_ps", "sigma_ps", "tank_settle_ps")
+           "rj_agree_ideal_pct", "dj_pp_ps", "sigma_ps", "tank_settle_ps", "lock_violations")
 
 # Every scenario starts cold from en and runs the logic's own sequence. A preset start from the
 # table's band and level, with the gear that the trim aims at, is kept for runs of the model alone.
@@ -696,7 +696,8 @@ def model_corner(program, workdir, table_path, table, settings, f_ref, log):
 
     # RANDOM JITTER, ROUNDED AND IDEAL DAC
     for (arguments, _), text, mode in zip(noise_jobs, noise_texts, ("rounded", "ideal")):
-        values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb", "band", "level"])
+        values = figures(text, ["error_rms_ps", "beta_lsb", "alpha_lsb", "band", "level", "lock_violations"])
+        result[f"lock_violations_{mode}"] = int(values["lock_violations"])
         ideal, output, _ = read_dump(arguments["dump"], 3)
         if ideal.size != NOISE_CYCLES:
             raise MeasureError(f"{arguments['dump']} holds {ideal.size} cycles, {NOISE_CYCLES} were run")
@@ -884,6 +885,7 @@ def main():
         "rj_agree_ideal_pct": worst(result["rj_agree_ideal_pct"] for result in results.values()),
         "rj_sv_ideal_ps": worst(result["rj_sv_ideal_ps"] for result in results.values()),
         "dj_pp_ps": worst(result["dj_pp_ps"] for result in results.values()),
+        "lock_violations": worst(result["lock_violations_rounded"] for result in results.values()),
         "sigma_ps": worst(result["sigma_ps"] for result in results.values()),
     }
     if COLD_START:

@@ -217,7 +217,7 @@ The logic departed from the plan in five places (a pull-in gear at the start of 
 Review of the landed design
 ---------------------------
 
-After the logic, the model, the drawn front end, the flow and the faults had landed, the landed circuits, logic and model were read again by reviewers who had no part in them, each hunting one kind of fault. The cases below are those that the lean logic covers. RR-1 to RR-5 and RR-11 to RR-15, and PR-1, PR-2, PR-4 and PR-5 of the review of the changes for temperature and the ΣΔ clock, wait for the parts that they name and are not built yet.
+After the logic, the model, the drawn front end, the flow and the faults had landed, the landed circuits, logic and model were read again by reviewers who had no part in them, each hunting one kind of fault. The cases below are those that the lean logic and the ΣΔ at ck_sd cover. RR-1 to RR-4 and the div bench's and the DCO's parts of RR-5, and PR-1, PR-2 and PR-5 of the review of the changes for temperature and the ΣΔ clock, wait for the parts that they name and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +258,41 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
      - serious
      - A run returns to β = 1 LSB, and acquisition follows only after a run of 200 or two windows in tracking without lock.
      - Logic bench case of a 100 ps reference phase step, which relocks through the return gear with no acquisition and a largest error of 100.2 ps.
+   * - RR-5 (detector part)
+     - The bbpd bench drove d and db from 30 ps sources through 300 Ω, so it found the decision point near -1 ps while the loop saw -7.39, -23.04 and +2.16 ps at tt, slow and fast.
+     - medium
+     - The bbpd bench and the model bench's detector ramps drive d and db through the divider's own output drivers (tspc_div16_driver) with the loop's loads, from inputs shaped like the divider's second coupled pair, and the ramps' first stage reaches ±40 ps.
+     - bbpd bench, now within 0.7, 4.5 and 1.5 ps of the loop's point at tt, slow and fast. The point it finds, +7.7 and +27.6 ps at tt and slow, misses detector_sign, which stays on the pending list for the detector's mend (doc/failures/bbpd-divider-drivers.md).
+   * - RR-11
+     - The loop bench's model took its oscillator table from the held transistor run and its decision point from the settling run, so the agreement rows compared the transistors with themselves.
+     - high
+     - The model takes its fine gain from the loop bench's short DCO runs (three fine codes) and its decision point from a detector search through copies of the divider's drivers, and the largest cycle-by-cycle difference is printed.
+     - settle_error_pct and bw_error_pct rows (loop bench) with model_cycle_difference_ps beside them. The tracking bandwidth is checked against the transistors only through the model.
+   * - RR-12
+     - Bandwidth and peaking were read from one fitted gain in a linear loop, whose shape fixed the peaking.
+     - medium
+     - Both are read from the tones themselves, averaged over four seeds, with each tone's scatter printed, and no fitted curve sets either.
+     - bandwidth and peaking rows (model bench), and the known-answer test of a second-order response with noise (tests/test_model.py).
+   * - RR-13
+     - Limit cycle and bandwidth were taken at three fractions of the fine level, and near a whole code they reached 2.57 to 2.68 ps pp and 0.87 MHz.
+     - high
+     - The ΣΔ runs at ck_sd (PR-4), the figures are the worst over a sweep of the level's fraction that includes levels within 0.005 LSB of a whole code at every reference, and the tracking trim target is raised from 200 to 232 so that the spread sits about 1.7 MHz.
+     - dj_pp, bandwidth and peaking rows at their worst fraction, printed with it (model bench).
+   * - RR-14
+     - The ΣΔ's rounding held about 80 % of the variance in both the model and the budget, so the jitter agreement could not see device noise.
+     - medium
+     - rj_agree_pct is also formed in a plant mode with an ideal fine DAC, and the budget carries both stages of the ΣΔ.
+     - noise_agreement row (model bench), the worse of the two modes.
+   * - RR-15
+     - The divider's jitter was an assumed kT/C, every reference used the 3.2 GHz point's ISF and gain, the plant applied a code at once, and the noise note's tables came from constants.
+     - medium
+     - The divider's and the detector's noise come from their own .noise runs, each reference uses its own band and code, the plant lags a code change by the tank's measured settling, and the noise note and the phase-noise plot are written from the model bench's output by benches/plot_noise.py.
+     - model bench (blocks.json and model_figures.json of each run), tests/test_noise.py.
+   * - PR-4
+     - A whole-fraction ΣΔ at 400 MHz cannot close timing at the slow view, and a toggle handshake would move the code 5 to 11 ns after ref.
+     - serious
+     - Two stages: on ref, both next levels rounded to quarter LSB with the residue carried; on ck_sd, a two-bit accumulator whose registered carry chooses between the code and the code plus one, decoded in the ref domain. Only the toggle latest and the entry's decision cross.
+     - setup_slack and hold_slack rows on both clocks (flow bench), the control bench's delay test over ck_sd's phase and period (a listed miss at 14.0 ns against the plan's 13.5), and the unit bench's mean level tests.
 
 Changes to the plan
 -------------------

@@ -17,12 +17,13 @@ set_clock_groups -asynchronous -group {ref} -group {fb}
 # REF TO CK_SD
 # Each entry is written with the toggle of latest on ref's falling edge, and the ck_sd stage
 # turns to it a falling and a rising edge of ck_sd after the toggle arrives, 1.5 periods or
-# 3.66 ns. The entries' paths through the decoders are held to 3.0 ns from their flip-flops,
-# which leaves the rest for setup and the skew between the trees, and the toggle itself to
+# 3.66 ns, and the newest entry's register takes it a rising edge after that. The entries' paths
+# through the decoders are held to 3.5 ns from their flip-flops, which leaves the rest of those
+# 1.5 periods for the skew between the trees, and the toggle itself to
 # 2.0 ns, which bounds the crossing's share of the loop delay; its flip-flop's clock to output
 # and the first stage's setup alone take about 1.2 ns at the slow view. OpenSTA has no
 # -datapath_only, and -ignore_clock_latency leaves out both clock paths in the same way.
-set_max_delay -ignore_clock_latency 3.0 -from [get_clocks ref] -to [get_clocks ck_sd]
+set_max_delay -ignore_clock_latency 3.5 -from [get_clocks ref] -to [get_clocks ck_sd]
 set_max_delay -ignore_clock_latency 2.0 -from [get_cells {sigma_delta.latest*}] -to [get_clocks ck_sd]
 
 # An entry is rewritten a reference period after the stage has left it, so the crossing has no
@@ -54,11 +55,11 @@ set_input_delay -clock ref -min 0.5 $reset_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {early reg_we reg_addr[*] reg_wdata[*] en reg_reset_n}]
 
 # OUTPUTS
-# The bank pins feed the DCO's unclocked driver inverters, which take the code as it stands. A
-# quarter of a ck_sd period is left for those drivers and the wire to the DCO, so every bit
-# settles 1.83 ns after ck_sd's edge.
+# The bank pins feed the DCO's unclocked driver inverters, which take the code as it stands, so a
+# code that settles later in its cycle only moves its switching instant. Every bit must settle
+# before ck_sd's next edge, less 0.1 ns for those drivers and the wire to the DCO.
 set bank_outputs [get_ports {fine_t[*] fine_b[*]}]
-set_output_delay -clock ck_sd -max [expr {$sd_period / 4}] $bank_outputs
+set_output_delay -clock ck_sd -max 0.1 $bank_outputs
 set_output_delay -clock ck_sd -min 0.0 $bank_outputs
 
 # The pins show the start point, decoded from the ref domain's preset registers, until the ck_sd

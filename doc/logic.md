@@ -27,13 +27,13 @@ The integrator holds unsigned 8.18 LSB. early is sampled on the falling edge of 
 
 The fine level is dithered in two stages, so that one LSB is held for a ck_sd cycle (2.5 ns) instead of a reference period, which moved the phase by 1.14 ps at tt.
 
-- On ref's rising edge both next levels are formed from the integrator of the cycle before: the integrator plus and minus β in 8.10 LSB, clamped at 0 and at 254 3/4, plus the residue of the first stage, and rounded to 8.2 LSB (a code and a 2-bit shaped fraction). The residue that the next levels carry depends on the decision still in flight, so all four sums are formed and that decision, sampled half a cycle before the edge, only selects.
-- On ref's falling edge early and both levels are written into one of two entries, and the bit latest toggles. An entry holds for two reference cycles. A forced code (the search's and the trim's codes, the code override) is written on the same path, with no fraction, so it reaches the banks as a decision does.
-- The ck_sd stage synchronises latest, its first flip-flop on ck_sd's falling edge and its second on the rising edge, and then reads the newest entry. In lock ck_sd rises within a few hundred picoseconds of ref's falling edge, where latest toggles, and a rising-edge first stage would sit on the toggle in every cycle. Its latency then alternated between two and three ck_sd cycles with the DCO's phase, which weighted the levels unevenly by cycle length and left the acquisition's mean code about 2 LSB above the applied one, so the trim ended up to 66 ps off (logic bench, before the falling-edge stage).
-- A 2-bit accumulator on ck_sd adds the entry's shaped fraction every cycle, and its carry selects the code plus one. Both neighbours of each entry are decoded from the ref domain's registers, which are still when read, so the ck_sd path is an adder of three bits and two multiplexers.
+- On ref's rising edge both next levels are formed from the integrator of the cycle before: the integrator plus and minus β in 8.10 LSB, clamped at 0 and at 254 3/4, plus a residue, and rounded to 8.2 LSB (a code and a 2-bit fraction). A decision's residue is carried two cycles later, because the decision is sampled only half a cycle before the next levels are formed and a sum that waited for it missed setup by 1.1 ns at the slow view. The rounding error is then shaped by 1 - z^-2, which still returns every residue, so the mean level stays exact.
+- On ref's falling edge early and both levels are written into one of two entries, and the bit latest toggles. An entry holds for two reference cycles. A forced code (the search's and the trim's codes, the code override) is written on the same path, with no fraction, so it reaches the banks as a decision does. early is also sampled into a flip-flop of its own for the integrator and the sequencer.
+- Each entry's bank words (thermometer, binary, binary plus one, the wrap into the next unit, the fraction) are decoded in the ref domain. The ck_sd stage synchronises latest, its first flip-flop on ck_sd's falling edge and its second on the rising edge, and takes the newest entry's words into a register. In lock ck_sd rises within a few hundred picoseconds of ref's falling edge, where latest toggles, and a rising-edge first stage would sit on the toggle in every cycle. Its latency then alternated between two and three ck_sd cycles with the DCO's phase, which weighted the levels unevenly by cycle length and left the acquisition's mean code about 2 LSB above the applied one, so the trim ended up to 66 ps off (logic bench, before the falling-edge stage).
+- A 2-bit accumulator on ck_sd adds the entry's fraction every cycle, and its carry, registered, chooses the code plus one a cycle later. An adder's carry and the bank multiplexers in one cycle missed setup by 1.65 ns at the slow view.
 - The banks show the start point until an entry of the released loop reaches the ck_sd stage, which is held in reset by en and released by two ck_sd edges, so the logic starts with ck_sd still.
 
-A decision therefore reaches the banks 9.5 to 11.3 ns after the ref edge that made it, over every phase of ck_sd against ref and with ck_sd unlocked at 2.44 ns (control bench), against 10 ns with the ΣΔ at the reference rate. A change of β or of the integrator reaches them one cycle later than before, because the levels are formed an edge ahead. The level that the sequencer averages in acquisition, and that REG_CODE reads back, is the latest entry's level in 8.2 LSB.
+A decision therefore reaches the banks 11.3 to 14.0 ns after the ref edge that made it, over every phase of ck_sd against ref at periods of 2.44, 2.5 and 2.56 ns, and about 12.4 ns in lock, against 10 ns with the ΣΔ at the reference rate and the plan's 11 to 13.5 ns (control bench, a listed miss). A change of β or of the integrator reaches them one cycle later than before, because the levels are formed an edge ahead. The level that the sequencer averages in acquisition, and that REG_CODE reads back, is the latest entry's level in 8.2 LSB.
 
 The fraction widths are the fewest that keep the gains' truncation under 3 %:
 
@@ -253,16 +253,16 @@ The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as
 
 ## Size
 
-`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`), and `make synth-check` the same with a check that fails on a latch, a multiple driver, a missing report or more than 3,500 cells (the plan's budget). The logic of this note gives 3,493 generic cells, against 7,234 before it. The sizes of its parts, each synthesised alone, and what was done to each:
+`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`), and `make synth-check` the same with a check that fails on a latch, a multiple driver, a missing report or more than 3,500 cells (the plan's budget). The lean logic gave 3,493 cells with the ΣΔ at the reference rate. With the ΣΔ's two stages it gives 3,855, over the budget, and the budget's test in tests/test_rtl.py is a listed miss (logic_cells on the pending list). The parts, each synthesised alone:
 
-| part | cells | what changed |
+| part | cells | note |
 |---|---|---|
-| sequencer | 1,616 | one enabled data path a register, gains of α and β alone (the γ and δ adders of every gear change gone), the band walk's shift summed over the trim count in place of a 10 by 12-bit product, one pair of offset adders for every forced code and the walk's load, the ladder's comparison by a prefix mask, and the trimmed β read from the trim's own sum |
-| registers | 563 | α's high word narrowed to 5 bits, TRACK_BETA read without saturation, 280 cells of it the read-back of the twelve written words |
-| lock detector | 347 | movement on 12 bits and registered, runs on a rising-edge copy of early, the count's tolerance compared on its low four bits |
-| integrator | 329 | one sum, on the decision of the cycle before, with α in 21 bits |
-| proportional path and ΣΔ | 262 | the residue added to the integrator once, then plus and minus β, in place of two level registers and four sums, with 10 fraction bits |
-| edge counter | 125 | one counter of rises and a synchronised copy of fb's level in place of two counters, the Gray decode registered, the count a difference from the window's start |
-| decoders, output registers and overrides | about 250 | unchanged |
+| sequencer | 1,637 | the acquisition's mean now sums the 8.2 LSB level, three bits wider than the code it summed before |
+| registers | 563 | 407 of them the read-back of the sixteen words |
+| first ΣΔ stage and its entries | 551 | both levels with their residues, two entries of 22 bits written on ref's falling edge, the level register that the sequencer reads |
+| ck_sd stage | 177 | synchroniser, each entry's bank words decoded apart, the newest entry's register, accumulator, carry and bank registers |
+| lock detector | 347 | unchanged |
+| integrator | 329 | unchanged |
+| edge counter | 125 | unchanged |
 
-The flow maps the logic into the kit's cells (doc/flow.md). A cut that was weighed and not made is the trim's offsets formed through the proportional path, which would change the end of the trim that the control bench checks. The integrator's single sum steps on the decision of the cycle before, because a sum whose operand follows early would sit in the half cycle after the falling-edge sample.
+Sharing one adder between the code sum, the trim's β and the band shift, and reading the words through an indexed array, each gave more cells in the generic synthesis than they saved (1,741 and 608 cells for the sequencer and the registers), so neither was kept. The flow maps the logic into the kit's cells (doc/flow.md).
