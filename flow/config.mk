@@ -61,7 +61,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # CLOCK TREE
 # The tree is built of the smaller clock buffers, because the clkbuf_16 that CTS picks by itself
 # drew half of the clock tree's power in the simulated activity. CTS's dummy loads are left out,
-# because the 63 inverters that it hung on ref's tree to balance it drew 0.6 mW. CTS_ARGS
-# replaces the stock arguments, so the buffer list is passed in it again.
+# because the 63 inverters that it hung on ref's tree to balance its branches raised the tree's
+# power from 1.93 to 2.55 mW. CTS_ARGS replaces the stock arguments, so the buffer list is
+# passed in it again.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list {$(CTS_BUF_LIST)}

@@ -1,10 +1,12 @@
 # Logic flow
 
-rioma_ctrl goes through the kit's stock OpenROAD-flow-scripts on the sky130hd platform, from the SystemVerilog in rtl/ to a routed block. flow/flow.py runs the flow with flow/config.mk and flow/rioma_ctrl.sdc in a work folder of its own, never in the flow's installation. It then simulates the routed netlist around the plant for its switching activity, and opens the routed database in one more OpenROAD session (flow/report.tcl) with the parasitics that the flow extracted. That session writes the worst slack of each corner, the cell count, the area and the power at typical.
+rioma_ctrl goes through the kit's stock OpenROAD-flow-scripts on the sky130hd platform, from the SystemVerilog in rtl/ to a routed block. flow/flow.py runs the flow with flow/config.mk and flow/rioma_ctrl.sdc in a work folder of its own, never in the flow's installation. It then simulates the routed netlist around the plant for its switching activity, and opens the routed database in one more OpenROAD session (flow/report.tcl) with the parasitics that the flow extracted. That session writes the worst slack of each corner and each clock, the clock trees, the cell count, the area and the power at typical, in all and by clock domain.
+
+The block has three clocks. ref clocks nearly all of it, fb clocks the Gray-coded edge counter, and ck_sd (DCO/8) clocks the second ΣΔ stage and the bank registers behind fine_t and fine_b.
 
 ![Routed rioma_ctrl, metal layers only](plots/logic_layout.png)
 
-flow/plot_layout.py draws the plot from the flow's GDS with KLayout's renderer, showing the routing layers and the cell boundary. The plot is of the routed block of the CI run of commit 2d57eac.
+flow/plot_layout.py draws the plot from the flow's GDS with KLayout's renderer, showing the routing layers and the cell boundary. The plot is of the routed block of the CI run of commit 2d57eac, before ck_sd, and has not been redrawn.
 
 ## Running it
 
@@ -22,40 +24,37 @@ The flow bench has no corners of signoff's, because the flow times its own slow 
 | route_violations | violations left after the last iteration of detailed routing (5_2_route.log) | route_violations |
 | setup_slack_ns | worst setup, recovery and other late checks over both corners, 5 % derate (flow_timing.rpt) | setup_slack |
 | hold_slack_ns | worst hold, removal and other early checks over both corners, 5 % derate (flow_timing.rpt) | hold_slack |
-| logic_power_mw | the larger of the two windows' power with simulated activity (below) | logic_power |
-| logic_power_track_mw | power in the tracking window, with its activity (flow_power_track.rpt) | |
-| logic_power_run_mw | power of the whole run, with its activity (flow_power_run.rpt) | |
+| setup_slack_CLOCK_ns, hold_slack_CLOCK_ns | the same for the paths that ref, ck_sd or fb captures, their crossings included (flow_timing.rpt) | |
+| logic_power_mw | the largest power of the eight windows with simulated activity (below) | logic_power |
+| logic_power_track_mw, logic_power_run_mw | the largest of the tracking windows and of the whole runs | |
+| logic_power_ref_mw, logic_power_ck_sd_mw, logic_power_fb_mw | the row's window split by clock domain | |
+| logic_power_flops_mw, logic_power_tree_mw, logic_power_logic_mw | the row's window split into flip-flops, clock trees and combinational logic | |
+| clock_tree_power_CLOCK_mw | the clock tree of each clock in the row's window | |
 | logic_power_vectorless_mw | OpenSTA's vectorless estimate (flow_typical.rpt) | |
 | cells | standard cells at the typical view, without fill, taps, decaps and diodes (flow_typical.rpt) | |
+| clock_buffers_CLOCK, clock_gates_CLOCK | buffers and inverters, and clock gates, of each clock's tree (flow_typical.rpt) | |
 | antenna_nets | nets over an antenna ratio in the check that ends detailed routing (5_2_route.log) | |
 
-On stderr the bench also prints the CPU and wall time of each stage, the violations after each iteration of the detailed router, the setup and hold slack of each corner, the cycle of lock in the activity run and the power of each window by group. The stage times come from the elapsed lines that the stock flow writes at the end of each step's log (GNU time), summed over the logs of a stage. The activity run and the report session are timed by flow.py itself. The total is the CPU time of every process that the bench started.
+On stderr the bench also prints the CPU and wall time of each stage, the violations after each iteration of the detailed router, the setup and hold slack of each corner, the cycle of lock in each activity run and the power of each window by group and by domain. The stage times come from the elapsed lines that the stock flow writes at the end of each step's log (GNU time), summed over the logs of a stage. The activity run and the report session are timed by flow.py itself. The total is the CPU time of every process that the bench started.
 
-The bench fails when the flow or the report session fails, when a report or a log is missing, when either corner or either slack is missing, when a corner has no timed path, when the power table, its total or the cell count is missing or does not parse, when the power total is not the sum of its columns, and when a stage has no time. It also fails when the activity run does not compile, stops with an error or prints no times, when its dump does not cover a window or holds a timestamp or command that does not parse, and when a pin other than an antenna diode's takes no activity from the dump. The work folder keeps every log, the flow's own reports and five of ours under reports/sky130hd/rioma_ctrl/base: flow_timing.rpt, flow_paths.rpt (the worst path of each group at each corner), flow_typical.rpt, flow_power_track.rpt and flow_power_run.rpt. The activity run keeps its log and dumps in activity/.
+The bench fails when the flow or the report session fails, when a report or a log is missing, when a corner, a clock or a slack is missing or has no timed path, and when any path runs from ck_sd to ref, because the constraints give that crossing no exception. It also fails when a clock tree line is missing or reaches no flip-flop, when the power table, its total, the table by domain or the cell count is missing or does not parse, when the power total is not the sum of its columns, when the table by domain does not add up to that total within 1 %, and when a stage has no time. The activity run fails the bench when it does not compile, stops with an error or prints no times, when its dump does not cover a window or holds a timestamp or command that does not parse, and when a pin other than an antenna diode's takes no activity from the dump. The work folder keeps every log, the flow's own reports and ours under reports/sky130hd/rioma_ctrl/base: flow_timing.rpt, flow_paths.rpt (the worst setup and hold path that each clock captures, at each corner), flow_typical.rpt and flow_power_WINDOW_REFERENCE.rpt. The activity run keeps its log and dumps in activity/.
 
 ### Power
 
-The row logic_power is judged on activity from a simulation of the routed block. flow/activity_tb.sv runs the flow's netlist (6_final.v) in Icarus around the real-number plant (model/rioma_plant.sv) with the tt DCO table in tests/cases, 0.4 ps of detector noise and seed 11. This is the logic bench's cold start at tt, with the same register writes ahead of enable. The ΣΔ toggles the fine code at a rate set by the fine level's fraction, so the run is made at four references, 100.0000, 100.0029, 100.0058 and 100.0087 MHz, which move the level by about a quarter of a fine LSB each (one LSB is about 11.6 kHz of reference at tt), and the row takes the worst. The cells are the kit's functional models, with a 1 ns clock-to-output delay on every flip-flop and none on the gates, so that the zero-delay clock tree cannot race the data. Glitches are therefore not counted.
+The row logic_power is judged on activity from a simulation of the routed block. flow/activity_tb.sv runs the flow's netlist (6_final.v) in Icarus around the real-number plant (model/rioma_plant.sv), whose ck_sd output clocks the controller's ck_sd, with the tt DCO table in tests/cases, 0.4 ps of detector noise and seed 11. This is the logic bench's cold start at tt, with the same register writes ahead of enable. The ΣΔ toggles the fine code at a rate set by the fine level's fraction, so the run is made at four references, 100.0000, 100.0029, 100.0058 and 100.0087 MHz, which move the level by about a quarter of a fine LSB each (one LSB is about 11.6 kHz of reference at tt), and the row takes the worst. The cells are the kit's functional models, with a 1 ns clock-to-output delay on every flip-flop and none on the gates or the clock gates, so that the zero-delay clock tree cannot race the data. Glitches are therefore not counted.
 
-The testbench dumps every net and cell pin of rioma_ctrl (scope activity_tb/controller, two levels deep) from enable to 2,000 cycles after lock. It stops with an error when lock has not risen 2,500 cycles after enable, when cal_fail rises before lock, or when lock falls in those 2,000 cycles. The netlist locks 1,261 cycles after enable (12.6 µs), within two cycles of the RTL in the same testbench. flow.py cuts two windows from the dump:
+The testbench dumps every net and cell pin of rioma_ctrl (scope activity_tb/controller, two levels deep) from enable to 2,000 cycles after lock. It stops with an error when lock has not risen 2,500 cycles after enable, when cal_fail rises before lock, or when lock falls in those 2,000 cycles. flow.py cuts two windows from each dump:
 
 | window | from | to | figure |
 |---|---|---|---|
 | whole run | enable | 2,000 cycles after lock | logic_power_run_mw |
 | tracking | lock | 2,000 cycles after lock | logic_power_track_mw |
 
-Each window opens with every value at its start, so no transition before it is counted. The report session reads each window with read_vcd and the scope above, and reports the power at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics and both clocks at 100 MHz. Every pin of the block takes its activity from the dump except the antenna diodes', which write_verilog leaves out of 6_final.v. A diode draws no power of its own, and its net's switching is counted at the driver. The row's figure is the largest of the eight windows (two at each reference), and the row holds it to 5 mW. logic_power_worst_reference_mhz names the reference that gave it.
+Each window opens with every value at its start, so no transition before it is counted. The report session reads each window with read_vcd and the scope above, and reports the power at the typical view (sky130_fd_sc_hd__tt_025C_1v80) with the flow's parasitics. Every pin of the block takes its activity from the dump except the antenna diodes', which write_verilog leaves out of 6_final.v. A diode draws no power of its own, and its net's switching is counted at the driver. The row's figure is the largest of the eight windows, and the row holds it to 5 mW. logic_power_worst_reference_mhz names the reference that gave it.
 
-The vectorless estimate stays beside it as logic_power_vectorless_mw. There early toggles in half the reference cycles (activity 0.5 against ref), the register port and both resets are held still, and every other node takes the activity that OpenSTA propagates through the cells. That propagation treats the wide adders' inputs as random, while in tracking only the low bits of the integrator move. On the block of commit e603e8b, the same block as in the CI run of 2d57eac, the two estimates compare as follows (run base under Variables compared, routed logic):
+The session then sums the power of every cell by clock domain and by group. A clock's tree is every buffer, inverter and clock gate that its port reaches before the flip-flops, and its flip-flops are those that OpenSTA finds clocked by it. A combinational cell belongs to the fastest clock whose flip-flops reach it through gates, ck_sd ahead of fb ahead of ref, and ref also takes the gates that only input ports reach. Fill, tap, decap and diode cells form a row of their own. The entries' decoders in the ck_sd stage are fed only by ref's flip-flops and therefore count in ref.
 
-| group (mW) | vectorless | whole run | tracking |
-|---|---|---|---|
-| sequential | 3.08 | 2.28 | 2.29 |
-| combinational | 3.75 | 0.45 | 0.54 |
-| clock tree | 2.44 | 2.44 | 2.44 |
-| total | 9.27 | 5.17 | 5.27 |
-
-The propagated activity overstated the gates' power sevenfold. The clock tree and the flip-flops' clock pins, which switch every cycle in both estimates, are nine tenths of the simulated figure.
+The vectorless estimate stays beside it as logic_power_vectorless_mw. There early toggles in half the reference cycles, the register port and both resets are held still, ck_sd runs at 400 MHz, and every other node takes the activity that OpenSTA propagates through the cells. That propagation treats the wide adders' inputs as random, so it overstates the gates' power several times over.
 
 ## Settings
 
@@ -75,64 +74,129 @@ The flow repairs both corners at once (CORNERS = slow fast), with 0.1 ns of hold
 |---|---|---|
 | ref (port clk) | 9.756 ns | 102.5 MHz, the top of the reference range |
 | fb | 9.756 ns | the divided DCO at 102.5 MHz |
+| ck_sd | 2.439 ns | DCO/8 at the top of the output range, 3.28 GHz |
 | clock uncertainty | 0.1 ns | reference jitter and the receiver's duty error |
 | derate | 0.95 early, 1.05 late | the specification's 5 % |
+| ref to ck_sd, every path | 3.0 ns max, clock latency left out, no hold check | an entry is still for 1.5 ck_sd periods (3.66 ns) after the toggle of latest has arrived before the stage turns to it, and it is rewritten a reference period after the stage has left it |
+| latest into latest_first | 1.0 ns max, clock latency left out | bounds the crossing's share of the loop delay |
+| ref's reset into the ck_sd reset synchroniser | false path | asserts at once, released by the synchroniser's two flip-flops |
+| ck_sd to ref | none | the logic has no such path, and the bench fails if one appears |
 | early | 1.5 ns max, 0.4 ns min after ref | the detector's clock to early is 0.53 to 1.2 ns, and early is sampled on the falling edge |
 | reg_we, reg_addr, reg_wdata | 2.0 ns max, 0.5 ns min | register port, synchronous to ref |
 | en, reg_reset_n | 2.0 ns max, 0.5 ns min | asynchronous assertion, release timed against ref |
-| every output | 2.0 ns max, 0 min, 20 fF | the banks' drivers in the DCO and the register read port |
+| fine_t, fine_b | 0.61 ns max (a quarter of a ck_sd period), 0 min, against ck_sd, 20 fF | every bank bit settles 1.83 ns after ck_sd's edge at the port, which leaves a quarter period for the DCO's unclocked bank drivers and the wire to them |
+| band, lock, cal_fail, reg_rdata | 2.0 ns max, 0 min, against ref, 20 fF | the band drivers in the DCO and the register read port |
 
-fb clocks only the Gray-coded counter of its rises, and ref samples that count and fb's own level through two-flop synchronisers, so the two clocks are declared asynchronous (set_clock_groups). The same declaration covers the release of the counter's reset from ref, which the counter tolerates because no count is used before the settle state has ended. The group also removes any bound on the skew between the Gray bits. The block is small enough that this skew stays well under a period, but the flow does not check it.
+OpenSTA has no -datapath_only, so the crossing's max delays use -ignore_clock_latency, which leaves out both clock paths in the same way. fb clocks only the Gray-coded counter of its rises, and ref samples that count and fb's own level through two-flop synchronisers, so ref and fb are declared asynchronous (set_clock_groups). The same declaration covers the release of the counter's reset from ref, which the counter tolerates because no count is used before the settle state has ended. The group also removes any bound on the skew between the Gray bits. The block is small enough that this skew stays well under a period, but the flow does not check it. ck_sd is not in a clock group, so that its crossing keeps the max delays above.
 
 ### Flow variables
 
 | variable | value | reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | reads the package and the modules in one pass, package first |
+| VERILOG_FILES | rtl/*.sv, package first, without rtl/sky130_fd_sc_hd__*.sv | a simulation model of a kit cell in rtl/ is left out, so that synthesis takes the cell from the kit's library |
 | ADDER_MAP_FILE | empty | adders reach ABC as gates instead of the kit's full-adder cells, as in the stock gcd design |
-| ABC_AREA | 1 | ABC's area script: the speed script missed setup at the slow view by 0.07 ns on the final lean logic, and the area script raises the power estimate by about a half (below) |
-| SYNTH_ARGS | not set | the stock script flattens by itself, and the former -noabc only skipped Yosys's generic ABC pass ahead of the Liberty mapping |
+| ABC_AREA | 1 | ABC's area script: the speed script missed setup at the slow view by 0.07 ns on the lean logic before ck_sd |
+| SYNTH_ARGS | not set | the stock script flattens by itself |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.6 | a sparser placement or a smaller core did not lower the router's violations |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site on either side of every cell, which shortens pin access and detailed routing (below) |
-| CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkbuf_8 | the clock tree of smaller buffers draws less power than the clkbuf_16 that CTS chooses by itself (below) |
+| CORE_MARGIN | 4 µm | keeps the power grid's last met4 strap clear of the pins on the die's edge (failure note "Edge pins against the last power strap") |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site on either side of every cell, which shortens pin access and detailed routing |
+| CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkbuf_8 | the clock tree of smaller buffers draws less power than the clkbuf_16 that CTS chooses by itself |
+| CTS_ARGS | the stock arguments with -dont_use_dummy_load, and the buffer list again | CTS's dummy loads, inverters that balance the tree's branches and drive nothing, raised the ref tree's power from 1.93 to 2.55 mW (below) |
 | TNS_END_PERCENT | 10 | setup repair works on the worst tenth of the failing endpoints, to bound its run time |
 | FASTROUTE_TCL | flow/fastroute.tcl | the platform's 0.2 on every layer, and 0.7 on met1 |
 | DETAILED_ROUTE_ARGS | -no_pin_access -verbose 1 -drc_report_iter_step 5 | detailed routing takes global routing's access points, so pin access runs once |
 | SKIP_ANTENNA_REPAIR, POST_GLOBAL_ROUTE_TCL | 1, flow/global_route_post.tcl | the one antenna repair after global routing, with diodes alone and a 50 % ratio margin, in place of the stock repair |
 | SKIP_ANTENNA_REPAIR_POST_DRT, POST_DETAIL_ROUTE_TCL | 1, flow/detail_route_post.tcl | antenna repair after detailed routing whose second routing pass runs pin access |
-| NUM_CORES | 3 | set by flow/flow.py, which gives the report session three threads too, and OMP_WAIT_POLICY = PASSIVE with it (below) |
+| NUM_CORES | 3 | set by flow/flow.py, which gives the report session three threads too, and OMP_WAIT_POLICY = PASSIVE with it |
 
-SWAP_ARITH_OPERATORS is not set. The stock synthesis script then maps every wide adder through its own Kogge-Stone extra map, and with SWAP_ARITH_OPERATORS it keeps alternative adder architectures for OpenROAD's replace_arith_modules, which needs OPENROAD_HIERARCHICAL = 1. In that mode the adder map is skipped and ABC runs a fixed gate-level script, so ABC_AREA then has no effect.
-
-The detailed router's own pin access is skipped because it repeated global routing's (4.4 CPU-minutes on two threads before the padding). A diode placed after detailed routing has no access point of global routing's and stops the second routing pass (DRT-0218, failure note "Pin access twice in the stock flow"). We therefore repair antennas after global routing with a 50 % ratio margin, and replace the stock repair after detailed routing with flow/detail_route_post.tcl. It runs only while a net still breaks a rule, and its routing pass runs the full pin access again. The repair after global routing places diodes alone. With the stock repair and its jumpers the block left three nets for the repair after detailed routing, and with diodes alone one (runs clock buffers and diodes only below), though the repair cost about the same. With the padding every run has needed that repair, for one to three nets and about 4 CPU-minutes.
+SWAP_ARITH_OPERATORS is not set. The stock synthesis script then maps every wide adder through its own Kogge-Stone extra map. The detailed router's own pin access is skipped because it repeated global routing's, and a diode placed after detailed routing has no access point of global routing's (failure note "Pin access twice in the stock flow"). Antennas are therefore repaired after global routing with a 50 % ratio margin, and flow/detail_route_post.tcl repairs what is left after detailed routing with a routing pass that runs the full pin access again.
 
 ## Results
 
-From the flow bench of the present settings (run passive below) on the logic of commit e603e8b, which is the logic of the CI run of 2d57eac, a fresh run from synthesis on three threads. Figures are from the routed block with the parasitics that the flow extracted, and the power is from the simulated activity.
+From the flow bench of commit fc903e6 (`signoff sim signoff/rioma.toml flow`), on the logic of commit 11c65ed, where the ΣΔ's second stage first runs on ck_sd. Figures are from the routed block with the parasitics that the flow extracted, and the power is from the simulated activity.
 
 | figure | slow view | fast view | limit |
 |---|---|---|---|
 | route violations (one routed block) | 0 | 0 | 0 |
 | nets over an antenna ratio | 0 | | |
-| worst setup slack, 5 % derate (ns) | +0.433 | +3.320 | at least 0 |
-| worst hold slack, 5 % derate (ns) | +0.226 | +0.099 | at least 0 |
-| power at the typical view, tracking window at 100 MHz (mW) | 4.99 | | at most 5 |
-| the same, worst of the four references (100.0029 MHz) | 5.10 | | at most 5 |
+| worst setup slack, 5 % derate (ns) | -1.600 | +0.508 | at least 0 |
+| setup slack of paths into ref, ck_sd, fb (ns) | -0.833, -1.600, +5.742 | +2.866, +0.508, +8.388 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.184 | +0.068 | at least 0 |
+| hold slack of paths into ref, ck_sd, fb (ns) | +0.184, +0.250, +0.820 | +0.102, +0.068, +0.189 | at least 0 |
+| paths from ck_sd to ref | 0 | 0 | 0 |
 
-| figure at the typical view | value |
-|---|---|
-| standard cells, without fill, taps, decaps and diodes | 4,698 |
-| cell area | 34,651 µm² |
-| core area at 40 % utilization | 76,455 µm² |
-| power of the whole run | 4.89 mW |
-| power by group, tracking window (mW) | sequential 2.29, combinational 0.56, clock tree 2.14 |
-| vectorless estimate | 9.17 mW |
+Hold is met on every clock at both views. Setup fails at the slow view on three paths, two of them in the ck_sd stage, and meets at the fast view. None of them can be relieved by a constraint, because each is a true path of its clock or uses the crossing's whole budget.
 
-At 100 MHz the tracking window meets the row by 0.01 mW, but the four references give 4.99, 5.10, 5.02 and 4.90 mW in tracking and 4.89, 4.96, 4.91 and 4.82 mW over the whole run (the four activity runs and the report session of the flow bench, on the routed block of run passive). The worst, 5.10 mW at 100.0029 MHz, misses the row by 0.10 mW, which stays on the pending list. The flip-flops and the clock tree are 4.4 mW of it, because every flip-flop is clocked in every cycle. In the tracking window 429 of the 538 flip-flops change state at most once (194 of them in the sequencer and 149 in the register block), and the stock flow inserts no clock gating.
+| path | start | end | cells between the flip-flops | arrival, required (ns) | slack (ns) |
+|---|---|---|---|---|---|
+| ck_sd stage | dither.latest_second (ck_sd rise, dfrtp_2, 1.00 ns clock to output) | dither.thermometer[5] (ck_sd rise) | 12: the selection of the entry's shaped fraction, the 3-bit sum's carry, a buffer and the choice of neighbour | 4.16, 2.56 | -1.600 |
+| crossing | sigma_delta.entry_b[22], the decision bit (ref fall, 0.95 ns clock to output) | dither.thermometer[5] (ck_sd rise), within the 3.0 ns max delay | 15: the level's selection by the decision, the upper neighbour's increment and thermometer decode, the choice of neighbour and of entry | 4.29, 2.72 | -1.58 |
+| first ΣΔ stage | sigma_delta.entry_a[22], the decision bit (ref fall) | sigma_delta.level_down[5] (ref rise, half a period later) | 24: ABC has merged the two residue sums that the decision only selects between, so the decision runs through the adder's carry chain | 11.49, 10.66 | -0.83 |
 
-The settings of the CI run of 2d57eac (no padding, CTS's own clock buffers) give 5.27 mW on the same logic with the simulated activity, against 9.27 mW vectorless (Power above). ABC's speed script missed setup at the slow view by 0.0715 ns on this logic (CI run of commit aa7521f), on the half-period path from the falling-edge sample of early through the sequencer's flip and next-state logic to sequencer.state[3], so the area script stays.
+These need changes in the RTL, which the flow cannot make:
+
+- The crossing path loses most of its time in decoding the entry inside the ck_sd stage. If the ref domain writes each entry with the bank words of both neighbours already decoded and the decision already applied (it has the half period from ref's rising edge to the falling edge for it), the crossing is one choice of entry and one of neighbour.
+- The ck_sd stage has 1.00 ns of clock to output and about 1.3 ns of logic left in a 2.44 ns period. The bank registers should see only the 3-bit sum's carry and one 2:1 choice. The selected entry's shaped fraction can then come from a ck_sd register of its own, and the choice of entry must move off the carry's path. Any added register stage moves the banks later by a ck_sd period, which the loop's delay budget has to take.
+- The first stage's half-period path closes when the four residue sums are a module of their own with the keep_hierarchy attribute, so that ABC cannot fold the decision's selection into the adders. On the synthesized netlist at the slow view with ideal clocks, that path went from -1.09 to +2.10 ns, for 396 more cells (ORFS synthesis of commit 11c65ed with the change, outside the repository).
+
+| clock | buffers | clock gates | flip-flops | tree power, tracking at 100.0029 MHz (mW) |
+|---|---|---|---|---|
+| ref | 110 | 0 | 591 | 1.934 |
+| ck_sd | 3 | 0 | 27 | 0.258 |
+| fb | 6 | 0 | 15 | 0.074 |
+
+Power at the typical view, worst window (tracking at 100.0029 MHz), in mW:
+
+| domain | flip-flops | clock tree | combinational | total |
+|---|---|---|---|---|
+| ref | 2.522 | 1.934 | 0.846 | 5.302 |
+| ck_sd | 0.541 | 0.258 | 0.775 | 1.574 |
+| fb | 0.072 | 0.074 | 0.017 | 0.163 |
+| all | 3.135 | 2.266 | 1.638 | 7.039 |
+
+| reference (MHz) | 100.0000 | 100.0029 | 100.0058 | 100.0087 |
+|---|---|---|---|---|
+| tracking window (mW) | 6.74 | 7.04 | 6.81 | 6.52 |
+| whole run (mW) | 6.52 | 6.73 | 6.57 | 6.36 |
+
+logic_power is 7.04 mW against its 5 mW limit, and the row is unmet. The ck_sd stage adds 1.57 mW. Its 27 flip-flops and its tree take 0.80 mW at 400 MHz, and 0.78 mW goes to the gates that its flip-flops drive: the accumulator, the choices of entry and neighbour and the bank outputs with their 20 fF loads. The vectorless estimate is 11.40 mW. The block has 5,509 cells at the typical view, 42,548 µm² of cell area and 88,648 µm² of core. The netlist locks 1,259 to 1,261 cycles after enable at the four references.
+
+The tree that CTS built by itself on the same logic (commit 40bc1e4, run the same way) held 146 clock buffers and 63 dummy loads on ref. The dummy loads are inverters that drive nothing and only balance the branches' load. Without them the ref tree has 110 buffers, and the block is otherwise the same:
+
+| figure | with dummy loads (commit 40bc1e4) | without (commit fc903e6) |
+|---|---|---|
+| ref tree: cells, power (mW) | 209, 2.549 | 110, 1.934 |
+| power, worst window (mW) | 7.53 | 7.04 |
+| setup slack at the slow view: ck_sd, ref (ns) | -1.608, -1.128 | -1.600, -0.833 |
+| hold slack at the fast view: ck_sd, ref (ns) | +0.059, +0.102 | +0.068, +0.102 |
+| cells, route violations | 5,608, 0 | 5,509, 0 |
+
+### Clock gating
+
+The flip-flops that hold still in tracking are clocked every cycle, and ref's flip-flops and tree draw 4.46 of the 7.04 mW. The stock flow takes a clock gate that the RTL instantiates as the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1. Yosys's slang frontend resolves the instance against the cell that the flow has already read from the Liberty, CTS builds a subtree under each gate's output, and OpenSTA times the gate's enable with the cell's clock gating checks. The project's checks need the cell too, so a model of it goes in rtl/ (rtl/sky130_fd_sc_hd__dlclkp_1.sv). Under SYNTHESIS, which read_slang defines, the model is an empty module with the blackbox attribute, so Yosys's generic synthesis (`make synth-count`, tests/rtl/synth_check.py) counts one cell and infers no latch. Otherwise it is a latch that holds GATE while CLK is high, for Icarus and Verilator. flow/config.mk leaves the model out of VERILOG_FILES. The stock mechanism of the platform (OPENROAD_CLKGATE through CLKGATE_MAP_FILE) works too, but it maps to an ungated wire unless VERILOG_DEFINES sets OPENROAD_CLKGATE, and its module would need the same model in rtl/.
+
+The change tried here gates the register block: each of its twelve writable words gets its own clock gate, open in the cycle that writes the word, and its flip-flops lose their write enables. The read register and every other flip-flop keep the ungated clock, and no register changes its function. A register write now has to set up the port while the clock is low, as the kit's cell requires. tests/rtl/ctrl_tb.sv set reg_we in the same step as the rising edge, so its write task now waits a nanosecond first. The change is not on this branch. Runs of the flow bench on a copy of the tree with the change applied, with the settings of commits 40bc1e4 and fc903e6, gave:
+
+| figure | fc903e6 | fc903e6, register block gated | 40bc1e4 | 40bc1e4, register block gated |
+|---|---|---|---|---|
+| power, worst window (tracking at 100.0029 MHz, mW) | 7.04 | 6.23 | 7.53 | 6.74 |
+| of it ref flip-flops, ref tree, ref logic (mW) | 2.522, 1.934, 0.846 | 1.982, 1.758, 0.835 | 2.517, 2.549, 0.779 | 1.981, 2.179, 0.831 |
+| of it ck_sd domain (mW) | 1.574 | 1.502 | 1.515 | 1.588 |
+| whole run, worst reference (mW) | 6.73 | 5.93 | 7.26 | 6.42 |
+| tracking window at the four references (mW) | 6.74, 7.04, 6.81, 6.52 | 5.93, 6.23, 6.00, 5.71 | 7.27, 7.53, 7.33, 7.06 | 6.41, 6.74, 6.48, 6.17 |
+| cells at the typical view | 5,509 | 5,283 | 5,608 | 5,367 |
+| ref tree: buffers, clock gates | 110, 0 | 135, 12 | 209, 0 | 225, 12 |
+| setup at the slow view: ck_sd stage, crossing, first stage (ns) | -1.600, -1.58, -0.83 | -1.45, -1.82, -1.16 | -1.608, -1.58, -1.13 | -1.44, -1.69, -0.95 |
+| worst hold slack, fast view (ns) | +0.068 | +0.068 | +0.059 | +0.071 |
+| route violations, antenna nets | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| generic Yosys cells (`make synth-count`) | 4,004 | 4,024 | 4,004 | 4,024 |
+
+The gated runs' reports were read with the readers of commit fc903e6. The gates' enable paths meet setup by 5.02 ns and hold by 0.31 ns at the slow view (gated run with the settings of fc903e6). On commit 11c65ed, the logic benches (tests/rtl/run.py) pass and fail the same checks with the change as without it, and the model runs the same in Icarus and Verilator (tests/test_model.py, test_icarus_and_verilator_run_the_same_noisy_model). The gating saves 0.81 mW, which leaves the row 1.23 mW over its limit. The three setup failures move by up to 0.33 ns between placements, and the gating neither causes nor cures them. The next largest still group is the sequencer's counters and held codes (194 flip-flops before ck_sd), whose enables lie deeper in its state machine.
 
 ## Variables compared
+
+These runs were made on the logic before the ΣΔ moved to ck_sd, with ref and fb alone, and chose the settings that the flow still uses.
 
 ### Synthesis alone
 
@@ -222,19 +286,19 @@ On two threads the block of run clock buffers came out the same, netlist for net
 
 ## Run time
 
-The stages of the flow bench of run passive, the settings of this branch, from the flow's logs beside those of run base, the former settings on two threads. Both shared the machine with other work at a load of seven to ten on eight cores. In the CI run of commit 2d57eac, with eight benches on eight cores, the former settings took 30.3 CPU-minutes and 17.9 minutes of wall time, 7.9 CPU-minutes in global routing and 17.4 in detailed routing.
+The stages of the flow bench of commit fc903e6 beside those of run passive, the last run before ck_sd (logic of commit e603e8b), and of the gated register block with the same settings. All of them shared the machine with other work at a load of seven to ten on eight cores.
 
-| stage | run base, CPU, wall (min) | run passive, CPU, wall (min) |
-|---|---|---|
-| synthesis | 0.26, 0.26 | 0.30, 0.40 |
-| floorplan | 0.69, 0.54 | 0.93, 0.93 |
-| placement | 1.53, 1.41 | 1.56, 1.81 |
-| clock tree | 0.43, 0.36 | 0.59, 0.57 |
-| global routing | 6.50, 4.16 | 3.26, 2.02 |
-| detailed routing | 16.55, 9.87 | 15.94, 7.02 |
-| fill and final report | 0.66, 0.63 | 0.72, 0.65 |
-| activity run | | 0.18, 0.30 |
-| report session | | 0.29, 0.23 |
-| in all | 27.17, 17.81 (the flow alone) | 24.42, 14.79 |
+| stage | run passive, CPU, wall (min) | commit fc903e6, CPU, wall (min) | register block gated, CPU, wall (min) |
+|---|---|---|---|
+| synthesis | 0.30, 0.40 | 0.17, 0.17 | 0.17, 0.17 |
+| floorplan | 0.93, 0.93 | 0.24, 0.21 | 0.24, 0.20 |
+| placement | 1.56, 1.81 | 1.03, 0.91 | 0.80, 0.69 |
+| clock tree | 0.59, 0.57 | 1.29, 0.89 | 1.72, 1.08 |
+| global routing | 3.26, 2.02 | 3.74, 2.24 | 3.95, 2.34 |
+| detailed routing | 15.94, 7.02 | 6.73, 3.58 | 11.76, 5.62 |
+| fill and final report | 0.72, 0.65 | 0.51, 0.46 | 0.44, 0.40 |
+| activity run | 0.18, 0.30 | 0.60, 0.96 | 0.64, 0.98 |
+| report session | 0.29, 0.23 | 0.37, 0.33 | 0.36, 0.30 |
+| in all | 24.42, 14.79 | 15.10, 10.17 | 20.8, 12.2 |
 
-The bench is still over the 15 CPU-minutes and 12 minutes of wall time that CI allows it. Detailed routing remains most of it: each of its first three iterations walks the whole block for about 3 to 3.5 CPU-minutes whatever its count, and the antenna repair after it repeats pin access for one diode. The activity run and the report session take about half a CPU-minute between them.
+The activity runs take three to four times as long as before, because the plant wakes every four DCO cycles, but at 0.6 CPU-minutes for the four references they are a small part of the bench. Detailed routing decides the total. On commit fc903e6 it reached zero violations in four iterations with no antenna repair after it, while the gated block needed the repair and its second routing pass.
