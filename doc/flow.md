@@ -138,7 +138,7 @@ These need changes in the RTL, which the flow cannot make:
 
 - The crossing path loses most of its time in decoding the entry inside the ck_sd stage. If the ref domain writes each entry with the bank words of both neighbours already decoded and the decision already applied (it has the half period from ref's rising edge to the falling edge for it), the crossing is one choice of entry and one of neighbour.
 - The ck_sd stage has 1.00 ns of clock to output and about 1.3 ns of logic left in a 2.44 ns period. The bank registers should see only the 3-bit sum's carry and one 2:1 choice. The selected entry's shaped fraction can then come from a ck_sd register of its own, and the choice of entry must move off the carry's path. Any added register stage moves the banks later by a ck_sd period, which the loop's delay budget has to take.
-- The first stage's half-period path closes when the four residue sums are a module of their own with the keep_hierarchy attribute, so that ABC cannot fold the decision's selection into the adders. On the synthesized netlist at the slow view with ideal clocks, that path went from -1.09 to +2.10 ns, for 396 more cells (ORFS synthesis of commit 11c65ed with the change, outside the repository).
+- The first stage's half-period path closes when the four residue sums are a module of their own with the keep_hierarchy attribute, so that ABC cannot fold the decision's selection into the adders. On the synthesized netlist at the slow view with ideal clocks, that path went from -1.09 to +2.08 ns, for about 430 more cells (ORFS synthesis of commit 11c65ed with the change, outside the repository).
 
 | clock | buffers | clock gates | flip-flops | tree power, tracking at 100.0029 MHz (mW) |
 |---|---|---|---|---|
