@@ -30,7 +30,7 @@ Divider:
 
 - The divider's delay runs from the tank crossing that clocks cml_div2 to the last rising edge of fb in the 100 MHz point's kick run, traced stage by stage through cml_div2, the input pair, the squaring inverter, the four TSPC stages, the split inverter, both coupled pairs and the fb driver.
 - Each stage's own devices are the ones whose channel touches its output, with the stack and tail nodes behind them. A noise deck holds every other node of those devices (gates, the coupled side, the bias) at its voltage in the kick run at the moment the stage's output crosses, and holds the output there too. The held output's current is the current that slews the node (I), and .noise at 1 GHz gives the white noise current of the stage's devices into it (S, one-sided).
-- That noise integrates on the node for the time I takes to slew half the node's swing, T = swing/(2·slope), so the stage's crossing moves by sqrt(S·T/2)/I. The divider's jitter at fb is the root sum of squares over the stages. The fbb path's own stages are not added, and the detector sees each of its inputs with half weight.
+- That noise integrates on the node for the time I takes to slew half the node's swing, T = swing/(2·slope), so the stage's crossing moves by sqrt(S·T/2)/I. The divider's jitter at fb is the root sum of squares over the stages. The fbb path's own stages are not added.
 - The TSPC stages have no static switching point, because their outputs are dynamic nodes, which is why the edge is held at its transient bias point instead of being bisected to half supply.
 
 Receiver and detector:
