@@ -77,14 +77,15 @@ The flow repairs both corners at once (CORNERS = slow fast), with 0.1 ns of hold
 | ck_sd | 2.439 ns | DCO/8 at the top of the output range, 3.28 GHz |
 | clock uncertainty | 0.1 ns | reference jitter and the receiver's duty error |
 | derate | 0.95 early, 1.05 late | the specification's 5 % |
-| ref to ck_sd, every path | 3.0 ns max, clock latency left out, no hold check | an entry is still for 1.5 ck_sd periods (3.66 ns) after the toggle of latest has arrived before the stage turns to it, and it is rewritten a reference period after the stage has left it |
-| latest into latest_first | 1.0 ns max, clock latency left out | bounds the crossing's share of the loop delay |
+| ref to ck_sd, every path | 3.5 ns max, clock latency left out, no hold check | an entry is still for 1.5 ck_sd periods (3.66 ns) after the toggle of latest has arrived before the stage turns to it, and the newest entry's register takes it a rising edge after that; it is rewritten a reference period after the stage has left it |
+| latest into latest_first | 2.0 ns max, clock latency left out | bounds the crossing's share of the loop delay; the flip-flop's clock to output and the first stage's setup alone take about 1.2 ns at the slow view |
+| ref and dither.valid to fine_t, fine_b | no check | the start point, decoded from the preset registers, holds still while it is shown, and valid changes once after the reset release |
 | ref's reset into the ck_sd reset synchroniser | false path | asserts at once, released by the synchroniser's two flip-flops |
 | ck_sd to ref | none | the logic has no such path, and the bench fails if one appears |
 | early | 1.5 ns max, 0.4 ns min after ref | the detector's clock to early is 0.53 to 1.2 ns, and early is sampled on the falling edge |
 | reg_we, reg_addr, reg_wdata | 2.0 ns max, 0.5 ns min | register port, synchronous to ref |
 | en, reg_reset_n | 2.0 ns max, 0.5 ns min | asynchronous assertion, release timed against ref |
-| fine_t, fine_b | 0.61 ns max (a quarter of a ck_sd period), 0 min, against ck_sd, 20 fF | every bank bit settles 1.83 ns after ck_sd's edge at the port, which leaves a quarter period for the DCO's unclocked bank drivers and the wire to them |
+| fine_t, fine_b | 0.1 ns max, 0 min, against ck_sd, 20 fF | the DCO's bank drivers are unclocked inverters that take the code as it stands, so a code that settles later in its cycle only moves its switching instant; every bank bit must settle before ck_sd's next edge, less 0.1 ns for the drivers and the wire |
 | band, lock, cal_fail, reg_rdata | 2.0 ns max, 0 min, against ref, 20 fF | the band drivers in the DCO and the register read port |
 
 OpenSTA has no -datapath_only, so the crossing's max delays use -ignore_clock_latency, which leaves out both clock paths in the same way. fb clocks only the Gray-coded counter of its rises, and ref samples that count and fb's own level through two-flop synchronisers, so ref and fb are declared asynchronous (set_clock_groups). The same declaration covers the release of the counter's reset from ref, which the counter tolerates because no count is used before the settle state has ended. The group also removes any bound on the skew between the Gray bits. The block is small enough that this skew stays well under a period, but the flow does not check it. ck_sd is not in a clock group, so that its crossing keeps the max delays above.
@@ -111,6 +112,20 @@ OpenSTA has no -datapath_only, so the crossing's max delays use -ignore_clock_la
 | NUM_CORES | 3 | set by flow/flow.py, which gives the report session three threads too, and OMP_WAIT_POLICY = PASSIVE with it |
 
 SWAP_ARITH_OPERATORS is not set. The stock synthesis script then maps every wide adder through its own Kogge-Stone extra map. The detailed router's own pin access is skipped because it repeated global routing's, and a diode placed after detailed routing has no access point of global routing's (failure note "Pin access twice in the stock flow"). Antennas are therefore repaired after global routing with a 50 % ratio margin, and flow/detail_route_post.tcl repairs what is left after detailed routing with a routing pass that runs the full pin access again.
+
+## Results with the ck_sd stage's timing fixes
+
+The flow bench on the logic with the ck_sd stage's timing fixes (the entry's bank words decoded in the ref domain and registered on ck_sd, the carry registered, quarter-LSB levels, early sampled into a flip-flop of its own) and the constraints above (`signoff sim signoff/rioma.toml flow` in the integration worktree before the CI run; the README gives the CI run's figures):
+
+| figure | value |
+|---|---|
+| route violations, antenna nets | 0, 0 |
+| worst setup slack, slow view, ref / ck_sd / fb (ns) | +0.471 / +0.045 / +6.476 |
+| worst hold slack (ns) | +0.108 |
+| power at tt, worst of four references, tracking (mW) | 6.95 (5.15 ref, 1.66 ck_sd, 0.15 fb) |
+| cells | 5,344 |
+
+The first runs on the ck_sd logic missed setup at the slow view by 1.65 ns in the ck_sd stage (an adder's carry and the bank multiplexers in one cycle), by 1.58 ns across the crossing (the entry's decode behind the entry multiplexer, which ABC's area script had shared) and by 0.83 ns in the first ΣΔ stage (the residue sums that the decision only selected, which ABC merged so that the decision drove the adders' carry), and by 0.34 ns on the half-period path from the entry multiplexer into the sequencer. Each was mended in the RTL (doc/logic.md), and the bank pins' output delay was set from their consumer as above.
 
 ## Results
 
