@@ -2,8 +2,8 @@
 package rioma_pkg;
 
   // NUMBER FORMATS
-  // The tracking alpha is n * TRIM / 256 in 2^-18 LSB, 40 steps at the fewest trim count of
-  // about 51, so 18 fraction bits keep its truncation under 2.5 %.
+  // The tracking alpha is n * TRIM / 256 in 2^-18 LSB, 55 steps at the fewest trim count of
+  // about 51, so 18 fraction bits keep its truncation under 2 %.
   localparam int FRACTION_BITS = 18;
   localparam int LEVEL_BITS = 8 + FRACTION_BITS;  // integrator, unsigned 8.18 LSB
   localparam int GAIN_BITS = 24;                  // beta, unsigned 6.18 LSB
@@ -58,7 +58,7 @@ package rioma_pkg;
   localparam int TRIM_IGNORE = 8;          // cycles before flips count, decisions still in flight
   localparam int TRIM_COUNT_BITS = 10;
   localparam int TRIM_END_CYCLES = 24;     // phase steps back onto the lock point
-  localparam logic [15:0] TRIM_SCALE = 16'd232;  // beta per cycle of n, 0.069 ps at 100 MHz
+  localparam logic [15:0] TRIM_SCALE = 16'd280;  // beta per cycle of n, 0.083 ps at 100 MHz
 
   // GEARS
   localparam logic [GAIN_BITS-1:0] PULL_IN_BETA = 24'd60 << FRACTION_BITS;

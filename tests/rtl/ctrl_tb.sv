@@ -371,7 +371,7 @@ module ctrl_tb;
 
     // OVERRIDES AND STATUS
     read_register(REG_TRIM, value);
-    check("trim scale resets to 232", value === 16'd232, $sformatf("%0d", value));
+    check("trim scale resets to 280", value === 16'd280, $sformatf("%0d", value));
     write_register(REG_OVERRIDE, 16'h9c33);
     check_codes("band override reaches the pins at once", 4'd3, pin_code());
     cycle(1'b1);

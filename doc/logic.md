@@ -90,7 +90,7 @@ No walk is taken off band 0 or band 15, or back against a walk made since the la
 
 The loop is held and the fine code is set to the held code offset by k = 64 LSB toward mid-scale, so a locked code of 220 trims at 156 and never clips. The banks show the held code for two cycles first, while the offset code is formed from it. Both signs of every forced code of the trim are formed a cycle ahead, so the decision only selects between them. The held code is the mean bank code over the last 128 acquisition cycles, which lies within about an LSB of the code that matches the reference. The phase then slips by a whole fb period in 2n cycles. The trim waits for the flip of early at the anti-lock point, counts the n reference cycles up to the flip where fb's rising edge crosses ref, and ends there.
 
-The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 200 gives 0.060 ps at 100 MHz, 0.061 ps at 97.5 MHz and 0.058 ps at 102.5 MHz. The plan's 0.05 ps (168) left the model's bandwidth at 0.95 MHz at 102.5 MHz and tt, where the level sits within 0.02 LSB of a whole code and the ΣΔ's long pattern lowers the detector's gain, so the tracking gain was raised by 19 % (model bench at tt: 1.08 to 1.51 MHz and at most 0.45 dB over the three reference frequencies).
+The fine gain is f0/(2nk) per LSB, so the LSB time is T_ref/(2nk). The tracking β is n times the TRIM register, accumulated during the count, and β·LSB time = TRIM · 2^-18 · T_ref / 128. The default of 280 gives 0.083 ps at 100 MHz. With the ΣΔ at the reference rate it was 200 (0.060 ps). The ΣΔ at ck_sd and the block inputs from the detector's and the divider's own runs raised the detector's σ, which lowers its gain, so at 232 the model's bandwidth fell to 0.955 MHz at slow at its worst fraction. At 256 it was 1.09 to 1.38 MHz at slow, and at 280 1.21 to 1.51 MHz at slow and 1.85 to 2.58 MHz at fast, with peaking at most 0.77 dB (model bench runs of the logic before the CI run, worst over fractions, references and four seeds).
 
 A slip step s is the phase that the 64 LSB offset moves in one cycle, T_ref/(2n) (98 ps at n = 51 and 51 ps at n = 99). The end of the trim has the following latency, counted in rising edges of ref. The first decision past the lock point is made at edge E-1, where the phase is f·s past it (0 ≤ f < 1).
 
