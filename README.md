@@ -1,13 +1,13 @@
 # Rioma
 
-Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 125 °C. It is the transmit clock of a half-rate 6.4 Gb/s serializer. A low-noise receiver squares the 100 MHz differential board sine, a sense-amplifier flip-flop compares it with the LC DCO divided by 32, and logic at the reference rate steers the DCO's MIM and varactor banks.
+Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 125 °C. It is the transmit clock of a half-rate 6.4 Gb/s serializer. A low-noise receiver squares the 100 MHz differential board sine, a sense-amplifier flip-flop compares it with the LC DCO divided by 32, and logic at the reference rate steers the DCO's MIM and varactor banks. The fine bank's ΣΔ runs its second stage on ck_sd, the DCO divided by 8, so one fine LSB is held for 2.5 ns instead of a reference period.
 
 ```
  refp/refn --[rx]--ref--+--------------------------> clk  [rioma_ctrl]  regs
  100 MHz sine           +--> clk [bbpd] early ------>     en (async reset)
                                d ^   ^ db                 band[3:0]
             fb/fbb +-----------+   |        fb -->  fine_t[14:0], fine_b[3:0]
-  [tspc_div16] <-- [cml_div2] <--+ |                            |
+  [tspc_div16] <-- [cml_div2] <--+ |   ck_sd (DCO/8) --> [ΣΔ] |
                                  outp/outn <----------------- [dco] <- ib_dco
                  [coil] pi model |                              |
                                  +--> [obuf] --> ser_clk --> serializer clock entry
@@ -16,7 +16,7 @@ Rioma is a 3.2 GHz bang-bang digital PLL on SKY130 for 1.8 V ± 5 % and -40 to 1
 
 ## Results
 
-Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), the transistor loop (schematic blocks with the extracted front end), or the routed logic (the OpenROAD flow with extracted parasitics). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, the figures come from the release run of commit b6a5401 in a clean clone (`signoff run --release` on both configurations, 8 cores, an empty HOME, after the CI run of the same commit), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met stand in signoff/pending, and doc/datasheet.md gives the IP's pins, registers and parameters.
+Every figure below says where it comes from: the model (rioma_ctrl closed around the real-number plant, with parameters from block simulations at the corner), the extracted front end (the drawn receiver and detector, capacitance only), the schematic (every other block), the transistor loop (schematic blocks with the extracted front end), or the routed logic (the OpenROAD flow with extracted parasitics). Random jitter and phase noise are estimates from simulated sensitivities and device noise. Unless a table names another run, the figures come from the CI run of commit 97211d8 in a clean clone (`.ci/run`, 8 cores, an empty HOME, nothing else on the machine), whose build/signoff/rioma/spec folders hold each bench's log. Rows not yet met stand in signoff/pending, and doc/datasheet.md gives the IP's pins, registers and parameters.
 
 ### The specification's rows
 
@@ -25,81 +25,88 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 | output range, lowest frequency | at most 3.12 GHz | 3.0445 GHz | fast | schematic, dco bench | met |
 | output range, highest frequency | at least 3.28 GHz | 3.3815 GHz | slow | schematic, dco bench | met |
 | overlap of adjacent bands | at least 20 % | 37.34 % | slow | schematic, dco bench | met |
-| lock from enable | at most 20 µs | 13.04 µs | slow | model | met |
-| tracking bandwidth | 1 to 3 MHz | 1.006 MHz | slow | model | met |
-| peaking | at most 1 dB | 0.46 dB | slow | model | met |
-| random jitter, 10 kHz to 50 MHz (estimate) | at most 2.0 ps (stretch 1.5) | 0.164 ps | slow | model, noise budget | met |
-| limit-cycle jitter | at most 4 ps (stretch 2) | 1.91 ps | tt | model | met |
+| lock from enable | at most 20 µs | 13.03 µs | slow | model | met |
+| tracking bandwidth, worst fraction and reference | 1 to 3 MHz | 1.21 MHz (slow), 2.58 MHz (fast) | slow, fast | model | met |
+| peaking, worst fraction and reference | at most 1 dB | 0.77 dB | slow | model | met |
+| random jitter, 10 kHz to 50 MHz (estimate) | at most 2.0 ps (stretch 1.5) | 0.197 ps | slow | model, noise budget | met |
+| limit-cycle jitter, worst fraction | at most 4 ps (stretch 2) | 1.73 ps | fast | model | met |
 | receiver additive jitter (estimate) | at most 400 fs | 260.7 fs | slow | extracted front end, rx bench | met |
 | serializer clock duty | 46 to 54 % | 52.30 % | slow | schematic, obuf bench | met |
 | serializer clock duty, 20 mismatch samples | 46 to 54 % | 52.83 % | slow | schematic, obuf bench | met |
-| power at tt | at most 50 mW | 15.12 mW | tt | transistor loop | met |
+| power at tt | at most 50 mW | 15.18 mW | tt | transistor loop | met |
 | lock on transistors, tt and every corner | locked | locked | tt, slow, fast | transistor loop | met |
 | DCO cycles in each reference cycle | 32 | 32 | every corner | transistor loop | met |
-| settling time, model against transistors | at most 20 % | 8.1 % | slow | transistor loop and model | met |
-| step bandwidth, model against transistors | at most 20 % | 1.6 % | slow | transistor loop and model | met |
-| logic bench failures | 0 | 0 (one listed miss) | | model | met |
+| settling time, model against transistors | at most 20 % | 8.0 % | slow | transistor loop and model | met |
+| step bandwidth, model against transistors | at most 20 % | 6.0 % | tt | transistor loop and model | met |
+| logic bench failures | 0 | 0 (four listed misses) | | model | met |
 | unknown outputs after reset | 0 | 0 | | Icarus | met |
 | route violations | 0 | 0 | | routed logic | met |
-| setup slack, slow and fast, 5 % derate | at least 0 | +0.433 ns | slow | routed logic | met |
-| hold slack, slow and fast, 5 % derate | at least 0 | +0.099 ns | fast | routed logic | met |
-| logic power at tt (project row, simulated activity, worst of four references) | at most 5 mW | 5.10 mW | tt | routed logic | open |
+| setup slack, slow and fast, 5 % derate | at least 0 | +0.003 ns | slow, ck_sd | routed logic | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | +0.066 ns | | routed logic | met |
+| detector decisions of the wrong sign at 5 ps (lock row) | 0 | 18 | tt | extracted front end, bbpd bench | open |
+| dithered fine code against its static mean (project row) | at most 0.1 LSB | 1.75 LSB | slow | schematic, dco bench | open |
+| logic power at tt (project row) | at most 5 mW | 6.91 mW | tt | routed logic | open |
+| model against budget, random jitter (project row) | at most 20 % | 33.2 % | fast | model, noise budget | open |
+| locked cycles past 20 ps in the model (project row) | 0 | 34,619 | slow | model | open |
 
 ### Loop model (model bench)
 
-At its corner the model bench measures a short DCO table, runs a cold start without noise at each reference frequency, then measures the DCO's impulse sensitivity and its noise at 16 points of a cycle, the receiver's noise and the detector's offset and hysteresis on the extracted front end, and the divider's delay, and runs the model from enable at 97.5, 100 and 102.5 MHz. Each figure is the worst of the three.
+At its corner the model bench measures a short DCO table, runs a cold start without noise at each reference frequency, then measures the DCO's impulse sensitivity and noise at each reference's own band and code, the receiver's noise, the detector's offset, aperture and noise with fb and fbb through copies of the divider's drivers, and the divider's delay and jitter from their own .noise runs, and runs the model from enable at 97.5, 100 and 102.5 MHz. The limit cycle is the worst over 16 fractions of the fine level, and bandwidth and peaking the worst over four fractions (0.002, 0.125, 0.5 and 0.995 LSB above a whole code) read from the tones themselves, averaged over four seeds. Each figure is the worst of every reference and fraction, printed with them (CI run of 97211d8).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from enable (µs) | 20 | 12.96 | 13.04 | 12.77 |
-| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.34, 1.53 | 1.01, 1.04 | 1.42, 1.59 |
-| peaking (dB) | 1 | 0.36 | 0.46 | 0.35 |
-| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.118 | 0.164 | 0.089 |
-| the same with the ΣΔ's rounding and the decisions' quantization (ps rms) | | 0.377 | 0.335 | 0.424 |
-| jitter of the time-domain model (ps rms, estimate) | | 0.377 | 0.315 | 0.405 |
-| model against budget with quantization (%) | 20 | 7.0 | 6.6 | 5.0 |
-| limit cycle, noiseless (ps pp) | 4 (stretch 2) | 1.91 | 1.00 | 1.40 |
-| phase error at the detector, with noise (ps rms) | | 0.45 | 0.47 | 0.45 |
+| lock from enable (µs) | 20 | 12.71 | 13.03 | 12.53 |
+| tracking bandwidth, least and most (MHz) | 1 to 3 | 1.66, 2.20 | 1.21, 1.51 | 1.85, 2.58 |
+| peaking (dB) | 1 | 0.60 | 0.77 | 0.66 |
+| random jitter 10 kHz to 50 MHz, noise budget (ps rms, estimate) | 2.0 | 0.156 | 0.197 | 0.142 |
+| the same with both ΣΔ stages' rounding and the decisions' quantization (ps rms) | | 0.238 | 0.263 | 0.240 |
+| jitter of the time-domain model, and with an ideal fine DAC (ps rms, estimate) | | 0.274, 0.203 | 0.259, 0.243 | 0.315, 0.195 |
+| model against budget, the worse of the two (%) | 20 | 17.5 | 1.6 | 33.2 |
+| model against budget with an ideal fine DAC (%) | | 3.5 | 1.3 | 6.6 |
+| limit cycle, noiseless, worst fraction (ps pp) | 4 (stretch 2) | 1.48 | 1.19 | 1.73 |
+| phase error at the detector, with noise (ps rms) | | 0.49 | 0.59 | 0.52 |
+| locked cycles with a phase error past 20 ps | 0 | 0 | 34,619 | 0 |
 
-The random jitter row holds device noise alone. The model's time-domain run also holds the first-order ΣΔ's rounding and the bang-bang decisions' quantization, so the agreement row compares it with the budget plus both terms (doc/noise.md, doc/failures/noise-agreement-quantization.md). The tracking gain is β·LSB time = 0.06 ps. doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png (DCO about -123 dBc/Hz at 1 MHz).
+The tracking gain is β·LSB time = 0.083 ps (TRIM 280), re-sized for the ΣΔ at ck_sd, whose two stages raise the detector's σ and the loop's delay. The random jitter row holds device noise alone. The ideal-DAC mode drives the DCO with the exact level that the loop asks for, so it compares device noise apart from the ΣΔ's rounding; with the rounding the model's jitter exceeds the budget at fast, whose two stages the budget carries as white errors (noise_agreement on the pending list). At slow the detector's decision point lies about 21.5 ps from zero, so the loop locks with a static phase error past the model's 20 ps lock check (model_lock_error). The limit cycle reached 2.57 to 2.68 ps pp near a whole code with the ΣΔ at the reference rate, and is now at most 1.73 ps, over the plan's 0.8 ps target (limit_cycle_target). doc/model.md describes the model and doc/noise.md the noise budget, with the phase noise by source at tt in doc/plots/phase_noise_tt.png, written from the model bench's output by benches/plot_noise.py.
 
 ### Logic bench (model)
 
-The logic's self-checking bench closes rioma_ctrl around the model's plant with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 12.1 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The rtl bench prints failures = 0.
+The logic's self-checking bench closes rioma_ctrl around the model's plant, which now gives ck_sd at DCO/8, with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 11.9 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, and a slow drift from -40 to 125 °C walks the band four times in tracking without a search. The rtl bench prints failures = 0 (CI run of 97211d8).
 
-After lock, a run of 32 equal decisions drops lock into a return gear (β = 1 LSB, α = 1/8 LSB) and the ladder, and the loop acquires again in its band when that cannot take the disturbance up. cal_fail never rises after lock. Each recovery case starts from lock at tt and 100 MHz (model with the schematic DCO table, `python3 tests/rtl/run.py` on the logic of this README):
+After lock, a run of 32 equal decisions drops lock into a return gear (β = 1 LSB, α = 1/8 LSB) and the ladder, and the loop acquires again in its band when that cannot take the disturbance up. cal_fail never rises after lock. Each recovery case starts from lock at tt and 100 MHz (model with the schematic DCO table, rtl bench of the CI run of 97211d8):
 
 | disturbance after lock | relock (µs) | largest phase error (ps) | path |
 |---|---|---|---|
-| 100 ps reference phase step | 5.6 | 101 | return gear |
-| DCO +5 and -5 LSB | 8.4 | 277 | return gear |
-| reference +0.07 % | 9.6 | 358 | return gear |
-| DCO +30 and -30 LSB | 11.2 | 4946 | acquisition again |
-| DCO +100 and -100 LSB | 20.8 to 23.3 | 5056 | acquisition again, and a band walk for +100 |
-| reference -1 % | 23.6 | 4999 | acquisition again and a band walk |
+| 100 ps reference phase step | 6.0 | 100 | return gear |
+| DCO +5 and -5 LSB | 9.6 to 10.1 | 282 | return gear |
+| DCO +30 and -30 LSB | 11.0 | 4959 | acquisition again |
+| reference +0.07 % | 20.3 | 4959 | acquisition again |
+| DCO +100 and -100 LSB | 20.3 to 22.8 | 5052 | acquisition again, and a band walk for +100 |
+| reference -1 % | 23.1 | 5000 | acquisition again and a band walk |
 
-One case fails and stays in the bench as a listed miss (tests/rtl/listed_misses.txt): the drift of the whole temperature range within 40 µs loses lock, because the DCO moves about 130 MHz over the range, more than a band's fine range, far faster than the tracking integrator can follow (doc/failures/dco-temperature-drift.md). The bench prints it as listed_misses = 1 and would report it if it passed. doc/logic.md lists every case with its figures.
+The reference step of +0.07 % relocked through the return gear in 9.6 µs with the ΣΔ at the reference rate and now takes the path through acquisition, because the return gear's loop, with the ck_sd stage's extra delay, slips cycles before it takes the step up. Three cases fail and stay in the bench as listed misses (tests/rtl/listed_misses.txt): the drift of the whole temperature range within 40 µs loses lock, because the DCO moves about 130 MHz over the range, far faster than the tracking integrator can follow (doc/failures/dco-temperature-drift.md), and at slow the trim ends 33.5 and 26.4 ps from the lock point at 97.5 and 102.5 MHz against the bench's 20 ps, because the acquisition's mean level lies one to two LSB from the lock level there (lock follows in both). The control bench's delay test is a fourth listed miss: a decision reaches the banks 11.3 to 14.0 ns after its ref edge over every phase of ck_sd, about 12.4 ns in lock, against the plan's 11 to 13.5 ns. doc/logic.md lists every case with its figures.
 
 ### Closed loop on transistors (loop bench, split run)
 
 The whole transistor loop takes 42 to 67 minutes a corner, so the loop bench runs the specification's split run. Short DCO runs and a held run on the loop's own deck set the preset, with the held run's frequency from the tank's own zero crossings. The settling run has the bias and the extracted front end as transistors with rioma_ctrl and a behavioural oscillator and divider, fitted at the corner, in d_cosim, and drives copies of the divider's own fb and fbb drivers, so it shares the transistors' decision point. The transistor cycles then run on transistors alone, started in lock from the settling run's state, with a 20 ps reference step after the first, and the model predicts the same cycles. The run is as long as a recovery 20 % slower than the model's needs, and never shorter than ten cycles. The step response is taken against the board's phase, with the receiver's change of delay since the first judged edge added back. Preset β is 4 LSB and α = β/64.
 
-These figures come from signoff sim at tt (commit a06ec6a) and at slow and fast (commit 55c65ad), with the extracted front end and the other blocks as schematics. The release run of commit b6a5401 gave the same power, decision points, agreement figures and largest differences at all three corners.
+The logic in both runs takes ck_sd, from the behavioural oscillator in the settling run and from the divider's own ck_sd node through an adc_bridge in the transistor cycles, which clocks only the code's changes. The model that the transistor cycles are compared with takes its fine gain from the bench's three-fine-code DCO run and its decision point from a detector search through copies of the divider's drivers, never from the runs it is compared with, so the tracking bandwidth is checked against the transistors only through the model. These figures come from the CI run of commit 97211d8, with the extracted front end and the other blocks as schematics.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | locked (settling run and transistor cycles) | 1 | 1 | 1 |
-| transistor cycles run | 10 | 11 | 10 |
+| transistor cycles run | 10 | 12 | 10 |
 | count errors | 0 | 0 | 0 |
-| power of every analog block (mW), limit 50 at tt | 15.12 | 14.02 | 17.62 |
-| preset error (LSB) | 0.00 | 0.02 | 0.01 |
-| detector decision point (ps of fb's phase advance) | -7.01 | -23.08 | +1.68 |
-| receiver drift over the judged cycles (ps) | 0.98 | 9.03 | -3.00 |
-| settling time, transistors and model (ns) | 50.5, 52.5 | 65.1, 70.4 | 45.2, 44.8 |
-| settling time, model against transistors (%), limit 20 | 3.9 | 8.1 | 0.8 |
-| step bandwidth, transistors and model (MHz) | 8.53, 8.54 | 6.38, 6.48 | 10.30, 10.33 |
-| step bandwidth, model against transistors (%), limit 20 | 0.1 | 1.6 | 0.3 |
-| largest difference, model against transistors, cycle by cycle (ps) | 1.00 | 1.98 | 0.30 |
+| power of every analog block (mW), limit 50 at tt | 15.18 | 14.08 | 17.70 |
+| detector decision point, settling run and search (ps, fb's time after ref) | -7.26, -7.40 | -23.04, -23.47 | +1.58, +1.99 |
+| settling time, transistors and model (ns) | 53.1, 56.5 | 69.7, 75.3 | 49.6, 50.4 |
+| settling time, model against transistors (%), limit 20 | 6.3 | 8.0 | 1.5 |
+| step bandwidth, transistors and model (MHz) | 8.36, 8.85 | 6.14, 6.34 | 10.08, 10.15 |
+| step bandwidth, model against transistors (%), limit 20 | 6.0 | 3.3 | 0.7 |
+| largest difference, model against transistors, cycle by cycle (ps) | 2.06 | 1.96 | 0.65 |
+| CPU-minutes of the bench | 5.4 | 5.2 | 6.6 |
+
+The fine-bank drivers switching at ck_sd's rate add under 0.02 mW, and the divider's ck_sd buffer about 0.06 mW. The DCO deck settles into one of two states 13 to 18 LSB apart at one code depending on its start (doc/failures/loop-dco-start-state.md, dco_start_state on the pending list); the runs above started in the state that the short DCO runs fitted.
 
 In the CI run of commit f747060 the slow corner formed neither agreement figure: the settling run's ideal fb edges put the decision point 5 ps from the transistors', the held run read the DCO 0.8 LSB high, and the receiver's delay was still growing by 9 ps over the cycles. doc/failures/loop-slow-step-recovery.md records each attempt. doc/plots/lock_tt.png shows the settling run and the ten transistor cycles at tt (release run of b6a5401).
 
@@ -186,14 +193,14 @@ From the CI run of commit bbaa737 (rioma_frontend.toml and rioma.toml), extracte
 | ref's threshold at the detector (mV) and slope there (V/ns) | 859, 10.86 | 869, 9.46 | 875, 10.62 |
 | receiver delay, pins to ref (ps) | 825 | 944 | 669 |
 | front end power, receiver and detector (mW), receiver budget 5 | 5.68 | 5.12 | 6.80 |
-| detector offset at its pins (ps of fb's phase advance) | -1.0 | -1.25 | -1.25 |
-| detector hysteresis (ps), limit ±0.3 | 0.1 | 0 | 0 |
-| decisions of the wrong sign at 5 ps and more | 0 | 0 | 0 |
+| detector decision point, d and db through the divider's drivers (ps of fb's lead), CI run of 97211d8 | +7.7 | +27.55 | -3.15 |
+| detector hysteresis (ps), limit ±0.3, CI run of 97211d8 | 0 | 0 | 0.2 |
+| decisions of the wrong sign at 5 ps and more, CI run of 97211d8 | 18 | 6 | 0 |
 | clock to early (ps) | 730 | 1202 | 530 |
 
 The drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, covers 32,861 µm² and carries 1,785 fF of wiring capacitance, and the planted layout fault (an unjoined gate strap) fails LVS. rioma_frontend.toml ends SIGNOFF PASS.
 
-The front end draws more than the receiver's 5 mW budget at fast, because the 250 fs target at fast and hot needs the copy and buffer current (doc/failures/rx-fast-hot-edge.md). The extraction moved the detector's decision point by 12 to 30 ps, which larger trim capacitors took back (doc/failures/bbpd-extracted-offset.md), and the latch outputs' coupling to set and reset gave 0.5 to 1 ps of hysteresis until they were routed apart (doc/failures/bbpd-extracted-memory.md).
+The bbpd bench now drives d and db through two copies of the divider's own output drivers with the loop's loads, from inputs shaped like the divider's second coupled pair, where it drove them from 30 ps sources through 300 Ω and found the point within 1.25 ps of zero. Its point now lies within 0.7, 4.5 and 1.5 ps of the loop bench's search at tt, slow and fast, and at tt and slow it misses detector_sign, which waits for the detector's mend (doc/failures/bbpd-divider-drivers.md). The front end draws more than the receiver's 5 mW budget at fast, because the 250 fs target at fast and hot needs the copy and buffer current (doc/failures/rx-fast-hot-edge.md). The extraction moved the detector's decision point by 12 to 30 ps, which larger trim capacitors took back (doc/failures/bbpd-extracted-offset.md), and the latch outputs' coupling to set and reset gave 0.5 to 1 ps of hysteresis until they were routed apart (doc/failures/bbpd-extracted-memory.md).
 
 ### Blocks (schematic)
 
@@ -208,30 +215,32 @@ The front end draws more than the receiver's 5 mW budget at fast, because the 25
 | dco | dco | DCO power, most (mW) | 5.87 | 5.83 | 6.38 |
 | cml_div2 + tspc_div16 | div | ratio at 3.12 and 3.28 GHz | 32 | 32 | 32 |
 | cml_div2 + tspc_div16 | div | fb duty (%) | 49.51 | 49.38 | 49.59 |
-| cml_div2 + tspc_div16 | div | power (mW) | 1.19 | 1.18 | 1.31 |
+| cml_div2 + tspc_div16 | div | DCO cycles in each ck_sd cycle | 8 | 8 | 8 |
+| cml_div2 + tspc_div16 | div | power with the ck_sd buffer (mW), limit 2 | 1.25 | 1.24 | 1.38 |
+| dco | dco | dithered fine code at ck_sd's rate against its static mean (LSB), limit 0.1 | 1.15 | 1.75 | 0.71 |
 | obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 49.61 | 52.30 | 48.38 |
 | obuf | obuf, 20 mismatch samples | duty range (%) | 48.77 to 50.50 | 51.86 to 52.83 | 47.99 to 48.61 |
 | obuf | obuf, slow corner at -40 °C with 0.6 Vpp (row duty_cold_swing) | duty (%) | | 47.15 | |
 | obuf | obuf | power with the clock entry (mW) | 3.57 | 3.10 | 4.28 |
 
-The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down. doc/dco.md describes the dco bench, how far its frequencies are from settled and where its run time goes.
+From the CI run of commit 97211d8. The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down. doc/dco.md describes the dco bench, how far its frequencies are from settled and where its run time goes.
 
 ### Logic flow (OpenROAD, routed and extracted)
 
-flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks (doc/flow.md, doc/plots/logic_layout.png). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,493 cells, under the plan's 3,500, and the flow maps it into 4,698 cells of the kit.
+flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks, and ck_sd at 2.439 ns (DCO/8 at 3.28 GHz) as a clock of its own, with the entries' crossing held to 3.5 ns and the toggle to 2.0 ns (doc/flow.md). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,855 cells, over the plan's 3,500 (logic_cells on the pending list), and the flow maps it into 5,330 cells of the kit.
 
-| figure | slow view | fast view | limit |
-|---|---|---|---|
-| route violations (both views, one routed block) | 0 | 0 | 0 |
-| worst setup slack, 5 % derate (ns) | +0.433 | +3.320 | at least 0 |
-| worst hold slack, 5 % derate (ns) | +0.226 | +0.099 | at least 0 |
-| cells at the typical view, without fill, taps, decaps and diodes | 4,698 | | |
-| cell area and core area at 40 % utilization (µm²) | 34,651 and 76,455 | | |
-| power at tt, simulated activity, worst of four references (mW) | 5.10 | | 5 (project row) |
-| power at tt, vectorless estimate (mW) | 9.17 | | |
-| CPU and wall time of the flow bench | 22.6 CPU-minutes, 12.9 minutes on three threads | | 20 CPU-minutes (plan) |
+| figure | value | limit |
+|---|---|---|
+| route violations (both views, one routed block) | 0 | 0 |
+| worst setup slack, 5 % derate, ref / ck_sd / fb (ns) | +0.330 / +0.003 / +6.374 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.066 | at least 0 |
+| cells at the typical view, without fill, taps, decaps and diodes | 5,330 | |
+| power at tt, simulated activity, worst of four references (mW) | 6.91 (ref 5.13, ck_sd 1.63, fb 0.16) | 5 (project row) |
+| the same by group: flip-flops, clock trees, logic (mW) | 3.59, 2.47, 0.85 | |
+| power at tt, vectorless estimate (mW) | 10.6 | |
+| CPU and wall time of the flow bench | 8.79 CPU-minutes, 6.03 minutes | 20 CPU-minutes (plan) |
 
-From the flow bench of the release run of commit b6a5401 (routed block, parasitics extracted by the flow). The power row takes its activity from gate-level runs of the routed netlist around the plant, from enable at tt to 2,000 cycles after lock, at four references 100.0000 to 100.0087 MHz that step the fine level by a quarter of an LSB each, because the ΣΔ's toggling follows the fraction. Tracking gives 4.99, 5.10, 5.02 and 4.90 mW, and the worst misses the plan's 5 mW by 0.10 mW (logic_power on the pending list). The flip-flops and the clock tree are 4.4 mW of it, because every flip-flop is clocked every cycle while 429 of the 538 hold still in tracking, and the stock flow inserts no clock gating. OpenSTA's vectorless estimate, 9.17 mW, treats the adders' inputs as random and is printed beside it. ABC's area script closes setup at the slow view, where the speed script missed it by 0.07 ns on this logic (CI run of commit aa7521f). The flow takes more CPU time than its 20-minute share, most of it in detailed routing (doc/flow.md). The IP's power at tt with the logic is 15.12 mW of analog blocks (transistor loop) and 5.10 mW of logic, 20.2 mW in all.
+From the flow bench of the CI run of commit 97211d8 (routed block, parasitics extracted by the flow). The power row takes its activity from gate-level runs of the routed netlist around the plant, from enable at tt to 2,000 cycles after lock, at four references 100.0000 to 100.0087 MHz that step the fine level by a quarter of an LSB each. The ΣΔ's second stage on ck_sd took the logic from 5.10 to 6.91 mW, and a kit clock gate on each written register word, tried on an earlier cut, gave 6.23 mW and was not taken (logic_power on the pending list). The first runs of the ck_sd logic missed setup at the slow view by up to 1.65 ns in the ck_sd stage and across the crossing, which the RTL's registered carry and entry decode mended (doc/logic.md, doc/flow.md). The IP's power at tt with the logic is 15.18 mW of analog blocks (transistor loop) and 6.91 mW of logic, 22.1 mW in all.
 
 ### Crossings (make crossings, outside CI)
 
@@ -283,14 +292,17 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 | key | what is open |
 |---|---|
-| rioma:spec:logic_power | the routed logic's power at tt is 5.10 mW at the worst of four references against the plan's 5 mW, 4.4 mW of it in the flip-flops and the clock tree, which the stock flow does not gate |
-| ci_cpu_time | the CI run of b6a5401 took 2724 s and 195.0 CPU-minutes on eight cores, against 30 minutes and 150 CPU-minutes; the DCO decks' varactor loading and the unsettled sweep set most of it; third recorded attempt |
-| loop_run_time | the loop bench takes 15.0 to 19.8 CPU-minutes a corner with eight benches on the machine, against its 12-minute share, and make loop-full has not been run on the extracted front end |
-| dco_sweep_settling | the DCO sweep's wait leaves some frequencies up to 0.93, 3.5 and 0.29 LSB from settled at tt, slow and fast |
-| model_bandwidth_slow_margin | the model's bandwidth at slow is 1.006 MHz at the bench's seed and below 1 MHz at three of seeds 1 to 10 |
+| rioma:spec:logic_power | the routed logic's power at tt is 6.95 mW against the plan's 5 mW since the ΣΔ's second stage runs at DCO/8; a clock gate on each written register word gave 6.23 mW on an earlier cut and was not taken |
+| rioma:spec:detector_sign | driven through the divider's own drivers, as in the loop, the detector decides at +7.7 ps of fb's lead at tt and +27.6 ps at slow, so 5 ps leads give wrong decisions; the mend is the detector's alike clock and data paths |
+| rioma:spec:dco_dither | the fine code dithered at ck_sd's rate runs 1.1 to 1.8 LSB fast of its mean where a thermometer unit swaps with the binary bits, against 0.1 LSB |
+| rioma:spec:model_lock_error | at slow the detector's decision point about 21.5 ps from zero places the locked phase past the model's 20 ps lock check |
+| rioma:spec:noise_agreement | with the ΣΔ's rounding the model's jitter exceeds the budget by about 33 % at fast; with an ideal fine DAC (device noise alone) they agree within 7 % |
+| limit_cycle_target | the limit cycle at the worst fraction is 1.2 to 1.7 ps pp, within the 4 ps row and the 2 ps stretch, over the plan's 0.8 ps target |
+| logic_cells | 3,855 generic cells against the plan's 3,500 |
+| dco_start_state, dco_sweep_settling | the DCO deck settles into one of two states 13 to 18 LSB apart depending on its start, and its sweep's wait leaves some frequencies unsettled |
 | dco_temperature_drift, drift_case_gear | the DCO's drift over temperature exceeds a band's fine range, and the logic bench's slow drift case runs the tracking gear 64 times faster |
 | rx_power_budget | the front end draws 6.80 mW at fast against the receiver's 5 mW budget |
-| detector_threshold, crossing_detector_offset | the detector's decision point follows the shape of fb's edges and moves 16 to 40 ps at the crossings |
+| detector_threshold, crossing_detector_offset | the detector's decision point follows the shape of fb's edges, +27.6 ps at slow and 16 to 40 ps at the crossings |
 | dco_slow_swing, dco_crossing_swing, bias_spread | the tank swings under its 1.2 Vpp design window at slow toward full fine code and at the cold crossings, where ib_dco falls to 12 µA |
 
 ## Running it
@@ -312,38 +324,16 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 ### Run time
 
-The CI run of commit b6a5401 in a clean clone took 2724 s of wall time and 195.0 CPU-minutes on eight cores, with no other run on the machine. rioma ended SIGNOFF OPEN, with logic_power the one failed row and on the pending list, and rioma_frontend SIGNOFF PASS. The run is over the 30 minutes and 150 CPU-minutes that CI may take, and ci_cpu_time stays on the pending list. The CI run of commit 2d57eac, before the benches were cut, took 2890 s and 212.4 CPU-minutes. CPU minutes a corner, with eight benches sharing the cores, from the CI run of b6a5401:
+The CI run of commit 97211d8 in a clean clone took 930 s of wall time on eight cores, with no other run on the machine, and the machine's busy CPU time over the run (user, system and interrupt time in /proc/stat, from 10 s after the start to the end) was 80 CPU-minutes. rioma ended SIGNOFF OPEN, with its five failed rows all on the pending list, and rioma_frontend SIGNOFF PASS. Both are within the 30 minutes and 150 CPU-minutes that CI may take, so ci_cpu_time and loop_run_time leave the pending list. CPU minutes a corner, from each bench's own print in that run:
 
-| bench | tt | slow | fast | plan's share a corner | source |
-|---|---|---|---|---|---|
-| flow (no corners) | 23.4 | | | 20 | the flow bench's own print, 12.9 minutes of wall time |
-| model | 12.3 | 11.7 | 14.4 | 12 | the bench's own print (DCO sweep about 5, noise characterisation about 5, Verilator build 0.6, model runs 0.3 alone) |
-| loop | 16.2 | 15.0 | 19.8 | 12 | the bench's own print |
-| dco | 9.7 | 9.0 | 10.5 | 6 | the bench's own print |
-| fault band_bits_crossed | 6.1 | 5.7 | 6.3 | | the model bench's print on the patched copy (its DCO sweep and the cold starts that fail) |
+| bench | tt | slow | fast | plan's share a corner |
+|---|---|---|---|---|
+| flow (no corners) | 8.8 | | | 20 |
+| model | 6.9 | 6.6 | 7.8 | 12 |
+| loop | 5.4 | 5.2 | 6.6 | 12 |
+| dco | 3.1 | 3.1 | 3.2 | 6 |
 
-The rest, about 35 CPU-minutes, is the short deck benches (rx, div and bbpd about 4 CPU-minutes a corner together and obuf's 63 runs about 10, from the single runs under Short deck benches below), the rtl bench (2.4), the other two faults, pytest (2.2), the build and the front end's configuration (DRC, LVS, extraction, the rx bench at three corners and the layout fault, 2.5 minutes of wall time beside the rest). The wall time is set by the order in which signoff starts the benches. The loop bench starts after the dco, model, rx and obuf runs have freed cores, about 7 minutes in, and its fast corner took 20 minutes, and the faults took 12 minutes after that, the model's DCO sweep at two corners side by side and then the third.
-
-The DCO decks (the dco bench, the model bench's table and the loop bench's short and held runs) take the largest share. Each time step of the whole synthesizer costs about 17 ms, about three quarters of it in loading the devices, and the fine bank's 38 varactor instances are behavioural charge and resistor pairs. The sweep's 3.5 ns wait after a code step is already too short to settle some steps (dco_sweep_settling, doc/failures/dco-sweep-unsettled.md), so the wait cannot be cut, and the cut waits for the DCO's redesign for temperature. This is the third recorded attempt at the CI budget (8028e2c, 2d57eac and b6a5401), so the item stays open until the whole specification is built.
-
-`signoff run --release` ran on both configurations in the clean clone of commit b6a5401 after its CI run, side by side, in 41 minutes of wall time and 187 CPU-minutes. Its last lines:
-
-```
-SIGNOFF FAIL rioma (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-SIGNOFF PASS rioma_frontend: 6 passed; not applicable: lef, rebuilt, goals
-```
-
-The one failed item of rioma is the row logic_power (5.10 mW against 5 mW), which is on the pending list; spec passed 27 of 28 items and faults 3 of 3. A release allows nothing open, so every item on signoff/pending stands against it.
-
-What the cuts of b6a5401 changed, each with its figures before and after in its note:
-
-- The model runs in Verilator instead of Icarus (doc/model.md). Its 21 runs take 16 s instead of about 5 minutes, and the build 34 s.
-- The dco bench writes the serializer entry as one PMOS and one NMOS with m, exact with no mismatch drawn (doc/dco.md, 9 % faster).
-- The loop bench's held run lasts 35 ns instead of 55 ns, and its band scan windows are 2 ns (loop section above).
-- rx, div and bbpd save only what they read, rx ends at 22 ns and div steps at 6 ps (below).
-- The flow pads every cell by one site and builds its clock tree of clkbuf_4 and clkbuf_8 (doc/flow.md).
-- pytest no longer runs the whole logic bench, which the rtl bench runs under signoff and holds to its list of checks.
-- The two configurations are signed off side by side.
+The faults took 194 s together. The decks did not get cheaper by this much: the dco bench, whose sweep grew from 230 to 258 ns, printed 3.1 CPU-minutes here against 9.7 in the CI run of commit b6a5401 (2724 s and 195.0 CPU-minutes in all), and the flow 8.8 against 23.4, so this machine ran two to three times faster than the one of that run. A slower machine would use the margin, and a 2-core machine the wall time, so both figures are kept in this section for each CI run.
 
 ### Short deck benches
 

@@ -22,7 +22,7 @@ The figures in this list come from the release run of commit b6a5401, whose sour
  100 MHz sine           +--> clk [bbpd] early ------>     en, lock, cal_fail
                                d ^   ^ db                 band[3:0]
             fb/fbb +-----------+   |        fb -->  fine_t[14:0], fine_b[3:0]
-  [tspc_div16] <-- [cml_div2] <--+ |                            |
+  [tspc_div16] <-- [cml_div2] <--+ |   ck_sd (DCO/8) --> [ΣΔ] |
                                  outp/outn <----------------- [dco] <- ib_dco
                  [coil] pi model |                              |
                                  +--> [obuf] --> ser_clk --> serializer clock entry
@@ -55,7 +55,7 @@ The figures in this list come from the release run of commit b6a5401, whose sour
 | lock | digital | out | 0 to vdd | lock detected, never high with cal_fail |
 | cal_fail | digital | out | 0 to vdd | calibration failed, held until en falls |
 
-The logic's inner ports (band, fine_t, fine_b, early, ref, fb) run between the analog top (circuits/rioma_top.spice) and rioma_ctrl and are not pins of the IP.
+The logic's inner ports (band, fine_t, fine_b, early, ref, fb, ck_sd) run between the analog top (circuits/rioma_top.spice) and rioma_ctrl and are not pins of the IP.
 
 ## Default conditions
 
@@ -83,7 +83,7 @@ Sixteen 16-bit words, written on ref with reg_we high, read through reg_rdata on
 | 3 | FRACTION | top 16 of the 18 fraction bits | 0 |
 | 4, 5 | BETA_LOW, BETA_HIGH | preset β [15:0], [23:16] in 2^-18 LSB | 32 LSB |
 | 6, 7 | ALPHA_LOW, ALPHA_HIGH | preset α [15:0], [20:16] in 2^-18 LSB | 2 LSB |
-| 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 200 |
+| 8 | TRIM | tracking β per cycle of the trim count, 2^-18 LSB | 280 |
 | 9 | LOCK | [5:0] run that spoils a window, [11:6] run that loses lock, [15:12] edge tolerance | 24, 32, 2 |
 | 10 | OVERRIDE | bit 0 band override, bit 1 code override, [7:4] band, [15:8] fine code | 0 |
 | 11 | GEAR | bit 0 the ladder ends at the preset gains, [15:4] BAND_STEP in 1/256 LSB a trim count | 0, 379 |
@@ -103,24 +103,23 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | overlap of adjacent bands | 37.3 | 58.2 | 69.4 | % of a band | at least 20 | schematic, dco bench |
 | fine LSB in band 7 | 0.258 | 0.365 | 0.485 | MHz | | schematic, dco bench |
 | band step | 36.0 | 37.1 | 37.4 | MHz | | schematic, dco bench |
-| lock from en | 12.77 | 12.96 | 13.04 | µs | at most 20 | model |
-| tracking bandwidth | 1.01 | 1.34 | 1.59 | MHz | 1 to 3 | model |
-| jitter peaking | 0.35 | 0.36 | 0.46 | dB | at most 1 | model |
-| random jitter, 10 kHz to 50 MHz | 0.089 | 0.118 | 0.164 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
-| limit-cycle jitter, noiseless | 1.00 | 1.91 | 1.91 | ps pp | at most 4 (stretch 2) | model |
+| lock from en | 12.53 | 12.71 | 13.03 | µs | at most 20 | model |
+| tracking bandwidth, worst fraction | 1.21 | 1.66 to 2.20 | 2.58 | MHz | 1 to 3 | model |
+| jitter peaking, worst fraction | 0.60 | 0.60 | 0.77 | dB | at most 1 | model |
+| random jitter, 10 kHz to 50 MHz | 0.142 | 0.156 | 0.197 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
+| limit-cycle jitter, noiseless, worst fraction | 1.19 | 1.48 | 1.73 | ps pp | at most 4 (stretch 2) | model |
 | receiver additive jitter, 800 mVpp | 147.1 | 187.3 | 260.7 | fs rms | at most 400 | extracted, rx bench, estimate |
-| detector offset, fb's phase advance | -1.25 | -1.0 | -1.0 | ps | | extracted, bbpd bench |
-| detector hysteresis | 0 | 0.1 | 0.1 | ps | | extracted, bbpd bench |
+| detector decision point, fb's lead, through the divider's drivers | -3.15 | +7.7 | +27.55 | ps | | extracted, bbpd bench |
+| detector hysteresis | 0 | 0 | 0.2 | ps | | extracted, bbpd bench |
 | serializer clock duty, nominal | 48.38 | 49.61 | 52.30 | % | 46 to 54 | schematic, obuf bench |
 | serializer clock duty, 20 mismatch samples a corner | 47.99 | | 52.83 | % | 46 to 54 | schematic, obuf bench |
 | DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation at tt (doc/noise.md), estimate |
-| power, every analog block, locked | 14.02 | 15.12 | 17.62 | mW | at most 50 at tt | transistor loop |
+| power, every analog block, locked | 14.08 | 15.18 | 17.70 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
-| settling time, model against transistors | 0.8 | 3.9 | 8.1 | % | at most 20 | transistor loop and model |
-| logic cells | | 4,698 | | | | routed logic, typical Liberty (3,493 in Yosys's generic synthesis) |
-| logic cell area | | 34,651 | | µm² | | routed logic, typical Liberty |
-| logic setup slack, slow and fast views, 5 % derate | +0.433 | | +3.320 | ns | at least 0 | routed logic |
-| logic hold slack, slow and fast views, 5 % derate | +0.226 | | +0.099 | ns | at least 0 | routed logic |
+| settling time, model against transistors | 1.5 | 6.3 | 8.0 | % | at most 20 | transistor loop and model |
+| logic cells | | 5,330 | | | | routed logic, typical Liberty (3,855 in Yosys's generic synthesis) |
+| logic setup slack, worst of the slow and fast views and the three clocks, 5 % derate | +0.003 | | | ns | at least 0 | routed logic |
+| logic hold slack, worst of the slow and fast views and the three clocks, 5 % derate | +0.066 | | | ns | at least 0 | routed logic |
 
 The power limit holds at tt only.
 
@@ -130,12 +129,12 @@ The power limit holds at tt only.
 |---|---|---|
 | front end (rx and bbpd) | 5.70 | extracted, rx bench |
 | dco, most over all codes | 5.87 | schematic, dco bench |
-| cml_div2 and tspc_div16 | 1.19 | schematic, div bench |
+| cml_div2 and tspc_div16, ck_sd buffer included | 1.25 | schematic, div bench |
 | obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
-| rioma_ctrl | 5.10 | routed logic, typical Liberty, simulated activity, worst of four references near 100 MHz (doc/flow.md); 9.17 vectorless |
-| whole analog loop, locked | 15.12 | transistor loop |
-| the IP with the logic | 20.2 | transistor loop and routed logic |
+| rioma_ctrl | 6.91 | routed logic, typical Liberty, simulated activity, worst of four references near 100 MHz (doc/flow.md); 10.6 vectorless |
+| whole analog loop, locked | 15.18 | transistor loop |
+| the IP with the logic | 22.1 | transistor loop and routed logic |
 
 The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
 
@@ -153,8 +152,10 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic's power at tt is 5.10 mW at the worst of four references near 100 MHz (routed logic, simulated activity, release run of b6a5401), over the plan's 5 mW. The flip-flops and the clock tree are 4.4 mW of it, and the stock flow does not gate them.
-- After lock, a DCO step of 30 LSB or more, or a reference step of 1 %, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
+- The logic's power at tt is 6.91 mW at the worst of four references near 100 MHz (routed logic, simulated activity, CI run of 97211d8), over the plan's 5 mW, since the ΣΔ's second stage runs at DCO/8.
+- Driven through the divider's own drivers the detector decides at +7.7 ps of fb's lead at tt and +27.6 ps at slow (extracted front end, bbpd bench), so the loop locks with that static phase between ref and fb, which the serializer clock does not see, and 5 ps leads give decisions of the wrong sign.
+- The fine code dithered at ck_sd's rate runs 0.7 to 1.8 LSB fast of its static mean where a thermometer unit swaps with the binary bits (schematic, dco bench).
+- After lock, a DCO step of 30 LSB or more, or a reference step of 0.07 % or more, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
 - At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp (schematic, make crossings at commit 1a15ade), half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.
