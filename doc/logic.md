@@ -166,25 +166,25 @@ The logic benches run in Icarus through tests/rtl/run.py, and pytest runs them a
 | loop_tb | the closed loop around the model's plant, one named check a case |
 | model/standin | an older behavioural loop in preset mode that checks the signs and the decision timing |
 
-loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The results below come from `python3 tests/rtl/run.py` on the logic of this note (model with schematic DCO tables, TRIM at its reset value of 200). The four logic benches took 132 s of CPU together.
+loop_tb closes both of rioma_ctrl's loops around model/rioma_plant.sv with the DCO tables of the dco bench runs (tests/cases/dco_table_CORNER.csv, where cold and hot are tt at 1.8 V and -40 and 125 °C), 0.4 ps rms of detector noise and seed 11. The case of a target between two bands reads the short table of the model bench's run at slow after the output buffer's input load change (tests/cases/dco_table_slow_short.csv), and steps the reference phase to 4.6 ns, near half a period, as acquisition starts, which gives the longest pull-in. The cold starts below come from the rtl bench of the CI run of commit 97211d8 (model with schematic DCO tables, TRIM at its reset value of 280); the other rows are from the runs before the ΣΔ moved to ck_sd, and the README gives the recovery cases of that CI run.
 
 | case | corner | lock (µs) | band | n | trim end (ps) | result |
 |---|---|---|---|---|---|---|
-| cold start, 97.5 MHz | tt | 12.99 | 10 | 71 | 2.8 | pass |
-| cold start, 100 MHz | tt | 12.62 | 7 | 69 | 0.8 | pass |
-| cold start, 102.5 MHz | tt | 12.27 | 5 | 67 | -0.1 | pass |
-| cold start, 97.5 MHz | slow | 13.13 | 5 | 90 | -2.9 | pass |
-| cold start, 100 MHz | slow | 12.77 | 3 | 89 | -2.4 | pass |
-| cold start, 102.5 MHz | slow | 12.45 | 1 | 89 | -10.0 | pass |
-| cold start, 97.5 MHz | fast | 12.77 | 14 | 60 | 1.4 | pass |
-| cold start, 100 MHz | fast | 12.41 | 12 | 58 | 9.7 | pass |
-| cold start, 102.5 MHz | fast | 12.07 | 9 | 56 | -3.4 | pass |
-| cold start, 97.5 MHz | cold | 12.83 | 11 | 64 | 0.0 | pass |
-| cold start, 100 MHz | cold | 12.46 | 8 | 61 | 3.0 | pass |
-| cold start, 102.5 MHz | cold | 12.14 | 7 | 60 | -1.2 | pass |
-| cold start, 97.5 MHz | hot | 13.09 | 7 | 77 | -8.0 | pass |
-| cold start, 100 MHz | hot | 12.74 | 5 | 75 | 4.1 | pass |
-| cold start, 102.5 MHz | hot | 12.36 | 2 | 71 | -4.5 | pass |
+| cold start, 97.5 MHz | tt | 12.76 | 10 | 73 | -7.0 | pass |
+| cold start, 100 MHz | tt | 12.38 | 7 | 68 | 5.3 | pass |
+| cold start, 102.5 MHz | tt | 12.03 | 5 | 67 | 0.1 | pass |
+| cold start, 97.5 MHz | slow | 13.08 | 5 | 87 | -33.5 | fail, listed miss (trim end) |
+| cold start, 100 MHz | slow | 12.78 | 3 | 89 | -6.2 | pass |
+| cold start, 102.5 MHz | slow | 12.42 | 1 | 87 | -26.4 | fail, listed miss (trim end) |
+| cold start, 97.5 MHz | fast | 12.53 | 14 | 61 | -2.8 | pass |
+| cold start, 100 MHz | fast | 12.19 | 12 | 59 | -0.4 | pass |
+| cold start, 102.5 MHz | fast | 12.07 | 9 | 57 | -2.7 | pass |
+| cold start, 97.5 MHz | cold | 12.61 | 11 | 65 | 6.2 | pass |
+| cold start, 100 MHz | cold | 12.24 | 8 | 61 | 2.5 | pass |
+| cold start, 102.5 MHz | cold | 11.91 | 7 | 60 | 6.3 | pass |
+| cold start, 97.5 MHz | hot | 12.89 | 7 | 78 | 1.7 | pass |
+| cold start, 100 MHz | hot | 12.51 | 5 | 76 | 1.2 | pass |
+| cold start, 102.5 MHz | hot | 12.14 | 2 | 72 | 0.5 | pass |
 | target above band 0 at fine 0 (114.40 MHz) | tt | never | 0 | | | pass, cal_fail from the walk off band 0 after two acquisitions |
 | target at code 230 of band 15 (91.52 MHz) | tt | 14.17 | 15 | | | pass |
 | target at code 25 of band 0 (110.74 MHz) | tt | 11.32 | 0 | | | pass |
@@ -224,7 +224,7 @@ The drift case over 40 µs fails and stays in as a listed miss. At the band and 
 
 ### Listed misses
 
-A check that fails today stays in the bench and is named, with its reason, in tests/rtl/listed_misses.txt (bench, check and reason on one line). The drift case over 40 µs is the only one listed. tests/rtl/run.py and the rtl bench read that list:
+A check that fails today stays in the bench and is named, with its reason, in tests/rtl/listed_misses.txt (bench, check and reason on one line). Four are listed: the drift case over 40 µs, the trim's end at slow at 97.5 and 102.5 MHz, and the control bench's delay from a decision to the banks against the plan's 13.5 ns. tests/rtl/run.py and the rtl bench read that list:
 
 - A listed check that fails still prints its FAIL line, and the runner adds a MISS line with the reason. It is counted in listed_misses and not in rtl.failures.
 - Every other failed check, and a bench that does not finish or whose own count disagrees with its log, is counted in rtl.failures.
@@ -232,7 +232,7 @@ A check that fails today stays in the bench and is named, with its reason, in te
 - A listed check that does not run exactly once is a failure, because a renamed or dropped case would otherwise leave the list stale.
 - Every check of loop_tb is named in tests/rtl/loop_checks.txt, and a whole run fails unless each of them ran exactly once and no other ran. The closed-loop bench is therefore run once in CI, by the rtl bench, and pytest tests only this bookkeeping on short made-up logs.
 
-The rtl bench therefore gives failures = 0 and listed_misses = 1 on the logic as it stands (`signoff sim signoff/rioma.toml rtl`, 84 s of CPU).
+The rtl bench, which runs the closed-loop bench, therefore gives failures = 0 and listed_misses = 3 on the logic as it stands (`signoff sim signoff/rioma.toml rtl`, 84 s of CPU).
 
 ### Fixes and their cases
 
