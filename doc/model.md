@@ -184,6 +184,8 @@ With the model in Verilator the bench took 10.9 CPU-minutes at tt (Results, Veri
 
 ## Results
 
+The figures of the logic as it stands, with a two-bit fraction in the first stage, the carry registered on ck_sd, the block inputs from the detector's and the divider's own runs and TRIM_SCALE = 280, are those of the CI run of commit 97211d8 in the README (Loop model). At 280 that run gave 1.21 to 2.58 MHz over every corner, reference and fraction, peaking up to 0.77 dB and a limit cycle of 1.19 to 1.73 ps pp. The sections below record the runs that set the bench up, on the three-bit fraction of commit 69d541a.
+
 Every figure here comes from the model, with the DCO table, the tank's settling and the block figures that the model bench measured at the same corner (schematic blocks with the extracted front end). Runs: `signoff sim signoff/rioma.toml model --corner CORNER` of commit 69d541a, one corner at a time, with the sigma-delta's second stage at ck_sd and TRIM_SCALE = 232. Random jitter figures are estimates from device noise. The model's own jitter also holds the loop's quantization, and the noiseless peak to peak is a deterministic limit cycle, not random jitter.
 
 | figure | tt | slow | fast |
