@@ -1147,7 +1147,7 @@ def detector_search(workdir, header, netlist, supply, held, oscillator):
 
     Each cycle places fb at the middle of the bracket that the decisions so far leave, and the
     point is the threshold that explains every placed cycle's error at the detector's pins and
-    its decision at ref's falling edge. The same run gives the lead from each bridge event to
+    its decision at ref's falling edge. The same run gives the time from each bridge event to
     fb's rise at the detector and the fbb skew.
     """
     program = compile_program(workdir, "rioma_detector_search", "rioma_detector_search",

@@ -177,7 +177,7 @@ module rioma_model;
   // rounded one. The levels are read from inside rioma_ctrl and follow its pipeline: both are
   // formed from the integrator before ref's rising edge, the decision picks one into the entry
   // that latest points away from on the falling edge, and the ck_sd stage's selected entry
-  // drives the banks at its next rising edge.
+  // drives the banks two rising edges later.
   real exact_up;
   real exact_down;
   real exact_entries [2];
@@ -191,10 +191,17 @@ module rioma_model;
   always @(negedge ref_clk)
     exact_entries[controller.sigma_delta.latest ? 0 : 1] = early ? exact_up : exact_down;
 
+  // The ck_sd stage takes the selected entry into a register of its own and drives the banks
+  // from it an edge later, so the exact level follows one ck_sd edge behind the selection too.
+  real exact_picked;
+
   initial forever begin
     wait (exact_ready);
     @(posedge ck_sd);
-    if (exact_ready) plant.ideal_level = exact_entries[controller.dither.selected];
+    if (exact_ready) begin
+      plant.ideal_level = exact_picked;
+      exact_picked = exact_entries[controller.dither.selected];
+    end
   end
 
   // The ideal DAC starts once two entries have been written from the running loop.
@@ -202,7 +209,7 @@ module rioma_model;
     repeat (2) @(negedge ref_clk);
     #1;
     exact_ready = 1'b1;
-    @(posedge ck_sd);
+    repeat (2) @(posedge ck_sd);
     #1;
     plant.ideal_dac = 1'b1;
   endtask

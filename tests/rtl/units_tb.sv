@@ -86,19 +86,26 @@ module units_tb;
     return 16 * units + dither_binary;
   endfunction
 
-  task automatic check_mean(input string name, input logic [LEVEL_BITS-1:0] level,
-                            input real expected);
-    longint total = 0;
-    int count = 0;
-    bit in_range = 1'b1;
+  // The level is held with beta at step, and early is high one cycle in every early_period (never
+  // at 0), for 2,000 reference cycles, while the bank code is summed once a ck_sd cycle.
+  task automatic run_level(input logic [LEVEL_BITS-1:0] level, input logic [GAIN_BITS-1:0] step,
+                           input int early_period, output longint total, output int count,
+                           output bit in_range);
+    total = 0;
+    count = 0;
+    in_range = 1'b1;
     delta_level = level;
-    beta = '0;
+    beta = step;
     delta_preload = 1'b1;
     tick();
     delta_preload = 1'b0;
     repeat (4) tick();
     fork
-      repeat (2000) tick();
+      for (int cycle = 0; cycle < 2000; cycle++) begin
+        #2 delta_early = early_period > 0 && cycle % early_period == 0;
+        #3 clk = 1'b1;
+        #5 clk = 1'b0;
+      end
       repeat (8000) begin
         @(negedge ck_sd);
         total += bank_code();
@@ -107,6 +114,14 @@ module units_tb;
           in_range = 1'b0;
       end
     join
+  endtask
+
+  task automatic check_mean(input string name, input logic [LEVEL_BITS-1:0] level,
+                            input real expected);
+    longint total;
+    int count;
+    bit in_range;
+    run_level(level, '0, 0, total, count, in_range);
     check({name, " mean"}, (real'(total) - expected * count) < 4.0
                            && (real'(total) - expected * count) > -4.0,
           $sformatf("mean %0.6f, expected %0.6f", real'(total) / count, expected));
@@ -215,26 +230,8 @@ module units_tb;
     begin
       longint total;
       int count;
-      total = 0;
-      count = 0;
-      delta_level = lsb(60.0);
-      beta = GAIN_BITS'(lsb(0.25));
-      delta_preload = 1'b1;
-      tick();
-      delta_preload = 1'b0;
-      repeat (4) tick();
-      fork
-        for (int cycle = 0; cycle < 2000; cycle++) begin
-          #2 delta_early = cycle % 4 == 0;
-          #3 clk = 1'b1;
-          #5 clk = 1'b0;
-        end
-        repeat (8000) begin
-          @(negedge ck_sd);
-          total += bank_code();
-          count++;
-        end
-      join
+      bit in_range;
+      run_level(lsb(60.0), GAIN_BITS'(lsb(0.25)), 4, total, count, in_range);
       check("the residue follows the selected level", (real'(total) - 59.875 * count) < 4.0
             && (real'(total) - 59.875 * count) > -4.0,
             $sformatf("mean %0.4f, expected 59.875", real'(total) / count));
