@@ -75,9 +75,8 @@ module rioma_sigma_delta
   assign entry = forcing ? {!preload, early, forced_code, {SHAPED_BITS{1'b0}}, forced_code, {SHAPED_BITS{1'b0}}}
                  : {!preload, early, level_up, level_down};
 
-  // The entries have no reset, and both are written while the reset is held, so that the
-  // decision is sampled on every falling edge. The ck_sd stage shows the start point until an
-  // entry is valid.
+  // The entries have no reset. Both are written while the reset is held, so that no entry of an
+  // earlier run stays valid, and the ck_sd stage shows the start point until a valid one comes.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) latest <= 1'b0;
     else latest <= !latest;
@@ -95,6 +94,5 @@ module rioma_sigma_delta
   assign latest_entry = latest ? entry_b : entry_a;
   assign latest_level = latest_entry[ENTRY_BITS-2] ? latest_entry[2*LEVEL_CODE_BITS-1:LEVEL_CODE_BITS]
                         : latest_entry[LEVEL_CODE_BITS-1:0];
-
 
 endmodule
