@@ -324,7 +324,7 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 ### Run time
 
-The CI run of commit 97211d8 in a clean clone took 930 s of wall time on eight cores, with no other run on the machine, and the machine's busy CPU time over the run (user, system and interrupt time in /proc/stat, from 10 s after the start to the end) was 80 CPU-minutes. rioma ended SIGNOFF OPEN, with its five failed rows all on the pending list, and rioma_frontend SIGNOFF PASS. Both are within the 30 minutes and 150 CPU-minutes that CI may take, so ci_cpu_time and loop_run_time leave the pending list. A second CI run in a clean clone, of commit 8a39e35 (documents and two pending keys on top), took 825 s and about 73 CPU-minutes with the same rows. CPU minutes a corner, from each bench's own print in the first run:
+The CI run of commit 97211d8 in a clean clone took 930 s of wall time on eight cores, with no other run on the machine, and the machine's busy CPU time over the run (user, system and interrupt time in /proc/stat, from 10 s after the start to the end) was 80 CPU-minutes. rioma ended SIGNOFF OPEN, with its five failed rows all on the pending list, and rioma_frontend SIGNOFF PASS. Both are within the 30 minutes and 150 CPU-minutes that CI may take, so ci_cpu_time and loop_run_time leave the pending list. Two more CI runs in clean clones, of commit 8a39e35 (documents and two pending keys on top) and of commit 7fa8faf (the model's ideal DAC one ck_sd edge later, a unit bench task shared, comments and notes), took 825 and 834 s and about 73 and 75 CPU-minutes with the same rows. In the last the ideal-DAC agreement reads 3.5, 1.6 and 6.8 % at tt, slow and fast, against 3.5, 1.3 and 6.6 % in the table above. CPU minutes a corner, from each bench's own print in the first run:
 
 | bench | tt | slow | fast | plan's share a corner |
 |---|---|---|---|---|
