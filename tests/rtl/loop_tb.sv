@@ -15,6 +15,7 @@ module loop_tb;
   localparam real ZONE_PHASE_S = 4.6e-9;     // reference phase as the dead-zone case acquires
   localparam int RECOVERY_CYCLES = 6000;     // watched after a disturbance
   localparam int SETTLED_CYCLES = 512;       // end of the watch where lock and phase are judged
+  localparam int OVERRIDE_CYCLES = 1000;     // code override held after lock, 10 us
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -757,6 +758,52 @@ module loop_tb;
     fb_invert = 1'b0;
   endtask
 
+
+  // CODE OVERRIDE AFTER LOCK
+  // The override holds the banks at a code for OVERRIDE_CYCLES, during which the phase runs
+  // free, and is released in tracking. The loop must lock again within 20 us of the release.
+  task automatic override_release(input string corner, input int offset);
+    string name;
+    real lock_s;
+    real released_s;
+    real relock_s = -1.0;
+    state_t released_in;
+    int locked_code;
+    int override_code;
+    int fail_cycles = 0;
+    int unlocked_cycles = 0;
+    if (offset == 0) name = {"code override at the locked code released in tracking, ", corner};
+    else name = $sformatf("code override %0d LSB from the locked code released in tracking, %s",
+                          offset, corner);
+    fresh_plant();
+    start(corner, 100.0e6);
+    wait_lock(LOCK_LIMIT_S, lock_s);
+    cycles(300);
+    locked_code = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
+    override_code = locked_code >= 128 ? locked_code - offset : locked_code + offset;
+    write_register(REG_OVERRIDE, {8'(override_code), 4'd0, 4'b0010});
+    cycles(OVERRIDE_CYCLES);
+    released_in = controller.state;
+    write_register(REG_OVERRIDE, 16'd0);
+    released_s = seconds();
+    for (int cycle = 0; cycle < RECOVERY_CYCLES; cycle++) begin
+      @(negedge ref_clk);
+      if (cal_fail !== 1'b0) fail_cycles++;
+      if (lock === 1'b1 && relock_s < 0.0) relock_s = seconds() - released_s;
+      if (cycle >= RECOVERY_CYCLES - SETTLED_CYCLES && lock !== 1'b1) unlocked_cycles++;
+    end
+    $display("INFO %s: lock %0.2f us, locked code %0d, override code %0d, released in state %0d, relock %s after the release, state %0d, band %0d, DCO %0.4f GHz",
+             name, lock_s * 1.0e6, locked_code, override_code, released_in,
+             microseconds(relock_s), controller.state, band, plant.dco_frequency_hz / 1.0e9);
+    check({name, ", lock returns within 20 us and holds"}, lock_s > 0.0
+          && released_in == STATE_TRACK && relock_s > 0.0 && relock_s <= LOCK_LIMIT_S
+          && unlocked_cycles == 0,
+          $sformatf("released in state %0d, relock %s, unlocked in %0d of the last %0d cycles",
+                    released_in, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES));
+    check({name, ", cal_fail low throughout"}, fail_cycles == 0,
+          $sformatf("cal_fail high in %0d of %0d cycles", fail_cycles, RECOVERY_CYCLES));
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases";
@@ -792,6 +839,11 @@ module loop_tb;
     end
     if (wanted("recover phase")) phase_jump();
     if (wanted("window")) window_count();
+    if (wanted("override"))
+      for (int corner = 0; corner < 3; corner++) begin
+        override_release(corners[corner], 0);
+        override_release(corners[corner], 40);
+      end
     check("lock never high with cal_fail", lock_with_fail == 0,
           $sformatf("%0d cycles", lock_with_fail));
     finish_bench();
