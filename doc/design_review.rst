@@ -293,6 +293,11 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
      - serious
      - Two stages: on ref, both next levels rounded to quarter LSB with the residue carried; on ck_sd, a two-bit accumulator whose registered carry chooses between the code and the code plus one, decoded in the ref domain. Only the toggle latest and the entry's decision cross.
      - setup_slack and hold_slack rows on both clocks (flow bench), the control bench's delay test over ck_sd's phase and period (a listed miss at 14.0 ns against the plan's 13.5), and the unit bench's mean level tests.
+   * - Override release
+     - An override released in tracking 40 LSB off left the loop unlocked in TRACK, cal_fail low.
+     - serious
+     - A release acquires again from its code; the timeout restarts.
+     - Logic bench releases at three corners and in each start-up state.
 
 Changes to the plan
 -------------------

@@ -129,7 +129,8 @@ module rioma_ctrl
 
   // CODE OVERRIDE
   // The banks keep the override's code for two cycles after its release, until the
-  // integrator has taken that code and formed its levels from it.
+  // integrator has taken that code and formed its levels from it. The sequencer's hold lasts
+  // through the release cycle, so that no event of the held state comes with the release.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       override_after <= 2'b00;
@@ -155,7 +156,7 @@ module rioma_ctrl
     .gear_fixed(gear_fixed),
     .trim_scale(trim_scale),
     .band_step(band_step),
-    .hold(code_fixed && running),
+    .hold((code_fixed || override_after[0]) && running),
     .release_override(release_override),
     .override_code(override_code),
     .early(early_sample),

@@ -14,7 +14,7 @@ module rioma_sequencer
   input  logic gear_fixed,                   // ladder ends at the preset gains, not the trimmed
   input  logic [15:0] trim_scale,            // beta per cycle of the trim count
   input  logic [11:0] band_step,             // band step per trim count, 1/256 LSB
-  input  logic hold,                         // code override, everything but the reset waits
+  input  logic hold,                         // code override and its release cycle
   input  logic release_override,             // first cycle after the override
   input  logic [7:0] override_code,
   input  logic early,                        // falling-edge sample of the detector
@@ -132,8 +132,8 @@ module rioma_sequencer
   logic track_walk;
   logic track_restart;
   logic track_escalate;
-  logic override_open;                       // release into acquisition or the trim
-  logic override_closed;                     // release into the ladder or tracking
+  logic override_acquire;                    // release into acquisition
+  logic override_search;                     // release in the search
   logic restart_search;
   logic restart_cycle;
   logic timed_out;
@@ -283,19 +283,22 @@ module rioma_sequencer
                           && recover_windows == 2'(RECOVER_WINDOWS)
                           || step && state == STATE_LADDER && returning
                              && run == 8'(RETURN_RUN_LIMIT);
-  // A closed loop takes the override's code into the integrator and re-acquires from it. An
-  // unfinished trim starts again with acquisition, because its count is lost.
-  assign override_open = release_override && (state == STATE_ACQUIRE || state == STATE_TRIM_WAIT
-                                               || state == STATE_TRIM_COUNT
-                                               || state == STATE_TRIM_END);
-  assign override_closed = release_override && (state == STATE_REACQUIRE || state == STATE_LADDER
-                                                || state == STATE_TRACK);
+  // A release takes the override's code into the integrator and acquires again from it in the
+  // present band, with the timeout running again. The phase has run free under the override,
+  // up to half a reference period, which only the pull-in gear takes up.
+  assign override_acquire = release_override
+                            && (state == STATE_ACQUIRE || state == STATE_TRIM_WAIT
+                                || state == STATE_TRIM_COUNT || state == STATE_TRIM_END
+                                || state == STATE_REACQUIRE || state == STATE_LADDER
+                                || state == STATE_TRACK);
+  // A search step's count has run on under the override, so the step waits and counts again.
+  assign override_search = release_override && state == STATE_SEARCH;
   assign restart_search = track_loss || track_restart;
   assign timed_out = step && timeout == 12'(TIMEOUT_CYCLES - 1) && !lock;
   assign restart_cycle = state == STATE_IDLE || settle_end || search_step_end || acquire_end
                          || count_end || trim_end || reacquire_end || ladder_end || track_loss
                          || track_restart || track_drop || track_walk || track_escalate
-                         || override_open || override_closed;
+                         || override_acquire || override_search;
 
   // NEXT STATE
   always_comb begin
@@ -325,8 +328,7 @@ module rioma_sequencer
         else if (track_escalate) next_state = STATE_ACQUIRE;
       default: ;
     endcase
-    if (override_open) next_state = STATE_ACQUIRE;
-    if (override_closed) next_state = STATE_REACQUIRE;
+    if (override_acquire) next_state = STATE_ACQUIRE;
     if (timed_out) next_state = STATE_FAIL;
   end
 
@@ -348,8 +350,7 @@ module rioma_sequencer
       STATE_FAIL: gear = GEAR_OPEN;
       default: ;
     endcase
-    if (override_closed) gear = GEAR_ACQUIRE;
-    else if (hold) gear = GEAR_KEEP;
+    if (hold) gear = GEAR_KEEP;
   end
 
   // STATE AND COUNTERS
@@ -374,9 +375,9 @@ module rioma_sequencer
       if (restart_cycle) step_flips <= '0;
       else if (flip && step_flips != '1) step_flips <= step_flips + 3'd1;
       ladder_halves <= !(|(final_beta & {1'b1, beta_and_above[GAIN_BITS-1:1]}));
-      if (restart_search) timing <= 1'b1;
+      if (restart_search || override_acquire) timing <= 1'b1;
       else if (lock) timing <= 1'b0;
-      if (!timing || lock || restart_search) timeout <= 12'd0;
+      if (!timing || lock || restart_search || override_acquire) timeout <= 12'd0;
       else if (state != STATE_IDLE && state != STATE_PRESET && state != STATE_FAIL)
         timeout <= timeout + 12'd1;
       if (state == STATE_FAIL) cal_fail <= 1'b1;
@@ -419,7 +420,7 @@ module rioma_sequencer
       else if (lock || restart_search) recovering <= 1'b0;
 
       if (track_drop) returning <= 1'b1;
-      else if (ladder_end && !return_held || override_closed) returning <= 1'b0;
+      else if (ladder_end && !return_held || override_acquire) returning <= 1'b0;
 
       if (track_drop) return_steps <= '0;
       else if (ladder_end && return_held) return_steps <= return_steps + 5'd1;
@@ -438,7 +439,7 @@ module rioma_sequencer
     end else begin
       load <= settle_end && band_fixed || search_step_end && search_bit == 4'b0001
               || acquire_walk || trim_end || restart_search || track_walk || track_escalate
-              || override_open || override_closed || release_override && state == STATE_PRESET;
+              || override_acquire || release_override && state == STATE_PRESET;
       load_preset <= settle_end && band_fixed;
       if (release_override) load_code <= override_code;
       else if (step)
@@ -487,7 +488,7 @@ module rioma_sequencer
       forced_code <= MID_CODE;
     end else if (step || release_override) begin
       if (trim_start) forcing <= 1'b1;
-      else if (trim_end || override_open || state == STATE_FAIL) forcing <= 1'b0;
+      else if (trim_end || override_acquire || state == STATE_FAIL) forcing <= 1'b0;
 
       if (trim_start) forced_code <= code_mean;
       else if (trim_offset || count_end || trim_end_step)

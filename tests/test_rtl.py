@@ -274,8 +274,8 @@ def test_synth_check_passes_on_the_logic():
     assert synth_check.main([]) == 0
 
 
-# A listed miss: the sigma-delta's two stages at DCO/8 took the logic from 3,493 to about
-# 3,855 cells in Yosys's generic synthesis (the pending list's logic_cells).
+# A listed miss: the sigma-delta's two stages at DCO/8 took the logic from 3,493 cells over
+# the budget, to 3,902 now in Yosys's generic synthesis (the pending list's logic_cells).
 @pytest.mark.xfail(strict=True, reason="logic over its 3,500-cell budget since the sigma-delta moved to DCO/8")
 def test_logic_within_its_cell_budget():
     assert synth_check.main(["--budget", "3500"]) == 0

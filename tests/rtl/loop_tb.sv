@@ -15,7 +15,8 @@ module loop_tb;
   localparam real ZONE_PHASE_S = 4.6e-9;     // reference phase as the dead-zone case acquires
   localparam int RECOVERY_CYCLES = 6000;     // watched after a disturbance
   localparam int SETTLED_CYCLES = 512;       // end of the watch where lock and phase are judged
-  localparam int OVERRIDE_CYCLES = 1000;     // code override held after lock, 10 us
+  localparam int OVERRIDE_CYCLES = 1000;     // code override held, 10 us
+  localparam int STATE_OVERRIDE_CODE = 127;  // 40 LSB below the code tt locks at
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -804,6 +805,41 @@ module loop_tb;
           $sformatf("cal_fail high in %0d of %0d cycles", fail_cycles, RECOVERY_CYCLES));
   endtask
 
+  // Code override held from the cycle a start-up state is entered, then released.
+  task automatic override_in_state(input state_t target, input string target_name);
+    string name;
+    real released_s;
+    real relock_s = -1.0;
+    state_t released_in;
+    int fail_cycles = 0;
+    int unlocked_cycles = 0;
+    name = {"code override released in ", target_name, ", tt"};
+    fresh_plant();
+    start("tt", 100.0e6);
+    while (controller.state != target && seconds() - enable_time / FEMTO < LOCK_LIMIT_S)
+      @(negedge ref_clk);
+    write_register(REG_OVERRIDE, {8'(STATE_OVERRIDE_CODE), 4'd0, 4'b0010});
+    cycles(OVERRIDE_CYCLES);
+    released_in = controller.state;
+    write_register(REG_OVERRIDE, 16'd0);
+    released_s = seconds();
+    for (int cycle = 0; cycle < RECOVERY_CYCLES; cycle++) begin
+      @(negedge ref_clk);
+      if (cal_fail !== 1'b0) fail_cycles++;
+      if (lock === 1'b1 && relock_s < 0.0) relock_s = seconds() - released_s;
+      if (cycle >= RECOVERY_CYCLES - SETTLED_CYCLES && lock !== 1'b1) unlocked_cycles++;
+    end
+    $display("INFO %s: released in state %0d, lock %s after the release, state %0d, band %0d, DCO %0.4f GHz",
+             name, released_in, microseconds(relock_s), controller.state, band,
+             plant.dco_frequency_hz / 1.0e9);
+    check({name, ", lock returns within 20 us with cal_fail low"}, released_in == target
+          && relock_s > 0.0 && relock_s <= LOCK_LIMIT_S && unlocked_cycles == 0
+          && fail_cycles == 0,
+          $sformatf("released in state %0d, relock %s, unlocked in %0d of the last %0d cycles, cal_fail high in %0d cycles",
+                    released_in, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES,
+                    fail_cycles));
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases";
@@ -844,6 +880,16 @@ module loop_tb;
         override_release(corners[corner], 0);
         override_release(corners[corner], 40);
       end
+    if (wanted("override state")) begin
+      override_in_state(STATE_SETTLE, "SETTLE");
+      override_in_state(STATE_SEARCH, "SEARCH");
+      override_in_state(STATE_ACQUIRE, "ACQUIRE");
+      override_in_state(STATE_TRIM_WAIT, "TRIM_WAIT");
+      override_in_state(STATE_TRIM_COUNT, "TRIM_COUNT");
+      override_in_state(STATE_TRIM_END, "TRIM_END");
+      override_in_state(STATE_REACQUIRE, "REACQUIRE");
+      override_in_state(STATE_LADDER, "LADDER");
+    end
     check("lock never high with cal_fail", lock_with_fail == 0,
           $sformatf("%0d cycles", lock_with_fail));
     finish_bench();

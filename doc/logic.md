@@ -58,7 +58,7 @@ The ladder compares β/2 with the tracking β once a cycle. β is a power of two
 | IDLE | 0 | until release | open | banks show band 8, code 72, or the preset |
 | SETTLE | 1 | 64 | open | band 8, code 72 |
 | SEARCH | 4 | 4 × 68 | open | binary search on the band at code 72 |
-| ACQUIRE | 2 | 250 a band | closed | pull-in and acquisition gears from code 128, band walk |
+| ACQUIRE | 2 | 250 a band | closed | pull-in and acquisition gears from code 128 or a released override's code, band walk |
 | TRIM_WAIT | 5 | up to n | held | held code, then the offset code from the third cycle, waits for the flip at the anti-lock point |
 | TRIM_COUNT | 6 | n | held | counts reference cycles to the flip at the lock point |
 | TRIM_END | 7 | 24 | held | phase steps back onto the lock point |
@@ -127,7 +127,7 @@ A frequency step larger than about 10 LSB cannot be taken up at β = 1 LSB befor
 
 ### Calibration failure
 
-cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one with the mean code within 8 LSB of a rail or a count more than 2 edges from 128 (a target between two bands, which the specification's 20 % band overlap rules out), or 4096 cycles without lock from enable or from a restarted search. The timeout stops at the first lock and runs again only from a restarted search, so a loop that has locked never raises cal_fail from tracking or from its recovery. A rail in tracking where no walk is allowed restarts the search. The timeout stops under a code override and never runs in PRESET or IDLE. On cal_fail the loop is held at its present codes, lock stays low, and only en low clears it.
+cal_fail is raised on a walk off band 0 or band 15 that a second acquisition confirms, a walk that reverses the previous one with the mean code within 8 LSB of a rail or a count more than 2 edges from 128 (a target between two bands, which the specification's 20 % band overlap rules out), or 4096 cycles without lock from enable, from a restarted search or from a code override's release. The timeout stops at the first lock and runs again only from a restarted search or such a release, so a loop that has locked never raises cal_fail from tracking or from its recovery. A rail in tracking where no walk is allowed restarts the search. The timeout stops under a code override and never runs in PRESET or IDLE. On cal_fail the loop is held at its present codes, lock stays low, and only en low clears it.
 
 ## Registers
 
@@ -150,7 +150,7 @@ Sixteen words of 16 bits are written and read synchronously on ref. The register
 | 14 | CODE | integrator integer part [15:8], fine code [7:0] (read only) | |
 | 15 | STATUS | state [11:8], band [7:4], cal_fail bit 1, lock bit 0 (read only) | |
 
-A band override skips the search and every walk, and acquisition then starts from the INTEGRAL level. A code override drives the banks with the given code and holds the integrator, the sequencer and the timeout, and lock drops. On release the banks keep the override code for two more cycles while the integrator takes it. A loop in acquisition or in the trim then starts acquisition again from that code, and a loop in REACQUIRE, the ladder or tracking re-acquires from it. In PRESET only the integrator is loaded.
+A band override skips the search and every walk, and acquisition then starts from the INTEGRAL level. A code override drives the banks with the given code and holds the integrator, the sequencer and the timeout, and lock drops. On release the banks keep the override code for two more cycles while the integrator takes it. A loop in acquisition, the trim, REACQUIRE, the ladder or tracking then acquires again from that code in its band, with the pull-in gear, the trim, the ladder and tracking after it, and the timeout runs again from the release. The phase has run free under the override, up to half a reference period, and only the pull-in gear takes that up. A release in SETTLE goes on with the settling, and one in the search repeats the step's wait and count. In PRESET only the integrator is loaded, and in FAIL the loop stays failed until en falls.
 
 In preset mode the band, integrator and gains load at reset release and the loop closes at the third ref edge, which applies the decision of the second. The sequencer stays in PRESET and lock detection does not run. The transistor loop bench starts this way through the d_cosim shell rtl/cosim/rioma_cosim.sv.
 
@@ -218,6 +218,27 @@ The recovery cases start from a cold start at tt and 100 MHz, wait for lock and 
 
 None of them restarts the search, and cal_fail stays low in all. Steps of 30 LSB and more slip cycles in the return gear, which is why their largest phase error is about half a period, and relock through acquisition. The two slowest take 21 to 24 µs, because they walk a band after the second acquisition.
 
+The code override cases hold OVERRIDE bit 1 for 1000 cycles (10 µs), then write OVERRIDE 0 and watch 6000 cycles. Each checks cal_fail low in every cycle from the release on, lock back within 20 µs of the release and held over the last 512 cycles. The tracking cases start from a cold start at 100 MHz, wait for lock and 300 cycles, and hold the locked code or a code 40 LSB from it toward mid-range. The start-up cases at tt set the override with code 127 in the cycle the state is entered. The figures are from loop_tb with seed 11 on the logic that added the start-up cases.
+
+| override | corner | released in | relock after the release (µs) | result |
+|---|---|---|---|---|
+| locked code 167 | tt | TRACK | 8.99 | pass |
+| code 127, 40 LSB from 167 | tt | TRACK | 8.98 | pass |
+| locked code 192 | slow | TRACK | 9.40 | pass |
+| code 152, 40 LSB from 192 | slow | TRACK | 11.99 | pass, a walk to band 4 |
+| locked code 84 | fast | TRACK | 8.81 | pass |
+| code 124, 40 LSB from 84 | fast | TRACK | 8.80 | pass |
+| code 127 | tt | SETTLE | 12.27 | pass |
+| code 127 | tt | SEARCH | 11.66 | pass |
+| code 127 | tt | ACQUIRE | 8.98 | pass |
+| code 127 | tt | TRIM_WAIT | 8.99 | pass |
+| code 127 | tt | TRIM_COUNT | 8.96 | pass |
+| code 127 | tt | TRIM_END | 8.98 | pass |
+| code 127 | tt | REACQUIRE | 8.99 | pass |
+| code 127 | tt | LADDER | 8.97 | pass |
+
+A release after the trim takes a whole acquisition, trim, ladder and two lock windows, about 9 µs, against the return gear's 4.8 µs that a release at the locked code took before. Each relock depends on the phase that the override leaves, and these cases sample one release phase each.
+
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
 The drift case over 40 µs fails and stays in as a listed miss. At the band and code where the cold start locks, the hot table lies 129.4 MHz below the cold one, and the ramp covers that in 20 µs, about 1000 times faster than the default tracking integrator can follow (it moves by at most α, about 1.8·10^-4 LSB, a cycle). Lock was lost 1.9 % of the way into the first ramp, after about 2.5 MHz of drift (129.8 MHz a blend in this run).
@@ -245,6 +266,7 @@ The rtl bench, which runs the closed-loop bench, therefore gives failures = 0 an
 - End bands. Cases: target at code 230 of band 15, target at code 25 of band 0, target at code 15 of band 0 (loop_tb). All three raised cal_fail before, and the last one also with the 8 LSB rule alone.
 - Level clamp. Cases: pull-in level clamps at 255 and at 0 (units_tb). The RTL already clamped, and they pass before and after.
 - Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
+- Code override released after the trim. Cases: the override releases in tracking and in each start-up state (loop_tb). A release in REACQUIRE, the ladder or tracking ran 32 cycles of REACQUIRE, and the loop stayed unlocked in TRACK (40 LSB from the locked code, at all three corners) or failed (code 127 in REACQUIRE and the ladder at tt) (doc/failures/rtl-override-release.md).
 - The move rule of the lock windows is kept and described above as the looser one.
 
 - Lock lost in tracking. Cases: the DCO, reference and phase steps after lock (loop_tb). All nine raised cal_fail 41.3 µs after the disturbance on the logic before the return gear (doc/failures/rtl-lock-loss-cal-fail.md).
@@ -253,11 +275,11 @@ The rtl bench, which runs the closed-loop bench, therefore gives failures = 0 an
 
 ## Size
 
-`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`), and `make synth-check` the same with a check that fails on a latch, a multiple driver, a missing report or more than 3,500 cells (the plan's budget). The lean logic gave 3,493 cells with the ΣΔ at the reference rate. With the ΣΔ's two stages it gives 3,855, over the budget, and the budget's test in tests/test_rtl.py is a listed miss (logic_cells on the pending list). The parts, each synthesised alone:
+`make synth-count` runs Yosys's generic synthesis of rioma_ctrl (`read_slang`, `synth -top rioma_ctrl`), and `make synth-check` the same with a check that fails on a latch, a multiple driver, a missing report or more than 3,500 cells (the plan's budget). The lean logic gave 3,493 cells with the ΣΔ at the reference rate. With the ΣΔ's two stages and the code override's release into acquisition it gives 3,902, over the budget, and the budget's test in tests/test_rtl.py is a listed miss (logic_cells on the pending list). The parts, each synthesised alone:
 
 | part | cells | note |
 |---|---|---|
-| sequencer | 1,637 | the acquisition's mean now sums the 8.2 LSB level, three bits wider than the code it summed before |
+| sequencer | 1,686 | the acquisition's mean sums the 8.2 LSB level, three bits wider than the code it summed before; 49 cells for the override's release into acquisition |
 | registers | 563 | 407 of them the read-back of the sixteen words |
 | first ΣΔ stage and its entries | 551 | both levels with their residues, two entries of 22 bits written on ref's falling edge, the level register that the sequencer reads |
 | ck_sd stage | 177 | synchroniser, each entry's bank words decoded apart, the newest entry's register, accumulator, carry and bank registers |

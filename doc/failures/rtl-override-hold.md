@@ -10,4 +10,4 @@ The override only replaced the code on the banks. The integrator, the sequencer 
 
 ## Fix
 
-Under a code override the integrator, the sequencer and the timeout hold, and lock drops. On release the banks keep the override code for two more cycles while the integrator is loaded with it, and the loop acquires again from that code (from acquisition if the trim had not finished, from REACQUIRE otherwise).
+Under a code override the integrator, the sequencer and the timeout hold, and lock drops. On release the banks keep the override code for two more cycles while the integrator is loaded with it, and the loop acquires again from that code. A release after the trim first went to REACQUIRE, which left the loop unlocked in TRACK (doc/failures/rtl-override-release.md).
