@@ -41,11 +41,11 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 | logic bench failures | 0 | 0 (four listed misses) | | model | met |
 | unknown outputs after reset | 0 | 0 | | Icarus | met |
 | route violations | 0 | 0 | | routed logic | met |
-| setup slack, slow and fast, 5 % derate | at least 0 | +0.003 ns | slow, ck_sd | routed logic | met |
-| hold slack, slow and fast, 5 % derate | at least 0 | +0.066 ns | | routed logic | met |
+| setup slack, slow and fast, 5 % derate | at least 0 | +0.044 ns | ck_sd | routed logic | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | +0.109 ns | | routed logic | met |
 | detector decisions of the wrong sign at 5 ps (lock row) | 0 | 18 | tt | extracted front end, bbpd bench | open |
 | dithered fine code against its static mean (project row) | at most 0.1 LSB | 1.75 LSB | slow | schematic, dco bench | open |
-| logic power at tt (project row) | at most 5 mW | 6.91 mW | tt | routed logic | open |
+| logic power at tt (project row) | at most 5 mW | 6.97 mW | tt | routed logic | open |
 | model against budget, random jitter (project row) | at most 20 % | 33.2 % | fast | model, noise budget | open |
 | locked cycles past 20 ps in the model (project row) | 0 | 34,619 | slow | model | open |
 
@@ -71,7 +71,7 @@ The tracking gain is β·LSB time = 0.083 ps (TRIM 280), re-sized for the ΣΔ a
 
 ### Logic bench (model)
 
-The logic's self-checking bench closes rioma_ctrl around the model's plant, which now gives ck_sd at DCO/8, with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 11.9 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, a slow drift from -40 to 125 °C walks the band four times in tracking without a search, and a code override held for 10 µs and released in tracking at tt, slow and fast, or in any start-up state at tt, relocks 8.8 to 12.3 µs after the release. The rtl bench prints failures = 0 (CI run of 97211d8).
+The logic's self-checking bench closes rioma_ctrl around the model's plant, which now gives ck_sd at DCO/8, with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 11.9 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, a slow drift from -40 to 125 °C walks the band four times in tracking without a search, and a code override held for 10 µs and released in tracking at tt, slow and fast, or in any start-up state at tt, relocks 8.8 to 12.3 µs after the release. The rtl bench prints failures = 0 (CI run of a8c7781).
 
 After lock, a run of 32 equal decisions drops lock into a return gear (β = 1 LSB, α = 1/8 LSB) and the ladder, and the loop acquires again in its band when that cannot take the disturbance up. cal_fail never rises after lock, except when a code override's release is followed by 4096 cycles without lock. Each recovery case starts from lock at tt and 100 MHz (model with the schematic DCO table, rtl bench of the CI run of 97211d8):
 
@@ -227,20 +227,20 @@ From the CI run of commit 97211d8. The fine bank is built of 15 thermometer unit
 
 ### Logic flow (OpenROAD, routed and extracted)
 
-flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks, and ck_sd at 2.439 ns (DCO/8 at 3.28 GHz) as a clock of its own, with the entries' crossing held to 3.5 ns and the toggle to 2.0 ns (doc/flow.md). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,855 cells, over the plan's 3,500 (logic_cells on the pending list), and the flow maps it into 5,330 cells of the kit.
+flow/flow.py runs the kit's stock OpenROAD-flow-scripts on rioma_ctrl for sky130hd with flow/config.mk and flow/rioma_ctrl.sdc, and the flow bench prints the worst of the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views with a 5 % derate. ref and fb are constrained at 102.5 MHz as two asynchronous clocks, and ck_sd at 2.439 ns (DCO/8 at 3.28 GHz) as a clock of its own, with the entries' crossing held to 3.5 ns and the toggle to 2.0 ns (doc/flow.md). Yosys's generic synthesis of the logic (`make synth-count`) gives 3,902 cells, over the plan's 3,500 (logic_cells on the pending list), and the flow maps it into 5,183 cells of the kit.
 
 | figure | value | limit |
 |---|---|---|
 | route violations (both views, one routed block) | 0 | 0 |
-| worst setup slack, 5 % derate, ref / ck_sd / fb (ns) | +0.330 / +0.003 / +6.374 | at least 0 |
-| worst hold slack, 5 % derate (ns) | +0.066 | at least 0 |
-| cells at the typical view, without fill, taps, decaps and diodes | 5,330 | |
-| power at tt, simulated activity, worst of four references (mW) | 6.91 (ref 5.13, ck_sd 1.63, fb 0.16) | 5 (project row) |
-| the same by group: flip-flops, clock trees, logic (mW) | 3.59, 2.47, 0.85 | |
-| power at tt, vectorless estimate (mW) | 10.6 | |
-| CPU and wall time of the flow bench | 8.79 CPU-minutes, 6.03 minutes | 20 CPU-minutes (plan) |
+| worst setup slack, 5 % derate, ref / ck_sd / fb (ns) | +0.352 / +0.044 / +6.470 | at least 0 |
+| worst hold slack, 5 % derate (ns) | +0.109 | at least 0 |
+| cells at the typical view, without fill, taps, decaps and diodes | 5,183 | |
+| power at tt, simulated activity, worst of four references (mW) | 6.97 (ref 5.17, ck_sd 1.65, fb 0.16) | 5 (project row) |
+| the same by group: flip-flops, clock trees, logic (mW) | 3.60, 2.49, 0.88 | |
+| power at tt, vectorless estimate (mW) | 11.8 | |
+| CPU and wall time of the flow bench | 10.52 CPU-minutes, 6.98 minutes | 20 CPU-minutes (plan) |
 
-From the flow bench of the CI run of commit 97211d8 (routed block, parasitics extracted by the flow). The power row takes its activity from gate-level runs of the routed netlist around the plant, from enable at tt to 2,000 cycles after lock, at four references 100.0000 to 100.0087 MHz that step the fine level by a quarter of an LSB each. The ΣΔ's second stage on ck_sd took the logic from 5.10 to 6.91 mW, and a kit clock gate on each written register word, tried on an earlier cut, gave 6.23 mW and was not taken (logic_power on the pending list). The first runs of the ck_sd logic missed setup at the slow view by up to 1.65 ns in the ck_sd stage and across the crossing, which the RTL's registered carry and entry decode mended (doc/logic.md, doc/flow.md). The IP's power at tt with the logic is 15.18 mW of analog blocks (transistor loop) and 6.91 mW of logic, 22.1 mW in all.
+From the flow bench of the CI run of commit a8c7781 (routed block, parasitics extracted by the flow). The power row takes its activity from gate-level runs of the routed netlist around the plant, from enable at tt to 2,000 cycles after lock, at four references 100.0000 to 100.0087 MHz that step the fine level by a quarter of an LSB each. The ΣΔ's second stage on ck_sd took the logic from 5.10 to 6.91 mW (CI run of 97211d8), and the code override's release into acquisition to 6.97 mW, and a kit clock gate on each written register word, tried on an earlier cut, gave 6.23 mW and was not taken (logic_power on the pending list). The first runs of the ck_sd logic missed setup at the slow view by up to 1.65 ns in the ck_sd stage and across the crossing, which the RTL's registered carry and entry decode mended (doc/logic.md, doc/flow.md). The IP's power at tt with the logic is 15.18 mW of analog blocks (transistor loop) and 6.97 mW of logic, 22.2 mW in all.
 
 ### Crossings (make crossings, outside CI)
 
@@ -333,7 +333,7 @@ The CI run of commit 97211d8 in a clean clone took 930 s of wall time on eight c
 | loop | 5.4 | 5.2 | 6.6 | 12 |
 | dco | 3.1 | 3.1 | 3.2 | 6 |
 
-The faults took 194 s together. The decks did not get cheaper by this much: the dco bench, whose sweep grew from 230 to 258 ns, printed 3.1 CPU-minutes here against 9.7 in the CI run of commit b6a5401 (2724 s and 195.0 CPU-minutes in all), and the flow 8.8 against 23.4, so this machine ran two to three times faster than the one of that run. A slower machine would use the margin, and a 2-core machine the wall time, so both figures are kept in this section for each CI run.
+The faults took 194 s together. The decks did not get cheaper by this much: the dco bench, whose sweep grew from 230 to 258 ns, printed 3.1 CPU-minutes here against 9.7 in the CI run of commit b6a5401 (2724 s and 195.0 CPU-minutes in all), and the flow 8.8 against 23.4, so this machine ran two to three times faster than the one of that run. A slower machine would use the margin, and a 2-core machine the wall time, so both figures are kept in this section for each CI run. The CI run of commit a8c7781 (the code override's release into acquisition) in a clean clone took 925 s and 83.4 CPU-minutes by its own print, with rioma SIGNOFF OPEN on the same five rows and rioma_frontend SIGNOFF PASS; the clone lay outside the project's folder, so its lock item was not applicable there.
 
 ### Short deck benches
 

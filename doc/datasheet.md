@@ -117,9 +117,9 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | power, every analog block, locked | 14.08 | 15.18 | 17.70 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
 | settling time, model against transistors | 1.5 | 6.3 | 8.0 | % | at most 20 | transistor loop and model |
-| logic cells | | 5,330 | | | | routed logic, typical Liberty (3,855 in Yosys's generic synthesis) |
-| logic setup slack, worst of the slow and fast views and the three clocks, 5 % derate | +0.003 | | | ns | at least 0 | routed logic |
-| logic hold slack, worst of the slow and fast views and the three clocks, 5 % derate | +0.066 | | | ns | at least 0 | routed logic |
+| logic cells | | 5,183 | | | | routed logic, typical Liberty, CI run of a8c7781 (3,902 in Yosys's generic synthesis) |
+| logic setup slack, worst of the slow and fast views and the three clocks, 5 % derate | +0.044 | | | ns | at least 0 | routed logic, CI run of a8c7781 |
+| logic hold slack, worst of the slow and fast views and the three clocks, 5 % derate | +0.109 | | | ns | at least 0 | routed logic, CI run of a8c7781 |
 
 The power limit holds at tt only.
 
@@ -132,9 +132,9 @@ The power limit holds at tt only.
 | cml_div2 and tspc_div16, ck_sd buffer included | 1.25 | schematic, div bench |
 | obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
-| rioma_ctrl | 6.91 | routed logic, typical Liberty, simulated activity, worst of four references near 100 MHz (doc/flow.md); 10.6 vectorless |
+| rioma_ctrl | 6.97 | routed logic, typical Liberty, simulated activity, worst of four references near 100 MHz, CI run of a8c7781 (doc/flow.md); 11.8 vectorless |
 | whole analog loop, locked | 15.18 | transistor loop |
-| the IP with the logic | 22.1 | transistor loop and routed logic |
+| the IP with the logic | 22.2 | transistor loop and routed logic |
 
 The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
 
@@ -152,7 +152,7 @@ The block figures come from separate benches with their own loads, so they do no
 
 Each open item stands in signoff/pending with its best figure. The ones that a user sees:
 
-- The logic's power at tt is 6.91 mW at the worst of four references near 100 MHz (routed logic, simulated activity, CI run of 97211d8), over the plan's 5 mW, since the ΣΔ's second stage runs at DCO/8.
+- The logic's power at tt is 6.97 mW at the worst of four references near 100 MHz (routed logic, simulated activity, CI run of a8c7781), over the plan's 5 mW, since the ΣΔ's second stage runs at DCO/8.
 - Driven through the divider's own drivers the detector decides at +7.7 ps of fb's lead at tt and +27.6 ps at slow (extracted front end, bbpd bench), so the loop locks with that static phase between ref and fb, which the serializer clock does not see, and 5 ps leads give decisions of the wrong sign.
 - The fine code dithered at ck_sd's rate runs 0.7 to 1.8 LSB fast of its static mean where a thermometer unit swaps with the binary bits (schematic, dco bench).
 - After lock, a DCO step of 30 LSB or more, or a reference step of 0.07 % or more, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).

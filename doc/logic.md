@@ -218,7 +218,7 @@ The recovery cases start from a cold start at tt and 100 MHz, wait for lock and 
 
 None of them restarts the search, and cal_fail stays low in all. Steps of 30 LSB and more slip cycles in the return gear, which is why their largest phase error is about half a period, and relock through acquisition. The two slowest take 21 to 24 µs, because they walk a band after the second acquisition.
 
-The code override cases hold OVERRIDE bit 1 for 1000 cycles (10 µs), then write OVERRIDE 0 and watch 6000 cycles. Each checks cal_fail low in every cycle from the release on, lock back within 20 µs of the release and held over the last 512 cycles. The tracking cases start from a cold start at 100 MHz, wait for lock and 300 cycles, and hold the locked code or a code 40 LSB from it toward mid-range. The start-up cases at tt set the override with code 127 in the cycle the state is entered. The figures are from loop_tb with seed 11 on the logic that added the start-up cases.
+The code override cases hold OVERRIDE bit 1 for 1000 cycles (10 µs), then write OVERRIDE 0 and watch 6000 cycles. Each checks cal_fail low in every cycle from the release on, lock back within 20 µs of the release and held over the last 512 cycles. The tracking cases start from a cold start at 100 MHz, wait for lock and 300 cycles, and hold the locked code or a code 40 LSB from it toward mid-range. The start-up cases at tt set the override with code 127 in the cycle the state is entered. The figures are from the rtl bench of the CI run of a8c7781.
 
 | override | corner | released in | relock after the release (µs) | result |
 |---|---|---|---|---|
