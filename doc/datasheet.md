@@ -6,10 +6,10 @@ Rioma is a 3.12 to 3.28 GHz bang-bang digital PLL on SKY130 for the transmit clo
 
 - Output 3.12 to 3.28 GHz (N = 32), from a 97.5 to 102.5 MHz sine of 800 mVpp differential
 - Calibrated cold start in at most 13.1 µs (model), with band search, gain trim and a gear ladder
-- Tracking bandwidth 1.04 to 1.65 MHz with at most 0.45 dB of peaking at every corner (model)
+- Tracking bandwidth 1.21 to 2.58 MHz with at most 0.77 dB of peaking at every corner (model)
 - Lock regained after a phase hit or a DCO step, without a band search and never with cal_fail (model)
-- Random jitter 0.164 ps rms, 10 kHz to 50 MHz, at the worst corner (estimate from device noise)
-- Serializer clock of 50 ± 4 % duty, untrimmed, at every corner and mismatch sample
+- Random jitter 0.197 ps rms, 10 kHz to 50 MHz, at the worst corner (estimate from device noise)
+- Serializer clock of 50 ± 4 % duty, untrimmed, at tt, slow and fast and every mismatch sample there (schematic)
 - 15.1 mW of analog power at 1.8 V and 25 °C, plus the logic
 - Preset mode, register access to every gain and code, lock and calibration-failure flags
 
@@ -48,7 +48,7 @@ The figures in this list come from the release run of commit b6a5401, whose sour
 | vss | ground | in | 0 V | |
 | refp, refn | analog | in | 800 mVpp differential, AC-coupled | reference sine, 97.5 to 102.5 MHz; 100 Ω differential termination on chip, pins self-biased at vdd/2 |
 | ser_clk | digital | out | 0 to vdd | serializer clock, 3.12 to 3.28 GHz, drives a clkinv_16 clock entry |
-| en | digital | in | 0 to vdd | high enables the bias and releases the logic; low is power-down and resets everything but the registers |
+| en | digital | in | 0 to vdd | high enables the bias and releases the logic; low turns the bias off and resets everything but the registers |
 | reg_reset_n | digital | in | 0 to vdd | asynchronous reset of the register block, active low |
 | reg_we, reg_addr[3:0], reg_wdata[15:0] | digital | in | 0 to vdd | register write, synchronous to ref |
 | reg_rdata[15:0] | digital | out | 0 to vdd | registered read of reg_addr |
@@ -67,7 +67,7 @@ Unless a row says otherwise: tt process, vdd = 1.8 V, 25 °C, reference 100 MHz,
 |---|---|---|
 | calibrated start | en rises with CONTROL bit 0 clear | 64 cycles of settling, binary band search by fb count at code 72, acquisition with a pull-in gear, gain trim, reacquisition, a gear ladder and tracking with lock detection |
 | preset | en rises with CONTROL bit 0 set | the loop closes at once from the preset band, level, fraction, β and α of words 1 to 7, with no search or trim and no lock detection |
-| power-down | en low | bias currents off, the logic held in reset, registers kept |
+| bias off | en low | bias currents off, the logic held in reset, registers kept; not a low-power state, as the self-biased buffer stages keep drawing milliamperes |
 
 In tracking the band steps by one when the integrator comes within 32 LSB of a rail, so the loop follows a slow temperature drift. A run of 32 equal decisions after lock, as a phase hit or a DCO step gives, drops lock into a return gear of β = 1 LSB and α = 1/8 LSB and the ladder. When that cannot take the disturbance up, the loop acquires again in its band. A window count of fb edges outside 256 ± 2, or a rail that no band step relieves, restarts the band search. A code override (OVERRIDE bit 1) holds the banks at its code and the sequence where it stands, and lock drops. On its release the loop acquires again from that code in its band, with the trim, the ladder and tracking after it, and the logic bench relocks 8.8 to 12.0 µs after a release in tracking at tt, slow and fast and 9.0 to 12.3 µs after one in a start-up state at tt (model). cal_fail never rises after lock, except when a code override's release is followed by 4096 cycles without lock. doc/logic.md describes the sequence cycle by cycle.
 
@@ -104,7 +104,7 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | fine LSB in band 7 | 0.258 | 0.365 | 0.485 | MHz | | schematic, dco bench |
 | band step | 36.0 | 37.1 | 37.4 | MHz | | schematic, dco bench |
 | lock from en | 12.53 | 12.71 | 13.03 | µs | at most 20 | model |
-| tracking bandwidth, worst fraction | 1.21 | 1.66 to 2.20 | 2.58 | MHz | 1 to 3 | model |
+| tracking bandwidth, worst fraction, 0.25 ps tone | 1.21 | 1.66 to 2.20 | 2.58 | MHz | 1 to 3 | model |
 | jitter peaking, worst fraction | 0.60 | 0.60 | 0.77 | dB | at most 1 | model |
 | random jitter, 10 kHz to 50 MHz | 0.142 | 0.156 | 0.197 | ps rms | at most 2.0 (stretch 1.5) | model, noise budget, estimate |
 | limit-cycle jitter, noiseless, worst fraction | 1.19 | 1.48 | 1.73 | ps pp | at most 4 (stretch 2) | model |
@@ -136,7 +136,7 @@ The power limit holds at tt only.
 | whole analog loop, locked | 15.18 | transistor loop |
 | the IP with the logic | 22.2 | transistor loop and routed logic |
 
-The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run). The power-down current of the other blocks was not simulated.
+The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run), but en low is not a low-power state: the stages biased by their own feedback resistors keep drawing current, and rioma_top at its operating point with en low draws 3.0 mA at tt, 8.4 mA at ff, 1.89 V, 125 °C and 0.47 mA at ss, 1.71 V, -40 °C (schematic, rioma_top's operating point with en low).
 
 ## Plots
 
@@ -158,5 +158,6 @@ Each open item stands in signoff/pending with its best figure. The ones that a u
 - After lock, a DCO step of 30 LSB or more, or a reference step of 0.07 % or more, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
+- At the cold, low-supply slow corner (ss, 1.71 V, -40 °C) the serializer clock's duty falls below 46 % in some mismatch samples, because the output buffer does not square the DCO's small swing there, so the 50 ± 4 % duty is not met at every corner under mismatch.
 - At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp (schematic, make crossings at commit 1a15ade), half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.
 - The front end draws 6.80 mW at fast (extracted, CI run of bbaa737) and 7.37 mW at fast and hot (make crossings at commit 1a15ade), over its 5 mW budget.
