@@ -37,15 +37,18 @@ xlock_np mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.
 xlock_nn mid_n mid_p vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * THIRD STAGE
-xthird_pp drive_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ fanout of four toward the output stage
-xthird_pn drive_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthird_np drive_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ dummy side, keeps both keepers equally loaded
-xthird_nn drive_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthird_pp drive_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58    $ fanout of two toward the output stage
+xthird_ph drive_p mid_p vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ high-threshold share lowers the trip point when cold, as the second stage's bias point falls
+xthird_pn drive_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xthird_pl drive_p mid_p vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ low-threshold share, as in the second stage, puts the trip point on its bias point, so a small swing gives no duty error
+xthird_np drive_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58    $ dummy side, keeps both keepers equally loaded
+xthird_nh drive_n mid_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xthird_nn drive_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xthird_nl drive_n mid_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT STAGE
-xlast_ph out drive_p vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ entry's own flavour, so the pull-up follows the entry over temperature
-xlast_pr out drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58    $ regular share keeps the rising edge fast when cold
-xlast_n out drive_p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58    $ slow fall offsets the entry's slow pull-down
+xlast_p out drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ with the pull-down, sets the entry's input edges so that both its input and output stay near 50 % from hot to cold
+xlast_n out drive_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * WIRE ESTIMATES
 cwire_drive_p drive_p vss 3f    $ wire estimate
