@@ -298,6 +298,11 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
      - serious
      - A release acquires again from its code; the timeout restarts.
      - Logic bench releases at three corners and in each start-up state.
+   * - Cold duty
+     - At ss, 1.71 V, -40 °C with 0.44 Vpp the duty fell to 44.30 % under mismatch.
+     - medium
+     - The third stage trips on the second stage's bias point; output stage re-balanced.
+     - Row duty_cold_mismatch, 20 samples (obuf bench).
 
 Changes to the plan
 -------------------

@@ -31,8 +31,9 @@ Every figure below says where it comes from: the model (rioma_ctrl closed around
 | random jitter, 10 kHz to 50 MHz (estimate) | at most 2.0 ps (stretch 1.5) | 0.197 ps | slow | model, noise budget | met |
 | limit-cycle jitter, worst fraction | at most 4 ps (stretch 2) | 1.73 ps | fast | model | met |
 | receiver additive jitter (estimate) | at most 400 fs | 260.7 fs | slow | extracted front end, rx bench | met |
-| serializer clock duty | 46 to 54 % | 52.30 % | slow | schematic, obuf bench | met |
-| serializer clock duty, 20 mismatch samples | 46 to 54 % | 52.83 % | slow | schematic, obuf bench | met |
+| serializer clock duty | 46 to 54 % | 52.38 % | slow | schematic, obuf bench | met |
+| serializer clock duty, 20 mismatch samples | 46 to 54 % | 52.99 % | slow | schematic, obuf bench | met |
+| serializer clock duty, 20 mismatch samples, 0.44 Vpp tank (project row) | 46 to 54 % | 46.88 % | slow at -40 °C | schematic, obuf bench | met |
 | power at tt | at most 50 mW | 15.18 mW | tt | transistor loop | met |
 | lock on transistors, tt and every corner | locked | locked | tt, slow, fast | transistor loop | met |
 | DCO cycles in each reference cycle | 32 | 32 | every corner | transistor loop | met |
@@ -218,12 +219,13 @@ The bbpd bench now drives d and db through two copies of the divider's own outpu
 | cml_div2 + tspc_div16 | div | DCO cycles in each ck_sd cycle | 8 | 8 | 8 |
 | cml_div2 + tspc_div16 | div | power with the ck_sd buffer (mW), limit 2 | 1.25 | 1.24 | 1.38 |
 | dco | dco | dithered fine code at ck_sd's rate against its static mean (LSB), limit 0.1 | 1.15 | 1.75 | 0.71 |
-| obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 49.61 | 52.30 | 48.38 |
-| obuf | obuf, 20 mismatch samples | duty range (%) | 48.77 to 50.50 | 51.86 to 52.83 | 47.99 to 48.61 |
-| obuf | obuf, slow corner at -40 °C with 0.6 Vpp (row duty_cold_swing) | duty (%) | | 47.15 | |
-| obuf | obuf | power with the clock entry (mW) | 3.57 | 3.10 | 4.28 |
+| obuf | obuf | serializer clock duty (%), limit 50 ± 4 | 50.60 | 52.38 | 48.90 |
+| obuf | obuf, 20 mismatch samples | duty range (%) | 48.87 to 50.84 | 51.67 to 52.99 | 48.44 to 49.17 |
+| obuf | obuf, slow corner at -40 °C with 0.6 Vpp (row duty_cold_swing) | duty (%) | | 48.53 | |
+| obuf | obuf, slow corner at -40 °C with 0.44 Vpp, 20 mismatch samples (row duty_cold_mismatch) | duty range (%) | | 46.88 to 48.87 | |
+| obuf | obuf | power with the clock entry (mW) | 3.62 | 3.15 | 4.33 |
 
-From the CI run of commit 97211d8. The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down. doc/dco.md describes the dco bench, how far its frequencies are from settled and where its run time goes.
+From the CI run of commit 97211d8. The fine bank is built of 15 thermometer units of 16 minimum varactors and binary units of 8, 4, 2 and 1, one instance a unit and side. At tt and 1.8 V the DCO runs about 130 MHz lower at 125 °C than at -40 °C at the same code (doc/failures/dco-temperature-drift.md). The output buffer's first stage has low-threshold PMOS since the crossing run, which loads each tank node with about 15 fF in place of 4 fF and moved the DCO's frequencies 3 to 6 MHz down. doc/dco.md describes the dco bench, how far its frequencies are from settled and where its run time goes. The obuf rows are from `signoff sim signoff/rioma.toml obuf` at commit afb1272, whose third and output stages hold the duty at ss, 1.71 V, -40 °C under mismatch (doc/failures/obuf-cold-mismatch.md); its first two stages, and so the DCO's load, are those of the dco rows.
 
 ### Logic flow (OpenROAD, routed and extracted)
 
@@ -264,8 +266,8 @@ From the flow bench of the CI run of commit a8c7781 (routed block, parasitics ex
 | bbpd | bench result | | failed | failed | failed | failed |
 | bbpd | decision point, widened copy of the deck (ps) | | +40.0 | -38.0 | -34.3 | +15.8 |
 | div | ratio | 32 | 32 | 32 | 32 | 32 |
-| obuf | duty, 1.2 Vpp tank (%) | 46 to 54 | 48.05 | 51.80 | 52.23 | 48.55 |
-| obuf | duty, 0.6 Vpp tank at -40 °C (%) | 46 to 54 | 47.15 | 47.16 | 47.17 | 47.75 |
+| obuf | duty, 1.2 Vpp tank (%), commit afb1272 | 46 to 54 | 47.46 | 52.84 | 52.36 | 49.05 |
+| obuf | duty, 0.6 Vpp tank at -40 °C (%), commit afb1272 | 46 to 54 | 48.53 | 48.22 | 48.62 | 48.36 |
 | bias | ib_dco (µA) | | 11.97 | 31.65 | 30.31 | 11.75 |
 
 Two blocks failed at the crossings in the first run (commit fe26a39):
@@ -277,12 +279,12 @@ The model and loop benches and the buffer's mismatch samples were not run at the
 
 ### Planted faults
 
-Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of b6a5401 caught all four (faults 3 of 3 in rioma, LVS in rioma_frontend). The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones after the buffer's mend (commit 1a15ade): model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
+Each fault is a slip that a designer could make, kept as a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that must catch it at every corner that row is judged at. The CI run of b6a5401 caught all four (faults 3 of 3 in rioma, LVS in rioma_frontend). The caught figures below come from `signoff sim` on patched copies (doc/faults.md), the obuf ones on the buffer of commit afb1272: model bench on schematic blocks with the extracted front end, obuf bench on the schematic, rtl bench on the model.
 
 | fault | slip | caught by | caught figure (tt, slow, fast) |
 |---|---|---|---|
 | band_bits_crossed | the drivers of band bits 1 and 3 take each other's input in the DCO, so the bands fall out of order | lock_time (model bench) | no lock within 8192 cycles: 84.02, 84.02 and 81.92 µs |
-| output_stage_widths | the output buffer's last pull-up and pull-down widths swapped | duty (obuf bench) | 72.5, 88.3 and 68.6 % |
+| output_stage_widths | the output buffer's last pull-up takes the pull-down's width | duty (obuf bench) | 72.33, 91.15 and 66.31 % (commit afb1272) |
 | single_lock_window | the lock detector raises lock on the first good window in tracking instead of two in a row | logic_bench (rtl bench) | failures = 17 on the lean logic (rtl bench on a patched copy of commit 792be13) |
 | gate_link | the strap that joins the interleaved gate pads of the front end's input pair left out of the Magic script | LVS (rioma_frontend.toml) | LVS mismatch |
 
@@ -292,13 +294,13 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 
 | key | what is open |
 |---|---|
-| rioma:spec:logic_power | the routed logic's power at tt is 6.95 mW against the plan's 5 mW since the ΣΔ's second stage runs at DCO/8; a clock gate on each written register word gave 6.23 mW on an earlier cut and was not taken |
+| rioma:spec:logic_power | the routed logic's power at tt is 6.97 mW against the plan's 5 mW since the ΣΔ's second stage runs at DCO/8; a clock gate on each written register word gave 6.23 mW on an earlier cut and was not taken |
 | rioma:spec:detector_sign | driven through the divider's own drivers, as in the loop, the detector decides at +7.7 ps of fb's lead at tt and +27.6 ps at slow, so 5 ps leads give wrong decisions; the mend is the detector's alike clock and data paths |
 | rioma:spec:dco_dither | the fine code dithered at ck_sd's rate runs 1.1 to 1.8 LSB fast of its mean where a thermometer unit swaps with the binary bits, against 0.1 LSB |
 | rioma:spec:model_lock_error | at slow the detector's decision point about 21.5 ps from zero places the locked phase past the model's 20 ps lock check |
 | rioma:spec:noise_agreement | with the ΣΔ's rounding the model's jitter exceeds the budget by about 33 % at fast; with an ideal fine DAC (device noise alone) they agree within 7 % |
 | limit_cycle_target | the limit cycle at the worst fraction is 1.2 to 1.7 ps pp, within the 4 ps row and the 2 ps stretch, over the plan's 0.8 ps target |
-| logic_cells | 3,855 generic cells against the plan's 3,500 |
+| logic_cells | 3,902 generic cells against the plan's 3,500 |
 | dco_start_state, dco_sweep_settling | the DCO deck settles into one of two states 13 to 18 LSB apart depending on its start, and its sweep's wait leaves some frequencies unsettled |
 | dco_temperature_drift, drift_case_gear | the DCO's drift over temperature exceeds a band's fine range, and the logic bench's slow drift case runs the tracking gear 64 times faster |
 | rx_power_budget | the front end draws 6.80 mW at fast against the receiver's 5 mW budget |

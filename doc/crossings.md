@@ -89,9 +89,11 @@ The bench drives the dividers with 1.2 Vpp. With the least swing that the DCO gi
 
 | figure | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|
-| serializer clock duty, 1.2 Vpp tank (%) | 46 to 54 | 48.05 | 51.80 | 52.23 | 48.55 |
-| the same with 0.6 Vpp at -40 °C, row duty_cold_swing (%) | 46 to 54 | 47.15 | 47.16 | 47.17 | 47.75 |
-| power with the clock entry, 1.2 Vpp (mW) | | 2.80 | 3.65 | 3.10 | 4.25 |
+| serializer clock duty, 1.2 Vpp tank (%) | 46 to 54 | 47.46 | 52.84 | 52.36 | 49.05 |
+| the same with 0.6 Vpp at -40 °C, row duty_cold_swing (%) | 46 to 54 | 48.53 | 48.22 | 48.62 | 48.36 |
+| power with the clock entry, 1.2 Vpp (mW) | | 2.85 | 3.71 | 3.15 | 4.30 |
+
+These are `signoff sim crossings/rioma_crossings.toml obuf --corner CORNER --samples 0 -j 1` at commit afb1272, whose third and output stages were changed for the duty under mismatch at slow_cold (doc/failures/obuf-cold-mismatch.md). The run of commit 1a15ade gave 48.05, 51.80, 52.23 and 48.55 % with 1.2 Vpp and 47.15, 47.16, 47.17 and 47.75 % with 0.6 Vpp. The row duty_cold_mismatch now runs 20 mismatch samples at slow_cold with 0.44 Vpp in CI.
 
 The bench drives a 1.2 Vpp tank. In the first run the buffer met its row at every crossing (47.30, 52.08, 52.04 and 49.19 %), but not with the swing that the DCO gives at slow_cold. There `signoff sim crossings/rioma_crossings.toml obuf --corner slow_cold --samples 0 --at swing=...` gave no serializer clock edges at 0.6, 0.7, 1.0 and 1.1 Vpp, and at 0.8 Vpp the deck stopped on a division by zero. Only 1.2 Vpp gave a clock. The same sweep from 0.6 to 1.2 Vpp at tt, slow, fast and fast_hot stayed between 47.8 and 52.1 %, and fast_rc_high gave 48.25 % with 0.75 Vpp.
 

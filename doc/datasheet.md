@@ -9,7 +9,7 @@ Rioma is a 3.12 to 3.28 GHz bang-bang digital PLL on SKY130 for the transmit clo
 - Tracking bandwidth 1.21 to 2.58 MHz with at most 0.77 dB of peaking at every corner (model)
 - Lock regained after a phase hit or a DCO step, without a band search and never with cal_fail (model)
 - Random jitter 0.197 ps rms, 10 kHz to 50 MHz, at the worst corner (estimate from device noise)
-- Serializer clock of 50 ± 4 % duty, untrimmed, at tt, slow and fast and every mismatch sample there (schematic)
+- Serializer clock of 50 ± 4 % duty, untrimmed, at tt, slow, fast and ss, 1.71 V, -40 °C, and every mismatch sample there (schematic)
 - 15.1 mW of analog power at 1.8 V and 25 °C, plus the logic
 - Preset mode, register access to every gain and code, lock and calibration-failure flags
 
@@ -111,8 +111,9 @@ Minimum and maximum are the least and greatest figure over the tt, slow and fast
 | receiver additive jitter, 800 mVpp | 147.1 | 187.3 | 260.7 | fs rms | at most 400 | extracted, rx bench, estimate |
 | detector decision point, fb's lead, through the divider's drivers | -3.15 | +7.7 | +27.55 | ps | | extracted, bbpd bench |
 | detector hysteresis | 0 | 0 | 0.2 | ps | | extracted, bbpd bench |
-| serializer clock duty, nominal | 48.38 | 49.61 | 52.30 | % | 46 to 54 | schematic, obuf bench |
-| serializer clock duty, 20 mismatch samples a corner | 47.99 | | 52.83 | % | 46 to 54 | schematic, obuf bench |
+| serializer clock duty, nominal | 48.90 | 50.60 | 52.38 | % | 46 to 54 | schematic, obuf bench at commit afb1272 |
+| serializer clock duty, 20 mismatch samples a corner | 48.44 | | 52.99 | % | 46 to 54 | schematic, obuf bench at commit afb1272 |
+| serializer clock duty, ss, 1.71 V, -40 °C, 0.44 Vpp tank, 20 mismatch samples | 46.88 | | 48.87 | % | 46 to 54 | schematic, obuf bench at commit afb1272 |
 | DCO phase noise at 1 MHz | | -123 | | dBc/Hz | | schematic, noise characterisation at tt (doc/noise.md), estimate |
 | power, every analog block, locked | 14.08 | 15.18 | 17.70 | mW | at most 50 at tt | transistor loop |
 | DCO cycles in each reference cycle | 32 | 32 | 32 | | exactly 32 | transistor loop, div bench |
@@ -130,7 +131,7 @@ The power limit holds at tt only.
 | front end (rx and bbpd) | 5.70 | extracted, rx bench |
 | dco, most over all codes | 5.87 | schematic, dco bench |
 | cml_div2 and tspc_div16, ck_sd buffer included | 1.25 | schematic, div bench |
-| obuf with the serializer clock entry | 3.57 | schematic, obuf bench |
+| obuf with the serializer clock entry | 3.62 | schematic, obuf bench at commit afb1272 |
 | bias | 0.18 | schematic, bias bench at tt (signoff sim at commit 956fa0e) |
 | rioma_ctrl | 6.97 | routed logic, typical Liberty, simulated activity, worst of four references near 100 MHz, CI run of a8c7781 (doc/flow.md); 11.8 vectorless |
 | whole analog loop, locked | 15.18 | transistor loop |
@@ -158,6 +159,5 @@ Each open item stands in signoff/pending with its best figure. The ones that a u
 - After lock, a DCO step of 30 LSB or more, or a reference step of 0.07 % or more, slips cycles before the loop acquires again in its band, and lock returns only after 11 to 24 µs (model, logic bench).
 - The DCO runs 116 to 171 MHz lower at 125 °C than at -40 °C at one code (schematic, dco bench runs in doc/failures/dco-temperature-drift.md), more than a band's fine range. The tracking band walk holds lock for a slow temperature drift, and a drift across the whole range within 40 µs loses lock.
 - The detector's decision point moves with the shape of fb's edges, from about -1 ps with a bench source to -23 ps at slow with the divider's own edges (extracted front end, CI run of bbaa737), and to +40 ps at the slow and cold crossing (make crossings at commit 1a15ade). A static decision point sets only the phase between ref and fb in lock, which the serializer clock does not see. The loop and model benches were not run at the crossings.
-- At the cold, low-supply slow corner (ss, 1.71 V, -40 °C) the serializer clock's duty falls below 46 % in some mismatch samples, because the output buffer does not square the DCO's small swing there, so the 50 ± 4 % duty is not met at every corner under mismatch.
 - At the slow and cold crossing (ss, 1.71 V, -40 °C) the DCO swings 0.6 to 0.7 Vpp (schematic, make crossings at commit 1a15ade), half its design window, because the bias current falls to 12 µA. The dividers and the output buffer work there, and the phase noise at that swing has not been estimated.
 - The front end draws 6.80 mW at fast (extracted, CI run of bbaa737) and 7.37 mW at fast and hot (make crossings at commit 1a15ade), over its 5 mW budget.
