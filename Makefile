@@ -45,12 +45,33 @@ $(SETTLING): $(RTL) rtl/cosim/rioma_cosim.sv rtl/cosim/rioma_oscillator_cosim.sv
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s rioma_settling_cosim $(RTL) rtl/cosim/rioma_cosim.sv rtl/cosim/rioma_oscillator_cosim.sv
 
 # LOGIC CHECKS
-.PHONY: rtl-test loop-bench cosim-smoke standin synth-count synth-check
+.PHONY: rtl-test loop-bench override-sweep cosim-smoke standin synth-count synth-check
 rtl-test:
 	$(PYTHON) tests/rtl/run.py
 
 loop-bench:
 	$(PYTHON) tests/rtl/run.py loop_tb
+
+# Code override releases at 12 release phases: after lock at tt, slow and fast, and in each
+# start-up state at tt, one simulation a sweep, outside CI. Each log ends with the bench's DONE line.
+SWEEP_DIR := build/override_sweep
+SWEEPS := override-tt override-slow override-fast $(addprefix state-,SETTLE SEARCH ACQUIRE TRIM_WAIT TRIM_COUNT TRIM_END REACQUIRE LADDER)
+SWEEP_LOGS := $(SWEEPS:%=$(SWEEP_DIR)/%.log)
+
+override-sweep: $(SWEEP_LOGS)
+	@grep -h "^INFO release phase sweep\|^PASS release\|^FAIL release" $(SWEEP_LOGS)
+	@! grep -L "^DONE " $(SWEEP_LOGS) | grep . || (echo "override-sweep: a sweep above did not finish"; exit 1)
+	@! grep -h "^FAIL " $(SWEEP_LOGS) | grep . || (echo "override-sweep: a sweep above failed"; exit 1)
+
+$(SWEEP_DIR)/loop_tb.vvp: $(RTL) model/rioma_plant.sv tests/rtl/loop_tb.sv tests/rtl/check.svh
+	@mkdir -p $(SWEEP_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -o $@ -s loop_tb $(RTL) model/rioma_plant.sv tests/rtl/loop_tb.sv
+
+$(SWEEP_DIR)/override-%.log: $(SWEEP_DIR)/loop_tb.vvp
+	vvp -n $< +cases=tests/cases "+only=sweep override $*" > $@ 2>&1
+
+$(SWEEP_DIR)/state-%.log: $(SWEEP_DIR)/loop_tb.vvp
+	vvp -n $< +cases=tests/cases "+only=sweep state $*" > $@ 2>&1
 
 cosim-smoke: $(COSIM)
 	ngspice -b tests/cases/cosim_smoke.sp

@@ -217,7 +217,7 @@ The logic departed from the plan in five places (a pull-in gear at the start of 
 Review of the landed design
 ---------------------------
 
-After the logic, the model, the drawn front end, the flow and the faults had landed, the landed circuits, logic and model were read again by reviewers who had no part in them, each hunting one kind of fault. The cases below are those that the lean logic and the ΣΔ at ck_sd cover. RR-1 to RR-4 and the div bench's and the DCO's parts of RR-5, and PR-1, PR-2 and PR-5 of the review of the changes for temperature and the ΣΔ clock, wait for the parts that they name and are not built yet.
+After the logic, the model, the drawn front end, the flow and the faults had landed, the landed circuits, logic and model were read again by reviewers who had no part in them, each hunting one kind of fault. The cases below are those that the lean logic and the ΣΔ at ck_sd cover. RR-1, RR-2, RR-4, RR-3's amplitude loop and the div bench's and the DCO's parts of RR-5, and PR-1, PR-2 and PR-5 of the review of the changes for temperature and the ΣΔ clock, wait for the parts that they name and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ After the logic, the model, the drawn front end, the flow and the faults had lan
      - serious
      - A release acquires again from its code; the timeout restarts.
      - Logic bench releases at three corners and in each start-up state.
-   * - Cold duty
+   * - RR-3 (duty part)
      - At ss, 1.71 V, -40 °C with 0.44 Vpp the duty fell to 44.30 % under mismatch.
      - medium
      - The third stage trips on the second stage's bias point; output stage re-balanced.

@@ -17,6 +17,9 @@ module loop_tb;
   localparam int SETTLED_CYCLES = 512;       // end of the watch where lock and phase are judged
   localparam int OVERRIDE_CYCLES = 1000;     // code override held, 10 us
   localparam int STATE_OVERRIDE_CODE = 127;  // 40 LSB below the code tt locks at
+  localparam int TIMEOUT_PROBE = 8;          // cycles after a release where the timeout is read
+  localparam int SWEEP_PHASES = 12;          // release phases of a sweep
+  localparam int SWEEP_STEP = 19;            // cycles; 40 LSB off, the phase slips a period in about 220
 
   logic bias_en = 1'b0;
   logic en;                       // unknown until the first power-down gives a falling edge
@@ -150,6 +153,10 @@ module loop_tb;
 
   // HELPERS
   string corners [5] = '{"tt", "slow", "fast", "cold", "hot"};
+  state_t override_states [8] = '{STATE_SETTLE, STATE_SEARCH, STATE_ACQUIRE, STATE_TRIM_WAIT,
+                                  STATE_TRIM_COUNT, STATE_TRIM_END, STATE_REACQUIRE, STATE_LADDER};
+  string override_state_names [8] = '{"SETTLE", "SEARCH", "ACQUIRE", "TRIM_WAIT", "TRIM_COUNT",
+                                      "TRIM_END", "REACQUIRE", "LADDER"};
   real frequencies [3] = '{97.5e6, 100.0e6, 102.5e6};
   int oscillator_steps [6] = '{5, -5, 30, -30, 100, -100};  // LSB, positive is a faster DCO
 
@@ -760,19 +767,48 @@ module loop_tb;
   endtask
 
 
-  // CODE OVERRIDE AFTER LOCK
-  // The override holds the banks at a code for OVERRIDE_CYCLES, during which the phase runs
-  // free, and is released in tracking. The loop must lock again within 20 us of the release.
-  task automatic override_release(input string corner, input int offset);
+  // CODE OVERRIDE
+  // The override holds the banks at a code while the phase runs free, and the loop must lock
+  // again within 20 us of the release.
+
+  // Code override held for a number of cycles and released, then watched for RECOVERY_CYCLES.
+  task automatic hold_and_release(input logic [7:0] code, input int hold_cycles,
+                                  output state_t released_in, output real relock_s,
+                                  output int fail_cycles, output int unlocked_cycles,
+                                  output bit timing_restarted);
+    real released_s;
+    relock_s = -1.0;
+    fail_cycles = 0;
+    unlocked_cycles = 0;
+    write_register(REG_OVERRIDE, {code, 4'd0, 4'b0010});
+    cycles(hold_cycles);
+    released_in = controller.state;
+    write_register(REG_OVERRIDE, 16'd0);
+    released_s = seconds();
+    for (int cycle = 0; cycle < RECOVERY_CYCLES; cycle++) begin
+      @(negedge ref_clk);
+      if (cal_fail !== 1'b0) fail_cycles++;
+      if (lock === 1'b1 && relock_s < 0.0) relock_s = seconds() - released_s;
+      if (cycle >= RECOVERY_CYCLES - SETTLED_CYCLES && lock !== 1'b1) unlocked_cycles++;
+      if (cycle == TIMEOUT_PROBE)
+        timing_restarted = controller.sequencer.timing === 1'b1
+                           && controller.sequencer.timeout <= 12'(TIMEOUT_PROBE);
+    end
+  endtask
+
+  // Lock at 100 MHz, then a code override at the locked code or offset LSB from it toward
+  // mid-range, released in tracking. Returns whether lock came back within 20 us and held,
+  // with cal_fail low throughout.
+  task automatic override_after_lock(input string corner, input int offset, input int hold_cycles,
+                                     input bit report, output real relock_s, output bit good);
     string name;
     real lock_s;
-    real released_s;
-    real relock_s = -1.0;
     state_t released_in;
     int locked_code;
     int override_code;
-    int fail_cycles = 0;
-    int unlocked_cycles = 0;
+    int fail_cycles;
+    int unlocked_cycles;
+    bit timing_restarted;
     if (offset == 0) name = {"code override at the locked code released in tracking, ", corner};
     else name = $sformatf("code override %0d LSB from the locked code released in tracking, %s",
                           offset, corner);
@@ -782,62 +818,153 @@ module loop_tb;
     cycles(300);
     locked_code = controller.integral[LEVEL_BITS-1:FRACTION_BITS];
     override_code = locked_code >= 128 ? locked_code - offset : locked_code + offset;
-    write_register(REG_OVERRIDE, {8'(override_code), 4'd0, 4'b0010});
-    cycles(OVERRIDE_CYCLES);
-    released_in = controller.state;
-    write_register(REG_OVERRIDE, 16'd0);
-    released_s = seconds();
-    for (int cycle = 0; cycle < RECOVERY_CYCLES; cycle++) begin
-      @(negedge ref_clk);
-      if (cal_fail !== 1'b0) fail_cycles++;
-      if (lock === 1'b1 && relock_s < 0.0) relock_s = seconds() - released_s;
-      if (cycle >= RECOVERY_CYCLES - SETTLED_CYCLES && lock !== 1'b1) unlocked_cycles++;
-    end
-    $display("INFO %s: lock %0.2f us, locked code %0d, override code %0d, released in state %0d, relock %s after the release, state %0d, band %0d, DCO %0.4f GHz",
-             name, lock_s * 1.0e6, locked_code, override_code, released_in,
+    hold_and_release(8'(override_code), hold_cycles, released_in, relock_s, fail_cycles,
+                     unlocked_cycles, timing_restarted);
+    good = lock_s > 0.0 && released_in == STATE_TRACK && relock_s > 0.0
+           && relock_s <= LOCK_LIMIT_S && unlocked_cycles == 0 && fail_cycles == 0;
+    $display("INFO %s: lock %0.2f us, locked code %0d, override code %0d, held %0d cycles, released in state %0d, relock %s after the release, state %0d, band %0d, DCO %0.4f GHz",
+             name, lock_s * 1.0e6, locked_code, override_code, hold_cycles, released_in,
              microseconds(relock_s), controller.state, band, plant.dco_frequency_hz / 1.0e9);
-    check({name, ", lock returns within 20 us and holds"}, lock_s > 0.0
-          && released_in == STATE_TRACK && relock_s > 0.0 && relock_s <= LOCK_LIMIT_S
-          && unlocked_cycles == 0,
-          $sformatf("released in state %0d, relock %s, unlocked in %0d of the last %0d cycles",
-                    released_in, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES));
-    check({name, ", cal_fail low throughout"}, fail_cycles == 0,
-          $sformatf("cal_fail high in %0d of %0d cycles", fail_cycles, RECOVERY_CYCLES));
+    if (report) begin
+      check({name, ", lock returns within 20 us and holds"}, lock_s > 0.0
+            && released_in == STATE_TRACK && relock_s > 0.0 && relock_s <= LOCK_LIMIT_S
+            && unlocked_cycles == 0,
+            $sformatf("released in state %0d, relock %s, unlocked in %0d of the last %0d cycles",
+                      released_in, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES));
+      check({name, ", cal_fail low throughout"}, fail_cycles == 0,
+            $sformatf("cal_fail high in %0d of %0d cycles", fail_cycles, RECOVERY_CYCLES));
+      check({name, ", the timeout runs again from the release"}, timing_restarted,
+            "the timeout is stopped or did not restart");
+    end
+  endtask
+
+  task automatic override_release(input string corner, input int offset);
+    real relock_s;
+    bit good;
+    override_after_lock(corner, offset, OVERRIDE_CYCLES, 1'b1, relock_s, good);
   endtask
 
   // Code override held from the cycle a start-up state is entered, then released.
-  task automatic override_in_state(input state_t target, input string target_name);
+  task automatic override_in_state(input state_t target, input string target_name,
+                                   input int hold_cycles, input bit report,
+                                   output real relock_s, output bit good);
     string name;
-    real released_s;
-    real relock_s = -1.0;
     state_t released_in;
-    int fail_cycles = 0;
-    int unlocked_cycles = 0;
+    int fail_cycles;
+    int unlocked_cycles;
+    bit timing_restarted;
     name = {"code override released in ", target_name, ", tt"};
     fresh_plant();
     start("tt", 100.0e6);
     while (controller.state != target && seconds() - enable_time / FEMTO < LOCK_LIMIT_S)
       @(negedge ref_clk);
-    write_register(REG_OVERRIDE, {8'(STATE_OVERRIDE_CODE), 4'd0, 4'b0010});
-    cycles(OVERRIDE_CYCLES);
-    released_in = controller.state;
-    write_register(REG_OVERRIDE, 16'd0);
-    released_s = seconds();
-    for (int cycle = 0; cycle < RECOVERY_CYCLES; cycle++) begin
-      @(negedge ref_clk);
-      if (cal_fail !== 1'b0) fail_cycles++;
-      if (lock === 1'b1 && relock_s < 0.0) relock_s = seconds() - released_s;
-      if (cycle >= RECOVERY_CYCLES - SETTLED_CYCLES && lock !== 1'b1) unlocked_cycles++;
-    end
-    $display("INFO %s: released in state %0d, lock %s after the release, state %0d, band %0d, DCO %0.4f GHz",
-             name, released_in, microseconds(relock_s), controller.state, band,
+    hold_and_release(8'(STATE_OVERRIDE_CODE), hold_cycles, released_in, relock_s, fail_cycles,
+                     unlocked_cycles, timing_restarted);
+    good = released_in == target && relock_s > 0.0 && relock_s <= LOCK_LIMIT_S
+           && unlocked_cycles == 0 && fail_cycles == 0;
+    $display("INFO %s: held %0d cycles, released in state %0d, lock %s after the release, state %0d, band %0d, DCO %0.4f GHz",
+             name, hold_cycles, released_in, microseconds(relock_s), controller.state, band,
              plant.dco_frequency_hz / 1.0e9);
-    check({name, ", lock returns within 20 us with cal_fail low"}, released_in == target
-          && relock_s > 0.0 && relock_s <= LOCK_LIMIT_S && unlocked_cycles == 0
-          && fail_cycles == 0,
-          $sformatf("released in state %0d, relock %s, unlocked in %0d of the last %0d cycles, cal_fail high in %0d cycles",
-                    released_in, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES,
-                    fail_cycles));
+    if (report)
+      check({name, ", lock returns within 20 us with cal_fail low"}, good,
+            $sformatf("released in state %0d, relock %s, unlocked in %0d of the last %0d cycles, cal_fail high in %0d cycles",
+                      released_in, microseconds(relock_s), unlocked_cycles, SETTLED_CYCLES,
+                      fail_cycles));
+  endtask
+
+  // RELEASE PHASE SWEEPS
+  // The phase at a release depends on how long the override ran free, so these hold the
+  // override SWEEP_PHASES lengths SWEEP_STEP cycles apart and print the worst relock with the
+  // spread. They run only when +only names them (make override-sweep), not in CI.
+  function automatic string spread(input real sum, input real sum_square, input real worst,
+                                   input int count);
+    real mean;
+    if (count < 2) return $sformatf("relock in only %0d of %0d phases", count, SWEEP_PHASES);
+    mean = sum / count;
+    return $sformatf("worst %0.2f us, mean %0.2f us, standard deviation %0.2f us, relock in %0d of %0d phases",
+                     worst * 1.0e6, mean * 1.0e6,
+                     $sqrt((sum_square - count * mean * mean) / (count - 1)) * 1.0e6, count,
+                     SWEEP_PHASES);
+  endfunction
+
+  // A relock of -1 (never) is left out of the statistics.
+  task automatic tally(input real relock_s, inout real sum, inout real sum_square, inout real worst,
+                       inout int count);
+    if (relock_s >= 0.0) begin
+      sum += relock_s;
+      sum_square += relock_s * relock_s;
+      if (relock_s > worst) worst = relock_s;
+      count++;
+    end
+  endtask
+
+  // Known answers of the sweep statistics, in CI.
+  task automatic sweep_statistics();
+    real sum;
+    real sum_square;
+    real worst;
+    int count;
+    string forward;
+    string backward;
+    string short;
+    real order_a [3] = '{1.0e-6, 3.0e-6, 2.0e-6};
+    real order_b [3] = '{3.0e-6, 2.0e-6, 1.0e-6};
+    sum = 0.0; sum_square = 0.0; worst = 0.0; count = 0;
+    foreach (order_a[index]) tally(order_a[index], sum, sum_square, worst, count);
+    tally(-1.0, sum, sum_square, worst, count);
+    forward = spread(sum, sum_square, worst, count);
+    sum = 0.0; sum_square = 0.0; worst = 0.0; count = 0;
+    foreach (order_b[index]) tally(order_b[index], sum, sum_square, worst, count);
+    backward = spread(sum, sum_square, worst, count);
+    sum = 0.0; sum_square = 0.0; worst = 0.0; count = 0;
+    tally(5.0e-6, sum, sum_square, worst, count);
+    tally(-1.0, sum, sum_square, worst, count);
+    short = spread(sum, sum_square, worst, count);
+    check("release sweep statistics of 1, 3 and 2 us and a never, in both orders",
+          forward == "worst 3.00 us, mean 2.00 us, standard deviation 1.00 us, relock in 3 of 12 phases"
+          && backward == "worst 3.00 us, mean 2.00 us, standard deviation 1.00 us, relock in 3 of 12 phases",
+          {forward, "; ", backward});
+    check("release sweep statistics of a single relock give no spread",
+          short == "relock in only 1 of 12 phases", short);
+  endtask
+
+  task automatic sweep_after_lock(input string corner, input int offset);
+    real relock_s;
+    real sum = 0.0;
+    real sum_square = 0.0;
+    real worst = 0.0;
+    int count = 0;
+    bit good;
+    int bad = 0;
+    for (int phase = 0; phase < SWEEP_PHASES; phase++) begin
+      override_after_lock(corner, offset, OVERRIDE_CYCLES + phase * SWEEP_STEP, 1'b0,
+                          relock_s, good);
+      if (!good) bad++;
+      tally(relock_s, sum, sum_square, worst, count);
+    end
+    $display("INFO release phase sweep, %0d LSB from the locked code, %s: %s", offset, corner,
+             spread(sum, sum_square, worst, count));
+    check($sformatf("release phase sweep, %0d LSB from the locked code, %s, lock returns within 20 us with cal_fail low at every phase",
+                    offset, corner), bad == 0, $sformatf("%0d of %0d phases failed", bad, SWEEP_PHASES));
+  endtask
+
+  task automatic sweep_in_state(input state_t target, input string target_name);
+    real relock_s;
+    real sum = 0.0;
+    real sum_square = 0.0;
+    real worst = 0.0;
+    int count = 0;
+    bit good;
+    int bad = 0;
+    for (int phase = 0; phase < SWEEP_PHASES; phase++) begin
+      override_in_state(target, target_name, OVERRIDE_CYCLES + phase * SWEEP_STEP, 1'b0,
+                        relock_s, good);
+      if (!good) bad++;
+      tally(relock_s, sum, sum_square, worst, count);
+    end
+    $display("INFO release phase sweep in %s, tt: %s", target_name, spread(sum, sum_square, worst, count));
+    check({"release phase sweep in ", target_name, ", tt, lock returns within 20 us with cal_fail low at every phase"},
+          bad == 0, $sformatf("%0d of %0d phases failed", bad, SWEEP_PHASES));
   endtask
 
   // RUN
@@ -880,16 +1007,24 @@ module loop_tb;
         override_release(corners[corner], 0);
         override_release(corners[corner], 40);
       end
-    if (wanted("override state")) begin
-      override_in_state(STATE_SETTLE, "SETTLE");
-      override_in_state(STATE_SEARCH, "SEARCH");
-      override_in_state(STATE_ACQUIRE, "ACQUIRE");
-      override_in_state(STATE_TRIM_WAIT, "TRIM_WAIT");
-      override_in_state(STATE_TRIM_COUNT, "TRIM_COUNT");
-      override_in_state(STATE_TRIM_END, "TRIM_END");
-      override_in_state(STATE_REACQUIRE, "REACQUIRE");
-      override_in_state(STATE_LADDER, "LADDER");
-    end
+    if (wanted("override statistics")) sweep_statistics();
+    if (wanted("override state"))
+      foreach (override_states[index]) begin
+        real relock_s;
+        bit good;
+        override_in_state(override_states[index], override_state_names[index], OVERRIDE_CYCLES,
+                          1'b1, relock_s, good);
+      end
+    if (only.len() > 0)
+      for (int corner = 0; corner < 3; corner++)
+        if (wanted({"sweep override ", corners[corner]})) begin
+          sweep_after_lock(corners[corner], 0);
+          sweep_after_lock(corners[corner], 40);
+        end
+    if (only.len() > 0)
+      foreach (override_states[index])
+        if (wanted({"sweep state ", override_state_names[index]}))
+          sweep_in_state(override_states[index], override_state_names[index]);
     check("lock never high with cal_fail", lock_with_fail == 0,
           $sformatf("%0d cycles", lock_with_fail));
     finish_bench();

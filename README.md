@@ -72,7 +72,7 @@ The tracking gain is β·LSB time = 0.083 ps (TRIM 280), re-sized for the ΣΔ a
 
 ### Logic bench (model)
 
-The logic's self-checking bench closes rioma_ctrl around the model's plant, which now gives ck_sd at DCO/8, with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 11.9 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, a slow drift from -40 to 125 °C walks the band four times in tracking without a search, and a code override held for 10 µs and released in tracking at tt, slow and fast, or in any start-up state at tt, relocks 8.8 to 12.3 µs after the release. The rtl bench prints failures = 0 (CI run of a8c7781).
+The logic's self-checking bench closes rioma_ctrl around the model's plant, which now gives ck_sd at DCO/8, with the DCO tables of dco bench runs at tt, slow, fast and tt at -40 and 125 °C (tests/cases/dco_table_*.csv, written by benches/dco_table.py), and with the model bench's short table at slow. Cold starts lock in 11.9 to 13.1 µs at the three reference frequencies with every table, each only after two whole lock windows in tracking. A target above band 0 raises cal_fail, a reference step from 97.5 to 102.5 MHz drops lock and relocks at the new frequency, a 5 LSB frequency error never locks, a window whose fb count is off by 3 keeps lock low, a target between two bands whose step is about 160 LSB keeps its band after one walk and locks in 15.2 µs, a slow drift from -40 to 125 °C walks the band four times in tracking without a search, and a code override held for 10 µs and released in tracking at tt, slow and fast, or in any start-up state at tt, relocks at most 12.3 µs after the release, the worst of 12 release phases each (`make override-sweep`, doc/logic.md). The rtl bench prints failures = 0 (CI run of a8c7781).
 
 After lock, a run of 32 equal decisions drops lock into a return gear (β = 1 LSB, α = 1/8 LSB) and the ladder, and the loop acquires again in its band when that cannot take the disturbance up. cal_fail never rises after lock, except when a code override's release is followed by 4096 cycles without lock. Each recovery case starts from lock at tt and 100 MHz (model with the schematic DCO table, rtl bench of the CI run of 97211d8):
 
@@ -320,6 +320,7 @@ signoff/pending lists every figure not yet met with its best figure, and CI prin
 | `make layout` | draws the front end in Magic, extracts it and merges its fingers into build/layout/frontend_extracted.spice (part of `make build`) |
 | `make rx-sizing` | runs the receiver's sizing grid at five corners, the pick and the check against fresh runs (about 230 CPU-minutes), into build/rx_sizing |
 | `make flow` | runs the logic through the kit's stock OpenROAD flow into build/flow and redraws doc/plots/logic_layout.png (about 30.3 CPU-minutes) |
+| `make override-sweep` | repeats the logic bench's code override cases at 12 release phases each and prints the worst relock with its spread, outside CI (about 9 CPU-minutes) |
 | `make crossings` | runs each block's shortest bench once at the four crossing corners of crossings/rioma_crossings.toml, outside CI (about 38 CPU-minutes) |
 
 `bash .ci/run` is what CI runs: it installs, builds, tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and prints its wall and CPU time. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), Icarus Verilog, Verilator with a C++ compiler (the model bench), Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the project's sign-off tool. The layout plot needs KLayout's Python module. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failed item stands on signoff/pending. The kit is sky130A under PDK_ROOT.

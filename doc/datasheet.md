@@ -69,7 +69,7 @@ Unless a row says otherwise: tt process, vdd = 1.8 V, 25 °C, reference 100 MHz,
 | preset | en rises with CONTROL bit 0 set | the loop closes at once from the preset band, level, fraction, β and α of words 1 to 7, with no search or trim and no lock detection |
 | bias off | en low | bias currents off, the logic held in reset, registers kept; not a low-power state, as the self-biased buffer stages keep drawing milliamperes |
 
-In tracking the band steps by one when the integrator comes within 32 LSB of a rail, so the loop follows a slow temperature drift. A run of 32 equal decisions after lock, as a phase hit or a DCO step gives, drops lock into a return gear of β = 1 LSB and α = 1/8 LSB and the ladder. When that cannot take the disturbance up, the loop acquires again in its band. A window count of fb edges outside 256 ± 2, or a rail that no band step relieves, restarts the band search. A code override (OVERRIDE bit 1) holds the banks at its code and the sequence where it stands, and lock drops. On its release the loop acquires again from that code in its band, with the trim, the ladder and tracking after it, and the logic bench relocks 8.8 to 12.0 µs after a release in tracking at tt, slow and fast and 9.0 to 12.3 µs after one in a start-up state at tt (model). cal_fail never rises after lock, except when a code override's release is followed by 4096 cycles without lock. doc/logic.md describes the sequence cycle by cycle.
+In tracking the band steps by one when the integrator comes within 32 LSB of a rail, so the loop follows a slow temperature drift. A run of 32 equal decisions after lock, as a phase hit or a DCO step gives, drops lock into a return gear of β = 1 LSB and α = 1/8 LSB and the ladder. When that cannot take the disturbance up, the loop acquires again in its band. A window count of fb edges outside 256 ± 2, or a rail that no band step relieves, restarts the band search. A code override (OVERRIDE bit 1) holds the banks at its code and the sequence where it stands, and lock drops. On its release the loop acquires again from that code in its band, with the trim, the ladder and tracking after it, and the loop locks again at most 12.0 µs after a release in tracking at tt, slow and fast and at most 12.3 µs after one in a start-up state at tt, the worst of 12 release phases each (model, make override-sweep on the logic of commit a8c7781). cal_fail never rises after lock, except when a code override's release is followed by 4096 cycles without lock. doc/logic.md describes the sequence cycle by cycle.
 
 ## Registers
 

@@ -218,7 +218,7 @@ The recovery cases start from a cold start at tt and 100 MHz, wait for lock and 
 
 None of them restarts the search, and cal_fail stays low in all. Steps of 30 LSB and more slip cycles in the return gear, which is why their largest phase error is about half a period, and relock through acquisition. The two slowest take 21 to 24 µs, because they walk a band after the second acquisition.
 
-The code override cases hold OVERRIDE bit 1 for 1000 cycles (10 µs), then write OVERRIDE 0 and watch 6000 cycles. Each checks cal_fail low in every cycle from the release on, lock back within 20 µs of the release and held over the last 512 cycles. The tracking cases start from a cold start at 100 MHz, wait for lock and 300 cycles, and hold the locked code or a code 40 LSB from it toward mid-range. The start-up cases at tt set the override with code 127 in the cycle the state is entered. The figures are from the rtl bench of the CI run of a8c7781.
+The code override cases hold OVERRIDE bit 1 for 1000 cycles (10 µs), then write OVERRIDE 0 and watch 6000 cycles. Each checks cal_fail low in every cycle from the release on, lock back within 20 µs of the release and held over the last 512 cycles, and the tracking cases also that the timeout runs again 8 cycles after the release. The tracking cases start from a cold start at 100 MHz, wait for lock and 300 cycles, and hold the locked code or a code 40 LSB from it toward mid-range. The start-up cases at tt set the override with code 127 in the cycle the state is entered. The figures are from the rtl bench of the CI run of a8c7781.
 
 | override | corner | released in | relock after the release (µs) | result |
 |---|---|---|---|---|
@@ -237,7 +237,7 @@ The code override cases hold OVERRIDE bit 1 for 1000 cycles (10 µs), then write
 | code 127 | tt | REACQUIRE | 8.99 | pass |
 | code 127 | tt | LADDER | 8.97 | pass |
 
-A release after the trim takes a whole acquisition, trim, ladder and two lock windows, about 9 µs, against the return gear's 4.8 µs that a release at the locked code took before. Each relock depends on the phase that the override leaves, and these cases sample one release phase each.
+A release after the trim takes a whole acquisition, trim, ladder and two lock windows, about 9 µs, against the return gear's 4.8 µs that a release at the locked code took before. Each case above samples one release phase. `make override-sweep` repeats every case at 12 release phases, the override held 1000 to 1209 cycles in steps of 19 (40 LSB off, the phase slips a period in about 220 cycles), outside CI (9 CPU-minutes on the sequencer of commit a8c7781). Every phase relocked with cal_fail low; the worst relock was 8.99 µs at tt, 11.99 µs at slow 40 LSB from the locked code (mean 9.66 µs, standard deviation 0.75 µs, one phase walking to band 4), 9.03 µs at fast, and 12.32 µs after a release in SETTLE, 11.71 µs in SEARCH and 8.99 µs in each later start-up state at tt, with standard deviations of 0.01 to 0.09 µs elsewhere. loop_tb checks the sweep's statistics against known answers in CI.
 
 The slow drift case ramps table_blend from the cold to the hot table over 2 ms of simulated time. To keep the run short, the case writes TRIM to 64 times its reset value, so that the tracking integrator slews at about 1000 LSB/ms against a drift of about 175 LSB/ms. The ramp pauses while lock is low, because at this rate the integrator would move by more than the lock rule's 1/8 LSB in a window. A real temperature drift is far slower than the default gear's slew of about 17 LSB/ms, so the case checks the walks and the relock, not the slew of the default gear. The fb edges are counted by the bench in every 128-cycle window from lock to the end of a case, and the window must hold 256 ± 2 of them.
 
@@ -266,7 +266,7 @@ The rtl bench, which runs the closed-loop bench, therefore gives failures = 0 an
 - End bands. Cases: target at code 230 of band 15, target at code 25 of band 0, target at code 15 of band 0 (loop_tb). All three raised cal_fail before, and the last one also with the 8 LSB rule alone.
 - Level clamp. Cases: pull-in level clamps at 255 and at 0 (units_tb). The RTL already clamped, and they pass before and after.
 - Code override. Cases: code override holds the integrator, the sequence and the timeout, and override release loads its code and acquires again (ctrl_tb). Before, the timeout raised cal_fail under the override.
-- Code override released after the trim. Cases: the override releases in tracking and in each start-up state (loop_tb). A release in REACQUIRE, the ladder or tracking ran 32 cycles of REACQUIRE, and the loop stayed unlocked in TRACK (40 LSB from the locked code, at all three corners) or failed (code 127 in REACQUIRE and the ladder at tt) (doc/failures/rtl-override-release.md).
+- Code override released after the trim. Cases: the override releases in tracking and in each start-up state (loop_tb). On the old logic 11 of them fail: the three 40 LSB relocks, the six timeout restarts and the releases in REACQUIRE and the ladder. A release in REACQUIRE, the ladder or tracking ran 32 cycles of REACQUIRE, and the loop stayed unlocked in TRACK (40 LSB from the locked code, at all three corners) or failed (code 127 in REACQUIRE and the ladder at tt) (doc/failures/rtl-override-release.md).
 - The move rule of the lock windows is kept and described above as the looser one.
 
 - Lock lost in tracking. Cases: the DCO, reference and phase steps after lock (loop_tb). All nine raised cal_fail 41.3 µs after the disturbance on the logic before the return gear (doc/failures/rtl-lock-loss-cal-fail.md).

@@ -33,11 +33,14 @@ The first two stages, and with them the tank's load, are unchanged.
 
 | case (obuf bench, schematic, commit afb1272) | before | after |
 |---|---|---|
-| duty_cold_mismatch, 0.44 Vpp, 20 samples | 44.30 to 47.09 % | 46.88 to 48.87 % |
+| duty_cold_mismatch, 0.44 Vpp, 20 samples | 44.30 to 47.09 %, standard deviation 0.77 | 46.88 to 48.87 %, standard deviation 0.49 |
+| the same samples read over 30 to 40.6 ns in place of 7 to 10.6 ns | 44.50 to 47.36 %, standard deviation 0.76 | 47.15 to 49.04 %, standard deviation 0.48 |
 | the same corner with 1.05 Vpp, the most the DCO gave there, 20 samples | | 46.89 to 49.07 % |
 | duty_mismatch at tt, slow, fast | 47.99 to 52.83 % | 48.44 to 52.99 % |
 | duty at tt, slow, fast | 49.61, 52.30, 48.38 % | 50.60, 52.38, 48.90 % |
 | duty_cold_swing, 0.6 Vpp | 47.15 % | 48.53 % |
 | power at tt | 3.57 mW | 3.62 mW |
+
+At this corner the buffer's self-bias has not settled within the bench's window: ser_clk's high time in sample 11 moves from 158 to 141 to 150 ps between 7 and 10.3 ns, where at tt it holds at 158.2 ps from 4 ns on. The longer runs above (the bench's decks of both commits with the transient at 40.6 ns) read the settled duty, which is 0.3 points better than the row's figure after the mend.
 
 With the DCO's own tank (the run above, seeds 1 to 20) the worst of ser_clk and the entry's output is 46.91 % at band 4 and 46.95 % at band 8 over 18 samples. The other two runs are void and give no figure: seed 14 stopped on a time step in the DCO's varactors, and in seed 17 the operating point that starts the transient put the bias block's resistor node at 7·10^7 V, so the bias gave 0.15 µA and the tank did not run. The bias bench, which ramps the supply, starts in all 20 samples at that corner (9.66 to 12.66 µA into ib_dco).
