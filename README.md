@@ -336,7 +336,7 @@ The CI run of commit 97211d8 in a clean clone took 930 s of wall time on eight c
 | loop | 5.4 | 5.2 | 6.6 | 12 |
 | dco | 3.1 | 3.1 | 3.2 | 6 |
 
-The faults took 194 s together. The decks did not get cheaper by this much: the dco bench, whose sweep grew from 230 to 258 ns, printed 3.1 CPU-minutes here against 9.7 in the CI run of commit b6a5401 (2724 s and 195.0 CPU-minutes in all), and the flow 8.8 against 23.4, so this machine ran two to three times faster than the one of that run. A slower machine would use the margin, and a 2-core machine the wall time, so both figures are kept in this section for each CI run. The CI run of commit a8c7781 (the code override's release into acquisition) in a clean clone took 925 s and 83.4 CPU-minutes by its own print, with rioma SIGNOFF OPEN on the same five rows and rioma_frontend SIGNOFF PASS; the clone lay outside the project's folder, so its lock item was not applicable there. The CI run of commit 4ac4d7c (the output buffer's mend at ss, 1.71 V, -40 °C and its row duty_cold_mismatch, 20 more obuf runs) took 954 s and 89.8 CPU-minutes by its own print, with rioma SIGNOFF OPEN on the same five rows, its lock item and faults 3 of 3 passed, duty_cold_mismatch at 46.88 %, and rioma_frontend SIGNOFF PASS.
+The faults took 194 s together. The decks did not get cheaper by this much: the dco bench, whose sweep grew from 230 to 258 ns, printed 3.1 CPU-minutes here against 9.7 in the CI run of commit b6a5401 (2724 s and 195.0 CPU-minutes in all), and the flow 8.8 against 23.4, so this machine ran two to three times faster than the one of that run. A slower machine would use the margin, and a 2-core machine the wall time, so both figures are kept in this section for each CI run. The CI run of commit a8c7781 (the code override's release into acquisition) in a clean clone took 925 s and 83.4 CPU-minutes by its own print, with rioma SIGNOFF OPEN on the same five rows and rioma_frontend SIGNOFF PASS; the clone lay outside the project's folder, so its lock item was not applicable there. The CI run of commit 4ac4d7c (the output buffer's mend at ss, 1.71 V, -40 °C and its row duty_cold_mismatch, 20 more obuf runs) took 954 s and 89.8 CPU-minutes by its own print, with rioma SIGNOFF OPEN on the same five rows, its lock item and faults 3 of 3 passed, duty_cold_mismatch at 46.88 %, and rioma_frontend SIGNOFF PASS. The CI run of commit 350e156 (the logic bench's shared override routine and its timeout checks) took 840 s and 77.2 CPU-minutes with the same verdicts and rows; the model bench's noise agreement at fast read 31.8 % there and in the run of 4ac4d7c, against 33.2 % before the buffer's mend.
 
 ### Short deck benches
 

@@ -137,7 +137,7 @@ The power limit holds at tt only.
 | whole analog loop, locked | 15.18 | transistor loop |
 | the IP with the logic | 22.2 | transistor loop and routed logic |
 
-The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run), but en low is not a low-power state: the stages biased by their own feedback resistors keep drawing current, and rioma_top at its operating point with en low draws 3.0 mA at tt, 8.4 mA at ff, 1.89 V, 125 °C and 0.47 mA at ss, 1.71 V, -40 °C (schematic, rioma_top's operating point with en low).
+The block figures come from separate benches with their own loads, so they do not add up exactly to the loop's figure. With en low the bias draws 46 pA (the same bias bench run), but en low is not a low-power state: the stages biased by their own feedback resistors keep drawing current, and rioma_top at its operating point with en low draws 3.28 mA at tt, 8.99 mA at ff, 1.89 V, 125 °C and 0.49 mA at ss, 1.71 V, -40 °C (schematic operating point of rioma_top and the clock entry with en low, every code pin low and both board pins at 0.9 V through 50 Ω, on the circuits of commit 350e156). The same run with the output buffer of commit 3e85388 gives 2.99, 8.43 and 0.47 mA.
 
 ## Plots
 
